@@ -1,0 +1,253 @@
+* cp_gain: charge-pump gain of the CCP array (thesis Figure 4.9 procedure), see README.md
+* Run by bench/run_bench.sh, which writes setup.spice (corner, temperature, DUT, harness) into the run folder.
+.include setup.spice
+
+* Supply and pump drives. Values here are placeholders: the control script sets every one of them from the
+* harness's ccp_vdd, ccp_n and ccp_cnode before the first analysis.
+VDD VDD 0 1.2
+* XD, the DC instance (every node forced by VD<k> in the harness)
+VUPD  UPD  0 0
+VUPBD UPBD 0 1.2
+VDND  DND  0 0
+VDNBD DNBD 0 1.2
+* XT, the transient instance: idle, UP hold, gap, DN hold (same point count as the altered PWLs)
+VUPT  UPT  0 pwl(0 0   1n 0   2n 0   3n 0   4n 0)
+VUPBT UPBT 0 pwl(0 1.2 1n 1.2 2n 1.2 3n 1.2 4n 1.2)
+VDNT  DNT  0 pwl(0 0   1n 0   2n 0   3n 0   4n 0)
+VDNBT DNBT 0 pwl(0 1.2 1n 1.2 2n 1.2 3n 1.2 4n 1.2)
+
+.control
+set num_threads=1
+* bench_models comes from setup.spice; the netlist-only fallback keeps the key present
+if $?bench_models
+else
+  set bench_models = "unknown"
+end
+* .temp in setup.spice sets $temp; without it ngspice simulates at its default 27 C
+if $?temp
+else
+  set temp = 27
+end
+
+* ---- parameters, in a scratch plot that outlives the analyses' plots ----
+setplot new
+set scratch = $curplot
+let n = ccp_n
+let c = ccp_cnode
+let vdd = ccp_vdd
+let vh = vdd/2
+* hold time per phase: the all-zero to all-one sweep at about 5 uA a node, N plus 3 node times for the
+* overlap and the saturation tail, times 2 margin. Counted, never adaptive.
+let inom = 5e-6
+let tnode = c*vdd/inom
+let hold = 2*(n + 3)*tnode
+let tedge = 0.1e-9
+let tup_on = 2e-9
+let tup_off = tup_on + hold
+let tdn_on = tup_off + 2e-9
+let tdn_off = tdn_on + hold
+let tstop = tdn_off
+* times and levels as strings for the netlist edits and the meas lines
+set n_s = "$&n"
+set c_s = "$&c"
+set vdd_s = "$&vdd"
+set vh_s = "$&vh"
+set tdn_on_s = "$&tdn_on"
+set tstop_s = "$&tstop"
+* level checks just before UP switches off and before the end of the DN hold
+let tup_end = tup_off - 1e-9
+let tdn_end = tdn_off - 1e-9
+set tup_end_s = "$&tup_end"
+set tdn_end_s = "$&tdn_end"
+echo cp_gain: N=$n_s C=$c_s VDD=$vdd_s hold=$&hold tstop=$tstop_s
+
+alter vdd dc = $vdd_s
+
+let cnode_ff = 1e15*c
+echo RESULT models $bench_models
+echo RESULT temp_C $temp
+echo RESULT vdd_V $vdd_s
+echo RESULT cnode_fF $&cnode_ff
+
+* ---- a) DC cross-check on XD ----
+* only the source currents of XD are needed from op; T<k> of XT are added for the transient
+let k = 0
+while k < n
+  set ks = "$&k"
+  save i(vd{$ks}) t{$ks}
+  let k = k + 1
+end
+
+let k = 0
+while k < n
+  set ks = "$&k"
+  let s = 1 - 2*(k - 2*floor(k/2))
+  * neighbours at their code values: j<k logical 1, j>k logical 0; node k at VDD/2
+  let j = 0
+  while j < n
+    set js = "$&j"
+    let sj = 1 - 2*(j - 2*floor(j/2))
+    if j < k
+      let lj = vdd
+    else
+      let lj = 0
+    end
+    if j = k
+      let vj = vh
+    else
+      let vj = (1 - sj)/2*vdd + sj*lj
+    end
+    alter vd{$js} dc = $&vj
+    let j = j + 1
+  end
+  * UP asserted
+  alter vupd dc = $vdd_s
+  alter vupbd dc = 0
+  alter vdnd dc = 0
+  alter vdnbd dc = $vdd_s
+  op
+  set opp = $curplot
+  setplot $scratch
+  let iup = 1e6*s*{$opp}.vd{$ks}#branch
+  destroy $opp
+  * DN asserted
+  alter vupd dc = 0
+  alter vupbd dc = $vdd_s
+  alter vdnd dc = $vdd_s
+  alter vdnbd dc = 0
+  op
+  set opp = $curplot
+  setplot $scratch
+  let idn = -1e6*s*{$opp}.vd{$ks}#branch
+  destroy $opp
+  echo RESULT dc_iup_uA_$ks $&iup
+  echo RESULT dc_idn_uA_$ks $&idn
+  let k = k + 1
+end
+* XD idle during the transient
+alter vupd dc = 0
+alter vupbd dc = $vdd_s
+alter vdnd dc = 0
+alter vdnbd dc = $vdd_s
+
+* ---- b) transient on XT: all-zero (.ic) -> UP hold -> all-one -> DN hold -> all-zero ----
+let t1 = tup_on
+let t2 = tup_on + tedge
+let t3 = tup_off
+let t4 = tup_off + tedge
+alter @vupt[pwl]  = [ 0 0 $&t1 0 $&t2 $&vdd $&t3 $&vdd $&t4 0 ]
+alter @vupbt[pwl] = [ 0 $&vdd $&t1 $&vdd $&t2 0 $&t3 0 $&t4 $&vdd ]
+let t1 = tdn_on
+let t2 = tdn_on + tedge
+let t3 = tdn_off
+let t4 = tdn_off + tedge
+alter @vdnt[pwl]  = [ 0 0 $&t1 0 $&t2 $&vdd $&t3 $&vdd $&t4 0 ]
+alter @vdnbt[pwl] = [ 0 $&vdd $&t1 $&vdd $&t2 0 $&t3 0 $&t4 $&vdd ]
+
+tran 0.2n $tstop_s 0 0.2n
+
+* logical level l_k and logical slope per node, kept in the tran plot so meas sees them on its time scale
+let k = 0
+let dsum = 0*time
+let unsat = 0
+while k < $n_s
+  set ks = "$&k"
+  let s = 1 - 2*(k - 2*floor(k/2))
+  let l{$ks} = (1 - s)/2*$vdd_s + s*v(t{$ks})
+  let d{$ks} = s*deriv(v(t{$ks}))
+  let dsum = dsum + d{$ks}
+  * every node must reach logical 1 by the end of the UP hold and logical 0 by the end of the DN hold,
+  * else the crossings below belong to a sweep that never completed
+  meas tran lupend find l{$ks} at=$tup_end_s
+  meas tran ldnend find l{$ks} at=$tdn_end_s
+  if lupend < 0.9*$vdd_s
+    echo ERROR cp_gain.spice: node $ks logical level $&lupend V at the end of the UP hold is below 0.9 VDD - the hold is too short for this corner - raise the hold margin (let hold = ...) in bench/cp_gain/cp_gain.spice
+    let unsat = 1
+  end
+  if ldnend > 0.1*$vdd_s
+    echo ERROR cp_gain.spice: node $ks logical level $&ldnend V at the end of the DN hold is above 0.1 VDD - the hold is too short for this corner - raise the hold margin (let hold = ...) in bench/cp_gain/cp_gain.spice
+    let unsat = 1
+  end
+  let k = k + 1
+end
+
+* per node: crossing of VDD/2 (logical) and C_nom * logical slope there; DN reported positive
+let k = 0
+while k < $n_s
+  set ks = "$&k"
+  * a failed meas leaves the sentinel -1 in place
+  let tup = -1
+  let tdn = -1
+  meas tran tup when l{$ks}=$vh_s rise=1
+  meas tran tdn when l{$ks}=$vh_s fall=1 td=$tdn_on_s
+  if unsat
+    let tup = -1
+    let tdn = -1
+  end
+  let tup{$ks} = tup
+  let tdn{$ks} = tdn
+  if tup > 0
+    meas tran dup find d{$ks} at=$&tup
+    let iup = 1e6*$c_s*dup
+    let tupns = 1e9*tup
+    echo RESULT tr_tup_ns_$ks $&tupns
+    echo RESULT tr_iup_uA_$ks $&iup
+  else
+    echo RESULT tr_tup_ns_$ks nan
+    echo RESULT tr_iup_uA_$ks nan
+  end
+  if tdn > 0
+    meas tran ddn find d{$ks} at=$&tdn
+    let idn = -1e6*$c_s*ddn
+    let tdnns = 1e9*tdn
+    echo RESULT tr_tdn_ns_$ks $&tdnns
+    echo RESULT tr_idn_uA_$ks $&idn
+  else
+    echo RESULT tr_tdn_ns_$ks nan
+    echo RESULT tr_idn_uA_$ks nan
+  end
+  let k = k + 1
+end
+
+* effective current of the whole array, logical sense: C_nom * sum_k s_k dv_k/dt
+let ieffup = 1e6*$c_s*dsum
+let ieffdn = -ieffup
+let nl = $n_s - 1
+set nl_s = "$&nl"
+* UP window: node 0 crossing to node N-1 crossing (left to right)
+let ta = tup0
+let tb = tup{$nl_s}
+if ta > 0 & tb > ta
+  meas tran ieff_up_mean avg ieffup from=$&ta to=$&tb
+  meas tran ieff_up_min min ieffup from=$&ta to=$&tb
+  meas tran ieff_up_max max ieffup from=$&ta to=$&tb
+  echo RESULT ieff_up_mean_uA $&ieff_up_mean
+  echo RESULT ieff_up_min_uA $&ieff_up_min
+  echo RESULT ieff_up_max_uA $&ieff_up_max
+else
+  echo RESULT ieff_up_mean_uA nan
+  echo RESULT ieff_up_min_uA nan
+  echo RESULT ieff_up_max_uA nan
+end
+* DN window: node N-1 crossing to node 0 crossing (right to left)
+let ta = tdn{$nl_s}
+let tb = tdn0
+if ta > 0 & tb > ta
+  meas tran ieff_dn_mean avg ieffdn from=$&ta to=$&tb
+  meas tran ieff_dn_min min ieffdn from=$&ta to=$&tb
+  meas tran ieff_dn_max max ieffdn from=$&ta to=$&tb
+  echo RESULT ieff_dn_mean_uA $&ieff_dn_mean
+  echo RESULT ieff_dn_min_uA $&ieff_dn_min
+  echo RESULT ieff_dn_max_uA $&ieff_dn_max
+else
+  echo RESULT ieff_dn_mean_uA nan
+  echo RESULT ieff_dn_min_uA nan
+  echo RESULT ieff_dn_max_uA nan
+end
+* set bench_debug (e.g. in setup.spice) to keep the effective-current waveform for a plot
+if $?bench_debug
+  wrdata ieff_up.txt ieffup
+end
+
+.endc
+.end

@@ -1,0 +1,84 @@
+//! ccpc: compile a cascaded charge-pump array.
+//! usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--vdd V] [--fault FILE] [--out DIR]
+//!        ccpc kit          (checks $PDK_ROOT / $PDK; prints `nokit: ...` and exits 3 for anything but sky130A)
+
+use ccp::faults::Faults;
+use ccp::params::{ArrayParams, N_MAX, N_MIN};
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+const USAGE: &str = "usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--vdd V] [--fault FILE] [--out DIR] | ccpc kit";
+
+fn run() -> Result<(), (u8, String)> {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let env = |k: &str| std::env::var(k).ok();
+    if args.first().map(String::as_str) == Some("kit") {
+        let dir = ccp::kit::check(env("PDK_ROOT").as_deref(), env("PDK").as_deref()).map_err(|e| (3, e))?;
+        println!("kit: {}", dir.display());
+        return Ok(());
+    }
+    let mut p = ArrayParams::default();
+    let mut out = PathBuf::from("build");
+    let mut fault_file: Option<String> = None;
+    let mut vdd = 1.2;
+    let mut it = args.iter();
+    while let Some(a) = it.next() {
+        let mut val = || it.next().cloned().ok_or_else(|| (2, format!("{a} needs a value; {USAGE}")));
+        let num = |flag: &str, v: String| -> Result<f64, (u8, String)> {
+            v.parse::<f64>().map_err(|_| (2, format!("{flag} {v}: not a number; {USAGE}")))
+        };
+        match a.as_str() {
+            "--nodes" => {
+                let v = val()?;
+                p.n = v.parse().map_err(|_| {
+                    (2, format!("--nodes {v}: nodes N must be a whole number {N_MIN} to {N_MAX}"))
+                })?;
+            }
+            "--trim" => p.trim_um = num("--trim", val()?)?,
+            "--cap" => p.cap_um = num("--cap", val()?)?,
+            "--vdd" => vdd = num("--vdd", val()?)?,
+            "--out" => out = PathBuf::from(val()?),
+            "--fault" => fault_file = Some(val()?),
+            "-h" | "--help" => {
+                println!("{USAGE}");
+                return Ok(());
+            }
+            other => return Err((2, format!("unknown argument '{other}'; {USAGE}"))),
+        }
+    }
+    p.validate().map_err(|e| (2, e))?;
+    let faults = match &fault_file {
+        Some(f) => {
+            let text = std::fs::read_to_string(f).map_err(|e| (2, format!("cannot read fault file {f}: {e}")))?;
+            Faults::parse(&text, f, p.n).map_err(|e| (2, e))?
+        }
+        None => Faults::default(),
+    };
+    let d = ccp::compile(&p, &faults).map_err(|e| (2, e))?;
+    let files = ccp::output::write(&d, vdd, &out).map_err(|e| (1, e))?;
+    println!(
+        "ccpc: {} (N={}, trim {} um, Wn {} um, Wp {} um, cap {} um, pitch {} um, {:.1} x {:.1} um): {} files in {}",
+        d.top().layout.name,
+        p.n,
+        p.trim_um,
+        p.wn_nm() as f64 / 1000.0,
+        p.wp_nm() as f64 / 1000.0,
+        p.cap_um,
+        d.frame.pitch as f64 / 1000.0,
+        (p.n as i32 * d.frame.pitch) as f64 / 1000.0,
+        (d.frame.top - d.frame.bottom) as f64 / 1000.0,
+        files.len(),
+        out.display()
+    );
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    match run() {
+        Ok(()) => ExitCode::SUCCESS,
+        Err((code, msg)) => {
+            eprintln!("ccpc: {msg}");
+            ExitCode::from(code)
+        }
+    }
+}

@@ -1,0 +1,72 @@
+//! Cell `ccp_cap`: the node capacitor, one sky130_fd_pr__cap_mim_m3_1.
+//! The capm top plate is VSS (reached by via3 from the met4 sheet); the met3 bottom plate is the node, so every
+//! node has its own plate and the plates sit capm + 1.48 um apart (capm.3 + capm.11).
+//! Local frame: capm from (0, 0) to (side, side); the plate reaches `PLATE_TAIL` below it to take the node's via2.
+
+use crate::cell::Cell;
+use crate::geom::Rect;
+use crate::layers::Layer;
+use crate::rules::*;
+
+/// How far the met3 plate runs below the capm to land the node's via2 (capm.8 spacing kept).
+pub const PLATE_TAIL: i32 = 600;
+/// Centre of the node's via2, below the capm.
+pub const VIA2_Y: i32 = -400;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Cap {
+    pub side: i32,
+}
+
+impl Cap {
+    pub fn name(&self) -> String {
+        format!("ccp_cap_s{}", self.side)
+    }
+    pub fn plate(&self) -> Rect {
+        Rect::new(-CAPM_MET3_ENC, -PLATE_TAIL, self.side + CAPM_MET3_ENC, self.side + CAPM_MET3_ENC)
+    }
+    /// C = 2.0 fF/um2 x (W + 0.15)(L + 0.15), the combined models' nominal value (KIT-NOTES.md).
+    pub fn nominal_farad(&self) -> f64 {
+        let s = self.side as f64 / 1000.0 + 0.15;
+        2.0e-15 * s * s
+    }
+    pub fn draw(&self) -> Cell {
+        let mut c = Cell::new(self.name());
+        let s = self.side;
+        c.rect(Layer::Capm, Rect::new(0, 0, s, s));
+        c.rect(Layer::Met3, self.plate());
+        let n = (s - 2 * CAPM_VIA3_MARGIN) / CAPM_VIA3_PITCH + 1;
+        let used = (n - 1) * CAPM_VIA3_PITCH;
+        let start = (s - used) / 2;
+        let start = start - start % crate::geom::GRID;
+        for i in 0..n {
+            for j in 0..n {
+                let (x, y) = (start + i * CAPM_VIA3_PITCH, start + j * CAPM_VIA3_PITCH);
+                c.rect(Layer::Via3, Rect::centered(x, y, VIA3, VIA3));
+            }
+        }
+        c.rect(Layer::Met4, Rect::new(0, 0, s, s));
+        c.outline = Some(self.plate());
+        c
+    }
+    /// SPICE subcircuit: ports TOP (capm, VSS) BOT (met3 plate, the node).
+    pub fn spice(&self) -> String {
+        let um = self.side as f64 / 1000.0;
+        format!(
+            "* {n}: node capacitor, capm top plate = TOP, met3 bottom plate = BOT\n\
+             .subckt {n} TOP BOT\nXC TOP BOT sky130_fd_pr__cap_mim_m3_1 w={um} l={um}\n.ends {n}\n",
+            n = self.name()
+        )
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn ten_micron_cap_is_206_ff() {
+        let c = Cap { side: 10000 };
+        assert!((c.nominal_farad() - 206.045e-15).abs() < 1e-17);
+        assert!(c.draw().off_grid().is_empty());
+    }
+}

@@ -1,0 +1,4 @@
+//! The array's leaf and slice cells, one cell a file.
+pub mod cap;
+pub mod slice;
+pub mod stack;

@@ -1,0 +1,66 @@
+//! Contacts and via stacks, each drawn with the enclosures of `rules`.
+
+use crate::cell::Cell;
+use crate::geom::Rect;
+use crate::layers::Layer;
+use crate::rules::*;
+
+/// licon on poly at (cx, cy) with its npc, and an li pad over it.
+pub fn poly_contact(c: &mut Cell, cx: i32, cy: i32) {
+    c.rect(Layer::Licon, Rect::centered(cx, cy, LICON, LICON));
+    c.rect(Layer::Npc, Rect::centered(cx, cy, LICON + 2 * NPC_ENC_LICON, LICON + 2 * NPC_ENC_LICON));
+    c.rect(Layer::Li, Rect::centered(cx, cy, LI_PAD, LI_PAD));
+}
+
+/// mcon at (cx, cy) with an li pad under it and a met1 pad over it.
+pub fn mcon(c: &mut Cell, cx: i32, cy: i32) {
+    c.rect(Layer::Li, Rect::centered(cx, cy, LI_PAD, LI_PAD));
+    c.rect(Layer::Mcon, Rect::centered(cx, cy, MCON, MCON));
+    c.rect(Layer::Met1, Rect::centered(cx, cy, MET1_PAD, MET1_PAD));
+}
+
+/// via1 at (cx, cy) with met1 and met2 pads.
+pub fn via1(c: &mut Cell, cx: i32, cy: i32) {
+    c.rect(Layer::Met1, Rect::centered(cx, cy, MET1_PAD, MET1_PAD));
+    c.rect(Layer::Via1, Rect::centered(cx, cy, VIA1, VIA1));
+    c.rect(Layer::Met2, Rect::centered(cx, cy, MET2_PAD, MET2_PAD));
+}
+
+/// via2 at (cx, cy) with met2 and met3 pads.
+pub fn via2(c: &mut Cell, cx: i32, cy: i32) {
+    c.rect(Layer::Met2, Rect::centered(cx, cy, MET2_PAD, MET2_PAD));
+    c.rect(Layer::Via2, Rect::centered(cx, cy, VIA2, VIA2));
+    c.rect(Layer::Met3, Rect::centered(cx, cy, MET3_PAD, MET3_PAD));
+}
+
+/// via3 at (cx, cy) with met3 and met4 pads (a via3 on a MiM top plate draws no met3: use `capm_via`).
+pub fn via3(c: &mut Cell, cx: i32, cy: i32) {
+    c.rect(Layer::Met3, Rect::centered(cx, cy, MET3_PAD, MET3_PAD));
+    c.rect(Layer::Via3, Rect::centered(cx, cy, VIA3, VIA3));
+    c.rect(Layer::Met4, Rect::centered(cx, cy, MET3_PAD, MET3_PAD));
+}
+
+/// A column of licons in a diffusion strip between y0 and y1 at x centre `cx`, covered by li.
+pub fn diff_contacts(c: &mut Cell, cx: i32, y0: i32, y1: i32) {
+    let span = y1 - y0 - 2 * DIFF_ENC_LICON;
+    let n = ((span - LICON) / (LICON + LICON_SP) + 1).max(1);
+    let used = n * LICON + (n - 1) * LICON_SP;
+    let start = y0 + (y1 - y0 - used) / 2;
+    // keep every licon on grid: start is rounded down to the grid
+    let start = start - start.rem_euclid(crate::geom::GRID);
+    for i in 0..n {
+        let y = start + i * (LICON + LICON_SP);
+        c.rect(Layer::Licon, Rect::new(cx - LICON / 2, y, cx + LICON / 2, y + LICON));
+    }
+    c.rect(Layer::Li, Rect::new(cx - LI_PAD / 2, start - 80, cx + LI_PAD / 2, start + used + 80));
+}
+
+/// The centre y of the topmost / bottommost licon `diff_contacts` draws (for landing an mcon on it).
+pub fn diff_contact_ends(y0: i32, y1: i32) -> (i32, i32) {
+    let span = y1 - y0 - 2 * DIFF_ENC_LICON;
+    let n = ((span - LICON) / (LICON + LICON_SP) + 1).max(1);
+    let used = n * LICON + (n - 1) * LICON_SP;
+    let start = y0 + (y1 - y0 - used) / 2;
+    let start = start - start.rem_euclid(crate::geom::GRID);
+    (start + LICON / 2, start + used - LICON / 2)
+}

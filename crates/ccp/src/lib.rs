@@ -1,0 +1,159 @@
+//! OverLockCheck's array compiler: a cascaded charge-pump (CCP) array of N nodes (thesis section 3.3 and 4.2,
+//! ../shared/seeds/000_50ceec7e00fdd013.txt lines 1944-2060 and 2523-2556), drawn device by device on sky130A.
+//! `compile` gives the cells (layout and SPICE, one cell each); `output` writes them.
+
+pub mod cell;
+pub mod cells;
+pub mod draw;
+pub mod faults;
+pub mod gdsout;
+pub mod geom;
+pub mod kit;
+pub mod layers;
+pub mod lef;
+pub mod netlist;
+pub mod output;
+pub mod params;
+pub mod rules;
+pub mod tiler;
+
+use cell::Cell;
+use cells::cap::Cap;
+use cells::slice::{Frame, Slice, SliceFaults};
+use cells::stack::{Polarity, Stack};
+use faults::Faults;
+use geom::um_to_nm;
+use params::ArrayParams;
+
+/// One compiled cell: its layout and its SPICE subcircuit.
+pub struct CompiledCell {
+    pub layout: Cell,
+    pub spice: String,
+}
+
+pub struct Design {
+    pub params: ArrayParams,
+    pub faults: Faults,
+    pub frame: Frame,
+    pub cap: Cap,
+    /// leaf cells first, the top last
+    pub cells: Vec<CompiledCell>,
+}
+
+impl Design {
+    pub fn top(&self) -> &CompiledCell {
+        self.cells.last().expect("a design has a top cell")
+    }
+    pub fn netlist(&self) -> String {
+        let mut s = format!(
+            "* {} written by ccpc {} (OverLockCheck). N={} trim={} um cap={} um\n",
+            self.params.top_name(),
+            env!("CARGO_PKG_VERSION"),
+            self.params.n,
+            self.params.trim_um,
+            self.params.cap_um
+        );
+        for c in &self.cells {
+            s += "\n";
+            s += &c.spice;
+        }
+        s
+    }
+}
+
+pub fn compile(p: &ArrayParams, faults: &Faults) -> Result<Design, String> {
+    p.validate()?;
+    let (l_sw, l_en) = (um_to_nm(params::L_SW_UM), um_to_nm(params::L_EN_UM));
+    let nstack = Stack { pol: Polarity::N, w: p.wn_nm(), l_sw, l_en };
+    let pstack = Stack { pol: Polarity::P, w: p.wp_nm(), l_sw, l_en };
+    let cap = Cap { side: um_to_nm(p.cap_um) };
+    let frame = Frame::new(&pstack, &nstack, &cap);
+    let mut cells: Vec<CompiledCell> = Vec::new();
+    let add = |layout: Cell, spice: String, cells: &mut Vec<CompiledCell>| {
+        if !cells.iter().any(|c| c.layout.name == layout.name) {
+            cells.push(CompiledCell { layout, spice });
+        }
+    };
+    add(nstack.draw(), nstack.spice(), &mut cells);
+    add(pstack.draw(), pstack.spice(), &mut cells);
+    add(cap.draw(), cap.spice(), &mut cells);
+    let mut slice_names = Vec::new();
+    for k in 0..p.n {
+        let mut s = Slice {
+            odd: k % 2 == 1,
+            pstack,
+            nstack,
+            cap,
+            frame,
+            faults: SliceFaults { open_cap: faults.open_cap == Some(k) },
+            variant: None,
+        };
+        if faults.pullup_quarter == Some(k) {
+            // a quarter of the pull-up's width, rounded to the grid; still a legal device (W >= 0.42 um)
+            let w = um_to_nm(pstack.w as f64 / 4000.0);
+            if w < rules::MIN_W_NM {
+                return Err(format!(
+                    "fault pullup_quarter: a quarter of W = {} um is below 0.42 um; use a trim of at least {} um",
+                    pstack.w as f64 / 1000.0,
+                    (4.0 * 0.42 / params::P_OVER_N * 100.0).ceil() / 100.0
+                ));
+            }
+            s.pstack = Stack { w, ..pstack };
+            add(s.pstack.draw(), s.pstack.spice(), &mut cells);
+        }
+        if s.faults != SliceFaults::default() || s.pstack != pstack {
+            s.variant = Some(k as u32);
+        }
+        add(s.draw(), s.spice(), &mut cells);
+        slice_names.push(s.name());
+    }
+    let tiling = tiler::Tiling {
+        name: p.top_name(),
+        n: p.n,
+        frame,
+        slices: &slice_names,
+        faults: tiler::TopFaults { short_nodes: faults.short_nodes, spacing_cut: faults.spacing_cut },
+    };
+    let top = tiling.draw();
+    let spice = netlist::top(p, &slice_names);
+    add(top, spice, &mut cells);
+    for c in &cells {
+        let off = c.layout.off_grid();
+        if !off.is_empty() {
+            return Err(format!("cell {} draws off the 5 nm grid: {:?} (a compiler bug)", c.layout.name, off[0]));
+        }
+    }
+    Ok(Design { params: *p, faults: *faults, frame, cap, cells })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn four_and_sixteen_compile_on_grid() {
+        for n in [4, 5, 16] {
+            let d = compile(&ArrayParams { n, ..Default::default() }, &Faults::default()).unwrap();
+            assert_eq!(d.top().layout.name, format!("ccp_array_n{n}"));
+            assert_eq!(d.top().layout.pins.len(), 6 + n);
+        }
+    }
+    #[test]
+    fn netlist_chains_neighbours_and_ties_ends() {
+        let d = compile(&ArrayParams::default(), &Faults::default()).unwrap();
+        let t = d.netlist();
+        assert!(t.contains("X0 VDD VSS UP UPB DN DNB VSS CTRL1 CTRL0 ccp_slice_e"));
+        assert!(t.contains("X3 VDD VSS UP UPB DN DNB CTRL2 VSS CTRL3 ccp_slice_o"));
+        assert!(t.contains("XP VDD LEFT UPB NODE VDD"));
+        assert!(t.contains("XN VSS LEFT UP NODE VSS"));
+        let d5 = compile(&ArrayParams { n: 5, ..Default::default() }, &Faults::default()).unwrap();
+        assert!(d5.netlist().contains("X4 VDD VSS UP UPB DN DNB CTRL3 VDD CTRL4 ccp_slice_e"));
+    }
+    #[test]
+    fn pullup_fault_is_a_quarter_in_the_netlist() {
+        let f = Faults { pullup_quarter: Some(2), ..Default::default() };
+        let d = compile(&ArrayParams::default(), &f).unwrap();
+        let t = d.netlist();
+        assert!(t.contains("ccp_pstack_w450"), "{t}");
+        assert!(t.contains("X2 VDD VSS UP UPB DN DNB CTRL1 CTRL3 CTRL2 ccp_slice_e_f2"));
+    }
+}

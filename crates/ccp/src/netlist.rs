@@ -1,0 +1,47 @@
+//! The netlister: the array's top subcircuit, the harness the benches instance it with, and the whole netlist.
+
+use crate::params::ArrayParams;
+
+/// Top subcircuit: ports VDD VSS UP UPB DN DNB CTRL0..CTRL{N-1}; slice k sees node k-1 on LEFT, k+1 on RIGHT.
+pub fn top(p: &ArrayParams, slice_names: &[String]) -> String {
+    let n = p.n;
+    let name = p.top_name();
+    let ctrl: Vec<String> = (0..n).map(|k| format!("CTRL{k}")).collect();
+    let mut s = format!(
+        "* {name}: cascaded charge-pump array, {n} nodes, inverting thermometer code\n\
+         .subckt {name} VDD VSS UP UPB DN DNB {}\n",
+        ctrl.join(" ")
+    );
+    // the missing neighbours: position -1 is logical 1 of an odd node (0 V); position N is logical 0
+    let right_tie = if n % 2 == 0 { "VSS" } else { "VDD" };
+    for k in 0..n {
+        let left = if k == 0 { "VSS".to_string() } else { ctrl[k - 1].clone() };
+        let right = if k + 1 == n { right_tie.to_string() } else { ctrl[k + 1].clone() };
+        s += &format!("X{k} VDD VSS UP UPB DN DNB {left} {right} {} {}\n", ctrl[k], slice_names[k]);
+    }
+    s += &format!(".ends {name}\n");
+    s
+}
+
+/// The harness the benches include (docs/INTERFACES.md): a transient instance with free nodes starting at
+/// logical zero, and a DC instance with every node held by a source.
+pub fn harness(p: &ArrayParams, cnode_f: f64, vdd: f64) -> String {
+    let n = p.n;
+    let name = p.top_name();
+    let t: Vec<String> = (0..n).map(|k| format!("T{k}")).collect();
+    let d: Vec<String> = (0..n).map(|k| format!("D{k}")).collect();
+    let mut s = format!(
+        "* bench harness for {name}, written by ccpc\n.csparam ccp_n={n}\n.csparam ccp_cnode={cnode_f:.6e}\n\
+         .csparam ccp_vdd={vdd}\n.param ccp_vdd={vdd}\n\
+         XT VDD 0 UPT UPBT DNT DNBT {} {name}\nXD VDD 0 UPD UPBD DND DNBD {} {name}\n",
+        t.join(" "),
+        d.join(" ")
+    );
+    for k in 0..n {
+        s += &format!("VD{k} D{k} 0 0\n");
+    }
+    // logical all-zero: even nodes at 0 V, odd nodes at VDD
+    let ic: Vec<String> = (0..n).map(|k| format!("v(T{k})={}", if k % 2 == 0 { 0.0 } else { vdd })).collect();
+    s += &format!(".ic {}\n", ic.join(" "));
+    s
+}

@@ -1,0 +1,292 @@
+//! Holds every row's worst case against its limit.
+
+use crate::Error;
+use crate::figures::{Sample, Source, Value};
+use crate::measure::{MeasureFile, MeasureSet};
+use crate::spec::{Limit, Row, Spec};
+use std::collections::BTreeSet;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Status {
+    Pass,
+    Fail,
+    /// Gating row not measured, or measured only at some of its corners/views.
+    Unmet,
+    /// Stretch row: printed, gates nothing.
+    Info,
+}
+
+impl Status {
+    pub fn name(self) -> &'static str {
+        match self {
+            Status::Pass => "PASS",
+            Status::Fail => "FAIL",
+            Status::Unmet => "UNMET",
+            Status::Info => "INFO",
+        }
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct RowResult {
+    pub id: String,
+    pub status: Status,
+    /// Worst case as printed, or `not measured`.
+    pub measured: String,
+    /// Which cell/corner/view gave it.
+    pub at: String,
+    /// corner/view pairs (or signoff.txt) the row needs and nobody measured.
+    pub missing: Vec<String>,
+    /// Why the row stands in the unmet list (empty when it passes).
+    pub note: String,
+}
+
+#[derive(Debug, Clone)]
+pub struct Evaluation {
+    /// One per spec row, in the table's order.
+    pub results: Vec<RowResult>,
+}
+
+impl Evaluation {
+    /// Gating rows that fail or are not (fully) measured.
+    pub fn unmet(&self) -> Vec<&RowResult> {
+        self.results.iter().filter(|r| matches!(r.status, Status::Fail | Status::Unmet)).collect()
+    }
+
+    pub fn get(&self, id: &str) -> Option<&RowResult> {
+        self.results.iter().find(|r| r.id == id)
+    }
+
+    /// 0: every measured gating row passes; 1: one fails, or (with `release`) the unmet list holds a row.
+    pub fn exit_code(&self, release: bool) -> i32 {
+        let fails = self.results.iter().any(|r| r.status == Status::Fail);
+        if fails || (release && !self.unmet().is_empty()) { 1 } else { 0 }
+    }
+}
+
+pub fn evaluate(spec: &Spec, set: &MeasureSet) -> Result<Evaluation, Error> {
+    check_conditions(spec, set)?;
+    let results = spec.rows.iter().map(|r| eval_row(r, set)).collect::<Result<Vec<_>, _>>()?;
+    Ok(Evaluation { results })
+}
+
+/// A bench file that states its conditions must state the table's: a run at the wrong temperature or model set
+/// would otherwise pass for the corner its name claims.
+pub fn check_conditions(spec: &Spec, set: &MeasureSet) -> Result<(), Error> {
+    let c = &spec.conditions;
+    for f in set.benches() {
+        let corner = f.corner.as_deref().unwrap_or_default();
+        let Some(temp) = c.temperature.get(corner) else { continue };
+        let file = f.path.display();
+        if let Some(v) = f.get("vdd_V") {
+            if (v - c.vdd).abs() > 1e-9 {
+                return Err(Error::new(file, format!("vdd_V = {v}, the table's vdd is {}", c.vdd), "rerun the bench at the table's supply"));
+            }
+        }
+        if let Some(t) = f.get("temp_C") {
+            if (t - temp).abs() > 1e-9 {
+                return Err(Error::new(file, format!("temp_C = {t}, the table's {corner} temperature is {temp}"), "rerun the bench at the table's temperature"));
+            }
+        }
+        if let Some(m) = f.texts.get("models") {
+            let want = format!("{}:{corner}", c.models);
+            if *m != want {
+                return Err(Error::new(file, format!("models = {m}, the table says {want}"), "rerun the bench with the table's model set and corner"));
+            }
+        }
+    }
+    Ok(())
+}
+
+fn files_for<'a>(row: &Row, set: &'a MeasureSet) -> Vec<&'a MeasureFile> {
+    match row.figure.source {
+        Source::Signoff => set.signoff().collect(),
+        Source::Bench => set
+            .benches()
+            .filter(|f| {
+                f.corner.as_ref().is_some_and(|c| row.corners.contains(c)) && f.view.as_ref().is_some_and(|v| row.views.contains(v))
+            })
+            .collect(),
+    }
+}
+
+fn eval_row(row: &Row, set: &MeasureSet) -> Result<RowResult, Error> {
+    let mut samples = Vec::new();
+    let mut seen = BTreeSet::new();
+    for f in files_for(row, set) {
+        let s = row.figure.compute(f)?;
+        if !s.is_empty() {
+            seen.insert(f.place());
+        }
+        samples.extend(s);
+    }
+    let missing: Vec<String> = match row.figure.source {
+        Source::Bench => row.combos().into_iter().map(|(c, v)| format!("{c}/{v}")).filter(|p| !seen.contains(p)).collect(),
+        Source::Signoff if samples.is_empty() => vec!["signoff.txt".to_string()],
+        Source::Signoff => vec![],
+    };
+    let gates = row.class.gates();
+    if samples.is_empty() {
+        let status = if gates { Status::Unmet } else { Status::Info };
+        let note = format!("not measured: no file gives {} ({})", row.figure.keys, missing.join(", "));
+        return Ok(RowResult { id: row.id.clone(), status, measured: "not measured".into(), at: "-".into(), missing, note });
+    }
+    let (ok, measured, at) = judge(row.limit, &samples);
+    let (status, note) = if !gates {
+        (Status::Info, String::new())
+    } else if !ok {
+        (Status::Fail, format!("fails: {measured} at {at}, limit {}", row.limit_text()))
+    } else if !missing.is_empty() {
+        (Status::Unmet, format!("measured only in part: no {} at {}", row.figure.keys, missing.join(", ")))
+    } else {
+        (Status::Pass, String::new())
+    };
+    Ok(RowResult { id: row.id.clone(), status, measured, at, missing, note })
+}
+
+fn num(s: &Sample) -> f64 {
+    match s.value {
+        Value::Num(v) => v,
+        // Spec loading pairs every limit with a figure of its kind.
+        _ => unreachable!("a {:?} sample under a numeric limit", s.value),
+    }
+}
+
+fn lowest(s: &[Sample]) -> &Sample {
+    s.iter().min_by(|a, b| num(a).total_cmp(&num(b))).unwrap()
+}
+
+fn highest(s: &[Sample]) -> &Sample {
+    s.iter().max_by(|a, b| num(a).total_cmp(&num(b))).unwrap()
+}
+
+fn at_most(s: &[Sample], b: f64) -> (bool, String, String) {
+    let w = highest(s);
+    (num(w) <= b, fmt_num(num(w)), w.at.clone())
+}
+
+/// (passes, worst case as text, where). Worst = lowest for a min, highest for a max, both for a window.
+pub fn judge(limit: Limit, s: &[Sample]) -> (bool, String, String) {
+    match limit {
+        Limit::Min(a) => {
+            let w = lowest(s);
+            (num(w) >= a, fmt_num(num(w)), w.at.clone())
+        }
+        Limit::Max(b) => at_most(s, b),
+        Limit::CountMax(n) => at_most(s, n as f64),
+        Limit::Window(a, b) => {
+            let (lo, hi) = (lowest(s), highest(s));
+            let (lo_ok, hi_ok) = (num(lo) >= a, num(hi) <= b);
+            let at = match (lo_ok, hi_ok) {
+                (false, true) => lo.at.clone(),
+                (true, false) => hi.at.clone(),
+                _ => format!("min {}; max {}", lo.at, hi.at),
+            };
+            (lo_ok && hi_ok, format!("{} .. {}", fmt_num(num(lo)), fmt_num(num(hi))), at)
+        }
+        Limit::None => {
+            let (lo, hi) = (lowest(s), highest(s));
+            (true, format!("{} .. {}", fmt_num(num(lo)), fmt_num(num(hi))), format!("min {}; max {}", lo.at, hi.at))
+        }
+        Limit::Covers(a, b) => {
+            let span = |x: &Sample| match x.value {
+                Value::Range(l, h) => (l, h),
+                _ => unreachable!("a {:?} sample under covers", x.value),
+            };
+            // Worst corner: the highest low end and the lowest high end.
+            let lo = s.iter().max_by(|x, y| span(x).0.total_cmp(&span(y).0)).unwrap();
+            let hi = s.iter().min_by(|x, y| span(x).1.total_cmp(&span(y).1)).unwrap();
+            let (l, h) = (span(lo).0, span(hi).1);
+            (l <= a && h >= b, format!("{} .. {}", fmt_num(l), fmt_num(h)), format!("low end {}; high end {}", lo.at, hi.at))
+        }
+        Limit::Match => {
+            let bad: Vec<&Sample> = s.iter().filter(|x| x.value == Value::Ok(false)).collect();
+            match bad.as_slice() {
+                [] => (true, "match".into(), format!("{} checks", s.len())),
+                [one] => (false, "no match".into(), one.at.clone()),
+                [first, rest @ ..] => (false, "no match".into(), format!("{} (and {} more)", first.at, rest.len())),
+            }
+        }
+    }
+}
+
+/// Six significant digits, trailing zeros dropped: 2.99 stays 2.99 beside a limit of 3, 0.0201 beside 0.02.
+pub fn fmt_num(v: f64) -> String {
+    if !v.is_finite() {
+        return if v > 0.0 { "inf".into() } else { "-inf".into() };
+    }
+    if v == 0.0 {
+        return "0".into();
+    }
+    let decimals = (5 - v.abs().log10().floor() as i32).clamp(0, 12) as usize;
+    let s = format!("{v:.decimals$}");
+    if s.contains('.') { s.trim_end_matches('0').trim_end_matches('.').to_string() } else { s }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn n(v: f64, at: &str) -> Sample {
+        Sample { value: Value::Num(v), at: at.into() }
+    }
+
+    #[test]
+    fn min_limit_each_side() {
+        assert!(!judge(Limit::Min(3.0), &[n(5.0, "a"), n(2.99, "b")]).0);
+        assert_eq!(judge(Limit::Min(3.0), &[n(5.0, "a"), n(2.99, "b")]).2, "b");
+        assert!(judge(Limit::Min(3.0), &[n(5.0, "a"), n(3.00, "b")]).0);
+    }
+
+    #[test]
+    fn max_limit_each_side() {
+        assert!(!judge(Limit::Max(25.0), &[n(25.01, "a"), n(1.0, "b")]).0);
+        assert!(judge(Limit::Max(25.0), &[n(25.0, "a"), n(1.0, "b")]).0);
+        assert!(!judge(Limit::Max(30.0), &[n(30.01, "a")]).0);
+        assert!(judge(Limit::Max(30.0), &[n(29.99, "a")]).0);
+    }
+
+    #[test]
+    fn window_both_sides_and_where() {
+        let w = Limit::Window(3.0, 25.0);
+        let r = judge(w, &[n(2.99, "lo"), n(10.0, "mid")]);
+        assert_eq!((r.0, r.2.as_str()), (false, "lo"));
+        let r = judge(w, &[n(25.01, "hi"), n(10.0, "mid")]);
+        assert_eq!((r.0, r.2.as_str()), (false, "hi"));
+        assert!(judge(w, &[n(3.0, "lo"), n(25.0, "hi")]).0);
+    }
+
+    #[test]
+    fn count_each_side() {
+        assert!(!judge(Limit::CountMax(0), &[n(1.0, "a")]).0);
+        assert!(judge(Limit::CountMax(0), &[n(0.0, "a")]).0);
+    }
+
+    #[test]
+    fn covers_each_side() {
+        let r = |l, h| Sample { value: Value::Range(l, h), at: format!("{l}-{h}") };
+        let c = Limit::Covers(64.0, 128.0);
+        assert!(judge(c, &[r(60.0, 130.0), r(64.0, 128.0)]).0);
+        assert!(!judge(c, &[r(60.0, 130.0), r(64.01, 140.0)]).0);
+        assert!(!judge(c, &[r(60.0, 127.99), r(50.0, 140.0)]).0);
+    }
+
+    #[test]
+    fn match_each_side() {
+        let m = |b| Sample { value: Value::Ok(b), at: format!("{b}") };
+        assert!(judge(Limit::Match, &[m(true), m(true)]).0);
+        let r = judge(Limit::Match, &[m(true), m(false)]);
+        assert_eq!((r.0, r.2.as_str()), (false, "false"));
+    }
+
+    #[test]
+    fn numbers_print_beside_their_limits() {
+        assert_eq!(fmt_num(2.99), "2.99");
+        assert_eq!(fmt_num(3.0), "3");
+        assert_eq!(fmt_num(30.009999999999), "30.01");
+        assert_eq!(fmt_num(0.0201), "0.0201");
+        assert_eq!(fmt_num(-40.0), "-40");
+        assert_eq!(fmt_num(123456.0), "123456");
+        assert_eq!(fmt_num(f64::INFINITY), "inf");
+    }
+}

@@ -1,0 +1,82 @@
+//! speccheck: holds the measurements against spec/spec.toml, prints the table and the unmet list.
+//! Exit 0: every measured gating row passes; 1: one fails (or, with --release, the unmet list holds a row);
+//! 2: the inputs are broken (one line naming the file, the value and the fix).
+
+use spec::Error;
+use spec::{cases, check, measure::MeasureSet, report, spec::Spec};
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+const USAGE: &str = "usage: speccheck --spec spec/spec.toml --measure DIR [--measure DIR ...] [--report FILE] [--release]\n\
+                     \x20      speccheck --spec spec/spec.toml --write-cases tests/cases/gates";
+
+#[derive(Default)]
+struct Args {
+    spec: Option<PathBuf>,
+    measure: Vec<PathBuf>,
+    report: Option<PathBuf>,
+    release: bool,
+    write_cases: Option<PathBuf>,
+}
+
+fn usage_error(what: String) -> Error {
+    Error::new("speccheck", what, USAGE.replace('\n', " or "))
+}
+
+fn parse_args(mut it: impl Iterator<Item = String>) -> Result<Args, Error> {
+    let mut a = Args::default();
+    while let Some(arg) = it.next() {
+        let mut value = |flag: &str| it.next().map(PathBuf::from).ok_or_else(|| usage_error(format!("{flag} needs a value")));
+        match arg.as_str() {
+            "--spec" => a.spec = Some(value("--spec")?),
+            "--measure" => a.measure.push(value("--measure")?),
+            "--report" => a.report = Some(value("--report")?),
+            "--write-cases" => a.write_cases = Some(value("--write-cases")?),
+            "--release" => a.release = true,
+            "-h" | "--help" => {
+                println!("{USAGE}");
+                std::process::exit(0);
+            }
+            other => return Err(usage_error(format!("unknown argument '{other}'"))),
+        }
+    }
+    if a.spec.is_none() {
+        return Err(usage_error("--spec is missing".into()));
+    }
+    if a.measure.is_empty() == a.write_cases.is_none() {
+        return Err(usage_error("give --measure DIR, or --write-cases DIR".into()));
+    }
+    Ok(a)
+}
+
+fn run() -> Result<i32, Error> {
+    let a = parse_args(std::env::args().skip(1))?;
+    let spec = Spec::load(a.spec.as_ref().unwrap())?;
+    if let Some(dir) = &a.write_cases {
+        let n = cases::write_cases(&spec, dir)?;
+        println!("speccheck: wrote {n} gate cases and {} under {}", cases::BASE, dir.display());
+        return Ok(0);
+    }
+    let set = MeasureSet::load_dirs(&a.measure)?;
+    let ev = check::evaluate(&spec, &set)?;
+    print!("{}", report::text(&spec, &ev));
+    if let Some(p) = &a.report {
+        std::fs::write(p, report::markdown(&spec, &ev))
+            .map_err(|e| Error::new(p.display(), format!("cannot write the report ({e})"), "give --report a writable path"))?;
+    }
+    let code = ev.exit_code(a.release);
+    if a.release && !ev.unmet().is_empty() {
+        println!("\nno release: the unmet list holds {} row(s)", ev.unmet().len());
+    }
+    Ok(code)
+}
+
+fn main() -> ExitCode {
+    match run() {
+        Ok(code) => ExitCode::from(code as u8),
+        Err(e) => {
+            eprintln!("{e}");
+            ExitCode::from(2)
+        }
+    }
+}

@@ -1,0 +1,43 @@
+# Magic extraction of one GDS top cell, flattened first (hierarchical C extraction gave a negative capacitor).
+# env: GDS (absolute path), TOP (cell name), OUT (SPICE file to write), MODE (lvs: devices only | pex: R and C)
+# Run in a folder of your own (extract do local keeps .ext files out of the kit's folders).
+set gds $::env(GDS)
+set top $::env(TOP)
+set out $::env(OUT)
+set mode $::env(MODE)
+gds read $gds
+load $top
+select top cell
+expand
+# flatten into a fresh cell, drop the hierarchy, and give the flat cell the top's name
+flatten ${top}_flat
+load ${top}_flat
+cellname delete $top
+cellname rename ${top}_flat $top
+load $top
+select top cell
+extract do local
+if {$mode eq "pex"} {
+    extract do capacitance
+    extract do coupling
+    extract do resistance
+    extract all
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice rthresh 0
+    ext2spice extresist on
+} else {
+    extract no capacitance
+    extract no coupling
+    extract no resistance
+    extract all
+    ext2spice lvs
+}
+ext2spice subcircuit top on
+ext2spice -o $out
+puts "magic_ext: $top ($mode) -> $out"
+quit -noprompt

@@ -1,0 +1,71 @@
+# cp_gain: charge-pump gain of the CCP array
+
+This bench measures the pump current of each cell and the effective charge-pump current Icp of the whole
+array as the thermometer code is swept up and back down. It follows the procedure of thesis Figure 4.9
+(../shared/seeds/000_50ceec7e00fdd013.txt lines 2678-2690). It also gives the UP/DN current mismatch that the
+thesis discusses at lines 2690-2710 of the same file.
+
+## How
+
+`bench/run_bench.sh cp_gain CORNER TEMP DUT HARNESS RUNDIR OUTFILE` writes `RUNDIR/setup.spice` and copies
+`cp_gain.spice` into RUNDIR. It then runs `ngspice -b` there and collects the `RESULT` lines into OUTFILE as
+`key value` lines.
+
+`setup.spice` holds the following:
+- the one `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER`;
+- `.temp`;
+- the DUT and harness includes;
+- a small `.control` block that sets `bench_models` (the model-set name that the deck prints).
+
+Each run loads the models once, in one ngspice process, with `num_threads=1`. The deck takes N, C_nom and VDD
+from the harness's `ccp_n`, `ccp_cnode` and `ccp_vdd`. The logical level is l_k = v_k for even k and
+VDD - v_k for odd k, with sign s_k = +1 for even k and -1 for odd k (docs/INTERFACES.md).
+
+1. **DC, on instance XD.** For each k:
+   - node k is held at VDD/2;
+   - nodes j<k are held at logical 1 and nodes j>k at logical 0;
+   - UP is asserted, then DN, and `op` runs for each.
+
+   The sources are changed with `alter` and the models are not reloaded. The DC current is
+   s_k * i(VDk) (the current the cell pushes into node k). For DN the deck reports its negative, so a pump
+   that works the right way round reads positive.
+2. **Transient, on instance XT.** The run starts from the harness `.ic` (logical all-zero). UP is held until
+   every node is at logical 1, then DN is held until every node is back at 0.
+   - Each hold lasts 2 (N+3) C_nom VDD / 5 uA. This is a count, not adaptive. `tran` has a 0.2 ns maximum step.
+   - If any node is short of 0.9 VDD (logical) at the end of the UP hold, or above 0.1 VDD at the end of the
+     DN hold, the deck prints an `ERROR` line and writes every transient key as `nan`. The runner then fails.
+   - For each node, the deck takes the VDD/2 crossing of l_k and C_nom * dl_k/dt at that crossing (`deriv`).
+   - ieff(t) = C_nom * sum_k s_k dv_k/dt. Its average, minimum and maximum are taken over two windows:
+     - UP: from node 0's crossing to node N-1's crossing;
+     - DN: from node N-1's crossing to node 0's crossing.
+
+   The window edges include the end effects that the thesis leaves out.
+
+`set bench_debug` (in setup.spice) makes the deck also write `ieff_up.txt` for a plot.
+
+## Keys (currents in uA, logical sense, positive when the pump works)
+
+| key | meaning |
+|---|---|
+| `models`, `temp_C`, `vdd_V`, `cnode_fF` | model set (`combined/sky130.lib.spice:<corner>`), temperature, supply, C_nom |
+| `dc_iup_uA_<k>`, `dc_idn_uA_<k>` | DC pump current into node k held at VDD/2, neighbours at their code values |
+| `tr_tup_ns_<k>`, `tr_tdn_ns_<k>` | time node k crosses VDD/2 during the UP hold / DN hold |
+| `tr_iup_uA_<k>`, `tr_idn_uA_<k>` | C_nom * logical slope of node k at that crossing |
+| `ieff_up_mean_uA`, `ieff_up_min_uA`, `ieff_up_max_uA` | effective array current over the UP window |
+| `ieff_dn_mean_uA`, `ieff_dn_min_uA`, `ieff_dn_max_uA` | the same over the DN window |
+
+## Reading it
+
+The transient per-cell current is normally a few per cent below the DC one, for two reasons:
+- When node k crosses VDD/2, its upstream neighbour is still on its way to its rail, so that neighbour's switch
+  is not yet fully on. The DC case holds the neighbour at the rail.
+- C_nom leaves out the junction and gate capacitance on the node.
+
+The end cells (k = 0 for UP, k = N-1 for DN) have a tied-off neighbour, so their DC and transient figures agree
+to within about 1 %.
+
+An even cell's UP pump is a P stack and an odd cell's UP pump is an N stack, so dc_iup alternates between two
+values. dc_idn_uA_k of an even cell equals dc_iup_uA_k of an odd cell. That is the symmetry behind the thesis
+remark on matched UP/DN extremes (lines 2690-2710).
+
+A sign flip (UP/DN swapped) makes the DC keys negative.

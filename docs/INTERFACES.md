@@ -1,0 +1,43 @@
+# Interfaces between the kit's steps (compiler -> bench -> checker)
+
+## The array (written by the Rust compiler `ccpc`, crate crates/ccp)
+Top subcircuit `ccp_array_n{N}` (N = 4..16), ports in this order:
+`VDD VSS UP UPB DN DNB CTRL0 CTRL1 ... CTRL{N-1}`
+
+Cell k (k = 0..N-1) drives node CTRLk, which carries its own MiM capacitor
+`sky130_fd_pr__cap_mim_m3_1` (first terminal = capm top plate = VSS, second = met3 bottom plate = CTRLk).
+Inverting thermometer code (thesis ../shared/seeds/000_50ceec7e00fdd013.txt line 2553): logical level of node k is
+l_k = v_k for even k and l_k = VDD - v_k for odd k. Sign s_k = +1 (even), -1 (odd).
+UP drives logical ones from left to right (code rises, VCO speeds up); DN drives logical zeros from right to left.
+
+Each cell = one P stack + one N stack, each stack = rail - switch (L 0.35, gate = a neighbour node) - enable (long L,
+gate = UP/UPB/DN/DNB) - CTRLk:
+- even k: P stack = UP pump (enable gate UPB, switch gate CTRL{k-1}); N stack = DN pump (enable DN, switch CTRL{k+1})
+- odd k:  N stack = UP pump (enable gate UP, switch gate CTRL{k-1});  P stack = DN pump (enable DNB, switch CTRL{k+1})
+- the missing neighbours at the ends are tied off: CTRL{-1} -> VSS (logical 1 of an odd position);
+  CTRL{N} -> VSS if N is even, VDD if N is odd (logical 0).
+
+## Bench harness (written by `ccpc`, file `<build>/ccp_array_n{N}.harness.spice`)
+```
+.csparam ccp_n=4
+.csparam ccp_cnode=<farad>        $ nominal MiM capacitance of one node
+.csparam ccp_vdd=1.2
+XT VDD 0 UPT UPBT DNT DNBT T0 T1 T2 T3 ccp_array_n4       $ transient instance (free nodes)
+XD VDD 0 UPD UPBD DND DNBD D0 D1 D2 D3 ccp_array_n4       $ DC instance, every node forced
+VD0 D0 0 0
+... VD{N-1}
+.ic v(T0)=0 v(T1)=1.2 v(T2)=0 v(T3)=1.2                  $ logical all-zero
+```
+
+## Measurements: `key value` lines, one file per run
+Benches print `RESULT <key> <value>` on stdout; the runner collects them into
+`build/measure/<bench>_<corner>_<view>.txt` (view = pre | post; fault runs use their own build folder).
+cp_gain keys (currents in uA, logical sense, positive when the pump works the right way round):
+- `cnode_fF`, `vdd_V`, `temp_C`, `models` (model set, e.g. combined/sky130.lib.spice:tt)
+- `dc_iup_uA_<k>`, `dc_idn_uA_<k>`: DC bench, node k held at VDD/2, neighbours at their code values
+- `tr_iup_uA_<k>`, `tr_idn_uA_<k>`: transient, C_nom * logical slope when node k crosses VDD/2
+- `tr_tup_ns_<k>`, `tr_tdn_ns_<k>`: time node k crosses VDD/2 during UP hold / DN hold
+- `ieff_up_mean_uA`, `ieff_up_min_uA`, `ieff_up_max_uA` (same for dn): effective current C*sum_k s_k dv_k/dt over
+  the window from node 0 crossing to node N-1 crossing (thesis Figure 4.9 procedure)
+Sign-off writes `build/measure/signoff.txt`: `drc_magic_errors`, `drc_klayout_errors`, `lvs_match` (1/0),
+`lvs_property_errors`, `lvs_pin_errors`.
