@@ -122,6 +122,21 @@ while k < n
   destroy $opp
   echo RESULT dc_iup_uA_$ks $&iup
   echo RESULT dc_idn_uA_$ks $&idn
+  * node capacitance by an AC probe at the same bias, pumps idle: C_k = -Im(I)/omega. It takes in the MiM, the
+  * junctions and, post-layout, the extracted wiring; the open-capacitor fault shows here as a tiny C_k.
+  alter vupd dc = 0
+  alter vupbd dc = $vdd_s
+  alter vdnd dc = 0
+  alter vdnbd dc = $vdd_s
+  alter @vd{$ks}[acmag] = 1
+  ac lin 1 1e6 1e6
+  set acp = $curplot
+  setplot $scratch
+  let cn{$ks} = -imag({$acp}.vd{$ks}#branch)/(2*pi*1e6)
+  destroy $acp
+  alter @vd{$ks}[acmag] = 0
+  let cnff = 1e15*cn{$ks}
+  echo RESULT cnode_fF_$ks $&cnff
   let k = k + 1
 end
 * XD idle during the transient
@@ -155,7 +170,8 @@ while k < $n_s
   let s = 1 - 2*(k - 2*floor(k/2))
   let l{$ks} = (1 - s)/2*$vdd_s + s*v(t{$ks})
   let d{$ks} = s*deriv(v(t{$ks}))
-  let dsum = dsum + d{$ks}
+  * node charge rate with the node's own measured capacitance
+  let dsum = dsum + {$scratch}.cn{$ks}*d{$ks}
   * every node must reach logical 1 by the end of the UP hold and logical 0 by the end of the DN hold,
   * else the crossings below belong to a sweep that never completed
   meas tran lupend find l{$ks} at=$tup_end_s
@@ -188,34 +204,42 @@ while k < $n_s
   let tdn{$ks} = tdn
   if tup > 0
     meas tran dup find d{$ks} at=$&tup
-    let iup = 1e6*$c_s*dup
+    let iup = 1e6*{$scratch}.cn{$ks}*dup
+    let sup = 1e-6*dup
     let tupns = 1e9*tup
     echo RESULT tr_tup_ns_$ks $&tupns
+    echo RESULT tr_slope_up_Vus_$ks $&sup
     echo RESULT tr_iup_uA_$ks $&iup
   else
     echo RESULT tr_tup_ns_$ks nan
+    echo RESULT tr_slope_up_Vus_$ks nan
     echo RESULT tr_iup_uA_$ks nan
   end
   if tdn > 0
     meas tran ddn find d{$ks} at=$&tdn
-    let idn = -1e6*$c_s*ddn
+    let idn = -1e6*{$scratch}.cn{$ks}*ddn
+    let sdn = -1e-6*ddn
     let tdnns = 1e9*tdn
     echo RESULT tr_tdn_ns_$ks $&tdnns
+    echo RESULT tr_slope_dn_Vus_$ks $&sdn
     echo RESULT tr_idn_uA_$ks $&idn
   else
     echo RESULT tr_tdn_ns_$ks nan
+    echo RESULT tr_slope_dn_Vus_$ks nan
     echo RESULT tr_idn_uA_$ks nan
   end
   let k = k + 1
 end
 
-* effective current of the whole array, logical sense: C_nom * sum_k s_k dv_k/dt
-let ieffup = 1e6*$c_s*dsum
+* effective current of the whole array, logical sense: sum_k C_k s_k dv_k/dt
+let ieffup = 1e6*dsum
 let ieffdn = -ieffup
-let nl = $n_s - 1
+* windows leave the end cells out, as the thesis does ("neglecting end-effects", 000_50ceec7e00fdd013.txt
+* line 2680): from node 1's crossing to node N-2's
+let nl = $n_s - 2
 set nl_s = "$&nl"
-* UP window: node 0 crossing to node N-1 crossing (left to right)
-let ta = tup0
+* UP window: left to right
+let ta = tup1
 let tb = tup{$nl_s}
 if ta > 0 & tb > ta
   meas tran ieff_up_mean avg ieffup from=$&ta to=$&tb
@@ -229,9 +253,9 @@ else
   echo RESULT ieff_up_min_uA nan
   echo RESULT ieff_up_max_uA nan
 end
-* DN window: node N-1 crossing to node 0 crossing (right to left)
+* DN window: right to left
 let ta = tdn{$nl_s}
-let tb = tdn0
+let tb = tdn1
 if ta > 0 & tb > ta
   meas tran ieff_dn_mean avg ieffdn from=$&ta to=$&tb
   meas tran ieff_dn_min min ieffdn from=$&ta to=$&tb

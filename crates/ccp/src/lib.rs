@@ -76,8 +76,7 @@ pub fn compile(p: &ArrayParams, faults: &Faults) -> Result<Design, String> {
     };
     add(nstack.draw(), nstack.spice(), &mut cells);
     add(pstack.draw(), pstack.spice(), &mut cells);
-    add(cap.draw(), cap.spice(), &mut cells);
-    let mut slice_names = Vec::new();
+        let mut slice_names = Vec::new();
     for k in 0..p.n {
         let mut s = Slice {
             odd: k % 2 == 1,
@@ -88,6 +87,9 @@ pub fn compile(p: &ArrayParams, faults: &Faults) -> Result<Design, String> {
             faults: SliceFaults { open_cap: faults.open_cap == Some(k) },
             variant: None,
         };
+        if k == 0 {
+            add(cap.draw(s.cap_inset()), cap.spice(), &mut cells);
+        }
         if faults.pullup_quarter == Some(k) {
             // a quarter of the pull-up's width, rounded to the grid; still a legal device (W >= 0.42 um)
             let w = um_to_nm(pstack.w as f64 / 4000.0);

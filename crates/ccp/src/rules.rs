@@ -32,6 +32,7 @@ pub const CAPM_OTHER_MET3_SP: i32 = 1340; // capm.11: capm to unrelated metal3
 pub const CAPM_VIA2_SP: i32 = 100; // capm.8
 pub const CAPM_VIA3_MARGIN: i32 = 1000; // capm.4 (0.14): vias well inside the top plate
 pub const CAPM_VIA3_PITCH: i32 = 2000;
+pub const MET4_STRAP: i32 = 400; // via3 + 0.1 each side (m4.3 asks 0.065)
 pub const CAPM_SP: i32 = 840; // capm.2a
 pub const MIN_W_NM: i32 = 420; // device W >= 0.42 um (KIT-NOTES: W/nf >= 0.42)
 pub const MIN_L_LVT_NM: i32 = 350; // pfet_01v8_lvt needs L >= 0.35 um

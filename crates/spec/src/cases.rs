@@ -77,13 +77,18 @@ fn cp_gain(spec: &Spec, corner: &str, view: &str) -> Kv {
     let mut kv = header(spec, corner);
     kv.set("cnode_fF", 206.0);
     for k in 0..N_CELLS {
-        let (up, dn) = ((12.0 + 0.25 * k as f64) * scale, (11.5 + 0.25 * k as f64) * scale);
+        let (up, dn) = ((8.0 + 0.25 * k as f64) * scale, (7.7 + 0.25 * k as f64) * scale);
         kv.set(&format!("dc_iup_uA_{k}"), up);
         kv.set(&format!("dc_idn_uA_{k}"), dn);
         kv.set(&format!("tr_iup_uA_{k}"), up * 1.02);
         kv.set(&format!("tr_idn_uA_{k}"), dn * 0.98);
         kv.set(&format!("tr_tup_ns_{k}"), (20.0 + 15.0 * k as f64) / scale);
         kv.set(&format!("tr_tdn_ns_{k}"), (20.0 + 15.0 * (N_CELLS - 1 - k) as f64) / scale);
+        // node capacitance and the slopes it gives (uA / fF x 1000 = V/us)
+        let c = 210.0;
+        kv.set(&format!("cnode_fF_{k}"), c);
+        kv.set(&format!("tr_slope_up_Vus_{k}"), up * 1.02 / c * 1000.0);
+        kv.set(&format!("tr_slope_dn_Vus_{k}"), dn * 0.98 / c * 1000.0);
     }
     for (dir, mean) in [("up", 12.4), ("dn", 11.9)] {
         kv.set(&format!("ieff_{dir}_mean_uA"), mean * scale);
@@ -114,6 +119,7 @@ pub fn base(spec: &Spec) -> Vec<CaseFile> {
         }
     }
     out.push(signoff().file(SIGNOFF.into()));
+    out.sort_by(|a, b| a.name.cmp(&b.name));
     out
 }
 
@@ -196,11 +202,14 @@ fn plant_value(spec: &Spec, figure: &str, kv: &mut Kv, v: f64) {
             let dc = kv.get(&format!("dc_iup_uA_{K}"));
             kv.set(&format!("tr_iup_uA_{K}"), dc * (1.0 + v / 100.0));
         }
+        "cnode" => kv.set(&format!("cnode_fF_{K}"), v),
+        "slope" => kv.set(&format!("tr_slope_up_Vus_{K}"), v),
         key => kv.set(key, v), // a figure that is its own key
     }
 }
 
-fn case(row: &Row, what: &str, fails: bool, files: Vec<CaseFile>) -> Case {
+fn case(row: &Row, what: &str, fails: bool, mut files: Vec<CaseFile>) -> Case {
+    files.sort_by(|a, b| a.name.cmp(&b.name)); // as read back from the folder
     let name = format!("{}-{what}-{}", row.id, if fails { "fail" } else { "pass" });
     Case { name, row: row.id.clone(), fails, files }
 }
@@ -291,8 +300,8 @@ fn row_cases(spec: &Spec, row: &Row) -> Result<Vec<Case>, Error> {
                 }
             }
         }
-        ("dc_iup" | "dc_idn" | "updn_mismatch" | "handoff_variation" | "xcheck", limit) => {
-            let raw = matches!(fig, "dc_iup" | "dc_idn");
+        ("dc_iup" | "dc_idn" | "cnode" | "slope" | "updn_mismatch" | "handoff_variation" | "xcheck", limit) => {
+            let raw = matches!(fig, "dc_iup" | "dc_idn" | "cnode" | "slope");
             for (side, past, inside) in sides(limit, raw) {
                 let (c, v) = target(row, side);
                 for (fails, x) in [(true, past), (false, inside)] {

@@ -78,21 +78,21 @@ pub fn check_conditions(spec: &Spec, set: &MeasureSet) -> Result<(), Error> {
         let corner = f.corner.as_deref().unwrap_or_default();
         let Some(temp) = c.temperature.get(corner) else { continue };
         let file = f.path.display();
-        if let Some(v) = f.get("vdd_V") {
-            if (v - c.vdd).abs() > 1e-9 {
-                return Err(Error::new(file, format!("vdd_V = {v}, the table's vdd is {}", c.vdd), "rerun the bench at the table's supply"));
-            }
+        if let Some(v) = f.get("vdd_V")
+            && (v - c.vdd).abs() > 1e-9
+        {
+            return Err(Error::new(file, format!("vdd_V = {v}, the table's vdd is {}", c.vdd), "rerun the bench at the table's supply"));
         }
-        if let Some(t) = f.get("temp_C") {
-            if (t - temp).abs() > 1e-9 {
-                return Err(Error::new(file, format!("temp_C = {t}, the table's {corner} temperature is {temp}"), "rerun the bench at the table's temperature"));
-            }
+        if let Some(t) = f.get("temp_C")
+            && (t - temp).abs() > 1e-9
+        {
+            return Err(Error::new(file, format!("temp_C = {t}, the table's {corner} temperature is {temp}"), "rerun the bench at the table's temperature"));
         }
-        if let Some(m) = f.texts.get("models") {
-            let want = format!("{}:{corner}", c.models);
-            if *m != want {
-                return Err(Error::new(file, format!("models = {m}, the table says {want}"), "rerun the bench with the table's model set and corner"));
-            }
+        let want = format!("{}:{corner}", c.models);
+        if let Some(m) = f.texts.get("models")
+            && *m != want
+        {
+            return Err(Error::new(file, format!("models = {m}, the table says {want}"), "rerun the bench with the table's model set and corner"));
         }
     }
     Ok(())

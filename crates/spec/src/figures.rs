@@ -90,6 +90,8 @@ pub static FIGURES: &[FigureDef] = &[
     // CCP array, cp_gain bench
     FigureDef { name: "dc_iup", source: Source::Bench, kind: Kind::Value, keys: "dc_iup_uA_<k>", compute: |f| per_cell(f, "dc_iup_uA_", "up") },
     FigureDef { name: "dc_idn", source: Source::Bench, kind: Kind::Value, keys: "dc_idn_uA_<k>", compute: |f| per_cell(f, "dc_idn_uA_", "dn") },
+    FigureDef { name: "cnode", source: Source::Bench, kind: Kind::Value, keys: "cnode_fF_<k>", compute: |f| per_cell(f, "cnode_fF_", "node") },
+    FigureDef { name: "slope", source: Source::Bench, kind: Kind::Value, keys: "tr_slope_{up,dn}_Vus_<k>", compute: slope },
     FigureDef { name: "updn_mismatch", source: Source::Bench, kind: Kind::Value, keys: "dc_iup_uA_<k>, dc_idn_uA_<k>", compute: updn_mismatch },
     FigureDef { name: "handoff_variation", source: Source::Bench, kind: Kind::Value, keys: "ieff_{up,dn}_{min,max}_uA", compute: handoff_variation },
     FigureDef { name: "xcheck", source: Source::Bench, kind: Kind::Value, keys: "tr_i{up,dn}_uA_<k>, dc_i{up,dn}_uA_<k>", compute: xcheck },
@@ -123,8 +125,10 @@ fn per_cell(f: &MeasureFile, prefix: &str, dir: &str) -> Result<Vec<Sample>, Err
     Ok(v.iter().enumerate().map(|(k, &x)| Sample { value: Value::Num(x), at: format!("{} cell {k} {dir}", f.place()) }).collect())
 }
 
+type Lists = (Vec<f64>, Vec<f64>);
+
 /// Both lists or neither; lists of unequal length are a broken run.
-fn pair(f: &MeasureFile, a: &str, b: &str) -> Result<Option<(Vec<f64>, Vec<f64>)>, Error> {
+fn pair(f: &MeasureFile, a: &str, b: &str) -> Result<Option<Lists>, Error> {
     match (f.cells(a)?, f.cells(b)?) {
         (Some(x), Some(y)) if x.len() == y.len() => Ok(Some((x, y))),
         (Some(x), Some(y)) => Err(Error::new(
@@ -141,6 +145,13 @@ fn pair(f: &MeasureFile, a: &str, b: &str) -> Result<Option<(Vec<f64>, Vec<f64>)
 pub fn mismatch_pct(iup: f64, idn: f64) -> f64 {
     let (a, b) = (iup.max(0.0), idn.max(0.0));
     if a + b == 0.0 { 200.0 } else { (a - b).abs() / ((a + b) / 2.0) * 100.0 }
+}
+
+/// Logical node slope at the mid-rail crossing, both directions, in V/us.
+fn slope(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
+    let mut out = per_cell(f, "tr_slope_up_Vus_", "up")?;
+    out.extend(per_cell(f, "tr_slope_dn_Vus_", "dn")?);
+    Ok(out)
 }
 
 fn updn_mismatch(f: &MeasureFile) -> Result<Vec<Sample>, Error> {

@@ -12,6 +12,7 @@ pub mod makefile;
 pub mod measure;
 pub mod report;
 pub mod spec;
+pub mod table;
 
 use std::fmt;
 

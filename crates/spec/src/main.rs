@@ -3,11 +3,11 @@
 //! 2: the inputs are broken (one line naming the file, the value and the fix).
 
 use spec::Error;
-use spec::{cases, check, measure::MeasureSet, report, spec::Spec};
+use spec::{cases, check, measure::MeasureSet, report, spec::Spec, table};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: speccheck --spec spec/spec.toml --measure DIR [--measure DIR ...] [--report FILE] [--release]\n\
+const USAGE: &str = "usage: speccheck --spec spec/spec.toml --measure DIR [--measure DIR ...] [--report FILE] [--release] [--figures]\n\
                      \x20      speccheck --spec spec/spec.toml --write-cases tests/cases/gates";
 
 #[derive(Default)]
@@ -16,6 +16,7 @@ struct Args {
     measure: Vec<PathBuf>,
     report: Option<PathBuf>,
     release: bool,
+    figures: bool,
     write_cases: Option<PathBuf>,
 }
 
@@ -33,6 +34,7 @@ fn parse_args(mut it: impl Iterator<Item = String>) -> Result<Args, Error> {
             "--report" => a.report = Some(value("--report")?),
             "--write-cases" => a.write_cases = Some(value("--write-cases")?),
             "--release" => a.release = true,
+            "--figures" => a.figures = true,
             "-h" | "--help" => {
                 println!("{USAGE}");
                 std::process::exit(0);
@@ -58,6 +60,10 @@ fn run() -> Result<i32, Error> {
         return Ok(0);
     }
     let set = MeasureSet::load_dirs(&a.measure)?;
+    if a.figures {
+        print!("{}", table::text(&set));
+        return Ok(0);
+    }
     let ev = check::evaluate(&spec, &set)?;
     print!("{}", report::text(&spec, &ev));
     if let Some(p) = &a.report {

@@ -30,22 +30,28 @@ impl Cap {
         let s = self.side as f64 / 1000.0 + 0.15;
         2.0e-15 * s * s
     }
-    pub fn draw(&self) -> Cell {
+    /// x (local) of the two via3 columns that tie the top plate to its met4 straps, `inset` from either side.
+    pub fn via_columns(&self, inset: i32) -> [i32; 2] {
+        [inset, self.side - inset]
+    }
+    /// Draws the capm, the plate and two columns of via3 on the top plate at `inset` from the sides, each under a
+    /// met4 strap. Straps, not a sheet: met4 over the plate adds node capacitance (Magic counts met3-met4 overlap
+    /// through the capm as parasitic, about 15 fF for a 10 um sheet).
+    pub fn draw(&self, inset: i32) -> Cell {
         let mut c = Cell::new(self.name());
         let s = self.side;
         c.rect(Layer::Capm, Rect::new(0, 0, s, s));
         c.rect(Layer::Met3, self.plate());
-        let n = (s - 2 * CAPM_VIA3_MARGIN) / CAPM_VIA3_PITCH + 1;
+        let n = ((s - 2 * CAPM_VIA3_MARGIN) / CAPM_VIA3_PITCH + 1).max(1);
         let used = (n - 1) * CAPM_VIA3_PITCH;
         let start = (s - used) / 2;
         let start = start - start % crate::geom::GRID;
-        for i in 0..n {
+        for x in self.via_columns(inset) {
             for j in 0..n {
-                let (x, y) = (start + i * CAPM_VIA3_PITCH, start + j * CAPM_VIA3_PITCH);
-                c.rect(Layer::Via3, Rect::centered(x, y, VIA3, VIA3));
+                c.rect(Layer::Via3, Rect::centered(x, start + j * CAPM_VIA3_PITCH, VIA3, VIA3));
             }
+            c.rect(Layer::Met4, Rect::new(x - MET4_STRAP / 2, 0, x + MET4_STRAP / 2, s));
         }
-        c.rect(Layer::Met4, Rect::new(0, 0, s, s));
         c.outline = Some(self.plate());
         c
     }
@@ -67,6 +73,6 @@ mod tests {
     fn ten_micron_cap_is_206_ff() {
         let c = Cap { side: 10000 };
         assert!((c.nominal_farad() - 206.045e-15).abs() < 1e-17);
-        assert!(c.draw().off_grid().is_empty());
+        assert!(c.draw(1180).off_grid().is_empty());
     }
 }

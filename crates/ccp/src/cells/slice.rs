@@ -129,6 +129,11 @@ impl Slice {
         }
     }
 
+    /// Inset of the capacitor's via columns: they sit right above the VSS via stacks.
+    pub fn cap_inset(&self) -> i32 {
+        self.frame.x_vss_stack[0] - (self.frame.pitch - self.cap.side) / 2
+    }
+
     pub fn draw(&self) -> Cell {
         let f = self.frame;
         let mut c = Cell::new(self.name());
@@ -198,14 +203,15 @@ impl Slice {
         if !self.faults.open_cap {
             draw::via2(&mut c, xr, via2_y);
         }
-        // node capacitor under the met4 VSS sheet, and the sheet's via stacks down to the VSS rail
-        c.place(&self.cap.name(), Transform::shift((f.pitch - self.cap.side) / 2, f.y_cap0));
-        c.rect(Layer::Met4, full(f.y_vss + 300, f.y_cap0 + self.cap.side + CAPM_MET3_ENC));
+        // node capacitor; its top plate goes to VSS by two met4 straps down to via stacks on the VSS rail
+        let cap_x = (f.pitch - self.cap.side) / 2;
+        c.place(&self.cap.name(), Transform::shift(cap_x, f.y_cap0));
         for x in f.x_vss_stack {
             draw::via1(&mut c, x, f.y_vss);
             c.rect(Layer::Met2, Rect::new(x - MET2_PAD / 2, f.y_vss, x + MET2_PAD / 2, f.y_vss + 500));
             draw::via2(&mut c, x, f.y_vss + 500);
             draw::via3(&mut c, x, f.y_vss + 500);
+            c.rect(Layer::Met4, Rect::new(x - MET4_STRAP / 2, f.y_vss + 500, x + MET4_STRAP / 2, f.y_cap0 + self.cap.side));
         }
         c.outline = Some(Rect::new(0, f.bottom, f.pitch, f.top));
         c

@@ -1,0 +1,114 @@
+//! Every gate, each side and kind, just past (must fail) and just inside (must pass), from tests/cases/gates.
+
+mod common;
+use common::*;
+use spec::cases::{self, BASE};
+use spec::check::{self, Status};
+use spec::measure::MeasureSet;
+use spec::spec::{Class, Limit, Spec};
+
+fn spec() -> Spec {
+    Spec::load(&spec_path()).unwrap()
+}
+
+#[test]
+fn committed_cases_are_the_ones_the_table_makes() {
+    let spec = spec();
+    let fix = "rewrite them: cargo run -p spec --bin speccheck -- --spec spec/spec.toml --write-cases tests/cases/gates";
+    assert_eq!(cases::read_folder(&gates().join(BASE)), cases::base(&spec), "base/ is stale; {fix}");
+    let made = cases::gate_cases(&spec).unwrap();
+    for c in &made {
+        assert_eq!(cases::read_folder(&gates().join(&c.name)), c.files, "{} is stale; {fix}", c.name);
+    }
+    let mut want: Vec<String> = made.iter().map(|c| c.name.clone()).chain([BASE.to_string()]).collect();
+    want.sort();
+    assert_eq!(cases::case_folders(&gates()), want, "stale or missing case folders; {fix}");
+    assert_eq!(std::fs::read_to_string(gates().join("README.md")).unwrap(), cases::README);
+}
+
+#[test]
+fn base_passes_every_block_row_and_leaves_the_pll_rows_unmet() {
+    let spec = spec();
+    let ev = check::evaluate(&spec, &MeasureSet::load_dirs(&[gates().join(BASE)]).unwrap()).unwrap();
+    for (row, r) in spec.rows.iter().zip(&ev.results) {
+        let want = match row.class {
+            Class::Block => Status::Pass,
+            Class::Binding => Status::Unmet,
+            Class::Stretch => Status::Info,
+        };
+        assert_eq!(r.status, want, "{}: {r:?}", row.id);
+    }
+    assert_eq!(ev.exit_code(false), 0);
+    assert_eq!(ev.exit_code(true), 1);
+}
+
+#[test]
+fn every_case_fails_or_passes_its_own_row_only() {
+    let spec = spec();
+    for c in cases::gate_cases(&spec).unwrap() {
+        let set = MeasureSet::load_dirs(&[gates().join(BASE), gates().join(&c.name)]).unwrap();
+        let ev = check::evaluate(&spec, &set).unwrap();
+        let own = ev.get(&c.row).unwrap();
+        let want = if c.fails { Status::Fail } else { Status::Pass };
+        assert_eq!(own.status, want, "case {}: {own:?}", c.name);
+        for r in ev.results.iter().filter(|r| r.id != c.row) {
+            assert_ne!(r.status, Status::Fail, "case {} also fails {}: {r:?}", c.name, r.id);
+        }
+        assert_eq!(ev.exit_code(false), c.fails as i32, "case {}", c.name);
+    }
+}
+
+#[test]
+fn every_gating_row_has_each_side_just_past_and_just_inside() {
+    let spec = spec();
+    let made = cases::gate_cases(&spec).unwrap();
+    for row in spec.rows.iter().filter(|r| r.class != Class::Stretch) {
+        let sides: &[&str] = match row.limit {
+            Limit::Min(_) => &["min"],
+            Limit::Max(_) => &["max"],
+            Limit::Window(..) => &["min", "max"],
+            Limit::Covers(..) => &["lo", "hi"],
+            Limit::CountMax(_) => &["count"],
+            Limit::Match | Limit::None => &[""],
+        };
+        for side in sides {
+            for fails in [true, false] {
+                let n = made.iter().filter(|c| c.row == row.id && c.fails == fails && c.name.contains(side)).count();
+                assert!(n > 0, "row {} has no {} case for side '{side}'", row.id, if fails { "failing" } else { "passing" });
+            }
+        }
+    }
+    // the match kinds the brief names: lvs mismatch, property errors, pin errors, order swapped (both senses)
+    for name in ["blk.lvs-match-fail", "blk.lvs-property-fail", "blk.lvs-pin-fail", "blk.order-up-fail", "blk.order-dn-fail"] {
+        assert!(made.iter().any(|c| c.name == name && c.fails), "{name}");
+    }
+}
+
+#[test]
+fn cases_sit_one_hundredth_from_the_limit() {
+    // e.g. blk.iup at 2.99 against 3.00 and 25.01 against 25.00, read from the committed files
+    let spec = spec();
+    let row = spec.row("blk.iup").unwrap();
+    let Limit::Window(lo, hi) = row.limit else { panic!("blk.iup is a window") };
+    let value = |case: &str| {
+        let files = cases::read_folder(&gates().join(case));
+        let line = files[0].text.lines().find(|l| l.starts_with("dc_iup_uA_1 ")).unwrap().to_string();
+        line.split_whitespace().nth(1).unwrap().parse::<f64>().unwrap()
+    };
+    assert!((value("blk.iup-min-fail") - (lo - 0.01)).abs() < 1e-9);
+    assert_eq!(value("blk.iup-min-pass"), lo);
+    assert!((value("blk.iup-max-fail") - (hi + 0.01)).abs() < 1e-9);
+    assert_eq!(value("blk.iup-max-pass"), hi);
+}
+
+#[test]
+fn the_binary_gives_each_case_its_exit_code() {
+    let spec = spec();
+    for c in cases::gate_cases(&spec).unwrap() {
+        let (b, d) = (format!("tests/cases/gates/{BASE}"), format!("tests/cases/gates/{}", c.name));
+        let r = speccheck(&["--spec", "spec/spec.toml", "--measure", &b, "--measure", &d]);
+        assert_eq!(r.code, c.fails as i32, "case {}: {}{}", c.name, r.stdout, r.stderr);
+        let line = r.stdout.lines().find(|l| l.starts_with(&format!("{} ", c.row))).unwrap();
+        assert!(line.trim_end().ends_with(if c.fails { "FAIL" } else { "PASS" }), "case {}: {line}", c.name);
+    }
+}

@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# LVS: Magic's device-only extraction against the compiler's schematic, with netgen and the kit's setup.
+# usage: signoff/lvs.sh GDS TOP SCHEMATIC RUNDIR OUT
+# OUT gets lvs_match (1 = "Circuits match uniquely." in the final result), lvs_property_errors, lvs_pin_errors.
+set -euo pipefail
+[ $# -eq 5 ] || { echo "lvs.sh: want GDS TOP SCHEMATIC RUNDIR OUT, got $#" >&2; exit 2; }
+gds=$1 top=$2 sch=$(realpath "$3") run=$4 out=$5
+here=$(cd "$(dirname "$0")" && pwd)
+setup="${PDK_ROOT:?nokit: PDK_ROOT is not set}/sky130A/libs.tech/netgen/sky130A_setup.tcl"
+[ -f "$setup" ] || { echo "nokit: PDK_ROOT=$PDK_ROOT holds no sky130A ($setup missing)" >&2; exit 3; }
+"$here/extract.sh" "$gds" "$top" "$run/ext" "$run/layout.spice" lvs > /dev/null
+lay=$(realpath "$run/layout.spice")
+(cd "$run" && netgen -batch lvs "$lay $top" "$sch $top" "$setup" lvs_report.txt > netgen.log 2>&1) || true
+rep="$run/lvs_report.txt"
+[ -f "$rep" ] || { echo "lvs.sh: netgen wrote no report for $top: read $run/netgen.log" >&2; exit 1; }
+# the verdict is the line after "Final result:" for the top cell; a W mismatch still says "match uniquely"
+match=0
+if grep -A1 "^Final result" "$rep" | grep -q "Circuits match uniquely"; then match=1; fi
+prop=$(grep -ci "property errors\|property error" "$rep" || true)
+pins=$(grep -ci "failed pin matching\|\*\*Mismatch\*\*" "$rep" || true)
+printf 'lvs_match %s\nlvs_property_errors %s\nlvs_pin_errors %s\n' "$match" "$prop" "$pins" > "$out"
+echo "lvs: $top match=$match property_errors=$prop pin_errors=$pins (netgen, sky130A_setup.tcl)"
