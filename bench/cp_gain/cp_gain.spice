@@ -1,6 +1,9 @@
 * cp_gain: charge-pump gain of the CCP array (thesis Figure 4.9 procedure), see README.md
 * Run by bench/run_bench.sh, which writes setup.spice (corner, temperature, DUT, harness) into the run folder.
 .include setup.spice
+* A node left floating by a layout fault (an open capacitor plate) must not make the operating point singular:
+* 1 Tohm from every node to ground leaks under 1 pA at mid-rail, far below the pump's microamps.
+.option rshunt=1e12
 
 * Supply and pump drives. Values here are placeholders: the control script sets every one of them from the
 * harness's ccp_vdd, ccp_n and ccp_cnode before the first analysis.
@@ -241,6 +244,12 @@ set nl_s = "$&nl"
 * UP window: left to right
 let ta = tup1
 let tb = tup{$nl_s}
+* a code that walks the wrong way (blk.order fails on it) still gets its window, taken in time order
+if tb < ta
+  let tswap = ta
+  let ta = tb
+  let tb = tswap
+end
 if ta > 0 & tb > ta
   meas tran ieff_up_mean avg ieffup from=$&ta to=$&tb
   meas tran ieff_up_min min ieffup from=$&ta to=$&tb
@@ -256,6 +265,12 @@ end
 * DN window: right to left
 let ta = tdn{$nl_s}
 let tb = tdn1
+* a code that walks the wrong way (blk.order fails on it) still gets its window, taken in time order
+if tb < ta
+  let tswap = ta
+  let ta = tb
+  let tb = tswap
+end
 if ta > 0 & tb > ta
   meas tran ieff_dn_mean avg ieffdn from=$&ta to=$&tb
   meas tran ieff_dn_min min ieffdn from=$&ta to=$&tb

@@ -61,6 +61,7 @@ pub fn write(top: &Cell) -> Result<String, String> {
     lib.version = Some(LefDecimal::new(58, 1));
     lib.macros.push(m);
     let text = lib.to_string().map_err(|e| format!("LEF writer failed: {e:?}"))?;
-    // lef21 writes `MACRO name ;`, which LEF readers (its own too) reject
-    Ok(text.replace(&format!("MACRO {} ;", top.name), &format!("MACRO {}", top.name)))
+    // some lef21 versions write `MACRO name ;`, which LEF readers (its own too) reject
+    let text = text.replace(&format!("MACRO {} ;", top.name), &format!("MACRO {}", top.name));
+    Ok(text)
 }

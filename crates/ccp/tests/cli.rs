@@ -1,0 +1,115 @@
+//! ccpc as a user meets it: bad input gives one line naming the value and the allowed range, and leaves no output;
+//! a kit that is not sky130A is `nokit`; good input writes every view, one file a cell.
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn ccpc(args: &[&str], env: &[(&str, &str)]) -> (i32, String, String) {
+    let mut c = Command::new(env!("CARGO_BIN_EXE_ccpc"));
+    c.args(args);
+    for (k, v) in env {
+        c.env(k, v);
+    }
+    let o = c.output().expect("ccpc runs");
+    (o.status.code().unwrap_or(-1), String::from_utf8_lossy(&o.stdout).into(), String::from_utf8_lossy(&o.stderr).into())
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let d = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&d);
+    d
+}
+
+fn cases() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases")
+}
+
+#[test]
+fn bad_input_is_one_line_and_leaves_nothing() {
+    for (args, says) in [
+        (vec!["--nodes", "3"], "N = 3 is out of range: N must be 4 to 16"),
+        (vec!["--nodes", "17"], "N = 17 is out of range: N must be 4 to 16"),
+        (vec!["--nodes", "four"], "--nodes four: nodes N must be a whole number 4 to 16"),
+        (vec!["--trim", "0"], "trim width = 0 um is out of range: it must be 0.42 to 2 um"),
+        (vec!["--trim", "-0.5"], "trim width = -0.5 um is out of range"),
+        (vec!["--trim", "x"], "--trim x: not a number"),
+        (vec!["--cap", "40"], "capacitor side = 40 um is out of range"),
+        (vec!["--fault", "/nonexistent.fault"], "cannot read fault file /nonexistent.fault"),
+    ] {
+        let out = scratch(&format!("bad{}", args.join("_").replace('/', "")));
+        let mut a = args.clone();
+        let o = out.to_str().unwrap().to_string();
+        a.extend(["--out", &o]);
+        let (code, stdout, stderr) = ccpc(&a, &[]);
+        assert_eq!(code, 2, "{args:?}: {stderr}");
+        assert_eq!(stderr.lines().count(), 1, "{args:?}: {stderr}");
+        assert!(stderr.contains(says), "{args:?}: {stderr}");
+        assert!(stdout.is_empty());
+        assert!(!out.exists(), "{args:?} left {}", out.display());
+    }
+}
+
+#[test]
+fn a_broken_fault_file_names_the_line() {
+    let d = scratch("badfault");
+    std::fs::create_dir_all(&d).unwrap();
+    let f = d.join("x.fault");
+    std::fs::write(&f, "open_cap = 9\n").unwrap();
+    let out = d.join("out");
+    let (code, _, stderr) = ccpc(&["--fault", f.to_str().unwrap(), "--out", out.to_str().unwrap()], &[]);
+    assert_eq!(code, 2);
+    assert!(stderr.contains("x.fault:1: open_cap = 9 is out of range: it must be 0 to 3"), "{stderr}");
+    assert!(!out.exists());
+}
+
+#[test]
+fn nokit_when_pdk_root_holds_no_sky130a() {
+    let (code, _, stderr) = ccpc(&["kit"], &[("PDK_ROOT", "/nonexistent-pdk"), ("PDK", "sky130A")]);
+    assert_eq!(code, 3);
+    assert!(stderr.starts_with("ccpc: nokit: PDK_ROOT=/nonexistent-pdk holds no sky130A"), "{stderr}");
+    let (code, _, stderr) = ccpc(&["kit"], &[("PDK_ROOT", "/tmp"), ("PDK", "gf180mcuD")]);
+    assert_eq!(code, 3);
+    assert!(stderr.contains("nokit: PDK=gf180mcuD is not a kit this flow knows"), "{stderr}");
+}
+
+#[test]
+fn default_and_sixteen_write_every_view_one_file_a_cell() {
+    for n in ["4", "16"] {
+        let out = scratch(&format!("n{n}"));
+        let (code, stdout, stderr) = ccpc(&["--nodes", n, "--out", out.to_str().unwrap()], &[]);
+        assert_eq!(code, 0, "{stderr}");
+        assert!(stdout.contains(&format!("ccp_array_n{n}")));
+        for ext in ["spice", "gds", "lef", "harness.spice"] {
+            assert!(out.join(format!("ccp_array_n{n}.{ext}")).is_file(), "{ext}");
+        }
+        for cell in ["ccp_nstack_w500", "ccp_pstack_w1800", "ccp_cap_s10000", "ccp_slice_e", "ccp_slice_o"] {
+            assert!(out.join("cells").join(format!("{cell}.spice")).is_file());
+            assert!(out.join("cells").join(format!("{cell}.gds")).is_file());
+        }
+        let lef = std::fs::read_to_string(out.join(format!("ccp_array_n{n}.lef"))).unwrap();
+        assert!(lef.lines().any(|l| l.trim_end() == format!("MACRO ccp_array_n{n}")), "no `MACRO name ;`");
+        lef21::LefLibrary::open(out.join(format!("ccp_array_n{n}.lef"))).expect("the LEF reads back");
+        assert!(lef.contains("PIN CTRL0") && lef.contains("PIN VDD"));
+    }
+}
+
+#[test]
+fn the_fault_files_of_the_kit_compile() {
+    for f in ["pullup_quarter", "short_nodes", "open_cap", "spacing_cut"] {
+        let out = scratch(&format!("fault_{f}"));
+        let path = cases().join("faults").join(format!("{f}.fault"));
+        let (code, _, stderr) = ccpc(&["--fault", path.to_str().unwrap(), "--out", out.to_str().unwrap()], &[]);
+        assert_eq!(code, 0, "{f}: {stderr}");
+    }
+}
+
+#[test]
+fn output_is_byte_reproducible() {
+    let (a, b) = (scratch("rep_a"), scratch("rep_b"));
+    for d in [&a, &b] {
+        assert_eq!(ccpc(&["--out", d.to_str().unwrap()], &[]).0, 0);
+    }
+    for f in ["ccp_array_n4.gds", "ccp_array_n4.spice", "ccp_array_n4.lef"] {
+        assert_eq!(std::fs::read(a.join(f)).unwrap(), std::fs::read(b.join(f)).unwrap(), "{f}");
+    }
+}

@@ -1,0 +1,41 @@
+#!/usr/bin/env bash
+# Planted faults (brief, "Proof"): each is built from its file in tests/cases/faults/, taken through the whole
+# flow (sign-off and benches at every corner, pre and post layout), and held against spec/spec.toml. Each named
+# row must FAIL; rows named after `keep` must still PASS (the pull-up fault is in the design itself, so LVS agrees).
+# usage: tests/faults.sh OUTDIR   (prints one PASS/FAIL line a check; exits 1 if any fault slips through)
+set -u
+out=${1:?usage: tests/faults.sh OUTDIR}
+jobs=${JOBS:-$(nproc)}
+mkdir -p "$out"
+cd "$(dirname "$0")/.."
+speccheck=target/release/speccheck
+
+# name | rows that must fail | rows that must pass
+faults=(
+  "pullup_quarter|blk.updn blk.handoff blk.iup|blk.lvs blk.drc_magic blk.drc_klayout"
+  "short_nodes|blk.lvs|blk.drc_magic blk.drc_klayout"
+  "open_cap|blk.lvs blk.cnode blk.slope|blk.drc_magic blk.drc_klayout"
+  "spacing_cut|blk.drc_magic blk.drc_klayout|blk.lvs"
+)
+bad=0
+for f in "${faults[@]}"; do
+  IFS='|' read -r name must_fail must_pass <<< "$f"
+  dir=$out/$name
+  rm -rf "$dir"
+  # -k: a fault may stop one step (that step is what must catch it); the others still run
+  make -k -j"$jobs" --no-print-directory B="$dir" FAULT="tests/cases/faults/$name.fault" \
+    sim "$dir/measure/signoff.txt" > "$dir.log" 2>&1
+  $speccheck --spec spec/spec.toml --measure "$dir/measure" > "$dir.check.txt" 2>&1
+  status() { awk -v id="$1" '$1 == id { print $NF; exit }' "$dir.check.txt"; }
+  for row in $must_fail; do
+    s=$(status "$row")
+    if [ "$s" = FAIL ]; then echo "PASS fault $name caught by $row"
+    else echo "FAIL fault $name slipped through $row (status ${s:-none}; see $dir.check.txt, $dir.log)"; bad=1; fi
+  done
+  for row in $must_pass; do
+    s=$(status "$row")
+    if [ "$s" = PASS ]; then echo "PASS fault $name leaves $row passing"
+    else echo "FAIL fault $name also broke $row (status ${s:-none}; see $dir.check.txt)"; bad=1; fi
+  done
+done
+exit $bad

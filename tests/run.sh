@@ -1,0 +1,79 @@
+#!/usr/bin/env bash
+# The kit's tests (README: `make test`). Each line it prints is PASS or FAIL; the last line is `N passed, N failed`.
+#  1. cargo tests of the workspace (compiler, spec checker and its gate cases, conditions against the Makefile)
+#  2. the default flow: compile N=4, DRC (Magic, KLayout), LVS, PEX, cp_gain at every corner pre and post layout,
+#     every block row of spec/spec.toml held against it; the figures and the unmet list are printed
+#  3. N=16 from the same compiler: both DRC decks and LVS clean
+#  4. bad input to the flow's scripts: one line, a non-zero exit
+#  5. the planted faults (tests/faults.sh): each must fail its check
+set -u
+cd "$(dirname "$0")/.."
+jobs=${JOBS:-$(nproc)}
+B=build/test
+rm -rf "$B"; mkdir -p "$B"
+pass=0; fail=0
+ok() { pass=$((pass + 1)); echo "PASS $*"; }
+ko() { fail=$((fail + 1)); echo "FAIL $*"; }
+check() { if [ "$1" = 0 ]; then ok "$2"; else ko "$2"; fi; }
+
+echo "== 1. cargo tests"
+cargo test --workspace --release 2>&1 | tee "$B/cargo.txt" | grep -E "^test result|panicked|FAILED" || true
+read -r cp cf < <(awk '/^test result:/ { for (i = 1; i <= NF; i++) { if ($(i) ~ /^passed/) p += $(i-1); if ($(i) ~ /^failed/) f += $(i-1) } } END { print p + 0, f + 0 }' "$B/cargo.txt")
+pass=$((pass + cp)); fail=$((fail + cf))
+grep -q "^test result:" "$B/cargo.txt" || ko "cargo test ran no test (see $B/cargo.txt)"
+echo "cargo: $cp passed, $cf failed"
+
+echo "== 2. default flow (N=4): sign-off, benches pre and post layout at every corner, spec check"
+make -j"$jobs" --no-print-directory B="$B/n4" sim tools "$B/n4/measure/signoff.txt" > "$B/flow.txt" 2>&1
+check $? "flow: compile, DRC, LVS, PEX and every bench ran (see $B/flow.txt)"
+target/release/speccheck --spec spec/spec.toml --measure "$B/n4/measure" --report "$B/n4/report.md" > "$B/check.txt" 2>&1
+rc=$?
+[ $rc -le 1 ] || ko "speccheck could not read the measurements (see $B/check.txt)"
+while read -r id status; do
+  case $status in
+    PASS) ok "spec row $id" ;;
+    FAIL) ko "spec row $id: $(grep "^  $id " "$B/check.txt")" ;;
+  esac
+done < <(awk '$1 ~ /^(blk|pll)\./ && NF > 3 { print $1, $NF }' "$B/check.txt")
+target/release/speccheck --spec spec/spec.toml --measure "$B/n4/measure" --figures
+
+echo "== 3. N=16 from the same compiler: DRC and LVS"
+make -j"$jobs" --no-print-directory B="$B/n16" N=16 "$B/n16/measure/signoff.txt" > "$B/n16.txt" 2>&1
+check $? "N=16 compiled, checked and extracted (see $B/n16.txt)"
+want() { grep -qx "$1" "$B/n16/measure/signoff.txt" 2>/dev/null; }
+for kv in "drc_magic_errors 0" "drc_klayout_errors 0" "lvs_match 1" "lvs_property_errors 0" "lvs_pin_errors 0"; do
+  want "$kv"; check $? "N=16 $kv"
+done
+
+echo "== 4. bad input to the scripts"
+one_line_fail() { # expect a non-zero exit and one line on stderr that contains $1
+  local want=$1; shift
+  local err; err=$("$@" 2>&1 >/dev/null); local rc=$?
+  [ $rc -ne 0 ] && [ "$(printf '%s\n' "$err" | wc -l)" -eq 1 ] && printf '%s' "$err" | grep -qF -- "$want"
+}
+one_line_fail "corner 'xx' is not a section" bench/run_bench.sh cp_gain xx 27 "$B/n4/ccp_array_n4.spice" "$B/n4/ccp_array_n4.harness.spice" "$B/bad/run" "$B/bad/x.txt"
+check $? "an unknown corner is refused in one line"
+one_line_fail "nokit: PDK_ROOT=/nonexistent holds no sky130A" env PDK_ROOT=/nonexistent bench/run_bench.sh cp_gain tt 27 "$B/n4/ccp_array_n4.spice" "$B/n4/ccp_array_n4.harness.spice" "$B/bad/run2" "$B/bad/y.txt"
+check $? "nokit: a PDK_ROOT without sky130A is reported as nokit by the bench runner"
+one_line_fail "nokit:" env PDK_ROOT=/nonexistent target/release/ccpc kit
+check $? "nokit: ccpc kit with a PDK_ROOT without sky130A"
+one_line_fail "spec/missing.toml" target/release/speccheck --spec spec/missing.toml --measure "$B/n4/measure"
+check $? "a missing spec file is one line naming it"
+printf '[[row]\nid = \n' > "$B/broken.toml"
+one_line_fail "broken.toml" target/release/speccheck --spec "$B/broken.toml" --measure "$B/n4/measure"
+check $? "a broken spec file is one line naming it"
+[ ! -e "$B/bad/x.txt" ] && [ ! -e "$B/bad/y.txt" ]
+check $? "refused runs leave no measurement file"
+
+echo "== 5. planted faults"
+tests/faults.sh "$B/faults" > "$B/faults.txt" 2>&1
+while read -r verdict rest; do
+  case $verdict in PASS) ok "$rest" ;; FAIL) ko "$rest" ;; esac
+done < "$B/faults.txt"
+grep -q . "$B/faults.txt" || ko "tests/faults.sh printed nothing"
+
+echo
+sed -n '/^UNMET LIST/,$p' "$B/check.txt"
+echo
+echo "$pass passed, $fail failed"
+[ $fail -eq 0 ]
