@@ -28,6 +28,9 @@ FAULT ?=
 TOP := ccp_array_n$(N)
 VIEWS = pre post
 
+# benches and sign-off run side by side, one ngspice thread each
+JOBS ?= $(shell nproc)
+MAKEFLAGS += -j$(JOBS)
 CARGO ?= cargo
 BIN := target/release
 CCPC := $(BIN)/ccpc
@@ -35,8 +38,8 @@ SPECCHECK := $(BIN)/speccheck
 MEAS := $(B)/measure
 SIMS := $(foreach c,$(CORNERS),$(foreach v,$(VIEWS),$(MEAS)/cp_gain_$(c)_$(v).txt))
 
-.PHONY: all kit tools gds drc lvs pex sim check figures faults test clean
-all: check figures
+.PHONY: all kit tools gds drc lvs pex sim check figures views faults test clean
+all: figures check
 
 kit: $(CCPC)
 	$(CCPC) kit
@@ -87,6 +90,10 @@ check: $(SIMS) $(MEAS)/signoff.txt $(SPECCHECK)
 
 figures: $(SIMS) $(SPECCHECK)
 	$(SPECCHECK) --spec spec/spec.toml --measure $(MEAS) --figures
+
+# ---- committed small views of the default array (crates/ccp/tests/cli.rs checks they are current) ----
+views: $(B)/$(TOP).gds
+	cp $(B)/$(TOP).lef $(B)/$(TOP).spice views/
 
 # ---- planted faults: each must make its check fail ----
 faults: tools

@@ -113,3 +113,15 @@ fn output_is_byte_reproducible() {
         assert_eq!(std::fs::read(a.join(f)).unwrap(), std::fs::read(b.join(f)).unwrap(), "{f}");
     }
 }
+
+#[test]
+fn the_committed_views_are_what_the_compiler_writes() {
+    let out = scratch("views");
+    assert_eq!(ccpc(&["--out", out.to_str().unwrap()], &[]).0, 0);
+    let views = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../views");
+    for f in ["ccp_array_n4.lef", "ccp_array_n4.spice"] {
+        let want = std::fs::read_to_string(views.join(f)).expect("views/ holds the default array's LEF and netlist");
+        let got = std::fs::read_to_string(out.join(f)).unwrap();
+        assert!(want == got, "views/{f} is stale: run `make views` and commit it");
+    }
+}

@@ -78,20 +78,14 @@ pub fn check_conditions(spec: &Spec, set: &MeasureSet) -> Result<(), Error> {
         let corner = f.corner.as_deref().unwrap_or_default();
         let Some(temp) = c.temperature.get(corner) else { continue };
         let file = f.path.display();
-        if let Some(v) = f.get("vdd_V")
-            && (v - c.vdd).abs() > 1e-9
-        {
+        if let Some(v) = f.get("vdd_V").filter(|v| (v - c.vdd).abs() > 1e-9) {
             return Err(Error::new(file, format!("vdd_V = {v}, the table's vdd is {}", c.vdd), "rerun the bench at the table's supply"));
         }
-        if let Some(t) = f.get("temp_C")
-            && (t - temp).abs() > 1e-9
-        {
+        if let Some(t) = f.get("temp_C").filter(|t| (t - temp).abs() > 1e-9) {
             return Err(Error::new(file, format!("temp_C = {t}, the table's {corner} temperature is {temp}"), "rerun the bench at the table's temperature"));
         }
         let want = format!("{}:{corner}", c.models);
-        if let Some(m) = f.texts.get("models")
-            && *m != want
-        {
+        if let Some(m) = f.texts.get("models").filter(|m| **m != want) {
             return Err(Error::new(file, format!("models = {m}, the table says {want}"), "rerun the bench with the table's model set and corner"));
         }
     }

@@ -110,9 +110,7 @@ pub fn compare(cond: &Conditions, vars: &BTreeMap<String, String>) -> Vec<String
     for c in &cond.corners {
         num(&format!("TEMP_{c}"), cond.temperature[c], &mut out);
         // RC_<corner> is optional in the Makefile: Magic extracts at one RC corner.
-        if let Some(v) = get(&format!("RC_{c}"))
-            && v != cond.rc[c]
-        {
+        if let Some(v) = get(&format!("RC_{c}")).filter(|v| *v != cond.rc[c]) {
             out.push(format!("Makefile RC_{c} = {v}, spec [conditions.rc] gives {}; fix: make them agree", cond.rc[c]));
         }
     }

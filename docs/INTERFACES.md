@@ -35,9 +35,13 @@ Benches print `RESULT <key> <value>` on stdout; the runner collects them into
 cp_gain keys (currents in uA, logical sense, positive when the pump works the right way round):
 - `cnode_fF`, `vdd_V`, `temp_C`, `models` (model set, e.g. combined/sky130.lib.spice:tt)
 - `dc_iup_uA_<k>`, `dc_idn_uA_<k>`: DC bench, node k held at VDD/2, neighbours at their code values
-- `tr_iup_uA_<k>`, `tr_idn_uA_<k>`: transient, C_nom * logical slope when node k crosses VDD/2
+- `cnode_fF_<k>`: node k's capacitance from an AC probe at the DC bias, pumps idle
+- `tr_slope_up_Vus_<k>`, `tr_slope_dn_Vus_<k>`: transient, logical slope when node k crosses VDD/2
+- `tr_iup_uA_<k>`, `tr_idn_uA_<k>`: transient, C_k * logical slope when node k crosses VDD/2
 - `tr_tup_ns_<k>`, `tr_tdn_ns_<k>`: time node k crosses VDD/2 during UP hold / DN hold
-- `ieff_up_mean_uA`, `ieff_up_min_uA`, `ieff_up_max_uA` (same for dn): effective current C*sum_k s_k dv_k/dt over
-  the window from node 0 crossing to node N-1 crossing (thesis Figure 4.9 procedure)
+- `ieff_up_mean_uA`, `ieff_up_min_uA`, `ieff_up_max_uA` (same for dn): effective current sum_k C_k s_k dv_k/dt over
+  the interior window, node 1's crossing to node N-2's (thesis Figure 4.9 procedure, end effects left out)
+PLL figures (no bench yet): `pll_lock_lo_MHz`, `pll_lock_hi_MHz`, `pll_spe_pct`, `pll_pm_deg`, `pll_jitter_c2c_ps`,
+`pll_power_uW`, `pll_area_mm2` (signoff.txt), stretch `pll_spur_dBc`, `pll_supply_step_ps`, `pll_lock_time_us`.
 Sign-off writes `build/measure/signoff.txt`: `drc_magic_errors`, `drc_klayout_errors`, `lvs_match` (1/0),
 `lvs_property_errors`, `lvs_pin_errors`.

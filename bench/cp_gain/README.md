@@ -29,17 +29,24 @@ VDD - v_k for odd k, with sign s_k = +1 for even k and -1 for odd k (docs/INTERF
    The sources are changed with `alter` and the models are not reloaded. The DC current is
    s_k * i(VDk) (the current the cell pushes into node k). For DN the deck reports its negative, so a pump
    that works the right way round reads positive.
+   Then, at the same bias with the pumps idle, an AC probe (1 V on VDk at 1 MHz) gives the node's own
+   capacitance C_k = -Im(I)/omega: the MiM, the junctions and, post-layout, the extracted wiring. An open node
+   capacitor reads a few tens of fF here.
 2. **Transient, on instance XT.** The run starts from the harness `.ic` (logical all-zero). UP is held until
    every node is at logical 1, then DN is held until every node is back at 0.
    - Each hold lasts 2 (N+3) C_nom VDD / 5 uA. This is a count, not adaptive. `tran` has a 0.2 ns maximum step.
    - If any node is short of 0.9 VDD (logical) at the end of the UP hold, or above 0.1 VDD at the end of the
      DN hold, the deck prints an `ERROR` line and writes every transient key as `nan`. The runner then fails.
-   - For each node, the deck takes the VDD/2 crossing of l_k and C_nom * dl_k/dt at that crossing (`deriv`).
-   - ieff(t) = C_nom * sum_k s_k dv_k/dt. Its average, minimum and maximum are taken over two windows:
-     - UP: from node 0's crossing to node N-1's crossing;
-     - DN: from node N-1's crossing to node 0's crossing.
+   - For each node, the deck takes the VDD/2 crossing of l_k, the logical slope dl_k/dt there (`deriv`) and
+     C_k * dl_k/dt, the transient's pump current.
+   - ieff(t) = sum_k C_k s_k dv_k/dt. Its average, minimum and maximum are taken over the interior of the sweep,
+     leaving the end cells out as the thesis does ("neglecting end-effects", line 2680):
+     - UP: from node 1's crossing to node N-2's crossing;
+     - DN: from node N-2's crossing to node 1's crossing.
+     A code that walks the wrong way still gets its window (in time order); blk.order fails it.
 
-   The window edges include the end effects that the thesis leaves out.
+`.option rshunt=1e12` keeps a node that a layout fault leaves floating (an open capacitor plate) from making the
+operating point singular; it leaks under 1 pA at mid-rail.
 
 `set bench_debug` (in setup.spice) makes the deck also write `ieff_up.txt` for a plot.
 
@@ -47,10 +54,12 @@ VDD - v_k for odd k, with sign s_k = +1 for even k and -1 for odd k (docs/INTERF
 
 | key | meaning |
 |---|---|
-| `models`, `temp_C`, `vdd_V`, `cnode_fF` | model set (`combined/sky130.lib.spice:<corner>`), temperature, supply, C_nom |
+| `models`, `temp_C`, `vdd_V`, `cnode_fF` | model set (`combined/sky130.lib.spice:<corner>`), temperature, supply, nominal MiM C |
 | `dc_iup_uA_<k>`, `dc_idn_uA_<k>` | DC pump current into node k held at VDD/2, neighbours at their code values |
+| `cnode_fF_<k>` | node k's capacitance from the AC probe |
 | `tr_tup_ns_<k>`, `tr_tdn_ns_<k>` | time node k crosses VDD/2 during the UP hold / DN hold |
-| `tr_iup_uA_<k>`, `tr_idn_uA_<k>` | C_nom * logical slope of node k at that crossing |
+| `tr_slope_up_Vus_<k>`, `tr_slope_dn_Vus_<k>` | logical slope of node k at that crossing (DN positive) |
+| `tr_iup_uA_<k>`, `tr_idn_uA_<k>` | C_k * logical slope of node k at that crossing |
 | `ieff_up_mean_uA`, `ieff_up_min_uA`, `ieff_up_max_uA` | effective array current over the UP window |
 | `ieff_dn_mean_uA`, `ieff_dn_min_uA`, `ieff_dn_max_uA` | the same over the DN window |
 
@@ -59,10 +68,8 @@ VDD - v_k for odd k, with sign s_k = +1 for even k and -1 for odd k (docs/INTERF
 The transient per-cell current is normally a few per cent below the DC one, for two reasons:
 - When node k crosses VDD/2, its upstream neighbour is still on its way to its rail, so that neighbour's switch
   is not yet fully on. The DC case holds the neighbour at the rail.
-- C_nom leaves out the junction and gate capacitance on the node.
-
-The end cells (k = 0 for UP, k = N-1 for DN) have a tied-off neighbour, so their DC and transient figures agree
-to within about 1 %.
+- - The end cells (k = 0 for UP, k = N-1 for DN) have a tied-off neighbour, so their DC and transient figures agree
+  to within about 1 %.
 
 An even cell's UP pump is a P stack and an odd cell's UP pump is an N stack, so dc_iup alternates between two
 values. dc_idn_uA_k of an even cell equals dc_iup_uA_k of an odd cell. That is the symmetry behind the thesis
