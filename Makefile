@@ -55,7 +55,9 @@ $(B)/$(TOP).gds $(B)/$(TOP).spice $(B)/$(TOP).harness.spice &: $(CCPC) $(FAULT)
 	$(CCPC) --nodes $(N) --trim $(TRIM) --cap $(CAP) --vdd $(VDD) --out $(B) $(if $(FAULT),--fault $(FAULT))
 
 # ---- sign-off ----
+# the scripts record what they measured; these two targets fail the build on a miss
 drc: $(B)/signoff/drc_magic.txt $(B)/signoff/drc_klayout.txt
+	@awk '$$2 != 0 { print "DRC miss in " FILENAME ": " $$0; bad = 1 } END { exit bad }' $^
 $(B)/signoff/drc_magic.txt: $(B)/$(TOP).gds signoff/magic_drc.tcl signoff/drc_magic.sh
 	@mkdir -p $(@D)
 	signoff/drc_magic.sh $< $(TOP) $(B)/run/drc_magic $@
@@ -64,6 +66,7 @@ $(B)/signoff/drc_klayout.txt: $(B)/$(TOP).gds signoff/drc_klayout.sh
 	signoff/drc_klayout.sh $< $(TOP) $(B)/run/drc_klayout $@
 
 lvs: $(B)/signoff/lvs.txt
+	@awk '($$1 == "lvs_match") != ($$2 == 1) { print "LVS miss in " FILENAME ": " $$0; bad = 1 } END { exit bad }' $<
 $(B)/signoff/lvs.txt: $(B)/$(TOP).gds $(B)/$(TOP).spice signoff/lvs.sh signoff/extract.sh signoff/magic_ext.tcl
 	@mkdir -p $(@D)
 	signoff/lvs.sh $< $(TOP) $(B)/$(TOP).spice $(B)/run/lvs $@

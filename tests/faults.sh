@@ -10,16 +10,16 @@ mkdir -p "$out"
 cd "$(dirname "$0")/.."
 speccheck=target/release/speccheck
 
-# name | rows that must fail | rows that must pass
+# name | rows that must fail | rows that must pass | make targets that must fail the build
 faults=(
-  "pullup_quarter|blk.updn blk.handoff blk.iup|blk.lvs blk.drc_magic blk.drc_klayout"
-  "short_nodes|blk.lvs|blk.drc_magic blk.drc_klayout"
-  "open_cap|blk.lvs blk.cnode blk.slope|blk.drc_magic blk.drc_klayout"
-  "spacing_cut|blk.drc_magic blk.drc_klayout|blk.lvs"
+  "pullup_quarter|blk.updn blk.handoff blk.iup|blk.lvs blk.drc_magic blk.drc_klayout|check"
+  "short_nodes|blk.lvs|blk.drc_magic blk.drc_klayout|lvs"
+  "open_cap|blk.lvs blk.cnode blk.slope|blk.drc_magic blk.drc_klayout|lvs"
+  "spacing_cut|blk.drc_magic blk.drc_klayout|blk.lvs|drc"
 )
 bad=0
 for f in "${faults[@]}"; do
-  IFS='|' read -r name must_fail must_pass <<< "$f"
+  IFS='|' read -r name must_fail must_pass targets <<< "$f"
   dir=$out/$name
   rm -rf "$dir"
   # -k: a fault may stop one step (that step is what must catch it); the others still run
@@ -36,6 +36,11 @@ for f in "${faults[@]}"; do
     s=$(status "$row")
     if [ "$s" = PASS ]; then echo "PASS fault $name leaves $row passing"
     else echo "FAIL fault $name also broke $row (status ${s:-none}; see $dir.check.txt)"; bad=1; fi
+  done
+  for t in $targets; do
+    if make --no-print-directory B="$dir" FAULT="tests/cases/faults/$name.fault" "$t" >> "$dir.log" 2>&1; then
+      echo "FAIL fault $name: make $t passed (see $dir.log)"; bad=1
+    else echo "PASS fault $name fails make $t"; fi
   done
 done
 exit $bad
