@@ -16,6 +16,8 @@ rep="$run/lvs_report.txt"
 # the verdict is the line after "Final result:" for the top cell; a W mismatch still says "match uniquely"
 match=0
 if grep -A1 "^Final result" "$rep" | grep -q "Circuits match uniquely"; then match=1; fi
+# our own cells are compared device by device: one treated as a black box is no match
+if grep -q "cell ccp_[a-z0-9_]* is a placeholder\|ccp_[a-z0-9_]* .*black box" "$rep"; then match=0; fi
 prop=$(grep -ci "property errors\|property error" "$rep" || true)
 pins=$(grep -ci "failed pin matching\|\*\*Mismatch\*\*" "$rep" || true)
 printf 'lvs_match %s\nlvs_property_errors %s\nlvs_pin_errors %s\n' "$match" "$prop" "$pins" > "$out"

@@ -37,9 +37,14 @@ while read -r id status; do
 done < <(awk '$1 ~ /^(blk|pll)\./ && NF > 3 { print $1, $NF }' "$B/check.txt")
 target/release/speccheck --spec spec/spec.toml --measure "$B/n4/measure" --figures
 
-echo "== 3. N=16 from the same compiler: DRC and LVS"
-make -j"$jobs" --no-print-directory B="$B/n16" N=16 "$B/n16/measure/signoff.txt" > "$B/n16.txt" 2>&1
-check $? "N=16 compiled, checked and extracted (see $B/n16.txt)"
+echo "== 3. N=16 from the same compiler: DRC, LVS, and cp_gain at tt before layout"
+make -j"$jobs" --no-print-directory B="$B/n16" N=16 "$B/n16/measure/signoff.txt" "$B/n16/measure/cp_gain_tt_pre.txt" > "$B/n16.txt" 2>&1
+check $? "N=16 compiled, checked, extracted and simulated (see $B/n16.txt)"
+target/release/speccheck --spec spec/spec.toml --measure "$B/n16/measure" --figures > "$B/n16.figures.txt" 2>&1
+grep -q "up hold: nodes cross mid-rail in the order 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15$" "$B/n16.figures.txt"
+check $? "N=16: UP walks the code from node 0 to node 15"
+grep -q "dn hold: nodes cross mid-rail in the order 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0$" "$B/n16.figures.txt"
+check $? "N=16: DN walks it back from node 15 to node 0"
 want() { grep -qx "$1" "$B/n16/measure/signoff.txt" 2>/dev/null; }
 for kv in "drc_magic_errors 0" "drc_klayout_errors 0" "lvs_match 1" "lvs_property_errors 0" "lvs_pin_errors 0"; do
   want "$kv"; check $? "N=16 $kv"

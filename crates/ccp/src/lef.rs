@@ -4,46 +4,46 @@ use crate::cell::Cell;
 use crate::geom::Rect;
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
-    LefPoint, LefPort, LefShape,
+    LefPinUse, LefPoint, LefPort, LefShape,
 };
 
 fn um(v: i32) -> LefDecimal {
     LefDecimal::new(v as i64, 3)
 }
 
-fn rect(r: &Rect, origin: (i32, i32)) -> LefGeometry {
-    LefGeometry::Shape(LefShape::Rect(
-        LefPoint::new(um(r.x0 - origin.0), um(r.y0 - origin.1)),
-        LefPoint::new(um(r.x1 - origin.0), um(r.y1 - origin.1)),
-    ))
+fn rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
 }
 
-/// Direction of each pin of the array.
-fn direction(name: &str) -> LefPinDirection {
+/// Direction and use of each pin of the array: the nodes are analog outputs to the VCO.
+fn direction(name: &str) -> (LefPinDirection, LefPinUse) {
     match name {
-        "UP" | "UPB" | "DN" | "DNB" => LefPinDirection::Input,
-        "VDD" | "VSS" => LefPinDirection::Inout,
-        _ => LefPinDirection::Output { tristate: false },
+        "UP" | "UPB" | "DN" | "DNB" => (LefPinDirection::Input, LefPinUse::Signal),
+        "VDD" => (LefPinDirection::Inout, LefPinUse::Power),
+        "VSS" => (LefPinDirection::Inout, LefPinUse::Ground),
+        _ => (LefPinDirection::Output { tristate: false }, LefPinUse::Analog),
     }
 }
 
-/// `top` must have an outline; LEF coordinates start at its lower-left corner.
+/// `top` must have an outline. Shapes keep the GDS coordinates; ORIGIN moves the outline's lower-left corner to
+/// (0, 0), as a placer expects.
 pub fn write(top: &Cell) -> Result<String, String> {
     let outline = top.outline.ok_or_else(|| format!("cell {} has no outline: the tiler must set one", top.name))?;
-    let origin = (outline.x0, outline.y0);
     let mut m = LefMacro::new(&top.name);
     m.class = Some(LefMacroClass::Block { tp: None });
     m.size = Some((um(outline.width()), um(outline.height())));
-    m.origin = Some(LefPoint::new(um(0), um(0)));
+    m.origin = Some(LefPoint::new(um(-outline.x0), um(-outline.y0)));
     for p in &top.pins {
         let layer = p.layer.lef_name().ok_or_else(|| format!("pin {} is on a layer LEF cannot name", p.name))?;
         let mut pin = LefPin { name: p.name.clone(), ..Default::default() };
-        pin.direction = Some(direction(&p.name));
+        let (dir, use_) = direction(&p.name);
+        pin.direction = Some(dir);
+        pin.use_ = Some(use_);
         pin.ports = vec![LefPort {
             class: None,
             layers: vec![LefLayerGeometries {
                 layer_name: layer.to_string(),
-                geometries: vec![rect(&p.rect, origin)],
+                geometries: vec![rect(&p.rect)],
                 ..Default::default()
             }],
         }];
@@ -53,7 +53,7 @@ pub fn write(top: &Cell) -> Result<String, String> {
     for layer in ["li1", "met1", "met2", "met3", "met4"] {
         m.obs.push(LefLayerGeometries {
             layer_name: layer.to_string(),
-            geometries: vec![rect(&outline, origin)],
+            geometries: vec![rect(&outline)],
             ..Default::default()
         });
     }

@@ -15,7 +15,7 @@ pub fn text(set: &MeasureSet) -> String {
         Some("ff") => 2,
         _ => 3,
     };
-    runs.sort_by_key(|f| (f.view.clone(), rank(&f.corner)));
+    runs.sort_by_key(|f| (f.view.as_deref() != Some("pre"), rank(&f.corner)));
     let _ = writeln!(
         out,
         "cp_gain figures (currents in uA at mid-rail; tr = C_k x slope from the transient, dc = the independent DC bench)"
@@ -39,6 +39,14 @@ pub fn text(set: &MeasureSet) -> String {
                 xcheck_pct(dt, dd),
                 mismatch_pct(ud, dd)
             );
+        }
+        for dir in ["up", "dn"] {
+            // the order in which the nodes cross mid-rail: UP must walk 0..N-1, DN back from N-1 to 0
+            let mut t: Vec<(f64, usize)> =
+                (0..n).map(|k| (f.get(&format!("tr_t{dir}_ns_{k}")).unwrap_or(f64::NAN), k)).collect();
+            t.sort_by(|a, b| a.0.total_cmp(&b.0));
+            let order: Vec<String> = t.iter().map(|(_, k)| k.to_string()).collect();
+            let _ = writeln!(out, "  {dir} hold: nodes cross mid-rail in the order {}", order.join(" "));
         }
         for dir in ["up", "dn"] {
             let g = |s: &str| f.get(&format!("ieff_{dir}_{s}_uA")).unwrap_or(f64::NAN);
