@@ -40,14 +40,18 @@ pub fn via3(c: &mut Cell, cx: i32, cy: i32) {
     c.rect(Layer::Met4, Rect::centered(cx, cy, MET3_PAD, MET3_PAD));
 }
 
-/// A column of licons in a diffusion strip between y0 and y1 at x centre `cx`, covered by li.
-pub fn diff_contacts(c: &mut Cell, cx: i32, y0: i32, y1: i32) {
-    let span = y1 - y0 - 2 * DIFF_ENC_LICON;
-    let n = ((span - LICON) / (LICON + LICON_SP) + 1).max(1);
+/// Where a column of licons fits in a diffusion strip from y0 to y1: (first licon's bottom, count, span).
+fn licon_column(y0: i32, y1: i32) -> (i32, i32, i32) {
+    let room = y1 - y0 - 2 * DIFF_ENC_LICON;
+    let n = ((room - LICON) / (LICON + LICON_SP) + 1).max(1);
     let used = n * LICON + (n - 1) * LICON_SP;
     let start = y0 + (y1 - y0 - used) / 2;
-    // keep every licon on grid: start is rounded down to the grid
-    let start = start - start.rem_euclid(crate::geom::GRID);
+    (start - start.rem_euclid(crate::geom::GRID), n, used)
+}
+
+/// A column of licons in a diffusion strip between y0 and y1 at x centre `cx`, covered by li (li.5: 0.08 round).
+pub fn diff_contacts(c: &mut Cell, cx: i32, y0: i32, y1: i32) {
+    let (start, n, used) = licon_column(y0, y1);
     for i in 0..n {
         let y = start + i * (LICON + LICON_SP);
         c.rect(Layer::Licon, Rect::new(cx - LICON / 2, y, cx + LICON / 2, y + LICON));
@@ -55,12 +59,8 @@ pub fn diff_contacts(c: &mut Cell, cx: i32, y0: i32, y1: i32) {
     c.rect(Layer::Li, Rect::new(cx - LI_PAD / 2, start - 80, cx + LI_PAD / 2, start + used + 80));
 }
 
-/// The centre y of the topmost / bottommost licon `diff_contacts` draws (for landing an mcon on it).
+/// The centre y of the bottom and top licon `diff_contacts` draws (for landing an mcon on one).
 pub fn diff_contact_ends(y0: i32, y1: i32) -> (i32, i32) {
-    let span = y1 - y0 - 2 * DIFF_ENC_LICON;
-    let n = ((span - LICON) / (LICON + LICON_SP) + 1).max(1);
-    let used = n * LICON + (n - 1) * LICON_SP;
-    let start = y0 + (y1 - y0 - used) / 2;
-    let start = start - start.rem_euclid(crate::geom::GRID);
+    let (start, _, used) = licon_column(y0, y1);
     (start + LICON / 2, start + used - LICON / 2)
 }

@@ -17,8 +17,8 @@ impl Rect {
     pub fn new(xa: i32, ya: i32, xb: i32, yb: i32) -> Self {
         Rect { x0: xa.min(xb), y0: ya.min(yb), x1: xa.max(xb), y1: ya.max(yb) }
     }
-    /// A rectangle of size `w` x `h` centred on (`cx`, `cy`); `w` and `h` must be even multiples of the grid
-    /// whenever the centre is on grid, which every caller in this crate keeps.
+    /// A rectangle of size `w` x `h` centred on (`cx`, `cy`); with the centre on grid, `w/2` and `h/2` must be
+    /// multiples of the grid too (every size in `rules` is), which `Cell::off_grid` checks.
     pub fn centered(cx: i32, cy: i32, w: i32, h: i32) -> Self {
         Rect::new(cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2)
     }
@@ -38,9 +38,6 @@ impl Rect {
         let (ax, ay) = t.apply(self.x0, self.y0);
         let (bx, by) = t.apply(self.x1, self.y1);
         Rect::new(ax, ay, bx, by)
-    }
-    pub fn union(&self, o: &Rect) -> Self {
-        Rect::new(self.x0.min(o.x0), self.y0.min(o.y0), self.x1.max(o.x1), self.y1.max(o.y1))
     }
 }
 

@@ -117,7 +117,8 @@ impl Slice {
         }
     }
 
-    /// Left-switch stack is the UP pump: P in even slices, N in odd ones.
+    /// The two stacks, placed so that the UP pump's switch sits left (at x_l, fed by node k-1) and the DN pump's
+    /// right (at x_r, fed by node k+1): P is the UP pump in an even slice, N in an odd one; the other is mirrored.
     fn placements(&self) -> [(Stack, Transform); 2] {
         let f = &self.frame;
         let normal = |s: &Stack, y| (*s, Transform::shift(XS, y));
@@ -154,14 +155,15 @@ impl Slice {
                 x += 1000;
             }
         }
-        c.rect(Layer::Nwell, full(f.y_vdd - TAP_W / 2 - NWELL_ENC_PDIFF - 45, f.y_p0 + self.pstack.w + 200));
+        // one well over the n-tap and the P row (each P stack also draws its own, for Magic's cell-by-cell reading)
+        c.rect(Layer::Nwell, full(f.y_vdd - TAP_W / 2 - NWELL_ENC_NTAP - 45, f.y_p0 + self.pstack.w + NWELL_ENC_PDIFF + 20));
         // control tracks
         for y in [f.y_dnb, f.y_upb, f.y_up, f.y_dn] {
             c.rect(Layer::Met1, full(y - TRACK_W / 2, y + TRACK_W / 2));
         }
         let own = f.track_y(if self.odd { 1 } else { 0 });
         let other = f.track_y(if self.odd { 0 } else { 1 });
-        for (stack, t) in self.placements().iter() {
+        for (stack, t) in &self.placements() {
             c.place(&stack.name(), *t);
             let p: StackPorts = stack.ports();
             let at = |pt: (i32, i32)| t.apply(pt.0, pt.1);
