@@ -1,4 +1,4 @@
-# Rules every developer and helper on OverLockCheck follows (binding)
+# Rules every developer on OverLockCheck follows (binding)
 
 Project: a Rust kit that designs and signs off, on SKY130 (sky130A at $PDK_ROOT), a ring-oscillator PLL whose loop
 filter is a cascaded charge-pump (CCP) array. Read ../shared/brief.md, ../shared/KIT-NOTES.md (tool facts measured
@@ -16,8 +16,8 @@ here). Cite the thesis ../shared/seeds/000_50ceec7e00fdd013.txt by file and line
 - ngspice: one run folder per worker (no two runs share a folder); `set num_threads=1`; one model load per corner
   from $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (name the model set in every report); fixed seeds;
   limits by count, never by seconds; always give `tran` a maximum step.
-- No paths of this machine (/work/...) in committed files: use $PDK_ROOT and paths relative to the repo.
+- No absolute paths of a machine in committed files: use $PDK_ROOT and paths relative to the repo.
 - Errors name the file, the value and the fix. Comments say why, briefly.
 - Do not ask registries (crates.io, PyPI, Debian) for anything the project does not import.
-- Keep out of other helpers' files: only touch the files your brief gives you. Do not run `git commit`; the lead commits.
+
 - Share the cores: at most 2 ngspice/magic processes at a time from you.
