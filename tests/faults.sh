@@ -16,6 +16,7 @@ faults=(
   "short_nodes|blk.lvs|blk.drc_magic blk.drc_klayout|lvs"
   "open_cap|blk.lvs blk.cnode blk.slope|blk.drc_magic blk.drc_klayout|lvs"
   "spacing_cut|blk.drc_magic blk.drc_klayout|blk.lvs|drc"
+  "swap_updn|blk.iup blk.idn blk.order|blk.lvs blk.drc_magic blk.drc_klayout|check"
 )
 bad=0
 for f in "${faults[@]}"; do

@@ -180,17 +180,20 @@ while k < $n_s
   meas tran lupend find l{$ks} at=$tup_end_s
   meas tran ldnend find l{$ks} at=$tdn_end_s
   if lupend < 0.9*$vdd_s
-    echo ERROR cp_gain.spice: node $ks logical level $&lupend V at the end of the UP hold is below 0.9 VDD - the hold is too short for this corner - raise the hold margin (let hold = ...) in bench/cp_gain/cp_gain.spice
+    echo ERROR cp_gain.spice: node $ks logical level $&lupend V at the end of the UP hold is below 0.9 VDD - the sweep did not complete: a pump running the wrong way or too weak, or a hold too short for this corner (let hold = ... in bench/cp_gain/cp_gain.spice)
     let unsat = 1
   end
   if ldnend > 0.1*$vdd_s
-    echo ERROR cp_gain.spice: node $ks logical level $&ldnend V at the end of the DN hold is above 0.1 VDD - the hold is too short for this corner - raise the hold margin (let hold = ...) in bench/cp_gain/cp_gain.spice
+    echo ERROR cp_gain.spice: node $ks logical level $&ldnend V at the end of the DN hold is above 0.1 VDD - the sweep did not complete: a pump running the wrong way or too weak, or a hold too short for this corner (let hold = ... in bench/cp_gain/cp_gain.spice)
     let unsat = 1
   end
   let k = k + 1
 end
 
-* per node: crossing of VDD/2 (logical) and C_nom * logical slope there; DN reported positive
+* per node: crossing of VDD/2 (logical), the logical slope there and C_k times it; DN reported positive.
+* A node that never crosses, or a sweep that never completes (a pump that runs the wrong way, or not at all),
+* is written as what it is, never as nan: crossing time -1 ns, slope 0, current 0; blk.order, blk.slope and
+* blk.xcheck then fail it, and the ERROR line above says why.
 let k = 0
 while k < $n_s
   set ks = "$&k"
@@ -214,9 +217,9 @@ while k < $n_s
     echo RESULT tr_slope_up_Vus_$ks $&sup
     echo RESULT tr_iup_uA_$ks $&iup
   else
-    echo RESULT tr_tup_ns_$ks nan
-    echo RESULT tr_slope_up_Vus_$ks nan
-    echo RESULT tr_iup_uA_$ks nan
+    echo RESULT tr_tup_ns_$ks -1
+    echo RESULT tr_slope_up_Vus_$ks 0
+    echo RESULT tr_iup_uA_$ks 0
   end
   if tdn > 0
     meas tran ddn find d{$ks} at=$&tdn
@@ -227,9 +230,9 @@ while k < $n_s
     echo RESULT tr_slope_dn_Vus_$ks $&sdn
     echo RESULT tr_idn_uA_$ks $&idn
   else
-    echo RESULT tr_tdn_ns_$ks nan
-    echo RESULT tr_slope_dn_Vus_$ks nan
-    echo RESULT tr_idn_uA_$ks nan
+    echo RESULT tr_tdn_ns_$ks -1
+    echo RESULT tr_slope_dn_Vus_$ks 0
+    echo RESULT tr_idn_uA_$ks 0
   end
   let k = k + 1
 end
@@ -258,9 +261,9 @@ if ta > 0 & tb > ta
   echo RESULT ieff_up_min_uA $&ieff_up_min
   echo RESULT ieff_up_max_uA $&ieff_up_max
 else
-  echo RESULT ieff_up_mean_uA nan
-  echo RESULT ieff_up_min_uA nan
-  echo RESULT ieff_up_max_uA nan
+  echo RESULT ieff_up_mean_uA 0
+  echo RESULT ieff_up_min_uA 0
+  echo RESULT ieff_up_max_uA 0
 end
 * DN window: right to left
 let ta = tdn{$nl_s}
@@ -279,9 +282,9 @@ if ta > 0 & tb > ta
   echo RESULT ieff_dn_min_uA $&ieff_dn_min
   echo RESULT ieff_dn_max_uA $&ieff_dn_max
 else
-  echo RESULT ieff_dn_mean_uA nan
-  echo RESULT ieff_dn_min_uA nan
-  echo RESULT ieff_dn_max_uA nan
+  echo RESULT ieff_dn_mean_uA 0
+  echo RESULT ieff_dn_min_uA 0
+  echo RESULT ieff_dn_max_uA 0
 end
 * set bench_debug (e.g. in setup.spice) to keep the effective-current waveform for a plot
 if $?bench_debug

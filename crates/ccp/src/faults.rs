@@ -3,7 +3,9 @@
 //! - `pullup_quarter = k`: slice k's pull-up (P stack) at a quarter of its width, in netlist and layout alike;
 //! - `short_nodes = k`:    nodes k and k+1 bridged in met2 in the layout only;
 //! - `open_cap = k`:       node k's via2 into its capacitor plate left out of the layout only;
-//! - `spacing_cut = true`: a met1 tab 0.10 um from the VDD rail (m1.2 asks 0.14), layout only.
+//! - `spacing_cut = true`: a met1 tab 0.10 um from the VDD rail (m1.2 asks 0.14), layout only;
+//! - `swap_updn = true`:   UP/UPB and DN/DNB swapped where they enter the array, in netlist and layout alike
+//!                         (LVS agrees; the pump runs the wrong way round, which the benches must see).
 
 #[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
 pub struct Faults {
@@ -11,6 +13,7 @@ pub struct Faults {
     pub short_nodes: Option<usize>,
     pub open_cap: Option<usize>,
     pub spacing_cut: bool,
+    pub swap_updn: bool,
 }
 
 impl Faults {
@@ -37,14 +40,17 @@ impl Faults {
                 "pullup_quarter" => f.pullup_quarter = Some(idx(n)?),
                 "open_cap" => f.open_cap = Some(idx(n)?),
                 "short_nodes" => f.short_nodes = Some(idx(n - 1)?),
-                "spacing_cut" => {
-                    f.spacing_cut = v
-                        .parse()
-                        .map_err(|_| format!("{file}:{}: spacing_cut = {v} must be true or false", i + 1))?
+                "spacing_cut" | "swap_updn" => {
+                    let b = v.parse().map_err(|_| format!("{file}:{}: {k} = {v} must be true or false", i + 1))?;
+                    if k == "spacing_cut" {
+                        f.spacing_cut = b
+                    } else {
+                        f.swap_updn = b
+                    }
                 }
                 other => {
                     return Err(format!(
-                        "{file}:{}: unknown fault '{other}': use pullup_quarter, short_nodes, open_cap or spacing_cut",
+                        "{file}:{}: unknown fault '{other}': use pullup_quarter, short_nodes, open_cap, spacing_cut or swap_updn",
                         i + 1
                     ))
                 }

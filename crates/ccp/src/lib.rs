@@ -114,10 +114,14 @@ pub fn compile(p: &ArrayParams, faults: &Faults) -> Result<Design, String> {
         n: p.n,
         frame,
         slices: &slice_names,
-        faults: tiler::TopFaults { short_nodes: faults.short_nodes, spacing_cut: faults.spacing_cut },
+        faults: tiler::TopFaults {
+            short_nodes: faults.short_nodes,
+            spacing_cut: faults.spacing_cut,
+            swap_updn: faults.swap_updn,
+        },
     };
     let top = tiling.draw();
-    let spice = netlist::top(p, &slice_names);
+    let spice = netlist::top(p, &slice_names, faults.swap_updn);
     add(top, spice, &mut cells);
     for c in &cells {
         let off = c.layout.off_grid();

@@ -3,7 +3,8 @@
 use crate::params::ArrayParams;
 
 /// Top subcircuit: ports VDD VSS UP UPB DN DNB CTRL0..CTRL{N-1}; slice k sees node k-1 on LEFT, k+1 on RIGHT.
-pub fn top(p: &ArrayParams, slice_names: &[String]) -> String {
+/// `swap_updn` (a planted fault) feeds the slices DN where UP enters the array, and back.
+pub fn top(p: &ArrayParams, slice_names: &[String], swap_updn: bool) -> String {
     let n = p.n;
     let name = p.top_name();
     let ctrl: Vec<String> = (0..n).map(|k| format!("CTRL{k}")).collect();
@@ -14,10 +15,11 @@ pub fn top(p: &ArrayParams, slice_names: &[String]) -> String {
     );
     // the missing neighbours: position -1 is logical 1 of an odd node (0 V); position N is logical 0
     let right_tie = if n % 2 == 0 { "VSS" } else { "VDD" };
+    let ctl = if swap_updn { "DN DNB UP UPB" } else { "UP UPB DN DNB" };
     for k in 0..n {
         let left = if k == 0 { "VSS".to_string() } else { ctrl[k - 1].clone() };
         let right = if k + 1 == n { right_tie.to_string() } else { ctrl[k + 1].clone() };
-        s += &format!("X{k} VDD VSS UP UPB DN DNB {left} {right} {} {}\n", ctrl[k], slice_names[k]);
+        s += &format!("X{k} VDD VSS {ctl} {left} {right} {} {}\n", ctrl[k], slice_names[k]);
     }
     s += &format!(".ends {name}\n");
     s

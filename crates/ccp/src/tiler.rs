@@ -15,6 +15,8 @@ pub struct TopFaults {
     pub short_nodes: Option<usize>,
     /// a met1 tab left 0.10 um from the VDD rail (m1.2 asks 0.14)
     pub spacing_cut: bool,
+    /// the UP/UPB and DN/DNB pin labels swapped (the netlister swaps them too)
+    pub swap_updn: bool,
 }
 
 pub struct Tiling<'a> {
@@ -62,10 +64,12 @@ impl Tiling<'_> {
         // in the subcircuit's port order (docs/INTERFACES.md): extraction numbers ports as it reads them
         c.pin("VDD", Layer::Met1Pin, edge(f.y_vdd, RAIL_W));
         c.pin("VSS", Layer::Met1Pin, edge(f.y_vss, RAIL_W));
-        c.pin("UP", Layer::Met1Pin, edge(f.y_up, TRACK_W));
-        c.pin("UPB", Layer::Met1Pin, edge(f.y_upb, TRACK_W));
-        c.pin("DN", Layer::Met1Pin, edge(f.y_dn, TRACK_W));
-        c.pin("DNB", Layer::Met1Pin, edge(f.y_dnb, TRACK_W));
+        let (up, dn) = if self.faults.swap_updn { (f.y_dn, f.y_up) } else { (f.y_up, f.y_dn) };
+        let (upb, dnb) = if self.faults.swap_updn { (f.y_dnb, f.y_upb) } else { (f.y_upb, f.y_dnb) };
+        c.pin("UP", Layer::Met1Pin, edge(up, TRACK_W));
+        c.pin("UPB", Layer::Met1Pin, edge(upb, TRACK_W));
+        c.pin("DN", Layer::Met1Pin, edge(dn, TRACK_W));
+        c.pin("DNB", Layer::Met1Pin, edge(dnb, TRACK_W));
         for k in 0..n {
             let x = k * f.pitch + f.x_riser;
             let y0 = f.y_vss + RAIL_W / 2 + 300;

@@ -95,7 +95,7 @@ fn default_and_sixteen_write_every_view_one_file_a_cell() {
 
 #[test]
 fn the_fault_files_of_the_kit_compile() {
-    for f in ["pullup_quarter", "short_nodes", "open_cap", "spacing_cut"] {
+    for f in ["pullup_quarter", "short_nodes", "open_cap", "spacing_cut", "swap_updn"] {
         let out = scratch(&format!("fault_{f}"));
         let path = cases().join("faults").join(format!("{f}.fault"));
         let (code, _, stderr) = ccpc(&["--fault", path.to_str().unwrap(), "--out", out.to_str().unwrap()], &[]);

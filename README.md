@@ -65,7 +65,8 @@ one GDS file a cell under `cells/`. GDS, waveforms and extraction output are nev
 - Post-layout: the same cp_gain deck on the extracted netlist at every corner.
 - Planted faults (`tests/cases/faults/`), each must fail in every test run: a pull-up at a quarter of its width
   (UP/DN balance, hand-off and current rows fail, LVS still passes), two adjacent nodes shorted in met2 (LVS),
-  a node capacitor's plate left unconnected (LVS, node capacitance and node slope), a met1 spacing cut (both DRCs).
+  a node capacitor's plate left unconnected (LVS, node capacitance and node slope), a met1 spacing cut (both DRCs),
+  and UP/DN swapped where they enter the array (LVS passes; the current sense, node slope and node order fail).
 
 ## Packages
 
