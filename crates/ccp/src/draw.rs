@@ -12,32 +12,31 @@ pub fn poly_contact(c: &mut Cell, cx: i32, cy: i32) {
     c.rect(Layer::Li, Rect::centered(cx, cy, LI_PAD, LI_PAD));
 }
 
-/// mcon at (cx, cy) with an li pad under it and a met1 pad over it.
+/// A square cut centred on (cx, cy) with a square pad of the layer below and of the layer above.
+fn cut(c: &mut Cell, cx: i32, cy: i32, below: (Layer, i32), cut: (Layer, i32), above: (Layer, i32)) {
+    for (layer, size) in [below, cut, above] {
+        c.rect(layer, Rect::centered(cx, cy, size, size));
+    }
+}
+
+/// mcon with an li pad under it and a met1 pad over it.
 pub fn mcon(c: &mut Cell, cx: i32, cy: i32) {
-    c.rect(Layer::Li, Rect::centered(cx, cy, LI_PAD, LI_PAD));
-    c.rect(Layer::Mcon, Rect::centered(cx, cy, MCON, MCON));
-    c.rect(Layer::Met1, Rect::centered(cx, cy, MET1_PAD, MET1_PAD));
+    cut(c, cx, cy, (Layer::Li, LI_PAD), (Layer::Mcon, MCON), (Layer::Met1, MET1_PAD));
 }
 
-/// via1 at (cx, cy) with met1 and met2 pads.
+/// via1 with met1 and met2 pads.
 pub fn via1(c: &mut Cell, cx: i32, cy: i32) {
-    c.rect(Layer::Met1, Rect::centered(cx, cy, MET1_PAD, MET1_PAD));
-    c.rect(Layer::Via1, Rect::centered(cx, cy, VIA1, VIA1));
-    c.rect(Layer::Met2, Rect::centered(cx, cy, MET2_PAD, MET2_PAD));
+    cut(c, cx, cy, (Layer::Met1, MET1_PAD), (Layer::Via1, VIA1), (Layer::Met2, MET2_PAD));
 }
 
-/// via2 at (cx, cy) with met2 and met3 pads.
+/// via2 with met2 and met3 pads.
 pub fn via2(c: &mut Cell, cx: i32, cy: i32) {
-    c.rect(Layer::Met2, Rect::centered(cx, cy, MET2_PAD, MET2_PAD));
-    c.rect(Layer::Via2, Rect::centered(cx, cy, VIA2, VIA2));
-    c.rect(Layer::Met3, Rect::centered(cx, cy, MET3_PAD, MET3_PAD));
+    cut(c, cx, cy, (Layer::Met2, MET2_PAD), (Layer::Via2, VIA2), (Layer::Met3, MET3_PAD));
 }
 
-/// via3 at (cx, cy) with met3 and met4 pads (a via3 on a MiM top plate draws no met3: use `capm_via`).
+/// via3 with met3 and met4 pads (on a MiM top plate the capacitor cell draws its via3 without met3).
 pub fn via3(c: &mut Cell, cx: i32, cy: i32) {
-    c.rect(Layer::Met3, Rect::centered(cx, cy, MET3_PAD, MET3_PAD));
-    c.rect(Layer::Via3, Rect::centered(cx, cy, VIA3, VIA3));
-    c.rect(Layer::Met4, Rect::centered(cx, cy, MET3_PAD, MET3_PAD));
+    cut(c, cx, cy, (Layer::Met3, MET3_PAD), (Layer::Via3, VIA3), (Layer::Met4, MET3_PAD));
 }
 
 /// Where a column of licons fits in a diffusion strip from y0 to y1: (first licon's bottom, count, span).
