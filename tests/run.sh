@@ -3,7 +3,7 @@
 #  1. cargo tests of the workspace (compiler, spec checker and its gate cases, conditions against the Makefile)
 #  2. the default flow: compile N=4, DRC (Magic, KLayout), LVS, PEX, cp_gain at every corner pre and post layout,
 #     every block row of spec/spec.toml held against it; the figures and the unmet list are printed
-#  3. N=16 from the same compiler: both DRC decks and LVS clean
+#  3. N=16 from the same compiler: both DRC decks and LVS clean, and its code walks both ways in order at tt
 #  4. bad input to the flow's scripts: one line, a non-zero exit
 #  5. the planted faults (tests/faults.sh): each must fail its check
 set -u
@@ -26,16 +26,17 @@ echo "cargo: $cp passed, $cf failed"
 echo "== 2. default flow (N=4): sign-off, benches pre and post layout at every corner, spec check"
 make -j"$jobs" --no-print-directory B="$B/n4" sim tools "$B/n4/measure/signoff.txt" > "$B/flow.txt" 2>&1
 check $? "flow: compile, DRC, LVS, PEX and every bench ran (see $B/flow.txt)"
-target/release/speccheck --spec spec/spec.toml --measure "$B/n4/measure" --report "$B/n4/report.md" > "$B/check.txt" 2>&1
-rc=$?
-[ $rc -le 1 ] || ko "speccheck could not read the measurements (see $B/check.txt)"
+make --no-print-directory B="$B/n4" check > "$B/check.txt" 2>&1
+rows=0
 while read -r id status; do
+  rows=$((rows + 1))
   case $status in
     PASS) ok "spec row $id" ;;
     FAIL) ko "spec row $id: $(grep "^  $id " "$B/check.txt")" ;;
   esac
 done < <(awk '$1 ~ /^(blk|pll)\./ && NF > 3 { print $1, $NF }' "$B/check.txt")
-target/release/speccheck --spec spec/spec.toml --measure "$B/n4/measure" --figures
+[ $rows -gt 0 ] || ko "the spec check printed no row (see $B/check.txt)"
+make --no-print-directory B="$B/n4" figures
 
 echo "== 3. N=16 from the same compiler: DRC, LVS, and cp_gain at tt before layout"
 make -j"$jobs" --no-print-directory B="$B/n16" N=16 "$B/n16/measure/signoff.txt" "$B/n16/measure/cp_gain_tt_pre.txt" > "$B/n16.txt" 2>&1

@@ -22,11 +22,8 @@ pub enum Layer {
     Npc,
     Lvtn,
     /// Pin purpose (x/16) of a metal layer: Magic makes a port of a label on it.
-    LiPin,
     Met1Pin,
     Met2Pin,
-    Met3Pin,
-    Met4Pin,
     /// Cell boundary (235/4), which KLayout's density checks use.
     Boundary,
 }
@@ -54,11 +51,8 @@ impl Layer {
             Psdm => (94, 20),
             Npc => (95, 20),
             Lvtn => (125, 44),
-            LiPin => (67, 16),
             Met1Pin => (68, 16),
             Met2Pin => (69, 16),
-            Met3Pin => (70, 16),
-            Met4Pin => (71, 16),
             Boundary => (235, 4),
         }
     }
@@ -66,24 +60,12 @@ impl Layer {
     pub fn lef_name(&self) -> Option<&'static str> {
         use Layer::*;
         Some(match self {
-            Li | LiPin => "li1",
+            Li => "li1",
             Met1 | Met1Pin => "met1",
             Met2 | Met2Pin => "met2",
-            Met3 | Met3Pin => "met3",
-            Met4 | Met4Pin => "met4",
+            Met3 => "met3",
+            Met4 => "met4",
             _ => return None,
         })
-    }
-    /// The pin-purpose twin of a routing layer.
-    pub fn pin(&self) -> Layer {
-        use Layer::*;
-        match self {
-            Li => LiPin,
-            Met1 => Met1Pin,
-            Met2 => Met2Pin,
-            Met3 => Met3Pin,
-            Met4 => Met4Pin,
-            other => *other,
-        }
     }
 }

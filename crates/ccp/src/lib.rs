@@ -33,7 +33,6 @@ pub struct CompiledCell {
 
 pub struct Design {
     pub params: ArrayParams,
-    pub faults: Faults,
     pub frame: Frame,
     pub cap: Cap,
     /// leaf cells first, the top last
@@ -129,7 +128,7 @@ pub fn compile(p: &ArrayParams, faults: &Faults) -> Result<Design, String> {
             return Err(format!("cell {} draws off the 5 nm grid: {:?} (a compiler bug)", c.layout.name, off[0]));
         }
     }
-    Ok(Design { params: *p, faults: *faults, frame, cap, cells })
+    Ok(Design { params: *p, frame, cap, cells })
 }
 
 #[cfg(test)]
