@@ -78,13 +78,13 @@ if [ ! -s "$tmp" ]; then
   rm -f "$tmp"
   die "no RESULT line in $log: the deck $deck stopped early, read the log for its error"
 fi
-# every key once, every value present and a finite number (the model-set name is the one text value)
+# every key once, every value present and a finite number (the model set and the fault file are the text values)
 bad=$(awk '
   { key = $1; val = $2 }
   NF < 2 { print "key " key " has no value"; exit }
   NF > 2 { print "key " key " has more than one value: " $0; exit }
   seen[key]++ { print "key " key " appears twice"; exit }
-  key == "models" { next }
+  key == "models" || key == "design_fault" { next }
   tolower(val) ~ /nan|inf/ { print "key " key " is " val; exit }
   val !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ { print "key " key " value " val " is not a number"; exit }
 ' "$tmp")

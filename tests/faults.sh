@@ -3,7 +3,9 @@
 # that must see it (sign-off always; the benches at every corner, pre and post layout, where a row needs them),
 # and held against spec/spec.toml. The rows of the second field must FAIL, those of the third must still PASS
 # (the pull-up and swap faults are in the design itself, so LVS agrees), and the make targets of the fourth must
-# fail the build.
+# fail the build. The sixth, when given, holds sign-off values the fault must produce exactly: the property faults
+# leave a unique match and no pin error, and netgen's errors are counted one by one (one W, one L, one MiM, and
+# the two devices on a narrowed diffusion), so only the property count can catch them.
 # usage: tests/faults.sh OUTDIR   (prints one PASS/FAIL line a check; exits 1 if any fault slips through)
 set -u
 out=${1:?usage: tests/faults.sh OUTDIR}
@@ -13,16 +15,22 @@ cd "$(dirname "$0")/.."
 speccheck=target/release/speccheck
 
 # name | rows that must fail | rows that must pass | make targets that must fail the build | benches run (sim or -)
+#      | signoff.txt values it must give (optional)
+same="lvs_match=1 lvs_pin_errors=0"
 faults=(
   "pullup_quarter|blk.updn blk.handoff blk.iup|blk.lvs blk.drc_magic blk.drc_klayout|check|sim"
   "short_nodes|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|-"
   "open_cap|blk.lvs blk.cnode blk.slope|blk.drc_magic blk.drc_klayout|lvs|sim"
   "spacing_cut|blk.drc_magic blk.drc_klayout|blk.lvs|drc|-"
   "swap_updn|blk.iup blk.idn blk.order|blk.lvs blk.drc_magic blk.drc_klayout|check|sim"
+  "sch_w_double|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|-|$same lvs_property_errors=1"
+  "sch_l_skew|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|-|$same lvs_property_errors=1"
+  "narrow_diff|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|-|$same lvs_property_errors=2"
+  "mim_grow|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|-|$same lvs_property_errors=1"
 )
 bad=0
 for f in "${faults[@]}"; do
-  IFS='|' read -r name must_fail must_pass targets benches <<< "$f"
+  IFS='|' read -r name must_fail must_pass targets benches values <<< "$f"
   dir=$out/$name
   rm -rf "$dir"
   # -k: a fault may stop one step (that step is what must catch it); the others still run
@@ -39,6 +47,11 @@ for f in "${faults[@]}"; do
     s=$(status "$row")
     if [ "$s" = PASS ]; then echo "PASS fault $name leaves $row passing"
     else echo "FAIL fault $name also broke $row (status ${s:-none}; see $dir.check.txt)"; bad=1; fi
+  done
+  for kv in $values; do
+    got=$(awk -v k="${kv%%=*}" '$1 == k { print $2 }' "$dir/measure/signoff.txt" 2>/dev/null)
+    if [ "$got" = "${kv#*=}" ]; then echo "PASS fault $name gives ${kv%%=*} ${kv#*=}"
+    else echo "FAIL fault $name gives ${kv%%=*} ${got:-nothing}, want ${kv#*=} (see $dir/measure/signoff.txt, $dir/run/lvs/lvs_report.txt)"; bad=1; fi
   done
   for t in $targets; do
     if make --no-print-directory B="$dir" FAULT="tests/cases/faults/$name.fault" "$t" >> "$dir.log" 2>&1; then

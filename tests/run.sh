@@ -4,17 +4,26 @@
 #  2. the default flow: compile N=4, DRC (Magic, KLayout), LVS, PEX, cp_gain at every corner pre and post layout,
 #     every block row of spec/spec.toml held against it; the figures and the unmet list are printed
 #  3. N=16 from the same compiler: both DRC decks and LVS clean, and its code walks both ways in order at tt
-#  4. bad input to the flow's scripts: one line, a non-zero exit
-#  5. the planted faults (tests/faults.sh): each must fail its check
+#  4. knobs: a changed N, TRIM, CAP or VDD in an existing build folder rebuilds what depends on it, and only that
+#  5. bad input to the flow's scripts: one line, a non-zero exit
+#  6. the planted faults (tests/faults.sh): each must fail its check
+#  7. the loop model (crates/loopmodel): its design point and the thesis comparison as `make` prints them, the
+#     planted changes (tests/mutants.sh: each must fail its tests), and the simulator's speed (printed only)
 set -u
 cd "$(dirname "$0")/.."
 jobs=${JOBS:-$(nproc)}
-B=build/test
+# TEST_BUILD: a folder of one's own when others run the tests on the same tree
+B=${TEST_BUILD:-build/test}
 rm -rf "$B"; mkdir -p "$B"
 pass=0; fail=0
 ok() { pass=$((pass + 1)); echo "PASS $*"; }
 ko() { fail=$((fail + 1)); echo "FAIL $*"; }
 check() { if [ "$1" = 0 ]; then ok "$2"; else ko "$2"; fi; }
+one_line_fail() { # expect a non-zero exit and one line on stderr that contains $1
+  local want=$1; shift
+  local err; err=$("$@" 2>&1 >/dev/null); local rc=$?
+  [ $rc -ne 0 ] && [ "$(printf '%s\n' "$err" | wc -l)" -eq 1 ] && printf '%s' "$err" | grep -qF -- "$want"
+}
 
 echo "== 1. cargo tests"
 cargo test --workspace --release 2>&1 | tee "$B/cargo.txt" | grep -E "^test result|panicked|FAILED" || true
@@ -51,12 +60,32 @@ for kv in "drc_magic_errors 0" "drc_klayout_errors 0" "lvs_match 1" "lvs_propert
   want "$kv"; check $? "N=16 $kv"
 done
 
-echo "== 4. bad input to the scripts"
-one_line_fail() { # expect a non-zero exit and one line on stderr that contains $1
-  local want=$1; shift
-  local err; err=$("$@" 2>&1 >/dev/null); local rc=$?
-  [ $rc -ne 0 ] && [ "$(printf '%s\n' "$err" | wc -l)" -eq 1 ] && printf '%s' "$err" | grep -qF -- "$want"
-}
+echo "== 4. knobs rebuild what depends on them (compile step only, in a folder of its own)"
+K=$B/knobs
+mk() { make --no-print-directory B="$K" "$@" >> "$B/knobs.txt" 2>&1; }
+mk gds "$K/ccp_array_n4.harness.spice"
+check $? "knobs: the default array compiles"
+mk -q gds "$K/ccp_array_n4.harness.spice"
+check $? "knobs: a second make with the same knobs has nothing to do"
+mk -q TRIM=0.6 CAP=8 gds
+[ $? -ne 0 ]; check $? "knobs: TRIM=0.6 CAP=8 puts the layout out of date"
+mk TRIM=0.6 CAP=8 gds "$K/ccp_array_n4.harness.spice" && grep -q "w=0.6 l=0.35" "$K/ccp_array_n4.spice" \
+  && grep -q "ccp_trim=0.6" "$K/ccp_array_n4.harness.spice" && grep -q "ccp_cap=8" "$K/ccp_array_n4.harness.spice"
+check $? "knobs: TRIM=0.6 CAP=8 rebuilds the netlist and the harness at 0.6 um and 8 um"
+touch -d '2001-01-01' "$K/ccp_array_n4.gds"; sleep 1
+mk -q TRIM=0.6 CAP=8 VDD=1.1 "$K/ccp_array_n4.harness.spice"
+[ $? -ne 0 ]; check $? "knobs: VDD=1.1 puts the harness out of date"
+mk TRIM=0.6 CAP=8 VDD=1.1 "$K/ccp_array_n4.harness.spice" && grep -q "ccp_vdd=1.1" "$K/ccp_array_n4.harness.spice" \
+  && [ "$(date -r "$K/ccp_array_n4.gds" +%Y)" = 2001 ] && grep -qx "design_vdd_V 1.1" "$K/design.txt"
+check $? "knobs: VDD=1.1 rewrites the harness and the design point, and leaves the layout (and its sign-off) alone"
+mk N=5 TRIM=0.6 CAP=8 VDD=1.1 gds && [ -f "$K/ccp_array_n5.gds" ] && grep -qx "design_n 5" "$K/design.txt"
+check $? "knobs: N=5 builds the 5-node array"
+one_line_fail "supply VDD = 3 V is out of range" target/release/ccpc --vdd 3 --out "$B/bad/vdd"
+check $? "a supply the 1.8 V devices cannot take is refused in one line"
+[ ! -e "$B/bad/vdd" ]
+check $? "a refused supply leaves no output"
+
+echo "== 5. bad input to the scripts"
 one_line_fail "corner 'xx' is not a section" bench/run_bench.sh cp_gain xx 27 "$B/n4/ccp_array_n4.spice" "$B/n4/ccp_array_n4.harness.spice" "$B/bad/run" "$B/bad/x.txt"
 check $? "an unknown corner is refused in one line"
 one_line_fail "nokit: PDK_ROOT=/nonexistent holds no sky130A" env PDK_ROOT=/nonexistent bench/run_bench.sh cp_gain tt 27 "$B/n4/ccp_array_n4.spice" "$B/n4/ccp_array_n4.harness.spice" "$B/bad/run2" "$B/bad/y.txt"
@@ -71,12 +100,26 @@ check $? "a broken spec file is one line naming it"
 [ ! -e "$B/bad/x.txt" ] && [ ! -e "$B/bad/y.txt" ]
 check $? "refused runs leave no measurement file"
 
-echo "== 5. planted faults"
+echo "== 6. planted faults"
 tests/faults.sh "$B/faults" > "$B/faults.txt" 2>&1
 while read -r verdict rest; do
   case $verdict in PASS) ok "$rest" ;; FAIL) ko "$rest" ;; esac
 done < "$B/faults.txt"
 grep -q . "$B/faults.txt" || ko "tests/faults.sh printed nothing"
+
+echo "== 7. loop model: design point, thesis comparison, planted changes, speed"
+target/release/ccploop design > "$B/design.txt" 2>&1 && grep -q "^before_trim_8mhz_pm_sampled_min_deg " "$B/design.txt"
+check $? "ccploop design prints the design point (see $B/design.txt)"
+grep -E "^(n|icp_a|r_node_ohm|c1_node_f|c2_node_f|bw3db_hz|pm_deg|before_trim_8mhz_bw_max_hz|before_trim_8mhz_pm_sampled_min_deg|core_area_estimate_mm2) " "$B/design.txt" | sed 's/^/  /'
+target/release/ccploop compare "$B/loop" > "$B/compare.txt" 2>&1 && [ -s "$B/loop/comparison.md" ] && [ -s "$B/loop/acquisition.svg" ]
+check $? "ccploop compare writes the thesis comparison's table and plots (see $B/loop)"
+tests/mutants.sh "$B/mutants" > "$B/mutants.txt" 2>&1
+while read -r verdict rest; do
+  case $verdict in PASS) ok "$rest" ;; FAIL) ko "$rest" ;; esac
+done < "$B/mutants.txt"
+grep -q . "$B/mutants.txt" || ko "tests/mutants.sh printed nothing"
+# a benchmark, not a test: a count of runs, the rate printed, nothing gated on it
+cargo bench --quiet -p loopmodel --bench speed 2>/dev/null | sed 's/^/  /'
 
 echo
 sed -n '/^UNMET LIST/,$p' "$B/check.txt"

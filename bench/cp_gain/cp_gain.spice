@@ -71,6 +71,19 @@ echo RESULT models $bench_models
 echo RESULT temp_C $temp
 echo RESULT vdd_V $vdd_s
 echo RESULT cnode_fF $&cnode_ff
+* the design point the harness was written for (docs/INTERFACES.md): the checker refuses to judge runs of
+* different arrays together; a harness that does not name its fault reads `unknown`, which matches no other file
+let trim = ccp_trim
+let capum = ccp_cap
+if $?ccp_fault
+else
+  set ccp_fault = "unknown"
+end
+echo RESULT design_n $n_s
+echo RESULT design_trim_um $&trim
+echo RESULT design_cap_um $&capum
+echo RESULT design_vdd_V $vdd_s
+echo RESULT design_fault $ccp_fault
 
 * ---- a) DC cross-check on XD ----
 * only the source currents of XD are needed from op; T<k> of XT are added for the transient

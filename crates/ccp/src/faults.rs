@@ -5,7 +5,23 @@
 //! - `open_cap = k`:       node k's via2 into its capacitor plate left out of the layout only;
 //! - `spacing_cut = true`: a met1 tab 0.10 um from the VDD rail (m1.2 asks 0.14), layout only;
 //! - `swap_updn = true`:   UP/UPB and DN/DNB swapped where they enter the array, in netlist and layout alike
-//!                         (LVS agrees; the pump runs the wrong way round, which the benches must see).
+//!   (LVS agrees; the pump runs the wrong way round, which the benches must see).
+//!
+//! Property faults: the wiring agrees, one size does not; netgen still says "match uniquely", so only its
+//! property errors can catch them.
+//! - `sch_w_double = k`:   slice k's P-stack switch at twice its width, in the netlist only;
+//! - `sch_l_skew = k`:     slice k's N-stack enable device 1.4 % longer, in the netlist only (netgen's W/L
+//!   tolerance is 1 %; 3 um -> 3.042 um, off the 5 nm grid, which a netlist may be);
+//! - `narrow_diff = k`:    slice k's P-stack diffusion at 90 % of its width, in the layout only (both devices of
+//!   the stack sit on that one diffusion);
+//! - `mim_grow = k`:       slice k's MiM capm drawn 0.5 um taller (10 x 10.5 um), in the layout only.
+
+/// How much longer `sch_l_skew` makes the enable device: past netgen's 1 % tolerance, by little.
+pub const L_SKEW: f64 = 1.014;
+/// `narrow_diff`: the drawn width over the schematic's.
+pub const NARROW: f64 = 0.9;
+/// `mim_grow`: extra capm height in nm (5 % of a 10 um plate).
+pub const MIM_GROW_NM: i32 = 500;
 
 #[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
 pub struct Faults {
@@ -14,7 +30,14 @@ pub struct Faults {
     pub open_cap: Option<usize>,
     pub spacing_cut: bool,
     pub swap_updn: bool,
+    pub sch_w_double: Option<usize>,
+    pub sch_l_skew: Option<usize>,
+    pub narrow_diff: Option<usize>,
+    pub mim_grow: Option<usize>,
 }
+
+const NAMES: &str =
+    "pullup_quarter, short_nodes, open_cap, spacing_cut, swap_updn, sch_w_double, sch_l_skew, narrow_diff or mim_grow";
 
 impl Faults {
     /// Read a fault file: `key = value` lines, `#` comments.
@@ -40,21 +63,24 @@ impl Faults {
                 "pullup_quarter" => f.pullup_quarter = Some(idx(n)?),
                 "open_cap" => f.open_cap = Some(idx(n)?),
                 "short_nodes" => f.short_nodes = Some(idx(n - 1)?),
+                "sch_w_double" => f.sch_w_double = Some(idx(n)?),
+                "sch_l_skew" => f.sch_l_skew = Some(idx(n)?),
+                "narrow_diff" => f.narrow_diff = Some(idx(n)?),
+                "mim_grow" => f.mim_grow = Some(idx(n)?),
                 "spacing_cut" | "swap_updn" => {
                     let b = v.parse().map_err(|_| format!("{file}:{}: {k} = {v} must be true or false", i + 1))?;
-                    if k == "spacing_cut" {
-                        f.spacing_cut = b
-                    } else {
-                        f.swap_updn = b
-                    }
+                    if k == "spacing_cut" { f.spacing_cut = b } else { f.swap_updn = b }
                 }
-                other => {
-                    return Err(format!(
-                        "{file}:{}: unknown fault '{other}': use pullup_quarter, short_nodes, open_cap, spacing_cut or swap_updn",
-                        i + 1
-                    ))
-                }
+                other => return Err(format!("{file}:{}: unknown fault '{other}': use {NAMES}", i + 1)),
             }
+        }
+        // three faults redraw a slice's P stack; two on one slice would hide each other
+        let p: Vec<usize> = [f.pullup_quarter, f.sch_w_double, f.narrow_diff].into_iter().flatten().collect();
+        if let Some(k) = p.iter().find(|k| p.iter().filter(|x| x == k).count() > 1) {
+            return Err(format!(
+                "{file}: pullup_quarter, sch_w_double and narrow_diff name slice {k} together: \
+                 each redraws its P stack, so plant them on different slices"
+            ));
         }
         Ok(f)
     }
@@ -69,5 +95,9 @@ mod tests {
         assert_eq!(f.pullup_quarter, Some(2));
         assert!(Faults::parse("short_nodes = 3", "x", 4).unwrap_err().contains("0 to 2"));
         assert!(Faults::parse("melt = 1", "x", 4).unwrap_err().contains("unknown fault"));
+        let g = Faults::parse("sch_w_double = 1\nsch_l_skew = 2\nnarrow_diff = 3\nmim_grow = 0\n", "x", 4).unwrap();
+        assert_eq!((g.sch_w_double, g.sch_l_skew, g.narrow_diff, g.mim_grow), (Some(1), Some(2), Some(3), Some(0)));
+        assert!(Faults::parse("mim_grow = 4", "x", 4).unwrap_err().contains("0 to 3"));
+        assert!(Faults::parse("narrow_diff = 1\npullup_quarter = 1", "x", 4).unwrap_err().contains("slice 1"));
     }
 }

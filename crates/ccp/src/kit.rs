@@ -15,12 +15,11 @@ pub const NEEDED: [&str; 4] = [
 /// Ok(kit folder) when PDK_ROOT holds sky130A (and PDK, when set, names it); otherwise a line that starts `nokit:`.
 pub fn check(pdk_root: Option<&str>, pdk: Option<&str>) -> Result<PathBuf, String> {
     let root = pdk_root.filter(|r| !r.is_empty()).ok_or_else(|| {
-        "nokit: PDK_ROOT is not set; set it to the folder that holds sky130A (e.g. export PDK_ROOT=/opt/pdk)".to_string()
+        "nokit: PDK_ROOT is not set; set it to the folder that holds sky130A (e.g. export PDK_ROOT=/opt/pdk)"
+            .to_string()
     })?;
-    if let Some(p) = pdk.filter(|p| !p.is_empty()) {
-        if p != KIT {
-            return Err(format!("nokit: PDK={p} is not a kit this flow knows; it knows {KIT} only (export PDK={KIT})"));
-        }
+    if let Some(p) = pdk.filter(|p| !p.is_empty() && *p != KIT) {
+        return Err(format!("nokit: PDK={p} is not a kit this flow knows; it knows {KIT} only (export PDK={KIT})"));
     }
     let dir = Path::new(root).join(KIT);
     for f in NEEDED {
@@ -41,6 +40,7 @@ mod tests {
     fn unknown_kits_are_nokit() {
         assert!(check(None, None).unwrap_err().starts_with("nokit:"));
         assert!(check(Some("/nonexistent-pdk-root"), None).unwrap_err().starts_with("nokit:"));
-        assert!(check(Some("/tmp"), Some("gf180mcuD")).unwrap_err().starts_with("nokit: PDK=gf180mcuD"));
+        // `nokit` is a made-up name standing for a kit this flow does not know; no such kit exists
+        assert!(check(Some("/tmp"), Some("nokit")).unwrap_err().starts_with("nokit: PDK=nokit is not a kit"));
     }
 }

@@ -20,7 +20,7 @@ pub mod tiler;
 use cell::Cell;
 use cells::cap::Cap;
 use cells::slice::{Frame, Slice, SliceFaults};
-use cells::stack::{Polarity, Stack};
+use cells::stack::{Polarity, SchDevices, Stack};
 use faults::Faults;
 use geom::um_to_nm;
 use params::ArrayParams;
@@ -63,9 +63,9 @@ impl Design {
 pub fn compile(p: &ArrayParams, faults: &Faults) -> Result<Design, String> {
     p.validate()?;
     let (l_sw, l_en) = (um_to_nm(params::L_SW_UM), um_to_nm(params::L_EN_UM));
-    let nstack = Stack { pol: Polarity::N, w: p.wn_nm(), l_sw, l_en };
-    let pstack = Stack { pol: Polarity::P, w: p.wp_nm(), l_sw, l_en };
-    let cap = Cap { side: um_to_nm(p.cap_um) };
+    let nstack = Stack { pol: Polarity::N, w: p.wn_nm(), l_sw, l_en, sch: None };
+    let pstack = Stack { pol: Polarity::P, w: p.wp_nm(), l_sw, l_en, sch: None };
+    let cap = Cap::square(um_to_nm(p.cap_um));
     let frame = Frame::new(&pstack, &nstack, &cap);
     let mut cells: Vec<CompiledCell> = Vec::new();
     let add = |layout: Cell, spice: String, cells: &mut Vec<CompiledCell>| {
@@ -75,7 +75,7 @@ pub fn compile(p: &ArrayParams, faults: &Faults) -> Result<Design, String> {
     };
     add(nstack.draw(), nstack.spice(), &mut cells);
     add(pstack.draw(), pstack.spice(), &mut cells);
-        let mut slice_names = Vec::new();
+    let mut slice_names = Vec::new();
     for k in 0..p.n {
         let mut s = Slice {
             odd: k % 2 == 1,
@@ -100,9 +100,29 @@ pub fn compile(p: &ArrayParams, faults: &Faults) -> Result<Design, String> {
                 ));
             }
             s.pstack = Stack { w, ..pstack };
-            add(s.pstack.draw(), s.pstack.spice(), &mut cells);
         }
-        if s.faults != SliceFaults::default() || s.pstack != pstack {
+        // property faults: a variant cell whose schematic and drawing disagree in one size only
+        let nominal = |st: &Stack| SchDevices { sw: (st.w, st.l_sw), en: (st.w, st.l_en) };
+        if faults.sch_w_double == Some(k) {
+            let d = nominal(&pstack);
+            s.pstack = Stack { sch: Some(SchDevices { sw: (2 * pstack.w, pstack.l_sw), ..d }), ..pstack };
+        }
+        if faults.sch_l_skew == Some(k) {
+            let l = (nstack.l_en as f64 * faults::L_SKEW).round() as i32;
+            s.nstack = Stack { sch: Some(SchDevices { en: (nstack.w, l), ..nominal(&nstack) }), ..nstack };
+        }
+        if faults.narrow_diff == Some(k) {
+            let w = um_to_nm(pstack.w as f64 * faults::NARROW / 1000.0);
+            s.pstack = Stack { w, sch: Some(nominal(&pstack)), ..pstack };
+        }
+        if faults.mim_grow == Some(k) {
+            s.cap = Cap { grow: faults::MIM_GROW_NM, ..cap };
+            add(s.cap.draw(s.cap_inset()), s.cap.spice(), &mut cells);
+        }
+        for st in [s.pstack, s.nstack] {
+            add(st.draw(), st.spice(), &mut cells);
+        }
+        if s.faults != SliceFaults::default() || s.pstack != pstack || s.nstack != nstack || s.cap != cap {
             s.variant = Some(k as u32);
         }
         add(s.draw(), s.spice(), &mut cells);
@@ -160,5 +180,43 @@ mod tests {
         let t = d.netlist();
         assert!(t.contains("ccp_pstack_w450"), "{t}");
         assert!(t.contains("X2 VDD VSS UP UPB DN DNB CTRL1 CTRL3 CTRL2 ccp_slice_e_f2"));
+    }
+    #[test]
+    fn property_faults_change_one_view_only() {
+        let base = compile(&ArrayParams::default(), &Faults::default()).unwrap();
+        let shapes = |d: &Design| -> Vec<_> {
+            d.cells.iter().map(|c| (c.layout.shapes.clone(), c.layout.insts.len())).collect()
+        };
+        let count = |t: &str, s: &str| t.matches(s).count();
+        // netlist only: the drawing is the default one, cell for cell (names aside)
+        let f = Faults { sch_w_double: Some(1), ..Default::default() };
+        let d = compile(&ArrayParams::default(), &f).unwrap();
+        assert!(d.netlist().contains("XSW mid GSW RAIL B sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.35"));
+        assert_eq!(count(&d.netlist(), "w=3.6"), 1);
+        let f = Faults { sch_l_skew: Some(2), ..Default::default() };
+        let d = compile(&ArrayParams::default(), &f).unwrap();
+        assert!(d.netlist().contains("sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3.042"));
+        let mut a = shapes(&d);
+        a.dedup();
+        assert!(a.iter().all(|x| shapes(&base).contains(x)));
+        // layout only: the netlist's devices are the default ones
+        let devices = |d: &Design| -> Vec<String> {
+            let mut v: Vec<String> = d
+                .netlist()
+                .lines()
+                .filter(|l| l.starts_with("XSW") || l.starts_with("XEN") || l.starts_with("XC "))
+                .map(|l| l.split(' ').skip(4).collect::<Vec<_>>().join(" "))
+                .collect();
+            v.sort();
+            v.dedup();
+            v
+        };
+        for f in
+            [Faults { narrow_diff: Some(1), ..Default::default() }, Faults { mim_grow: Some(3), ..Default::default() }]
+        {
+            let d = compile(&ArrayParams::default(), &f).unwrap();
+            assert_eq!(devices(&d), devices(&base), "{f:?}");
+            assert_ne!(shapes(&d), shapes(&base), "{f:?}");
+        }
     }
 }

@@ -14,7 +14,7 @@ pub fn top(p: &ArrayParams, slice_names: &[String], swap_updn: bool) -> String {
         ctrl.join(" ")
     );
     // the missing neighbours: position -1 is logical 1 of an odd node (0 V); position N is logical 0
-    let right_tie = if n % 2 == 0 { "VSS" } else { "VDD" };
+    let right_tie = if n.is_multiple_of(2) { "VSS" } else { "VDD" };
     let ctl = if swap_updn { "DN DNB UP UPB" } else { "UP UPB DN DNB" };
     for k in 0..n {
         let left = if k == 0 { "VSS".to_string() } else { ctrl[k - 1].clone() };
@@ -25,19 +25,26 @@ pub fn top(p: &ArrayParams, slice_names: &[String], swap_updn: bool) -> String {
     s
 }
 
-/// The harness the benches include (docs/INTERFACES.md): a transient instance with free nodes starting at
-/// logical zero, and a DC instance with every node held by a source.
-pub fn harness(p: &ArrayParams, cnode_f: f64, vdd: f64) -> String {
+/// The harness the benches include (docs/INTERFACES.md): the design point the array was compiled at (the
+/// benches echo it into every measurement file, so the checker can tell runs of different arrays apart), a
+/// transient instance with free nodes starting at logical zero, and a DC instance with every node held by a
+/// source. `fault` is the fault file as given, or `none`.
+pub fn harness(p: &ArrayParams, cnode_f: f64, vdd: f64, fault: &str) -> String {
     let n = p.n;
     let name = p.top_name();
     let t: Vec<String> = (0..n).map(|k| format!("T{k}")).collect();
     let d: Vec<String> = (0..n).map(|k| format!("D{k}")).collect();
     let mut s = format!(
-        "* bench harness for {name}, written by ccpc\n.csparam ccp_n={n}\n.csparam ccp_cnode={cnode_f:.6e}\n\
-         .csparam ccp_vdd={vdd}\n.param ccp_vdd={vdd}\n\
+        "* bench harness for {name}, written by ccpc\n\
+         * design point: N={n} trim={trim} um cap={cap} um VDD={vdd} V fault={fault}\n\
+         .csparam ccp_n={n}\n.csparam ccp_cnode={cnode_f:.6e}\n.csparam ccp_vdd={vdd}\n\
+         .csparam ccp_trim={trim}\n.csparam ccp_cap={cap}\n.param ccp_vdd={vdd}\n\
+         .control\nset ccp_fault = \"{fault}\"\n.endc\n\
          XT VDD 0 UPT UPBT DNT DNBT {} {name}\nXD VDD 0 UPD UPBD DND DNBD {} {name}\n",
         t.join(" "),
-        d.join(" ")
+        d.join(" "),
+        trim = p.trim_um,
+        cap = p.cap_um,
     );
     for k in 0..n {
         s += &format!("VD{k} D{k} 0 0\n");

@@ -1,11 +1,12 @@
 //! Writes a compiled design: the whole netlist, GDS and LEF of the top, the bench harness, and one SPICE and one
 //! GDS file per cell under cells/. Everything is built in memory first, written to a scratch folder, and only
-//! then moved into place, so a failure leaves no partial output.
+//! then moved into place, so a failure leaves no partial output. A file whose bytes are already there is left
+//! alone: its time stamp stays, so a change of the supply alone (the harness) does not re-run the sign-off.
 
+use crate::Design;
 use crate::gdsout;
 use crate::lef;
 use crate::netlist;
-use crate::Design;
 use std::fs;
 use std::path::{Path, PathBuf};
 
@@ -15,8 +16,8 @@ fn gds_bytes(lib: &gds21::GdsLibrary, what: &str) -> Result<Vec<u8>, String> {
     Ok(buf)
 }
 
-/// The files of a design, as (relative path, bytes).
-pub fn files(d: &Design, vdd: f64) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
+/// The files of a design, as (relative path, bytes). `fault` names the fault file (or `none`) in the harness.
+pub fn files(d: &Design, vdd: f64, fault: &str) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let top = d.top();
     let name = &top.layout.name;
     let mut out: Vec<(PathBuf, Vec<u8>)> = Vec::new();
@@ -24,7 +25,7 @@ pub fn files(d: &Design, vdd: f64) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let all: Vec<&crate::cell::Cell> = d.cells.iter().map(|c| &c.layout).collect();
     out.push((format!("{name}.gds").into(), gds_bytes(&gdsout::library(name, &all), name)?));
     out.push((format!("{name}.lef").into(), lef::write(&top.layout)?.into_bytes()));
-    let h = netlist::harness(&d.params, d.cap.nominal_farad(), vdd);
+    let h = netlist::harness(&d.params, d.cap.nominal_farad(), vdd, fault);
     out.push((format!("{name}.harness.spice").into(), h.into_bytes()));
     for c in &d.cells {
         let n = &c.layout.name;
@@ -34,8 +35,9 @@ pub fn files(d: &Design, vdd: f64) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     Ok(out)
 }
 
-pub fn write(d: &Design, vdd: f64, dir: &Path) -> Result<Vec<PathBuf>, String> {
-    let files = files(d, vdd)?;
+/// Writes the design into `dir`; returns how many files it has and the ones it (re)wrote.
+pub fn write(d: &Design, vdd: f64, fault: &str, dir: &Path) -> Result<(usize, Vec<PathBuf>), String> {
+    let files = files(d, vdd, fault)?;
     let scratch = dir.join(format!(".ccpc-{}", std::process::id()));
     let fail = |what: &str, p: &Path, e: std::io::Error| {
         let _ = fs::remove_dir_all(&scratch);
@@ -48,11 +50,14 @@ pub fn write(d: &Design, vdd: f64, dir: &Path) -> Result<Vec<PathBuf>, String> {
     }
     fs::create_dir_all(dir.join("cells")).map_err(|e| fail("create", dir, e))?;
     let mut written = Vec::new();
-    for (rel, _) in &files {
+    for (rel, bytes) in &files {
         let to = dir.join(rel);
+        if fs::read(&to).is_ok_and(|old| old == *bytes) {
+            continue;
+        }
         fs::rename(scratch.join(rel), &to).map_err(|e| fail("move into", &to, e))?;
         written.push(to);
     }
     let _ = fs::remove_dir_all(&scratch);
-    Ok(written)
+    Ok((files.len(), written))
 }

@@ -11,7 +11,11 @@ fn ccpc(args: &[&str], env: &[(&str, &str)]) -> (i32, String, String) {
         c.env(k, v);
     }
     let o = c.output().expect("ccpc runs");
-    (o.status.code().unwrap_or(-1), String::from_utf8_lossy(&o.stdout).into(), String::from_utf8_lossy(&o.stderr).into())
+    (
+        o.status.code().unwrap_or(-1),
+        String::from_utf8_lossy(&o.stdout).into(),
+        String::from_utf8_lossy(&o.stderr).into(),
+    )
 }
 
 fn scratch(name: &str) -> PathBuf {
@@ -34,6 +38,14 @@ fn bad_input_is_one_line_and_leaves_nothing() {
         (vec!["--trim", "-0.5"], "trim width = -0.5 um is out of range"),
         (vec!["--trim", "x"], "--trim x: not a number"),
         (vec!["--cap", "40"], "capacitor side = 40 um is out of range"),
+        // a supply the 1.8 V devices cannot take, and one too low to switch them
+        (vec!["--vdd", "-1"], "supply VDD = -1 V is out of range: the 1.8 V devices take 0.8 to 1.95 V"),
+        (vec!["--vdd", "0"], "supply VDD = 0 V is out of range"),
+        (vec!["--vdd", "3"], "supply VDD = 3 V is out of range"),
+        (vec!["--vdd", "0.79"], "supply VDD = 0.79 V is out of range"),
+        (vec!["--vdd", "1.96"], "supply VDD = 1.96 V is out of range"),
+        (vec!["--vdd", "nan"], "supply VDD = NaN V is out of range"),
+        (vec!["--vdd", "x"], "--vdd x: not a number"),
         (vec!["--fault", "/nonexistent.fault"], "cannot read fault file /nonexistent.fault"),
     ] {
         let out = scratch(&format!("bad{}", args.join("_").replace('/', "")));
@@ -67,9 +79,10 @@ fn nokit_when_pdk_root_holds_no_sky130a() {
     let (code, _, stderr) = ccpc(&["kit"], &[("PDK_ROOT", "/nonexistent-pdk"), ("PDK", "sky130A")]);
     assert_eq!(code, 3);
     assert!(stderr.starts_with("ccpc: nokit: PDK_ROOT=/nonexistent-pdk holds no sky130A"), "{stderr}");
-    let (code, _, stderr) = ccpc(&["kit"], &[("PDK_ROOT", "/tmp"), ("PDK", "gf180mcuD")]);
+    // `nokit` is a made-up name standing for a kit this flow does not know; no such kit exists
+    let (code, _, stderr) = ccpc(&["kit"], &[("PDK_ROOT", "/tmp"), ("PDK", "nokit")]);
     assert_eq!(code, 3);
-    assert!(stderr.contains("nokit: PDK=gf180mcuD is not a kit this flow knows"), "{stderr}");
+    assert!(stderr.contains("nokit: PDK=nokit is not a kit this flow knows"), "{stderr}");
 }
 
 #[test]
@@ -95,12 +108,68 @@ fn default_and_sixteen_write_every_view_one_file_a_cell() {
 
 #[test]
 fn the_fault_files_of_the_kit_compile() {
-    for f in ["pullup_quarter", "short_nodes", "open_cap", "spacing_cut", "swap_updn"] {
+    for f in [
+        "pullup_quarter",
+        "short_nodes",
+        "open_cap",
+        "spacing_cut",
+        "swap_updn",
+        "sch_w_double",
+        "sch_l_skew",
+        "narrow_diff",
+        "mim_grow",
+    ] {
         let out = scratch(&format!("fault_{f}"));
         let path = cases().join("faults").join(format!("{f}.fault"));
         let (code, _, stderr) = ccpc(&["--fault", path.to_str().unwrap(), "--out", out.to_str().unwrap()], &[]);
         assert_eq!(code, 0, "{f}: {stderr}");
     }
+}
+
+#[test]
+fn the_supply_limits_are_accepted() {
+    for v in ["0.8", "1.2", "1.95"] {
+        let out = scratch(&format!("vdd{v}"));
+        let (code, _, stderr) = ccpc(&["--vdd", v, "--out", out.to_str().unwrap()], &[]);
+        assert_eq!(code, 0, "{v}: {stderr}");
+        let h = std::fs::read_to_string(out.join("ccp_array_n4.harness.spice")).unwrap();
+        assert!(h.contains(&format!(".csparam ccp_vdd={v}\n")), "{h}");
+    }
+}
+
+#[test]
+fn the_harness_records_the_design_point() {
+    let d = scratch("design");
+    std::fs::create_dir_all(&d).unwrap();
+    let f = cases().join("faults/mim_grow.fault");
+    let f = f.to_str().unwrap();
+    let out = d.join("out");
+    let (code, _, stderr) =
+        ccpc(&["--trim", "0.6", "--cap", "8", "--vdd", "1.1", "--fault", f, "--out", out.to_str().unwrap()], &[]);
+    assert_eq!(code, 0, "{stderr}");
+    let h = std::fs::read_to_string(out.join("ccp_array_n4.harness.spice")).unwrap();
+    for want in [".csparam ccp_n=4\n", ".csparam ccp_trim=0.6\n", ".csparam ccp_cap=8\n", ".csparam ccp_vdd=1.1\n"] {
+        assert!(h.contains(want), "{want}: {h}");
+    }
+    assert!(h.contains(&format!(".control\nset ccp_fault = \"{f}\"\n.endc\n")), "{h}");
+    let out = d.join("plain");
+    assert_eq!(ccpc(&["--out", out.to_str().unwrap()], &[]).0, 0);
+    let h = std::fs::read_to_string(out.join("ccp_array_n4.harness.spice")).unwrap();
+    assert!(h.contains("set ccp_fault = \"none\""), "{h}");
+}
+
+#[test]
+fn a_rerun_rewrites_only_what_changed() {
+    let out = scratch("rerun");
+    let o = out.to_str().unwrap();
+    assert_eq!(ccpc(&["--out", o], &[]).0, 0);
+    let (code, stdout, _) = ccpc(&["--out", o], &[]);
+    assert_eq!(code, 0);
+    assert!(stdout.contains("(0 rewritten"), "{stdout}");
+    // a new supply changes the harness only: the layout and netlist keep their time stamps
+    let (code, stdout, _) = ccpc(&["--vdd", "1.3", "--out", o], &[]);
+    assert_eq!(code, 0);
+    assert!(stdout.contains("(1 rewritten"), "{stdout}");
 }
 
 #[test]

@@ -2,10 +2,12 @@
 //!
 //! `base/` is a measurement set that passes every block row (PLL rows not measured, as today). Each case folder
 //! holds the files that differ from `base/`, with one figure put just past (`-fail`) or just inside (`-pass`) one
-//! side of one row's limit; the checker reads `base/` with the case folder laid over it.
+//! side of one row's limit; the checker reads `base/` with the case folder laid over it. A row whose bench exists
+//! also gets cases with its data missing or partial (`-missing-fail`, `-cell-fail`, `-partial-fail`): a file of
+//! base/ written again without some of the row's keys, which must fail it.
 
 use crate::Error;
-use crate::figures::Source;
+use crate::figures::{CELL, Source};
 use crate::measure::SIGNOFF;
 use crate::spec::{Class, Limit, Row, Spec, VIEWS};
 use std::path::Path;
@@ -13,6 +15,9 @@ use std::path::Path;
 pub const BASE: &str = "base";
 /// Cells in the base array (the smallest the compiler makes).
 pub const N_CELLS: usize = 4;
+/// The design point of base/ (the Makefile's defaults; VDD from the table's conditions).
+pub const TRIM_UM: f64 = 0.5;
+pub const CAP_UM: f64 = 10.0;
 
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct CaseFile {
@@ -26,6 +31,8 @@ pub struct Case {
     pub name: String,
     pub row: String,
     pub fails: bool,
+    /// Other rows the case fails too, because they read the keys it takes away (missing-data cases only).
+    pub also: Vec<String>,
     pub files: Vec<CaseFile>,
 }
 
@@ -52,9 +59,21 @@ impl Kv {
         let v = self.0.iter().find(|(key, _)| key == k).map(|(_, v)| v.as_str());
         v.and_then(|v| v.parse().ok()).unwrap_or_else(|| panic!("base file lacks {k}"))
     }
+    fn remove(&mut self, keys: &[String]) {
+        self.0.retain(|(k, _)| !keys.contains(k));
+    }
     fn file(&self, name: String) -> CaseFile {
         CaseFile { name, text: self.0.iter().map(|(k, v)| format!("{k} {v}\n")).collect() }
     }
+}
+
+/// The design point every file of base/ records (docs/INTERFACES.md).
+fn design(spec: &Spec, kv: &mut Kv) {
+    kv.set("design_n", N_CELLS as f64);
+    kv.set("design_trim_um", TRIM_UM);
+    kv.set("design_cap_um", CAP_UM);
+    kv.set("design_vdd_V", spec.conditions.vdd);
+    kv.set_text("design_fault", "none".into());
 }
 
 fn header(spec: &Spec, corner: &str) -> Kv {
@@ -63,6 +82,7 @@ fn header(spec: &Spec, corner: &str) -> Kv {
     kv.set("vdd_V", c.vdd);
     kv.set("temp_C", c.temperature[corner]);
     kv.set_text("models", format!("{}:{corner}", c.models));
+    design(spec, &mut kv);
     kv
 }
 
@@ -98,9 +118,16 @@ fn cp_gain(spec: &Spec, corner: &str, view: &str) -> Kv {
     kv
 }
 
-fn signoff() -> Kv {
+fn signoff(spec: &Spec) -> Kv {
     let mut kv = Kv::default();
-    for (k, v) in [("drc_magic_errors", 0.0), ("drc_klayout_errors", 0.0), ("lvs_match", 1.0), ("lvs_property_errors", 0.0), ("lvs_pin_errors", 0.0)] {
+    design(spec, &mut kv);
+    for (k, v) in [
+        ("drc_magic_errors", 0.0),
+        ("drc_klayout_errors", 0.0),
+        ("lvs_match", 1.0),
+        ("lvs_property_errors", 0.0),
+        ("lvs_pin_errors", 0.0),
+    ] {
         kv.set(k, v);
     }
     kv
@@ -118,7 +145,7 @@ pub fn base(spec: &Spec) -> Vec<CaseFile> {
             out.push(cp_gain(spec, c, v).file(cp_name(c, v)));
         }
     }
-    out.push(signoff().file(SIGNOFF.into()));
+    out.push(signoff(spec).file(SIGNOFF.into()));
     out.sort_by(|a, b| a.name.cmp(&b.name));
     out
 }
@@ -211,11 +238,12 @@ fn plant_value(spec: &Spec, figure: &str, kv: &mut Kv, v: f64) {
 fn case(row: &Row, what: &str, fails: bool, mut files: Vec<CaseFile>) -> Case {
     files.sort_by(|a, b| a.name.cmp(&b.name)); // as read back from the folder
     let name = format!("{}-{what}-{}", row.id, if fails { "fail" } else { "pass" });
-    Case { name, row: row.id.clone(), fails, files }
+    Case { name, row: row.id.clone(), fails, also: vec![], files }
 }
 
-/// One bench file per corner/view of the row holding `keys` (PLL figures: no bench writes them yet).
-fn pll_files(spec: &Spec, row: &Row, keys: &[(&str, f64)], plant: (&str, &str, &[(&str, f64)])) -> Vec<CaseFile> {
+/// One file of the row's bench per corner/view of the row holding `keys` (the PLL's, the VCO's: figures that are
+/// one key each, from benches not written yet).
+fn bench_files(spec: &Spec, row: &Row, keys: &[(&str, f64)], plant: (&str, &str, &[(&str, f64)])) -> Vec<CaseFile> {
     let mut out = Vec::new();
     for (c, v) in row.combos() {
         let mut kv = header(spec, &c);
@@ -227,7 +255,7 @@ fn pll_files(spec: &Spec, row: &Row, keys: &[(&str, f64)], plant: (&str, &str, &
                 kv.set(k, *x);
             }
         }
-        out.push(kv.file(format!("pll_{c}_{v}.txt")));
+        out.push(kv.file(format!("{}_{c}_{v}.txt", row.figure.bench)));
     }
     out
 }
@@ -242,7 +270,7 @@ fn row_cases(spec: &Spec, row: &Row) -> Result<Vec<Case>, Error> {
         case(row, what, fails, vec![kv.file(cp_name(c, v))])
     };
     let signoff_case = |what: &str, fails: bool, f: &dyn Fn(&mut Kv)| {
-        let mut kv = signoff();
+        let mut kv = signoff(spec);
         f(&mut kv);
         case(row, what, fails, vec![kv.file(SIGNOFF.into())])
     };
@@ -275,16 +303,17 @@ fn row_cases(spec: &Spec, row: &Row) -> Result<Vec<Case>, Error> {
             out.push(signoff_case("count", true, &|kv| kv.set(fig, n as f64 + 1.0)));
             out.push(signoff_case("count", false, &|kv| kv.set(fig, n as f64)));
         }
-        ("pll_lock_range", Limit::Covers(a, b)) => {
-            let safe = [("pll_lock_lo_MHz", a * 0.9), ("pll_lock_hi_MHz", b * 1.1)];
+        (_, Limit::Covers(a, b)) if row.figure.ends().is_some() => {
+            let (lo, hi) = row.figure.ends().unwrap();
+            let safe = [(lo, a * 0.9), (hi, b * 1.1)];
             let (c, v) = target(row, "max");
             for (side, key, past, inside) in [("lo", safe[0].0, a + delta(a), a), ("hi", safe[1].0, b - delta(b), b)] {
                 for (fails, x) in [(true, past), (false, inside)] {
-                    out.push(case(row, side, fails, pll_files(spec, row, &safe, (&c, &v, &[(key, x)]))));
+                    out.push(case(row, side, fails, bench_files(spec, row, &safe, (&c, &v, &[(key, x)]))));
                 }
             }
         }
-        (_, limit) if row.figure.source == Source::Signoff => {
+        (_, limit) if row.figure.source == Source::Signoff && row.figure.is_key() => {
             // a PLL figure from the layout (area): sign-off file with the figure added
             for (side, past, inside) in sides(limit, true) {
                 for (fails, x) in [(true, past), (false, inside)] {
@@ -292,11 +321,34 @@ fn row_cases(spec: &Spec, row: &Row) -> Result<Vec<Case>, Error> {
                 }
             }
         }
-        (_, limit) if fig.starts_with("pll_") => {
+        (_, limit) if row.figure.ends().is_some() => {
+            // a pair of ends: the low end planted for a min side, the high end for a max side
+            let (lo, hi) = row.figure.ends().unwrap();
+            let (a, b) = match limit {
+                Limit::Min(a) => (a, a * 2.0),
+                Limit::Max(b) => (b / 2.0, b),
+                Limit::Window(a, b) => (a, b),
+                _ => (0.0, 0.0),
+            };
+            let safe = [(lo, a + (b - a) / 4.0), (hi, b - (b - a) / 4.0)];
+            for (side, past, inside) in sides(limit, true) {
+                let (c, v) = target(row, side);
+                let key = if side == "min" { lo } else { hi };
+                for (fails, x) in [(true, past), (false, inside)] {
+                    out.push(case(row, side, fails, bench_files(spec, row, &safe, (&c, &v, &[(key, x)]))));
+                }
+            }
+        }
+        (_, limit) if row.figure.is_key() => {
             for (side, past, inside) in sides(limit, true) {
                 let (c, v) = target(row, side);
                 for (fails, x) in [(true, past), (false, inside)] {
-                    out.push(case(row, side, fails, pll_files(spec, row, &[(fig, safe(limit))], (&c, &v, &[(fig, x)]))));
+                    out.push(case(
+                        row,
+                        side,
+                        fails,
+                        bench_files(spec, row, &[(fig, safe(limit))], (&c, &v, &[(fig, x)])),
+                    ));
                 }
             }
         }
@@ -318,7 +370,56 @@ fn row_cases(spec: &Spec, row: &Row) -> Result<Vec<Case>, Error> {
             "teach crates/spec/src/cases.rs to plant this figure",
         ));
     }
+    if row.figure.built() {
+        out.extend(missing_cases(spec, row)?);
+    }
     Ok(out)
+}
+
+/// A row of a bench that exists, with its data missing or partial at one place, must fail:
+/// `-missing-fail` drops every key of the figure, `-cell-fail` the last cell's keys (a bench that stopped one cell
+/// short), `-partial-fail` one key of several (a file half written).
+fn missing_cases(spec: &Spec, row: &Row) -> Result<Vec<Case>, Error> {
+    let fig = row.figure;
+    let all = fig.expanded_keys(N_CELLS);
+    let mut kinds: Vec<(&str, Vec<String>)> = vec![("missing", all.clone())];
+    if fig.keys.iter().any(|k| k.contains(CELL)) {
+        let last = (N_CELLS - 1).to_string();
+        kinds.push(("cell", fig.keys.iter().filter(|k| k.contains(CELL)).map(|k| k.replace(CELL, &last)).collect()));
+    } else if all.len() > 1 {
+        kinds.push(("partial", vec![all.last().unwrap().clone()]));
+    }
+    // a bench row loses its keys where its max cases plant (ff, post); a sign-off row has no corner
+    let (corner, view) = if fig.source == Source::Bench { target(row, "max") } else { Default::default() };
+    if (fig.source, fig.bench) != (Source::Bench, "cp_gain") && (fig.source, fig.bench) != (Source::Signoff, "signoff")
+    {
+        return Err(Error::new(
+            spec.path.display(),
+            format!("row {}: bench {} is built, but base/ holds files of cp_gain and signoff only", row.id, fig.bench),
+            "teach crates/spec/src/cases.rs to write a passing file of that bench into base/",
+        ));
+    }
+    Ok(kinds
+        .into_iter()
+        .map(|(what, gone)| {
+            let (mut kv, name) = match fig.source {
+                Source::Bench => (cp_gain(spec, &corner, &view), cp_name(&corner, &view)),
+                Source::Signoff => (signoff(spec), SIGNOFF.to_string()),
+            };
+            kv.remove(&gone);
+            let mut c = case(row, what, true, vec![kv.file(name)]);
+            // the other gating rows that read a key taken away, at that place, fail with it
+            c.also = spec
+                .rows
+                .iter()
+                .filter(|r| r.id != row.id && r.class != Class::Stretch && r.figure.bench == fig.bench)
+                .filter(|r| fig.source == Source::Signoff || r.combos().contains(&(corner.clone(), view.clone())))
+                .filter(|r| r.figure.expanded_keys(N_CELLS).iter().any(|k| gone.contains(k)))
+                .map(|r| r.id.clone())
+                .collect();
+            c
+        })
+        .collect())
 }
 
 /// Every gating row's cases, each side just past and just inside.
@@ -332,14 +433,17 @@ pub fn gate_cases(spec: &Spec) -> Result<Vec<Case>, Error> {
 
 pub const README: &str = "# Gate cases (written by `speccheck --write-cases`; do not edit by hand)\n\n\
 `base/` passes every block row of spec/spec.toml. Each other folder holds only the files that differ from `base/`,\n\
-with one row's figure just past (`-fail`) or just inside (`-pass`) one side of its limit:\n\n\
+with one row's figure just past (`-fail`) or just inside (`-pass`) one side of its limit, or, for a row whose bench\n\
+exists, with some of its keys taken out of one file (`-missing-fail`, `-cell-fail`, `-partial-fail`):\n\n\
     speccheck --spec spec/spec.toml --measure tests/cases/gates/base --measure tests/cases/gates/<case>\n\n\
 After changing a limit in spec/spec.toml, rewrite them:\n\n\
     cargo run -p spec --bin speccheck -- --spec spec/spec.toml --write-cases tests/cases/gates\n";
 
 /// Write base/, every case folder and README.md under `dir`; drop case folders the table no longer makes.
 pub fn write_cases(spec: &Spec, dir: &Path) -> Result<usize, Error> {
-    let io = |p: &Path, e: std::io::Error| Error::new(p.display(), format!("cannot write ({e})"), "check the folder exists and is writable");
+    let io = |p: &Path, e: std::io::Error| {
+        Error::new(p.display(), format!("cannot write ({e})"), "check the folder exists and is writable")
+    };
     let cases = gate_cases(spec)?;
     let mut folders = vec![(BASE.to_string(), base(spec))];
     folders.extend(cases.iter().map(|c| (c.name.clone(), c.files.clone())));
@@ -388,7 +492,8 @@ pub fn case_folders(dir: &Path) -> Vec<String> {
         .filter(|e| e.path().is_dir())
         .filter(|e| {
             let all: Vec<_> = std::fs::read_dir(e.path()).into_iter().flatten().flatten().collect();
-            !all.is_empty() && all.iter().all(|f| f.path().is_file() && f.file_name().to_string_lossy().ends_with(".txt"))
+            !all.is_empty()
+                && all.iter().all(|f| f.path().is_file() && f.file_name().to_string_lossy().ends_with(".txt"))
         })
         .map(|e| e.file_name().to_string_lossy().into_owned())
         .collect();

@@ -2,15 +2,15 @@
 
 use crate::Error;
 use crate::figures::{Sample, Source, Value};
-use crate::measure::{MeasureFile, MeasureSet};
+use crate::measure::{DesignPoint, MeasureFile, MeasureSet, SIGNOFF};
 use crate::spec::{Limit, Row, Spec};
-use std::collections::BTreeSet;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Status {
     Pass,
+    /// Past its limit; or, for a row whose bench exists, not measured in full.
     Fail,
-    /// Gating row not measured, or measured only at some of its corners/views.
+    /// Gating row whose bench is not written yet, not measured (or measured only in part).
     Unmet,
     /// Stretch row: printed, gates nothing.
     Info,
@@ -35,7 +35,7 @@ pub struct RowResult {
     pub measured: String,
     /// Which cell/corner/view gave it.
     pub at: String,
-    /// corner/view pairs (or signoff.txt) the row needs and nobody measured.
+    /// What the row needs and no file gives, one entry a place: `ss/post: no dc_iup_uA_3`.
     pub missing: Vec<String>,
     /// Why the row stands in the unmet list (empty when it passes).
     pub note: String,
@@ -43,6 +43,8 @@ pub struct RowResult {
 
 #[derive(Debug, Clone)]
 pub struct Evaluation {
+    /// The one design point of every measurement file (None when there is no file).
+    pub design: Option<DesignPoint>,
     /// One per spec row, in the table's order.
     pub results: Vec<RowResult>,
 }
@@ -65,9 +67,11 @@ impl Evaluation {
 }
 
 pub fn evaluate(spec: &Spec, set: &MeasureSet) -> Result<Evaluation, Error> {
+    let design = set.design_point()?;
     check_conditions(spec, set)?;
-    let results = spec.rows.iter().map(|r| eval_row(r, set)).collect::<Result<Vec<_>, _>>()?;
-    Ok(Evaluation { results })
+    let n = design.as_ref().map_or(0, |d| d.n);
+    let results = spec.rows.iter().map(|r| eval_row(r, set, n)).collect::<Result<Vec<_>, _>>()?;
+    Ok(Evaluation { design, results })
 }
 
 /// A bench file that states its conditions must state the table's: a run at the wrong temperature or model set
@@ -79,59 +83,99 @@ pub fn check_conditions(spec: &Spec, set: &MeasureSet) -> Result<(), Error> {
         let Some(temp) = c.temperature.get(corner) else { continue };
         let file = f.path.display();
         if let Some(v) = f.get("vdd_V").filter(|v| (v - c.vdd).abs() > 1e-9) {
-            return Err(Error::new(file, format!("vdd_V = {v}, the table's vdd is {}", c.vdd), "rerun the bench at the table's supply"));
+            return Err(Error::new(
+                file,
+                format!("vdd_V = {v}, the table's vdd is {}", c.vdd),
+                "rerun the bench at the table's supply",
+            ));
         }
         if let Some(t) = f.get("temp_C").filter(|t| (t - temp).abs() > 1e-9) {
-            return Err(Error::new(file, format!("temp_C = {t}, the table's {corner} temperature is {temp}"), "rerun the bench at the table's temperature"));
+            return Err(Error::new(
+                file,
+                format!("temp_C = {t}, the table's {corner} temperature is {temp}"),
+                "rerun the bench at the table's temperature",
+            ));
         }
         let want = format!("{}:{corner}", c.models);
         if let Some(m) = f.texts.get("models").filter(|m| **m != want) {
-            return Err(Error::new(file, format!("models = {m}, the table says {want}"), "rerun the bench with the table's model set and corner"));
+            return Err(Error::new(
+                file,
+                format!("models = {m}, the table says {want}"),
+                "rerun the bench with the table's model set and corner",
+            ));
         }
     }
     Ok(())
 }
 
-fn files_for<'a>(row: &Row, set: &'a MeasureSet) -> Vec<&'a MeasureFile> {
-    match row.figure.source {
-        Source::Signoff => set.signoff().collect(),
-        Source::Bench => set
-            .benches()
-            .filter(|f| {
-                f.corner.as_ref().is_some_and(|c| row.corners.contains(c)) && f.view.as_ref().is_some_and(|v| row.views.contains(v))
-            })
-            .collect(),
-    }
-}
-
-fn eval_row(row: &Row, set: &MeasureSet) -> Result<RowResult, Error> {
+/// Every file the row reads, each complete or named in `missing`: a file absent, or one that lacks some of the
+/// figure's keys (a cell of the design point's `n`, one of a pair), gives no sample.
+fn eval_row(row: &Row, set: &MeasureSet, n: usize) -> Result<RowResult, Error> {
+    let fig = row.figure;
     let mut samples = Vec::new();
-    let mut seen = BTreeSet::new();
-    for f in files_for(row, set) {
-        let s = row.figure.compute(f)?;
-        if !s.is_empty() {
-            seen.insert(f.place());
-        }
-        samples.extend(s);
-    }
-    let missing: Vec<String> = match row.figure.source {
-        Source::Bench => row.combos().into_iter().map(|(c, v)| format!("{c}/{v}")).filter(|p| !seen.contains(p)).collect(),
-        Source::Signoff if samples.is_empty() => vec!["signoff.txt".to_string()],
-        Source::Signoff => vec![],
+    let places: Vec<(String, Option<&MeasureFile>, String)> = match fig.source {
+        Source::Bench => row
+            .combos()
+            .into_iter()
+            .map(|(c, v)| (format!("{c}/{v}"), set.bench_file(fig.bench, &c, &v), format!("{}_{c}_{v}.txt", fig.bench)))
+            .collect(),
+        Source::Signoff => vec![("signoff".into(), set.signoff().next(), SIGNOFF.into())],
     };
+    // what each place lacks: its file, or some keys; places that lack the same are printed together, and bench
+    // files absent at several places read as one pattern
+    let generic = format!("{}_<corner>_<view>.txt", fig.bench);
+    let mut groups: Vec<(Vec<String>, String, String)> = Vec::new(); // (places, group key, text for one place)
+    for (place, file, name) in places {
+        let (key, one) = match file {
+            None if fig.source == Source::Bench => (generic.clone(), name),
+            None => (name.clone(), name),
+            Some(f) => {
+                let absent = fig.absent(f, n);
+                if absent.is_empty() {
+                    samples.extend(fig.compute(f)?);
+                    continue;
+                }
+                (absent.join(", "), absent.join(", "))
+            }
+        };
+        match groups.iter_mut().find(|g| g.1 == key) {
+            Some(g) => g.0.push(place),
+            None => groups.push((vec![place], key, one)),
+        }
+    }
+    let missing: Vec<String> = groups
+        .into_iter()
+        .map(|(ps, key, one)| format!("{}: no {}", ps.join(", "), if ps.len() == 1 { one } else { key }))
+        .collect();
     let gates = row.class.gates();
+    // a bench that exists must give its rows in full; one not written yet leaves them in the unmet list
+    let short = if fig.built() { Status::Fail } else { Status::Unmet };
+    let whose = if fig.built() {
+        format!("bench {} exists: rerun it", fig.bench)
+    } else {
+        format!("bench {} not written yet", fig.bench)
+    };
     if samples.is_empty() {
-        let status = if gates { Status::Unmet } else { Status::Info };
-        let note = format!("not measured: no file gives {} ({})", row.figure.keys, missing.join(", "));
-        return Ok(RowResult { id: row.id.clone(), status, measured: "not measured".into(), at: "-".into(), missing, note });
+        let status = if gates { short } else { Status::Info };
+        let note = format!("not measured, no file gives {} ({whose}): {}", fig.keys_text(), missing.join("; "));
+        return Ok(RowResult {
+            id: row.id.clone(),
+            status,
+            measured: "not measured".into(),
+            at: "-".into(),
+            missing,
+            note,
+        });
     }
     let (ok, measured, at) = judge(row.limit, &samples);
     let (status, note) = if !gates {
         (Status::Info, String::new())
     } else if !ok {
-        (Status::Fail, format!("fails: {measured} at {at}, limit {}", row.limit_text()))
+        let also =
+            if missing.is_empty() { String::new() } else { format!("; and not measured at {}", missing.join("; ")) };
+        (Status::Fail, format!("fails: {measured} at {at}, limit {}{also}", row.limit_text()))
     } else if !missing.is_empty() {
-        (Status::Unmet, format!("measured only in part: no {} at {}", row.figure.keys, missing.join(", ")))
+        (short, format!("measured only in part ({whose}): {}", missing.join("; ")))
     } else {
         (Status::Pass, String::new())
     };
@@ -191,7 +235,11 @@ pub fn judge(limit: Limit, s: &[Sample]) -> (bool, String, String) {
             let lo = s.iter().max_by(|x, y| span(x).0.total_cmp(&span(y).0)).unwrap();
             let hi = s.iter().min_by(|x, y| span(x).1.total_cmp(&span(y).1)).unwrap();
             let (l, h) = (span(lo).0, span(hi).1);
-            (l <= a && h >= b, format!("{} .. {}", fmt_num(l), fmt_num(h)), format!("low end {}; high end {}", lo.at, hi.at))
+            (
+                l <= a && h >= b,
+                format!("{} .. {}", fmt_num(l), fmt_num(h)),
+                format!("low end {}; high end {}", lo.at, hi.at),
+            )
         }
         Limit::Match => {
             let bad: Vec<&Sample> = s.iter().filter(|x| x.value == Value::Ok(false)).collect();

@@ -57,13 +57,25 @@ pub struct Sample {
 
 type Compute = fn(&MeasureFile) -> Result<Vec<Sample>, Error>;
 
+/// The benches that exist today (`signoff` = the sign-off scripts, which write signoff.txt). A gating row whose
+/// figure comes from one of them must be measured in full: missing or partial data fails it. A row of a bench not
+/// written yet stands in the unmet list until the bench exists; to add one, give its figures their bench's name
+/// below (one line each) and, once the bench runs, add the name here.
+pub const BUILT: &[&str] = &["cp_gain", "signoff"];
+
+/// Stands for the cell index in a key pattern: `dc_iup_uA_<k>` is dc_iup_uA_0 .. dc_iup_uA_{N-1}.
+pub const CELL: &str = "<k>";
+
 #[derive(Debug)]
 pub struct FigureDef {
     pub name: &'static str,
+    /// Which file carries it: `<bench>_<corner>_<view>.txt` or signoff.txt.
     pub source: Source,
+    /// The bench that writes it; for Source::Bench also the first part of the file name.
+    pub bench: &'static str,
     pub kind: Kind,
-    /// The keys it reads, for the unmet list ("not measured: no file gives ...").
-    pub keys: &'static str,
+    /// Every key it reads (`<k>`: one a cell of the design point's N); all must be there for a file to count.
+    pub keys: &'static [&'static str],
     compute: Compute,
 }
 
@@ -71,45 +83,165 @@ impl FigureDef {
     pub fn compute(&self, f: &MeasureFile) -> Result<Vec<Sample>, Error> {
         (self.compute)(f)
     }
+    /// Its bench exists, so its data must be there.
+    pub fn built(&self) -> bool {
+        BUILT.contains(&self.bench)
+    }
+    /// A figure that is one key of its own name.
+    pub fn is_key(&self) -> bool {
+        self.keys == [self.name]
+    }
+    /// A bench's (lowest, highest) pair of one figure, as `pair_figure!` and `range_figure!` make: the keys of
+    /// its low and high end.
+    pub fn ends(&self) -> Option<(&'static str, &'static str)> {
+        match (self.kind, self.keys) {
+            (Kind::Value | Kind::Range, [lo, hi]) if !lo.contains(CELL) && self.bench != "cp_gain" => Some((lo, hi)),
+            _ => None,
+        }
+    }
+    pub fn keys_text(&self) -> String {
+        self.keys.join(", ")
+    }
+    /// Every key it needs from a file of a design point with `n` cells.
+    pub fn expanded_keys(&self, n: usize) -> Vec<String> {
+        let mut out = Vec::new();
+        for k in self.keys {
+            if k.contains(CELL) {
+                out.extend((0..n).map(|i| k.replace(CELL, &i.to_string())));
+            } else {
+                out.push(k.to_string());
+            }
+        }
+        out
+    }
+    /// The keys `f` lacks, a pattern whole (`dc_iup_uA_<k>`) when every cell of it is missing; empty = complete.
+    pub fn absent(&self, f: &MeasureFile, n: usize) -> Vec<String> {
+        let has = |k: &str| f.values.contains_key(k) || f.texts.contains_key(k);
+        let mut out = Vec::new();
+        for k in self.keys {
+            if k.contains(CELL) {
+                let gone: Vec<String> = (0..n).map(|i| k.replace(CELL, &i.to_string())).filter(|x| !has(x)).collect();
+                if n > 0 && gone.len() == n {
+                    out.push(k.to_string());
+                } else {
+                    out.extend(gone);
+                }
+            } else if !has(k) {
+                out.push(k.to_string());
+            }
+        }
+        out
+    }
 }
 
-/// A figure that is one key of the same name (the PLL benches print `RESULT <figure> <value>`).
+/// A figure that is one key of the same name (the PLL benches print `RESULT <figure> <value>`), written by
+/// `bench`: `key_figure!("vco_fmax_MHz", "vco")` reads vco_<corner>_<view>.txt; a third argument
+/// `Source::Signoff` reads it from signoff.txt instead.
 macro_rules! key_figure {
-    ($name:literal, $source:expr) => {
+    ($name:literal, $bench:literal) => {
+        key_figure!($name, $bench, Source::Bench)
+    };
+    ($name:literal, $bench:literal, $source:expr) => {
         FigureDef {
             name: $name,
             source: $source,
+            bench: $bench,
             kind: Kind::Value,
-            keys: $name,
-            compute: |f| Ok(f.get($name).map(|v| vec![Sample { value: Value::Num(v), at: f.place() }]).unwrap_or_default()),
+            keys: &[$name],
+            compute: |f| {
+                Ok(f.get($name).map(|v| vec![Sample { value: Value::Num(v), at: f.place() }]).unwrap_or_default())
+            },
+        }
+    };
+}
+
+/// The lowest and highest value a bench measured of one figure over its sweep (two keys, two samples), for a row
+/// with a window: `pair_figure!("vco_kv_node", "vco", "vco_kv_node_min_MHz_per_V", "vco_kv_node_max_MHz_per_V")`.
+macro_rules! pair_figure {
+    ($name:literal, $bench:literal, $lo:literal, $hi:literal) => {
+        FigureDef {
+            name: $name,
+            source: Source::Bench,
+            bench: $bench,
+            kind: Kind::Value,
+            keys: &[$lo, $hi],
+            compute: |f| ends(f, $lo, $hi, false),
+        }
+    };
+}
+
+/// A measured span (low end, high end) that a `covers` row must reach past.
+macro_rules! range_figure {
+    ($name:literal, $bench:literal, $lo:literal, $hi:literal) => {
+        FigureDef {
+            name: $name,
+            source: Source::Bench,
+            bench: $bench,
+            kind: Kind::Range,
+            keys: &[$lo, $hi],
+            compute: |f| ends(f, $lo, $hi, true),
+        }
+    };
+}
+
+/// A figure of the cp_gain bench.
+macro_rules! cp_gain {
+    ($name:literal, $kind:expr, $keys:expr, $compute:expr) => {
+        FigureDef { name: $name, source: Source::Bench, bench: "cp_gain", kind: $kind, keys: $keys, compute: $compute }
+    };
+}
+
+/// A figure of the sign-off scripts (signoff.txt).
+macro_rules! signoff {
+    ($name:literal, $kind:expr, $keys:expr, $compute:expr) => {
+        FigureDef {
+            name: $name,
+            source: Source::Signoff,
+            bench: "signoff",
+            kind: $kind,
+            keys: $keys,
+            compute: $compute,
         }
     };
 }
 
 pub static FIGURES: &[FigureDef] = &[
     // CCP array, cp_gain bench
-    FigureDef { name: "dc_iup", source: Source::Bench, kind: Kind::Value, keys: "dc_iup_uA_<k>", compute: |f| per_cell(f, "dc_iup_uA_", "up") },
-    FigureDef { name: "dc_idn", source: Source::Bench, kind: Kind::Value, keys: "dc_idn_uA_<k>", compute: |f| per_cell(f, "dc_idn_uA_", "dn") },
-    FigureDef { name: "cnode", source: Source::Bench, kind: Kind::Value, keys: "cnode_fF_<k>", compute: |f| per_cell(f, "cnode_fF_", "node") },
-    FigureDef { name: "slope", source: Source::Bench, kind: Kind::Value, keys: "tr_slope_{up,dn}_Vus_<k>", compute: slope },
-    FigureDef { name: "updn_mismatch", source: Source::Bench, kind: Kind::Value, keys: "dc_iup_uA_<k>, dc_idn_uA_<k>", compute: updn_mismatch },
-    FigureDef { name: "handoff_variation", source: Source::Bench, kind: Kind::Value, keys: "ieff_{up,dn}_{min,max}_uA", compute: handoff_variation },
-    FigureDef { name: "xcheck", source: Source::Bench, kind: Kind::Value, keys: "tr_i{up,dn}_uA_<k>, dc_i{up,dn}_uA_<k>", compute: xcheck },
-    FigureDef { name: "order", source: Source::Bench, kind: Kind::Match, keys: "tr_tup_ns_<k>, tr_tdn_ns_<k>", compute: order },
+    cp_gain!("dc_iup", Kind::Value, &["dc_iup_uA_<k>"], |f| per_cell(f, "dc_iup_uA_", "up")),
+    cp_gain!("dc_idn", Kind::Value, &["dc_idn_uA_<k>"], |f| per_cell(f, "dc_idn_uA_", "dn")),
+    cp_gain!("cnode", Kind::Value, &["cnode_fF_<k>"], |f| per_cell(f, "cnode_fF_", "node")),
+    cp_gain!("slope", Kind::Value, &["tr_slope_up_Vus_<k>", "tr_slope_dn_Vus_<k>"], slope),
+    cp_gain!("updn_mismatch", Kind::Value, &["dc_iup_uA_<k>", "dc_idn_uA_<k>"], updn_mismatch),
+    cp_gain!(
+        "handoff_variation",
+        Kind::Value,
+        &["ieff_up_min_uA", "ieff_up_max_uA", "ieff_dn_min_uA", "ieff_dn_max_uA"],
+        handoff_variation
+    ),
+    cp_gain!("xcheck", Kind::Value, &["tr_iup_uA_<k>", "tr_idn_uA_<k>", "dc_iup_uA_<k>", "dc_idn_uA_<k>"], xcheck),
+    cp_gain!("order", Kind::Match, &["tr_tup_ns_<k>", "tr_tdn_ns_<k>"], order),
     // sign-off
-    FigureDef { name: "drc_magic_errors", source: Source::Signoff, kind: Kind::Count, keys: "drc_magic_errors", compute: |f| count(f, "drc_magic_errors") },
-    FigureDef { name: "drc_klayout_errors", source: Source::Signoff, kind: Kind::Count, keys: "drc_klayout_errors", compute: |f| count(f, "drc_klayout_errors") },
-    FigureDef { name: "lvs", source: Source::Signoff, kind: Kind::Match, keys: "lvs_match, lvs_property_errors, lvs_pin_errors", compute: lvs },
-    // PLL (no bench writes these yet)
-    FigureDef { name: "pll_lock_range", source: Source::Bench, kind: Kind::Range, keys: "pll_lock_lo_MHz, pll_lock_hi_MHz", compute: lock_range },
-    key_figure!("pll_spe_pct", Source::Bench),
-    key_figure!("pll_pm_deg", Source::Bench),
-    key_figure!("pll_jitter_c2c_ps", Source::Bench),
-    key_figure!("pll_power_uW", Source::Bench),
-    key_figure!("pll_area_mm2", Source::Signoff),
-    key_figure!("pll_spur_dBc", Source::Bench),
-    key_figure!("pll_supply_step_ps", Source::Bench),
-    key_figure!("pll_lock_time_us", Source::Bench),
+    signoff!("drc_magic_errors", Kind::Count, &["drc_magic_errors"], |f| count(f, "drc_magic_errors")),
+    signoff!("drc_klayout_errors", Kind::Count, &["drc_klayout_errors"], |f| count(f, "drc_klayout_errors")),
+    signoff!("lvs", Kind::Match, &["lvs_match", "lvs_property_errors", "lvs_pin_errors"], lvs),
+    // PLL (bench "pll", not written yet; the area comes from its layout's sign-off)
+    range_figure!("pll_lock_range", "pll", "pll_lock_lo_MHz", "pll_lock_hi_MHz"),
+    key_figure!("pll_spe_pct", "pll"),
+    key_figure!("pll_pm_deg", "pll"),
+    key_figure!("pll_jitter_c2c_ps", "pll"),
+    key_figure!("pll_power_uW", "pll"),
+    key_figure!("pll_area_mm2", "pll", Source::Signoff),
+    key_figure!("pll_spur_dBc", "pll"),
+    key_figure!("pll_supply_step_ps", "pll"),
+    key_figure!("pll_lock_time_us", "pll"),
+    // targets of the next blocks from the hand analysis (crates/loopmodel/src/design.rs); benches not written yet
+    pair_figure!("vco_kv_node", "vco", "vco_kv_node_min_MHz_per_V", "vco_kv_node_max_MHz_per_V"),
+    pair_figure!("vco_df_node", "vco", "vco_df_node_min_MHz", "vco_df_node_max_MHz"),
+    range_figure!("vco_range", "vco", "vco_f_code0_MHz", "vco_f_codeN_MHz"),
+    pair_figure!("pump_icp", "pump", "pump_icp_min_uA", "pump_icp_max_uA"),
+    pair_figure!("pump_icp_r", "pump", "pump_icp_r_min_V", "pump_icp_r_max_V"),
+    key_figure!("pump_updn_pct", "pump"),
+    key_figure!("pump_leak_pct", "pump"),
 ];
 
 pub fn find(name: &str) -> Option<&'static FigureDef> {
@@ -122,7 +254,10 @@ pub fn names() -> Vec<&'static str> {
 
 fn per_cell(f: &MeasureFile, prefix: &str, dir: &str) -> Result<Vec<Sample>, Error> {
     let Some(v) = f.cells(prefix)? else { return Ok(vec![]) };
-    Ok(v.iter().enumerate().map(|(k, &x)| Sample { value: Value::Num(x), at: format!("{} cell {k} {dir}", f.place()) }).collect())
+    Ok(v.iter()
+        .enumerate()
+        .map(|(k, &x)| Sample { value: Value::Num(x), at: format!("{} cell {k} {dir}", f.place()) })
+        .collect())
 }
 
 type Lists = (Vec<f64>, Vec<f64>);
@@ -175,7 +310,9 @@ fn handoff_variation(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
     for dir in ["up", "dn"] {
         let (kmin, kmax) = (format!("ieff_{dir}_min_uA"), format!("ieff_{dir}_max_uA"));
         match (f.get(&kmin), f.get(&kmax)) {
-            (Some(lo), Some(hi)) => out.push(Sample { value: Value::Num(variation_pct(lo, hi)), at: format!("{} {dir}", f.place()) }),
+            (Some(lo), Some(hi)) => {
+                out.push(Sample { value: Value::Num(variation_pct(lo, hi)), at: format!("{} {dir}", f.place()) })
+            }
             (None, None) => {}
             _ => {
                 return Err(Error::new(
@@ -191,11 +328,7 @@ fn handoff_variation(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
 
 /// |tr - dc| / dc in %.
 pub fn xcheck_pct(tr: f64, dc: f64) -> f64 {
-    if dc == 0.0 {
-        if tr == 0.0 { 0.0 } else { f64::INFINITY }
-    } else {
-        (tr - dc).abs() / dc.abs() * 100.0
-    }
+    if dc == 0.0 { if tr == 0.0 { 0.0 } else { f64::INFINITY } } else { (tr - dc).abs() / dc.abs() * 100.0 }
 }
 
 fn xcheck(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
@@ -228,7 +361,11 @@ fn order(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
 fn count(f: &MeasureFile, key: &str) -> Result<Vec<Sample>, Error> {
     let Some(n) = f.get(key) else { return Ok(vec![]) };
     if n < 0.0 || n.fract() != 0.0 {
-        return Err(Error::new(f.path.display(), format!("{key} = {n} is not a count"), "write a whole number of errors"));
+        return Err(Error::new(
+            f.path.display(),
+            format!("{key} = {n} is not a count"),
+            "write a whole number of errors",
+        ));
     }
     Ok(vec![Sample { value: Value::Num(n), at: format!("signoff {key}") }])
 }
@@ -242,18 +379,29 @@ fn lvs(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
     let mut out = Vec::new();
     for ((key, want), v) in keys.iter().zip(got) {
         let Some(v) = v else {
-            return Err(Error::new(f.path.display(), format!("has LVS results but no {key}"), "rerun LVS: it writes all three lvs_ keys"));
+            return Err(Error::new(
+                f.path.display(),
+                format!("has LVS results but no {key}"),
+                "rerun LVS: it writes all three lvs_ keys",
+            ));
         };
         out.push(Sample { value: Value::Ok(v == *want), at: format!("signoff {key} = {v}") });
     }
     Ok(out)
 }
 
-fn lock_range(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
-    match (f.get("pll_lock_lo_MHz"), f.get("pll_lock_hi_MHz")) {
-        (Some(lo), Some(hi)) => Ok(vec![Sample { value: Value::Range(lo, hi), at: f.place() }]),
+/// The two ends of a pair or range figure: both keys or neither.
+fn ends(f: &MeasureFile, lo: &str, hi: &str, range: bool) -> Result<Vec<Sample>, Error> {
+    match (f.get(lo), f.get(hi)) {
+        (Some(a), Some(b)) if range => Ok(vec![Sample { value: Value::Range(a, b), at: f.place() }]),
+        (Some(a), Some(b)) => Ok(vec![
+            Sample { value: Value::Num(a), at: format!("{} {lo}", f.place()) },
+            Sample { value: Value::Num(b), at: format!("{} {hi}", f.place()) },
+        ]),
         (None, None) => Ok(vec![]),
-        _ => Err(Error::new(f.path.display(), "has only one of pll_lock_lo_MHz, pll_lock_hi_MHz", "rerun the lock bench: it writes both")),
+        _ => {
+            Err(Error::new(f.path.display(), format!("has only one of {lo}, {hi}"), "rerun the bench: it writes both"))
+        }
     }
 }
 
@@ -285,7 +433,10 @@ mod tests {
 
     #[test]
     fn cell_figures() {
-        let f = file("cp_gain_tt_pre.txt", "dc_iup_uA_0 10\ndc_iup_uA_1 12\ndc_idn_uA_0 10\ndc_idn_uA_1 8\ntr_iup_uA_0 11\ntr_iup_uA_1 12\n");
+        let f = file(
+            "cp_gain_tt_pre.txt",
+            "dc_iup_uA_0 10\ndc_iup_uA_1 12\ndc_idn_uA_0 10\ndc_idn_uA_1 8\ntr_iup_uA_0 11\ntr_iup_uA_1 12\n",
+        );
         assert_eq!(nums(&find("dc_iup").unwrap().compute(&f).unwrap()), vec![10.0, 12.0]);
         assert_eq!(nums(&find("updn_mismatch").unwrap().compute(&f).unwrap()), vec![0.0, 40.0]);
         let x = find("xcheck").unwrap().compute(&f).unwrap();
@@ -299,7 +450,12 @@ mod tests {
         let fig = find("order").unwrap();
         let ok = file("b_tt_pre.txt", "tr_tup_ns_0 1\ntr_tup_ns_1 2\ntr_tdn_ns_0 2\ntr_tdn_ns_1 1\n");
         assert!(fig.compute(&ok).unwrap().iter().all(|s| s.value == Value::Ok(true)));
-        for bad in ["tr_tup_ns_0 2\ntr_tup_ns_1 2\n", "tr_tup_ns_0 2\ntr_tup_ns_1 1\n", "tr_tdn_ns_0 1\ntr_tdn_ns_1 1\n", "tr_tdn_ns_0 1\ntr_tdn_ns_1 2\n"] {
+        for bad in [
+            "tr_tup_ns_0 2\ntr_tup_ns_1 2\n",
+            "tr_tup_ns_0 2\ntr_tup_ns_1 1\n",
+            "tr_tdn_ns_0 1\ntr_tdn_ns_1 1\n",
+            "tr_tdn_ns_0 1\ntr_tdn_ns_1 2\n",
+        ] {
             let s = fig.compute(&file("b_tt_pre.txt", bad)).unwrap();
             assert_eq!(s.len(), 1);
             assert_eq!(s[0].value, Value::Ok(false), "{bad}");
@@ -317,6 +473,47 @@ mod tests {
         assert!(find("lvs").unwrap().compute(&half).unwrap_err().0.contains("no lvs_property_errors"));
         let frac = file("signoff.txt", "drc_magic_errors 0.5\n");
         assert!(find("drc_magic_errors").unwrap().compute(&frac).unwrap_err().0.contains("not a count"));
+    }
+
+    #[test]
+    fn absent_keys_whole_patterns_or_single_cells() {
+        let iup = find("dc_iup").unwrap();
+        let f = file("cp_gain_tt_pre.txt", "dc_iup_uA_0 1\ndc_iup_uA_1 1\ndc_iup_uA_2 1\n");
+        assert_eq!(iup.absent(&f, 3), Vec::<String>::new());
+        assert_eq!(iup.absent(&f, 4), vec!["dc_iup_uA_3"]);
+        assert_eq!(find("cnode").unwrap().absent(&f, 4), vec!["cnode_fF_<k>"]);
+        let s = file("signoff.txt", "lvs_match 1\nlvs_pin_errors 0\n");
+        assert_eq!(find("lvs").unwrap().absent(&s, 4), vec!["lvs_property_errors"]);
+        assert_eq!(iup.expanded_keys(2), vec!["dc_iup_uA_0", "dc_iup_uA_1"]);
+    }
+
+    #[test]
+    fn every_figure_names_its_bench() {
+        for f in FIGURES {
+            assert!(!f.bench.is_empty() && !f.keys.is_empty(), "{}", f.name);
+            let unbuilt = ["pll_", "vco_", "pump_"].iter().any(|p| f.name.starts_with(p));
+            assert_eq!(f.built(), !unbuilt, "{}: the PLL, the VCO and the pump have no bench yet", f.name);
+        }
+        assert!(find("pll_spe_pct").unwrap().is_key() && !find("lvs").unwrap().is_key());
+        assert_eq!(
+            find("vco_kv_node").unwrap().ends(),
+            Some(("vco_kv_node_min_MHz_per_V", "vco_kv_node_max_MHz_per_V"))
+        );
+        assert_eq!(find("pll_lock_range").unwrap().ends(), Some(("pll_lock_lo_MHz", "pll_lock_hi_MHz")));
+        assert_eq!(find("handoff_variation").unwrap().ends(), None);
+        assert_eq!(find("pll_spe_pct").unwrap().ends(), None);
+    }
+
+    #[test]
+    fn pairs_give_both_ends_and_ranges_one_span() {
+        let f =
+            file("vco_tt_pre.txt", "vco_kv_node_min_MHz_per_V 7\nvco_kv_node_max_MHz_per_V 15\nvco_f_code0_MHz 50\n");
+        let p = find("vco_kv_node").unwrap().compute(&f).unwrap();
+        assert_eq!(p.iter().map(|s| s.value).collect::<Vec<_>>(), vec![Value::Num(7.0), Value::Num(15.0)]);
+        assert!(p[1].at.ends_with("vco_kv_node_max_MHz_per_V"));
+        assert!(find("vco_range").unwrap().compute(&f).unwrap_err().0.contains("only one of vco_f_code0_MHz"));
+        let g = file("vco_tt_pre.txt", "vco_f_code0_MHz 50\nvco_f_codeN_MHz 150\n");
+        assert_eq!(find("vco_range").unwrap().compute(&g).unwrap()[0].value, Value::Range(50.0, 150.0));
     }
 
     #[test]

@@ -27,7 +27,8 @@ fn usage_error(what: String) -> Error {
 fn parse_args(mut it: impl Iterator<Item = String>) -> Result<Args, Error> {
     let mut a = Args::default();
     while let Some(arg) = it.next() {
-        let mut value = |flag: &str| it.next().map(PathBuf::from).ok_or_else(|| usage_error(format!("{flag} needs a value")));
+        let mut value =
+            |flag: &str| it.next().map(PathBuf::from).ok_or_else(|| usage_error(format!("{flag} needs a value")));
         match arg.as_str() {
             "--spec" => a.spec = Some(value("--spec")?),
             "--measure" => a.measure.push(value("--measure")?),
@@ -61,14 +62,17 @@ fn run() -> Result<i32, Error> {
     }
     let set = MeasureSet::load_dirs(&a.measure)?;
     if a.figures {
-        print!("{}", table::text(&set));
+        // figures of different design points are never printed side by side either
+        let design = set.design_point()?;
+        print!("{}", table::text(&set, design.as_ref()));
         return Ok(0);
     }
     let ev = check::evaluate(&spec, &set)?;
     print!("{}", report::text(&spec, &ev));
     if let Some(p) = &a.report {
-        std::fs::write(p, report::markdown(&spec, &ev))
-            .map_err(|e| Error::new(p.display(), format!("cannot write the report ({e})"), "give --report a writable path"))?;
+        std::fs::write(p, report::markdown(&spec, &ev)).map_err(|e| {
+            Error::new(p.display(), format!("cannot write the report ({e})"), "give --report a writable path")
+        })?;
     }
     let code = ev.exit_code(a.release);
     if a.release && !ev.unmet().is_empty() {

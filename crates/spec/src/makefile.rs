@@ -81,8 +81,9 @@ pub fn expand(vars: &BTreeMap<String, String>, value: &str) -> String {
 }
 
 pub fn load(path: &Path) -> Result<BTreeMap<String, String>, Error> {
-    let text = std::fs::read_to_string(path)
-        .map_err(|e| Error::new(path.display(), format!("cannot read ({e})"), "give the path of the kit's top-level Makefile"))?;
+    let text = std::fs::read_to_string(path).map_err(|e| {
+        Error::new(path.display(), format!("cannot read ({e})"), "give the path of the kit's top-level Makefile")
+    })?;
     Ok(parse(&text))
 }
 
@@ -103,7 +104,10 @@ pub fn compare(cond: &Conditions, vars: &BTreeMap<String, String>) -> Vec<String
         Some(v) => {
             let got: Vec<&str> = v.split_whitespace().collect();
             if got != cond.corners.iter().map(String::as_str).collect::<Vec<_>>() {
-                out.push(format!("Makefile CORNERS = {v}, spec [conditions] gives {}; fix: make them agree", cond.corners.join(" ")));
+                out.push(format!(
+                    "Makefile CORNERS = {v}, spec [conditions] gives {}; fix: make them agree",
+                    cond.corners.join(" ")
+                ));
             }
         }
     }
@@ -115,9 +119,12 @@ pub fn compare(cond: &Conditions, vars: &BTreeMap<String, String>) -> Vec<String
         }
     }
     match get("MODELS") {
-        None => out.push(format!("Makefile lacks MODELS; fix: add `MODELS = $(PDK_ROOT)/sky130A/libs.tech/{}`", cond.models)),
+        None => out
+            .push(format!("Makefile lacks MODELS; fix: add `MODELS = $(PDK_ROOT)/sky130A/libs.tech/{}`", cond.models)),
         Some(v) if v == cond.models || v.ends_with(&format!("/{}", cond.models)) => {}
-        Some(v) => out.push(format!("Makefile MODELS = {v}, spec [conditions] gives {}; fix: make them agree", cond.models)),
+        Some(v) => {
+            out.push(format!("Makefile MODELS = {v}, spec [conditions] gives {}; fix: make them agree", cond.models))
+        }
     }
     out
 }

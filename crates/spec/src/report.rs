@@ -3,7 +3,8 @@
 use crate::check::{Evaluation, Status};
 use crate::spec::{Limit, Spec};
 
-pub const UNMET_HEADING: &str = "UNMET LIST (binding rows not yet met or not measured):";
+pub const UNMET_HEADING: &str =
+    "UNMET LIST (rows not yet met or not measured: binding rows, and block rows whose bench is not written yet):";
 
 const HEAD: [&str; 7] = ["id", "class", "our limit", "brief", "measured worst", "where", "status"];
 
@@ -31,9 +32,13 @@ fn cells(spec: &Spec, ev: &Evaluation) -> Vec<[String; 7]> {
 /// One line naming what the numbers were measured at (every report names the model set).
 pub fn conditions_line(spec: &Spec) -> String {
     let c = &spec.conditions;
-    let corners: Vec<String> =
-        c.corners.iter().map(|k| format!("{k} {} C RC {}", c.temperature[k], c.rc[k])).collect();
+    let corners: Vec<String> = c.corners.iter().map(|k| format!("{k} {} C RC {}", c.temperature[k], c.rc[k])).collect();
     format!("model set {}, VDD {} V, corners: {}", c.models, c.vdd, corners.join(", "))
+}
+
+/// One line naming the design point every measurement file was made at (the checker refused a mixed set).
+pub fn design_line(ev: &Evaluation) -> String {
+    ev.design.as_ref().map_or_else(|| "design point: none (no measurement file)".to_string(), |d| d.line())
 }
 
 fn unmet_lines(spec: &Spec, ev: &Evaluation) -> Vec<String> {
@@ -66,11 +71,12 @@ pub fn text(spec: &Spec, ev: &Evaluation) -> String {
         }
     }
     let line = |c: &[String]| {
-        let mut s = c.iter().enumerate().map(|(i, x)| format!("{x:<width$}", width = w[i])).collect::<Vec<_>>().join("  ");
+        let mut s =
+            c.iter().enumerate().map(|(i, x)| format!("{x:<width$}", width = w[i])).collect::<Vec<_>>().join("  ");
         s.truncate(s.trim_end().len());
         s + "\n"
     };
-    let mut out = format!("speccheck: {}\n{}\n\n", spec.path.display(), conditions_line(spec));
+    let mut out = format!("speccheck: {}\n{}\n{}\n\n", spec.path.display(), conditions_line(spec), design_line(ev));
     out += &line(&HEAD.map(String::from));
     out += &line(&w.map(|n| "-".repeat(n)));
     for r in &rows {
@@ -92,7 +98,7 @@ fn md(s: &str) -> String {
 }
 
 pub fn markdown(spec: &Spec, ev: &Evaluation) -> String {
-    let mut out = format!("# Specification check\n\n{}\n\n", conditions_line(spec));
+    let mut out = format!("# Specification check\n\n{}\n\n{}\n\n", conditions_line(spec), design_line(ev));
     out += &format!("| {} |\n|{}\n", HEAD.join(" | "), "---|".repeat(HEAD.len()));
     for r in cells(spec, ev) {
         out += &format!("| {} |\n", r.iter().map(|c| md(c)).collect::<Vec<_>>().join(" | "));

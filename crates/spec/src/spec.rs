@@ -81,6 +81,9 @@ pub struct Row {
     pub unit: String,
     pub limit: Limit,
     pub brief: Option<String>,
+    /// Binding rows: the brief's limit in numbers, and whether the first milestone confirmed or revised it.
+    pub brief_limit: Option<Vec<f64>>,
+    pub milestone: Option<String>,
     pub reason: String,
     pub figure: &'static FigureDef,
     pub corners: Vec<String>,
@@ -135,6 +138,10 @@ struct RawRow {
     #[serde(rename = "match")]
     match_: Option<bool>,
     brief: Option<String>,
+    /// Binding rows: the brief's limit as numbers (one, or the two ends of a span) ...
+    brief_limit: Option<Vec<f64>>,
+    /// ... and what the first milestone (the hand analysis) did with it: "confirmed" or "revised".
+    milestone: Option<String>,
     reason: String,
     figure: String,
     corners: Vec<String>,
@@ -178,10 +185,18 @@ impl Spec {
 
 fn check_conditions(c: &Conditions, file: &impl fmt::Display) -> Result<(), Error> {
     if !(c.vdd.is_finite() && c.vdd > 0.0) {
-        return Err(Error::new(file, format!("[conditions] vdd = {} is not a supply", c.vdd), "set vdd in volts, e.g. 1.2"));
+        return Err(Error::new(
+            file,
+            format!("[conditions] vdd = {} is not a supply", c.vdd),
+            "set vdd in volts, e.g. 1.2",
+        ));
     }
     if c.corners.is_empty() {
-        return Err(Error::new(file, "[conditions] corners is empty", "list the corners, e.g. [\"tt\", \"ss\", \"ff\"]"));
+        return Err(Error::new(
+            file,
+            "[conditions] corners is empty",
+            "list the corners, e.g. [\"tt\", \"ss\", \"ff\"]",
+        ));
     }
     let set: BTreeSet<&String> = c.corners.iter().collect();
     if set.len() != c.corners.len() {
@@ -194,10 +209,9 @@ fn check_conditions(c: &Conditions, file: &impl fmt::Display) -> Result<(), Erro
             "the kit loads the models once per corner: set it to 1",
         ));
     }
-    for (table, keys) in [
-        ("temperature", c.temperature.keys().collect::<BTreeSet<_>>()),
-        ("rc", c.rc.keys().collect::<BTreeSet<_>>()),
-    ] {
+    for (table, keys) in
+        [("temperature", c.temperature.keys().collect::<BTreeSet<_>>()), ("rc", c.rc.keys().collect::<BTreeSet<_>>())]
+    {
         if keys != set {
             return Err(Error::new(
                 file,
@@ -267,6 +281,15 @@ fn build_row(r: RawRow, cond: &Conditions, file: &impl fmt::Display) -> Result<R
     if r.class != Class::Block && r.brief.as_deref().is_none_or(|b| b.trim().is_empty()) {
         return Err(Error::new(&at, "no brief", "copy the brief's own figure into brief = \"...\""));
     }
+    if r.class == Class::Binding {
+        check_milestone(&r, limit, &at)?;
+    } else if r.brief_limit.is_some() || r.milestone.is_some() {
+        return Err(Error::new(
+            &at,
+            "brief_limit or milestone on a row that is not binding",
+            "drop them: only binding rows carry the brief's limit",
+        ));
+    }
     if r.reason.trim().is_empty() {
         return Err(Error::new(&at, "empty reason", "say why this limit in reason = \"...\""));
     }
@@ -308,11 +331,68 @@ fn build_row(r: RawRow, cond: &Conditions, file: &impl fmt::Display) -> Result<R
         unit: r.unit,
         limit,
         brief: r.brief,
+        brief_limit: r.brief_limit,
+        milestone: r.milestone,
         reason: r.reason,
         figure: fig,
         corners: r.corners,
         views: r.views,
     })
+}
+
+/// The numbers of a limit, in the order brief_limit writes them.
+pub fn limit_numbers(limit: Limit) -> Vec<f64> {
+    match limit {
+        Limit::Min(a) | Limit::Max(a) => vec![a],
+        Limit::Window(a, b) | Limit::Covers(a, b) => vec![a, b],
+        Limit::CountMax(n) => vec![n as f64],
+        Limit::Match | Limit::None => vec![],
+    }
+}
+
+/// A binding limit is the brief's ("confirmed") or moved from it once, by a factor of 2 at most, in one
+/// direction ("revised"); the brief allows 10 degrees for a phase margin.
+fn check_milestone(r: &RawRow, limit: Limit, at: &str) -> Result<(), Error> {
+    let Some(brief) = &r.brief_limit else {
+        return Err(Error::new(
+            at,
+            "binding row without brief_limit",
+            "write the brief's limit as numbers: brief_limit = [45.0]",
+        ));
+    };
+    let ours = limit_numbers(limit);
+    if brief.len() != ours.len() {
+        return Err(Error::new(
+            at,
+            format!("brief_limit {brief:?} and the row's limit {ours:?} differ in kind"),
+            "give the brief's limit in the row's own kind",
+        ));
+    }
+    match r.milestone.as_deref() {
+        Some("confirmed") if brief == &ours => Ok(()),
+        Some("confirmed") => Err(Error::new(
+            at,
+            format!("milestone = \"confirmed\" but the limit {ours:?} is not the brief's {brief:?}"),
+            "write milestone = \"revised\" with the reason, or restore the brief's limit",
+        )),
+        Some("revised") => {
+            for (b, o) in brief.iter().zip(&ours) {
+                let ok =
+                    if r.unit == "deg" { (o - b).abs() <= 10.0 } else { *b != 0.0 && o / b <= 2.0 && o / b >= 0.5 };
+                if !ok {
+                    return Err(Error::new(
+                        at,
+                        format!("revised limit {o} is more than a factor of 2 (10 deg) from the brief's {b}"),
+                        "revise by a factor of 2 at most",
+                    ));
+                }
+            }
+            Ok(())
+        }
+        other => {
+            Err(Error::new(at, format!("milestone = {other:?}"), "write milestone = \"confirmed\" or \"revised\""))
+        }
+    }
 }
 
 #[cfg(test)]
@@ -373,8 +453,12 @@ ss = "nominal"
 
     #[test]
     fn unknown_corner_view_and_field() {
-        assert!(parse(&format!("{}min = 1", ROW.replace("[\"tt\"]", "[\"ff\"]"))).unwrap_err().0.contains("corner 'ff'"));
-        assert!(parse(&format!("{}min = 1", ROW.replace("[\"pre\"]", "[\"lay\"]"))).unwrap_err().0.contains("view 'lay'"));
+        assert!(
+            parse(&format!("{}min = 1", ROW.replace("[\"tt\"]", "[\"ff\"]"))).unwrap_err().0.contains("corner 'ff'")
+        );
+        assert!(
+            parse(&format!("{}min = 1", ROW.replace("[\"pre\"]", "[\"lay\"]"))).unwrap_err().0.contains("view 'lay'")
+        );
         assert!(parse(&format!("{ROW}mn = 1")).unwrap_err().0.contains("mn"));
     }
 

@@ -2,11 +2,17 @@
 //! the UP/DN mismatch, the node capacitance, and the hand-off variation of the effective current.
 
 use crate::figures::{mismatch_pct, variation_pct, xcheck_pct};
-use crate::measure::MeasureSet;
+use crate::measure::{DesignPoint, MeasureSet};
 use std::fmt::Write;
 
-pub fn text(set: &MeasureSet) -> String {
+/// `design` is the set's one design point (MeasureSet::design_point refuses a mixed set).
+pub fn text(set: &MeasureSet, design: Option<&DesignPoint>) -> String {
     let mut out = String::new();
+    let _ = writeln!(
+        out,
+        "{}",
+        design.map_or_else(|| "design point: none (no measurement file)".to_string(), |d| d.line())
+    );
     let mut runs: Vec<_> = set.benches().filter(|f| f.bench == "cp_gain").collect();
     // pre before post, then corner order tt ss ff
     let rank = |c: &Option<String>| match c.as_deref() {
@@ -23,10 +29,7 @@ pub fn text(set: &MeasureSet) -> String {
     for f in runs {
         let models = f.texts.get("models").cloned().unwrap_or_default();
         let _ = writeln!(out, "\n{} [{}]", f.place(), models);
-        let _ = writeln!(
-            out,
-            "  cell   C_k fF   up tr    up dc   diff %   dn tr    dn dc   diff %   up/dn mismatch %"
-        );
+        let _ = writeln!(out, "  cell   C_k fF   up tr    up dc   diff %   dn tr    dn dc   diff %   up/dn mismatch %");
         let n = (0..).take_while(|k| f.get(&format!("dc_iup_uA_{k}")).is_some()).count();
         for k in 0..n {
             let g = |p: &str| f.get(&format!("{p}{k}")).unwrap_or(f64::NAN);

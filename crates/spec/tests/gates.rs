@@ -14,7 +14,8 @@ fn spec() -> Spec {
 #[test]
 fn committed_cases_are_the_ones_the_table_makes() {
     let spec = spec();
-    let fix = "rewrite them: cargo run -p spec --bin speccheck -- --spec spec/spec.toml --write-cases tests/cases/gates";
+    let fix =
+        "rewrite them: cargo run -p spec --bin speccheck -- --spec spec/spec.toml --write-cases tests/cases/gates";
     assert_eq!(cases::read_folder(&gates().join(BASE)), cases::base(&spec), "base/ is stale; {fix}");
     let made = cases::gate_cases(&spec).unwrap();
     for c in &made {
@@ -27,14 +28,16 @@ fn committed_cases_are_the_ones_the_table_makes() {
 }
 
 #[test]
-fn base_passes_every_block_row_and_leaves_the_pll_rows_unmet() {
+fn base_passes_every_row_of_a_built_bench_and_leaves_the_others_unmet() {
     let spec = spec();
     let ev = check::evaluate(&spec, &MeasureSet::load_dirs(&[gates().join(BASE)]).unwrap()).unwrap();
+    assert_eq!(ev.design.as_ref().unwrap().line(), "design point: N=4, trim 0.5 um, cap 10 um, VDD 1.2 V, fault none");
     for (row, r) in spec.rows.iter().zip(&ev.results) {
+        // today: the block rows are cp_gain's and the sign-off's, the binding rows the PLL's (no bench yet)
         let want = match row.class {
-            Class::Block => Status::Pass,
-            Class::Binding => Status::Unmet,
             Class::Stretch => Status::Info,
+            _ if row.figure.built() => Status::Pass,
+            _ => Status::Unmet,
         };
         assert_eq!(r.status, want, "{}: {r:?}", row.id);
     }
@@ -51,8 +54,13 @@ fn every_case_fails_or_passes_its_own_row_only() {
         let own = ev.get(&c.row).unwrap();
         let want = if c.fails { Status::Fail } else { Status::Pass };
         assert_eq!(own.status, want, "case {}: {own:?}", c.name);
+        // a missing-data case also fails the rows that read the keys it takes away, and only those
         for r in ev.results.iter().filter(|r| r.id != c.row) {
-            assert_ne!(r.status, Status::Fail, "case {} also fails {}: {r:?}", c.name, r.id);
+            if c.also.contains(&r.id) {
+                assert_eq!(r.status, Status::Fail, "case {} should fail {} too: {r:?}", c.name, r.id);
+            } else {
+                assert_ne!(r.status, Status::Fail, "case {} also fails {}: {r:?}", c.name, r.id);
+            }
         }
         assert_eq!(ev.exit_code(false), c.fails as i32, "case {}", c.name);
     }
@@ -74,14 +82,48 @@ fn every_gating_row_has_each_side_just_past_and_just_inside() {
         for side in sides {
             for fails in [true, false] {
                 let n = made.iter().filter(|c| c.row == row.id && c.fails == fails && c.name.contains(side)).count();
-                assert!(n > 0, "row {} has no {} case for side '{side}'", row.id, if fails { "failing" } else { "passing" });
+                assert!(
+                    n > 0,
+                    "row {} has no {} case for side '{side}'",
+                    row.id,
+                    if fails { "failing" } else { "passing" }
+                );
             }
         }
     }
     // the match kinds the brief names: lvs mismatch, property errors, pin errors, order swapped (both senses)
-    for name in ["blk.lvs-match-fail", "blk.lvs-property-fail", "blk.lvs-pin-fail", "blk.order-up-fail", "blk.order-dn-fail"] {
+    for name in
+        ["blk.lvs-match-fail", "blk.lvs-property-fail", "blk.lvs-pin-fail", "blk.order-up-fail", "blk.order-dn-fail"]
+    {
         assert!(made.iter().any(|c| c.name == name && c.fails), "{name}");
     }
+    // a row of a bench that exists fails on missing data (base/ is its complete counterpart, and passes)
+    for row in spec.rows.iter().filter(|r| r.class != Class::Stretch && r.figure.built()) {
+        let name = format!("{}-missing-fail", row.id);
+        assert!(made.iter().any(|c| c.name == name && c.fails), "{name}");
+    }
+    for name in ["blk.iup-cell-fail", "blk.slope-cell-fail", "blk.handoff-partial-fail", "blk.lvs-partial-fail"] {
+        assert!(made.iter().any(|c| c.name == name && c.fails), "{name}");
+    }
+    // a row whose bench is not written yet gets no missing-data case: it stands in the unmet list instead
+    assert!(!made.iter().any(|c| c.row.starts_with("pll.") && c.name.contains("missing")));
+}
+
+#[test]
+fn missing_data_cases_name_what_is_missing() {
+    let spec = spec();
+    let note = |case: &str, row: &str| {
+        let set = MeasureSet::load_dirs(&[gates().join(BASE), gates().join(case)]).unwrap();
+        let ev = check::evaluate(&spec, &set).unwrap();
+        let r = ev.get(row).unwrap().clone();
+        assert_eq!(r.status, Status::Fail, "{case}: {r:?}");
+        r.note
+    };
+    assert!(note("blk.iup-cell-fail", "blk.iup").contains("ff/post: no dc_iup_uA_3"));
+    assert!(note("blk.iup-missing-fail", "blk.iup").contains("ff/post: no dc_iup_uA_<k>"));
+    assert!(note("blk.slope-cell-fail", "blk.slope").contains("ff/post: no tr_slope_up_Vus_3, tr_slope_dn_Vus_3"));
+    assert!(note("blk.lvs-partial-fail", "blk.lvs").contains("signoff: no lvs_pin_errors"));
+    assert!(note("blk.drc_magic-missing-fail", "blk.drc_magic").contains("bench signoff exists"));
 }
 
 #[test]

@@ -3,7 +3,7 @@
 //!        ccpc kit          (checks $PDK_ROOT / $PDK; prints `nokit: ...` and exits 3 for anything but sky130A)
 
 use ccp::faults::Faults;
-use ccp::params::{ArrayParams, N_MAX, N_MIN};
+use ccp::params::{ArrayParams, DEFAULT_VDD, N_MAX, N_MIN};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
@@ -20,7 +20,7 @@ fn run() -> Result<(), (u8, String)> {
     let mut p = ArrayParams::default();
     let mut out = PathBuf::from("build");
     let mut fault_file: Option<String> = None;
-    let mut vdd = 1.2;
+    let mut vdd = DEFAULT_VDD;
     let mut it = args.iter();
     while let Some(a) = it.next() {
         let mut val = || it.next().cloned().ok_or_else(|| (2, format!("{a} needs a value; {USAGE}")));
@@ -30,9 +30,9 @@ fn run() -> Result<(), (u8, String)> {
         match a.as_str() {
             "--nodes" => {
                 let v = val()?;
-                p.n = v.parse().map_err(|_| {
-                    (2, format!("--nodes {v}: nodes N must be a whole number {N_MIN} to {N_MAX}"))
-                })?;
+                p.n = v
+                    .parse()
+                    .map_err(|_| (2, format!("--nodes {v}: nodes N must be a whole number {N_MIN} to {N_MAX}")))?;
             }
             "--trim" => p.trim_um = num("--trim", val()?)?,
             "--cap" => p.cap_um = num("--cap", val()?)?,
@@ -47,7 +47,12 @@ fn run() -> Result<(), (u8, String)> {
         }
     }
     p.validate().map_err(|e| (2, e))?;
+    ArrayParams::check_vdd(vdd).map_err(|e| (2, e))?;
     let faults = match &fault_file {
+        // the harness records the file as one word (docs/INTERFACES.md, design_fault)
+        Some(f) if f.is_empty() || f.contains(char::is_whitespace) || f.contains('"') => {
+            return Err((2, format!("fault file '{f}': its path must be one word without quotes; rename it")));
+        }
         Some(f) => {
             let text = std::fs::read_to_string(f).map_err(|e| (2, format!("cannot read fault file {f}: {e}")))?;
             Faults::parse(&text, f, p.n).map_err(|e| (2, e))?
@@ -55,20 +60,25 @@ fn run() -> Result<(), (u8, String)> {
         None => Faults::default(),
     };
     let d = ccp::compile(&p, &faults).map_err(|e| (2, e))?;
-    let files = ccp::output::write(&d, vdd, &out).map_err(|e| (1, e))?;
+    let fault = fault_file.as_deref().unwrap_or("none");
+    let (total, written) = ccp::output::write(&d, vdd, fault, &out).map_err(|e| (1, e))?;
     println!(
-        "ccpc: {} (N={}, trim {} um, Wn {} um, Wp {} um, cap {} um, pitch {} um, {:.1} x {:.1} um): {} files in {}",
+        "ccpc: {} (N={}, trim {} um, Wn {} um, Wp {} um, cap {} um, VDD {} V, fault {}, pitch {} um, {:.1} x {:.1} um): \
+         {} files in {} ({} rewritten, the rest already current)",
         d.top().layout.name,
         p.n,
         p.trim_um,
         p.wn_nm() as f64 / 1000.0,
         p.wp_nm() as f64 / 1000.0,
         p.cap_um,
+        vdd,
+        fault,
         d.frame.pitch as f64 / 1000.0,
         (p.n as i32 * d.frame.pitch) as f64 / 1000.0,
         (d.frame.top - d.frame.bottom) as f64 / 1000.0,
-        files.len(),
-        out.display()
+        total,
+        out.display(),
+        written.len()
     );
     Ok(())
 }

@@ -16,14 +16,28 @@ pub const VIA2_Y: i32 = -400;
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Cap {
     pub side: i32,
+    /// Drawn this much taller than the schematic's square (nm): a planted fault only, 0 otherwise. It grows
+    /// upwards, out of the array's top edge, where nothing else is drawn.
+    pub grow: i32,
 }
 
 impl Cap {
+    pub fn square(side: i32) -> Cap {
+        Cap { side, grow: 0 }
+    }
     pub fn name(&self) -> String {
-        format!("ccp_cap_s{}", self.side)
+        if self.grow == 0 {
+            format!("ccp_cap_s{}", self.side)
+        } else {
+            format!("ccp_cap_s{}_g{}", self.side, self.grow)
+        }
+    }
+    /// Drawn height of the capm.
+    fn height(&self) -> i32 {
+        self.side + self.grow
     }
     pub fn plate(&self) -> Rect {
-        Rect::new(-CAPM_MET3_ENC, -PLATE_TAIL, self.side + CAPM_MET3_ENC, self.side + CAPM_MET3_ENC)
+        Rect::new(-CAPM_MET3_ENC, -PLATE_TAIL, self.side + CAPM_MET3_ENC, self.height() + CAPM_MET3_ENC)
     }
     /// C = 2.0 fF/um2 x (W + 0.15)(L + 0.15), the combined models' nominal value (KIT-NOTES.md).
     pub fn nominal_farad(&self) -> f64 {
@@ -39,8 +53,8 @@ impl Cap {
     /// through the capm as parasitic, about 15 fF for a 10 um sheet).
     pub fn draw(&self, inset: i32) -> Cell {
         let mut c = Cell::new(self.name());
-        let s = self.side;
-        c.rect(Layer::Capm, Rect::new(0, 0, s, s));
+        let (s, h) = (self.side, self.height());
+        c.rect(Layer::Capm, Rect::new(0, 0, s, h));
         c.rect(Layer::Met3, self.plate());
         let n = ((s - 2 * CAPM_VIA3_MARGIN) / CAPM_VIA3_PITCH + 1).max(1);
         let used = (n - 1) * CAPM_VIA3_PITCH;
@@ -50,12 +64,13 @@ impl Cap {
             for j in 0..n {
                 c.rect(Layer::Via3, Rect::centered(x, start + j * CAPM_VIA3_PITCH, VIA3, VIA3));
             }
-            c.rect(Layer::Met4, Rect::new(x - MET4_STRAP / 2, 0, x + MET4_STRAP / 2, s));
+            c.rect(Layer::Met4, Rect::new(x - MET4_STRAP / 2, 0, x + MET4_STRAP / 2, h));
         }
         c.outline = Some(self.plate());
         c
     }
-    /// SPICE subcircuit: ports TOP (capm, VSS) BOT (met3 plate, the node).
+    /// SPICE subcircuit: ports TOP (capm, VSS) BOT (met3 plate, the node). Always the square: a grown cap is a
+    /// layout fault, and the schematic keeps what was meant.
     pub fn spice(&self) -> String {
         let um = self.side as f64 / 1000.0;
         format!(
@@ -71,8 +86,11 @@ mod tests {
     use super::*;
     #[test]
     fn ten_micron_cap_is_206_ff() {
-        let c = Cap { side: 10000 };
+        let c = Cap::square(10000);
         assert!((c.nominal_farad() - 206.045e-15).abs() < 1e-17);
         assert!(c.draw(1180).off_grid().is_empty());
+        let g = Cap { grow: 500, ..c };
+        assert_eq!(g.spice().replace(&g.name(), "X"), c.spice().replace(&c.name(), "X"));
+        assert!(g.draw(1180).shapes.contains(&(Layer::Capm, Rect::new(0, 0, 10000, 10500))));
     }
 }

@@ -100,11 +100,7 @@ impl Frame {
         }
     }
     pub fn track_y(&self, node: i64) -> i32 {
-        if node.rem_euclid(2) == 0 {
-            self.y_track_a
-        } else {
-            self.y_track_b
-        }
+        if node.rem_euclid(2) == 0 { self.y_track_a } else { self.y_track_b }
     }
 }
 
@@ -156,7 +152,10 @@ impl Slice {
             }
         }
         // one well over the n-tap and the P row (each P stack also draws its own, for Magic's cell-by-cell reading)
-        c.rect(Layer::Nwell, full(f.y_vdd - TAP_W / 2 - NWELL_ENC_NTAP - 45, f.y_p0 + self.pstack.w + NWELL_ENC_PDIFF + 20));
+        c.rect(
+            Layer::Nwell,
+            full(f.y_vdd - TAP_W / 2 - NWELL_ENC_NTAP - 45, f.y_p0 + self.pstack.w + NWELL_ENC_PDIFF + 20),
+        );
         // control tracks
         for y in [f.y_dnb, f.y_upb, f.y_up, f.y_dn] {
             c.rect(Layer::Met1, full(y - TRACK_W / 2, y + TRACK_W / 2));
@@ -170,11 +169,8 @@ impl Slice {
             let is_p = stack.pol == Polarity::P;
             // rail strap in li, under the control tracks, to the tap
             let rl = p.rail_li.transformed(t);
-            let strap = if is_p {
-                Rect::new(rl.x0, f.y_vdd, rl.x1, rl.y1)
-            } else {
-                Rect::new(rl.x0, rl.y0, rl.x1, f.y_vss)
-            };
+            let strap =
+                if is_p { Rect::new(rl.x0, f.y_vdd, rl.x1, rl.y1) } else { Rect::new(rl.x0, rl.y0, rl.x1, f.y_vss) };
             c.rect(Layer::Li, strap);
             // enable gate: li down (P) or up (N) to its control track, mcon onto the track
             let (ex, ey) = at(p.en_pad);
@@ -213,7 +209,10 @@ impl Slice {
             c.rect(Layer::Met2, Rect::new(x - MET2_PAD / 2, f.y_vss, x + MET2_PAD / 2, f.y_vss + 500));
             draw::via2(&mut c, x, f.y_vss + 500);
             draw::via3(&mut c, x, f.y_vss + 500);
-            c.rect(Layer::Met4, Rect::new(x - MET4_STRAP / 2, f.y_vss + 500, x + MET4_STRAP / 2, f.y_cap0 + self.cap.side));
+            c.rect(
+                Layer::Met4,
+                Rect::new(x - MET4_STRAP / 2, f.y_vss + 500, x + MET4_STRAP / 2, f.y_cap0 + self.cap.side),
+            );
         }
         c.outline = Some(Rect::new(0, f.bottom, f.pitch, f.top));
         c

@@ -1,0 +1,247 @@
+//! ccploop as a user meets it: the series-R form against hand computation, the hand-off options, the design
+//! point, the comparison's files, and bad input (one line naming the value and its range, exit 2, nothing
+//! written).
+
+use std::f64::consts::PI;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn ccploop(args: &[&str]) -> (i32, String, String) {
+    let o = Command::new(env!("CARGO_BIN_EXE_ccploop")).args(args).output().unwrap();
+    (
+        o.status.code().unwrap_or(-1),
+        String::from_utf8_lossy(&o.stdout).into(),
+        String::from_utf8_lossy(&o.stderr).into(),
+    )
+}
+
+fn kv(out: &str, key: &str) -> f64 {
+    let line =
+        out.lines().find(|l| l.split_whitespace().next() == Some(key)).unwrap_or_else(|| panic!("no {key} in\n{out}"));
+    line.split_whitespace().nth(1).unwrap().parse().unwrap()
+}
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let d = Path::new(env!("CARGO_TARGET_TMPDIR")).join("ccploop").join(name);
+    let _ = std::fs::remove_dir_all(&d);
+    d
+}
+
+/// The thesis' single node (Figure 3.8) with the comparison's chosen Icp, Kv, M and fref.
+const THESIS: [&str; 16] = [
+    "--n",
+    "1",
+    "--kv-node",
+    "100e6",
+    "--icp",
+    "5e-6",
+    "--c-node",
+    "42e-12",
+    "--r-node",
+    "10e3",
+    "--c2-node",
+    "400e-15",
+    "--m",
+    "1",
+    "--fref",
+    "50e6",
+];
+
+#[test]
+fn series_r_form_against_hand_computation() {
+    let (code, out, err) = ccploop(&THESIS);
+    assert_eq!(code, 0, "{err}");
+    let (icp, kv_, r, c1, c2, m): (f64, f64, f64, f64, f64, f64) = (5e-6, 100e6, 10e3, 42e-12, 400e-15, 1.0);
+    let wn = (icp * kv_ / (m * (c1 + c2))).sqrt();
+    let zeta = wn * r * c1 / 2.0;
+    let close = |k: &str, want: f64, tol: f64| {
+        let got = kv(&out, k);
+        assert!((got / want - 1.0).abs() < tol, "{k}: {got} vs {want}");
+    };
+    close("fz_hz", 1.0 / (2.0 * PI * r * c1), 1e-5);
+    close("fp2_hz", 1.0 / (2.0 * PI * r * c1 * c2 / (c1 + c2)), 1e-5);
+    close("zeta", zeta, 1e-5);
+    close("fn_hz", wn / (2.0 * PI), 1e-5);
+    close("df_node_hz", kv_ * 1.2, 1e-9);
+    // C2 is C1/105: the second-order closed forms hold to about a per cent
+    let wc = wn * (2.0 * zeta * zeta + (4.0 * zeta.powi(4) + 1.0).sqrt()).sqrt();
+    close("fc_hz", wc / (2.0 * PI), 0.02);
+    let pm2 = (2.0 * zeta * wc / wn).atan().to_degrees() - (wc * r * c1 * c2 / (c1 + c2)).atan().to_degrees();
+    assert!((kv(&out, "pm_deg") - pm2).abs() < 1.0, "{} vs {pm2}", kv(&out, "pm_deg"));
+    let a = 1.0 + 2.0 * zeta * zeta;
+    close("bw3db_hz", wn * (a + (a * a + 1.0).sqrt()).sqrt() / (2.0 * PI), 0.03);
+    close("bw_over_fref", kv(&out, "bw3db_hz") / 50e6, 1e-6);
+    // the sampling delay takes wc Tref / 2
+    assert!((kv(&out, "pm_deg") - kv(&out, "pm_sampled_deg") - (wc / 50e6 / 2.0).to_degrees()).abs() < 0.1);
+    assert_eq!(kv(&out, "fp1_hz"), 0.0);
+}
+
+#[test]
+fn a_factor_of_two_moves_every_figure_it_should() {
+    // the CLI's figures against the same parameters with one of Icp, Kv, C doubled: fn moves by sqrt 2, zeta too
+    let base = ccploop(&THESIS).1;
+    for (flag, val) in [("--icp", "10e-6"), ("--kv-node", "200e6")] {
+        let mut a = THESIS.to_vec();
+        let i = a.iter().position(|x| *x == flag).unwrap();
+        a[i + 1] = val;
+        let out = ccploop(&a).1;
+        assert!((kv(&out, "fn_hz") / kv(&base, "fn_hz") - 2f64.sqrt()).abs() < 1e-4, "{flag}");
+        assert!(kv(&out, "bw3db_hz") / kv(&base, "bw3db_hz") > 1.5, "{flag}");
+        assert!(kv(&out, "pm_deg") - kv(&base, "pm_deg") > 8.0, "{flag}");
+    }
+    let mut a = THESIS.to_vec();
+    a[7] = "84e-12";
+    let out = ccploop(&a).1;
+    assert!((kv(&base, "fz_hz") / kv(&out, "fz_hz") - 2.0).abs() < 1e-5);
+}
+
+#[test]
+fn pump_output_resistance_moves_the_pole_off_the_origin() {
+    let mut a = THESIS.to_vec();
+    a.extend(["--r-out", "1e9"]);
+    let out = ccploop(&a).1;
+    assert!((kv(&out, "fp1_hz") - 1.0 / (2.0 * PI * 1e9 * 42.4e-12)).abs() < 1.0);
+}
+
+#[test]
+fn handoff_spread_and_the_other_zeros() {
+    let mut a = THESIS.to_vec();
+    a.extend(["--icp-var", "0.2"]);
+    let out = ccploop(&a).1;
+    // the thesis: +-10 % of Icp moves the bandwidth by about +-5 % (lines 2680-2682); this loop, more damped
+    // than a sqrt law, moves it by between 5 and 10 %
+    let sp = kv(&out, "bw_spread_pct");
+    assert!(sp > 5.0 && sp < 10.0, "{sp}");
+    assert!(kv(&out, "pm_lo_deg") < kv(&out, "pm_deg") && kv(&out, "pm_hi_deg") > kv(&out, "pm_deg"));
+    // a proportional path of kp = Icp Kv R is the series R
+    let mut p: Vec<&str> = THESIS.iter().copied().filter(|x| *x != "--r-node" && *x != "10e3").collect();
+    p.extend(["--zero", "prop", "--kp-hz", "5e6"]);
+    p.retain(|x| *x != "--c2-node" && *x != "400e-15");
+    let prop = ccploop(&p);
+    assert_eq!(prop.0, 0, "{}", prop.2);
+    assert!((kv(&prop.1, "fz_hz") / (1.0 / (2.0 * PI * 10e3 * 42e-12)) - 1.0).abs() < 1e-5);
+    // shared sections: R plus the switch
+    let mut s = THESIS.to_vec();
+    s.extend(["--zero", "shared", "--r-sw", "10e3"]);
+    assert!((kv(&ccploop(&s).1, "fz_hz") * 2.0 / kv(&ccploop(&THESIS).1, "fz_hz") - 1.0).abs() < 1e-5);
+}
+
+#[test]
+fn a_frequency_table_gives_the_node_steps_and_the_gain_window() {
+    let t = root().join("tests/cases/loop/vco_code_example.tbl");
+    let mut a = THESIS.to_vec();
+    let ts = t.to_str().unwrap().to_string();
+    a.extend(["--freq-table", &ts]);
+    let (code, out, err) = ccploop(&a);
+    assert_eq!(code, 0, "{err}");
+    for (k, want) in [12.0e6, 15.0e6, 12.0e6, 15.0e6].iter().enumerate() {
+        assert!((kv(&out, &format!("table_df_node_hz_{k}")) - want).abs() < 1.0, "node {k}");
+    }
+    // steepest interval: 5 MHz a quarter node = 20 MHz a node, over 1.2 V
+    assert!((kv(&out, "table_kv_hi_hz_per_v") / (5e6 / 0.25 / 1.2) - 1.0).abs() < 1e-5);
+    assert!((kv(&out, "table_kv_lo_hz_per_v") / (2e6 / 0.25 / 1.2) - 1.0).abs() < 1e-5);
+    assert!(out.contains("table_kv_64_128 not-spanned"));
+}
+
+#[test]
+fn bad_input_is_one_line_naming_the_value_and_range() {
+    let with = |flag: &str, val: &str| {
+        let mut a: Vec<String> = THESIS.iter().map(|s| s.to_string()).collect();
+        let i = a.iter().position(|x| x == flag).unwrap();
+        a[i + 1] = val.to_string();
+        a
+    };
+    for (args, says) in [
+        (with("--n", "0"), "--n 0 is out of range: N must be 1 to 64"),
+        (with("--n", "65"), "--n 65 is out of range: N must be 1 to 64"),
+        (with("--n", "ten"), "--n 'ten' is not a whole number: N must be 1 to 64"),
+        (with("--m", "0.5"), "--m 0.5 is out of range: it must be 1 or more"),
+        (with("--c-node", "0"), "--c-node 0 is out of range: it must be above 0 F"),
+        (with("--c-node", "-1e-12"), "--c-node -1e-12 is out of range: it must be above 0 F"),
+        (with("--icp", "0"), "--icp 0 is out of range: it must be above 0 A"),
+        (with("--icp", "-5e-6"), "--icp -5e-6 is out of range: it must be above 0 A"),
+        (with("--icp", "five"), "--icp 'five' is not a number: it must be above 0 A"),
+        (with("--kv-node", "nan"), "--kv-node nan is out of range"),
+        (with("--fref", "inf"), "--fref inf is out of range"),
+        (vec!["--n".into(), "4".into()], "--kv-node is missing"),
+        (vec!["--frobnicate".into(), "1".into()], "unknown argument '--frobnicate'"),
+    ] {
+        let a: Vec<&str> = args.iter().map(String::as_str).collect();
+        let (code, out, err) = ccploop(&a);
+        assert_eq!(code, 2, "{args:?}: {out}{err}");
+        assert_eq!(err.lines().count(), 1, "{args:?}: {err}");
+        assert!(err.contains(says), "{args:?}: {err}");
+        assert!(out.is_empty());
+    }
+    let bad = scratch("bad-table.tbl");
+    std::fs::create_dir_all(bad.parent().unwrap()).unwrap();
+    std::fs::write(&bad, "n 2\nvdd_V 1.2\n0 50\n1 x\n2 70\n").unwrap();
+    let mut a = THESIS.to_vec();
+    let b = bad.to_str().unwrap().to_string();
+    a.extend(["--freq-table", &b]);
+    let (code, _, err) = ccploop(&a);
+    assert_eq!(code, 2);
+    assert!(err.contains("bad-table.tbl line 4") && err.contains("'x'"), "{err}");
+}
+
+#[test]
+fn compare_with_bad_arguments_writes_nothing() {
+    let d = scratch("cmp-bad");
+    let ds = d.to_str().unwrap();
+    for args in [vec!["compare"], vec!["compare", ds, ds]] {
+        let (code, _, err) = ccploop(&args);
+        assert_eq!(code, 2, "{err}");
+        assert_eq!(err.lines().count(), 1);
+    }
+    assert!(!d.exists());
+    assert_eq!(ccploop(&["design", "x"]).0, 2);
+}
+
+#[test]
+fn compare_writes_the_table_and_plots_and_docs_hold_them() {
+    let d = scratch("cmp");
+    let (code, out, err) = ccploop(&["compare", d.to_str().unwrap()]);
+    assert_eq!(code, 0, "{err}");
+    for f in ["comparison.md", "acquisition.svg", "nodes.svg", "variation.svg", "bode.svg"] {
+        assert!(out.contains(&format!("file {}", d.join(f).display())), "{f}");
+        let got = std::fs::read(d.join(f)).unwrap();
+        let committed = std::fs::read(root().join("docs/loop").join(f)).unwrap_or_default();
+        assert!(got == committed, "docs/loop/{f} is stale: run `make loop-docs` and commit it");
+    }
+    // the equivalence the thesis claims, and the phase margin the unscaled resistor loses
+    assert_eq!(kv(&out, "case0_pm_lo_deg"), kv(&out, "case1_pm_lo_deg"));
+    assert_eq!(kv(&out, "case0_lock_us"), kv(&out, "case1_lock_us"));
+    assert!(kv(&out, "case4_pm_lo_deg") < kv(&out, "case0_pm_lo_deg") - 40.0);
+    assert!(out.contains("case4_lock_us none"));
+}
+
+#[test]
+fn design_prints_the_design_point() {
+    let (code, out, _) = ccploop(&["design"]);
+    assert_eq!(code, 0);
+    assert_eq!(kv(&out, "n"), 8.0);
+    assert!(kv(&out, "before_trim_8mhz_bw_max_hz") <= 0.8e6);
+    assert!(kv(&out, "before_trim_8mhz_pm_sampled_min_deg") >= 45.0);
+    assert_eq!(out, loopmodel::design::report_kv(&loopmodel::design::POINT));
+}
+
+#[test]
+fn readme_shows_the_design_point_and_the_comparison_as_the_tool_writes_them() {
+    let readme = std::fs::read_to_string(root().join("README.md")).unwrap();
+    let md = loopmodel::design::report_md(&loopmodel::design::POINT);
+    assert!(
+        readme.contains(&format!("<!-- ccploop design --md -->\n{md}<!-- end -->")),
+        "README's design point is stale: paste `ccploop design --md`"
+    );
+    let cmp = std::fs::read_to_string(root().join("docs/loop/comparison.md")).unwrap();
+    let table = cmp.split_once("\n\n").unwrap().1;
+    assert!(
+        readme.contains(&format!("<!-- ccploop compare: docs/loop/comparison.md -->\n{table}<!-- end -->")),
+        "README's comparison table is stale"
+    );
+    assert!(readme.contains("![acquisition](docs/loop/acquisition.svg)"));
+}

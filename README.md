@@ -6,8 +6,10 @@ cells, each driving its own `sky130_fd_pr__cap_mim_m3_1` node, together a thermo
 the VCO (thesis `../shared/seeds/000_50ceec7e00fdd013.txt`, sections 3.3 and 4.2, lines 1944-2060 and 2523-2556).
 
 Today the kit holds its spine: the CCP array, from the Rust compiler through layout, DRC, LVS, extraction and
-post-layout simulation, each step failing the build on a miss. The PLL around it (loop model, VCO, PFD,
-divider) comes next; its six binding rows stand in the unmet list until then.
+post-layout simulation, each step failing the build on a miss; and the hand analysis of the loop (`crates/loopmodel`,
+`ccploop`): a linear model, a behavioural time-domain simulator, the thesis' one-node against ten-node comparison,
+and the PLL's design point, from which the specification is fixed and the VCO's and the pump's targets are written.
+The PLL's blocks come next; its six binding rows and those targets stand in the unmet list until their benches exist.
 
 ## Two commands
 
@@ -16,12 +18,20 @@ On a machine with ngspice 45, Magic 8.3, netgen, KLayout 0.30, a Rust toolchain 
 
 ```
 make          # main job on the embedded default: compile the 4-node array, sign it off (DRC x2, LVS, PEX),
-              # run cp_gain at tt/ss/ff before and after layout, print the figures and the spec table
-make test     # the tests: cargo tests, the flow above, N=16 sign-off, bad input, the planted faults;
+              # run cp_gain at tt/ss/ff before and after layout, print the figures and the spec table, print the
+              # loop's design point and write the thesis comparison (table and plots) to build/loop
+make test     # the tests: cargo tests, the flow above, N=16 sign-off, knob rebuilds, bad input, the planted faults
+              # in layout and in the loop model;
               # prints the unmet list and ends with `N passed, N failed` (this is what CI runs)
 ```
 
-Knobs: `make N=16 TRIM=0.6 CAP=8 B=build/n16`. Single steps: `make gds drc lvs pex sim check figures faults`.
+Knobs: `make N=16 TRIM=0.6 CAP=8 VDD=1.2 B=build/n16`; a knob changed in an existing build folder rebuilds what
+depends on it, every measurement file records the design point, and `speccheck` refuses to judge files of two
+design points together. Single steps: `make gds drc lvs pex sim check figures faults loop loop-docs mutants`.
+The loop model on its own: `target/release/ccploop --n N --kv-node HZ_PER_V --icp A --c-node F --r-node OHM
+--c2-node F --m M --fref HZ` (series R at each node; `--zero shared|prop`, `--r-out`, `--icp-var`, `--freq-table`
+for the other zeros, the pump's output resistance, the hand-off spread and a measured frequency-against-code
+table), `ccploop design [--md]`, `ccploop compare OUTDIR`; each prints `key value` lines.
 A kit that is not sky130A, or a `PDK_ROOT` that does not hold it, is reported as `nokit: ...`.
 
 ## The circuit
@@ -46,10 +56,12 @@ before layout, 219-226 fF after; the transient's current (node capacitance x slo
 |---|---|
 | `spec/spec.toml` | the specification table as data: the brief's 6 binding and 3 stretch rows, our block rows with reasons, the run conditions |
 | `crates/ccp` | the array compiler `ccpc`: `cells/` (one cell a file: `stack.rs`, `cap.rs`, `slice.rs`), `tiler.rs`, `netlist.rs`, `gdsout.rs` (gds21), `lef.rs` (lef21), `faults.rs`, `kit.rs` |
+| `crates/loopmodel` | hand analysis, `ccploop`: `linear.rs` (L(s) from the active node), `net.rs` (each way of making the zero), `closed.rs` (second-order closed forms), `handoff.rs` (node step, hand-off spread, the VCO bench's table), `timesim.rs` (behavioural loop), `stepresp.rs` (the cross-check), `thesis.rs`, `plot.rs` (plotters, SVG), `process.rs` (the kit's MiM and xhrpoly values), `design.rs` (the design point) |
 | `crates/spec` | `speccheck`: figures from the measurements, the table, the unmet list, the gate cases |
 | `bench/cp_gain` | the charge-pump gain bench (thesis Figure 4.9 procedure), one ngspice deck with its `.control` script |
 | `signoff/` | Magic DRC (`drc(full)`), KLayout DRC (feol, beol, offgrid), Magic extraction (flat; devices for LVS, R and C for PEX), netgen LVS |
-| `tests/` | `run.sh` (README's test command), `faults.sh`; `cases/` holds the inputs the kit writes (fault files, gate cases) |
+| `tests/` | `run.sh` (README's test command), `faults.sh` (layout faults), `mutants.sh` (planted changes in the loop model); `cases/` holds the inputs the kit writes (fault files, gate cases, a frequency-table example) |
+| `docs/loop/` | the thesis comparison as `ccploop compare` writes it (table and SVG plots), checked against the tool |
 | `views/` | the committed small views of the default array (LEF, schematic netlist), checked against the compiler |
 
 The compiler writes, into the build folder: `ccp_array_nN.spice` (schematic), `ccp_array_nN.gds` (whole
@@ -60,22 +72,155 @@ one GDS file a cell under `cells/`. GDS, waveforms and extraction output are nev
 
 - DRC: Magic `drc(full)` = 0 boxes, and `sky130A_mr.drc` with feol, beol and offgrid on = 0 items.
 - LVS: Magic's flat device extraction against the compiler's netlist, netgen with `sky130A_setup.tcl`: unique
-  match, no pin mismatch, no property error (W, L, MiM W/L).
+  match, no pin mismatch, no property error (W, L, MiM W/L); the errors are counted one by one from netgen's
+  report, and `make lvs` fails on any of them.
 - PEX: Magic, flat, R and C (Magic's nominal RC corner, the only one it has; paired with every device corner).
 - Post-layout: the same cp_gain deck on the extracted netlist at every corner.
 - Planted faults (`tests/cases/faults/`), each must fail in every test run: a pull-up at a quarter of its width
   (UP/DN balance, hand-off and current rows fail, LVS still passes), two adjacent nodes shorted in met2 (LVS),
   a node capacitor's plate left unconnected (LVS, node capacitance and node slope), a met1 spacing cut (both DRCs),
-  and UP/DN swapped where they enter the array (LVS passes; the current sense, node slope and node order fail).
+  UP/DN swapped where they enter the array (LVS passes; the current sense, node slope and node order fail), and
+  four that only netgen's property errors catch (unique match, no pin error): a switch W doubled and an enable L
+  made 1.4 % longer in the netlist only, a P-stack diffusion narrowed to 90 % and a MiM drawn 10 x 10.5 um in the
+  layout only.
+- Missing data: a row of a bench that exists (cp_gain, sign-off) fails when a corner, a view, a cell or a key is
+  missing; only rows of benches not written yet (the PLL's) stand in the unmet list unmeasured.
+
+## Hand analysis: the loop, the thesis comparison and the design point
+
+`crates/loopmodel` models the loop seen from the active node, L(s) = Icp Kv_node Z_node(s) / (s M) (thesis lines
+860-1040 and 2716-2731), with the node's capacitor, the element that makes the zero (a series R at each node; the
+thesis' shared rotating RC of section 4.6; a proportional path into the VCO), the ripple capacitor and the pump's
+output resistance (section 4.4.1). It gives fc, phase margin (also with the PFD's sampling delay of Tref/2), the
+closed loop's -3 dB bandwidth, zeta and fn, the poles and zero, BW/fref, the node step and the spread under a
+pk-pk pump-current variation at hand-off. Its behavioural simulator runs the whole loop: an event-driven tri-state
+PFD with reset delay and dead zone, N node networks advanced exactly over each step, the square-law soft hand-off
+with the thesis' sinusoidal current variation (Figure 3.7, lines 2143-2160), a VCO phase integrator (linear or
+the VCO bench's table) and the divider; it is limited by step and cycle counts. It runs 1,500 to 3,000 simulated
+us a wall second on the thesis' 50 MHz loops and 6,000 to 12,000 on ours (`cargo bench -p loopmodel`; the thesis'
+model was 20,000 times faster than transistor level, here about 1,300 us a second).
+
+The two agree: a 0.2 % reference step in the simulator, read back through the second-order closed forms
+(overshoot to zeta to phase margin, rise time to bandwidth), gives the linear model's phase margin within
+0.7 deg and its bandwidth within 4 % on the thesis' loops (65 deg and 39 deg), and within 5 deg and 3 % on our
+design point, whose C2 adds the pole the second-order reading leaves out. A factor of 2 in Icp, Kv or C moves
+the phase margin by 11 to 14 deg (the bandwidth by 11 to 89 %), and the tests fail on it; with UP and DN swapped the loop runs away, and a test
+sees it (`crates/loopmodel/tests/`; `tests/mutants.sh` plants each of these changes in the code and requires a
+failing test).
+
+### The thesis' comparison (Figures 3.8 and 3.9), reproduced
+
+The OCR drops decimal points: Figure 3.8's ten-node values are read as C1 4.2 pF and C2 40 fF ("1/N the
+requirements", line 2183), and "Kv/10" (line 2141) as each node's gain. The thesis leaves Icp, Kv, M and fref
+illegible; the choices below are stated in `crates/loopmodel/src/thesis.rs` (M = 1 as in its loop analysis,
+line 885; a 50 MHz reference as its system simulator, line 1915; 10 MHz/V a node, line 1929).
+
+<!-- ccploop compare: docs/loop/comparison.md -->
+Chosen values: Icp 5 uA, Kv 100 MHz/V (single node; Kv/N a node), M 1, fref 50 MHz, swing 1 V (normalised), f0 5 MHz; PFD reset 200 ps, dead zone 40 ps. Bandwidth and phase margin from the linear model over the pump current's pk-pk range; lock time (phase error within 1 % of Tref to the end), overshoot of the effective control and final phase error from the time-domain simulator, from an all-zero code.
+
+| case | R a node | C1 a node | C2 a node | Kv a node | fz | bandwidth (-3 dB) | phase margin | lock time | overshoot | final phase error |
+|---|---|---|---|---|---|---|---|---|---|---|
+| N=1 | 10 kOhm | 42 pF | 400 fF | 100 MHz/V | 379 kHz | 1156 kHz | 65.0 deg | 6.71 us | 2.8 % | 0.000 % Tref |
+| N=10, R x10, 0 % pk-pk | 100 kOhm | 4.2 pF | 40 fF | 10 MHz/V | 379 kHz | 1156 kHz | 65.0 deg | 6.71 us | 2.8 % | 0.000 % Tref |
+| N=10, R x10, 20 % pk-pk | 100 kOhm | 4.2 pF | 40 fF | 10 MHz/V | 379 kHz | 1069 .. 1243 kHz | 63.2 .. 66.6 deg | 6.87 us | 3.6 % | 0.000 % Tref |
+| N=10, R x10, 50 % pk-pk | 100 kOhm | 4.2 pF | 40 fF | 10 MHz/V | 379 kHz | 938 .. 1372 kHz | 59.8 .. 68.6 deg | 7.09 us | 4.2 % | -0.006 % Tref |
+| N=10, R unscaled, 0 % pk-pk | 10 kOhm | 4.2 pF | 40 fF | 10 MHz/V | 3789 kHz | 852 kHz | 8.2 deg | not locked in 10 us | 2.5 % | 1.6 % Tref, still ringing |
+| N=10, R unscaled, 20 % pk-pk | 10 kOhm | 4.2 pF | 40 fF | 10 MHz/V | 3789 kHz | 808 .. 894 kHz | 7.8 .. 8.6 deg | not locked in 10 us | 5.0 % | -1.1 % Tref, still ringing |
+| N=10, R unscaled, 50 % pk-pk | 10 kOhm | 4.2 pF | 40 fF | 10 MHz/V | 3789 kHz | 738 .. 954 kHz | 7.1 .. 9.1 deg | not locked in 10 us | 6.0 % | 34.7 % Tref, still ringing |
+<!-- end -->
+
+With R scaled x10 the ten-node loop is the one-node loop, in the linear model and in the time domain (the
+effective control, the sum of the node levels, obeys the same equations whatever the split). With R unscaled the
+zero moves out ten times and the phase margin falls from 65 to 8 deg: the loop rings for 10 us (thesis section
+4.5.3). A 20 % pk-pk current variation at hand-off moves this loop's bandwidth by +-7.5 % (the thesis' +-5 % for
++-10 %, lines 2680-2682, is the square-root law; this loop, damped at 0.72, follows Icp more closely) and does not
+disturb acquisition; 50 % slows it by 0.4 us. Plots in `docs/loop/`: `acquisition.svg` (below), `nodes.svg` (the
+ten node voltages), `variation.svg` (0, 20 and 50 %), `bode.svg`.
+
+![acquisition](docs/loop/acquisition.svg)
+
+### The design point (`ccploop design`)
+
+The array as built today cannot close a stable loop: 6-12 uA into 210-226 fF a node and no zero. The design point
+below is written from windows the next blocks must hold at all five process corners from -40 to 125 C; the loop
+is checked at every combination of their ends, at 8 and at 16 MHz, before and after trim. Three ways of making
+the zero were built to the same loop: the series R at each node is chosen (its zero is set by passives only; the
+proportional path's zero follows Icp Kv and loses 17 deg at the windows' ends). The shared rotating RC (thesis
+4.6) would make the filter 2.4 times smaller but needs transmission gates driven by analog neighbours and an odd
+number of sections against charge sharing (lines 2880-2885): it is the fallback if the laid-out area misses.
+
+<!-- ccploop design --md -->
+| quantity | value | why |
+|---|---|---|
+| nodes N | 8 | total capacitance does not depend on N (C1 goes as Kv/N); the series R grows as N, its area as N^2; 8 nodes keep the node step at 12.5 MHz and Icp R at 1.3 V |
+| code span, tt 27 C | 50 to 150 MHz | ratio 3: with 10 % kept at each end, one of four band-trim settings covers 64-128 MHz over a x1.9 spread of the ring's speed |
+| per-node gain Kv_node, mean | 10.42 MHz/V | code span / (N x 1.2 V) |
+| node step | 12.5 MHz | Kv_node x 1.2 V |
+| pump current Icp | 1.00 uA at trim code 7 of 0..15 | capacitance goes as Icp; below about 1 uA the pump's off-leakage at 125 C (lvt, a few nA) passes 1 % of Icp |
+| Icp trim | 4 binary bits, Icp = 125 nA x (code + 1); the routine uses codes 4..11 | spans the x4.2 gain window before trim with half a step (at most 10 %) left |
+| zero | series R at each node: 1.28 MOhm of 0.35 um xhrpoly, 173.6 um | a zero set by passives only; see the comparison below |
+| node capacitor C1 | 1.785 pF, MiM 29.725 x 29.725 um | fz = 1/(2 pi R C1) |
+| ripple capacitance C2 | 59.5 fF (C1/30) in all, MiM 5.305 um a side less the node's own | ripple pole at most fref/3 (8 MHz) |
+| Icp x R | 1.28 V | the proportional kick; C2 absorbs pulses much shorter than R C2 = 76 ns |
+| pump bias | from an xhrpoly resistor of the zero's kind | Icp R then holds to the bias voltage's spread, not the resistor's (x2.0 over corners and temperature) |
+| PFD reset, UP/DN mismatch, leakage | <= 2 ns, <= 10 %, <= 1 % of Icp | static phase error 1.32 % of Tref at 16 MHz, inside the 2 % row |
+
+Nominal loop: fc 264 kHz, -3 dB bandwidth 363 kHz, phase margin 68.2 deg (62.3 with the PFD's sampling delay at 8 MHz), zeta 0.96, fz 70 kHz, fp2 2159 kHz.
+
+Windows held at every end (five process corners, -40 to 125 C): Kv_node x0.60 .. x1.60 (corner mean x0.8 .. x1.2, local over a node's swing x0.75 .. x1.33), Icp R x0.80 .. x1.25, so loop gain x0.48 .. x2.00; R x0.676 .. x1.359 (sheet corners, tc1 -2.47e-3/K); C x0.884 .. x1.122.
+
+| reference | trim | -3 dB bandwidth | phase margin | with sampling delay |
+|---|---|---|---|---|
+| 8 MHz | before | 180 kHz .. 749 kHz (limit 800 kHz) | >= 50.5 deg | >= 47.0 deg |
+| 8 MHz | after | 244 kHz .. 539 kHz | >= 56.6 deg | >= 52.1 deg |
+| 16 MHz | before | 180 kHz .. 749 kHz (limit 800 kHz) | >= 50.5 deg | >= 48.7 deg |
+| 16 MHz | after | 244 kHz .. 539 kHz | >= 56.6 deg | >= 54.4 deg |
+
+| zero | elements | worst PM (sampled) | worst bandwidth | filter area | ripple | R noise |
+|---|---|---|---|---|---|---|
+| series R at each node | N = 8 x (R 1.28 MOhm, C1 1.785 pF, C2 59.5 fF) | 50.5 deg (47.0) | 749 kHz | 9797 um2 | 0.88 ps | 0.44 ps |
+| shared rotating RC, 3 sections (thesis 4.6) | 3 x (R 1.28 MOhm, C1 1.785 pF) + N x C2 59.5 fF + N transmission gates | 50.5 deg (47.0) | 749 kHz | 4104 um2 | 0.88 ps | 0.44 ps |
+| proportional path into the VCO | N x C 1.845 pF + a 13.3 MHz step while UP/DN, tau_p 76 ns | 33.8 deg (27.4) | 700 kHz | 8189 um2 | 0.88 ps | 0.00 ps |
+
+Core area estimate: filter 9797 um2 + pumps 480 + VCO 1500 + PFD, divider and drivers 1000 + bias and trims 600, plus 20 % for wiring and wells = 0.0161 mm2 (limit 0.02).
+<!-- end -->
+
+What changes for the array (rebuilt to it in a later issue): N = 8 by default (today 4); a node capacitor of
+29.725 um (1.785 pF, today 10 um); a 1.28 MOhm xhrpoly resistor in series with it at each node, with about 60 fF
+left across the node; a pump current of 1 uA (today about 8 uA) mirrored from one bias that an xhrpoly resistor
+of the same kind defines, with a 4-bit binary trim, instead of the on-resistance of a rail-driven L = 3 um enable
+device; and a pump whose idle path leaks under 1 % of Icp at 125 C.
+
+### The specification, fixed
+
+Every binding row is confirmed at the brief's figure, with the reason in `spec/spec.toml` (the brief's figure is
+printed beside ours in every report, and `crates/spec/tests/binding.rs` fails if a binding limit moves):
+
+| row | limit | milestone | from the hand analysis |
+|---|---|---|---|
+| lock range | covers 64-128 MHz from 8-16 MHz | confirmed | code span 50-150 MHz (x3) with a 2-bit band trim reaches 10 % past both ends |
+| static phase error | <= 2 % Tref | confirmed | 1.32 % budgeted at 16 MHz: 10 % mismatch x 2 ns reset (0.32 %), 1 % leakage |
+| phase margin | >= 45 deg | confirmed | >= 47.0 deg with the sampling delay at every window end before trim |
+| cycle-to-cycle jitter | <= 50 ps rms | confirmed | the filter adds under 1 ps; the ring sets it |
+| power at 100 MHz | <= 250 uW | confirmed | about 100 uW estimated (ring about 20 uW) |
+| core area | <= 0.02 mm2 | confirmed | 0.0161 mm2 estimated |
+
+New block rows hold the next blocks to the design point (`crates/spec/tests/design_rows.rs` compares them with
+`ccploop design`): `vco.kv_node` 6.25-16.66 MHz/V, `vco.df_node` 7.5-20 MHz, `vco.range` covering 57.6-140.8 MHz,
+`pump.icp` 0.59-1.84 uA at the nominal trim code, `pump.icp_r` 1.024-1.6 V, `pump.updn` <= 10 %, `pump.leak`
+<= 1 % of Icp. Their benches are not written yet, so they stand in the unmet list with the PLL's rows.
 
 ## Packages
 
 The brief's Rust crates `gds21` and `lef21` are served by crates.io at 0.2.0 and used as they are (lef21 0.2.0
 writes `MACRO name` without the stray `;` some versions add; the test reads the LEF back). Other crates: `chrono`
-(fixed GDS dates, so the output is byte-reproducible), `serde` and `toml` (the spec table).
+(fixed GDS dates, so the output is byte-reproducible), `serde` and `toml` (the spec table), `plotters` 0.3 with its
+SVG backend only (the loop model's plots; no fonts needed, byte-reproducible).
 
 ## Left out, for later issues
 
-The PLL itself (hand-analysis loop model, VCO, sc_hd PFD and divider, lock, jitter, supply, trim, Monte Carlo,
-datasheet, symbol, Verilog-A): its rows are in the unmet list. The CCP's state-retention tie-offs and shared
-filter sections (thesis sections 4.6, 4.7) are not drawn yet.
+The PLL itself (VCO, sc_hd PFD and divider, lock, jitter, supply, trim, Monte Carlo, datasheet, symbol,
+Verilog-A): its rows, and the VCO's and pump's targets, are in the unmet list. The array is not yet rebuilt to the
+design point. The CCP's state-retention tie-offs and shared filter sections (thesis sections 4.6, 4.7) are not
+drawn. The time-domain model leaves out the pump's linear output resistance (the linear model has it; the
+simulator has the square-law headroom), the shared sections' rotation, leakage and noise sources.

@@ -19,9 +19,16 @@ gate = UP/UPB/DN/DNB) - CTRLk:
 
 ## Bench harness (written by `ccpc`, file `<build>/ccp_array_n{N}.harness.spice`)
 ```
+* design point: N=4 trim=0.5 um cap=10 um VDD=1.2 V fault=none
 .csparam ccp_n=4
 .csparam ccp_cnode=<farad>        $ nominal MiM capacitance of one node
-.csparam ccp_vdd=1.2
+.csparam ccp_vdd=1.2              $ ccpc --vdd: 0.8 to 1.95 V (what the 1.8 V lvt devices take), else refused
+.csparam ccp_trim=0.5             $ the design point, echoed by the benches (below)
+.csparam ccp_cap=10
+.param ccp_vdd=1.2
+.control
+set ccp_fault = "none"            $ the fault file as given to ccpc --fault, or none
+.endc
 XT VDD 0 UPT UPBT DNT DNBT T0 T1 T2 T3 ccp_array_n4       $ transient instance (free nodes)
 XD VDD 0 UPD UPBD DND DNBD D0 D1 D2 D3 ccp_array_n4       $ DC instance, every node forced
 VD0 D0 0 0
@@ -29,9 +36,23 @@ VD0 D0 0 0
 .ic v(T0)=0 v(T1)=1.2 v(T2)=0 v(T3)=1.2                  $ logical all-zero
 ```
 
+## Design point and rebuilds
+The Makefile's knobs N, TRIM, CAP, VDD and FAULT make the design point. It writes them (at parse time, only when
+they change) into `<build>/geometry.txt` (N TRIM CAP FAULT: layout, netlist, sign-off, extraction follow it) and
+`<build>/design.txt` (the same and VDD: harness and benches follow it), so a knob changed in an existing build
+folder rebuilds what depends on it. ccpc leaves a file whose bytes are already there untouched.
+
 ## Measurements: `key value` lines, one file per run
 Benches print `RESULT <key> <value>` on stdout; the runner collects them into
 `build/measure/<bench>_<corner>_<view>.txt` (view = pre | post; fault runs use their own build folder).
+Every measurement file, of every bench and signoff.txt, records the design point it was made at:
+`design_n`, `design_trim_um`, `design_cap_um`, `design_vdd_V`, `design_fault` (the fault file, or `none`; text).
+`speccheck` refuses (exit 2, one line naming both files and both values) a measurement set whose files differ in
+any of them, and a file that records none; its report and `--figures` name the design point.
+Each figure in crates/spec/src/figures.rs names the bench that writes it (`cp_gain`, `signoff`, `pll`, ...);
+`BUILT` lists the benches that exist. A gating row of a built bench with data missing or partial (a corner/view
+file absent, a cell short of `design_n`, one key of several) is FAIL with a note naming what is missing; a row of
+a bench not written yet stands in the unmet list (UNMET) until it is.
 cp_gain keys (currents in uA, logical sense, positive when the pump works the right way round):
 - `cnode_fF`, `vdd_V`, `temp_C`, `models` (model set, e.g. combined/sky130.lib.spice:tt)
 - `dc_iup_uA_<k>`, `dc_idn_uA_<k>`: DC bench, node k held at VDD/2, neighbours at their code values
@@ -43,5 +64,7 @@ cp_gain keys (currents in uA, logical sense, positive when the pump works the ri
   the interior window, node 1's crossing to node N-2's (thesis Figure 4.9 procedure, end effects left out)
 PLL figures (no bench yet): `pll_lock_lo_MHz`, `pll_lock_hi_MHz`, `pll_spe_pct`, `pll_pm_deg`, `pll_jitter_c2c_ps`,
 `pll_power_uW`, `pll_area_mm2` (signoff.txt), stretch `pll_spur_dBc`, `pll_supply_step_ps`, `pll_lock_time_us`.
-Sign-off writes `build/measure/signoff.txt`: `drc_magic_errors`, `drc_klayout_errors`, `lvs_match` (1/0),
-`lvs_property_errors`, `lvs_pin_errors`.
+Sign-off writes `build/measure/signoff.txt`: the design point (from `design.txt`), `drc_magic_errors`,
+`drc_klayout_errors`, `lvs_match` (1/0), `lvs_property_errors` (netgen's property mismatches, one per device
+property outside its tolerance), `lvs_pin_errors` (rows of netgen's top-cell pin table that do not pair).
+`make lvs` fails on lvs_match != 1 or any property or pin error.

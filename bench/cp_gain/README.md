@@ -18,7 +18,9 @@ thesis discusses at lines 2690-2710 of the same file.
 - a small `.control` block that sets `bench_models` (the model-set name that the deck prints).
 
 Each run loads the models once, in one ngspice process, with `num_threads=1`. The deck takes N, C_nom and VDD
-from the harness's `ccp_n`, `ccp_cnode` and `ccp_vdd`. The logical level is l_k = v_k for even k and
+from the harness's `ccp_n`, `ccp_cnode` and `ccp_vdd`, and echoes the design point the harness records
+(`ccp_n`, `ccp_trim`, `ccp_cap`, `ccp_vdd`, the `ccp_fault` string) as `design_n`, `design_trim_um`,
+`design_cap_um`, `design_vdd_V`, `design_fault`, so the checker can tell runs of different arrays apart. The logical level is l_k = v_k for even k and
 VDD - v_k for odd k, with sign s_k = +1 for even k and -1 for odd k (docs/INTERFACES.md).
 
 1. **DC, on instance XD.** For each k:
