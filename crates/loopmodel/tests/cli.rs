@@ -100,6 +100,32 @@ fn a_factor_of_two_moves_every_figure_it_should() {
 }
 
 #[test]
+fn todays_array_has_no_zero_and_no_phase_margin() {
+    let (code, out, err) = ccploop(&[
+        "--n",
+        "4",
+        "--kv-node",
+        "16.5e6",
+        "--icp",
+        "8e-6",
+        "--c-node",
+        "210e-15",
+        "--m",
+        "8",
+        "--fref",
+        "8e6",
+        "--zero",
+        "none",
+    ]);
+    assert_eq!(code, 0, "{err}");
+    // two integrators: |L| = Icp Kv / (M C w^2) = 1 at w = sqrt(Icp Kv / (M C)), phase -180
+    let wc = (8e-6f64 * 16.5e6 / (8.0 * 210e-15)).sqrt();
+    assert!((kv(&out, "fc_hz") / (wc / (2.0 * PI)) - 1.0).abs() < 1e-5);
+    assert_eq!(kv(&out, "pm_deg"), 0.0);
+    assert!(out.contains("fz_hz inf"));
+}
+
+#[test]
 fn pump_output_resistance_moves_the_pole_off_the_origin() {
     let mut a = THESIS.to_vec();
     a.extend(["--r-out", "1e9"]);

@@ -2,7 +2,7 @@
 //!
 //!   ccploop --n N --kv-node HZ_PER_V --icp A --c-node F --r-node OHM --c2-node F --m M --fref HZ
 //!           [--r-out OHM] [--vdd V] [--icp-var PKPK] [--freq-table FILE]
-//!           [--zero series|shared|prop] [--r-sw OHM] [--sections K] [--kp-hz HZ] [--tau-p S]
+//!           [--zero series|shared|prop|none] [--r-sw OHM] [--sections K] [--kp-hz HZ] [--tau-p S]
 //!   ccploop design [--md]     the design point of our PLL and its checks (--md: the table README embeds)
 //!   ccploop compare OUTDIR    the thesis' 1-node against 10-node comparison: table and SVG plots
 //!
@@ -18,7 +18,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: ccploop --n N --kv-node HZ_PER_V --icp A --c-node F --r-node OHM --c2-node F --m M --fref HZ \
-[--r-out OHM] [--vdd V] [--icp-var PKPK] [--freq-table FILE] [--zero series|shared|prop] [--r-sw OHM] [--sections K] \
+[--r-out OHM] [--vdd V] [--icp-var PKPK] [--freq-table FILE] [--zero series|shared|prop|none] [--r-sw OHM] [--sections K] \
 [--kp-hz HZ] [--tau-p S] | ccploop design [--md] | ccploop compare OUTDIR";
 
 const FLAGS: [&str; 17] = [
@@ -100,6 +100,7 @@ fn analyse(args: &[String]) -> Result<String, Error> {
     let vdd = number(&m, "--vdd", "above 0 V", pos)?.unwrap_or(design::VDD);
     let var = number(&m, "--icp-var", "0 to 1.99 (pk-pk fraction)", |x| (0.0..2.0).contains(&x))?;
     let zero = match m.get("--zero").map(String::as_str).unwrap_or("series") {
+        "none" => Zero::None,
         "series" => Zero::SeriesR { r: need(&m, "--r-node", "above 0 ohm", pos)? },
         "shared" => {
             let k =
@@ -114,7 +115,7 @@ fn analyse(args: &[String]) -> Result<String, Error> {
             kp_hz: need(&m, "--kp-hz", "above 0 Hz", pos)?,
             tau_p: number(&m, "--tau-p", "0 s or more", |x| x >= 0.0)?.unwrap_or(0.0),
         },
-        z => return Err(err(format!("--zero '{z}' is not one of series, shared, prop"))),
+        z => return Err(err(format!("--zero '{z}' is not one of series, shared, prop, none"))),
     };
     let table = match m.get("--freq-table") {
         Some(p) => Some(FreqTable::load(Path::new(p))?),

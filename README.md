@@ -141,7 +141,9 @@ ten node voltages), `variation.svg` (0, 20 and 50 %), `bode.svg`.
 
 ### The design point (`ccploop design`)
 
-The array as built today cannot close a stable loop: 6-12 uA into 210-226 fF a node and no zero. The design point
+The array as built today cannot close a stable loop: 6-12 uA into 210-226 fF a node and no zero
+(`ccploop --n 4 --kv-node 16.5e6 --icp 8e-6 --c-node 210e-15 --m 8 --fref 8e6 --zero none`: fc 1.41 MHz, a sixth of
+the reference, and 0 deg of phase margin; 3.4 MHz at the 63 MHz/V peak gain and 12 uA). The design point
 below is written from windows the next blocks must hold at all five process corners from -40 to 125 C; the loop
 is checked at every combination of their ends, at 8 and at 16 MHz, before and after trim. Three ways of making
 the zero were built to the same loop: the series R at each node is chosen (its zero is set by passives only; the
