@@ -16,8 +16,8 @@ changes=(
   "Kv doubled in the time-domain VCO|src/timesim.rs|Vco::Linear { f0, kv_node } => f0 + kv_node *|Vco::Linear { f0, kv_node } => f0 + 2.0 * kv_node *|--test crosscheck"
   "node capacitance halved in the time domain|src/timesim.rs|let (c1, c2) = (net.c1, net.c2);|let (c1, c2) = (0.5 * net.c1, 0.5 * net.c2);|--test crosscheck"
   "UP and DN swapped in the simulator's pumps|src/timesim.rs|            Sense::Normal => (up, dn),\n            Sense::Swapped => (dn, up),\n        };\n        if !up && !dn {|            Sense::Normal => (dn, up),\n            Sense::Swapped => (up, dn),\n        };\n        if !up && !dn {|--test sense"
-  "min taken for max: worst phase margin|src/design.rs|                w.pm_min_deg = w.pm_min_deg.min(pm);\n                w.pm_sampled_min_deg = w.pm_sampled_min_deg.min(pms);\n            }\n        }\n    }\n    w\n}|                w.pm_min_deg = w.pm_min_deg.max(pm);\n                w.pm_sampled_min_deg = w.pm_sampled_min_deg.max(pms);\n            }\n        }\n    }\n    w\n}|--test design"
-  "max taken for min: worst bandwidth|src/design.rs|                w.bw_max_hz = w.bw_max_hz.max(bw);\n                w.bw_min_hz = w.bw_min_hz.min(bw);\n                w.pm_min_deg = w.pm_min_deg.min(pm);\n                w.pm_sampled_min_deg = w.pm_sampled_min_deg.min(pms);\n            }\n        }\n    }\n    w\n}|                w.bw_max_hz = w.bw_max_hz.min(bw);\n                w.bw_min_hz = w.bw_min_hz.max(bw);\n                w.pm_min_deg = w.pm_min_deg.min(pm);\n                w.pm_sampled_min_deg = w.pm_sampled_min_deg.min(pms);\n            }\n        }\n    }\n    w\n}|--test design"
+  "min taken for max: worst phase margin|src/design.rs|self.pm_min_deg = self.pm_min_deg.min(pm);|self.pm_min_deg = self.pm_min_deg.max(pm);|--test design"
+  "max taken for min: worst bandwidth|src/design.rs|self.bw_max_hz = self.bw_max_hz.max(bw);|self.bw_max_hz = self.bw_max_hz.min(bw);|--test design"
 )
 
 bad=0

@@ -87,17 +87,27 @@ pub struct Worst {
     pub pm_sampled_min_deg: f64,
 }
 
+impl Worst {
+    fn none() -> Worst {
+        Worst { bw_max_hz: 0.0, bw_min_hz: f64::INFINITY, pm_min_deg: 180.0, pm_sampled_min_deg: 180.0 }
+    }
+    /// Takes one corner in: both ends of the bandwidth, the lowest phase margins.
+    fn take(&mut self, l: &Loop) {
+        let (_, pm, pms, bw) = l.quick();
+        self.bw_max_hz = self.bw_max_hz.max(bw);
+        self.bw_min_hz = self.bw_min_hz.min(bw);
+        self.pm_min_deg = self.pm_min_deg.min(pm);
+        self.pm_sampled_min_deg = self.pm_sampled_min_deg.min(pms);
+    }
+}
+
 /// Every combination of the ends of the gain window g, the resistor window and the capacitor window.
 pub fn worst(shape: &Shape, g: (f64, f64), r: (f64, f64), c: (f64, f64), fref: f64) -> Worst {
-    let mut w = Worst { bw_max_hz: 0.0, bw_min_hz: f64::INFINITY, pm_min_deg: 180.0, pm_sampled_min_deg: 180.0 };
+    let mut w = Worst::none();
     for gg in [g.0, g.1] {
         for rr in [r.0, r.1] {
             for cc in [c.0, c.1] {
-                let (_, pm, pms, bw) = shape.at(gg, rr, cc, fref).quick();
-                w.bw_max_hz = w.bw_max_hz.max(bw);
-                w.bw_min_hz = w.bw_min_hz.min(bw);
-                w.pm_min_deg = w.pm_min_deg.min(pm);
-                w.pm_sampled_min_deg = w.pm_sampled_min_deg.min(pms);
+                w.take(&shape.at(gg, rr, cc, fref));
             }
         }
     }
@@ -221,10 +231,8 @@ impl DesignPoint {
     /// the routine uses, at the lowest code it picks); what is left is the node's local gain against its mean,
     /// at the reference the loop then runs at.
     pub fn after_trim(&self, fref: f64) -> Worst {
-        let (g_lo, g_hi) = (KV_CORNER.0 * ICP_R_WINDOW.0, KV_CORNER.1 * ICP_R_WINDOW.1);
-        let code_lo = ((TRIM_NOM + 1) as f64 / g_hi).round().max(1.0) - 1.0;
+        let code_lo = self.trim_codes().0 as f64;
         let half_step = 0.5 / (code_lo + 1.0);
-        let _ = g_lo;
         let g = (KV_LOCAL.0 * (1.0 - half_step), KV_LOCAL.1 * (1.0 + half_step));
         worst(&self.shape(), g, r_window(), c_window(self.c1_side_um), fref)
     }
@@ -279,7 +287,6 @@ pub struct ZeroOption {
 const KT: f64 = 1.380649e-23 * 300.0;
 
 pub fn zero_options(d: &DesignPoint) -> Vec<ZeroOption> {
-    let shape = d.shape();
     let (c1, c2, r) = (d.c1(), d.c2(), d.r);
     let dq = d.updn_max * d.icp * d.t_reset_max;
     let fout = M * FREF_LO * 1.25; // mid-range output
@@ -322,10 +329,9 @@ pub fn zero_options(d: &DesignPoint) -> Vec<ZeroOption> {
     // Icp Kv / (C kp): it moves with the pump current and the VCO gain (the bias no longer cancels R), and kp is
     // the VCO's own gain, held to the same corner window as Kv
     let kp = d.icp * d.kv_node * r;
-    let g = gain_window();
     let g_int =
         (KV_WINDOW.0 * ICP_R_WINDOW.0 * r_window().1.recip(), KV_WINDOW.1 * ICP_R_WINDOW.1 * r_window().0.recip());
-    let mut w = Worst { bw_max_hz: 0.0, bw_min_hz: f64::INFINITY, pm_min_deg: 180.0, pm_sampled_min_deg: 180.0 };
+    let mut w = Worst::none();
     let (cw0, cw1) = c_window(d.c1_side_um);
     for gi in [g_int.0, g_int.1] {
         for gp in [KV_CORNER.0 * KV_LOCAL.0, KV_CORNER.1 * KV_LOCAL.1] {
@@ -342,15 +348,10 @@ pub fn zero_options(d: &DesignPoint) -> Vec<ZeroOption> {
                         r_out: f64::INFINITY,
                     },
                 };
-                let (_, pm, pms, bw) = l.quick();
-                w.bw_max_hz = w.bw_max_hz.max(bw);
-                w.bw_min_hz = w.bw_min_hz.min(bw);
-                w.pm_min_deg = w.pm_min_deg.min(pm);
-                w.pm_sampled_min_deg = w.pm_sampled_min_deg.min(pms);
+                w.take(&l);
             }
         }
     }
-    let _ = (shape, g);
     v.push(ZeroOption {
         name: "proportional path into the VCO",
         elements: format!(

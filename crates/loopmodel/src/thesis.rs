@@ -234,6 +234,11 @@ fn us(tr: &Trace, y: impl Fn(&[f64]) -> f64, t_max: f64) -> Vec<(f64, f64)> {
         .collect()
 }
 
+/// Axes of a plot against time, 0 to 8 us.
+fn time_axes<'a>(title: &'a str, y_desc: &'a str, y_max: f64) -> Axes<'a> {
+    Axes { title, x_desc: "time (us)", y_desc, x: (0.0, 8.0), y: (0.0, y_max), log_x: false }
+}
+
 /// The plots: acquisition overlaid (Figure 3.8), the ten node voltages, the current variation (Figure 3.9) and
 /// both Bode plots.
 pub fn plots(dir: &Path, runs: &[(Row, Trace)]) -> Result<Vec<String>, Error> {
@@ -250,14 +255,7 @@ pub fn plots(dir: &Path, runs: &[(Row, Trace)]) -> Result<Vec<String>, Error> {
     let f = "acquisition.svg";
     plot::lines(
         &dir.join(f),
-        &Axes {
-            title: "Acquisition from an all-zero code: effective control / N",
-            x_desc: "time (us)",
-            y_desc: "control (V, one node's swing)",
-            x: (0.0, 8.0),
-            y: (0.0, 0.8),
-            log_x: false,
-        },
+        &time_axes("Acquisition from an all-zero code: effective control / N", "control (V, one node's swing)", 0.8),
         &[
             Series { name: "N=1 Vc".into(), points: norm(one), color: 0, width: 3 },
             Series { name: "N=10 Veff/10, R x10".into(), points: norm(scaled), color: 1, width: 1 },
@@ -272,14 +270,11 @@ pub fn plots(dir: &Path, runs: &[(Row, Trace)]) -> Result<Vec<String>, Error> {
     s.push(Series { name: "Veff/10".into(), points: norm(scaled), color: 0, width: 3 });
     plot::lines(
         &dir.join(f),
-        &Axes {
-            title: "N=10, R x10: the ten node voltages (thermometer code) and the effective control",
-            x_desc: "time (us)",
-            y_desc: "node level (V)",
-            x: (0.0, 8.0),
-            y: (0.0, 1.05),
-            log_x: false,
-        },
+        &time_axes(
+            "N=10, R x10: the ten node voltages (thermometer code) and the effective control",
+            "node level (V)",
+            1.05,
+        ),
         &s,
     )?;
     files.push(f.to_string());
@@ -299,14 +294,11 @@ pub fn plots(dir: &Path, runs: &[(Row, Trace)]) -> Result<Vec<String>, Error> {
         .collect();
     plot::lines(
         &dir.join(f),
-        &Axes {
-            title: "N=10, R x10: acquisition with 0, 20 and 50 % pk-pk pump current at hand-off",
-            x_desc: "time (us)",
-            y_desc: "effective control Veff (V)",
-            x: (0.0, 8.0),
-            y: (0.0, 6.0),
-            log_x: false,
-        },
+        &time_axes(
+            "N=10, R x10: acquisition with 0, 20 and 50 % pk-pk pump current at hand-off",
+            "effective control Veff (V)",
+            6.0,
+        ),
         &var,
     )?;
     files.push(f.to_string());
