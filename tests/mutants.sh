@@ -15,7 +15,7 @@ changes=(
   "Icp doubled in the linear model|src/linear.rs|* (self.icp * self.kv_node) / (s * self.m)|* (2.0 * self.icp * self.kv_node) / (s * self.m)|--lib --test cli"
   "Kv doubled in the time-domain VCO|src/timesim.rs|Vco::Linear { f0, kv_node } => f0 + kv_node *|Vco::Linear { f0, kv_node } => f0 + 2.0 * kv_node *|--test crosscheck"
   "node capacitance halved in the time domain|src/timesim.rs|let (c1, c2) = (net.c1, net.c2);|let (c1, c2) = (0.5 * net.c1, 0.5 * net.c2);|--test crosscheck"
-  "UP and DN swapped in the simulator's pumps|src/timesim.rs|            Sense::Normal => (up, dn),\n            Sense::Swapped => (dn, up),\n        };\n        if !up && !dn {|            Sense::Normal => (dn, up),\n            Sense::Swapped => (up, dn),\n        };\n        if !up && !dn {|--test sense"
+  "UP and DN swapped where the simulator's array receives them|src/timesim.rs|Sense::Normal => (up, dn),|Sense::Normal => (dn, up),|--test sense"
   "min taken for max: worst phase margin|src/design.rs|self.pm_min_deg = self.pm_min_deg.min(pm);|self.pm_min_deg = self.pm_min_deg.max(pm);|--test design"
   "max taken for min: worst bandwidth|src/design.rs|self.bw_max_hz = self.bw_max_hz.max(bw);|self.bw_max_hz = self.bw_max_hz.min(bw);|--test design"
 )

@@ -115,10 +115,9 @@ impl Loop {
         l / (l + 1.0)
     }
 
-    /// Unity-gain frequency: the highest f where |L| falls through 1 (None if |L| < 1 at 1 mHz).
-    pub fn fc_hz(&self) -> Option<f64> {
-        let g = |f: f64| self.open(f).abs() - 1.0;
-        crossing_down(g, 1e-3, 1e12, 200)
+    /// Unity-gain frequency: the highest f in [lo, hi] where |L| falls through 1 (None if it never does).
+    pub fn fc_hz(&self, lo: f64, hi: f64, per_decade: usize) -> Option<f64> {
+        crossing_down(|f| self.open(f).abs() - 1.0, lo, hi, per_decade)
     }
 
     /// Phase margin at fc, degrees: 180 + arg L. arg(Z_eff) lies in (-90, 0], so 180 + arg L = 90 + arg Z_eff
@@ -128,11 +127,18 @@ impl Loop {
         90.0 + self.net.z_eff(s, self.icp, self.kv_node).arg().to_degrees()
     }
 
-    /// Closed-loop -3 dB bandwidth (Hz), relative to its low-frequency value (1 for a type II loop).
-    pub fn bw3db_hz(&self) -> Option<f64> {
-        let h0 = self.closed(1e-3).abs();
-        let lim = h0 / 2f64.sqrt();
-        crossing_down(|f| self.closed(f).abs() - lim, 1e-3, 1e12, 200)
+    /// Closed-loop -3 dB bandwidth in [lo, hi] (Hz), relative to its value at lo (1 for a type II loop).
+    pub fn bw3db_hz(&self, lo: f64, hi: f64, per_decade: usize) -> Option<f64> {
+        let lim = self.closed(lo).abs() / 2f64.sqrt();
+        crossing_down(|f| self.closed(f).abs() - lim, lo, hi, per_decade)
+    }
+
+    /// (fc, pm, pm with the sampling delay Tref/2 taken off, bw3db), searched over [lo, hi].
+    fn margins(&self, lo: f64, hi: f64, per_decade: usize) -> (f64, f64, f64, f64) {
+        let fc = self.fc_hz(lo, hi, per_decade).unwrap_or(0.0);
+        let pm = if fc > 0.0 { self.pm_deg(fc) } else { 0.0 };
+        let bw = self.bw3db_hz(lo, hi, per_decade).unwrap_or(0.0);
+        (fc, pm, pm - (PI * fc / self.fref).to_degrees(), bw)
     }
 
     pub fn peaking_db(&self) -> f64 {
@@ -148,23 +154,18 @@ impl Loop {
     /// The four figures a corner sweep needs, on a coarser grid than `report` (10 Hz .. 10 GHz):
     /// (fc, pm, pm_sampled, bw3db).
     pub fn quick(&self) -> (f64, f64, f64, f64) {
-        let fc = crossing_down(|f| self.open(f).abs() - 1.0, 10.0, 1e10, 16).unwrap_or(0.0);
-        let pm = if fc > 0.0 { self.pm_deg(fc) } else { 0.0 };
-        let lim = self.closed(10.0).abs() / 2f64.sqrt();
-        let bw = crossing_down(|f| self.closed(f).abs() - lim, 10.0, 1e10, 16).unwrap_or(0.0);
-        (fc, pm, pm - (PI * fc / self.fref).to_degrees(), bw)
+        self.margins(10.0, 1e10, 16)
     }
 
+    /// Every figure, searched from 1 mHz to 1 THz at 200 points a decade.
     pub fn report(&self) -> Report {
-        let fc = self.fc_hz().unwrap_or(0.0);
-        let pm = if fc > 0.0 { self.pm_deg(fc) } else { 0.0 };
-        let bw = self.bw3db_hz().unwrap_or(0.0);
+        let (fc, pm, pm_sampled, bw) = self.margins(1e-3, 1e12, 200);
         let tz = self.net.tau_z(self.icp, self.kv_node);
         let wn = (self.icp * self.kv_node / (self.m * self.net.c_total())).sqrt();
         Report {
             fc_hz: fc,
             pm_deg: pm,
-            pm_sampled_deg: pm - (2.0 * PI * fc / self.fref / 2.0).to_degrees(),
+            pm_sampled_deg: pm_sampled,
             bw3db_hz: bw,
             bw_over_fref: bw / self.fref,
             peaking_db: self.peaking_db(),

@@ -83,13 +83,6 @@ pub fn mim_area(side_um: f64) -> f64 {
     (side_um + MIM_PITCH_EXTRA_UM).powi(2)
 }
 
-/// Area of a capacitance c made of square MiMs no larger than the generator's 30 um (um2).
-pub fn mim_area_for(c: f64) -> f64 {
-    let max = mim_c(MIM_SIDE_MAX_UM);
-    let pieces = (c / max).ceil().max(1.0);
-    pieces * mim_area(mim_side_for(c / pieces).max(MIM_SIDE_MIN_UM))
-}
-
 /// Area of an xhrpoly resistor with its guard (um2).
 pub fn xhr_area_for(r: f64) -> f64 {
     xhr_len_for(r) * XHR_AREA_PER_UM

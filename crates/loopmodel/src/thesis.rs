@@ -305,22 +305,25 @@ pub fn plots(dir: &Path, runs: &[(Row, Trace)]) -> Result<Vec<String>, Error> {
     let f = "bode.svg";
     let lin_of = |name: &str| cases().into_iter().find(|c| c.name.starts_with(name)).unwrap().lin;
     let curves = [("N=1 (= N=10, R x10)", lin_of("N=1")), ("N=10, R unscaled", lin_of("N=10, R unscaled, 0"))];
+    let bodes: Vec<_> = curves.iter().map(|(_, l)| l.bode(1e4, 1e9, 40)).collect();
     let mag: Vec<Series> = curves
         .iter()
+        .zip(&bodes)
         .enumerate()
-        .map(|(j, (n, l))| Series {
+        .map(|(j, ((n, _), b))| Series {
             name: n.to_string(),
-            points: l.bode(1e4, 1e9, 40).iter().map(|p| (p.0, p.1)).collect(),
+            points: b.iter().map(|p| (p.0, p.1)).collect(),
             color: j + 1,
             width: 2,
         })
         .collect();
     let ph: Vec<Series> = curves
         .iter()
+        .zip(&bodes)
         .enumerate()
-        .map(|(j, (n, l))| Series {
+        .map(|(j, ((n, _), b))| Series {
             name: n.to_string(),
-            points: l.bode(1e4, 1e9, 40).iter().map(|p| (p.0, p.2)).collect(),
+            points: b.iter().map(|p| (p.0, p.2)).collect(),
             color: j + 1,
             width: 2,
         })

@@ -224,11 +224,7 @@ impl Sim {
     fn currents(&self, v: &[f64], up: bool, dn: bool, out: &mut [f64], w: &mut [f64]) {
         let (n, vdd, pu) = (self.n, self.vdd, &self.pump);
         out.iter_mut().for_each(|x| *x = 0.0);
-        // the array's inputs: a swapped sense exchanges them
-        let (up, dn) = match self.sense {
-            Sense::Normal => (up, dn),
-            Sense::Swapped => (dn, up),
-        };
+        let (up, dn) = self.at_array(up, dn);
         if !up && !dn {
             return;
         }
@@ -259,13 +255,18 @@ impl Sim {
         }
     }
 
+    /// The PFD's UP and DN as the array (and the proportional path) receive them: a swapped sense exchanges them.
+    fn at_array(&self, up: bool, dn: bool) -> (bool, bool) {
+        match self.sense {
+            Sense::Normal => (up, dn),
+            Sense::Swapped => (dn, up),
+        }
+    }
+
     /// Target of the proportional path (Hz).
     fn prop_target(&self, up: bool, dn: bool) -> f64 {
         let Zero::Proportional { kp_hz, .. } = self.net.zero else { return 0.0 };
-        let (up, dn) = match self.sense {
-            Sense::Normal => (up, dn),
-            Sense::Swapped => (dn, up),
-        };
+        let (up, dn) = self.at_array(up, dn);
         kp_hz * (up as i32 - dn as i32) as f64
     }
 

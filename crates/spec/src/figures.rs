@@ -76,6 +76,8 @@ pub struct FigureDef {
     pub kind: Kind,
     /// Every key it reads (`<k>`: one a cell of the design point's N); all must be there for a file to count.
     pub keys: &'static [&'static str],
+    /// The two keys are the low and high end of one quantity (`pair_figure!`, `range_figure!`).
+    pub two_ends: bool,
     compute: Compute,
 }
 
@@ -91,11 +93,10 @@ impl FigureDef {
     pub fn is_key(&self) -> bool {
         self.keys == [self.name]
     }
-    /// A bench's (lowest, highest) pair of one figure, as `pair_figure!` and `range_figure!` make: the keys of
-    /// its low and high end.
+    /// The keys of its low and high end, for a figure that is the two ends of one quantity.
     pub fn ends(&self) -> Option<(&'static str, &'static str)> {
-        match (self.kind, self.keys) {
-            (Kind::Value | Kind::Range, [lo, hi]) if !lo.contains(CELL) && self.bench != "cp_gain" => Some((lo, hi)),
+        match self.keys {
+            [lo, hi] if self.two_ends => Some((lo, hi)),
             _ => None,
         }
     }
@@ -148,6 +149,7 @@ macro_rules! key_figure {
             bench: $bench,
             kind: Kind::Value,
             keys: &[$name],
+            two_ends: false,
             compute: |f| {
                 Ok(f.get($name).map(|v| vec![Sample { value: Value::Num(v), at: f.place() }]).unwrap_or_default())
             },
@@ -165,6 +167,7 @@ macro_rules! pair_figure {
             bench: $bench,
             kind: Kind::Value,
             keys: &[$lo, $hi],
+            two_ends: true,
             compute: |f| ends(f, $lo, $hi, false),
         }
     };
@@ -179,6 +182,7 @@ macro_rules! range_figure {
             bench: $bench,
             kind: Kind::Range,
             keys: &[$lo, $hi],
+            two_ends: true,
             compute: |f| ends(f, $lo, $hi, true),
         }
     };
@@ -187,7 +191,15 @@ macro_rules! range_figure {
 /// A figure of the cp_gain bench.
 macro_rules! cp_gain {
     ($name:literal, $kind:expr, $keys:expr, $compute:expr) => {
-        FigureDef { name: $name, source: Source::Bench, bench: "cp_gain", kind: $kind, keys: $keys, compute: $compute }
+        FigureDef {
+            name: $name,
+            source: Source::Bench,
+            bench: "cp_gain",
+            kind: $kind,
+            keys: $keys,
+            two_ends: false,
+            compute: $compute,
+        }
     };
 }
 
@@ -200,6 +212,7 @@ macro_rules! signoff {
             bench: "signoff",
             kind: $kind,
             keys: $keys,
+            two_ends: false,
             compute: $compute,
         }
     };
