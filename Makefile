@@ -3,44 +3,36 @@
 #                   at every corner, check it against spec/spec.toml and print the figures
 #                   and print the loop's design point (hand analysis, crates/loopmodel: `ccploop design`)
 #   make test       cargo tests, the flow above, and the planted faults (each must fail); ends `N passed, N failed`
-# Steps: gds drc lvs pex sim check figures faults loop loop-docs mutants.  Knobs: N TRIM CAP VDD B (build folder) FAULT (a fault file);
-# a knob changed in an existing build folder rebuilds what depends on it.
+# Steps: gds drc lvs pex signoff sim check figures faults loop loop-docs mutants.  Knobs: N TRIM CAP B (build folder)
+# FAULT (a fault file); a knob changed in an existing build folder rebuilds what depends on it. The conditions
+# (PVT points, model set) come from spec/spec.toml alone.
 
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
-# ---- conditions (spec/spec.toml [conditions] holds the same; crates/spec/tests/conditions.rs compares them) ----
-PDK ?= sky130A
-VDD ?= 1.2
-CORNERS = tt ss ff
-TEMP_tt = 27
-TEMP_ss = 85
-TEMP_ff = -40
-RC_tt = nominal
-RC_ss = nominal
-RC_ff = nominal
-MODELS = $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
-
 # ---- design knobs ----
+PDK ?= sky130A
 N ?= 4
 TRIM ?= 0.5
 CAP ?= 10
 B ?= build
 FAULT ?=
-TOP := ccp_array_n$(N)
-VIEWS = pre post
 
-# ---- the design point: two stamp files, rewritten (at parse time) only when their content changes, so a changed
-# knob rebuilds what depends on it and nothing else:
-#   geometry.txt  N TRIM CAP FAULT      -> layout and netlist, sign-off, extraction
-#   design.txt    the same and VDD      -> harness and benches; it heads signoff.txt (docs/INTERFACES.md)
-GEOM_LINES = 'design_n $(N)' 'design_trim_um $(TRIM)' 'design_cap_um $(CAP)' 'design_fault $(or $(FAULT),none)'
-DESIGN_LINES = $(GEOM_LINES) 'design_vdd_V $(VDD)'
+# ---- blocks: each a top cell the compiler draws, named by its values; sign-off and benches take them by kind ----
+TOP_ccp_array = ccp_array_n$(N)
+# every view a block has: netlist, extracted netlist, harness
+dut_pre = $(B)/$(TOP_$(1)).spice
+dut_post = $(B)/pex/$(TOP_$(1)).spice
+harness = $(B)/$(TOP_$(1)).harness.spice
+
+# ---- the design point: a stamp file, rewritten (at parse time) only when its content changes, so a changed knob
+# rebuilds what depends on it and nothing else. Its tag names every measurement file (docs/INTERFACES.md).
+DESIGN_LINES = 'design_n $(N)' 'design_trim_um $(TRIM)' 'design_cap_um $(CAP)' 'design_fault $(or $(FAULT),none)'
+DP := n$(N)_t$(TRIM)_c$(CAP)$(if $(FAULT),_f$(basename $(notdir $(FAULT))))
 write_if_changed = printf '%s\n' $(2) > $(1).new && if cmp -s $(1).new $(1); then rm -f $(1).new; else mv -f $(1).new $(1); fi
-STAMPS := $(shell mkdir -p $(B) && $(call write_if_changed,$(B)/geometry.txt,$(GEOM_LINES)) \
-  && $(call write_if_changed,$(B)/design.txt,$(DESIGN_LINES)) && echo ok)
+STAMPS := $(shell mkdir -p $(B) && $(call write_if_changed,$(B)/design.txt,$(DESIGN_LINES)) && echo ok)
 ifneq ($(STAMPS),ok)
-  $(error cannot write the design-point stamps in $(B): check that B names a writable folder)
+  $(error cannot write the design-point stamp in $(B): check that B names a writable folder)
 endif
 
 # benches and sign-off run side by side, one ngspice thread each
@@ -52,9 +44,16 @@ CCPC := $(BIN)/ccpc
 SPECCHECK := $(BIN)/speccheck
 CCPLOOP := $(BIN)/ccploop
 MEAS := $(B)/measure
-SIMS := $(foreach c,$(CORNERS),$(foreach v,$(VIEWS),$(MEAS)/cp_gain_$(c)_$(v).txt))
 
-.PHONY: all kit tools gds drc lvs pex sim check figures views faults loop loop-docs mutants test clean
+# ---- conditions: written from spec/spec.toml, their one source (speccheck --make-vars: the PVT points each
+# bench's rows name, the blocks with sign-off rows, the model set, the RC corners) ----
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+include $(B)/conditions.mk
+endif
+$(B)/conditions.mk: spec/spec.toml $(SPECCHECK)
+	$(SPECCHECK) --spec spec/spec.toml --make-vars > $@.new && mv -f $@.new $@
+
+.PHONY: all kit tools gds drc lvs pex signoff sim check figures views faults loop loop-docs mutants test clean
 all: figures check loop
 
 kit: $(CCPC)
@@ -63,72 +62,75 @@ kit: $(CCPC)
 # the two binaries follow their own crates' sources; cargo leaves a binary alone when nothing it links changed,
 # so they are touched, or every later make would call cargo again and `make -n` would list the whole flow
 tools: $(CCPC) $(SPECCHECK) $(CCPLOOP)
-$(CCPC) $(SPECCHECK) $(CCPLOOP) &: $(shell find crates/ccp crates/spec crates/loopmodel -name '*.rs' -not -path '*/tests/*') \
-  crates/ccp/Cargo.toml crates/spec/Cargo.toml crates/loopmodel/Cargo.toml Cargo.toml
+$(CCPC) $(SPECCHECK) $(CCPLOOP) &: $(shell find crates libs pdks -name '*.rs' -not -path '*/tests/*') \
+  $(wildcard crates/*/Cargo.toml libs/*/Cargo.toml pdks/*/Cargo.toml) Cargo.toml
 	$(CARGO) build --release --quiet --bins
 	@touch $(CCPC) $(SPECCHECK) $(CCPLOOP)
 
 # ---- compile: netlist, GDS (one file a cell under cells/ and the whole library), LEF, bench harness ----
-# ccpc writes every view but leaves a file whose bytes are already there untouched: the layout follows the
-# geometry knobs, the harness every knob, so a new VDD re-runs the benches and not the sign-off.
-CCPC_RUN = $(CCPC) --nodes $(N) --trim $(TRIM) --cap $(CAP) --vdd $(VDD) --out $(B) $(if $(FAULT),--fault $(FAULT))
-gds: $(B)/$(TOP).gds
-$(B)/$(TOP).gds $(B)/$(TOP).spice &: $(CCPC) $(FAULT) $(B)/geometry.txt
+# ccpc writes every view but leaves a file whose bytes are already there untouched: the harness records the
+# fault file's name too, so a renamed fault re-runs the benches and not the sign-off.
+CCPC_RUN = $(CCPC) --nodes $(N) --trim $(TRIM) --cap $(CAP) --out $(B) $(if $(FAULT),--fault $(FAULT))
+BLOCKS = ccp_array
+gds: $(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).gds)
+$(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).gds $(B)/$(TOP_$(b)).spice $(B)/$(TOP_$(b)).harness.spice) &: $(CCPC) $(FAULT) $(B)/design.txt
 	$(CCPC) kit >/dev/null
 	$(CCPC_RUN)
-	@touch $(B)/$(TOP).gds $(B)/$(TOP).spice
-$(B)/$(TOP).harness.spice: $(CCPC) $(FAULT) $(B)/design.txt
-	$(CCPC) kit >/dev/null
-	$(CCPC_RUN)
-	@touch $@
+	@touch $(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).gds $(B)/$(TOP_$(b)).spice $(B)/$(TOP_$(b)).harness.spice)
 
-# ---- sign-off ----
-# the scripts record what they measured; these two targets fail the build on a miss
-drc: $(B)/signoff/drc_magic.txt $(B)/signoff/drc_klayout.txt
-	@awk '$$2 != 0 { print "DRC miss in " FILENAME ": " $$0; bad = 1 } END { exit bad }' $^
-$(B)/signoff/drc_magic.txt: $(B)/$(TOP).gds signoff/magic_drc.tcl signoff/drc_magic.sh
-	@mkdir -p $(@D)
-	signoff/drc_magic.sh $< $(TOP) $(B)/run/drc_magic $@
-$(B)/signoff/drc_klayout.txt: $(B)/$(TOP).gds signoff/drc_klayout.sh
-	@mkdir -p $(@D)
-	signoff/drc_klayout.sh $< $(TOP) $(B)/run/drc_klayout $@
-
-# a unique match is not enough: netgen says "match uniquely" beside W/L/MiM property errors
-lvs: $(B)/signoff/lvs.txt
-	@awk 'BEGIN { want["lvs_match"] = 1; want["lvs_property_errors"] = 0; want["lvs_pin_errors"] = 0 } \
-	  $$1 in want { seen[$$1] = 1; if ($$2 != want[$$1]) { print "LVS miss in " FILENAME ": " $$0 " (want " want[$$1] "; see $(B)/run/lvs/lvs_report.txt)"; bad = 1 } } \
-	  END { for (k in want) if (!(k in seen)) { print "LVS miss in " FILENAME ": no " k " (rerun signoff/lvs.sh)"; bad = 1 }; exit bad }' $<
-$(B)/signoff/lvs.txt: $(B)/$(TOP).gds $(B)/$(TOP).spice signoff/lvs.sh signoff/extract.sh signoff/magic_ext.tcl
-	@mkdir -p $(@D)
-	signoff/lvs.sh $< $(TOP) $(B)/$(TOP).spice $(B)/run/lvs $@
-
-# the design point heads it, as it heads every bench's file
-$(MEAS)/signoff.txt: $(B)/design.txt $(B)/signoff/drc_magic.txt $(B)/signoff/drc_klayout.txt $(B)/signoff/lvs.txt
-	@mkdir -p $(@D)
-	cat $^ > $@
-
+# ---- sign-off, one template over the blocks the table holds to it (SIGNOFF_BLOCKS) ----
+# the scripts record what they measured; `make drc` and `make lvs` fail the build on a miss
+define signoff_rules
+$(B)/signoff/$(1)/drc_magic.txt: $(B)/$(TOP_$(1)).gds signoff/magic_drc.tcl signoff/drc_magic.sh
+	@mkdir -p $$(@D)
+	signoff/drc_magic.sh $$< $(TOP_$(1)) $(B)/run/$(1)__drc_magic $$@
+$(B)/signoff/$(1)/drc_klayout.txt: $(B)/$(TOP_$(1)).gds signoff/drc_klayout.sh
+	@mkdir -p $$(@D)
+	signoff/drc_klayout.sh $$< $(TOP_$(1)) $(B)/run/$(1)__drc_klayout $$@
+$(B)/signoff/$(1)/lvs.txt: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).spice signoff/lvs.sh signoff/extract.sh signoff/magic_ext.tcl
+	@mkdir -p $$(@D)
+	signoff/lvs.sh $$< $(TOP_$(1)) $(B)/$(TOP_$(1)).spice $(B)/run/$(1)__lvs $$@
+# the run point and the design point head it, as they head every bench's file
+$(MEAS)/$(1)__signoff__$(DP).txt: $(B)/design.txt $(B)/signoff/$(1)/drc_magic.txt $(B)/signoff/$(1)/drc_klayout.txt $(B)/signoff/$(1)/lvs.txt
+	@mkdir -p $$(@D)
+	{ printf 'run_block %s\nrun_bench signoff\nrun_design %s\n' $(1) $(DP); cat $$^; } > $$@
 # parasitic extraction, flat, R and C (Magic's nominal RC: the only RC corner it has)
-pex: $(B)/pex/$(TOP).spice
-$(B)/pex/$(TOP).spice: $(B)/$(TOP).gds signoff/extract.sh signoff/magic_ext.tcl
-	signoff/extract.sh $< $(TOP) $(B)/run/pex $@ pex
+$(B)/pex/$(TOP_$(1)).spice: $(B)/$(TOP_$(1)).gds signoff/extract.sh signoff/magic_ext.tcl
+	signoff/extract.sh $$< $(TOP_$(1)) $(B)/run/$(1)__pex $$@ pex
+endef
+$(foreach b,$(SIGNOFF_BLOCKS),$(eval $(call signoff_rules,$(b))))
+SIGNOFF_FILES := $(foreach b,$(SIGNOFF_BLOCKS),$(MEAS)/$(b)__signoff__$(DP).txt)
+signoff: $(SIGNOFF_FILES)
 
-# ---- benches: one ngspice run a corner and view, one model load each ----
+drc: $(foreach b,$(SIGNOFF_BLOCKS),$(B)/signoff/$(b)/drc_magic.txt $(B)/signoff/$(b)/drc_klayout.txt)
+	@awk '$$2 != 0 { print "DRC miss in " FILENAME ": " $$0; bad = 1 } END { exit bad }' $^
+# a unique match is not enough: netgen says "match uniquely" beside W/L/MiM property errors
+lvs: $(foreach b,$(SIGNOFF_BLOCKS),$(B)/signoff/$(b)/lvs.txt)
+	@for f in $^; do awk 'BEGIN { want["lvs_match"] = 1; want["lvs_property_errors"] = 0; want["lvs_pin_errors"] = 0 } \
+	  $$1 in want { seen[$$1] = 1; if ($$2 != want[$$1]) { print "LVS miss in " FILENAME ": " $$0 " (want " want[$$1] "; see the lvs_report.txt in $(B)/run)"; bad = 1 } } \
+	  END { for (k in want) if (!(k in seen)) { print "LVS miss in " FILENAME ": no " k " (rerun signoff/lvs.sh)"; bad = 1 }; exit bad }' $$f || exit 1; done
+pex: $(foreach b,$(SIGNOFF_BLOCKS),$(call dut_post,$(b)))
+
+# ---- benches: one template, one rule a bench, PVT point and view; one ngspice run, one model load each ----
+# the run's name is its identity: <block>__<bench>__<pvt>__<view>__<design>, for its file and its run folder
+define bench_rule
+$(MEAS)/$(BLOCK_$(1))__$(1)__$(2)__$(3)__$(DP).txt: $(call dut_$(3),$(BLOCK_$(1))) $(call harness,$(BLOCK_$(1))) bench/$(1)/$(1).spice bench/run_bench.sh $(B)/design.txt
+	bench/run_bench.sh $(1) $(BLOCK_$(1)) $(2) $(3) $(call dut_$(3),$(BLOCK_$(1))) $(call harness,$(BLOCK_$(1))) $(B)/design.txt $(B)/run/$(BLOCK_$(1))__$(1)__$(2)__$(3)__$(DP) $$@
+endef
+$(foreach b,$(BENCHES),$(foreach p,$(POINTS_$(b)),$(foreach v,$(VIEWS_$(b)),$(eval $(call bench_rule,$(b),$(p),$(v))))))
+SIMS := $(foreach b,$(BENCHES),$(foreach p,$(POINTS_$(b)),$(foreach v,$(VIEWS_$(b)),$(MEAS)/$(BLOCK_$(b))__$(b)__$(p)__$(v)__$(DP).txt)))
 sim: $(SIMS)
-$(MEAS)/cp_gain_%_pre.txt: $(B)/$(TOP).spice $(B)/$(TOP).harness.spice bench/cp_gain/cp_gain.spice bench/run_bench.sh
-	bench/run_bench.sh cp_gain $* $(TEMP_$*) $(B)/$(TOP).spice $(B)/$(TOP).harness.spice $(B)/run/cp_gain_$*_pre $@
-$(MEAS)/cp_gain_%_post.txt: $(B)/pex/$(TOP).spice $(B)/$(TOP).harness.spice bench/cp_gain/cp_gain.spice bench/run_bench.sh
-	bench/run_bench.sh cp_gain $* $(TEMP_$*) $(B)/pex/$(TOP).spice $(B)/$(TOP).harness.spice $(B)/run/cp_gain_$*_post $@
 
 # ---- check against the specification; the unmet list is printed at the end ----
-check: $(SIMS) $(MEAS)/signoff.txt $(SPECCHECK)
+check: $(SIMS) $(SIGNOFF_FILES) $(SPECCHECK)
 	$(SPECCHECK) --spec spec/spec.toml --measure $(MEAS) --report $(B)/report.md
 
 figures: $(SIMS) $(SPECCHECK)
 	$(SPECCHECK) --spec spec/spec.toml --measure $(MEAS) --figures
 
 # ---- committed small views of the default array (crates/ccp/tests/cli.rs checks they are current) ----
-views: $(B)/$(TOP).gds
-	cp $(B)/$(TOP).lef $(B)/$(TOP).spice views/
+views: gds
+	cp $(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).lef $(B)/$(TOP_$(b)).spice) views/
 
 # ---- planted faults: each must make its check fail ----
 faults: tools

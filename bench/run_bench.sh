@@ -1,20 +1,26 @@
 #!/usr/bin/env bash
-# Run one ngspice bench for one corner in its own run folder and collect its RESULT lines.
-# usage: bench/run_bench.sh BENCH CORNER TEMP DUT HARNESS RUNDIR OUTFILE
+# Run one ngspice bench at one run point in its own run folder and collect its RESULT lines.
+# usage: bench/run_bench.sh BENCH BLOCK PVT VIEW DUT HARNESS DESIGN RUNDIR OUTFILE
 #   BENCH    bench name; the deck is bench/BENCH/BENCH.spice
-#   CORNER   section of $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (tt ss ff sf fs ...)
-#   TEMP     temperature in C
-#   DUT      netlist of the array (e.g. build/ccp_array_n4.spice)
-#   HARNESS  bench harness of that netlist (e.g. build/ccp_array_n4.harness.spice)
+#   BLOCK    the block it measures (ccp_array, vco)
+#   PVT      the PVT point, named by its values: <process>_<temp>C_<vdd>V (e.g. ff_-40C_1.2V); the process is a
+#            section of $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (tt ss ff sf fs ...)
+#   VIEW     pre (schematic netlist) or post (extracted)
+#   DUT      netlist of the block in that view (e.g. build/ccp_array_n4.spice)
+#   HARNESS  bench harness of that block (e.g. build/ccp_array_n4.harness.spice)
+#   DESIGN   the design point's `design_<knob> value` lines (build/design.txt)
 #   RUNDIR   run folder, one per run (made fresh; a folder this script did not make is never wiped)
-#   OUTFILE  `key value` lines, one per RESULT line of the deck
-# One model load per run: the deck includes RUNDIR/setup.spice, which holds the only .lib line.
+#   OUTFILE  <BLOCK>__<BENCH>__<PVT>__<VIEW>__<design tag>.txt: the run point, the design point, then one
+#            `key value` line per RESULT line of the deck
+# One model load per run: the deck includes RUNDIR/setup.spice, which holds the only .lib line. Its supply is
+# `run_vdd` (.param and .csparam), its form `run_form` (short; RUN_FORM=long in the environment for the long form).
 set -euo pipefail
 
 die() { echo "run_bench.sh: $*" >&2; exit 1; }
 
-[ $# -eq 7 ] || die "want 7 arguments (BENCH CORNER TEMP DUT HARNESS RUNDIR OUTFILE), got $#: see the usage at the top of bench/run_bench.sh"
-bench=$1 corner=$2 temp=$3 dut=$4 harness=$5 rundir=$6 outfile=$7
+[ $# -eq 9 ] || die "want 9 arguments (BENCH BLOCK PVT VIEW DUT HARNESS DESIGN RUNDIR OUTFILE), got $#: see the usage at the top of bench/run_bench.sh"
+bench=$1 block=$2 pvt=$3 view=$4 dut=$5 harness=$6 design=$7 rundir=$8 outfile=$9
+form=${RUN_FORM:-short}
 
 libfile="${PDK_ROOT:-}/sky130A/libs.tech/combined/sky130.lib.spice"
 [ -n "${PDK_ROOT:-}" ] && [ -f "$libfile" ] || { echo "nokit: PDK_ROOT=${PDK_ROOT:-} holds no sky130A (want $libfile; set PDK_ROOT to the folder holding sky130A)" >&2; exit 1; }
@@ -22,11 +28,19 @@ libfile="${PDK_ROOT:-}/sky130A/libs.tech/combined/sky130.lib.spice"
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 deck="$here/$bench/$bench.spice"
 [ -f "$deck" ] || die "no deck $deck for bench '$bench': name a folder under bench/ that holds <name>.spice"
-[[ "$corner" =~ ^[a-z_]+$ ]] || die "corner '$corner' is not a section name of $libfile (tt ss ff sf fs ll hh hl lh, _mm, mc)"
+[[ "$pvt" =~ ^([a-z_]+)_(-?[0-9]+(\.[0-9]+)?)C_([0-9]+(\.[0-9]+)?)V$ ]] || die "PVT point '$pvt' is not <process>_<temp>C_<vdd>V (e.g. tt_27C_1.2V, ff_-40C_1.2V)"
+corner=${BASH_REMATCH[1]} temp=${BASH_REMATCH[2]} vdd=${BASH_REMATCH[4]}
 grep -qi "^\.lib[[:space:]]\+$corner[[:space:]]*$" "$libfile" || die "corner '$corner' is not a section of $libfile: use tt ss ff sf fs ll hh hl lh (or _mm, mc)"
-[[ "$temp" =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || die "temperature '$temp' is not a number in C (e.g. 27, -40, 85)"
+awk -v v="$vdd" 'BEGIN { exit !(v >= 0.8 && v <= 1.95) }' || die "supply $vdd V of $pvt is out of range: the 1.8 V devices take 0.8 to 1.95 V"
+[ "$view" = pre ] || [ "$view" = post ] || die "view '$view' is not pre or post"
+[[ "$form" = short || "$form" = long ]] || die "RUN_FORM=$form: use short or long"
+name=$(basename "$outfile")
+prefix="${block}__${bench}__${pvt}__${view}__"
+[[ "$name" == "$prefix"*.txt ]] || die "OUTFILE $name does not name its run: want ${prefix}<design tag>.txt"
+tag=${name#"$prefix"}; tag=${tag%.txt}
 [ -f "$dut" ] || die "no DUT netlist $dut: build it first (e.g. make build/ccp_array_n4.spice)"
-[ -f "$harness" ] || die "no harness $harness: build it with the DUT (ccpc writes <build>/ccp_array_n<N>.harness.spice)"
+[ -f "$harness" ] || die "no harness $harness: build it with the DUT (ccpc writes <build>/<top>.harness.spice)"
+[ -f "$design" ] && grep -q '^design_n ' "$design" || die "no design point in '$design': give the build's design.txt (the Makefile writes it)"
 command -v ngspice >/dev/null || die "ngspice is not on PATH: install ngspice 45 or add it to PATH"
 
 dut_abs=$(cd "$(dirname "$dut")" && pwd)/$(basename "$dut")
@@ -48,13 +62,16 @@ mkdir -p "$rundir"
 
 models="combined/sky130.lib.spice:$corner"
 cat > "$rundir/setup.spice" <<EOF
-* written by bench/run_bench.sh: model set $models, $temp C
+* written by bench/run_bench.sh: $block $bench at $pvt ($view), model set $models, $form form
 .lib "$libfile" $corner
 .temp $temp
+.param run_vdd=$vdd
+.csparam run_vdd=$vdd
 .include "$dut_abs"
 .include "$harness_abs"
 .control
 set bench_models = "$models"
+set run_form = "$form"
 .endc
 EOF
 cp "$deck" "$rundir/$bench.spice"
@@ -73,18 +90,22 @@ fi
 
 tmp="$outfile.tmp.$$"
 mkdir -p "$(dirname "$outfile")"
-grep -E '^RESULT ' "$log" | sed -E 's/^RESULT[[:space:]]+//; s/[[:space:]]+$//' > "$tmp" || true
-if [ ! -s "$tmp" ]; then
-  rm -f "$tmp"
+grep -E '^RESULT ' "$log" | sed -E 's/^RESULT[[:space:]]+//; s/[[:space:]]+$//' > "$tmp.res" || true
+if [ ! -s "$tmp.res" ]; then
+  rm -f "$tmp.res"
   die "no RESULT line in $log: the deck $deck stopped early, read the log for its error"
 fi
+# the run point and the design point head the file (docs/INTERFACES.md)
+{ printf 'run_block %s\nrun_bench %s\nrun_pvt %s\nrun_view %s\nrun_design %s\n' "$block" "$bench" "$pvt" "$view" "$tag"
+  cat "$design" "$tmp.res"; } > "$tmp"
+rm -f "$tmp.res"
 # every key once, every value present and a finite number (the model set and the fault file are the text values)
 bad=$(awk '
   { key = $1; val = $2 }
   NF < 2 { print "key " key " has no value"; exit }
   NF > 2 { print "key " key " has more than one value: " $0; exit }
   seen[key]++ { print "key " key " appears twice"; exit }
-  key == "models" || key == "design_fault" { next }
+  key == "models" || key == "design_fault" || key ~ /^run_/ { next }
   tolower(val) ~ /nan|inf/ { print "key " key " is " val; exit }
   val !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ { print "key " key " value " val " is not a number"; exit }
 ' "$tmp")
@@ -94,4 +115,4 @@ if [ -n "$bad" ]; then
   die "$bad in $log${why:+ ($why)}: fix $deck or the DUT (a failed meas or a hold too short shows as nan)"
 fi
 mv "$tmp" "$outfile"
-echo "run_bench.sh: $bench $models $temp C -> $outfile ($(wc -l < "$outfile") keys)"
+echo "run_bench.sh: $block $bench $pvt $view ($models, $form form) -> $outfile ($(wc -l < "$outfile") keys)"

@@ -35,7 +35,7 @@ for f in "${faults[@]}"; do
   rm -rf "$dir"
   # -k: a fault may stop one step (that step is what must catch it); the others still run
   make -k -j"$jobs" --no-print-directory B="$dir" FAULT="tests/cases/faults/$name.fault" \
-    ${benches/-/} "$dir/measure/signoff.txt" > "$dir.log" 2>&1
+    ${benches/-/} signoff > "$dir.log" 2>&1
   $speccheck --spec spec/spec.toml --measure "$dir/measure" > "$dir.check.txt" 2>&1
   status() { awk -v id="$1" '$1 == id { print $NF; exit }' "$dir.check.txt"; }
   for row in $must_fail; do
@@ -49,9 +49,9 @@ for f in "${faults[@]}"; do
     else echo "FAIL fault $name also broke $row (status ${s:-none}; see $dir.check.txt)"; bad=1; fi
   done
   for kv in $values; do
-    got=$(awk -v k="${kv%%=*}" '$1 == k { print $2 }' "$dir/measure/signoff.txt" 2>/dev/null)
+    got=$(awk -v k="${kv%%=*}" '$1 == k { print $2 }' "$dir"/measure/ccp_array__signoff__*.txt 2>/dev/null)
     if [ "$got" = "${kv#*=}" ]; then echo "PASS fault $name gives ${kv%%=*} ${kv#*=}"
-    else echo "FAIL fault $name gives ${kv%%=*} ${got:-nothing}, want ${kv#*=} (see $dir/measure/signoff.txt, $dir/run/lvs/lvs_report.txt)"; bad=1; fi
+    else echo "FAIL fault $name gives ${kv%%=*} ${got:-nothing}, want ${kv#*=} (see $dir/measure/ccp_array__signoff__*.txt, $dir/run/ccp_array__lvs/lvs_report.txt)"; bad=1; fi
   done
   for t in $targets; do
     if make --no-print-directory B="$dir" FAULT="tests/cases/faults/$name.fault" "$t" >> "$dir.log" 2>&1; then

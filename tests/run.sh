@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # The kit's tests (README: `make test`). Each line it prints is PASS or FAIL; the last line is `N passed, N failed`.
 #  1. cargo tests of the workspace (compiler, spec checker and its gate cases, conditions against the Makefile)
-#  2. the default flow: compile N=4, DRC (Magic, KLayout), LVS, PEX, cp_gain at every corner pre and post layout,
-#     every block row of spec/spec.toml held against it; the figures and the unmet list are printed
+#  2. the default flow: compile N=4, DRC (Magic, KLayout), LVS, PEX, every bench at every PVT point and view its
+#     rows name, every block row of spec/spec.toml held against it; the figures and the unmet list are printed
 #  3. N=16 from the same compiler: both DRC decks and LVS clean, and its code walks both ways in order at tt
-#  4. knobs: a changed N, TRIM, CAP or VDD in an existing build folder rebuilds what depends on it, and only that
+#  4. knobs: a changed N, TRIM, CAP or FAULT in an existing build folder rebuilds what depends on it, and only that
 #  5. bad input to the flow's scripts: one line, a non-zero exit
 #  6. the planted faults (tests/faults.sh): each must fail its check
 #  7. the loop model (crates/loopmodel): its design point and the thesis comparison as `make` prints them, the
@@ -33,7 +33,7 @@ grep -q "^test result:" "$B/cargo.txt" || ko "cargo test ran no test (see $B/car
 echo "cargo: $cp passed, $cf failed"
 
 echo "== 2. default flow (N=4): sign-off, benches pre and post layout at every corner, spec check"
-make -j"$jobs" --no-print-directory B="$B/n4" sim tools "$B/n4/measure/signoff.txt" > "$B/flow.txt" 2>&1
+make -j"$jobs" --no-print-directory B="$B/n4" sim signoff tools > "$B/flow.txt" 2>&1
 check $? "flow: compile, DRC, LVS, PEX and every bench ran (see $B/flow.txt)"
 make --no-print-directory B="$B/n4" check > "$B/check.txt" 2>&1
 rows=0
@@ -43,19 +43,28 @@ while read -r id status; do
     PASS) ok "spec row $id" ;;
     FAIL) ko "spec row $id: $(grep "^  $id " "$B/check.txt")" ;;
   esac
-done < <(awk '$1 ~ /^(blk|pll)\./ && NF > 3 { print $1, $NF }' "$B/check.txt")
+done < <(awk '$1 ~ /^(blk|pll|vco|pump)\./ && NF > 3 { print $1, $NF }' "$B/check.txt")
 [ $rows -gt 0 ] || ko "the spec check printed no row (see $B/check.txt)"
 make --no-print-directory B="$B/n4" figures
+# every run was made at the PVT point its name gives: the runner's setup.spice against the name
+bad=0
+for d in "$B"/n4/run/*__*__*_*C_*V__*; do
+  [[ $(basename "$d") =~ __([a-z]+)_(-?[0-9.]+)C_([0-9.]+)V__ ]] || { bad=1; continue; }
+  grep -q "^\.lib .*combined/sky130.lib.spice\" ${BASH_REMATCH[1]}$" "$d/setup.spice" \
+    && grep -qx "\.temp ${BASH_REMATCH[2]}" "$d/setup.spice" && grep -qx "\.param run_vdd=${BASH_REMATCH[3]}" "$d/setup.spice" || bad=1
+done
+[ $bad = 0 ] && ls -d "$B"/n4/run/*__tt_27C_1.2V__* > /dev/null 2>&1
+check $? "every run's setup.spice loads the process, temperature and supply its name gives"
 
 echo "== 3. N=16 from the same compiler: DRC, LVS, and cp_gain at tt before layout"
-make -j"$jobs" --no-print-directory B="$B/n16" N=16 "$B/n16/measure/signoff.txt" "$B/n16/measure/cp_gain_tt_pre.txt" > "$B/n16.txt" 2>&1
+make -j"$jobs" --no-print-directory B="$B/n16" N=16 signoff "$B/n16/measure/ccp_array__cp_gain__tt_27C_1.2V__pre__n16_t0.5_c10.txt" > "$B/n16.txt" 2>&1
 check $? "N=16 compiled, checked, extracted and simulated (see $B/n16.txt)"
 target/release/speccheck --spec spec/spec.toml --measure "$B/n16/measure" --figures > "$B/n16.figures.txt" 2>&1
 grep -q "up hold: nodes cross mid-rail in the order 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15$" "$B/n16.figures.txt"
 check $? "N=16: UP walks the code from node 0 to node 15"
 grep -q "dn hold: nodes cross mid-rail in the order 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0$" "$B/n16.figures.txt"
 check $? "N=16: DN walks it back from node 15 to node 0"
-want() { grep -qx "$1" "$B/n16/measure/signoff.txt" 2>/dev/null; }
+want() { grep -qx "$1" "$B/n16/measure/ccp_array__signoff__n16_t0.5_c10.txt" 2>/dev/null; }
 for kv in "drc_magic_errors 0" "drc_klayout_errors 0" "lvs_match 1" "lvs_property_errors 0" "lvs_pin_errors 0"; do
   want "$kv"; check $? "N=16 $kv"
 done
@@ -70,25 +79,29 @@ check $? "knobs: a second make with the same knobs has nothing to do"
 mk -q TRIM=0.6 CAP=8 gds
 [ $? -ne 0 ]; check $? "knobs: TRIM=0.6 CAP=8 puts the layout out of date"
 mk TRIM=0.6 CAP=8 gds "$K/ccp_array_n4.harness.spice" && grep -q "w=0.6 l=0.35" "$K/ccp_array_n4.spice" \
-  && grep -q "ccp_trim=0.6" "$K/ccp_array_n4.harness.spice" && grep -q "ccp_cap=8" "$K/ccp_array_n4.harness.spice"
+  && grep -q "design point: N=4 trim=0.6 um cap=8 um" "$K/ccp_array_n4.harness.spice"
 check $? "knobs: TRIM=0.6 CAP=8 rebuilds the netlist and the harness at 0.6 um and 8 um"
-touch -d '2001-01-01' "$K/ccp_array_n4.gds"; sleep 1
-mk -q TRIM=0.6 CAP=8 VDD=1.1 "$K/ccp_array_n4.harness.spice"
-[ $? -ne 0 ]; check $? "knobs: VDD=1.1 puts the harness out of date"
-mk TRIM=0.6 CAP=8 VDD=1.1 "$K/ccp_array_n4.harness.spice" && grep -q "ccp_vdd=1.1" "$K/ccp_array_n4.harness.spice" \
-  && [ "$(date -r "$K/ccp_array_n4.gds" +%Y)" = 2001 ] && grep -qx "design_vdd_V 1.1" "$K/design.txt"
-check $? "knobs: VDD=1.1 rewrites the harness and the design point, and leaves the layout (and its sign-off) alone"
-mk N=5 TRIM=0.6 CAP=8 VDD=1.1 gds && [ -f "$K/ccp_array_n5.gds" ] && grep -qx "design_n 5" "$K/design.txt"
+mk -q TRIM=0.6 CAP=8 FAULT=tests/cases/faults/swap_updn.fault "$K/ccp_array_n4.harness.spice"
+[ $? -ne 0 ]; check $? "knobs: FAULT puts the harness out of date"
+mk TRIM=0.6 CAP=8 "$K/ccp_array_n4.harness.spice" && grep -qx "design_fault none" "$K/design.txt" \
+  && ! grep -qi "vdd" "$K/design.txt" && grep -q "v(T1)={run_vdd}" "$K/ccp_array_n4.harness.spice"
+check $? "knobs: the design point holds no supply: the harness starts its nodes at the run's (run_vdd)"
+mk N=5 TRIM=0.6 CAP=8 gds && [ -f "$K/ccp_array_n5.gds" ] && grep -qx "design_n 5" "$K/design.txt"
 check $? "knobs: N=5 builds the 5-node array"
-one_line_fail "supply VDD = 3 V is out of range" target/release/ccpc --vdd 3 --out "$B/bad/vdd"
-check $? "a supply the 1.8 V devices cannot take is refused in one line"
-[ ! -e "$B/bad/vdd" ]
-check $? "a refused supply leaves no output"
 
 echo "== 5. bad input to the scripts"
-one_line_fail "corner 'xx' is not a section" bench/run_bench.sh cp_gain xx 27 "$B/n4/ccp_array_n4.spice" "$B/n4/ccp_array_n4.harness.spice" "$B/bad/run" "$B/bad/x.txt"
+rb() { # a cp_gain run of the default build at PVT point $1, its output in $B/bad
+  bench/run_bench.sh cp_gain ccp_array "$1" pre "$B/n4/ccp_array_n4.spice" "$B/n4/ccp_array_n4.harness.spice" "$B/n4/design.txt" "$B/bad/run_$2" "$B/bad/ccp_array__cp_gain__$1__pre__n4_t0.5_c10.txt"
+}
+one_line_fail "corner 'xx' is not a section" rb xx_27C_1.2V x
 check $? "an unknown corner is refused in one line"
-one_line_fail "nokit: PDK_ROOT=/nonexistent holds no sky130A" env PDK_ROOT=/nonexistent bench/run_bench.sh cp_gain tt 27 "$B/n4/ccp_array_n4.spice" "$B/n4/ccp_array_n4.harness.spice" "$B/bad/run2" "$B/bad/y.txt"
+one_line_fail "supply 3 V of tt_27C_3V is out of range" rb tt_27C_3V v
+check $? "a supply the 1.8 V devices cannot take is refused in one line"
+one_line_fail "PVT point 'tt_27_1.2' is not <process>_<temp>C_<vdd>V" rb tt_27_1.2 p
+check $? "a PVT point not named by its values is refused in one line"
+one_line_fail "does not name its run" bench/run_bench.sh cp_gain ccp_array tt_27C_1.2V pre "$B/n4/ccp_array_n4.spice" "$B/n4/ccp_array_n4.harness.spice" "$B/n4/design.txt" "$B/bad/run_n" "$B/bad/cp_gain_tt_pre.txt"
+check $? "an output file that does not name its run is refused in one line"
+one_line_fail "nokit: PDK_ROOT=/nonexistent holds no sky130A" env PDK_ROOT=/nonexistent bench/run_bench.sh cp_gain ccp_array tt_27C_1.2V pre "$B/n4/ccp_array_n4.spice" "$B/n4/ccp_array_n4.harness.spice" "$B/n4/design.txt" "$B/bad/run_k" "$B/bad/ccp_array__cp_gain__tt_27C_1.2V__pre__n4_t0.5_c10.txt"
 check $? "nokit: a PDK_ROOT without sky130A is reported as nokit by the bench runner"
 one_line_fail "nokit:" env PDK_ROOT=/nonexistent target/release/ccpc kit
 check $? "nokit: ccpc kit with a PDK_ROOT without sky130A"
@@ -97,7 +110,7 @@ check $? "a missing spec file is one line naming it"
 printf '[[row]\nid = \n' > "$B/broken.toml"
 one_line_fail "broken.toml" target/release/speccheck --spec "$B/broken.toml" --measure "$B/n4/measure"
 check $? "a broken spec file is one line naming it"
-[ ! -e "$B/bad/x.txt" ] && [ ! -e "$B/bad/y.txt" ]
+! ls "$B"/bad/*.txt > /dev/null 2>&1
 check $? "refused runs leave no measurement file"
 
 echo "== 6. planted faults"

@@ -1,12 +1,13 @@
 * cp_gain: charge-pump gain of the CCP array (thesis Figure 4.9 procedure), see README.md
-* Run by bench/run_bench.sh, which writes setup.spice (corner, temperature, DUT, harness) into the run folder.
+* Run by bench/run_bench.sh, which writes setup.spice (the run point: process corner, temperature, supply run_vdd,
+* DUT and harness) into the run folder, and heads the measurement file with the run point and design point.
 .include setup.spice
 * A node left floating by a layout fault (an open capacitor plate) must not make the operating point singular:
 * 1 Tohm from every node to ground leaks under 1 pA at mid-rail, far below the pump's microamps.
 .option rshunt=1e12
 
 * Supply and pump drives. Values here are placeholders: the control script sets every one of them from the
-* harness's ccp_vdd, ccp_n and ccp_cnode before the first analysis.
+* run's run_vdd and the harness's ccp_n and ccp_cnode before the first analysis.
 VDD VDD 0 1.2
 * XD, the DC instance (every node forced by VD<k> in the harness)
 VUPD  UPD  0 0
@@ -37,7 +38,7 @@ setplot new
 set scratch = $curplot
 let n = ccp_n
 let c = ccp_cnode
-let vdd = ccp_vdd
+let vdd = run_vdd
 let vh = vdd/2
 * hold time per phase: the all-zero to all-one sweep at about 5 uA a node, N plus 3 node times for the
 * overlap and the saturation tail, times 2 margin. Counted, never adaptive.
@@ -71,20 +72,6 @@ echo RESULT models $bench_models
 echo RESULT temp_C $temp
 echo RESULT vdd_V $vdd_s
 echo RESULT cnode_fF $&cnode_ff
-* the design point the harness was written for (docs/INTERFACES.md): the checker refuses to judge runs of
-* different arrays together; a harness that does not name its fault reads `unknown`, which matches no other file
-let trim = ccp_trim
-let capum = ccp_cap
-if $?ccp_fault
-else
-  set ccp_fault = "unknown"
-end
-echo RESULT design_n $n_s
-echo RESULT design_trim_um $&trim
-echo RESULT design_cap_um $&capum
-echo RESULT design_vdd_V $vdd_s
-echo RESULT design_fault $ccp_fault
-
 * ---- a) DC cross-check on XD ----
 * only the source currents of XD are needed from op; T<k> of XT are added for the transient
 let k = 0

@@ -1,29 +1,22 @@
 //! OverLockCheck's array compiler: a cascaded charge-pump (CCP) array of N nodes (thesis section 3.3 and 4.2,
 //! ../shared/seeds/000_50ceec7e00fdd013.txt lines 1944-2060 and 2523-2556), drawn device by device on sky130A.
-//! `compile` gives the cells (layout and SPICE, one cell each); `output` writes them.
+//! `compile` gives the cells (layout and SPICE, one cell each); `output` writes them. The layout kernel is the
+//! `layout` crate (libs/layout), the kit's layers, rules, contacts and check the `sky130` crate (pdks/sky130).
 
-pub mod cell;
 pub mod cells;
-pub mod draw;
 pub mod faults;
-pub mod gdsout;
-pub mod geom;
-pub mod kit;
-pub mod layers;
-pub mod lef;
 pub mod netlist;
 pub mod output;
 pub mod params;
-pub mod rules;
 pub mod tiler;
 
-use cell::Cell;
 use cells::cap::Cap;
 use cells::slice::{Frame, Slice, SliceFaults};
 use cells::stack::{Polarity, SchDevices, Stack};
 use faults::Faults;
-use geom::um_to_nm;
+use layout::Cell;
 use params::ArrayParams;
+use sky130::{GRID, rules, um_to_nm};
 
 /// One compiled cell: its layout and its SPICE subcircuit.
 pub struct CompiledCell {
@@ -73,8 +66,8 @@ pub fn compile(p: &ArrayParams, faults: &Faults) -> Result<Design, String> {
             cells.push(CompiledCell { layout, spice });
         }
     };
-    add(nstack.draw(), nstack.spice(), &mut cells);
-    add(pstack.draw(), pstack.spice(), &mut cells);
+    add(nstack.draw()?, nstack.spice(), &mut cells);
+    add(pstack.draw()?, pstack.spice(), &mut cells);
     let mut slice_names = Vec::new();
     for k in 0..p.n {
         let mut s = Slice {
@@ -87,7 +80,7 @@ pub fn compile(p: &ArrayParams, faults: &Faults) -> Result<Design, String> {
             variant: None,
         };
         if k == 0 {
-            add(cap.draw(s.cap_inset()), cap.spice(), &mut cells);
+            add(cap.draw(s.cap_inset())?, cap.spice(), &mut cells);
         }
         if faults.pullup_quarter == Some(k) {
             // a quarter of the pull-up's width, rounded to the grid; still a legal device (W >= 0.42 um)
@@ -117,15 +110,15 @@ pub fn compile(p: &ArrayParams, faults: &Faults) -> Result<Design, String> {
         }
         if faults.mim_grow == Some(k) {
             s.cap = Cap { grow: faults::MIM_GROW_NM, ..cap };
-            add(s.cap.draw(s.cap_inset()), s.cap.spice(), &mut cells);
+            add(s.cap.draw(s.cap_inset())?, s.cap.spice(), &mut cells);
         }
         for st in [s.pstack, s.nstack] {
-            add(st.draw(), st.spice(), &mut cells);
+            add(st.draw()?, st.spice(), &mut cells);
         }
         if s.faults != SliceFaults::default() || s.pstack != pstack || s.nstack != nstack || s.cap != cap {
             s.variant = Some(k as u32);
         }
-        add(s.draw(), s.spice(), &mut cells);
+        add(s.draw()?, s.spice(), &mut cells);
         slice_names.push(s.name());
     }
     let tiling = tiler::Tiling {
@@ -139,11 +132,11 @@ pub fn compile(p: &ArrayParams, faults: &Faults) -> Result<Design, String> {
             swap_updn: faults.swap_updn,
         },
     };
-    let top = tiling.draw();
-    let spice = netlist::top(p, &slice_names, faults.swap_updn);
+    let top = tiling.draw()?;
+    let spice = netlist::top(p, top.ports(), &slice_names, faults.swap_updn);
     add(top, spice, &mut cells);
     for c in &cells {
-        let off = c.layout.off_grid();
+        let off = c.layout.off_grid(GRID);
         if !off.is_empty() {
             return Err(format!("cell {} draws off the 5 nm grid: {:?} (a compiler bug)", c.layout.name, off[0]));
         }
@@ -159,7 +152,8 @@ mod tests {
         for n in [4, 5, 16] {
             let d = compile(&ArrayParams { n, ..Default::default() }, &Faults::default()).unwrap();
             assert_eq!(d.top().layout.name, format!("ccp_array_n{n}"));
-            assert_eq!(d.top().layout.pins.len(), 6 + n);
+            assert_eq!(d.top().layout.pins().len(), 6 + n);
+            assert_eq!(d.top().layout.ports().len(), 6 + n);
         }
     }
     #[test]

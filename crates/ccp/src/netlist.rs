@@ -1,17 +1,24 @@
 //! The netlister: the array's top subcircuit, the harness the benches instance it with, and the whole netlist.
 
 use crate::params::ArrayParams;
+use layout::Port;
 
-/// Top subcircuit: ports VDD VSS UP UPB DN DNB CTRL0..CTRL{N-1}; slice k sees node k-1 on LEFT, k+1 on RIGHT.
-/// `swap_updn` (a planted fault) feeds the slices DN where UP enters the array, and back.
-pub fn top(p: &ArrayParams, slice_names: &[String], swap_updn: bool) -> String {
+/// `.subckt name <ports in order>`, from the ports the cell's layout declares.
+pub fn subckt_line(name: &str, ports: &[Port]) -> String {
+    let names: Vec<&str> = ports.iter().map(|p| p.name.as_str()).collect();
+    format!(".subckt {name} {}\n", names.join(" "))
+}
+
+/// Top subcircuit on `ports`, the top cell's declared ports (VDD VSS UP UPB DN DNB CTRL0..CTRL{N-1}); slice k
+/// sees node k-1 on LEFT, k+1 on RIGHT. `swap_updn` (a planted fault) feeds the slices DN where UP enters the
+/// array, and back.
+pub fn top(p: &ArrayParams, ports: &[Port], slice_names: &[String], swap_updn: bool) -> String {
     let n = p.n;
     let name = p.top_name();
     let ctrl: Vec<String> = (0..n).map(|k| format!("CTRL{k}")).collect();
     let mut s = format!(
-        "* {name}: cascaded charge-pump array, {n} nodes, inverting thermometer code\n\
-         .subckt {name} VDD VSS UP UPB DN DNB {}\n",
-        ctrl.join(" ")
+        "* {name}: cascaded charge-pump array, {n} nodes, inverting thermometer code\n{}",
+        subckt_line(&name, ports)
     );
     // the missing neighbours: position -1 is logical 1 of an odd node (0 V); position N is logical 0
     let right_tie = if n.is_multiple_of(2) { "VSS" } else { "VDD" };
@@ -25,21 +32,19 @@ pub fn top(p: &ArrayParams, slice_names: &[String], swap_updn: bool) -> String {
     s
 }
 
-/// The harness the benches include (docs/INTERFACES.md): the design point the array was compiled at (the
-/// benches echo it into every measurement file, so the checker can tell runs of different arrays apart), a
-/// transient instance with free nodes starting at logical zero, and a DC instance with every node held by a
-/// source. `fault` is the fault file as given, or `none`.
-pub fn harness(p: &ArrayParams, cnode_f: f64, vdd: f64, fault: &str) -> String {
+/// The harness the benches include (docs/INTERFACES.md): the design point the array was compiled at (a comment:
+/// the bench runner writes it into every measurement file), a transient instance with free nodes starting at
+/// logical zero, and a DC instance with every node held by a source. The supply is the run's (`run_vdd`, which
+/// the runner's setup.spice gives), not the design's. `fault` is the fault file as given, or `none`.
+pub fn harness(p: &ArrayParams, cnode_f: f64, fault: &str) -> String {
     let n = p.n;
     let name = p.top_name();
     let t: Vec<String> = (0..n).map(|k| format!("T{k}")).collect();
     let d: Vec<String> = (0..n).map(|k| format!("D{k}")).collect();
     let mut s = format!(
         "* bench harness for {name}, written by ccpc\n\
-         * design point: N={n} trim={trim} um cap={cap} um VDD={vdd} V fault={fault}\n\
-         .csparam ccp_n={n}\n.csparam ccp_cnode={cnode_f:.6e}\n.csparam ccp_vdd={vdd}\n\
-         .csparam ccp_trim={trim}\n.csparam ccp_cap={cap}\n.param ccp_vdd={vdd}\n\
-         .control\nset ccp_fault = \"{fault}\"\n.endc\n\
+         * design point: N={n} trim={trim} um cap={cap} um fault={fault}\n\
+         .csparam ccp_n={n}\n.csparam ccp_cnode={cnode_f:.6e}\n\
          XT VDD 0 UPT UPBT DNT DNBT {} {name}\nXD VDD 0 UPD UPBD DND DNBD {} {name}\n",
         t.join(" "),
         d.join(" "),
@@ -49,8 +54,8 @@ pub fn harness(p: &ArrayParams, cnode_f: f64, vdd: f64, fault: &str) -> String {
     for k in 0..n {
         s += &format!("VD{k} D{k} 0 0\n");
     }
-    // logical all-zero: even nodes at 0 V, odd nodes at VDD
-    let ic: Vec<String> = (0..n).map(|k| format!("v(T{k})={}", if k % 2 == 0 { 0.0 } else { vdd })).collect();
+    // logical all-zero: even nodes at 0 V, odd nodes at the run's supply
+    let ic: Vec<String> = (0..n).map(|k| format!("v(T{k})={}", if k % 2 == 0 { "0" } else { "{run_vdd}" })).collect();
     s += &format!(".ic {}\n", ic.join(" "));
     s
 }

@@ -1,43 +1,42 @@
 //! Writes a compiled design: the whole netlist, GDS and LEF of the top, the bench harness, and one SPICE and one
 //! GDS file per cell under cells/. Everything is built in memory first, written to a scratch folder, and only
 //! then moved into place, so a failure leaves no partial output. A file whose bytes are already there is left
-//! alone: its time stamp stays, so a change of the supply alone (the harness) does not re-run the sign-off.
+//! alone: its time stamp stays, so a change of the fault file alone in the harness does not re-run the sign-off.
 
 use crate::Design;
-use crate::gdsout;
-use crate::lef;
 use crate::netlist;
+use layout::{Cell, gds, lef};
 use std::fs;
 use std::path::{Path, PathBuf};
 
-fn gds_bytes(lib: &gds21::GdsLibrary, what: &str) -> Result<Vec<u8>, String> {
-    let mut buf = Vec::new();
-    lib.write(&mut buf).map_err(|e| format!("GDS writer failed on {what}: {e:?}"))?;
-    Ok(buf)
+/// One GDS library of `cells`, as bytes.
+fn gds_bytes(name: &str, cells: &[&Cell]) -> Result<Vec<u8>, String> {
+    Ok(gds::to_bytes(&gds::library(name, cells)?)?)
 }
 
 /// The files of a design, as (relative path, bytes). `fault` names the fault file (or `none`) in the harness.
-pub fn files(d: &Design, vdd: f64, fault: &str) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
+pub fn files(d: &Design, fault: &str) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let top = d.top();
     let name = &top.layout.name;
     let mut out: Vec<(PathBuf, Vec<u8>)> = Vec::new();
     out.push((format!("{name}.spice").into(), d.netlist().into_bytes()));
-    let all: Vec<&crate::cell::Cell> = d.cells.iter().map(|c| &c.layout).collect();
-    out.push((format!("{name}.gds").into(), gds_bytes(&gdsout::library(name, &all), name)?));
-    out.push((format!("{name}.lef").into(), lef::write(&top.layout)?.into_bytes()));
-    let h = netlist::harness(&d.params, d.cap.nominal_farad(), vdd, fault);
+    let all: Vec<&Cell> = d.cells.iter().map(|c| &c.layout).collect();
+    out.push((format!("{name}.gds").into(), gds_bytes(name, &all)?));
+    // the whole block is drawn on li to met4: its abstract obstructs all of them
+    out.push((format!("{name}.lef").into(), lef::write(&top.layout, &sky130::layers::ROUTING)?.into_bytes()));
+    let h = netlist::harness(&d.params, d.cap.nominal_farad(), fault);
     out.push((format!("{name}.harness.spice").into(), h.into_bytes()));
     for c in &d.cells {
         let n = &c.layout.name;
         out.push((Path::new("cells").join(format!("{n}.spice")), c.spice.clone().into_bytes()));
-        out.push((Path::new("cells").join(format!("{n}.gds")), gds_bytes(&gdsout::library(n, &[&c.layout]), n)?));
+        out.push((Path::new("cells").join(format!("{n}.gds")), gds_bytes(n, &[&c.layout])?));
     }
     Ok(out)
 }
 
 /// Writes the design into `dir`; returns how many files it has and the ones it (re)wrote.
-pub fn write(d: &Design, vdd: f64, fault: &str, dir: &Path) -> Result<(usize, Vec<PathBuf>), String> {
-    let files = files(d, vdd, fault)?;
+pub fn write(d: &Design, fault: &str, dir: &Path) -> Result<(usize, Vec<PathBuf>), String> {
+    let files = files(d, fault)?;
     let scratch = dir.join(format!(".ccpc-{}", std::process::id()));
     let fail = |what: &str, p: &Path, e: std::io::Error| {
         let _ = fs::remove_dir_all(&scratch);

@@ -1,7 +1,7 @@
 //! The compiler's inputs and their allowed ranges. Every check names the value, the range and the fix.
 
-use crate::geom::um_to_nm;
-use crate::rules::MIN_W_NM;
+use sky130::rules::MIN_W_NM;
+use sky130::um_to_nm;
 
 pub const N_MIN: usize = 4;
 pub const N_MAX: usize = 16;
@@ -19,9 +19,6 @@ pub const CAP_MAX_UM: f64 = 30.0;
 /// 1.8 V devices (nfet/pfet_01v8_lvt). Below: the lvt pfet's |Vth| is 0.64 V at ss -40 C (W 1.8 / L 3 um,
 /// combined models, measured once with an ngspice op), so under 0.8 V a pump whose gate swings to the far rail
 /// has less than 0.16 V of overdrive and runs subthreshold.
-pub const VDD_MIN: f64 = 0.8;
-pub const VDD_MAX: f64 = 1.95;
-pub const DEFAULT_VDD: f64 = 1.2;
 pub const DEFAULT_N: usize = 4;
 pub const DEFAULT_TRIM_UM: f64 = 0.5;
 pub const DEFAULT_CAP_UM: f64 = 10.0;
@@ -64,16 +61,6 @@ impl ArrayParams {
         debug_assert!(um_to_nm(TRIM_MIN_UM) >= MIN_W_NM);
         Ok(())
     }
-    /// The supply the harness is written for must be one the devices take.
-    pub fn check_vdd(vdd: f64) -> Result<(), String> {
-        if !vdd.is_finite() || !(VDD_MIN..=VDD_MAX).contains(&vdd) {
-            return Err(format!(
-                "supply VDD = {vdd} V is out of range: the 1.8 V devices take {VDD_MIN} to {VDD_MAX} V \
-                 (give --vdd {VDD_MIN}..{VDD_MAX}, e.g. --vdd {DEFAULT_VDD})"
-            ));
-        }
-        Ok(())
-    }
     pub fn wn_nm(&self) -> i32 {
         um_to_nm(self.trim_um)
     }
@@ -104,12 +91,6 @@ mod tests {
             assert!(e.contains("out of range") && e.contains("must be"), "{e}");
         }
         assert!(ArrayParams { n: 16, ..ok }.validate().is_ok());
-        for bad in [-1.0, 0.0, 0.79, 1.96, 3.0, f64::NAN, f64::INFINITY] {
-            assert!(ArrayParams::check_vdd(bad).unwrap_err().contains("out of range"), "{bad}");
-        }
-        for good in [VDD_MIN, 1.2, 1.8, VDD_MAX] {
-            assert!(ArrayParams::check_vdd(good).is_ok(), "{good}");
-        }
         assert!(ArrayParams { n: 4, ..ok }.validate().is_ok());
     }
 }

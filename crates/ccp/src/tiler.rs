@@ -1,12 +1,11 @@
 //! The tiler: places N slices side by side and draws what spans them: the node tracks (met2) that carry node k
 //! to the switch gates of slices k-1 and k+1, the tie-offs of the two missing neighbours at the ends, and the pins.
 
-use crate::cell::Cell;
 use crate::cells::slice::Frame;
-use crate::draw;
-use crate::geom::{Rect, Transform};
-use crate::layers::Layer;
-use crate::rules::*;
+use layout::{Cell, Direction, Port, Rect, Transform, Use};
+use sky130::contacts;
+use sky130::layers;
+use sky130::rules::*;
 
 /// Extra met2 drawn by a planted fault.
 #[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
@@ -28,11 +27,22 @@ pub struct Tiling<'a> {
     pub faults: TopFaults,
 }
 
+/// The array's ports in the top subcircuit's order (docs/INTERFACES.md): VDD VSS UP UPB DN DNB CTRL0..CTRL{N-1};
+/// the nodes are analog outputs to the VCO.
+pub fn io(n: usize) -> Vec<Port> {
+    let mut v = vec![Port::new("VDD", Direction::Inout, Use::Power), Port::new("VSS", Direction::Inout, Use::Ground)];
+    for p in ["UP", "UPB", "DN", "DNB"] {
+        v.push(Port::new(p, Direction::Input, Use::Signal));
+    }
+    v.extend((0..n).map(|k| Port::new(format!("CTRL{k}"), Direction::Output, Use::Analog)));
+    v
+}
+
 impl Tiling<'_> {
-    pub fn draw(&self) -> Cell {
+    pub fn draw(&self) -> Result<Cell, String> {
         let f = self.frame;
         let n = self.n as i32;
-        let mut c = Cell::new(&self.name);
+        let mut c = Cell::with_ports(&self.name, io(self.n))?;
         for (k, s) in self.slices.iter().enumerate() {
             c.place(s, Transform::shift(k as i32 * f.pitch, 0));
         }
@@ -43,52 +53,53 @@ impl Tiling<'_> {
             let x0 = if k > 0 { base - f.pitch + f.x_r } else { base + f.x_drain[0] };
             let x1 = if k < n - 1 { base + f.pitch + f.x_l } else { base + f.x_drain[1] };
             let y = f.track_y(k as i64);
-            c.rect(Layer::Met2, Rect::new(x0 - half, y - half, x1 + half, y + half));
+            c.rect(layers::MET2, Rect::new(x0 - half, y - half, x1 + half, y + half));
         }
         // end tie-offs: position -1 is logical 1 of an odd node = VSS; position N is logical 0 = VSS (N even)
         // or VDD (N odd)
         let tie_l = 300;
         let y = f.track_y(-1);
-        c.rect(Layer::Met2, Rect::new(tie_l - half, y - half, f.x_l + half, y + half));
-        c.rect(Layer::Met2, Rect::new(tie_l - MET2_PAD / 2, y, tie_l + MET2_PAD / 2, f.y_vss));
-        draw::via1(&mut c, tie_l, f.y_vss);
+        c.rect(layers::MET2, Rect::new(tie_l - half, y - half, f.x_l + half, y + half));
+        c.rect(layers::MET2, Rect::new(tie_l - MET2_PAD / 2, y, tie_l + MET2_PAD / 2, f.y_vss));
+        contacts::via1(&mut c, tie_l, f.y_vss);
         let tie_r = n * f.pitch - 300;
         let y = f.track_y(n as i64);
         let rail = if n % 2 == 0 { f.y_vss } else { f.y_vdd };
-        c.rect(Layer::Met2, Rect::new((n - 1) * f.pitch + f.x_r - half, y - half, tie_r + half, y + half));
-        c.rect(Layer::Met2, Rect::new(tie_r - MET2_PAD / 2, y, tie_r + MET2_PAD / 2, rail));
-        draw::via1(&mut c, tie_r, rail);
+        c.rect(layers::MET2, Rect::new((n - 1) * f.pitch + f.x_r - half, y - half, tie_r + half, y + half));
+        c.rect(layers::MET2, Rect::new(tie_r - MET2_PAD / 2, y, tie_r + MET2_PAD / 2, rail));
+        contacts::via1(&mut c, tie_r, rail);
         // pins: supplies and controls on met1 at the left edge, nodes on their met2 risers
         let w = n * f.pitch;
         let edge = |y: i32, h: i32| Rect::new(0, y - h / 2, 1000, y + h / 2);
-        // in the subcircuit's port order (docs/INTERFACES.md): extraction numbers ports as it reads them
-        c.pin("VDD", Layer::Met1Pin, edge(f.y_vdd, RAIL_W));
-        c.pin("VSS", Layer::Met1Pin, edge(f.y_vss, RAIL_W));
+        // in the subcircuit's port order (docs/INTERFACES.md): extraction numbers ports as it reads them; each pin
+        // lands on its metal's pin purpose (x/16)
+        c.pin("VDD", layers::MET1, edge(f.y_vdd, RAIL_W))?;
+        c.pin("VSS", layers::MET1, edge(f.y_vss, RAIL_W))?;
         let (up, dn) = if self.faults.swap_updn { (f.y_dn, f.y_up) } else { (f.y_up, f.y_dn) };
         let (upb, dnb) = if self.faults.swap_updn { (f.y_dnb, f.y_upb) } else { (f.y_upb, f.y_dnb) };
-        c.pin("UP", Layer::Met1Pin, edge(up, TRACK_W));
-        c.pin("UPB", Layer::Met1Pin, edge(upb, TRACK_W));
-        c.pin("DN", Layer::Met1Pin, edge(dn, TRACK_W));
-        c.pin("DNB", Layer::Met1Pin, edge(dnb, TRACK_W));
+        c.pin("UP", layers::MET1, edge(up, TRACK_W))?;
+        c.pin("UPB", layers::MET1, edge(upb, TRACK_W))?;
+        c.pin("DN", layers::MET1, edge(dn, TRACK_W))?;
+        c.pin("DNB", layers::MET1, edge(dnb, TRACK_W))?;
         for k in 0..n {
             let x = k * f.pitch + f.x_riser;
             let y0 = f.y_vss + RAIL_W / 2 + 300;
-            c.pin(format!("CTRL{k}"), Layer::Met2Pin, Rect::new(x - MET2_PAD / 2, y0, x + MET2_PAD / 2, y0 + 600));
+            c.pin(format!("CTRL{k}"), layers::MET2, Rect::new(x - MET2_PAD / 2, y0, x + MET2_PAD / 2, y0 + 600))?;
         }
         if let Some(k) = self.faults.short_nodes {
             let k = k as i32;
             let y = f.y_vss + 1100;
-            c.rect(Layer::Met2, Rect::new(k * f.pitch + f.x_riser, y, (k + 1) * f.pitch + f.x_riser, y + TRACK_W));
+            c.rect(layers::MET2, Rect::new(k * f.pitch + f.x_riser, y, (k + 1) * f.pitch + f.x_riser, y + TRACK_W));
         }
         if self.faults.spacing_cut {
             // a tab from the DNB track towards the VDD rail, 0.10 um short of it
             let x = f.pitch / 2;
             let top_of_rail = f.y_vdd + RAIL_W / 2;
-            c.rect(Layer::Met1, Rect::new(x, top_of_rail + 100, x + 1000, f.y_dnb));
+            c.rect(layers::MET1, Rect::new(x, top_of_rail + 100, x + 1000, f.y_dnb));
         }
         let outline = Rect::new(0, f.bottom, w, f.top);
-        c.rect(Layer::Boundary, outline);
+        c.rect(layers::BOUNDARY, outline);
         c.outline = Some(outline);
-        c
+        Ok(c)
     }
 }

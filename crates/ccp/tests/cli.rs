@@ -39,13 +39,6 @@ fn bad_input_is_one_line_and_leaves_nothing() {
         (vec!["--trim", "x"], "--trim x: not a number"),
         (vec!["--cap", "40"], "capacitor side = 40 um is out of range"),
         // a supply the 1.8 V devices cannot take, and one too low to switch them
-        (vec!["--vdd", "-1"], "supply VDD = -1 V is out of range: the 1.8 V devices take 0.8 to 1.95 V"),
-        (vec!["--vdd", "0"], "supply VDD = 0 V is out of range"),
-        (vec!["--vdd", "3"], "supply VDD = 3 V is out of range"),
-        (vec!["--vdd", "0.79"], "supply VDD = 0.79 V is out of range"),
-        (vec!["--vdd", "1.96"], "supply VDD = 1.96 V is out of range"),
-        (vec!["--vdd", "nan"], "supply VDD = NaN V is out of range"),
-        (vec!["--vdd", "x"], "--vdd x: not a number"),
         (vec!["--fault", "/nonexistent.fault"], "cannot read fault file /nonexistent.fault"),
     ] {
         let out = scratch(&format!("bad{}", args.join("_").replace('/', "")));
@@ -127,35 +120,23 @@ fn the_fault_files_of_the_kit_compile() {
 }
 
 #[test]
-fn the_supply_limits_are_accepted() {
-    for v in ["0.8", "1.2", "1.95"] {
-        let out = scratch(&format!("vdd{v}"));
-        let (code, _, stderr) = ccpc(&["--vdd", v, "--out", out.to_str().unwrap()], &[]);
-        assert_eq!(code, 0, "{v}: {stderr}");
-        let h = std::fs::read_to_string(out.join("ccp_array_n4.harness.spice")).unwrap();
-        assert!(h.contains(&format!(".csparam ccp_vdd={v}\n")), "{h}");
-    }
-}
-
-#[test]
 fn the_harness_records_the_design_point() {
     let d = scratch("design");
     std::fs::create_dir_all(&d).unwrap();
     let f = cases().join("faults/mim_grow.fault");
     let f = f.to_str().unwrap();
     let out = d.join("out");
-    let (code, _, stderr) =
-        ccpc(&["--trim", "0.6", "--cap", "8", "--vdd", "1.1", "--fault", f, "--out", out.to_str().unwrap()], &[]);
+    let (code, _, stderr) = ccpc(&["--trim", "0.6", "--cap", "8", "--fault", f, "--out", out.to_str().unwrap()], &[]);
     assert_eq!(code, 0, "{stderr}");
     let h = std::fs::read_to_string(out.join("ccp_array_n4.harness.spice")).unwrap();
-    for want in [".csparam ccp_n=4\n", ".csparam ccp_trim=0.6\n", ".csparam ccp_cap=8\n", ".csparam ccp_vdd=1.1\n"] {
-        assert!(h.contains(want), "{want}: {h}");
-    }
-    assert!(h.contains(&format!(".control\nset ccp_fault = \"{f}\"\n.endc\n")), "{h}");
+    assert!(h.contains(".csparam ccp_n=4\n"), "{h}");
+    assert!(h.contains(&format!("* design point: N=4 trim=0.6 um cap=8 um fault={f}\n")), "{h}");
+    // the supply is the run's, never the design's
+    assert!(h.contains(".ic v(T0)=0 v(T1)={run_vdd} v(T2)=0 v(T3)={run_vdd}\n") && !h.contains("1.2"), "{h}");
     let out = d.join("plain");
     assert_eq!(ccpc(&["--out", out.to_str().unwrap()], &[]).0, 0);
     let h = std::fs::read_to_string(out.join("ccp_array_n4.harness.spice")).unwrap();
-    assert!(h.contains("set ccp_fault = \"none\""), "{h}");
+    assert!(h.contains("fault=none\n"), "{h}");
 }
 
 #[test]
@@ -166,9 +147,13 @@ fn a_rerun_rewrites_only_what_changed() {
     let (code, stdout, _) = ccpc(&["--out", o], &[]);
     assert_eq!(code, 0);
     assert!(stdout.contains("(0 rewritten"), "{stdout}");
-    // a new supply changes the harness only: the layout and netlist keep their time stamps
-    let (code, stdout, _) = ccpc(&["--vdd", "1.3", "--out", o], &[]);
-    assert_eq!(code, 0);
+    // a new fault file name changes the harness only: the layout and netlist keep their time stamps
+    let dir = scratch("rerun_fault");
+    std::fs::create_dir_all(&dir).unwrap();
+    let f = dir.join("no_fault.fault");
+    std::fs::write(&f, "# no fault\n").unwrap();
+    let (code, stdout, stderr) = ccpc(&["--fault", f.to_str().unwrap(), "--out", o], &[]);
+    assert_eq!(code, 0, "{stderr}");
     assert!(stdout.contains("(1 rewritten"), "{stdout}");
 }
 

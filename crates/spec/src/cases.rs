@@ -7,17 +7,24 @@
 //! base/ written again without some of the row's keys, which must fail it.
 
 use crate::Error;
+use crate::benches::{self, Bench};
 use crate::figures::{CELL, Source};
-use crate::measure::SIGNOFF;
-use crate::spec::{Class, Limit, Row, Spec, VIEWS};
+use crate::run::{DesignPoint, RunId};
+use crate::spec::{Class, Limit, Row, Spec};
 use std::path::Path;
 
 pub const BASE: &str = "base";
-/// Cells in the base array (the smallest the compiler makes).
-pub const N_CELLS: usize = 4;
-/// The design point of base/ (the Makefile's defaults; VDD from the table's conditions).
+/// Cells (nodes) of the base design point: the loop's (ccploop design), so the VCO's rows hold for it.
+pub const N_CELLS: usize = 8;
+/// The design point of base/ (the Makefile's defaults).
 pub const TRIM_UM: f64 = 0.5;
 pub const CAP_UM: f64 = 10.0;
+/// The cell per-cell cases plant into.
+pub const K: usize = 1;
+
+pub fn design() -> DesignPoint {
+    DesignPoint { n: N_CELLS, trim_um: TRIM_UM, cap_um: CAP_UM, fault: "none".into() }
+}
 
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct CaseFile {
@@ -31,14 +38,14 @@ pub struct Case {
     pub name: String,
     pub row: String,
     pub fails: bool,
-    /// Other rows the case fails too, because they read the keys it takes away (missing-data cases only).
+    /// Other rows the case fails too, because they read what it changes or takes away.
     pub also: Vec<String>,
     pub files: Vec<CaseFile>,
 }
 
 /// `key value` lines in order.
 #[derive(Debug, Clone, Default)]
-struct Kv(Vec<(String, String)>);
+pub struct Kv(Vec<(String, String)>);
 
 /// Six decimals, so sums like 12.25 + 0.2 print as 12.45.
 fn r6(v: f64) -> String {
@@ -46,106 +53,99 @@ fn r6(v: f64) -> String {
 }
 
 impl Kv {
-    fn set_text(&mut self, k: &str, v: String) {
+    pub fn set_text(&mut self, k: &str, v: String) {
         match self.0.iter_mut().find(|(key, _)| key == k) {
             Some(e) => e.1 = v,
             None => self.0.push((k.to_string(), v)),
         }
     }
-    fn set(&mut self, k: &str, v: f64) {
+    pub fn set(&mut self, k: &str, v: f64) {
         self.set_text(k, r6(v));
     }
-    fn get(&self, k: &str) -> f64 {
+    pub fn get(&self, k: &str) -> f64 {
         let v = self.0.iter().find(|(key, _)| key == k).map(|(_, v)| v.as_str());
         v.and_then(|v| v.parse().ok()).unwrap_or_else(|| panic!("base file lacks {k}"))
     }
     fn remove(&mut self, keys: &[String]) {
         self.0.retain(|(k, _)| !keys.contains(k));
     }
-    fn file(&self, name: String) -> CaseFile {
-        CaseFile { name, text: self.0.iter().map(|(k, v)| format!("{k} {v}\n")).collect() }
+    fn file(&self, run: &RunId) -> CaseFile {
+        CaseFile { name: run.file_name(), text: self.0.iter().map(|(k, v)| format!("{k} {v}\n")).collect() }
     }
 }
 
-/// The design point every file of base/ records (docs/INTERFACES.md).
-fn design(spec: &Spec, kv: &mut Kv) {
-    kv.set("design_n", N_CELLS as f64);
-    kv.set("design_trim_um", TRIM_UM);
-    kv.set("design_cap_um", CAP_UM);
-    kv.set("design_vdd_V", spec.conditions.vdd);
-    kv.set_text("design_fault", "none".into());
-}
-
-fn header(spec: &Spec, corner: &str) -> Kv {
-    let c = &spec.conditions;
+/// What every file of a run carries first: its run point, what it ran at (benches), and the design point.
+fn header(spec: &Spec, run: &RunId) -> Kv {
     let mut kv = Kv::default();
-    kv.set("vdd_V", c.vdd);
-    kv.set("temp_C", c.temperature[corner]);
-    kv.set_text("models", format!("{}:{corner}", c.models));
-    design(spec, &mut kv);
+    kv.set_text("run_block", run.block.clone());
+    kv.set_text("run_bench", run.bench.clone());
+    if let (Some(p), Some(v)) = (&run.pvt, &run.view) {
+        kv.set_text("run_pvt", p.name());
+        kv.set_text("run_view", v.clone());
+    }
+    kv.set_text("run_design", run.design.clone());
+    if let Some(p) = &run.pvt {
+        kv.set("vdd_V", p.vdd);
+        kv.set("temp_C", p.temp);
+        kv.set_text("models", format!("{}:{}", spec.conditions.models, p.process));
+    }
+    let d = design();
+    kv.set("design_n", d.n as f64);
+    kv.set("design_trim_um", d.trim_um);
+    kv.set("design_cap_um", d.cap_um);
+    kv.set_text("design_fault", d.fault);
     kv
 }
 
-/// A cp_gain run that passes every block row with room to spare: slower at ss, faster at ff, a little slower
-/// after extraction.
-fn cp_gain(spec: &Spec, corner: &str, view: &str) -> Kv {
-    let scale = match corner {
-        "ss" => 0.8,
-        "ff" => 1.2,
-        _ => 1.0,
-    } * if view == "post" { 0.98 } else { 1.0 };
-    let mut kv = header(spec, corner);
-    kv.set("cnode_fF", 206.0);
-    for k in 0..N_CELLS {
-        let (up, dn) = ((8.0 + 0.25 * k as f64) * scale, (7.7 + 0.25 * k as f64) * scale);
-        kv.set(&format!("dc_iup_uA_{k}"), up);
-        kv.set(&format!("dc_idn_uA_{k}"), dn);
-        kv.set(&format!("tr_iup_uA_{k}"), up * 1.02);
-        kv.set(&format!("tr_idn_uA_{k}"), dn * 0.98);
-        kv.set(&format!("tr_tup_ns_{k}"), (20.0 + 15.0 * k as f64) / scale);
-        kv.set(&format!("tr_tdn_ns_{k}"), (20.0 + 15.0 * (N_CELLS - 1 - k) as f64) / scale);
-        // node capacitance and the slopes it gives (uA / fF x 1000 = V/us)
-        let c = 210.0;
-        kv.set(&format!("cnode_fF_{k}"), c);
-        kv.set(&format!("tr_slope_up_Vus_{k}"), up * 1.02 / c * 1000.0);
-        kv.set(&format!("tr_slope_dn_Vus_{k}"), dn * 0.98 / c * 1000.0);
+/// The run a row reads at one PVT point and view (or its block's sign-off).
+fn run_of(row: &Row, pvt: &str, view: &str) -> RunId {
+    let tag = design().tag();
+    match row.figure.source {
+        Source::Bench => {
+            let p = crate::run::Pvt::parse(pvt).expect("the table names its points by value");
+            RunId::bench(&row.block, &row.bench, p, view, &tag)
+        }
+        Source::Signoff => RunId::signoff(&row.block, &tag),
     }
-    for (dir, mean) in [("up", 12.4), ("dn", 11.9)] {
-        kv.set(&format!("ieff_{dir}_mean_uA"), mean * scale);
-        kv.set(&format!("ieff_{dir}_min_uA"), (mean - 1.0) * scale);
-        kv.set(&format!("ieff_{dir}_max_uA"), (mean + 1.0) * scale);
-    }
-    kv
 }
 
-fn signoff(spec: &Spec) -> Kv {
-    let mut kv = Kv::default();
-    design(spec, &mut kv);
-    for (k, v) in [
-        ("drc_magic_errors", 0.0),
-        ("drc_klayout_errors", 0.0),
-        ("lvs_match", 1.0),
-        ("lvs_property_errors", 0.0),
-        ("lvs_pin_errors", 0.0),
-    ] {
-        kv.set(k, v);
+fn bench_of(row: &Row) -> &'static Bench {
+    benches::find(&row.bench).expect("every row's bench is registered")
+}
+
+/// A file of `run` that passes every row of its bench: the run point, what it ran at and the design point, then
+/// the bench's own keys (none for a bench not written yet).
+pub fn passing_file(spec: &Spec, run: &RunId) -> CaseFile {
+    let bench = benches::find(&run.bench).expect("a registered bench");
+    base_file(spec, bench, run).file(run)
+}
+
+fn base_file(spec: &Spec, bench: &Bench, run: &RunId) -> Kv {
+    let mut kv = header(spec, run);
+    if let Some(f) = bench.base {
+        f(spec, run, &mut kv);
     }
     kv
 }
 
-fn cp_name(c: &str, v: &str) -> String {
-    format!("cp_gain_{c}_{v}.txt")
-}
-
-/// The base set: cp_gain at every corner and view of the table, and a clean sign-off.
+/// The base set: every built bench at every PVT point and view its rows name, and every block's sign-off.
 pub fn base(spec: &Spec) -> Vec<CaseFile> {
-    let mut out = Vec::new();
-    for c in &spec.conditions.corners {
-        for v in VIEWS {
-            out.push(cp_gain(spec, c, v).file(cp_name(c, v)));
+    let mut runs: Vec<RunId> = Vec::new();
+    for row in spec.rows.iter().filter(|r| r.figure.built()) {
+        let combos =
+            if row.figure.source == Source::Bench { row.combos() } else { vec![(String::new(), String::new())] };
+        for (c, v) in combos {
+            let r = run_of(row, &c, &v);
+            if !runs.contains(&r) {
+                runs.push(r);
+            }
         }
     }
-    out.push(signoff(spec).file(SIGNOFF.into()));
+    let mut out: Vec<CaseFile> = Vec::new();
+    for r in runs {
+        let bench = benches::find(&r.bench).expect("a registered bench");
+        out.push(base_file(spec, bench, &r).file(&r));
+    }
     out.sort_by(|a, b| a.name.cmp(&b.name));
     out
 }
@@ -168,14 +168,18 @@ fn sides(limit: Limit, raw: bool) -> Vec<(&'static str, f64, f64)> {
     }
 }
 
-/// The corner/view a case plants into: ss for a min side, ff for a max side, the post view when the row has it.
+/// The PVT point and view a case plants into: the second point for a min side, the third for a max side (the
+/// slow and the fast corner of the table), the post view when the row has it.
 fn target(row: &Row, side: &str) -> (String, String) {
+    if row.pvt.is_empty() {
+        return Default::default();
+    }
     let i = if side == "min" { 1 } else { 2 };
-    (row.corners[i.min(row.corners.len() - 1)].clone(), row.views.last().unwrap().clone())
+    (row.pvt[i.min(row.pvt.len() - 1)].clone(), row.views.last().unwrap().clone())
 }
 
 /// A value another row still accepts, so a case trips only its own row.
-fn clamp_to(spec: &Spec, figure: &str, v: f64) -> f64 {
+pub fn clamp_to(spec: &Spec, figure: &str, v: f64) -> f64 {
     spec.rows.iter().filter(|r| r.figure.name == figure).fold(v, |v, r| match r.limit {
         Limit::Min(a) => v.max(a),
         Limit::Max(b) => v.min(b),
@@ -184,7 +188,7 @@ fn clamp_to(spec: &Spec, figure: &str, v: f64) -> f64 {
     })
 }
 
-/// A comfortable passing value for a PLL figure.
+/// A comfortable passing value for a figure that is one key.
 fn safe(limit: Limit) -> f64 {
     match limit {
         Limit::Min(a) => a + (a.abs() * 0.2).max(1.0),
@@ -195,185 +199,124 @@ fn safe(limit: Limit) -> f64 {
     }
 }
 
-const K: usize = 1; // the cell cases plant into
-
-fn plant_cell(spec: &Spec, figure: &str, kv: &mut Kv, v: f64) {
-    let (own, other, other_fig) = match figure {
-        "dc_iup" => ("up", "dn", "dc_idn"),
-        _ => ("dn", "up", "dc_iup"),
-    };
-    let partner = clamp_to(spec, other_fig, v);
-    for (dir, x) in [(own, v), (other, partner)] {
-        kv.set(&format!("dc_i{dir}_uA_{K}"), x);
-        kv.set(&format!("tr_i{dir}_uA_{K}"), x);
-    }
-}
-
-fn plant_value(spec: &Spec, figure: &str, kv: &mut Kv, v: f64) {
-    match figure {
-        "dc_iup" | "dc_idn" => plant_cell(spec, figure, kv, v),
-        "updn_mismatch" => {
-            // |a-b|/((a+b)/2) = m  =>  a = b (2+m)/(2-m)
-            let (m, b) = (v / 100.0, kv.get(&format!("dc_idn_uA_{K}")));
-            let a = b * (2.0 + m) / (2.0 - m);
-            kv.set(&format!("dc_iup_uA_{K}"), a);
-            kv.set(&format!("tr_iup_uA_{K}"), a);
-        }
-        "handoff_variation" => {
-            // (max-min)/(max+min) = h about the same middle
-            let (h, mid) = (v / 100.0, (kv.get("ieff_up_min_uA") + kv.get("ieff_up_max_uA")) / 2.0);
-            kv.set("ieff_up_min_uA", mid * (1.0 - h));
-            kv.set("ieff_up_max_uA", mid * (1.0 + h));
-        }
-        "xcheck" => {
-            let dc = kv.get(&format!("dc_iup_uA_{K}"));
-            kv.set(&format!("tr_iup_uA_{K}"), dc * (1.0 + v / 100.0));
-        }
-        "cnode" => kv.set(&format!("cnode_fF_{K}"), v),
-        "slope" => kv.set(&format!("tr_slope_up_Vus_{K}"), v),
-        key => kv.set(key, v), // a figure that is its own key
-    }
-}
-
 fn case(row: &Row, what: &str, fails: bool, mut files: Vec<CaseFile>) -> Case {
     files.sort_by(|a, b| a.name.cmp(&b.name)); // as read back from the folder
     let name = format!("{}-{what}-{}", row.id, if fails { "fail" } else { "pass" });
     Case { name, row: row.id.clone(), fails, also: vec![], files }
 }
 
-/// One file of the row's bench per corner/view of the row holding `keys` (the PLL's, the VCO's: figures that are
-/// one key each, from benches not written yet).
-fn bench_files(spec: &Spec, row: &Row, keys: &[(&str, f64)], plant: (&str, &str, &[(&str, f64)])) -> Vec<CaseFile> {
+/// The row's files at every place it reads, `keys` set in each (a bench not written yet has no base to give
+/// them), and `edit` applied at `at`.
+fn row_files(
+    spec: &Spec,
+    row: &Row,
+    keys: &[(&str, f64)],
+    at: &(String, String),
+    edit: &dyn Fn(&mut Kv),
+) -> Vec<CaseFile> {
+    let bench = bench_of(row);
+    let combos = if row.figure.source == Source::Bench { row.combos() } else { vec![Default::default()] };
     let mut out = Vec::new();
-    for (c, v) in row.combos() {
-        let mut kv = header(spec, &c);
+    for (c, v) in combos {
+        let run = run_of(row, &c, &v);
+        let mut kv = base_file(spec, bench, &run);
         for (k, x) in keys {
             kv.set(k, *x);
         }
-        if (c.as_str(), v.as_str()) == (plant.0, plant.1) {
-            for (k, x) in plant.2 {
-                kv.set(k, *x);
-            }
+        if (&c, &v) == (&at.0, &at.1) {
+            edit(&mut kv);
+        } else if bench.built {
+            continue; // base/ has it already
         }
-        out.push(kv.file(format!("{}_{c}_{v}.txt", row.figure.bench)));
+        out.push(kv.file(&run));
     }
     out
 }
 
 fn row_cases(spec: &Spec, row: &Row) -> Result<Vec<Case>, Error> {
-    let fig = row.figure.name;
+    let fig = row.figure;
+    let bench = bench_of(row);
     let mut out = Vec::new();
-    let base_cp = |c: &str, v: &str| cp_gain(spec, c, v);
-    let cp_case = |what: &str, fails: bool, c: &str, v: &str, f: &dyn Fn(&mut Kv)| {
-        let mut kv = base_cp(c, v);
-        f(&mut kv);
-        case(row, what, fails, vec![kv.file(cp_name(c, v))])
+    // a built bench's base file passes; a bench not written yet gets its keys at safe values everywhere
+    let safe_keys: Vec<(&str, f64)> = if bench.built {
+        vec![]
+    } else if let Some((lo, hi)) = fig.ends() {
+        match row.limit {
+            Limit::Covers(a, b) => vec![(lo, a * 0.9), (hi, b * 1.1)],
+            Limit::Min(a) => vec![(lo, a * 1.25), (hi, a * 1.75)],
+            Limit::Max(b) => vec![(lo, b * 0.625), (hi, b * 0.875)],
+            Limit::Window(a, b) => vec![(lo, a + (b - a) / 4.0), (hi, b - (b - a) / 4.0)],
+            _ => vec![],
+        }
+    } else if fig.is_key() {
+        vec![(fig.name, safe(row.limit))]
+    } else {
+        vec![]
     };
-    let signoff_case = |what: &str, fails: bool, f: &dyn Fn(&mut Kv)| {
-        let mut kv = signoff(spec);
-        f(&mut kv);
-        case(row, what, fails, vec![kv.file(SIGNOFF.into())])
-    };
-    match (fig, row.limit) {
-        ("order", Limit::Match) => {
-            let (c, v) = target(row, "max");
-            let swap = |kv: &mut Kv, key: &str| {
-                let (a, b) = (kv.get(&format!("{key}1")), kv.get(&format!("{key}2")));
-                kv.set(&format!("{key}1"), b);
-                kv.set(&format!("{key}2"), a);
-            };
-            let equal = |kv: &mut Kv, key: &str| kv.set(&format!("{key}2"), kv.get(&format!("{key}1")));
-            out.push(cp_case("up", true, &c, &v, &|kv| swap(kv, "tr_tup_ns_")));
-            out.push(cp_case("dn", true, &c, &v, &|kv| swap(kv, "tr_tdn_ns_")));
-            out.push(cp_case("up-equal", true, &c, &v, &|kv| equal(kv, "tr_tup_ns_")));
-            out.push(cp_case("dn-equal", true, &c, &v, &|kv| equal(kv, "tr_tdn_ns_")));
-            // Just inside: cells 1 and 2 cross 10 ps apart, in the right order.
-            out.push(cp_case("close", false, &c, &v, &|kv| {
-                kv.set("tr_tup_ns_2", kv.get("tr_tup_ns_1") + 0.01);
-                kv.set("tr_tdn_ns_2", kv.get("tr_tdn_ns_1") - 0.01);
-            }));
+    match row.limit {
+        Limit::Match => {
+            let at = target(row, "max");
+            for (what, fails, also, edit) in (bench.matches)(fig.name) {
+                let mut c = case(row, what, fails, row_files(spec, row, &safe_keys, &at, &edit));
+                c.also = spec
+                    .rows
+                    .iter()
+                    .filter(|r| r.id != row.id && r.block == row.block && also.contains(&r.figure.name))
+                    .map(|r| r.id.clone())
+                    .collect();
+                out.push(c);
+            }
         }
-        ("lvs", Limit::Match) => {
-            out.push(signoff_case("match", true, &|kv| kv.set("lvs_match", 0.0)));
-            out.push(signoff_case("property", true, &|kv| kv.set("lvs_property_errors", 1.0)));
-            out.push(signoff_case("pin", true, &|kv| kv.set("lvs_pin_errors", 1.0)));
-            out.push(signoff_case("clean", false, &|_| {}));
+        Limit::CountMax(n) => {
+            let name = fig.name;
+            for (fails, x) in [(true, n as f64 + 1.0), (false, n as f64)] {
+                out.push(case(
+                    row,
+                    "count",
+                    fails,
+                    row_files(spec, row, &safe_keys, &Default::default(), &|kv| kv.set(name, x)),
+                ));
+            }
         }
-        (_, Limit::CountMax(n)) => {
-            out.push(signoff_case("count", true, &|kv| kv.set(fig, n as f64 + 1.0)));
-            out.push(signoff_case("count", false, &|kv| kv.set(fig, n as f64)));
-        }
-        (_, Limit::Covers(a, b)) if row.figure.ends().is_some() => {
-            let (lo, hi) = row.figure.ends().unwrap();
-            let safe = [(lo, a * 0.9), (hi, b * 1.1)];
-            let (c, v) = target(row, "max");
-            for (side, key, past, inside) in [("lo", safe[0].0, a + delta(a), a), ("hi", safe[1].0, b - delta(b), b)] {
+        Limit::Covers(a, b) => {
+            let Some((lo, hi)) = fig.ends() else { return Err(no_case(spec, row)) };
+            let at = target(row, "max");
+            for (side, key, past, inside) in [("lo", lo, a + delta(a), a), ("hi", hi, b - delta(b), b)] {
                 for (fails, x) in [(true, past), (false, inside)] {
-                    out.push(case(row, side, fails, bench_files(spec, row, &safe, (&c, &v, &[(key, x)]))));
+                    let files = row_files(spec, row, &safe_keys, &at, &|kv| kv.set(key, x));
+                    out.push(case(row, side, fails, files));
                 }
             }
         }
-        (_, limit) if row.figure.source == Source::Signoff && row.figure.is_key() => {
-            // a PLL figure from the layout (area): sign-off file with the figure added
-            for (side, past, inside) in sides(limit, true) {
+        limit => {
+            for (side, past, inside) in sides(limit, fig.raw) {
+                let at = target(row, side);
                 for (fails, x) in [(true, past), (false, inside)] {
-                    out.push(signoff_case(side, fails, &|kv| kv.set(fig, x)));
+                    let edit = |kv: &mut Kv| match fig.ends() {
+                        // a pair of ends: the low end planted for a min side, the high end for a max side
+                        Some((lo, hi)) => kv.set(if side == "min" { lo } else { hi }, x),
+                        None => (bench.plant)(spec, fig.name, kv, x),
+                    };
+                    out.push(case(row, side, fails, row_files(spec, row, &safe_keys, &at, &edit)));
                 }
             }
         }
-        (_, limit) if row.figure.ends().is_some() => {
-            // a pair of ends: the low end planted for a min side, the high end for a max side
-            let (lo, hi) = row.figure.ends().unwrap();
-            let (a, b) = match limit {
-                Limit::Min(a) => (a, a * 2.0),
-                Limit::Max(b) => (b / 2.0, b),
-                Limit::Window(a, b) => (a, b),
-                _ => (0.0, 0.0),
-            };
-            let safe = [(lo, a + (b - a) / 4.0), (hi, b - (b - a) / 4.0)];
-            for (side, past, inside) in sides(limit, true) {
-                let (c, v) = target(row, side);
-                let key = if side == "min" { lo } else { hi };
-                for (fails, x) in [(true, past), (false, inside)] {
-                    out.push(case(row, side, fails, bench_files(spec, row, &safe, (&c, &v, &[(key, x)]))));
-                }
-            }
-        }
-        (_, limit) if row.figure.is_key() => {
-            for (side, past, inside) in sides(limit, true) {
-                let (c, v) = target(row, side);
-                for (fails, x) in [(true, past), (false, inside)] {
-                    out.push(case(
-                        row,
-                        side,
-                        fails,
-                        bench_files(spec, row, &[(fig, safe(limit))], (&c, &v, &[(fig, x)])),
-                    ));
-                }
-            }
-        }
-        ("dc_iup" | "dc_idn" | "cnode" | "slope" | "updn_mismatch" | "handoff_variation" | "xcheck", limit) => {
-            let raw = matches!(fig, "dc_iup" | "dc_idn" | "cnode" | "slope");
-            for (side, past, inside) in sides(limit, raw) {
-                let (c, v) = target(row, side);
-                for (fails, x) in [(true, past), (false, inside)] {
-                    out.push(cp_case(side, fails, &c, &v, &|kv| plant_value(spec, fig, kv, x)));
-                }
-            }
-        }
-        _ => {}
     }
     if out.is_empty() {
-        return Err(Error::new(
-            spec.path.display(),
-            format!("row {}: no gate case for figure {} with limit {}", row.id, fig, row.limit),
-            "teach crates/spec/src/cases.rs to plant this figure",
-        ));
+        return Err(no_case(spec, row));
     }
-    if row.figure.built() {
+    if fig.built() {
         out.extend(missing_cases(spec, row)?);
     }
     Ok(out)
+}
+
+fn no_case(spec: &Spec, row: &Row) -> Error {
+    Error::new(
+        spec.path.display(),
+        format!("row {}: no gate case for figure {} with limit {}", row.id, row.figure.name, row.limit),
+        format!("give bench {} a plant or matches entry for it (crates/spec/src/benches)", row.bench),
+    )
 }
 
 /// A row of a bench that exists, with its data missing or partial at one place, must fail:
@@ -389,31 +332,30 @@ fn missing_cases(spec: &Spec, row: &Row) -> Result<Vec<Case>, Error> {
     } else if all.len() > 1 {
         kinds.push(("partial", vec![all.last().unwrap().clone()]));
     }
-    // a bench row loses its keys where its max cases plant (ff, post); a sign-off row has no corner
-    let (corner, view) = if fig.source == Source::Bench { target(row, "max") } else { Default::default() };
-    if (fig.source, fig.bench) != (Source::Bench, "cp_gain") && (fig.source, fig.bench) != (Source::Signoff, "signoff")
-    {
+    // a bench row loses its keys where its max cases plant; a sign-off row has no PVT point
+    let at = target(row, "max");
+    let bench = bench_of(row);
+    if bench.base.is_none() {
         return Err(Error::new(
             spec.path.display(),
-            format!("row {}: bench {} is built, but base/ holds files of cp_gain and signoff only", row.id, fig.bench),
-            "teach crates/spec/src/cases.rs to write a passing file of that bench into base/",
+            format!("row {}: bench {} is built, but writes no passing file into base/", row.id, bench.name),
+            "give the bench a `base` function (crates/spec/src/benches)",
         ));
     }
     Ok(kinds
         .into_iter()
         .map(|(what, gone)| {
-            let (mut kv, name) = match fig.source {
-                Source::Bench => (cp_gain(spec, &corner, &view), cp_name(&corner, &view)),
-                Source::Signoff => (signoff(spec), SIGNOFF.to_string()),
-            };
+            let run = run_of(row, &at.0, &at.1);
+            let mut kv = base_file(spec, bench, &run);
             kv.remove(&gone);
-            let mut c = case(row, what, true, vec![kv.file(name)]);
+            let mut c = case(row, what, true, vec![kv.file(&run)]);
             // the other gating rows that read a key taken away, at that place, fail with it
             c.also = spec
                 .rows
                 .iter()
-                .filter(|r| r.id != row.id && r.class != Class::Stretch && r.figure.bench == fig.bench)
-                .filter(|r| fig.source == Source::Signoff || r.combos().contains(&(corner.clone(), view.clone())))
+                .filter(|r| r.id != row.id && r.class != Class::Stretch && r.figure.built())
+                .filter(|r| r.block == row.block && bench_of(r).name == bench.name)
+                .filter(|r| fig.source == Source::Signoff || r.combos().contains(&at))
                 .filter(|r| r.figure.expanded_keys(N_CELLS).iter().any(|k| gone.contains(k)))
                 .map(|r| r.id.clone())
                 .collect();

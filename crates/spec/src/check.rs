@@ -2,7 +2,8 @@
 
 use crate::Error;
 use crate::figures::{Sample, Source, Value};
-use crate::measure::{DesignPoint, MeasureFile, MeasureSet, SIGNOFF};
+use crate::measure::{MeasureFile, MeasureSet};
+use crate::run::DesignPoint;
 use crate::spec::{Limit, Row, Spec};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -70,38 +71,42 @@ pub fn evaluate(spec: &Spec, set: &MeasureSet) -> Result<Evaluation, Error> {
     let design = set.design_point()?;
     check_conditions(spec, set)?;
     let n = design.as_ref().map_or(0, |d| d.n);
-    let results = spec.rows.iter().map(|r| eval_row(r, set, n)).collect::<Result<Vec<_>, _>>()?;
+    let tag = design.as_ref().map_or_else(|| "<design>".to_string(), |d| d.tag());
+    let results = spec.rows.iter().map(|r| eval_row(r, set, n, &tag)).collect::<Result<Vec<_>, _>>()?;
     Ok(Evaluation { design, results })
 }
 
-/// A bench file that states its conditions must state the table's: a run at the wrong temperature or model set
-/// would otherwise pass for the corner its name claims.
+/// A bench file must have run at the PVT point its name gives, and that point must be one the table names (a
+/// row's or the long form's): a run at the wrong temperature, supply or model set would otherwise pass for it.
 pub fn check_conditions(spec: &Spec, set: &MeasureSet) -> Result<(), Error> {
     let c = &spec.conditions;
+    let long = c.long_points();
     for f in set.benches() {
-        let corner = f.corner.as_deref().unwrap_or_default();
-        let Some(temp) = c.temperature.get(corner) else { continue };
+        let Some(p) = &f.run.pvt else { continue };
         let file = f.path.display();
-        if let Some(v) = f.get("vdd_V").filter(|v| (v - c.vdd).abs() > 1e-9) {
+        if c.point(&p.name()).is_none() && !long.contains(p) {
             return Err(Error::new(
                 file,
-                format!("vdd_V = {v}, the table's vdd is {}", c.vdd),
-                "rerun the bench at the table's supply",
+                format!("PVT point {p} is neither in [conditions] pvt nor in the long form's axes"),
+                "run the benches at the table's points (make), or add the point to spec/spec.toml [conditions]",
             ));
         }
-        if let Some(t) = f.get("temp_C").filter(|t| (t - temp).abs() > 1e-9) {
-            return Err(Error::new(
-                file,
-                format!("temp_C = {t}, the table's {corner} temperature is {temp}"),
-                "rerun the bench at the table's temperature",
-            ));
+        let stated = [("vdd_V", p.vdd, "supply"), ("temp_C", p.temp, "temperature")];
+        for (key, want, what) in stated {
+            if let Some(v) = f.get(key).filter(|v| (v - want).abs() > 1e-9) {
+                return Err(Error::new(
+                    file,
+                    format!("{key} = {v}, but its PVT point {p} has {what} {want}"),
+                    "rerun the bench: bench/run_bench.sh sets the point its file is named after",
+                ));
+            }
         }
-        let want = format!("{}:{corner}", c.models);
+        let want = format!("{}:{}", c.models, p.process);
         if let Some(m) = f.texts.get("models").filter(|m| **m != want) {
             return Err(Error::new(
                 file,
                 format!("models = {m}, the table says {want}"),
-                "rerun the bench with the table's model set and corner",
+                "rerun the bench with the table's model set and process corner",
             ));
         }
     }
@@ -110,20 +115,26 @@ pub fn check_conditions(spec: &Spec, set: &MeasureSet) -> Result<(), Error> {
 
 /// Every file the row reads, each complete or named in `missing`: a file absent, or one that lacks some of the
 /// figure's keys (a cell of the design point's `n`, one of a pair), gives no sample.
-fn eval_row(row: &Row, set: &MeasureSet, n: usize) -> Result<RowResult, Error> {
+fn eval_row(row: &Row, set: &MeasureSet, n: usize, design: &str) -> Result<RowResult, Error> {
     let fig = row.figure;
     let mut samples = Vec::new();
     let places: Vec<(String, Option<&MeasureFile>, String)> = match fig.source {
         Source::Bench => row
             .combos()
             .into_iter()
-            .map(|(c, v)| (format!("{c}/{v}"), set.bench_file(fig.bench, &c, &v), format!("{}_{c}_{v}.txt", fig.bench)))
+            .map(|(c, v)| {
+                let name = format!("{}__{}__{c}__{v}__{design}.txt", row.block, fig.bench);
+                (format!("{c}/{v}"), set.bench_file(&row.block, fig.bench, &c, &v), name)
+            })
             .collect(),
-        Source::Signoff => vec![("signoff".into(), set.signoff().next(), SIGNOFF.into())],
+        Source::Signoff => {
+            let name = format!("{}__signoff__{design}.txt", row.block);
+            vec![(format!("{} signoff", row.block), set.signoff_file(&row.block), name)]
+        }
     };
     // what each place lacks: its file, or some keys; places that lack the same are printed together, and bench
     // files absent at several places read as one pattern
-    let generic = format!("{}_<corner>_<view>.txt", fig.bench);
+    let generic = format!("{}__{}__<pvt>__<view>__{design}.txt", row.block, fig.bench);
     let mut groups: Vec<(Vec<String>, String, String)> = Vec::new(); // (places, group key, text for one place)
     for (place, file, name) in places {
         let (key, one) = match file {

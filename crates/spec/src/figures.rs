@@ -1,14 +1,16 @@
 //! Figures computed from one measurement file. Each returns its samples (value and where), or none when the
-//! file does not carry the figure's keys.
+//! file does not carry the figure's keys. The figures themselves live with their bench (crate::benches); this
+//! module holds what they share: their shape, the macros that declare them and the formulas.
 
 use crate::Error;
+use crate::benches;
 use crate::measure::MeasureFile;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Source {
-    /// `<bench>_<corner>_<view>.txt`
+    /// a bench run at a PVT point and view
     Bench,
-    /// `signoff.txt`
+    /// a block's sign-off (DRC, LVS)
     Signoff,
 }
 
@@ -55,13 +57,7 @@ pub struct Sample {
     pub at: String,
 }
 
-type Compute = fn(&MeasureFile) -> Result<Vec<Sample>, Error>;
-
-/// The benches that exist today (`signoff` = the sign-off scripts, which write signoff.txt). A gating row whose
-/// figure comes from one of them must be measured in full: missing or partial data fails it. A row of a bench not
-/// written yet stands in the unmet list until the bench exists; to add one, give its figures their bench's name
-/// below (one line each) and, once the bench runs, add the name here.
-pub const BUILT: &[&str] = &["cp_gain", "signoff"];
+pub type Compute = fn(&MeasureFile) -> Result<Vec<Sample>, Error>;
 
 /// Stands for the cell index in a key pattern: `dc_iup_uA_<k>` is dc_iup_uA_0 .. dc_iup_uA_{N-1}.
 pub const CELL: &str = "<k>";
@@ -69,16 +65,18 @@ pub const CELL: &str = "<k>";
 #[derive(Debug)]
 pub struct FigureDef {
     pub name: &'static str,
-    /// Which file carries it: `<bench>_<corner>_<view>.txt` or signoff.txt.
+    /// Which file carries it: a bench run's or a block's sign-off.
     pub source: Source,
-    /// The bench that writes it; for Source::Bench also the first part of the file name.
+    /// The bench that writes it (crate::benches).
     pub bench: &'static str,
     pub kind: Kind,
     /// Every key it reads (`<k>`: one a cell of the design point's N); all must be there for a file to count.
     pub keys: &'static [&'static str],
     /// The two keys are the low and high end of one quantity (`pair_figure!`, `range_figure!`).
     pub two_ends: bool,
-    compute: Compute,
+    /// Read straight from its keys (a gate case may sit exactly on the limit), not computed from several.
+    pub raw: bool,
+    pub compute: Compute,
 }
 
 impl FigureDef {
@@ -87,7 +85,7 @@ impl FigureDef {
     }
     /// Its bench exists, so its data must be there.
     pub fn built(&self) -> bool {
-        BUILT.contains(&self.bench)
+        benches::find(self.bench).is_some_and(|b| b.built)
     }
     /// A figure that is one key of its own name.
     pub fn is_key(&self) -> bool {
@@ -136,22 +134,25 @@ impl FigureDef {
 }
 
 /// A figure that is one key of the same name (the PLL benches print `RESULT <figure> <value>`), written by
-/// `bench`: `key_figure!("vco_fmax_MHz", "vco")` reads vco_<corner>_<view>.txt; a third argument
-/// `Source::Signoff` reads it from signoff.txt instead.
+/// `bench`: `key_figure!("pll_pm_deg", "pll")`; a third argument `Source::Signoff` reads it from the block's
+/// sign-off instead.
 macro_rules! key_figure {
     ($name:literal, $bench:literal) => {
-        key_figure!($name, $bench, Source::Bench)
+        key_figure!($name, $bench, $crate::figures::Source::Bench)
     };
     ($name:literal, $bench:literal, $source:expr) => {
-        FigureDef {
+        $crate::figures::FigureDef {
             name: $name,
             source: $source,
             bench: $bench,
-            kind: Kind::Value,
+            kind: $crate::figures::Kind::Value,
             keys: &[$name],
             two_ends: false,
+            raw: true,
             compute: |f| {
-                Ok(f.get($name).map(|v| vec![Sample { value: Value::Num(v), at: f.place() }]).unwrap_or_default())
+                Ok(f.get($name)
+                    .map(|v| vec![$crate::figures::Sample { value: $crate::figures::Value::Num(v), at: f.place() }])
+                    .unwrap_or_default())
             },
         }
     };
@@ -161,14 +162,15 @@ macro_rules! key_figure {
 /// with a window: `pair_figure!("vco_kv_node", "vco", "vco_kv_node_min_MHz_per_V", "vco_kv_node_max_MHz_per_V")`.
 macro_rules! pair_figure {
     ($name:literal, $bench:literal, $lo:literal, $hi:literal) => {
-        FigureDef {
+        $crate::figures::FigureDef {
             name: $name,
-            source: Source::Bench,
+            source: $crate::figures::Source::Bench,
             bench: $bench,
-            kind: Kind::Value,
+            kind: $crate::figures::Kind::Value,
             keys: &[$lo, $hi],
             two_ends: true,
-            compute: |f| ends(f, $lo, $hi, false),
+            raw: true,
+            compute: |f| $crate::figures::ends(f, $lo, $hi, false),
         }
     };
 }
@@ -176,96 +178,52 @@ macro_rules! pair_figure {
 /// A measured span (low end, high end) that a `covers` row must reach past.
 macro_rules! range_figure {
     ($name:literal, $bench:literal, $lo:literal, $hi:literal) => {
-        FigureDef {
+        $crate::figures::FigureDef {
             name: $name,
-            source: Source::Bench,
+            source: $crate::figures::Source::Bench,
             bench: $bench,
-            kind: Kind::Range,
+            kind: $crate::figures::Kind::Range,
             keys: &[$lo, $hi],
             two_ends: true,
-            compute: |f| ends(f, $lo, $hi, true),
+            raw: true,
+            compute: |f| $crate::figures::ends(f, $lo, $hi, true),
         }
     };
 }
 
-/// A figure of the cp_gain bench.
-macro_rules! cp_gain {
-    ($name:literal, $kind:expr, $keys:expr, $compute:expr) => {
-        FigureDef {
+/// A figure of a bench's own: `bench_figure!("cp_gain", "dc_iup", Kind::Value, raw, &["dc_iup_uA_<k>"], compute)`.
+macro_rules! bench_figure {
+    ($bench:literal, $source:expr, $name:literal, $kind:expr, $raw:expr, $keys:expr, $compute:expr) => {
+        $crate::figures::FigureDef {
             name: $name,
-            source: Source::Bench,
-            bench: "cp_gain",
+            source: $source,
+            bench: $bench,
             kind: $kind,
             keys: $keys,
             two_ends: false,
+            raw: $raw,
             compute: $compute,
         }
     };
 }
 
-/// A figure of the sign-off scripts (signoff.txt).
-macro_rules! signoff {
-    ($name:literal, $kind:expr, $keys:expr, $compute:expr) => {
-        FigureDef {
-            name: $name,
-            source: Source::Signoff,
-            bench: "signoff",
-            kind: $kind,
-            keys: $keys,
-            two_ends: false,
-            compute: $compute,
-        }
-    };
-}
+pub(crate) use {bench_figure, key_figure, pair_figure, range_figure};
 
-pub static FIGURES: &[FigureDef] = &[
-    // CCP array, cp_gain bench
-    cp_gain!("dc_iup", Kind::Value, &["dc_iup_uA_<k>"], |f| per_cell(f, "dc_iup_uA_", "up")),
-    cp_gain!("dc_idn", Kind::Value, &["dc_idn_uA_<k>"], |f| per_cell(f, "dc_idn_uA_", "dn")),
-    cp_gain!("cnode", Kind::Value, &["cnode_fF_<k>"], |f| per_cell(f, "cnode_fF_", "node")),
-    cp_gain!("slope", Kind::Value, &["tr_slope_up_Vus_<k>", "tr_slope_dn_Vus_<k>"], slope),
-    cp_gain!("updn_mismatch", Kind::Value, &["dc_iup_uA_<k>", "dc_idn_uA_<k>"], updn_mismatch),
-    cp_gain!(
-        "handoff_variation",
-        Kind::Value,
-        &["ieff_up_min_uA", "ieff_up_max_uA", "ieff_dn_min_uA", "ieff_dn_max_uA"],
-        handoff_variation
-    ),
-    cp_gain!("xcheck", Kind::Value, &["tr_iup_uA_<k>", "tr_idn_uA_<k>", "dc_iup_uA_<k>", "dc_idn_uA_<k>"], xcheck),
-    cp_gain!("order", Kind::Match, &["tr_tup_ns_<k>", "tr_tdn_ns_<k>"], order),
-    // sign-off
-    signoff!("drc_magic_errors", Kind::Count, &["drc_magic_errors"], |f| count(f, "drc_magic_errors")),
-    signoff!("drc_klayout_errors", Kind::Count, &["drc_klayout_errors"], |f| count(f, "drc_klayout_errors")),
-    signoff!("lvs", Kind::Match, &["lvs_match", "lvs_property_errors", "lvs_pin_errors"], lvs),
-    // PLL (bench "pll", not written yet; the area comes from its layout's sign-off)
-    range_figure!("pll_lock_range", "pll", "pll_lock_lo_MHz", "pll_lock_hi_MHz"),
-    key_figure!("pll_spe_pct", "pll"),
-    key_figure!("pll_pm_deg", "pll"),
-    key_figure!("pll_jitter_c2c_ps", "pll"),
-    key_figure!("pll_power_uW", "pll"),
-    key_figure!("pll_area_mm2", "pll", Source::Signoff),
-    key_figure!("pll_spur_dBc", "pll"),
-    key_figure!("pll_supply_step_ps", "pll"),
-    key_figure!("pll_lock_time_us", "pll"),
-    // targets of the next blocks from the hand analysis (crates/loopmodel/src/design.rs); benches not written yet
-    pair_figure!("vco_kv_node", "vco", "vco_kv_node_min_MHz_per_V", "vco_kv_node_max_MHz_per_V"),
-    pair_figure!("vco_df_node", "vco", "vco_df_node_min_MHz", "vco_df_node_max_MHz"),
-    range_figure!("vco_range", "vco", "vco_f_code0_MHz", "vco_f_codeN_MHz"),
-    pair_figure!("pump_icp", "pump", "pump_icp_min_uA", "pump_icp_max_uA"),
-    pair_figure!("pump_icp_r", "pump", "pump_icp_r_min_V", "pump_icp_r_max_V"),
-    key_figure!("pump_updn_pct", "pump"),
-    key_figure!("pump_leak_pct", "pump"),
-];
+/// Every figure of every bench.
+pub fn all() -> impl Iterator<Item = &'static FigureDef> {
+    benches::BENCHES.iter().flat_map(|b| b.figures.iter())
+}
 
 pub fn find(name: &str) -> Option<&'static FigureDef> {
-    FIGURES.iter().find(|f| f.name == name)
+    all().find(|f| f.name == name)
 }
 
 pub fn names() -> Vec<&'static str> {
-    FIGURES.iter().map(|f| f.name).collect()
+    all().map(|f| f.name).collect()
 }
 
-fn per_cell(f: &MeasureFile, prefix: &str, dir: &str) -> Result<Vec<Sample>, Error> {
+/// One sample a cell: `prefix0 .. prefix{N-1}`, each at `<place> cell k <what>`.
+pub fn per_cell(f: &MeasureFile, prefix: &str, dir: &str) -> Result<Vec<Sample>, Error> {
     let Some(v) = f.cells(prefix)? else { return Ok(vec![]) };
     Ok(v.iter()
         .enumerate()
@@ -276,7 +234,7 @@ fn per_cell(f: &MeasureFile, prefix: &str, dir: &str) -> Result<Vec<Sample>, Err
 type Lists = (Vec<f64>, Vec<f64>);
 
 /// Both lists or neither; lists of unequal length are a broken run.
-fn pair(f: &MeasureFile, a: &str, b: &str) -> Result<Option<Lists>, Error> {
+pub fn pair(f: &MeasureFile, a: &str, b: &str) -> Result<Option<Lists>, Error> {
     match (f.cells(a)?, f.cells(b)?) {
         (Some(x), Some(y)) if x.len() == y.len() => Ok(Some((x, y))),
         (Some(x), Some(y)) => Err(Error::new(
@@ -295,48 +253,10 @@ pub fn mismatch_pct(iup: f64, idn: f64) -> f64 {
     if a + b == 0.0 { 200.0 } else { (a - b).abs() / ((a + b) / 2.0) * 100.0 }
 }
 
-/// Logical node slope at the mid-rail crossing, both directions, in V/us.
-fn slope(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
-    let mut out = per_cell(f, "tr_slope_up_Vus_", "up")?;
-    out.extend(per_cell(f, "tr_slope_dn_Vus_", "dn")?);
-    Ok(out)
-}
-
-fn updn_mismatch(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
-    let Some((up, dn)) = pair(f, "dc_iup_uA_", "dc_idn_uA_")? else { return Ok(vec![]) };
-    Ok(up
-        .iter()
-        .zip(&dn)
-        .enumerate()
-        .map(|(k, (&a, &b))| Sample { value: Value::Num(mismatch_pct(a, b)), at: format!("{} cell {k}", f.place()) })
-        .collect())
-}
-
 /// (max - min) / (max + min) in %; a minimum at or below zero counts as zero (100 %: the current stalled).
 pub fn variation_pct(min: f64, max: f64) -> f64 {
     let lo = min.max(0.0);
     if max <= 0.0 { 100.0 } else { (max - lo) / (max + lo) * 100.0 }
-}
-
-fn handoff_variation(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
-    let mut out = Vec::new();
-    for dir in ["up", "dn"] {
-        let (kmin, kmax) = (format!("ieff_{dir}_min_uA"), format!("ieff_{dir}_max_uA"));
-        match (f.get(&kmin), f.get(&kmax)) {
-            (Some(lo), Some(hi)) => {
-                out.push(Sample { value: Value::Num(variation_pct(lo, hi)), at: format!("{} {dir}", f.place()) })
-            }
-            (None, None) => {}
-            _ => {
-                return Err(Error::new(
-                    f.path.display(),
-                    format!("has only one of {kmin}, {kmax}"),
-                    "rerun the bench: it writes both",
-                ));
-            }
-        }
-    }
-    Ok(out)
 }
 
 /// |tr - dc| / dc in %.
@@ -344,34 +264,7 @@ pub fn xcheck_pct(tr: f64, dc: f64) -> f64 {
     if dc == 0.0 { if tr == 0.0 { 0.0 } else { f64::INFINITY } } else { (tr - dc).abs() / dc.abs() * 100.0 }
 }
 
-fn xcheck(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
-    let mut out = Vec::new();
-    for dir in ["up", "dn"] {
-        if let Some((tr, dc)) = pair(f, &format!("tr_i{dir}_uA_"), &format!("dc_i{dir}_uA_"))? {
-            for (k, (&t, &d)) in tr.iter().zip(&dc).enumerate() {
-                out.push(Sample { value: Value::Num(xcheck_pct(t, d)), at: format!("{} cell {k} {dir}", f.place()) });
-            }
-        }
-    }
-    Ok(out)
-}
-
-/// UP crossings strictly increase with k (ones fill left to right), DN crossings strictly decrease.
-fn order(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
-    let mut out = Vec::new();
-    for (dir, key, rising) in [("up", "tr_tup_ns_", true), ("dn", "tr_tdn_ns_", false)] {
-        let Some(t) = f.cells(key)? else { continue };
-        let bad = (1..t.len()).find(|&k| if rising { t[k] <= t[k - 1] } else { t[k] >= t[k - 1] });
-        let at = match bad {
-            None => format!("{} {dir}", f.place()),
-            Some(k) => format!("{} {dir}: t{} = {} ns, t{k} = {} ns", f.place(), k - 1, t[k - 1], t[k]),
-        };
-        out.push(Sample { value: Value::Ok(bad.is_none()), at });
-    }
-    Ok(out)
-}
-
-fn count(f: &MeasureFile, key: &str) -> Result<Vec<Sample>, Error> {
+pub fn count(f: &MeasureFile, key: &str) -> Result<Vec<Sample>, Error> {
     let Some(n) = f.get(key) else { return Ok(vec![]) };
     if n < 0.0 || n.fract() != 0.0 {
         return Err(Error::new(
@@ -380,10 +273,10 @@ fn count(f: &MeasureFile, key: &str) -> Result<Vec<Sample>, Error> {
             "write a whole number of errors",
         ));
     }
-    Ok(vec![Sample { value: Value::Num(n), at: format!("signoff {key}") }])
+    Ok(vec![Sample { value: Value::Num(n), at: format!("{} {key}", f.place()) }])
 }
 
-fn lvs(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
+pub fn lvs(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
     let keys = [("lvs_match", 1.0), ("lvs_property_errors", 0.0), ("lvs_pin_errors", 0.0)];
     let got: Vec<Option<f64>> = keys.iter().map(|(k, _)| f.get(k)).collect();
     if got.iter().all(Option::is_none) {
@@ -398,13 +291,13 @@ fn lvs(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
                 "rerun LVS: it writes all three lvs_ keys",
             ));
         };
-        out.push(Sample { value: Value::Ok(v == *want), at: format!("signoff {key} = {v}") });
+        out.push(Sample { value: Value::Ok(v == *want), at: format!("{} {key} = {v}", f.place()) });
     }
     Ok(out)
 }
 
 /// The two ends of a pair or range figure: both keys or neither.
-fn ends(f: &MeasureFile, lo: &str, hi: &str, range: bool) -> Result<Vec<Sample>, Error> {
+pub fn ends(f: &MeasureFile, lo: &str, hi: &str, range: bool) -> Result<Vec<Sample>, Error> {
     match (f.get(lo), f.get(hi)) {
         (Some(a), Some(b)) if range => Ok(vec![Sample { value: Value::Range(a, b), at: f.place() }]),
         (Some(a), Some(b)) => Ok(vec![
@@ -421,10 +314,14 @@ fn ends(f: &MeasureFile, lo: &str, hi: &str, range: bool) -> Result<Vec<Sample>,
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::measure::with_run_keys;
     use std::path::Path;
 
-    fn file(name: &str, text: &str) -> MeasureFile {
-        MeasureFile::parse(Path::new(name), text).unwrap()
+    const PRE: &str = "ccp_array__cp_gain__tt_27C_1.2V__pre__n4_t0.5_c10.txt";
+    const SO: &str = "ccp_array__signoff__n4_t0.5_c10.txt";
+
+    pub fn file(name: &str, text: &str) -> MeasureFile {
+        MeasureFile::parse(Path::new(name), &with_run_keys(name, text)).unwrap()
     }
 
     fn nums(s: &[Sample]) -> Vec<f64> {
@@ -447,21 +344,21 @@ mod tests {
     #[test]
     fn cell_figures() {
         let f = file(
-            "cp_gain_tt_pre.txt",
+            PRE,
             "dc_iup_uA_0 10\ndc_iup_uA_1 12\ndc_idn_uA_0 10\ndc_idn_uA_1 8\ntr_iup_uA_0 11\ntr_iup_uA_1 12\n",
         );
         assert_eq!(nums(&find("dc_iup").unwrap().compute(&f).unwrap()), vec![10.0, 12.0]);
         assert_eq!(nums(&find("updn_mismatch").unwrap().compute(&f).unwrap()), vec![0.0, 40.0]);
         let x = find("xcheck").unwrap().compute(&f).unwrap();
         assert_eq!(nums(&x).len(), 2); // up only: no tr_idn keys
-        assert_eq!(x[0].at, "tt/pre cell 0 up");
+        assert_eq!(x[0].at, "tt_27C_1.2V/pre cell 0 up");
         assert!(find("handoff_variation").unwrap().compute(&f).unwrap().is_empty());
     }
 
     #[test]
     fn order_strict() {
         let fig = find("order").unwrap();
-        let ok = file("b_tt_pre.txt", "tr_tup_ns_0 1\ntr_tup_ns_1 2\ntr_tdn_ns_0 2\ntr_tdn_ns_1 1\n");
+        let ok = file(PRE, "tr_tup_ns_0 1\ntr_tup_ns_1 2\ntr_tdn_ns_0 2\ntr_tdn_ns_1 1\n");
         assert!(fig.compute(&ok).unwrap().iter().all(|s| s.value == Value::Ok(true)));
         for bad in [
             "tr_tup_ns_0 2\ntr_tup_ns_1 2\n",
@@ -469,7 +366,7 @@ mod tests {
             "tr_tdn_ns_0 1\ntr_tdn_ns_1 1\n",
             "tr_tdn_ns_0 1\ntr_tdn_ns_1 2\n",
         ] {
-            let s = fig.compute(&file("b_tt_pre.txt", bad)).unwrap();
+            let s = fig.compute(&file(PRE, bad)).unwrap();
             assert_eq!(s.len(), 1);
             assert_eq!(s[0].value, Value::Ok(false), "{bad}");
         }
@@ -477,41 +374,38 @@ mod tests {
 
     #[test]
     fn signoff_figures() {
-        let f = file("signoff.txt", "drc_magic_errors 2\nlvs_match 1\nlvs_property_errors 1\nlvs_pin_errors 0\n");
+        let f = file(SO, "drc_magic_errors 2\nlvs_match 1\nlvs_property_errors 1\nlvs_pin_errors 0\n");
         assert_eq!(nums(&find("drc_magic_errors").unwrap().compute(&f).unwrap()), vec![2.0]);
         assert!(find("drc_klayout_errors").unwrap().compute(&f).unwrap().is_empty());
         let l: Vec<Value> = find("lvs").unwrap().compute(&f).unwrap().into_iter().map(|s| s.value).collect();
         assert_eq!(l, vec![Value::Ok(true), Value::Ok(false), Value::Ok(true)]);
-        let half = file("signoff.txt", "lvs_match 1\n");
+        let half = file(SO, "lvs_match 1\n");
         assert!(find("lvs").unwrap().compute(&half).unwrap_err().0.contains("no lvs_property_errors"));
-        let frac = file("signoff.txt", "drc_magic_errors 0.5\n");
+        let frac = file(SO, "drc_magic_errors 0.5\n");
         assert!(find("drc_magic_errors").unwrap().compute(&frac).unwrap_err().0.contains("not a count"));
     }
 
     #[test]
     fn absent_keys_whole_patterns_or_single_cells() {
         let iup = find("dc_iup").unwrap();
-        let f = file("cp_gain_tt_pre.txt", "dc_iup_uA_0 1\ndc_iup_uA_1 1\ndc_iup_uA_2 1\n");
+        let f = file(PRE, "dc_iup_uA_0 1\ndc_iup_uA_1 1\ndc_iup_uA_2 1\n");
         assert_eq!(iup.absent(&f, 3), Vec::<String>::new());
         assert_eq!(iup.absent(&f, 4), vec!["dc_iup_uA_3"]);
         assert_eq!(find("cnode").unwrap().absent(&f, 4), vec!["cnode_fF_<k>"]);
-        let s = file("signoff.txt", "lvs_match 1\nlvs_pin_errors 0\n");
+        let s = file(SO, "lvs_match 1\nlvs_pin_errors 0\n");
         assert_eq!(find("lvs").unwrap().absent(&s, 4), vec!["lvs_property_errors"]);
         assert_eq!(iup.expanded_keys(2), vec!["dc_iup_uA_0", "dc_iup_uA_1"]);
     }
 
     #[test]
     fn every_figure_names_its_bench() {
-        for f in FIGURES {
+        for f in all() {
             assert!(!f.bench.is_empty() && !f.keys.is_empty(), "{}", f.name);
-            let unbuilt = ["pll_", "vco_", "pump_"].iter().any(|p| f.name.starts_with(p));
-            assert_eq!(f.built(), !unbuilt, "{}: the PLL, the VCO and the pump have no bench yet", f.name);
+            let unbuilt = ["pll_", "pump_", "vco_"].iter().any(|p| f.name.starts_with(p));
+            assert_eq!(f.built(), !unbuilt, "{}: the PLL, the pump and the VCO have no bench yet", f.name);
         }
         assert!(find("pll_spe_pct").unwrap().is_key() && !find("lvs").unwrap().is_key());
-        assert_eq!(
-            find("vco_kv_node").unwrap().ends(),
-            Some(("vco_kv_node_min_MHz_per_V", "vco_kv_node_max_MHz_per_V"))
-        );
+        assert_eq!(find("pump_icp").unwrap().ends(), Some(("pump_icp_min_uA", "pump_icp_max_uA")));
         assert_eq!(find("pll_lock_range").unwrap().ends(), Some(("pll_lock_lo_MHz", "pll_lock_hi_MHz")));
         assert_eq!(find("handoff_variation").unwrap().ends(), None);
         assert_eq!(find("pll_spe_pct").unwrap().ends(), None);
@@ -519,19 +413,21 @@ mod tests {
 
     #[test]
     fn pairs_give_both_ends_and_ranges_one_span() {
-        let f =
-            file("vco_tt_pre.txt", "vco_kv_node_min_MHz_per_V 7\nvco_kv_node_max_MHz_per_V 15\nvco_f_code0_MHz 50\n");
-        let p = find("vco_kv_node").unwrap().compute(&f).unwrap();
-        assert_eq!(p.iter().map(|s| s.value).collect::<Vec<_>>(), vec![Value::Num(7.0), Value::Num(15.0)]);
-        assert!(p[1].at.ends_with("vco_kv_node_max_MHz_per_V"));
-        assert!(find("vco_range").unwrap().compute(&f).unwrap_err().0.contains("only one of vco_f_code0_MHz"));
-        let g = file("vco_tt_pre.txt", "vco_f_code0_MHz 50\nvco_f_codeN_MHz 150\n");
+        let name = "pump__pump__tt_27C_1.2V__pre__n4_t0.5_c10.txt";
+        let f = file(name, "pump_icp_min_uA 0.7\npump_icp_max_uA 1.5\n");
+        let p = find("pump_icp").unwrap().compute(&f).unwrap();
+        assert_eq!(p.iter().map(|s| s.value).collect::<Vec<_>>(), vec![Value::Num(0.7), Value::Num(1.5)]);
+        assert!(p[1].at.ends_with("pump_icp_max_uA"));
+        let vco = "vco__vco_code__tt_27C_1.2V__pre__n4_t0.5_c10.txt";
+        let half = file(vco, "vco_f_code0_MHz 50\n");
+        assert!(find("vco_range").unwrap().compute(&half).unwrap_err().0.contains("only one of vco_f_code0_MHz"));
+        let g = file(vco, "vco_f_code0_MHz 50\nvco_f_codeN_MHz 150\n");
         assert_eq!(find("vco_range").unwrap().compute(&g).unwrap()[0].value, Value::Range(50.0, 150.0));
     }
 
     #[test]
     fn unequal_cell_lists_are_an_error() {
-        let f = file("b_tt_pre.txt", "dc_iup_uA_0 1\ndc_iup_uA_1 1\ndc_idn_uA_0 1\n");
+        let f = file(PRE, "dc_iup_uA_0 1\ndc_iup_uA_1 1\ndc_idn_uA_0 1\n");
         assert!(find("updn_mismatch").unwrap().compute(&f).is_err());
     }
 }

@@ -2,15 +2,18 @@
 //!
 //! Flow: [`spec::Spec::load`] reads the table, [`measure::MeasureSet::load_dirs`] reads the `key value` files the
 //! benches wrote, [`check::evaluate`] computes every row's figure ([`figures`]) and its worst case, and [`report`]
-//! prints the table and the unmet list. [`cases`] writes the gate test cases from the table; [`makefile`] compares
-//! the table's conditions with the ones the kit's Makefile runs at.
+//! prints the table and the unmet list. Each bench is a plug-in ([`benches`]): its block, figures, table and gate
+//! case base. [`run`] names a run (block, bench, PVT point, view, design point); [`cases`] writes the gate test
+//! cases from the table; [`makevars`] writes the Makefile's conditions and bench list from it.
 
+pub mod benches;
 pub mod cases;
 pub mod check;
 pub mod figures;
-pub mod makefile;
+pub mod makevars;
 pub mod measure;
 pub mod report;
+pub mod run;
 pub mod spec;
 pub mod table;
 

@@ -3,12 +3,13 @@
 //! 2: the inputs are broken (one line naming the file, the value and the fix).
 
 use spec::Error;
-use spec::{cases, check, measure::MeasureSet, report, spec::Spec, table};
+use spec::{cases, check, makevars, measure::MeasureSet, report, spec::Spec, table};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
 const USAGE: &str = "usage: speccheck --spec spec/spec.toml --measure DIR [--measure DIR ...] [--report FILE] [--release] [--figures]\n\
-                     \x20      speccheck --spec spec/spec.toml --write-cases tests/cases/gates";
+                     \x20      speccheck --spec spec/spec.toml --write-cases tests/cases/gates\n\
+                     \x20      speccheck --spec spec/spec.toml --make-vars";
 
 #[derive(Default)]
 struct Args {
@@ -18,6 +19,7 @@ struct Args {
     release: bool,
     figures: bool,
     write_cases: Option<PathBuf>,
+    make_vars: bool,
 }
 
 fn usage_error(what: String) -> Error {
@@ -36,6 +38,7 @@ fn parse_args(mut it: impl Iterator<Item = String>) -> Result<Args, Error> {
             "--write-cases" => a.write_cases = Some(value("--write-cases")?),
             "--release" => a.release = true,
             "--figures" => a.figures = true,
+            "--make-vars" => a.make_vars = true,
             "-h" | "--help" => {
                 println!("{USAGE}");
                 std::process::exit(0);
@@ -46,8 +49,9 @@ fn parse_args(mut it: impl Iterator<Item = String>) -> Result<Args, Error> {
     if a.spec.is_none() {
         return Err(usage_error("--spec is missing".into()));
     }
-    if a.measure.is_empty() == a.write_cases.is_none() {
-        return Err(usage_error("give --measure DIR, or --write-cases DIR".into()));
+    let modes = [!a.measure.is_empty(), a.write_cases.is_some(), a.make_vars].iter().filter(|m| **m).count();
+    if modes != 1 {
+        return Err(usage_error("give one of --measure DIR, --write-cases DIR, --make-vars".into()));
     }
     Ok(a)
 }
@@ -55,6 +59,10 @@ fn parse_args(mut it: impl Iterator<Item = String>) -> Result<Args, Error> {
 fn run() -> Result<i32, Error> {
     let a = parse_args(std::env::args().skip(1))?;
     let spec = Spec::load(a.spec.as_ref().unwrap())?;
+    if a.make_vars {
+        print!("{}", makevars::text(&spec));
+        return Ok(0);
+    }
     if let Some(dir) = &a.write_cases {
         let n = cases::write_cases(&spec, dir)?;
         println!("speccheck: wrote {n} gate cases and {} under {}", cases::BASE, dir.display());
@@ -64,7 +72,7 @@ fn run() -> Result<i32, Error> {
     if a.figures {
         // figures of different design points are never printed side by side either
         let design = set.design_point()?;
-        print!("{}", table::text(&set, design.as_ref()));
+        print!("{}", table::text(&spec, &set, design.as_ref()));
         return Ok(0);
     }
     let ev = check::evaluate(&spec, &set)?;

@@ -1,72 +1,48 @@
-//! Measurement files: `key value` lines, `<bench>_<corner>_<view>.txt` or `signoff.txt` (docs/INTERFACES.md).
+//! Measurement files: `key value` lines, one file a run, named and headed by its run point (crate::run,
+//! docs/INTERFACES.md).
 
 use crate::Error;
-use crate::spec::VIEWS;
+use crate::run::{self, DesignPoint, RunId};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 /// Keys whose value is text; every other value must be a finite number.
-pub const TEXT_KEYS: [&str; 2] = ["models", "design_fault"];
+pub const TEXT_KEYS: [&str; 7] =
+    ["models", "design_fault", "run_block", "run_bench", "run_pvt", "run_view", "run_design"];
 
-/// The design point every measurement file records (docs/INTERFACES.md): the Makefile's knobs N, TRIM, CAP, VDD
-/// and the fault file (`none`). Figures of different design points are never judged together.
-pub const DESIGN_KEYS: [&str; 5] = ["design_n", "design_trim_um", "design_cap_um", "design_vdd_V", "design_fault"];
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct DesignPoint {
-    pub n: usize,
-    pub trim_um: f64,
-    pub cap_um: f64,
-    pub vdd: f64,
-    pub fault: String,
-}
-
-impl DesignPoint {
-    /// As printed in the report and the figures.
-    pub fn line(&self) -> String {
-        format!(
-            "design point: N={}, trim {} um, cap {} um, VDD {} V, fault {}",
-            self.n, self.trim_um, self.cap_um, self.vdd, self.fault
-        )
-    }
-}
-
-pub const SIGNOFF: &str = "signoff.txt";
+/// The design point every measurement file records (docs/INTERFACES.md): the Makefile's knobs N, TRIM, CAP and
+/// the fault file (`none`). Figures of different design points are never judged together.
+pub const DESIGN_KEYS: [&str; 4] = ["design_n", "design_trim_um", "design_cap_um", "design_fault"];
 
 #[derive(Debug, Clone)]
 pub struct MeasureFile {
     pub path: PathBuf,
-    /// `cp_gain` for `cp_gain_tt_pre.txt`; `signoff` for signoff.txt.
-    pub bench: String,
-    /// None for signoff.txt.
-    pub corner: Option<String>,
-    pub view: Option<String>,
+    /// The run point its name gives (and its `run_` keys repeat).
+    pub run: RunId,
     pub values: BTreeMap<String, f64>,
     pub texts: BTreeMap<String, String>,
 }
 
 impl MeasureFile {
     pub fn is_signoff(&self) -> bool {
-        self.corner.is_none()
+        self.run.is_signoff()
     }
 
     pub fn get(&self, key: &str) -> Option<f64> {
         self.values.get(key).copied()
     }
 
-    /// Where a sample of this file came from, e.g. `ss/post` or `signoff`.
+    /// Where a sample of this file came from, e.g. `ss_85C_1.2V/post` or `ccp_array signoff`.
     pub fn place(&self) -> String {
-        match (&self.corner, &self.view) {
-            (Some(c), Some(v)) => format!("{c}/{v}"),
-            _ => "signoff".to_string(),
-        }
+        self.run.place()
     }
 
-    /// The design point this file records; an error naming the first key it lacks.
+    /// The design point this file records; an error naming the first key it lacks, or one that disagrees with
+    /// the design tag of its name.
     pub fn design_point(&self) -> Result<DesignPoint, Error> {
         let file = self.path.display();
-        let fix = "rebuild it with the current kit: the Makefile and the benches record design_n, design_trim_um, \
-                   design_cap_um, design_vdd_V and design_fault in every measurement file";
+        let fix = "rebuild it with the current kit: the bench runner records design_n, design_trim_um, \
+                   design_cap_um and design_fault in every measurement file";
         let num = |k: &str| {
             self.get(k).ok_or_else(|| Error::new(&file, format!("has no {k} (the design point it was made at)"), fix))
         };
@@ -77,13 +53,44 @@ impl MeasureFile {
         let fault = self.texts.get("design_fault").cloned();
         let fault =
             fault.ok_or_else(|| Error::new(&file, "has no design_fault (the design point it was made at)", fix))?;
-        Ok(DesignPoint {
-            n: n as usize,
-            trim_um: num("design_trim_um")?,
-            cap_um: num("design_cap_um")?,
-            vdd: num("design_vdd_V")?,
-            fault,
-        })
+        let d = DesignPoint { n: n as usize, trim_um: num("design_trim_um")?, cap_um: num("design_cap_um")?, fault };
+        let (tn, tt, tc, tf) = run::parse_tag(&self.run.design).expect("a parsed name has a valid tag");
+        if (tn, tf) != (d.n, d.fault_stem()) || !same(tt, d.trim_um) || !same(tc, d.cap_um) {
+            return Err(Error::new(
+                &file,
+                format!("its name says design point {} but its content says {}", self.run.design, d.tag()),
+                "rerun it: the runner names a file from the design point it writes into it",
+            ));
+        }
+        Ok(d)
+    }
+
+    /// The run point's keys in the content must repeat the name.
+    fn check_run_keys(&self) -> Result<(), Error> {
+        let r = &self.run;
+        let pvt = r.pvt.as_ref().map(|p| p.name());
+        let want = [
+            ("run_block", Some(r.block.clone())),
+            ("run_bench", Some(r.bench.clone())),
+            ("run_pvt", pvt),
+            ("run_view", r.view.clone()),
+            ("run_design", Some(r.design.clone())),
+        ];
+        for (k, w) in want {
+            let got = self.texts.get(k);
+            if got != w.as_ref() {
+                return Err(Error::new(
+                    self.path.display(),
+                    format!(
+                        "{k} = {} but its name says {}",
+                        got.map_or("(none)", String::as_str),
+                        w.as_deref().unwrap_or("(none)")
+                    ),
+                    "rerun it: bench/run_bench.sh and the sign-off write the run point into the file they name",
+                ));
+            }
+        }
+        Ok(())
     }
 
     /// Values of `prefix0 .. prefix{N-1}`; None when the file has none of them.
@@ -112,10 +119,13 @@ impl MeasureFile {
     /// Parse one file's text; `name` is its file name.
     pub fn parse(path: &Path, text: &str) -> Result<MeasureFile, Error> {
         let name = path.file_name().and_then(|n| n.to_str()).unwrap_or("");
-        let (bench, corner, view) = split_name(name).ok_or_else(|| {
+        let run = RunId::parse(name).ok_or_else(|| {
             Error::new(
                 path.display(),
-                format!("file name '{name}' is not <bench>_<corner>_<view>.txt (view pre or post) or {SIGNOFF}"),
+                format!(
+                    "file name '{name}' is not <block>__<bench>__<process>_<temp>C_<vdd>V__<pre|post>__<design>.txt \
+                     or <block>__signoff__<design>.txt"
+                ),
                 "rename it, or keep files that are not measurements out of the measure folder",
             )
         })?;
@@ -155,24 +165,24 @@ impl MeasureFile {
                 }
             }
         }
-        Ok(MeasureFile { path: path.to_path_buf(), bench, corner, view, values, texts })
+        let f = MeasureFile { path: path.to_path_buf(), run, values, texts };
+        f.check_run_keys()?;
+        Ok(f)
     }
 }
 
-/// `cp_gain_tt_pre.txt` -> (cp_gain, tt, pre); the bench name may hold underscores, corner and view may not.
-fn split_name(name: &str) -> Option<(String, Option<String>, Option<String>)> {
-    if name == SIGNOFF {
-        return Some(("signoff".into(), None, None));
+/// The run keys a file of that name must carry, ahead of `body` (for tests and hand-written fixtures).
+pub fn with_run_keys(name: &str, body: &str) -> String {
+    let Some(r) = RunId::parse(name) else { return body.to_string() };
+    let mut s = format!("run_block {}\nrun_bench {}\nrun_design {}\n", r.block, r.bench, r.design);
+    if let (Some(pvt), Some(v)) = (&r.pvt, &r.view) {
+        s += &format!("run_pvt {pvt}\nrun_view {v}\n");
     }
-    let stem = name.strip_suffix(".txt")?;
-    let mut it = stem.rsplitn(3, '_');
-    let view = it.next()?;
-    let corner = it.next()?;
-    let bench = it.next()?;
-    if bench.is_empty() || corner.is_empty() || !VIEWS.contains(&view) {
-        return None;
-    }
-    Some((bench.into(), Some(corner.into()), Some(view.into())))
+    s + body
+}
+
+fn same(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * a.abs().max(b.abs()).max(1.0)
 }
 
 #[derive(Debug, Clone, Default)]
@@ -221,12 +231,10 @@ impl MeasureSet {
                 first = Some((f, d));
                 continue;
             };
-            let same = |a: f64, b: f64| (a - b).abs() <= 1e-9 * a.abs().max(b.abs()).max(1.0);
             let differ = [
                 ("design_n", d0.n as f64, d.n as f64),
                 ("design_trim_um", d0.trim_um, d.trim_um),
                 ("design_cap_um", d0.cap_um, d.cap_um),
-                ("design_vdd_V", d0.vdd, d.vdd),
             ]
             .into_iter()
             .find(|(_, a, b)| !same(*a, *b))
@@ -240,17 +248,27 @@ impl MeasureSet {
                         f0.path.display()
                     ),
                     "rebuild every measurement at one design point (one build folder a design point, e.g. \
-                     make B=build/x N=.. TRIM=.. CAP=.. VDD=..), or move the stale file out of the measure folder",
+                     make B=build/x N=.. TRIM=.. CAP=..), or move the stale file out of the measure folder",
                 ));
             }
         }
         Ok(first.map(|(_, d)| d))
     }
 
-    /// The file of `bench` at one corner and view.
-    pub fn bench_file(&self, bench: &str, corner: &str, view: &str) -> Option<&MeasureFile> {
-        self.benches()
-            .find(|f| f.bench == bench && f.corner.as_deref() == Some(corner) && f.view.as_deref() == Some(view))
+    /// The file of `bench` on `block` at one PVT point and view.
+    pub fn bench_file(&self, block: &str, bench: &str, pvt: &str, view: &str) -> Option<&MeasureFile> {
+        self.benches().find(|f| {
+            let r = &f.run;
+            r.block == block
+                && r.bench == bench
+                && r.pvt.as_ref().is_some_and(|p| p.name() == pvt)
+                && r.view.as_deref() == Some(view)
+        })
+    }
+
+    /// The sign-off file of `block`.
+    pub fn signoff_file(&self, block: &str) -> Option<&MeasureFile> {
+        self.signoff().find(|f| f.run.block == block)
     }
 
     pub fn signoff(&self) -> impl Iterator<Item = &MeasureFile> {
@@ -266,90 +284,101 @@ impl MeasureSet {
 mod tests {
     use super::*;
 
+    const TT: &str = "ccp_array__cp_gain__tt_27C_1.2V__pre__n4_t0.5_c10.txt";
+    const SO: &str = "ccp_array__signoff__n4_t0.5_c10.txt";
+
     fn p(name: &str) -> PathBuf {
         PathBuf::from("m").join(name)
     }
 
-    #[test]
-    fn names() {
-        assert_eq!(split_name("cp_gain_tt_pre.txt"), Some(("cp_gain".into(), Some("tt".into()), Some("pre".into()))));
-        assert_eq!(split_name("signoff.txt"), Some(("signoff".into(), None, None)));
-        assert_eq!(split_name("cp_gain_tt_lay.txt"), None);
-        assert_eq!(split_name("tt_pre.txt"), None);
-        assert_eq!(split_name("notes.txt"), None);
+    fn head(name: &str) -> String {
+        with_run_keys(name, "")
+    }
+
+    fn parse(name: &str, text: &str) -> Result<MeasureFile, Error> {
+        MeasureFile::parse(&p(name), &format!("{}{text}", head(name)))
     }
 
     #[test]
     fn parses_values_and_models() {
-        let f = MeasureFile::parse(
-            &p("cp_gain_ss_post.txt"),
-            "# c\nvdd_V 1.2\nmodels combined/sky130.lib.spice:ss\n\ndc_iup_uA_0 -3e0\n",
-        )
-        .unwrap();
+        let name = "ccp_array__cp_gain__ss_85C_1.2V__post__n4_t0.5_c10.txt";
+        let f = parse(name, "# c\nvdd_V 1.2\nmodels combined/sky130.lib.spice:ss\n\ndc_iup_uA_0 -3e0\n").unwrap();
         assert_eq!(f.get("vdd_V"), Some(1.2));
         assert_eq!(f.get("dc_iup_uA_0"), Some(-3.0));
         assert_eq!(f.texts["models"], "combined/sky130.lib.spice:ss");
-        assert_eq!(f.place(), "ss/post");
+        assert_eq!(f.place(), "ss_85C_1.2V/post");
+    }
+
+    #[test]
+    fn the_content_repeats_the_name() {
+        let e = MeasureFile::parse(&p(TT), "vdd_V 1.2\n").unwrap_err();
+        assert!(e.0.contains("run_block = (none) but its name says ccp_array"), "{e}");
+        let wrong = head(TT).replace("run_pvt tt_27C_1.2V", "run_pvt ss_85C_1.2V");
+        let e = MeasureFile::parse(&p(TT), &wrong).unwrap_err();
+        assert!(e.0.contains("run_pvt = ss_85C_1.2V but its name says tt_27C_1.2V") && e.0.contains("fix:"), "{e}");
+        let e = MeasureFile::parse(&p(SO), &format!("{}run_pvt tt_27C_1.2V\n", head(SO))).unwrap_err();
+        assert!(e.0.contains("run_pvt = tt_27C_1.2V but its name says (none)"), "{e}");
     }
 
     #[test]
     fn not_a_number_names_file_line_value_and_fix() {
         for bad in ["failed", "nan", "inf", "1.2.3"] {
-            let e =
-                MeasureFile::parse(&p("cp_gain_tt_pre.txt"), &format!("vdd_V 1.2\ndc_iup_uA_0 {bad}\n")).unwrap_err();
-            assert!(e.0.starts_with("m/cp_gain_tt_pre.txt line 2: dc_iup_uA_0 = '"), "{e}");
+            let e = parse(TT, &format!("vdd_V 1.2\ndc_iup_uA_0 {bad}\n")).unwrap_err();
+            assert!(e.0.starts_with(&format!("m/{TT} line 7: dc_iup_uA_0 = '")), "{e}");
             assert!(e.0.contains(bad) && e.0.contains("fix:") && !e.0.contains('\n'), "{e}");
         }
     }
 
     #[test]
     fn bad_lines_and_names() {
-        assert!(MeasureFile::parse(&p("a_tt_pre.txt"), "k 1 2\n").unwrap_err().0.contains("not a 'key value' line"));
-        assert!(MeasureFile::parse(&p("a_tt_pre.txt"), "k 1\nk 2\n").unwrap_err().0.contains("twice"));
-        assert!(MeasureFile::parse(&p("notes.txt"), "").unwrap_err().0.contains("rename"));
+        assert!(parse(TT, "k 1 2\n").unwrap_err().0.contains("not a 'key value' line"));
+        assert!(parse(TT, "k 1\nk 2\n").unwrap_err().0.contains("twice"));
+        for old in ["notes.txt", "signoff.txt", "cp_gain_tt_pre.txt"] {
+            assert!(MeasureFile::parse(&p(old), "").unwrap_err().0.contains("rename"), "{old}");
+        }
     }
 
-    const DP: &str = "design_n 4\ndesign_trim_um 0.5\ndesign_cap_um 10\ndesign_vdd_V 1.2\ndesign_fault none\n";
+    const DP: &str = "design_n 4\ndesign_trim_um 0.5\ndesign_cap_um 10\ndesign_fault none\n";
 
     #[test]
     fn design_point_read_and_refused() {
-        let f = MeasureFile::parse(&p("signoff.txt"), DP).unwrap();
+        let f = parse(SO, DP).unwrap();
         let d = f.design_point().unwrap();
-        assert_eq!((d.n, d.trim_um, d.cap_um, d.vdd, d.fault.as_str()), (4, 0.5, 10.0, 1.2, "none"));
-        assert_eq!(d.line(), "design point: N=4, trim 0.5 um, cap 10 um, VDD 1.2 V, fault none");
-        let none = MeasureFile::parse(&p("signoff.txt"), "drc_magic_errors 0\n").unwrap();
+        assert_eq!((d.n, d.trim_um, d.cap_um, d.fault.as_str()), (4, 0.5, 10.0, "none"));
+        assert_eq!(d.line(), "design point: N=4, trim 0.5 um, cap 10 um, fault none");
+        let none = parse(SO, "drc_magic_errors 0\n").unwrap();
         let e = none.design_point().unwrap_err();
-        assert!(e.0.starts_with("m/signoff.txt: has no design_n") && e.0.contains("fix:"), "{e}");
-        let set = |a: &str, b: &str| MeasureSet {
-            files: vec![
-                MeasureFile::parse(&p("a_tt_pre.txt"), a).unwrap(),
-                MeasureFile::parse(&p("signoff.txt"), b).unwrap(),
-            ],
+        assert!(e.0.starts_with(&format!("m/{SO}: has no design_n")) && e.0.contains("fix:"), "{e}");
+        // the name's design tag and the content must agree
+        let e = parse(SO, &DP.replace("0.5", "0.6")).unwrap().design_point().unwrap_err();
+        assert!(e.0.contains("its name says design point n4_t0.5_c10 but its content says n4_t0.6_c10"), "{e}");
+        let set = |a: (&str, &str), b: (&str, &str)| MeasureSet {
+            files: vec![parse(a.0, a.1).unwrap(), parse(b.0, b.1).unwrap()],
         };
-        assert_eq!(set(DP, DP).design_point().unwrap(), Some(d));
-        let e = set(DP, &DP.replace("0.5", "0.6")).design_point().unwrap_err();
-        assert!(
-            e.0.contains("m/signoff.txt: design_trim_um = 0.6, but m/a_tt_pre.txt has design_trim_um = 0.5"),
-            "{e}"
-        );
-        let e = set(DP, &DP.replace("none", "tests/cases/faults/open_cap.fault")).design_point().unwrap_err();
+        assert_eq!(set((TT, DP), (SO, DP)).design_point().unwrap(), Some(d));
+        let so6 = "ccp_array__signoff__n4_t0.6_c10.txt";
+        let e = set((TT, DP), (so6, &DP.replace("0.5", "0.6"))).design_point().unwrap_err();
+        assert!(e.0.contains(&format!("m/{so6}: design_trim_um = 0.6, but m/{TT} has design_trim_um = 0.5")), "{e}");
+        let sof = "ccp_array__signoff__n4_t0.5_c10_fopen_cap.txt";
+        let e =
+            set((TT, DP), (sof, &DP.replace("none", "tests/cases/faults/open_cap.fault"))).design_point().unwrap_err();
         assert!(
             e.0.contains(
-                "design_fault = tests/cases/faults/open_cap.fault, but m/a_tt_pre.txt has design_fault = none"
+                "design_fault = tests/cases/faults/open_cap.fault, but m/ccp_array__cp_gain__tt_27C_1.2V__pre__n4_t0.5_c10.txt has design_fault = none"
             ),
             "{e}"
         );
         // ngspice and the Makefile may write one number two ways
-        assert!(set(DP, &DP.replace("0.5", "0.50")).design_point().is_ok());
+        assert!(set((TT, DP), (SO, &DP.replace("0.5", "0.50"))).design_point().is_ok());
         assert_eq!(MeasureSet::default().design_point().unwrap(), None);
     }
 
     #[test]
     fn cells_gap_is_an_error() {
-        let f = MeasureFile::parse(&p("a_tt_pre.txt"), "x_0 1\nx_1 2\nx_3 4\n").unwrap();
+        let f = parse(TT, "x_0 1\nx_1 2\nx_3 4\n").unwrap();
         assert!(f.cells("x_").unwrap_err().0.contains("no x_2"));
         assert_eq!(f.cells("y_").unwrap(), None);
-        let f = MeasureFile::parse(&p("a_tt_pre.txt"), "x_0 1\nx_1 2\n").unwrap();
+        let f = parse(TT, "x_0 1\nx_1 2\n").unwrap();
         assert_eq!(f.cells("x_").unwrap(), Some(vec![1.0, 2.0]));
     }
 }

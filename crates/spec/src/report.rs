@@ -32,8 +32,8 @@ fn cells(spec: &Spec, ev: &Evaluation) -> Vec<[String; 7]> {
 /// One line naming what the numbers were measured at (every report names the model set).
 pub fn conditions_line(spec: &Spec) -> String {
     let c = &spec.conditions;
-    let corners: Vec<String> = c.corners.iter().map(|k| format!("{k} {} C RC {}", c.temperature[k], c.rc[k])).collect();
-    format!("model set {}, VDD {} V, corners: {}", c.models, c.vdd, corners.join(", "))
+    let points: Vec<String> = c.pvt.iter().map(|p| format!("{} RC {}", p.name(), p.rc)).collect();
+    format!("model set {}, PVT points: {}", c.models, points.join(", "))
 }
 
 /// One line naming the design point every measurement file was made at (the checker refused a mixed set).

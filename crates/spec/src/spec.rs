@@ -1,14 +1,14 @@
 //! The specification table: types, loading and validation of spec/spec.toml.
 
 use crate::Error;
+use crate::benches;
 use crate::figures::{self, FigureDef, Kind, Source};
+pub use crate::run::VIEWS;
+use crate::run::{Pvt, SIGNOFF};
 use serde::Deserialize;
-use std::collections::{BTreeMap, BTreeSet};
+use std::collections::BTreeSet;
 use std::fmt;
 use std::path::{Path, PathBuf};
-
-/// Views a bench file can carry: schematic (pre) and extracted layout (post).
-pub const VIEWS: [&str; 2] = ["pre", "post"];
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
 #[serde(rename_all = "lowercase")]
@@ -32,17 +32,68 @@ impl Class {
     }
 }
 
+/// One PVT point of the table, with the RC corner its extraction pairs with.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PvtDef {
+    pub process: String,
+    /// degrees C
+    pub temp: f64,
+    /// V
+    pub vdd: f64,
+    pub rc: String,
+}
+
+impl PvtDef {
+    pub fn pvt(&self) -> Pvt {
+        Pvt { process: self.process.clone(), temp: self.temp, vdd: self.vdd }
+    }
+    pub fn name(&self) -> String {
+        self.pvt().name()
+    }
+}
+
+/// Axes that combine into the long form's PVT points (every process at every temperature and supply).
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Axes {
+    pub process: Vec<String>,
+    pub temp: Vec<f64>,
+    pub vdd: Vec<f64>,
+}
+
+/// The conditions every run is made at: the one source the Makefile's bench rules are generated from
+/// (`speccheck --make-vars`, crate::makevars).
 #[derive(Debug, Clone, PartialEq, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Conditions {
-    pub vdd: f64,
-    pub corners: Vec<String>,
     pub models: String,
     pub model_loads_per_corner: u32,
-    /// Temperature (C) per device corner.
-    pub temperature: BTreeMap<String, f64>,
-    /// Extraction RC corner paired with each device corner.
-    pub rc: BTreeMap<String, String>,
+    /// The named PVT points rows may name (the short form, which CI runs).
+    pub pvt: Vec<PvtDef>,
+    /// The long form's axes (make targets of their own; no row names them).
+    pub long: Axes,
+}
+
+impl Conditions {
+    pub fn point(&self, name: &str) -> Option<&PvtDef> {
+        self.pvt.iter().find(|p| p.name() == name)
+    }
+    pub fn names(&self) -> Vec<String> {
+        self.pvt.iter().map(PvtDef::name).collect()
+    }
+    /// Every combination of the long form's axes, process first.
+    pub fn long_points(&self) -> Vec<Pvt> {
+        let mut v = Vec::new();
+        for p in &self.long.process {
+            for &t in &self.long.temp {
+                for &vdd in &self.long.vdd {
+                    v.push(Pvt { process: p.clone(), temp: t, vdd });
+                }
+            }
+        }
+        v
+    }
 }
 
 /// A row's limit, all inclusive.
@@ -85,8 +136,12 @@ pub struct Row {
     pub brief_limit: Option<Vec<f64>>,
     pub milestone: Option<String>,
     pub reason: String,
+    /// The bench that measures it and the block it is measured on.
+    pub bench: String,
+    pub block: String,
     pub figure: &'static FigureDef,
-    pub corners: Vec<String>,
+    /// Names of PVT points of [conditions] (`tt_27C_1.2V`); empty for a sign-off figure.
+    pub pvt: Vec<String>,
     pub views: Vec<String>,
 }
 
@@ -98,10 +153,10 @@ impl Row {
             _ => format!("{} {}", self.limit, self.unit),
         }
     }
-    /// (corner, view) pairs the row needs measured; empty for sign-off figures.
+    /// (PVT point, view) pairs the row needs measured; empty for sign-off figures.
     pub fn combos(&self) -> Vec<(String, String)> {
         let mut v = Vec::new();
-        for c in &self.corners {
+        for c in &self.pvt {
             for w in &self.views {
                 v.push((c.clone(), w.clone()));
             }
@@ -143,8 +198,10 @@ struct RawRow {
     /// ... and what the first milestone (the hand analysis) did with it: "confirmed" or "revised".
     milestone: Option<String>,
     reason: String,
+    bench: String,
+    block: String,
     figure: String,
-    corners: Vec<String>,
+    pvt: Vec<String>,
     views: Vec<String>,
 }
 
@@ -184,23 +241,34 @@ impl Spec {
 }
 
 fn check_conditions(c: &Conditions, file: &impl fmt::Display) -> Result<(), Error> {
-    if !(c.vdd.is_finite() && c.vdd > 0.0) {
+    if c.pvt.is_empty() {
         return Err(Error::new(
             file,
-            format!("[conditions] vdd = {} is not a supply", c.vdd),
-            "set vdd in volts, e.g. 1.2",
+            "[conditions] names no PVT point",
+            "list them: pvt = [{ process = \"tt\", temp = 27, vdd = 1.2, rc = \"nominal\" }, ...]",
         ));
     }
-    if c.corners.is_empty() {
-        return Err(Error::new(
-            file,
-            "[conditions] corners is empty",
-            "list the corners, e.g. [\"tt\", \"ss\", \"ff\"]",
-        ));
+    let mut seen = BTreeSet::new();
+    for p in &c.pvt {
+        let name = p.name();
+        let ok = !p.process.is_empty() && p.process.chars().all(|ch| ch.is_ascii_lowercase());
+        // the 1.8 V devices take 0.8 to 1.95 V (bench/run_bench.sh refuses the same)
+        if !(ok && p.temp.is_finite() && (0.8..=1.95).contains(&p.vdd)) {
+            return Err(Error::new(
+                file,
+                format!("[conditions] PVT point {name} is not a process section, a temperature and a supply"),
+                "give process = \"tt\" (a section of the model library), temp in C, vdd in V (0.8 to 1.95)",
+            ));
+        }
+        if !seen.insert(name.clone()) {
+            return Err(Error::new(file, format!("[conditions] lists {name} twice"), "list each PVT point once"));
+        }
+        if p.rc.trim().is_empty() {
+            return Err(Error::new(file, format!("[conditions] {name} has no rc corner"), "give rc = \"nominal\""));
+        }
     }
-    let set: BTreeSet<&String> = c.corners.iter().collect();
-    if set.len() != c.corners.len() {
-        return Err(Error::new(file, "[conditions] corners lists a corner twice", "list each corner once"));
+    if c.long.process.is_empty() || c.long.temp.is_empty() || c.long.vdd.is_empty() {
+        return Err(Error::new(file, "[conditions.long] has an empty axis", "give each axis at least one value"));
     }
     if c.model_loads_per_corner != 1 {
         return Err(Error::new(
@@ -208,17 +276,6 @@ fn check_conditions(c: &Conditions, file: &impl fmt::Display) -> Result<(), Erro
             format!("[conditions] model_loads_per_corner = {}", c.model_loads_per_corner),
             "the kit loads the models once per corner: set it to 1",
         ));
-    }
-    for (table, keys) in
-        [("temperature", c.temperature.keys().collect::<BTreeSet<_>>()), ("rc", c.rc.keys().collect::<BTreeSet<_>>())]
-    {
-        if keys != set {
-            return Err(Error::new(
-                file,
-                format!("[conditions.{table}] has corners {keys:?}, [conditions] corners has {set:?}"),
-                format!("give [conditions.{table}] exactly one entry per corner"),
-            ));
-        }
     }
     Ok(())
 }
@@ -293,12 +350,12 @@ fn build_row(r: RawRow, cond: &Conditions, file: &impl fmt::Display) -> Result<R
     if r.reason.trim().is_empty() {
         return Err(Error::new(&at, "empty reason", "say why this limit in reason = \"...\""));
     }
-    for c in &r.corners {
-        if !cond.corners.contains(c) {
+    for c in &r.pvt {
+        if cond.point(c).is_none() {
             return Err(Error::new(
                 &at,
-                format!("corner '{c}' is not in [conditions] corners {:?}", cond.corners),
-                "use a listed corner or add it to [conditions]",
+                format!("PVT point '{c}' is not in [conditions] ({})", cond.names().join(", ")),
+                "use a listed point or add it to [conditions] pvt",
             ));
         }
     }
@@ -307,19 +364,37 @@ fn build_row(r: RawRow, cond: &Conditions, file: &impl fmt::Display) -> Result<R
             return Err(Error::new(&at, format!("view '{v}' is not pre or post"), "use views = [\"pre\", \"post\"]"));
         }
     }
+    if fig.bench != r.bench {
+        return Err(Error::new(
+            &at,
+            format!("figure '{}' is measured by bench {}, the row names bench {}", fig.name, fig.bench, r.bench),
+            format!("write bench = \"{}\"", fig.bench),
+        ));
+    }
+    let bench = benches::find(&r.bench).expect("every figure's bench is registered");
+    let block_ok =
+        if r.bench == SIGNOFF { benches::blocks().contains(&r.block.as_str()) } else { bench.block == r.block };
+    if !block_ok {
+        let want = if r.bench == SIGNOFF { benches::blocks().join(", ") } else { bench.block.to_string() };
+        return Err(Error::new(
+            &at,
+            format!("bench {} does not measure block '{}'", r.bench, r.block),
+            format!("write block = one of: {want}"),
+        ));
+    }
     match fig.source {
-        Source::Bench if r.corners.is_empty() || r.views.is_empty() => {
+        Source::Bench if r.pvt.is_empty() || r.views.is_empty() => {
             return Err(Error::new(
                 &at,
-                format!("figure '{}' comes from benches but the row names no corner or no view", fig.name),
-                "list corners and views the row applies to",
+                format!("figure '{}' comes from benches but the row names no PVT point or no view", fig.name),
+                "list the PVT points and views the row applies to",
             ));
         }
-        Source::Signoff if !(r.corners.is_empty() && r.views.is_empty()) => {
+        Source::Signoff if !(r.pvt.is_empty() && r.views.is_empty()) => {
             return Err(Error::new(
                 &at,
-                format!("figure '{}' comes from signoff.txt, which has no corner or view", fig.name),
-                "write corners = [] and views = []",
+                format!("figure '{}' comes from the block's sign-off, which has no PVT point or view", fig.name),
+                "write pvt = [] and views = []",
             ));
         }
         _ => {}
@@ -334,8 +409,10 @@ fn build_row(r: RawRow, cond: &Conditions, file: &impl fmt::Display) -> Result<R
         brief_limit: r.brief_limit,
         milestone: r.milestone,
         reason: r.reason,
+        bench: r.bench,
+        block: r.block,
         figure: fig,
-        corners: r.corners,
+        pvt: r.pvt,
         views: r.views,
     })
 }
@@ -401,16 +478,13 @@ mod tests {
 
     const COND: &str = r#"
 [conditions]
-vdd = 1.2
-corners = ["tt", "ss"]
 models = "combined/sky130.lib.spice"
 model_loads_per_corner = 1
-[conditions.temperature]
-tt = 27
-ss = 85
-[conditions.rc]
-tt = "nominal"
-ss = "nominal"
+pvt = [
+  { process = "tt", temp = 27, vdd = 1.2, rc = "nominal" },
+  { process = "ss", temp = 85, vdd = 1.2, rc = "nominal" },
+]
+long = { process = ["tt", "ss"], temp = [-40, 125], vdd = [1.2] }
 "#;
 
     fn parse(rows: &str) -> Result<Spec, Error> {
@@ -418,7 +492,8 @@ ss = "nominal"
     }
 
     const ROW: &str = "[[row]]\nid = \"a\"\ntitle = \"t\"\nclass = \"block\"\nunit = \"uA\"\nreason = \"r\"\n\
-                       figure = \"dc_iup\"\ncorners = [\"tt\"]\nviews = [\"pre\"]\n";
+                       bench = \"cp_gain\"\nblock = \"ccp_array\"\nfigure = \"dc_iup\"\n\
+                       pvt = [\"tt_27C_1.2V\"]\nviews = [\"pre\"]\n";
 
     #[test]
     fn limits_of_each_kind() {
@@ -452,13 +527,12 @@ ss = "nominal"
     }
 
     #[test]
-    fn unknown_corner_view_and_field() {
-        assert!(
-            parse(&format!("{}min = 1", ROW.replace("[\"tt\"]", "[\"ff\"]"))).unwrap_err().0.contains("corner 'ff'")
-        );
-        assert!(
-            parse(&format!("{}min = 1", ROW.replace("[\"pre\"]", "[\"lay\"]"))).unwrap_err().0.contains("view 'lay'")
-        );
+    fn unknown_point_view_bench_block_and_field() {
+        let with = |from: &str, to: &str| parse(&format!("{}min = 1", ROW.replace(from, to)));
+        assert!(with("tt_27C_1.2V", "ff_-40C_1.2V").unwrap_err().0.contains("PVT point 'ff_-40C_1.2V'"));
+        assert!(with("[\"pre\"]", "[\"lay\"]").unwrap_err().0.contains("view 'lay'"));
+        assert!(with("\"cp_gain\"", "\"vco_code\"").unwrap_err().0.contains("measured by bench cp_gain"));
+        assert!(with("\"ccp_array\"", "\"vco\"").unwrap_err().0.contains("does not measure block 'vco'"));
         assert!(parse(&format!("{ROW}mn = 1")).unwrap_err().0.contains("mn"));
     }
 
@@ -469,9 +543,13 @@ ss = "nominal"
     }
 
     #[test]
-    fn conditions_need_every_corner() {
-        let s = COND.replace("ss = 85\n", "");
-        let e = Spec::parse(&format!("{s}\n{ROW}min = 1"), Path::new("t.toml")).unwrap_err();
-        assert!(e.0.contains("temperature"), "{e}");
+    fn conditions_name_their_points_by_value() {
+        let s = parse(&format!("{ROW}min = 1")).unwrap();
+        assert_eq!(s.conditions.names(), ["tt_27C_1.2V", "ss_85C_1.2V"]);
+        let long: Vec<String> = s.conditions.long_points().iter().map(|p| p.name()).collect();
+        assert_eq!(long, ["tt_-40C_1.2V", "tt_125C_1.2V", "ss_-40C_1.2V", "ss_125C_1.2V"]);
+        let twice = COND.replace("process = \"ss\", temp = 85", "process = \"tt\", temp = 27");
+        let e = Spec::parse(&format!("{twice}\n{ROW}min = 1"), Path::new("t.toml")).unwrap_err();
+        assert!(e.0.contains("lists tt_27C_1.2V twice"), "{e}");
     }
 }

@@ -2,11 +2,30 @@
 
 mod common;
 use common::*;
+use spec::cases;
+use spec::run::RunId;
+use spec::spec::Spec;
 
 const BINDING: [&str; 6] = ["pll.lock_range", "pll.spe", "pll.pm", "pll.jitter", "pll.power", "pll.area"];
 /// The VCO's and the pump's targets (issue 5's design point): their benches are not written yet.
-const TARGETS: [&str; 7] =
-    ["vco.kv_node", "vco.df_node", "vco.range", "pump.icp", "pump.icp_r", "pump.updn", "pump.leak"];
+const TARGETS: [&str; 16] = [
+    "vco.kv_node",
+    "vco.df_node",
+    "vco.range",
+    "vco.step_spread",
+    "vco.monotonic",
+    "vco.kv_sense",
+    "vco.kv_xcheck",
+    "vco.f_xcheck",
+    "vco.power",
+    "vco.power_f",
+    "vco.duty",
+    "vco.start",
+    "pump.icp",
+    "pump.icp_r",
+    "pump.updn",
+    "pump.leak",
+];
 const HEADING: &str = spec::report::UNMET_HEADING;
 
 fn unmet_list(stdout: &str) -> Vec<String> {
@@ -53,13 +72,28 @@ fn with_no_measurement_the_rows_of_built_benches_fail_and_the_others_stay_unmet(
     assert_eq!(status("blk.lvs"), "FAIL");
     assert_eq!(status("pll.pm"), "UNMET");
     let line = r.stdout.lines().find(|l| l.starts_with("  blk.lvs ")).unwrap();
-    assert!(line.contains("signoff: no signoff.txt") && line.contains("bench signoff exists"), "{line}");
+    assert!(line.contains("ccp_array signoff: no ccp_array__signoff__<design>.txt"), "{line}");
+    assert!(line.contains("bench signoff exists"), "{line}");
 }
 
-/// The design-point lines of base/ (every measurement file carries them).
-fn design_lines() -> String {
-    let base = std::fs::read_to_string(gates().join("base/signoff.txt")).unwrap();
-    base.lines().filter(|l| l.starts_with("design_")).map(|l| format!("{l}\n")).collect()
+const SO: &str = "ccp_array__signoff__n8_t0.5_c10.txt";
+const POINTS: [&str; 3] = ["tt_27C_1.2V", "ss_85C_1.2V", "ff_-40C_1.2V"];
+
+fn run_name(block: &str, bench: &str, pvt: &str, view: &str) -> String {
+    format!("{block}__{bench}__{pvt}__{view}__n8_t0.5_c10.txt")
+}
+
+fn cp(pvt: &str, view: &str) -> String {
+    run_name("ccp_array", "cp_gain", pvt, view)
+}
+
+/// A file of a run, headed as the runner heads it, with `body` after (a passing file of its bench when `body`
+/// is None).
+fn write_run(dir: &std::path::Path, name: &str, body: Option<&str>) {
+    let spec = Spec::load(&spec_path()).unwrap();
+    let run = RunId::parse(name).unwrap();
+    let text = cases::passing_file(&spec, &run).text + body.unwrap_or("");
+    std::fs::write(dir.join(name), text).unwrap();
 }
 
 #[test]
@@ -67,27 +101,20 @@ fn release_fails_while_the_unmet_list_holds_a_row() {
     let r = speccheck(&["--spec", "spec/spec.toml", "--measure", "tests/cases/gates/base", "--release"]);
     assert_eq!(r.code, 1, "{}", r.stdout);
     assert!(r.stdout.contains("no release"));
-    // with every PLL row measured in range, the list empties and --release passes
+    // with every PLL, VCO and pump row measured in range, the list empties and --release passes
     let dir = scratch("all-met");
-    for (c, t) in [("tt", 27), ("ss", 85), ("ff", -40)] {
+    for p in POINTS {
         for v in ["pre", "post"] {
-            let text = format!(
-                "vdd_V 1.2\ntemp_C {t}\nmodels combined/sky130.lib.spice:{c}\n{}pll_lock_lo_MHz 50\npll_lock_hi_MHz 150\n\
-                 pll_spe_pct 1\npll_pm_deg 60\npll_jitter_c2c_ps 10\npll_power_uW 100\n",
-                design_lines()
-            );
-            std::fs::write(dir.join(format!("pll_{c}_{v}.txt")), text).unwrap();
-            let head = format!("vdd_V 1.2\ntemp_C {t}\nmodels combined/sky130.lib.spice:{c}\n{}", design_lines());
-            let vco = "vco_kv_node_min_MHz_per_V 8\nvco_kv_node_max_MHz_per_V 14\nvco_df_node_min_MHz 10\n\
-                       vco_df_node_max_MHz 15\nvco_f_code0_MHz 50\nvco_f_codeN_MHz 150\n";
-            std::fs::write(dir.join(format!("vco_{c}_{v}.txt")), format!("{head}{vco}")).unwrap();
+            let pll = "pll_lock_lo_MHz 50\npll_lock_hi_MHz 150\npll_spe_pct 1\npll_pm_deg 60\npll_jitter_c2c_ps 10\n\
+                       pll_power_uW 100\n";
+            write_run(&dir, &run_name("pll", "pll", p, v), Some(pll));
+            write_run(&dir, &run_name("vco", "vco_code", p, v), None);
             let pump = "pump_icp_min_uA 0.8\npump_icp_max_uA 1.2\npump_icp_r_min_V 1.1\npump_icp_r_max_V 1.5\n\
                         pump_updn_pct 3\npump_leak_pct 0.1\n";
-            std::fs::write(dir.join(format!("pump_{c}_{v}.txt")), format!("{head}{pump}")).unwrap();
+            write_run(&dir, &run_name("pump", "pump", p, v), Some(pump));
         }
     }
-    let signoff = std::fs::read_to_string(gates().join("base/signoff.txt")).unwrap() + "pll_area_mm2 0.01\n";
-    std::fs::write(dir.join("signoff.txt"), signoff).unwrap();
+    write_run(&dir, "pll__signoff__n8_t0.5_c10.txt", Some("pll_area_mm2 0.01\n"));
     let r = speccheck(&[
         "--spec",
         "spec/spec.toml",
@@ -114,27 +141,33 @@ fn a_fail_exits_1_and_stands_in_the_list() {
     ]);
     assert_eq!(r.code, 1);
     let line = r.stdout.lines().find(|l| l.starts_with("  blk.iup ")).expect("blk.iup in the unmet list");
-    assert!(line.contains("3.99") && line.contains("ss/post cell 1 up"), "{line}");
+    assert!(line.contains("3.99") && line.contains("ss_85C_1.2V/post cell 1 up"), "{line}");
 }
 
 #[test]
 fn a_row_of_a_built_bench_measured_in_part_fails_and_names_what_is_missing() {
     let dir = scratch("partial");
-    std::fs::copy(gates().join("base/cp_gain_tt_pre.txt"), dir.join("cp_gain_tt_pre.txt")).unwrap();
-    std::fs::copy(gates().join("base/signoff.txt"), dir.join("signoff.txt")).unwrap();
+    let tt = cp("tt_27C_1.2V", "pre");
+    std::fs::copy(gates().join("base").join(&tt), dir.join(&tt)).unwrap();
+    std::fs::copy(gates().join("base").join(SO), dir.join(SO)).unwrap();
     let r = speccheck(&["--spec", "spec/spec.toml", "--measure", dir.to_str().unwrap()]);
     assert_eq!(r.code, 1, "{}", r.stdout);
     let line = r.stdout.lines().find(|l| l.starts_with("  blk.iup ")).unwrap();
     assert!(line.contains("measured only in part (bench cp_gain exists"), "{line}");
-    assert!(line.contains(": tt/post, ss/pre, ss/post, ff/pre, ff/post: no cp_gain_<corner>_<view>.txt"), "{line}");
+    assert!(
+        line.contains(
+            ": tt_27C_1.2V/post, ss_85C_1.2V/pre, ss_85C_1.2V/post, ff_-40C_1.2V/pre, ff_-40C_1.2V/post: \
+             no ccp_array__cp_gain__<pvt>__<view>__n8_t0.5_c10.txt"
+        ),
+        "{line}"
+    );
     assert!(r.stdout.lines().any(|l| l.starts_with("blk.lvs ") && l.trim_end().ends_with("PASS")));
 }
 
 #[test]
 fn a_row_of_a_bench_not_written_yet_measured_in_part_stays_unmet() {
     let dir = scratch("pll-partial");
-    let text = format!("vdd_V 1.2\ntemp_C 27\nmodels combined/sky130.lib.spice:tt\n{}pll_pm_deg 60\n", design_lines());
-    std::fs::write(dir.join("pll_tt_pre.txt"), text).unwrap();
+    write_run(&dir, &run_name("pll", "pll", "tt_27C_1.2V", "pre"), Some("pll_pm_deg 60\n"));
     let r = speccheck(&[
         "--spec",
         "spec/spec.toml",
@@ -146,26 +179,33 @@ fn a_row_of_a_bench_not_written_yet_measured_in_part_stays_unmet() {
     assert_eq!(r.code, 0, "{}{}", r.stdout, r.stderr);
     let line = r.stdout.lines().find(|l| l.starts_with("  pll.pm ")).unwrap();
     assert!(line.contains("measured only in part (bench pll not written yet)"), "{line}");
-    assert!(line.contains("tt/post, ss/pre, ss/post, ff/pre, ff/post: no pll_<corner>_<view>.txt"), "{line}");
+    assert!(line.contains("ff_-40C_1.2V/post: no pll__pll__<pvt>__<view>__n8_t0.5_c10.txt"), "{line}");
 }
 
 #[test]
 fn the_design_point_is_printed_and_a_mixed_set_refused() {
     let r = speccheck(&["--spec", "spec/spec.toml", "--measure", "tests/cases/gates/base"]);
-    assert!(r.stdout.contains("design point: N=4, trim 0.5 um, cap 10 um, VDD 1.2 V, fault none"), "{}", r.stdout);
+    assert!(r.stdout.contains("design point: N=8, trim 0.5 um, cap 10 um, fault none"), "{}", r.stdout);
     let r = speccheck(&["--spec", "spec/spec.toml", "--measure", "tests/cases/gates/base", "--figures"]);
     assert_eq!(r.code, 0);
-    assert!(r.stdout.starts_with("design point: N=4, trim 0.5 um, cap 10 um, VDD 1.2 V, fault none\n"), "{}", r.stdout);
+    assert!(r.stdout.starts_with("design point: N=8, trim 0.5 um, cap 10 um, fault none\n"), "{}", r.stdout);
     // one file of a 0.6 um array among the 0.5 um ones: refused, whatever is asked for
+    let ss = cp("ss_85C_1.2V", "post");
     for (name, key, from, to) in [
-        ("trim", "cp_gain_ss_post.txt", "design_trim_um 0.5", "design_trim_um 0.6"),
-        ("fault", "signoff.txt", "design_fault none", "design_fault tests/cases/faults/open_cap.fault"),
-        ("vdd", "cp_gain_tt_pre.txt", "design_vdd_V 1.2", "design_vdd_V 1.1"),
+        ("trim", ss.as_str(), "design_trim_um 0.5", "design_trim_um 0.6"),
+        ("fault", SO, "design_fault none", "design_fault tests/cases/faults/open_cap.fault"),
     ] {
         let dir = scratch(&format!("mixed-{name}"));
         let text = std::fs::read_to_string(gates().join("base").join(key)).unwrap();
         assert!(text.contains(from));
-        std::fs::write(dir.join(key), text.replace(from, to)).unwrap();
+        // the file's name carries its design point too
+        let tag = if name == "trim" { "n8_t0.6_c10" } else { "n8_t0.5_c10_fopen_cap" };
+        let renamed = key.replace("n8_t0.5_c10", tag);
+        std::fs::write(
+            dir.join(&renamed),
+            text.replace(from, to).replace("run_design n8_t0.5_c10", &format!("run_design {tag}")),
+        )
+        .unwrap();
         for extra in [None, Some("--figures")] {
             let mut args = vec![
                 "--spec",
@@ -177,15 +217,23 @@ fn the_design_point_is_printed_and_a_mixed_set_refused() {
             ];
             args.extend(extra);
             let r = speccheck(&args);
-            one_line_error(&r, key, to.split(' ').nth(1).unwrap());
+            one_line_error(&r, &renamed, to.split(' ').nth(1).unwrap());
             assert!(r.stderr.contains("different design points") && r.stderr.contains("base/"), "{}", r.stderr);
         }
+        // and a file whose name and content disagree is refused
+        let dir = scratch(&format!("misnamed-{name}"));
+        std::fs::write(dir.join(key), text.replace(from, to)).unwrap();
+        one_line_error(
+            &speccheck(&["--spec", "spec/spec.toml", "--measure", dir.to_str().unwrap()]),
+            key,
+            "its name says design point n8_t0.5_c10",
+        );
     }
     // and a file that records no design point is refused too
     let dir = scratch("no-design");
-    let text = std::fs::read_to_string(gates().join("base/signoff.txt")).unwrap();
+    let text = std::fs::read_to_string(gates().join("base").join(SO)).unwrap();
     std::fs::write(
-        dir.join("signoff.txt"),
+        dir.join(SO),
         text.lines().filter(|l| !l.starts_with("design_n ")).map(|l| format!("{l}\n")).collect::<String>(),
     )
     .unwrap();
@@ -197,7 +245,7 @@ fn the_design_point_is_printed_and_a_mixed_set_refused() {
         "--measure",
         dir.to_str().unwrap(),
     ]);
-    one_line_error(&r, "signoff.txt", "has no design_n");
+    one_line_error(&r, SO, "has no design_n");
 }
 
 #[test]
@@ -266,25 +314,40 @@ fn row_with_neither_min_nor_max() {
 #[test]
 fn measurement_that_is_not_a_number() {
     let dir = scratch("nan");
-    let text = std::fs::read_to_string(gates().join("base/cp_gain_tt_pre.txt")).unwrap();
+    let tt = cp("tt_27C_1.2V", "pre");
+    let text = std::fs::read_to_string(gates().join("base").join(&tt)).unwrap();
     let bad = text
         .lines()
         .map(|l| if l.starts_with("dc_iup_uA_2 ") { "dc_iup_uA_2 failed" } else { l })
         .collect::<Vec<_>>()
         .join("\n");
-    std::fs::write(dir.join("cp_gain_tt_pre.txt"), bad).unwrap();
+    std::fs::write(dir.join(&tt), bad).unwrap();
     let r = speccheck(&["--spec", "spec/spec.toml", "--measure", dir.to_str().unwrap()]);
-    one_line_error(&r, "cp_gain_tt_pre.txt", "dc_iup_uA_2 = 'failed' is not a number");
+    one_line_error(&r, &tt, "dc_iup_uA_2 = 'failed' is not a number");
 }
 
 #[test]
-fn measurement_at_the_wrong_temperature() {
-    let dir = scratch("temp");
-    let text =
-        std::fs::read_to_string(gates().join("base/cp_gain_ss_pre.txt")).unwrap().replace("temp_C 85", "temp_C 27");
-    std::fs::write(dir.join("cp_gain_ss_pre.txt"), text).unwrap();
+fn measurement_at_the_wrong_point() {
+    // a run whose content says another temperature, supply or model set than its PVT point's name
+    let ss = cp("ss_85C_1.2V", "pre");
+    let text = std::fs::read_to_string(gates().join("base").join(&ss)).unwrap();
+    for (from, to, says) in [
+        ("temp_C 85", "temp_C 27", "temp_C = 27, but its PVT point ss_85C_1.2V has temperature 85"),
+        ("vdd_V 1.2", "vdd_V 1.1", "vdd_V = 1.1, but its PVT point ss_85C_1.2V has supply 1.2"),
+        ("sky130.lib.spice:ss", "sky130.lib.spice:tt", "models = combined/sky130.lib.spice:tt"),
+    ] {
+        let dir = scratch(&format!("point-{to}"));
+        std::fs::write(dir.join(&ss), text.replace(from, to)).unwrap();
+        let r = speccheck(&["--spec", "spec/spec.toml", "--measure", dir.to_str().unwrap()]);
+        one_line_error(&r, &ss, says);
+    }
+    // and a point the table does not name
+    let dir = scratch("point-unnamed");
+    let odd = ss.replace("ss_85C_1.2V", "ss_90C_1.2V");
+    let body = text.replace("ss_85C_1.2V", "ss_90C_1.2V").replace("temp_C 85", "temp_C 90");
+    std::fs::write(dir.join(&odd), body).unwrap();
     let r = speccheck(&["--spec", "spec/spec.toml", "--measure", dir.to_str().unwrap()]);
-    one_line_error(&r, "cp_gain_ss_pre.txt", "temp_C = 27");
+    one_line_error(&r, &odd, "PVT point ss_90C_1.2V is neither in [conditions] pvt nor in the long form");
 }
 
 #[test]

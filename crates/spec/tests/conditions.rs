@@ -1,54 +1,107 @@
-//! spec.toml [conditions] against the conditions the kit runs at (the Makefile's VDD, CORNERS, TEMP_<corner>,
-//! MODELS). Today against the fixture tests/cases/gates/conditions/Makefile; the lead points it at the root Makefile.
+//! The conditions live in one place, spec/spec.toml: the Makefile's bench and sign-off rules are generated from
+//! them (`speccheck --make-vars` into <build>/conditions.mk, one template over the named PVT points), and every
+//! run it writes is held here to the table's points, views, model set and RC pairs.
 
 mod common;
 use common::*;
-use spec::makefile;
+use spec::benches;
+use spec::makevars;
+use spec::run::Pvt;
 use spec::spec::Spec;
+use std::collections::BTreeSet;
+use std::process::Command;
 
-fn conditions() -> spec::spec::Conditions {
-    Spec::load(&spec_path()).unwrap().conditions
+fn spec() -> Spec {
+    Spec::load(&spec_path()).unwrap()
 }
 
 #[test]
 fn table_holds_the_kits_conditions() {
-    let c = conditions();
-    assert_eq!(c.vdd, 1.2);
-    assert_eq!(c.corners, ["tt", "ss", "ff"]);
-    assert_eq!((c.temperature["tt"], c.temperature["ss"], c.temperature["ff"]), (27.0, 85.0, -40.0));
+    let c = spec().conditions;
+    assert_eq!(c.names(), ["tt_27C_1.2V", "ss_85C_1.2V", "ff_-40C_1.2V"]);
     assert_eq!(c.models, "combined/sky130.lib.spice");
-    assert!(c.rc.values().all(|rc| rc == "nominal"));
+    // Magic extracts at its nominal RC only: every point pairs with it
+    assert!(c.pvt.iter().all(|p| p.rc == "nominal"));
     assert_eq!(c.model_loads_per_corner, 1);
+    assert_eq!(c.long.process, ["tt", "ss", "ff", "sf", "fs"]);
+    assert_eq!(c.long.temp, [-40.0, 27.0, 125.0]);
 }
 
 #[test]
-fn makefile_runs_at_the_tables_conditions() {
-    let vars = makefile::load(&gates().join("conditions/Makefile")).unwrap();
-    assert_eq!(makefile::compare(&conditions(), &vars), Vec::<String>::new());
-}
-
-#[test]
-fn a_makefile_that_disagrees_is_caught() {
-    let vars = makefile::load(&gates().join("conditions/Makefile.disagrees")).unwrap();
-    let diff = makefile::compare(&conditions(), &vars);
-    assert_eq!(diff.len(), 3, "{diff:#?}");
-    assert!(diff.iter().any(|d| d.contains("TEMP_ss = 27") && d.contains("85")));
-    assert!(diff.iter().any(|d| d.contains("CORNERS = tt ss,")));
-    assert!(diff.iter().any(|d| d.contains("MODELS") && d.contains("ngspice/sky130.lib.spice")));
-    let mut less = vars.clone();
-    less.remove("VDD");
-    assert!(makefile::compare(&conditions(), &less).iter().any(|d| d.contains("lacks VDD")));
-    less.insert("VDD".into(), "1.8".into());
-    less.insert("RC_ff".into(), "cmax".into());
-    let d = makefile::compare(&conditions(), &less);
-    assert!(d.iter().any(|d| d.contains("VDD = 1.8")) && d.iter().any(|d| d.contains("RC_ff = cmax")), "{d:#?}");
-}
-
-#[test]
-fn the_kits_own_makefile_runs_at_the_tables_conditions() {
-    let vars = makefile::load(&root().join("Makefile")).unwrap();
-    assert_eq!(makefile::compare(&conditions(), &vars), Vec::<String>::new());
-    // and the bench runner takes its temperature from these variables, per corner
+fn the_makefile_holds_no_conditions_of_its_own() {
     let mk = std::fs::read_to_string(root().join("Makefile")).unwrap();
-    assert!(mk.contains("bench/run_bench.sh cp_gain $* $(TEMP_$*)"));
+    for gone in ["CORNERS", "TEMP_", "VDD ?=", "VDD =", "RC_tt", "MODELS ="] {
+        assert!(!mk.contains(gone), "the Makefile sets {gone}: the conditions belong in spec/spec.toml only");
+    }
+    assert!(mk.contains("include $(B)/conditions.mk") && mk.contains("--make-vars"));
+    assert!(mk.contains("define bench_rule") && mk.contains("$(eval $(call bench_rule,"));
+}
+
+#[test]
+fn make_vars_name_each_built_bench_at_the_points_its_rows_name() {
+    let s = spec();
+    let vars = makevars::parse(&makevars::text(&s));
+    let get = |k: &str| vars.iter().find(|(x, _)| x == k).map(|(_, v)| v.clone()).unwrap_or_default();
+    let built: Vec<&str> = benches::BENCHES.iter().filter(|b| b.built && b.name != "signoff").map(|b| b.name).collect();
+    assert_eq!(get("BENCHES").split_whitespace().collect::<Vec<_>>(), built);
+    for b in built {
+        let rows: Vec<_> = s.rows.iter().filter(|r| r.bench == b).collect();
+        let want: BTreeSet<String> = rows.iter().flat_map(|r| r.pvt.clone()).collect();
+        let got: BTreeSet<String> = get(&format!("POINTS_{b}")).split_whitespace().map(String::from).collect();
+        assert_eq!(got, want, "{b}");
+        assert_eq!(get(&format!("BLOCK_{b}")), benches::find(b).unwrap().block);
+    }
+    assert_eq!(get("MODELS"), s.conditions.models);
+    for p in &s.conditions.pvt {
+        assert_eq!(get(&format!("RC_{}", p.name())), p.rc);
+    }
+    assert_eq!(get("LONG_POINTS").split_whitespace().count(), 15);
+}
+
+/// `make -n` in a scratch build folder with the conditions written from the table: every bench run it would
+/// make, and its arguments.
+fn planned_runs(target: &str) -> Vec<Vec<String>> {
+    let b = scratch(&format!("make-n-{target}"));
+    std::fs::write(b.join("conditions.mk"), makevars::text(&spec())).unwrap();
+    let out = Command::new("make")
+        .args(["-n", "--no-print-directory", "-o", &format!("{}/conditions.mk", b.display())])
+        .args(["-o", "target/release/ccpc", "-o", "target/release/speccheck", "-o", "target/release/ccploop"])
+        .arg(format!("B={}", b.display()))
+        .arg(target)
+        .current_dir(root())
+        .output()
+        .unwrap();
+    let text = String::from_utf8_lossy(&out.stdout);
+    assert!(out.status.success(), "make -n {target}: {}", String::from_utf8_lossy(&out.stderr));
+    text.lines()
+        .filter(|l| l.starts_with("bench/run_bench.sh "))
+        .map(|l| l.split_whitespace().skip(1).map(String::from).collect())
+        .collect()
+}
+
+#[test]
+fn the_makefile_runs_every_bench_at_the_tables_points_and_views() {
+    let s = spec();
+    let runs = planned_runs("sim");
+    let mut want = BTreeSet::new();
+    for row in s.rows.iter().filter(|r| r.figure.built() && r.bench != "signoff") {
+        for (p, v) in row.combos() {
+            want.insert((row.bench.clone(), row.block.clone(), p, v));
+        }
+    }
+    let mut got = BTreeSet::new();
+    for a in &runs {
+        // BENCH BLOCK PVT VIEW DUT HARNESS DESIGN RUNDIR OUTFILE
+        assert_eq!(a.len(), 9, "{a:?}");
+        let pvt = Pvt::parse(&a[2]).unwrap_or_else(|| panic!("{} is not a PVT point's name", a[2]));
+        let def = s.conditions.point(&a[2]).unwrap_or_else(|| panic!("{} is not a point of the table", a[2]));
+        assert_eq!((pvt.process.as_str(), pvt.temp, pvt.vdd), (def.process.as_str(), def.temp, def.vdd));
+        let dut = if a[3] == "post" { "/pex/" } else { "/" };
+        assert!(a[4].contains(dut) && a[5].ends_with(".harness.spice") && a[6].ends_with("/design.txt"), "{a:?}");
+        let stem = format!("{}__{}__{}__{}__n4_t0.5_c10", a[1], a[0], a[2], a[3]);
+        assert!(a[7].ends_with(&format!("/run/{stem}")) && a[8].ends_with(&format!("/measure/{stem}.txt")), "{a:?}");
+        got.insert((a[0].clone(), a[1].clone(), a[2].clone(), a[3].clone()));
+    }
+    assert_eq!(got, want);
+    assert_eq!(runs.len(), want.len(), "a run is made twice");
 }

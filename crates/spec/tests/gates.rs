@@ -31,9 +31,9 @@ fn committed_cases_are_the_ones_the_table_makes() {
 fn base_passes_every_row_of_a_built_bench_and_leaves_the_others_unmet() {
     let spec = spec();
     let ev = check::evaluate(&spec, &MeasureSet::load_dirs(&[gates().join(BASE)]).unwrap()).unwrap();
-    assert_eq!(ev.design.as_ref().unwrap().line(), "design point: N=4, trim 0.5 um, cap 10 um, VDD 1.2 V, fault none");
+    assert_eq!(ev.design.as_ref().unwrap().line(), "design point: N=8, trim 0.5 um, cap 10 um, fault none");
     for (row, r) in spec.rows.iter().zip(&ev.results) {
-        // today: the block rows are cp_gain's and the sign-off's, the binding rows the PLL's (no bench yet)
+        // the rows of built benches pass; the PLL's, the pump's (and the VCO's until its bench runs) stay unmet
         let want = match row.class {
             Class::Stretch => Status::Info,
             _ if row.figure.built() => Status::Pass,
@@ -119,10 +119,12 @@ fn missing_data_cases_name_what_is_missing() {
         assert_eq!(r.status, Status::Fail, "{case}: {r:?}");
         r.note
     };
-    assert!(note("blk.iup-cell-fail", "blk.iup").contains("ff/post: no dc_iup_uA_3"));
-    assert!(note("blk.iup-missing-fail", "blk.iup").contains("ff/post: no dc_iup_uA_<k>"));
-    assert!(note("blk.slope-cell-fail", "blk.slope").contains("ff/post: no tr_slope_up_Vus_3, tr_slope_dn_Vus_3"));
-    assert!(note("blk.lvs-partial-fail", "blk.lvs").contains("signoff: no lvs_pin_errors"));
+    assert!(note("blk.iup-cell-fail", "blk.iup").contains("ff_-40C_1.2V/post: no dc_iup_uA_7"));
+    assert!(note("blk.iup-missing-fail", "blk.iup").contains("ff_-40C_1.2V/post: no dc_iup_uA_<k>"));
+    assert!(
+        note("blk.slope-cell-fail", "blk.slope").contains("ff_-40C_1.2V/post: no tr_slope_up_Vus_7, tr_slope_dn_Vus_7")
+    );
+    assert!(note("blk.lvs-partial-fail", "blk.lvs").contains("ccp_array signoff: no lvs_pin_errors"));
     assert!(note("blk.drc_magic-missing-fail", "blk.drc_magic").contains("bench signoff exists"));
 }
 

@@ -1,26 +1,25 @@
 //! ccpc: compile a cascaded charge-pump array.
-//! usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--vdd V] [--fault FILE] [--out DIR]
+//! usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--fault FILE] [--out DIR]
 //!        ccpc kit          (checks $PDK_ROOT / $PDK; prints `nokit: ...` and exits 3 for anything but sky130A)
 
 use ccp::faults::Faults;
-use ccp::params::{ArrayParams, DEFAULT_VDD, N_MAX, N_MIN};
+use ccp::params::{ArrayParams, N_MAX, N_MIN};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--vdd V] [--fault FILE] [--out DIR] | ccpc kit";
+const USAGE: &str = "usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--fault FILE] [--out DIR] | ccpc kit";
 
 fn run() -> Result<(), (u8, String)> {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let env = |k: &str| std::env::var(k).ok();
     if args.first().map(String::as_str) == Some("kit") {
-        let dir = ccp::kit::check(env("PDK_ROOT").as_deref(), env("PDK").as_deref()).map_err(|e| (3, e))?;
+        let dir = sky130::kit::check(env("PDK_ROOT").as_deref(), env("PDK").as_deref()).map_err(|e| (3, e))?;
         println!("kit: {}", dir.display());
         return Ok(());
     }
     let mut p = ArrayParams::default();
     let mut out = PathBuf::from("build");
     let mut fault_file: Option<String> = None;
-    let mut vdd = DEFAULT_VDD;
     let mut it = args.iter();
     while let Some(a) = it.next() {
         let mut val = || it.next().cloned().ok_or_else(|| (2, format!("{a} needs a value; {USAGE}")));
@@ -36,7 +35,6 @@ fn run() -> Result<(), (u8, String)> {
             }
             "--trim" => p.trim_um = num("--trim", val()?)?,
             "--cap" => p.cap_um = num("--cap", val()?)?,
-            "--vdd" => vdd = num("--vdd", val()?)?,
             "--out" => out = PathBuf::from(val()?),
             "--fault" => fault_file = Some(val()?),
             "-h" | "--help" => {
@@ -47,7 +45,6 @@ fn run() -> Result<(), (u8, String)> {
         }
     }
     p.validate().map_err(|e| (2, e))?;
-    ArrayParams::check_vdd(vdd).map_err(|e| (2, e))?;
     let faults = match &fault_file {
         // the harness records the file as one word (docs/INTERFACES.md, design_fault)
         Some(f) if f.is_empty() || f.contains(char::is_whitespace) || f.contains('"') => {
@@ -61,9 +58,9 @@ fn run() -> Result<(), (u8, String)> {
     };
     let d = ccp::compile(&p, &faults).map_err(|e| (2, e))?;
     let fault = fault_file.as_deref().unwrap_or("none");
-    let (total, written) = ccp::output::write(&d, vdd, fault, &out).map_err(|e| (1, e))?;
+    let (total, written) = ccp::output::write(&d, fault, &out).map_err(|e| (1, e))?;
     println!(
-        "ccpc: {} (N={}, trim {} um, Wn {} um, Wp {} um, cap {} um, VDD {} V, fault {}, pitch {} um, {:.1} x {:.1} um): \
+        "ccpc: {} (N={}, trim {} um, Wn {} um, Wp {} um, cap {} um, fault {}, pitch {} um, {:.1} x {:.1} um): \
          {} files in {} ({} rewritten, the rest already current)",
         d.top().layout.name,
         p.n,
@@ -71,7 +68,6 @@ fn run() -> Result<(), (u8, String)> {
         p.wn_nm() as f64 / 1000.0,
         p.wp_nm() as f64 / 1000.0,
         p.cap_um,
-        vdd,
         fault,
         d.frame.pitch as f64 / 1000.0,
         (p.n as i32 * d.frame.pitch) as f64 / 1000.0,

@@ -3,10 +3,10 @@
 //! node has its own plate and the plates sit capm + 1.48 um apart (capm.3 + capm.11).
 //! Local frame: capm from (0, 0) to (side, side); the plate reaches `PLATE_TAIL` below it to take the node's via2.
 
-use crate::cell::Cell;
-use crate::geom::Rect;
-use crate::layers::Layer;
-use crate::rules::*;
+use crate::netlist;
+use layout::{Cell, Direction, Port, Rect, Use};
+use sky130::layers;
+use sky130::rules::*;
 
 /// How far the met3 plate runs below the capm to land the node's via2 (capm.8 spacing kept).
 pub const PLATE_TAIL: i32 = 600;
@@ -44,6 +44,10 @@ impl Cap {
         let s = self.side as f64 / 1000.0 + 0.15;
         2.0e-15 * s * s
     }
+    /// Ports TOP (capm, VSS) and BOT (met3 plate, the node), in the subcircuit's order.
+    pub fn io(&self) -> Vec<Port> {
+        vec![Port::new("TOP", Direction::Inout, Use::Ground), Port::new("BOT", Direction::Inout, Use::Analog)]
+    }
     /// x (local) of the two via3 columns that tie the top plate to its met4 straps, `inset` from either side.
     pub fn via_columns(&self, inset: i32) -> [i32; 2] {
         [inset, self.side - inset]
@@ -51,32 +55,33 @@ impl Cap {
     /// Draws the capm, the plate and two columns of via3 on the top plate at `inset` from the sides, each under a
     /// met4 strap. Straps, not a sheet: met4 over the plate adds node capacitance (Magic counts met3-met4 overlap
     /// through the capm as parasitic, about 15 fF for a 10 um sheet).
-    pub fn draw(&self, inset: i32) -> Cell {
-        let mut c = Cell::new(self.name());
+    pub fn draw(&self, inset: i32) -> Result<Cell, String> {
+        let mut c = Cell::with_ports(self.name(), self.io())?;
         let (s, h) = (self.side, self.height());
-        c.rect(Layer::Capm, Rect::new(0, 0, s, h));
-        c.rect(Layer::Met3, self.plate());
+        c.rect(layers::CAPM, Rect::new(0, 0, s, h));
+        c.rect(layers::MET3, self.plate());
         let n = ((s - 2 * CAPM_VIA3_MARGIN) / CAPM_VIA3_PITCH + 1).max(1);
         let used = (n - 1) * CAPM_VIA3_PITCH;
         let start = (s - used) / 2;
-        let start = start - start % crate::geom::GRID;
+        let start = start - start % GRID;
         for x in self.via_columns(inset) {
             for j in 0..n {
-                c.rect(Layer::Via3, Rect::centered(x, start + j * CAPM_VIA3_PITCH, VIA3, VIA3));
+                c.rect(layers::VIA3, Rect::centered(x, start + j * CAPM_VIA3_PITCH, VIA3, VIA3));
             }
-            c.rect(Layer::Met4, Rect::new(x - MET4_STRAP / 2, 0, x + MET4_STRAP / 2, h));
+            c.rect(layers::MET4, Rect::new(x - MET4_STRAP / 2, 0, x + MET4_STRAP / 2, h));
         }
         c.outline = Some(self.plate());
-        c
+        Ok(c)
     }
-    /// SPICE subcircuit: ports TOP (capm, VSS) BOT (met3 plate, the node). Always the square: a grown cap is a
+    /// SPICE subcircuit on the ports of `io`. Always the square: a grown cap is a
     /// layout fault, and the schematic keeps what was meant.
     pub fn spice(&self) -> String {
         let um = self.side as f64 / 1000.0;
+        let n = self.name();
         format!(
-            "* {n}: node capacitor, capm top plate = TOP, met3 bottom plate = BOT\n\
-             .subckt {n} TOP BOT\nXC TOP BOT sky130_fd_pr__cap_mim_m3_1 w={um} l={um}\n.ends {n}\n",
-            n = self.name()
+            "* {n}: node capacitor, capm top plate = TOP, met3 bottom plate = BOT\n{}\
+             XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w={um} l={um}\n.ends {n}\n",
+            netlist::subckt_line(&n, &self.io())
         )
     }
 }
@@ -88,9 +93,9 @@ mod tests {
     fn ten_micron_cap_is_206_ff() {
         let c = Cap::square(10000);
         assert!((c.nominal_farad() - 206.045e-15).abs() < 1e-17);
-        assert!(c.draw(1180).off_grid().is_empty());
+        assert!(c.draw(1180).unwrap().off_grid(GRID).is_empty());
         let g = Cap { grow: 500, ..c };
         assert_eq!(g.spice().replace(&g.name(), "X"), c.spice().replace(&c.name(), "X"));
-        assert!(g.draw(1180).shapes.contains(&(Layer::Capm, Rect::new(0, 0, 10000, 10500))));
+        assert!(g.draw(1180).unwrap().shapes.contains(&(layers::CAPM, Rect::new(0, 0, 10000, 10500))));
     }
 }

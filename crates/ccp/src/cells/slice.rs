@@ -7,11 +7,11 @@
 
 use super::cap::{self, Cap};
 use super::stack::{Polarity, Stack, StackPorts};
-use crate::cell::Cell;
-use crate::draw;
-use crate::geom::{Rect, Transform};
-use crate::layers::Layer;
-use crate::rules::*;
+use crate::netlist;
+use layout::{Cell, Direction, Orientation, Port, Rect, Transform, Use};
+use sky130::contacts;
+use sky130::layers;
+use sky130::rules::*;
 
 /// Left edge of the left stack's diffusion in the slice.
 const XS: i32 = 600;
@@ -114,11 +114,12 @@ impl Slice {
     }
 
     /// The two stacks, placed so that the UP pump's switch sits left (at x_l, fed by node k-1) and the DN pump's
-    /// right (at x_r, fed by node k+1): P is the UP pump in an even slice, N in an odd one; the other is mirrored.
+    /// right (at x_r, fed by node k+1): P is the UP pump in an even slice, N in an odd one; the other is mirrored
+    /// about the y axis (MY), so its switch faces the right-hand neighbour and its pads keep their side of the row.
     fn placements(&self) -> [(Stack, Transform); 2] {
         let f = &self.frame;
         let normal = |s: &Stack, y| (*s, Transform::shift(XS, y));
-        let mirror = |s: &Stack, y| (*s, Transform::mirrored(f.pitch - XS, y));
+        let mirror = |s: &Stack, y| (*s, Transform::new(Orientation::MY, f.pitch - XS, y));
         if self.odd {
             [mirror(&self.pstack, f.y_p0), normal(&self.nstack, f.y_n0)]
         } else {
@@ -131,34 +132,48 @@ impl Slice {
         self.frame.x_vss_stack[0] - (self.frame.pitch - self.cap.side) / 2
     }
 
-    pub fn draw(&self) -> Cell {
+    /// Ports VDD VSS UP UPB DN DNB LEFT RIGHT NODE, in the subcircuit's order: LEFT and RIGHT are the neighbour
+    /// nodes k-1 and k+1, NODE the slice's own.
+    pub fn io(&self) -> Vec<Port> {
+        let mut v =
+            vec![Port::new("VDD", Direction::Inout, Use::Power), Port::new("VSS", Direction::Inout, Use::Ground)];
+        for n in ["UP", "UPB", "DN", "DNB"] {
+            v.push(Port::new(n, Direction::Input, Use::Signal));
+        }
+        v.push(Port::new("LEFT", Direction::Input, Use::Analog));
+        v.push(Port::new("RIGHT", Direction::Input, Use::Analog));
+        v.push(Port::new("NODE", Direction::Output, Use::Analog));
+        v
+    }
+
+    pub fn draw(&self) -> Result<Cell, String> {
         let f = self.frame;
-        let mut c = Cell::new(self.name());
+        let mut c = Cell::with_ports(self.name(), self.io())?;
         let full = |y0: i32, y1: i32| Rect::new(0, y0, f.pitch, y1);
         // supply rails with their taps
-        c.rect(Layer::Met1, full(f.y_vdd - RAIL_W / 2, f.y_vdd + RAIL_W / 2));
-        c.rect(Layer::Met1, full(f.y_vss - RAIL_W / 2, f.y_vss + RAIL_W / 2));
-        for (y, implant) in [(f.y_vdd, Layer::Nsdm), (f.y_vss, Layer::Psdm)] {
+        c.rect(layers::MET1, full(f.y_vdd - RAIL_W / 2, f.y_vdd + RAIL_W / 2));
+        c.rect(layers::MET1, full(f.y_vss - RAIL_W / 2, f.y_vss + RAIL_W / 2));
+        for (y, implant) in [(f.y_vdd, layers::NSDM), (f.y_vss, layers::PSDM)] {
             // the tap stops short of the slice edge so the well encloses it at the array's ends (diff/tap.10)
             let inset = NWELL_ENC_NTAP + 70;
-            c.rect(Layer::Tap, Rect::new(inset, y - TAP_W / 2, f.pitch - inset, y + TAP_W / 2));
+            c.rect(layers::TAP, Rect::new(inset, y - TAP_W / 2, f.pitch - inset, y + TAP_W / 2));
             c.rect(implant, full(y - TAP_W / 2 - IMPLANT_ENC, y + TAP_W / 2 + IMPLANT_ENC));
-            c.rect(Layer::Li, full(y - LI_PAD / 2, y + LI_PAD / 2));
+            c.rect(layers::LI, full(y - LI_PAD / 2, y + LI_PAD / 2));
             let mut x = 500;
             while x < f.pitch - 300 {
-                c.rect(Layer::Licon, Rect::centered(x, y, LICON, LICON));
-                c.rect(Layer::Mcon, Rect::centered(x, y, MCON, MCON));
+                c.rect(layers::LICON, Rect::centered(x, y, LICON, LICON));
+                c.rect(layers::MCON, Rect::centered(x, y, MCON, MCON));
                 x += 1000;
             }
         }
         // one well over the n-tap and the P row (each P stack also draws its own, for Magic's cell-by-cell reading)
         c.rect(
-            Layer::Nwell,
+            layers::NWELL,
             full(f.y_vdd - TAP_W / 2 - NWELL_ENC_NTAP - 45, f.y_p0 + self.pstack.w + NWELL_ENC_PDIFF + 20),
         );
         // control tracks
         for y in [f.y_dnb, f.y_upb, f.y_up, f.y_dn] {
-            c.rect(Layer::Met1, full(y - TRACK_W / 2, y + TRACK_W / 2));
+            c.rect(layers::MET1, full(y - TRACK_W / 2, y + TRACK_W / 2));
         }
         let own = f.track_y(if self.odd { 1 } else { 0 });
         let other = f.track_y(if self.odd { 0 } else { 1 });
@@ -171,7 +186,7 @@ impl Slice {
             let rl = p.rail_li.transformed(t);
             let strap =
                 if is_p { Rect::new(rl.x0, f.y_vdd, rl.x1, rl.y1) } else { Rect::new(rl.x0, rl.y0, rl.x1, f.y_vss) };
-            c.rect(Layer::Li, strap);
+            c.rect(layers::LI, strap);
             // enable gate: li down (P) or up (N) to its control track, mcon onto the track
             let (ex, ey) = at(p.en_pad);
             // the UP pump is the P stack of an even slice and the N stack of an odd one
@@ -182,43 +197,43 @@ impl Slice {
                 (false, true) => f.y_up,
                 (false, false) => f.y_dn,
             };
-            c.rect(Layer::Li, Rect::new(ex - LI_PAD / 2, ey, ex + LI_PAD / 2, track));
-            draw::mcon(&mut c, ex, track);
+            c.rect(layers::LI, Rect::new(ex - LI_PAD / 2, ey, ex + LI_PAD / 2, track));
+            contacts::mcon(&mut c, ex, track);
             // drain: met1 to the node's own track
             let (dx, dy) = at(p.drain_pad);
-            c.rect(Layer::Met1, Rect::new(dx - MET1_PAD / 2, dy, dx + MET1_PAD / 2, own));
-            draw::via1(&mut c, dx, own);
+            c.rect(layers::MET1, Rect::new(dx - MET1_PAD / 2, dy, dx + MET1_PAD / 2, own));
+            contacts::via1(&mut c, dx, own);
             // switch gate: met1 to the neighbour's track (the other one)
             let (sx, sy) = at(p.sw_pad);
-            c.rect(Layer::Met1, Rect::new(sx - MET1_PAD / 2, sy, sx + MET1_PAD / 2, other));
-            draw::via1(&mut c, sx, other);
+            c.rect(layers::MET1, Rect::new(sx - MET1_PAD / 2, sy, sx + MET1_PAD / 2, other));
+            contacts::via1(&mut c, sx, other);
         }
         // node riser in met2 from the own track to the capacitor plate
         let xr = f.x_riser;
-        draw::via1(&mut c, xr, own);
+        contacts::via1(&mut c, xr, own);
         let via2_y = f.y_cap0 + cap::VIA2_Y;
-        c.rect(Layer::Met2, Rect::new(xr - MET2_PAD / 2, own, xr + MET2_PAD / 2, via2_y));
+        c.rect(layers::MET2, Rect::new(xr - MET2_PAD / 2, own, xr + MET2_PAD / 2, via2_y));
         if !self.faults.open_cap {
-            draw::via2(&mut c, xr, via2_y);
+            contacts::via2(&mut c, xr, via2_y);
         }
         // node capacitor; its top plate goes to VSS by two met4 straps down to via stacks on the VSS rail
         let cap_x = (f.pitch - self.cap.side) / 2;
         c.place(&self.cap.name(), Transform::shift(cap_x, f.y_cap0));
         for x in f.x_vss_stack {
-            draw::via1(&mut c, x, f.y_vss);
-            c.rect(Layer::Met2, Rect::new(x - MET2_PAD / 2, f.y_vss, x + MET2_PAD / 2, f.y_vss + 500));
-            draw::via2(&mut c, x, f.y_vss + 500);
-            draw::via3(&mut c, x, f.y_vss + 500);
+            contacts::via1(&mut c, x, f.y_vss);
+            c.rect(layers::MET2, Rect::new(x - MET2_PAD / 2, f.y_vss, x + MET2_PAD / 2, f.y_vss + 500));
+            contacts::via2(&mut c, x, f.y_vss + 500);
+            contacts::via3(&mut c, x, f.y_vss + 500);
             c.rect(
-                Layer::Met4,
+                layers::MET4,
                 Rect::new(x - MET4_STRAP / 2, f.y_vss + 500, x + MET4_STRAP / 2, f.y_cap0 + self.cap.side),
             );
         }
         c.outline = Some(Rect::new(0, f.bottom, f.pitch, f.top));
-        c
+        Ok(c)
     }
 
-    /// SPICE subcircuit: ports VDD VSS UP UPB DN DNB LEFT RIGHT NODE.
+    /// SPICE subcircuit on the ports of `io`.
     pub fn spice(&self) -> String {
         let (p, n) = (self.pstack.name(), self.nstack.name());
         let body = if self.odd {
@@ -229,8 +244,9 @@ impl Slice {
         // an opened capacitor is a layout fault only: the schematic keeps it on NODE, so LVS must see the difference
         let cap = format!("XC VSS NODE {}\n", self.cap.name());
         format!(
-            "* {name}: one CCP node ({kind} slice)\n.subckt {name} VDD VSS UP UPB DN DNB LEFT RIGHT NODE\n{body}{cap}.ends {name}\n",
+            "* {name}: one CCP node ({kind} slice)\n{header}{body}{cap}.ends {name}\n",
             name = self.name(),
+            header = netlist::subckt_line(&self.name(), &self.io()),
             kind = if self.odd { "odd" } else { "even" },
         )
     }

@@ -5,11 +5,11 @@
 //! Local frame: diffusion from (0, 0) to (ltot, w). The switch pad sits on the channel side (+y for P, -y for N),
 //! the enable pad on the outer side.
 
-use crate::cell::Cell;
-use crate::draw;
-use crate::geom::Rect;
-use crate::layers::Layer;
-use crate::rules::*;
+use crate::netlist;
+use layout::{Cell, Direction, Port, Rect, Use};
+use sky130::contacts;
+use sky130::layers;
+use sky130::rules::*;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum Polarity {
@@ -99,7 +99,7 @@ impl Stack {
         let (sw_y, en_y) = if self.channel_dir() > 0 { (self.w + off, -off) } else { (-off, self.w + off) };
         let rail_cx = DIFF_ENC_LICON + LICON / 2;
         let drain_cx = ltot - DIFF_ENC_LICON - LICON / 2;
-        let (lo, hi) = draw::diff_contact_ends(0, self.w);
+        let (lo, hi) = contacts::diff_contact_ends(0, self.w);
         let (rail_lo, rail_hi) = (lo - LICON / 2 - 80, hi + LICON / 2 + 80);
         StackPorts {
             rail_li: Rect::new(rail_cx - LI_PAD / 2, rail_lo, rail_cx + LI_PAD / 2, rail_hi),
@@ -110,20 +110,36 @@ impl Stack {
         }
     }
 
-    pub fn draw(&self) -> Cell {
-        let mut c = Cell::new(self.name());
+    /// Ports RAIL GSW GEN OUT B, in the subcircuit's order: the rail and the body are VDD (P) or VSS (N), the
+    /// switch's gate a neighbour node, the enable's a pump control.
+    pub fn io(&self) -> Vec<Port> {
+        let supply = match self.pol {
+            Polarity::N => Use::Ground,
+            Polarity::P => Use::Power,
+        };
+        vec![
+            Port::new("RAIL", Direction::Inout, supply),
+            Port::new("GSW", Direction::Input, Use::Analog),
+            Port::new("GEN", Direction::Input, Use::Signal),
+            Port::new("OUT", Direction::Output, Use::Analog),
+            Port::new("B", Direction::Inout, supply),
+        ]
+    }
+
+    pub fn draw(&self) -> Result<Cell, String> {
+        let mut c = Cell::with_ports(self.name(), self.io())?;
         let p = self.ports();
         let w = self.w;
-        c.rect(Layer::Diff, Rect::new(0, 0, p.ltot, w));
+        c.rect(layers::DIFF, Rect::new(0, 0, p.ltot, w));
         let implant = match self.pol {
-            Polarity::N => Layer::Nsdm,
-            Polarity::P => Layer::Psdm,
+            Polarity::N => layers::NSDM,
+            Polarity::P => layers::PSDM,
         };
         c.rect(implant, Rect::new(0, 0, p.ltot, w).grow(IMPLANT_ENC));
-        c.rect(Layer::Lvtn, Rect::new(0, 0, p.ltot, w).grow(LVTN_ENC_GATE));
+        c.rect(layers::LVTN, Rect::new(0, 0, p.ltot, w).grow(LVTN_ENC_GATE));
         if self.pol == Polarity::P {
             // Magic reads each cell on its own: a P diffusion needs its well in the same cell to be a pfet
-            c.rect(Layer::Nwell, Rect::new(0, 0, p.ltot, w).grow(NWELL_ENC_PDIFF));
+            c.rect(layers::NWELL, Rect::new(0, 0, p.ltot, w).grow(NWELL_ENC_PDIFF));
         }
         // gates: each poly runs from its endcap on one side to its contact on the other
         let cap_top = LICON / 2 + POLY_ENC_LICON;
@@ -140,30 +156,31 @@ impl Stack {
         } else {
             Rect::new(en0, -POLY_ENDCAP, en1, en_pad_y + cap_top)
         };
-        c.rect(Layer::Poly, sw_poly);
-        c.rect(Layer::Poly, en_poly);
-        draw::poly_contact(&mut c, p.sw_pad.0, p.sw_pad.1);
-        draw::mcon(&mut c, p.sw_pad.0, p.sw_pad.1);
-        draw::poly_contact(&mut c, p.en_pad.0, p.en_pad.1);
+        c.rect(layers::POLY, sw_poly);
+        c.rect(layers::POLY, en_poly);
+        contacts::poly_contact(&mut c, p.sw_pad.0, p.sw_pad.1);
+        contacts::mcon(&mut c, p.sw_pad.0, p.sw_pad.1);
+        contacts::poly_contact(&mut c, p.en_pad.0, p.en_pad.1);
         // source and drain contacts
-        draw::diff_contacts(&mut c, p.rail_li.x0 + LI_PAD / 2, 0, w);
-        draw::diff_contacts(&mut c, p.drain_pad.0, 0, w);
-        draw::mcon(&mut c, p.drain_pad.0, p.drain_pad.1);
+        contacts::diff_contacts(&mut c, p.rail_li.x0 + LI_PAD / 2, 0, w);
+        contacts::diff_contacts(&mut c, p.drain_pad.0, 0, w);
+        contacts::mcon(&mut c, p.drain_pad.0, p.drain_pad.1);
         c.outline = Some(Rect::new(0, 0, p.ltot, w));
-        c
+        Ok(c)
     }
 
-    /// SPICE subcircuit: ports RAIL GSW GEN OUT B.
+    /// SPICE subcircuit on the ports of `io`.
     pub fn spice(&self) -> String {
         let um = |v: i32| format!("{}", v as f64 / 1000.0);
         let d = self.sch_devices();
         format!(
             "* {name}: rail - switch (gate GSW) - enable (gate GEN) - OUT\n\
-             .subckt {name} RAIL GSW GEN OUT B\n\
+             {header}\
              XSW mid GSW RAIL B {m} w={wsw} l={lsw}\n\
              XEN OUT GEN mid B {m} w={wen} l={len}\n\
              .ends {name}\n",
             name = self.name(),
+            header = netlist::subckt_line(&self.name(), &self.io()),
             m = self.model(),
             wsw = um(d.sw.0),
             lsw = um(d.sw.1),
@@ -180,8 +197,8 @@ mod tests {
     fn stack_is_on_grid_and_pads_clear_the_diffusion() {
         for pol in [Polarity::N, Polarity::P] {
             let s = Stack { pol, w: 1800, l_sw: 350, l_en: 3000, sch: None };
-            let c = s.draw();
-            assert!(c.off_grid().is_empty(), "{:?}", c.off_grid());
+            let c = s.draw().unwrap();
+            assert!(c.off_grid(GRID).is_empty(), "{:?}", c.off_grid(GRID));
             let p = s.ports();
             assert!(p.sw_pad.1 > s.w || p.sw_pad.1 < 0);
         }
@@ -197,6 +214,6 @@ mod tests {
         assert!(e.spice().contains("XSW mid GSW RAIL B sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.35"));
         assert!(e.spice().contains("w=1.8 l=3.042"));
         assert_ne!(e.name(), s.name());
-        assert_eq!(e.draw().shapes, s.draw().shapes);
+        assert_eq!(e.draw().unwrap().shapes, s.draw().unwrap().shapes);
     }
 }

@@ -1,0 +1,46 @@
+//! The sky130 layout rules the kit's drawers draw to (nm). Names follow the kit's periphery rule names, as Magic's
+//! `drc(full)` deck reports them; each value is the rule's minimum plus the margin we chose, never less.
+
+pub const LICON: i32 = 170; // licon.1 size
+pub const LICON_SP: i32 = 170; // licon.2
+pub const DIFF_ENC_LICON: i32 = 60; // licon.5a/5c (0.04, 0.06 on one pair of sides): 0.06 all round
+pub const LICON_GATE_SP: i32 = 70; // licon.11 (0.055)
+pub const POLY_ENC_LICON: i32 = 80; // licon.8a (0.08 on two opposite sides; 0.05 others)
+pub const POLYCONT_NDIFF_SP: i32 = 250; // licon.14 (0.19 from n-diffusion)
+pub const POLYCONT_PDIFF_SP: i32 = 265; // licon.9/psdm (0.235 from p-diffusion)
+pub const NPC_ENC_LICON: i32 = 100; // licon.15
+pub const LI_PAD: i32 = 330; // li.5: licon + 0.08 on every side
+pub const MCON: i32 = 170; // ct.1
+pub const MET1_PAD: i32 = 320; // m1.4/m1.5 and via.5a: 0.085 round a via, area >= 0.083 um2
+pub const VIA1: i32 = 150; // via.1a
+pub const MET2_PAD: i32 = 370; // m2.4 (via1) and via2.4a (0.085 round via2)
+pub const VIA2: i32 = 200; // via2.1a
+pub const MET3_PAD: i32 = 500; // via2.4 / via3.4a, and met3.6 (area >= 0.24 um2)
+pub const VIA3: i32 = 200; // via3.1
+pub const POLY_ENDCAP: i32 = 130; // poly.8
+pub const POLY_SP: i32 = 250; // poly.2 (0.21)
+pub const SD_LEN: i32 = 300; // source/drain length with a contact: 0.06 + licon + 0.07
+pub const IMPLANT_ENC: i32 = 125; // nsd/psd enclosure of diff and tap
+pub const LVTN_ENC_GATE: i32 = 180; // lvtn.4b
+pub const NWELL_ENC_PDIFF: i32 = 180; // diff/tap.8
+pub const NWELL_ENC_NTAP: i32 = 180; // diff/tap.10
+pub const TAP_W: i32 = 410; // tap strip: licon + 0.12 each side (licon.7)
+pub const RAIL_W: i32 = 480; // met1 supply rails
+pub const TRACK_W: i32 = 320; // met1/met2 signal tracks, as wide as a via pad
+pub const CAPM_MET3_ENC: i32 = 140; // capm.3
+pub const CAPM_OTHER_MET3_SP: i32 = 1340; // capm.11: capm to unrelated metal3
+pub const CAPM_VIA2_SP: i32 = 100; // capm.8
+pub const CAPM_VIA3_MARGIN: i32 = 1000; // capm.4 (0.14): vias well inside the top plate
+pub const CAPM_VIA3_PITCH: i32 = 2000;
+pub const MET4_STRAP: i32 = 400; // via3 + 0.1 each side (m4.3 asks 0.065)
+pub const CAPM_SP: i32 = 840; // capm.2a
+pub const MIN_W_NM: i32 = 420; // device W >= 0.42 um (KIT-NOTES: W/nf >= 0.42)
+pub const MIN_L_LVT_NM: i32 = 350; // pfet_01v8_lvt needs L >= 0.35 um
+
+/// Manufacturing grid (nm): KLayout flags anything off it, Magic silently snaps it.
+pub const GRID: i32 = 5;
+
+/// A length in micrometres on the nearest point of the grid, in nm.
+pub fn um_to_nm(um: f64) -> i32 {
+    layout::snap_um(um, GRID)
+}

@@ -25,9 +25,14 @@ make test     # the tests: cargo tests, the flow above, N=16 sign-off, knob rebu
               # prints the unmet list and ends with `N passed, N failed` (this is what CI runs)
 ```
 
-Knobs: `make N=16 TRIM=0.6 CAP=8 VDD=1.2 B=build/n16`; a knob changed in an existing build folder rebuilds what
-depends on it, every measurement file records the design point, and `speccheck` refuses to judge files of two
-design points together. Single steps: `make gds drc lvs pex sim check figures faults loop loop-docs mutants`.
+Knobs: `make N=16 TRIM=0.6 CAP=8 B=build/n16` (and `FAULT=file`); a knob changed in an existing build folder
+rebuilds what depends on it. The conditions (PVT points, model set, RC pairs) live in `spec/spec.toml` alone: the
+Makefile includes what `speccheck --make-vars` writes from it and expands one bench-rule template over the PVT
+points each bench's rows name. Every run is named and headed by its whole identity, block, bench, PVT point
+(named by its values), view and design point: `build/measure/ccp_array__cp_gain__ss_85C_1.2V__post__n4_t0.5_c10.txt`
+(docs/INTERFACES.md); `speccheck` refuses a file whose content disagrees with its name, a run at a point the
+table does not name, and files of two design points together.
+Single steps: `make gds drc lvs pex signoff sim check figures faults loop loop-docs mutants`.
 The loop model on its own: `target/release/ccploop --n N --kv-node HZ_PER_V --icp A --c-node F --r-node OHM
 --c2-node F --m M --fref HZ` (series R at each node; `--zero shared|prop`, `--r-out`, `--icp-var`, `--freq-table`
 for the other zeros, the pump's output resistance, the hand-off spread and a measured frequency-against-code
@@ -54,11 +59,13 @@ before layout, 219-226 fF after; the transient's current (node capacitance x slo
 
 | folder | step |
 |---|---|
-| `spec/spec.toml` | the specification table as data: the brief's 6 binding and 3 stretch rows, our block rows with reasons, the run conditions |
-| `crates/ccp` | the array compiler `ccpc`: `cells/` (one cell a file: `stack.rs`, `cap.rs`, `slice.rs`), `tiler.rs`, `netlist.rs`, `gdsout.rs` (gds21), `lef.rs` (lef21), `faults.rs`, `kit.rs` |
+| `spec/spec.toml` | the specification table as data: the brief's 6 binding and 3 stretch rows, our block rows with reasons (each names its bench, block, PVT points and views), and the conditions: the named PVT points and the long form's axes |
+| `libs/layout` | the layout kernel, knowing no kit: geometry, all 8 orientations, cells whose ports are declared once with direction and use, instances of cells drawn elsewhere (sc_hd by reference), GDS (gds21) and LEF (lef21) writers |
+| `pdks/sky130` | the kit's values: layers, design rules, contacts and vias, sc_hd references, the kit check (`nokit`) |
+| `crates/ccp` | the compiler `ccpc` (the designs): `cells/` (one cell a file: `stack.rs`, `cap.rs`, `slice.rs`), `tiler.rs`, `netlist.rs`, `faults.rs` |
 | `crates/loopmodel` | hand analysis, `ccploop`: `linear.rs` (L(s) from the active node), `net.rs` (each way of making the zero), `closed.rs` (second-order closed forms), `handoff.rs` (node step, hand-off spread, the VCO bench's table), `timesim.rs` (behavioural loop), `stepresp.rs` (the cross-check), `thesis.rs`, `plot.rs` (plotters, SVG), `process.rs` (the kit's MiM and xhrpoly values), `design.rs` (the design point) |
-| `crates/spec` | `speccheck`: figures from the measurements, the table, the unmet list, the gate cases |
-| `bench/cp_gain` | the charge-pump gain bench (thesis Figure 4.9 procedure), one ngspice deck with its `.control` script |
+| `crates/spec` | `speccheck`: the run point (`run.rs`), the benches as plug-ins (`benches/`, one file a bench: its block, figures, figures table and passing gate-case file), the table, the unmet list, the gate cases, the Makefile's conditions (`makevars.rs`) |
+| `bench/` | one folder a bench, one ngspice deck with its `.control` script each (`cp_gain`: the charge-pump gain, thesis Figure 4.9 procedure); `run_bench.sh` runs one at one run point |
 | `signoff/` | Magic DRC (`drc(full)`), KLayout DRC (feol, beol, offgrid), Magic extraction (flat; devices for LVS, R and C for PEX), netgen LVS |
 | `tests/` | `run.sh` (README's test command), `faults.sh` (layout faults), `mutants.sh` (planted changes in the loop model); `cases/` holds the inputs the kit writes (fault files, gate cases, a frequency-table example) |
 | `docs/loop/` | the thesis comparison as `ccploop compare` writes it (table and SVG plots), checked against the tool |

@@ -19,40 +19,55 @@ gate = UP/UPB/DN/DNB) - CTRLk:
 
 ## Bench harness (written by `ccpc`, file `<build>/ccp_array_n{N}.harness.spice`)
 ```
-* design point: N=4 trim=0.5 um cap=10 um VDD=1.2 V fault=none
+* bench harness for ccp_array_n4, written by ccpc
+* design point: N=4 trim=0.5 um cap=10 um fault=none
 .csparam ccp_n=4
 .csparam ccp_cnode=<farad>        $ nominal MiM capacitance of one node
-.csparam ccp_vdd=1.2              $ ccpc --vdd: 0.8 to 1.95 V (what the 1.8 V lvt devices take), else refused
-.csparam ccp_trim=0.5             $ the design point, echoed by the benches (below)
-.csparam ccp_cap=10
-.param ccp_vdd=1.2
-.control
-set ccp_fault = "none"            $ the fault file as given to ccpc --fault, or none
-.endc
 XT VDD 0 UPT UPBT DNT DNBT T0 T1 T2 T3 ccp_array_n4       $ transient instance (free nodes)
 XD VDD 0 UPD UPBD DND DNBD D0 D1 D2 D3 ccp_array_n4       $ DC instance, every node forced
 VD0 D0 0 0
 ... VD{N-1}
-.ic v(T0)=0 v(T1)=1.2 v(T2)=0 v(T3)=1.2                  $ logical all-zero
+.ic v(T0)=0 v(T1)={run_vdd} v(T2)=0 v(T3)={run_vdd}      $ logical all-zero at the run's supply
 ```
+The supply is the run's, never the design's: `run_vdd` comes from the runner's `setup.spice`.
 
 ## Design point and rebuilds
-The Makefile's knobs N, TRIM, CAP, VDD and FAULT make the design point. It writes them (at parse time, only when
-they change) into `<build>/geometry.txt` (N TRIM CAP FAULT: layout, netlist, sign-off, extraction follow it) and
-`<build>/design.txt` (the same and VDD: harness and benches follow it), so a knob changed in an existing build
-folder rebuilds what depends on it. ccpc leaves a file whose bytes are already there untouched.
+The Makefile's knobs N, TRIM, CAP and FAULT make the design point. It writes them (at parse time, only when they
+change) into `<build>/design.txt` as `design_n`, `design_trim_um`, `design_cap_um`, `design_fault` lines, so a
+knob changed in an existing build folder rebuilds what depends on it. ccpc leaves a file whose bytes are already
+there untouched. Its tag `n<N>_t<TRIM>_c<CAP>` (and `_f<fault file stem>`) names every run.
 
-## Measurements: `key value` lines, one file per run
+## Conditions: PVT points, in spec/spec.toml only
+`[conditions]` names the PVT points (`pvt = [{ process, temp, vdd, rc }, ...]`, each named by its values
+`<process>_<temp>C_<vdd>V`, e.g. `ff_-40C_1.2V`) and the long form's axes (`long = { process, temp, vdd }`, every
+combination). `speccheck --make-vars` writes from the table, into `<build>/conditions.mk`, the built benches
+(`BENCHES`), each one's block, PVT points and views (the union of what its rows name), the blocks with sign-off
+rows, the model set and the RC corner paired with each point; the Makefile includes it and expands one template
+a bench, point and view, and one a signed-off block.
+
+## Runs: `bench/run_bench.sh BENCH BLOCK PVT VIEW DUT HARNESS DESIGN RUNDIR OUTFILE`
+It reads the process corner, temperature and supply back from the PVT point's name and writes `RUNDIR/setup.spice`:
+the one `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <process>`, `.temp`, `.param run_vdd` and
+`.csparam run_vdd`, the DUT and harness includes, and `bench_models` and `run_form` (`short`, or `long` with
+`RUN_FORM=long`) for the `.control` script. OUTFILE must be named after its run (below); the runner heads it with
+the run point and the design point and then the deck's `RESULT` lines.
+
+## Measurements: `key value` lines, one file a run, named by the run
 Benches print `RESULT <key> <value>` on stdout; the runner collects them into
-`build/measure/<bench>_<corner>_<view>.txt` (view = pre | post; fault runs use their own build folder).
-Every measurement file, of every bench and signoff.txt, records the design point it was made at:
-`design_n`, `design_trim_um`, `design_cap_um`, `design_vdd_V`, `design_fault` (the fault file, or `none`; text).
-`speccheck` refuses (exit 2, one line naming both files and both values) a measurement set whose files differ in
-any of them, and a file that records none; its report and `--figures` name the design point.
-Each figure in crates/spec/src/figures.rs names the bench that writes it (`cp_gain`, `signoff`, `pll`, ...);
-`BUILT` lists the benches that exist. A gating row of a built bench with data missing or partial (a corner/view
-file absent, a cell short of `design_n`, one key of several) is FAIL with a note naming what is missing; a row of
-a bench not written yet stands in the unmet list (UNMET) until it is.
+`build/measure/<block>__<bench>__<pvt>__<view>__<design>.txt`, e.g.
+`ccp_array__cp_gain__ss_85C_1.2V__post__n4_t0.5_c10.txt` (view = pre | post; fault runs use their own build
+folder), and a block's sign-off into `build/measure/<block>__signoff__<design>.txt`. Every file opens with its run
+point, `run_block`, `run_bench`, `run_pvt`, `run_view` (benches only) and `run_design`, and the design point,
+`design_n`, `design_trim_um`, `design_cap_um`, `design_fault` (the fault file, or `none`; text).
+`speccheck` refuses (exit 2, one line naming the file, the value and the fix): a file whose content disagrees with
+its name; a bench file whose `vdd_V`, `temp_C` or `models` is not its point's, or whose point is neither a named
+point nor one of the long form's; a set whose files differ in their design point, and a file that records none.
+Its report and `--figures` name the design point.
+Each spec row names its bench and block; each bench is a plug-in in crates/spec/src/benches (one file a bench:
+its block, whether it exists yet, its figures, its figures table, a passing file for the gate cases), registered
+by one line in `BENCHES`. A gating row of a built bench with data missing or partial (a point/view file absent,
+a cell short of `design_n`, one key of several) is FAIL with a note naming what is missing; a row of a bench not
+written yet stands in the unmet list (UNMET) until it is.
 cp_gain keys (currents in uA, logical sense, positive when the pump works the right way round):
 - `cnode_fF`, `vdd_V`, `temp_C`, `models` (model set, e.g. combined/sky130.lib.spice:tt)
 - `dc_iup_uA_<k>`, `dc_idn_uA_<k>`: DC bench, node k held at VDD/2, neighbours at their code values
@@ -63,8 +78,9 @@ cp_gain keys (currents in uA, logical sense, positive when the pump works the ri
 - `ieff_up_mean_uA`, `ieff_up_min_uA`, `ieff_up_max_uA` (same for dn): effective current sum_k C_k s_k dv_k/dt over
   the interior window, node 1's crossing to node N-2's (thesis Figure 4.9 procedure, end effects left out)
 PLL figures (no bench yet): `pll_lock_lo_MHz`, `pll_lock_hi_MHz`, `pll_spe_pct`, `pll_pm_deg`, `pll_jitter_c2c_ps`,
-`pll_power_uW`, `pll_area_mm2` (signoff.txt), stretch `pll_spur_dBc`, `pll_supply_step_ps`, `pll_lock_time_us`.
-Sign-off writes `build/measure/signoff.txt`: the design point (from `design.txt`), `drc_magic_errors`,
+`pll_power_uW`, `pll_area_mm2` (the PLL's sign-off), stretch `pll_spur_dBc`, `pll_supply_step_ps`, `pll_lock_time_us`.
+Sign-off writes `build/measure/<block>__signoff__<design>.txt`: the run point, the design point (from
+`design.txt`), `drc_magic_errors`,
 `drc_klayout_errors`, `lvs_match` (1/0), `lvs_property_errors` (netgen's property mismatches, one per device
 property outside its tolerance), `lvs_pin_errors` (rows of netgen's top-cell pin table that do not pair).
 `make lvs` fails on lvs_match != 1 or any property or pin error.

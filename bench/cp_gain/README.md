@@ -7,20 +7,19 @@ thesis discusses at lines 2690-2710 of the same file.
 
 ## How
 
-`bench/run_bench.sh cp_gain CORNER TEMP DUT HARNESS RUNDIR OUTFILE` writes `RUNDIR/setup.spice` and copies
-`cp_gain.spice` into RUNDIR. It then runs `ngspice -b` there and collects the `RESULT` lines into OUTFILE as
-`key value` lines.
+`bench/run_bench.sh cp_gain ccp_array PVT VIEW DUT HARNESS DESIGN RUNDIR OUTFILE` (the Makefile's bench template
+calls it for every PVT point and view the cp_gain rows of spec/spec.toml name) writes `RUNDIR/setup.spice` and
+copies `cp_gain.spice` into RUNDIR. It then runs `ngspice -b` there and collects the `RESULT` lines into OUTFILE
+as `key value` lines, after the run point and the design point (docs/INTERFACES.md).
 
 `setup.spice` holds the following:
-- the one `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER`;
-- `.temp`;
+- the one `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <process>`;
+- `.temp`, and the supply as `run_vdd` (`.param` and `.csparam`), all read from the PVT point's name;
 - the DUT and harness includes;
-- a small `.control` block that sets `bench_models` (the model-set name that the deck prints).
+- a small `.control` block that sets `bench_models` (the model-set name that the deck prints) and `run_form`.
 
-Each run loads the models once, in one ngspice process, with `num_threads=1`. The deck takes N, C_nom and VDD
-from the harness's `ccp_n`, `ccp_cnode` and `ccp_vdd`, and echoes the design point the harness records
-(`ccp_n`, `ccp_trim`, `ccp_cap`, `ccp_vdd`, the `ccp_fault` string) as `design_n`, `design_trim_um`,
-`design_cap_um`, `design_vdd_V`, `design_fault`, so the checker can tell runs of different arrays apart. The logical level is l_k = v_k for even k and
+Each run loads the models once, in one ngspice process, with `num_threads=1`. The deck takes N and C_nom from the
+harness's `ccp_n` and `ccp_cnode`, VDD from the run's `run_vdd`. The logical level is l_k = v_k for even k and
 VDD - v_k for odd k, with sign s_k = +1 for even k and -1 for odd k (docs/INTERFACES.md).
 
 1. **DC, on instance XD.** For each k:
