@@ -15,6 +15,12 @@
 //! - `narrow_diff = k`:    slice k's P-stack diffusion at 90 % of its width, in the layout only (both devices of
 //!   the stack sit on that one diffusion);
 //! - `mim_grow = k`:       slice k's MiM capm drawn 0.5 um taller (10 x 10.5 um), in the layout only.
+//!
+//! VCO faults (`vco_n{N}`; the array ignores them):
+//! - `vco_node_open = k`:  node k's tuning device drains into a net of its own instead of its summing node, in
+//!   schematic and layout alike: its step vanishes, LVS still passes (the benches must see the missing step);
+//! - `vco_ctrl_open = k`:  node k's CTRL pin left on met2 of its own beside the gate track (no stub), in the layout
+//!   only: the pin reaches no gate, LVS must fail.
 
 /// How much longer `sch_l_skew` makes the enable device: past netgen's 1 % tolerance, by little.
 pub const L_SKEW: f64 = 1.014;
@@ -34,10 +40,12 @@ pub struct Faults {
     pub sch_l_skew: Option<usize>,
     pub narrow_diff: Option<usize>,
     pub mim_grow: Option<usize>,
+    pub vco_node_open: Option<usize>,
+    pub vco_ctrl_open: Option<usize>,
 }
 
-const NAMES: &str =
-    "pullup_quarter, short_nodes, open_cap, spacing_cut, swap_updn, sch_w_double, sch_l_skew, narrow_diff or mim_grow";
+const NAMES: &str = "pullup_quarter, short_nodes, open_cap, spacing_cut, swap_updn, sch_w_double, sch_l_skew, \
+                     narrow_diff, mim_grow, vco_node_open or vco_ctrl_open";
 
 impl Faults {
     /// Read a fault file: `key = value` lines, `#` comments.
@@ -67,6 +75,8 @@ impl Faults {
                 "sch_l_skew" => f.sch_l_skew = Some(idx(n)?),
                 "narrow_diff" => f.narrow_diff = Some(idx(n)?),
                 "mim_grow" => f.mim_grow = Some(idx(n)?),
+                "vco_node_open" => f.vco_node_open = Some(idx(n)?),
+                "vco_ctrl_open" => f.vco_ctrl_open = Some(idx(n)?),
                 "spacing_cut" | "swap_updn" => {
                     let b = v.parse().map_err(|_| format!("{file}:{}: {k} = {v} must be true or false", i + 1))?;
                     if k == "spacing_cut" { f.spacing_cut = b } else { f.swap_updn = b }
@@ -99,5 +109,8 @@ mod tests {
         assert_eq!((g.sch_w_double, g.sch_l_skew, g.narrow_diff, g.mim_grow), (Some(1), Some(2), Some(3), Some(0)));
         assert!(Faults::parse("mim_grow = 4", "x", 4).unwrap_err().contains("0 to 3"));
         assert!(Faults::parse("narrow_diff = 1\npullup_quarter = 1", "x", 4).unwrap_err().contains("slice 1"));
+        let v = Faults::parse("vco_node_open = 3\nvco_ctrl_open = 5", "x", 8).unwrap();
+        assert_eq!((v.vco_node_open, v.vco_ctrl_open), (Some(3), Some(5)));
+        assert!(Faults::parse("vco_ctrl_open = 8", "x", 8).unwrap_err().contains("0 to 7"));
     }
 }

@@ -59,3 +59,25 @@ pub fn harness(p: &ArrayParams, cnode_f: f64, fault: &str) -> String {
     s += &format!(".ic {}\n", ic.join(" "));
     s
 }
+
+/// The VCO's harness (the bench deck instantiates the VCO itself): its node count for the deck and the design
+/// point it was compiled at, as a comment.
+pub fn vco_harness(d: &crate::cells::vco::VcoDesign, fault: &str) -> String {
+    let name = &d.top().layout.name;
+    let s = &d.sizes;
+    format!(
+        "* bench harness for {name}, written by ccpc\n\
+         * design point: N={n} node_m={m} (node pair m = {nm} x 8 / N) base_m={bm} stages={st} \
+         node W/L={w}/{l} um fault={fault}\n\
+         * ports: VDD VSS CTRL0..CTRL{last} BAND0 BAND1 OUT\n\
+         .csparam vco_n={n}\n",
+        n = d.n,
+        m = d.node_m,
+        nm = s.node_m,
+        bm = s.base_m,
+        st = s.stages,
+        w = s.nu_w as f64 / 1000.0,
+        l = s.nt_l as f64 / 1000.0,
+        last = d.n - 1,
+    )
+}

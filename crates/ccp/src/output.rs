@@ -4,6 +4,7 @@
 //! alone: its time stamp stays, so a change of the fault file alone in the harness does not re-run the sign-off.
 
 use crate::Design;
+use crate::cells::vco::VcoDesign;
 use crate::netlist;
 use layout::{Cell, gds, lef};
 use std::fs;
@@ -36,20 +37,43 @@ pub fn files(d: &Design, fault: &str) -> Result<Vec<(PathBuf, Vec<u8>)>, String>
 
 /// Writes the design into `dir`; returns how many files it has and the ones it (re)wrote.
 pub fn write(d: &Design, fault: &str, dir: &Path) -> Result<(usize, Vec<PathBuf>), String> {
-    let files = files(d, fault)?;
+    write_files(&files(d, fault)?, dir)
+}
+
+/// The files of a compiled VCO: the same views as the array's (whole netlist, GDS and LEF of the top, the
+/// harness, one SPICE and one GDS file a cell under cells/).
+pub fn vco_files(d: &VcoDesign, fault: &str) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
+    let top = d.top();
+    let name = &top.layout.name;
+    let mut out: Vec<(PathBuf, Vec<u8>)> = Vec::new();
+    out.push((format!("{name}.spice").into(), d.netlist().into_bytes()));
+    let all: Vec<&Cell> = d.cells.iter().map(|c| &c.layout).collect();
+    out.push((format!("{name}.gds").into(), gds_bytes(name, &all)?));
+    out.push((format!("{name}.lef").into(), lef::write(&top.layout, &sky130::layers::ROUTING)?.into_bytes()));
+    out.push((format!("{name}.harness.spice").into(), netlist::vco_harness(d, fault).into_bytes()));
+    for c in &d.cells {
+        let n = &c.layout.name;
+        out.push((Path::new("cells").join(format!("{n}.spice")), c.spice.clone().into_bytes()));
+        out.push((Path::new("cells").join(format!("{n}.gds")), gds_bytes(n, &[&c.layout])?));
+    }
+    Ok(out)
+}
+
+/// Writes files into `dir` through a scratch folder; returns how many there are and the ones it (re)wrote.
+pub fn write_files(files: &[(PathBuf, Vec<u8>)], dir: &Path) -> Result<(usize, Vec<PathBuf>), String> {
     let scratch = dir.join(format!(".ccpc-{}", std::process::id()));
     let fail = |what: &str, p: &Path, e: std::io::Error| {
         let _ = fs::remove_dir_all(&scratch);
         format!("cannot {what} {}: {e} (check the folder's permissions and free space)", p.display())
     };
     fs::create_dir_all(scratch.join("cells")).map_err(|e| fail("create", &scratch, e))?;
-    for (rel, bytes) in &files {
+    for (rel, bytes) in files {
         let p = scratch.join(rel);
         fs::write(&p, bytes).map_err(|e| fail("write", &p, e))?;
     }
     fs::create_dir_all(dir.join("cells")).map_err(|e| fail("create", dir, e))?;
     let mut written = Vec::new();
-    for (rel, bytes) in &files {
+    for (rel, bytes) in files {
         let to = dir.join(rel);
         if fs::read(&to).is_ok_and(|old| old == *bytes) {
             continue;

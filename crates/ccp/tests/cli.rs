@@ -111,6 +111,8 @@ fn the_fault_files_of_the_kit_compile() {
         "sch_l_skew",
         "narrow_diff",
         "mim_grow",
+        "vco_node_open",
+        "vco_ctrl_open",
     ] {
         let out = scratch(&format!("fault_{f}"));
         let path = cases().join("faults").join(format!("{f}.fault"));

@@ -1,5 +1,6 @@
 //! ccpc: compile a cascaded charge-pump array.
 //! usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--fault FILE] [--out DIR]
+//!        (also writes the VCO, vco_n{N}, for N = 4, 8 and 16; other N: the array alone, and a note why)
 //!        ccpc kit          (checks $PDK_ROOT / $PDK; prints `nokit: ...` and exits 3 for anything but sky130A)
 
 use ccp::faults::Faults;
@@ -72,6 +73,29 @@ fn run() -> Result<(), (u8, String)> {
         d.frame.pitch as f64 / 1000.0,
         (p.n as i32 * d.frame.pitch) as f64 / 1000.0,
         (d.frame.top - d.frame.bottom) as f64 / 1000.0,
+        total,
+        out.display(),
+        written.len()
+    );
+    // the VCO beside the array, for the node counts it is drawn for
+    let sizes = ccp::cells::vco::VcoSizes::default();
+    if sizes.node_m_at(p.n).is_err() {
+        let e = sizes.node_m_at(p.n).unwrap_err();
+        eprintln!("ccpc: note: the VCO is not written: {e}");
+        return Ok(());
+    }
+    let v = ccp::cells::vco::compile(p.n, &sizes, &faults).map_err(|e| (2, e))?;
+    let files = ccp::output::vco_files(&v, fault).map_err(|e| (1, e))?;
+    let (total, written) = ccp::output::write_files(&files, &out).map_err(|e| (1, e))?;
+    println!(
+        "ccpc: {} (N={}, node pair m {}, {:.2} x {:.2} um, {:.0} um2): {} files in {} ({} rewritten, the rest \
+         already current)",
+        v.top().layout.name,
+        p.n,
+        v.node_m,
+        v.outline.width() as f64 / 1000.0,
+        v.outline.height() as f64 / 1000.0,
+        v.area_um2(),
         total,
         out.display(),
         written.len()

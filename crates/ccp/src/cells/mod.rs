@@ -1,4 +1,6 @@
 //! The array's leaf and slice cells, one cell a file.
 pub mod cap;
+pub mod mos;
 pub mod slice;
 pub mod stack;
+pub mod vco;

@@ -1,0 +1,193 @@
+//! The VCO (`vco_n{N}`) as the compiler draws it, without EDA tools: it compiles on the grid for N = 4, 8 and 16,
+//! its ports come in the schematic's order with their LEF directions and uses, the CTRL pins sit on the top edge
+//! in node order, the views are byte-reproducible, its flattened netlist holds the colleague's devices
+//! (/work/scratch/vco/vco_n8.spice: 55 instances, 262 unit devices at N = 8), other N are refused, and the two
+//! planted faults change the view they are meant to change. Sign-off (DRC, LVS, PEX) is run by hand with
+//! signoff/*.sh: Magic and KLayout are too slow for `cargo test`.
+
+use ccp::cells::vco::{self, VcoSizes};
+use ccp::faults::Faults;
+use ccp::output;
+use sky130::GRID;
+use std::collections::{BTreeMap, HashMap};
+use std::process::Command;
+
+fn compile(n: usize, f: &Faults) -> vco::VcoDesign {
+    vco::compile(n, &VcoSizes::default(), f).unwrap_or_else(|e| panic!("vco_n{n}: {e}"))
+}
+
+/// Every leaf device of `top`, flattened: (model, w, l) -> count of unit devices (m counted out).
+fn flat_devices(spice: &str, top: &str) -> BTreeMap<(String, String, String), usize> {
+    let mut subckts: HashMap<String, Vec<String>> = HashMap::new();
+    let mut cur: Option<String> = None;
+    for line in spice.lines() {
+        let w: Vec<&str> = line.split_whitespace().collect();
+        match w.first() {
+            Some(&".subckt") => cur = Some(w[1].to_string()),
+            Some(&".ends") => cur = None,
+            Some(x) if x.starts_with('X') => {
+                if let Some(c) = &cur {
+                    subckts.entry(c.clone()).or_default().push(line.to_string());
+                }
+            }
+            _ => {}
+        }
+    }
+    fn walk(name: &str, s: &HashMap<String, Vec<String>>, out: &mut BTreeMap<(String, String, String), usize>) {
+        for line in s.get(name).unwrap_or_else(|| panic!("no subcircuit {name}")) {
+            let w: Vec<&str> = line.split_whitespace().collect();
+            if let Some(i) = w.iter().position(|t| t.starts_with("sky130_fd_pr__")) {
+                let get = |k: &str| w[i + 1..].iter().find_map(|t| t.strip_prefix(k)).unwrap_or("1").to_string();
+                let (wv, lv, m) = (get("w="), get("l="), get("m=").parse::<usize>().unwrap());
+                let norm = |v: String| format!("{:.3}", v.parse::<f64>().unwrap());
+                *out.entry((w[i].to_string(), norm(wv), norm(lv))).or_default() += m;
+            } else {
+                walk(w[w.len() - 1], s, out);
+            }
+        }
+    }
+    let mut out = BTreeMap::new();
+    walk(top, &subckts, &mut out);
+    out
+}
+
+#[test]
+fn compiles_on_grid_with_ports_in_order_and_ctrl_pins_on_the_top_edge() {
+    for n in vco::NODES {
+        let d = compile(n, &Faults::default());
+        let top = &d.top().layout;
+        assert_eq!(top.name, format!("vco_n{n}"));
+        for c in &d.cells {
+            assert!(
+                c.layout.off_grid(GRID).is_empty(),
+                "{} off the grid: {:?}",
+                c.layout.name,
+                c.layout.off_grid(GRID)
+            );
+        }
+        let mut want = vec!["VDD".to_string(), "VSS".to_string()];
+        want.extend((0..n).map(|k| format!("CTRL{k}")));
+        want.extend(["BAND0", "BAND1", "OUT"].map(String::from));
+        assert_eq!(top.port_names().collect::<Vec<_>>(), want);
+        assert!(d.top().spice.contains(&format!(".subckt vco_n{n} {}\n", want.join(" "))));
+        let o = top.outline.unwrap();
+        let pin = |p: &str| top.pins().iter().find(|q| q.port == p).unwrap_or_else(|| panic!("no pin {p}")).rect;
+        let xs: Vec<i32> = (0..n).map(|k| pin(&format!("CTRL{k}")).x0).collect();
+        for k in 0..n {
+            let r = pin(&format!("CTRL{k}"));
+            assert_eq!(r.y1, o.y1, "CTRL{k} is not on the top edge");
+        }
+        assert!(xs.windows(2).all(|w| w[0] < w[1]), "CTRL pins not in node order: {xs:?}");
+        assert_eq!(pin("VSS").x0, o.x0, "VSS on the left edge");
+        assert_eq!(pin("VDD").x1, o.x1, "VDD on the right edge");
+        for p in ["BAND0", "BAND1", "OUT"] {
+            assert_eq!(pin(p).y0, o.y0, "{p} on the bottom edge");
+        }
+        let lef = layout::lef::write(top, &sky130::layers::ROUTING).unwrap();
+        for (p, dir, use_) in [
+            ("CTRL0", "INPUT", "ANALOG"),
+            ("BAND1", "INPUT", "SIGNAL"),
+            ("OUT", "OUTPUT", "CLOCK"),
+            ("VDD", "INOUT", "POWER"),
+            ("VSS", "INOUT", "GROUND"),
+        ] {
+            let at = lef.find(&format!("PIN {p} ")).unwrap_or_else(|| panic!("LEF has no PIN {p}"));
+            let block = &lef[at..at + 120];
+            assert!(block.contains(&format!("DIRECTION {dir}")) && block.contains(&format!("USE {use_}")), "{block}");
+        }
+    }
+}
+
+#[test]
+fn the_flat_netlist_holds_the_schematics_devices() {
+    let d = compile(8, &Faults::default());
+    let got = flat_devices(&d.netlist(), "vco_n8");
+    let (n, p) = ("sky130_fd_pr__nfet_01v8_lvt".to_string(), "sky130_fd_pr__pfet_01v8_lvt".to_string());
+    let key = |m: &String, w: &str, l: &str| (m.clone(), w.to_string(), l.to_string());
+    // gen.py's DEFAULT at N = 8, unit devices by model, W and L (/work/scratch/vco/device_table.md)
+    let want: BTreeMap<_, usize> = [
+        (key(&n, "0.420", "20.000"), 8 * 2 * 2 + 2 * 15),
+        (key(&p, "0.840", "1.000"), 27 + 27 + 24 + 6),
+        (key(&n, "0.420", "1.000"), 2 + 4 + 2 + 5 * 7),
+        (key(&p, "0.420", "1.000"), 10 + 3 + 7 + 2 + 5 * 7),
+        (key(&p, "0.840", "0.350"), 2 + 5 + 1),
+        (key(&n, "0.420", "0.350"), 5 + 1),
+        (key(&p, "1.260", "0.350"), 1),
+        (key(&n, "0.630", "0.350"), 1),
+    ]
+    .into_iter()
+    .collect();
+    assert_eq!(got, want);
+    assert_eq!(got.values().sum::<usize>(), 262);
+    // N = 4 and 16: the node pairs' m scaled as 16 / N, the same unit count
+    for nn in [4, 16] {
+        let g = flat_devices(&compile(nn, &Faults::default()).netlist(), &format!("vco_n{nn}"));
+        assert_eq!(g, want, "N = {nn}");
+    }
+}
+
+#[test]
+fn views_are_byte_reproducible() {
+    let a = output::vco_files(&compile(8, &Faults::default()), "none").unwrap();
+    let b = output::vco_files(&compile(8, &Faults::default()), "none").unwrap();
+    assert_eq!(a.len(), b.len());
+    for ((pa, ba), (pb, bb)) in a.iter().zip(&b) {
+        assert_eq!(pa, pb);
+        assert!(ba == bb, "{} differs between two compiles", pa.display());
+    }
+    let names: Vec<String> = a.iter().map(|(p, _)| p.display().to_string()).collect();
+    for f in ["vco_n8.spice", "vco_n8.gds", "vco_n8.lef", "vco_n8.harness.spice", "cells/vco_stage.gds"] {
+        assert!(names.contains(&f.to_string()), "no {f}");
+    }
+    let h = String::from_utf8(a.iter().find(|(p, _)| p.ends_with("vco_n8.harness.spice")).unwrap().1.clone()).unwrap();
+    assert!(h.contains(".csparam vco_n=8\n") && h.contains("* design point: N=8 node_m=2"), "{h}");
+}
+
+#[test]
+fn other_node_counts_are_refused_naming_the_value_and_the_fix() {
+    for n in [3, 5, 12, 32] {
+        let e = vco::compile(n, &VcoSizes::default(), &Faults::default()).err().expect("refused");
+        assert!(e.contains(&format!("vco_n{n}: nodes N = {n} is not drawn")) && e.contains("give --nodes 4, 8 or 16"));
+    }
+    let e = vco::compile(8, &VcoSizes { stages: 4, ..Default::default() }, &Faults::default()).err().unwrap();
+    assert!(e.contains("stages = 4; a ring needs an odd count"), "{e}");
+    // ccpc still writes the array at such an N, and says why the VCO is not there
+    let out = std::path::Path::new(env!("CARGO_TARGET_TMPDIR")).join("vco_n5");
+    let _ = std::fs::remove_dir_all(&out);
+    let o = Command::new(env!("CARGO_BIN_EXE_ccpc")).args(["--nodes", "5", "--out", out.to_str().unwrap()]).output();
+    let o = o.expect("ccpc runs");
+    assert!(o.status.success());
+    assert!(String::from_utf8_lossy(&o.stderr).contains("the VCO is not written: vco_n5: nodes N = 5 is not drawn"));
+    assert!(out.join("ccp_array_n5.spice").is_file() && !out.join("vco_n5.spice").exists());
+}
+
+#[test]
+fn planted_faults_change_the_view_they_name() {
+    let base = compile(8, &Faults::default());
+    let devices = |d: &vco::VcoDesign| -> Vec<String> {
+        d.netlist()
+            .lines()
+            .filter(|l| l.starts_with("XM") || l.starts_with("XT") || l.starts_with("XD"))
+            .map(String::from)
+            .collect()
+    };
+    // node open: in the schematic (node 3's pair drains into open3) and in the layout (its drop left out)
+    let f = Faults { vco_node_open: Some(3), ..Default::default() };
+    let d = compile(8, &f);
+    assert!(d.netlist().contains("X3 open3 CTRL3 VDD VSS vco_pair_m2\n"));
+    assert!(base.netlist().contains("X3 PO CTRL3 VDD VSS vco_pair_m2\n"));
+    let shapes = |d: &vco::VcoDesign, name: &str| {
+        d.cells.iter().find(|c| c.layout.name.starts_with(name)).unwrap().layout.shapes.len()
+    };
+    assert!(shapes(&d, "vco_nodes_n8") < shapes(&base, "vco_nodes_n8"));
+    // CTRL open: the layout only (the netlist's devices and nets are the nominal ones)
+    let f = Faults { vco_ctrl_open: Some(2), ..Default::default() };
+    let d = compile(8, &f);
+    assert_eq!(devices(&d), devices(&base));
+    assert!(d.netlist().contains("X2 PA CTRL2 VDD VSS vco_pair_m2\n"));
+    let pin = |d: &vco::VcoDesign| d.top().layout.pins().iter().find(|p| p.port == "CTRL2").unwrap().rect;
+    assert_ne!(pin(&d), pin(&base));
+    // node index out of range
+    let f = Faults { vco_ctrl_open: Some(8), ..Default::default() };
+    assert!(vco::compile(8, &VcoSizes::default(), &f).err().unwrap().contains("give a node 0 to 7"));
+}
