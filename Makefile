@@ -1,9 +1,9 @@
 # OverLockCheck: the CCP array's flow, one target a step a designer takes.
-#   make            compile the default array (N=4), sign it off (DRC, LVS, PEX), simulate it pre and post layout
+#   make            compile the default blocks (N=8: the CCP array and the VCO), sign them off (DRC, LVS, PEX), simulate them pre and post layout
 #                   at every corner, check it against spec/spec.toml and print the figures
 #                   and print the loop's design point (hand analysis, crates/loopmodel: `ccploop design`)
 #   make test       cargo tests, the flow above, and the planted faults (each must fail); ends `N passed, N failed`
-# Steps: gds drc lvs pex signoff sim check figures faults loop loop-docs mutants.  Knobs: N TRIM CAP B (build folder)
+# Steps: gds drc lvs pex signoff sim sim-<bench> check figures faults loop loop-vco vco-long loop-docs mutants.  Knobs: N TRIM CAP B (build folder)
 # FAULT (a fault file); a knob changed in an existing build folder rebuilds what depends on it. The conditions
 # (PVT points, model set) come from spec/spec.toml alone.
 
@@ -12,14 +12,25 @@ SHELL := /bin/bash
 
 # ---- design knobs ----
 PDK ?= sky130A
-N ?= 4
+N ?= 8
 TRIM ?= 0.5
 CAP ?= 10
 B ?= build
 FAULT ?=
 
+# the flow's blocks take N = 4, 8 or 16 (the VCO splits its tuning current into 16 units); 8 is the loop's design point
+ifeq ($(filter $(N),4 8 16),)
+  $(error N=$(N): the flow builds the array and the VCO for N = 4, 8 or 16 (ccpc alone draws any array of 4 to 16))
+endif
+
 # ---- blocks: each a top cell the compiler draws, named by its values; sign-off and benches take them by kind ----
 TOP_ccp_array = ccp_array_n$(N)
+TOP_vco = vco_n$(N)
+# resistors the benches' post view shorts (signoff/pex_reduce.awk): under 1 kOhm, with the 30 fF or less on a VCO
+# node, RC is under 30 ps, below the benches' 40 ps time step; the array keeps every resistor (its benches are slow
+# enough either way)
+PEX_RMIN_ccp_array = 0
+PEX_RMIN_vco = 1000
 # every view a block has: netlist, extracted netlist, harness
 dut_pre = $(B)/$(TOP_$(1)).spice
 dut_post = $(B)/pex/$(TOP_$(1)).spice
@@ -53,8 +64,8 @@ endif
 $(B)/conditions.mk: spec/spec.toml $(SPECCHECK)
 	$(SPECCHECK) --spec spec/spec.toml --make-vars > $@.new && mv -f $@.new $@
 
-.PHONY: all kit tools gds drc lvs pex signoff sim check figures views faults loop loop-docs mutants test clean
-all: figures check loop
+.PHONY: all kit tools gds drc lvs pex signoff sim check figures views faults loop loop-vco vco-long loop-docs mutants test clean
+all: figures check loop loop-vco
 
 kit: $(CCPC)
 	$(CCPC) kit
@@ -71,7 +82,7 @@ $(CCPC) $(SPECCHECK) $(CCPLOOP) &: $(shell find crates libs pdks -name '*.rs' -n
 # ccpc writes every view but leaves a file whose bytes are already there untouched: the harness records the
 # fault file's name too, so a renamed fault re-runs the benches and not the sign-off.
 CCPC_RUN = $(CCPC) --nodes $(N) --trim $(TRIM) --cap $(CAP) --out $(B) $(if $(FAULT),--fault $(FAULT))
-BLOCKS = ccp_array
+BLOCKS = ccp_array vco
 gds: $(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).gds)
 $(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).gds $(B)/$(TOP_$(b)).spice $(B)/$(TOP_$(b)).harness.spice) &: $(CCPC) $(FAULT) $(B)/design.txt
 	$(CCPC) kit >/dev/null
@@ -94,13 +105,21 @@ $(B)/signoff/$(1)/lvs.txt: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).spice signoff/l
 $(MEAS)/$(1)__signoff__$(DP).txt: $(B)/design.txt $(B)/signoff/$(1)/drc_magic.txt $(B)/signoff/$(1)/drc_klayout.txt $(B)/signoff/$(1)/lvs.txt
 	@mkdir -p $$(@D)
 	{ printf 'run_block %s\nrun_bench signoff\nrun_design %s\n' $(1) $(DP); cat $$^; } > $$@
-# parasitic extraction, flat, R and C (Magic's nominal RC: the only RC corner it has)
-$(B)/pex/$(TOP_$(1)).spice: $(B)/$(TOP_$(1)).gds signoff/extract.sh signoff/magic_ext.tcl
-	signoff/extract.sh $$< $(TOP_$(1)) $(B)/run/$(1)__pex $$@ pex
+# parasitic extraction, flat, R and C (Magic's nominal RC: the only RC corner it has), whole in .rc.spice; the
+# benches' post view has every resistor under PEX_RMIN_<block> ohm shorted (signoff/pex_reduce.awk; 0: none)
+$(B)/pex/$(TOP_$(1)).rc.spice: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).spice signoff/extract.sh signoff/magic_ext.tcl
+	signoff/extract.sh $$< $(TOP_$(1)) $(B)/run/$(1)__pex $$@ pex $(B)/$(TOP_$(1)).spice
+$(B)/pex/$(TOP_$(1)).spice: $(B)/pex/$(TOP_$(1)).rc.spice signoff/pex_reduce.awk
+	awk -v RMIN=$(PEX_RMIN_$(1)) -f signoff/pex_reduce.awk $$< > $$@.new && mv -f $$@.new $$@
 endef
 $(foreach b,$(SIGNOFF_BLOCKS),$(eval $(call signoff_rules,$(b))))
 SIGNOFF_FILES := $(foreach b,$(SIGNOFF_BLOCKS),$(MEAS)/$(b)__signoff__$(DP).txt)
 signoff: $(SIGNOFF_FILES)
+# one block's sign-off alone: make signoff-vco
+$(foreach b,$(SIGNOFF_BLOCKS),$(eval signoff-$(b): $(MEAS)/$(b)__signoff__$(DP).txt))
+# a variable as the Makefile sees it (tests/faults.sh asks for DP, the design tag)
+print-%:
+	@echo '$($*)'
 
 drc: $(foreach b,$(SIGNOFF_BLOCKS),$(B)/signoff/$(b)/drc_magic.txt $(B)/signoff/$(b)/drc_klayout.txt)
 	@awk '$$2 != 0 { print "DRC miss in " FILENAME ": " $$0; bad = 1 } END { exit bad }' $^
@@ -118,8 +137,11 @@ $(MEAS)/$(BLOCK_$(1))__$(1)__$(2)__$(3)__$(DP).txt: $(call dut_$(3),$(BLOCK_$(1)
 	bench/run_bench.sh $(1) $(BLOCK_$(1)) $(2) $(3) $(call dut_$(3),$(BLOCK_$(1))) $(call harness,$(BLOCK_$(1))) $(B)/design.txt $(B)/run/$(BLOCK_$(1))__$(1)__$(2)__$(3)__$(DP) $$@
 endef
 $(foreach b,$(BENCHES),$(foreach p,$(POINTS_$(b)),$(foreach v,$(VIEWS_$(b)),$(eval $(call bench_rule,$(b),$(p),$(v))))))
-SIMS := $(foreach b,$(BENCHES),$(foreach p,$(POINTS_$(b)),$(foreach v,$(VIEWS_$(b)),$(MEAS)/$(BLOCK_$(b))__$(b)__$(p)__$(v)__$(DP).txt)))
+runs_of = $(foreach p,$(POINTS_$(1)),$(foreach v,$(VIEWS_$(1)),$(MEAS)/$(BLOCK_$(1))__$(1)__$(p)__$(v)__$(DP).txt))
+SIMS := $(foreach b,$(BENCHES),$(call runs_of,$(b)))
 sim: $(SIMS)
+# one bench's runs alone: make sim-cp_gain
+$(foreach b,$(BENCHES),$(eval sim-$(b): $(call runs_of,$(b))))
 
 # ---- check against the specification; the unmet list is printed at the end ----
 check: $(SIMS) $(SIGNOFF_FILES) $(SPECCHECK)
@@ -137,6 +159,22 @@ faults: tools
 	tests/faults.sh $(B)/faults
 
 # ---- hand analysis of the loop (crates/loopmodel): the design point, and the thesis' 1-node/10-node comparison ----
+# the loop of the design point with the VCO as measured, every PVT point and view (pre and post layout)
+loop-vco: $(call runs_of,vco_code) $(CCPLOOP)
+	$(CCPLOOP) vco $(MEAS)
+
+# the VCO's long form: every band at every code, at every point of the long form's axes (spec/spec.toml
+# [conditions] long), before and after layout; its table is the datasheet's (build/measure-long)
+LONG := $(B)/measure-long
+LONG_RUNS := $(foreach p,$(LONG_POINTS),$(foreach v,pre post,$(LONG)/vco__vco_code__$(p)__$(v)__$(DP).txt))
+define long_rule
+$(LONG)/vco__vco_code__$(1)__$(2)__$(DP).txt: $(call dut_$(2),vco) $(call harness,vco) bench/vco_code/vco_code.spice bench/run_bench.sh $(B)/design.txt
+	RUN_FORM=long bench/run_bench.sh vco_code vco $(1) $(2) $(call dut_$(2),vco) $(call harness,vco) $(B)/design.txt $(B)/run/long__vco__vco_code__$(1)__$(2)__$(DP) $$@
+endef
+$(foreach p,$(LONG_POINTS),$(foreach v,pre post,$(eval $(call long_rule,$(p),$(v)))))
+vco-long: $(LONG_RUNS) $(SPECCHECK)
+	$(SPECCHECK) --spec spec/spec.toml --measure $(LONG) --figures
+
 loop: $(CCPLOOP)
 	$(CCPLOOP) design
 	$(CCPLOOP) compare $(B)/loop > /dev/null

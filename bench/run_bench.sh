@@ -83,10 +83,14 @@ rc=$?
 set -e
 [ $rc -eq 0 ] || die "ngspice exited $rc on $rundir/$bench.spice: read $log for the first error"
 # ngspice -b exits 0 after some fatal netlist errors; catch them by their text
-if grep -qiE "^(Error: .*(unknown|could not find|no such|cannot|can't)|.*fatal error|.*simulation\(s\) aborted|.*timestep too small)" "$log"; then
-  first=$(grep -iE "^(Error: .*(unknown|could not find|no such|cannot|can't)|.*fatal error|.*simulation\(s\) aborted|.*timestep too small)" "$log" | head -1)
+if grep -qiE "^(Error: .*(unknown|could not find|no such|cannot|can't)|.*fatal error|.*simulation\(s\) aborted)" "$log"; then
+  first=$(grep -iE "^(Error: .*(unknown|could not find|no such|cannot|can't)|.*fatal error|.*simulation\(s\) aborted)" "$log" | head -1)
   die "ngspice reported '$first' on $rundir/$bench.spice: see $log"
 fi
+# a transient that stalls ("timestep too small") is fatal unless the deck ran it again and says so (`RETRY ok`)
+stalls=$(grep -oi "timestep too small" "$log" | wc -l)
+recovered=$(grep -c "^RETRY ok" "$log" || true)
+[ "$stalls" -le "$recovered" ] || die "ngspice stalled $stalls time(s) (timestep too small) on $rundir/$bench.spice and the deck recovered $recovered: see $log"
 
 tmp="$outfile.tmp.$$"
 mkdir -p "$(dirname "$outfile")"
@@ -96,7 +100,7 @@ if [ ! -s "$tmp.res" ]; then
   die "no RESULT line in $log: the deck $deck stopped early, read the log for its error"
 fi
 # the run point and the design point head the file (docs/INTERFACES.md)
-{ printf 'run_block %s\nrun_bench %s\nrun_pvt %s\nrun_view %s\nrun_design %s\n' "$block" "$bench" "$pvt" "$view" "$tag"
+{ printf 'run_block %s\nrun_bench %s\nrun_pvt %s\nrun_view %s\nrun_design %s\nrun_form %s\n' "$block" "$bench" "$pvt" "$view" "$tag" "$form"
   cat "$design" "$tmp.res"; } > "$tmp"
 rm -f "$tmp.res"
 # every key once, every value present and a finite number (the model set and the fault file are the text values)

@@ -14,33 +14,47 @@ mkdir -p "$out"
 cd "$(dirname "$0")/.."
 speccheck=target/release/speccheck
 
-# name | rows that must fail | rows that must pass | make targets that must fail the build | benches run (sim or -)
-#      | signoff.txt values it must give (optional)
+# name | rows that must fail | rows that must pass | make targets that must fail the build | what it builds: make
+#      targets (sim-<bench>, signoff-<block>), `run:<block>:<bench>:<pvt>:<view>` for one bench run | the sign-off
+#      values of its block it must give (optional)
 same="lvs_match=1 lvs_pin_errors=0"
+so=signoff-ccp_array
 faults=(
-  "pullup_quarter|blk.updn blk.handoff blk.iup|blk.lvs blk.drc_magic blk.drc_klayout|check|sim"
-  "short_nodes|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|-"
-  "open_cap|blk.lvs blk.cnode blk.slope|blk.drc_magic blk.drc_klayout|lvs|sim"
-  "spacing_cut|blk.drc_magic blk.drc_klayout|blk.lvs|drc|-"
-  "swap_updn|blk.iup blk.idn blk.order|blk.lvs blk.drc_magic blk.drc_klayout|check|sim"
-  "sch_w_double|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|-|$same lvs_property_errors=1"
-  "sch_l_skew|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|-|$same lvs_property_errors=1"
-  "narrow_diff|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|-|$same lvs_property_errors=2"
-  "mim_grow|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|-|$same lvs_property_errors=1"
+  "pullup_quarter|blk.updn blk.handoff blk.iup|blk.lvs blk.drc_magic blk.drc_klayout|check|$so sim-cp_gain"
+  "short_nodes|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so"
+  "open_cap|blk.lvs blk.cnode blk.slope|blk.drc_magic blk.drc_klayout|lvs|$so sim-cp_gain"
+  "spacing_cut|blk.drc_magic blk.drc_klayout|blk.lvs|drc|$so"
+  "swap_updn|blk.iup blk.idn blk.order|blk.lvs blk.drc_magic blk.drc_klayout|check|$so sim-cp_gain"
+  "sch_w_double|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so|$same lvs_property_errors=1"
+  "sch_l_skew|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so|$same lvs_property_errors=1"
+  "narrow_diff|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so|$same lvs_property_errors=2"
+  "mim_grow|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so|$same lvs_property_errors=1"
+  # the VCO: a tuning node disconnected in the design (schematic and layout alike: LVS passes, its step vanishes,
+  # caught at tt before layout), and a control line opened in the layout only (LVS fails)
+  "vco_node_open|vco.df_node vco.step_spread|vco.lvs vco.drc_magic vco.drc_klayout|check|signoff-vco run:vco:vco_code:tt_27C_1.2V:pre"
+  "vco_ctrl_open|vco.lvs|vco.drc_magic vco.drc_klayout|lvs|signoff-vco"
 )
 bad=0
 for f in "${faults[@]}"; do
   IFS='|' read -r name must_fail must_pass targets benches values <<< "$f"
   dir=$out/$name
   rm -rf "$dir"
+  dp=$(make --no-print-directory -s B="$dir" FAULT="tests/cases/faults/$name.fault" print-DP)
+  builds=()
+  for t in $benches; do
+    case $t in
+      run:*) IFS=: read -r _ blk bch pvt view <<< "$t"; builds+=("$dir/measure/${blk}__${bch}__${pvt}__${view}__$dp.txt") ;;
+      *) builds+=("$t") ;;
+    esac
+  done
   # -k: a fault may stop one step (that step is what must catch it); the others still run
-  make -k -j"$jobs" --no-print-directory B="$dir" FAULT="tests/cases/faults/$name.fault" \
-    ${benches/-/} signoff > "$dir.log" 2>&1
+  make -k -j"$jobs" --no-print-directory B="$dir" FAULT="tests/cases/faults/$name.fault" "${builds[@]}" > "$dir.log" 2>&1
   $speccheck --spec spec/spec.toml --measure "$dir/measure" > "$dir.check.txt" 2>&1
   status() { awk -v id="$1" '$1 == id { print $NF; exit }' "$dir.check.txt"; }
   for row in $must_fail; do
     s=$(status "$row")
-    if [ "$s" = FAIL ]; then echo "PASS fault $name caught by $row"
+    # caught by its value, not by a run the fault build left out: the unmet list says `fails:`
+    if [ "$s" = FAIL ] && grep -q "^  $row \[[a-z]*\] fails:" "$dir.check.txt"; then echo "PASS fault $name caught by $row"
     else echo "FAIL fault $name slipped through $row (status ${s:-none}; see $dir.check.txt, $dir.log)"; bad=1; fi
   done
   for row in $must_pass; do

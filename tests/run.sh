@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # The kit's tests (README: `make test`). Each line it prints is PASS or FAIL; the last line is `N passed, N failed`.
 #  1. cargo tests of the workspace (compiler, spec checker and its gate cases, conditions against the Makefile)
-#  2. the default flow: compile N=4, DRC (Magic, KLayout), LVS, PEX, every bench at every PVT point and view its
+#  2. the default flow: compile N=8 (the CCP array and the VCO), DRC (Magic, KLayout), LVS, PEX, every bench at every PVT point and view its
 #     rows name, every block row of spec/spec.toml held against it; the figures and the unmet list are printed
 #  3. N=16 from the same compiler: both DRC decks and LVS clean, and its code walks both ways in order at tt
 #  4. knobs: a changed N, TRIM, CAP or FAULT in an existing build folder rebuilds what depends on it, and only that
@@ -32,10 +32,10 @@ pass=$((pass + cp)); fail=$((fail + cf))
 grep -q "^test result:" "$B/cargo.txt" || ko "cargo test ran no test (see $B/cargo.txt)"
 echo "cargo: $cp passed, $cf failed"
 
-echo "== 2. default flow (N=4): sign-off, benches pre and post layout at every corner, spec check"
-make -j"$jobs" --no-print-directory B="$B/n4" sim signoff tools > "$B/flow.txt" 2>&1
+echo "== 2. default flow (N=8): sign-off, benches pre and post layout at every PVT point, spec check"
+make -j"$jobs" --no-print-directory B="$B/n8" sim signoff tools > "$B/flow.txt" 2>&1
 check $? "flow: compile, DRC, LVS, PEX and every bench ran (see $B/flow.txt)"
-make --no-print-directory B="$B/n4" check > "$B/check.txt" 2>&1
+make --no-print-directory B="$B/n8" check > "$B/check.txt" 2>&1
 rows=0
 while read -r id status; do
   rows=$((rows + 1))
@@ -45,15 +45,15 @@ while read -r id status; do
   esac
 done < <(awk '$1 ~ /^(blk|pll|vco|pump)\./ && NF > 3 { print $1, $NF }' "$B/check.txt")
 [ $rows -gt 0 ] || ko "the spec check printed no row (see $B/check.txt)"
-make --no-print-directory B="$B/n4" figures
+make --no-print-directory B="$B/n8" figures
 # every run was made at the PVT point its name gives: the runner's setup.spice against the name
 bad=0
-for d in "$B"/n4/run/*__*__*_*C_*V__*; do
+for d in "$B"/n8/run/*__*__*_*C_*V__*; do
   [[ $(basename "$d") =~ __([a-z]+)_(-?[0-9.]+)C_([0-9.]+)V__ ]] || { bad=1; continue; }
   grep -q "^\.lib .*combined/sky130.lib.spice\" ${BASH_REMATCH[1]}$" "$d/setup.spice" \
     && grep -qx "\.temp ${BASH_REMATCH[2]}" "$d/setup.spice" && grep -qx "\.param run_vdd=${BASH_REMATCH[3]}" "$d/setup.spice" || bad=1
 done
-[ $bad = 0 ] && ls -d "$B"/n4/run/*__tt_27C_1.2V__* > /dev/null 2>&1
+[ $bad = 0 ] && ls -d "$B"/n8/run/*__tt_27C_1.2V__* > /dev/null 2>&1
 check $? "every run's setup.spice loads the process, temperature and supply its name gives"
 
 echo "== 3. N=16 from the same compiler: DRC, LVS, and cp_gain at tt before layout"
@@ -72,26 +72,28 @@ done
 echo "== 4. knobs rebuild what depends on them (compile step only, in a folder of its own)"
 K=$B/knobs
 mk() { make --no-print-directory B="$K" "$@" >> "$B/knobs.txt" 2>&1; }
-mk gds "$K/ccp_array_n4.harness.spice"
+mk gds "$K/ccp_array_n8.harness.spice"
 check $? "knobs: the default array compiles"
-mk -q gds "$K/ccp_array_n4.harness.spice"
+mk -q gds "$K/ccp_array_n8.harness.spice"
 check $? "knobs: a second make with the same knobs has nothing to do"
 mk -q TRIM=0.6 CAP=8 gds
 [ $? -ne 0 ]; check $? "knobs: TRIM=0.6 CAP=8 puts the layout out of date"
-mk TRIM=0.6 CAP=8 gds "$K/ccp_array_n4.harness.spice" && grep -q "w=0.6 l=0.35" "$K/ccp_array_n4.spice" \
-  && grep -q "design point: N=4 trim=0.6 um cap=8 um" "$K/ccp_array_n4.harness.spice"
+mk TRIM=0.6 CAP=8 gds "$K/ccp_array_n8.harness.spice" && grep -q "w=0.6 l=0.35" "$K/ccp_array_n8.spice" \
+  && grep -q "design point: N=8 trim=0.6 um cap=8 um" "$K/ccp_array_n8.harness.spice"
 check $? "knobs: TRIM=0.6 CAP=8 rebuilds the netlist and the harness at 0.6 um and 8 um"
-mk -q TRIM=0.6 CAP=8 FAULT=tests/cases/faults/swap_updn.fault "$K/ccp_array_n4.harness.spice"
+mk -q TRIM=0.6 CAP=8 FAULT=tests/cases/faults/swap_updn.fault "$K/ccp_array_n8.harness.spice"
 [ $? -ne 0 ]; check $? "knobs: FAULT puts the harness out of date"
-mk TRIM=0.6 CAP=8 "$K/ccp_array_n4.harness.spice" && grep -qx "design_fault none" "$K/design.txt" \
-  && ! grep -qi "vdd" "$K/design.txt" && grep -q "v(T1)={run_vdd}" "$K/ccp_array_n4.harness.spice"
+mk TRIM=0.6 CAP=8 "$K/ccp_array_n8.harness.spice" && grep -qx "design_fault none" "$K/design.txt" \
+  && ! grep -qi "vdd" "$K/design.txt" && grep -q "v(T1)={run_vdd}" "$K/ccp_array_n8.harness.spice"
 check $? "knobs: the design point holds no supply: the harness starts its nodes at the run's (run_vdd)"
-mk N=5 TRIM=0.6 CAP=8 gds && [ -f "$K/ccp_array_n5.gds" ] && grep -qx "design_n 5" "$K/design.txt"
-check $? "knobs: N=5 builds the 5-node array"
+mk N=4 TRIM=0.6 CAP=8 gds && [ -f "$K/ccp_array_n4.gds" ] && [ -f "$K/vco_n4.gds" ] && grep -qx "design_n 4" "$K/design.txt"
+check $? "knobs: N=4 builds the 4-node array and its VCO"
+one_line_fail "N=5: the flow builds the array and the VCO for N = 4, 8 or 16" make --no-print-directory B="$K" N=5 gds
+check $? "knobs: an N the VCO is not drawn for is refused in one line"
 
 echo "== 5. bad input to the scripts"
 rb() { # a cp_gain run of the default build at PVT point $1, its output in $B/bad
-  bench/run_bench.sh cp_gain ccp_array "$1" pre "$B/n4/ccp_array_n4.spice" "$B/n4/ccp_array_n4.harness.spice" "$B/n4/design.txt" "$B/bad/run_$2" "$B/bad/ccp_array__cp_gain__$1__pre__n4_t0.5_c10.txt"
+  bench/run_bench.sh cp_gain ccp_array "$1" pre "$B/n8/ccp_array_n8.spice" "$B/n8/ccp_array_n8.harness.spice" "$B/n8/design.txt" "$B/bad/run_$2" "$B/bad/ccp_array__cp_gain__$1__pre__n8_t0.5_c10.txt"
 }
 one_line_fail "corner 'xx' is not a section" rb xx_27C_1.2V x
 check $? "an unknown corner is refused in one line"
@@ -99,16 +101,16 @@ one_line_fail "supply 3 V of tt_27C_3V is out of range" rb tt_27C_3V v
 check $? "a supply the 1.8 V devices cannot take is refused in one line"
 one_line_fail "PVT point 'tt_27_1.2' is not <process>_<temp>C_<vdd>V" rb tt_27_1.2 p
 check $? "a PVT point not named by its values is refused in one line"
-one_line_fail "does not name its run" bench/run_bench.sh cp_gain ccp_array tt_27C_1.2V pre "$B/n4/ccp_array_n4.spice" "$B/n4/ccp_array_n4.harness.spice" "$B/n4/design.txt" "$B/bad/run_n" "$B/bad/cp_gain_tt_pre.txt"
+one_line_fail "does not name its run" bench/run_bench.sh cp_gain ccp_array tt_27C_1.2V pre "$B/n8/ccp_array_n8.spice" "$B/n8/ccp_array_n8.harness.spice" "$B/n8/design.txt" "$B/bad/run_n" "$B/bad/cp_gain_tt_pre.txt"
 check $? "an output file that does not name its run is refused in one line"
-one_line_fail "nokit: PDK_ROOT=/nonexistent holds no sky130A" env PDK_ROOT=/nonexistent bench/run_bench.sh cp_gain ccp_array tt_27C_1.2V pre "$B/n4/ccp_array_n4.spice" "$B/n4/ccp_array_n4.harness.spice" "$B/n4/design.txt" "$B/bad/run_k" "$B/bad/ccp_array__cp_gain__tt_27C_1.2V__pre__n4_t0.5_c10.txt"
+one_line_fail "nokit: PDK_ROOT=/nonexistent holds no sky130A" env PDK_ROOT=/nonexistent bench/run_bench.sh cp_gain ccp_array tt_27C_1.2V pre "$B/n8/ccp_array_n8.spice" "$B/n8/ccp_array_n8.harness.spice" "$B/n8/design.txt" "$B/bad/run_k" "$B/bad/ccp_array__cp_gain__tt_27C_1.2V__pre__n8_t0.5_c10.txt"
 check $? "nokit: a PDK_ROOT without sky130A is reported as nokit by the bench runner"
 one_line_fail "nokit:" env PDK_ROOT=/nonexistent target/release/ccpc kit
 check $? "nokit: ccpc kit with a PDK_ROOT without sky130A"
-one_line_fail "spec/missing.toml" target/release/speccheck --spec spec/missing.toml --measure "$B/n4/measure"
+one_line_fail "spec/missing.toml" target/release/speccheck --spec spec/missing.toml --measure "$B/n8/measure"
 check $? "a missing spec file is one line naming it"
 printf '[[row]\nid = \n' > "$B/broken.toml"
-one_line_fail "broken.toml" target/release/speccheck --spec "$B/broken.toml" --measure "$B/n4/measure"
+one_line_fail "broken.toml" target/release/speccheck --spec "$B/broken.toml" --measure "$B/n8/measure"
 check $? "a broken spec file is one line naming it"
 ! ls "$B"/bad/*.txt > /dev/null 2>&1
 check $? "refused runs leave no measurement file"

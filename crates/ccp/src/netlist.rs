@@ -65,19 +65,40 @@ pub fn harness(p: &ArrayParams, cnode_f: f64, fault: &str) -> String {
 pub fn vco_harness(d: &crate::cells::vco::VcoDesign, fault: &str) -> String {
     let name = &d.top().layout.name;
     let s = &d.sizes;
-    format!(
+    let n = d.n;
+    // the band bits are the ports after the nodes, before OUT
+    let bits: Vec<&str> = d.top().layout.port_names().filter(|p| p.starts_with("BAND")).collect();
+    let nodes: Vec<String> = (0..n).map(|k| format!("C{k}")).collect();
+    let bnets: Vec<String> = (0..bits.len()).map(|i| format!("B{i}")).collect();
+    let mut h = format!(
         "* bench harness for {name}, written by ccpc\n\
          * design point: N={n} node_m={m} (node pair m = {nm} x 8 / N) base_m={bm} stages={st} \
          node W/L={w}/{l} um fault={fault}\n\
-         * ports: VDD VSS CTRL0..CTRL{last} BAND0 BAND1 OUT\n\
-         .csparam vco_n={n}\n",
-        n = d.n,
+         * ports: VDD VSS CTRL0..CTRL{last} {b} OUT\n\
+         .csparam vco_n={n}\n.csparam vco_bits={nbits}\n\
+         * the VCO under test; the deck drives its nodes (PWL, six points, altered per run) and its band bits, and loads\n\
+         * OUT with about one sky130_fd_sc_hd flip-flop clock input and its wiring\n\
+         XV VDD 0 {} {} OUT {name}\nCL OUT 0 10f\n",
+        nodes.join(" "),
+        bnets.join(" "),
         m = d.node_m,
         nm = s.node_m,
         bm = s.base_m,
         st = s.stages,
         w = s.nu_w as f64 / 1000.0,
         l = s.nt_l as f64 / 1000.0,
-        last = d.n - 1,
-    )
+        last = n - 1,
+        b = bits.join(" "),
+        nbits = bits.len(),
+    );
+    for k in 0..n {
+        h += &format!("VC{k} C{k} 0 pwl(0 0 1 0 2 0 3 0 4 0 5 0)\n");
+    }
+    for i in 0..bits.len() {
+        h += &format!("VB{i} B{i} 0 0\n");
+    }
+    // start-up kick: the operating point is solved with three ring nodes held apart (the layout labels them, so
+    // the extracted view keeps their names), then the transient releases them
+    h += ".ic v(xv.r0)=0 v(xv.r1)={run_vdd} v(xv.r2)=0\n";
+    h
 }

@@ -210,9 +210,11 @@ fn test_library_is_on_grid_with_sane_ports_and_writes_reproducibly() {
         }
         let lef = lef::write(c, &[layers::LI, layers::MET1, layers::MET2]).unwrap();
         assert!(lef.contains(&format!("MACRO {}", c.name)));
-        // every device of every copy, each at its L
-        devices += s.lines().filter(|l| l.starts_with("XM")).count();
+        // every device of every copy (a single device's copies are one line with m), each at its L
+        let mult = |l: &str| l.split(" m=").nth(1).map_or(1, |m| m.parse::<usize>().unwrap());
+        devices += s.lines().filter(|l| l.starts_with("XM")).map(mult).sum::<usize>();
         assert!(s.lines().filter(|l| l.starts_with("XM")).all(|l| {
+            let l = l.split(" m=").next().unwrap();
             let l_nm = l.rsplit("l=").next().unwrap().parse::<f64>().unwrap() * 1000.0;
             l_nm.round() as i32 >= MIN_L_LVT_NM
         }));

@@ -1,7 +1,7 @@
 //! The VCO (`vco_n{N}`) as the compiler draws it, without EDA tools: it compiles on the grid for N = 4, 8 and 16,
 //! its ports come in the schematic's order with their LEF directions and uses, the CTRL pins sit on the top edge
-//! in node order, the views are byte-reproducible, its flattened netlist holds the colleague's devices
-//! (/work/scratch/vco/vco_n8.spice: 55 instances, 262 unit devices at N = 8), other N are refused, and the two
+//! in node order, the views are byte-reproducible, its flattened netlist holds the designer's devices (the
+//! reworked schematic with three band bits: 57 instances, 247 unit devices at N = 8), other N are refused, and the two
 //! planted faults change the view they are meant to change. Sign-off (DRC, LVS, PEX) is run by hand with
 //! signoff/*.sh: Magic and KLayout are too slow for `cargo test`.
 
@@ -67,7 +67,7 @@ fn compiles_on_grid_with_ports_in_order_and_ctrl_pins_on_the_top_edge() {
         }
         let mut want = vec!["VDD".to_string(), "VSS".to_string()];
         want.extend((0..n).map(|k| format!("CTRL{k}")));
-        want.extend(["BAND0", "BAND1", "OUT"].map(String::from));
+        want.extend(["BAND0", "BAND1", "BAND2", "OUT"].map(String::from));
         assert_eq!(top.port_names().collect::<Vec<_>>(), want);
         assert!(d.top().spice.contains(&format!(".subckt vco_n{n} {}\n", want.join(" "))));
         let o = top.outline.unwrap();
@@ -80,13 +80,14 @@ fn compiles_on_grid_with_ports_in_order_and_ctrl_pins_on_the_top_edge() {
         assert!(xs.windows(2).all(|w| w[0] < w[1]), "CTRL pins not in node order: {xs:?}");
         assert_eq!(pin("VSS").x0, o.x0, "VSS on the left edge");
         assert_eq!(pin("VDD").x1, o.x1, "VDD on the right edge");
-        for p in ["BAND0", "BAND1", "OUT"] {
+        for p in ["BAND0", "BAND1", "BAND2", "OUT"] {
             assert_eq!(pin(p).y0, o.y0, "{p} on the bottom edge");
         }
         let lef = layout::lef::write(top, &sky130::layers::ROUTING).unwrap();
         for (p, dir, use_) in [
             ("CTRL0", "INPUT", "ANALOG"),
             ("BAND1", "INPUT", "SIGNAL"),
+            ("BAND2", "INPUT", "SIGNAL"),
             ("OUT", "OUTPUT", "CLOCK"),
             ("VDD", "INOUT", "POWER"),
             ("VSS", "INOUT", "GROUND"),
@@ -104,21 +105,26 @@ fn the_flat_netlist_holds_the_schematics_devices() {
     let got = flat_devices(&d.netlist(), "vco_n8");
     let (n, p) = ("sky130_fd_pr__nfet_01v8_lvt".to_string(), "sky130_fd_pr__pfet_01v8_lvt".to_string());
     let key = |m: &String, w: &str, l: &str| (m.clone(), w.to_string(), l.to_string());
-    // gen.py's DEFAULT at N = 8, unit devices by model, W and L (/work/scratch/vco/device_table.md)
+    // the designer's schematic at N = 8, unit devices by model, W and L: node and base pairs W 0.42 / L 12 (8 nodes
+    // x m 2, base m 14, a tuning and a degeneration device each); mirrors MPO, MPOM 27, MPSUM 22, MPX 2; MNA 2, MNX
+    // 4, MNBD 2, 5 x MNS 7; MPB 5, legs 1 + 2 + 4, MPL 2, 5 x MPS 7; three band switches W 1.68 / L 1; the ring's
+    // inverters; the buffer's MQP1 0.84, MQN1 0.84, MQP2 1.26, MQN2 0.63
     let want: BTreeMap<_, usize> = [
-        (key(&n, "0.420", "20.000"), 8 * 2 * 2 + 2 * 15),
-        (key(&p, "0.840", "1.000"), 27 + 27 + 24 + 6),
+        (key(&n, "0.420", "12.000"), 8 * 2 * 2 + 2 * 14),
+        (key(&p, "0.840", "1.000"), 27 + 27 + 22 + 2),
         (key(&n, "0.420", "1.000"), 2 + 4 + 2 + 5 * 7),
-        (key(&p, "0.420", "1.000"), 10 + 3 + 7 + 2 + 5 * 7),
-        (key(&p, "0.840", "0.350"), 2 + 5 + 1),
-        (key(&n, "0.420", "0.350"), 5 + 1),
+        (key(&p, "0.420", "1.000"), 5 + 1 + 2 + 4 + 2 + 5 * 7),
+        (key(&p, "1.680", "1.000"), 3),
+        (key(&p, "0.840", "0.350"), 5 + 1),
+        (key(&n, "0.420", "0.350"), 5),
+        (key(&n, "0.840", "0.350"), 1),
         (key(&p, "1.260", "0.350"), 1),
         (key(&n, "0.630", "0.350"), 1),
     ]
     .into_iter()
     .collect();
     assert_eq!(got, want);
-    assert_eq!(got.values().sum::<usize>(), 262);
+    assert_eq!(got.values().sum::<usize>(), 247);
     // N = 4 and 16: the node pairs' m scaled as 16 / N, the same unit count
     for nn in [4, 16] {
         let g = flat_devices(&compile(nn, &Faults::default()).netlist(), &format!("vco_n{nn}"));
@@ -165,26 +171,23 @@ fn other_node_counts_are_refused_naming_the_value_and_the_fix() {
 fn planted_faults_change_the_view_they_name() {
     let base = compile(8, &Faults::default());
     let devices = |d: &vco::VcoDesign| -> Vec<String> {
-        d.netlist()
-            .lines()
-            .filter(|l| l.starts_with("XM") || l.starts_with("XT") || l.starts_with("XD"))
-            .map(String::from)
-            .collect()
+        d.netlist().lines().filter(|l| l.contains(" sky130_fd_pr__")).map(String::from).collect()
     };
-    // node open: in the schematic (node 3's pair drains into open3) and in the layout (its drop left out)
+    // node open: in the schematic (node 3's units drain into open3) and in the layout (its drop left out)
     let f = Faults { vco_node_open: Some(3), ..Default::default() };
     let d = compile(8, &f);
-    assert!(d.netlist().contains("X3 open3 CTRL3 VDD VSS vco_pair_m2\n"));
-    assert!(base.netlist().contains("X3 PO CTRL3 VDD VSS vco_pair_m2\n"));
+    let t = "sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12 m=2\n";
+    assert!(d.netlist().contains(&format!("XT3 open3 CTRL3 ns3 VSS {t}")), "{}", d.netlist());
+    assert!(base.netlist().contains(&format!("XT3 PO CTRL3 ns3 VSS {t}")));
     let shapes = |d: &vco::VcoDesign, name: &str| {
         d.cells.iter().find(|c| c.layout.name.starts_with(name)).unwrap().layout.shapes.len()
     };
-    assert!(shapes(&d, "vco_nodes_n8") < shapes(&base, "vco_nodes_n8"));
+    assert!(shapes(&d, "vco_tune_n8") < shapes(&base, "vco_tune_n8"));
     // CTRL open: the layout only (the netlist's devices and nets are the nominal ones)
     let f = Faults { vco_ctrl_open: Some(2), ..Default::default() };
     let d = compile(8, &f);
     assert_eq!(devices(&d), devices(&base));
-    assert!(d.netlist().contains("X2 PA CTRL2 VDD VSS vco_pair_m2\n"));
+    assert!(d.netlist().contains(&format!("XT2 PA CTRL2 ns2 VSS {t}")));
     let pin = |d: &vco::VcoDesign| d.top().layout.pins().iter().find(|p| p.port == "CTRL2").unwrap().rect;
     assert_ne!(pin(&d), pin(&base));
     // node index out of range

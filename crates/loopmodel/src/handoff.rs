@@ -2,7 +2,8 @@
 //! pump current varies as the code's transition point passes from one node to the next (thesis lines 2676-2684:
 //! about +-10 % Icp gives about +-5 % bandwidth).
 //!
-//! The VCO bench writes its frequency against the code as a text table (`vco_code_<corner>_<view>.tbl`):
+//! The VCO's frequency against the code comes as a text table, or as the vco_code bench's measurement file
+//! (`FreqTable::from_measurement`: `design_n`, `vdd_V`, `vco_f_MHz_<k>` at code k, `vco_f_codeN_MHz`). The table:
 //!
 //! ```text
 //! # comment lines start with '#'
@@ -101,6 +102,24 @@ impl FreqTable {
         Ok(FreqTable { n, vdd, points })
     }
 
+    /// The staircase of a vco_code measurement file (`key value` lines, docs/INTERFACES.md): code k at
+    /// `vco_f_MHz_<k>`, code N at `vco_f_codeN_MHz`, N from `design_n`, the swing from `vdd_V`.
+    pub fn from_measurement(text: &str, file: &str) -> Result<FreqTable, Error> {
+        let kv = measurement_keys(text);
+        let get = |k: &str| {
+            kv.get(k).and_then(|v| v.parse::<f64>().ok()).ok_or_else(|| {
+                Error(format!("{file}: no number {k}; fix: pass a vco_code measurement file (make sim writes them)"))
+            })
+        };
+        let n = get("design_n")? as usize;
+        let mut t = format!("n {n}\nvdd_V {}\n", get("vdd_V")?);
+        for k in 0..n {
+            t += &format!("{k} {}\n", get(&format!("vco_f_MHz_{k}"))?);
+        }
+        t += &format!("{n} {}\n", get("vco_f_codeN_MHz")?);
+        FreqTable::parse(&t, file)
+    }
+
     /// Frequency at an effective code, linear between the table's points.
     pub fn f_at(&self, code: f64) -> f64 {
         let p = &self.points;
@@ -146,6 +165,17 @@ impl FreqTable {
     }
 }
 
+/// The `key value` lines of a measurement file, comments and blank lines skipped.
+pub fn measurement_keys(text: &str) -> std::collections::BTreeMap<String, String> {
+    text.lines()
+        .filter_map(|l| {
+            let l = l.split('#').next().unwrap_or("").trim();
+            let mut w = l.split_whitespace();
+            Some((w.next()?.to_string(), w.next()?.to_string()))
+        })
+        .collect()
+}
+
 /// Bandwidth and phase margin over a pump current that swings `pkpk` (fraction, e.g. 0.2 for 20 % pk-pk) around
 /// the loop's Icp at hand-off.
 #[derive(Clone, Copy, Debug, PartialEq)]
@@ -188,6 +218,15 @@ mod tests {
         let (lo, hi) = t.kv_window(52e6, 68e6).unwrap();
         assert!((lo - 4e6 / 0.5 / 1.2).abs() < 1.0 && (hi - 6e6 / 0.5 / 1.2).abs() < 1.0);
         assert!(t.kv_window(40e6, 68e6).is_none());
+    }
+
+    #[test]
+    fn a_measurement_file_gives_the_staircase() {
+        let m = "run_pvt tt_27C_1.2V\ndesign_n 2\nvdd_V 1.2\nvco_f_MHz_0 50\nvco_f_MHz_1 62\nvco_f_codeN_MHz 75\n";
+        let t = FreqTable::from_measurement(m, "m.txt").unwrap();
+        assert_eq!(t.points, vec![(0.0, 50e6), (1.0, 62e6), (2.0, 75e6)]);
+        let e = FreqTable::from_measurement(&m.replace("vco_f_MHz_1 62\n", ""), "m.txt").unwrap_err();
+        assert!(e.0.contains("no number vco_f_MHz_1") && e.0.contains("fix:"), "{e}");
     }
 
     #[test]

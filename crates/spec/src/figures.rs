@@ -401,8 +401,8 @@ mod tests {
     fn every_figure_names_its_bench() {
         for f in all() {
             assert!(!f.bench.is_empty() && !f.keys.is_empty(), "{}", f.name);
-            let unbuilt = ["pll_", "pump_", "vco_"].iter().any(|p| f.name.starts_with(p));
-            assert_eq!(f.built(), !unbuilt, "{}: the PLL, the pump and the VCO have no bench yet", f.name);
+            let unbuilt = ["pll_", "pump_"].iter().any(|p| f.name.starts_with(p));
+            assert_eq!(f.built(), !unbuilt, "{}: the PLL and the pump have no bench yet", f.name);
         }
         assert!(find("pll_spe_pct").unwrap().is_key() && !find("lvs").unwrap().is_key());
         assert_eq!(find("pump_icp").unwrap().ends(), Some(("pump_icp_min_uA", "pump_icp_max_uA")));

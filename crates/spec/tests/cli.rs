@@ -8,24 +8,8 @@ use spec::spec::Spec;
 
 const BINDING: [&str; 6] = ["pll.lock_range", "pll.spe", "pll.pm", "pll.jitter", "pll.power", "pll.area"];
 /// The VCO's and the pump's targets (issue 5's design point): their benches are not written yet.
-const TARGETS: [&str; 16] = [
-    "vco.kv_node",
-    "vco.df_node",
-    "vco.range",
-    "vco.step_spread",
-    "vco.monotonic",
-    "vco.kv_sense",
-    "vco.kv_xcheck",
-    "vco.f_xcheck",
-    "vco.power",
-    "vco.power_f",
-    "vco.duty",
-    "vco.start",
-    "pump.icp",
-    "pump.icp_r",
-    "pump.updn",
-    "pump.leak",
-];
+/// The pump's targets (issue 5's design point): its bench is not written yet.
+const TARGETS: [&str; 4] = ["pump.icp", "pump.icp_r", "pump.updn", "pump.leak"];
 const HEADING: &str = spec::report::UNMET_HEADING;
 
 fn unmet_list(stdout: &str) -> Vec<String> {
@@ -55,7 +39,8 @@ fn with_no_measurement_the_rows_of_built_benches_fail_and_the_others_stay_unmet(
     let r = speccheck(&["--spec", "spec/spec.toml", "--measure", empty.to_str().unwrap()]);
     assert_eq!(r.code, 1, "{}{}", r.stdout, r.stderr);
     let list = unmet_list(&r.stdout);
-    assert_eq!(list.len(), 17 + TARGETS.len(), "{list:?}");
+    // the PLL's 6 binding rows, the array's 11 and the VCO's 15 block rows, and the pump's targets
+    assert_eq!(list.len(), 6 + 11 + 15 + TARGETS.len(), "{list:?}");
     assert!(BINDING.iter().all(|b| list.contains(&b.to_string())));
     assert!(r.stdout.contains("design point: none (no measurement file)"), "{}", r.stdout);
     let status = |id: &str| {
@@ -108,7 +93,6 @@ fn release_fails_while_the_unmet_list_holds_a_row() {
             let pll = "pll_lock_lo_MHz 50\npll_lock_hi_MHz 150\npll_spe_pct 1\npll_pm_deg 60\npll_jitter_c2c_ps 10\n\
                        pll_power_uW 100\n";
             write_run(&dir, &run_name("pll", "pll", p, v), Some(pll));
-            write_run(&dir, &run_name("vco", "vco_code", p, v), None);
             let pump = "pump_icp_min_uA 0.8\npump_icp_max_uA 1.2\npump_icp_r_min_V 1.1\npump_icp_r_max_V 1.5\n\
                         pump_updn_pct 3\npump_leak_pct 0.1\n";
             write_run(&dir, &run_name("pump", "pump", p, v), Some(pump));

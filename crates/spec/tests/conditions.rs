@@ -98,7 +98,7 @@ fn the_makefile_runs_every_bench_at_the_tables_points_and_views() {
         assert_eq!((pvt.process.as_str(), pvt.temp, pvt.vdd), (def.process.as_str(), def.temp, def.vdd));
         let dut = if a[3] == "post" { "/pex/" } else { "/" };
         assert!(a[4].contains(dut) && a[5].ends_with(".harness.spice") && a[6].ends_with("/design.txt"), "{a:?}");
-        let stem = format!("{}__{}__{}__{}__n4_t0.5_c10", a[1], a[0], a[2], a[3]);
+        let stem = format!("{}__{}__{}__{}__n8_t0.5_c10", a[1], a[0], a[2], a[3]);
         assert!(a[7].ends_with(&format!("/run/{stem}")) && a[8].ends_with(&format!("/measure/{stem}.txt")), "{a:?}");
         got.insert((a[0].clone(), a[1].clone(), a[2].clone(), a[3].clone()));
     }

@@ -54,6 +54,16 @@ pub struct Cell {
     // private: a pin may only name a declared port, and each port is declared once
     ports: Vec<Port>,
     pins: Vec<Pin>,
+    labels: Vec<Label>,
+}
+
+/// Text naming the net under a point, without making it a port (the extractor keeps the name, so a bench can
+/// reach an internal node of the extracted view by the name it has in the schematic).
+#[derive(Clone, Debug, PartialEq)]
+pub struct Label {
+    pub text: String,
+    pub gds: crate::layer::GdsPair,
+    pub at: (i32, i32),
 }
 
 impl Cell {
@@ -101,6 +111,19 @@ impl Cell {
         self.shapes.push((twin, r));
         self.pins.push(Pin { port, layer: twin, rect: r });
         Ok(())
+    }
+    /// Names the net of `layer` under `at` (the layer must take labels).
+    pub fn label(&mut self, text: impl Into<String>, layer: Layer, at: (i32, i32)) -> Result<(), LayoutError> {
+        let text = text.into();
+        let Some(gds) = layer.label else {
+            return Err(LayoutError::NoPinLayer { cell: self.name.clone(), pin: text, layer: layer.to_string() });
+        };
+        self.labels.push(Label { text, gds, at });
+        Ok(())
+    }
+    /// The net labels, in drawing order.
+    pub fn labels(&self) -> &[Label] {
+        &self.labels
     }
     /// The pin shapes, in drawing order.
     pub fn pins(&self) -> &[Pin] {

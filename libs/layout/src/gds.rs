@@ -44,6 +44,15 @@ pub fn to_struct(c: &Cell) -> GdsStruct {
             ..Default::default()
         }));
     }
+    for l in c.labels() {
+        s.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: l.text.clone(),
+            layer: l.gds.layer,
+            texttype: l.gds.datatype,
+            xy: GdsPoint::new(l.at.0, l.at.1),
+            ..Default::default()
+        }));
+    }
     for i in &c.insts {
         s.elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: i.master.name().to_string(),

@@ -28,12 +28,14 @@ pub struct Layer {
     pub lef: Option<&'static str>,
     /// the GDS pair of its pin-purpose twin; `None` when pins may not be drawn on it
     pub pin: Option<GdsPair>,
+    /// the GDS pair its net labels go on (text that names a net without making a port); `None`: no labels
+    pub label: Option<GdsPair>,
 }
 
 impl Layer {
     /// A drawing layer that is neither routable nor takes pins.
     pub const fn new(name: &'static str, layer: i16, datatype: i16) -> Layer {
-        Layer { name, purpose: Purpose::Drawing, gds: GdsPair { layer, datatype }, lef: None, pin: None }
+        Layer { name, purpose: Purpose::Drawing, gds: GdsPair { layer, datatype }, lef: None, pin: None, label: None }
     }
     /// The same layer, routable under `lef` in the kit's technology LEF.
     pub const fn routable(self, lef: &'static str) -> Layer {
@@ -43,10 +45,14 @@ impl Layer {
     pub const fn with_pin(self, layer: i16, datatype: i16) -> Layer {
         Layer { pin: Some(GdsPair { layer, datatype }), ..self }
     }
+    /// The same layer, with its net labels on GDS `layer`/`datatype`.
+    pub const fn with_label(self, layer: i16, datatype: i16) -> Layer {
+        Layer { label: Some(GdsPair { layer, datatype }), ..self }
+    }
     /// The pin-purpose twin, or `None` if the layer takes no pins.
     pub const fn pin_twin(&self) -> Option<Layer> {
         match self.pin {
-            Some(gds) => Some(Layer { purpose: Purpose::Pin, gds, pin: None, ..*self }),
+            Some(gds) => Some(Layer { purpose: Purpose::Pin, gds, pin: None, label: None, ..*self }),
             None => None,
         }
     }

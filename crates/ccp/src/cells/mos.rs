@@ -360,6 +360,13 @@ impl Chain {
             self.m,
             netlist::subckt_line(&name, &self.io())
         );
+        if n == 1 {
+            // the copies of one device are in parallel: one device with m (the simulator evaluates it once;
+            // netgen merges the drawn copies to the same)
+            let m = if self.m > 1 { format!(" m={}", self.m) } else { String::new() };
+            s += &format!("XM0_0 D G0 S B {} w={} l={}{m}\n.ends {name}\n", self.model(), um(self.w), ls[0]);
+            return s;
+        }
         for j in 0..self.m {
             for (k, l) in ls.iter().enumerate() {
                 let src = if k == 0 { "S".to_string() } else { format!("a{j}_{}", k - 1) };

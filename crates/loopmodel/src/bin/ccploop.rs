@@ -5,6 +5,7 @@
 //!           [--zero series|shared|prop|none] [--r-sw OHM] [--sections K] [--kp-hz HZ] [--tau-p S]
 //!   ccploop design [--md]     the design point of our PLL and its checks (--md: the table README embeds)
 //!   ccploop compare OUTDIR    the thesis' 1-node against 10-node comparison: table and SVG plots
+//!   ccploop vco MEASURE_DIR   the loop at the design point with the VCO bench's measured gain, every run
 //!
 //! Bad input gives one line naming the value and its allowed range, exit 2, and writes nothing.
 
@@ -19,7 +20,7 @@ use std::process::ExitCode;
 
 const USAGE: &str = "usage: ccploop --n N --kv-node HZ_PER_V --icp A --c-node F --r-node OHM --c2-node F --m M --fref HZ \
 [--r-out OHM] [--vdd V] [--icp-var PKPK] [--freq-table FILE] [--zero series|shared|prop|none] [--r-sw OHM] [--sections K] \
-[--kp-hz HZ] [--tau-p S] | ccploop design [--md] | ccploop compare OUTDIR";
+[--kp-hz HZ] [--tau-p S] | ccploop design [--md] | ccploop compare OUTDIR | ccploop vco MEASURE_DIR";
 
 const FLAGS: [&str; 17] = [
     "--n",
@@ -201,6 +202,65 @@ fn compare(args: &[String]) -> Result<String, Error> {
     Ok(out)
 }
 
+/// The loop of the design point with the measured VCO: for every vco_code run in `dir`, the node gain over the
+/// codes that lock 64-128 MHz (from the staircase) and each node's local gain at mid-rail (the ramp), and the
+/// loop's -3 dB bandwidth and phase margin (with the sampling delay) at the lowest and highest of them, at the
+/// 8 and the 16 MHz reference. Before trim: the pump is at its nominal code.
+fn vco(args: &[String]) -> Result<String, Error> {
+    let [dir] = args else {
+        return Err(err(format!("vco takes one argument, the measure folder; {USAGE}")));
+    };
+    let mut files: Vec<PathBuf> = std::fs::read_dir(dir)
+        .map_err(|e| err(format!("{dir}: cannot read the measure folder ({e}); run make sim first")))?
+        .filter_map(|e| e.ok().map(|e| e.path()))
+        .filter(|p| p.file_name().and_then(|n| n.to_str()).is_some_and(|n| n.starts_with("vco__vco_code__")))
+        .collect();
+    files.sort();
+    if files.is_empty() {
+        return Err(err(format!("{dir}: no vco__vco_code__*.txt file; run the vco_code bench first (make sim)")));
+    }
+    let mut s = String::from(
+        "# the loop of the design point (ccploop design) with the VCO's measured gain; before trim (pump at its nominal code)\n\
+         # run                        kv 64-128 MHz/V    kv mid-rail MHz/V   bw3db kHz (8 MHz ref)  pm deg (8 MHz, sampled)  bw3db kHz (16 MHz)  pm deg (16 MHz)\n",
+    );
+    for p in files {
+        let name = p.display().to_string();
+        let text = std::fs::read_to_string(&p).map_err(|e| err(format!("{name}: cannot read ({e})")))?;
+        let keys = handoff::measurement_keys(&text);
+        let t = FreqTable::from_measurement(&text, &name)?;
+        let stair = t.kv_window(64e6, 128e6);
+        let mid: Vec<f64> = (0..t.n)
+            .filter_map(|k| keys.get(&format!("vco_kv_MHz_per_V_{k}")).and_then(|v| v.parse::<f64>().ok()))
+            .map(|v| v * 1e6)
+            .collect();
+        let (mlo, mhi) = mid.iter().fold((f64::INFINITY, 0f64), |(a, b), &x| (a.min(x), b.max(x)));
+        // the loop sees the node gain wherever it locks: the widest of the two readings
+        let (lo, hi) = match stair {
+            Some((a, b)) => (a.min(mlo), b.max(mhi)),
+            None => (mlo, mhi),
+        };
+        let at = |kv: f64, fref: f64| Loop { kv_node: kv, ..design::POINT.nominal(fref) }.report();
+        let (r8lo, r8hi, r16lo, r16hi) = (at(lo, 8e6), at(hi, 8e6), at(lo, 16e6), at(hi, 16e6));
+        let pvt = keys.get("run_pvt").cloned().unwrap_or_default();
+        let view = keys.get("run_view").cloned().unwrap_or_default();
+        let mhz = |x: Option<(f64, f64)>| {
+            x.map_or("not spanned".to_string(), |(a, b)| format!("{:.2}-{:.2}", a / 1e6, b / 1e6))
+        };
+        let _ = writeln!(
+            s,
+            "{:<28} {:>17} {:>19} {:>22} {:>24} {:>19} {:>16}",
+            format!("{pvt}/{view}"),
+            mhz(stair),
+            mhz(Some((mlo, mhi))),
+            format!("{:.0}-{:.0}", r8lo.bw3db_hz / 1e3, r8hi.bw3db_hz / 1e3),
+            format!("{:.1}", r8lo.pm_sampled_deg.min(r8hi.pm_sampled_deg)),
+            format!("{:.0}-{:.0}", r16lo.bw3db_hz / 1e3, r16hi.bw3db_hz / 1e3),
+            format!("{:.1}", r16lo.pm_sampled_deg.min(r16hi.pm_sampled_deg)),
+        );
+    }
+    Ok(s)
+}
+
 fn run() -> Result<String, Error> {
     let args: Vec<String> = std::env::args().skip(1).collect();
     match args.first().map(String::as_str) {
@@ -208,6 +268,7 @@ fn run() -> Result<String, Error> {
         Some("design") if args.len() == 2 && args[1] == "--md" => Ok(design::report_md(&design::POINT)),
         Some("design") => Err(err(format!("design takes no argument; {USAGE}"))),
         Some("compare") => compare(&args[1..]),
+        Some("vco") => vco(&args[1..]),
         Some("-h" | "--help") => Ok(format!("{USAGE}\n")),
         None => Err(err(format!("no arguments; {USAGE}"))),
         _ => analyse(&args),

@@ -24,7 +24,7 @@ macro_rules! fig {
 pub static BENCH: Bench = Bench {
     name: "vco_code",
     block: "vco",
-    built: false,
+    built: true,
     figures: &[
         range_figure!("vco_range", "vco_code", "vco_f_code0_MHz", "vco_f_codeN_MHz"),
         fig!("vco_kv_node", Kind::Value, true, &["vco_kv_MHz_per_V_<k>"], |f| per_cell(f, "vco_kv_MHz_per_V_", "kv")),
@@ -102,14 +102,15 @@ fn table(files: &[&MeasureFile]) -> String {
         let g = |k: &str| f.get(k).unwrap_or(f64::NAN);
         let models = f.texts.get("models").cloned().unwrap_or_default();
         let _ = writeln!(out, "\n{} {} [{}]: band {}", f.run.block, f.place(), models, g("vco_band"));
-        let bands: Vec<String> = (0..8)
-            .filter_map(|b| {
-                let (lo, hi) = (f.get(&format!("vco_f_b{b}_c0_MHz"))?, f.get(&format!("vco_f_b{b}_cN_MHz"))?);
-                Some(format!("b{b} {lo:.1}-{hi:.1}"))
-            })
-            .collect();
-        if !bands.is_empty() {
-            let _ = writeln!(out, "  code 0 to code N in each band: {}", bands.join(", "));
+        // every band the run measured: its ends (short form) or its whole staircase (long form)
+        let n = f.get("design_n").unwrap_or(0.0) as usize;
+        for b in 0..16 {
+            let codes: Vec<String> =
+                (0..=n).filter_map(|c| f.get(&format!("vco_f_b{b}_c{c}_MHz")).map(|v| format!("{v:.1}"))).collect();
+            if !codes.is_empty() {
+                let what = if codes.len() == n + 1 { "codes 0..N" } else { "code 0, code N" };
+                let _ = writeln!(out, "  band {b} ({what}): {}", codes.join(" "));
+            }
         }
         let _ = writeln!(out, "  code  f MHz   cnt MHz   diff %   step MHz   kv MHz/V   ramp MHz   diff %");
         let n = (0..).take_while(|k| f.get(&format!("vco_f_MHz_{k}")).is_some()).count();

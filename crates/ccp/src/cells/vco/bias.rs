@@ -1,21 +1,21 @@
-//! Cell `vco_bias`: the current the node pairs sink, turned into the starve gates' bias.
-//! PO's diode (MPO) mirrors the odd nodes' current into PA (MPOM), which the summing diode MPSUM carries with the
-//! even nodes' and the base pair's; MPX copies it into NA's diode (MNA), MNX into PB's diode (MPB, with the band
-//! legs MPB0/MPB1 switched in by MSW0/MSW1 while their BAND bit is low), MPL into NB's diode (MNBD).
+//! Cell `vco_bias`: PA (the summing node the mirrors in `vco_mirror` hold) turned into the starve gates' bias.
+//! MPX copies PA's current into NA's diode (MNA), MNX into PB's diode (MPB, with the binary band legs MPB0..MPB2
+//! switched in by MSW0..MSW2 while their BAND bit is low), MPL into NB's diode (MNBD).
 //!
-//! Lower-row frame (`Lower`): the P devices in one flipped row, left to right MPO, MPOM, MPSUM (split where m > 16),
-//! MPX, MPB, MSW0 | MPB0, MSW1 | MPB1, MPL; the N devices MNA, MNX under MPX and MNBD under MPB. Nets run on met4
-//! trunks: PO at the P mirrors' gate tracks, PA at their D straps, NA and NB at the N gate tracks (apart in x), PB
-//! at the starve gate tracks (the stages continue it), with met3 drops. MPL is drawn with NB on its S columns and
-//! VDD on its D column, so its NB landing and its gate landing stand a copy apart. BAND0/BAND1 leave on met3 at
-//! the bottom edge.
+//! Lower-row frame (`Lower`): the P devices in one flipped row, left to right MPX, MPB, then each leg's switch and
+//! leg (MSWi | MPBi), MPL; the N devices MNA, MNX under MPX and MNBD under MPB. Nets run on met4 trunks: PA at MPX's D-strap level, to
+//! the right edge (the top brings it from the mirrors), NA and NB at the N gate tracks (apart in x), PB at the
+//! starve gate tracks (the stages continue it), with met3 drops. MPL is drawn with NB on its S columns and VDD on
+//! its D column, so its NB landing and its gate landing stand a copy apart. The BAND bits leave on met3 at the
+//! bottom edge, each straight down from its switch's gate (no N device stands under the switches).
 
 use super::route::{self, Routes};
-use super::{Lower, Placed, VcoSizes, chain, inst, link_last_d, rail, split_m, width};
+use super::{Lower, Placed, VcoSizes, chain, inst, link_last_d, rail, width};
 use crate::CompiledCell;
 use crate::cells::stack::Polarity;
 use crate::netlist;
 use layout::{Cell, Direction, Port, Rect, Use};
+use sky130::contacts;
 use sky130::layers;
 
 pub const NAME: &str = "vco_bias";
@@ -25,9 +25,8 @@ pub struct BiasCell {
     pub spice: String,
     pub routes: Routes,
     pub width: i32,
-    /// where the top lands PA and PO (on the trunks), in the cell's frame
-    pub pa: (i32, i32),
-    pub po: (i32, i32),
+    /// y of the PA trunk, which runs to the right edge
+    pub pa_y: i32,
 }
 
 pub fn io() -> Vec<Port> {
@@ -35,17 +34,16 @@ pub fn io() -> Vec<Port> {
         Port::new("VDD", Direction::Inout, Use::Power),
         Port::new("VSS", Direction::Inout, Use::Ground),
         Port::new("PA", Direction::Inout, Use::Analog),
-        Port::new("PO", Direction::Inout, Use::Analog),
         Port::new("PB", Direction::Inout, Use::Analog),
         Port::new("NB", Direction::Inout, Use::Analog),
-        Port::new("BAND0", Direction::Input, Use::Signal),
-        Port::new("BAND1", Direction::Input, Use::Signal),
     ]
+    .into_iter()
+    .chain((0..BITS).map(|i| Port::new(format!("BAND{i}"), Direction::Input, Use::Signal)))
+    .collect()
 }
 
-/// The x at which the top drops PA and PO onto the trunks (in the first mirror chain, clear of its landing).
-pub const PA_X: i32 = 545;
-pub const PO_X: i32 = PA_X + 2000;
+/// Band bits: one switched leg each.
+pub const BITS: usize = 3;
 
 pub fn draw(s: &VcoSizes, lo: &Lower, cells: &mut Vec<CompiledCell>) -> Result<BiasCell, String> {
     let mut c = Cell::with_ports(NAME, io())?;
@@ -63,25 +61,17 @@ pub fn draw(s: &VcoSizes, lo: &Lower, cells: &mut Vec<CompiledCell>) -> Result<B
     };
     let pch = |w, l, m| chain(Polarity::P, w, l, m);
     let (pu, pb) = ((s.pu_w, s.pu_l), (s.pb_w, s.pb_l));
-    let mut mpo = Vec::new();
-    for (i, m) in split_m(s.po_m).into_iter().enumerate() {
-        mpo.push(put(pch(pu.0, pu.1, m), ["VDD", "PO", "PO", "VDD"], format!("MPO{i}"), &mut c, &mut placed));
-    }
-    let mut mpom = Vec::new();
-    for (i, m) in split_m(s.po_m).into_iter().enumerate() {
-        mpom.push(put(pch(pu.0, pu.1, m), ["VDD", "PO", "PA", "VDD"], format!("MPOM{i}"), &mut c, &mut placed));
-    }
-    let mut msum = Vec::new();
-    for (i, m) in split_m(s.pa_m).into_iter().enumerate() {
-        msum.push(put(pch(pu.0, pu.1, m), ["VDD", "PA", "PA", "VDD"], format!("MPSUM{i}"), &mut c, &mut placed));
-    }
     let mpx = put(pch(pu.0, pu.1, s.px_m), ["VDD", "PA", "NA", "VDD"], "MPX".into(), &mut c, &mut placed);
     let mpb = put(pch(pb.0, pb.1, s.pb_m), ["VDD", "PB", "PB", "VDD"], "MPB".into(), &mut c, &mut placed);
     let sw = (s.sw_w, s.sw_l);
-    let msw0 = put(pch(sw.0, sw.1, 1), ["VDD", "BAND0", "pb0", "VDD"], "MSW0".into(), &mut c, &mut placed);
-    let mpb0 = put(pch(pb.0, pb.1, s.leg0_m), ["pb0", "PB", "PB", "VDD"], "MPB0".into(), &mut c, &mut placed);
-    let msw1 = put(pch(sw.0, sw.1, 1), ["VDD", "BAND1", "pb1", "VDD"], "MSW1".into(), &mut c, &mut placed);
-    let mpb1 = put(pch(pb.0, pb.1, s.leg1_m), ["pb1", "PB", "PB", "VDD"], "MPB1".into(), &mut c, &mut placed);
+    // each leg behind its switch: (switch, leg)
+    let mut legs = Vec::new();
+    for (i, m) in s.legs().into_iter().enumerate() {
+        let (band, node) = (format!("BAND{i}"), format!("pb{i}"));
+        let msw = put(pch(sw.0, sw.1, 1), ["VDD", &band, &node, "VDD"], format!("MSW{i}"), &mut c, &mut placed);
+        let mpb = put(pch(pb.0, pb.1, m), [&node, "PB", "PB", "VDD"], format!("MPB{i}"), &mut c, &mut placed);
+        legs.push((msw, mpb));
+    }
     // MPL: NB on the S columns, VDD on the D column (see the module note)
     let mpl = put(pch(pb.0, pb.1, s.pl_m), ["NB", "PB", "VDD", "VDD"], "MPL".into(), &mut c, &mut placed);
     let width_p = x;
@@ -104,43 +94,31 @@ pub fn draw(s: &VcoSizes, lo: &Lower, cells: &mut Vec<CompiledCell>) -> Result<B
         super::add_chain(cells, &p.chain)?;
     }
     // sources on their rails
-    for p in mpo.iter().chain(&mpom).chain(&msum).chain([&mpx, &mpb, &msw0, &msw1, &mna, &mnx, &mnbd]) {
+    for p in [&mpx, &mpb, &mna, &mnx, &mnbd].into_iter().chain(legs.iter().map(|l| &l.0)) {
         p.tie_rail(&mut c, 0)?;
     }
     mpl.tie_rail(&mut c, 1)?;
     c.rect(layers::MET1, rail(mna.rail_y(), 0, width));
     // diodes
-    for p in mpo.iter().chain(&msum).chain([&mpb, &mpb0, &mpb1, &mna, &mnbd]) {
+    for p in [&mpb, &mna, &mnbd].into_iter().chain(legs.iter().map(|l| &l.1)) {
         p.diode(&mut c)?;
     }
     // the band legs' switches into their legs' sources
-    link_last_d(&mut c, &msw0, mpb0.col(0))?;
-    link_last_d(&mut c, &msw1, mpb1.col(0))?;
-    // PO trunk at the mirrors' gate tracks
-    let mut po_pts = Vec::new();
-    for p in mpo.iter().chain(&mpom) {
-        let j = (p.chain.m - 1).min(3);
-        po_pts.push(p.lift_gate(&mut c, j));
+    for (msw, mpb) in &legs {
+        link_last_d(&mut c, msw, mpb.col(0))?;
     }
-    let y_po = po_pts[0].1;
-    // PA trunk at the mirrors' D straps
-    let mut pa_pts = Vec::new();
-    for p in mpom.iter().chain(&msum) {
-        pa_pts.push(p.lift_col(&mut c, 1, true));
-    }
-    let y_pa = pa_pts[0].1;
-    let mpx_g = mpx.lift_gate(&mut c, 0);
+    // PA: MPX's gate carried left in met1 a pitch (a small MPX's drain, where NA lands, is closer than that to it),
+    // lifted there; a trunk at the D-strap level to the right edge (the top brings PA from the mirrors there)
+    let g0 = mpx.gate(0);
+    let mpx_g = (g0.0 - route::PITCH, g0.1);
+    route::m1(&mut c, &[g0, mpx_g])?;
+    contacts::via1(&mut c, mpx_g.0, mpx_g.1);
+    contacts::via2(&mut c, mpx_g.0, mpx_g.1);
     let last_d = |p: &Placed| if p.chain.m % 2 == 1 { p.chain.m } else { p.chain.m - 1 };
     let mpx_d = mpx.lift_col(&mut c, last_d(&mpx), true);
-    for p in &po_pts {
-        r.to_trunk(&mut c, "PO", *p, y_po);
-    }
-    for p in &pa_pts {
-        r.to_trunk(&mut c, "PA", *p, y_pa);
-    }
+    // at the D-strap level: the gate-track level is too close to PB's
+    let y_pa = mpx.at.apply(0, super::mos_y_dstrap()).1;
     r.to_trunk(&mut c, "PA", mpx_g, y_pa);
-    r.trunk(&mut c, "PO", y_po, PO_X, po_pts.iter().map(|p| p.0).max().unwrap_or(PO_X));
-    r.trunk(&mut c, "PA", y_pa, PA_X, mpx_g.0.max(pa_pts.iter().map(|p| p.0).max().unwrap_or(PA_X)));
     // NA: MPX's drain down to the N gate-track level, MNA's and MNX's gates there
     let y_na = mna.track(0).unwrap_or(mna.gate(0)).1;
     let na = [mna.lift_gate(&mut c, 0), mnx.lift_gate(&mut c, 0)];
@@ -148,15 +126,20 @@ pub fn draw(s: &VcoSizes, lo: &Lower, cells: &mut Vec<CompiledCell>) -> Result<B
         r.to_trunk(&mut c, "NA", p, y_na);
     }
     r.to_trunk(&mut c, "NA", mpx_d, y_na);
-    r.trunk(&mut c, "NA", y_na, na[0].0, mpx_d.0);
+    let xs = [na[0].0, na[1].0, mpx_d.0];
+    r.trunk(&mut c, "NA", y_na, xs.into_iter().min().unwrap_or(0), xs.into_iter().max().unwrap_or(0));
     // PB: MNX's drain up to the starve level; the P diodes' and MPL's gates there; on to the right edge
     let mnx_d = mnx.lift_col(&mut c, last_d(&mnx), true);
     r.to_trunk(&mut c, "PB", mnx_d, lo.y_pb);
-    for (p, j) in [(&mpb, s.pb_m / 2), (&mpb0, s.leg0_m - 1), (&mpb1, 0), (&mpl, s.pl_m - 1)] {
+    // a leg's gate landing on its last copy, away from its switch's BAND drop
+    let leg_gates = legs.iter().map(|(_, p)| (p, p.chain.m - 1));
+    let mut x_pb = mnx_d.0;
+    for (p, j) in [(&mpb, s.pb_m / 2), (&mpl, s.pl_m - 1)].into_iter().chain(leg_gates) {
         let g = p.lift_gate(&mut c, j);
         r.to_trunk(&mut c, "PB", g, lo.y_pb);
+        x_pb = x_pb.min(g.0);
     }
-    r.trunk_span(&mut c, "PB", lo.y_pb, mnx_d.0 - route::W / 2, width);
+    r.trunk_span(&mut c, "PB", lo.y_pb, x_pb - route::W / 2, width);
     // NB: MPL's source (column 0) down to the N level, MNBD's gate there; on to the right edge
     let mpl_s = mpl.lift_col(&mut c, 0, false);
     r.to_trunk(&mut c, "NB", mpl_s, lo.y_nb);
@@ -165,24 +148,26 @@ pub fn draw(s: &VcoSizes, lo: &Lower, cells: &mut Vec<CompiledCell>) -> Result<B
     r.trunk_span(&mut c, "NB", lo.y_nb, nbd.0.min(mpl_s.0) - route::W / 2, width);
     // BAND bits: each switch's gate down to the bottom edge, pinned there
     let h = route::W / 2;
-    for (p, net) in [(&msw0, "BAND0"), (&msw1, "BAND1")] {
-        let g = p.lift_gate(&mut c, 0);
-        r.pad3(net, g);
-        r.drop3(&mut c, net, g.0, g.1, h);
-        c.pin(net, layers::MET3, Rect::new(g.0 - h, 0, g.0 + h, route::W))?;
+    for (i, (msw, _)) in legs.iter().enumerate() {
+        let net = format!("BAND{i}");
+        let g = msw.lift_gate(&mut c, 0);
+        r.pad3(&net, g);
+        r.drop3(&mut c, &net, g.0, g.1, h);
+        c.pin(&net, layers::MET3, Rect::new(g.0 - h, 0, g.0 + h, route::W))?;
     }
+    r.trunk_span(&mut c, "PA", y_pa, mpx_g.0 - route::W / 2, width);
+    r.bridge(&mut c);
     r.check(NAME)?;
     let pin4 = |y: i32, x: i32| Rect::new(x - h, y - h, x + h, y + h);
-    c.pin("PA", layers::MET4, pin4(y_pa, PA_X))?;
-    c.pin("PO", layers::MET4, pin4(y_po, PO_X))?;
+    c.pin("PA", layers::MET4, pin4(y_pa, width - h))?;
     c.pin("PB", layers::MET4, pin4(lo.y_pb, width - h))?;
     c.pin("NB", layers::MET4, pin4(lo.y_nb, width - h))?;
     c.pin("VDD", layers::MET1, rail(mpx.rail_y(), 0, width_p))?;
     c.pin("VSS", layers::MET1, rail(mna.rail_y(), 0, width))?;
     c.outline = Some(Rect::new(0, 0, width, lo.y_top));
     let spice = format!(
-        "* {NAME}: PO/PA summing diodes and mirrors, NA, PB with two band legs, NB\n{}{body}.ends {NAME}\n",
+        "* {NAME}: PA copied into NA, PB with {BITS} band legs, NB\n{}{body}.ends {NAME}\n",
         netlist::subckt_line(NAME, &io())
     );
-    Ok(BiasCell { layout: c, spice, routes: r, width, pa: (PA_X, y_pa), po: (PO_X, y_po) })
+    Ok(BiasCell { layout: c, spice, routes: r, width, pa_y: y_pa })
 }

@@ -1,8 +1,10 @@
-//! The VCO (`vco_n{N}`): a thermometer-tuned, current-starved 5-stage ring for the N-node CCP array, drawn from
-//! `mos::Chain`s, one cell a file: `pair.rs` (a node's tuning pair, also the base pair), `nodes.rs` (the row of N
-//! pairs, CTRL pins on its top edge), `bias.rs` (summing diodes, mirrors, band trim), `stage.rs` (one starved
-//! inverter), `buf.rs` (the 2-inverter output buffer), `top.rs` (the block). Schematic: the colleague's
-//! /work/scratch/vco/vco_n8.spice (gen.py); every size lives in `VcoSizes`, so a change is one edit there.
+//! The VCO (`vco_n{N}`): a thermometer-tuned, current-starved 5-stage ring for the N-node CCP array, one cell a
+//! file: `tune.rs` (the N tuning pairs and the base pair as one dense array of vertical long-L columns, CTRL pins
+//! on its top edge), `mirror.rs` (the PO/PA summing mirrors in three P rows), `bias.rs` (PA into NA, PB with the
+//! band trim, NB), `stage.rs` (one starved inverter), `buf.rs` (the 2-inverter output buffer), `top.rs` (the block
+//! and its floorplan). All but the tuning array are drawn from `mos::Chain`s. Schematic: the designer's reworked
+//! VCO (node and base units L 12 um, three binary band legs); every size lives in `VcoSizes`, so a change is one
+//! edit there.
 //!
 //! Routing: chains only use li to met2, so met3 (vertical) and met4 (horizontal) are free over the whole block.
 //! A terminal is lifted to met3 by a via stack on its pad, strap or gate track (`Placed`), and nets run as met4
@@ -10,11 +12,11 @@
 
 pub mod bias;
 pub mod buf;
-pub mod nodes;
-pub mod pair;
+pub mod mirror;
 pub mod route;
 pub mod stage;
 pub mod top;
+pub mod tune;
 
 use super::mos::{Chain, PAD, PAD_Y, RAIL_Y, TRACK_PITCH, Y_DSTRAP, Y_SSTRAP};
 use super::stack::Polarity;
@@ -24,7 +26,7 @@ use layout::{Cell, Rect, Transform};
 use sky130::contacts;
 use sky130::rules::{GRID, MIN_W_NM};
 
-/// Every size of the VCO (nm, and m), as in gen.py's DEFAULT; `node_m` is a node pair's m at N = 8.
+/// Every size of the VCO (nm, and m), as in the designer's schematic; `node_m` is a node pair's m at N = 8.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct VcoSizes {
     pub node_m: u32,
@@ -46,6 +48,7 @@ pub struct VcoSizes {
     pub pb_m: u32,
     pub leg0_m: u32,
     pub leg1_m: u32,
+    pub leg2_m: u32,
     pub sw_w: i32,
     pub sw_l: i32,
     pub pl_m: u32,
@@ -67,25 +70,26 @@ impl Default for VcoSizes {
         VcoSizes {
             node_m: 2,
             nu_w: 420,
-            nt_l: 20_000,
-            nd_l: 20_000,
-            base_m: 15,
+            nt_l: 12_000,
+            nd_l: 12_000,
+            base_m: 14,
             pu_w: 840,
             pu_l: 1000,
             po_m: 27,
-            pa_m: 24,
-            px_m: 6,
+            pa_m: 22,
+            px_m: 2,
             nsu_w: 420,
             nsu_l: 1000,
             na_m: 2,
             nx_m: 4,
             pb_w: 420,
             pb_l: 1000,
-            pb_m: 10,
-            leg0_m: 3,
-            leg1_m: 7,
-            sw_w: 840,
-            sw_l: 350,
+            pb_m: 5,
+            leg0_m: 1,
+            leg1_m: 2,
+            leg2_m: 4,
+            sw_w: 1680,
+            sw_l: 1000,
             pl_m: 2,
             nbd_m: 2,
             stages: 5,
@@ -95,7 +99,7 @@ impl Default for VcoSizes {
             nsm: 7,
             inv_l: 350,
             q1p_w: 840,
-            q1n_w: 420,
+            q1n_w: 840,
             q2p_w: 1260,
             q2n_w: 630,
         }
@@ -117,6 +121,10 @@ impl VcoSizes {
             ));
         }
         Ok((m / n) as u32)
+    }
+    /// The band legs' m, bit 0 first (one leg a band bit).
+    pub fn legs(&self) -> [u32; bias::BITS] {
+        [self.leg0_m, self.leg1_m, self.leg2_m]
     }
     /// Refuses an odd ring of less than 3 stages and sizes a chain cannot take, naming the table and the fix.
     pub fn check(&self) -> Result<(), String> {
@@ -247,8 +255,10 @@ pub struct VcoDesign {
     pub sizes: VcoSizes,
     pub faults: Faults,
     pub cells: Vec<CompiledCell>,
-    /// the top's size (nm) and the base pair's and node pairs' share of it, for the report
+    /// the top's outline (nm)
     pub outline: Rect,
+    /// where its parts stand, for the report
+    pub parts: top::Parts,
 }
 
 impl VcoDesign {
@@ -257,7 +267,7 @@ impl VcoDesign {
     }
     pub fn netlist(&self) -> String {
         let mut s = format!(
-            "* {} written by ccpc {} (OverLockCheck). N={} node_m={} (schematic: /work/scratch/vco/vco_n8.spice)\n",
+            "* {} written by ccpc {} (OverLockCheck). N={} node_m={} (the designer's VCO, three band bits)\n",
             self.top().layout.name,
             env!("CARGO_PKG_VERSION"),
             self.n,
@@ -284,14 +294,15 @@ pub fn compile(n: usize, sizes: &VcoSizes, faults: &Faults) -> Result<VcoDesign,
         }
     }
     let mut cells: Vec<CompiledCell> = Vec::new();
-    let outline = top::build(n, node_m, sizes, faults, &mut cells)?;
+    let parts = top::build(n, node_m, sizes, faults, &mut cells)?;
+    let outline = parts.outline;
     for c in &cells {
         let off = c.layout.off_grid(GRID);
         if !off.is_empty() {
             return Err(format!("cell {} draws off the 5 nm grid: {:?} (a compiler bug)", c.layout.name, off[0]));
         }
     }
-    Ok(VcoDesign { n, node_m, sizes: sizes.clone(), faults: *faults, cells, outline })
+    Ok(VcoDesign { n, node_m, sizes: sizes.clone(), faults: *faults, cells, outline, parts })
 }
 
 /// Adds a cell once (chains are shared between cells).
@@ -336,13 +347,15 @@ mod tests {
     }
 }
 
-/// Height of the routing channel between the lower row's P and N chains (the ring's met3 hops run in it).
+/// Least height of the routing channel between a lower row's P and N chains (the ring's met3 hops run in it); a
+/// frame grows it until the PB trunk clears the hop level.
 pub const CHANNEL: i32 = 1300;
 
-/// The lower row's frame, shared by `bias`, `stage` and `buf` so that they abut: N chains R0 on y = 0, P chains
-/// flipped (MX) under `y_top`, gate rows facing across the channel; the PB and NB met4 trunks at the starve
-/// devices' gate tracks, and two met3 levels in the channel for the ring (`hop` between neighbours, `wrap` for
-/// the last stage's output back to the first and on to the buffer).
+/// A lower row's frame (`new`: the ring rows' `stage` and `buf`, which abut; `bias`: the bias row's own, taller
+/// for the band switches): N chains R0 on y = 0, P chains flipped (MX) under `y_top`, gate rows facing across the
+/// channel; the PB and NB met4 trunks at the starve devices' gate tracks, and two met3 levels in the channel for
+/// the ring (`hop` between neighbours, `wrap` for a row's last stage to the next row, and for the last stage's
+/// output back to the first and on to the buffer).
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Lower {
     pub y_top: i32,
@@ -353,43 +366,39 @@ pub struct Lower {
 }
 
 impl Lower {
+    /// The ring rows' frame (stages and buffer).
     pub fn new(s: &VcoSizes) -> Result<Lower, String> {
         let p = |w, l, m| chain(Polarity::P, w, l, m);
         let n = |w, l, m| chain(Polarity::N, w, l, m);
-        let pch = [
-            p(s.pu_w, s.pu_l, split_m(s.po_m)[0]),
-            p(s.pu_w, s.pu_l, split_m(s.pa_m)[0]),
-            p(s.pu_w, s.pu_l, s.px_m),
-            p(s.pb_w, s.pb_l, s.pb_m),
-            p(s.pb_w, s.pb_l, s.ps_m),
-            p(s.pi_w, s.inv_l, 1),
-            p(s.sw_w, s.sw_l, 1),
-            p(s.q1p_w, s.inv_l, 1),
-            p(s.q2p_w, s.inv_l, 1),
-        ];
-        let nch = [
-            n(s.nsu_w, s.nsu_l, s.nsm),
-            n(s.nsu_w, s.nsu_l, s.na_m),
-            n(s.nsu_w, s.nsu_l, s.nx_m),
-            n(s.ni_w, s.inv_l, 1),
-            n(s.q1n_w, s.inv_l, 1),
-            n(s.q2n_w, s.inv_l, 1),
-        ];
+        let pch = [p(s.pb_w, s.pb_l, s.ps_m), p(s.pi_w, s.inv_l, 1), p(s.q1p_w, s.inv_l, 1), p(s.q2p_w, s.inv_l, 1)];
+        let nch = [n(s.nsu_w, s.nsu_l, s.nsm), n(s.ni_w, s.inv_l, 1), n(s.q1n_w, s.inv_l, 1), n(s.q2n_w, s.inv_l, 1)];
+        Lower::frame(s, &pch, &nch)
+    }
+    /// The bias row's frame: its own height, so that the wide band switches do not make the ring rows taller.
+    pub fn bias(s: &VcoSizes) -> Result<Lower, String> {
+        let p = |w, l, m| chain(Polarity::P, w, l, m);
+        let n = |w, l, m| chain(Polarity::N, w, l, m);
+        let mut pch = vec![p(s.pb_w, s.pb_l, s.ps_m), p(s.pu_w, s.pu_l, s.px_m), p(s.pb_w, s.pb_l, s.pb_m)];
+        pch.extend([p(s.sw_w, s.sw_l, 1), p(s.pb_w, s.pb_l, s.pl_m)]);
+        pch.extend(s.legs().map(|m| p(s.pb_w, s.pb_l, m)));
+        let nch = [s.nsm, s.na_m, s.nx_m, s.nbd_m].map(|m| n(s.nsu_w, s.nsu_l, m));
+        Lower::frame(s, &pch, &nch)
+    }
+    /// The frame that holds these P and N chains (the starve devices' tracks set the PB and NB levels).
+    fn frame(s: &VcoSizes, pch: &[Chain], nch: &[Chain]) -> Result<Lower, String> {
         let h = |v: &[Chain]| v.iter().map(|c| c.ports().outline.y1).max().unwrap_or(0);
-        let y_top = h(&nch) + CHANNEL + h(&pch);
-        let mps = Placed::new(chain(Polarity::P, s.pb_w, s.pb_l, s.ps_m), Lower::p_at(y_top, 0));
         let mns = Placed::new(chain(Polarity::N, s.nsu_w, s.nsu_l, s.nsm), Transform::shift(0, 0));
-        let y_pb = mps.track(0).unwrap_or(mps.gate(0)).1;
         let y_nb = mns.track(0).unwrap_or(mns.gate(0)).1;
         let y_wrap = y_nb + route::PITCH;
         let y_hop = y_wrap + route::PITCH;
-        if y_pb - y_hop < route::PITCH {
-            return Err(format!(
-                "vco lower row: the PB trunk (y {y_pb} nm) leaves no room for the ring's hop level (y {y_hop} nm); \
-                 raise vco::CHANNEL by {} nm",
-                route::PITCH - (y_pb - y_hop)
-            ));
-        }
+        // the channel grows until the PB trunk clears the hop level by a pitch (short P chains sit low)
+        let y_pb_at = |y_top: i32| {
+            let mps = Placed::new(chain(Polarity::P, s.pb_w, s.pb_l, s.ps_m), Lower::p_at(y_top, 0));
+            mps.track(0).unwrap_or(mps.gate(0)).1
+        };
+        let mut y_top = h(nch) + CHANNEL + h(pch);
+        y_top += (route::PITCH - (y_pb_at(y_top) - y_hop)).max(0);
+        let y_pb = y_pb_at(y_top);
         Ok(Lower { y_top, y_pb, y_nb, y_hop, y_wrap })
     }
     /// A P chain's placement at x: flipped under the row's top.

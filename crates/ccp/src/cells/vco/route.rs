@@ -79,6 +79,34 @@ impl Routes {
             self.shapes.push((rename(n), *l, r.transformed(at)));
         }
     }
+    /// Fills the gap between two shapes of one net closer than met3.2/met4.2 that face each other (DRC counts a
+    /// same-net gap too): a rectangle across it, as wide as their common span.
+    pub fn bridge(&mut self, c: &mut Cell) {
+        let mut add = Vec::new();
+        for layer in [layers::MET3, layers::MET4] {
+            let v: Vec<&(String, Layer, Rect)> = self.shapes.iter().filter(|s| s.1 == layer).collect();
+            for (i, a) in v.iter().enumerate() {
+                for b in &v[i + 1..] {
+                    if a.0 != b.0 {
+                        continue;
+                    }
+                    let (p, q) = (a.2, b.2);
+                    let dx = (p.x0 - q.x1).max(q.x0 - p.x1);
+                    let dy = (p.y0 - q.y1).max(q.y0 - p.y1);
+                    let (y0, y1) = (p.y0.max(q.y0), p.y1.min(q.y1));
+                    let (x0, x1) = (p.x0.max(q.x0), p.x1.min(q.x1));
+                    if dx > 0 && dx < SPACE && y1 > y0 {
+                        add.push((a.0.clone(), layer, Rect::new(p.x1.min(q.x1), y0, p.x0.max(q.x0), y1)));
+                    } else if dy > 0 && dy < SPACE && x1 > x0 {
+                        add.push((a.0.clone(), layer, Rect::new(x0, p.y1.min(q.y1), x1, p.y0.max(q.y0))));
+                    }
+                }
+            }
+        }
+        for (net, layer, r) in add {
+            self.put(c, &net, layer, r);
+        }
+    }
     /// Every pair of met3 (or met4) shapes of different nets closer than met3.2/met4.2: an error naming the cell,
     /// the nets and where (a floorplan bug: move a landing or a trunk).
     pub fn check(&self, cell: &str) -> Result<(), String> {

@@ -1,34 +1,45 @@
-//! Cell `vco_n{N}`: the block. Floorplan, bottom up:
-//! - the lower row: `vco_bias`, the stages `vco_stage` x 5 (r0 .. r4), `vco_buf`, abutting on one frame;
-//! - the base pair (`vco_pair_m{base_m}`, both gates on VDD), its DRN on PA;
-//! - the node row `vco_nodes_n{N}`, its CTRL pins on the block's top edge in node order.
+//! Cell `vco_n{N}`: the block. Floorplan, left to right:
+//! - the VSS bus (met3, the left edge);
+//! - the tuning array `vco_tune_n{N}` (shorter than the block), its CTRL lines carried up to the block's top edge
+//!   in node order;
+//! - a routing margin: VSS (met3) joining the lower rows' N rails, and two met3 lines carrying the ring between
+//!   rows;
+//! - the right column, bottom up: L1 `vco_bias` (a frame of its own, taller for the wide band switches); L2 the
+//!   stages r0, r1 and `vco_buf`; L3 the stages r2..r4 (both on the ring's `Lower` frame, a row gap apart);
+//!   `vco_mirror` abutting L3 (its nwell and rail meet L3's);
+//! - a routing margin: PB, NB and PA (met3) joining the rows' met4 trunks;
+//! - the VDD bus (met3, the right edge).
 //!
-//! VSS is a met3 bus on the left edge taking every N rail, VDD one on the right edge taking the lower row's P rail
-//! and the VDD met4 lines (the pairs' degeneration gates, the base pair's tuning gate). PA and PO drop in met3 from
-//! the node row's trunks to the bias' (PA through the base pair's DRN landing). The ring hops from each stage's OUT
-//! to the next stage's IN on the channel's hop level; the last stage's output runs on the wrap level back to the
-//! first stage and on to the buffer. Pins: CTRLk met2 top edge; VSS met3 left edge, VDD met3 right edge; BAND0,
-//! BAND1 and OUT met3 bottom edge.
+//! The ring: r0 -> r1 on L2's hop level; r1 on L2's wrap level to the left margin, up to L3's hop level, into r2;
+//! r2 -> r3 -> r4 on L3's hop level; r4 on L3's wrap level to the left margin, down to L2's hop level, into r0,
+//! and the other way over the buffer, down to its IN on L2's wrap level. PA and PO reach the mirrors from the
+//! tuning array's landings on met4, PA on to the bias down the right margin. VSS: the tuning array's bottom rail
+//! and L1's N rail are one met1 line at y = 0.4 um to the left bus. VDD: every P rail runs to the right bus in
+//! met1; the array's VDD spine climbs in met2 to the mirrors' bottom rail. Pins: CTRLk met2 top edge; VSS met3
+//! left edge, VDD met3 right edge; BAND0..BAND2 and OUT met3 bottom edge.
 
 use super::bias;
 use super::buf;
-use super::nodes::Nodes;
-use super::pair::Pair;
-use super::route::Routes;
+use super::mirror;
+use super::route::{self, Routes};
 use super::stage;
-use super::{Lower, VcoSizes, add, add_chain, inst};
+use super::tune::Tune;
+use super::{Lower, VcoSizes, add, inst};
 use crate::CompiledCell;
 use crate::faults::Faults;
 use crate::netlist;
 use layout::{Cell, Direction, Port, Rect, Transform, Use};
 use sky130::contacts;
 use sky130::layers;
+use sky130::rules::TRACK_W;
 
-/// Width of the VSS and VDD buses, and their distance from the rows.
+/// Width of the VSS and VDD buses.
 const BUS_W: i32 = 1000;
-const BUS_GAP: i32 = 1000;
-/// Gap between the lower row and the base pair, and between the base pair and the node row.
+/// Gap between two rows of the right column (nwell of one to the p-tap of the next).
 const ROW_GAP: i32 = 500;
+/// Pitch of the met3 lines in the routing margins, and their distance from what they pass.
+const LANE: i32 = route::PITCH;
+const LANE_GAP: i32 = 500;
 
 pub fn name(n: usize) -> String {
     format!("vco_n{n}")
@@ -37,63 +48,86 @@ pub fn name(n: usize) -> String {
 pub fn io(n: usize) -> Vec<Port> {
     let mut v = vec![Port::new("VDD", Direction::Inout, Use::Power), Port::new("VSS", Direction::Inout, Use::Ground)];
     v.extend((0..n).map(|k| Port::new(format!("CTRL{k}"), Direction::Input, Use::Analog)));
-    v.push(Port::new("BAND0", Direction::Input, Use::Signal));
-    v.push(Port::new("BAND1", Direction::Input, Use::Signal));
+    v.extend((0..bias::BITS).map(|i| Port::new(format!("BAND{i}"), Direction::Input, Use::Signal)));
     v.push(Port::new("OUT", Direction::Output, Use::Clock));
     v
 }
 
-/// Draws every cell of the block into `cells` (leaves first, the top last); returns the top's outline.
+/// The block's parts' outlines (for the report): tuning array, mirrors, lower rows.
+pub struct Parts {
+    pub outline: Rect,
+    pub tune: Rect,
+    pub mirror: Rect,
+    pub rows: Rect,
+}
+
+/// Draws every cell of the block into `cells` (leaves first, the top last); returns its outline and parts.
 pub fn build(
     n: usize,
     node_m: u32,
     s: &VcoSizes,
     faults: &Faults,
     cells: &mut Vec<CompiledCell>,
-) -> Result<Rect, String> {
+) -> Result<Parts, String> {
     let top_name = name(n);
+    if s.stages < 3 {
+        return Err(format!("{top_name}: {} stages; the floorplan folds the ring over two rows of 3+", s.stages));
+    }
     // cells
-    let pair = Pair { w: s.nu_w, l_t: s.nt_l, l_d: s.nd_l, m: node_m };
-    let pc = pair.draw()?;
-    let (tc, dc) = pair.chains();
-    add_chain(cells, &tc)?;
-    add_chain(cells, &dc)?;
-    add(cells, pc.layout.clone(), pc.spice.clone());
-    let nodes = Nodes { n, pair: &pair, faults };
-    let nc = nodes.draw(&pc)?;
-    add(cells, nc.layout.clone(), nc.spice.clone());
-    let base = Pair { m: s.base_m, ..pair.clone() };
-    let bc = base.draw()?;
-    let (tb, db) = base.chains();
-    add_chain(cells, &tb)?;
-    add_chain(cells, &db)?;
-    add(cells, bc.layout.clone(), bc.spice.clone());
+    let tune = Tune { n, node_m, sizes: s, faults };
+    let tc = tune.draw()?;
+    add(cells, tc.layout.clone(), tc.spice.clone());
+    let mc = mirror::draw(s, cells)?;
+    add(cells, mc.layout.clone(), mc.spice.clone());
     let lo = Lower::new(s)?;
-    let bias = bias::draw(s, &lo, cells)?;
+    let lb = Lower::bias(s)?;
+    let bias = bias::draw(s, &lb, cells)?;
     add(cells, bias.layout.clone(), bias.spice.clone());
     let st = stage::draw(s, &lo, cells)?;
     add(cells, st.layout.clone(), st.spice.clone());
     let bf = buf::draw(s, &lo, cells)?;
     add(cells, bf.layout.clone(), bf.spice.clone());
-    if pc.geo.drn.0 != bias.pa.0 || bc.geo.drn.0 != bias.pa.0 {
-        return Err(format!(
-            "{top_name}: the node row's PA landing (x {} nm), the base pair's ({} nm) and the bias' PA drop ({} nm) \
-             must share one x (a floorplan bug: align bias::PA_X)",
-            pc.geo.drn.0, bc.geo.drn.0, bias.pa.0
-        ));
-    }
-    // placement
-    let x0 = BUS_W + BUS_GAP;
+    // the ring folded: the smaller half on L2 with the buffer, the rest on L3
+    // the buffer's row holds the smaller half, so that it is no wider than the other
+    let k2 = s.stages / 2;
+    let k3 = s.stages - k2;
+    // x: bus, tuning array, left margin (VSS, two ring lanes), right column, right margin (PB, NB, PA), bus
+    let tx = BUS_W;
+    let x_vss = tx + tc.width + LANE_GAP;
+    let x_l1 = x_vss + LANE;
+    let x_l2 = x_l1 + LANE;
+    let rx = x_l2 + LANE_GAP;
+    let col_w = [bias.width, k2 as i32 * st.width + bf.width, k3 as i32 * st.width, mc.width - mirror_margin()]
+        .into_iter()
+        .max()
+        .unwrap_or(0);
+    let x_pb = rx + col_w + LANE_GAP;
+    let x_nb = x_pb + LANE;
+    let x_pa = x_nb + LANE;
+    let xr = x_pa + LANE;
+    let width = xr + BUS_W;
+    // y: rows
+    let (y1, y2) = (0, lb.y_top + ROW_GAP);
+    let y3 = y2 + lo.y_top + ROW_GAP;
+    let ym = y3 + lo.y_top;
+    let height = tc.height.max(ym + mc.height);
     let mut c = Cell::with_ports(&top_name, io(n))?;
     let mut r = Routes::default();
-    let lower_w = bias.width + s.stages as i32 * st.width + bf.width;
-    let at_bias = Transform::shift(x0, 0);
+    // placement
+    let at_tune = Transform::shift(tx, 0);
+    c.place(&tc.layout.name, at_tune);
+    r.extend(&tc.routes, &at_tune, &|net| net.to_string());
+    let at_mirror = Transform::shift(rx - mirror_margin(), ym);
+    c.place(mirror::NAME, at_mirror);
+    r.extend(&mc.routes, &at_mirror, &|net| net.to_string());
+    let at_bias = Transform::shift(rx, y1);
     c.place(bias::NAME, at_bias);
     r.extend(&bias.routes, &at_bias, &|net| if net == "NA" { "bias.NA".into() } else { net.to_string() });
     let ring = |i: usize| format!("r{}", i % s.stages);
     let mut stages = Vec::new();
     for i in 0..s.stages {
-        let at = Transform::shift(x0 + bias.width + i as i32 * st.width, 0);
+        let (row_y, slot) = if i < k2 { (y2, i) } else { (y3, i - k2) };
+        let at = Transform::shift(rx + slot as i32 * st.width, row_y);
         c.place(stage::NAME, at);
         let (inp, out) = (ring(i + s.stages - 1), ring(i));
         r.extend(&st.routes, &at, &|net| match net {
@@ -101,118 +135,170 @@ pub fn build(
             "OUT" => out.clone(),
             other => other.to_string(),
         });
-        stages.push(at);
+        stages.push((at, row_y));
     }
     let last = ring(s.stages - 1);
-    let at_buf = Transform::shift(x0 + bias.width + s.stages as i32 * st.width, 0);
+    let at_buf = Transform::shift(rx + k2 as i32 * st.width, y2);
     c.place(buf::NAME, at_buf);
     r.extend(&bf.routes, &at_buf, &|net| if net == "IN" { last.clone() } else { net.to_string() });
-    let base_y = lo.y_top + ROW_GAP;
-    let at_base = Transform::shift(x0, base_y);
-    c.place(&bc.layout.name, at_base);
-    r.extend(&bc.routes, &at_base, &|net| match net {
-        "DRN" => "PA".into(),
-        "G" | "VG" => "VDD".into(),
-        "ns" => "base.ns".into(),
-        other => other.to_string(),
-    });
-    let nodes_y = base_y + bc.geo.height + ROW_GAP;
-    let at_nodes = Transform::shift(x0, nodes_y);
-    c.place(&nc.layout.name, at_nodes);
-    r.extend(&nc.routes, &at_nodes, &|net| net.to_string());
-    let height = nodes_y + nc.height;
-    let content_w = nc.width.max(bc.geo.width).max(lower_w);
-    let xr = x0 + content_w + BUS_GAP;
-    let width = xr + BUS_W;
-    // PA and PO: from the node row's trunks down to the bias' (PA through the base pair's DRN landing)
-    for (net, ny, b) in [("PA", nc.pa_y, bias.pa), ("PO", nc.po_y, bias.po)] {
-        let (x, top, bot) = (x0 + b.0, nodes_y + ny, b.1);
-        r.via3(&mut c, net, (x, top));
-        r.drop3(&mut c, net, x, top, bot);
-        r.via3(&mut c, net, (x, bot));
+    // the ring
+    let out = |i: usize| stages[i].0.apply(st.out_x, 0).0;
+    let in3 = |i: usize| stages[i].0.apply(st.in3.0, st.in3.1);
+    let (hop, wrap) = (|y: i32| y + lo.y_hop, |y: i32| y + lo.y_wrap);
+    for i in 0..s.stages - 1 {
+        let net = ring(i);
+        let (y_row, y_next) = (stages[i].1, stages[i + 1].1);
+        let b = in3(i + 1);
+        if y_row == y_next {
+            let a = (out(i), hop(y_row));
+            contacts::via2(&mut c, a.0, a.1);
+            r.pad3(&net, a);
+            // named in the layout too, so the bench's start-up kick finds it in the extracted view
+            c.label(&net, layers::MET3, a).map_err(|e| e.to_string())?;
+            r.run3(&mut c, &net, a.1, a.0, b.0);
+        } else {
+            // L2's last stage: its wrap level to the left margin, up to L3's hop level
+            let a = (out(i), wrap(y_row));
+            contacts::via2(&mut c, a.0, a.1);
+            r.pad3(&net, a);
+            c.label(&net, layers::MET3, a).map_err(|e| e.to_string())?;
+            r.run3(&mut c, &net, a.1, a.0, x_l1);
+            r.drop3(&mut c, &net, x_l1, a.1, b.1);
+            r.run3(&mut c, &net, b.1, x_l1, b.0);
+        }
     }
-    // VDD: the base pair's tuning gate on a met4 line; every VDD met4 line runs to the right bus
-    let g = at_base.apply(bc.geo.g3.0, bc.geo.g3.1);
-    r.via3(&mut c, "VDD", g);
-    let bus_r = xr + BUS_W / 2;
-    let vdd_lines = [(g.1, g.0), (base_y + bc.geo.vg_y, x0 + bc.geo.width), (nodes_y + nc.vdd_y, x0 + nc.width)];
-    for (y, from) in vdd_lines {
-        r.trunk(&mut c, "VDD", y, from, bus_r);
-        r.via3(&mut c, "VDD", (bus_r, y));
+    // the last stage: its wrap level both ways, to r0 through the left margin and to the buffer
+    let (a, yl) = (out(s.stages - 1), stages[s.stages - 1].1);
+    let a = (a, wrap(yl));
+    contacts::via2(&mut c, a.0, a.1);
+    r.pad3(&last, a);
+    c.label(&last, layers::MET3, a).map_err(|e| e.to_string())?;
+    let first = in3(0);
+    let b_in = at_buf.apply(bf.in3.0, bf.in3.1);
+    r.run3(&mut c, &last, a.1, x_l2, b_in.0.max(a.0));
+    r.drop3(&mut c, &last, x_l2, a.1, first.1);
+    r.run3(&mut c, &last, first.1, x_l2, first.0);
+    if yl != y2 {
+        r.drop3(&mut c, &last, b_in.0, a.1, b_in.1);
     }
-    // the lower row's P rail to the right bus
-    let p_rail = lo.y_top - super::mos_rail_y();
-    c.rect(layers::MET1, super::rail(p_rail, x0 + lower_w - BUS_W, bus_r));
-    contacts::via1(&mut c, bus_r, p_rail);
-    contacts::via2(&mut c, bus_r, p_rail);
-    r.pad3("VDD", (bus_r, p_rail));
-    // VSS: every N rail to the left bus
+    // OUT: the buffer's drop carried on to the bottom edge
+    let out_pin = bf.layout.pins().iter().find(|p| p.port == "OUT").expect("the buffer pins OUT").rect;
+    let out_pin = out_pin.transformed(&at_buf);
+    let x_out = (out_pin.x0 + out_pin.x1) / 2;
+    r.drop3(&mut c, "OUT", x_out, route::W / 2, out_pin.y1 - route::W / 2);
+    // PB and NB: each row's trunk to the right margin, joined there
+    // (row y, row end, row frame)
+    let row_ends =
+        [(y1, rx + bias.width, lb), (y2, rx + k2 as i32 * st.width, lo), (y3, rx + k3 as i32 * st.width, lo)];
+    for (net, x) in [("PB", x_pb), ("NB", x_nb)] {
+        let level = |f: &Lower| if net == "PB" { f.y_pb } else { f.y_nb };
+        for (y, end, f) in row_ends {
+            r.trunk(&mut c, net, y + level(&f), end - route::W / 2, x);
+            r.via3(&mut c, net, (x, y + level(&f)));
+        }
+        r.drop3(&mut c, net, x, y1 + level(&lb), y3 + level(&lo));
+    }
+    // PA and PO from the tuning array's landings to the mirrors' trunks; PA on to the bias
+    let (m_po, m_pa) = (ym + mc.po_y, ym + mc.pa_y);
+    let join = rx - mirror_margin() + mirror::JOIN_X;
+    for (net, land, y) in [("PA", tc.pa, m_pa), ("PO", tc.po, m_po)] {
+        let p = at_tune.apply(land.0, land.1);
+        r.via3(&mut c, net, p);
+        r.drop3(&mut c, net, p.0, p.1, y);
+        r.via3(&mut c, net, (p.0, y));
+        r.trunk(&mut c, net, y, p.0, join);
+    }
+    let m_end = rx - mirror_margin() + mc.width;
+    r.trunk(&mut c, "PA", m_pa, m_end - route::W / 2, x_pa);
+    r.via3(&mut c, "PA", (x_pa, m_pa));
+    r.drop3(&mut c, "PA", x_pa, m_pa, y1 + bias.pa_y);
+    r.via3(&mut c, "PA", (x_pa, y1 + bias.pa_y));
+    r.trunk(&mut c, "PA", y1 + bias.pa_y, rx + bias.width - route::W / 2, x_pa);
+    // VSS: the array's bottom rail and L1's N rail to the left bus; L2's and L3's N rails down the left margin
     let bus_l = BUS_W / 2;
-    let n_rails = [
-        super::mos_rail_y(),
-        base_y + bc.geo.rails.0,
-        base_y + bc.geo.rails.1,
-        nodes_y + nc.rails.0,
-        nodes_y + nc.rails.1,
-    ];
-    for y in n_rails {
-        c.rect(layers::MET1, super::rail(y, bus_l, x0 + BUS_W));
-        contacts::via1(&mut c, bus_l, y);
-        contacts::via2(&mut c, bus_l, y);
-        r.pad3("VSS", (bus_l, y));
+    let rail0 = super::mos_rail_y();
+    c.rect(layers::MET1, super::rail(rail0, bus_l, rx));
+    stack(&mut c, &mut r, "VSS", (bus_l, rail0));
+    stack(&mut c, &mut r, "VSS", (x_vss, rail0));
+    for y in [y2, y3] {
+        c.rect(layers::MET1, super::rail(y + rail0, x_vss, rx));
+        stack(&mut c, &mut r, "VSS", (x_vss, y + rail0));
+    }
+    r.drop3(&mut c, "VSS", x_vss, rail0, y3 + rail0);
+    // the array's VSS landing to the bus (a pad short of the bus would be a met3.2 notch)
+    let v = at_tune.apply(tc.vss.0, tc.vss.1);
+    r.run3(&mut c, "VSS", v.1, bus_l, v.0);
+    // VDD: every P rail to the right bus; the array's VDD spine to the mirrors' bottom rail
+    let bus_r = xr + BUS_W / 2;
+    let mut vdd_rails: Vec<(i32, i32)> = row_ends.iter().map(|&(y, end, f)| (y + f.y_top - rail0, end)).collect();
+    vdd_rails.extend(mc.rails.iter().map(|&y| (ym + y, rx)));
+    for (y, from) in vdd_rails {
+        c.rect(layers::MET1, super::rail(y, from - BUS_W, bus_r));
+        stack(&mut c, &mut r, "VDD", (bus_r, y));
+    }
+    let spine = at_tune.apply(tc.vdd.0, tc.vdd.1);
+    c.rect(layers::MET1, super::rail(ym + mc.rails[0], spine.0, rx));
+    let y_rail = ym + mc.rails[0];
+    if y_rail > tc.height {
+        // the mirrors stand above the array: the spine's top carried up to their rail in met2 (over the array's
+        // PA/PO met1 trunks)
+        let top = (spine.0, tc.vdd_span.1);
+        contacts::via1(&mut c, top.0, top.1);
+        contacts::via1(&mut c, spine.0, y_rail);
+        route::m2(&mut c, &[top, (spine.0, y_rail)])?;
+    } else if !(tc.vdd_span.0..=tc.vdd_span.1).contains(&y_rail) {
+        return Err(format!(
+            "{top_name}: the mirrors' bottom rail (y {y_rail} nm) misses the tuning array's VDD spine (y {} to {} \
+             nm); a floorplan bug: move the mirrors or the spine",
+            tc.vdd_span.0, tc.vdd_span.1
+        ));
     }
     let vss_bus = Rect::new(0, 0, BUS_W, height);
     let vdd_bus = Rect::new(xr, 0, width, height);
-    c.rect(layers::MET3, vss_bus);
-    c.rect(layers::MET3, vdd_bus);
-    r.shapes.push(("VSS".into(), layers::MET3, vss_bus));
-    r.shapes.push(("VDD".into(), layers::MET3, vdd_bus));
-    // the ring: hops between neighbours, the wrap from the last stage back to the first and on to the buffer
-    let out = |i: usize| stages[i].apply(st.out_x, 0).0;
-    let in3 = |i: usize| stages[i].apply(st.in3.0, st.in3.1);
-    for i in 0..s.stages - 1 {
-        let (a, b) = ((out(i), lo.y_hop), in3(i + 1));
-        contacts::via2(&mut c, a.0, a.1);
-        r.pad3(&ring(i), a);
-        r.run3(&mut c, &ring(i), lo.y_hop, a.0, b.0);
+    for (net, b) in [("VSS", vss_bus), ("VDD", vdd_bus)] {
+        c.rect(layers::MET3, b);
+        r.shapes.push((net.into(), layers::MET3, b));
     }
-    let w = (out(s.stages - 1), lo.y_wrap);
-    contacts::via2(&mut c, w.0, w.1);
-    r.pad3(&last, w);
-    let first = in3(0);
-    r.drop3(&mut c, &last, first.0, first.1, lo.y_wrap);
-    let b_in = at_buf.apply(bf.in3.0, bf.in3.1);
-    r.run3(&mut c, &last, lo.y_wrap, first.0, b_in.0);
+    r.bridge(&mut c);
     r.check(&top_name)?;
     // pins: each over metal drawn here as well
     for k in 0..n {
         let net = format!("CTRL{k}");
-        let p = nc.layout.pins().iter().find(|p| p.port == net).expect("the node row pins every CTRL");
-        let rect = p.rect.transformed(&at_nodes);
+        let p = tc.layout.pins().iter().find(|p| p.port == net).expect("the tuning array pins every CTRL");
+        let mut rect = p.rect.transformed(&at_tune);
+        if height > tc.height {
+            // the array is lower than the block: its CTRL lines climb to the top edge
+            rect = Rect::new(rect.x0, rect.y0, rect.x1, height);
+        }
+        let pin = Rect::new(rect.x0, height - TRACK_W, rect.x1, height);
         c.rect(layers::MET2, rect);
-        c.pin(&net, layers::MET2, rect)?;
+        c.pin(&net, layers::MET2, pin)?;
     }
     c.pin("VSS", layers::MET3, vss_bus)?;
     c.pin("VDD", layers::MET3, vdd_bus)?;
-    for (cell, at, net) in
-        [(&bias.layout, at_bias, "BAND0"), (&bias.layout, at_bias, "BAND1"), (&bf.layout, at_buf, "OUT")]
-    {
-        let p = cell.pins().iter().find(|p| p.port == net).expect("pinned in its cell");
-        let rect = p.rect.transformed(&at);
+    for i in 0..bias::BITS {
+        let net = format!("BAND{i}");
+        let p = bias.layout.pins().iter().find(|p| p.port == net).expect("pinned in its cell");
+        let rect = p.rect.transformed(&at_bias);
         c.rect(layers::MET3, rect);
-        c.pin(net, layers::MET3, rect)?;
+        c.pin(&net, layers::MET3, rect)?;
     }
+    let out_rect = Rect::new(x_out - route::W / 2, 0, x_out + route::W / 2, route::W);
+    c.pin("OUT", layers::MET3, out_rect)?;
     let outline = Rect::new(0, 0, width, height);
     c.rect(layers::BOUNDARY, outline);
     c.outline = Some(outline);
     // netlist
     let ctrl: Vec<String> = (0..n).map(|k| format!("CTRL{k}")).collect();
-    let mut nodes_nets: Vec<&str> = vec!["VDD", "VSS"];
-    nodes_nets.extend(ctrl.iter().map(String::as_str));
-    nodes_nets.extend(["PA", "PO"]);
-    let mut body = inst("NODES", &nodes_nets, &nc.layout.name);
-    body += &inst("BASE", &["PA", "VDD", "VDD", "VSS"], &bc.layout.name);
-    body += &inst("BIAS", &["VDD", "VSS", "PA", "PO", "PB", "NB", "BAND0", "BAND1"], bias::NAME);
+    let mut tune_nets: Vec<&str> = vec!["VDD", "VSS"];
+    tune_nets.extend(ctrl.iter().map(String::as_str));
+    tune_nets.extend(["PA", "PO"]);
+    let mut body = inst("TUNE", &tune_nets, &tc.layout.name);
+    body += &inst("MIRROR", &["VDD", "PA", "PO"], mirror::NAME);
+    let bands: Vec<String> = (0..bias::BITS).map(|i| format!("BAND{i}")).collect();
+    let mut bias_nets = vec!["VDD", "VSS", "PA", "PB", "NB"];
+    bias_nets.extend(bands.iter().map(String::as_str));
+    body += &inst("BIAS", &bias_nets, bias::NAME);
     for i in 0..s.stages {
         body += &inst(&format!("S{i}"), &["VDD", "VSS", "PB", "NB", &ring(i + s.stages - 1), &ring(i)], stage::NAME);
     }
@@ -224,5 +310,19 @@ pub fn build(
         netlist::subckt_line(&top_name, &io(n))
     );
     add(cells, c, spice);
-    Ok(outline)
+    let rows = Rect::new(rx, 0, rx + col_w, ym);
+    let mirror = Rect::new(rx - mirror_margin(), ym, rx - mirror_margin() + mc.width, ym + mc.height);
+    Ok(Parts { outline, tune: Rect::new(tx, 0, tx + tc.width, tc.height), mirror, rows })
+}
+
+/// The mirrors' left margin (their trunk joins), which sits in the block's left routing margin.
+fn mirror_margin() -> i32 {
+    mirror::MARGIN
+}
+
+/// A met1 point lifted to met3 (via1, via2), its met3 pad recorded on `net`.
+fn stack(c: &mut Cell, r: &mut Routes, net: &str, p: (i32, i32)) {
+    contacts::via1(c, p.0, p.1);
+    contacts::via2(c, p.0, p.1);
+    r.pad3(net, p);
 }

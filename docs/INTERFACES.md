@@ -17,6 +17,22 @@ gate = UP/UPB/DN/DNB) - CTRLk:
 - the missing neighbours at the ends are tied off: CTRL{-1} -> VSS (logical 1 of an odd position);
   CTRL{N} -> VSS if N is even, VDD if N is odd (logical 0).
 
+## The VCO (written by `ccpc`, crate crates/ccp, cells/vco/)
+Top subcircuit `vco_n{N}` (N = 4, 8 or 16), ports in this order: `VDD VSS CTRL0 ... CTRL{N-1} BAND0 BAND1 OUT`.
+CTRLk takes node k of the array in the same inverting thermometer code: raising node k's logical level speeds the
+VCO up, every node by an equal share. Each node drives the gates of a pair of long-L NMOS (node device over a
+degeneration device, m = 16/N units); even nodes add their current into the summing diode, odd nodes subtract theirs
+through a mirror. BAND1:BAND0 is the coarse band (0..3, higher is faster), full-swing static bits. OUT is a
+full-swing clock from a two-inverter buffer. Pins: CTRL0..CTRL{N-1} on met2 along the top edge in node order (the
+array's node pins face them in the PLL top), VSS on the left edge and VDD on the right edge (met3), BAND0, BAND1 and
+OUT on the bottom edge (met3). The ring nodes r0..r2 carry labels in the layout, so the extracted view keeps their
+names (the bench's start-up kick uses them). Extraction puts the extracted subcircuit's ports in the schematic's
+order (signoff/extract.sh, sixth argument).
+
+VCO harness (`<build>/vco_n{N}.harness.spice`): the design point as a comment, `.csparam vco_n` and `vco_bits`,
+the instance `XV VDD 0 C0 .. C{N-1} B0 B1 OUT vco_n{N}` with 10 fF on OUT, the node sources `VC<k>` (PWL), the band
+sources `VB<i>`, and `.ic v(xv.r0)=0 v(xv.r1)={run_vdd} v(xv.r2)=0`.
+
 ## Bench harness (written by `ccpc`, file `<build>/ccp_array_n{N}.harness.spice`)
 ```
 * bench harness for ccp_array_n4, written by ccpc
@@ -57,7 +73,8 @@ Benches print `RESULT <key> <value>` on stdout; the runner collects them into
 `build/measure/<block>__<bench>__<pvt>__<view>__<design>.txt`, e.g.
 `ccp_array__cp_gain__ss_85C_1.2V__post__n4_t0.5_c10.txt` (view = pre | post; fault runs use their own build
 folder), and a block's sign-off into `build/measure/<block>__signoff__<design>.txt`. Every file opens with its run
-point, `run_block`, `run_bench`, `run_pvt`, `run_view` (benches only) and `run_design`, and the design point,
+point, `run_block`, `run_bench`, `run_pvt`, `run_view`, `run_form` (benches only; `long` runs go to
+`build/measure-long`) and `run_design`, and the design point,
 `design_n`, `design_trim_um`, `design_cap_um`, `design_fault` (the fault file, or `none`; text).
 `speccheck` refuses (exit 2, one line naming the file, the value and the fix): a file whose content disagrees with
 its name; a bench file whose `vdd_V`, `temp_C` or `models` is not its point's, or whose point is neither a named
@@ -77,6 +94,11 @@ cp_gain keys (currents in uA, logical sense, positive when the pump works the ri
 - `tr_tup_ns_<k>`, `tr_tdn_ns_<k>`: time node k crosses VDD/2 during UP hold / DN hold
 - `ieff_up_mean_uA`, `ieff_up_min_uA`, `ieff_up_max_uA` (same for dn): effective current sum_k C_k s_k dv_k/dt over
   the interior window, node 1's crossing to node N-2's (thesis Figure 4.9 procedure, end effects left out)
+vco_code keys (bench/vco_code/README.md): `vco_band`, `vco_f_code0_MHz`, `vco_f_codeN_MHz` (the chosen band's
+code span), `vco_f_MHz_<k>` and `vco_fcnt_MHz_<k>` (code k by mean period and by count), `vco_df_MHz_<k>` (node k's
+step), `vco_kv_MHz_per_V_<k>` (local gain at mid-rail, logical sense), `vco_kvint_MHz_<k>` (the ramp over the swing),
+`vco_power_uW`, `vco_power_f_MHz`, `vco_duty_pct`, `vco_dfdvdd_MHz_per_V`, `vco_start_cycles`, and
+`vco_f_b<b>_c<k>_MHz`, `vco_fcnt_b<b>_c<k>_MHz` for every band and code run.
 PLL figures (no bench yet): `pll_lock_lo_MHz`, `pll_lock_hi_MHz`, `pll_spe_pct`, `pll_pm_deg`, `pll_jitter_c2c_ps`,
 `pll_power_uW`, `pll_area_mm2` (the PLL's sign-off), stretch `pll_spur_dBc`, `pll_supply_step_ps`, `pll_lock_time_us`.
 Sign-off writes `build/measure/<block>__signoff__<design>.txt`: the run point, the design point (from

@@ -1,0 +1,60 @@
+# vco_code: the ring VCO against its thermometer code
+
+This bench measures the VCO (`vco_n<N>`, drawn by `ccpc`) the way the CCP array drives it: through its N control
+nodes in the array's inverting thermometer code. Even nodes count up from 0 V and odd nodes from VDD, so every
+second node drives an active-low element (thesis `../shared/seeds/000_50ceec7e00fdd013.txt` lines 2545-2556; the
+per-node steps and Kvco of the thesis' 60-node VCO are in appendix B, lines 4128-4170). Code k puts nodes 0..k-1 at
+logical one and the rest at logical zero.
+
+## How
+
+The Makefile's bench template calls `bench/run_bench.sh vco_code vco PVT VIEW DUT HARNESS DESIGN RUNDIR OUTFILE`
+for every PVT point and view that the vco rows of `spec/spec.toml` name. `make vco-long` runs the long form
+(`RUN_FORM=long`) at every point of the long form's axes, into `build/measure-long`.
+
+Each run is one ngspice process with one model load. The `.control` script drives every sweep. The harness
+(`ccpc` writes `<build>/vco_n<N>.harness.spice`) provides:
+- the instance `XV`, with 10 fF on OUT (about one sc_hd flip-flop clock input and its wiring);
+- the node sources `VC<k>` (PWL, altered per transient) and the band-bit sources `VB<i>`;
+- `vco_n`, `vco_bits`;
+- the start-up kick: `.ic` on three ring nodes, r0..r2. The layout labels them, so the extracted view keeps their
+  names. The operating point is solved with the nodes held apart, then the transient releases them.
+
+Every limit is a count, never a time:
+- each transient lasts a fixed number of cycles of the frequency expected at that point (the highest frequency
+  measured at a lower code of the band, or a 20 MHz floor);
+- `tran` has a 40 ps maximum step.
+
+## Jobs, in order
+
+1. **Band ends.** Code 0 and code N in every band setting (long form: every code of every band). From these the
+   deck picks the band whose code span covers 57.6-140.8 MHz with the best-centred margin (log ratio).
+2. **Staircase.** The remaining codes of the chosen band.
+   - `vco_f_MHz_<k>`: the frequency at code k, as the mean period over 8 cycles after 4 cycles of settling.
+   - `vco_fcnt_MHz_<k>`: the same frequency counted independently, as rising crossings in a fixed window of 24
+     expected cycles.
+   - `vco_df_MHz_<k>`: node k's step, f(code k+1) - f(code k).
+3. **Ramps.** One slow ramp per node k: node k moves from logical 0 to logical 1 over 32 cycles while the others
+   sit at code k.
+   - `vco_kv_MHz_per_V_<k>`: the least-squares slope of each period's frequency against the node's logical
+     voltage within +-0.125 VDD of mid-rail. It is the local gain in the logical sense, so it is positive when
+     raising the node's logical value speeds the VCO up.
+   - `vco_kvint_MHz_<k>`: the ramp's frequency change over the whole swing, which is the local gain integrated
+     over the swing. It is checked against the static step.
+4. **Power point.** The active node is set to the analog level that gives 100 MHz, interpolated on the staircase.
+   - `vco_power_uW`: supply power of VCO plus buffer, and `vco_power_f_MHz`, the frequency it ran at.
+   - `vco_duty_pct`: duty cycle at OUT.
+   - `vco_start_cycles`: full-swing (90 % VDD) cycles of OUT in the first 10 expected periods after the kick.
+   - `vco_dfdvdd_MHz_per_V`: dF/dVDD from VDD +-50 mV. It is printed for the supply-step row later and gates
+     nothing.
+
+Also written: `vco_band`, `vco_band_ok`, `vco_f_code0_MHz`, `vco_f_codeN_MHz`, the margins at both ends, and
+`vco_f_b<b>_c<k>_MHz` and `vco_fcnt_b<b>_c<k>_MHz` for every band and code run. A measurement that fails prints -1,
+which fails its rows.
+
+## Cross-checks (independent, each catches a factor of 2 or a swapped sense)
+
+- **Frequency counted two ways** (row `vco.f_xcheck`): mean period against cycles in a fixed window, at every code.
+- **Local gain against step** (row `vco.kv_xcheck`): the ramp's integral against the staircase's step, node by node.
+- **Sense** (row `vco.kv_sense`): the local gain of every node must be positive in the logical sense.
+- **Monotonic** (row `vco.monotonic`): the staircase must rise at every code.
