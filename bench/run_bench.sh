@@ -83,14 +83,17 @@ rc=$?
 set -e
 [ $rc -eq 0 ] || die "ngspice exited $rc on $rundir/$bench.spice: read $log for the first error"
 # ngspice -b exits 0 after some fatal netlist errors; catch them by their text
-if grep -qiE "^(Error: .*(unknown|could not find|no such|cannot|can't)|.*fatal error|.*simulation\(s\) aborted)" "$log"; then
-  first=$(grep -iE "^(Error: .*(unknown|could not find|no such|cannot|can't)|.*fatal error|.*simulation\(s\) aborted)" "$log" | head -1)
+if grep -qiE "^(Error: .*(unknown|could not find|no such|cannot|can't)|.*fatal error)" "$log"; then
+  first=$(grep -iE "^(Error: .*(unknown|could not find|no such|cannot|can't)|.*fatal error)" "$log" | head -1)
   die "ngspice reported '$first' on $rundir/$bench.spice: see $log"
 fi
-# a transient that stalls ("timestep too small") is fatal unless the deck ran it again and says so (`RETRY ok`)
-stalls=$(grep -oi "timestep too small" "$log" | wc -l)
-recovered=$(grep -c "^RETRY ok" "$log" || true)
-[ "$stalls" -le "$recovered" ] || die "ngspice stalled $stalls time(s) (timestep too small) on $rundir/$bench.spice and the deck recovered $recovered: see $log"
+# a transient that stalls ("timestep too small", "simulation(s) aborted") is fatal, unless the deck checks each
+# transient's end itself (it prints `CHECKS STALLS`): then only a stall it could not run again past (`STALL`) is
+if grep -q "^CHECKS STALLS" "$log"; then
+  if grep -q "^STALL " "$log"; then die "$(grep -m1 '^STALL ' "$log") on $rundir/$bench.spice: see $log"; fi
+elif grep -qiE "timestep too small|simulation\(s\) aborted" "$log"; then
+  die "ngspice reported '$(grep -m1 -oiE "timestep too small|simulation\(s\) aborted" "$log")' on $rundir/$bench.spice: see $log"
+fi
 
 tmp="$outfile.tmp.$$"
 mkdir -p "$(dirname "$outfile")"

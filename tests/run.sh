@@ -46,6 +46,10 @@ while read -r id status; do
 done < <(awk '$1 ~ /^(blk|pll|vco|pump)\./ && NF > 3 { print $1, $NF }' "$B/check.txt")
 [ $rows -gt 0 ] || ko "the spec check printed no row (see $B/check.txt)"
 make --no-print-directory B="$B/n8" figures
+# the loop model with the VCO as measured, every point and view
+make --no-print-directory B="$B/n8" loop-vco > "$B/loop-vco.txt" 2>&1 && sed 's/^/  /' "$B/loop-vco.txt" \
+  && [ "$(grep -c '__\|/pre\|/post' "$B/loop-vco.txt")" -ge 6 ]
+check $? "ccploop vco predicts the loop from the measured VCO at every point, pre and post layout (see $B/loop-vco.txt)"
 # every run was made at the PVT point its name gives: the runner's setup.spice against the name
 bad=0
 for d in "$B"/n8/run/*__*__*_*C_*V__*; do
@@ -57,7 +61,7 @@ done
 check $? "every run's setup.spice loads the process, temperature and supply its name gives"
 
 echo "== 3. N=16 from the same compiler: DRC, LVS, and cp_gain at tt before layout"
-make -j"$jobs" --no-print-directory B="$B/n16" N=16 signoff "$B/n16/measure/ccp_array__cp_gain__tt_27C_1.2V__pre__n16_t0.5_c10.txt" > "$B/n16.txt" 2>&1
+make -j"$jobs" --no-print-directory B="$B/n16" N=16 signoff-ccp_array "$B/n16/measure/ccp_array__cp_gain__tt_27C_1.2V__pre__n16_t0.5_c10.txt" > "$B/n16.txt" 2>&1
 check $? "N=16 compiled, checked, extracted and simulated (see $B/n16.txt)"
 target/release/speccheck --spec spec/spec.toml --measure "$B/n16/measure" --figures > "$B/n16.figures.txt" 2>&1
 grep -q "up hold: nodes cross mid-rail in the order 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15$" "$B/n16.figures.txt"

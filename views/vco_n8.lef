@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO vco_n8 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 73.645 BY 42.150 ;
+    SIZE 122.845 BY 41.720 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
         PORT 
             LAYER met3 ;
-                RECT 72.645 0.000 73.645 42.150 ; 
+                RECT 121.845 0.000 122.845 41.720 ; 
         END 
     END VDD 
     PIN VSS 
@@ -16,7 +16,7 @@ MACRO vco_n8
         USE GROUND ; 
         PORT 
             LAYER met3 ;
-                RECT 0.000 0.000 1.000 42.150 ; 
+                RECT 0.000 0.000 1.000 41.720 ; 
         END 
     END VSS 
     PIN CTRL0 
@@ -24,7 +24,7 @@ MACRO vco_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 3.085 41.830 3.405 42.150 ; 
+                RECT 3.085 41.400 3.405 41.720 ; 
         END 
     END CTRL0 
     PIN CTRL1 
@@ -32,7 +32,7 @@ MACRO vco_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 5.075 41.830 5.395 42.150 ; 
+                RECT 5.075 41.400 5.395 41.720 ; 
         END 
     END CTRL1 
     PIN CTRL2 
@@ -40,7 +40,7 @@ MACRO vco_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 7.065 41.830 7.385 42.150 ; 
+                RECT 7.065 41.400 7.385 41.720 ; 
         END 
     END CTRL2 
     PIN CTRL3 
@@ -48,7 +48,7 @@ MACRO vco_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 9.055 41.830 9.375 42.150 ; 
+                RECT 9.055 41.400 9.375 41.720 ; 
         END 
     END CTRL3 
     PIN CTRL4 
@@ -56,7 +56,7 @@ MACRO vco_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 11.045 41.830 11.365 42.150 ; 
+                RECT 11.045 41.400 11.365 41.720 ; 
         END 
     END CTRL4 
     PIN CTRL5 
@@ -64,7 +64,7 @@ MACRO vco_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 13.035 41.830 13.355 42.150 ; 
+                RECT 13.035 41.400 13.355 41.720 ; 
         END 
     END CTRL5 
     PIN CTRL6 
@@ -72,7 +72,7 @@ MACRO vco_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 15.025 41.830 15.345 42.150 ; 
+                RECT 15.025 41.400 15.345 41.720 ; 
         END 
     END CTRL6 
     PIN CTRL7 
@@ -80,7 +80,7 @@ MACRO vco_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 17.015 41.830 17.335 42.150 ; 
+                RECT 17.015 41.400 17.335 41.720 ; 
         END 
     END CTRL7 
     PIN BAND0 
@@ -88,7 +88,7 @@ MACRO vco_n8
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 44.495 0.000 44.995 0.500 ; 
+                RECT 43.185 0.000 43.685 0.500 ; 
         END 
     END BAND0 
     PIN BAND1 
@@ -96,7 +96,7 @@ MACRO vco_n8
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 49.295 0.000 49.795 0.500 ; 
+                RECT 47.985 0.000 48.485 0.500 ; 
         END 
     END BAND1 
     PIN BAND2 
@@ -104,7 +104,7 @@ MACRO vco_n8
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 55.405 0.000 55.905 0.500 ; 
+                RECT 54.095 0.000 54.595 0.500 ; 
         END 
     END BAND2 
     PIN OUT 
@@ -112,20 +112,20 @@ MACRO vco_n8
         USE CLOCK ; 
         PORT 
             LAYER met3 ;
-                RECT 58.920 0.000 59.420 0.500 ; 
+                RECT 118.150 0.000 118.650 0.500 ; 
         END 
     END OUT 
     OBS 
         LAYER li1 ;
-            RECT 0.000 0.000 73.645 42.150 ; 
+            RECT 0.000 0.000 122.845 41.720 ; 
         LAYER met1 ;
-            RECT 0.000 0.000 73.645 42.150 ; 
+            RECT 0.000 0.000 122.845 41.720 ; 
         LAYER met2 ;
-            RECT 0.000 0.000 73.645 42.150 ; 
+            RECT 0.000 0.000 122.845 41.720 ; 
         LAYER met3 ;
-            RECT 0.000 0.000 73.645 42.150 ; 
+            RECT 0.000 0.000 122.845 41.720 ; 
         LAYER met4 ;
-            RECT 0.000 0.000 73.645 42.150 ; 
+            RECT 0.000 0.000 122.845 41.720 ; 
     END 
 END vco_n8 
 END LIBRARY 

@@ -52,10 +52,10 @@ XMPSUM1 VDD PA PA VDD ccp_mos_p1_w840_l1000_m11
 XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 m=2
 .ends ccp_mos_p1_w840_l1000_m2
 
-* ccp_mos_p1_w420_l1000_m5: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 0.42 um, L 1 um, 5 in parallel
-.subckt ccp_mos_p1_w420_l1000_m5 S G0 D B
-XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=5
-.ends ccp_mos_p1_w420_l1000_m5
+* ccp_mos_p1_w420_l1000_m4: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 0.42 um, L 1 um, 4 in parallel
+.subckt ccp_mos_p1_w420_l1000_m4 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=4
+.ends ccp_mos_p1_w420_l1000_m4
 
 * ccp_mos_p1_w1680_l1000_m1: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 1.68 um, L 1 um, 1 in parallel
 .subckt ccp_mos_p1_w1680_l1000_m1 S G0 D B
@@ -72,10 +72,10 @@ XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=2
 .ends ccp_mos_p1_w420_l1000_m2
 
-* ccp_mos_p1_w420_l1000_m4: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 0.42 um, L 1 um, 4 in parallel
-.subckt ccp_mos_p1_w420_l1000_m4 S G0 D B
-XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=4
-.ends ccp_mos_p1_w420_l1000_m4
+* ccp_mos_p1_w420_l1000_m8: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 0.42 um, L 1 um, 8 in parallel
+.subckt ccp_mos_p1_w420_l1000_m8 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=8
+.ends ccp_mos_p1_w420_l1000_m8
 
 * ccp_mos_n1_w420_l1000_m2: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 0.42 um, L 1 um, 2 in parallel
 .subckt ccp_mos_n1_w420_l1000_m2 S G0 D B
@@ -87,54 +87,76 @@ XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=2
 XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=4
 .ends ccp_mos_n1_w420_l1000_m4
 
+* ccp_mos_n1_w420_l1000_m8: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 0.42 um, L 1 um, 8 in parallel
+.subckt ccp_mos_n1_w420_l1000_m8 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=8
+.ends ccp_mos_n1_w420_l1000_m8
+
 * vco_bias: PA copied into NA, PB with 3 band legs, NB
 .subckt vco_bias VDD VSS PA PB NB BAND0 BAND1 BAND2
 XMPX VDD PA NA VDD ccp_mos_p1_w840_l1000_m2
-XMPB VDD PB PB VDD ccp_mos_p1_w420_l1000_m5
+XMPB VDD PB PB VDD ccp_mos_p1_w420_l1000_m4
 XMSW0 VDD BAND0 pb0 VDD ccp_mos_p1_w1680_l1000_m1
 XMPB0 pb0 PB PB VDD ccp_mos_p1_w420_l1000_m1
 XMSW1 VDD BAND1 pb1 VDD ccp_mos_p1_w1680_l1000_m1
 XMPB1 pb1 PB PB VDD ccp_mos_p1_w420_l1000_m2
 XMSW2 VDD BAND2 pb2 VDD ccp_mos_p1_w1680_l1000_m1
 XMPB2 pb2 PB PB VDD ccp_mos_p1_w420_l1000_m4
-XMPL NB PB VDD VDD ccp_mos_p1_w420_l1000_m2
+XMPL NB PB VDD VDD ccp_mos_p1_w420_l1000_m8
 XMNA VSS NA NA VSS ccp_mos_n1_w420_l1000_m2
 XMNX VSS NA PB VSS ccp_mos_n1_w420_l1000_m4
-XMNBD VSS NB NB VSS ccp_mos_n1_w420_l1000_m2
+XMNBD VSS NB NB VSS ccp_mos_n1_w420_l1000_m8
 .ends vco_bias
 
-* ccp_mos_p1_w420_l1000_m7: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 0.42 um, L 1 um, 7 in parallel
-.subckt ccp_mos_p1_w420_l1000_m7 S G0 D B
-XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=7
-.ends ccp_mos_p1_w420_l1000_m7
+* ccp_mos_p1_w3780_l1000_m7: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 3.78 um, L 1 um, 7 in parallel
+.subckt ccp_mos_p1_w3780_l1000_m7 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=3.78 l=1 m=7
+.ends ccp_mos_p1_w3780_l1000_m7
+
+* ccp_mos_p1_w840_l350_m5: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 0.84 um, L 0.35 um, 5 in parallel
+.subckt ccp_mos_p1_w840_l350_m5 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=5
+.ends ccp_mos_p1_w840_l350_m5
+
+* ccp_mos_n1_w630_l350_m5: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 0.63 um, L 0.35 um, 5 in parallel
+.subckt ccp_mos_n1_w630_l350_m5 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.35 m=5
+.ends ccp_mos_n1_w630_l350_m5
+
+* ccp_mos_n1_w3780_l1000_m7: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 3.78 um, L 1 um, 7 in parallel
+.subckt ccp_mos_n1_w3780_l1000_m7 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=3.78 l=1 m=7
+.ends ccp_mos_n1_w3780_l1000_m7
+
+* ccp_mos_p1_w1200_l600_m1: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 1.2 um, L 0.6 um, 1 in parallel
+.subckt ccp_mos_p1_w1200_l600_m1 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.6
+.ends ccp_mos_p1_w1200_l600_m1
+
+* ccp_mos_n1_w1200_l600_m1: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 1.2 um, L 0.6 um, 1 in parallel
+.subckt ccp_mos_n1_w1200_l600_m1 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.6
+.ends ccp_mos_n1_w1200_l600_m1
+
+* vco_stage: current-starved inverter, P starve gate PB, N starve gate NB, MOS capacitors on OUT
+.subckt vco_stage VDD VSS PB NB IN OUT
+XMPS VDD PB sp VDD ccp_mos_p1_w3780_l1000_m7
+XMPI sp IN OUT VDD ccp_mos_p1_w840_l350_m5
+XMNI sn IN OUT VSS ccp_mos_n1_w630_l350_m5
+XMNS VSS NB sn VSS ccp_mos_n1_w3780_l1000_m7
+XMCP VDD OUT VDD VDD ccp_mos_p1_w1200_l600_m1
+XMCN VSS OUT VSS VSS ccp_mos_n1_w1200_l600_m1
+.ends vco_stage
 
 * ccp_mos_p1_w840_l350_m1: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 0.84 um, L 0.35 um, 1 in parallel
 .subckt ccp_mos_p1_w840_l350_m1 S G0 D B
 XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
 .ends ccp_mos_p1_w840_l350_m1
 
-* ccp_mos_n1_w420_l350_m1: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 0.42 um, L 0.35 um, 1 in parallel
-.subckt ccp_mos_n1_w420_l350_m1 S G0 D B
-XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35
-.ends ccp_mos_n1_w420_l350_m1
-
-* ccp_mos_n1_w420_l1000_m7: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 0.42 um, L 1 um, 7 in parallel
-.subckt ccp_mos_n1_w420_l1000_m7 S G0 D B
-XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=7
-.ends ccp_mos_n1_w420_l1000_m7
-
-* vco_stage: current-starved inverter, P starve gate PB, N starve gate NB
-.subckt vco_stage VDD VSS PB NB IN OUT
-XMPS VDD PB sp VDD ccp_mos_p1_w420_l1000_m7
-XMPI sp IN OUT VDD ccp_mos_p1_w840_l350_m1
-XMNI sn IN OUT VSS ccp_mos_n1_w420_l350_m1
-XMNS VSS NB sn VSS ccp_mos_n1_w420_l1000_m7
-.ends vco_stage
-
-* ccp_mos_n1_w840_l350_m1: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 0.84 um, L 0.35 um, 1 in parallel
-.subckt ccp_mos_n1_w840_l350_m1 S G0 D B
-XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35
-.ends ccp_mos_n1_w840_l350_m1
+* ccp_mos_n1_w1260_l350_m1: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 1.26 um, L 0.35 um, 1 in parallel
+.subckt ccp_mos_n1_w1260_l350_m1 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.35
+.ends ccp_mos_n1_w1260_l350_m1
 
 * ccp_mos_p1_w1260_l350_m1: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 1.26 um, L 0.35 um, 1 in parallel
 .subckt ccp_mos_p1_w1260_l350_m1 S G0 D B
@@ -149,7 +171,7 @@ XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.35
 * vco_buf: two inverters, IN -> ob1 -> OUT
 .subckt vco_buf VDD VSS IN OUT
 XMQP1 VDD IN ob1 VDD ccp_mos_p1_w840_l350_m1
-XMQN1 VSS IN ob1 VSS ccp_mos_n1_w840_l350_m1
+XMQN1 VSS IN ob1 VSS ccp_mos_n1_w1260_l350_m1
 XMQP2 VDD ob1 OUT VDD ccp_mos_p1_w1260_l350_m1
 XMQN2 VSS ob1 OUT VSS ccp_mos_n1_w630_l350_m1
 .ends vco_buf

@@ -61,7 +61,7 @@ let islong = $form_cmp = 0
 let fper = vector(nb*ncode)*0 - 1
 let fcnt = vector(nb*ncode)*0 - 1
 * job table. type 0 static point, 1 slow ramp of node jk (Kv), 2 power point, 3 VDD+50 mV, 4 VDD-50 mV
-let njmax = nb*ncode + 2*nn + 8
+let njmax = nb*ncode + 4*nn + 16
 let jb = vector(njmax)*0
 let jc = vector(njmax)*0
 let jk = vector(njmax)*0 - 1
@@ -92,10 +92,17 @@ let duty_res = -1
 let start_res = -1
 let kvloc = vector(nn)*0
 let kvint = vector(nn)*0
+let kvslo = vector(nn)*0
+let kvshi = vector(nn)*0
+* the held levels either side of mid-rail the local gain is read between (logical)
+let lkv0 = 0.4
+let lkv1 = 0.6
 let phase = 0
 * retries of a stalled transient (count-limited) and the shift of its breakpoints
 let nretry = 0
 let jit = 0
+* tells bench/run_bench.sh that this deck checks every transient's end and runs a stalled one again
+echo CHECKS STALLS
 let ji = 0
 while ji < nj
   * ---------------- one job: sources, transient, crossing times ----------------
@@ -140,8 +147,11 @@ while ji < nj
   if (c = nn) & (fper[b*ncode] > 0)
     let fg = 2.5*fper[b*ncode]
   end
-  if ty >= 2
+  if (ty >= 2) & (ty <= 4)
     let fg = 0.8*fpow
+  end
+  if ty = 5
+    let fg = fper[b*ncode + c]
   end
   let ta = 1
   let t1 = 2
@@ -171,9 +181,14 @@ while ji < nj
     let te = tstop + 1e-9
     let tw0 = tstop
   end
-  if ty >= 2
+  if (ty >= 2) & (ty <= 4)
     let tstop = (nstart + nset + ncnt)/fg
     let tw0 = (nstart + 2)/fg
+  end
+  if ty = 5
+    * a held level of the active node: its mean period only
+    let tstop = (nset + nmeas + 2)/fg
+    let tw0 = tstop
   end
   * node drives: code c, node ka (if any) at logical level la0 ramping to la1 between ta and tb, through the
   * window levels lwin0 and lwin1 at t1 and t2 (a static job holds one level throughout)
@@ -203,7 +218,7 @@ while ji < nj
     let v1 = vj*((1 - s)/2 + s*l1)
     let vm0 = vj*((1 - s)/2 + s*lm0)
     let vm1 = vj*((1 - s)/2 + s*lm1)
-    if (k = ka) & (ty >= 3)
+    if (k = ka) & (ty >= 3) & (ty <= 4)
       * the analog node keeps its absolute level when the supply moves; rail nodes follow the rail
       let v0 = vsup*((1 - s)/2 + s*l0)
       let v1 = v0
@@ -235,33 +250,12 @@ while ji < nj
   tran $tmx_s $tstop_s 0 $tmx_s
   set tp = $curplot
   strcmp plotcmp $tp $scratch
-  let stalled = 0
   if $plotcmp = 0
     * the transient did not run: an empty plot keeps the bookkeeping below uniform
     setplot new
     set tp = $curplot
     let out = vector(2)*0
-  else
-    let tl = time[length(time) - 1]
-    let stl = tl < ($tstop_s - 1e-12)
-    setplot $scratch
-    let stalled = {$tp}.stl
-    setplot $tp
   end
-  setplot $scratch
-  if (stalled = 1) & (nretry < 3)
-    echo RETRY job $&ji stalled: run again with its breakpoints moved
-    destroy $tp
-    let nretry = nretry + 1
-    let jit = jit + 1
-  else
-  if nretry > 0
-    if stalled = 0
-      echo RETRY ok job $&ji
-    end
-  end
-  let nretry = 0
-  setplot $tp
   * all rising crossings of VDD/2 at OUT, in order
   let tcx = vector(600)*0
   let nc = 0
@@ -378,7 +372,34 @@ while ji < nj
     end
     let kvi = 1e-6*(fz - fa)
   end
+  * where the output's crossings end: a transient that stalled ("timestep too small") ends short of its stop
+  let tlx = 0
+  let fx = 0
+  if nc > 2
+    let tlx = tcx[nc - 1]
+    let fx = 1/(tcx[nc - 1] - tcx[nc - 2])
+  end
   setplot $scratch
+  let tlj = {$tp}.tlx
+  let fxj = {$tp}.fx
+  let stalled = 1
+  if fxj > 0
+    let stalled = tlj lt (tstop - 3/fxj)
+  end
+  if (stalled = 1) & (nretry < 3)
+    * run it again with its breakpoints moved a few ps (count-limited)
+    echo RETRY job $&ji stalled at $&tlj of $&tstop s: run again with its breakpoints moved
+    destroy $tp
+    let nretry = nretry + 1
+    let jit = jit + 1
+  else
+  if (nretry > 0) & (stalled = 0)
+    echo RETRY ok job $&ji
+  end
+  if stalled = 1
+    echo STALL job $&ji stopped short of its end three times
+  end
+  let nretry = 0
   let fpj = {$tp}.fpm
   let fcj = {$tp}.fcw
   if ty = 0
@@ -388,6 +409,13 @@ while ji < nj
   if ty = 1
     let kvloc[ka] = {$tp}.kvl
     let kvint[ka] = {$tp}.kvi
+  end
+  if ty = 5
+    if la0 < 0.5
+      let kvslo[ka] = fpj
+    else
+      let kvshi[ka] = fpj
+    end
   end
   if ty = 2
     let fp_res[0] = fpj
@@ -493,6 +521,19 @@ while ji < nj
       let jl1[nj] = 1
       let jt[nj] = 1
       let nj = nj + 1
+      * and the node held just below and just above mid-rail: the local gain the loop sees, which moves a node
+      * over microseconds (a ramp of tens of cycles runs faster than the bias chain settles and reads its lag)
+      let lq = lkv0
+      while lq < 0.7
+        let jb[nj] = bsel
+        let jc[nj] = k
+        let jk[nj] = k
+        let jl0[nj] = lq
+        let jl1[nj] = lq
+        let jt[nj] = 5
+        let nj = nj + 1
+        let lq = lq + (lkv1 - lkv0)
+      end
       let k = k + 1
     end
     let phase = 2
@@ -571,10 +612,12 @@ while k < nn
   let st = 1e-6*(fper[bsel*ncode + k + 1] - fper[bsel*ncode + k])
   let kl = kvloc[k]
   let ki = kvint[k]
+  let ks = 1e-6*(kvshi[k] - kvslo[k])/((lkv1 - lkv0)*vsup)
   echo RESULT vco_f_MHz_$&k $&fk
   echo RESULT vco_fcnt_MHz_$&k $&ck
   echo RESULT vco_df_MHz_$&k $&st
-  echo RESULT vco_kv_MHz_per_V_$&k $&kl
+  echo RESULT vco_kv_MHz_per_V_$&k $&ks
+  echo RESULT vco_kvramp_MHz_per_V_$&k $&kl
   echo RESULT vco_kvint_MHz_$&k $&ki
   let k = k + 1
 end

@@ -271,3 +271,51 @@ fn readme_shows_the_design_point_and_the_comparison_as_the_tool_writes_them() {
     );
     assert!(readme.contains("![acquisition](docs/loop/acquisition.svg)"));
 }
+
+#[test]
+fn the_measured_vco_gives_the_loop_it_predicts() {
+    // the gate cases' base runs: a staircase of 12 MHz a node over 1.2 V (10 MHz/V) and 10.5 MHz/V at mid-rail
+    let base = root().join("tests/cases/gates/base");
+    let (code, out, err) = ccploop(&["vco", base.to_str().unwrap()]);
+    assert_eq!(code, 0, "{err}");
+    let rows: Vec<&str> = out.lines().filter(|l| !l.starts_with('#')).collect();
+    assert_eq!(rows.len(), 6, "three PVT points, pre and post: {out}");
+    // independently: the linear model at the same two gains, through the flags a designer would type
+    let at = |kv: &str, fref: &str| {
+        let (c, o, e) = ccploop(&[
+            "--n",
+            "8",
+            "--kv-node",
+            kv,
+            "--icp",
+            "1e-6",
+            "--c-node",
+            "1.785e-12",
+            "--r-node",
+            "1.28e6",
+            "--c2-node",
+            "59.5e-15",
+            "--m",
+            "8",
+            "--fref",
+            fref,
+        ]);
+        assert_eq!(c, 0, "{e}");
+        (kv(&o, "bw3db_hz") / 1e3, kv(&o, "pm_sampled_deg"))
+    };
+    let (bw_lo, pm_lo) = at("10e6", "8e6");
+    let (bw_hi, pm_hi) = at("10.5e6", "8e6");
+    for r in &rows {
+        let w: Vec<&str> = r.split_whitespace().collect();
+        assert_eq!((w[1], w[2]), ("10.00-10.00", "10.50-10.50"), "{r}");
+        let bw: Vec<f64> = w[3].split('-').map(|x| x.parse().unwrap()).collect();
+        // within 2 % (the design point rounds C1 and C2 to its MiM sides)
+        assert!((bw[0] / bw_lo - 1.0).abs() < 0.02 && (bw[1] / bw_hi - 1.0).abs() < 0.02, "{r}: {bw_lo} {bw_hi}");
+        let pm: f64 = w[4].parse().unwrap();
+        assert!((pm - pm_lo.min(pm_hi)).abs() < 1.0, "{r}: {pm} against {pm_lo} {pm_hi}");
+    }
+    // no vco file: one line, exit 2
+    let (code, _, err) = ccploop(&["vco", root().join("docs").to_str().unwrap()]);
+    assert_eq!(code, 2);
+    assert!(err.contains("no vco__vco_code__*.txt file") && err.lines().count() == 1, "{err}");
+}

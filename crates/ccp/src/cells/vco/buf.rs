@@ -1,8 +1,8 @@
 //! Cell `vco_buf`: the output buffer, two plain inverters (r4 -> ob1 -> OUT).
 //! Lower-row frame (`Lower`): MQP1, MQP2 in the flipped P row, MQN1, MQN2 under them. Each inverter's gates are
 //! one met1 line across the channel and its drains one met2 line; ob1 crosses from the first drain line to the
-//! second gate line in the channel. IN is lifted to met3 a micrometre right of its line, on the channel's
-//! wrap level (the ring's last stage arrives there); OUT leaves on met3 at the bottom edge.
+//! second gate line in the channel, at a hop track the ring's last net does not use (that net lands on the IN
+//! line there with a via1); OUT leaves on met3 at the bottom edge.
 
 use super::mos_y_dstrap;
 use super::route::{self, Routes};
@@ -15,17 +15,14 @@ use sky130::contacts;
 use sky130::layers;
 
 pub const NAME: &str = "vco_buf";
-/// How far right of the IN line its met3 landing sits.
-pub const IN_JOG: i32 = 1000;
-/// ob1's met1 crossing above the IN jog (two met1 widths and m1.2 apart).
-pub const OB1_DY: i32 = 550;
 
 pub struct BufCell {
     pub layout: Cell,
     pub spice: String,
     pub routes: Routes,
     pub width: i32,
-    pub in3: (i32, i32),
+    /// x of the IN met1 line across the channel
+    pub in_x: i32,
 }
 
 pub fn io() -> Vec<Port> {
@@ -37,7 +34,8 @@ pub fn io() -> Vec<Port> {
     ]
 }
 
-pub fn draw(s: &VcoSizes, lo: &Lower, cells: &mut Vec<CompiledCell>) -> Result<BufCell, String> {
+/// `ob1_y`: the channel track ob1 crosses on.
+pub fn draw(s: &VcoSizes, lo: &Lower, ob1_y: i32, cells: &mut Vec<CompiledCell>) -> Result<BufCell, String> {
     let mut c = Cell::with_ports(NAME, io())?;
     let mut r = Routes::default();
     let p1 = lo.p(chain(Polarity::P, s.q1p_w, s.inv_l, 1), 0);
@@ -58,14 +56,9 @@ pub fn draw(s: &VcoSizes, lo: &Lower, cells: &mut Vec<CompiledCell>) -> Result<B
         body += &inst(name, &nets, &p.chain.name());
         p.tie_rail(&mut c, 0)?;
     }
-    // IN: gate line, a jog right on the wrap level, lifted to met3
+    // IN: gate line
     let (g1p, g1n) = (p1.gate(0), n1.gate(0));
     route::m1(&mut c, &[g1p, g1n])?;
-    let in3 = (g1p.0 + IN_JOG, lo.y_wrap);
-    route::m1(&mut c, &[(g1p.0, in3.1), in3])?;
-    contacts::via1(&mut c, in3.0, in3.1);
-    contacts::via2(&mut c, in3.0, in3.1);
-    r.pad3("IN", in3);
     // ob1: drain line (met2), down to met1 above the jog, across to the second gate line
     let (d1p, d1n) = (p1.col(1), n1.col(1));
     contacts::via1(&mut c, d1p.0, d1p.1);
@@ -75,7 +68,7 @@ pub fn draw(s: &VcoSizes, lo: &Lower, cells: &mut Vec<CompiledCell>) -> Result<B
     route::m1(&mut c, &[g2p, g2n])?;
     // in met2 from the drain line (its met1 pad would crowd the IN line a column left), down to met1 halfway
     // to the second gate line (clear of the OUT line a column right of it)
-    let yc = lo.y_wrap + OB1_DY;
+    let yc = ob1_y;
     let xv = (d1p.0 + g2p.0) / 2 / 5 * 5;
     route::m2(&mut c, &[(d1p.0, yc), (xv, yc)])?;
     contacts::via1(&mut c, xv, yc);
@@ -98,5 +91,5 @@ pub fn draw(s: &VcoSizes, lo: &Lower, cells: &mut Vec<CompiledCell>) -> Result<B
     c.outline = Some(Rect::new(0, 0, width, lo.y_top));
     let spice =
         format!("* {NAME}: two inverters, IN -> ob1 -> OUT\n{}{body}.ends {NAME}\n", netlist::subckt_line(NAME, &io()));
-    Ok(BufCell { layout: c, spice, routes: r, width, in3 })
+    Ok(BufCell { layout: c, spice, routes: r, width, in_x: g1p.0 })
 }

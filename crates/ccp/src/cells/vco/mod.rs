@@ -1,12 +1,14 @@
 //! The VCO (`vco_n{N}`): a thermometer-tuned, current-starved 5-stage ring for the N-node CCP array, one cell a
 //! file: `tune.rs` (the N tuning pairs and the base pair as one dense array of vertical long-L columns, CTRL pins
 //! on its top edge), `mirror.rs` (the PO/PA summing mirrors in three P rows), `bias.rs` (PA into NA, PB with the
-//! band trim, NB), `stage.rs` (one starved inverter), `buf.rs` (the 2-inverter output buffer), `top.rs` (the block
-//! and its floorplan). All but the tuning array are drawn from `mos::Chain`s. Schematic: the designer's reworked
-//! VCO (node and base units L 12 um, three binary band legs); every size lives in `VcoSizes`, so a change is one
-//! edit there.
+//! band trim, NB), `stage.rs` (one starved inverter with its output's two MOS capacitors), `buf.rs` (the
+//! 2-inverter output buffer), `top.rs` (the block and its floorplan: the ring in one interleaved row). All but the
+//! tuning array are drawn from `mos::Chain`s. Schematic: the designer's reworked VCO (node and base units L 12 um,
+//! three binary band legs, wide starvers, m 3 ring inverters, MOS capacitors on every ring node); every size
+//! lives in `VcoSizes`, so a change is one edit there.
 //!
-//! Routing: chains only use li to met2, so met3 (vertical) and met4 (horizontal) are free over the whole block.
+//! Routing: chains only use li to met2, so met3 (vertical) and met4 (horizontal) are free over the whole block;
+//! the ring's hops alone run in met2, in the ring row's channel, where no chain reaches.
 //! A terminal is lifted to met3 by a via stack on its pad, strap or gate track (`Placed`), and nets run as met4
 //! trunks with met3 drops (`route::Routes`), which checks its own met3/met4 spacing net against net.
 
@@ -54,11 +56,23 @@ pub struct VcoSizes {
     pub pl_m: u32,
     pub nbd_m: u32,
     pub stages: usize,
+    /// the stages' starve devices (P gate PB, N gate NB)
+    pub ps_w: i32,
+    pub ps_l: i32,
     pub ps_m: u32,
+    pub ns_w: i32,
+    pub ns_l: i32,
+    pub nsm: u32,
+    /// the ring inverters (one m for both)
     pub pi_w: i32,
     pub ni_w: i32,
-    pub nsm: u32,
+    pub inv_m: u32,
     pub inv_l: i32,
+    /// the MOS capacitors on each ring node (gate on the node, S/D/B on VSS or VDD)
+    pub mcn_w: i32,
+    pub mcn_l: i32,
+    pub mcp_w: i32,
+    pub mcp_l: i32,
     pub q1p_w: i32,
     pub q1n_w: i32,
     pub q2p_w: i32,
@@ -84,22 +98,31 @@ impl Default for VcoSizes {
             nx_m: 4,
             pb_w: 420,
             pb_l: 1000,
-            pb_m: 5,
+            pb_m: 4,
             leg0_m: 1,
             leg1_m: 2,
             leg2_m: 4,
             sw_w: 1680,
             sw_l: 1000,
-            pl_m: 2,
-            nbd_m: 2,
+            pl_m: 8,
+            nbd_m: 8,
             stages: 5,
+            ps_w: 3780,
+            ps_l: 1000,
             ps_m: 7,
-            pi_w: 840,
-            ni_w: 420,
+            ns_w: 3780,
+            ns_l: 1000,
             nsm: 7,
+            pi_w: 840,
+            ni_w: 630,
+            inv_m: 5,
             inv_l: 350,
+            mcn_w: 1200,
+            mcn_l: 600,
+            mcp_w: 1200,
+            mcp_l: 600,
             q1p_w: 840,
-            q1n_w: 840,
+            q1n_w: 1260,
             q2p_w: 1260,
             q2n_w: 630,
         }
@@ -131,10 +154,19 @@ impl VcoSizes {
         if self.stages < 3 || self.stages.is_multiple_of(2) {
             return Err(format!("VcoSizes: stages = {}; a ring needs an odd count of 3 or more", self.stages));
         }
-        for (what, w) in [("nu_w", self.nu_w), ("pu_w", self.pu_w), ("pb_w", self.pb_w), ("ni_w", self.ni_w)] {
+        let ws = [("nu_w", self.nu_w), ("pu_w", self.pu_w), ("pb_w", self.pb_w), ("ni_w", self.ni_w)];
+        let ws2 = [("ps_w", self.ps_w), ("ns_w", self.ns_w), ("mcn_w", self.mcn_w), ("mcp_w", self.mcp_w)];
+        for (what, w) in ws.into_iter().chain(ws2) {
             if w < MIN_W_NM || w % GRID != 0 {
                 return Err(format!("VcoSizes: {what} = {w} nm; give at least {MIN_W_NM} nm on the {GRID} nm grid"));
             }
+        }
+        if self.inv_m.is_multiple_of(2) {
+            return Err(format!(
+                "VcoSizes: inv_m = {}; a stage takes its output from the inverters' end column, a drain only for \
+                 odd m: give an odd m",
+                self.inv_m
+            ));
         }
         Ok(())
     }
@@ -347,18 +379,25 @@ mod tests {
     }
 }
 
-/// Least height of the routing channel between a lower row's P and N chains (the ring's met3 hops run in it); a
-/// frame grows it until the PB trunk clears the hop level.
+/// Least height of the routing channel between a lower row's P and N chains; a frame grows it until the PB trunk
+/// clears the hop level.
 pub const CHANNEL: i32 = 1300;
+/// The ring row's channel holds `RING_TRACKS` met2 hop tracks, `HOP_STEP` apart, the outer ones `HOP_CLEAR` from
+/// the chains' outlines (their top margin keeps every chain shape 0.2 um further in).
+pub const RING_TRACKS: usize = 3;
+pub const HOP_STEP: i32 = 800;
+pub const HOP_CLEAR: i32 = 700;
 
-/// A lower row's frame (`new`: the ring rows' `stage` and `buf`, which abut; `bias`: the bias row's own, taller
-/// for the band switches): N chains R0 on y = 0, P chains flipped (MX) under `y_top`, gate rows facing across the
-/// channel; the PB and NB met4 trunks at the starve devices' gate tracks, and two met3 levels in the channel for
-/// the ring (`hop` between neighbours, `wrap` for a row's last stage to the next row, and for the last stage's
-/// output back to the first and on to the buffer).
+/// A lower row's frame (`new`: the ring row's `stage` and `buf`, which abut, its channel sized for the met2 hop
+/// tracks, PB and NB over its rails; `bias`: the bias row's own, taller for the band switches, PB and NB at its
+/// starve gate tracks with two met3 levels above them, `hop` and `wrap`): N chains R0 on y = 0, P chains flipped
+/// (MX) under `y_top`, gate rows facing across the channel.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Lower {
     pub y_top: i32,
+    /// the channel's bottom (the N chains' top) and top (the P chains' bottom)
+    pub y_lo: i32,
+    pub y_hi: i32,
     pub y_pb: i32,
     pub y_nb: i32,
     pub y_hop: i32,
@@ -366,13 +405,26 @@ pub struct Lower {
 }
 
 impl Lower {
-    /// The ring rows' frame (stages and buffer).
+    /// The ring row's frame (stages and buffer): a channel for `RING_TRACKS` met2 hop tracks.
     pub fn new(s: &VcoSizes) -> Result<Lower, String> {
         let p = |w, l, m| chain(Polarity::P, w, l, m);
         let n = |w, l, m| chain(Polarity::N, w, l, m);
-        let pch = [p(s.pb_w, s.pb_l, s.ps_m), p(s.pi_w, s.inv_l, 1), p(s.q1p_w, s.inv_l, 1), p(s.q2p_w, s.inv_l, 1)];
-        let nch = [n(s.nsu_w, s.nsu_l, s.nsm), n(s.ni_w, s.inv_l, 1), n(s.q1n_w, s.inv_l, 1), n(s.q2n_w, s.inv_l, 1)];
-        Lower::frame(s, &pch, &nch)
+        let (mps, mns) = (p(s.ps_w, s.ps_l, s.ps_m), n(s.ns_w, s.ns_l, s.nsm));
+        let pch = [mps.clone(), p(s.pi_w, s.inv_l, s.inv_m), p(s.mcp_w, s.mcp_l, 1), p(s.q1p_w, s.inv_l, 1)];
+        let pch = [&pch[..], &[p(s.q2p_w, s.inv_l, 1)]].concat();
+        let nch = [mns.clone(), n(s.ni_w, s.inv_l, s.inv_m), n(s.mcn_w, s.mcn_l, 1), n(s.q1n_w, s.inv_l, 1)];
+        let nch = [&nch[..], &[n(s.q2n_w, s.inv_l, 1)]].concat();
+        let channel = 2 * HOP_CLEAR + (RING_TRACKS as i32 - 1) * HOP_STEP;
+        let mut f = Lower::frame(&pch, &nch, &mps, &mns, channel)?;
+        // PB and NB over the rails, away from the channel: at the starve gate tracks they would couple to the
+        // ring's hops
+        f.y_pb = f.y_top - RAIL_Y;
+        f.y_nb = RAIL_Y;
+        Ok(f)
+    }
+    /// The y of hop track k in the ring row's channel.
+    pub fn hop_track(&self, k: usize) -> i32 {
+        self.y_lo + HOP_CLEAR + k as i32 * HOP_STEP
     }
     /// The bias row's frame: its own height, so that the wide band switches do not make the ring rows taller.
     pub fn bias(s: &VcoSizes) -> Result<Lower, String> {
@@ -382,24 +434,26 @@ impl Lower {
         pch.extend([p(s.sw_w, s.sw_l, 1), p(s.pb_w, s.pb_l, s.pl_m)]);
         pch.extend(s.legs().map(|m| p(s.pb_w, s.pb_l, m)));
         let nch = [s.nsm, s.na_m, s.nx_m, s.nbd_m].map(|m| n(s.nsu_w, s.nsu_l, m));
-        Lower::frame(s, &pch, &nch)
+        // its PB and NB levels are those of a unit-width starve chain (the bias cell's own devices)
+        let (mps, mns) = (p(s.pb_w, s.pb_l, s.ps_m), n(s.nsu_w, s.nsu_l, s.nsm));
+        Lower::frame(&pch, &nch, &mps, &mns, CHANNEL)
     }
-    /// The frame that holds these P and N chains (the starve devices' tracks set the PB and NB levels).
-    fn frame(s: &VcoSizes, pch: &[Chain], nch: &[Chain]) -> Result<Lower, String> {
+    /// The frame that holds these P and N chains (the starve chains' tracks set the PB and NB levels).
+    fn frame(pch: &[Chain], nch: &[Chain], ps: &Chain, ns: &Chain, channel: i32) -> Result<Lower, String> {
         let h = |v: &[Chain]| v.iter().map(|c| c.ports().outline.y1).max().unwrap_or(0);
-        let mns = Placed::new(chain(Polarity::N, s.nsu_w, s.nsu_l, s.nsm), Transform::shift(0, 0));
+        let mns = Placed::new(ns.clone(), Transform::shift(0, 0));
         let y_nb = mns.track(0).unwrap_or(mns.gate(0)).1;
         let y_wrap = y_nb + route::PITCH;
         let y_hop = y_wrap + route::PITCH;
         // the channel grows until the PB trunk clears the hop level by a pitch (short P chains sit low)
         let y_pb_at = |y_top: i32| {
-            let mps = Placed::new(chain(Polarity::P, s.pb_w, s.pb_l, s.ps_m), Lower::p_at(y_top, 0));
+            let mps = Placed::new(ps.clone(), Lower::p_at(y_top, 0));
             mps.track(0).unwrap_or(mps.gate(0)).1
         };
-        let mut y_top = h(nch) + CHANNEL + h(pch);
+        let mut y_top = h(nch) + channel + h(pch);
         y_top += (route::PITCH - (y_pb_at(y_top) - y_hop)).max(0);
         let y_pb = y_pb_at(y_top);
-        Ok(Lower { y_top, y_pb, y_nb, y_hop, y_wrap })
+        Ok(Lower { y_top, y_lo: h(nch), y_hi: y_top - h(pch), y_pb, y_nb, y_hop, y_wrap })
     }
     /// A P chain's placement at x: flipped under the row's top.
     pub fn p_at(y_top: i32, x: i32) -> Transform {
@@ -449,3 +503,6 @@ pub fn mos_y_dstrap() -> i32 {
 pub fn mos_rail_y() -> i32 {
     RAIL_Y
 }
+
+/// Least gap between the ends of two ring hops on one met2 track (two via1 pads and m2.2, with room).
+pub const HOP_GAP: i32 = 1000;

@@ -2,36 +2,39 @@
 //! - the VSS bus (met3, the left edge);
 //! - the tuning array `vco_tune_n{N}` (shorter than the block), its CTRL lines carried up to the block's top edge
 //!   in node order;
-//! - a routing margin: VSS (met3) joining the lower rows' N rails, and two met3 lines carrying the ring between
-//!   rows;
-//! - the right column, bottom up: L1 `vco_bias` (a frame of its own, taller for the wide band switches); L2 the
-//!   stages r0, r1 and `vco_buf`; L3 the stages r2..r4 (both on the ring's `Lower` frame, a row gap apart);
-//!   `vco_mirror` abutting L3 (its nwell and rail meet L3's);
+//! - a routing margin: VSS (met3) joining the lower rows' N rails (and the mirrors' met3 joins);
+//! - the right column, bottom up: `vco_bias` (a frame of its own, taller for the wide band switches); the ring row,
+//!   all stages in the interleaved order of `slot_order` (2, 1, 3, 0, 4; odd slots mirrored) with `vco_buf`
+//!   after the last;
+//!   `vco_mirror` on top (abutting the ring row, or an nwell space above it when its bottom rail would otherwise
+//!   land beside the tuning array);
 //! - a routing margin: PB, NB and PA (met3) joining the rows' met4 trunks;
 //! - the VDD bus (met3, the right edge).
 //!
-//! The ring: r0 -> r1 on L2's hop level; r1 on L2's wrap level to the left margin, up to L3's hop level, into r2;
-//! r2 -> r3 -> r4 on L3's hop level; r4 on L3's wrap level to the left margin, down to L2's hop level, into r0,
-//! and the other way over the buffer, down to its IN on L2's wrap level. PA and PO reach the mirrors from the
-//! tuning array's landings on met4, PA on to the bias down the right margin. VSS: the tuning array's bottom rail
-//! and L1's N rail are one met1 line at y = 0.4 um to the left bus. VDD: every P rail runs to the right bus in
-//! met1; the array's VDD spine climbs in met2 to the mirrors' bottom rail. Pins: CTRLk met2 top edge; VSS met3
-//! left edge, VDD met3 right edge; BAND0..BAND2 and OUT met3 bottom edge.
+//! The ring: each stage's IN and OUT cross the ring row's channel as met1 lines; net i runs from stage i's OUT
+//! line to stage i+1's IN line as one met2 hop on a channel track (at most two stages long), with a via1 at each
+//! end and a met3 pad with the net's label at its start; the last net goes on to the buffer's IN line in met1.
+//! PA and PO reach the mirrors from the tuning array's landings on met4, PA on to the bias down the right margin.
+//! VSS: the tuning array's bottom rail and the bias row's N rail are one met1 line at y = 0.4 um to the left bus.
+//! VDD: every P rail runs to the right bus in met1; the array's VDD spine climbs in met2 to the mirrors' bottom
+//! rail. Pins: CTRLk met2 top edge; VSS met3 left edge, VDD met3 right edge; BAND0..BAND2 and OUT met3 bottom
+//! edge.
 
+use super::super::mos::route::{Metal, path};
 use super::bias;
 use super::buf;
 use super::mirror;
 use super::route::{self, Routes};
 use super::stage;
 use super::tune::Tune;
-use super::{Lower, VcoSizes, add, inst};
+use super::{HOP_GAP, Lower, RING_TRACKS, VcoSizes, add, inst};
 use crate::CompiledCell;
 use crate::faults::Faults;
 use crate::netlist;
 use layout::{Cell, Direction, Port, Rect, Transform, Use};
 use sky130::contacts;
 use sky130::layers;
-use sky130::rules::TRACK_W;
+use sky130::rules::{RAIL_W, TRACK_W};
 
 /// Width of the VSS and VDD buses.
 const BUS_W: i32 = 1000;
@@ -40,6 +43,11 @@ const ROW_GAP: i32 = 500;
 /// Pitch of the met3 lines in the routing margins, and their distance from what they pass.
 const LANE: i32 = route::PITCH;
 const LANE_GAP: i32 = 500;
+/// Width of the ring's met2 hops: narrow, for less capacitance (m2.1 asks 0.14 um; the via1 pads at their ends
+/// stay full size).
+const HOP_W: i32 = 200;
+/// nwell.2a (1.27 um), rounded up.
+const NWELL_SPACE: i32 = 1300;
 
 pub fn name(n: usize) -> String {
     format!("vco_n{n}")
@@ -70,9 +78,6 @@ pub fn build(
     cells: &mut Vec<CompiledCell>,
 ) -> Result<Parts, String> {
     let top_name = name(n);
-    if s.stages < 3 {
-        return Err(format!("{top_name}: {} stages; the floorplan folds the ring over two rows of 3+", s.stages));
-    }
     // cells
     let tune = Tune { n, node_m, sizes: s, faults };
     let tc = tune.draw()?;
@@ -85,31 +90,31 @@ pub fn build(
     add(cells, bias.layout.clone(), bias.spice.clone());
     let st = stage::draw(s, &lo, cells)?;
     add(cells, st.layout.clone(), st.spice.clone());
-    let bf = buf::draw(s, &lo, cells)?;
+    let bf = buf::draw(s, &lo, lo.hop_track(0), cells)?;
     add(cells, bf.layout.clone(), bf.spice.clone());
-    // the ring folded: the smaller half on L2 with the buffer, the rest on L3
-    // the buffer's row holds the smaller half, so that it is no wider than the other
-    let k2 = s.stages / 2;
-    let k3 = s.stages - k2;
-    // x: bus, tuning array, left margin (VSS, two ring lanes), right column, right margin (PB, NB, PA), bus
+    // the ring in one row, its stages interleaved so that every hop spans at most two stages, the last stage at
+    // the row's end with the buffer after it
+    let order = slot_order(s.stages);
+    let k = s.stages;
+    // x: bus, tuning array, left margin (VSS, room for the mirrors' joins), right column, right margin (PB, NB,
+    // PA), bus
     let tx = BUS_W;
     let x_vss = tx + tc.width + LANE_GAP;
-    let x_l1 = x_vss + LANE;
-    let x_l2 = x_l1 + LANE;
-    let rx = x_l2 + LANE_GAP;
-    let col_w = [bias.width, k2 as i32 * st.width + bf.width, k3 as i32 * st.width, mc.width - mirror_margin()]
-        .into_iter()
-        .max()
-        .unwrap_or(0);
+    let rx = x_vss + 2 * LANE + LANE_GAP;
+    let col_w = [bias.width, k as i32 * st.width + bf.width, mc.width - mirror_margin()].into_iter().max().unwrap_or(0);
     let x_pb = rx + col_w + LANE_GAP;
     let x_nb = x_pb + LANE;
     let x_pa = x_nb + LANE;
     let xr = x_pa + LANE;
     let width = xr + BUS_W;
-    // y: rows
+    // y: bias row, ring row, mirrors (abutting the ring row: their nwell and rail meet its P row's), unless their
+    // bottom rail would land beside the tuning array above its VDD spine: then they stand clear of the array (the
+    // spine climbs to them in met2), an nwell space above the ring row
     let (y1, y2) = (0, lb.y_top + ROW_GAP);
-    let y3 = y2 + lo.y_top + ROW_GAP;
-    let ym = y3 + lo.y_top;
+    let mut ym = y2 + lo.y_top;
+    if ym + mc.rails[0] > tc.vdd_span.1 && ym + mc.rails[0] <= tc.height + RAIL_W {
+        ym = ym.max(tc.height + RAIL_W - mc.rails[0]).max(ym + NWELL_SPACE);
+    }
     let height = tc.height.max(ym + mc.height);
     let mut c = Cell::with_ports(&top_name, io(n))?;
     let mut r = Routes::default();
@@ -123,64 +128,80 @@ pub fn build(
     let at_bias = Transform::shift(rx, y1);
     c.place(bias::NAME, at_bias);
     r.extend(&bias.routes, &at_bias, &|net| if net == "NA" { "bias.NA".into() } else { net.to_string() });
-    let ring = |i: usize| format!("r{}", i % s.stages);
-    let mut stages = Vec::new();
-    for i in 0..s.stages {
-        let (row_y, slot) = if i < k2 { (y2, i) } else { (y3, i - k2) };
-        let at = Transform::shift(rx + slot as i32 * st.width, row_y);
+    let ring = |i: usize| format!("r{}", i % k);
+    let slot_x = |slot: usize| rx + slot as i32 * st.width;
+    let mut at_stage = vec![Transform::shift(0, 0); k];
+    for (slot, &i) in order.iter().enumerate() {
+        // odd slots mirrored: their IN and OUT lines face the even slots' across the shared capacitor side, which
+        // shortens the hops between them
+        let at = if slot % 2 == 1 {
+            Transform::new(layout::Orientation::MY, slot_x(slot + 1), y2)
+        } else {
+            Transform::shift(slot_x(slot), y2)
+        };
         c.place(stage::NAME, at);
-        let (inp, out) = (ring(i + s.stages - 1), ring(i));
+        let (inp, out) = (ring(i + k - 1), ring(i));
         r.extend(&st.routes, &at, &|net| match net {
             "IN" => inp.clone(),
             "OUT" => out.clone(),
             other => other.to_string(),
         });
-        stages.push((at, row_y));
+        at_stage[i] = at;
     }
-    let last = ring(s.stages - 1);
-    let at_buf = Transform::shift(rx + k2 as i32 * st.width, y2);
+    let last = ring(k - 1);
+    let at_buf = Transform::shift(slot_x(k), y2);
     c.place(buf::NAME, at_buf);
-    r.extend(&bf.routes, &at_buf, &|net| if net == "IN" { last.clone() } else { net.to_string() });
-    // the ring
-    let out = |i: usize| stages[i].0.apply(st.out_x, 0).0;
-    let in3 = |i: usize| stages[i].0.apply(st.in3.0, st.in3.1);
-    let (hop, wrap) = (|y: i32| y + lo.y_hop, |y: i32| y + lo.y_wrap);
-    for i in 0..s.stages - 1 {
-        let net = ring(i);
-        let (y_row, y_next) = (stages[i].1, stages[i + 1].1);
-        let b = in3(i + 1);
-        if y_row == y_next {
-            let a = (out(i), hop(y_row));
-            contacts::via2(&mut c, a.0, a.1);
-            r.pad3(&net, a);
-            // named in the layout too, so the bench's start-up kick finds it in the extracted view
-            c.label(&net, layers::MET3, a).map_err(|e| e.to_string())?;
-            r.run3(&mut c, &net, a.1, a.0, b.0);
-        } else {
-            // L2's last stage: its wrap level to the left margin, up to L3's hop level
-            let a = (out(i), wrap(y_row));
-            contacts::via2(&mut c, a.0, a.1);
-            r.pad3(&net, a);
-            c.label(&net, layers::MET3, a).map_err(|e| e.to_string())?;
-            r.run3(&mut c, &net, a.1, a.0, x_l1);
-            r.drop3(&mut c, &net, x_l1, a.1, b.1);
-            r.run3(&mut c, &net, b.1, x_l1, b.0);
+    r.extend(&bf.routes, &at_buf, &|net| net.to_string());
+    // the ring: net i from stage i's OUT line to stage i+1's IN line, a met2 hop on a channel track (via1 at
+    // both ends); tracks are given in x order, first fit
+    let out_x = |i: usize| at_stage[i].apply(st.out_x, 0).0;
+    let in_x = |i: usize| at_stage[i].apply(st.in_x, 0).0;
+    let mut spans: Vec<(i32, i32, usize)> = (0..k)
+        .map(|i| {
+            let (a, b) = (out_x(i), in_x((i + 1) % k));
+            (a.min(b), a.max(b), i)
+        })
+        .collect();
+    spans.sort();
+    let mut ends: Vec<i32> = Vec::new();
+    let mut track = vec![0; k];
+    for &(x0, x1, i) in &spans {
+        let t = match ends.iter().position(|&e| e + HOP_GAP <= x0) {
+            Some(t) => t,
+            None => {
+                ends.push(x1);
+                ends.len() - 1
+            }
+        };
+        if t >= RING_TRACKS {
+            return Err(format!(
+                "{top_name}: the ring's hops need {} met2 tracks and the channel holds {RING_TRACKS}; raise \
+                 RING_TRACKS (a floorplan bug)",
+                t + 1
+            ));
         }
+        ends[t] = x1;
+        track[i] = t;
     }
-    // the last stage: its wrap level both ways, to r0 through the left margin and to the buffer
-    let (a, yl) = (out(s.stages - 1), stages[s.stages - 1].1);
-    let a = (a, wrap(yl));
-    contacts::via2(&mut c, a.0, a.1);
-    r.pad3(&last, a);
-    c.label(&last, layers::MET3, a).map_err(|e| e.to_string())?;
-    let first = in3(0);
-    let b_in = at_buf.apply(bf.in3.0, bf.in3.1);
-    r.run3(&mut c, &last, a.1, x_l2, b_in.0.max(a.0));
-    r.drop3(&mut c, &last, x_l2, a.1, first.1);
-    r.run3(&mut c, &last, first.1, x_l2, first.0);
-    if yl != y2 {
-        r.drop3(&mut c, &last, b_in.0, a.1, b_in.1);
+    for (i, &t) in track.iter().enumerate() {
+        let net = ring(i);
+        let y = y2 + lo.hop_track(t);
+        let (a, b) = ((out_x(i), y), (in_x((i + 1) % k), y));
+        contacts::via1(&mut c, a.0, a.1);
+        contacts::via1(&mut c, b.0, b.1);
+        path(&mut c, Metal::M2, HOP_W, &[a, b])?;
+        // a met3 pad at its start: named in the layout too, so the bench's start-up kick finds it in the
+        // extracted view
+        contacts::via2(&mut c, a.0, a.1);
+        r.pad3(&net, a);
+        c.label(&net, layers::MET3, a).map_err(|e| e.to_string())?;
     }
+    // the last net on to the buffer: the last stage stands just left of it, a met1 line between the two lines
+    if order[k - 1] != k - 1 {
+        return Err(format!("{top_name}: the ring's last stage is not beside the buffer (a floorplan bug)"));
+    }
+    let y = y2 + lo.hop_track(track[k - 1]);
+    route::m1(&mut c, &[(out_x(k - 1), y), (at_buf.apply(bf.in_x, 0).0, y)])?;
     // OUT: the buffer's drop carried on to the bottom edge
     let out_pin = bf.layout.pins().iter().find(|p| p.port == "OUT").expect("the buffer pins OUT").rect;
     let out_pin = out_pin.transformed(&at_buf);
@@ -188,15 +209,14 @@ pub fn build(
     r.drop3(&mut c, "OUT", x_out, route::W / 2, out_pin.y1 - route::W / 2);
     // PB and NB: each row's trunk to the right margin, joined there
     // (row y, row end, row frame)
-    let row_ends =
-        [(y1, rx + bias.width, lb), (y2, rx + k2 as i32 * st.width, lo), (y3, rx + k3 as i32 * st.width, lo)];
+    let row_ends = [(y1, rx + bias.width, lb), (y2, slot_x(k), lo)];
     for (net, x) in [("PB", x_pb), ("NB", x_nb)] {
         let level = |f: &Lower| if net == "PB" { f.y_pb } else { f.y_nb };
         for (y, end, f) in row_ends {
             r.trunk(&mut c, net, y + level(&f), end - route::W / 2, x);
             r.via3(&mut c, net, (x, y + level(&f)));
         }
-        r.drop3(&mut c, net, x, y1 + level(&lb), y3 + level(&lo));
+        r.drop3(&mut c, net, x, y1 + level(&lb), y2 + level(&lo));
     }
     // PA and PO from the tuning array's landings to the mirrors' trunks; PA on to the bias
     let (m_po, m_pa) = (ym + mc.po_y, ym + mc.pa_y);
@@ -214,17 +234,16 @@ pub fn build(
     r.drop3(&mut c, "PA", x_pa, m_pa, y1 + bias.pa_y);
     r.via3(&mut c, "PA", (x_pa, y1 + bias.pa_y));
     r.trunk(&mut c, "PA", y1 + bias.pa_y, rx + bias.width - route::W / 2, x_pa);
-    // VSS: the array's bottom rail and L1's N rail to the left bus; L2's and L3's N rails down the left margin
+    // VSS: the array's bottom rail and the bias row's N rail to the left bus; the ring row's N rail down the left
+    // margin
     let bus_l = BUS_W / 2;
     let rail0 = super::mos_rail_y();
     c.rect(layers::MET1, super::rail(rail0, bus_l, rx));
     stack(&mut c, &mut r, "VSS", (bus_l, rail0));
     stack(&mut c, &mut r, "VSS", (x_vss, rail0));
-    for y in [y2, y3] {
-        c.rect(layers::MET1, super::rail(y + rail0, x_vss, rx));
-        stack(&mut c, &mut r, "VSS", (x_vss, y + rail0));
-    }
-    r.drop3(&mut c, "VSS", x_vss, rail0, y3 + rail0);
+    c.rect(layers::MET1, super::rail(y2 + rail0, x_vss, rx));
+    stack(&mut c, &mut r, "VSS", (x_vss, y2 + rail0));
+    r.drop3(&mut c, "VSS", x_vss, rail0, y2 + rail0);
     // the array's VSS landing to the bus (a pad short of the bus would be a met3.2 notch)
     let v = at_tune.apply(tc.vss.0, tc.vss.1);
     r.run3(&mut c, "VSS", v.1, bus_l, v.0);
@@ -299,8 +318,8 @@ pub fn build(
     let mut bias_nets = vec!["VDD", "VSS", "PA", "PB", "NB"];
     bias_nets.extend(bands.iter().map(String::as_str));
     body += &inst("BIAS", &bias_nets, bias::NAME);
-    for i in 0..s.stages {
-        body += &inst(&format!("S{i}"), &["VDD", "VSS", "PB", "NB", &ring(i + s.stages - 1), &ring(i)], stage::NAME);
+    for i in 0..k {
+        body += &inst(&format!("S{i}"), &["VDD", "VSS", "PB", "NB", &ring(i + k - 1), &ring(i)], stage::NAME);
     }
     body += &inst("BUF", &["VDD", "VSS", &last, "OUT"], buf::NAME);
     let spice = format!(
@@ -313,6 +332,13 @@ pub fn build(
     let rows = Rect::new(rx, 0, rx + col_w, ym);
     let mirror = Rect::new(rx - mirror_margin(), ym, rx - mirror_margin() + mc.width, ym + mc.height);
     Ok(Parts { outline, tune: Rect::new(tx, 0, tx + tc.width, tc.height), mirror, rows })
+}
+
+/// The stages left to right: the folded order 0, k-1, 1, k-2, ... (every hop spans at most two slots, the wrap
+/// one), relabelled so that the last stage, which feeds the buffer, stands at the right end: 2, 1, 3, 0, 4 for 5.
+pub fn slot_order(k: usize) -> Vec<usize> {
+    let folded = (0..k).map(|j| if j % 2 == 0 { j / 2 } else { k - 1 - j / 2 });
+    folded.map(|i| (i + (k - 1) / 2) % k).collect()
 }
 
 /// The mirrors' left margin (their trunk joins), which sits in the block's left routing margin.

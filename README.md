@@ -5,11 +5,13 @@ A Rust kit that designs and signs off, on SKY130 (sky130A), a low-area ring-osci
 cells, each driving its own `sky130_fd_pr__cap_mim_m3_1` node, together a thermometer-coded control vector for
 the VCO (thesis `../shared/seeds/000_50ceec7e00fdd013.txt`, sections 3.3 and 4.2, lines 1944-2060 and 2523-2556).
 
-Today the kit holds its spine: the CCP array, from the Rust compiler through layout, DRC, LVS, extraction and
-post-layout simulation, each step failing the build on a miss; and the hand analysis of the loop (`crates/loopmodel`,
-`ccploop`): a linear model, a behavioural time-domain simulator, the thesis' one-node against ten-node comparison,
-and the PLL's design point, from which the specification is fixed and the VCO's and the pump's targets are written.
-The PLL's blocks come next; its six binding rows and those targets stand in the unmet list until their benches exist.
+Today the kit holds two blocks, each from the Rust compiler through layout, DRC, LVS, extraction and simulation
+before and after layout: the CCP array, and the thermometer-tuned ring VCO it drives (`vco_n8`, characterised
+against its code at every PVT point by `bench/vco_code`). Beside them is the hand analysis of the loop
+(`crates/loopmodel`, `ccploop`): a linear model, a behavioural time-domain simulator, the thesis' one-node against
+ten-node comparison, and the PLL's design point, from which the specification is fixed and the VCO's and the pump's
+targets are written; `ccploop vco` predicts the loop from the VCO as measured. The PLL's other blocks come next: its
+six binding rows and the pump's targets stand in the unmet list until their benches exist.
 
 ## Two commands
 
@@ -17,11 +19,13 @@ On a machine with ngspice 45, Magic 8.3, netgen, KLayout 0.30, a Rust toolchain 
 `$PDK_ROOT` (`.ci/run` installs what is missing):
 
 ```
-make          # main job on the embedded default: compile the 4-node array, sign it off (DRC x2, LVS, PEX),
-              # run cp_gain at tt/ss/ff before and after layout, print the figures and the spec table, print the
-              # loop's design point and write the thesis comparison (table and plots) to build/loop
+make          # main job on the embedded default (N = 8): compile the CCP array and the VCO, sign both off (DRC x2,
+              # LVS, PEX), run cp_gain and vco_code at tt/ss/ff before and after layout, print the figures (the
+              # VCO's frequency against code, per point and band, beside its cross-checks) and the spec table,
+              # print the loop's design point, the loop predicted from the measured VCO, and write the thesis
+              # comparison (table and plots) to build/loop
 make test     # the tests: cargo tests, the flow above, N=16 sign-off, knob rebuilds, bad input, the planted faults
-              # in layout and in the loop model;
+              # in the array, the VCO and the loop model;
               # prints the unmet list and ends with `N passed, N failed` (this is what CI runs)
 ```
 
@@ -29,10 +33,12 @@ Knobs: `make N=16 TRIM=0.6 CAP=8 B=build/n16` (and `FAULT=file`); a knob changed
 rebuilds what depends on it. The conditions (PVT points, model set, RC pairs) live in `spec/spec.toml` alone: the
 Makefile includes what `speccheck --make-vars` writes from it and expands one bench-rule template over the PVT
 points each bench's rows name. Every run is named and headed by its whole identity, block, bench, PVT point
-(named by its values), view and design point: `build/measure/ccp_array__cp_gain__ss_85C_1.2V__post__n4_t0.5_c10.txt`
+(named by its values), view and design point: `build/measure/ccp_array__cp_gain__ss_85C_1.2V__post__n8_t0.5_c10.txt`
 (docs/INTERFACES.md); `speccheck` refuses a file whose content disagrees with its name, a run at a point the
 table does not name, and files of two design points together.
-Single steps: `make gds drc lvs pex signoff sim check figures faults loop loop-docs mutants`.
+Single steps: `make gds drc lvs pex signoff sim check figures faults loop loop-vco vco-long loop-docs mutants`, and
+`make sim-<bench>`, `make signoff-<block>` for one bench or block; `make vco-long` runs the VCO's long form (every
+band at every code, at every point of the long form's axes, before and after layout) and prints its table.
 The loop model on its own: `target/release/ccploop --n N --kv-node HZ_PER_V --icp A --c-node F --r-node OHM
 --c2-node F --m M --fref HZ` (series R at each node; `--zero shared|prop`, `--r-out`, `--icp-var`, `--freq-table`
 for the other zeros, the pump's output resistance, the hand-off spread and a measured frequency-against-code
@@ -65,11 +71,12 @@ before layout, 219-226 fF after; the transient's current (node capacitance x slo
 | `crates/ccp` | the compiler `ccpc` (the designs): `cells/` (one cell a file: `stack.rs`, `cap.rs`, `slice.rs`), `tiler.rs`, `netlist.rs`, `faults.rs` |
 | `crates/loopmodel` | hand analysis, `ccploop`: `linear.rs` (L(s) from the active node), `net.rs` (each way of making the zero), `closed.rs` (second-order closed forms), `handoff.rs` (node step, hand-off spread, the VCO bench's table), `timesim.rs` (behavioural loop), `stepresp.rs` (the cross-check), `thesis.rs`, `plot.rs` (plotters, SVG), `process.rs` (the kit's MiM and xhrpoly values), `design.rs` (the design point) |
 | `crates/spec` | `speccheck`: the run point (`run.rs`), the benches as plug-ins (`benches/`, one file a bench: its block, figures, figures table and passing gate-case file), the table, the unmet list, the gate cases, the Makefile's conditions (`makevars.rs`) |
-| `bench/` | one folder a bench, one ngspice deck with its `.control` script each (`cp_gain`: the charge-pump gain, thesis Figure 4.9 procedure); `run_bench.sh` runs one at one run point |
+| `crates/ccp/src/cells/vco/` | the VCO, one cell a file: `tune.rs` (the tuning and base pairs as a dense array of vertical long-L columns), `mirror.rs`, `bias.rs` (the band legs), `stage.rs` (a starved inverter with its node's MOS capacitors), `buf.rs`, `top.rs` (floorplan, routing, pins), `route.rs` (met3/met4 with a net-aware spacing check); `cells/mos.rs` draws any chain of 1 to 4 lvt devices with its taps |
+| `bench/` | one folder a bench, one ngspice deck with its `.control` script each (`cp_gain`: the charge-pump gain, thesis Figure 4.9 procedure; `vco_code`: the VCO against its code); `run_bench.sh` runs one at one run point |
 | `signoff/` | Magic DRC (`drc(full)`), KLayout DRC (feol, beol, offgrid), Magic extraction (flat; devices for LVS, R and C for PEX), netgen LVS |
 | `tests/` | `run.sh` (README's test command), `faults.sh` (layout faults), `mutants.sh` (planted changes in the loop model); `cases/` holds the inputs the kit writes (fault files, gate cases, a frequency-table example) |
 | `docs/loop/` | the thesis comparison as `ccploop compare` writes it (table and SVG plots), checked against the tool |
-| `views/` | the committed small views of the default array (LEF, schematic netlist), checked against the compiler |
+| `views/` | the committed small views of the default blocks (LEF, schematic netlist of `ccp_array_n8` and `vco_n8`), checked against the compiler |
 
 The compiler writes, into the build folder: `ccp_array_nN.spice` (schematic), `ccp_array_nN.gds` (whole
 hierarchy, for the tools), `ccp_array_nN.lef`, `ccp_array_nN.harness.spice` (bench instances), and one SPICE and
@@ -81,8 +88,12 @@ one GDS file a cell under `cells/`. GDS, waveforms and extraction output are nev
 - LVS: Magic's flat device extraction against the compiler's netlist, netgen with `sky130A_setup.tcl`: unique
   match, no pin mismatch, no property error (W, L, MiM W/L); the errors are counted one by one from netgen's
   report, and `make lvs` fails on any of them.
-- PEX: Magic, flat, R and C (Magic's nominal RC corner, the only one it has; paired with every device corner).
-- Post-layout: the same cp_gain deck on the extracted netlist at every corner.
+- PEX: Magic, flat, R and C (Magic's nominal RC corner, the only one it has; paired with every device corner),
+  written whole (`pex/<top>.rc.spice`). The benches' post view of the VCO shorts the resistors under 1 kOhm (with
+  the 30 fF or less of a node, RC under 30 ps, below the benches' 40 ps step) and merges what is then in parallel
+  (`signoff/pex_reduce.awk`): 308 devices and 3,600 capacitors become 98 and 260, and a run takes minutes, not
+  hours. The array's post view keeps every resistor. Extracted ports are put in the schematic's order.
+- Post-layout: the same decks on the extracted netlists at every PVT point.
 - Planted faults (`tests/cases/faults/`), each must fail in every test run: a pull-up at a quarter of its width
   (UP/DN balance, hand-off and current rows fail, LVS still passes), two adjacent nodes shorted in met2 (LVS),
   a node capacitor's plate left unconnected (LVS, node capacitance and node slope), a met1 spacing cut (both DRCs),
@@ -90,8 +101,11 @@ one GDS file a cell under `cells/`. GDS, waveforms and extraction output are nev
   four that only netgen's property errors catch (unique match, no pin error): a switch W doubled and an enable L
   made 1.4 % longer in the netlist only, a P-stack diffusion narrowed to 90 % and a MiM drawn 10 x 10.5 um in the
   layout only.
-- Missing data: a row of a bench that exists (cp_gain, sign-off) fails when a corner, a view, a cell or a key is
-  missing; only rows of benches not written yet (the PLL's) stand in the unmet list unmeasured.
+- The VCO's two planted faults: one tuning node's drain left off its summing node in schematic and layout alike (LVS
+  passes; its step vanishes and the step and step-spread rows fail at tt before layout), and one control line opened
+  in the layout only (LVS fails on two pins).
+- Missing data: a row of a bench that exists (cp_gain, vco_code, sign-off) fails when a point, a view, a cell or a
+  key is missing; only rows of benches not written yet (the PLL's, the pump's) stand in the unmet list unmeasured.
 
 ## Hand analysis: the loop, the thesis comparison and the design point
 

@@ -18,19 +18,21 @@ gate = UP/UPB/DN/DNB) - CTRLk:
   CTRL{N} -> VSS if N is even, VDD if N is odd (logical 0).
 
 ## The VCO (written by `ccpc`, crate crates/ccp, cells/vco/)
-Top subcircuit `vco_n{N}` (N = 4, 8 or 16), ports in this order: `VDD VSS CTRL0 ... CTRL{N-1} BAND0 BAND1 OUT`.
+Top subcircuit `vco_n{N}` (N = 4, 8 or 16), ports in this order: `VDD VSS CTRL0 ... CTRL{N-1} BAND0 BAND1 BAND2 OUT`.
 CTRLk takes node k of the array in the same inverting thermometer code: raising node k's logical level speeds the
 VCO up, every node by an equal share. Each node drives the gates of a pair of long-L NMOS (node device over a
 degeneration device, m = 16/N units); even nodes add their current into the summing diode, odd nodes subtract theirs
-through a mirror. BAND1:BAND0 is the coarse band (0..3, higher is faster), full-swing static bits. OUT is a
+through a mirror. BAND2:BAND0 is the coarse band (0..7, higher is faster), full-swing static bits. OUT is a
 full-swing clock from a two-inverter buffer. Pins: CTRL0..CTRL{N-1} on met2 along the top edge in node order (the
-array's node pins face them in the PLL top), VSS on the left edge and VDD on the right edge (met3), BAND0, BAND1 and
-OUT on the bottom edge (met3). The ring nodes r0..r2 carry labels in the layout, so the extracted view keeps their
+array's node pins face them in the PLL top), VSS on the left edge and VDD on the right edge (met3), BAND0..BAND2
+and OUT on the bottom edge (met3). The ring nodes r0..r2 carry labels in the layout, so the extracted view keeps their
 names (the bench's start-up kick uses them). Extraction puts the extracted subcircuit's ports in the schematic's
-order (signoff/extract.sh, sixth argument).
+order (signoff/extract.sh, sixth argument). The benches' post view is the R and C extraction (`pex/<top>.rc.spice`)
+reduced by `signoff/pex_reduce.awk`: resistors under `PEX_RMIN_<block>` ohm shorted (1 kOhm for the VCO, none for
+the array), then parallel capacitors and parallel device copies merged.
 
 VCO harness (`<build>/vco_n{N}.harness.spice`): the design point as a comment, `.csparam vco_n` and `vco_bits`,
-the instance `XV VDD 0 C0 .. C{N-1} B0 B1 OUT vco_n{N}` with 10 fF on OUT, the node sources `VC<k>` (PWL), the band
+the instance `XV VDD 0 C0 .. C{N-1} B0 B1 B2 OUT vco_n{N}` with 10 fF on OUT, the node sources `VC<k>` (PWL), the band
 sources `VB<i>`, and `.ic v(xv.r0)=0 v(xv.r1)={run_vdd} v(xv.r2)=0`.
 
 ## Bench harness (written by `ccpc`, file `<build>/ccp_array_n{N}.harness.spice`)
@@ -96,7 +98,8 @@ cp_gain keys (currents in uA, logical sense, positive when the pump works the ri
   the interior window, node 1's crossing to node N-2's (thesis Figure 4.9 procedure, end effects left out)
 vco_code keys (bench/vco_code/README.md): `vco_band`, `vco_f_code0_MHz`, `vco_f_codeN_MHz` (the chosen band's
 code span), `vco_f_MHz_<k>` and `vco_fcnt_MHz_<k>` (code k by mean period and by count), `vco_df_MHz_<k>` (node k's
-step), `vco_kv_MHz_per_V_<k>` (local gain at mid-rail, logical sense), `vco_kvint_MHz_<k>` (the ramp over the swing),
+step), `vco_kv_MHz_per_V_<k>` (local gain at mid-rail, logical sense, from the node held at 0.4 and 0.6 of its swing),
+`vco_kvramp_MHz_per_V_<k>` (the ramp's slope there, printed only), `vco_kvint_MHz_<k>` (the ramp over the swing),
 `vco_power_uW`, `vco_power_f_MHz`, `vco_duty_pct`, `vco_dfdvdd_MHz_per_V`, `vco_start_cycles`, and
 `vco_f_b<b>_c<k>_MHz`, `vco_fcnt_b<b>_c<k>_MHz` for every band and code run.
 PLL figures (no bench yet): `pll_lock_lo_MHz`, `pll_lock_hi_MHz`, `pll_spe_pct`, `pll_pm_deg`, `pll_jitter_c2c_ps`,

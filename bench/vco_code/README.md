@@ -23,24 +23,30 @@ Each run is one ngspice process with one model load. The `.control` script drive
 Every limit is a count, never a time:
 - each transient lasts a fixed number of cycles of the frequency expected at that point (the highest frequency
   measured at a lower code of the band, or a 20 MHz floor);
-- `tran` has a 40 ps maximum step.
+- `tran` has a 40 ps maximum step;
+- a transient that stalls ("timestep too small" at a PWL corner) is run again with its corners moved by a few ps, at
+  most three times; the deck prints `CHECKS STALLS` and `RETRY` lines, and a `STALL` line fails the run.
 
 ## Jobs, in order
 
-1. **Band ends.** Code 0 and code N in every band setting (long form: every code of every band). From these the
-   deck picks the band whose code span covers 57.6-140.8 MHz with the best-centred margin (log ratio).
+1. **Band ends.** Code 0 in every band setting, then code N in the three fastest bands whose code 0 is at or below
+   57.6 MHz (a slower band has a lower code N); the long form runs every code of every band. From these the deck
+   picks the band whose code span covers 57.6-140.8 MHz with the best-centred margin (log ratio).
 2. **Staircase.** The remaining codes of the chosen band.
    - `vco_f_MHz_<k>`: the frequency at code k, as the mean period over 8 cycles after 4 cycles of settling.
    - `vco_fcnt_MHz_<k>`: the same frequency counted independently, as rising crossings in a fixed window of 24
      expected cycles.
    - `vco_df_MHz_<k>`: node k's step, f(code k+1) - f(code k).
-3. **Ramps.** One slow ramp per node k: node k moves from logical 0 to logical 1 over 32 cycles while the others
-   sit at code k.
-   - `vco_kv_MHz_per_V_<k>`: the least-squares slope of each period's frequency against the node's logical
-     voltage within +-0.125 VDD of mid-rail. It is the local gain in the logical sense, so it is positive when
-     raising the node's logical value speeds the VCO up.
-   - `vco_kvint_MHz_<k>`: the ramp's frequency change over the whole swing, which is the local gain integrated
-     over the swing. It is checked against the static step.
+3. **Ramps and held levels.** For each node k, with the others at code k:
+   - one ramp of node k from logical 0 to 1: 4 cycles to 0.35, 24 cycles on to 0.65, 4 cycles to 1, 6 held.
+     `vco_kvint_MHz_<k>` is its frequency change from the hold before to the hold after, the local gain integrated
+     over the swing; it is checked against the static step. `vco_kvramp_MHz_per_V_<k>` is its least-squares slope
+     within +-0.125 VDD of mid-rail, printed only: a ramp of tens of cycles runs faster than the bias chain settles
+     (the starvers' gates, about 1 pF, on a diode of a few uA), and its slope reads that lag, low on the nodes that
+     add and high on those that subtract;
+   - two held levels of node k, logical 0.4 and 0.6: `vco_kv_MHz_per_V_<k>` is their frequency difference over
+     0.2 VDD, the quasi-static local gain at mid-rail in the logical sense (positive when raising the node's logical
+     value speeds the VCO up). That is the gain the loop sees: it moves a node over microseconds.
 4. **Power point.** The active node is set to the analog level that gives 100 MHz, interpolated on the staircase.
    - `vco_power_uW`: supply power of VCO plus buffer, and `vco_power_f_MHz`, the frequency it ran at.
    - `vco_duty_pct`: duty cycle at OUT.
@@ -55,6 +61,7 @@ which fails its rows.
 ## Cross-checks (independent, each catches a factor of 2 or a swapped sense)
 
 - **Frequency counted two ways** (row `vco.f_xcheck`): mean period against cycles in a fixed window, at every code.
-- **Local gain against step** (row `vco.kv_xcheck`): the ramp's integral against the staircase's step, node by node.
+- **Ramp against step** (row `vco.kv_xcheck`): the ramp's integral over the swing against the staircase's step, node
+  by node.
 - **Sense** (row `vco.kv_sense`): the local gain of every node must be positive in the logical sense.
 - **Monotonic** (row `vco.monotonic`): the staircase must rise at every code.
