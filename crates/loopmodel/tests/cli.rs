@@ -281,12 +281,12 @@ fn the_measured_vco_gives_the_loop_it_predicts() {
     let rows: Vec<&str> = out.lines().filter(|l| !l.starts_with('#')).collect();
     assert_eq!(rows.len(), 6, "three PVT points, pre and post: {out}");
     // independently: the linear model at the same two gains, through the flags a designer would type
-    let at = |kv: &str, fref: &str| {
+    let at = |gain: &str, fref: &str| {
         let (c, o, e) = ccploop(&[
             "--n",
             "8",
             "--kv-node",
-            kv,
+            gain,
             "--icp",
             "1e-6",
             "--c-node",
