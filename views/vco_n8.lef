@@ -88,7 +88,7 @@ MACRO vco_n8
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 43.185 0.000 43.685 0.500 ; 
+                RECT 41.875 0.000 42.375 0.500 ; 
         END 
     END BAND0 
     PIN BAND1 
@@ -96,7 +96,7 @@ MACRO vco_n8
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 47.985 0.000 48.485 0.500 ; 
+                RECT 46.675 0.000 47.175 0.500 ; 
         END 
     END BAND1 
     PIN BAND2 
@@ -104,7 +104,7 @@ MACRO vco_n8
         USE SIGNAL ; 
         PORT 
             LAYER met3 ;
-                RECT 54.095 0.000 54.595 0.500 ; 
+                RECT 52.785 0.000 53.285 0.500 ; 
         END 
     END BAND2 
     PIN OUT 

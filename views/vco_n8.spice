@@ -52,10 +52,10 @@ XMPSUM1 VDD PA PA VDD ccp_mos_p1_w840_l1000_m11
 XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 m=2
 .ends ccp_mos_p1_w840_l1000_m2
 
-* ccp_mos_p1_w420_l1000_m4: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 0.42 um, L 1 um, 4 in parallel
-.subckt ccp_mos_p1_w420_l1000_m4 S G0 D B
-XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=4
-.ends ccp_mos_p1_w420_l1000_m4
+* ccp_mos_p1_w420_l1000_m3: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 0.42 um, L 1 um, 3 in parallel
+.subckt ccp_mos_p1_w420_l1000_m3 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=3
+.ends ccp_mos_p1_w420_l1000_m3
 
 * ccp_mos_p1_w1680_l1000_m1: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 1.68 um, L 1 um, 1 in parallel
 .subckt ccp_mos_p1_w1680_l1000_m1 S G0 D B
@@ -71,6 +71,11 @@ XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 .subckt ccp_mos_p1_w420_l1000_m2 S G0 D B
 XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=2
 .ends ccp_mos_p1_w420_l1000_m2
+
+* ccp_mos_p1_w420_l1000_m4: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 0.42 um, L 1 um, 4 in parallel
+.subckt ccp_mos_p1_w420_l1000_m4 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=4
+.ends ccp_mos_p1_w420_l1000_m4
 
 * ccp_mos_p1_w420_l1000_m8: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 0.42 um, L 1 um, 8 in parallel
 .subckt ccp_mos_p1_w420_l1000_m8 S G0 D B
@@ -95,7 +100,7 @@ XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=8
 * vco_bias: PA copied into NA, PB with 3 band legs, NB
 .subckt vco_bias VDD VSS PA PB NB BAND0 BAND1 BAND2
 XMPX VDD PA NA VDD ccp_mos_p1_w840_l1000_m2
-XMPB VDD PB PB VDD ccp_mos_p1_w420_l1000_m4
+XMPB VDD PB PB VDD ccp_mos_p1_w420_l1000_m3
 XMSW0 VDD BAND0 pb0 VDD ccp_mos_p1_w1680_l1000_m1
 XMPB0 pb0 PB PB VDD ccp_mos_p1_w420_l1000_m1
 XMSW1 VDD BAND1 pb1 VDD ccp_mos_p1_w1680_l1000_m1

@@ -35,9 +35,10 @@ let nmeas = 8
 let ncnt = 24
 let ffloor = 20e6
 let tmx = 40e-12
-* a ramp: 4 cycles from logical 0 to 0.35, nkv cycles on to 0.65 (the mid-rail window the local gain is fitted
-* in, slow so the bias chain's lag shifts it little), 4 cycles to 1, then 6 cycles held
+* a ramp: 4 cycles from logical 0 to 0.35, nkv cycles on to 0.65, 4 cycles to 1, then nhold cycles held
 let nkv = 24
+* the hold after the ramp: the bias chain settles in about 10 cycles, and the ramp's end level is read after it
+let nhold = 32
 let lwin0 = 0.35
 let lwin1 = 0.65
 set lw0_s = "0.35"
@@ -177,7 +178,7 @@ while ji < nj
     let t1 = ta + 4/fs0 + 0.71*sh
     let t2 = t1 + nkv/fsm + 0.53*sh
     let tb = t2 + 4/fs1 + 0.29*sh
-    let tstop = tb + 6/fs1
+    let tstop = tb + nhold/fs1
     let te = tstop + 1e-9
     let tw0 = tstop
   end
@@ -358,7 +359,11 @@ while ji < nj
     let ym = mean(w*fi)*length(w)/wn
     let sxy = mean(w*(xv - xm)*(fi - ym))
     let sxx = mean(w*(xv - xm)*(xv - xm))
-    let kvl = 1e-6*sxy/sxx
+    * (printed only; a window with no period in it reads 0)
+    let kvl = 0
+    if sxx > 0
+      let kvl = 1e-6*sxy/sxx
+    end
     * integrated: last full period before the ramp minus last full period of the end hold
     let fa = -1
     let fz = -1
@@ -436,37 +441,23 @@ while ji < nj
 
   * ---------------- phase changes: band choice, staircase, Kv ramps, power point ----------------
   if (ji = nj) & (phase = 0)
-    * short form: code N only where it can matter, in the (up to) three fastest bands whose code 0 reaches
-    * below the range's low end (a slower band has a lower code N; none reaching: the slowest band)
+    * short form: code N only where it can matter, in every band whose code 0 reaches below the range's low end
+    * (none reaching: the slowest band)
     if islong = 0
-      let picked = vector(nb)*0
       let nadd = 0
-      let more = 1
-      while (nadd < 3) & (more = 1)
-        let bq = -1
-        let fq = -1
-        let bi = 0
-        while bi < nb
-          let f0q = fper[bi*ncode]
-          if (picked[bi] = 0) & (f0q > 0) & (f0q <= flo_spec) & (f0q > fq)
-            let bq = bi
-            let fq = f0q
-          end
-          let bi = bi + 1
-        end
-        if bq < 0
-          let more = 0
-        else
-          let picked[bq] = 1
-          let jb[nj] = bq
+      let bi = 0
+      while bi < nb
+        let f0q = fper[bi*ncode]
+        if (f0q > 0) & (f0q <= flo_spec)
+          let jb[nj] = bi
           let jc[nj] = nn
           let jt[nj] = 0
           let nj = nj + 1
           let nadd = nadd + 1
         end
+        let bi = bi + 1
       end
       if nadd = 0
-        * none reached below the low end: the slowest band's code N
         let jb[nj] = 0
         let jc[nj] = nn
         let jt[nj] = 0
@@ -476,7 +467,10 @@ while ji < nj
     let phase = 5
   end
   if (ji = nj) & (phase = 5)
+    * the slowest band that covers the range: the least gain a node and the least power (the range holds 10 %
+    * at each end already); none covering: the best-centred one (log margins), which fails the range row
     let best = -1e9
+    let bcov = -1
     let bq = 0
     while bq < nb
       let f0q = fper[bq*ncode]
@@ -490,10 +484,16 @@ while ji < nj
           let best = sc
           let bsel = bq
         end
+        if (sc >= 0) & (bcov < 0)
+          let bcov = bq
+        end
       end
       let bq = bq + 1
     end
     let bandok = best ge 0
+    if bcov >= 0
+      let bsel = bcov
+    end
     if bsel < 0
       let bsel = 1
     end

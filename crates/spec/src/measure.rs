@@ -7,8 +7,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 /// Keys whose value is text; every other value must be a finite number.
-pub const TEXT_KEYS: [&str; 7] =
-    ["models", "design_fault", "run_block", "run_bench", "run_pvt", "run_view", "run_design"];
+pub const TEXT_KEYS: [&str; 8] =
+    ["models", "design_fault", "run_block", "run_bench", "run_pvt", "run_view", "run_design", "run_form"];
 
 /// The design point every measurement file records (docs/INTERFACES.md): the Makefile's knobs N, TRIM, CAP and
 /// the fault file (`none`). Figures of different design points are never judged together.

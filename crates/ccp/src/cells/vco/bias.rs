@@ -143,8 +143,11 @@ pub fn draw(s: &VcoSizes, lo: &Lower, cells: &mut Vec<CompiledCell>) -> Result<B
     // NB: MPL's source (column 0) down to the N level, MNBD's gate there; on to the right edge
     let mpl_s = mpl.lift_col(&mut c, 0, false);
     r.to_trunk(&mut c, "NB", mpl_s, lo.y_nb);
-    // on its last copy: with a short MPB the first band switch stands over MNBD, its BAND drop over copy 0
-    let nbd = mnbd.lift_gate(&mut c, s.nbd_m - 1);
+    // on the copy farthest from every band switch's BAND drop (a short MPB puts the switches over MNBD)
+    let drops: Vec<i32> = legs.iter().map(|(msw, _)| msw.gate(0).0).collect();
+    let clear = |j: u32| drops.iter().map(|x| (mnbd.gate(j).0 - x).abs()).min().unwrap_or(i32::MAX);
+    let j_nb = (0..s.nbd_m).max_by_key(|&j| (clear(j), j)).unwrap_or(0);
+    let nbd = mnbd.lift_gate(&mut c, j_nb);
     r.to_trunk(&mut c, "NB", nbd, lo.y_nb);
     r.trunk_span(&mut c, "NB", lo.y_nb, nbd.0.min(mpl_s.0) - route::W / 2, width);
     // BAND bits: each switch's gate down to the bottom edge, pinned there

@@ -98,7 +98,7 @@ impl Default for VcoSizes {
             nx_m: 4,
             pb_w: 420,
             pb_l: 1000,
-            pb_m: 4,
+            pb_m: 3,
             leg0_m: 1,
             leg1_m: 2,
             leg2_m: 4,

@@ -59,7 +59,42 @@ Interfaces between the steps: `docs/INTERFACES.md`.
 Measured (default, model set `combined/sky130.lib.spice`, `make figures` prints the full table): cell pump current
 at mid-rail 7.8-8.0 uA at tt 27 C, 5.7-6.7 uA at ss 85 C, 9.2-12.0 uA at ff -40 C; node capacitance 208-212 fF
 before layout, 219-226 fF after; the transient's current (node capacitance x slope) agrees with the DC bench within
-6 %; effective array current 14 uA at tt with a +-14.5 % hand-off ripple (thesis: about +-10 %, lines 2678-2684).
+6 %; effective array current 14 uA at tt with a +-16 % hand-off ripple (thesis: about +-10 %, lines 2678-2684).
+
+## The VCO
+
+`vco_n8` is a current-starved 5-stage ring tuned by the array's eight nodes, each an equal share, in the array's
+inverting thermometer code (thesis lines 2545-2556: every second node drives an active-low element; appendix B,
+lines 4128-4170, gives the per-node steps and Kvco of the thesis' 60-node VCO). Every node drives the gate of a pair
+of long NMOS in series (the node's device over a degeneration device gated by VDD, W 0.42 / L 12 um, m = 16/N):
+the even nodes sink their current from the summing diode, the odd nodes from a diode whose mirror subtracts it, so
+raising any node's logical level adds the same current. Both kinds of node are NMOS: a PMOS node device passes
+only nA at mid-rail at -40 C on the slow corners. A base pair of the same devices sets code 0. The sum is mirrored
+into the ring's starvers through a PMOS diode with three switched legs: BAND2:BAND0 is a binary coarse band of
+8 settings, x1.1 to x1.3 apart (two bits could not cover the x2.8 spread of code 0 over the five process corners
+and -40 to 125 C). Each ring node carries an NMOS and a PMOS MOS capacitor and the inverters are m = 5, so the
+drawn wiring (10-18 fF a node) slows the ring by about a third instead of the four times it did to a minimum ring;
+two inverters restore a full-swing OUT. No proportional path: the loop's zero is the series R at each node
+(`ccploop design`). Drawn by `ccpc` (`crates/ccp/src/cells/vco/`): 122.8 x 41.7 um (5125 um2; the loop model
+budgeted 1500 um2, the PLL's area row is binding and is checked on the PLL's layout), CTRL0..CTRL7 on met2 along
+the top edge in node order, facing the array; VSS and VDD on the side edges; BAND0..BAND2 and OUT on the bottom
+edge. Both DRC decks clean, LVS unique with no property or pin error, R and C extracted.
+
+`bench/vco_code` (its README says how) measures, in one ngspice run a PVT point, the code span in every band, the
+staircase in the band it picks (the slowest that covers 57.6-140.8 MHz), each node's step and its quasi-static
+local gain at mid-rail, power and duty at 100 MHz, dF/dVDD and the start-up, with three independent cross-checks
+(frequency by period and by count, a ramp's integral against the step, the gain's sign against the code's).
+Measured (short form, model set `combined/sky130.lib.spice`, VDD 1.2 V; `make figures` prints the full table,
+every code beside its cross-checks; `make vco-long` every band at every code at the long form's 15 points):
+
+<!-- vco_code: build/measure -->
+<!-- end -->
+
+The loop predicted from these (`make loop-vco`, `ccploop vco`): the design point's loop with the lowest and highest
+measured node gain, at the 8 and the 16 MHz reference.
+
+<!-- ccploop vco: build/measure -->
+<!-- end -->
 
 ## Layout of the repository (the flow a designer follows)
 
@@ -242,8 +277,8 @@ SVG backend only (the loop model's plots; no fonts needed, byte-reproducible).
 
 ## Left out, for later issues
 
-The PLL itself (VCO, sc_hd PFD and divider, lock, jitter, supply, trim, Monte Carlo, datasheet, symbol,
-Verilog-A): its rows, and the VCO's and pump's targets, are in the unmet list. The array is not yet rebuilt to the
+The PLL itself (sc_hd PFD and divider, lock, jitter, supply, trim, Monte Carlo, datasheet, symbol, Verilog-A): its
+rows, and the pump's targets, are in the unmet list. The array is not yet rebuilt to the
 design point. The CCP's state-retention tie-offs and shared filter sections (thesis sections 4.6, 4.7) are not
 drawn. The time-domain model leaves out the pump's linear output resistance (the linear model has it; the
 simulator has the square-law headroom), the shared sections' rotation, leakage and noise sources.

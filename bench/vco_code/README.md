@@ -29,16 +29,17 @@ Every limit is a count, never a time:
 
 ## Jobs, in order
 
-1. **Band ends.** Code 0 in every band setting, then code N in the three fastest bands whose code 0 is at or below
-   57.6 MHz (a slower band has a lower code N); the long form runs every code of every band. From these the deck
-   picks the band whose code span covers 57.6-140.8 MHz with the best-centred margin (log ratio).
+1. **Band ends.** Code 0 in every band setting, then code N in every band whose code 0 is at or below 57.6 MHz
+   (the others cannot cover); the long form runs every code of every band. From these the deck picks the slowest
+   band whose code span covers 57.6-140.8 MHz (the least gain a node and the least power; the range keeps 10 % at
+   each end already), or, when none covers, the best-centred one (log margins), which then fails the range row.
 2. **Staircase.** The remaining codes of the chosen band.
    - `vco_f_MHz_<k>`: the frequency at code k, as the mean period over 8 cycles after 4 cycles of settling.
    - `vco_fcnt_MHz_<k>`: the same frequency counted independently, as rising crossings in a fixed window of 24
      expected cycles.
    - `vco_df_MHz_<k>`: node k's step, f(code k+1) - f(code k).
 3. **Ramps and held levels.** For each node k, with the others at code k:
-   - one ramp of node k from logical 0 to 1: 4 cycles to 0.35, 24 cycles on to 0.65, 4 cycles to 1, 6 held.
+   - one ramp of node k from logical 0 to 1: 4 cycles to 0.35, 24 cycles on to 0.65, 4 cycles to 1, 32 held.
      `vco_kvint_MHz_<k>` is its frequency change from the hold before to the hold after, the local gain integrated
      over the swing; it is checked against the static step. `vco_kvramp_MHz_per_V_<k>` is its least-squares slope
      within +-0.125 VDD of mid-rail, printed only: a ramp of tens of cycles runs faster than the bias chain settles
