@@ -274,7 +274,7 @@ fn readme_shows_the_design_point_and_the_comparison_as_the_tool_writes_them() {
 
 #[test]
 fn the_measured_vco_gives_the_loop_it_predicts() {
-    // the gate cases' base runs: a staircase of 12 MHz a node over 1.2 V (10 MHz/V) and 10.5 MHz/V at mid-rail
+    // the gate cases' base runs: a staircase of 10.5 MHz a node over 1.2 V (8.75 MHz/V) and 10.5 MHz/V at mid-rail
     let base = root().join("tests/cases/gates/base");
     let (code, out, err) = ccploop(&["vco", base.to_str().unwrap()]);
     assert_eq!(code, 0, "{err}");
@@ -303,11 +303,11 @@ fn the_measured_vco_gives_the_loop_it_predicts() {
         assert_eq!(c, 0, "{e}");
         (kv(&o, "bw3db_hz") / 1e3, kv(&o, "pm_sampled_deg"))
     };
-    let (bw_lo, pm_lo) = at("10e6", "8e6");
+    let (bw_lo, pm_lo) = at("8.75e6", "8e6");
     let (bw_hi, pm_hi) = at("10.5e6", "8e6");
     for r in &rows {
         let w: Vec<&str> = r.split_whitespace().collect();
-        assert_eq!((w[1], w[2]), ("10.00-10.00", "10.50-10.50"), "{r}");
+        assert_eq!((w[1], w[2]), ("8.75-8.75", "10.50-10.50"), "{r}");
         let bw: Vec<f64> = w[3].split('-').map(|x| x.parse().unwrap()).collect();
         // within 2 % (the design point rounds C1 and C2 to its MiM sides)
         assert!((bw[0] / bw_lo - 1.0).abs() < 0.02 && (bw[1] / bw_hi - 1.0).abs() < 0.02, "{r}: {bw_lo} {bw_hi}");

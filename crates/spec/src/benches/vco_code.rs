@@ -144,8 +144,9 @@ fn table(files: &[&MeasureFile]) -> String {
     out
 }
 
-/// A run that passes every row with room to spare: the band the corner needs puts code 0 at 52 MHz and code N at
-/// 148 MHz whatever the corner, 12 MHz a node.
+/// A run that passes every row with room to spare: the band the corner needs puts code 0 at 56 MHz and code N at
+/// 140 MHz whatever the corner, 10.5 MHz a node (code 1 and code N-1 stay inside the range's ends, so a case that
+/// moves an end trips the range row alone).
 fn base(_: &Spec, run: &RunId, kv: &mut Kv) {
     let band = match run.pvt.as_ref().map_or("tt", |p| p.process.as_str()) {
         "ss" => 2.0,
@@ -153,7 +154,7 @@ fn base(_: &Spec, run: &RunId, kv: &mut Kv) {
         _ => 1.0,
     };
     kv.set("vco_band", band);
-    let (f0, fnn) = (52.0, 148.0);
+    let (f0, fnn) = (56.0, 140.0);
     let step = (fnn - f0) / N_CELLS as f64;
     kv.set("vco_f_code0_MHz", f0);
     kv.set("vco_f_codeN_MHz", fnn);
