@@ -27,7 +27,7 @@ endif
 TOP_ccp_array = ccp_array_n$(N)
 TOP_vco = vco_n$(N)
 # resistors the benches' post view shorts (signoff/pex_reduce.awk): under 1 kOhm, with the 30 fF or less on a VCO
-# node, RC is under 30 ps, below the benches' 40 ps time step; the array keeps every resistor (its benches are slow
+# node, RC is under 30 ps, below the benches' 50 ps time step; the array keeps every resistor (its benches are slow
 # enough either way)
 PEX_RMIN_ccp_array = 0
 PEX_RMIN_vco = 1000

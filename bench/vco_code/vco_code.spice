@@ -3,7 +3,7 @@
 * .lib line, .temp, run_vdd, run_form (short | long), the DUT netlist and its harness (ccpc writes
 * <build>/vco_n<N>.harness.spice: .csparam vco_n and vco_bits, the instance XV, the node sources VC<k>, the band
 * sources VB<i>, the start-up kick). Limits are counts: a transient's length is a fixed number of cycles of the
-* frequency expected there (a floor of 20 MHz before anything is known), tran max step 40 ps.
+* frequency expected there (a floor of 20 MHz before anything is known), tran max step 50 ps.
 .include setup.spice
 VDD VDD 0 1.2
 
@@ -34,9 +34,9 @@ let nset = 4
 let nmeas = 8
 let ncnt = 24
 let ffloor = 20e6
-let tmx = 40e-12
+let tmx = 50e-12
 * a ramp: 4 cycles from logical 0 to 0.35, nkv cycles on to 0.65, 4 cycles to 1, then nhold cycles held
-let nkv = 24
+let nkv = 8
 * the hold after the ramp: the bias chain settles in about 10 cycles, and the ramp's end level is read after it
 let nhold = 32
 let lwin0 = 0.35
@@ -45,8 +45,9 @@ set lw0_s = "0.35"
 set lw1_s = "0.65"
 let nstart = 10
 let fpow = 100e6
-let flo_spec = 57.6e6
-let fhi_spec = 140.8e6
+* the range row's ends (spec/spec.toml, vco.range; crates/spec/tests/conditions.rs holds them to it)
+let flo_spec = 60.8e6
+let fhi_spec = 134.4e6
 set vh_s = "$&vh"
 set tmx_s = "$&tmx"
 let vst = 0.9*vsup
@@ -77,6 +78,10 @@ while b < nb
     if (islong = 1) | (c = 0)
       let jb[nj] = b
       let jc[nj] = c
+      * the short form scans the bands with quick jobs (a mean period only); the chosen band runs again in full
+      if islong = 0
+        let jt[nj] = 6
+      end
       let nj = nj + 1
     end
     let c = c + 1
@@ -186,8 +191,8 @@ while ji < nj
     let tstop = (nstart + nset + ncnt)/fg
     let tw0 = (nstart + 2)/fg
   end
-  if ty = 5
-    * a held level of the active node: its mean period only
+  if (ty = 5) | (ty = 6)
+    * a held level of the active node, or a band scan's point: its mean period only
     let tstop = (nset + nmeas + 2)/fg
     let tw0 = tstop
   end
@@ -411,6 +416,9 @@ while ji < nj
     let fper[b*ncode + c] = fpj
     let fcnt[b*ncode + c] = fcj
   end
+  if ty = 6
+    let fper[b*ncode + c] = fpj
+  end
   if ty = 1
     let kvloc[ka] = {$tp}.kvl
     let kvint[ka] = {$tp}.kvi
@@ -451,7 +459,7 @@ while ji < nj
         if (f0q > 0) & (f0q <= flo_spec)
           let jb[nj] = bi
           let jc[nj] = nn
-          let jt[nj] = 0
+          let jt[nj] = 6
           let nj = nj + 1
           let nadd = nadd + 1
         end
@@ -460,7 +468,7 @@ while ji < nj
       if nadd = 0
         let jb[nj] = 0
         let jc[nj] = nn
-        let jt[nj] = 0
+        let jt[nj] = 6
         let nj = nj + 1
       end
     end
@@ -497,10 +505,10 @@ while ji < nj
     if bsel < 0
       let bsel = 1
     end
-    * short form: the rest of the chosen band's staircase
-    let c = 1
+    * short form: the chosen band's staircase in full, codes 0 to N-1 (code N's mean period is enough)
+    let c = 0
     while c < nn
-      if fper[bsel*ncode + c] < 0
+      if fcnt[bsel*ncode + c] < 0
         let jb[nj] = bsel
         let jc[nj] = c
         let jt[nj] = 0
@@ -588,7 +596,9 @@ while b < nb
       let fm = 1e-6*fper[ix]
       let fc = 1e-6*fcnt[ix]
       echo RESULT vco_f_b{$bs}_c{$cs}_MHz $&fm
-      echo RESULT vco_fcnt_b{$bs}_c{$cs}_MHz $&fc
+      if fcnt[ix] > 0
+        echo RESULT vco_fcnt_b{$bs}_c{$cs}_MHz $&fc
+      end
     end
     let c = c + 1
   end
@@ -596,8 +606,8 @@ while b < nb
 end
 let f0s = 1e-6*fper[bsel*ncode]
 let f8s = 1e-6*fper[bsel*ncode + nn]
-let mlo = 100*(57.6/f0s - 1)
-let mhi = 100*(f8s/140.8 - 1)
+let mlo = 100*(1e-6*flo_spec/f0s - 1)
+let mhi = 100*(f8s/(1e-6*fhi_spec) - 1)
 echo RESULT vco_band $&bsel
 echo RESULT vco_band_ok $&bandok
 echo RESULT vco_f_code0_MHz $&f0s

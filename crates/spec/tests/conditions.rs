@@ -105,3 +105,16 @@ fn the_makefile_runs_every_bench_at_the_tables_points_and_views() {
     assert_eq!(got, want);
     assert_eq!(runs.len(), want.len(), "a run is made twice");
 }
+
+#[test]
+fn the_vco_bench_picks_its_band_against_the_range_rows_ends() {
+    // the deck chooses the band that covers the range: its ends must be the row's
+    let deck = std::fs::read_to_string(root().join("bench/vco_code/vco_code.spice")).unwrap();
+    let get = |name: &str| -> f64 {
+        let line = deck.lines().find(|l| l.starts_with(&format!("let {name} = "))).unwrap_or_else(|| panic!("{name}"));
+        line.rsplit(' ').next().unwrap().parse::<f64>().unwrap() / 1e6
+    };
+    let row = spec().row("vco.range").unwrap().limit;
+    let spec::spec::Limit::Covers(lo, hi) = row else { panic!("vco.range is a covers row") };
+    assert!((get("flo_spec") - lo).abs() < 1e-9 && (get("fhi_spec") - hi).abs() < 1e-9, "{lo} {hi}");
+}

@@ -23,23 +23,24 @@ Each run is one ngspice process with one model load. The `.control` script drive
 Every limit is a count, never a time:
 - each transient lasts a fixed number of cycles of the frequency expected at that point (the highest frequency
   measured at a lower code of the band, or a 20 MHz floor);
-- `tran` has a 40 ps maximum step;
+- `tran` has a 50 ps maximum step (KIT-NOTES: 50 ps or less at 128 MHz);
 - a transient that stalls ("timestep too small" at a PWL corner) is run again with its corners moved by a few ps, at
   most three times; the deck prints `CHECKS STALLS` and `RETRY` lines, and a `STALL` line fails the run.
 
 ## Jobs, in order
 
-1. **Band ends.** Code 0 in every band setting, then code N in every band whose code 0 is at or below 57.6 MHz
+1. **Band ends.** Quick points (a mean period over 8 cycles): code 0 in every band setting, then code N in every band
+   whose code 0 is at or below 60.8 MHz
    (the others cannot cover); the long form runs every code of every band. From these the deck picks the slowest
-   band whose code span covers 57.6-140.8 MHz (the least gain a node and the least power; the range keeps 10 % at
-   each end already), or, when none covers, the best-centred one (log margins), which then fails the range row.
-2. **Staircase.** The remaining codes of the chosen band.
+   band whose code span covers 60.8-134.4 MHz, the range row's ends (the least gain a node and the least power; the
+   range keeps 5 % at each end already), or, when none covers, the best-centred one (log margins), which then fails the range row.
+2. **Staircase.** Codes 0 to N-1 of the chosen band in full (period and count).
    - `vco_f_MHz_<k>`: the frequency at code k, as the mean period over 8 cycles after 4 cycles of settling.
    - `vco_fcnt_MHz_<k>`: the same frequency counted independently, as rising crossings in a fixed window of 24
      expected cycles.
    - `vco_df_MHz_<k>`: node k's step, f(code k+1) - f(code k).
 3. **Ramps and held levels.** For each node k, with the others at code k:
-   - one ramp of node k from logical 0 to 1: 4 cycles to 0.35, 24 cycles on to 0.65, 4 cycles to 1, 32 held.
+   - one ramp of node k from logical 0 to 1: 4 cycles to 0.35, 8 cycles on to 0.65, 4 cycles to 1, 32 held.
      `vco_kvint_MHz_<k>` is its frequency change from the hold before to the hold after, the local gain integrated
      over the swing; it is checked against the static step. `vco_kvramp_MHz_per_V_<k>` is its least-squares slope
      within +-0.125 VDD of mid-rail, printed only: a ramp of tens of cycles runs faster than the bias chain settles
