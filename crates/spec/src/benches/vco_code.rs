@@ -173,7 +173,7 @@ fn base(_: &Spec, run: &RunId, kv: &mut Kv) {
     kv.set("vco_start_cycles", 20.0);
 }
 
-fn plant(_: &Spec, figure: &str, kv: &mut Kv, v: f64) {
+fn plant(spec: &Spec, figure: &str, kv: &mut Kv, v: f64) {
     match figure {
         "vco_kv_node" => kv.set(&format!("vco_kv_MHz_per_V_{K}"), v),
         "vco_df_node" => {
@@ -184,8 +184,13 @@ fn plant(_: &Spec, figure: &str, kv: &mut Kv, v: f64) {
             }
         }
         "vco_step_spread" => {
-            // (max-min)/(max+min) = h about the base step, cells 0 and 1 at the two ends
-            let (h, mid) = (v / 100.0, kv.get("vco_df_MHz_0"));
+            // (max-min)/(max+min) = h about the middle of the step window (so both ends stay inside it), cells 0
+            // and 1 at the two ends
+            let mid = match spec.row("vco.df_node").map(|r| r.limit) {
+                Some(crate::spec::Limit::Window(a, b)) => (a + b) / 2.0,
+                _ => kv.get("vco_df_MHz_0"),
+            };
+            let h = v / 100.0;
             for (k, x) in [(0, mid * (1.0 - h)), (1, mid * (1.0 + h))] {
                 kv.set(&format!("vco_df_MHz_{k}"), x);
                 kv.set(&format!("vco_kvint_MHz_{k}"), x);
