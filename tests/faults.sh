@@ -19,12 +19,14 @@ speccheck=target/release/speccheck
 #      values of its block it must give (optional)
 same="lvs_match=1 lvs_pin_errors=0"
 so=signoff-ccp_array
+# a fault in the design shows at any point: one cp_gain run (tt, before layout) is enough to catch it by its value
+tt=run:ccp_array:cp_gain:tt_27C_1.2V:pre
 faults=(
-  "pullup_quarter|blk.updn blk.handoff blk.iup|blk.lvs blk.drc_magic blk.drc_klayout|check|$so sim-cp_gain"
+  "pullup_quarter|blk.updn blk.handoff blk.iup|blk.lvs blk.drc_magic blk.drc_klayout|check|$so $tt"
   "short_nodes|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so"
-  "open_cap|blk.lvs blk.cnode blk.slope|blk.drc_magic blk.drc_klayout|lvs|$so sim-cp_gain"
+  "open_cap|blk.lvs blk.cnode blk.slope|blk.drc_magic blk.drc_klayout|lvs|$so $tt"
   "spacing_cut|blk.drc_magic blk.drc_klayout|blk.lvs|drc|$so"
-  "swap_updn|blk.iup blk.idn blk.order|blk.lvs blk.drc_magic blk.drc_klayout|check|$so sim-cp_gain"
+  "swap_updn|blk.iup blk.idn blk.order|blk.lvs blk.drc_magic blk.drc_klayout|check|$so $tt"
   "sch_w_double|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so|$same lvs_property_errors=1"
   "sch_l_skew|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so|$same lvs_property_errors=1"
   "narrow_diff|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so|$same lvs_property_errors=2"

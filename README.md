@@ -88,12 +88,32 @@ Measured (short form, model set `combined/sky130.lib.spice`, VDD 1.2 V; `make fi
 every code beside its cross-checks; `make vco-long` every band at every code at the long form's 15 points):
 
 <!-- vco_code: build/measure -->
+| PVT point | view | band | code span (MHz) | node step (MHz) | local gain (MHz/V) | power | duty (%) | dF/dVDD (MHz/V) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1.2V | pre | 0 | 38.0 .. 149.3 | 13.4 .. 14.4 | 10.7 .. 12.3 | 60.0 at 94.2 MHz | 47.8 | 179 |
+| tt_27C_1.2V | post | 4 | 41.4 .. 135.6 | 10.2 .. 13.6 | 8.5 .. 11.1 | 79.1 at 96.1 MHz | 50.0 | 205 |
+| ss_85C_1.2V | pre | 0 | 40.4 .. 142.0 | 11.4 .. 13.6 | 10.0 .. 11.7 | 49.5 at 95.0 MHz | 49.2 | 142 |
+| ss_85C_1.2V | post | 6 | 59.9 .. 150.5 | 8.7 .. 15.5 | 7.6 .. 13.8 | 69.2 at 98.4 MHz | 51.8 | 171 |
+| ff_-40C_1.2V | pre | 0 | 38.5 .. 170.4 | 14.6 .. 18.3 | 10.3 .. 14.4 | 78.5 at 101.2 MHz | 46.2 | 258 |
+| ff_-40C_1.2V | post | 2 | 33.1 .. 134.8 | 12.0 .. 13.1 | 9.0 .. 10.0 | 101.4 at 103.5 MHz | 48.4 | 295 |
 <!-- end -->
 
-The loop predicted from these (`make loop-vco`, `ccploop vco`): the design point's loop with the lowest and highest
-measured node gain, at the 8 and the 16 MHz reference.
+After layout the ring runs about a third slower (its wiring, 10-18 fF a node), and the bench picks a band two to six
+steps up; every row holds before and after layout at the three points CI runs. The loop predicted from these
+(`make loop-vco`, `ccploop vco`): the design point's loop with the lowest and highest measured node gain, at the 8
+and the 16 MHz reference.
 
 <!-- ccploop vco: build/measure -->
+```
+# the loop of the design point (ccploop design) with the VCO's measured gain; before trim (pump at its nominal code)
+# run                        kv 64-128 MHz/V    kv mid-rail MHz/V   bw3db kHz (8 MHz ref)  pm deg (8 MHz, sampled)  bw3db kHz (16 MHz)  pm deg (16 MHz)
+ff_-40C_1.2V/post                   9.99-10.88           8.96-9.99                317-378                     61.9             317-378             64.5
+ff_-40C_1.2V/pre                   12.71-14.49         10.28-14.40                358-499                     61.5             358-499             65.2
+ss_85C_1.2V/post                    8.13-12.90          7.61-13.82                275-476                     60.9             275-476             63.2
+ss_85C_1.2V/pre                     9.51-11.26          9.98-11.68                334-404                     62.1             334-404             64.8
+tt_27C_1.2V/post                    8.46-10.81          8.49-11.08                301-384                     61.6             301-384             64.1
+tt_27C_1.2V/pre                    11.18-11.84         10.68-12.35                371-426                     62.2             371-426             65.4
+```
 <!-- end -->
 
 ## Layout of the repository (the flow a designer follows)
@@ -287,8 +307,11 @@ leaves out the pump's linear output resistance (the linear model has it; the sim
 headroom), the shared sections' rotation, leakage and noise sources.
 
 The VCO: its long form (`make vco-long`: 15 points, every band at every code, before and after layout) is a make
-target and was not run on the final design in this issue (its design runs covered the five process corners at
--40, 27 and 125 C on earlier sizes); the sf -40 C and fs 85 C points join the short form with the pump's issue. Its
+target and was not run on the final sizes in this issue. The short form run by hand at the long form's points before
+layout covers 60.8-134.4 MHz at 10 of the first 11 (tt, ss, ff, sf at -40, 27 and 125 C); at sf -40 C the slowest
+band is too fast (code 0 at 65 MHz; the layout's slowdown brings it near), and at ff 125 C one node's gain reads 17.9
+MHz/V against 16.66; the sf -40 C and fs 85 C points join the short form with the pump's issue (the conditions name
+them then), and the band's slowest setting wants one more leg. Its
 drawn area (5125 um2) is above the 1500 um2 the loop model budgeted: the starvers (W 3.78 um, m = 7, five stages)
 and the tuning array dominate, and the PLL's binding area row is held on the PLL's layout. The local gain at
 mid-rail is read from two held levels; the slow ramp's own slope (printed) reads the bias chain's lag, as the
