@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Planted faults (brief, "Proof"): each is built from its file in tests/cases/faults/, taken through the steps
-# that must see it (sign-off always; the benches at every corner, pre and post layout, where a row needs them),
+# that must see it (its block's sign-off always; one bench run, before layout for a fault in the design and after it
+# for one in the layout, where a row needs it; a row must fail by its value, not by the runs left out),
 # and held against spec/spec.toml. The rows of the second field must FAIL, those of the third must still PASS
 # (the pull-up and swap faults are in the design itself, so LVS agrees), and the make targets of the fourth must
 # fail the build. The sixth, when given, holds sign-off values the fault must produce exactly: the property faults
@@ -16,18 +17,22 @@ speccheck=target/release/speccheck
 
 # name | rows that must fail | rows that must pass | make targets that must fail the build | what it builds: make
 #      targets (sim-<bench>, signoff-<block>), `run:<block>:<bench>:<pvt>:<view>` for one bench run | the sign-off
-#      values of its block it must give (optional)
+#      values of its block it must give (optional) | make knobs of its build (optional)
 same="lvs_match=1 lvs_pin_errors=0"
 so=signoff-ccp_array
 # a fault in the design shows at any point: one cp_gain run (tt, before layout) is enough to catch it by its value
 tt=run:ccp_array:cp_gain:tt_27C_1.2V:pre
+# a fault in the layout only shows after extraction
+tt_post=run:ccp_array:cp_gain:tt_27C_1.2V:post
 faults=(
   "pullup_quarter|blk.updn blk.handoff blk.iup|blk.lvs blk.drc_magic blk.drc_klayout|check|$so $tt"
   "short_nodes|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so"
-  "open_cap|blk.lvs blk.cnode blk.slope|blk.drc_magic blk.drc_klayout|lvs|$so $tt"
+  "open_cap|blk.lvs blk.cnode blk.slope|blk.drc_magic blk.drc_klayout|lvs|$so $tt_post"
   "spacing_cut|blk.drc_magic blk.drc_klayout|blk.lvs|drc|$so"
   "swap_updn|blk.iup blk.idn blk.order|blk.lvs blk.drc_magic blk.drc_klayout|check|$so $tt"
-  "sch_w_double|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so|$same lvs_property_errors=1"
+  # at N=8 a doubled W in one of eight like slices leaves netgen unable to pair the symmetric nets (it fails LVS all
+  # the same); the 4-node array shows that the property error alone catches it
+  "sch_w_double|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so|$same lvs_property_errors=1|N=4"
   "sch_l_skew|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so|$same lvs_property_errors=1"
   "narrow_diff|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so|$same lvs_property_errors=2"
   "mim_grow|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so|$same lvs_property_errors=1"
@@ -38,10 +43,10 @@ faults=(
 )
 bad=0
 for f in "${faults[@]}"; do
-  IFS='|' read -r name must_fail must_pass targets benches values <<< "$f"
+  IFS='|' read -r name must_fail must_pass targets benches values knobs <<< "$f"
   dir=$out/$name
   rm -rf "$dir"
-  dp=$(make --no-print-directory -s B="$dir" FAULT="tests/cases/faults/$name.fault" print-DP)
+  dp=$(make --no-print-directory -s B="$dir" FAULT="tests/cases/faults/$name.fault" $knobs print-DP)
   builds=()
   for t in $benches; do
     case $t in
@@ -50,7 +55,7 @@ for f in "${faults[@]}"; do
     esac
   done
   # -k: a fault may stop one step (that step is what must catch it); the others still run
-  make -k -j"$jobs" --no-print-directory B="$dir" FAULT="tests/cases/faults/$name.fault" "${builds[@]}" > "$dir.log" 2>&1
+  make -k -j"$jobs" --no-print-directory B="$dir" FAULT="tests/cases/faults/$name.fault" $knobs "${builds[@]}" > "$dir.log" 2>&1
   $speccheck --spec spec/spec.toml --measure "$dir/measure" > "$dir.check.txt" 2>&1
   status() { awk -v id="$1" '$1 == id { print $NF; exit }' "$dir.check.txt"; }
   for row in $must_fail; do
@@ -70,7 +75,7 @@ for f in "${faults[@]}"; do
     else echo "FAIL fault $name gives ${kv%%=*} ${got:-nothing}, want ${kv#*=} (see $dir/measure/ccp_array__signoff__*.txt, $dir/run/ccp_array__lvs/lvs_report.txt)"; bad=1; fi
   done
   for t in $targets; do
-    if make --no-print-directory B="$dir" FAULT="tests/cases/faults/$name.fault" "$t" >> "$dir.log" 2>&1; then
+    if make --no-print-directory B="$dir" FAULT="tests/cases/faults/$name.fault" $knobs "$t" >> "$dir.log" 2>&1; then
       echo "FAIL fault $name: make $t passed (see $dir.log)"; bad=1
     else echo "PASS fault $name fails make $t"; fi
   done

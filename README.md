@@ -307,12 +307,12 @@ leaves out the pump's linear output resistance (the linear model has it; the sim
 headroom), the shared sections' rotation, leakage and noise sources.
 
 The VCO: its long form (`make vco-long`: 15 points, every band at every code, before and after layout) is a make
-target and was not run on the final sizes in this issue. The short form run by hand at the long form's points before
-layout covers 60.8-134.4 MHz at 10 of the first 11 (tt, ss, ff, sf at -40, 27 and 125 C); at sf -40 C the slowest
-band is too fast (code 0 at 65 MHz; the layout's slowdown brings it near), and at ff 125 C one node's gain reads 17.9
-MHz/V against 16.66; the sf -40 C and fs 85 C points join the short form with the pump's issue (the conditions name
-them then), and the band's slowest setting wants one more leg. Its
-drawn area (5125 um2) is above the 1500 um2 the loop model budgeted: the starvers (W 3.78 um, m = 7, five stages)
+target and was not run on the final sizes in this issue. The short form, run by hand before layout at the long
+form's 15 points (five process corners at -40, 27 and 125 C), covers 60.8-134.4 MHz at 14; at sf -40 C the slowest
+band is too fast (code 0 at 65 MHz; the layout's slowdown brings it near), and the band's slowest setting wants one
+more leg. Steps hold 10.7-18.4 MHz everywhere; the local gain reads 16.8-17.9 MHz/V (limit 16.66) on one node at
+sf 27 C, sf 125 C and ff 125 C, and down to 6.8 at fs -40 C. sf -40 C and fs 85 C join the short form with the
+pump's issue (the conditions name them then). Its drawn area (5125 um2) is above the 1500 um2 the loop model budgeted: the starvers (W 3.78 um, m = 7, five stages)
 and the tuning array dominate, and the PLL's binding area row is held on the PLL's layout. The local gain at
 mid-rail is read from two held levels; the slow ramp's own slope (printed) reads the bias chain's lag, as the
 starvers' gates (about 1 pF) settle on their diode in about ten cycles. dF/dVDD (130-290 MHz/V) is printed for the
