@@ -64,7 +64,7 @@ endif
 $(B)/conditions.mk: spec/spec.toml $(SPECCHECK)
 	$(SPECCHECK) --spec spec/spec.toml --make-vars > $@.new && mv -f $@.new $@
 
-.PHONY: all kit tools gds drc lvs pex signoff sim check figures views faults loop loop-vco vco-long loop-docs mutants test clean
+.PHONY: all kit tools gds drc lvs pex signoff sim check check-measured figures views faults loop loop-vco vco-long loop-docs mutants test clean
 all: figures check loop loop-vco
 
 kit: $(CCPC)
@@ -146,6 +146,10 @@ $(foreach b,$(BENCHES),$(eval sim-$(b): $(call runs_of,$(b))))
 # ---- check against the specification; the unmet list is printed at the end ----
 check: $(SIMS) $(SIGNOFF_FILES) $(SPECCHECK)
 	$(SPECCHECK) --spec spec/spec.toml --measure $(MEAS) --report $(B)/report.md
+
+# the check on what is measured so far, building nothing (a planted fault's build runs only the benches it needs)
+check-measured: $(SPECCHECK)
+	$(SPECCHECK) --spec spec/spec.toml --measure $(MEAS)
 
 figures: $(SIMS) $(SPECCHECK)
 	$(SPECCHECK) --spec spec/spec.toml --measure $(MEAS) --figures

@@ -25,11 +25,11 @@ tt=run:ccp_array:cp_gain:tt_27C_1.2V:pre
 # a fault in the layout only shows after extraction
 tt_post=run:ccp_array:cp_gain:tt_27C_1.2V:post
 faults=(
-  "pullup_quarter|blk.updn blk.handoff blk.iup|blk.lvs blk.drc_magic blk.drc_klayout|check|$so $tt"
+  "pullup_quarter|blk.updn blk.handoff blk.iup|blk.lvs blk.drc_magic blk.drc_klayout|check-measured|$so $tt"
   "short_nodes|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so"
   "open_cap|blk.lvs blk.cnode blk.slope|blk.drc_magic blk.drc_klayout|lvs|$so $tt_post"
   "spacing_cut|blk.drc_magic blk.drc_klayout|blk.lvs|drc|$so"
-  "swap_updn|blk.iup blk.idn blk.order|blk.lvs blk.drc_magic blk.drc_klayout|check|$so $tt"
+  "swap_updn|blk.iup blk.idn blk.order|blk.lvs blk.drc_magic blk.drc_klayout|check-measured|$so $tt"
   # at N=8 a doubled W in one of eight like slices leaves netgen unable to pair the symmetric nets (it fails LVS all
   # the same); the 4-node array shows that the property error alone catches it
   "sch_w_double|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so|$same lvs_property_errors=1|N=4"
@@ -38,7 +38,7 @@ faults=(
   "mim_grow|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so|$same lvs_property_errors=1"
   # the VCO: a tuning node disconnected in the design (schematic and layout alike: LVS passes, its step vanishes,
   # caught at tt before layout), and a control line opened in the layout only (LVS fails)
-  "vco_node_open|vco.df_node vco.step_spread|vco.lvs vco.drc_magic vco.drc_klayout|check|signoff-vco run:vco:vco_code:tt_27C_1.2V:pre"
+  "vco_node_open|vco.df_node vco.step_spread|vco.lvs vco.drc_magic vco.drc_klayout|check-measured|signoff-vco run:vco:vco_code:tt_27C_1.2V:pre"
   "vco_ctrl_open|vco.lvs|vco.drc_magic vco.drc_klayout|lvs|signoff-vco"
 )
 bad=0
