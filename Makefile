@@ -132,11 +132,12 @@ pex: $(foreach b,$(SIGNOFF_BLOCKS),$(call dut_post,$(b)))
 
 # ---- benches: one template, one rule a bench, PVT point and view; one ngspice run, one model load each ----
 # the run's name is its identity: <block>__<bench>__<pvt>__<view>__<design>, for its file and its run folder
+# bench_rule BENCH PVT VIEW MEASURE-DIR FORM (short | long: the runner's RUN_FORM; a long run's folder says so)
 define bench_rule
-$(MEAS)/$(BLOCK_$(1))__$(1)__$(2)__$(3)__$(DP).txt: $(call dut_$(3),$(BLOCK_$(1))) $(call harness,$(BLOCK_$(1))) bench/$(1)/$(1).spice bench/run_bench.sh $(B)/design.txt
-	bench/run_bench.sh $(1) $(BLOCK_$(1)) $(2) $(3) $(call dut_$(3),$(BLOCK_$(1))) $(call harness,$(BLOCK_$(1))) $(B)/design.txt $(B)/run/$(BLOCK_$(1))__$(1)__$(2)__$(3)__$(DP) $$@
+$(4)/$(BLOCK_$(1))__$(1)__$(2)__$(3)__$(DP).txt: $(call dut_$(3),$(BLOCK_$(1))) $(call harness,$(BLOCK_$(1))) bench/$(1)/$(1).spice bench/run_bench.sh $(B)/design.txt
+	RUN_FORM=$(5) bench/run_bench.sh $(1) $(BLOCK_$(1)) $(2) $(3) $(call dut_$(3),$(BLOCK_$(1))) $(call harness,$(BLOCK_$(1))) $(B)/design.txt $(B)/run/$(if $(filter long,$(5)),long__)$(BLOCK_$(1))__$(1)__$(2)__$(3)__$(DP) $$@
 endef
-$(foreach b,$(BENCHES),$(foreach p,$(POINTS_$(b)),$(foreach v,$(VIEWS_$(b)),$(eval $(call bench_rule,$(b),$(p),$(v))))))
+$(foreach b,$(BENCHES),$(foreach p,$(POINTS_$(b)),$(foreach v,$(VIEWS_$(b)),$(eval $(call bench_rule,$(b),$(p),$(v),$(MEAS),short)))))
 runs_of = $(foreach p,$(POINTS_$(1)),$(foreach v,$(VIEWS_$(1)),$(MEAS)/$(BLOCK_$(1))__$(1)__$(p)__$(v)__$(DP).txt))
 SIMS := $(foreach b,$(BENCHES),$(call runs_of,$(b)))
 sim: $(SIMS)
@@ -171,11 +172,7 @@ loop-vco: $(call runs_of,vco_code) $(CCPLOOP)
 # [conditions] long), before and after layout; its table is the datasheet's (build/measure-long)
 LONG := $(B)/measure-long
 LONG_RUNS := $(foreach p,$(LONG_POINTS),$(foreach v,pre post,$(LONG)/vco__vco_code__$(p)__$(v)__$(DP).txt))
-define long_rule
-$(LONG)/vco__vco_code__$(1)__$(2)__$(DP).txt: $(call dut_$(2),vco) $(call harness,vco) bench/vco_code/vco_code.spice bench/run_bench.sh $(B)/design.txt
-	RUN_FORM=long bench/run_bench.sh vco_code vco $(1) $(2) $(call dut_$(2),vco) $(call harness,vco) $(B)/design.txt $(B)/run/long__vco__vco_code__$(1)__$(2)__$(DP) $$@
-endef
-$(foreach p,$(LONG_POINTS),$(foreach v,pre post,$(eval $(call long_rule,$(p),$(v)))))
+$(foreach p,$(LONG_POINTS),$(foreach v,pre post,$(eval $(call bench_rule,vco_code,$(p),$(v),$(LONG),long))))
 vco-long: $(LONG_RUNS) $(SPECCHECK)
 	$(SPECCHECK) --spec spec/spec.toml --measure $(LONG) --figures
 

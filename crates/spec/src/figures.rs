@@ -264,6 +264,17 @@ pub fn xcheck_pct(tr: f64, dc: f64) -> f64 {
     if dc == 0.0 { if tr == 0.0 { 0.0 } else { f64::INFINITY } } else { (tr - dc).abs() / dc.abs() * 100.0 }
 }
 
+/// One sample a cell: |a_k - b_k| / b_k in %, for two measures of one quantity (`a` checked against `b`), each
+/// at `<place> <label(k)>`.
+pub fn xcheck_cells(f: &MeasureFile, a: &str, b: &str, label: impl Fn(usize) -> String) -> Result<Vec<Sample>, Error> {
+    let Some((x, y)) = pair(f, a, b)? else { return Ok(vec![]) };
+    Ok(x.iter()
+        .zip(&y)
+        .enumerate()
+        .map(|(k, (&p, &q))| Sample { value: Value::Num(xcheck_pct(p, q)), at: format!("{} {}", f.place(), label(k)) })
+        .collect())
+}
+
 pub fn count(f: &MeasureFile, key: &str) -> Result<Vec<Sample>, Error> {
     let Some(n) = f.get(key) else { return Ok(vec![]) };
     if n < 0.0 || n.fract() != 0.0 {

@@ -73,9 +73,10 @@ fn planned_runs(target: &str) -> Vec<Vec<String>> {
         .unwrap();
     let text = String::from_utf8_lossy(&out.stdout);
     assert!(out.status.success(), "make -n {target}: {}", String::from_utf8_lossy(&out.stderr));
+    // CI runs the short form
     text.lines()
-        .filter(|l| l.starts_with("bench/run_bench.sh "))
-        .map(|l| l.split_whitespace().skip(1).map(String::from).collect())
+        .filter_map(|l| l.strip_prefix("RUN_FORM=short bench/run_bench.sh "))
+        .map(|l| l.split_whitespace().map(String::from).collect())
         .collect()
 }
 

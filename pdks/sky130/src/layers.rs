@@ -1,4 +1,4 @@
-//! The sky130 layers this kit draws on, GDS layer/datatype as in /work/shared/KIT-NOTES.md ("Layers"). Routable
+//! The sky130 layers this kit draws on, GDS layer/datatype as in ../shared/KIT-NOTES.md ("Layers"). Routable
 //! layers carry their technology-LEF name; li and met1 to met4 their pin purpose (x/16), on which Magic makes a
 //! port of a label.
 

@@ -6,7 +6,7 @@ use super::{Bench, Edit};
 use crate::Error;
 use crate::cases::{K, Kv, N_CELLS, clamp_to};
 use crate::figures::{
-    Kind, Sample, Source, Value, bench_figure, mismatch_pct, pair, per_cell, variation_pct, xcheck_pct,
+    Kind, Sample, Source, Value, bench_figure, mismatch_pct, pair, per_cell, variation_pct, xcheck_cells, xcheck_pct,
 };
 use crate::measure::MeasureFile;
 use crate::run::RunId;
@@ -92,11 +92,9 @@ fn handoff_variation(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
 fn xcheck(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
     let mut out = Vec::new();
     for dir in ["up", "dn"] {
-        if let Some((tr, dc)) = pair(f, &format!("tr_i{dir}_uA_"), &format!("dc_i{dir}_uA_"))? {
-            for (k, (&t, &d)) in tr.iter().zip(&dc).enumerate() {
-                out.push(Sample { value: Value::Num(xcheck_pct(t, d)), at: format!("{} cell {k} {dir}", f.place()) });
-            }
-        }
+        out.extend(xcheck_cells(f, &format!("tr_i{dir}_uA_"), &format!("dc_i{dir}_uA_"), |k| {
+            format!("cell {k} {dir}")
+        })?);
     }
     Ok(out)
 }

@@ -8,7 +8,8 @@ use super::{Bench, Edit};
 use crate::Error;
 use crate::cases::{K, Kv, N_CELLS};
 use crate::figures::{
-    Kind, Sample, Source, Value, bench_figure, key_figure, per_cell, range_figure, variation_pct, xcheck_pct,
+    Kind, Sample, Source, Value, bench_figure, key_figure, per_cell, range_figure, variation_pct, xcheck_cells,
+    xcheck_pct,
 };
 use crate::measure::MeasureFile;
 use crate::run::RunId;
@@ -80,15 +81,7 @@ fn kv_sense(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
 }
 
 fn xcheck(f: &MeasureFile, a: &str, b: &str, what: &str) -> Result<Vec<Sample>, Error> {
-    let Some((x, y)) = crate::figures::pair(f, a, b)? else { return Ok(vec![]) };
-    Ok(x.iter()
-        .zip(&y)
-        .enumerate()
-        .map(|(k, (&p, &q))| Sample {
-            value: Value::Num(xcheck_pct(p, q)),
-            at: format!("{} node {k} {what}", f.place()),
-        })
-        .collect())
+    xcheck_cells(f, a, b, |k| format!("node {k} {what}"))
 }
 
 fn table(files: &[&MeasureFile]) -> String {
