@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO vco_n8 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 122.845 BY 41.720 ;
+    SIZE 122.845 BY 41.500 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
         PORT 
             LAYER met3 ;
-                RECT 121.845 0.000 122.845 41.720 ; 
+                RECT 121.845 0.000 122.845 41.500 ; 
         END 
     END VDD 
     PIN VSS 
@@ -16,7 +16,7 @@ MACRO vco_n8
         USE GROUND ; 
         PORT 
             LAYER met3 ;
-                RECT 0.000 0.000 1.000 41.720 ; 
+                RECT 0.000 0.000 1.000 41.500 ; 
         END 
     END VSS 
     PIN CTRL0 
@@ -24,7 +24,7 @@ MACRO vco_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 3.085 41.400 3.405 41.720 ; 
+                RECT 3.085 41.180 3.405 41.500 ; 
         END 
     END CTRL0 
     PIN CTRL1 
@@ -32,7 +32,7 @@ MACRO vco_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 5.075 41.400 5.395 41.720 ; 
+                RECT 5.075 41.180 5.395 41.500 ; 
         END 
     END CTRL1 
     PIN CTRL2 
@@ -40,7 +40,7 @@ MACRO vco_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 7.065 41.400 7.385 41.720 ; 
+                RECT 7.065 41.180 7.385 41.500 ; 
         END 
     END CTRL2 
     PIN CTRL3 
@@ -48,7 +48,7 @@ MACRO vco_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 9.055 41.400 9.375 41.720 ; 
+                RECT 9.055 41.180 9.375 41.500 ; 
         END 
     END CTRL3 
     PIN CTRL4 
@@ -56,7 +56,7 @@ MACRO vco_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 11.045 41.400 11.365 41.720 ; 
+                RECT 11.045 41.180 11.365 41.500 ; 
         END 
     END CTRL4 
     PIN CTRL5 
@@ -64,7 +64,7 @@ MACRO vco_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 13.035 41.400 13.355 41.720 ; 
+                RECT 13.035 41.180 13.355 41.500 ; 
         END 
     END CTRL5 
     PIN CTRL6 
@@ -72,7 +72,7 @@ MACRO vco_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 15.025 41.400 15.345 41.720 ; 
+                RECT 15.025 41.180 15.345 41.500 ; 
         END 
     END CTRL6 
     PIN CTRL7 
@@ -80,7 +80,7 @@ MACRO vco_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 17.015 41.400 17.335 41.720 ; 
+                RECT 17.015 41.180 17.335 41.500 ; 
         END 
     END CTRL7 
     PIN BAND0 
@@ -117,15 +117,15 @@ MACRO vco_n8
     END OUT 
     OBS 
         LAYER li1 ;
-            RECT 0.000 0.000 122.845 41.720 ; 
+            RECT 0.000 0.000 122.845 41.500 ; 
         LAYER met1 ;
-            RECT 0.000 0.000 122.845 41.720 ; 
+            RECT 0.000 0.000 122.845 41.500 ; 
         LAYER met2 ;
-            RECT 0.000 0.000 122.845 41.720 ; 
+            RECT 0.000 0.000 122.845 41.500 ; 
         LAYER met3 ;
-            RECT 0.000 0.000 122.845 41.720 ; 
+            RECT 0.000 0.000 122.845 41.500 ; 
         LAYER met4 ;
-            RECT 0.000 0.000 122.845 41.720 ; 
+            RECT 0.000 0.000 122.845 41.500 ; 
     END 
 END vco_n8 
 END LIBRARY 

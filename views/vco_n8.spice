@@ -72,10 +72,10 @@ XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1
 XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=2
 .ends ccp_mos_p1_w420_l1000_m2
 
-* ccp_mos_p1_w420_l1000_m4: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 0.42 um, L 1 um, 4 in parallel
-.subckt ccp_mos_p1_w420_l1000_m4 S G0 D B
-XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=4
-.ends ccp_mos_p1_w420_l1000_m4
+* ccp_mos_p1_w420_l1000_m5: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 0.42 um, L 1 um, 5 in parallel
+.subckt ccp_mos_p1_w420_l1000_m5 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 m=5
+.ends ccp_mos_p1_w420_l1000_m5
 
 * ccp_mos_p1_w420_l1000_m8: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 0.42 um, L 1 um, 8 in parallel
 .subckt ccp_mos_p1_w420_l1000_m8 S G0 D B
@@ -106,17 +106,17 @@ XMPB0 pb0 PB PB VDD ccp_mos_p1_w420_l1000_m1
 XMSW1 VDD BAND1 pb1 VDD ccp_mos_p1_w1680_l1000_m1
 XMPB1 pb1 PB PB VDD ccp_mos_p1_w420_l1000_m2
 XMSW2 VDD BAND2 pb2 VDD ccp_mos_p1_w1680_l1000_m1
-XMPB2 pb2 PB PB VDD ccp_mos_p1_w420_l1000_m4
+XMPB2 pb2 PB PB VDD ccp_mos_p1_w420_l1000_m5
 XMPL NB PB VDD VDD ccp_mos_p1_w420_l1000_m8
 XMNA VSS NA NA VSS ccp_mos_n1_w420_l1000_m2
 XMNX VSS NA PB VSS ccp_mos_n1_w420_l1000_m4
 XMNBD VSS NB NB VSS ccp_mos_n1_w420_l1000_m8
 .ends vco_bias
 
-* ccp_mos_p1_w3780_l1000_m7: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 3.78 um, L 1 um, 7 in parallel
-.subckt ccp_mos_p1_w3780_l1000_m7 S G0 D B
-XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=3.78 l=1 m=7
-.ends ccp_mos_p1_w3780_l1000_m7
+* ccp_mos_p1_w3670_l1000_m7: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 3.67 um, L 1 um, 7 in parallel
+.subckt ccp_mos_p1_w3670_l1000_m7 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=3.67 l=1 m=7
+.ends ccp_mos_p1_w3670_l1000_m7
 
 * ccp_mos_p1_w840_l350_m5: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 0.84 um, L 0.35 um, 5 in parallel
 .subckt ccp_mos_p1_w840_l350_m5 S G0 D B
@@ -128,10 +128,10 @@ XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 m=5
 XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=0.63 l=0.35 m=5
 .ends ccp_mos_n1_w630_l350_m5
 
-* ccp_mos_n1_w3780_l1000_m7: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 3.78 um, L 1 um, 7 in parallel
-.subckt ccp_mos_n1_w3780_l1000_m7 S G0 D B
-XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=3.78 l=1 m=7
-.ends ccp_mos_n1_w3780_l1000_m7
+* ccp_mos_n1_w3670_l1000_m7: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 3.67 um, L 1 um, 7 in parallel
+.subckt ccp_mos_n1_w3670_l1000_m7 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=3.67 l=1 m=7
+.ends ccp_mos_n1_w3670_l1000_m7
 
 * ccp_mos_p1_w1200_l600_m1: sky130_fd_pr__pfet_01v8_lvt chain S - G0 - D, W 1.2 um, L 0.6 um, 1 in parallel
 .subckt ccp_mos_p1_w1200_l600_m1 S G0 D B
@@ -145,10 +145,10 @@ XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.6
 
 * vco_stage: current-starved inverter, P starve gate PB, N starve gate NB, MOS capacitors on OUT
 .subckt vco_stage VDD VSS PB NB IN OUT
-XMPS VDD PB sp VDD ccp_mos_p1_w3780_l1000_m7
+XMPS VDD PB sp VDD ccp_mos_p1_w3670_l1000_m7
 XMPI sp IN OUT VDD ccp_mos_p1_w840_l350_m5
 XMNI sn IN OUT VSS ccp_mos_n1_w630_l350_m5
-XMNS VSS NB sn VSS ccp_mos_n1_w3780_l1000_m7
+XMNS VSS NB sn VSS ccp_mos_n1_w3670_l1000_m7
 XMCP VDD OUT VDD VDD ccp_mos_p1_w1200_l600_m1
 XMCN VSS OUT VSS VSS ccp_mos_n1_w1200_l600_m1
 .ends vco_stage

@@ -1,7 +1,7 @@
 //! The VCO (`vco_n{N}`) as the compiler draws it, without EDA tools: it compiles on the grid for N = 4, 8 and 16,
 //! its ports come in the schematic's order with their LEF directions and uses, the CTRL pins sit on the top edge
 //! in node order, the views are byte-reproducible, its flattened netlist holds the designer's devices (the
-//! reworked schematic with three band bits and MOS capacitors on the ring: 67 instances, 276 unit devices at
+//! reworked schematic with three band bits and MOS capacitors on the ring: 67 instances, 308 unit devices at
 //! N = 8), the ring stands in one row with every hop at most two stages long, other N are refused, and the two
 //! planted faults change the view they are meant to change. Sign-off (DRC, LVS, PEX) is run by hand with
 //! signoff/*.sh: Magic and KLayout are too slow for `cargo test`.
@@ -108,17 +108,17 @@ fn the_flat_netlist_holds_the_schematics_devices() {
     let key = |m: &String, w: &str, l: &str| (m.clone(), w.to_string(), l.to_string());
     // the designer's schematic at N = 8, unit devices by model, W and L: node and base pairs W 0.42 / L 12 (8 nodes
     // x m 2, base m 14, a tuning and a degeneration device each); mirrors MPO, MPOM 27, MPSUM 22, MPX 2; MNA 2, MNX
-    // 4, MNBD 8; MPB 3, legs 1 + 2 + 4, MPL 8; three band switches W 1.68 / L 1; 5 x MPS, MNS W 3.78 / L 1 m 7; the
+    // 4, MNBD 8; MPB 3, legs 1 + 2 + 5, MPL 8; three band switches W 1.68 / L 1; 5 x MPS, MNS W 3.67 / L 1 m 7; the
     // ring's inverters (MPI 0.84, MNI 0.63, m 5); MOS capacitors MCN, MCP 1.2 / 0.6 on each ring node; the buffer's
     // MQP1 0.84, MQN1 1.26, MQP2 1.26, MQN2 0.63
     let want: BTreeMap<_, usize> = [
         (key(&n, "0.420", "12.000"), 8 * 2 * 2 + 2 * 14),
         (key(&p, "0.840", "1.000"), 27 + 27 + 22 + 2),
         (key(&n, "0.420", "1.000"), 2 + 4 + 8),
-        (key(&p, "0.420", "1.000"), 3 + 1 + 2 + 4 + 8),
+        (key(&p, "0.420", "1.000"), 3 + 1 + 2 + 5 + 8),
         (key(&p, "1.680", "1.000"), 3),
-        (key(&p, "3.780", "1.000"), 5 * 7),
-        (key(&n, "3.780", "1.000"), 5 * 7),
+        (key(&p, "3.670", "1.000"), 5 * 7),
+        (key(&n, "3.670", "1.000"), 5 * 7),
         (key(&p, "0.840", "0.350"), 5 * 5 + 1),
         (key(&n, "0.630", "0.350"), 5 * 5 + 1),
         (key(&n, "1.260", "0.350"), 1),
@@ -129,7 +129,7 @@ fn the_flat_netlist_holds_the_schematics_devices() {
     .into_iter()
     .collect();
     assert_eq!(got, want);
-    assert_eq!(got.values().sum::<usize>(), 307);
+    assert_eq!(got.values().sum::<usize>(), 308);
     // N = 4 and 16: the node pairs' m scaled as 16 / N, the same unit count
     for nn in [4, 16] {
         let g = flat_devices(&compile(nn, &Faults::default()).netlist(), &format!("vco_n{nn}"));

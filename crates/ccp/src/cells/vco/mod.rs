@@ -98,19 +98,24 @@ impl Default for VcoSizes {
             nx_m: 4,
             pb_w: 420,
             pb_l: 1000,
+            // PB's diode is MPB plus the legs whose BAND bit is low: 3 + {0, 1, 2, 3, 5, 6, 7, 8} copies, so the
+            // starvers' current steps by x1.33 to x1.1 over a x3.7 span. The span must reach from the fast
+            // schematic at sf -40 C (code 0 at 65 MHz in a x3.3 span, legs 1 2 4) to the slow extraction at fs
+            // 125 C (code N at 117 MHz in the fastest band but one); the 5 leaves out 3 + 4 = 7, where no corner
+            // of the long form has its only covering band
             pb_m: 3,
             leg0_m: 1,
             leg1_m: 2,
-            leg2_m: 4,
+            leg2_m: 5,
             sw_w: 1680,
             sw_l: 1000,
             pl_m: 8,
             nbd_m: 8,
             stages: 5,
-            ps_w: 3780,
+            ps_w: 3670,
             ps_l: 1000,
             ps_m: 7,
-            ns_w: 3780,
+            ns_w: 3670,
             ns_l: 1000,
             nsm: 7,
             pi_w: 840,
