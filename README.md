@@ -66,19 +66,22 @@ before layout, 219-226 fF after; the transient's current (node capacitance x slo
 `vco_n8` is a current-starved 5-stage ring tuned by the array's eight nodes, each an equal share, in the array's
 inverting thermometer code (thesis lines 2545-2556: every second node drives an active-low element; appendix B,
 lines 4128-4170, gives the per-node steps and Kvco of the thesis' 60-node VCO). Every node drives the gate of a pair
-of long NMOS in series (the node's device over a degeneration device gated by VDD, W 0.42 / L 12 um, m = 16/N):
-the even nodes sink their current from the summing diode, the odd nodes from a diode whose mirror subtracts it, so
-raising any node's logical level adds the same current. Both kinds of node are NMOS: a PMOS node device passes
-only nA at mid-rail at -40 C on the slow corners. A base pair of the same devices sets code 0. The sum is mirrored
-into the ring's starvers through a PMOS diode with three switched legs: BAND2:BAND0 is a binary coarse band of
-8 settings, x1.1 to x1.3 apart (two bits could not cover the x2.8 spread of code 0 over the five process corners
-and -40 to 125 C). Each ring node carries an NMOS and a PMOS MOS capacitor and the inverters are m = 5, so the
-drawn wiring (10-18 fF a node) slows the ring by about a third instead of the four times it did to a minimum ring;
-two inverters restore a full-swing OUT. No proportional path: the loop's zero is the series R at each node
-(`ccploop design`). Drawn by `ccpc` (`crates/ccp/src/cells/vco/`): 122.8 x 41.7 um (5125 um2; the loop model
-budgeted 1500 um2, the PLL's area row is binding and is checked on the PLL's layout), CTRL0..CTRL7 on met2 along
-the top edge in node order, facing the array; VSS and VDD on the side edges; BAND0..BAND2 and OUT on the bottom
-edge. Both DRC decks clean, LVS unique with no property or pin error, R and C extracted.
+of long NMOS in series (the node's device over a degeneration device gated by VDD, W 0.42 / L 12 um, m = 16/N): the
+even nodes sink their current from the summing diode, the odd nodes from a diode whose mirror subtracts it, so
+raising any node's logical level adds the same current. Both kinds of node are NMOS: a PMOS node device passes only
+nA at mid-rail at -40 C on the slow corners. A base pair of the same devices sets code 0. The sum is mirrored into
+the ring's starvers through a PMOS diode of 3 copies with three switched legs of 1, 2 and 5 copies (a leg is in
+while its BAND bit is low): BAND2:BAND0 is a coarse band of 8 settings, a diode of 3 to 11 copies, x1.1 to x1.33
+apart over x3.7. The span is set by the long form's two ends: the fast schematic at sf -40 C (code 0 at 65 MHz in
+the slowest band of a binary 1-2-4 set, over 60.8) and the slow extraction at fs 125 C (code N at 117 MHz in the
+fastest band but one); the 5 gives up the setting of 7 copies, where no point has its only covering band. Each ring
+node carries an NMOS and a PMOS MOS capacitor and the inverters are m = 5, so the drawn wiring (10-18 fF a node)
+slows the ring by about a third instead of the four times it did to a minimum ring; two inverters restore a
+full-swing OUT. No proportional path: the loop's zero is the series R at each node (`ccploop design`). Drawn by
+`ccpc` (`crates/ccp/src/cells/vco/`): 122.8 x 41.5 um (5098 um2; the loop model budgeted 1500 um2, the PLL's area
+row is binding and is checked on the PLL's layout), CTRL0..CTRL7 on met2 along the top edge in node order, facing
+the array; VSS and VDD on the side edges; BAND0..BAND2 and OUT on the bottom edge. Both DRC decks clean, LVS unique
+with no property or pin error, R and C extracted.
 
 `bench/vco_code` (its README says how) measures, in one ngspice run a PVT point, the code span in every band, the
 staircase in the band it picks (the slowest that covers 60.8-134.4 MHz), each node's step and its quasi-static
@@ -90,15 +93,15 @@ every code beside its cross-checks; `make vco-long` every band at every code at 
 <!-- vco_code: build/measure -->
 | PVT point | view | band | code span (MHz) | node step (MHz) | local gain (MHz/V) | power | duty (%) | dF/dVDD (MHz/V) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1.2V | pre | 0 | 38.0 .. 149.3 | 13.4 .. 14.4 | 10.7 .. 12.3 | 60.0 at 94.2 MHz | 47.8 | 179 |
-| tt_27C_1.2V | post | 4 | 41.4 .. 135.6 | 10.2 .. 13.6 | 8.5 .. 11.1 | 79.1 at 96.1 MHz | 50.0 | 205 |
-| ss_85C_1.2V | pre | 0 | 40.4 .. 142.0 | 11.4 .. 13.6 | 10.0 .. 11.7 | 49.5 at 95.0 MHz | 49.2 | 142 |
-| ss_85C_1.2V | post | 6 | 59.9 .. 150.5 | 8.7 .. 15.5 | 7.6 .. 13.8 | 69.2 at 98.4 MHz | 51.8 | 171 |
-| ff_-40C_1.2V | pre | 0 | 38.5 .. 170.4 | 14.6 .. 18.3 | 10.3 .. 14.4 | 78.5 at 101.2 MHz | 46.2 | 258 |
-| ff_-40C_1.2V | post | 2 | 33.1 .. 134.8 | 12.0 .. 13.1 | 9.0 .. 10.0 | 101.4 at 103.5 MHz | 48.4 | 295 |
+| tt_27C_1.2V | pre | 0 | 33.4 .. 134.5 | 11.9 .. 13.4 | 9.4 .. 11.5 | 64.2 at 104.5 MHz | 47.9 | 212 |
+| tt_27C_1.2V | post | 5 | 48.7 .. 152.3 | 10.9 .. 15.5 | 9.1 .. 12.8 | 82.5 at 105.4 MHz | 50.3 | 234 |
+| ss_85C_1.2V | pre | 1 | 39.4 .. 141.5 | 11.6 .. 13.5 | 10.1 .. 11.7 | 49.8 at 95.2 MHz | 49.3 | 140 |
+| ss_85C_1.2V | post | 6 | 57.7 .. 146.7 | 8.6 .. 15.1 | 7.6 .. 13.4 | 71.0 at 101.8 MHz | 51.9 | 211 |
+| ff_-40C_1.2V | pre | 0 | 34.0 .. 153.0 | 12.9 .. 16.9 | 9.1 .. 13.2 | 78.0 at 94.4 MHz | 46.3 | 227 |
+| ff_-40C_1.2V | post | 3 | 33.2 .. 138.4 | 12.4 .. 13.5 | 9.1 .. 10.4 | 101.4 at 100.9 MHz | 48.4 | 294 |
 <!-- end -->
 
-After layout the ring runs about a third slower (its wiring, 10-18 fF a node), and the bench picks a band two to six
+After layout the ring runs about a third slower (its wiring, 10-18 fF a node), and the bench picks a band three to six
 steps up; every row holds before and after layout at the three points CI runs. The loop predicted from these
 (`make loop-vco`, `ccploop vco`): the design point's loop with the lowest and highest measured node gain, at the 8
 and the 16 MHz reference.
@@ -107,14 +110,65 @@ and the 16 MHz reference.
 ```
 # the loop of the design point (ccploop design) with the VCO's measured gain; before trim (pump at its nominal code)
 # run                        kv 64-128 MHz/V    kv mid-rail MHz/V   bw3db kHz (8 MHz ref)  pm deg (8 MHz, sampled)  bw3db kHz (16 MHz)  pm deg (16 MHz)
-ff_-40C_1.2V/post                   9.99-10.88           8.96-9.99                317-378                     61.9             317-378             64.5
-ff_-40C_1.2V/pre                   12.71-14.49         10.28-14.40                358-499                     61.5             358-499             65.2
-ss_85C_1.2V/post                    8.13-12.90          7.61-13.82                275-476                     60.9             275-476             63.2
-ss_85C_1.2V/pre                     9.51-11.26          9.98-11.68                334-404                     62.1             334-404             64.8
-tt_27C_1.2V/post                    8.46-10.81          8.49-11.08                301-384                     61.6             301-384             64.1
-tt_27C_1.2V/pre                    11.18-11.84         10.68-12.35                371-426                     62.2             371-426             65.4
+ff_-40C_1.2V/post                  10.37-11.24          9.15-10.37                322-389                     62.0             322-389             64.6
+ff_-40C_1.2V/pre                   12.00-13.19          9.07-13.22                320-455                     61.9             320-455             64.5
+ss_85C_1.2V/post                    8.03-12.58          7.56-13.45                273-463                     60.9             273-463             63.1
+ss_85C_1.2V/pre                     9.64-11.24         10.07-11.66                338-403                     62.1             338-403             64.9
+tt_27C_1.2V/post                    9.94-12.93          9.13-12.75                322-446                     62.0             322-446             64.6
+tt_27C_1.2V/pre                    10.36-11.16          9.42-11.48                331-398                     62.1             331-398             64.8
 ```
 <!-- end -->
+
+### The band trim over the long form
+
+`make vco-long` runs every band at every code at the long form's 15 points (five process corners at -40, 27 and
+125 C, 1.2 V; spec/spec.toml `[conditions] long`), before and after layout, and prints every band's staircase
+beside the cross-checks (30 runs, 53 minutes on 5 cores). The band the bench picks covers 60.8-134.4 MHz at all 30;
+margins are 100 (60.8/f(code 0) - 1) and 100 (f(code N)/134.4 - 1). The least are 1.7 % (sf -40 C after layout, at
+code 0: its span is x2.55 against the x2.21 the range needs, and no band centres it better) and 0.1 % (tt 27 C before
+layout, at code N: the bench takes the slowest band that covers, and band 1 covers there with 11 % at both ends).
+Model set `combined/sky130.lib.spice`:
+
+<!-- vco-long: build/measure-long -->
+| PVT point | view | band | code span (MHz) | margins (%) | node step (MHz) | local gain (MHz/V) | power (uW) | duty (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt_-40C_1.2V | pre | 0 | 44.3 .. 159.1 | +37.3 / +18.4 | 13.5 .. 14.9 | 9.3 .. 10.6 | 63.6 at 102.3 MHz | 46.9 |
+| tt_-40C_1.2V | post | 4 | 48.6 .. 145.9 | +25.2 / +8.6 | 10.5 .. 14.1 | 7.3 .. 9.6 | 82.8 at 100.9 MHz | 49.3 |
+| tt_27C_1.2V | pre | 0 | 33.4 .. 134.5 | +82.0 / +0.1 | 11.9 .. 13.4 | 9.4 .. 11.5 | 64.2 at 104.5 MHz | 47.9 |
+| tt_27C_1.2V | post | 5 | 48.7 .. 152.3 | +24.8 / +13.4 | 10.9 .. 15.5 | 9.1 .. 12.8 | 82.5 at 105.4 MHz | 50.3 |
+| tt_125C_1.2V | pre | 3 | 33.9 .. 147.4 | +79.2 / +9.6 | 12.1 .. 15.9 | 11.1 .. 15.5 | 69.2 at 98.8 MHz | 49.4 |
+| tt_125C_1.2V | post | 6 | 45.6 .. 150.6 | +33.4 / +12.1 | 11.0 .. 15.2 | 10.5 .. 14.3 | 88.6 at 103.5 MHz | 51.7 |
+| ss_-40C_1.2V | pre | 0 | 54.5 .. 160.6 | +11.5 / +19.5 | 11.8 .. 14.6 | 7.6 .. 8.9 | 53.8 at 104.7 MHz | 48.4 |
+| ss_-40C_1.2V | post | 5 | 57.7 .. 146.9 | +5.5 / +9.3 | 9.1 .. 13.8 | 5.9 .. 8.5 | 74.4 at 105.0 MHz | 51.1 |
+| ss_27C_1.2V | pre | 0 | 45.5 .. 144.7 | +33.7 / +7.7 | 11.0 .. 14.1 | 8.7 .. 10.8 | 49.1 at 98.3 MHz | 48.7 |
+| ss_27C_1.2V | post | 5 | 53.8 .. 137.9 | +13.1 / +2.6 | 8.5 .. 13.5 | 6.7 .. 10.6 | 69.4 at 101.4 MHz | 51.5 |
+| ss_125C_1.2V | pre | 2 | 37.6 .. 142.7 | +61.5 / +6.2 | 12.3 .. 13.7 | 11.4 .. 12.5 | 52.5 at 95.8 MHz | 49.7 |
+| ss_125C_1.2V | post | 6 | 52.4 .. 140.9 | +15.9 / +4.9 | 8.5 .. 14.8 | 7.9 .. 13.9 | 73.1 at 103.9 MHz | 52.3 |
+| ff_-40C_1.2V | pre | 0 | 34.0 .. 153.0 | +78.6 / +13.8 | 12.9 .. 16.9 | 9.1 .. 13.2 | 78.0 at 94.4 MHz | 46.3 |
+| ff_-40C_1.2V | post | 3 | 33.2 .. 138.4 | +83.1 / +2.9 | 12.4 .. 13.5 | 9.1 .. 10.4 | 101.4 at 100.9 MHz | 48.4 |
+| ff_27C_1.2V | pre | 1 | 29.8 .. 137.0 | +103.8 / +1.9 | 11.0 .. 16.1 | 9.1 .. 14.8 | 80.3 at 105.7 MHz | 47.9 |
+| ff_27C_1.2V | post | 4 | 33.9 .. 137.3 | +79.4 / +2.2 | 12.3 .. 13.3 | 10.6 .. 11.7 | 100.3 at 101.1 MHz | 49.8 |
+| ff_125C_1.2V | pre | 4 | 40.1 .. 169.8 | +51.5 / +26.3 | 13.1 .. 18.8 | 12.3 .. 18.1 | 86.0 at 98.4 MHz | 49.4 |
+| ff_125C_1.2V | post | 6 | 41.9 .. 157.3 | +45.0 / +17.0 | 13.4 .. 15.4 | 12.6 .. 14.9 | 108.9 at 100.8 MHz | 51.4 |
+| sf_-40C_1.2V | pre | 0 | 58.1 .. 172.8 | +4.6 / +28.6 | 12.5 .. 15.5 | 11.6 .. 13.1 | 60.1 at 98.2 MHz | 51.4 |
+| sf_-40C_1.2V | post | 5 | 59.8 .. 152.5 | +1.7 / +13.4 | 9.4 .. 13.7 | 8.9 .. 11.7 | 81.3 at 102.0 MHz | 54.1 |
+| sf_27C_1.2V | pre | 0 | 51.4 .. 171.3 | +18.4 / +27.4 | 13.1 .. 16.3 | 12.9 .. 14.9 | 58.5 at 101.1 MHz | 50.7 |
+| sf_27C_1.2V | post | 4 | 49.8 .. 135.2 | +22.1 / +0.6 | 8.7 .. 13.0 | 8.7 .. 12.1 | 74.3 at 96.7 MHz | 53.9 |
+| sf_125C_1.2V | pre | 0 | 32.9 .. 146.7 | +84.7 / +9.2 | 12.2 .. 16.1 | 11.7 .. 16.2 | 61.8 at 99.6 MHz | 51.5 |
+| sf_125C_1.2V | post | 5 | 48.0 .. 148.8 | +26.7 / +10.7 | 10.1 .. 15.5 | 10.3 .. 15.4 | 80.0 at 104.4 MHz | 54.0 |
+| fs_-40C_1.2V | pre | 3 | 34.7 .. 152.4 | +75.1 / +13.4 | 12.8 .. 16.6 | 6.9 .. 10.4 | 65.4 at 93.6 MHz | 45.1 |
+| fs_-40C_1.2V | post | 5 | 37.4 .. 138.6 | +62.4 / +3.1 | 11.8 .. 13.1 | 6.7 .. 7.6 | 86.3 at 97.1 MHz | 47.0 |
+| fs_27C_1.2V | pre | 4 | 39.5 .. 154.7 | +54.1 / +15.1 | 13.1 .. 15.8 | 9.4 .. 12.5 | 65.9 at 94.6 MHz | 46.5 |
+| fs_27C_1.2V | post | 6 | 41.0 .. 141.5 | +48.4 / +5.3 | 11.3 .. 13.4 | 8.5 .. 9.8 | 84.8 at 94.6 MHz | 48.3 |
+| fs_125C_1.2V | pre | 5 | 45.5 .. 148.8 | +33.5 / +10.7 | 10.4 .. 14.1 | 9.5 .. 12.8 | 77.9 at 94.6 MHz | 47.8 |
+| fs_125C_1.2V | post | 7 | 49.8 .. 145.8 | +22.2 / +8.5 | 10.5 .. 13.4 | 9.0 .. 12.1 | 101.4 at 99.5 MHz | 50.2 |
+<!-- end -->
+
+Outside the CI points two gains leave the `vco.kv_node` window (6.25-16.66 MHz/V), which is held at tt 27 C, ss
+85 C and ff -40 C only: 18.1 MHz/V on node 7 at ff 125 C before layout (the band below it ends at 131 MHz, short of
+134.4), and 5.9 at ss -40 C after layout. `ccploop vco build/measure-long` puts the design point's loop, before trim,
+at 222-628 kHz and 58.5 deg or more (sampled, 8 MHz reference) at all 30; the pump's trim (issue 8) is there to pull
+such ends in.
 
 ## Layout of the repository (the flow a designer follows)
 
@@ -306,14 +360,10 @@ state-retention tie-offs and shared filter sections (thesis sections 4.6, 4.7) a
 leaves out the pump's linear output resistance (the linear model has it; the simulator has the square-law
 headroom), the shared sections' rotation, leakage and noise sources.
 
-The VCO: its long form (`make vco-long`: 15 points, every band at every code, before and after layout) is a make
-target and was not run on the final sizes in this issue. The short form, run by hand before layout at the long
-form's 15 points (five process corners at -40, 27 and 125 C), covers 60.8-134.4 MHz at 14; at sf -40 C the slowest
-band is too fast (code 0 at 65 MHz; the layout's slowdown brings it near), and the band's slowest setting wants one
-more leg. Steps hold 10.7-18.4 MHz everywhere; the local gain reads 16.8-17.9 MHz/V (limit 16.66) on one node at
-sf 27 C, sf 125 C and ff 125 C, and down to 6.8 at fs -40 C. sf -40 C and fs 85 C join the short form with the
-pump's issue (the conditions name them then). Its drawn area (5125 um2) is above the 1500 um2 the loop model budgeted: the starvers (W 3.78 um, m = 7, five stages)
-and the tuning array dominate, and the PLL's binding area row is held on the PLL's layout. The local gain at
-mid-rail is read from two held levels; the slow ramp's own slope (printed) reads the bias chain's lag, as the
-starvers' gates (about 1 pF) settle on their diode in about ten cycles. dF/dVDD (130-290 MHz/V) is printed for the
-supply-step row and gates nothing. The sc_hd flip-flop load on OUT is modelled by 10 fF.
+The VCO: sf -40 C and fs 85 C join the short form with the pump's issue (the conditions name them then); the long
+form shows the band at sf -40 C and fs -40..125 C already. Its drawn area (5098 um2) is above the 1500 um2 the loop
+model budgeted: the starvers (W 3.67 um, m = 7, five stages) and the tuning array dominate, and the PLL's binding
+area row is held on the PLL's layout. The local gain at mid-rail is read from two held levels; the slow ramp's own
+slope (printed) reads the bias chain's lag, as the starvers' gates (about 1 pF) settle on their diode in about ten
+cycles. dF/dVDD (140-294 MHz/V at the CI points, 51-333 over the long form) is printed for the supply-step row and
+gates nothing. The sc_hd flip-flop load on OUT is modelled by 10 fF.
