@@ -31,6 +31,11 @@ TOP_vco = vco_n$(N)
 # enough either way)
 PEX_RMIN_ccp_array = 0
 PEX_RMIN_vco = 1000
+# the digital block (issue 7: PFD, divide-by-8 and pump drivers of sc_hd cells placed by reference), the same for
+# every N; its post view shorts resistors under 100 ohm (a few fF a node: RC under 2 ps, far below any bench step,
+# while the cells' li and the rails' hundreds of ohms stay)
+TOP_pfd = pfd_div8
+PEX_RMIN_pfd = 100
 # every view a block has: netlist, extracted netlist, harness
 dut_pre = $(B)/$(TOP_$(1)).spice
 dut_post = $(B)/pex/$(TOP_$(1)).spice
@@ -83,6 +88,8 @@ $(CCPC) $(SPECCHECK) $(CCPLOOP) &: $(shell find crates libs pdks -name '*.rs' -n
 # fault file's name too, so a renamed fault re-runs the benches and not the sign-off.
 CCPC_RUN = $(CCPC) --nodes $(N) --trim $(TRIM) --cap $(CAP) --out $(B) $(if $(FAULT),--fault $(FAULT))
 BLOCKS = ccp_array vco
+# the digital block's views come from the same ccpc run (issue 7)
+BLOCKS += pfd
 gds: $(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).gds)
 $(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).gds $(B)/$(TOP_$(b)).spice $(B)/$(TOP_$(b)).harness.spice) &: $(CCPC) $(FAULT) $(B)/design.txt
 	$(CCPC) kit >/dev/null
@@ -95,7 +102,7 @@ define signoff_rules
 $(B)/signoff/$(1)/drc_magic.txt: $(B)/$(TOP_$(1)).gds signoff/magic_drc.tcl signoff/drc_magic.sh
 	@mkdir -p $$(@D)
 	signoff/drc_magic.sh $$< $(TOP_$(1)) $(B)/run/$(1)__drc_magic $$@
-$(B)/signoff/$(1)/drc_klayout.txt: $(B)/$(TOP_$(1)).gds signoff/drc_klayout.sh
+$(B)/signoff/$(1)/drc_klayout.txt: $(B)/$(TOP_$(1)).gds signoff/drc_klayout.sh signoff/klayout_merge.py
 	@mkdir -p $$(@D)
 	signoff/drc_klayout.sh $$< $(TOP_$(1)) $(B)/run/$(1)__drc_klayout $$@
 $(B)/signoff/$(1)/lvs.txt: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).spice signoff/lvs.sh signoff/extract.sh signoff/magic_ext.tcl
@@ -162,6 +169,14 @@ views: gds
 # ---- planted faults: each must make its check fail ----
 faults: tools
 	tests/faults.sh $(B)/faults
+
+# ---- the digital block's logic (issue 7, tests/logic): ccpc's pfd_div8.v in Icarus on the kit's own sc_hd models
+# (divide-by-8, PFD sense and reset, UPB/DNB complements, the sign under a frequency difference), and its two views
+# equal in netgen (Yosys's netlist of the Verilog against ccpc's SPICE, edited copies that must not match); one
+# PASS/FAIL line a check, fails on a miss. The compile step (gds) writes the two views; the run folder is made afresh.
+.PHONY: logic
+logic: gds
+	tests/logic/run.sh $(B)/pfd_div8.v $(B)/pfd_div8.spice $(B)/run/pfd__logic
 
 # ---- hand analysis of the loop (crates/loopmodel): the design point, and the thesis' 1-node/10-node comparison ----
 # the loop of the design point with the VCO as measured, every PVT point and view (pre and post layout)

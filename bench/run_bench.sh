@@ -61,9 +61,18 @@ mkdir -p "$rundir"
 : > "$rundir/$marker"
 
 models="combined/sky130.lib.spice:$corner"
+# a DUT that instances the kit's standard cells (by reference: an X line ending in the cell's name) reads their
+# transistor netlists from the kit itself, after the models (an extracted, flat view has none and loads nothing more)
+schd="* the DUT instances no sky130_fd_sc_hd cell"
+if grep -qE '^[Xx][^*]*[[:space:]]sky130_fd_sc_hd__[a-z0-9_]+[[:space:]]*$' "$dut_abs"; then
+  schd_spice="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+  [ -f "$schd_spice" ] || die "the DUT $dut instances sky130_fd_sc_hd cells but the kit has no $schd_spice: install the kit's sc_hd library"
+  schd=".include \"$schd_spice\""
+fi
 cat > "$rundir/setup.spice" <<EOF
 * written by bench/run_bench.sh: $block $bench at $pvt ($view), model set $models, $form form
 .lib "$libfile" $corner
+$schd
 .temp $temp
 .param run_vdd=$vdd
 .csparam run_vdd=$vdd

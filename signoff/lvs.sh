@@ -10,6 +10,12 @@ here=$(cd "$(dirname "$0")" && pwd)
 setup="${PDK_ROOT:?nokit: PDK_ROOT is not set}/sky130A/libs.tech/netgen/sky130A_setup.tcl"
 [ -f "$setup" ] || { echo "nokit: PDK_ROOT=$PDK_ROOT holds no sky130A ($setup missing)" >&2; exit 3; }
 "$here/extract.sh" "$gds" "$top" "$run/ext" "$run/layout.spice" lvs > /dev/null
+# a schematic of sc_hd instances (the digital block) is compared with the kit's own netlists of those cells: netgen
+# reads both from one file in the run folder (the layout side is extracted flat, so netgen flattens the cells)
+if grep -q '^X.* sky130_fd_sc_hd__[a-z0-9_]*$' "$sch"; then
+  cat "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" "$sch" > "$run/schematic.spice"
+  sch=$(realpath "$run/schematic.spice")
+fi
 lay=$(realpath "$run/layout.spice")
 (cd "$run" && netgen -batch lvs "$lay $top" "$sch $top" "$setup" lvs_report.txt > netgen.log 2>&1) || true
 rep="$run/lvs_report.txt"

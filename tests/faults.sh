@@ -40,6 +40,12 @@ faults=(
   # caught at tt before layout), and a control line opened in the layout only (LVS fails)
   "vco_node_open|vco.df_node vco.step_spread|vco.lvs vco.drc_magic vco.drc_klayout|check-measured|signoff-vco run:vco:vco_code:tt_27C_1.2V:pre"
   "vco_ctrl_open|vco.lvs|vco.drc_magic vco.drc_klayout|lvs|signoff-vco"
+  # the digital block (issue 7): divider flip-flop 1's clock left off its net in the layout only (LVS fails, DRC
+  # stays clean)
+  "div_clk_open|pfd.lvs|pfd.drc_magic pfd.drc_klayout|lvs|signoff-pfd"
+  # REF and FB swapped at the PFD in the design (netlist and layout alike: LVS passes): the transistor-level PFD's
+  # sense, slope and dead zone fail at tt before layout
+  "pfd_swap|pfd.sense pfd.slope pfd.deadzone|pfd.lvs pfd.drc_magic pfd.drc_klayout|check-measured|signoff-pfd run:pfd:pfd_div:tt_27C_1.2V:pre"
 )
 bad=0
 for f in "${faults[@]}"; do

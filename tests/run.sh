@@ -9,6 +9,8 @@
 #  6. the planted faults (tests/faults.sh): each must fail its check
 #  7. the loop model (crates/loopmodel): its design point and the thesis comparison as `make` prints them, the
 #     planted changes (tests/mutants.sh: each must fail its tests), and the simulator's speed (printed only)
+#  8. the digital block's logic (tests/logic, `make logic`): the divider, the PFD's sense, reset and complements in
+#     Icarus on the kit's sc_hd models, the two views equal in netgen; the REF/FB swap must fail the sense checks
 set -u
 cd "$(dirname "$0")/.."
 jobs=${JOBS:-$(nproc)}
@@ -37,13 +39,14 @@ make -j"$jobs" --no-print-directory B="$B/n8" sim signoff tools > "$B/flow.txt" 
 check $? "flow: compile, DRC, LVS, PEX and every bench ran (see $B/flow.txt)"
 make --no-print-directory B="$B/n8" check > "$B/check.txt" 2>&1
 rows=0
+# every block's rows (pfd: the digital block's, issue 7)
 while read -r id status; do
   rows=$((rows + 1))
   case $status in
     PASS) ok "spec row $id" ;;
     FAIL) ko "spec row $id: $(grep "^  $id " "$B/check.txt")" ;;
   esac
-done < <(awk '$1 ~ /^(blk|pll|vco|pump)\./ && NF > 3 { print $1, $NF }' "$B/check.txt")
+done < <(awk '$1 ~ /^(blk|pll|vco|pump|pfd)\./ && NF > 3 { print $1, $NF }' "$B/check.txt")
 [ $rows -gt 0 ] || ko "the spec check printed no row (see $B/check.txt)"
 make --no-print-directory B="$B/n8" figures
 # the loop model with the VCO as measured, every point and view
@@ -139,6 +142,25 @@ done < "$B/mutants.txt"
 grep -q . "$B/mutants.txt" || ko "tests/mutants.sh printed nothing"
 # a benchmark, not a test: a count of runs, the rate printed, nothing gated on it
 cargo bench --quiet -p loopmodel --bench speed 2>/dev/null | sed 's/^/  /'
+
+# ---- the digital block's logic (issue 7): tests/logic/run.sh through `make logic` ----
+echo "== 8. the digital block's logic"
+# ccpc's pfd_div8.v in Icarus on the kit's sc_hd models, and its two views equal in netgen: one line a check
+make --no-print-directory B="$B/n8" logic > "$B/logic.txt" 2>&1
+rc=$?
+while read -r verdict rest; do
+  case $verdict in PASS) ok "logic: $rest" ;; FAIL) ko "logic: $rest" ;; esac
+done < "$B/logic.txt"
+[ "$(grep -cE '^(PASS|FAIL) ' "$B/logic.txt")" -ge 20 ] || ko "make logic printed fewer checks than it holds (see $B/logic.txt)"
+[ $rc -eq 0 ] || grep -q '^FAIL ' "$B/logic.txt" || ko "make logic failed with no FAIL line (see $B/logic.txt)"
+# the REF/FB swap in the design: all four Icarus sense checks must fail, the views still agree (swapped in both)
+LS=$B/logic_swap
+make --no-print-directory B="$LS" FAULT=tests/cases/faults/pfd_swap.fault gds > "$B/logic_swap.txt" 2>&1
+tests/logic/run.sh "$LS/pfd_div8.v" "$LS/pfd_div8.spice" "$LS/run/pfd__logic" phase freq >> "$B/logic_swap.txt" 2>&1
+[ $? -eq 1 ] && [ "$(grep -c '^FAIL sense: ' "$B/logic_swap.txt")" -eq 4 ] && ! grep -q '^PASS sense: ' "$B/logic_swap.txt"
+check $? "logic: the REF/FB swap (pfd_swap.fault) fails all four Icarus sense checks (see $B/logic_swap.txt)"
+tests/logic/equiv.sh "$LS/pfd_div8.v" "$LS/pfd_div8.spice" "$LS/run/pfd__logic_equiv" >> "$B/logic_swap.txt" 2>&1
+check $? "logic: the swapped build's two views still agree in netgen (the fault is in the description, LVS cannot see it)"
 
 echo
 sed -n '/^UNMET LIST/,$p' "$B/check.txt"

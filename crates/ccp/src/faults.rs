@@ -21,6 +21,11 @@
 //!   schematic and layout alike: its step vanishes, LVS still passes (the benches must see the missing step);
 //! - `vco_ctrl_open = k`:  node k's CTRL pin left on met2 of its own beside the gate track (no stub), in the layout
 //!   only: the pin reaches no gate, LVS must fail.
+//!
+//! Digital-block faults (`pfd_div8`; the array and the VCO ignore them):
+//! - `pfd_swap = true`:    REF and FB swapped at the PFD's flip-flop clocks, in netlist and layout alike (LVS
+//!   agrees; the phase-to-charge transfer's sense must fail);
+//! - `div_clk_open = k`:   divider flip-flop k's clock pin left off its net in the layout only (LVS must fail).
 
 /// How much longer `sch_l_skew` makes the enable device: past netgen's 1 % tolerance, by little.
 pub const L_SKEW: f64 = 1.014;
@@ -42,10 +47,14 @@ pub struct Faults {
     pub mim_grow: Option<usize>,
     pub vco_node_open: Option<usize>,
     pub vco_ctrl_open: Option<usize>,
+    pub pfd_swap: bool,
+    pub div_clk_open: Option<usize>,
 }
 
 const NAMES: &str = "pullup_quarter, short_nodes, open_cap, spacing_cut, swap_updn, sch_w_double, sch_l_skew, \
-                     narrow_diff, mim_grow, vco_node_open or vco_ctrl_open";
+                     narrow_diff, mim_grow, vco_node_open, vco_ctrl_open, pfd_swap or div_clk_open";
+/// The divider's flip-flops (`div_clk_open` names one).
+pub const DIV_FLOPS: usize = 3;
 
 impl Faults {
     /// Read a fault file: `key = value` lines, `#` comments.
@@ -77,9 +86,14 @@ impl Faults {
                 "mim_grow" => f.mim_grow = Some(idx(n)?),
                 "vco_node_open" => f.vco_node_open = Some(idx(n)?),
                 "vco_ctrl_open" => f.vco_ctrl_open = Some(idx(n)?),
-                "spacing_cut" | "swap_updn" => {
+                "div_clk_open" => f.div_clk_open = Some(idx(DIV_FLOPS)?),
+                "spacing_cut" | "swap_updn" | "pfd_swap" => {
                     let b = v.parse().map_err(|_| format!("{file}:{}: {k} = {v} must be true or false", i + 1))?;
-                    if k == "spacing_cut" { f.spacing_cut = b } else { f.swap_updn = b }
+                    match k {
+                        "spacing_cut" => f.spacing_cut = b,
+                        "swap_updn" => f.swap_updn = b,
+                        _ => f.pfd_swap = b,
+                    }
                 }
                 other => return Err(format!("{file}:{}: unknown fault '{other}': use {NAMES}", i + 1)),
             }
@@ -112,5 +126,8 @@ mod tests {
         let v = Faults::parse("vco_node_open = 3\nvco_ctrl_open = 5", "x", 8).unwrap();
         assert_eq!((v.vco_node_open, v.vco_ctrl_open), (Some(3), Some(5)));
         assert!(Faults::parse("vco_ctrl_open = 8", "x", 8).unwrap_err().contains("0 to 7"));
+        let d = Faults::parse("pfd_swap = true\ndiv_clk_open = 1", "x", 8).unwrap();
+        assert_eq!((d.pfd_swap, d.div_clk_open), (true, Some(1)));
+        assert!(Faults::parse("div_clk_open = 3", "x", 8).unwrap_err().contains("0 to 2"));
     }
 }

@@ -102,3 +102,69 @@ pub fn vco_harness(d: &crate::cells::vco::VcoDesign, fault: &str) -> String {
     h += ".ic v(xv.r0)=0 v(xv.r1)={run_vdd} v(xv.r2)=0\n";
     h
 }
+
+/// The digital block's harness (bench/pfd_div): the block `XP` on its own supply `VDDP` (its current is the block's
+/// power), and the real array of the same build (`ccp_array_n{N}.spice`, included from the harness's own folder)
+/// on its four outputs as their load and for the cross-check: `XA`, every node held by `VA<k>` but node N/2,
+/// which a switch holds on `VHK` until `SEN` falls and then leaves to its pumps; and `XD`, the DC instance,
+/// every node held by `VD<k>`, its pump lines the deck's own. The deck sets every level from the run's supply.
+pub fn pfd_harness(b: &crate::cells::pfd::Block, p: &ArrayParams, fault: &str) -> String {
+    let n = p.n;
+    let array = p.top_name();
+    let k = n / 2;
+    let ports: Vec<&str> = b.ports.iter().map(|q| q.name.as_str()).collect();
+    let a: Vec<String> = (0..n).map(|i| format!("A{i}")).collect();
+    let d: Vec<String> = (0..n).map(|i| format!("D{i}")).collect();
+    let mut h = format!(
+        "* bench harness for {name}, written by ccpc\n\
+         * design point: N={n} trim={trim} um cap={cap} um fault={fault}\n\
+         * ports: {ports}\n\
+         .include \"{array}.spice\"\n\
+         .csparam pfd_ccp_n={n}\n.csparam pfd_node={k}\n\
+         XP VDDP 0 REF CKV FB UP UPB DN DNB {name}\n\
+         * the array on the block's outputs (their load), node {k} free once its hold opens (the cross-check)\n\
+         XA VDDA 0 UP UPB DN DNB {a} {array}\n",
+        name = b.name,
+        trim = p.trim_um,
+        cap = p.cap_um,
+        ports = ports.join(" "),
+        a = a.join(" "),
+    );
+    for i in (0..n).filter(|&i| i != k) {
+        h += &format!("VA{i} A{i} 0 0\n");
+    }
+    h += &format!(
+        "SHK A{k} HK SEN 0 pfd_hold\nVHK HK 0 0\nVSEN SEN 0 pwl(0 0 1 0)\n\
+         .model pfd_hold sw vt=0.5 vh=0.1 ron=100 roff=1e15\n\
+         * the DC instance: node {k}'s pump currents and capacitance at a held level\n\
+         XD VDDA 0 UPD UPBD DND DNBD {} {array}\n",
+        d.join(" ")
+    );
+    for i in 0..n {
+        h += &format!("VD{i} D{i} 0 0\n");
+    }
+    h
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells::pfd;
+    use crate::faults::Faults;
+
+    #[test]
+    fn the_pfd_harness_loads_the_block_with_the_array_of_its_build() {
+        let b = pfd::describe(&Faults::default()).unwrap();
+        let p = ArrayParams { n: 8, ..Default::default() };
+        let h = pfd_harness(&b, &p, "none");
+        assert!(h.contains("* design point: N=8 trim=0.5 um cap=10 um fault=none\n"), "{h}");
+        assert!(h.contains(".include \"ccp_array_n8.spice\"\n"));
+        assert!(h.contains("XP VDDP 0 REF CKV FB UP UPB DN DNB pfd_div8\n"));
+        assert!(h.contains("XA VDDA 0 UP UPB DN DNB A0 A1 A2 A3 A4 A5 A6 A7 ccp_array_n8\n"));
+        assert!(h.contains(".csparam pfd_node=4\n") && h.contains("SHK A4 HK SEN 0 pfd_hold\n"));
+        // every node of XA held but the free one, every node of XD held
+        assert_eq!(h.lines().filter(|l| l.starts_with("VA")).count(), 7);
+        assert!(!h.contains("VA4 "));
+        assert_eq!(h.lines().filter(|l| l.starts_with("VD")).count(), 8);
+    }
+}

@@ -4,7 +4,9 @@
 //! alone: its time stamp stays, so a change of the fault file alone in the harness does not re-run the sign-off.
 
 use crate::Design;
+use crate::cells::pfd::Block;
 use crate::cells::vco::VcoDesign;
+use crate::faults::Faults;
 use crate::netlist;
 use layout::{Cell, gds, lef};
 use std::fs;
@@ -57,6 +59,32 @@ pub fn vco_files(d: &VcoDesign, fault: &str) -> Result<Vec<(PathBuf, Vec<u8>)>, 
         out.push((Path::new("cells").join(format!("{n}.gds")), gds_bytes(n, &[&c.layout])?));
     }
     Ok(out)
+}
+
+/// The files of the digital block (`pfd_div8`): its SPICE and Verilog views, both written from one description,
+/// and (issue 7 item 5) its layout drawn from the same description: the GDS (the sc_hd cells by
+/// reference, no struct of theirs), the LEF, and the block as its own cell under cells/, as the other blocks write
+/// theirs. `f` carries the layout's fault (`div_clk_open`).
+pub fn pfd_files(b: &Block, f: &Faults) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
+    let name = &b.name;
+    let drawn = crate::cells::pfd::layout::draw(b, f)?;
+    let gds = gds_bytes(name, &[&drawn.cell])?;
+    // the cells use li; the block routes on met1 and met2
+    let obstruct = [sky130::layers::LI, sky130::layers::MET1, sky130::layers::MET2];
+    Ok(vec![
+        (format!("{name}.spice").into(), b.spice().into_bytes()),
+        (format!("{name}.v").into(), b.verilog().into_bytes()),
+        (format!("{name}.gds").into(), gds.clone()),
+        (format!("{name}.lef").into(), lef::write(&drawn.cell, &obstruct)?.into_bytes()),
+        (Path::new("cells").join(format!("{name}.spice")), b.spice().into_bytes()),
+        (Path::new("cells").join(format!("{name}.gds")), gds),
+    ])
+}
+
+/// The digital block's bench harness (`netlist::pfd_harness`): the real array of the design point `p` as its load,
+/// the fault file `fault` named as the other harnesses name it. Written beside `pfd_files`.
+pub fn pfd_harness_file(b: &Block, p: &crate::params::ArrayParams, fault: &str) -> (PathBuf, Vec<u8>) {
+    (format!("{}.harness.spice", b.name).into(), netlist::pfd_harness(b, p, fault).into_bytes())
 }
 
 /// Writes files into `dir` through a scratch folder; returns how many there are and the ones it (re)wrote.

@@ -172,11 +172,12 @@ fn output_is_byte_reproducible() {
 
 #[test]
 fn the_committed_views_are_what_the_compiler_writes() {
-    // the flow's default design point (the Makefile's N = 8): the array and the VCO
+    // the flow's default design point (the Makefile's N = 8): the array, the VCO and the digital block
     let out = scratch("views");
     assert_eq!(ccpc(&["--nodes", "8", "--out", out.to_str().unwrap()], &[]).0, 0);
     let views = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../views");
-    for f in ["ccp_array_n8.lef", "ccp_array_n8.spice", "vco_n8.lef", "vco_n8.spice"] {
+    for f in ["ccp_array_n8.lef", "ccp_array_n8.spice", "vco_n8.lef", "vco_n8.spice", "pfd_div8.lef", "pfd_div8.spice"]
+    {
         let want = std::fs::read_to_string(views.join(f)).expect("views/ holds the default blocks' LEF and netlist");
         let got = std::fs::read_to_string(out.join(f)).unwrap();
         assert!(want == got, "views/{f} is stale: run `make views` and commit it");

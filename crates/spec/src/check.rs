@@ -118,32 +118,39 @@ pub fn check_conditions(spec: &Spec, set: &MeasureSet) -> Result<(), Error> {
 fn eval_row(row: &Row, set: &MeasureSet, n: usize, design: &str) -> Result<RowResult, Error> {
     let fig = row.figure;
     let mut samples = Vec::new();
-    let places: Vec<(String, Option<&MeasureFile>, String)> = match fig.source {
+    // samples of the row's open views (a miss there is an open item: unmet, not failed)
+    let mut open_samples = Vec::new();
+    let places: Vec<(String, Option<&MeasureFile>, String, bool)> = match fig.source {
         Source::Bench => row
             .combos()
             .into_iter()
             .map(|(c, v)| {
                 let name = format!("{}__{}__{c}__{v}__{design}.txt", row.block, fig.bench);
-                (format!("{c}/{v}"), set.bench_file(&row.block, fig.bench, &c, &v), name)
+                let open = row.open_views.contains(&v);
+                (format!("{c}/{v}"), set.bench_file(&row.block, fig.bench, &c, &v), name, open)
             })
             .collect(),
         Source::Signoff => {
             let name = format!("{}__signoff__{design}.txt", row.block);
-            vec![(format!("{} signoff", row.block), set.signoff_file(&row.block), name)]
+            vec![(format!("{} signoff", row.block), set.signoff_file(&row.block), name, false)]
         }
     };
     // what each place lacks: its file, or some keys; places that lack the same are printed together, and bench
     // files absent at several places read as one pattern
     let generic = format!("{}__{}__<pvt>__<view>__{design}.txt", row.block, fig.bench);
     let mut groups: Vec<(Vec<String>, String, String)> = Vec::new(); // (places, group key, text for one place)
-    for (place, file, name) in places {
+    for (place, file, name, open) in places {
         let (key, one) = match file {
             None if fig.source == Source::Bench => (generic.clone(), name),
             None => (name.clone(), name),
             Some(f) => {
                 let absent = fig.absent(f, n);
                 if absent.is_empty() {
-                    samples.extend(fig.compute(f)?);
+                    if open {
+                        open_samples.extend(fig.compute(f)?)
+                    } else {
+                        samples.extend(fig.compute(f)?)
+                    }
                     continue;
                 }
                 (absent.join(", "), absent.join(", "))
@@ -179,8 +186,12 @@ fn eval_row(row: &Row, set: &MeasureSet, n: usize, design: &str) -> Result<RowRe
         });
     }
     let (ok, measured, at) = judge(row.limit, &samples);
+    let open_miss = if open_samples.is_empty() { None } else { Some(judge(row.limit, &open_samples)) };
     let (status, note) = if !gates {
         (Status::Info, String::new())
+    } else if let (true, Some((false, m, a))) = (ok && missing.is_empty(), &open_miss) {
+        let views = row.open_views.join(", ");
+        (Status::Unmet, format!("open at {views}: {m} at {a}, limit {} (see the row's reason)", row.limit_text()))
     } else if !ok {
         let also =
             if missing.is_empty() { String::new() } else { format!("; and not measured at {}", missing.join("; ")) };

@@ -3,8 +3,7 @@
 use crate::check::{Evaluation, Status};
 use crate::spec::{Limit, Spec};
 
-pub const UNMET_HEADING: &str =
-    "UNMET LIST (rows not yet met or not measured: binding rows, and block rows whose bench is not written yet):";
+pub const UNMET_HEADING: &str = "UNMET LIST (rows not yet met or not measured: binding rows, block rows whose bench is not written yet, and block rows open at a view):";
 
 const HEAD: [&str; 7] = ["id", "class", "our limit", "brief", "measured worst", "where", "status"];
 

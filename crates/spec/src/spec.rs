@@ -143,6 +143,9 @@ pub struct Row {
     /// Names of PVT points of [conditions] (`tt_27C_1.2V`); empty for a sign-off figure.
     pub pvt: Vec<String>,
     pub views: Vec<String>,
+    /// Views at which the row is measured and printed but a miss is an open item, not yet met: it stands in the
+    /// unmet list (no release while it does) instead of failing the check. The reason says what is open and why.
+    pub open_views: Vec<String>,
 }
 
 impl Row {
@@ -203,6 +206,8 @@ struct RawRow {
     figure: String,
     pvt: Vec<String>,
     views: Vec<String>,
+    #[serde(default)]
+    open_views: Vec<String>,
 }
 
 impl Spec {
@@ -364,6 +369,20 @@ fn build_row(r: RawRow, cond: &Conditions, file: &impl fmt::Display) -> Result<R
             return Err(Error::new(&at, format!("view '{v}' is not pre or post"), "use views = [\"pre\", \"post\"]"));
         }
     }
+    if let Some(v) = r.open_views.iter().find(|v| !r.views.contains(v)) {
+        return Err(Error::new(
+            &at,
+            format!("open view '{v}' is not one of the row's views"),
+            "name a view of `views`",
+        ));
+    }
+    if !r.open_views.is_empty() && r.open_views.len() >= r.views.len() {
+        return Err(Error::new(
+            &at,
+            "every view of the row is open: nothing would gate it",
+            "keep at least one view out of open_views",
+        ));
+    }
     if fig.bench != r.bench {
         return Err(Error::new(
             &at,
@@ -414,6 +433,7 @@ fn build_row(r: RawRow, cond: &Conditions, file: &impl fmt::Display) -> Result<R
         figure: fig,
         pvt: r.pvt,
         views: r.views,
+        open_views: r.open_views,
     })
 }
 

@@ -39,8 +39,11 @@ fn with_no_measurement_the_rows_of_built_benches_fail_and_the_others_stay_unmet(
     let r = speccheck(&["--spec", "spec/spec.toml", "--measure", empty.to_str().unwrap()]);
     assert_eq!(r.code, 1, "{}{}", r.stdout, r.stderr);
     let list = unmet_list(&r.stdout);
-    // the PLL's 6 binding rows, the array's 11 and the VCO's 15 block rows, and the pump's targets
-    assert_eq!(list.len(), 6 + 11 + 15 + TARGETS.len(), "{list:?}");
+    // the PLL's 6 binding rows, the array's 11 and the VCO's 15 block rows, the digital block's (issue 7), and the
+    // pump's targets
+    let pfd = Spec::load(&spec_path()).unwrap().rows.iter().filter(|r| r.block == "pfd").count();
+    assert!(pfd >= 9, "the digital block's rows: {pfd}");
+    assert_eq!(list.len(), 6 + 11 + 15 + pfd + TARGETS.len(), "{list:?}");
     assert!(BINDING.iter().all(|b| list.contains(&b.to_string())));
     assert!(r.stdout.contains("design point: none (no measurement file)"), "{}", r.stdout);
     let status = |id: &str| {

@@ -3,6 +3,8 @@
 //! reference (`stdcells`), and the check that the environment points at the kit (`kit`).
 
 pub mod contacts;
+// the sc_hd abstracts' pin and met1 OBS shapes, for routing to cells placed by reference (issue 7, helper L)
+pub mod hd_abstract;
 pub mod kit;
 pub mod layers;
 pub mod rules;

@@ -77,6 +77,20 @@ fn run() -> Result<(), (u8, String)> {
         out.display(),
         written.len()
     );
+    // the digital block (PFD, divide-by-8, drivers): the same for every N
+    let b = ccp::cells::pfd::describe(&faults).map_err(|e| (2, e))?;
+    let mut files = ccp::output::pfd_files(&b, &faults).map_err(|e| (1, e))?;
+    // its bench harness: the array of this design point as its load (bench/pfd_div)
+    files.push(ccp::output::pfd_harness_file(&b, &p, fault));
+    let (total, written) = ccp::output::write_files(&files, &out).map_err(|e| (1, e))?;
+    println!(
+        "ccpc: {} ({} sc_hd instances): {} files in {} ({} rewritten, the rest already current)",
+        b.name,
+        b.insts.len(),
+        total,
+        out.display(),
+        written.len()
+    );
     // the VCO beside the array, for the node counts it is drawn for
     let sizes = ccp::cells::vco::VcoSizes::default();
     if sizes.node_m_at(p.n).is_err() {

@@ -10,6 +10,7 @@ use crate::run::{RunId, SIGNOFF};
 use crate::spec::Spec;
 
 pub mod cp_gain;
+pub mod pfd_div;
 pub mod pll;
 pub mod pump;
 pub mod signoff;
@@ -38,7 +39,15 @@ pub struct Bench {
 }
 
 /// Every bench, one line each.
-pub static BENCHES: &[&Bench] = &[&cp_gain::BENCH, &vco_code::BENCH, &signoff::BENCH, &pll::BENCH, &pump::BENCH];
+pub static BENCHES: &[&Bench] = &[
+    &cp_gain::BENCH,
+    &vco_code::BENCH,
+    // the digital block (issue 7): PFD, divide-by-8 and drivers at transistor level, with the array as their load
+    &pfd_div::BENCH,
+    &signoff::BENCH,
+    &pll::BENCH,
+    &pump::BENCH,
+];
 
 pub fn find(name: &str) -> Option<&'static Bench> {
     BENCHES.iter().copied().find(|b| b.name == name)
@@ -77,6 +86,6 @@ mod tests {
         names.sort();
         names.dedup();
         assert_eq!(names.len(), n, "two figures share a name");
-        assert_eq!(blocks(), ["ccp_array", "vco", "pll", "pump"]);
+        assert_eq!(blocks(), ["ccp_array", "vco", "pfd", "pll", "pump"]);
     }
 }

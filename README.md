@@ -5,9 +5,10 @@ A Rust kit that designs and signs off, on SKY130 (sky130A), a low-area ring-osci
 cells, each driving its own `sky130_fd_pr__cap_mim_m3_1` node, together a thermometer-coded control vector for
 the VCO (thesis `../shared/seeds/000_50ceec7e00fdd013.txt`, sections 3.3 and 4.2, lines 1944-2060 and 2523-2556).
 
-Today the kit holds two blocks, each from the Rust compiler through layout, DRC, LVS, extraction and simulation
-before and after layout: the CCP array, and the thermometer-tuned ring VCO it drives (`vco_n8`, characterised
-against its code at every PVT point by `bench/vco_code`). Beside them is the hand analysis of the loop
+Today the kit holds three blocks, each from the Rust compiler through layout, DRC, LVS, extraction and simulation
+before and after layout: the CCP array, the thermometer-tuned ring VCO it drives (`vco_n8`, characterised
+against its code at every PVT point by `bench/vco_code`), and the digital block of sky130_fd_sc_hd cells (`pfd_div8`:
+PFD, divide-by-8, pump drivers; `bench/pfd_div`, with its logic checked in Icarus and Yosys). Beside them is the hand analysis of the loop
 (`crates/loopmodel`, `ccploop`): a linear model, a behavioural time-domain simulator, the thesis' one-node against
 ten-node comparison, and the PLL's design point, from which the specification is fixed and the VCO's and the pump's
 targets are written; `ccploop vco` predicts the loop from the VCO as measured. The PLL's other blocks come next: its
@@ -19,13 +20,13 @@ On a machine with ngspice 45, Magic 8.3, netgen, KLayout 0.30, a Rust toolchain 
 `$PDK_ROOT` (`.ci/run` installs what is missing):
 
 ```
-make          # main job on the embedded default (N = 8): compile the CCP array and the VCO, sign both off (DRC x2,
+make          # main job on the embedded default (N = 8): compile the array, the VCO and the digital block, sign off (DRC x2,
               # LVS, PEX), run cp_gain and vco_code at tt/ss/ff before and after layout, print the figures (the
               # VCO's frequency against code, per point and band, beside its cross-checks) and the spec table,
               # print the loop's design point, the loop predicted from the measured VCO, and write the thesis
               # comparison (table and plots) to build/loop
 make test     # the tests: cargo tests, the flow above, N=16 sign-off, knob rebuilds, bad input, the planted faults
-              # in the array, the VCO and the loop model;
+              # in the array, the VCO, the digital block and the loop model, the digital block's logic (Icarus, Yosys);
               # prints the unmet list and ends with `N passed, N failed` (this is what CI runs)
 ```
 
@@ -170,6 +171,54 @@ Outside the CI points two gains leave the `vco.kv_node` window (6.25-16.66 MHz/V
 at 222-628 kHz and 58.5 deg or more (sampled, 8 MHz reference) at all 30; the pump's trim (issue 8) is there to pull
 such ends in.
 
+## The digital block (PFD, divide-by-8, pump drivers)
+
+`pfd_div8` is described once, as sky130_fd_sc_hd instances and the nets between them (`crates/ccp/src/cells/pfd/
+mod.rs`), and `ccpc` writes both its views from that description: structural Verilog (`pfd_div8.v`, with the cells'
+power pins) and SPICE (`pfd_div8.spice`). Three dfxbp_1 make a ripple divide-by-8 of CKV, whose output leaves on a
+buf_2 as FB; two dfrbp_1 with D tied high (conb_1) and a nand2_1 of the driven UP and DN make the tri-state PFD;
+UP and DN leave on inv_2 from the flip-flops' Q_N into the array's N-stack enables, UPB and DNB on inv_8 from Q into
+its P-stack enables (3.6 times the gate area). The kit's cells are instanced by reference only.
+
+- Logic (`make logic`, `tests/logic/`): Icarus on the kit's own sc_hd models: the divider divides by exactly 8 over
+  100 FB periods at 64 and 128 MHz; REF leading by 0.25-25 ns gives UP - DN equal to the lead to 1 ps, FB leading
+  the mirror; every comparison ends in a reset; a 5 % frequency difference drives the right sign; UPB and DNB are
+  the complements at every sample. Yosys (read_slang) reads the Verilog and writes SPICE, and netgen matches it with
+  ccpc's SPICE instance for instance and net for net; four edited netlists (a moved net, REF/FB swapped in one
+  view, Q/Q_N swapped, another driver size) must each fail to match.
+- Layout (`crates/ccp/src/cells/pfd/layout.rs`): one row of the cells by reference on the 0.46 um site grid with
+  tapvpwrvgnd_1 at most 14 um apart, routed by the compiler on li, met1 and met2 (each pin an mcon and a met1 pad on
+  its li shape clear of the cell's own met1, a met2 column into a channel of met1 trunks), 67.2 x 6.6 um (445 um2,
+  `views/pfd_div8.lef`); inputs on the left edge, outputs on the right, facing the array. Magic `drc(full)` and
+  KLayout (on a copy with the kit's sc_hd GDS merged in) report 0; netgen matches the extraction against ccpc's
+  SPICE joined to the kit's sc_hd SPICE with no property or pin error; R and C are extracted.
+- Bench `bench/pfd_div` (its README says how): transistor level with the kit's sc_hd SPICE and the combined models
+  (model set `combined/sky130.lib.spice`), the real CCP array of the build on the four lines, at tt 27 C, ss 85 C and
+  ff -40 C, and ss -40 C for the divider, before and after layout. It measures the divider's top clock by a
+  count-limited bisection, the PFD's transfer (slope, offset, dead zone, sense) from 15 time differences, the reset
+  pulse, each line's skew against its complement, the power at 100 MHz, and cross-checks the charge one array node
+  takes from the PFD (C dV) against the array's own pump current times the measured on-times.
+
+| point | view | divider top (MHz) | slope | offset (ps) | dead zone (ps) | reset (ns) | skew UP, DN (ps) | power (uW) |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1.2V | pre | 870 | 1.020 | 8 | 5 | 1.14-1.22 | 270, 264 | 9.4 |
+| tt_27C_1.2V | post | 518 | 0.995 | 318 | 10 | 2.52-2.88 | 526, 384 | 15.5 |
+| ss_85C_1.2V | pre | 686 | 1.025 | 11 | 5 | 1.42-1.52 | 273, 266 | 9.4 |
+| ss_85C_1.2V | post | 403 | 0.999 | 346 | 5 | 3.09-3.49 | 520, 369 | 15.6 |
+| ff_-40C_1.2V | pre | 1024 | 1.018 | 6 | 5 | 1.00-1.08 | 265, 263 | 9.3 |
+| ff_-40C_1.2V | post | 596 | 0.997 | 341 | 50 | 2.23-2.61 | 581, 435 | 15.3 |
+| ss_-40C_1.2V | pre | 264 | | | | | | |
+| ss_-40C_1.2V | post | 147 | | | | | | |
+
+Before layout every row passes. After extraction the cells slow about twice (the kit's sc_hd netlists carry no
+junction areas), and four figures miss their rows: the offset (318-346 ps against 125), the skew (384-581 ps against
+300), the dead zone at ff -40 C (50 ps against 20) and the divider's margin at ss -40 C (15 % against 50). They stand
+in the unmet list (their rows' `open_views`: measured and printed every run, a miss there is unmet, not failed, and
+no release is cut while one stands; the pre view still gates them). The reset pulse, 2.2-3.5 ns after layout, moved
+the design point's budget from 2 ns at 10 % pump mismatch to 4 ns at 5 % (the same 0.32 % of Tref; `pump.updn` now
+5 %). Tried and measured worse after layout: REF and FB each through a buf_2 in a mirror-symmetric row (offset
+536-772 ps), and all four lines from Q_N (UPB and DNB on buf_8: dead zone up to 1 ns).
+
 ## Layout of the repository (the flow a designer follows)
 
 | folder | step |
@@ -295,7 +344,7 @@ number of sections against charge sharing (lines 2880-2885): it is the fallback 
 | ripple capacitance C2 | 59.5 fF (C1/30) in all, MiM 5.305 um a side less the node's own | ripple pole at most fref/3 (8 MHz) |
 | Icp x R | 1.28 V | the proportional kick; C2 absorbs pulses much shorter than R C2 = 76 ns |
 | pump bias | from an xhrpoly resistor of the zero's kind | Icp R then holds to the bias voltage's spread, not the resistor's (x2.0 over corners and temperature) |
-| PFD reset, UP/DN mismatch, leakage | <= 2 ns, <= 10 %, <= 1 % of Icp | static phase error 1.32 % of Tref at 16 MHz, inside the 2 % row |
+| PFD reset, UP/DN mismatch, leakage | <= 4 ns, <= 5 %, <= 1 % of Icp | static phase error 1.32 % of Tref at 16 MHz, inside the 2 % row |
 
 Nominal loop: fc 264 kHz, -3 dB bandwidth 363 kHz, phase margin 68.2 deg (62.3 with the PFD's sampling delay at 8 MHz), zeta 0.96, fz 70 kHz, fp2 2159 kHz.
 
@@ -310,9 +359,9 @@ Windows held at every end (five process corners, -40 to 125 C): Kv_node x0.60 ..
 
 | zero | elements | worst PM (sampled) | worst bandwidth | filter area | ripple | R noise |
 |---|---|---|---|---|---|---|
-| series R at each node | N = 8 x (R 1.28 MOhm, C1 1.785 pF, C2 59.5 fF) | 50.5 deg (47.0) | 749 kHz | 9797 um2 | 0.88 ps | 0.44 ps |
-| shared rotating RC, 3 sections (thesis 4.6) | 3 x (R 1.28 MOhm, C1 1.785 pF) + N x C2 59.5 fF + N transmission gates | 50.5 deg (47.0) | 749 kHz | 4104 um2 | 0.88 ps | 0.44 ps |
-| proportional path into the VCO | N x C 1.845 pF + a 13.3 MHz step while UP/DN, tau_p 76 ns | 33.8 deg (27.4) | 700 kHz | 8189 um2 | 0.88 ps | 0.00 ps |
+| series R at each node | N = 8 x (R 1.28 MOhm, C1 1.785 pF, C2 59.5 fF) | 50.5 deg (47.0) | 749 kHz | 9797 um2 | 1.75 ps | 0.44 ps |
+| shared rotating RC, 3 sections (thesis 4.6) | 3 x (R 1.28 MOhm, C1 1.785 pF) + N x C2 59.5 fF + N transmission gates | 50.5 deg (47.0) | 749 kHz | 4104 um2 | 1.75 ps | 0.44 ps |
+| proportional path into the VCO | N x C 1.845 pF + a 13.3 MHz step while UP/DN, tau_p 76 ns | 33.8 deg (27.4) | 700 kHz | 8189 um2 | 1.75 ps | 0.00 ps |
 
 Core area estimate: filter 9797 um2 + pumps 480 + VCO 1500 + PFD, divider and drivers 1000 + bias and trims 600, plus 20 % for wiring and wells = 0.0161 mm2 (limit 0.02).
 <!-- end -->
@@ -331,9 +380,9 @@ printed beside ours in every report, and `crates/spec/tests/binding.rs` fails if
 | row | limit | milestone | from the hand analysis |
 |---|---|---|---|
 | lock range | covers 64-128 MHz from 8-16 MHz | confirmed | code span 50-150 MHz (x3) with a 2-bit band trim reaches 10 % past both ends |
-| static phase error | <= 2 % Tref | confirmed | 1.32 % budgeted at 16 MHz: 10 % mismatch x 2 ns reset (0.32 %), 1 % leakage |
+| static phase error | <= 2 % Tref | confirmed | 1.32 % budgeted at 16 MHz: 10 % mismatch x 2 ns reset (0.32 %; 5 % x 4 ns since the PFD was extracted, issue 7), 1 % leakage |
 | phase margin | >= 45 deg | confirmed | >= 47.0 deg with the sampling delay at every window end before trim |
-| cycle-to-cycle jitter | <= 50 ps rms | confirmed | the filter adds under 1 ps; the ring sets it |
+| cycle-to-cycle jitter | <= 50 ps rms | confirmed | the filter adds under 2 ps; the ring sets it |
 | power at 100 MHz | <= 250 uW | confirmed | about 100 uW estimated (ring about 20 uW) |
 | core area | <= 0.02 mm2 | confirmed | 0.0161 mm2 estimated |
 
@@ -341,7 +390,7 @@ New block rows hold the next blocks to the design point (`crates/spec/tests/desi
 `ccploop design`): `vco.kv_node` 6.25-16.66 MHz/V, `vco.df_node` 7.5-20 MHz, `vco.range` covering 57.6-140.8 MHz
 (narrowed to 60.8-134.4 MHz when the VCO was drawn: after layout its top codes compress at ss 85 C, and the 3-bit
 band it needed steps by up to x1.2),
-`pump.icp` 0.59-1.84 uA at the nominal trim code, `pump.icp_r` 1.024-1.6 V, `pump.updn` <= 10 %, `pump.leak`
+`pump.icp` 0.59-1.84 uA at the nominal trim code, `pump.icp_r` 1.024-1.6 V, `pump.updn` <= 10 % (5 % since issue 7: the extracted PFD resets in up to 4 ns), `pump.leak`
 <= 1 % of Icp. The VCO's are measured now (above); the pump's bench is not written yet, so its rows stand in the
 unmet list with the PLL's.
 
