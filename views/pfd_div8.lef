@@ -2,14 +2,14 @@ VERSION 5.8 ;
 MACRO pfd_div8 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 67.160 BY 6.620 ;
+    SIZE 71.300 BY 6.620 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
         PORT 
             LAYER met1 ;
                 RECT 0.000 2.720 0.460 3.200 ; 
-                RECT 66.700 2.720 67.160 3.200 ; 
+                RECT 70.840 2.720 71.300 3.200 ; 
         END 
     END VDD 
     PIN VSS 
@@ -18,7 +18,7 @@ MACRO pfd_div8
         PORT 
             LAYER met1 ;
                 RECT 0.000 0.000 0.460 0.480 ; 
-                RECT 66.700 0.000 67.160 0.480 ; 
+                RECT 70.840 0.000 71.300 0.480 ; 
         END 
     END VSS 
     PIN REF 
@@ -42,7 +42,7 @@ MACRO pfd_div8
         USE CLOCK ; 
         PORT 
             LAYER met1 ;
-                RECT 66.700 3.340 67.160 3.660 ; 
+                RECT 70.840 3.340 71.300 3.660 ; 
         END 
     END FB 
     PIN UP 
@@ -50,7 +50,7 @@ MACRO pfd_div8
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 66.700 3.800 67.160 4.120 ; 
+                RECT 70.840 3.800 71.300 4.120 ; 
         END 
     END UP 
     PIN UPB 
@@ -58,7 +58,7 @@ MACRO pfd_div8
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 66.700 5.180 67.160 5.500 ; 
+                RECT 70.840 5.180 71.300 5.500 ; 
         END 
     END UPB 
     PIN DN 
@@ -66,7 +66,7 @@ MACRO pfd_div8
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 66.700 6.100 67.160 6.420 ; 
+                RECT 70.840 6.100 71.300 6.420 ; 
         END 
     END DN 
     PIN DNB 
@@ -74,16 +74,16 @@ MACRO pfd_div8
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 66.700 4.720 67.160 5.040 ; 
+                RECT 70.840 4.720 71.300 5.040 ; 
         END 
     END DNB 
     OBS 
         LAYER li1 ;
-            RECT 0.000 0.000 67.160 6.620 ; 
+            RECT 0.000 0.000 71.300 6.620 ; 
         LAYER met1 ;
-            RECT 0.000 0.000 67.160 6.620 ; 
+            RECT 0.000 0.000 71.300 6.620 ; 
         LAYER met2 ;
-            RECT 0.000 0.000 67.160 6.620 ; 
+            RECT 0.000 0.000 71.300 6.620 ; 
     END 
 END pfd_div8 
 END LIBRARY 

@@ -500,9 +500,10 @@ let slead = 1e12*(dd[ilead] - dd[0])
 let slag = 1e12*(dd[ilag] - dd[0])
 echo RESULT pfd_sense_lead_ps $&slead
 echo RESULT pfd_sense_lag_ps $&slag
-* dead zone: a point follows when its output, counted from the in-phase point's, has the sign of its time
-* difference and is within half of it; the dead zone is the smallest |dt| from which every larger lead and lag
-* follows (the finest tested when all do; twice the largest when the largest does not)
+* dead zone: a point follows when its output, counted from the fitted line's at zero (the offset: the in-phase
+* point alone carries the comparisons' few-ps scatter, which read as a 50 ps dead zone after layout), has the sign
+* of its time difference and is within half of it; the dead zone is the smallest |dt| from which every larger lead
+* and lag follows (the finest tested when all do; twice the largest when the largest does not)
 let dz = 2*dmag[length(dmag) - 1]
 let m = length(dmag) - 1
 let go = 1
@@ -510,8 +511,8 @@ while (m > 0) & (go > 0)
   let fm = 1
   let j = 2*m - 1
   while j <= 2*m
-    let x = xx[j] - xx[0]
-    let y = dd[j] - dd[0]
+    let x = xx[j]
+    let y = dd[j] - (ym - slope*xm)
     if (x*y <= 0) | (abs(y - x) > 0.5*abs(x))
       let fm = 0
     end
@@ -544,6 +545,13 @@ let su = 1e12*vecmax(sku)
 let sd = 1e12*vecmax(skd)
 echo RESULT pfd_skew_up_ps $&su
 echo RESULT pfd_skew_dn_ps $&sd
+* width distortion: each complement's on-time less its line's, in phase (the P stacks conduct on UPB and DNB, the N
+* stacks on UP and DN: a complement pulse wider than its line's moves the lock point by the difference on every
+* other node; a delay common to both edges moves nothing)
+let wu = 1e12*(onupb[i0] - onup[i0])
+let wd = 1e12*(ondnb[i0] - ondn[i0])
+echo RESULT pfd_width_up_ps $&wu
+echo RESULT pfd_width_dn_ps $&wd
 * power at fpow, REF in phase (near lock): the block alone (VDDP), its drivers charging the array's gates
 let pu = 1e6*pwr
 let ckm = 1e-6*fpow

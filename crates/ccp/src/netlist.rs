@@ -143,6 +143,10 @@ pub fn pfd_harness(b: &crate::cells::pfd::Block, p: &ArrayParams, fault: &str) -
     for i in 0..n {
         h += &format!("VD{i} D{i} 0 0\n");
     }
+    // the flip-flops are bistable: their state at the operating point is whatever the solver falls into, and
+    // the extraction's element order alone moved the comparisons by hundreds of ps; so each starts known (every
+    // divider stage at Q = 0, both PFD flip-flops reset), the nets named as the layout labels them
+    h += ".ic v(XP.q0n)={run_vdd} v(XP.q1n)={run_vdd} v(XP.q2n)={run_vdd} v(XP.upq)=0 v(XP.dnq)=0\n";
     h
 }
 
@@ -158,6 +162,9 @@ mod tests {
         let p = ArrayParams { n: 8, ..Default::default() };
         let h = pfd_harness(&b, &p, "none");
         assert!(h.contains("* design point: N=8 trim=0.5 um cap=10 um fault=none\n"), "{h}");
+        assert!(
+            h.contains(".ic v(XP.q0n)={run_vdd} v(XP.q1n)={run_vdd} v(XP.q2n)={run_vdd} v(XP.upq)=0 v(XP.dnq)=0\n")
+        );
         assert!(h.contains(".include \"ccp_array_n8.spice\"\n"));
         assert!(h.contains("XP VDDP 0 REF CKV FB UP UPB DN DNB pfd_div8\n"));
         assert!(h.contains("XA VDDA 0 UP UPB DN DNB A0 A1 A2 A3 A4 A5 A6 A7 ccp_array_n8\n"));

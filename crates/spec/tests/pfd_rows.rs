@@ -39,16 +39,15 @@ fn the_reset_row_is_the_design_points_reset() {
 }
 
 #[test]
-fn skew_and_offset_fill_what_the_design_point_leaves_of_the_static_phase_error() {
-    // the skew moves the lock point by itself: with the design's mismatch and leakage (1.32 % at 16 MHz) it must
-    // stay inside the binding 2 % row, with room left
+fn width_and_offset_fill_what_the_design_point_leaves_of_the_static_phase_error() {
     let s = spec();
-    // the skew and the PFD's offset move the lock point by themselves: with the design's mismatch and leakage
-    // (1.32 % at 16 MHz) they must fill the binding 2 % row, no more
+    // the drivers' width distortion and the PFD's offset move the lock point by themselves: with the design's
+    // mismatch and leakage (1.32 % at 16 MHz) they must fill the binding 2 % row, no more (the skew, a delay common
+    // to a line's two edges, moves nothing and is held to the reset pulse instead)
     let pct = |id: &str| max(&s, id) * 1e-12 * design::FREF_HI * 100.0;
     let budget = POINT.spe_pct();
     assert!((budget - 1.32).abs() < 1e-9, "{budget}");
-    let total = pct("pfd.skew") + pct("pfd.offset") + budget;
+    let total = pct("pfd.width") + pct("pfd.offset") + budget;
     assert!(total <= max(&s, "pll.spe") + 1e-9, "{total}");
     assert!(total >= 0.99 * max(&s, "pll.spe"), "the rows are tighter than their reasons say: {total}");
 }

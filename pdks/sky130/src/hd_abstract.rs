@@ -243,6 +243,18 @@ pub const HD_ABSTRACTS: &[HdAbstract] = &[
         met1_obs: &[],
     },
     HdAbstract {
+        short: "inv_1",
+        pins: &[
+            HdPinShapes { pin: "A", layer: layers::LI, rects: &[[320, 1075, 650, 1315]] },
+            HdPinShapes {
+                pin: "Y",
+                layer: layers::LI,
+                rects: &[[720, 1485, 1050, 2465], [820, 885, 1050, 1485], [720, 255, 1050, 885]],
+            },
+        ],
+        met1_obs: &[],
+    },
+    HdAbstract {
         short: "conb_1",
         pins: &[
             HdPinShapes { pin: "HI", layer: layers::LI, rects: &[[85, 255, 605, 1740]] },

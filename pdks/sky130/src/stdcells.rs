@@ -55,6 +55,7 @@ pub const HD_CELLS: &[HdCell] = &[
     hd!("dfxbp_1", 19, ["CLK", "D"], ["Q", "Q_N"]),
     hd!("nand2_1", 3, ["A", "B"], ["Y"]),
     hd!("inv_4", 5, ["A"], ["Y"]),
+    hd!("inv_1", 3, ["A"], ["Y"]),
     hd!("inv_2", 3, ["A"], ["Y"]),
     hd!("inv_8", 9, ["A"], ["Y"]),
     hd!("buf_2", 4, ["A"], ["X"]),

@@ -38,6 +38,7 @@ pub static BENCH: Bench = Bench {
         fig!("pfd_sense", Kind::Match, false, &["pfd_sense_lead_ps", "pfd_sense_lag_ps"], sense),
         fig!("pfd_offset", Kind::Value, true, &["pfd_offset_ps"], offset),
         fig!("pfd_skew", Kind::Value, true, &["pfd_skew_up_ps", "pfd_skew_dn_ps"], skew),
+        fig!("pfd_width", Kind::Value, true, &["pfd_width_up_ps", "pfd_width_dn_ps"], width),
         key_figure!("pfd_power_uW", "pfd_div"),
         fig!(
             "pfd_xcheck",
@@ -73,6 +74,18 @@ fn skew(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
         .filter_map(|d| {
             f.get(&format!("pfd_skew_{d}_ps"))
                 .map(|v| Sample { value: Value::Num(v), at: format!("{} {d}", f.place()) })
+        })
+        .collect())
+}
+
+/// Each complement's on-time against its line's, in phase, either way: what moves the lock point (a delay common to
+/// both edges of a line does not).
+fn width(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
+    Ok(["up", "dn"]
+        .iter()
+        .filter_map(|d| {
+            f.get(&format!("pfd_width_{d}_ps"))
+                .map(|v| Sample { value: Value::Num(v.abs()), at: format!("{} {d}", f.place()) })
         })
         .collect())
 }
@@ -136,7 +149,8 @@ fn table(files: &[&MeasureFile]) -> String {
         let _ = writeln!(
             out,
             "  reset pulse {:.3} .. {:.3} ns (in phase UP {:.3}, DN {:.3}; DN with REF leading {:.3}, UP with FB leading \
-             {:.3}); skew UP/UPB {:.0} ps, DN/DNB {:.0} ps; power {:.2} uW at CKV {:.0} MHz",
+             {:.3}); skew UP/UPB {:.0} ps, DN/DNB {:.0} ps; width UPB-UP {:.0} ps, DNB-DN {:.0} ps; power {:.2} uW at \
+             CKV {:.0} MHz",
             g("pfd_reset_min_ns"),
             g("pfd_reset_max_ns"),
             g("pfd_reset_up0_ns"),
@@ -145,6 +159,8 @@ fn table(files: &[&MeasureFile]) -> String {
             g("pfd_reset_up_ns"),
             g("pfd_skew_up_ps"),
             g("pfd_skew_dn_ps"),
+            g("pfd_width_up_ps"),
+            g("pfd_width_dn_ps"),
             g("pfd_power_uW"),
             g("pfd_power_ckv_MHz")
         );
@@ -201,6 +217,8 @@ fn base(_: &Spec, run: &RunId, kv: &mut Kv) {
     }
     kv.set("pfd_skew_up_ps", 150.0);
     kv.set("pfd_skew_dn_ps", 140.0);
+    kv.set("pfd_width_up_ps", 40.0);
+    kv.set("pfd_width_dn_ps", -30.0);
     kv.set("pfd_power_uW", 10.0);
     kv.set("pfd_power_ckv_MHz", 100.0);
     kv.set("pfd_x_node", 4.0);
@@ -214,6 +232,7 @@ fn plant(_: &Spec, figure: &str, kv: &mut Kv, v: f64) {
     match figure {
         // the worse line carries it
         "pfd_skew" => kv.set("pfd_skew_up_ps", v),
+        "pfd_width" => kv.set("pfd_width_up_ps", -v),
         "pfd_offset" => kv.set("pfd_offset_ps", v),
         // the REF-leading run off by v %, its expected charge kept
         "pfd_xcheck" => {
@@ -294,6 +313,14 @@ mod tests {
     fn skew_gives_both_lines() {
         assert_eq!(
             values("pfd_skew", "pfd_skew_up_ps 120\npfd_skew_dn_ps 90\n"),
+            [Value::Num(120.0), Value::Num(90.0)]
+        );
+    }
+
+    #[test]
+    fn width_is_either_way() {
+        assert_eq!(
+            values("pfd_width", "pfd_width_up_ps -120\npfd_width_dn_ps 90\n"),
             [Value::Num(120.0), Value::Num(90.0)]
         );
     }

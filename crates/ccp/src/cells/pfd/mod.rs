@@ -3,17 +3,17 @@
 //!
 //! - Divide-by-8: three dfxbp_1 toggle flip-flops (D = Q_N), a ripple counter: each one clocked by the Q_N of the
 //!   one before, so it toggles when that one's Q falls (KIT-NOTES: three dfxbp_1 divide 130 MHz at 1.2 V, tt/ss/ff,
-//!   -40 to 85 C). FB is the third one's Q through a buf_2, which drives the FB wire, its pin and the PFD: after
+//!   -40 to 85 C). FB is the third one's Q through a buf_8, which drives the FB wire, its pin and the PFD: after
 //!   layout the flip-flop's own Q edge on that wire reached the PFD about 0.5 ns behind an edge of REF's speed (an
-//!   offset of the transfer, a static phase error); buffered, about 0.3 ns (open: README).
+//!   offset of the transfer, a static phase error); through a buf_2 about 0.33 ns, through the buf_8 0.14-0.16 ns.
 //! - Tri-state PFD: two dfrbp_1 with D tied high (conb_1), REF and FB on their clocks, reset together by a nand2_1
 //!   of the buffered UP and DN (the reset pulse then includes the drivers' delay, so a pulse is never cut before
 //!   the array's enables have switched).
 //! - Drivers: UP, UPB, DN, DNB each one inverter from the flip-flop, UP and DN from Q_N, UPB and DNB from Q, sized
 //!   to their loads: UPB and DNB drive the array's P-stack enables (3.6 times the N stacks' gate area) through
-//!   inv_8, UP and DN the N stacks through inv_2 (four inv_4 left UPB about 400 ps behind UP; this, 265 ps). Other
-//!   arrangements were tried and measured worse after layout (README: REF and FB buffers in a mirror-symmetric
-//!   row, all four lines from Q_N).
+//!   inv_8, UP and DN the N stacks through inv_2 (four inv_4 left UPB about 400 ps behind UP; this, 265 ps before
+//!   layout). Tried and measured worse after layout (README): REF and FB buffers in a mirror-symmetric row, all
+//!   four lines from Q_N, inv_1 on UP and DN (a 30-50 ps dead zone on REF's side).
 //!
 //! Faults (`crate::faults`): `pfd_swap` swaps REF and FB at the PFD's clocks in both views (LVS agrees; the
 //! transfer curve's sense must fail).
@@ -87,7 +87,7 @@ pub fn describe(f: &Faults) -> Result<Block, String> {
         Inst::new("XDIV0", "dfxbp_1", &[("CLK", "CKV"), ("D", "q0n"), ("Q_N", "q0n")])?,
         Inst::new("XDIV1", "dfxbp_1", &[("CLK", "q0n"), ("D", "q1n"), ("Q_N", "q1n")])?,
         Inst::new("XDIV2", "dfxbp_1", &[("CLK", "q1n"), ("D", "q2n"), ("Q", "q2"), ("Q_N", "q2n")])?,
-        Inst::new("XFB", "buf_2", &[("A", "q2"), ("X", "FB")])?,
+        Inst::new("XFB", "buf_8", &[("A", "q2"), ("X", "FB")])?,
         Inst::new("XTIE", "conb_1", &[("HI", "tie_hi")])?,
         Inst::new(
             "XFUP",

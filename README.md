@@ -176,7 +176,7 @@ such ends in.
 `pfd_div8` is described once, as sky130_fd_sc_hd instances and the nets between them (`crates/ccp/src/cells/pfd/
 mod.rs`), and `ccpc` writes both its views from that description: structural Verilog (`pfd_div8.v`, with the cells'
 power pins) and SPICE (`pfd_div8.spice`). Three dfxbp_1 make a ripple divide-by-8 of CKV, whose output leaves on a
-buf_2 as FB; two dfrbp_1 with D tied high (conb_1) and a nand2_1 of the driven UP and DN make the tri-state PFD;
+buf_8 as FB; two dfrbp_1 with D tied high (conb_1) and a nand2_1 of the driven UP and DN make the tri-state PFD;
 UP and DN leave on inv_2 from the flip-flops' Q_N into the array's N-stack enables, UPB and DNB on inv_8 from Q into
 its P-stack enables (3.6 times the gate area). The kit's cells are instanced by reference only.
 
@@ -188,7 +188,7 @@ its P-stack enables (3.6 times the gate area). The kit's cells are instanced by 
   view, Q/Q_N swapped, another driver size) must each fail to match.
 - Layout (`crates/ccp/src/cells/pfd/layout.rs`): one row of the cells by reference on the 0.46 um site grid with
   tapvpwrvgnd_1 at most 14 um apart, routed by the compiler on li, met1 and met2 (each pin an mcon and a met1 pad on
-  its li shape clear of the cell's own met1, a met2 column into a channel of met1 trunks), 67.2 x 6.6 um (445 um2,
+  its li shape clear of the cell's own met1, a met2 column into a channel of met1 trunks), 71.3 x 6.6 um (472 um2,
   `views/pfd_div8.lef`); inputs on the left edge, outputs on the right, facing the array. Magic `drc(full)` and
   KLayout (on a copy with the kit's sc_hd GDS merged in) report 0; netgen matches the extraction against ccpc's
   SPICE joined to the kit's sc_hd SPICE with no property or pin error; R and C are extracted.
@@ -196,28 +196,37 @@ its P-stack enables (3.6 times the gate area). The kit's cells are instanced by 
   (model set `combined/sky130.lib.spice`), the real CCP array of the build on the four lines, at tt 27 C, ss 85 C and
   ff -40 C, and ss -40 C for the divider, before and after layout. It measures the divider's top clock by a
   count-limited bisection, the PFD's transfer (slope, offset, dead zone, sense) from 15 time differences, the reset
-  pulse, each line's skew against its complement, the power at 100 MHz, and cross-checks the charge one array node
-  takes from the PFD (C dV) against the array's own pump current times the measured on-times.
+  pulse, each line's skew against its complement and the width distortion (a complement's on-time less its line's,
+  what moves the lock point), the power at 100 MHz, and cross-checks the charge one array node takes from the PFD
+  (C dV) against the array's own pump current times the measured on-times.
 
-| point | view | divider top (MHz) | slope | offset (ps) | dead zone (ps) | reset (ns) | skew UP, DN (ps) | power (uW) |
-|---|---|---|---|---|---|---|---|---|
-| tt_27C_1.2V | pre | 870 | 1.020 | 8 | 5 | 1.14-1.22 | 270, 264 | 9.4 |
-| tt_27C_1.2V | post | 518 | 0.995 | 318 | 10 | 2.52-2.88 | 526, 384 | 15.5 |
-| ss_85C_1.2V | pre | 686 | 1.025 | 11 | 5 | 1.42-1.52 | 273, 266 | 9.4 |
-| ss_85C_1.2V | post | 403 | 0.999 | 346 | 5 | 3.09-3.49 | 520, 369 | 15.6 |
-| ff_-40C_1.2V | pre | 1024 | 1.018 | 6 | 5 | 1.00-1.08 | 265, 263 | 9.3 |
-| ff_-40C_1.2V | post | 596 | 0.997 | 341 | 50 | 2.23-2.61 | 581, 435 | 15.3 |
-| ss_-40C_1.2V | pre | 264 | | | | | | |
-| ss_-40C_1.2V | post | 147 | | | | | | |
+| point | view | divider top (MHz) | slope | offset (ps) | dead zone (ps) | reset (ns) | skew UP, DN (ps) | width UP, DN (ps) | power (uW) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1.2V | pre | 870 | 1.019 | -1 | 5 | 1.14-1.22 | 270, 264 | 88, 64 | 9.8 |
+| ss_85C_1.2V | pre | 686 | 1.025 | 2 | 10 | 1.42-1.52 | 273, 266 | 79, 53 | 9.8 |
+| ff_-40C_1.2V | pre | 1024 | 1.018 | -3 | 5 | 1.00-1.08 | 265, 263 | 86, 63 | 9.7 |
+| ss_-40C_1.2V | pre | 264 | | | | | | | |
+| tt_27C_1.2V | post | 512 | 0.90-1.00 | 137-152 | 5 | 2.53-3.43 | 201-525, 32-385 | -142..-465, 65..-282 | 16-18 |
+| ss_85C_1.2V | post | 403 | 0.99 | 162 | 10 | 3.10-3.36 | 520, 369 | -449, -272 | 16 |
+| ff_-40C_1.2V | post | 590 | 0.95-1.00 | 156-166 | 5 | 2.24-2.84 | 250-581, 77-435 | -190..-569, 42..-366 | 16-18 |
+| ss_-40C_1.2V | post | 147 | | | | | | | |
 
-Before layout every row passes. After extraction the cells slow about twice (the kit's sc_hd netlists carry no
-junction areas), and four figures miss their rows: the offset (318-346 ps against 125), the skew (384-581 ps against
-300), the dead zone at ff -40 C (50 ps against 20) and the divider's margin at ss -40 C (15 % against 50). They stand
-in the unmet list (their rows' `open_views`: measured and printed every run, a miss there is unmet, not failed, and
-no release is cut while one stands; the pre view still gates them). The reset pulse, 2.2-3.5 ns after layout, moved
-the design point's budget from 2 ns at 10 % pump mismatch to 4 ns at 5 % (the same 0.32 % of Tref; `pump.updn` now
-5 %). Tried and measured worse after layout: REF and FB each through a buf_2 in a mirror-symmetric row (offset
-536-772 ps), and all four lines from Q_N (UPB and DNB on buf_8: dead zone up to 1 ns).
+Before layout every row passes. After extraction the cells run about twice as slow (the kit's sc_hd netlists carry
+no junction areas) and four things are open, each a row's post view in the unmet list (`open_views`: measured and
+printed every run, a miss there is unmet rather than failed, no release while one stands; the pre view still
+gates): the offset (137-166 ps against 125: FB comes from a cell at 1.2 V, REF from the bench's ideal source), the
+width distortion (up to 465-569 ps against 300: Q switches up to 0.5 ns after Q_N), the divider's margin at ss -40 C
+(15 % against 50), and the post runs' reproducibility: the same extraction with its capacitors in another order
+(Magic writes them in no fixed order) moved skew, width and slope by up to 0.3 ns and 0.09 between two runs, so the
+transfer's rows (slope, dead zone, offset, skew, width) stand open after layout until the bench pins every state
+the comparisons start from (the harness already sets the flip-flops' by `.ic`). The reset pulse, 2.2-3.5 ns after
+layout, moved the design point's budget from 2 ns at 10 % pump mismatch to 4 ns at 5 % (the same 0.32 % of Tref;
+`pump.updn` now 5 %). The lock point moves by the width distortion, not the skew (a delay common to a line's two
+edges moves nothing), so the static phase error's budget moved from the skew row (now 600 ps, under a third of the
+shortest reset) to the new width row (300 ps). Tried and measured worse after layout: FB through a buf_2 (offset
+318-346 ps) or straight from the divider (about 500 ps); REF and FB each through a buf_2 in a mirror-symmetric row
+(536-772 ps); all four lines from Q_N, UPB and DNB through buf_8 (width 300-700 ps, UPB the wider); inv_1 on UP and
+DN (a 30-50 ps dead zone on REF's side before layout).
 
 ## Layout of the repository (the flow a designer follows)
 

@@ -55,8 +55,9 @@ most three times; the deck prints `CHECKS STALLS` and `RETRY` lines, and a `STAL
      (UP and DN equal), a static phase error by itself;
    - `pfd_sense_lead_ps`, `pfd_sense_lag_ps`: UP-DN with REF leading by 500 ps and with FB leading by 500 ps, each
      from the in-phase point's (positive: towards UP; negative: towards DN);
-   - `pfd_deadzone_ps`: a point follows when its UP-DN, from the in-phase point's, has the sign of its time
-     difference and is within half of it; the dead zone is the smallest |dt| from which every larger lead and lag
+   - `pfd_deadzone_ps`: a point follows when its UP-DN, from the fitted line's at zero (its offset; the in-phase
+     point alone carries the comparisons' few-ps scatter), has the sign of its time difference and is within half
+     of it; the dead zone is the smallest |dt| from which every larger lead and lag
      follows (5 ps, the finest, when all do; 1000 ps when the largest does not);
    - `pfd_reset_min_ns`, `pfd_reset_max_ns`: the reset pulse, the least and most of UP's and DN's on-times in
      phase, DN's with REF leading by 500 ps and UP's with FB leading by 500 ps (each printed too);
