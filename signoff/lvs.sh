@@ -25,25 +25,7 @@ match=0
 if grep -A1 "^Final result" "$rep" | grep -q "Circuits match uniquely"; then match=1; fi
 # our own cells are compared device by device: one treated as a black box is no match
 if grep -q "cell ccp_[a-z0-9_]* is a placeholder\|ccp_[a-z0-9_]* .*black box" "$rep"; then match=0; fi
-# Count the errors, not the lines that talk about them (netgen 1.5 report format, read off fault builds):
-# - a property error is one line under its device pair, ` w circuit1: 1.8   circuit2: 3.6   (delta=66.7%, ...)`,
-#   or `Property X in circuit1 has no matching property in circuit2`;
-# - a pin error is one row of a "Subcircuit pins:" table marked `**Mismatch**`, `(no pin, node is X)` or
-#   `(no matching pin)`.
-# Should netgen word them otherwise, its summary lines ("with property errors", "failed pin matching") still
-# count as one error each, so a new format can never read as clean.
-read -r prop pins < <(awk '
-  /^ *[^ ]+ circuit1: .* circuit2: / || /^Property .* has no matching property in circuit[12]/ { prop++ }
-  /with property errors|^Property errors were found/ { said_prop = 1 }
-  /^Subcircuit pins:/ { table = 1; next }
-  table == 1 && /^-+\|-+$/ { table = 2; next }
-  table == 2 && /^-+$/ { table = 0; next }
-  table == 2 && /\*\*Mismatch\*\*|\(no pin|\(no matching pin\)/ { pins++ }
-  /failed pin matching/ { said_pins = 1 }
-  END {
-    if (said_prop && !prop) prop = 1
-    if (said_pins && !pins) pins = 1
-    print prop + 0, pins + 0
-  }' "$rep")
+# count the errors, not the lines that talk about them (signoff/netgen_errors.awk says how)
+read -r prop pins < <(awk -f "$here/netgen_errors.awk" "$rep")
 printf 'lvs_match %s\nlvs_property_errors %s\nlvs_pin_errors %s\n' "$match" "$prop" "$pins" > "$out"
 echo "lvs: $top match=$match property_errors=$prop pin_errors=$pins (netgen, sky130A_setup.tcl; report $rep)"

@@ -38,17 +38,8 @@ awk -v cells="$cells" -f "$here/blackbox.awk" "$hd/verilog/sky130_fd_sc_hd__blac
 [ -f "$run/report.txt" ] || { echo "equiv.sh: netgen wrote no report: read $run/netgen.log" >&2; exit 2; }
 match=0
 grep -A1 "^Final result" "$run/report.txt" | grep -q "Circuits match uniquely" && match=1
-# pin and property errors counted as signoff/lvs.sh counts them (netgen 1.5's report), its summary lines as one
-# error at least, so a new wording can never read as clean
-read -r prop pins < <(awk '
-  /^ *[^ ]+ circuit1: .* circuit2: / || /^Property .* has no matching property in circuit[12]/ { prop++ }
-  /with property errors|^Property errors were found/ { said_prop = 1 }
-  /^Subcircuit pins:/ { table = 1; next }
-  table == 1 && /^-+\|-+$/ { table = 2; next }
-  table == 2 && /^-+$/ { table = 0; next }
-  table == 2 && /\*\*Mismatch\*\*|\(no pin|\(no matching pin\)/ { pins++ }
-  /failed pin matching/ { said_pins = 1 }
-  END { if (said_prop && !prop) prop = 1; if (said_pins && !pins) pins = 1; print prop + 0, pins + 0 }' "$run/report.txt")
+# pin and property errors counted as signoff/lvs.sh counts them
+read -r prop pins < <(awk -f "$here/../../signoff/netgen_errors.awk" "$run/report.txt")
 # netgen's count of each side's instances against ccpc's X lines: an empty or half-read netlist is no proof
 want=$(grep -c '^X' "$run/ccpc.spice")
 read -r a b < <(awk '/^Circuit pfd_div8 contains [0-9]+ device instances/ { n[++k] = $4 } END { print n[1] + 0, n[2] + 0 }' "$run/netgen.log")
