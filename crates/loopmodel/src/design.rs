@@ -193,7 +193,7 @@ pub const POINT: DesignPoint = DesignPoint {
     r: 1.28e6,
     c1_side_um: 29.725,
     c2_side_um: 5.305,
-    // the sc_hd PFD's reset pulse at 1.2 V is 1.0-1.5 ns in the kit's cell netlists (no junction areas) and 2.2-3.5 ns
+    // the sc_hd PFD's reset pulse at 1.2 V is 1.0-1.5 ns in the kit's cell netlists (no junction areas) and 2.2-3.8 ns
     // extracted (issue 7): 4 ns is budgeted, and the pump's mismatch halved to 5 %, so that their product (the
     // static phase error it makes) stays what issue 5 budgeted
     t_reset_max: 4e-9,

@@ -207,7 +207,7 @@ its P-stack enables (3.6 times the gate area). The kit's cells are instanced by 
 | ff_-40C_1.2V | pre | 1024 | 1.018 | -3 | 5 | 1.00-1.08 | 265, 263 | 86, 63 | 9.7 |
 | ss_-40C_1.2V | pre | 264 | | | | | | | |
 | tt_27C_1.2V | post | 512 | 0.90-1.00 | 137-152 | 5 | 2.53-3.43 | 201-525, 32-385 | -142..-465, 65..-282 | 16-18 |
-| ss_85C_1.2V | post | 403 | 0.99 | 162 | 10 | 3.10-3.36 | 520, 369 | -449, -272 | 16 |
+| ss_85C_1.2V | post | 403 | 0.88-0.99 | 144-162 | 10 | 3.10-3.76 | 178-520, 10-369 | -174..-449, 3..-272 | 16-18 |
 | ff_-40C_1.2V | post | 590 | 0.95-1.00 | 156-166 | 5 | 2.24-2.84 | 250-581, 77-435 | -190..-569, 42..-366 | 16-18 |
 | ss_-40C_1.2V | post | 147 | | | | | | | |
 
@@ -217,9 +217,9 @@ printed every run, a miss there is unmet rather than failed, no release while on
 gates): the offset (137-166 ps against 125: FB comes from a cell at 1.2 V, REF from the bench's ideal source), the
 width distortion (up to 465-569 ps against 300: Q switches up to 0.5 ns after Q_N), the divider's margin at ss -40 C
 (15 % against 50), and the post runs' reproducibility: the same extraction with its capacitors in another order
-(Magic writes them in no fixed order) moved skew, width and slope by up to 0.3 ns and 0.09 between two runs, so the
+(Magic writes them in no fixed order) moved skew, width and slope by up to 0.34 ns and 0.12 between two runs, so the
 transfer's rows (slope, dead zone, offset, skew, width) stand open after layout until the bench pins every state
-the comparisons start from (the harness already sets the flip-flops' by `.ic`). The reset pulse, 2.2-3.5 ns after
+the comparisons start from (the harness already sets the flip-flops' by `.ic`). The reset pulse, 2.2-3.8 ns after
 layout, moved the design point's budget from 2 ns at 10 % pump mismatch to 4 ns at 5 % (the same 0.32 % of Tref;
 `pump.updn` now 5 %). The lock point moves by the width distortion, not the skew (a delay common to a line's two
 edges moves nothing), so the static phase error's budget moved from the skew row (now 600 ps, under a third of the

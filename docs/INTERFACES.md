@@ -35,6 +35,19 @@ VCO harness (`<build>/vco_n{N}.harness.spice`): the design point as a comment, `
 the instance `XV VDD 0 C0 .. C{N-1} B0 B1 B2 OUT vco_n{N}` with 10 fF on OUT, the node sources `VC<k>` (PWL), the band
 sources `VB<i>`, and `.ic v(xv.r0)=0 v(xv.r1)={run_vdd} v(xv.r2)=0`.
 
+## The digital block (written by `ccpc`, crate crates/ccp, cells/pfd/)
+One description (`cells/pfd/mod.rs`: sky130_fd_sc_hd instances, by reference, and their nets) gives both views:
+`<build>/pfd_div8.v` (structural Verilog with the cells' power pins, for Icarus with the kit's models under
+`-DFUNCTIONAL -DUSE_POWER_PINS`, and Yosys) and `<build>/pfd_div8.spice` (the kit's SPICE pin order; the runner and
+the LVS script add the kit's `sky130_fd_sc_hd.spice`). Top subcircuit `pfd_div8`, ports in this order:
+`VDD VSS REF CKV FB UP UPB DN DNB`. CKV is the VCO's clock, FB = CKV/8 (also the PFD's second input), UP/DN the
+PFD's pulses (active high, into the array's N-stack enables), UPB/DNB their complements (active low, into the P-stack
+enables). Pins on met1 with labels on the pin purpose: inputs on the left edge, outputs on the right. Internal nets
+keep their names through extraction (q0n q1n q2n q2 upq upqn dnq dnqn rst_b tie_hi). Harness
+(`<build>/pfd_div8.harness.spice`): the block `XP` on its own supply `VDDP`, the build's array `XA` on its four
+lines (every node held but node N/2, which a switch leaves free for the cross-check), the DC array `XD`, and
+`.ic` on the flip-flops' state nets (divider at Q = 0, PFD reset). Keys: bench/pfd_div/README.md.
+
 ## Bench harness (written by `ccpc`, file `<build>/ccp_array_n{N}.harness.spice`)
 ```
 * bench harness for ccp_array_n4, written by ccpc
@@ -86,7 +99,9 @@ Each spec row names its bench and block; each bench is a plug-in in crates/spec/
 its block, whether it exists yet, its figures, its figures table, a passing file for the gate cases), registered
 by one line in `BENCHES`. A gating row of a built bench with data missing or partial (a point/view file absent,
 a cell short of `design_n`, one key of several) is FAIL with a note naming what is missing; a row of a bench not
-written yet stands in the unmet list (UNMET) until it is.
+written yet stands in the unmet list (UNMET) until it is. A row's `open_views` (a subset of its views, never all)
+are measured and printed like the others, but a miss there is UNMET with a note `open at <views>: ...`, not FAIL:
+a known open item, in the unmet list (no release while it stands) and explained in the row's reason.
 cp_gain keys (currents in uA, logical sense, positive when the pump works the right way round):
 - `cnode_fF`, `vdd_V`, `temp_C`, `models` (model set, e.g. combined/sky130.lib.spice:tt)
 - `dc_iup_uA_<k>`, `dc_idn_uA_<k>`: DC bench, node k held at VDD/2, neighbours at their code values
