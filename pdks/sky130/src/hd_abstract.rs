@@ -149,27 +149,6 @@ pub const HD_ABSTRACTS: &[HdAbstract] = &[
         met1_obs: &[],
     },
     HdAbstract {
-        short: "inv_4",
-        pins: &[
-            HdPinShapes { pin: "A", layer: layers::LI, rects: &[[105, 1075, 1735, 1325]] },
-            HdPinShapes {
-                pin: "Y",
-                layer: layers::LI,
-                rects: &[
-                    [565, 1665, 895, 2465],
-                    [1405, 1685, 1735, 2465],
-                    [1405, 1665, 2170, 1685],
-                    [565, 1495, 2170, 1665],
-                    [1905, 905, 2170, 1495],
-                    [565, 725, 2170, 905],
-                    [565, 255, 895, 725],
-                    [1405, 255, 1735, 725],
-                ],
-            },
-        ],
-        met1_obs: &[],
-    },
-    HdAbstract {
         short: "inv_2",
         pins: &[
             HdPinShapes { pin: "A", layer: layers::LI, rects: &[[105, 1075, 435, 1325]] },
@@ -207,18 +186,6 @@ pub const HD_ABSTRACTS: &[HdAbstract] = &[
         met1_obs: &[],
     },
     HdAbstract {
-        short: "buf_2",
-        pins: &[
-            HdPinShapes { pin: "A", layer: layers::LI, rects: &[[85, 985, 440, 1355]] },
-            HdPinShapes {
-                pin: "X",
-                layer: layers::LI,
-                rects: &[[1060, 1560, 1315, 2465], [1145, 830, 1315, 1560], [1060, 255, 1315, 830]],
-            },
-        ],
-        met1_obs: &[],
-    },
-    HdAbstract {
         short: "buf_8",
         pins: &[
             HdPinShapes { pin: "A", layer: layers::LI, rects: &[[140, 1075, 1240, 1275]] },
@@ -238,18 +205,6 @@ pub const HD_ABSTRACTS: &[HdAbstract] = &[
                     [3535, 255, 3705, 735],
                     [4375, 255, 4545, 735],
                 ],
-            },
-        ],
-        met1_obs: &[],
-    },
-    HdAbstract {
-        short: "inv_1",
-        pins: &[
-            HdPinShapes { pin: "A", layer: layers::LI, rects: &[[320, 1075, 650, 1315]] },
-            HdPinShapes {
-                pin: "Y",
-                layer: layers::LI,
-                rects: &[[720, 1485, 1050, 2465], [820, 885, 1050, 1485], [720, 255, 1050, 885]],
             },
         ],
         met1_obs: &[],
