@@ -9,6 +9,30 @@
 
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
+# `make` alone runs the main job (the conditions' rule below would otherwise be the first target)
+.DEFAULT_GOAL := all
+
+# ---- Rust, found as .ci/run finds it, so that `make` works with an empty HOME too: the machine's rustup
+# toolchain when HOME has none, and crates cached in the build's own folder when HOME has no cargo home ----
+ifeq ($(origin RUSTUP_HOME),undefined)
+  ifeq ($(wildcard $(HOME)/.rustup),)
+    RUSTUP_FOUND := $(firstword $(wildcard /root/.rustup /usr/local/rustup))
+    ifneq ($(RUSTUP_FOUND),)
+      export RUSTUP_HOME := $(RUSTUP_FOUND)
+    endif
+  endif
+endif
+ifeq ($(shell command -v cargo 2>/dev/null),)
+  CARGO_BIN_FOUND := $(firstword $(wildcard /root/.cargo/bin/cargo /usr/local/cargo/bin/cargo))
+  ifneq ($(CARGO_BIN_FOUND),)
+    export PATH := $(dir $(CARGO_BIN_FOUND)):$(PATH)
+  endif
+endif
+ifeq ($(origin CARGO_HOME),undefined)
+  ifeq ($(wildcard $(HOME)/.cargo),)
+    export CARGO_HOME := $(CURDIR)/target/cargo-home
+  endif
+endif
 
 # ---- design knobs ----
 PDK ?= sky130A

@@ -34,9 +34,26 @@ pass=$((pass + cp)); fail=$((fail + cf))
 grep -q "^test result:" "$B/cargo.txt" || ko "cargo test ran no test (see $B/cargo.txt)"
 echo "cargo: $cp passed, $cf failed"
 
-echo "== 2. default flow (N=8): sign-off, benches pre and post layout at every PVT point, spec check"
-make -j"$jobs" --no-print-directory B="$B/n8" sim signoff tools > "$B/flow.txt" 2>&1
-check $? "flow: compile, DRC, LVS, PEX and every bench ran (see $B/flow.txt)"
+echo "== 2. README's main command as README writes it: \`make\` with no target (in the tests' build folder)"
+# the main job: compile, sign off, every bench at every PVT point and view its rows name, the figures, the spec
+# table with the unmet list, the loop's design point and the loop from the measured VCO, the thesis comparison
+make --no-print-directory B="$B/n8" > "$B/main.txt" 2>&1
+check $? "make: the main job ran (see $B/main.txt)"
+missing=""
+for b in $(make -s --no-print-directory B="$B/n8" print-BENCHES); do
+  grep -q "^$b figures" "$B/main.txt" || missing+=" the $b figures;"
+done
+grep -q "^speccheck: spec/spec.toml" "$B/main.txt" && grep -qE "^id +class +our limit" "$B/main.txt" || missing+=" the spec table;"
+grep -q "^UNMET LIST" "$B/main.txt" || missing+=" the unmet list;"
+grep -q "^before_trim_8mhz_pm_sampled_min_deg " "$B/main.txt" || missing+=" the loop's design point;"
+grep -q "^loop: the thesis comparison" "$B/main.txt" && [ -s "$B/n8/loop/comparison.md" ] || missing+=" the thesis comparison;"
+[ -z "$missing" ]
+check $? "make prints what README promises${missing:+ (missing:$missing)}"
+# the Makefile's gates pass where they must: on the clean default build
+for t in drc lvs check-measured; do
+  make --no-print-directory B="$B/n8" $t > "$B/gate_$t.txt" 2>&1
+  check $? "make $t passes on the clean default build (see $B/gate_$t.txt)"
+done
 make --no-print-directory B="$B/n8" check > "$B/check.txt" 2>&1
 rows=0
 # every block's rows (pfd: the digital block's, issue 7)
