@@ -91,12 +91,16 @@ BLOCKS = ccp_array vco
 # the digital block's views come from the same ccpc run (issue 7)
 BLOCKS += pfd
 gds: $(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).gds)
-$(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).gds $(B)/$(TOP_$(b)).spice $(B)/$(TOP_$(b)).harness.spice) &: $(CCPC) $(FAULT) $(B)/design.txt
+# <top>.ports is each block's port declaration (order, name, direction, use), which LVS holds both views to
+BLOCK_VIEWS = gds spice harness.spice ports
+$(foreach b,$(BLOCKS),$(foreach v,$(BLOCK_VIEWS),$(B)/$(TOP_$(b)).$(v))) &: $(CCPC) $(FAULT) $(B)/design.txt
 	$(CCPC) kit >/dev/null
 	$(CCPC_RUN)
-	@touch $(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).gds $(B)/$(TOP_$(b)).spice $(B)/$(TOP_$(b)).harness.spice)
+	@touch $(foreach b,$(BLOCKS),$(foreach v,$(BLOCK_VIEWS),$(B)/$(TOP_$(b)).$(v)))
 
 # ---- sign-off, one template over the blocks the table holds to it (SIGNOFF_BLOCKS) ----
+EXTRACT_SCRIPTS = signoff/extract.sh signoff/magic_ext.tcl signoff/ports.awk signoff/subckt_ports.awk
+LVS_SCRIPTS = signoff/lvs.sh signoff/netgen_errors.awk signoff/kit_cells.awk $(EXTRACT_SCRIPTS)
 # the scripts record what they measured; `make drc` and `make lvs` fail the build on a miss
 define signoff_rules
 $(B)/signoff/$(1)/drc_magic.txt: $(B)/$(TOP_$(1)).gds signoff/magic_drc.tcl signoff/drc_magic.sh
@@ -105,17 +109,19 @@ $(B)/signoff/$(1)/drc_magic.txt: $(B)/$(TOP_$(1)).gds signoff/magic_drc.tcl sign
 $(B)/signoff/$(1)/drc_klayout.txt: $(B)/$(TOP_$(1)).gds signoff/drc_klayout.sh signoff/klayout_merge.py
 	@mkdir -p $$(@D)
 	signoff/drc_klayout.sh $$< $(TOP_$(1)) $(B)/run/$(1)__drc_klayout $$@
-$(B)/signoff/$(1)/lvs.txt: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).spice signoff/lvs.sh signoff/netgen_errors.awk signoff/extract.sh signoff/magic_ext.tcl
+# LVS holds the schematic and the layout to each other (netgen) and to the block's port declaration (<top>.ports)
+$(B)/signoff/$(1)/lvs.txt: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).spice $(B)/$(TOP_$(1)).ports $(LVS_SCRIPTS)
 	@mkdir -p $$(@D)
-	signoff/lvs.sh $$< $(TOP_$(1)) $(B)/$(TOP_$(1)).spice $(B)/run/$(1)__lvs $$@
+	signoff/lvs.sh $$< $(TOP_$(1)) $(B)/$(TOP_$(1)).spice $(B)/$(TOP_$(1)).ports $(B)/run/$(1)__lvs $$@
 # the run point and the design point head it, as they head every bench's file
 $(MEAS)/$(1)__signoff__$(DP).txt: $(B)/design.txt $(B)/signoff/$(1)/drc_magic.txt $(B)/signoff/$(1)/drc_klayout.txt $(B)/signoff/$(1)/lvs.txt
 	@mkdir -p $$(@D)
 	{ printf 'run_block %s\nrun_bench signoff\nrun_design %s\n' $(1) $(DP); cat $$^; } > $$@
 # parasitic extraction, flat, R and C (Magic's nominal RC: the only RC corner it has), whole in .rc.spice; the
 # benches' post view has every resistor under PEX_RMIN_<block> ohm shorted (signoff/pex_reduce.awk; 0: none)
-$(B)/pex/$(TOP_$(1)).rc.spice: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).spice signoff/extract.sh signoff/magic_ext.tcl
-	signoff/extract.sh $$< $(TOP_$(1)) $(B)/run/$(1)__pex $$@ pex $(B)/$(TOP_$(1)).spice
+# parasitic extraction, its ports in the declared order (a bench instances the block by position)
+$(B)/pex/$(TOP_$(1)).rc.spice: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).ports $(EXTRACT_SCRIPTS)
+	signoff/extract.sh $$< $(TOP_$(1)) $(B)/run/$(1)__pex $$@ pex $(B)/$(TOP_$(1)).ports
 $(B)/pex/$(TOP_$(1)).spice: $(B)/pex/$(TOP_$(1)).rc.spice signoff/pex_reduce.awk
 	awk -v RMIN=$(PEX_RMIN_$(1)) -f signoff/pex_reduce.awk $$< > $$@.new && mv -f $$@.new $$@
 endef
@@ -130,9 +136,10 @@ print-%:
 
 drc: $(foreach b,$(SIGNOFF_BLOCKS),$(B)/signoff/$(b)/drc_magic.txt $(B)/signoff/$(b)/drc_klayout.txt)
 	@awk '$$2 != 0 { print "DRC miss in " FILENAME ": " $$0; bad = 1 } END { exit bad }' $^
-# a unique match is not enough: netgen says "match uniquely" beside W/L/MiM property errors
+# a unique match is not enough: netgen says "match uniquely" beside W/L/MiM property errors, and pairs pins by name
+# only (a swapped .subckt line matches): the ports are held to the declaration (lvs_port_errors)
 lvs: $(foreach b,$(SIGNOFF_BLOCKS),$(B)/signoff/$(b)/lvs.txt)
-	@for f in $^; do awk 'BEGIN { want["lvs_match"] = 1; want["lvs_property_errors"] = 0; want["lvs_pin_errors"] = 0 } \
+	@for f in $^; do awk 'BEGIN { want["lvs_match"] = 1; want["lvs_property_errors"] = 0; want["lvs_pin_errors"] = 0; want["lvs_port_errors"] = 0 } \
 	  $$1 in want { seen[$$1] = 1; if ($$2 != want[$$1]) { print "LVS miss in " FILENAME ": " $$0 " (want " want[$$1] "; see the lvs_report.txt in $(B)/run)"; bad = 1 } } \
 	  END { for (k in want) if (!(k in seen)) { print "LVS miss in " FILENAME ": no " k " (rerun signoff/lvs.sh)"; bad = 1 }; exit bad }' $$f || exit 1; done
 pex: $(foreach b,$(SIGNOFF_BLOCKS),$(call dut_post,$(b)))
@@ -162,9 +169,10 @@ check-measured: $(SPECCHECK)
 figures: $(SIMS) $(SPECCHECK)
 	$(SPECCHECK) --spec spec/spec.toml --measure $(MEAS) --figures
 
-# ---- committed small views of the default array (crates/ccp/tests/cli.rs checks they are current) ----
+# ---- committed small views of the default blocks: LEF, netlist, port declaration (crates/ccp/tests/cli.rs checks
+# they are current) ----
 views: gds
-	cp $(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).lef $(B)/$(TOP_$(b)).spice) views/
+	cp $(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).lef $(B)/$(TOP_$(b)).spice $(B)/$(TOP_$(b)).ports) views/
 
 # ---- planted faults: each must make its check fail ----
 faults: tools

@@ -1,31 +1,67 @@
 #!/usr/bin/env bash
-# LVS: Magic's device-only extraction against the compiler's schematic, with netgen and the kit's setup.
-# usage: signoff/lvs.sh GDS TOP SCHEMATIC RUNDIR OUT
-# OUT gets lvs_match (1 = "Circuits match uniquely." in the final result), lvs_property_errors (W/L/MiM values
-# netgen finds apart beyond its tolerance, one a device property) and lvs_pin_errors (top pins that do not pair).
+# LVS: Magic's device-only extraction against the compiler's schematic, with netgen and the kit's setup, and both
+# views' interface held to the block's port declaration.
+# usage: signoff/lvs.sh GDS TOP SCHEMATIC PORTS RUNDIR OUT
+# OUT gets lvs_match (1 = netgen's final result "Circuits match uniquely.", no black box but the kit's device
+# models), lvs_property_errors (W/L/MiM values netgen finds apart beyond its tolerance, one a device property),
+# lvs_pin_errors (rows of netgen's pin tables that do not pair; signoff/netgen_errors.awk reads the report) and
+# lvs_port_errors: the interface against PORTS (<top>.ports, the ports ccpc declares for the top cell, in order):
+# each position of the schematic's .subckt line that does not hold the declared name, and each declared port the
+# layout has no pin for or layout pin that is not declared. netgen pairs top-level pins by name, never by position,
+# so a .subckt line with two ports swapped still matches there; the declaration holds the order. The layout's pins
+# have no order of their own (Magic numbers them as it reads them): the extracted view takes the declared order
+# (signoff/extract.sh).
+# A check that cannot run writes no OUT and exits non-zero: a missing or empty input, a declaration, netlist or
+# netgen report that cannot be read, a failed extraction.
 set -euo pipefail
-[ $# -eq 5 ] || { echo "lvs.sh: want GDS TOP SCHEMATIC RUNDIR OUT, got $#" >&2; exit 2; }
-gds=$1 top=$2 sch=$(realpath "$3") run=$4 out=$5
+[ $# -eq 6 ] || { echo "lvs.sh: want GDS TOP SCHEMATIC PORTS RUNDIR OUT, got $#" >&2; exit 2; }
+gds=$1 top=$2 sch=$3 decl=$4 run=$5 out=$6
 here=$(cd "$(dirname "$0")" && pwd)
 setup="${PDK_ROOT:?nokit: PDK_ROOT is not set}/sky130A/libs.tech/netgen/sky130A_setup.tcl"
+kitlib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 [ -f "$setup" ] || { echo "nokit: PDK_ROOT=$PDK_ROOT holds no sky130A ($setup missing)" >&2; exit 3; }
+for f in "$gds" "$sch" "$decl"; do
+  [ -s "$f" ] || { echo "lvs.sh: $f is missing or empty (make gds writes it with ccpc)" >&2; exit 1; }
+done
+rm -f "$out"
+mkdir -p "$run"
+sch=$(realpath "$sch")
+# the declaration, the schematic's .subckt line, and (after extraction) the layout's pins, one name a line
+awk -f "$here/ports.awk" "$decl" > "$run/ports.declared" || { echo "lvs.sh: cannot read the declaration $decl" >&2; exit 1; }
+awk -v top="$top" -f "$here/subckt_ports.awk" "$sch" > "$run/ports.schematic" \
+  || { echo "lvs.sh: cannot read the ports of $top in the schematic $sch" >&2; exit 1; }
 "$here/extract.sh" "$gds" "$top" "$run/ext" "$run/layout.spice" lvs > /dev/null
-# a schematic of sc_hd instances (the digital block) is compared with the kit's own netlists of those cells: netgen
-# reads both from one file in the run folder (the layout side is extracted flat, so netgen flattens the cells)
-if grep -q '^X.* sky130_fd_sc_hd__[a-z0-9_]*$' "$sch"; then
-  cat "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" "$sch" > "$run/schematic.spice"
+awk -v top="$top" -f "$here/subckt_ports.awk" "$run/layout.spice" > "$run/ports.layout" \
+  || { echo "lvs.sh: cannot read the ports of $top in the extraction $run/layout.spice" >&2; exit 1; }
+# the schematic position by position; the layout by name
+read -r ports detail < <(awk '
+  FILENAME ~ /declared$/ { d[++nd] = $1; isd[$1] = 1; next }
+  FILENAME ~ /schematic$/ { s[++ns] = $1; next }
+  { l[$1] = 1; nl++; if (!($1 in isd)) { e++; msg = msg " layout pin " $1 " is not declared;" } }
+  END {
+    for (i = 1; i <= (nd > ns ? nd : ns); i++) if (d[i] != s[i]) {
+      e++; msg = msg sprintf(" schematic port %d is %s, declared %s;", i, i <= ns ? s[i] : "absent", i <= nd ? d[i] : "none")
+    }
+    for (i = 1; i <= nd; i++) if (!(d[i] in l)) { e++; msg = msg " declared " d[i] " has no layout pin;" }
+    print e + 0, msg
+  }' "$run/ports.declared" "$run/ports.schematic" "$run/ports.layout")
+[[ $ports =~ ^[0-9]+$ ]] || { echo "lvs.sh: the port comparison of $top gave no count" >&2; exit 1; }
+printf '%s\n' "${detail:-the schematic and the layout hold the declared ports}" > "$run/ports.txt"
+# a schematic of kit cells (the digital block) is compared with the kit's netlists of the cells it uses and does not
+# define itself, read from one file with it (the layout side is extracted flat, so netgen flattens the cells)
+awk -v prefix=sky130_fd_sc_hd__ -f "$here/kit_cells.awk" "$sch" "$kitlib" > "$run/kit_cells.spice" \
+  || { echo "lvs.sh: the schematic $sch uses a kit cell the kit does not hold" >&2; exit 1; }
+if [ -s "$run/kit_cells.spice" ]; then
+  cat "$run/kit_cells.spice" "$sch" > "$run/schematic.spice"
   sch=$(realpath "$run/schematic.spice")
 fi
 lay=$(realpath "$run/layout.spice")
-(cd "$run" && netgen -batch lvs "$lay $top" "$sch $top" "$setup" lvs_report.txt > netgen.log 2>&1) || true
 rep="$run/lvs_report.txt"
-[ -f "$rep" ] || { echo "lvs.sh: netgen wrote no report for $top: read $run/netgen.log" >&2; exit 1; }
-# the verdict is the line after "Final result:" for the top cell; a W mismatch still says "match uniquely"
-match=0
-if grep -A1 "^Final result" "$rep" | grep -q "Circuits match uniquely"; then match=1; fi
-# our own cells are compared device by device: one treated as a black box is no match
-if grep -q "cell ccp_[a-z0-9_]* is a placeholder\|ccp_[a-z0-9_]* .*black box" "$rep"; then match=0; fi
-# count the errors, not the lines that talk about them (signoff/netgen_errors.awk says how)
-read -r prop pins < <(awk -f "$here/netgen_errors.awk" "$rep")
-printf 'lvs_match %s\nlvs_property_errors %s\nlvs_pin_errors %s\n' "$match" "$prop" "$pins" > "$out"
-echo "lvs: $top match=$match property_errors=$prop pin_errors=$pins (netgen, sky130A_setup.tcl; report $rep)"
+rm -f "$rep"
+(cd "$run" && netgen -batch lvs "$lay $top" "$sch $top" "$setup" lvs_report.txt > netgen.log 2>&1) || true
+[ -s "$rep" ] || { echo "lvs.sh: netgen wrote no report for $top: read $run/netgen.log" >&2; exit 1; }
+# the verdict and the errors, counted one by one; a report it cannot read is no result (signoff/netgen_errors.awk)
+counts=$(awk -f "$here/netgen_errors.awk" "$rep") || { echo "lvs.sh: cannot read netgen's report $rep" >&2; exit 1; }
+read -r match prop pins <<< "$counts"
+printf 'lvs_match %s\nlvs_property_errors %s\nlvs_pin_errors %s\nlvs_port_errors %s\n' "$match" "$prop" "$pins" "$ports" > "$out"
+echo "lvs: $top match=$match property_errors=$prop pin_errors=$pins port_errors=$ports (netgen, sky130A_setup.tcl; report $rep; ports against $decl: $(cat "$run/ports.txt"))"

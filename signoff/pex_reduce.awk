@@ -45,9 +45,10 @@ END {
       continue
     }
     if ($1 ~ /^X/) {
-      # devices: every node field before the model name; the key leaves out the junction geometry
+      # devices: every node field before the model name (the kit's sky130_fd_pr__ prefix: a net may start with
+      # sky130_ too, e.g. one named after a kit cell's pin); the key leaves out the junction geometry
       key = ""
-      for (f = 2; f <= NF && $f !~ /^sky130_/; f++) { $f = find($f); key = key " " $f }
+      for (f = 2; f <= NF && $f !~ /^sky130_fd_pr__/; f++) { $f = find($f); key = key " " $f }
       key = key " " $f
       delete one
       for (g = f + 1; g <= NF; g++) {

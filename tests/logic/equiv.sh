@@ -36,10 +36,11 @@ awk -v cells="$cells" -f "$here/blackbox.awk" "$hd/verilog/sky130_fd_sc_hd__blac
   || { echo "equiv.sh: Yosys failed on $v: read $run/yosys.log" >&2; exit 2; }
 (cd "$run" && netgen -batch lvs "yosys.spice pfd_div8" "ccpc.spice pfd_div8" "$setup" report.txt > netgen.log 2>&1)
 [ -f "$run/report.txt" ] || { echo "equiv.sh: netgen wrote no report: read $run/netgen.log" >&2; exit 2; }
-match=0
-grep -A1 "^Final result" "$run/report.txt" | grep -q "Circuits match uniquely" && match=1
-# pin and property errors counted as signoff/lvs.sh counts them
-read -r prop pins < <(awk -f "$here/../../signoff/netgen_errors.awk" "$run/report.txt")
+# the verdict, pin and property errors, read as signoff/lvs.sh reads them (a report it cannot read is no result);
+# the kit's cells are black boxes here by design
+counts=$(awk -v blackbox='^sky130_fd_(pr|sc_hd)__' -f "$here/../../signoff/netgen_errors.awk" "$run/report.txt") \
+  || { echo "equiv.sh: cannot read netgen's report $run/report.txt" >&2; exit 2; }
+read -r match prop pins <<< "$counts"
 # netgen's count of each side's instances against ccpc's X lines: an empty or half-read netlist is no proof
 want=$(grep -c '^X' "$run/ccpc.spice")
 read -r a b < <(awk '/^Circuit pfd_div8 contains [0-9]+ device instances/ { n[++k] = $4 } END { print n[1] + 0, n[2] + 0 }' "$run/netgen.log")

@@ -9,6 +9,21 @@ pub fn subckt_line(name: &str, ports: &[Port]) -> String {
     format!(".subckt {name} {}\n", names.join(" "))
 }
 
+/// The block's port declaration as a file (`<top>.ports`, docs/INTERFACES.md): one line a port in `.subckt` order,
+/// `<position> <name> <direction> <use>`, from the ports the top cell's layout declares. LVS holds the schematic's
+/// `.subckt` line and the layout's pins against it (signoff/lvs.sh), and extraction orders the extracted view's
+/// ports by it (signoff/extract.sh): netgen pairs top-level pins by name only, so the order is held here.
+pub fn ports_view(name: &str, ports: &[Port]) -> String {
+    let mut s = format!(
+        "# {name}: ports in .subckt order, written by ccpc from the top cell's declaration\n\
+         # position name direction use\n"
+    );
+    for (i, p) in ports.iter().enumerate() {
+        s += &format!("{} {} {} {}\n", i + 1, p.name, p.direction.word(), p.use_.word());
+    }
+    s
+}
+
 /// Top subcircuit on `ports`, the top cell's declared ports (VDD VSS UP UPB DN DNB CTRL0..CTRL{N-1}); slice k
 /// sees node k-1 on LEFT, k+1 on RIGHT. `swap_updn` (a planted fault) feeds the slices DN where UP enters the
 /// array, and back.

@@ -1,7 +1,8 @@
-//! Writes a compiled design: the whole netlist, GDS and LEF of the top, the bench harness, and one SPICE and one
-//! GDS file per cell under cells/. Everything is built in memory first, written to a scratch folder, and only
-//! then moved into place, so a failure leaves no partial output. A file whose bytes are already there is left
-//! alone: its time stamp stays, so a change of the fault file alone in the harness does not re-run the sign-off.
+//! Writes a compiled design: the whole netlist, GDS and LEF of the top, its port declaration (`<top>.ports`), the
+//! bench harness, and one SPICE and one GDS file per cell under cells/. Everything is built in memory first,
+//! written to a scratch folder, and only then moved into place, so a failure leaves no partial output. A file whose
+//! bytes are already there is left alone: its time stamp stays, so a change of the fault file alone in the harness
+//! does not re-run the sign-off.
 
 use crate::Design;
 use crate::cells::pfd::Block;
@@ -27,6 +28,7 @@ pub fn files(d: &Design, fault: &str) -> Result<Vec<(PathBuf, Vec<u8>)>, String>
     out.push((format!("{name}.gds").into(), gds_bytes(name, &all)?));
     // the whole block is drawn on li to met4: its abstract obstructs all of them
     out.push((format!("{name}.lef").into(), lef::write(&top.layout, &sky130::layers::ROUTING)?.into_bytes()));
+    out.push((format!("{name}.ports").into(), netlist::ports_view(name, top.layout.ports()).into_bytes()));
     let h = netlist::harness(&d.params, d.cap.nominal_farad(), fault);
     out.push((format!("{name}.harness.spice").into(), h.into_bytes()));
     for c in &d.cells {
@@ -52,6 +54,7 @@ pub fn vco_files(d: &VcoDesign, fault: &str) -> Result<Vec<(PathBuf, Vec<u8>)>, 
     let all: Vec<&Cell> = d.cells.iter().map(|c| &c.layout).collect();
     out.push((format!("{name}.gds").into(), gds_bytes(name, &all)?));
     out.push((format!("{name}.lef").into(), lef::write(&top.layout, &sky130::layers::ROUTING)?.into_bytes()));
+    out.push((format!("{name}.ports").into(), netlist::ports_view(name, top.layout.ports()).into_bytes()));
     out.push((format!("{name}.harness.spice").into(), netlist::vco_harness(d, fault).into_bytes()));
     for c in &d.cells {
         let n = &c.layout.name;
@@ -76,6 +79,7 @@ pub fn pfd_files(b: &Block, f: &Faults) -> Result<Vec<(PathBuf, Vec<u8>)>, Strin
         (format!("{name}.v").into(), b.verilog().into_bytes()),
         (format!("{name}.gds").into(), gds.clone()),
         (format!("{name}.lef").into(), lef::write(&drawn.cell, &obstruct)?.into_bytes()),
+        (format!("{name}.ports").into(), netlist::ports_view(name, drawn.cell.ports()).into_bytes()),
         (Path::new("cells").join(format!("{name}.spice")), b.spice().into_bytes()),
         (Path::new("cells").join(format!("{name}.gds")), gds),
     ])

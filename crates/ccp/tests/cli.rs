@@ -176,10 +176,49 @@ fn the_committed_views_are_what_the_compiler_writes() {
     let out = scratch("views");
     assert_eq!(ccpc(&["--nodes", "8", "--out", out.to_str().unwrap()], &[]).0, 0);
     let views = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../views");
-    for f in ["ccp_array_n8.lef", "ccp_array_n8.spice", "vco_n8.lef", "vco_n8.spice", "pfd_div8.lef", "pfd_div8.spice"]
-    {
-        let want = std::fs::read_to_string(views.join(f)).expect("views/ holds the default blocks' LEF and netlist");
+    for f in [
+        "ccp_array_n8.lef",
+        "ccp_array_n8.spice",
+        "ccp_array_n8.ports",
+        "vco_n8.lef",
+        "vco_n8.spice",
+        "vco_n8.ports",
+        "pfd_div8.lef",
+        "pfd_div8.spice",
+        "pfd_div8.ports",
+    ] {
+        let want = std::fs::read_to_string(views.join(f))
+            .expect("views/ holds the default blocks' LEF, netlist and port declaration");
         let got = std::fs::read_to_string(out.join(f)).unwrap();
         assert!(want == got, "views/{f} is stale: run `make views` and commit it");
     }
+}
+
+#[test]
+fn each_block_declares_its_ports_once_and_its_netlist_follows() {
+    // <top>.ports (position name direction use, from the top cell's declaration) and the netlist's .subckt line
+    // name the same ports in the same order, for every block ccpc writes; LVS holds both to the declaration
+    let out = scratch("ports");
+    assert_eq!(ccpc(&["--nodes", "8", "--out", out.to_str().unwrap()], &[]).0, 0);
+    for top in ["ccp_array_n8", "vco_n8", "pfd_div8"] {
+        let decl = std::fs::read_to_string(out.join(format!("{top}.ports"))).unwrap();
+        let rows: Vec<Vec<&str>> =
+            decl.lines().filter(|l| !l.starts_with('#')).map(|l| l.split(' ').collect::<Vec<_>>()).collect();
+        assert!(rows.len() > 2, "{top}: {decl}");
+        for (i, r) in rows.iter().enumerate() {
+            assert_eq!(r.len(), 4, "{top}: {decl}");
+            assert_eq!(r[0], (i + 1).to_string(), "{top}: positions count from 1");
+            assert!(["input", "output", "inout"].contains(&r[2]), "{top}: {decl}");
+            assert!(["signal", "analog", "power", "ground", "clock"].contains(&r[3]), "{top}: {decl}");
+        }
+        let names: Vec<&str> = rows.iter().map(|r| r[1]).collect();
+        let sp = std::fs::read_to_string(out.join(format!("{top}.spice"))).unwrap();
+        let head = format!(".subckt {top} ");
+        let line = sp.lines().find(|l| l.starts_with(&head)).unwrap_or_else(|| panic!("{top}: no .subckt line"));
+        assert_eq!(line[head.len()..].split(' ').collect::<Vec<_>>(), names, "{top}");
+        assert_eq!(&rows[0][1..], ["VDD", "inout", "power"], "{top}");
+        assert_eq!(&rows[1][1..], ["VSS", "inout", "ground"], "{top}");
+    }
+    let pfd = std::fs::read_to_string(out.join("pfd_div8.ports")).unwrap();
+    assert!(pfd.contains("\n3 REF input clock\n4 CKV input clock\n5 FB output clock\n"), "{pfd}");
 }

@@ -91,10 +91,18 @@ fn every_gating_row_has_each_side_just_past_and_just_inside() {
             }
         }
     }
-    // the match kinds the brief names: lvs mismatch, property errors, pin errors, order swapped (both senses)
-    for name in
-        ["blk.lvs-match-fail", "blk.lvs-property-fail", "blk.lvs-pin-fail", "blk.order-up-fail", "blk.order-dn-fail"]
-    {
+    // the match kinds the brief names: lvs mismatch, property errors, pin errors, order swapped (both senses), and
+    // the interface against the port declaration (issue 13)
+    for name in [
+        "blk.lvs-match-fail",
+        "blk.lvs-property-fail",
+        "blk.lvs-pin-fail",
+        "blk.lvs-port-fail",
+        "vco.lvs-port-fail",
+        "pfd.lvs-port-fail",
+        "blk.order-up-fail",
+        "blk.order-dn-fail",
+    ] {
         assert!(made.iter().any(|c| c.name == name && c.fails), "{name}");
     }
     // a row of a bench that exists fails on missing data (base/ is its complete counterpart, and passes)
@@ -124,7 +132,7 @@ fn missing_data_cases_name_what_is_missing() {
     assert!(
         note("blk.slope-cell-fail", "blk.slope").contains("ff_-40C_1.2V/post: no tr_slope_up_Vus_7, tr_slope_dn_Vus_7")
     );
-    assert!(note("blk.lvs-partial-fail", "blk.lvs").contains("ccp_array signoff: no lvs_pin_errors"));
+    assert!(note("blk.lvs-partial-fail", "blk.lvs").contains("ccp_array signoff: no lvs_port_errors"));
     assert!(note("blk.drc_magic-missing-fail", "blk.drc_magic").contains("bench signoff exists"));
 }
 

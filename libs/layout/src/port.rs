@@ -8,6 +8,17 @@ pub enum Direction {
     Inout,
 }
 
+impl Direction {
+    /// The word a port declaration file writes (LEF's DIRECTION, lower case).
+    pub fn word(self) -> &'static str {
+        match self {
+            Direction::Input => "input",
+            Direction::Output => "output",
+            Direction::Inout => "inout",
+        }
+    }
+}
+
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub enum Use {
     Signal,
@@ -15,6 +26,19 @@ pub enum Use {
     Power,
     Ground,
     Clock,
+}
+
+impl Use {
+    /// The word a port declaration file writes (LEF's USE, lower case).
+    pub fn word(self) -> &'static str {
+        match self {
+            Use::Signal => "signal",
+            Use::Analog => "analog",
+            Use::Power => "power",
+            Use::Ground => "ground",
+            Use::Clock => "clock",
+        }
+    }
 }
 
 #[derive(Clone, Debug, PartialEq, Eq, Hash)]

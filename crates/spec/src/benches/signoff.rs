@@ -29,7 +29,7 @@ pub static BENCH: Bench = Bench {
             "lvs",
             Kind::Match,
             false,
-            &["lvs_match", "lvs_property_errors", "lvs_pin_errors"],
+            &["lvs_match", "lvs_property_errors", "lvs_pin_errors", "lvs_port_errors"],
             lvs
         ),
     ],
@@ -46,6 +46,7 @@ fn base(_: &Spec, _: &RunId, kv: &mut Kv) {
         ("lvs_match", 1.0),
         ("lvs_property_errors", 0.0),
         ("lvs_pin_errors", 0.0),
+        ("lvs_port_errors", 0.0),
     ] {
         kv.set(k, v);
     }
@@ -57,6 +58,8 @@ fn matches(figure: &str) -> Vec<Edit> {
             ("match", true, &[], |kv| kv.set("lvs_match", 0.0)),
             ("property", true, &[], |kv| kv.set("lvs_property_errors", 1.0)),
             ("pin", true, &[], |kv| kv.set("lvs_pin_errors", 1.0)),
+            // the interface against the block's port declaration (two ports swapped give 2)
+            ("port", true, &[], |kv| kv.set("lvs_port_errors", 1.0)),
             ("clean", false, &[], |_| {}),
         ],
         _ => vec![],

@@ -326,7 +326,7 @@ pub fn build(
         "* {top_name}: thermometer-tuned current-starved {}-stage ring VCO for the {n}-node CCP array\n{}{body}.ends \
          {top_name}\n",
         s.stages,
-        netlist::subckt_line(&top_name, &io(n))
+        netlist::subckt_line(&top_name, c.ports())
     );
     add(cells, c, spice);
     let rows = Rect::new(rx, 0, rx + col_w, ym);

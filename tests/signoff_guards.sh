@@ -1,0 +1,198 @@
+#!/usr/bin/env bash
+# The guards of LVS and extraction (issue 13, item 4): every input of signoff/lvs.sh, signoff/extract.sh and
+# signoff/netgen_errors.awk is removed or garbled in a copy, and each must fail: a check that cannot run is never a
+# pass, a zero or a silent skip. Beside each, the unharmed input must pass (so a failure means the guard, not a broken
+# test). Also signoff/pex_reduce.awk on nets named sky130_* (issue 16, tests/cases/pex/sky130_nets.spice).
+# The inputs come from an already signed-off build folder (its GDS, schematic, declaration and netgen report); the
+# tools' outputs are garbled where only a tool could write them: netgen and Magic are wrapped (on PATH, in OUT) by
+# scripts that run the real tool and then remove or cut what it wrote, or write nothing.
+# usage: tests/signoff_guards.sh BUILD OUT   (one PASS/FAIL line a check; exits 1 on any miss)
+set -u
+[ $# -eq 2 ] || { echo "usage: tests/signoff_guards.sh BUILD OUT" >&2; exit 2; }
+build=${1%/} out=${2%/}
+cd "$(dirname "$0")/.."
+here=$PWD
+bad=0
+pass() { echo "PASS guard $*"; }
+fail() { echo "FAIL guard $*"; bad=1; }
+var() { make -s --no-print-directory B="$build" "print-$1"; }
+rm -rf "$out"; mkdir -p "$out"
+out=$(realpath "$out")
+kitlib=${PDK_ROOT:-/nonexistent}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+[ -f "$kitlib" ] || { fail "nokit: PDK_ROOT=${PDK_ROOT:-} holds no sky130A"; exit 1; }
+blocks=$(var SIGNOFF_BLOCKS)
+b0=${blocks%% *}
+[ -n "$b0" ] || { fail "the Makefile names no block to sign off"; exit 1; }
+top=$(var "TOP_$b0")
+gds=$build/$top.gds sch=$build/$top.spice decl=$build/$top.ports rep=$build/run/${b0}__lvs/lvs_report.txt
+for f in "$gds" "$sch" "$decl" "$rep"; do
+  [ -s "$f" ] || { fail "$f is missing: run make B=$build signoff first"; exit 1; }
+done
+# a block that places kit cells by reference (its schematic instances sky130_fd_sc_hd cells)
+ref_blk=
+for b in $blocks; do
+  t=$(var "TOP_$b")
+  grep -q '^X.* sky130_fd_sc_hd__[a-z0-9_]*$' "$build/$t.spice" && { ref_blk=$b; ref_top=$t; break; }
+done
+realnetgen=$(command -v netgen) realmagic=$(command -v magic)
+[ -n "$realnetgen" ] && [ -n "$realmagic" ] || { fail "netgen or magic is not installed"; exit 1; }
+
+# ---- netgen_errors.awk on the build's report and on copies of it ----
+ne() { awk -f signoff/netgen_errors.awk "$@"; }
+must_fail_ne() { # $1 what, $2 report
+  local err; err=$(ne "$2" 2>&1 >/dev/null); local rc=$?
+  if [ $rc -ne 0 ] && [ -n "$err" ]; then pass "netgen_errors.awk: $1 is not read ($err)"
+  else fail "netgen_errors.awk: $1 was read (exit $rc: $(ne "$2" 2>/dev/null))"; fi
+}
+R=$out/reports; mkdir -p "$R"
+got=$(ne "$rep") && [ "$got" = "1 0 0" ]
+if [ $? -eq 0 ]; then pass "netgen_errors.awk: the build's report of $top reads 1 0 0"; else fail "netgen_errors.awk: the build's report of $top reads '$got'"; fi
+# a report with property errors: the schematic with one transistor's W x1.015 (as tests/lvs_damage.sh makes it)
+lay=$build/run/${b0}__lvs/layout.spice
+read -r cell inst _ from < <(awk -v mode=pick -v top="$top" -f tests/lvs_damage.awk "$sch" "$kitlib")
+if [ "$from" = own ]; then
+  awk -v mode=scale -v cell="$cell" -v inst="$inst" -v scale=1.015 -f tests/lvs_damage.awk "$sch" > "$R/w.spice"
+  (cd "$R" && netgen -batch lvs "$(realpath "$lay") $top" "$R/w.spice $top" "$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl" w.rep > w.log 2>&1)
+fi
+read -r m p q < <(ne "$R/w.rep" 2>/dev/null)
+if [ "${p:-0}" -gt 0 ] 2>/dev/null; then pass "netgen_errors.awk: a W 1.5 % off in $inst of $cell reads $m $p $q (property errors)"
+else fail "netgen_errors.awk: the report of a W 1.5 % off ($R/w.rep) reads '${m:-} ${p:-} ${q:-}'"; fi
+must_fail_ne "a missing report" "$R/none.rep"
+: > "$R/empty.rep"; must_fail_ne "an empty report" "$R/empty.rep"
+sed '/^Final result:/,$d' "$rep" > "$R/nofinal.rep"; must_fail_ne "a report cut before its \"Final result:\" section" "$R/nofinal.rep"
+sed 's/^Final result: .*/Final result:/' "$rep" > "$R/noverdict.rep"; must_fail_ne "a final result with no verdict" "$R/noverdict.rep"
+{ cat "$rep"; echo "Circuits match, but see the log."; } > "$R/finalline.rep"
+must_fail_ne "a final result section with a line netgen does not write there" "$R/finalline.rep"
+cat "$rep" "$rep" > "$R/twice.rep"; must_fail_ne "a report with two final results" "$R/twice.rep"
+# the top cell's pin table: its last table before the final result
+last=$(awk '/^Subcircuit pins:/ { t = NR } /^Final result:/ { print t; exit }' "$rep")
+row=$((last + 3))
+sed "${row}s/|/ /" "$rep" > "$R/onecol.rep"; must_fail_ne "a pin table row of one column" "$R/onecol.rep"
+sed "${row}s/^\([^ |]*\)\( *\)|\([^ ]*\)/\1\2|\3X/" "$rep" > "$R/unpaired.rep"
+must_fail_ne "a pin table row pairing two names without netgen's mark" "$R/unpaired.rep"
+sed "${row}s/^\([^ |]*\)\( *\)|\([^ ]*\)/\1\2|\3 **MISMATCH**/" "$rep" > "$R/reworded.rep"
+must_fail_ne "a pin table row with its mark reworded" "$R/reworded.rep"
+head -n $((last + 3)) "$rep" > "$R/cut_table.rep"; must_fail_ne "a report cut inside a pin table" "$R/cut_table.rep"
+if [ -s "$R/w.rep" ]; then
+  sed '0,/^ [^ ]* circuit1: /s/ circuit1: / c1: /' "$R/w.rep" > "$R/propline.rep"
+  must_fail_ne "a property list with a line netgen does not write there" "$R/propline.rep"
+fi
+
+# ---- signoff/lvs.sh: its inputs, and netgen's report as netgen leaves it ----
+L=$out/lvs
+mkdir -p "$L/bin"
+lvs() { # $1 tag, then GDS SCHEMATIC PORTS; runs lvs.sh into $L/$1
+  local tag=$1; shift
+  signoff/lvs.sh "$1" "$top" "$2" "$3" "$L/$tag" "$L/$tag.txt" > "$L/$tag.log" 2>&1
+}
+must_fail_lvs() { # $1 what, $2 tag, then GDS SCHEMATIC PORTS
+  local what=$1 tag=$2; shift 2
+  if lvs "$tag" "$@"; then fail "lvs.sh: $what passed (see $L/$tag.log)"
+  elif [ -e "$L/$tag.txt" ]; then fail "lvs.sh: $what failed but left a result $L/$tag.txt"
+  else pass "lvs.sh: $what fails with no result ($(tail -1 "$L/$tag.log"))"; fi
+}
+if lvs clean "$gds" "$sch" "$decl" && [ "$(tr '\n' ' ' < "$L/clean.txt")" = "lvs_match 1 lvs_property_errors 0 lvs_pin_errors 0 lvs_port_errors 0 " ]; then
+  pass "lvs.sh: the build's own inputs of $top pass with all four keys"
+else fail "lvs.sh: the build's own inputs of $top do not pass (see $L/clean.log)"; fi
+must_fail_lvs "a missing GDS" nogds "$L/none.gds" "$sch" "$decl"
+must_fail_lvs "a missing schematic" nosch "$gds" "$L/none.spice" "$decl"
+must_fail_lvs "a missing port declaration" nodecl "$gds" "$sch" "$L/none.ports"
+sed 's/^\([0-9]*\) \([^ ]*\) input /\1 \2 sideways /' "$decl" > "$L/garbled.ports"
+must_fail_lvs "a declaration with a direction it does not know" garbled "$gds" "$sch" "$L/garbled.ports"
+awk '!/^#/ && !done { print; print; done = 1; next } { print }' "$decl" > "$L/dup.ports"
+must_fail_lvs "a declaration with a line twice" dup "$gds" "$sch" "$L/dup.ports"
+grep -v "^\.subckt $top " "$sch" > "$L/notop.spice"
+must_fail_lvs "a schematic without its top subcircuit" notop "$gds" "$L/notop.spice" "$decl"
+{ cat "$sch"; printf '.subckt guard_nokit A VGND VNB VPB VPWR Y\nX0 A VGND VNB VPB VPWR Y sky130_fd_sc_hd__nokit_1\n.ends\n'; } > "$L/nokit.spice"
+must_fail_lvs "a schematic using a kit cell the kit does not have" nokitcell "$gds" "$L/nokit.spice" "$decl"
+# netgen that writes no report, or a report cut before its final result
+printf '#!/usr/bin/env bash\n# a netgen that writes nothing (tests/signoff_guards.sh)\nexit 0\n' > "$L/bin/netgen"
+chmod +x "$L/bin/netgen"
+PATH=$L/bin:$PATH must_fail_lvs "netgen writing no report" noreport "$gds" "$sch" "$decl"
+cat > "$L/bin/netgen" <<SHIM
+#!/usr/bin/env bash
+# the real netgen, its report then cut before "Final result:" (tests/signoff_guards.sh)
+"$realnetgen" "\$@"; rc=\$?
+rep=\${@: -1}
+sed -i '/^Final result:/,\$d' "\$rep"
+exit \$rc
+SHIM
+PATH=$L/bin:$PATH must_fail_lvs "netgen's report cut before its final result" cutreport "$gds" "$sch" "$decl"
+rm -f "$L/bin/netgen"
+
+# ---- signoff/extract.sh: the GDS, Magic's log and netlist, the declaration ----
+E=$out/extract
+mkdir -p "$E/bin"
+ex() { # $1 tag, $2 GDS, $3 TOP, [$4 PORTS]; pex mode (the mode that orders the ports)
+  local tag=$1 g=$2 t=$3; shift 3
+  signoff/extract.sh "$g" "$t" "$E/$tag" "$E/$tag.spice" pex "$@" > "$E/$tag.log" 2>&1
+}
+must_fail_ex() { # $1 what, then ex's arguments
+  local what=$1; shift
+  if ex "$@"; then fail "extract.sh: $what passed (see $E/$1.log)"
+  elif [ -e "$E/$1.spice" ]; then fail "extract.sh: $what failed but left $E/$1.spice"
+  else pass "extract.sh: $what fails with no netlist ($(tail -1 "$E/$1.log"))"; fi
+}
+ports_of() { awk -v top="$2" -f signoff/subckt_ports.awk "$1" 2>/dev/null | tr '\n' ' '; }
+if ex clean "$gds" "$top" "$decl" && [ "$(ports_of "$E/clean.spice" "$top")" = "$(awk -f signoff/ports.awk "$decl" | tr '\n' ' ')" ]; then
+  pass "extract.sh: $top extracts with its ports in the declared order"
+else fail "extract.sh: $top does not extract with its ports in the declared order (see $E/clean.log)"; fi
+# the declaration, not Magic, sets the order: the same ports declared last to first come out last to first
+awk '/^#/ { next } { l[++n] = $0 } END { for (i = n; i >= 1; i--) { split(l[i], f, " "); print n - i + 1, f[2], f[3], f[4] } }' "$decl" > "$E/reversed.ports"
+if ex reversed "$gds" "$top" "$E/reversed.ports" && [ "$(ports_of "$E/reversed.spice" "$top")" = "$(awk -f signoff/ports.awk "$E/reversed.ports" | tr '\n' ' ')" ]; then
+  pass "extract.sh: the ports declared in reverse come out in reverse"
+else fail "extract.sh: the ports declared in reverse do not come out in reverse (see $E/reversed.log)"; fi
+must_fail_ex "a missing GDS" nogds "$E/none.gds" "$top"
+: > "$E/empty.gds"; must_fail_ex "an empty GDS" empty "$E/empty.gds" "$top"
+# the GDS less its last record (ENDLIB, 4 bytes): Magic still extracts every device, and logs the early end
+size=$(stat -c %s "$gds")
+head -c $((size - 4)) "$gds" > "$E/cut4.gds"
+must_fail_ex "a GDS cut short by its last 4 bytes (Magic extracts it whole and logs the read error)" cut4 "$E/cut4.gds" "$top"
+head -c $((size - 8)) "$gds" > "$E/cut8.gds"
+must_fail_ex "a GDS cut short by 8 bytes" cut8 "$E/cut8.gds" "$top"
+head -c $((size / 2)) "$gds" > "$E/half.gds"
+must_fail_ex "a GDS cut to half" half "$E/half.gds" "$top"
+must_fail_ex "a top cell the GDS does not hold" nocell "$gds" nokit_top
+awk '/^#/ { print; next } { print } END { printf "%d NOKIT input signal\n", NR - 1 }' "$decl" > "$E/extra.ports"
+must_fail_ex "a declared port the layout has no pin for" extra "$gds" "$top" "$E/extra.ports"
+# Magic's netlist without the top subcircuit (the real Magic, then the .subckt line removed)
+cat > "$E/bin/magic" <<SHIM
+#!/usr/bin/env bash
+# the real Magic, then the top's .subckt line taken out of its netlist (tests/signoff_guards.sh)
+"$realmagic" "\$@"; rc=\$?
+sed -i "/^\.subckt \$TOP /d" "\$OUT"
+exit \$rc
+SHIM
+chmod +x "$E/bin/magic"
+PATH=$E/bin:$PATH must_fail_ex "a netlist without the top subcircuit" nosubckt "$gds" "$top"
+rm -f "$E/bin/magic"
+# a kit cell placed by reference that the kit does not have (the name edited in the GDS, same length)
+if [ -n "$ref_blk" ]; then
+  rgds=$build/$ref_top.gds
+  cellname=$(grep -ao 'sky130_fd_sc_hd__[a-z0-9_]*' "$rgds" | awk 'length($0) > 23 { print; exit }')
+  fake=$(printf '%s' "$cellname" | sed 's/__.*/__nokit/'); while [ ${#fake} -lt ${#cellname} ]; do fake=${fake}x; done
+  if LC_ALL=C sed "s/$cellname/$fake/g" "$rgds" > "$E/nokitref.gds" && ! cmp -s "$rgds" "$E/nokitref.gds"; then
+    if ex refclean "$rgds" "$ref_top"; then pass "extract.sh: $ref_top, whose kit cells Magic reads from the kit, extracts"
+    else fail "extract.sh: $ref_top does not extract (see $E/refclean.log)"; fi
+    must_fail_ex "a cell placed by reference that the kit does not have ($fake)" nokitref "$E/nokitref.gds" "$ref_top"
+  else fail "extract.sh: could not rename $cellname in $rgds"; fi
+else
+  fail "no block places kit cells by reference: the by-reference guard is untested"
+fi
+
+# ---- signoff/pex_reduce.awk: nets named sky130_* (issue 16) ----
+P=$out/pex_reduce.spice
+awk -v RMIN=100 -f signoff/pex_reduce.awk tests/cases/pex/sky130_nets.spice > "$P"
+want_lines=(
+  "X0 sky130_in G OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.2 as=0.2 pd=2 ps=2 m=2"
+  "X2 OUT a.t1 sky130_in VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.1 as=0.1 pd=1 ps=1"
+  "R3 a.t1 OUT 5000"
+  "C0 VSS sky130_in 3f"
+)
+ok=1
+for l in "${want_lines[@]}"; do grep -qxF "$l" "$P" || ok=0; done
+[ "$(grep -c '^[XRC]' "$P")" -eq 5 ] || ok=0
+grep -v '^\*' "$P" | grep -q 'g\.t\|inv_2_0/A' && ok=0
+if [ $ok = 1 ]; then pass "pex_reduce.awk: a device's nodes named sky130_* are merged and renamed like any other (see $P)"
+else fail "pex_reduce.awk: nets named sky130_* are not reduced as other nets (see $P)"; fi
+exit $bad
