@@ -55,4 +55,4 @@ if [ -n "$decl" ]; then
   awk -v top="$top" -v order="$(echo $want)" 'tolower($1) == ".subckt" && $2 == top { print ".subckt " top " " order; skip = 1; next }
     skip && /^\+/ { next } { skip = 0; print }' "$out" > "$out.tmp" && mv "$out.tmp" "$out"
 fi
-echo "extract: $top ($mode) -> $out ($devices devices)"
+echo "extract: $top ($mode) -> $out ($devices elements)"
