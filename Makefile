@@ -140,7 +140,7 @@ drc: $(foreach b,$(SIGNOFF_BLOCKS),$(B)/signoff/$(b)/drc_magic.txt $(B)/signoff/
 # only (a swapped .subckt line matches): the ports are held to the declaration (lvs_port_errors)
 lvs: $(foreach b,$(SIGNOFF_BLOCKS),$(B)/signoff/$(b)/lvs.txt)
 	@for f in $^; do awk 'BEGIN { want["lvs_match"] = 1; want["lvs_property_errors"] = 0; want["lvs_pin_errors"] = 0; want["lvs_port_errors"] = 0 } \
-	  $$1 in want { seen[$$1] = 1; if ($$2 != want[$$1]) { print "LVS miss in " FILENAME ": " $$0 " (want " want[$$1] "; see the lvs_report.txt in $(B)/run)"; bad = 1 } } \
+	  $$1 in want { seen[$$1] = 1; if ($$2 != want[$$1]) { print "LVS miss in " FILENAME ": " $$0 " (want " want[$$1] "; see lvs_report.txt and ports.txt in $(B)/run/<block>__lvs)"; bad = 1 } } \
 	  END { for (k in want) if (!(k in seen)) { print "LVS miss in " FILENAME ": no " k " (rerun signoff/lvs.sh)"; bad = 1 }; exit bad }' $$f || exit 1; done
 pex: $(foreach b,$(SIGNOFF_BLOCKS),$(call dut_post,$(b)))
 

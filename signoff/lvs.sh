@@ -60,6 +60,12 @@ rep="$run/lvs_report.txt"
 rm -f "$rep"
 (cd "$run" && netgen -batch lvs "$lay $top" "$sch $top" "$setup" lvs_report.txt > netgen.log 2>&1) || true
 [ -s "$rep" ] || { echo "lvs.sh: netgen wrote no report for $top: read $run/netgen.log" >&2; exit 1; }
+# netgen reads the first of two definitions of a cell and ignores the second with a note: a schematic's own copy of
+# a cell would then go uncompared
+if dup=$(grep -m1 "^Duplicate cell " "$run/netgen.log"); then
+  echo "lvs.sh: a netlist of $top defines a cell twice and netgen compares only the first ($dup): read $run/netgen.log" >&2
+  exit 1
+fi
 # the verdict and the errors, counted one by one; a report it cannot read is no result (signoff/netgen_errors.awk)
 counts=$(awk -f "$here/netgen_errors.awk" "$rep") || { echo "lvs.sh: cannot read netgen's report $rep" >&2; exit 1; }
 read -r match prop pins <<< "$counts"

@@ -12,8 +12,8 @@
 #    `make drc` passes.
 # Each copy keeps the build's time stamps, so make redoes only the damaged block's LVS; a copy whose damage a rebuild
 # undid fails. Nothing here names a block: the blocks and their tops come from the Makefile.
-# usage: tests/lvs_damage.sh BUILD OUT   (BUILD: the default build folder, signed off; prints one PASS/FAIL line a
-# check and exits 1 on any miss)
+# usage: tests/lvs_damage.sh BUILD OUT   (BUILD: the default build folder, signed off (make brings it up to date
+# first); prints one PASS/FAIL line a check and exits 1 on any miss)
 set -u
 [ $# -eq 2 ] || { echo "usage: tests/lvs_damage.sh BUILD OUT" >&2; exit 2; }
 build=${1%/} out=${2%/}
@@ -28,7 +28,10 @@ var() { make -s --no-print-directory B="$build" "print-$1"; }
 [ -f "$kitlib" ] || { fail "nokit: PDK_ROOT=${PDK_ROOT:-} holds no sky130A ($kitlib missing)"; exit 1; }
 blocks=$(var SIGNOFF_BLOCKS)
 [ -n "$blocks" ] || { fail "the Makefile names no block to sign off (print-SIGNOFF_BLOCKS)"; exit 1; }
-# the build must be signed off and current, or the copies would rebuild (and undo) what they damage
+# the build must be signed off and current, or the copies would rebuild (and undo) what they damage: make brings
+# it up to date (nothing to do on a build just signed off), then must have nothing left to do
+rm -rf "$out"; mkdir -p "$out"
+mk B="$build" signoff > "$out/build.log" 2>&1 || { fail "make B=$build signoff failed (see $out/build.log)"; exit 1; }
 want=()
 for b in $blocks; do
   top=$(var "TOP_$b")
@@ -39,7 +42,6 @@ if ! mk -q B="$build" "${want[@]}" > /dev/null 2>&1; then
   exit 1
 fi
 mk -s B="$build" lvs drc > /dev/null 2>&1 || { fail "$build does not pass make lvs and make drc before any damage"; exit 1; }
-rm -rf "$out"; mkdir -p "$out"
 # a copy of the build folder with its time stamps; what sign-off does not read (bench runs, measurements, the post
 # view) stays behind; cp -a keeps the time stamps to the nanosecond (make compares them so finely)
 copy() {

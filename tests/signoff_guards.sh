@@ -18,6 +18,9 @@ fail() { echo "FAIL guard $*"; bad=1; }
 var() { make -s --no-print-directory B="$build" "print-$1"; }
 rm -rf "$out"; mkdir -p "$out"
 out=$(realpath "$out")
+# the build's sign-off is what the copies start from (nothing to do on a build just signed off)
+make --no-print-directory JOBS="${JOBS:-2}" B="$build" signoff > "$out/build.log" 2>&1 \
+  || { fail "make B=$build signoff failed (see $out/build.log)"; exit 1; }
 kitlib=${PDK_ROOT:-/nonexistent}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 [ -f "$kitlib" ] || { fail "nokit: PDK_ROOT=${PDK_ROOT:-} holds no sky130A"; exit 1; }
 blocks=$(var SIGNOFF_BLOCKS)
@@ -105,6 +108,10 @@ grep -v "^\.subckt $top " "$sch" > "$L/notop.spice"
 must_fail_lvs "a schematic without its top subcircuit" notop "$gds" "$L/notop.spice" "$decl"
 { cat "$sch"; printf '.subckt guard_nokit A VGND VNB VPB VPWR Y\nX0 A VGND VNB VPB VPWR Y sky130_fd_sc_hd__nokit_1\n.ends\n'; } > "$L/nokit.spice"
 must_fail_lvs "a schematic using a kit cell the kit does not have" nokitcell "$gds" "$L/nokit.spice" "$decl"
+# a cell defined twice: netgen would compare the first definition only
+first=$(awk '/^\.subckt /{ c = $2 } /^\.ends/ && c != "" { print c; exit }' "$sch")
+{ cat "$sch"; awk -v c="$first" '$1 == ".subckt" && $2 == c { on = 1 } on { print } on && $1 == ".ends" { exit }' "$sch"; } > "$L/twice.spice"
+must_fail_lvs "a schematic that defines a cell twice ($first)" twicecell "$gds" "$L/twice.spice" "$decl"
 # netgen that writes no report, or a report cut before its final result
 printf '#!/usr/bin/env bash\n# a netgen that writes nothing (tests/signoff_guards.sh)\nexit 0\n' > "$L/bin/netgen"
 chmod +x "$L/bin/netgen"

@@ -243,7 +243,7 @@ DN (a 30-50 ps dead zone on REF's side before layout).
 | `signoff/` | Magic DRC (`drc(full)`), KLayout DRC (feol, beol, offgrid), Magic extraction (flat; devices for LVS, R and C for PEX), netgen LVS |
 | `tests/` | `run.sh` (README's test command), `faults.sh` (layout faults), `mutants.sh` (planted changes in the loop model); `cases/` holds the inputs the kit writes (fault files, gate cases, a frequency-table example) |
 | `docs/loop/` | the thesis comparison as `ccploop compare` writes it (table and SVG plots), checked against the tool |
-| `views/` | the committed small views of the default blocks (LEF, schematic netlist of `ccp_array_n8` and `vco_n8`), checked against the compiler |
+| `views/` | the committed small views of the default blocks (LEF, schematic netlist and port declaration of `ccp_array_n8`, `vco_n8` and `pfd_div8`), checked against the compiler |
 
 The compiler writes, into the build folder: `ccp_array_nN.spice` (schematic), `ccp_array_nN.gds` (whole
 hierarchy, for the tools), `ccp_array_nN.lef`, `ccp_array_nN.harness.spice` (bench instances), and one SPICE and
@@ -254,12 +254,23 @@ one GDS file a cell under `cells/`. GDS, waveforms and extraction output are nev
 - DRC: Magic `drc(full)` = 0 boxes, and `sky130A_mr.drc` with feol, beol and offgrid on = 0 items.
 - LVS: Magic's flat device extraction against the compiler's netlist, netgen with `sky130A_setup.tcl`: unique
   match, no pin mismatch, no property error (W, L, MiM W/L); the errors are counted one by one from netgen's
-  report, and `make lvs` fails on any of them.
+  report, and `make lvs` fails on any of them. netgen pairs top-level pins by name, never by position (two ports
+  swapped in a `.subckt` line match there), so each block's ports are declared once: `ccpc` writes `<top>.ports`
+  (position, name, direction, use) from the top cell's declaration, and LVS holds the schematic's `.subckt` line
+  (names and order) and the layout's pin names to it (`lvs_port_errors`, gated like the others). A block of kit
+  cells is compared with the kit's netlists of the cells it does not define itself (netgen keeps the first of two
+  definitions and ignores the second, so the whole library prepended would hide a design's own copy of a cell).
+  A report, log or netlist the scripts cannot read (no "Final result", a line of a pin table or property list or
+  of the final result netgen does not write there, a Magic read error, a GDS cut short) fails: it is never a
+  result. `tests/lvs_damage.sh` damages copies of each block's schematic (one transistor's W just past netgen's
+  1 % tolerance, two like ports swapped) and requires `make lvs` to fail and `make drc` to pass; `tests/
+  signoff_guards.sh` removes or garbles each input of LVS and extraction.
 - PEX: Magic, flat, R and C (Magic's nominal RC corner, the only one it has; paired with every device corner),
   written whole (`pex/<top>.rc.spice`). The benches' post view of the VCO shorts the resistors under 1 kOhm (with
   the 30 fF or less of a node, RC under 30 ps, below the benches' 40-50 ps step) and merges what is then in parallel
   (`signoff/pex_reduce.awk`): 308 devices and 3,600 capacitors become 98 and 260, and a run takes minutes, not
-  hours. The array's post view keeps every resistor. Extracted ports are put in the schematic's order.
+  hours. The array's post view keeps every resistor. Extracted ports are put in the declared order
+  (`<top>.ports`); a layout whose pin names are not the declared ones fails extraction.
 - Post-layout: the same decks on the extracted netlists at every PVT point.
 - Planted faults (`tests/cases/faults/`), each must fail in every test run: a pull-up at a quarter of its width
   (UP/DN balance, hand-off and current rows fail, LVS still passes), two adjacent nodes shorted in met2 (LVS),

@@ -26,9 +26,9 @@ through a mirror. BAND2:BAND0 is the coarse band (0..7, higher is faster), full-
 full-swing clock from a two-inverter buffer. Pins: CTRL0..CTRL{N-1} on met2 along the top edge in node order (the
 array's node pins face them in the PLL top), VSS on the left edge and VDD on the right edge (met3), BAND0..BAND2
 and OUT on the bottom edge (met3). The ring nodes r0..r2 carry labels in the layout, so the extracted view keeps their
-names (the bench's start-up kick uses them). Extraction puts the extracted subcircuit's ports in the schematic's
-order (signoff/extract.sh, sixth argument). The benches' post view is the R and C extraction (`pex/<top>.rc.spice`)
-reduced by `signoff/pex_reduce.awk`: resistors under `PEX_RMIN_<block>` ohm shorted (1 kOhm for the VCO, none for
+names (the bench's start-up kick uses them). Extraction puts the extracted subcircuit's ports in the order of the
+block's port declaration (signoff/extract.sh, sixth argument: `<top>.ports`, below). The benches' post view is the R
+and C extraction (`pex/<top>.rc.spice`) reduced by `signoff/pex_reduce.awk`: resistors under `PEX_RMIN_<block>` ohm shorted (1 kOhm for the VCO, none for
 the array), then parallel capacitors and parallel device copies merged.
 
 VCO harness (`<build>/vco_n{N}.harness.spice`): the design point as a comment, `.csparam vco_n` and `vco_bits`,
@@ -47,6 +47,15 @@ keep their names through extraction (q0n q1n q2n q2 upq upqn dnq dnqn rst_b tie_
 (`<build>/pfd_div8.harness.spice`): the block `XP` on its own supply `VDDP`, the build's array `XA` on its four
 lines (every node held but node N/2, which a switch leaves free for the cross-check), the DC array `XD`, and
 `.ic` on the flip-flops' state nets (divider at Q = 0, PFD reset). Keys: bench/pfd_div/README.md.
+
+## Port declaration (written by `ccpc`, file `<build>/<top>.ports`, one a block; the default's in views/)
+Each block's ports are declared once, on its top layout cell (libs/layout, `Cell::port`), with direction and use;
+the netlist's `.subckt` line, the LEF's pins and this file are written from that declaration. One line a port, in
+`.subckt` order, `<position> <name> <direction> <use>` (position from 1; direction input, output or inout; use
+signal, analog, power, ground or clock); `#` lines are comments. signoff/ports.awk reads it and refuses anything
+else. LVS (signoff/lvs.sh GDS TOP SCHEMATIC PORTS RUNDIR OUT) holds the schematic's `.subckt` line (names and
+order) and the extracted layout's pin names to it; extraction (signoff/extract.sh, PEX) orders the extracted
+view's ports by it and fails when the layout's pin names are not the declared ones.
 
 ## Bench harness (written by `ccpc`, file `<build>/ccp_array_n{N}.harness.spice`)
 ```
@@ -122,5 +131,7 @@ PLL figures (no bench yet): `pll_lock_lo_MHz`, `pll_lock_hi_MHz`, `pll_spe_pct`,
 Sign-off writes `build/measure/<block>__signoff__<design>.txt`: the run point, the design point (from
 `design.txt`), `drc_magic_errors`,
 `drc_klayout_errors`, `lvs_match` (1/0), `lvs_property_errors` (netgen's property mismatches, one per device
-property outside its tolerance), `lvs_pin_errors` (rows of netgen's top-cell pin table that do not pair).
-`make lvs` fails on lvs_match != 1 or any property or pin error.
+property outside its tolerance), `lvs_pin_errors` (rows of netgen's pin tables that do not pair), `lvs_port_errors`
+(the interface against the block's port declaration `<top>.ports`: each position of the schematic's `.subckt` line
+that does not hold the declared name, each declared port the layout has no pin for, each layout pin not declared).
+`make lvs` fails on lvs_match != 1 or any property, pin or port error.
