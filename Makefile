@@ -118,8 +118,8 @@ $(MEAS)/$(1)__signoff__$(DP).txt: $(B)/design.txt $(B)/signoff/$(1)/drc_magic.tx
 	@mkdir -p $$(@D)
 	{ printf 'run_block %s\nrun_bench signoff\nrun_design %s\n' $(1) $(DP); cat $$^; } > $$@
 # parasitic extraction, flat, R and C (Magic's nominal RC: the only RC corner it has), whole in .rc.spice; the
-# benches' post view has every resistor under PEX_RMIN_<block> ohm shorted (signoff/pex_reduce.awk; 0: none)
-# parasitic extraction, its ports in the declared order (a bench instances the block by position)
+# benches' post view has every resistor under PEX_RMIN_<block> ohm shorted (signoff/pex_reduce.awk; 0: none); its
+# ports in the declared order (a bench instances the block by position)
 $(B)/pex/$(TOP_$(1)).rc.spice: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).ports $(EXTRACT_SCRIPTS)
 	signoff/extract.sh $$< $(TOP_$(1)) $(B)/run/$(1)__pex $$@ pex $(B)/$(TOP_$(1)).ports
 $(B)/pex/$(TOP_$(1)).spice: $(B)/pex/$(TOP_$(1)).rc.spice signoff/pex_reduce.awk
