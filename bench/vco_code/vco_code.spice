@@ -46,8 +46,8 @@ set lw1_s = "0.65"
 let nstart = 10
 let fpow = 100e6
 * the range row's ends (spec/spec.toml, vco.range; crates/spec/tests/conditions.rs holds them to it)
-let flo_spec = 60.8e6
-let fhi_spec = 134.4e6
+let flo_spec = 57.6e6
+let fhi_spec = 140.8e6
 set vh_s = "$&vh"
 set tmx_s = "$&tmx"
 let vst = 0.9*vsup

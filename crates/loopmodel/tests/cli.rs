@@ -303,11 +303,12 @@ fn the_measured_vco_gives_the_loop_it_predicts() {
         assert_eq!(c, 0, "{e}");
         (kv(&o, "bw3db_hz") / 1e3, kv(&o, "pm_sampled_deg"))
     };
-    let (bw_lo, pm_lo) = at("8.75e6", "8e6");
+    // the base files step 11.75 MHz a node over the 1.2 V swing: 9.79 MHz/V; their mid-rail gain is 10.5 MHz/V
+    let (bw_lo, pm_lo) = at(&format!("{}", 11.75e6 / 1.2), "8e6");
     let (bw_hi, pm_hi) = at("10.5e6", "8e6");
     for r in &rows {
         let w: Vec<&str> = r.split_whitespace().collect();
-        assert_eq!((w[1], w[2]), ("8.75-8.75", "10.50-10.50"), "{r}");
+        assert_eq!((w[1], w[2]), ("9.79-9.79", "10.50-10.50"), "{r}");
         let bw: Vec<f64> = w[3].split('-').map(|x| x.parse().unwrap()).collect();
         // within 2 % (the design point rounds C1 and C2 to its MiM sides)
         assert!((bw[0] / bw_lo - 1.0).abs() < 0.02 && (bw[1] / bw_hi - 1.0).abs() < 0.02, "{r}: {bw_lo} {bw_hi}");

@@ -8,6 +8,7 @@
 
 use crate::Error;
 use crate::benches::{self, Bench};
+use crate::check::Status;
 use crate::figures::{CELL, Source};
 use crate::run::{DesignPoint, RunId};
 use crate::spec::{Class, Limit, Row, Spec};
@@ -41,6 +42,21 @@ pub struct Case {
     /// Other rows the case fails too, because they read what it changes or takes away.
     pub also: Vec<String>,
     pub files: Vec<CaseFile>,
+    /// The case moves a value (false: it takes data away, which fails a built bench's row whatever its class).
+    pub by_value: bool,
+}
+
+impl Case {
+    /// What the checker must say of the case's own row: a pass case passes; a value past an open row's limit
+    /// stands in the unmet list (a known miss, listed with its figure); every other failing case fails.
+    pub fn want(&self, spec: &Spec) -> Status {
+        let open = spec.row(&self.row).is_some_and(|r| r.open.is_some());
+        match (self.fails, self.by_value && open) {
+            (false, _) => Status::Pass,
+            (true, true) => Status::Unmet,
+            (true, false) => Status::Fail,
+        }
+    }
 }
 
 /// `key value` lines in order.
@@ -204,7 +220,7 @@ fn safe(limit: Limit) -> f64 {
 fn case(row: &Row, what: &str, fails: bool, mut files: Vec<CaseFile>) -> Case {
     files.sort_by(|a, b| a.name.cmp(&b.name)); // as read back from the folder
     let name = format!("{}-{what}-{}", row.id, if fails { "fail" } else { "pass" });
-    Case { name, row: row.id.clone(), fails, also: vec![], files }
+    Case { name, row: row.id.clone(), fails, also: vec![], files, by_value: true }
 }
 
 /// The row's files at every place it reads, `keys` set in each (a bench not written yet has no base to give
@@ -351,6 +367,7 @@ fn missing_cases(spec: &Spec, row: &Row) -> Result<Vec<Case>, Error> {
             let mut kv = base_file(spec, bench, &run);
             kv.remove(&gone);
             let mut c = case(row, what, true, vec![kv.file(&run)]);
+            c.by_value = false;
             // the other gating rows that read a key taken away, at that place, fail with it
             c.also = spec
                 .rows

@@ -192,6 +192,11 @@ fn eval_row(row: &Row, set: &MeasureSet, n: usize, design: &str) -> Result<RowRe
     } else if let (true, Some((false, m, a))) = (ok && missing.is_empty(), &open_miss) {
         let views = row.open_views.join(", ");
         (Status::Unmet, format!("open at {views}: {m} at {a}, limit {} (see the row's reason)", row.limit_text()))
+    } else if let (false, Some(why)) = (ok, &row.open) {
+        // an open row's miss is listed with its worst figure, not failed (its reason says why)
+        let also =
+            if missing.is_empty() { String::new() } else { format!("; and not measured at {}", missing.join("; ")) };
+        (Status::Unmet, format!("misses: {measured} at {at}, limit {}{also} (open: {why})", row.limit_text()))
     } else if !ok {
         let also =
             if missing.is_empty() { String::new() } else { format!("; and not measured at {}", missing.join("; ")) };

@@ -146,6 +146,10 @@ pub struct Row {
     /// Views at which the row is measured and printed but a miss is an open item, not yet met: it stands in the
     /// unmet list (no release while it does) instead of failing the check. The reason says what is open and why.
     pub open_views: Vec<String>,
+    /// A row the design misses today, at its first limit, for the reason given (what is out of reach and where
+    /// the work to meet it stands): measured and printed every run, a miss stands in the unmet list with its
+    /// worst figure instead of failing the check, and no release is cut while it does.
+    pub open: Option<String>,
 }
 
 impl Row {
@@ -208,6 +212,7 @@ struct RawRow {
     views: Vec<String>,
     #[serde(default)]
     open_views: Vec<String>,
+    open: Option<String>,
 }
 
 impl Spec {
@@ -383,6 +388,12 @@ fn build_row(r: RawRow, cond: &Conditions, file: &impl fmt::Display) -> Result<R
             "keep at least one view out of open_views",
         ));
     }
+    if r.open.as_deref().is_some_and(|o| o.trim().is_empty()) {
+        return Err(Error::new(&at, "open = \"\" says nothing", "say what is out of reach and why, or drop the key"));
+    }
+    if r.open.is_some() && r.class == Class::Stretch {
+        return Err(Error::new(&at, "open on a stretch row", "drop it: a stretch row gates nothing"));
+    }
     if fig.bench != r.bench {
         return Err(Error::new(
             &at,
@@ -434,6 +445,7 @@ fn build_row(r: RawRow, cond: &Conditions, file: &impl fmt::Display) -> Result<R
         pvt: r.pvt,
         views: r.views,
         open_views: r.open_views,
+        open: r.open,
     })
 }
 

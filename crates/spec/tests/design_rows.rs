@@ -30,8 +30,8 @@ fn vco_and_pump_rows_are_the_design_windows() {
     inside(&spec, "vco.kv_node", POINT.kv_node * k0 / 1e6, POINT.kv_node * k1 / 1e6);
     inside(&spec, "vco.df_node", POINT.df_node() * k0 / 1e6, POINT.df_node() * k1 / 1e6);
     let (a, b) = window(&spec, "vco.range");
-    // 5 % past the brief's ends (spec/spec.toml says why the hand analysis' 10 % was narrowed)
-    assert_eq!((a, b), (64.0 * 0.95, 128.0 * 1.05));
+    // 10 % past the brief's ends, as the hand analysis set it (spec/first_limits.toml holds it there)
+    assert_eq!((a, b), (64.0 * 0.9, 128.0 * 1.1));
     assert!(POINT.f_code0 / 1e6 <= a && POINT.f_code_n / 1e6 >= b);
     let (r0, r1) = design::r_window();
     let (i0, i1) = design::ICP_R_WINDOW;

@@ -52,8 +52,12 @@ fn every_case_fails_or_passes_its_own_row_only() {
         let set = MeasureSet::load_dirs(&[gates().join(BASE), gates().join(&c.name)]).unwrap();
         let ev = check::evaluate(&spec, &set).unwrap();
         let own = ev.get(&c.row).unwrap();
-        let want = if c.fails { Status::Fail } else { Status::Pass };
+        let want = c.want(&spec);
         assert_eq!(own.status, want, "case {}: {own:?}", c.name);
+        if want == Status::Unmet {
+            // an open row's miss by its value stands in the unmet list with its figure, and fails nothing
+            assert!(own.note.starts_with("misses: ") && ev.unmet().iter().any(|r| r.id == c.row), "case {}", c.name);
+        }
         // a missing-data case also fails the rows that read the keys it takes away, and only those
         for r in ev.results.iter().filter(|r| r.id != c.row) {
             if c.also.contains(&r.id) {
@@ -62,7 +66,8 @@ fn every_case_fails_or_passes_its_own_row_only() {
                 assert_ne!(r.status, Status::Fail, "case {} also fails {}: {r:?}", c.name, r.id);
             }
         }
-        assert_eq!(ev.exit_code(false), c.fails as i32, "case {}", c.name);
+        assert_eq!(ev.exit_code(false), (want == Status::Fail) as i32, "case {}", c.name);
+        assert_eq!(ev.exit_code(true), 1, "case {}: no release while the unmet list holds a row", c.name);
     }
 }
 
@@ -151,8 +156,9 @@ fn the_binary_gives_each_case_its_exit_code() {
     for c in cases::gate_cases(&spec).unwrap() {
         let (b, d) = (format!("tests/cases/gates/{BASE}"), format!("tests/cases/gates/{}", c.name));
         let r = speccheck(&["--spec", "spec/spec.toml", "--measure", &b, "--measure", &d]);
-        assert_eq!(r.code, c.fails as i32, "case {}: {}{}", c.name, r.stdout, r.stderr);
+        let want = c.want(&spec);
+        assert_eq!(r.code, (want == Status::Fail) as i32, "case {}: {}{}", c.name, r.stdout, r.stderr);
         let line = r.stdout.lines().find(|l| l.starts_with(&format!("{} ", c.row))).unwrap();
-        assert!(line.trim_end().ends_with(if c.fails { "FAIL" } else { "PASS" }), "case {}: {line}", c.name);
+        assert!(line.trim_end().ends_with(want.name()), "case {}: {line}", c.name);
     }
 }

@@ -47,10 +47,12 @@ fn a_miss_at_an_open_view_is_unmet_and_elsewhere_fails() {
         assert!(r.note.starts_with(&format!("open at {}", row.open_views.join(", "))), "{r:?}");
         assert_eq!(ev.exit_code(false), 0, "{}", row.id);
         assert_eq!(ev.exit_code(true), 1, "{}: no release while it misses", row.id);
-        // the same miss at the gated view fails
+        // the same miss at the gated view fails (a row open at every view, `open`, lists it as a miss instead)
         let set = MeasureSet::load_dirs(&[gates().join(BASE), gates().join(&case.name)]).unwrap();
         let ev = check::evaluate(&spec, &set).unwrap();
-        assert_eq!(ev.get(&row.id).unwrap().status, Status::Fail, "{}", row.id);
+        let r = ev.get(&row.id).unwrap();
+        assert_eq!(r.status, case.want(&spec), "{}", row.id);
+        assert_eq!(r.status == Status::Fail, row.open.is_none(), "{}: {r:?}", row.id);
     }
 }
 

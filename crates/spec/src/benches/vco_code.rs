@@ -147,7 +147,7 @@ fn base(_: &Spec, run: &RunId, kv: &mut Kv) {
         _ => 1.0,
     };
     kv.set("vco_band", band);
-    let (f0, fnn) = (56.0, 140.0);
+    let (f0, fnn) = (52.0, 146.0);
     let step = (fnn - f0) / N_CELLS as f64;
     kv.set("vco_f_code0_MHz", f0);
     kv.set("vco_f_codeN_MHz", fnn);
