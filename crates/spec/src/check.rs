@@ -4,7 +4,7 @@ use crate::Error;
 use crate::figures::{Sample, Source, Value};
 use crate::measure::{MeasureFile, MeasureSet};
 use crate::run::DesignPoint;
-use crate::spec::{Limit, Row, Spec};
+use crate::spec::{Item, Limit, Row, Spec};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Status {
@@ -42,18 +42,42 @@ pub struct RowResult {
     pub note: String,
 }
 
+/// A ledger item (spec/spec.toml `[[ledger]]`) and whether a measurement shows it built.
+#[derive(Debug, Clone)]
+pub struct ItemResult {
+    pub id: String,
+    pub kind: String,
+    pub built: bool,
+    /// Why it stands in the unmet list (empty when built).
+    pub note: String,
+}
+
 #[derive(Debug, Clone)]
 pub struct Evaluation {
     /// The one design point of every measurement file (None when there is no file).
     pub design: Option<DesignPoint>,
     /// One per spec row, in the table's order.
     pub results: Vec<RowResult>,
+    /// One per ledger item, in the table's order.
+    pub ledger: Vec<ItemResult>,
 }
 
 impl Evaluation {
-    /// Gating rows that fail or are not (fully) measured.
+    /// Rows that fail or are not (fully) measured, gating or stretch (a stretch row stands in the list until it
+    /// is measured; then it is printed only).
     pub fn unmet(&self) -> Vec<&RowResult> {
-        self.results.iter().filter(|r| matches!(r.status, Status::Fail | Status::Unmet)).collect()
+        self.results
+            .iter()
+            .filter(|r| {
+                matches!(r.status, Status::Fail | Status::Unmet)
+                    || (r.status == Status::Info && r.measured == "not measured")
+            })
+            .collect()
+    }
+
+    /// Ledger items not built yet.
+    pub fn unbuilt(&self) -> Vec<&ItemResult> {
+        self.ledger.iter().filter(|i| !i.built).collect()
     }
 
     pub fn get(&self, id: &str) -> Option<&RowResult> {
@@ -63,7 +87,7 @@ impl Evaluation {
     /// 0: every measured gating row passes; 1: one fails, or (with `release`) the unmet list holds a row.
     pub fn exit_code(&self, release: bool) -> i32 {
         let fails = self.results.iter().any(|r| r.status == Status::Fail);
-        if fails || (release && !self.unmet().is_empty()) { 1 } else { 0 }
+        if fails || (release && !(self.unmet().is_empty() && self.unbuilt().is_empty())) { 1 } else { 0 }
     }
 }
 
@@ -73,7 +97,35 @@ pub fn evaluate(spec: &Spec, set: &MeasureSet) -> Result<Evaluation, Error> {
     let n = design.as_ref().map_or(0, |d| d.n);
     let tag = design.as_ref().map_or_else(|| "<design>".to_string(), |d| d.tag());
     let results = spec.rows.iter().map(|r| eval_row(r, set, n, &tag)).collect::<Result<Vec<_>, _>>()?;
-    Ok(Evaluation { design, results })
+    let ledger = spec.ledger.iter().map(|i| eval_item(spec, i, set)).collect::<Result<Vec<_>, _>>()?;
+    Ok(Evaluation { design, results, ledger })
+}
+
+/// Built when a file of its bench writes its key; a long-form miss, when a run of its row's bench at its point
+/// and view gives the row's figure in full and the row passes over it.
+fn eval_item(spec: &Spec, it: &Item, set: &MeasureSet) -> Result<ItemResult, Error> {
+    let (built, note) = match (&it.bench, &it.key, &it.row, &it.pvt, &it.view) {
+        (Some(b), Some(k), ..) => {
+            let built =
+                set.files.iter().any(|f| f.run.bench == *b && (f.values.contains_key(k) || f.texts.contains_key(k)));
+            (built, format!("not built yet: {} (bench {b} writes no {k})", it.what))
+        }
+        (_, _, Some(r), Some(p), Some(v)) => {
+            let row = spec.row(r).expect("the table checked the item's row");
+            let file = set.bench_file(&row.block, row.figure.bench, p, v);
+            let n = set.design_point()?.map_or(0, |d| d.n);
+            let passes = match file {
+                Some(f) if row.figure.absent(f, n).is_empty() => {
+                    let s = row.figure.compute(f)?;
+                    !s.is_empty() && judge(row.limit, &s).0
+                }
+                _ => false,
+            };
+            (passes, format!("long-form miss: {} (row {r} at {p}/{v}; cleared when a run there passes it)", it.what))
+        }
+        _ => unreachable!("the table checked the item's form"),
+    };
+    Ok(ItemResult { id: it.id.clone(), kind: it.kind.clone(), built, note: if built { String::new() } else { note } })
 }
 
 /// A bench file must have run at the PVT point its name gives, and that point must be one the table names (a

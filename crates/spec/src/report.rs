@@ -3,7 +3,7 @@
 use crate::check::{Evaluation, Status};
 use crate::spec::{Limit, Spec};
 
-pub const UNMET_HEADING: &str = "UNMET LIST (rows not yet met or not measured: binding rows, block rows whose bench is not written yet, and block rows open at a view):";
+pub const UNMET_HEADING: &str = "UNMET LIST (rows not yet met or not measured: binding, block and stretch rows, rows open at a view or open by a known miss; then the brief's ledger: every bench, cell, view, fault, proof, trim, release item and long-form miss not built or cleared yet):";
 
 const HEAD: [&str; 7] = ["id", "class", "our limit", "brief", "measured worst", "where", "status"];
 
@@ -41,23 +41,24 @@ pub fn design_line(ev: &Evaluation) -> String {
 }
 
 fn unmet_lines(spec: &Spec, ev: &Evaluation) -> Vec<String> {
-    ev.unmet()
-        .iter()
-        .map(|r| {
-            let class = spec.row(&r.id).map(|x| x.class.name()).unwrap_or("?");
-            format!("{} [{class}] {}", r.id, r.note)
-        })
-        .collect()
+    let rows = ev.unmet().into_iter().map(|r| {
+        let class = spec.row(&r.id).map(|x| x.class.name()).unwrap_or("?");
+        format!("{} [{class}] {}", r.id, r.note)
+    });
+    let items = ev.unbuilt().into_iter().map(|i| format!("{} [{}] {}", i.id, i.kind, i.note));
+    rows.chain(items).collect()
 }
 
 fn summary(ev: &Evaluation) -> String {
     let n = |s: Status| ev.results.iter().filter(|r| r.status == s).count();
     format!(
-        "{} pass, {} fail, {} unmet, {} stretch (printed only)",
+        "{} pass, {} fail, {} unmet, {} stretch (printed only); ledger: {} of {} items not built yet",
         n(Status::Pass),
         n(Status::Fail),
         n(Status::Unmet),
-        n(Status::Info)
+        n(Status::Info),
+        ev.unbuilt().len(),
+        ev.ledger.len()
     )
 }
 

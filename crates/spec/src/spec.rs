@@ -177,6 +177,28 @@ pub struct Spec {
     pub path: PathBuf,
     pub conditions: Conditions,
     pub rows: Vec<Row>,
+    /// What the brief asks for beyond the rows and is not built yet (the unmet list's ledger).
+    pub ledger: Vec<Item>,
+}
+
+/// The kinds of what the brief asks for, as the ledger names them.
+pub const ITEM_KINDS: [&str; 8] = ["bench", "cell", "view", "fault", "proof", "trim", "release", "long-form miss"];
+
+/// One thing the brief asks for that is not built yet. It stands in the unmet list, "not built yet", until a
+/// measurement shows it built: a file of `bench` that writes `key`; or, for a long-form miss, a run of `row`'s
+/// bench at `pvt` and `view` over which the row passes.
+#[derive(Debug, Clone, PartialEq, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Item {
+    pub id: String,
+    pub kind: String,
+    /// What it is, in the brief's words where it has them.
+    pub what: String,
+    pub bench: Option<String>,
+    pub key: Option<String>,
+    pub row: Option<String>,
+    pub pvt: Option<String>,
+    pub view: Option<String>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -184,6 +206,8 @@ pub struct Spec {
 struct RawSpec {
     conditions: Conditions,
     row: Vec<RawRow>,
+    #[serde(default)]
+    ledger: Vec<Item>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -242,11 +266,57 @@ impl Spec {
             }
             rows.push(build_row(r, &conditions, &file)?);
         }
-        Ok(Spec { path: path.to_path_buf(), conditions, rows })
+        for it in &raw.ledger {
+            check_item(it, &rows, &conditions, &file)?;
+            if !ids.insert(it.id.clone()) {
+                return Err(Error::new(
+                    &file,
+                    format!("id '{}' appears twice", it.id),
+                    "give every row and ledger item its own id",
+                ));
+            }
+        }
+        Ok(Spec { path: path.to_path_buf(), conditions, rows, ledger: raw.ledger })
     }
 
     pub fn row(&self, id: &str) -> Option<&Row> {
         self.rows.iter().find(|r| r.id == id)
+    }
+}
+
+fn check_item(it: &Item, rows: &[Row], c: &Conditions, file: &impl fmt::Display) -> Result<(), Error> {
+    let at = format!("{file}: ledger item {}", it.id);
+    if !ITEM_KINDS.contains(&it.kind.as_str()) {
+        return Err(Error::new(&at, format!("kind '{}'", it.kind), format!("use one of: {}", ITEM_KINDS.join(", "))));
+    }
+    if it.what.trim().is_empty() {
+        return Err(Error::new(&at, "says nothing of what it is", "write what = \"...\" in the brief's words"));
+    }
+    let long = c.long_points().iter().map(|p| p.name()).collect::<Vec<_>>();
+    match (&it.bench, &it.key, &it.row, &it.pvt, &it.view) {
+        (Some(b), Some(k), None, None, None) if !b.trim().is_empty() && !k.trim().is_empty() => Ok(()),
+        (None, None, Some(r), Some(p), Some(v)) if it.kind == "long-form miss" => {
+            let row = rows
+                .iter()
+                .find(|x| x.id == *r)
+                .ok_or_else(|| Error::new(&at, format!("row '{r}' is not in the table"), "name a row of the table"))?;
+            if row.figure.source != Source::Bench {
+                return Err(Error::new(&at, format!("row {r} is not measured by a bench"), "name a bench row"));
+            }
+            if !long.contains(p) && c.point(p).is_none() {
+                return Err(Error::new(&at, format!("PVT point '{p}' is not one the table names"), "name a point"));
+            }
+            if !VIEWS.contains(&v.as_str()) {
+                return Err(Error::new(&at, format!("view '{v}' is not pre or post"), "use pre or post"));
+            }
+            Ok(())
+        }
+        _ => Err(Error::new(
+            &at,
+            "does not say what shows it built",
+            "give bench and key (the bench that will measure it and a key it writes), or for a long-form miss \
+             row, pvt and view",
+        )),
     }
 }
 

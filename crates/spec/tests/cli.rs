@@ -11,6 +11,7 @@ const BINDING: [&str; 6] = ["pll.lock_range", "pll.spe", "pll.pm", "pll.jitter",
 /// The pump's targets (issue 5's design point): its bench is not written yet.
 const TARGETS: [&str; 4] = ["pump.icp", "pump.icp_r", "pump.updn", "pump.leak"];
 const HEADING: &str = spec::report::UNMET_HEADING;
+const STRETCH: [&str; 3] = ["pll.spur", "pll.supply_step", "pll.lock_time"];
 
 fn unmet_list(stdout: &str) -> Vec<String> {
     let after = stdout.split(HEADING).nth(1).expect("no unmet list heading");
@@ -25,7 +26,12 @@ fn unmet_list(stdout: &str) -> Vec<String> {
 fn unmet_list_names_the_six_binding_rows_and_the_targets_today() {
     let r = speccheck(&["--spec", "spec/spec.toml", "--measure", "tests/cases/gates/base"]);
     assert_eq!(r.code, 0, "{}{}", r.stdout, r.stderr);
-    let want: Vec<&str> = BINDING.iter().chain(TARGETS.iter()).copied().collect();
+    // the binding rows, the stretch rows until they are measured, the pump's targets, then the brief's ledger
+    let spec = Spec::load(&spec_path()).unwrap();
+    let ledger: Vec<&str> = spec.ledger.iter().map(|i| i.id.as_str()).collect();
+    assert!(ledger.len() >= 20, "the ledger lists what the brief asks for: {ledger:?}");
+    let want: Vec<&str> =
+        BINDING.iter().chain(STRETCH.iter()).chain(TARGETS.iter()).copied().chain(ledger.iter().copied()).collect();
     assert_eq!(unmet_list(&r.stdout), want);
     // stretch rows are printed, gate nothing, and stay out of the list
     for s in ["pll.spur", "pll.supply_step", "pll.lock_time"] {
@@ -43,7 +49,8 @@ fn with_no_measurement_the_rows_of_built_benches_fail_and_the_others_stay_unmet(
     // pump's targets
     let pfd = Spec::load(&spec_path()).unwrap().rows.iter().filter(|r| r.block == "pfd").count();
     assert!(pfd >= 9, "the digital block's rows: {pfd}");
-    assert_eq!(list.len(), 6 + 11 + 15 + pfd + TARGETS.len(), "{list:?}");
+    let ledger = Spec::load(&spec_path()).unwrap().ledger.len();
+    assert_eq!(list.len(), 6 + STRETCH.len() + 11 + 15 + pfd + TARGETS.len() + ledger, "{list:?}");
     assert!(BINDING.iter().all(|b| list.contains(&b.to_string())));
     assert!(r.stdout.contains("design point: none (no measurement file)"), "{}", r.stdout);
     let status = |id: &str| {
@@ -84,6 +91,12 @@ fn write_run(dir: &std::path::Path, name: &str, body: Option<&str>) {
     std::fs::write(dir.join(name), text).unwrap();
 }
 
+/// The head of a file of a bench the checker has no plug-in for yet (a ledger item's bench), as the runner
+/// writes it.
+fn ledger_head(name: &str) -> String {
+    spec::measure::with_run_keys(name, "design_n 8\ndesign_trim_um 0.5\ndesign_cap_um 10\ndesign_fault none\n")
+}
+
 #[test]
 fn release_fails_while_the_unmet_list_holds_a_row() {
     let r = speccheck(&["--spec", "spec/spec.toml", "--measure", "tests/cases/gates/base", "--release"]);
@@ -94,7 +107,7 @@ fn release_fails_while_the_unmet_list_holds_a_row() {
     for p in POINTS {
         for v in ["pre", "post"] {
             let pll = "pll_lock_lo_MHz 50\npll_lock_hi_MHz 150\npll_spe_pct 1\npll_pm_deg 60\npll_jitter_c2c_ps 10\n\
-                       pll_power_uW 100\n";
+                       pll_power_uW 100\npll_spur_dBc -60\npll_supply_step_ps 20\npll_lock_time_us 2\n";
             write_run(&dir, &run_name("pll", "pll", p, v), Some(pll));
             let pump = "pump_icp_min_uA 0.8\npump_icp_max_uA 1.2\npump_icp_r_min_V 1.1\npump_icp_r_max_V 1.5\n\
                         pump_updn_pct 3\npump_leak_pct 0.1\n";
@@ -102,6 +115,23 @@ fn release_fails_while_the_unmet_list_holds_a_row() {
         }
     }
     write_run(&dir, "pll__signoff__n8_t0.5_c10.txt", Some("pll_area_mm2 0.01\n"));
+    // and every ledger item built: its bench writes its key; a long-form miss's point passes its row
+    let spec = Spec::load(&spec_path()).unwrap();
+    for it in &spec.ledger {
+        match (&it.bench, &it.key, &it.row, &it.pvt, &it.view) {
+            (Some(b), Some(k), ..) if b != "signoff" => {
+                let name = run_name("pll", b, "tt_27C_1.2V", "pre");
+                let old = std::fs::read_to_string(dir.join(&name)).unwrap_or_else(|_| ledger_head(&name));
+                std::fs::write(dir.join(&name), format!("{old}{k} 1\n")).unwrap();
+            }
+            (Some(_), Some(k), ..) => assert_eq!(k, "pll_area_mm2", "{}: the PLL's sign-off writes it above", it.id),
+            (_, _, Some(r), Some(p), Some(v)) => {
+                let row = spec.row(r).unwrap();
+                write_run(&dir, &run_name(&row.block, row.figure.bench, p, v), None);
+            }
+            _ => unreachable!(),
+        }
+    }
     let r = speccheck(&[
         "--spec",
         "spec/spec.toml",
