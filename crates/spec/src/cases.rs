@@ -317,6 +317,13 @@ fn row_cases(spec: &Spec, row: &Row) -> Result<Vec<Case>, Error> {
                     };
                     out.push(case(row, side, fails, row_files(spec, row, &safe_keys, &at, &edit)));
                 }
+                // each other term alone, the same side, just past and just inside
+                for (term, put) in (bench.terms)(fig.name) {
+                    for (fails, x) in [(true, past), (false, inside)] {
+                        let files = row_files(spec, row, &safe_keys, &at, &|kv| put(spec, kv, x));
+                        out.push(case(row, &format!("{side}-{term}"), fails, files));
+                    }
+                }
             }
         }
     }

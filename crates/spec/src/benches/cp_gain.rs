@@ -2,7 +2,7 @@
 //! current at mid-rail by a DC bench and by the transient's slope times the node capacitance, the node
 //! capacitance by an AC probe, the order in which the nodes cross mid-rail, and the hand-off variation.
 
-use super::{Bench, Edit};
+use super::{Bench, Edit, Term};
 use crate::Error;
 use crate::cases::{K, Kv, N_CELLS, clamp_to};
 use crate::figures::{
@@ -49,6 +49,7 @@ pub static BENCH: Bench = Bench {
     base: Some(base),
     plant,
     matches,
+    terms,
 };
 
 /// Logical node slope at the mid-rail crossing, both directions, in V/us.
@@ -253,6 +254,30 @@ fn matches(figure: &str) -> Vec<Edit> {
                 kv.set("tr_tdn_ns_2", kv.get("tr_tdn_ns_1") - 0.01);
             }),
         ],
+        _ => vec![],
+    }
+}
+
+/// The DN side of each figure that reads both directions (`plant` puts a value into the UP side), and the
+/// mismatch with DN the stronger (`plant` makes UP the stronger).
+fn terms(figure: &str) -> Vec<Term> {
+    match figure {
+        "slope" => vec![("dn", |_, kv, v| kv.set(&format!("tr_slope_dn_Vus_{K}"), v))],
+        "xcheck" => vec![("dn", |_, kv, v| {
+            let dc = kv.get(&format!("dc_idn_uA_{K}"));
+            kv.set(&format!("tr_idn_uA_{K}"), dc * (1.0 + v / 100.0));
+        })],
+        "handoff_variation" => vec![("dn", |_, kv, v| {
+            let (h, mid) = (v / 100.0, (kv.get("ieff_dn_min_uA") + kv.get("ieff_dn_max_uA")) / 2.0);
+            kv.set("ieff_dn_min_uA", mid * (1.0 - h));
+            kv.set("ieff_dn_max_uA", mid * (1.0 + h));
+        })],
+        "updn_mismatch" => vec![("dn-stronger", |_, kv, v| {
+            let (m, a) = (v / 100.0, kv.get(&format!("dc_iup_uA_{K}")));
+            let b = a * (2.0 + m) / (2.0 - m);
+            kv.set(&format!("dc_idn_uA_{K}"), b);
+            kv.set(&format!("tr_idn_uA_{K}"), b);
+        })],
         _ => vec![],
     }
 }

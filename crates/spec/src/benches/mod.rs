@@ -20,6 +20,11 @@ pub mod vco_code;
 /// fail too, the edit).
 pub type Edit = (&'static str, bool, &'static [&'static str], fn(&mut Kv));
 
+/// A term of a figure that `plant` leaves alone (the DN side, another node, the other run, the other sign), and a
+/// plant of a value into it alone: the gate cases plant each term by itself, each side of the limit, so that a
+/// figure reading one term only fails a test.
+pub type Term = (&'static str, fn(&Spec, &mut Kv, f64));
+
 pub struct Bench {
     pub name: &'static str,
     /// The block it measures (`ccp_array`, `vco`); the sign-off measures every block.
@@ -36,6 +41,8 @@ pub struct Bench {
     pub plant: fn(&Spec, &str, &mut Kv, f64),
     /// The cases of its pass/fail figures: edits that must fail the row, and one that must not.
     pub matches: fn(&str) -> Vec<Edit>,
+    /// The other terms of a figure, each planted alone (none: `no_terms`).
+    pub terms: fn(&str) -> Vec<Term>,
 }
 
 /// Every bench, one line each.
@@ -66,6 +73,10 @@ pub fn plant_key(_: &Spec, figure: &str, kv: &mut Kv, v: f64) {
 }
 
 pub fn no_matches(_: &str) -> Vec<Edit> {
+    vec![]
+}
+
+pub fn no_terms(_: &str) -> Vec<Term> {
     vec![]
 }
 

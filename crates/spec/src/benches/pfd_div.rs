@@ -6,7 +6,7 @@
 //! the charge one array node receives from the PFD's pulses against the array's own pump current times the pulse
 //! widths (the cross-check).
 
-use super::{Bench, Edit};
+use super::{Bench, Edit, Term};
 use crate::Error;
 use crate::cases::Kv;
 use crate::figures::{Kind, Sample, Source, Value, bench_figure, key_figure, pair_figure, xcheck_pct};
@@ -52,6 +52,7 @@ pub static BENCH: Bench = Bench {
     base: Some(base),
     plant,
     matches,
+    terms,
 };
 
 /// REF leading moves the output towards UP (UP's on-time less DN's grows from the in-phase point's: positive), FB
@@ -240,6 +241,24 @@ fn plant(_: &Spec, figure: &str, kv: &mut Kv, v: f64) {
             kv.set("pfd_x_lead_q_fC", e * (1.0 + v / 100.0));
         }
         key => kv.set(key, v),
+    }
+}
+
+/// The terms `plant` leaves alone: the DN line (skew, width), the other sign (width, offset), the FB-leading run
+/// of the cross-check.
+fn terms(figure: &str) -> Vec<Term> {
+    match figure {
+        "pfd_skew" => vec![("dn", |_, kv, v| kv.set("pfd_skew_dn_ps", v))],
+        "pfd_width" => vec![
+            ("dn", |_, kv, v| kv.set("pfd_width_dn_ps", -v)),
+            ("positive", |_, kv, v| kv.set("pfd_width_up_ps", v)),
+        ],
+        "pfd_offset" => vec![("negative", |_, kv, v| kv.set("pfd_offset_ps", -v))],
+        "pfd_xcheck" => vec![("lag", |_, kv, v| {
+            let e = kv.get("pfd_x_lag_qexp_fC");
+            kv.set("pfd_x_lag_q_fC", e * (1.0 + v / 100.0));
+        })],
+        _ => vec![],
     }
 }
 

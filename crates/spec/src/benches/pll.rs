@@ -1,7 +1,7 @@
 //! The PLL's benches (not written yet): lock range, static phase error, phase margin, jitter, power, and the
 //! stretch rows; the area comes from its layout's sign-off.
 
-use super::{Bench, no_matches, plant_key};
+use super::{Bench, no_matches, no_terms, plant_key};
 use crate::figures::{Source, key_figure, range_figure};
 
 pub static BENCH: Bench = Bench {
@@ -23,4 +23,5 @@ pub static BENCH: Bench = Bench {
     base: None,
     plant: plant_key,
     matches: no_matches,
+    terms: no_terms,
 };

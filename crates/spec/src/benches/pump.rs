@@ -1,7 +1,7 @@
 //! The pump's bench (issue 8, not written yet): the current at the nominal trim code, Icp R, UP/DN and leakage,
 //! the targets of the hand analysis (crates/loopmodel/src/design.rs).
 
-use super::{Bench, no_matches, plant_key};
+use super::{Bench, no_matches, no_terms, plant_key};
 use crate::figures::{key_figure, pair_figure};
 
 pub static BENCH: Bench = Bench {
@@ -18,4 +18,5 @@ pub static BENCH: Bench = Bench {
     base: None,
     plant: plant_key,
     matches: no_matches,
+    terms: no_terms,
 };

@@ -1,6 +1,6 @@
 //! The sign-off of a block's layout (signoff/*.sh): DRC on both decks and LVS, one file a block.
 
-use super::{Bench, Edit, plant_key};
+use super::{Bench, Edit, no_terms, plant_key};
 use crate::cases::Kv;
 use crate::figures::{Kind, Source, bench_figure, count, lvs};
 use crate::run::RunId;
@@ -37,6 +37,7 @@ pub static BENCH: Bench = Bench {
     base: Some(base),
     plant: plant_key,
     matches,
+    terms: no_terms,
 };
 
 fn base(_: &Spec, _: &RunId, kv: &mut Kv) {

@@ -4,9 +4,9 @@
 //! mid-rail from a slow ramp of the active node (and that ramp's integral, to hold against the step), power and
 //! duty cycle at 100 MHz, the supply sensitivity and the start-up from the bench's kick.
 
-use super::{Bench, Edit};
+use super::{Bench, Edit, Term};
 use crate::Error;
-use crate::cases::{K, Kv, N_CELLS};
+use crate::cases::{K, Kv, N_CELLS, clamp_to};
 use crate::figures::{
     Kind, Sample, Source, Value, bench_figure, key_figure, per_cell, range_figure, variation_pct, xcheck_cells,
     xcheck_pct,
@@ -48,6 +48,7 @@ pub static BENCH: Bench = Bench {
     base: Some(base),
     plant,
     matches,
+    terms,
 };
 
 /// (largest step - smallest) / (largest + smallest), in %: how unequal the nodes' shares are.
@@ -265,5 +266,21 @@ mod tests {
         assert_eq!(find("vco_step_spread").unwrap().compute(&f).unwrap()[0].value, Value::Num(20.0));
         let x = find("vco_kv_xcheck").unwrap().compute(&f).unwrap();
         assert_eq!(x.iter().map(|s| s.value).collect::<Vec<_>>(), [Value::Num(10.0), Value::Num(0.0)]);
+    }
+}
+
+/// One node's step alone (`plant` moves every node alike): node K at the value, every other node at the nearest
+/// value the row still takes, so the spread stays small and only the one node decides.
+fn terms(figure: &str) -> Vec<Term> {
+    match figure {
+        "vco_df_node" => vec![("one-node", |spec, kv, v| {
+            let inside = clamp_to(spec, "vco_df_node", v);
+            for k in 0..N_CELLS {
+                let x = if k == K { v } else { inside };
+                kv.set(&format!("vco_df_MHz_{k}"), x);
+                kv.set(&format!("vco_kvint_MHz_{k}"), x);
+            }
+        })],
+        _ => vec![],
     }
 }
