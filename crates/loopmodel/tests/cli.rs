@@ -274,7 +274,7 @@ fn readme_shows_the_design_point_and_the_comparison_as_the_tool_writes_them() {
 
 #[test]
 fn the_measured_vco_gives_the_loop_it_predicts() {
-    // the gate cases' base runs: a staircase of 10.5 MHz a node over 1.2 V (8.75 MHz/V) and 10.5 MHz/V at mid-rail
+    // the gate cases' base runs: a staircase of 11.75 MHz a node over 1.2 V (9.79 MHz/V) and 10.5 MHz/V at mid-rail
     let base = root().join("tests/cases/gates/base");
     let (code, out, err) = ccploop(&["vco", base.to_str().unwrap()]);
     assert_eq!(code, 0, "{err}");
@@ -319,4 +319,59 @@ fn the_measured_vco_gives_the_loop_it_predicts() {
     let (code, _, err) = ccploop(&["vco", root().join("docs").to_str().unwrap()]);
     assert_eq!(code, 2);
     assert!(err.contains("no vco__vco_code__*.txt file") && err.lines().count() == 1, "{err}");
+}
+
+/// The loop's figures at one node gain, through the flags a designer would type: (-3 dB bandwidth in kHz, phase
+/// margin with the sampling delay).
+fn loop_at(gain: f64, fref: f64) -> (f64, f64) {
+    let (g, f) = (format!("{gain}"), format!("{fref}"));
+    let (c, o, e) = ccploop(&[
+        "--n",
+        "8",
+        "--kv-node",
+        &g,
+        "--icp",
+        "1e-6",
+        "--c-node",
+        "1.785e-12",
+        "--r-node",
+        "1.28e6",
+        "--c2-node",
+        "59.5e-15",
+        "--m",
+        "8",
+        "--fref",
+        &f,
+    ]);
+    assert_eq!(c, 0, "{e}");
+    (kv(&o, "bw3db_hz") / 1e3, kv(&o, "pm_sampled_deg"))
+}
+
+#[test]
+fn ccploop_vco_takes_the_least_and_greatest_gain_and_the_worst_margin_in_either_order() {
+    // one run with unequal mid-rail gains (5 and 20 MHz/V on two nodes), written in both orders
+    let base = root().join("tests/cases/gates/base/vco__vco_code__tt_27C_1.2V__pre__n8_t0.5_c10.txt");
+    let text = std::fs::read_to_string(&base).unwrap();
+    for (first, last) in [(5.0, 20.0), (20.0, 5.0)] {
+        let dir = root().join(format!("target/test-ccploop-vco-{first}"));
+        let _ = std::fs::remove_dir_all(&dir);
+        std::fs::create_dir_all(&dir).unwrap();
+        let t = text
+            .replace("vco_kv_MHz_per_V_0 10.5\n", &format!("vco_kv_MHz_per_V_0 {first}\n"))
+            .replace("vco_kv_MHz_per_V_7 10.5\n", &format!("vco_kv_MHz_per_V_7 {last}\n"));
+        assert_ne!(t, text, "the base file's mid-rail gains moved: update this test");
+        std::fs::write(dir.join(base.file_name().unwrap()), t).unwrap();
+        let (code, out, err) = ccploop(&["vco", dir.to_str().unwrap()]);
+        assert_eq!(code, 0, "{err}");
+        let row: Vec<&str> = out.lines().find(|l| !l.starts_with('#')).unwrap().split_whitespace().collect();
+        // the mid-rail gains least first; the loop at the least (5) and the greatest (20) gain of all readings
+        assert_eq!(row[2], "5.00-20.00", "order {first}, {last}: {out}");
+        let ((bw_lo, pm_lo), (bw_hi, pm_hi)) = (loop_at(5e6, 8e6), loop_at(20e6, 8e6));
+        assert!(bw_lo < bw_hi && (pm_lo - pm_hi).abs() > 1.0, "the two gains must give unequal loops");
+        let bw: Vec<f64> = row[3].split('-').map(|x| x.parse().unwrap()).collect();
+        assert!((bw[0] / bw_lo - 1.0).abs() < 0.02 && (bw[1] / bw_hi - 1.0).abs() < 0.02, "{out}: {bw_lo} {bw_hi}");
+        // the worst margin of the two, never the best
+        let pm: f64 = row[4].parse().unwrap();
+        assert!((pm - pm_lo.min(pm_hi)).abs() < 0.1, "{out}: {pm} against {pm_lo} {pm_hi}");
+    }
 }

@@ -400,6 +400,37 @@ mod tests {
         assert_eq!((r.0, r.2.as_str()), (false, "false"));
     }
 
+    /// Every kind of limit on unequal samples, given in both orders: the worst value and where it is must not
+    /// depend on the order, and must be the least for a min, the greatest for a max, both ends for a window (a
+    /// min taken for a max, or the other way round, fails here).
+    #[test]
+    fn the_worst_case_is_the_same_in_either_order() {
+        let both = |limit: Limit, s: Vec<Sample>| {
+            let mut r = s.clone();
+            r.reverse();
+            let (a, b) = (judge(limit, &s), judge(limit, &r));
+            assert_eq!(a, b, "{limit}: {s:?}");
+            a
+        };
+        let (lo, hi) = (n(2.0, "lo"), n(9.0, "hi"));
+        assert_eq!(both(Limit::Min(3.0), vec![lo.clone(), hi.clone()]), (false, "2".into(), "lo".into()));
+        assert_eq!(both(Limit::Min(1.0), vec![lo.clone(), hi.clone()]), (true, "2".into(), "lo".into()));
+        assert_eq!(both(Limit::Max(5.0), vec![lo.clone(), hi.clone()]), (false, "9".into(), "hi".into()));
+        assert_eq!(both(Limit::Max(10.0), vec![lo.clone(), hi.clone()]), (true, "9".into(), "hi".into()));
+        assert_eq!(both(Limit::CountMax(5), vec![lo.clone(), hi.clone()]), (false, "9".into(), "hi".into()));
+        let w = both(Limit::Window(1.0, 10.0), vec![lo.clone(), hi.clone()]);
+        assert_eq!(w, (true, "2 .. 9".into(), "min lo; max hi".into()));
+        assert_eq!(both(Limit::Window(3.0, 10.0), vec![lo.clone(), hi.clone()]).2, "lo");
+        assert_eq!(both(Limit::Window(1.0, 5.0), vec![lo.clone(), hi.clone()]).2, "hi");
+        assert_eq!(both(Limit::None, vec![lo, hi]).1, "2 .. 9");
+        // covers: the worst low end is the highest, the worst high end the lowest
+        let r = |l, h, at: &str| Sample { value: Value::Range(l, h), at: at.into() };
+        let c = both(Limit::Covers(60.0, 130.0), vec![r(50.0, 140.0, "wide"), r(58.0, 131.0, "narrow")]);
+        assert_eq!(c, (true, "58 .. 131".into(), "low end narrow; high end narrow".into()));
+        let c = both(Limit::Covers(60.0, 130.0), vec![r(61.0, 140.0, "a"), r(50.0, 129.0, "b")]);
+        assert_eq!(c, (false, "61 .. 129".into(), "low end a; high end b".into()));
+    }
+
     #[test]
     fn numbers_print_beside_their_limits() {
         assert_eq!(fmt_num(2.99), "2.99");

@@ -310,6 +310,13 @@ pub fn lvs(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
 /// The two ends of a pair or range figure: both keys or neither.
 pub fn ends(f: &MeasureFile, lo: &str, hi: &str, range: bool) -> Result<Vec<Sample>, Error> {
     match (f.get(lo), f.get(hi)) {
+        // a min above the max is a broken run (written the wrong way round), never a pair of ends; a span whose low
+        // end lies above its high end reads as one that covers nothing, and fails its row
+        (Some(a), Some(b)) if !range && a > b => Err(Error::new(
+            f.path.display(),
+            format!("{lo} = {a} is above {hi} = {b}"),
+            "rerun the bench: it writes the low end first; the deck has its min and max the wrong way round",
+        )),
         (Some(a), Some(b)) if range => Ok(vec![Sample { value: Value::Range(a, b), at: f.place() }]),
         (Some(a), Some(b)) => Ok(vec![
             Sample { value: Value::Num(a), at: format!("{} {lo}", f.place()) },
@@ -337,6 +344,35 @@ mod tests {
 
     fn nums(s: &[Sample]) -> Vec<f64> {
         s.iter().map(|s| if let Value::Num(v) = s.value { v } else { panic!() }).collect()
+    }
+
+    /// The figures that read a min and a max: given in either order they must not swap them quietly. A pair of
+    /// ends (the reset pulse) and the hand-off variation refuse a min above its max; a span reversed covers nothing.
+    #[test]
+    fn min_and_max_in_either_order() {
+        const PFD: &str = "pfd__pfd_div__tt_27C_1.2V__pre__n8_t0.5_c10.txt";
+        let reset = find("pfd_reset").unwrap();
+        let ok = reset.compute(&file(PFD, "pfd_reset_min_ns 1.5\npfd_reset_max_ns 3.5\n")).unwrap();
+        assert_eq!(nums(&ok), [1.5, 3.5]);
+        let e = reset.compute(&file(PFD, "pfd_reset_min_ns 3.5\npfd_reset_max_ns 1.5\n")).unwrap_err();
+        assert!(e.0.contains("pfd_reset_min_ns = 3.5 is above pfd_reset_max_ns = 1.5"), "{e}");
+        let h = find("handoff_variation").unwrap();
+        let both = "ieff_dn_min_uA 9\nieff_dn_max_uA 11\n";
+        let v = nums(&h.compute(&file(PRE, &format!("ieff_up_min_uA 7\nieff_up_max_uA 13\n{both}"))).unwrap());
+        assert!((v[0] - 30.0).abs() < 1e-9 && (v[1] - 10.0).abs() < 1e-9, "{v:?}");
+        for swapped in [
+            "ieff_up_min_uA 13\nieff_up_max_uA 7\nieff_dn_min_uA 9\nieff_dn_max_uA 11\n",
+            "ieff_up_min_uA 7\nieff_up_max_uA 13\nieff_dn_min_uA 11\nieff_dn_max_uA 9\n",
+        ] {
+            assert!(h.compute(&file(PRE, swapped)).is_err(), "{swapped}");
+        }
+        let r = find("vco_range").unwrap();
+        const VCO: &str = "vco__vco_code__tt_27C_1.2V__pre__n8_t0.5_c10.txt";
+        let span = |t: &str| r.compute(&file(VCO, t)).unwrap();
+        let fwd = span("vco_f_code0_MHz 52\nvco_f_codeN_MHz 146\n");
+        assert!(crate::check::judge(crate::spec::Limit::Covers(57.6, 140.8), &fwd).0);
+        let rev = span("vco_f_code0_MHz 146\nvco_f_codeN_MHz 52\n");
+        assert!(!crate::check::judge(crate::spec::Limit::Covers(57.6, 140.8), &rev).0, "a reversed span covered");
     }
 
     #[test]

@@ -74,6 +74,14 @@ fn handoff_variation(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
     for dir in ["up", "dn"] {
         let (kmin, kmax) = (format!("ieff_{dir}_min_uA"), format!("ieff_{dir}_max_uA"));
         match (f.get(&kmin), f.get(&kmax)) {
+            // a minimum above the maximum is a broken run, not a variation (it would read as a negative one)
+            (Some(lo), Some(hi)) if lo > hi => {
+                return Err(Error::new(
+                    f.path.display(),
+                    format!("{kmin} = {lo} is above {kmax} = {hi}"),
+                    "rerun the bench: the deck writes its min and max the wrong way round",
+                ));
+            }
             (Some(lo), Some(hi)) => {
                 out.push(Sample { value: Value::Num(variation_pct(lo, hi)), at: format!("{} {dir}", f.place()) })
             }

@@ -228,6 +228,22 @@ fn matches(figure: &str) -> Vec<Edit> {
     }
 }
 
+/// One node's step alone (`plant` moves every node alike): node K at the value, every other node at the nearest
+/// value the row still takes, so the spread stays small and only the one node decides.
+fn terms(figure: &str) -> Vec<Term> {
+    match figure {
+        "vco_df_node" => vec![("one-node", |spec, kv, v| {
+            let inside = clamp_to(spec, "vco_df_node", v);
+            for k in 0..N_CELLS {
+                let x = if k == K { v } else { inside };
+                kv.set(&format!("vco_df_MHz_{k}"), x);
+                kv.set(&format!("vco_kvint_MHz_{k}"), x);
+            }
+        })],
+        _ => vec![],
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use crate::figures::{Value, find};
@@ -266,21 +282,5 @@ mod tests {
         assert_eq!(find("vco_step_spread").unwrap().compute(&f).unwrap()[0].value, Value::Num(20.0));
         let x = find("vco_kv_xcheck").unwrap().compute(&f).unwrap();
         assert_eq!(x.iter().map(|s| s.value).collect::<Vec<_>>(), [Value::Num(10.0), Value::Num(0.0)]);
-    }
-}
-
-/// One node's step alone (`plant` moves every node alike): node K at the value, every other node at the nearest
-/// value the row still takes, so the spread stays small and only the one node decides.
-fn terms(figure: &str) -> Vec<Term> {
-    match figure {
-        "vco_df_node" => vec![("one-node", |spec, kv, v| {
-            let inside = clamp_to(spec, "vco_df_node", v);
-            for k in 0..N_CELLS {
-                let x = if k == K { v } else { inside };
-                kv.set(&format!("vco_df_MHz_{k}"), x);
-                kv.set(&format!("vco_kvint_MHz_{k}"), x);
-            }
-        })],
-        _ => vec![],
     }
 }
