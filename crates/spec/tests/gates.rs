@@ -66,7 +66,9 @@ fn every_case_fails_or_passes_its_own_row_only() {
                 assert_ne!(r.status, Status::Fail, "case {} also fails {}: {r:?}", c.name, r.id);
             }
         }
-        assert_eq!(ev.exit_code(false), (want == Status::Fail) as i32, "case {}", c.name);
+        // a case that fails another row with its own (a flat node is far outside the gain window) exits 1
+        let exit = (want == Status::Fail || !c.also.is_empty()) as i32;
+        assert_eq!(ev.exit_code(false), exit, "case {}", c.name);
         assert_eq!(ev.exit_code(true), 1, "case {}: no release while the unmet list holds a row", c.name);
     }
 }
@@ -157,7 +159,8 @@ fn the_binary_gives_each_case_its_exit_code() {
         let (b, d) = (format!("tests/cases/gates/{BASE}"), format!("tests/cases/gates/{}", c.name));
         let r = speccheck(&["--spec", "spec/spec.toml", "--measure", &b, "--measure", &d]);
         let want = c.want(&spec);
-        assert_eq!(r.code, (want == Status::Fail) as i32, "case {}: {}{}", c.name, r.stdout, r.stderr);
+        let exit = (want == Status::Fail || !c.also.is_empty()) as i32;
+        assert_eq!(r.code, exit, "case {}: {}{}", c.name, r.stdout, r.stderr);
         let line = r.stdout.lines().find(|l| l.starts_with(&format!("{} ", c.row))).unwrap();
         assert!(line.trim_end().ends_with(want.name()), "case {}: {line}", c.name);
     }
