@@ -223,6 +223,11 @@ fn matches(figure: &str) -> Vec<Edit> {
                 kv.set(&format!("vco_kv_MHz_per_V_{K}"), -kv.get(&format!("vco_kv_MHz_per_V_{K}")))
             }),
             ("positive", false, &[], |_| {}),
+            // just past and just inside its limit, 0: a flat node fails the sense, a hair above it passes the sense
+            // (each far outside the gain window, which fails with it)
+            ("zero", true, &["vco_kv_node"], |kv| kv.set(&format!("vco_kv_MHz_per_V_{K}"), 0.0)),
+            ("just-negative", true, &["vco_kv_node"], |kv| kv.set(&format!("vco_kv_MHz_per_V_{K}"), -0.001)),
+            ("just-positive", false, &["vco_kv_node"], |kv| kv.set(&format!("vco_kv_MHz_per_V_{K}"), 0.001)),
         ],
         _ => vec![],
     }
