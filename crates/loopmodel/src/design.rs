@@ -399,6 +399,55 @@ pub fn lock_sim(d: &DesignPoint, fref: f64, mismatch: f64) -> Sim {
     }
 }
 
+/// The most a design may take to lock in the time domain (us), and its largest settled phase error (% of Tref).
+pub const LOCK_MAX_US: f64 = 20.0;
+pub const PE_MAX_PCT: f64 = 0.01;
+/// The brief's static phase error and core area rows, which the design's budgets must meet.
+pub const SPE_MAX_PCT: f64 = 2.0;
+pub const CORE_MAX_MM2: f64 = 0.02;
+
+/// The loop's criteria over a window of corners, each inclusive: one line per criterion it misses (empty: met).
+pub fn criteria_misses(w: &Worst) -> Vec<String> {
+    let mut out = Vec::new();
+    if w.bw_max_hz.is_nan() || w.bw_max_hz > BW_MAX_HZ {
+        out.push(format!("bandwidth {} Hz above {BW_MAX_HZ} Hz", w.bw_max_hz));
+    }
+    if w.pm_min_deg.is_nan() || w.pm_min_deg < PM_CONT_MIN_DEG {
+        out.push(format!("phase margin {} deg below {PM_CONT_MIN_DEG} deg", w.pm_min_deg));
+    }
+    if w.pm_sampled_min_deg.is_nan() || w.pm_sampled_min_deg < PM_MIN_DEG {
+        out.push(format!("sampled phase margin {} deg below {PM_MIN_DEG} deg", w.pm_sampled_min_deg));
+    }
+    out
+}
+
+/// Lock in the time domain: a lock (None: none within the run's cycle count) within LOCK_MAX_US, settled within
+/// PE_MAX_PCT either way. One line per miss.
+pub fn lock_misses(lock_us: Option<f64>, pe_pct: f64) -> Vec<String> {
+    let mut out = Vec::new();
+    match lock_us {
+        None => out.push("no lock within the run's cycle count".into()),
+        Some(t) if t.is_nan() || t > LOCK_MAX_US => out.push(format!("lock after {t} us, above {LOCK_MAX_US} us")),
+        Some(_) => {}
+    }
+    if pe_pct.is_nan() || pe_pct.abs() > PE_MAX_PCT {
+        out.push(format!("settled phase error {pe_pct} % of Tref, beyond {PE_MAX_PCT} %"));
+    }
+    out
+}
+
+/// The budgets the brief's rows set: static phase error and core area. One line per miss.
+pub fn budget_misses(spe_pct: f64, core_mm2: f64) -> Vec<String> {
+    let mut out = Vec::new();
+    if spe_pct.is_nan() || spe_pct > SPE_MAX_PCT {
+        out.push(format!("static phase error budget {spe_pct} % above {SPE_MAX_PCT} %"));
+    }
+    if core_mm2.is_nan() || core_mm2 > CORE_MAX_MM2 {
+        out.push(format!("core area {core_mm2} mm2 above {CORE_MAX_MM2} mm2"));
+    }
+    out
+}
+
 /// Lock time (us, phase error within 1 % of Tref to the end) and final phase error (% of Tref) of `lock_sim`.
 pub fn time_domain(d: &DesignPoint, fref: f64, mismatch: f64) -> Result<(Option<f64>, f64), Error> {
     let tr = lock_sim(d, fref, mismatch).run()?;

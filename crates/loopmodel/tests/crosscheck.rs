@@ -38,8 +38,27 @@ fn gap(sim: &Sim, lin: &Loop) -> (f64, f64) {
 }
 
 fn agrees(sim: &Sim, lin: &Loop, pm_tol: f64, bw_tol: f64) -> bool {
-    let (dpm, dbw) = gap(sim, lin);
+    within(gap(sim, lin), pm_tol, bw_tol)
+}
+
+/// The agreement gate: the phase margins within `pm_tol` degrees and the bandwidths within `bw_tol` either way.
+fn within((dpm, dbw): (f64, f64), pm_tol: f64, bw_tol: f64) -> bool {
     dpm.abs() <= pm_tol && dbw.abs() <= bw_tol
+}
+
+#[test]
+fn the_agreement_gate_just_past_and_just_inside_each_side_and_term() {
+    for (pm_tol, bw_tol) in [(2.0, 0.10), (6.0, 0.10)] {
+        for (dpm, dbw) in [(pm_tol, 0.0), (-pm_tol, 0.0), (0.0, bw_tol), (0.0, -bw_tol)] {
+            assert!(within((dpm, dbw), pm_tol, bw_tol), "{dpm} {dbw} inside {pm_tol} {bw_tol}");
+        }
+        let e = 1e-9;
+        for (dpm, dbw) in
+            [(pm_tol + e, 0.0), (-pm_tol - e, 0.0), (0.0, bw_tol + e), (0.0, -bw_tol - e), (f64::NAN, 0.0)]
+        {
+            assert!(!within((dpm, dbw), pm_tol, bw_tol), "{dpm} {dbw} past {pm_tol} {bw_tol}");
+        }
+    }
 }
 
 #[test]

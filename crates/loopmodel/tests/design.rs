@@ -10,9 +10,8 @@ use std::f64::consts::PI;
 fn before_trim_every_corner_meets_the_criteria() {
     for fref in [design::FREF_LO, design::FREF_HI] {
         let w = POINT.before_trim(fref);
-        assert!(w.bw_max_hz <= design::BW_MAX_HZ, "fref {fref}: bw {}", w.bw_max_hz);
-        assert!(w.pm_min_deg >= design::PM_CONT_MIN_DEG, "fref {fref}: pm {}", w.pm_min_deg);
-        assert!(w.pm_sampled_min_deg >= design::PM_MIN_DEG, "fref {fref}: sampled pm {}", w.pm_sampled_min_deg);
+        let miss = design::criteria_misses(&w);
+        assert!(miss.is_empty(), "fref {fref}: {miss:?}");
     }
 }
 
@@ -79,9 +78,9 @@ fn the_search_finds_the_chosen_shape() {
 
 #[test]
 fn the_budgets_hold() {
-    assert!(POINT.spe_pct() <= 2.0, "{}", POINT.spe_pct());
     let core = design::core_area(&POINT, POINT.filter_area()) * 1e-6;
-    assert!(core <= 0.02, "{core} mm2");
+    let miss = design::budget_misses(POINT.spe_pct(), core);
+    assert!(miss.is_empty(), "{miss:?}");
     // the node capacitor fits the MiM generator; the code spans 64-128 MHz with 10 % to spare at each end
     let d = std::hint::black_box(POINT);
     assert!(d.c1_side_um <= process::MIM_SIDE_MAX_UM && d.c2_side_um >= process::MIM_SIDE_MIN_UM);
@@ -104,9 +103,8 @@ fn the_zero_options_compare_as_the_readme_says() {
 fn the_design_locks_in_the_time_domain() {
     for fref in [design::FREF_LO, design::FREF_HI] {
         let (lock, pe) = design::time_domain(&POINT, fref, 0.0).unwrap();
-        let t = lock.unwrap_or_else(|| panic!("no lock at {fref}"));
-        assert!(t < 20.0, "{t} us");
-        assert!(pe.abs() < 0.01);
+        let miss = design::lock_misses(lock, pe);
+        assert!(miss.is_empty(), "fref {fref}: {miss:?}");
     }
 }
 
@@ -117,5 +115,54 @@ fn a_design_with_half_the_capacitance_fails() {
     d.c1_side_um = process::mim_side_for(POINT.c1() / 2.0);
     d.c2_side_um = process::mim_side_for(POINT.c2() / 2.0);
     let w = d.before_trim(design::FREF_LO);
-    assert!(w.bw_max_hz > design::BW_MAX_HZ || w.pm_sampled_min_deg < design::PM_MIN_DEG, "{w:?}");
+    assert!(!design::criteria_misses(&w).is_empty(), "{w:?}");
+}
+
+/// Each criterion just past its limit, each side and term, must miss; exactly at it, pass (limits inclusive).
+#[test]
+fn every_loop_gate_just_past_and_just_inside() {
+    let ok = design::Worst {
+        bw_max_hz: design::BW_MAX_HZ,
+        bw_min_hz: 1.0,
+        pm_min_deg: design::PM_CONT_MIN_DEG,
+        pm_sampled_min_deg: design::PM_MIN_DEG,
+    };
+    assert!(design::criteria_misses(&ok).is_empty());
+    let past = [
+        design::Worst { bw_max_hz: design::BW_MAX_HZ * (1.0 + 1e-9), ..ok },
+        design::Worst { pm_min_deg: design::PM_CONT_MIN_DEG - 1e-9, ..ok },
+        design::Worst { pm_sampled_min_deg: design::PM_MIN_DEG - 1e-9, ..ok },
+        design::Worst { bw_max_hz: f64::NAN, ..ok },
+    ];
+    for w in past {
+        assert_eq!(design::criteria_misses(&w).len(), 1, "{w:?}");
+    }
+    // lock: within its time and settled, each term alone, each side of the phase error
+    assert!(design::lock_misses(Some(design::LOCK_MAX_US), design::PE_MAX_PCT).is_empty());
+    assert!(design::lock_misses(Some(design::LOCK_MAX_US), -design::PE_MAX_PCT).is_empty());
+    for (lock, pe) in [
+        (Some(design::LOCK_MAX_US + 1e-9), 0.0),
+        (None, 0.0),
+        (Some(1.0), design::PE_MAX_PCT + 1e-9),
+        (Some(1.0), -design::PE_MAX_PCT - 1e-9),
+        (Some(1.0), f64::NAN),
+    ] {
+        assert_eq!(design::lock_misses(lock, pe).len(), 1, "{lock:?} {pe}");
+    }
+    // budgets: static phase error and area, each alone
+    assert!(design::budget_misses(design::SPE_MAX_PCT, design::CORE_MAX_MM2).is_empty());
+    assert_eq!(design::budget_misses(design::SPE_MAX_PCT + 1e-9, 0.01).len(), 1);
+    assert_eq!(design::budget_misses(1.0, design::CORE_MAX_MM2 + 1e-12).len(), 1);
+}
+
+/// The static phase error budget from known numbers: 5 % mismatch over a 4 ns reset at 16 MHz is 0.32 % of Tref,
+/// 1 % leakage adds 1 %; a factor of 2 in any term, or the 8 MHz reference for the 16 MHz one, is far off.
+#[test]
+fn the_static_phase_error_formula_on_known_numbers() {
+    let d = DesignPoint { updn_max: 0.05, t_reset_max: 4e-9, leak_max: 0.01, ..POINT };
+    assert!((d.spe_pct() - 1.32).abs() < 1e-9, "{}", d.spe_pct());
+    let d2 = DesignPoint { updn_max: 0.10, ..d };
+    assert!((d2.spe_pct() - 1.64).abs() < 1e-9, "{}", d2.spe_pct());
+    let d3 = DesignPoint { leak_max: 0.0, ..d };
+    assert!((d3.spe_pct() - 0.32).abs() < 1e-9, "{}", d3.spe_pct());
 }
