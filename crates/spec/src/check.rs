@@ -4,7 +4,7 @@ use crate::Error;
 use crate::figures::{Sample, Source, Value};
 use crate::measure::{MeasureFile, MeasureSet};
 use crate::run::DesignPoint;
-use crate::spec::{Limit, Row, Spec};
+use crate::spec::{Item, Limit, Row, Spec};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Status {
@@ -42,18 +42,42 @@ pub struct RowResult {
     pub note: String,
 }
 
+/// A ledger item (spec/spec.toml `[[ledger]]`) and whether a measurement shows it built.
+#[derive(Debug, Clone)]
+pub struct ItemResult {
+    pub id: String,
+    pub kind: String,
+    pub built: bool,
+    /// Why it stands in the unmet list (empty when built).
+    pub note: String,
+}
+
 #[derive(Debug, Clone)]
 pub struct Evaluation {
     /// The one design point of every measurement file (None when there is no file).
     pub design: Option<DesignPoint>,
     /// One per spec row, in the table's order.
     pub results: Vec<RowResult>,
+    /// One per ledger item, in the table's order.
+    pub ledger: Vec<ItemResult>,
 }
 
 impl Evaluation {
-    /// Gating rows that fail or are not (fully) measured.
+    /// Rows that fail or are not (fully) measured, gating or stretch (a stretch row stands in the list until it
+    /// is measured; then it is printed only).
     pub fn unmet(&self) -> Vec<&RowResult> {
-        self.results.iter().filter(|r| matches!(r.status, Status::Fail | Status::Unmet)).collect()
+        self.results
+            .iter()
+            .filter(|r| {
+                matches!(r.status, Status::Fail | Status::Unmet)
+                    || (r.status == Status::Info && r.measured == "not measured")
+            })
+            .collect()
+    }
+
+    /// Ledger items not built yet.
+    pub fn unbuilt(&self) -> Vec<&ItemResult> {
+        self.ledger.iter().filter(|i| !i.built).collect()
     }
 
     pub fn get(&self, id: &str) -> Option<&RowResult> {
@@ -63,7 +87,7 @@ impl Evaluation {
     /// 0: every measured gating row passes; 1: one fails, or (with `release`) the unmet list holds a row.
     pub fn exit_code(&self, release: bool) -> i32 {
         let fails = self.results.iter().any(|r| r.status == Status::Fail);
-        if fails || (release && !self.unmet().is_empty()) { 1 } else { 0 }
+        if fails || (release && !(self.unmet().is_empty() && self.unbuilt().is_empty())) { 1 } else { 0 }
     }
 }
 
@@ -73,7 +97,35 @@ pub fn evaluate(spec: &Spec, set: &MeasureSet) -> Result<Evaluation, Error> {
     let n = design.as_ref().map_or(0, |d| d.n);
     let tag = design.as_ref().map_or_else(|| "<design>".to_string(), |d| d.tag());
     let results = spec.rows.iter().map(|r| eval_row(r, set, n, &tag)).collect::<Result<Vec<_>, _>>()?;
-    Ok(Evaluation { design, results })
+    let ledger = spec.ledger.iter().map(|i| eval_item(spec, i, set)).collect::<Result<Vec<_>, _>>()?;
+    Ok(Evaluation { design, results, ledger })
+}
+
+/// Built when a file of its bench writes its key; a long-form miss, when a run of its row's bench at its point
+/// and view gives the row's figure in full and the row passes over it.
+fn eval_item(spec: &Spec, it: &Item, set: &MeasureSet) -> Result<ItemResult, Error> {
+    let (built, note) = match (&it.bench, &it.key, &it.row, &it.pvt, &it.view) {
+        (Some(b), Some(k), ..) => {
+            let built =
+                set.files.iter().any(|f| f.run.bench == *b && (f.values.contains_key(k) || f.texts.contains_key(k)));
+            (built, format!("not built yet: {} (bench {b} writes no {k})", it.what))
+        }
+        (_, _, Some(r), Some(p), Some(v)) => {
+            let row = spec.row(r).expect("the table checked the item's row");
+            let file = set.bench_file(&row.block, row.figure.bench, p, v);
+            let n = set.design_point()?.map_or(0, |d| d.n);
+            let passes = match file {
+                Some(f) if row.figure.absent(f, n).is_empty() => {
+                    let s = row.figure.compute(f)?;
+                    !s.is_empty() && judge(row.limit, &s).0
+                }
+                _ => false,
+            };
+            (passes, format!("long-form miss: {} (row {r} at {p}/{v}; cleared when a run there passes it)", it.what))
+        }
+        _ => unreachable!("the table checked the item's form"),
+    };
+    Ok(ItemResult { id: it.id.clone(), kind: it.kind.clone(), built, note: if built { String::new() } else { note } })
 }
 
 /// A bench file must have run at the PVT point its name gives, and that point must be one the table names (a
@@ -192,6 +244,11 @@ fn eval_row(row: &Row, set: &MeasureSet, n: usize, design: &str) -> Result<RowRe
     } else if let (true, Some((false, m, a))) = (ok && missing.is_empty(), &open_miss) {
         let views = row.open_views.join(", ");
         (Status::Unmet, format!("open at {views}: {m} at {a}, limit {} (see the row's reason)", row.limit_text()))
+    } else if let (false, Some(why)) = (ok, &row.open) {
+        // an open row's miss is listed with its worst figure, not failed (its reason says why)
+        let also =
+            if missing.is_empty() { String::new() } else { format!("; and not measured at {}", missing.join("; ")) };
+        (Status::Unmet, format!("misses: {measured} at {at}, limit {}{also} (open: {why})", row.limit_text()))
     } else if !ok {
         let also =
             if missing.is_empty() { String::new() } else { format!("; and not measured at {}", missing.join("; ")) };
@@ -341,6 +398,37 @@ mod tests {
         assert!(judge(Limit::Match, &[m(true), m(true)]).0);
         let r = judge(Limit::Match, &[m(true), m(false)]);
         assert_eq!((r.0, r.2.as_str()), (false, "false"));
+    }
+
+    /// Every kind of limit on unequal samples, given in both orders: the worst value and where it is must not
+    /// depend on the order, and must be the least for a min, the greatest for a max, both ends for a window (a
+    /// min taken for a max, or the other way round, fails here).
+    #[test]
+    fn the_worst_case_is_the_same_in_either_order() {
+        let both = |limit: Limit, s: Vec<Sample>| {
+            let mut r = s.clone();
+            r.reverse();
+            let (a, b) = (judge(limit, &s), judge(limit, &r));
+            assert_eq!(a, b, "{limit}: {s:?}");
+            a
+        };
+        let (lo, hi) = (n(2.0, "lo"), n(9.0, "hi"));
+        assert_eq!(both(Limit::Min(3.0), vec![lo.clone(), hi.clone()]), (false, "2".into(), "lo".into()));
+        assert_eq!(both(Limit::Min(1.0), vec![lo.clone(), hi.clone()]), (true, "2".into(), "lo".into()));
+        assert_eq!(both(Limit::Max(5.0), vec![lo.clone(), hi.clone()]), (false, "9".into(), "hi".into()));
+        assert_eq!(both(Limit::Max(10.0), vec![lo.clone(), hi.clone()]), (true, "9".into(), "hi".into()));
+        assert_eq!(both(Limit::CountMax(5), vec![lo.clone(), hi.clone()]), (false, "9".into(), "hi".into()));
+        let w = both(Limit::Window(1.0, 10.0), vec![lo.clone(), hi.clone()]);
+        assert_eq!(w, (true, "2 .. 9".into(), "min lo; max hi".into()));
+        assert_eq!(both(Limit::Window(3.0, 10.0), vec![lo.clone(), hi.clone()]).2, "lo");
+        assert_eq!(both(Limit::Window(1.0, 5.0), vec![lo.clone(), hi.clone()]).2, "hi");
+        assert_eq!(both(Limit::None, vec![lo, hi]).1, "2 .. 9");
+        // covers: the worst low end is the highest, the worst high end the lowest
+        let r = |l, h, at: &str| Sample { value: Value::Range(l, h), at: at.into() };
+        let c = both(Limit::Covers(60.0, 130.0), vec![r(50.0, 140.0, "wide"), r(58.0, 131.0, "narrow")]);
+        assert_eq!(c, (true, "58 .. 131".into(), "low end narrow; high end narrow".into()));
+        let c = both(Limit::Covers(60.0, 130.0), vec![r(61.0, 140.0, "a"), r(50.0, 129.0, "b")]);
+        assert_eq!(c, (false, "61 .. 129".into(), "low end a; high end b".into()));
     }
 
     #[test]

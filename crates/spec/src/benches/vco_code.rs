@@ -4,9 +4,9 @@
 //! mid-rail from a slow ramp of the active node (and that ramp's integral, to hold against the step), power and
 //! duty cycle at 100 MHz, the supply sensitivity and the start-up from the bench's kick.
 
-use super::{Bench, Edit};
+use super::{Bench, Edit, Term};
 use crate::Error;
-use crate::cases::{K, Kv, N_CELLS};
+use crate::cases::{K, Kv, N_CELLS, clamp_to};
 use crate::figures::{
     Kind, Sample, Source, Value, bench_figure, key_figure, per_cell, range_figure, variation_pct, xcheck_cells,
     xcheck_pct,
@@ -48,6 +48,7 @@ pub static BENCH: Bench = Bench {
     base: Some(base),
     plant,
     matches,
+    terms,
 };
 
 /// (largest step - smallest) / (largest + smallest), in %: how unequal the nodes' shares are.
@@ -147,7 +148,7 @@ fn base(_: &Spec, run: &RunId, kv: &mut Kv) {
         _ => 1.0,
     };
     kv.set("vco_band", band);
-    let (f0, fnn) = (56.0, 140.0);
+    let (f0, fnn) = (52.0, 146.0);
     let step = (fnn - f0) / N_CELLS as f64;
     kv.set("vco_f_code0_MHz", f0);
     kv.set("vco_f_codeN_MHz", fnn);
@@ -222,7 +223,28 @@ fn matches(figure: &str) -> Vec<Edit> {
                 kv.set(&format!("vco_kv_MHz_per_V_{K}"), -kv.get(&format!("vco_kv_MHz_per_V_{K}")))
             }),
             ("positive", false, &[], |_| {}),
+            // just past and just inside its limit, 0: a flat node fails the sense, a hair above it passes the sense
+            // (each far outside the gain window, which fails with it)
+            ("zero", true, &["vco_kv_node"], |kv| kv.set(&format!("vco_kv_MHz_per_V_{K}"), 0.0)),
+            ("just-negative", true, &["vco_kv_node"], |kv| kv.set(&format!("vco_kv_MHz_per_V_{K}"), -0.001)),
+            ("just-positive", false, &["vco_kv_node"], |kv| kv.set(&format!("vco_kv_MHz_per_V_{K}"), 0.001)),
         ],
+        _ => vec![],
+    }
+}
+
+/// One node's step alone (`plant` moves every node alike): node K at the value, every other node at the nearest
+/// value the row still takes, so the spread stays small and only the one node decides.
+fn terms(figure: &str) -> Vec<Term> {
+    match figure {
+        "vco_df_node" => vec![("one-node", |spec, kv, v| {
+            let inside = clamp_to(spec, "vco_df_node", v);
+            for k in 0..N_CELLS {
+                let x = if k == K { v } else { inside };
+                kv.set(&format!("vco_df_MHz_{k}"), x);
+                kv.set(&format!("vco_kvint_MHz_{k}"), x);
+            }
+        })],
         _ => vec![],
     }
 }
