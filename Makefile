@@ -108,10 +108,12 @@ $(B)/signoff/$(1)/drc_klayout.txt: $(B)/$(TOP_$(1)).gds signoff/drc_klayout.sh s
 $(B)/signoff/$(1)/lvs.txt: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).spice signoff/lvs.sh signoff/netgen_errors.awk signoff/extract.sh signoff/magic_ext.tcl
 	@mkdir -p $$(@D)
 	signoff/lvs.sh $$< $(TOP_$(1)) $(B)/$(TOP_$(1)).spice $(B)/run/$(1)__lvs $$@
-# the run point and the design point head it, as they head every bench's file
+# the run point and the design point head it, as they head every bench's file, and the end line `run_end <count of
+# key lines>` closes it; written whole into a temporary file and moved into place (docs/INTERFACES.md)
 $(MEAS)/$(1)__signoff__$(DP).txt: $(B)/design.txt $(B)/signoff/$(1)/drc_magic.txt $(B)/signoff/$(1)/drc_klayout.txt $(B)/signoff/$(1)/lvs.txt
 	@mkdir -p $$(@D)
-	{ printf 'run_block %s\nrun_bench signoff\nrun_design %s\n' $(1) $(DP); cat $$^; } > $$@
+	{ printf 'run_block %s\nrun_bench signoff\nrun_design %s\n' $(1) $(DP); cat $$^; } \
+	  | awk '{ print } NF { n++ } END { print "run_end", n + 0 }' > $$@.tmp && mv -f $$@.tmp $$@
 # parasitic extraction, flat, R and C (Magic's nominal RC: the only RC corner it has), whole in .rc.spice; the
 # benches' post view has every resistor under PEX_RMIN_<block> ohm shorted (signoff/pex_reduce.awk; 0: none)
 $(B)/pex/$(TOP_$(1)).rc.spice: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).spice signoff/extract.sh signoff/magic_ext.tcl

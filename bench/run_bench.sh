@@ -11,7 +11,8 @@
 #   DESIGN   the design point's `design_<knob> value` lines (build/design.txt)
 #   RUNDIR   run folder, one per run (made fresh; a folder this script did not make is never wiped)
 #   OUTFILE  <BLOCK>__<BENCH>__<PVT>__<VIEW>__<design tag>.txt: the run point, the design point, then one
-#            `key value` line per RESULT line of the deck
+#            `key value` line per RESULT line of the deck, and last the end line `run_end <count of key lines>`
+#            (written whole into a temporary file and moved into place: a file without it is cut short)
 # One model load per run: the deck includes RUNDIR/setup.spice, which holds the only .lib line. Its supply is
 # `run_vdd` (.param and .csparam), its form `run_form` (short; RUN_FORM=long in the environment for the long form).
 set -euo pipefail
@@ -121,6 +122,7 @@ bad=$(awk '
   NF < 2 { print "key " key " has no value"; exit }
   NF > 2 { print "key " key " has more than one value: " $0; exit }
   seen[key]++ { print "key " key " appears twice"; exit }
+  key == "run_end" { print "key run_end is the end line the runner writes; a deck may not print it"; exit }
   key == "models" || key == "design_fault" || key ~ /^run_/ { next }
   tolower(val) ~ /nan|inf/ { print "key " key " is " val; exit }
   val !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ { print "key " key " value " val " is not a number"; exit }
@@ -130,5 +132,9 @@ if [ -n "$bad" ]; then
   why=$(grep -m1 '^ERROR' "$log" || true)
   die "$bad in $log${why:+ ($why)}: fix $deck or the DUT (a failed meas or a hold too short shows as nan)"
 fi
+# the end line, last: the count of key lines before it (every line is one, checked above); readers refuse a file
+# without it or with a count that disagrees (docs/INTERFACES.md)
+keys=$(awk 'END { print NR }' "$tmp")
+printf 'run_end %d\n' "$keys" >> "$tmp"
 mv "$tmp" "$outfile"
-echo "run_bench.sh: $block $bench $pvt $view ($models, $form form) -> $outfile ($(wc -l < "$outfile") keys)"
+echo "run_bench.sh: $block $bench $pvt $view ($models, $form form) -> $outfile ($keys keys)"

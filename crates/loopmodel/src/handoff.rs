@@ -105,7 +105,7 @@ impl FreqTable {
     /// The staircase of a vco_code measurement file (`key value` lines, docs/INTERFACES.md): code k at
     /// `vco_f_MHz_<k>`, code N at `vco_f_codeN_MHz`, N from `design_n`, the swing from `vdd_V`.
     pub fn from_measurement(text: &str, file: &str) -> Result<FreqTable, Error> {
-        let kv = measurement_keys(text);
+        let kv = read_measurement(text, file)?;
         let get = |k: &str| {
             kv.get(k).and_then(|v| v.parse::<f64>().ok()).ok_or_else(|| {
                 Error(format!("{file}: no number {k}; fix: pass a vco_code measurement file (make sim writes them)"))
@@ -165,15 +165,59 @@ impl FreqTable {
     }
 }
 
-/// The `key value` lines of a measurement file, comments and blank lines skipped.
-pub fn measurement_keys(text: &str) -> std::collections::BTreeMap<String, String> {
-    text.lines()
-        .filter_map(|l| {
-            let l = l.split('#').next().unwrap_or("").trim();
-            let mut w = l.split_whitespace();
-            Some((w.next()?.to_string(), w.next()?.to_string()))
-        })
-        .collect()
+/// The key of a measurement file's last line, `run_end <count>`: the count of `key value` lines before it
+/// (docs/INTERFACES.md). Its writers write it last, so a file without it, or with a count that disagrees, is cut
+/// short or was left by a writer that stopped.
+pub const END_KEY: &str = "run_end";
+
+/// The `key value` lines of a measurement file (lines starting with '#' and blank lines skipped), read whole or
+/// refused: a line that is not `key value`, a key written twice, a value that is not a finite number (the run
+/// point's `run_` keys, `models` and `design_fault` are text), no end line, an end line whose count disagrees,
+/// or a line after it. The error names the file, the line, the value and the fix.
+pub fn read_measurement(text: &str, file: &str) -> Result<std::collections::BTreeMap<String, String>, Error> {
+    let rerun = "rerun the bench that writes it (make sim): bench/run_bench.sh ends every file with `run_end <count>`";
+    let mut kv = std::collections::BTreeMap::new();
+    let mut ended = false;
+    for (i, raw) in text.lines().enumerate() {
+        let line = raw.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let at = |what: String, fix: &str| Error(format!("{file} line {}: {what}; fix: {fix}", i + 1));
+        if ended {
+            return Err(at(format!("'{line}' follows the end line ({END_KEY})"), rerun));
+        }
+        let w: Vec<&str> = line.split_whitespace().collect();
+        let [key, value] = w[..] else {
+            return Err(at(format!("'{line}' is not a 'key value' line"), rerun));
+        };
+        if key == END_KEY {
+            if value.parse::<usize>().ok() != Some(kv.len()) {
+                return Err(at(
+                    format!("{END_KEY} {value} disagrees with the {} key lines before it", kv.len()),
+                    rerun,
+                ));
+            }
+            ended = true;
+            continue;
+        }
+        if kv.contains_key(key) {
+            return Err(at(format!("key {key} appears twice"), "let each run write each key once"));
+        }
+        let text_key = key.starts_with("run_") || key == "models" || key == "design_fault";
+        if !text_key && !value.parse::<f64>().is_ok_and(f64::is_finite) {
+            return Err(at(format!("{key} = '{value}' is not a number"), rerun));
+        }
+        kv.insert(key.to_string(), value.to_string());
+    }
+    if !ended {
+        return Err(Error(format!(
+            "{file}: has no end line ({END_KEY} <count>) after its {} key lines: it is cut short or its writer \
+             stopped; fix: {rerun}",
+            kv.len()
+        )));
+    }
+    Ok(kv)
 }
 
 /// Bandwidth and phase margin over a pump current that swings `pkpk` (fraction, e.g. 0.2 for 20 % pk-pk) around
@@ -220,13 +264,60 @@ mod tests {
         assert!(t.kv_window(40e6, 68e6).is_none());
     }
 
+    /// `body` with the end line its writer puts after it.
+    fn seal(body: &str) -> String {
+        format!("{body}run_end {}\n", body.lines().count())
+    }
+
+    const M: &str =
+        "run_pvt tt_27C_1.2V\ndesign_n 2\nvdd_V 1.2\nvco_f_MHz_0 50\nvco_f_MHz_1 62\nvco_f_codeN_MHz 75.9\n";
+
     #[test]
     fn a_measurement_file_gives_the_staircase() {
-        let m = "run_pvt tt_27C_1.2V\ndesign_n 2\nvdd_V 1.2\nvco_f_MHz_0 50\nvco_f_MHz_1 62\nvco_f_codeN_MHz 75\n";
-        let t = FreqTable::from_measurement(m, "m.txt").unwrap();
-        assert_eq!(t.points, vec![(0.0, 50e6), (1.0, 62e6), (2.0, 75e6)]);
-        let e = FreqTable::from_measurement(&m.replace("vco_f_MHz_1 62\n", ""), "m.txt").unwrap_err();
+        let t = FreqTable::from_measurement(&seal(M), "m.txt").unwrap();
+        assert_eq!(t.points, vec![(0.0, 50e6), (1.0, 62e6), (2.0, 75.9e6)]);
+        let e = FreqTable::from_measurement(&seal(&M.replace("vco_f_MHz_1 62\n", "")), "m.txt").unwrap_err();
         assert!(e.0.contains("no number vco_f_MHz_1") && e.0.contains("fix:"), "{e}");
+    }
+
+    #[test]
+    fn a_measurement_file_cut_anywhere_is_refused() {
+        let w = seal(M);
+        assert!(w.ends_with("vco_f_codeN_MHz 75.9\nrun_end 6\n"));
+        // inside the last number: `75.9` read as `7`
+        let cut = &w[..w.find("75.9").unwrap() + 1];
+        let e = read_measurement(cut, "m.txt").unwrap_err();
+        assert!(e.0.starts_with("m.txt: has no end line (run_end <count>) after its 6 key lines"), "{e}");
+        assert!(e.0.contains("fix:") && !e.0.contains('\n'), "{e}");
+        for n in 0..w.len() - 1 {
+            assert!(FreqTable::from_measurement(&w[..n], "m.txt").is_err(), "cut at byte {n} read whole");
+        }
+        assert!(read_measurement(w.trim_end(), "m.txt").is_ok());
+    }
+
+    #[test]
+    fn a_garbled_measurement_file_is_refused_in_one_line() {
+        let w = seal(M);
+        for (bad, says) in [
+            (w.replace("run_end 6\n", ""), "m.txt: has no end line"),
+            (w.replace("run_end 6", "run_end 7"), "line 7: run_end 7 disagrees with the 6 key lines before it"),
+            (w.replace("vdd_V 1.2\n", ""), "line 6: run_end 6 disagrees with the 5 key lines before it"),
+            (w.clone() + "vco_f_MHz_2 80\n", "line 8: 'vco_f_MHz_2 80' follows the end line (run_end)"),
+            (seal(&M.replace("75.9\n", "75.9\nvco_f_MHz_0 51\n")), "line 7: key vco_f_MHz_0 appears twice"),
+            (w.replace("62", "62x"), "line 5: vco_f_MHz_1 = '62x' is not a number"),
+            (w.replace("62", "nan"), "vco_f_MHz_1 = 'nan' is not a number"),
+            (w.replace("62", "62 MHz"), "line 5: 'vco_f_MHz_1 62 MHz' is not a 'key value' line"),
+        ] {
+            for e in
+                [read_measurement(&bad, "m.txt").unwrap_err(), FreqTable::from_measurement(&bad, "m.txt").unwrap_err()]
+            {
+                assert!(e.0.starts_with("m.txt") && e.0.contains(says), "{says}: {e}");
+                assert!(e.0.contains("fix:") && !e.0.contains('\n'), "{e}");
+            }
+        }
+        // text where the run point and the model set belong is fine
+        let ok = seal(&format!("{M}models combined/sky130.lib.spice:tt\ndesign_fault none\n"));
+        assert_eq!(read_measurement(&ok, "m.txt").unwrap()["models"], "combined/sky130.lib.spice:tt");
     }
 
     #[test]

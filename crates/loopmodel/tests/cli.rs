@@ -319,3 +319,63 @@ fn the_measured_vco_gives_the_loop_it_predicts() {
     assert_eq!(code, 2);
     assert!(err.contains("no vco__vco_code__*.txt file") && err.lines().count() == 1, "{err}");
 }
+
+/// A whole measurement file garbled each way a file goes wrong: (what, how the error says it, text).
+fn garbled(w: &str) -> Vec<(&'static str, String, String)> {
+    let end = w.rfind("run_end ").expect("an end line");
+    let n = w.lines().count() - 1;
+    // the file cut one character into its last number of two or more characters
+    let (mut at, mut val) = (0, 0);
+    for l in w[..end].lines() {
+        let v = l.split_once(' ').map_or("", |x| x.1);
+        if v.len() > 1 && v.as_bytes()[0].is_ascii_digit() {
+            val = at + l.len() - v.len();
+        }
+        at += l.len() + 1;
+    }
+    assert!(val > 0, "no number of two characters in {w}");
+    let dup = w[..end].lines().find(|l| l.starts_with("vco_f_MHz_1 ")).unwrap();
+    vec![
+        (
+            "cut inside a number",
+            format!("has no end line (run_end <count>) after its {} key lines", w[..val + 1].lines().count()),
+            w[..val + 1].to_string(),
+        ),
+        ("no end line", "has no end line".into(), w[..end].to_string()),
+        (
+            "a count that disagrees",
+            format!("run_end {} disagrees with the {n} key lines", n + 1),
+            w.replace(&format!("run_end {n}"), &format!("run_end {}", n + 1)),
+        ),
+        (
+            "a key written twice",
+            "key vco_f_MHz_1 appears twice".into(),
+            format!("{}{dup}\nrun_end {}\n", &w[..end], n + 1),
+        ),
+        (
+            "a value that is not a number",
+            format!("vco_f_MHz_1 = '{}x' is not a number", &dup[12..]),
+            w.replacen(dup, &format!("{dup}x"), 1),
+        ),
+        ("a line after the end", "follows the end line".into(), format!("{w}{dup}\n")),
+    ]
+}
+
+#[test]
+fn a_measurement_file_cut_short_or_garbled_is_refused() {
+    let name = "vco__vco_code__tt_27C_1.2V__pre__n8_t0.5_c10.txt";
+    let whole = std::fs::read_to_string(root().join("tests/cases/gates/base").join(name)).unwrap();
+    let d = scratch("garbled");
+    std::fs::create_dir_all(&d).unwrap();
+    std::fs::write(d.join(name), &whole).unwrap();
+    let (code, _, err) = ccploop(&["vco", d.to_str().unwrap()]);
+    assert_eq!(code, 0, "the whole file: {err}");
+    for (what, says, text) in garbled(&whole) {
+        std::fs::write(d.join(name), &text).unwrap();
+        let (code, out, err) = ccploop(&["vco", d.to_str().unwrap()]);
+        assert_eq!(code, 2, "{what}: {out}{err}");
+        assert_eq!(err.lines().count(), 1, "{what}: {err}");
+        assert!(err.contains(name) && err.contains(&says) && err.contains("fix:"), "{what}: {err}");
+        assert!(out.is_empty(), "{what}: {out}");
+    }
+}

@@ -70,7 +70,9 @@ impl Kv {
         self.0.retain(|(k, _)| !keys.contains(k));
     }
     fn file(&self, run: &RunId) -> CaseFile {
-        CaseFile { name: run.file_name(), text: self.0.iter().map(|(k, v)| format!("{k} {v}\n")).collect() }
+        // ended as the runner ends a file: the end line counts the keys
+        let body: String = self.0.iter().map(|(k, v)| format!("{k} {v}\n")).collect();
+        CaseFile { name: run.file_name(), text: crate::measure::seal(&body) }
     }
 }
 

@@ -10,6 +10,11 @@ use std::path::{Path, PathBuf};
 pub const TEXT_KEYS: [&str; 8] =
     ["models", "design_fault", "run_block", "run_bench", "run_pvt", "run_view", "run_design", "run_form"];
 
+/// The key of a measurement file's last line, `run_end <count>`, the count of `key value` lines before it. Every
+/// writer (bench/run_bench.sh, the Makefile's sign-off rule, the gate cases) writes it last and moves the file
+/// into place whole, so a file cut short, or left by a writer that stopped, has none or a count that disagrees.
+pub const END_KEY: &str = "run_end";
+
 /// The design point every measurement file records (docs/INTERFACES.md): the Makefile's knobs N, TRIM, CAP and
 /// the fault file (`none`). Figures of different design points are never judged together.
 pub const DESIGN_KEYS: [&str; 4] = ["design_n", "design_trim_um", "design_cap_um", "design_fault"];
@@ -131,11 +136,17 @@ impl MeasureFile {
         })?;
         let mut values = BTreeMap::new();
         let mut texts = BTreeMap::new();
+        let rerun = "rerun the bench or the sign-off that writes it: they end every file with `run_end <count>`";
+        // the number of `key value` lines read, and whether the end line has been seen
+        let (mut keys, mut ended) = (0usize, false);
         for (i, line) in text.lines().enumerate() {
             let at = format!("{} line {}", path.display(), i + 1);
             let line = line.trim();
             if line.is_empty() || line.starts_with('#') {
                 continue;
+            }
+            if ended {
+                return Err(Error::new(at, format!("'{line}' follows the end line ({END_KEY})"), rerun));
             }
             let parts: Vec<&str> = line.split_whitespace().collect();
             let [key, value] = parts[..] else {
@@ -145,6 +156,18 @@ impl MeasureFile {
                     "write one key and one value a line",
                 ));
             };
+            if key == END_KEY {
+                if value.parse::<usize>().ok() != Some(keys) {
+                    return Err(Error::new(
+                        at,
+                        format!("{END_KEY} {value} disagrees with the {keys} key lines before it"),
+                        rerun,
+                    ));
+                }
+                ended = true;
+                continue;
+            }
+            keys += 1;
             if values.contains_key(key) || texts.contains_key(key) {
                 return Err(Error::new(at, format!("key {key} appears twice"), "let each run write each key once"));
             }
@@ -165,20 +188,44 @@ impl MeasureFile {
                 }
             }
         }
+        if !ended {
+            return Err(Error::new(
+                path.display(),
+                format!(
+                    "has no end line ({END_KEY} <count>) after its {keys} key lines: it is cut short or its writer stopped"
+                ),
+                rerun,
+            ));
+        }
         let f = MeasureFile { path: path.to_path_buf(), run, values, texts };
         f.check_run_keys()?;
         Ok(f)
     }
 }
 
-/// The run keys a file of that name must carry, ahead of `body` (for tests and hand-written fixtures).
+/// A whole file of that name (for tests and hand-written fixtures): the run keys it must carry, `body`, and the
+/// end line.
 pub fn with_run_keys(name: &str, body: &str) -> String {
-    let Some(r) = RunId::parse(name) else { return body.to_string() };
+    let Some(r) = RunId::parse(name) else { return seal(body) };
     let mut s = format!("run_block {}\nrun_bench {}\nrun_design {}\n", r.block, r.bench, r.design);
     if let (Some(pvt), Some(v)) = (&r.pvt, &r.view) {
         s += &format!("run_pvt {pvt}\nrun_view {v}\n");
     }
-    s + body
+    seal(&(s + body))
+}
+
+/// `body` (`key value` lines, each ending in a newline) with its end line, `run_end <count>`, after it.
+pub fn seal(body: &str) -> String {
+    let keys = body.lines().map(str::trim).filter(|l| !l.is_empty() && !l.starts_with('#')).count();
+    format!("{body}{END_KEY} {keys}\n")
+}
+
+/// `text` with its end line taken out and a new one written after its last line (for tests that add or take away
+/// lines of a written file).
+pub fn reseal(text: &str) -> String {
+    let body: String =
+        text.lines().filter(|l| l.split_whitespace().next() != Some(END_KEY)).map(|l| format!("{l}\n")).collect();
+    seal(&body)
 }
 
 fn same(a: f64, b: f64) -> bool {
@@ -296,7 +343,7 @@ mod tests {
     }
 
     fn parse(name: &str, text: &str) -> Result<MeasureFile, Error> {
-        MeasureFile::parse(&p(name), &format!("{}{text}", head(name)))
+        MeasureFile::parse(&p(name), &with_run_keys(name, text))
     }
 
     #[test]
@@ -311,12 +358,12 @@ mod tests {
 
     #[test]
     fn the_content_repeats_the_name() {
-        let e = MeasureFile::parse(&p(TT), "vdd_V 1.2\n").unwrap_err();
+        let e = MeasureFile::parse(&p(TT), &seal("vdd_V 1.2\n")).unwrap_err();
         assert!(e.0.contains("run_block = (none) but its name says ccp_array"), "{e}");
         let wrong = head(TT).replace("run_pvt tt_27C_1.2V", "run_pvt ss_85C_1.2V");
         let e = MeasureFile::parse(&p(TT), &wrong).unwrap_err();
         assert!(e.0.contains("run_pvt = ss_85C_1.2V but its name says tt_27C_1.2V") && e.0.contains("fix:"), "{e}");
-        let e = MeasureFile::parse(&p(SO), &format!("{}run_pvt tt_27C_1.2V\n", head(SO))).unwrap_err();
+        let e = parse(SO, "run_pvt tt_27C_1.2V\n").unwrap_err();
         assert!(e.0.contains("run_pvt = tt_27C_1.2V but its name says (none)"), "{e}");
     }
 
@@ -335,6 +382,65 @@ mod tests {
         assert!(parse(TT, "k 1\nk 2\n").unwrap_err().0.contains("twice"));
         for old in ["notes.txt", "signoff.txt", "cp_gain_tt_pre.txt"] {
             assert!(MeasureFile::parse(&p(old), "").unwrap_err().0.contains("rename"), "{old}");
+        }
+    }
+
+    /// A whole file as the runner writes it, its last figure 12.9.
+    fn whole() -> String {
+        with_run_keys(TT, "vdd_V 1.2\nmodels combined/sky130.lib.spice:tt\ndc_iup_uA_0 12.9\n")
+    }
+
+    #[test]
+    fn the_end_line_closes_the_file_and_counts_its_keys() {
+        let w = whole();
+        assert!(w.ends_with("dc_iup_uA_0 12.9\nrun_end 8\n"), "{w}");
+        let f = MeasureFile::parse(&p(TT), &w).unwrap();
+        assert_eq!(f.get("dc_iup_uA_0"), Some(12.9));
+        assert!(!f.values.contains_key(END_KEY) && !f.texts.contains_key(END_KEY));
+        // the file read whole without its last newline is still whole
+        assert!(MeasureFile::parse(&p(TT), w.trim_end()).is_ok());
+        assert_eq!(reseal(&(w.clone() + "x_0 1\n")), w.replace("run_end 8", "x_0 1\nrun_end 9"));
+    }
+
+    #[test]
+    fn a_file_cut_anywhere_is_refused() {
+        let w = whole();
+        // inside the last number: `12.9` read as `1`
+        let cut = &w[..w.find("12.9").unwrap() + 1];
+        assert!(cut.ends_with("dc_iup_uA_0 1"));
+        let e = MeasureFile::parse(&p(TT), cut).unwrap_err();
+        assert!(e.0.starts_with(&format!("m/{TT}: has no end line (run_end <count>) after its 8 key lines")), "{e}");
+        assert!(e.0.contains("fix:") && !e.0.contains('\n'), "{e}");
+        // and at every other byte short of the whole (but its last newline)
+        for n in 0..w.len() - 1 {
+            assert!(
+                MeasureFile::parse(&p(TT), &w[..n]).is_err(),
+                "cut at byte {n} read as a whole file: {:?}",
+                &w[..n]
+            );
+        }
+    }
+
+    #[test]
+    fn a_garbled_file_is_refused_in_one_line() {
+        let w = whole();
+        for (bad, says) in [
+            // the end line missing, a count that disagrees (a line lost or added), a line after the end
+            (w.replace("run_end 8\n", ""), "has no end line"),
+            (w.replace("run_end 8", "run_end 9"), "line 9: run_end 9 disagrees with the 8 key lines before it"),
+            (w.replace("vdd_V 1.2\n", ""), "run_end 8 disagrees with the 7 key lines before it"),
+            (w.replace("run_end 8", "run_end eight"), "run_end eight disagrees"),
+            (w.clone() + "dc_idn_uA_0 3\n", "line 10: 'dc_idn_uA_0 3' follows the end line (run_end)"),
+            // a key written twice, a value that is not a number, a line that is not `key value`
+            (reseal(&w.replace("12.9\n", "12.9\nvdd_V 1.2\n")), "line 9: key vdd_V appears twice"),
+            (w.replace("12.9", "12.9.1"), "line 8: dc_iup_uA_0 = '12.9.1' is not a number"),
+            (w.replace("12.9", "nan"), "dc_iup_uA_0 = 'nan' is not a number"),
+            (reseal(&w.replace("12.9", "12.9 uA")), "line 8: 'dc_iup_uA_0 12.9 uA' is not a 'key value' line"),
+            (w.replace("run_end 8", "run_end"), "line 9: 'run_end' is not a 'key value' line"),
+        ] {
+            let e = MeasureFile::parse(&p(TT), &bad).unwrap_err();
+            assert!(e.0.starts_with(&format!("m/{TT}")) && e.0.contains(says), "{says}: {e}");
+            assert!(e.0.contains("fix:") && !e.0.contains('\n'), "{e}");
         }
     }
 

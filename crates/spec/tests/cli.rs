@@ -2,9 +2,9 @@
 
 mod common;
 use common::*;
-use spec::cases;
 use spec::run::RunId;
 use spec::spec::Spec;
+use spec::{cases, measure};
 
 const BINDING: [&str; 6] = ["pll.lock_range", "pll.spe", "pll.pm", "pll.jitter", "pll.power", "pll.area"];
 /// The VCO's and the pump's targets (issue 5's design point): their benches are not written yet.
@@ -80,7 +80,8 @@ fn cp(pvt: &str, view: &str) -> String {
 fn write_run(dir: &std::path::Path, name: &str, body: Option<&str>) {
     let spec = Spec::load(&spec_path()).unwrap();
     let run = RunId::parse(name).unwrap();
-    let text = cases::passing_file(&spec, &run).text + body.unwrap_or("");
+    // the body goes before the end line, which counts it
+    let text = measure::reseal(&(cases::passing_file(&spec, &run).text + body.unwrap_or("")));
     std::fs::write(dir.join(name), text).unwrap();
 }
 
@@ -221,7 +222,9 @@ fn the_design_point_is_printed_and_a_mixed_set_refused() {
     let text = std::fs::read_to_string(gates().join("base").join(SO)).unwrap();
     std::fs::write(
         dir.join(SO),
-        text.lines().filter(|l| !l.starts_with("design_n ")).map(|l| format!("{l}\n")).collect::<String>(),
+        measure::reseal(
+            &text.lines().filter(|l| !l.starts_with("design_n ")).map(|l| format!("{l}\n")).collect::<String>(),
+        ),
     )
     .unwrap();
     let r = speccheck(&[
@@ -346,4 +349,76 @@ fn missing_measure_folder_and_bad_arguments() {
         "speccheck",
         "--frobnicate",
     );
+}
+
+/// A whole file garbled each way a file goes wrong: (what, how the error says it, text).
+fn garbled(w: &str) -> Vec<(&'static str, String, String)> {
+    let end = w.rfind("run_end ").expect("an end line");
+    let n = w.lines().count() - 1;
+    // the file cut one character into the last number of two or more characters (its last number, in a bench's)
+    let (mut at, mut val) = (0, 0);
+    for l in w[..end].lines() {
+        let v = l.split_once(' ').map_or("", |x| x.1);
+        if v.len() > 1 && v.as_bytes()[0].is_ascii_digit() {
+            val = at + l.len() - v.len();
+        }
+        at += l.len() + 1;
+    }
+    assert!(val > 0, "no number of two characters in {w}");
+    let dup = w[..end].lines().find(|l| l.starts_with("vdd_V ") || l.starts_with("drc_magic_errors ")).unwrap();
+    let key = dup.split(' ').next().unwrap();
+    vec![
+        (
+            "cut inside a number",
+            format!("has no end line (run_end <count>) after its {} key lines", w[..val + 1].lines().count()),
+            w[..val + 1].to_string(),
+        ),
+        ("no end line", "has no end line".into(), w[..end].to_string()),
+        (
+            "a count that disagrees",
+            format!("run_end {} disagrees with the {n} key lines", n + 1),
+            w.replace(&format!("run_end {n}"), &format!("run_end {}", n + 1)),
+        ),
+        ("a key written twice", format!("key {key} appears twice"), format!("{}{dup}\nrun_end {}\n", &w[..end], n + 1)),
+        (
+            "a value that is not a number",
+            format!("{key} = '{}x' is not a number", &dup[key.len() + 1..]),
+            w.replacen(dup, &format!("{dup}x"), 1),
+        ),
+        ("a line after the end", "follows the end line".into(), format!("{w}{dup}\n")),
+    ]
+}
+
+#[test]
+fn a_measurement_file_cut_short_or_garbled_is_refused() {
+    // a bench file and a sign-off file, each alone in a folder over the base
+    for name in [cp("tt_27C_1.2V", "post"), SO.to_string()] {
+        let whole = std::fs::read_to_string(gates().join("base").join(&name)).unwrap();
+        for (what, says, text) in garbled(&whole) {
+            let dir = scratch(&format!("garbled-{}", what.replace(' ', "-")));
+            std::fs::write(dir.join(&name), &text).unwrap();
+            let r = speccheck(&[
+                "--spec",
+                "spec/spec.toml",
+                "--measure",
+                "tests/cases/gates/base",
+                "--measure",
+                dir.to_str().unwrap(),
+            ]);
+            one_line_error(&r, &name, &says);
+            assert!(r.stdout.is_empty(), "{what}: {}", r.stdout);
+        }
+        // the whole file passes
+        let dir = scratch("garbled-none");
+        std::fs::write(dir.join(&name), &whole).unwrap();
+        let r = speccheck(&[
+            "--spec",
+            "spec/spec.toml",
+            "--measure",
+            "tests/cases/gates/base",
+            "--measure",
+            dir.to_str().unwrap(),
+        ]);
+        assert_eq!(r.code, 0, "{}{}", r.stdout, r.stderr);
+    }
 }

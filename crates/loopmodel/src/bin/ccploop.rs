@@ -213,7 +213,12 @@ fn vco(args: &[String]) -> Result<String, Error> {
     let mut files: Vec<PathBuf> = std::fs::read_dir(dir)
         .map_err(|e| err(format!("{dir}: cannot read the measure folder ({e}); run make sim first")))?
         .filter_map(|e| e.ok().map(|e| e.path()))
-        .filter(|p| p.file_name().and_then(|n| n.to_str()).is_some_and(|n| n.starts_with("vco__vco_code__")))
+        // a run's file ends in .txt; a writer's temporary file (.tmp) is not one
+        .filter(|p| {
+            p.file_name()
+                .and_then(|n| n.to_str())
+                .is_some_and(|n| n.starts_with("vco__vco_code__") && n.ends_with(".txt"))
+        })
         .collect();
     files.sort();
     if files.is_empty() {
@@ -226,7 +231,7 @@ fn vco(args: &[String]) -> Result<String, Error> {
     for p in files {
         let name = p.display().to_string();
         let text = std::fs::read_to_string(&p).map_err(|e| err(format!("{name}: cannot read ({e})")))?;
-        let keys = handoff::measurement_keys(&text);
+        let keys = handoff::read_measurement(&text, &name)?;
         let t = FreqTable::from_measurement(&text, &name)?;
         let stair = t.kv_window(64e6, 128e6);
         let mid: Vec<f64> = (0..t.n)

@@ -91,6 +91,14 @@ folder), and a block's sign-off into `build/measure/<block>__signoff__<design>.t
 point, `run_block`, `run_bench`, `run_pvt`, `run_view`, `run_form` (benches only; `long` runs go to
 `build/measure-long`) and `run_design`, and the design point,
 `design_n`, `design_trim_um`, `design_cap_um`, `design_fault` (the fault file, or `none`; text).
+Every file ends with one end line, `run_end <count>`, the count of `key value` lines before it; its writers
+(bench/run_bench.sh, the Makefile's sign-off rule, `speccheck --write-cases`) write it last, into a temporary file
+moved into place whole. Every reader (`speccheck`; `ccploop vco`, which reads the vco_code files) refuses, in one
+line naming the file, the line, the value and the fix: a file with no end line (cut short, or left by a writer that
+stopped: `12.9` cut to `1` is such a file), an end line whose count disagrees, a line after it, a key written
+twice, a value that is not a finite number (every key but the run point's `run_` keys, `models` and
+`design_fault`), and a line that is not `key value`. Lines starting with `#` and blank lines are skipped and not
+counted.
 `speccheck` refuses (exit 2, one line naming the file, the value and the fix): a file whose content disagrees with
 its name; a bench file whose `vdd_V`, `temp_C` or `models` is not its point's, or whose point is neither a named
 point nor one of the long form's; a set whose files differ in their design point, and a file that records none.
@@ -122,5 +130,6 @@ PLL figures (no bench yet): `pll_lock_lo_MHz`, `pll_lock_hi_MHz`, `pll_spe_pct`,
 Sign-off writes `build/measure/<block>__signoff__<design>.txt`: the run point, the design point (from
 `design.txt`), `drc_magic_errors`,
 `drc_klayout_errors`, `lvs_match` (1/0), `lvs_property_errors` (netgen's property mismatches, one per device
-property outside its tolerance), `lvs_pin_errors` (rows of netgen's top-cell pin table that do not pair).
+property outside its tolerance), `lvs_pin_errors` (rows of netgen's top-cell pin table that do not pair), and the
+end line `run_end <count>`.
 `make lvs` fails on lvs_match != 1 or any property or pin error.
