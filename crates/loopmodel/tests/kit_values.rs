@@ -8,10 +8,32 @@ fn combined() -> PathBuf {
     let root = std::env::var("PDK_ROOT").unwrap_or_default();
     let p = PathBuf::from(&root).join("sky130A/libs.tech/combined");
     assert!(
-        p.join("sky130.lib.spice").is_file(),
+        !root.is_empty() && p.join("sky130.lib.spice").is_file(),
         "nokit: PDK_ROOT={root} holds no sky130A (set PDK_ROOT to the folder that holds it)"
     );
     p
+}
+
+/// Each test here, run again in a child of this test binary with the kit taken away (PDK_ROOT unset, or naming a
+/// folder without sky130A), must fail and say `nokit:`: never return as a pass.
+#[test]
+fn the_kit_tests_fail_with_nokit_without_the_kit() {
+    let exe = std::env::current_exe().unwrap();
+    for name in ["mim_density_and_edge_from_the_model", "xhrpoly_sheet_corners_and_temperature_from_the_model"] {
+        for root in [None, Some("/nonexistent-nokit")] {
+            let mut c = std::process::Command::new(&exe);
+            c.args([name, "--exact", "--test-threads=1"]);
+            match root {
+                None => c.env_remove("PDK_ROOT"),
+                Some(r) => c.env("PDK_ROOT", r),
+            };
+            let o = c.output().unwrap();
+            let out = format!("{}{}", String::from_utf8_lossy(&o.stdout), String::from_utf8_lossy(&o.stderr));
+            assert!(!o.status.success(), "{name} with PDK_ROOT={root:?} passed:\n{out}");
+            assert!(out.contains("test result: FAILED. 0 passed; 1 failed"), "{name} did not run once:\n{out}");
+            assert!(out.lines().any(|l| l.starts_with("nokit: PDK_ROOT")), "{name} failed without nokit:\n{out}");
+        }
+    }
 }
 
 /// The number after `.param NAME = {` in a model file, and the corner factor's multiplier after it.

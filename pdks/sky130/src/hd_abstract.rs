@@ -274,15 +274,10 @@ mod tests {
         out
     }
 
-    /// The table against the kit's LEF, where the kit is on this machine (`nokit` otherwise).
+    /// The table against the kit's LEF; without the kit the test fails with `nokit:`.
     #[test]
     fn the_table_matches_the_kits_lef() {
-        let Some(root) = std::env::var_os("PDK_ROOT") else {
-            eprintln!("nokit: PDK_ROOT is not set; the sc_hd abstracts are not checked against the kit");
-            return;
-        };
-        let f = std::path::Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
-        let lef = std::fs::read_to_string(&f).unwrap_or_else(|e| panic!("{}: {e}", f.display()));
+        let lef = crate::kit::read_for_test("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
         for a in HD_ABSTRACTS {
             let name = format!("sky130_fd_sc_hd__{}", a.short);
             let start = lef.find(&format!("MACRO {name}\n")).unwrap_or_else(|| panic!("{name} not in the LEF"));

@@ -80,17 +80,12 @@ mod tests {
     use gds21::{GdsElement, GdsLibrary};
     use layout::{Master, Orientation, gds};
 
-    /// The table against the kit's own SPICE and LEF, where the kit is on this machine (`nokit` otherwise: the
-    /// table is then all there is, and the test says so).
+    /// The table against the kit's own SPICE and LEF; without the kit the test fails with `nokit:` (the table
+    /// unchecked is no pass).
     #[test]
     fn the_table_matches_the_kits_spice_and_lef() {
-        let Some(root) = std::env::var_os("PDK_ROOT") else {
-            eprintln!("nokit: PDK_ROOT is not set; the sc_hd table is not checked against the kit");
-            return;
-        };
-        let hd = std::path::Path::new(&root).join("sky130A/libs.ref/sky130_fd_sc_hd");
-        let spice = std::fs::read_to_string(hd.join("spice/sky130_fd_sc_hd.spice")).expect("the kit's sc_hd SPICE");
-        let lef = std::fs::read_to_string(hd.join("lef/sky130_fd_sc_hd.lef")).expect("the kit's sc_hd LEF");
+        let spice = crate::kit::read_for_test("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice");
+        let lef = crate::kit::read_for_test("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef");
         for c in HD_CELLS {
             let line = spice
                 .lines()
