@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # The kit's tests (README: `make test`). Each line it prints is PASS or FAIL; the last line is `N passed, N failed`.
-#  1. cargo tests of the workspace (compiler, spec checker and its gate cases, conditions against the Makefile)
+#  1. cargo tests of the workspace (compiler, spec checker and its gate cases, conditions against the Makefile), every
+#     binary run, a crashed one and cargo's exit counted; the counting on a crate that crashes; the kit tests without
+#     the kit fail with nokit:
 #  2. the default flow: compile N=8 (the CCP array and the VCO), DRC (Magic, KLayout), LVS, PEX, every bench at every PVT point and view its
 #     rows name, every block row of spec/spec.toml held against it; the figures and the unmet list are printed
 #  3. N=16 from the same compiler: both DRC decks and LVS clean, and its code walks both ways in order at tt
@@ -28,11 +30,75 @@ one_line_fail() { # expect a non-zero exit and one line on stderr that contains 
 }
 
 echo "== 1. cargo tests"
-cargo test --workspace --release 2>&1 | tee "$B/cargo.txt" | grep -E "^test result|panicked|FAILED" || true
-read -r cp cf < <(awk '/^test result:/ { for (i = 1; i <= NF; i++) { if ($(i) ~ /^passed/) p += $(i-1); if ($(i) ~ /^failed/) f += $(i-1) } } END { print p + 0, f + 0 }' "$B/cargo.txt")
-pass=$((pass + cp)); fail=$((fail + cf))
-grep -q "^test result:" "$B/cargo.txt" || ko "cargo test ran no test (see $B/cargo.txt)"
-echo "cargo: $cp passed, $cf failed"
+# cargo_run LOG ARGS...: `cargo test --no-fail-fast ARGS` (every test binary runs, whatever fails before it), under
+# `env "${c_env[@]}"`, its output in LOG. Sets c_rc (cargo's exit status), c_pass and c_fail (the tests the
+# `test result:` lines count), c_started (the test binaries that started: `Running ...` and `Doc-tests ...` lines)
+# and c_crashed (one line each for those that printed no `test result:` line: aborted, overflowed or killed, their
+# tests counted by no line), and c_nonokit (the failed tests whose output holds no line starting `nokit:`).
+c_env=()
+cargo_run() {
+  local log=$1; shift
+  env "${c_env[@]}" cargo test --no-fail-fast "$@" > "$log" 2>&1
+  c_rc=$?
+  read -r c_pass c_fail c_started < <(awk '
+    /^ +(Running [^ ]|Doc-tests [^ ])/ { n++ }
+    /^test result:/ { for (i = 2; i <= NF; i++) { if ($(i) ~ /^passed/) p += $(i-1); if ($(i) ~ /^failed/) f += $(i-1) } }
+    END { print p + 0, f + 0, n + 0 }' "$log")
+  c_crashed=$(awk '
+    /^ +(Running [^ ]|Doc-tests [^ ])/ { if (cur != "") print cur; cur = $0; sub(/^ +/, "", cur); next }
+    /^test result:/ { cur = "" }
+    END { if (cur != "") print cur }' "$log")
+  c_nonokit=$(awk '
+    /^test .* \.\.\. FAILED$/ { failed[$2] = 1 }
+    /^---- .* stdout ----$/ { cur = $2; next }
+    /^failures:$/ { cur = "" }
+    cur != "" && /^nokit:/ { nokit[cur] = 1 }
+    END { for (t in failed) if (!(t in nokit)) print t }' "$log" | sort | tr '\n' ' ')
+}
+# cargo_verdict LOG: one line for each FAIL the last cargo_run holds besides its failed tests: no binary ran, a
+# binary crashed (its tests are in no count), or cargo failed with no failed test and no crash to say why
+cargo_verdict() {
+  if [ "$c_started" -eq 0 ]; then echo "cargo test ran no test binary (exit $c_rc; see $1)"; return; fi
+  while IFS= read -r bin; do
+    if [ -n "$bin" ]; then echo "cargo test: a test binary crashed before its test result line: $bin (see $1)"; fi
+  done <<< "$c_crashed"
+  if [ "$c_rc" -ne 0 ] && [ "$c_fail" -eq 0 ] && [ -z "$c_crashed" ]; then
+    echo "cargo test exited $c_rc with no failed test counted (see $1)"
+  fi
+}
+cargo_run "$B/cargo.txt" --workspace --release
+grep -E "^test result|panicked|FAILED|^nokit:" "$B/cargo.txt"
+pass=$((pass + c_pass)); fail=$((fail + c_fail))
+while IFS= read -r why; do ko "$why"; done < <(cargo_verdict "$B/cargo.txt")
+echo "cargo: $c_pass passed, $c_fail failed, $c_started test binaries, $(grep -c . <<< "$c_crashed") crashed, exit $c_rc"
+# the counting itself, on a crate of its own (tests/cases/cargo_crash, copied): a passing binary, one that aborts
+# (a deliberate test bug), then one with a passing and a failing test; the abort must be one crash, the binary after
+# it must still run, and cargo's exit must be non-zero
+CC=$B/cargo_crash
+rm -rf "$CC" && cp -r tests/cases/cargo_crash "$CC"
+cargo_run "$CC.txt" --offline --manifest-path "$CC/Cargo.toml" --target-dir "$CC/target"
+v=$(cargo_verdict "$CC.txt")
+[ "$c_rc" -ne 0 ] && [ "$c_pass $c_fail $c_started" = "2 1 5" ] && [ "$(grep -c . <<< "$v")" -eq 1 ] \
+  && grep -q "^cargo test: a test binary crashed before its test result line: Running tests/b_abort.rs " <<< "$v"
+check $? "cargo counting: an aborted test binary is one FAIL and the binaries after it still run (got $c_pass passed, $c_fail failed, $c_started binaries, exit $c_rc, ${v:-no FAIL}; see $CC.txt)"
+# and a cargo that runs no binary (a manifest that is not there), and one that exits non-zero with nothing counted
+cargo_run "$CC.none.txt" --offline --manifest-path "$CC/none/Cargo.toml"
+v=$(cargo_verdict "$CC.none.txt")
+[ "$c_rc" -ne 0 ] && [[ $v == "cargo test ran no test binary (exit $c_rc; "* ]]
+check $? "cargo counting: a cargo test that runs no binary is a FAIL (${v:-no FAIL})"
+v=$(c_rc=101 c_pass=3 c_fail=0 c_started=2 c_crashed="" cargo_verdict x.txt)
+[ "$v" = "cargo test exited 101 with no failed test counted (see x.txt)" ]
+check $? "cargo counting: a non-zero exit with no failed test and no crash is a FAIL (${v:-no FAIL})"
+# the workspace's tests without the kit (PDK_ROOT and PDK unset): the tests that read it fail, each with a line
+# starting `nokit:`, and every test that fails there says `nokit:` (a check that cannot run fails, and says why)
+c_env=(-u PDK_ROOT -u PDK)
+cargo_run "$B/cargo_nokit.txt" --workspace --release
+c_env=()
+kit_tests="stdcells::tests::the_table_matches_the_kits_spice_and_lef hd_abstract::tests::the_table_matches_the_kits_lef mim_density_and_edge_from_the_model xhrpoly_sheet_corners_and_temperature_from_the_model"
+missing=""
+for t in $kit_tests; do grep -qxF "test $t ... FAILED" "$B/cargo_nokit.txt" || missing+="$t "; done
+[ "$c_rc" -ne 0 ] && [ -z "$c_crashed" ] && [ -z "$c_nonokit" ] && [ -z "$missing" ]
+check $? "without PDK_ROOT the kit tests fail with nokit: ($c_fail failed; not failed: ${missing:-none}; failed without nokit: ${c_nonokit:-none}; see $B/cargo_nokit.txt)"
 
 echo "== 2. default flow (N=8): sign-off, benches pre and post layout at every PVT point, spec check"
 make -j"$jobs" --no-print-directory B="$B/n8" sim signoff tools > "$B/flow.txt" 2>&1
