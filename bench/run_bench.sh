@@ -119,10 +119,10 @@ rm -f "$tmp.res"
 # every key once, every value present and a finite number (the model set and the fault file are the text values)
 bad=$(awk '
   { key = $1; val = $2 }
+  key == "run_end" { print "key run_end is the end line the runner writes; a deck may not print it"; exit }
   NF < 2 { print "key " key " has no value"; exit }
   NF > 2 { print "key " key " has more than one value: " $0; exit }
   seen[key]++ { print "key " key " appears twice"; exit }
-  key == "run_end" { print "key run_end is the end line the runner writes; a deck may not print it"; exit }
   key == "models" || key == "design_fault" || key ~ /^run_/ { next }
   tolower(val) ~ /nan|inf/ { print "key " key " is " val; exit }
   val !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ { print "key " key " value " val " is not a number"; exit }

@@ -10,11 +10,6 @@ use std::path::{Path, PathBuf};
 pub const TEXT_KEYS: [&str; 8] =
     ["models", "design_fault", "run_block", "run_bench", "run_pvt", "run_view", "run_design", "run_form"];
 
-/// The key of a measurement file's last line, `run_end <count>`, the count of `key value` lines before it. Every
-/// writer (bench/run_bench.sh, the Makefile's sign-off rule, the gate cases) writes it last and moves the file
-/// into place whole, so a file cut short, or left by a writer that stopped, has none or a count that disagrees.
-pub const END_KEY: &str = "run_end";
-
 /// The design point every measurement file records (docs/INTERFACES.md): the Makefile's knobs N, TRIM, CAP and
 /// the fault file (`none`). Figures of different design points are never judged together.
 pub const DESIGN_KEYS: [&str; 4] = ["design_n", "design_trim_um", "design_cap_um", "design_fault"];
@@ -203,6 +198,11 @@ impl MeasureFile {
     }
 }
 
+/// The key of a measurement file's last line, `run_end <count>`, the count of `key value` lines before it. Every
+/// writer (bench/run_bench.sh, the Makefile's sign-off rule, the gate cases) writes it last and moves the file
+/// into place whole, so a file cut short, or left by a writer that stopped, has none or a count that disagrees.
+pub const END_KEY: &str = "run_end";
+
 /// A whole file of that name (for tests and hand-written fixtures): the run keys it must carry, `body`, and the
 /// end line.
 pub fn with_run_keys(name: &str, body: &str) -> String {
@@ -385,6 +385,50 @@ mod tests {
         }
     }
 
+    const DP: &str = "design_n 4\ndesign_trim_um 0.5\ndesign_cap_um 10\ndesign_fault none\n";
+
+    #[test]
+    fn design_point_read_and_refused() {
+        let f = parse(SO, DP).unwrap();
+        let d = f.design_point().unwrap();
+        assert_eq!((d.n, d.trim_um, d.cap_um, d.fault.as_str()), (4, 0.5, 10.0, "none"));
+        assert_eq!(d.line(), "design point: N=4, trim 0.5 um, cap 10 um, fault none");
+        let none = parse(SO, "drc_magic_errors 0\n").unwrap();
+        let e = none.design_point().unwrap_err();
+        assert!(e.0.starts_with(&format!("m/{SO}: has no design_n")) && e.0.contains("fix:"), "{e}");
+        // the name's design tag and the content must agree
+        let e = parse(SO, &DP.replace("0.5", "0.6")).unwrap().design_point().unwrap_err();
+        assert!(e.0.contains("its name says design point n4_t0.5_c10 but its content says n4_t0.6_c10"), "{e}");
+        let set = |a: (&str, &str), b: (&str, &str)| MeasureSet {
+            files: vec![parse(a.0, a.1).unwrap(), parse(b.0, b.1).unwrap()],
+        };
+        assert_eq!(set((TT, DP), (SO, DP)).design_point().unwrap(), Some(d));
+        let so6 = "ccp_array__signoff__n4_t0.6_c10.txt";
+        let e = set((TT, DP), (so6, &DP.replace("0.5", "0.6"))).design_point().unwrap_err();
+        assert!(e.0.contains(&format!("m/{so6}: design_trim_um = 0.6, but m/{TT} has design_trim_um = 0.5")), "{e}");
+        let sof = "ccp_array__signoff__n4_t0.5_c10_fopen_cap.txt";
+        let e =
+            set((TT, DP), (sof, &DP.replace("none", "tests/cases/faults/open_cap.fault"))).design_point().unwrap_err();
+        assert!(
+            e.0.contains(
+                "design_fault = tests/cases/faults/open_cap.fault, but m/ccp_array__cp_gain__tt_27C_1.2V__pre__n4_t0.5_c10.txt has design_fault = none"
+            ),
+            "{e}"
+        );
+        // ngspice and the Makefile may write one number two ways
+        assert!(set((TT, DP), (SO, &DP.replace("0.5", "0.50"))).design_point().is_ok());
+        assert_eq!(MeasureSet::default().design_point().unwrap(), None);
+    }
+
+    #[test]
+    fn cells_gap_is_an_error() {
+        let f = parse(TT, "x_0 1\nx_1 2\nx_3 4\n").unwrap();
+        assert!(f.cells("x_").unwrap_err().0.contains("no x_2"));
+        assert_eq!(f.cells("y_").unwrap(), None);
+        let f = parse(TT, "x_0 1\nx_1 2\n").unwrap();
+        assert_eq!(f.cells("x_").unwrap(), Some(vec![1.0, 2.0]));
+    }
+
     /// A whole file as the runner writes it, its last figure 12.9.
     fn whole() -> String {
         with_run_keys(TT, "vdd_V 1.2\nmodels combined/sky130.lib.spice:tt\ndc_iup_uA_0 12.9\n")
@@ -442,49 +486,5 @@ mod tests {
             assert!(e.0.starts_with(&format!("m/{TT}")) && e.0.contains(says), "{says}: {e}");
             assert!(e.0.contains("fix:") && !e.0.contains('\n'), "{e}");
         }
-    }
-
-    const DP: &str = "design_n 4\ndesign_trim_um 0.5\ndesign_cap_um 10\ndesign_fault none\n";
-
-    #[test]
-    fn design_point_read_and_refused() {
-        let f = parse(SO, DP).unwrap();
-        let d = f.design_point().unwrap();
-        assert_eq!((d.n, d.trim_um, d.cap_um, d.fault.as_str()), (4, 0.5, 10.0, "none"));
-        assert_eq!(d.line(), "design point: N=4, trim 0.5 um, cap 10 um, fault none");
-        let none = parse(SO, "drc_magic_errors 0\n").unwrap();
-        let e = none.design_point().unwrap_err();
-        assert!(e.0.starts_with(&format!("m/{SO}: has no design_n")) && e.0.contains("fix:"), "{e}");
-        // the name's design tag and the content must agree
-        let e = parse(SO, &DP.replace("0.5", "0.6")).unwrap().design_point().unwrap_err();
-        assert!(e.0.contains("its name says design point n4_t0.5_c10 but its content says n4_t0.6_c10"), "{e}");
-        let set = |a: (&str, &str), b: (&str, &str)| MeasureSet {
-            files: vec![parse(a.0, a.1).unwrap(), parse(b.0, b.1).unwrap()],
-        };
-        assert_eq!(set((TT, DP), (SO, DP)).design_point().unwrap(), Some(d));
-        let so6 = "ccp_array__signoff__n4_t0.6_c10.txt";
-        let e = set((TT, DP), (so6, &DP.replace("0.5", "0.6"))).design_point().unwrap_err();
-        assert!(e.0.contains(&format!("m/{so6}: design_trim_um = 0.6, but m/{TT} has design_trim_um = 0.5")), "{e}");
-        let sof = "ccp_array__signoff__n4_t0.5_c10_fopen_cap.txt";
-        let e =
-            set((TT, DP), (sof, &DP.replace("none", "tests/cases/faults/open_cap.fault"))).design_point().unwrap_err();
-        assert!(
-            e.0.contains(
-                "design_fault = tests/cases/faults/open_cap.fault, but m/ccp_array__cp_gain__tt_27C_1.2V__pre__n4_t0.5_c10.txt has design_fault = none"
-            ),
-            "{e}"
-        );
-        // ngspice and the Makefile may write one number two ways
-        assert!(set((TT, DP), (SO, &DP.replace("0.5", "0.50"))).design_point().is_ok());
-        assert_eq!(MeasureSet::default().design_point().unwrap(), None);
-    }
-
-    #[test]
-    fn cells_gap_is_an_error() {
-        let f = parse(TT, "x_0 1\nx_1 2\nx_3 4\n").unwrap();
-        assert!(f.cells("x_").unwrap_err().0.contains("no x_2"));
-        assert_eq!(f.cells("y_").unwrap(), None);
-        let f = parse(TT, "x_0 1\nx_1 2\n").unwrap();
-        assert_eq!(f.cells("x_").unwrap(), Some(vec![1.0, 2.0]));
     }
 }

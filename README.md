@@ -35,7 +35,9 @@ rebuilds what depends on it. The conditions (PVT points, model set, RC pairs) li
 Makefile includes what `speccheck --make-vars` writes from it and expands one bench-rule template over the PVT
 points each bench's rows name. Every run is named and headed by its whole identity, block, bench, PVT point
 (named by its values), view and design point: `build/measure/ccp_array__cp_gain__ss_85C_1.2V__post__n8_t0.5_c10.txt`
-(docs/INTERFACES.md); `speccheck` refuses a file whose content disagrees with its name, a run at a point the
+(docs/INTERFACES.md), and closed by an end line, `run_end <count of key lines>`, written last; `speccheck` (and
+`ccploop vco`) refuse a file without it or with a count that disagrees (cut short), a key written twice or a value
+that is not a number; `speccheck` also refuses a file whose content disagrees with its name, a run at a point the
 table does not name, and files of two design points together.
 Single steps: `make gds drc lvs pex signoff sim check figures faults loop loop-vco vco-long loop-docs mutants`, and
 `make sim-<bench>`, `make signoff-<block>` for one bench or block; `make vco-long` runs the VCO's long form (every
