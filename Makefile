@@ -113,7 +113,7 @@ $(B)/signoff/$(1)/lvs.txt: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).spice signoff/l
 $(MEAS)/$(1)__signoff__$(DP).txt: $(B)/design.txt $(B)/signoff/$(1)/drc_magic.txt $(B)/signoff/$(1)/drc_klayout.txt $(B)/signoff/$(1)/lvs.txt
 	@mkdir -p $$(@D)
 	{ printf 'run_block %s\nrun_bench signoff\nrun_design %s\n' $(1) $(DP); cat $$^; } \
-	  | awk '{ print } NF { n++ } END { print "run_end", n + 0 }' > $$@.tmp && mv -f $$@.tmp $$@
+	  | awk '{ print } NF && !/^[ \t]*#/ { n++ } END { print "run_end", n + 0 }' > $$@.tmp && mv -f $$@.tmp $$@
 # parasitic extraction, flat, R and C (Magic's nominal RC: the only RC corner it has), whole in .rc.spice; the
 # benches' post view has every resistor under PEX_RMIN_<block> ohm shorted (signoff/pex_reduce.awk; 0: none)
 $(B)/pex/$(TOP_$(1)).rc.spice: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).spice signoff/extract.sh signoff/magic_ext.tcl
