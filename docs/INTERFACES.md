@@ -100,6 +100,14 @@ folder), and a block's sign-off into `build/measure/<block>__signoff__<design>.t
 point, `run_block`, `run_bench`, `run_pvt`, `run_view`, `run_form` (benches only; `long` runs go to
 `build/measure-long`) and `run_design`, and the design point,
 `design_n`, `design_trim_um`, `design_cap_um`, `design_fault` (the fault file, or `none`; text).
+Every file ends with one end line, `run_end <count>`, the count of `key value` lines before it; its writers
+(bench/run_bench.sh, the Makefile's sign-off rule, `speccheck --write-cases`) write it last, into a temporary file
+moved into place whole. Every reader (`speccheck`; `ccploop vco`, which reads the vco_code files) refuses, in one
+line naming the file, the line, the value and the fix: a file with no end line (cut short, or left by a writer that
+stopped: `12.9` cut to `1` is such a file), an end line whose count disagrees, a line after it, a key written
+twice, a value that is not a finite number (every key but the run point's `run_` keys, `models` and
+`design_fault`), and a line that is not `key value`. Lines starting with `#` and blank lines are skipped and not
+counted.
 `speccheck` refuses (exit 2, one line naming the file, the value and the fix): a file whose content disagrees with
 its name; a bench file whose `vdd_V`, `temp_C` or `models` is not its point's, or whose point is neither a named
 point nor one of the long form's; a set whose files differ in their design point, and a file that records none.
@@ -134,4 +142,5 @@ Sign-off writes `build/measure/<block>__signoff__<design>.txt`: the run point, t
 property outside its tolerance), `lvs_pin_errors` (rows of netgen's pin tables that do not pair), `lvs_port_errors`
 (the interface against the block's port declaration `<top>.ports`: each position of the schematic's `.subckt` line
 that does not hold the declared name, each declared port the layout has no pin for, each layout pin not declared).
-`make lvs` fails on lvs_match != 1 or any property, pin or port error.
+`make lvs` fails on lvs_match != 1 or any property, pin or port error. The file closes with the end line
+`run_end <count>`.
