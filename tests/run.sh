@@ -3,8 +3,9 @@
 #  1. cargo tests of the workspace (compiler, spec checker and its gate cases, conditions against the Makefile), every
 #     binary run, a crashed one and cargo's exit counted; the counting on a crate that crashes; the kit tests without
 #     the kit fail with nokit:
-#  2. the default flow: compile N=8 (the CCP array and the VCO), DRC (Magic, KLayout), LVS, PEX, every bench at every PVT point and view its
-#     rows name, every block row of spec/spec.toml held against it; the figures and the unmet list are printed
+#  2. README's main command as written (`make`): compile N=8 (the array, the VCO, the digital block), DRC (Magic,
+#     KLayout), LVS, PEX, every bench at every PVT point and view its rows name, every row of spec/spec.toml held
+#     against it, the figures, the spec table and the loop printed; make drc, lvs and check-measured pass on it
 #  3. N=16 from the same compiler: both DRC decks and LVS clean, and its code walks both ways in order at tt
 #  4. knobs: a changed N, TRIM, CAP or FAULT in an existing build folder rebuilds what depends on it, and only that
 #  5. bad input to the flow's scripts: one line, a non-zero exit
@@ -13,6 +14,8 @@
 #     planted changes (tests/mutants.sh: each must fail its tests), and the simulator's speed (printed only)
 #  8. the digital block's logic (tests/logic, `make logic`): the divider, the PFD's sense, reset and complements in
 #     Icarus on the kit's sc_hd models, the two views equal in netgen; the REF/FB swap must fail the sense checks
+#  9. LVS holds each block's interface (tests/lvs_damage.sh: one device just past netgen's tolerance, two ports
+#     swapped, each must fail make lvs and pass make drc) and the sign-off scripts' guards (tests/signoff_guards.sh)
 set -u
 cd "$(dirname "$0")/.."
 jobs=${JOBS:-$(nproc)}
@@ -23,13 +26,26 @@ pass=0; fail=0
 ok() { pass=$((pass + 1)); echo "PASS $*"; }
 ko() { fail=$((fail + 1)); echo "FAIL $*"; }
 check() { if [ "$1" = 0 ]; then ok "$2"; else ko "$2"; fi; }
+# each step's time: wall, and the CPU of this script and of every process it waited for (the runs of that step),
+# printed as the step ends and as a table at the end (README's time table is made from it)
+hz=$(getconf CLK_TCK)
+cpu_s() { awk -v hz="$hz" '{ printf "%.0f", ($14 + $15 + $16 + $17) / hz }' /proc/$$/stat; }
+steps=(); step_name=""; t_all=$(date +%s)
+step_end() {
+  [ -n "$step_name" ] || return 0
+  local w=$(( $(date +%s) - t_step )) c=$(( $(cpu_s) - c_step ))
+  steps+=("$step_name|$w|$c")
+  echo "time: $step_name: wall $w s, CPU $c s"
+  step_name=""
+}
+step() { step_end; step_name=$1; t_step=$(date +%s); c_step=$(cpu_s); echo "== $1"; }
 one_line_fail() { # expect a non-zero exit and one line on stderr that contains $1
   local want=$1; shift
   local err; err=$("$@" 2>&1 >/dev/null); local rc=$?
   [ $rc -ne 0 ] && [ "$(printf '%s\n' "$err" | wc -l)" -eq 1 ] && printf '%s' "$err" | grep -qF -- "$want"
 }
 
-echo "== 1. cargo tests"
+step "1. cargo tests"
 # cargo_run LOG ARGS...: `cargo test --no-fail-fast ARGS` (every test binary runs, whatever fails before it), under
 # `env "${c_env[@]}"`, its output in LOG. Sets c_rc (cargo's exit status), c_pass and c_fail (the tests the
 # `test result:` lines count), c_started (the test binaries that started: `Running ...` and `Doc-tests ...` lines)
@@ -100,7 +116,7 @@ for t in $kit_tests; do grep -qxF "test $t ... FAILED" "$B/cargo_nokit.txt" || m
 [ "$c_rc" -ne 0 ] && [ -z "$c_crashed" ] && [ -z "$c_nonokit" ] && [ -z "$missing" ]
 check $? "without PDK_ROOT the kit tests fail with nokit: ($c_fail failed; not failed: ${missing:-none}; failed without nokit: ${c_nonokit:-none}; see $B/cargo_nokit.txt)"
 
-echo "== 2. README's main command as README writes it: \`make\` with no target (in the tests' build folder)"
+step "2. README's main command as README writes it: \`make\` with no target (in the tests' build folder)"
 # the main job: compile, sign off, every bench at every PVT point and view its rows name, the figures, the spec
 # table with the unmet list, the loop's design point and the loop from the measured VCO, the thesis comparison
 make --no-print-directory B="$B/n8" > "$B/main.txt" 2>&1
@@ -146,7 +162,7 @@ done
 [ $bad = 0 ] && ls -d "$B"/n8/run/*__tt_27C_1.2V__* > /dev/null 2>&1
 check $? "every run's setup.spice loads the process, temperature and supply its name gives"
 
-echo "== 3. N=16 from the same compiler: DRC, LVS, and cp_gain at tt before layout"
+step "3. N=16 from the same compiler: DRC, LVS, and cp_gain at tt before layout"
 make -j"$jobs" --no-print-directory B="$B/n16" N=16 signoff-ccp_array "$B/n16/measure/ccp_array__cp_gain__tt_27C_1.2V__pre__n16_t0.5_c10.txt" > "$B/n16.txt" 2>&1
 check $? "N=16 compiled, checked, extracted and simulated (see $B/n16.txt)"
 target/release/speccheck --spec spec/spec.toml --measure "$B/n16/measure" --figures > "$B/n16.figures.txt" 2>&1
@@ -155,11 +171,11 @@ check $? "N=16: UP walks the code from node 0 to node 15"
 grep -q "dn hold: nodes cross mid-rail in the order 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0$" "$B/n16.figures.txt"
 check $? "N=16: DN walks it back from node 15 to node 0"
 want() { grep -qx "$1" "$B/n16/measure/ccp_array__signoff__n16_t0.5_c10.txt" 2>/dev/null; }
-for kv in "drc_magic_errors 0" "drc_klayout_errors 0" "lvs_match 1" "lvs_property_errors 0" "lvs_pin_errors 0"; do
+for kv in "drc_magic_errors 0" "drc_klayout_errors 0" "lvs_match 1" "lvs_property_errors 0" "lvs_pin_errors 0" "lvs_port_errors 0"; do
   want "$kv"; check $? "N=16 $kv"
 done
 
-echo "== 4. knobs rebuild what depends on them (compile step only, in a folder of its own)"
+step "4. knobs rebuild what depends on them (compile step only, in a folder of its own)"
 K=$B/knobs
 mk() { make --no-print-directory B="$K" "$@" >> "$B/knobs.txt" 2>&1; }
 mk gds "$K/ccp_array_n8.harness.spice"
@@ -181,7 +197,7 @@ check $? "knobs: N=4 builds the 4-node array and its VCO"
 one_line_fail "N=5: the flow builds the array and the VCO for N = 4, 8 or 16" make --no-print-directory B="$K" N=5 gds
 check $? "knobs: an N the VCO is not drawn for is refused in one line"
 
-echo "== 5. bad input to the scripts"
+step "5. bad input to the scripts"
 rb() { # a cp_gain run of the default build at PVT point $1, its output in $B/bad
   bench/run_bench.sh cp_gain ccp_array "$1" pre "$B/n8/ccp_array_n8.spice" "$B/n8/ccp_array_n8.harness.spice" "$B/n8/design.txt" "$B/bad/run_$2" "$B/bad/ccp_array__cp_gain__$1__pre__n8_t0.5_c10.txt"
 }
@@ -205,14 +221,14 @@ check $? "a broken spec file is one line naming it"
 ! ls "$B"/bad/*.txt > /dev/null 2>&1
 check $? "refused runs leave no measurement file"
 
-echo "== 6. planted faults"
+step "6. planted faults"
 tests/faults.sh "$B/faults" > "$B/faults.txt" 2>&1
 while read -r verdict rest; do
   case $verdict in PASS) ok "$rest" ;; FAIL) ko "$rest" ;; esac
 done < "$B/faults.txt"
 grep -q . "$B/faults.txt" || ko "tests/faults.sh printed nothing"
 
-echo "== 7. loop model: design point, thesis comparison, planted changes, speed"
+step "7. loop model: design point, thesis comparison, planted changes, speed"
 target/release/ccploop design > "$B/design.txt" 2>&1 && grep -q "^before_trim_8mhz_pm_sampled_min_deg " "$B/design.txt"
 check $? "ccploop design prints the design point (see $B/design.txt)"
 grep -E "^(n|icp_a|r_node_ohm|c1_node_f|c2_node_f|bw3db_hz|pm_deg|before_trim_8mhz_bw_max_hz|before_trim_8mhz_pm_sampled_min_deg|core_area_estimate_mm2) " "$B/design.txt" | sed 's/^/  /'
@@ -227,7 +243,7 @@ grep -q . "$B/mutants.txt" || ko "tests/mutants.sh printed nothing"
 cargo bench --quiet -p loopmodel --bench speed 2>/dev/null | sed 's/^/  /'
 
 # ---- the digital block's logic (issue 7): tests/logic/run.sh through `make logic` ----
-echo "== 8. the digital block's logic"
+step "8. the digital block's logic"
 # ccpc's pfd_div8.v in Icarus on the kit's sc_hd models, and its two views equal in netgen: one line a check
 make --no-print-directory B="$B/n8" logic > "$B/logic.txt" 2>&1
 rc=$?
@@ -245,6 +261,21 @@ check $? "logic: the REF/FB swap (pfd_swap.fault) fails all four Icarus sense ch
 tests/logic/equiv.sh "$LS/pfd_div8.v" "$LS/pfd_div8.spice" "$LS/run/pfd__logic_equiv" >> "$B/logic_swap.txt" 2>&1
 check $? "logic: the swapped build's two views still agree in netgen (the fault is in the description, LVS cannot see it)"
 
+step "9. LVS holds each block's interface and sizes (a copy with one device just past netgen's tolerance, a copy with two ports swapped); the sign-off scripts' guards"
+for t in lvs_damage signoff_guards; do
+  tests/$t.sh "$B/n8" "$B/$t" > "$B/$t.txt" 2>&1
+  rc=$?
+  while read -r verdict rest; do case $verdict in PASS) ok "$rest" ;; FAIL) ko "$rest" ;; esac; done < "$B/$t.txt"
+  grep -q '^PASS' "$B/$t.txt" || ko "tests/$t.sh printed no PASS (see $B/$t.txt)"
+  [ $rc -eq 0 ] || grep -q '^FAIL ' "$B/$t.txt" || ko "tests/$t.sh exited $rc with no FAIL line (see $B/$t.txt)"
+done
+
+step_end
+echo
+echo "CI time by step (wall and CPU seconds; $(nproc) cores, JOBS=$jobs):"
+printf '  %-90s %8s %8s\n' step wall CPU
+for r in "${steps[@]}"; do IFS='|' read -r n w c <<< "$r"; printf '  %-90.90s %8s %8s\n' "$n" "$w" "$c"; done
+printf '  %-90s %8s %8s\n' "all" "$(( $(date +%s) - t_all ))" "$(cpu_s)"
 echo
 sed -n '/^UNMET LIST/,$p' "$B/check.txt"
 echo
