@@ -1,6 +1,6 @@
 //! Speed of the time-domain simulator, as simulated microseconds per wall second (a benchmark, not a test: it
 //! prints and gates nothing). The thesis' system model ran about 20,000 times faster than transistor level
-//! (../shared/seeds/000_50ceec7e00fdd013.txt section 3.6); transistor level here is about 15 s a simulated us for
+//! (Allan thesis, section 3.6); transistor level here is about 15 s a simulated us for
 //! a ring and a divider alone (KIT-NOTES), so 20,000 times that is about 1,300 simulated us a wall second.
 
 use loopmodel::{design, thesis};

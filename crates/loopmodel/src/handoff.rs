@@ -1,5 +1,5 @@
 //! The hand-off: the frequency step each node contributes, and the spread of bandwidth and phase margin when the
-//! pump current varies as the code's transition point passes from one node to the next (thesis lines 2676-2684:
+//! pump current varies as the code's transition point passes from one node to the next (Allan thesis, section 4.4.1:
 //! about +-10 % Icp gives about +-5 % bandwidth).
 //!
 //! The VCO's frequency against the code comes as a text table, or as the vco_code bench's measurement file

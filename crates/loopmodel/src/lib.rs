@@ -1,5 +1,5 @@
-//! OverLockCheck's hand analysis of the cascaded charge-pump (CCP) PLL (thesis
-//! ../shared/seeds/000_50ceec7e00fdd013.txt; the line numbers in the comments are `grep -n` of that file).
+//! OverLockCheck's hand analysis of the cascaded charge-pump (CCP) PLL (the Allan thesis, "Low Complexity Delay
+//! and Phase-Locked Loops"; cited by section, figure and appendix).
 //!
 //! - [`linear`]: the s-domain loop seen from the active node, with every way of making the zero ([`net`]);
 //!   [`closed`] holds the second-order type-II closed forms it reduces to.
@@ -9,7 +9,7 @@
 //!   square-law soft hand-off, VCO phase integrator, divide-by-M), limited by step and cycle counts.
 //! - [`stepresp`]: the cross-check of the two: a small reference step in the simulator, read back as damping,
 //!   phase margin and bandwidth.
-//! - [`thesis`]: the thesis' one-node against ten-node comparison (section 3.4, lines 2127-2216), with [`plot`].
+//! - [`thesis`]: the thesis' one-node against ten-node comparison (Allan thesis, section 3.4), with [`plot`].
 //! - [`process`]: the kit's MiM and resistor values and the area model; [`design`]: our PLL's design point.
 
 pub mod closed;

@@ -1,5 +1,5 @@
-//! The linear s-domain model of the CCP PLL seen from the active node (thesis lines 860-1040; section 4.5.1,
-//! lines 2716-2731: one node under analog control, the loop a single-voltage one with Kv reduced to Kv/N):
+//! The linear s-domain model of the CCP PLL seen from the active node (Allan thesis, section 2.4;
+//! section 4.5.1: one node under analog control, the loop a single-voltage one with Kv reduced to Kv/N):
 //!
 //!   L(s) = Icp * Kv_node * Z_node(s) / (s * M)      (Kv in Hz/V, Icp in A, Z in ohm)
 //!

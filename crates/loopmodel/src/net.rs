@@ -1,6 +1,6 @@
 //! What each control node of the array drives: its capacitor, the element that makes the loop's zero, the ripple
-//! capacitor, and the pump's finite output resistance (thesis ../shared/seeds/000_50ceec7e00fdd013.txt
-//! section 4.4.1, lines 2599-2650; section 4.5, lines 2710-2830; section 4.6, lines 2831-2896).
+//! capacitor, and the pump's finite output resistance (Allan thesis,
+//! sections 4.4.1, 4.5 and 4.6).
 
 use crate::complex::C64;
 
@@ -10,7 +10,7 @@ use crate::complex::C64;
 pub enum Zero {
     /// No zero: a pure integrator on each node (DLL, or a type I loop through `r_out`).
     None,
-    /// R in series with C1 at every node, C2 across the node (thesis Figure 3.6b, line 2121).
+    /// R in series with C1 at every node, C2 across the node (Allan thesis, section 3.3.4, Figure 3.6b).
     SeriesR { r: f64 },
     /// `sections` RC sections shared by all nodes and rotated to the code's transition point through
     /// transmission gates of on-resistance `r_sw` (thesis section 4.6, Figure 4.12c); each node keeps only C2.

@@ -1,26 +1,26 @@
-//! The thesis' comparison (section 3.4 and 3.4.1, ../shared/seeds/000_50ceec7e00fdd013.txt lines 2127-2216) with
-//! numbers: one control node (R 10 kOhm, C1 42 pF, C2 400 fF, Figure 3.8, line 2181) against ten nodes with equal
+//! The thesis' comparison (Allan thesis, sections 3.4 and 3.4.1) with
+//! numbers: one control node (R 10 kOhm, C1 42 pF, C2 400 fF, Figure 3.8) against ten nodes with equal
 //! total capacitance (C1/10 and C2/10 a node, Kv/10 a node), once with R scaled x10 (exactly equivalent) and once
-//! with R unscaled (section 4.5.3, lines 2808-2830: the zero moves out N times and phase margin drops), each with
-//! 0 %, 20 % and 50 % peak-to-peak pump-current variation at hand-off (Figure 3.9, lines 2197-2215).
+//! with R unscaled (section 4.5.3: the zero moves out N times and phase margin drops), each with
+//! 0 %, 20 % and 50 % peak-to-peak pump-current variation at hand-off (Figure 3.9).
 //!
 //! Readings of what the OCR leaves illegible (the text drops decimal points):
-//! - Figure 3.8's ten-node values "C1=42pF C^OfF" (line 2181) read as 4.2 pF and 40 fF, as "1/N the requirements"
-//!   (line 2183) says.
-//! - "a single control-voltage PLL with Kv/10" (line 2141) read as: each of the ten nodes has a tenth of the single
+//! - Figure 3.8's ten-node values "C1=42pF C^OfF" (section 3.4) read as 4.2 pF and 40 fF, as "1/N the requirements"
+//!   (section 3.4) says.
+//! - "a single control-voltage PLL with Kv/10" (section 3.4) read as: each of the ten nodes has a tenth of the single
 //!   node's gain, so the ten-node loop seen from its active node is the one-node loop (section 4.5.1, lines
 //!   2726-2731, "Kv reduced to Kv/N").
 //!
 //! Values the thesis does not give, chosen here and stated in the table:
-//! - M = 1 and fref = 50 MHz: the thesis' loop analysis assumes M = 1 (line 885) and its system simulator runs
-//!   with a 50 MHz reference (line 1915).
-//! - Kv = 100 MHz/V for the single node, 10 MHz/V a node for ten (line 1929's "10MHz/V" a signal); the swing is
+//! - M = 1 and fref = 50 MHz: the thesis' loop analysis assumes M = 1 (section 2.4) and its system simulator runs
+//!   with a 50 MHz reference (section 3.1).
+//! - Kv = 100 MHz/V for the single node, 10 MHz/V a node for ten (section 3.2's "10MHz/V" a signal); the swing is
 //!   normalised to 1 V (Figure 3.7's "Normalized Vc").
 //! - Icp = 5 uA: with R, C1 and Kv above it gives zeta 0.72 (phase margin 65 deg) for the single node, and keeps
 //!   Icp x R of the x10 resistor (0.5 V) inside the 1 V swing.
 //! - f0 = 5 MHz at code 0, so the loop locks at 0.45 of the single node's swing (4.5 of ten nodes), where
 //!   Figure 3.9 settles.
-//! - PFD reset 200 ps; dead zone 40 ps (line 2104); square-law switch threshold 0.3 V, headroom 0.1 V.
+//! - PFD reset 200 ps; dead zone 40 ps (section 3.3.3); square-law switch threshold 0.3 V, headroom 0.1 V.
 
 use crate::Error;
 use crate::handoff;

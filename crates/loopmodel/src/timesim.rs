@@ -1,5 +1,5 @@
-//! A behavioural time-domain simulator of the whole CCP loop, after the thesis' system model (Figure 3.7,
-//! ../shared/seeds/000_50ceec7e00fdd013.txt lines 2143-2160):
+//! A behavioural time-domain simulator of the whole CCP loop, after the thesis' system model (Allan thesis,
+//! section 3.4, Figure 3.7):
 //!
 //! - an event-driven tri-state PFD: UP on a reference edge, DN on a divider edge, both cleared `t_reset` after
 //!   both are high; a pump turns on only `t_dead` after its enable rises (the dead zone);
@@ -8,12 +8,12 @@
 //! - the soft hand-off: the total pump current is shared between the nodes in proportion to a square law of each
 //!   stage's switch gate (its left neighbour for UP, its right neighbour for DN) times its own headroom, and the
 //!   total is varied by `var_pkpk` peak to peak as a cosine of the effective code (the thesis' "sinusoidal
-//!   approximation", line 2151);
+//!   approximation", section 3.4);
 //! - a VCO phase integrator with a per-node gain (linear, or the VCO bench's frequency-against-code table), and
 //!   the divide-by-M.
 //!
 //! The code is kept in logical levels (0 = empty, vdd = full) on every node; the array's inverting code is hidden
-//! as in the thesis' model (line 2147). It is deterministic and limited by counts: `cycles` reference cycles and
+//! as in the thesis' model (section 3.4). It is deterministic and limited by counts: `cycles` reference cycles and
 //! at most `max_steps` steps; it never looks at a clock.
 
 use crate::Error;

@@ -138,7 +138,7 @@ fn handoff_spread_and_the_other_zeros() {
     let mut a = THESIS.to_vec();
     a.extend(["--icp-var", "0.2"]);
     let out = ccploop(&a).1;
-    // the thesis: +-10 % of Icp moves the bandwidth by about +-5 % (lines 2680-2682); this loop, more damped
+    // the thesis: +-10 % of Icp moves the bandwidth by about +-5 % (Allan thesis, section 4.4.1); this loop, more damped
     // than a sqrt law, moves it by between 5 and 10 %
     let sp = kv(&out, "bw_spread_pct");
     assert!(sp > 5.0 && sp < 10.0, "{sp}");
