@@ -12,6 +12,7 @@ pub mod check;
 pub mod figures;
 pub mod makevars;
 pub mod measure;
+pub mod readme;
 pub mod report;
 pub mod run;
 pub mod spec;

@@ -3,11 +3,11 @@
 //! 2: the inputs are broken (one line naming the file, the value and the fix).
 
 use spec::Error;
-use spec::{cases, check, makevars, measure::MeasureSet, report, spec::Spec, table};
+use spec::{cases, check, makevars, measure::MeasureSet, readme, report, spec::Spec, table};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: speccheck --spec spec/spec.toml --measure DIR [--measure DIR ...] [--report FILE] [--release] [--figures]\n\
+const USAGE: &str = "usage: speccheck --spec spec/spec.toml --measure DIR [--measure DIR ...] [--report FILE] [--release] [--figures] [--readme] [--readme-check README.md]\n\
                      \x20      speccheck --spec spec/spec.toml --write-cases tests/cases/gates\n\
                      \x20      speccheck --spec spec/spec.toml --make-vars";
 
@@ -18,6 +18,8 @@ struct Args {
     report: Option<PathBuf>,
     release: bool,
     figures: bool,
+    readme: bool,
+    readme_check: Option<PathBuf>,
     write_cases: Option<PathBuf>,
     make_vars: bool,
 }
@@ -38,6 +40,8 @@ fn parse_args(mut it: impl Iterator<Item = String>) -> Result<Args, Error> {
             "--write-cases" => a.write_cases = Some(value("--write-cases")?),
             "--release" => a.release = true,
             "--figures" => a.figures = true,
+            "--readme" => a.readme = true,
+            "--readme-check" => a.readme_check = Some(value("--readme-check")?),
             "--make-vars" => a.make_vars = true,
             "-h" | "--help" => {
                 println!("{USAGE}");
@@ -69,6 +73,28 @@ fn run() -> Result<i32, Error> {
         return Ok(0);
     }
     let set = MeasureSet::load_dirs(&a.measure)?;
+    if a.readme {
+        print!("{}", readme::tables(&spec, &set)?);
+        return Ok(0);
+    }
+    if let Some(p) = &a.readme_check {
+        let text = std::fs::read_to_string(p).map_err(|e| {
+            Error::new(p.display(), format!("cannot read ({e})"), "give --readme-check the README's path")
+        })?;
+        let made = readme::tables(&spec, &set)?;
+        if made.is_empty() {
+            return Err(Error::new(
+                p.display(),
+                "the runs give no table to hold it to",
+                "run the benches first (make)",
+            ));
+        }
+        let d = readme::differences(&made, &text);
+        for l in &d {
+            println!("{}: {l}; fix: paste `speccheck --readme` of the same runs into it", p.display());
+        }
+        return Ok(if d.is_empty() { 0 } else { 1 });
+    }
     if a.figures {
         // figures of different design points are never printed side by side either
         let design = set.design_point()?;
@@ -83,8 +109,12 @@ fn run() -> Result<i32, Error> {
         })?;
     }
     let code = ev.exit_code(a.release);
-    if a.release && !ev.unmet().is_empty() {
-        println!("\nno release: the unmet list holds {} row(s)", ev.unmet().len());
+    if a.release && !(ev.unmet().is_empty() && ev.unbuilt().is_empty()) {
+        println!(
+            "\nno release: the unmet list holds {} row(s) and {} item(s) not built yet",
+            ev.unmet().len(),
+            ev.unbuilt().len()
+        );
     }
     Ok(code)
 }

@@ -9,6 +9,7 @@ use crate::figures::{
     Kind, Sample, Source, Value, bench_figure, mismatch_pct, pair, per_cell, variation_pct, xcheck_cells, xcheck_pct,
 };
 use crate::measure::MeasureFile;
+use crate::readme::{self, cells_span, num, worst};
 use crate::run::RunId;
 use crate::spec::Spec;
 use std::fmt::Write;
@@ -50,6 +51,17 @@ pub static BENCH: Bench = Bench {
     plant,
     matches,
     terms,
+    readme: &[
+        ("C node (fF)", |f| cells_span(f, "cnode_fF_", 0)),
+        ("UP, DC (uA)", |f| cells_span(f, "dc_iup_uA_", 2)),
+        ("DN, DC (uA)", |f| cells_span(f, "dc_idn_uA_", 2)),
+        ("UP/DN mismatch, worst (%)", |f| worst(updn_mismatch(f), 1)),
+        ("hand-off variation UP, DN (%)", |f| match handoff_variation(f) {
+            Ok(s) if s.len() == 2 => readme::pair(num(&s[0]), num(&s[1]), 1),
+            _ => "-".into(),
+        }),
+        ("transient against DC, worst (%)", |f| worst(xcheck(f), 1)),
+    ],
 };
 
 /// Logical node slope at the mid-rail crossing, both directions, in V/us.

@@ -25,6 +25,10 @@ pub type Edit = (&'static str, bool, &'static [&'static str], fn(&mut Kv));
 /// figure reading one term only fails a test.
 pub type Term = (&'static str, fn(&Spec, &mut Kv, f64));
 
+/// A column of the bench's table in README (`speccheck --readme`): its heading and its cell for one run ("-" where
+/// the run has no value for it).
+pub type Col = (&'static str, fn(&MeasureFile) -> String);
+
 pub struct Bench {
     pub name: &'static str,
     /// The block it measures (`ccp_array`, `vco`); the sign-off measures every block.
@@ -43,6 +47,8 @@ pub struct Bench {
     pub matches: fn(&str) -> Vec<Edit>,
     /// The other terms of a figure, each planted alone (none: `no_terms`).
     pub terms: fn(&str) -> Vec<Term>,
+    /// Its table in README, one row a run after the PVT point and view (none: empty).
+    pub readme: &'static [Col],
 }
 
 /// Every bench, one line each.

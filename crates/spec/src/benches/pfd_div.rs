@@ -11,6 +11,7 @@ use crate::Error;
 use crate::cases::Kv;
 use crate::figures::{Kind, Sample, Source, Value, bench_figure, key_figure, pair_figure, xcheck_pct};
 use crate::measure::MeasureFile;
+use crate::readme::{fmt_or, pair, span};
 use crate::run::RunId;
 use crate::spec::Spec;
 use std::fmt::Write;
@@ -53,6 +54,16 @@ pub static BENCH: Bench = Bench {
     plant,
     matches,
     terms,
+    readme: &[
+        ("divider top (MHz)", |f| fmt_or(f.get("div_fmax_MHz"), 0)),
+        ("slope", |f| fmt_or(f.get("pfd_slope"), 3)),
+        ("offset (ps)", |f| fmt_or(f.get("pfd_offset_ps"), 0)),
+        ("dead zone (ps)", |f| fmt_or(f.get("pfd_deadzone_ps"), 0)),
+        ("reset (ns)", |f| span(f.get("pfd_reset_min_ns"), f.get("pfd_reset_max_ns"), 2)),
+        ("skew UP, DN (ps)", |f| pair(f.get("pfd_skew_up_ps"), f.get("pfd_skew_dn_ps"), 0)),
+        ("width UP, DN (ps)", |f| pair(f.get("pfd_width_up_ps"), f.get("pfd_width_dn_ps"), 0)),
+        ("power (uW)", |f| fmt_or(f.get("pfd_power_uW"), 1)),
+    ],
 };
 
 /// REF leading moves the output towards UP (UP's on-time less DN's grows from the in-phase point's: positive), FB

@@ -24,4 +24,5 @@ pub static BENCH: Bench = Bench {
     plant: plant_key,
     matches: no_matches,
     terms: no_terms,
+    readme: &[],
 };

@@ -38,6 +38,7 @@ pub static BENCH: Bench = Bench {
     plant: plant_key,
     matches,
     terms: no_terms,
+    readme: &[],
 };
 
 fn base(_: &Spec, _: &RunId, kv: &mut Kv) {

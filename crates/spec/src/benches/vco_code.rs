@@ -12,6 +12,7 @@ use crate::figures::{
     xcheck_pct,
 };
 use crate::measure::MeasureFile;
+use crate::readme::{cells_span, fmt_or, span};
 use crate::run::RunId;
 use crate::spec::Spec;
 use std::fmt::Write;
@@ -49,6 +50,18 @@ pub static BENCH: Bench = Bench {
     plant,
     matches,
     terms,
+    readme: &[
+        ("band", |f| fmt_or(f.get("vco_band"), 0)),
+        ("code span (MHz)", |f| span(f.get("vco_f_code0_MHz"), f.get("vco_f_codeN_MHz"), 1)),
+        ("node step (MHz)", |f| cells_span(f, "vco_df_MHz_", 1)),
+        ("local gain (MHz/V)", |f| cells_span(f, "vco_kv_MHz_per_V_", 1)),
+        ("power (uW) at (MHz)", |f| match (f.get("vco_power_uW"), f.get("vco_power_f_MHz")) {
+            (Some(p), Some(x)) => format!("{p:.1} at {x:.1}"),
+            _ => "-".into(),
+        }),
+        ("duty (%)", |f| fmt_or(f.get("vco_duty_pct"), 1)),
+        ("dF/dVDD (MHz/V)", |f| fmt_or(f.get("vco_dfdvdd_MHz_per_V"), 0)),
+    ],
 };
 
 /// (largest step - smallest) / (largest + smallest), in %: how unequal the nodes' shares are.
