@@ -102,9 +102,10 @@ define signoff_rules
 $(B)/signoff/$(1)/drc_magic.txt: $(B)/$(TOP_$(1)).gds signoff/magic_drc.tcl signoff/drc_magic.sh
 	@mkdir -p $$(@D)
 	signoff/drc_magic.sh $$< $(TOP_$(1)) $(B)/run/$(1)__drc_magic $$@
-$(B)/signoff/$(1)/drc_klayout.txt: $(B)/$(TOP_$(1)).gds signoff/drc_klayout.sh signoff/klayout_merge.py
+# the KLayout step runs the kit's grid check too (ccpc grid: every shape of every layer on the 5 nm grid)
+$(B)/signoff/$(1)/drc_klayout.txt: $(B)/$(TOP_$(1)).gds signoff/drc_klayout.sh signoff/klayout_merge.py signoff/klayout_items.py $(CCPC)
 	@mkdir -p $$(@D)
-	signoff/drc_klayout.sh $$< $(TOP_$(1)) $(B)/run/$(1)__drc_klayout $$@
+	CCPC=$(CCPC) signoff/drc_klayout.sh $$< $(TOP_$(1)) $(B)/run/$(1)__drc_klayout $$@
 $(B)/signoff/$(1)/lvs.txt: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).spice signoff/lvs.sh signoff/netgen_errors.awk signoff/extract.sh signoff/magic_ext.tcl
 	@mkdir -p $$(@D)
 	signoff/lvs.sh $$< $(TOP_$(1)) $(B)/$(TOP_$(1)).spice $(B)/run/$(1)__lvs $$@

@@ -2,14 +2,24 @@
 # sees a reference to a struct the file does not hold as an empty "ghost" cell; Magic loads it from the kit).
 # usage: klayout -b -r signoff/klayout_merge.py -rd input=IN.gds -rd top_cell=TOP -rd kit=KIT.gds -rd output=OUT.gds
 # Prints `merged N`, the cells filled in; with N = 0 (nothing placed by reference) it writes nothing: check the input.
+# Exits 1 with one line when the input cannot be read, lacks the top cell, or the top is empty.
 import sys
 import pya
 
 ly = pya.Layout()
-ly.read(input)
+try:
+    ly.read(input)
+except RuntimeError as e:
+    print(f"klayout_merge: cannot read {input}: {e}", file=sys.stderr)
+    sys.exit(1)
 top = ly.cell(top_cell)
 if top is None:
     print(f"klayout_merge: {input} holds no cell {top_cell}", file=sys.stderr)
+    sys.exit(1)
+# an empty top checks clean: there is nothing to check (a cell placed by reference counts as content: it is filled
+# in below, or the merge fails)
+if top.bbox().empty() and not any(True for _ in top.each_inst()):
+    print(f"klayout_merge: cell {top_cell} in {input} is empty (no shape, no cell placed); nothing to check", file=sys.stderr)
     sys.exit(1)
 ghosts = sorted(c.name for c in ly.each_cell() if c.is_ghost_cell())
 if not ghosts:

@@ -7,6 +7,8 @@ pub mod cell;
 pub mod error;
 pub mod gds;
 pub mod geom;
+// the grid check of a GDS file as written (issue 13): every shape of every layer, read back through gds21
+pub mod grid;
 pub mod layer;
 pub mod lef;
 pub mod port;

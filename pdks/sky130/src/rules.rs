@@ -37,10 +37,47 @@ pub const CAPM_SP: i32 = 840; // capm.2a
 pub const MIN_W_NM: i32 = 420; // device W >= 0.42 um (KIT-NOTES: W/nf >= 0.42)
 pub const MIN_L_LVT_NM: i32 = 350; // pfet_01v8_lvt needs L >= 0.35 um
 
-/// Manufacturing grid (nm): KLayout flags anything off it, Magic silently snaps it.
+/// Manufacturing grid (nm): KLayout's deck flags it on the layers its off-grid section names, Magic snaps it (and
+/// logs it); `check_gds_grid` holds every shape of a written GDS to it.
 pub const GRID: i32 = 5;
+
+/// The kit's grid check of a GDS file as written (`ccpc grid`, called by the DRC step): every shape, text and
+/// placement in every struct on the 5 nm grid; `top` must be in the file and hold something.
+pub fn check_gds_grid(path: &std::path::Path, top: &str) -> Result<layout::grid::GridReport, String> {
+    layout::grid::check_file(path, top, GRID)
+}
 
 /// A length in micrometres on the nearest point of the grid, in nm.
 pub fn um_to_nm(um: f64) -> i32 {
     layout::snap_um(um, GRID)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::layers::{CAPM, MET3};
+    use layout::{Cell, Rect, gds};
+
+    /// A MiM-like cell drawn by the kernel and written as the kit writes its GDS, capm's right edge at `x1`.
+    fn written(x1: i32, dir: &std::path::Path) -> std::path::PathBuf {
+        let mut c = Cell::new("mim");
+        c.rect(MET3, Rect::new(0, 0, 12000, 12000));
+        c.rect(CAPM, Rect::new(1000, 1000, x1, 11000));
+        let p = dir.join(format!("mim_{x1}.gds"));
+        std::fs::write(&p, gds::to_bytes(&gds::library("mim", &[&c]).unwrap()).unwrap()).unwrap();
+        p
+    }
+
+    #[test]
+    fn the_grid_check_passes_the_grid_and_finds_one_nm_off_on_capm() {
+        let dir = std::env::temp_dir().join(format!("sky130_grid_{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let r = check_gds_grid(&written(11000, &dir), "mim").unwrap();
+        assert!(r.off.is_empty() && r.shapes == 2 && r.grid_nm == 5, "{r:?}");
+        // capm (89/44) is a layer the KLayout deck's off-grid section does not name
+        let r = check_gds_grid(&written(11001, &dir), "mim").unwrap();
+        assert_eq!(r.off.len(), 1);
+        assert_eq!(r.off[0].to_string(), "cell mim: boundary 89/44 at (11001, 1000) nm");
+        let _ = std::fs::remove_dir_all(&dir);
+    }
 }

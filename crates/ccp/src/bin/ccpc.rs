@@ -2,13 +2,45 @@
 //! usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--fault FILE] [--out DIR]
 //!        (also writes the VCO, vco_n{N}, for N = 4, 8 and 16; other N: the array alone, and a note why)
 //!        ccpc kit          (checks $PDK_ROOT / $PDK; prints `nokit: ...` and exits 3 for anything but sky130A)
+//!        ccpc grid FILE.gds TOP   (the kit's 5 nm grid check of a written GDS, every shape of every layer: prints
+//!                          each shape or placement off the grid and `grid_offgrid N`; exits 0 on none, 1 on some, 2 when the
+//!                          file cannot be checked: unreadable, cut short, TOP absent or empty)
 
 use ccp::faults::Faults;
 use ccp::params::{ArrayParams, N_MAX, N_MIN};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--fault FILE] [--out DIR] | ccpc kit";
+const USAGE: &str =
+    "usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--fault FILE] [--out DIR] | ccpc kit | ccpc grid FILE.gds TOP";
+
+/// `ccpc grid FILE.gds TOP`: Ok(number of elements off the grid), each printed; Err when it cannot check.
+fn grid(args: &[String]) -> Result<usize, (u8, String)> {
+    let [file, top] = args else {
+        return Err((2, format!("grid wants FILE.gds TOP, got {} arguments; {USAGE}", args.len())));
+    };
+    let r = sky130::rules::check_gds_grid(std::path::Path::new(file), top).map_err(|e| (2, format!("grid: {e}")))?;
+    for o in &r.off {
+        println!("offgrid {o}");
+    }
+    // a label's point draws nothing on a mask: listed, not counted
+    for o in &r.off_texts {
+        println!("note: text off the grid (no mask shape, not counted): {o}");
+    }
+    println!(
+        "grid: {file} {top}: {} structs, {} shapes, {} texts, {} placements: {} off the {} nm grid; {} cells placed \
+         by reference are not in the file (the kit's, loaded by the tool that reads it; not checked here)",
+        r.cells,
+        r.shapes,
+        r.texts,
+        r.placements,
+        r.off.len(),
+        r.grid_nm,
+        r.foreign.len()
+    );
+    println!("grid_offgrid {}", r.off.len());
+    Ok(r.off.len())
+}
 
 fn run() -> Result<(), (u8, String)> {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -17,6 +49,12 @@ fn run() -> Result<(), (u8, String)> {
         let dir = sky130::kit::check(env("PDK_ROOT").as_deref(), env("PDK").as_deref()).map_err(|e| (3, e))?;
         println!("kit: {}", dir.display());
         return Ok(());
+    }
+    if args.first().map(String::as_str) == Some("grid") {
+        return match grid(&args[1..])? {
+            0 => Ok(()),
+            n => Err((1, format!("grid: {n} elements of {} off the {} nm grid (listed above)", args[1], sky130::GRID))),
+        };
     }
     let mut p = ArrayParams::default();
     let mut out = PathBuf::from("build");
