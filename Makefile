@@ -130,9 +130,10 @@ define signoff_rules
 $(B)/signoff/$(1)/drc_magic.txt: $(B)/$(TOP_$(1)).gds signoff/magic_drc.tcl signoff/drc_magic.sh
 	@mkdir -p $$(@D)
 	signoff/drc_magic.sh $$< $(TOP_$(1)) $(B)/run/$(1)__drc_magic $$@
-$(B)/signoff/$(1)/drc_klayout.txt: $(B)/$(TOP_$(1)).gds signoff/drc_klayout.sh signoff/klayout_merge.py
+# the KLayout step runs the kit's grid check too (ccpc grid: every shape of every layer on the 5 nm grid)
+$(B)/signoff/$(1)/drc_klayout.txt: $(B)/$(TOP_$(1)).gds signoff/drc_klayout.sh signoff/klayout_merge.py signoff/klayout_items.py $(CCPC)
 	@mkdir -p $$(@D)
-	signoff/drc_klayout.sh $$< $(TOP_$(1)) $(B)/run/$(1)__drc_klayout $$@
+	CCPC=$(CCPC) signoff/drc_klayout.sh $$< $(TOP_$(1)) $(B)/run/$(1)__drc_klayout $$@
 # LVS holds the schematic and the layout to each other (netgen) and to the block's port declaration (<top>.ports)
 $(B)/signoff/$(1)/lvs.txt: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).spice $(B)/$(TOP_$(1)).ports $(LVS_SCRIPTS)
 	@mkdir -p $$(@D)

@@ -15,7 +15,8 @@
 #  8. the digital block's logic (tests/logic, `make logic`): the divider, the PFD's sense, reset and complements in
 #     Icarus on the kit's sc_hd models, the two views equal in netgen; the REF/FB swap must fail the sense checks
 #  9. LVS holds each block's interface (tests/lvs_damage.sh: one device just past netgen's tolerance, two ports
-#     swapped, each must fail make lvs and pass make drc) and the sign-off scripts' guards (tests/signoff_guards.sh)
+#     swapped, each must fail make lvs and pass make drc) and the sign-off scripts' guards (tests/signoff_guards.sh
+#     for LVS and extraction, tests/drc_guards.sh for both DRC decks and the kit's grid check)
 set -u
 cd "$(dirname "$0")/.."
 jobs=${JOBS:-$(nproc)}
@@ -269,6 +270,12 @@ for t in lvs_damage signoff_guards; do
   grep -q '^PASS' "$B/$t.txt" || ko "tests/$t.sh printed no PASS (see $B/$t.txt)"
   [ $rc -eq 0 ] || grep -q '^FAIL ' "$B/$t.txt" || ko "tests/$t.sh exited $rc with no FAIL line (see $B/$t.txt)"
 done
+# the DRC steps' guards and the kit's grid check: each input removed or garbled must fail, the clean blocks pass
+tests/drc_guards.sh "$B/drc_guards" > "$B/drc_guards.txt" 2>&1
+rc=$?
+while read -r verdict rest; do case $verdict in PASS) ok "drc guards: $rest" ;; FAIL) ko "drc guards: $rest" ;; esac; done < "$B/drc_guards.txt"
+[ "$(grep -cE '^(PASS|FAIL) ' "$B/drc_guards.txt")" -ge 40 ] || ko "tests/drc_guards.sh printed fewer checks than it holds (see $B/drc_guards.txt)"
+[ $rc -eq 0 ] || grep -q '^FAIL ' "$B/drc_guards.txt" || ko "tests/drc_guards.sh exited $rc with no FAIL line (see $B/drc_guards.txt)"
 
 step_end
 echo
