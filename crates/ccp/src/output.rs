@@ -15,7 +15,7 @@ use std::path::{Path, PathBuf};
 
 /// One GDS library of `cells`, as bytes.
 fn gds_bytes(name: &str, cells: &[&Cell]) -> Result<Vec<u8>, String> {
-    Ok(gds::to_bytes(&gds::library(name, cells)?)?)
+    Ok(gds::to_bytes(&gds::library(name, cells, sky130::GRID)?)?)
 }
 
 /// The files of a design, as (relative path, bytes). `fault` names the fault file (or `none`) in the harness.

@@ -167,7 +167,7 @@ fn build() -> Lib {
 fn files(lib: &Lib) -> (Vec<u8>, String) {
     let mut all: Vec<&Cell> = lib.chains.iter().collect();
     all.push(&lib.top);
-    let bytes = gds::to_bytes(&gds::library(TOP, &all).unwrap()).unwrap();
+    let bytes = gds::to_bytes(&gds::library(TOP, &all, sky130::GRID).unwrap()).unwrap();
     let mut sp = format!("* {TOP}: MOS chain test library, written by crates/ccp/tests/mos.rs\n");
     for s in lib.spices.iter().chain([&lib.top_spice]) {
         sp += "\n";

@@ -131,7 +131,7 @@ fn views_are_byte_reproducible_and_hold_no_kit_cell() {
         assert!(names.contains(&f.to_string()), "no {f} in {names:?}");
     }
     let r = draw(&f);
-    let lib = layout::gds::library("pfd_div8", &[&r.cell]).unwrap();
+    let lib = layout::gds::library("pfd_div8", &[&r.cell], sky130::GRID).unwrap();
     assert_eq!(lib.structs.len(), 1, "the kit's cells are referenced, never copied");
 }
 

@@ -23,7 +23,21 @@ pub fn strans(t: &Transform) -> Option<GdsStrans> {
     t.orient.gds_strans().map(|(reflected, angle)| GdsStrans { reflected, angle, ..Default::default() })
 }
 
-pub fn to_struct(c: &Cell) -> GdsStruct {
+/// A pin's text point: its rectangle's centre, taken down onto the layout's grid (`grid` nm, the kit's), so that a
+/// pin of an odd number of grid steps keeps its text on the grid (Magic rescales a whole file to take in a text half
+/// a step off it).
+pub fn label_point(r: &crate::geom::Rect, grid: i32) -> (i32, i32) {
+    let g = grid.max(1);
+    let snap = |lo: i32, hi: i32| {
+        let c = lo + (hi - lo) / 2;
+        let down = c.div_euclid(g) * g;
+        // the grid point below the centre, or the one above when that one falls outside (a pin under one step)
+        if down >= lo { down } else { (down + g).min(hi) }
+    };
+    (snap(r.x0, r.x1), snap(r.y0, r.y1))
+}
+
+pub fn to_struct(c: &Cell, grid: i32) -> GdsStruct {
     let mut s = GdsStruct::new(&c.name);
     s.dates = fixed_dates();
     for (layer, r) in &c.shapes {
@@ -35,7 +49,7 @@ pub fn to_struct(c: &Cell) -> GdsStruct {
         }));
     }
     for p in c.pins() {
-        let (x, y) = p.rect.center();
+        let (x, y) = label_point(&p.rect, grid);
         s.elems.push(GdsElement::GdsTextElem(GdsTextElem {
             string: p.port.clone(),
             layer: p.layer.gds.layer,
@@ -66,7 +80,7 @@ pub fn to_struct(c: &Cell) -> GdsStruct {
 
 /// A library of `cells`, one struct each. Children of the library's own kind that are not among `cells` are
 /// referenced by name all the same (a one-cell file); a foreign child must not share a name with one of `cells`.
-pub fn library(name: &str, cells: &[&Cell]) -> Result<GdsLibrary, LayoutError> {
+pub fn library(name: &str, cells: &[&Cell], grid: i32) -> Result<GdsLibrary, LayoutError> {
     for c in cells {
         for i in c.insts.iter().filter(|i| i.master.is_foreign()) {
             if cells.iter().any(|d| d.name == i.master.name()) {
@@ -77,7 +91,7 @@ pub fn library(name: &str, cells: &[&Cell]) -> Result<GdsLibrary, LayoutError> {
     let mut lib = GdsLibrary::new(name);
     lib.dates = fixed_dates();
     lib.units = GdsUnits::new(1e-3, 1e-9);
-    lib.structs = cells.iter().map(|c| to_struct(c)).collect();
+    lib.structs = cells.iter().map(|c| to_struct(c, grid)).collect();
     Ok(lib)
 }
 
@@ -118,7 +132,7 @@ mod tests {
         for (k, o) in Orientation::ALL.into_iter().enumerate() {
             top.place("leaf", Transform::new(o, 1000 * k as i32, 5));
         }
-        let back = read_back(&library("lib", &[&leaf(), &top]).unwrap());
+        let back = read_back(&library("lib", &[&leaf(), &top], 5).unwrap());
         let r = refs(&back.structs[1]);
         assert_eq!(r.len(), 8);
         for (k, (sref, o)) in r.iter().zip(Orientation::ALL).enumerate() {
@@ -138,8 +152,8 @@ mod tests {
         // x -> -x as reflected about x, then turned 180 degrees
         let mut top = Cell::new("top");
         top.place("leaf", Transform::new(Orientation::MY, 11040, 2500));
-        let new = to_bytes(&library("lib", &[&leaf(), &top]).unwrap()).unwrap();
-        let mut old = library("lib", &[&leaf(), &Cell::new("top")]).unwrap();
+        let new = to_bytes(&library("lib", &[&leaf(), &top], 5).unwrap()).unwrap();
+        let mut old = library("lib", &[&leaf(), &Cell::new("top")], 5).unwrap();
         old.structs[1].elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: "leaf".into(),
             xy: GdsPoint::new(11040, 2500),
@@ -160,7 +174,7 @@ mod tests {
         let at = Transform::new(Orientation::MX, 460, 2720);
         top.place_foreign("sky130_fd_sc_hd", "sky130_fd_sc_hd__dfxbp_1", at);
         top.place("leaf", Transform::shift(0, 0));
-        let back = read_back(&library("lib", &[&leaf(), &top]).unwrap());
+        let back = read_back(&library("lib", &[&leaf(), &top], 5).unwrap());
         let names: Vec<&str> = back.structs.iter().map(|s| s.name.as_str()).collect();
         assert_eq!(names, ["leaf", "top"], "no struct for the foreign cell");
         let r = refs(&back.structs[1]);
@@ -168,7 +182,26 @@ mod tests {
         assert_eq!(r[0].xy, GdsPoint::new(460, 2720));
         assert_eq!(r[0].strans.as_ref().map(|s| (s.reflected, s.angle)), Some((true, None)));
         // a foreign name the library also defines would be read as the library's own cell
-        let e = library("lib", &[&Cell::new("sky130_fd_sc_hd__dfxbp_1"), &top]).unwrap_err();
+        let e = library("lib", &[&Cell::new("sky130_fd_sc_hd__dfxbp_1"), &top], 5).unwrap_err();
         assert!(e.to_string().contains("places foreign cell sky130_fd_sc_hd__dfxbp_1"), "{e}");
+    }
+}
+
+#[cfg(test)]
+mod label_tests {
+    use super::label_point;
+    use crate::geom::Rect;
+
+    #[test]
+    fn a_pin_text_sits_on_the_grid_inside_the_pin() {
+        // 145 nm wide on a 5 nm grid: the centre (72.5) goes down to 70
+        assert_eq!(label_point(&Rect::new(0, 0, 145, 100), 5), (70, 50));
+        assert_eq!(label_point(&Rect::new(1005, 2000, 1150, 2290), 5), (1075, 2145));
+        // an even width keeps its centre
+        assert_eq!(label_point(&Rect::new(0, 0, 140, 140), 5), (70, 70));
+        for r in [Rect::new(5, 15, 150, 35), Rect::new(-145, -5, 0, 140), Rect::new(10, 10, 40, 15)] {
+            let (x, y) = label_point(&r, 5);
+            assert!(x % 5 == 0 && y % 5 == 0 && x >= r.x0 && x <= r.x1 && y >= r.y0 && y <= r.y1, "{r:?}: {x} {y}");
+        }
     }
 }

@@ -1,8 +1,9 @@
 //! The grid check of a GDS file as it was written, read back through gds21: every vertex of every shape on every
 //! layer and datatype (boundaries, boxes, paths with their widths and extensions, nodes) and every placement (its
 //! origin, its array steps, and a turn or magnification that would move the child's vertices off the grid), in
-//! every struct of the file. Texts draw nothing on a mask: one off the grid is listed apart (`off_texts`), not
-//! counted with the shapes. The kernel knows no kit: the grid is the caller's.
+//! every struct of the file. Texts draw nothing on a mask, but Magic rescales a whole file to take one in off the
+//! grid: they are listed apart (`off_texts`), and `ccpc grid` counts them with the shapes. The kernel knows no
+//! kit: the grid is the caller's.
 //!
 //! Why it exists: Magic snaps off-grid input onto its grid and checks the snapped copy, and the KLayout deck's
 //! off-grid section covers some layers only; neither sees every shape of the file.

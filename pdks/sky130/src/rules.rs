@@ -64,7 +64,7 @@ mod tests {
         c.rect(MET3, Rect::new(0, 0, 12000, 12000));
         c.rect(CAPM, Rect::new(1000, 1000, x1, 11000));
         let p = dir.join(format!("mim_{x1}.gds"));
-        std::fs::write(&p, gds::to_bytes(&gds::library("mim", &[&c]).unwrap()).unwrap()).unwrap();
+        std::fs::write(&p, gds::to_bytes(&gds::library("mim", &[&c], GRID).unwrap()).unwrap()).unwrap();
         p
     }
 

@@ -110,7 +110,7 @@ mod tests {
             top.insts[0].master,
             Master::Foreign { library: SC_HD.into(), cell: "sky130_fd_sc_hd__dfxbp_1".into() }
         );
-        let bytes = gds::to_bytes(&gds::library("div", &[&top]).unwrap()).unwrap();
+        let bytes = gds::to_bytes(&gds::library("div", &[&top], crate::GRID).unwrap()).unwrap();
         let back = GdsLibrary::from_bytes(bytes).unwrap();
         assert_eq!(back.structs.len(), 1, "no struct for the kit's cell");
         let GdsElement::GdsStructRef(r) = &back.structs[0].elems[0] else { panic!("an SREF") };

@@ -23,9 +23,9 @@ fn grid(args: &[String]) -> Result<usize, (u8, String)> {
     for o in &r.off {
         println!("offgrid {o}");
     }
-    // a label's point draws nothing on a mask: listed, not counted
+    // a text draws nothing on a mask, but Magic rescales a whole file to take one off the grid: counted too
     for o in &r.off_texts {
-        println!("note: text off the grid (no mask shape, not counted): {o}");
+        println!("offgrid {o}");
     }
     println!(
         "grid: {file} {top}: {} structs, {} shapes, {} texts, {} placements: {} off the {} nm grid; {} cells placed \
@@ -34,12 +34,13 @@ fn grid(args: &[String]) -> Result<usize, (u8, String)> {
         r.shapes,
         r.texts,
         r.placements,
-        r.off.len(),
+        r.off.len() + r.off_texts.len(),
         r.grid_nm,
         r.foreign.len()
     );
-    println!("grid_offgrid {}", r.off.len());
-    Ok(r.off.len())
+    let n = r.off.len() + r.off_texts.len();
+    println!("grid_offgrid {n}");
+    Ok(n)
 }
 
 fn run() -> Result<(), (u8, String)> {
