@@ -172,11 +172,14 @@ lvs: $(foreach b,$(SIGNOFF_BLOCKS),$(B)/signoff/$(b)/lvs.txt)
 pex: $(foreach b,$(SIGNOFF_BLOCKS),$(call dut_post,$(b)))
 
 # ---- benches: one template, one rule a bench, PVT point and view; one ngspice run, one model load each ----
-# the run's name is its identity: <block>__<bench>__<pvt>__<view>__<design>, for its file and its run folder
+# the run's name is its identity: <block>__<bench>__<pvt>__<view>__<design>, for its file and its run folder; each
+# run prints a progress line as it starts and as it ends (n of N, seconds since the first run of this make started:
+# PROGRESS_FILE keeps the count, the runner reads the time from it; each make starts a new count)
+PROGRESS_RESET := $(shell rm -f $(B)/run/progress.txt $(B)/run/long__progress.txt)
 # bench_rule BENCH PVT VIEW MEASURE-DIR FORM (short | long: the runner's RUN_FORM; a long run's folder says so)
 define bench_rule
 $(4)/$(BLOCK_$(1))__$(1)__$(2)__$(3)__$(DP).txt: $(call dut_$(3),$(BLOCK_$(1))) $(call harness,$(BLOCK_$(1))) bench/$(1)/$(1).spice bench/run_bench.sh $(B)/design.txt
-	RUN_FORM=$(5) bench/run_bench.sh $(1) $(BLOCK_$(1)) $(2) $(3) $(call dut_$(3),$(BLOCK_$(1))) $(call harness,$(BLOCK_$(1))) $(B)/design.txt $(B)/run/$(if $(filter long,$(5)),long__)$(BLOCK_$(1))__$(1)__$(2)__$(3)__$(DP) $$@
+	RUN_FORM=$(5) PROGRESS_FILE=$(B)/run/$(if $(filter long,$(5)),long__)progress.txt PROGRESS_TOTAL=$$(words $$(if $$(filter long,$(5)),$$(LONG_RUNS),$$(SIMS))) bench/run_bench.sh $(1) $(BLOCK_$(1)) $(2) $(3) $(call dut_$(3),$(BLOCK_$(1))) $(call harness,$(BLOCK_$(1))) $(B)/design.txt $(B)/run/$(if $(filter long,$(5)),long__)$(BLOCK_$(1))__$(1)__$(2)__$(3)__$(DP) $$@
 endef
 $(foreach b,$(BENCHES),$(foreach p,$(POINTS_$(b)),$(foreach v,$(VIEWS_$(b)),$(eval $(call bench_rule,$(b),$(p),$(v),$(MEAS),short)))))
 runs_of = $(foreach p,$(POINTS_$(1)),$(foreach v,$(VIEWS_$(1)),$(MEAS)/$(BLOCK_$(1))__$(1)__$(p)__$(v)__$(DP).txt))

@@ -59,6 +59,19 @@ if [ -e "$rundir" ]; then
   fi
 fi
 mkdir -p "$rundir"
+# progress (the Makefile gives PROGRESS_FILE and PROGRESS_TOTAL): one line as the run starts and one as it ends,
+# with how many runs of this make have started or ended, of how many, and the seconds since the first one started
+progress() {
+  [ -n "${PROGRESS_FILE:-}" ] || return 0
+  mkdir -p "$(dirname "$PROGRESS_FILE")"
+  local line
+  line=$( (flock 9; now=$(date +%s); [ -s "$PROGRESS_FILE" ] || echo "t0 $now" >> "$PROGRESS_FILE"
+    echo "$1 $(basename "$rundir")" >> "$PROGRESS_FILE"
+    awk -v what="$1" -v now="$now" '$1 == "t0" && !t0 { t0 = $2 } $1 == what { n++ } END { print n, now - t0 }' "$PROGRESS_FILE"
+  ) 9>> "$PROGRESS_FILE.lock")
+  echo "progress: $1 $(basename "$rundir"): ${line% *} of ${PROGRESS_TOTAL:-?} ${1}ed, ${line#* } s since the first run started"
+}
+progress start
 : > "$rundir/$marker"
 
 models="combined/sky130.lib.spice:$corner"
@@ -138,3 +151,4 @@ keys=$(awk 'END { print NR }' "$tmp")
 printf 'run_end %d\n' "$keys" >> "$tmp"
 mv "$tmp" "$outfile"
 echo "run_bench.sh: $block $bench $pvt $view ($models, $form form) -> $outfile ($keys keys)"
+progress end
