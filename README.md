@@ -3,7 +3,7 @@
 A Rust kit that designs and signs off, on SKY130 (sky130A), a low-area ring-oscillator PLL (x8: 8-16 MHz in,
 64-128 MHz out, 1.2 V) whose loop filter is a cascaded charge-pump (CCP) array: a chain of small tri-state pump
 cells, each driving its own `sky130_fd_pr__cap_mim_m3_1` node, together a thermometer-coded control vector for
-the VCO (thesis `../shared/seeds/000_50ceec7e00fdd013.txt`, sections 3.3 and 4.2, lines 1944-2060 and 2523-2556).
+the VCO (Allan thesis, sections 3.3 and 4.2).
 
 Today the kit holds three blocks, each from the Rust compiler through layout, DRC, LVS, extraction and simulation
 before and after layout: the CCP array, the thermometer-tuned ring VCO it drives (`vco_n8`, characterised
@@ -52,9 +52,9 @@ A kit that is not sky130A, or a `PDK_ROOT` that does not hold it, is reported as
 
 Each node k has one P stack and one N stack; a stack is rail - switch (L 0.35 um, gate = a neighbour node) -
 enable (L 3 um, the current-setting device, gate = UP/UPB/DN/DNB) - node. The code is the inverting thermometer
-code of thesis section 4.2.1 (line 2553): even nodes count up from 0 V, odd ones from VDD, so every gate a node
+code of the Allan thesis, section 4.2.1: even nodes count up from 0 V, odd ones from VDD, so every gate a node
 drives is a plain transistor and no node feeds an inverter at mid-rail; the redundant halves of the tri-state
-inverters are left out (Figure 4.4, line 2556). UP shifts logical ones from left to right (VCO faster), DN shifts
+inverters are left out (Allan thesis, section 4.2.1, Figure 4.4). UP shifts logical ones from left to right (VCO faster), DN shifts
 zeros from right to left. The missing neighbours at the ends are tied off. Sizes: N stack W = trim (0.5 um),
 P stack W = 3.6 x trim (1.8 um, UP and DN matched at tt), node capacitor 10 x 10 um (206 fF).
 Interfaces between the steps: `docs/INTERFACES.md`.
@@ -62,13 +62,13 @@ Interfaces between the steps: `docs/INTERFACES.md`.
 Measured (default, model set `combined/sky130.lib.spice`, `make figures` prints the full table): cell pump current
 at mid-rail 7.8-8.0 uA at tt 27 C, 5.7-6.7 uA at ss 85 C, 9.2-12.0 uA at ff -40 C; node capacitance 208-212 fF
 before layout, 219-226 fF after; the transient's current (node capacitance x slope) agrees with the DC bench within
-6 %; effective array current 14 uA at tt with a +-16 % hand-off ripple (thesis: about +-10 %, lines 2678-2684).
+6 %; effective array current 14 uA at tt with a +-16 % hand-off ripple (Allan thesis, section 4.4.1: about +-10 %).
 
 ## The VCO
 
 `vco_n8` is a current-starved 5-stage ring tuned by the array's eight nodes, each an equal share, in the array's
-inverting thermometer code (thesis lines 2545-2556: every second node drives an active-low element; appendix B,
-lines 4128-4170, gives the per-node steps and Kvco of the thesis' 60-node VCO). Every node drives the gate of a pair
+inverting thermometer code (Allan thesis, section 4.2.1: every second node drives an active-low element; appendix B
+gives the per-node steps and Kvco of the thesis' 60-node VCO). Every node drives the gate of a pair
 of long NMOS in series (the node's device over a degeneration device gated by VDD, W 0.42 / L 12 um, m = 16/N): the
 even nodes sink their current from the summing diode, the odd nodes from a diode whose mirror subtracts it, so
 raising any node's logical level adds the same current. Both kinds of node are NMOS: a PMOS node device passes only
@@ -296,7 +296,7 @@ output resistance (section 4.4.1). It gives fc, phase margin (also with the PFD'
 closed loop's -3 dB bandwidth, zeta and fn, the poles and zero, BW/fref, the node step and the spread under a
 pk-pk pump-current variation at hand-off. Its behavioural simulator runs the whole loop: an event-driven tri-state
 PFD with reset delay and dead zone, N node networks advanced exactly over each step, the square-law soft hand-off
-with the thesis' sinusoidal current variation (Figure 3.7, lines 2143-2160), a VCO phase integrator (linear or
+with the thesis' sinusoidal current variation (Allan thesis, section 3.4, Figure 3.7), a VCO phase integrator (linear or
 the VCO bench's table) and the divider; it is limited by step and cycle counts. It runs 1,500 to 3,000 simulated
 us a wall second on the thesis' 50 MHz loops and 6,000 to 12,000 on ours (`cargo bench -p loopmodel`; the thesis'
 model was 20,000 times faster than transistor level, here about 1,300 us a second).
@@ -312,9 +312,9 @@ failing test).
 ### The thesis' comparison (Figures 3.8 and 3.9), reproduced
 
 The OCR drops decimal points: Figure 3.8's ten-node values are read as C1 4.2 pF and C2 40 fF ("1/N the
-requirements", line 2183), and "Kv/10" (line 2141) as each node's gain. The thesis leaves Icp, Kv, M and fref
-illegible; the choices below are stated in `crates/loopmodel/src/thesis.rs` (M = 1 as in its loop analysis,
-line 885; a 50 MHz reference as its system simulator, line 1915; 10 MHz/V a node, line 1929).
+requirements", Allan thesis, section 3.4), and "Kv/10" (same section) as each node's gain. The thesis leaves Icp,
+Kv, M and fref illegible; the choices below are stated in `crates/loopmodel/src/thesis.rs` (M = 1 as in its loop
+analysis, section 2.4; a 50 MHz reference as its system simulator, section 3.1; 10 MHz/V a node, section 3.2).
 
 <!-- ccploop compare: docs/loop/comparison.md -->
 Chosen values: Icp 5 uA, Kv 100 MHz/V (single node; Kv/N a node), M 1, fref 50 MHz, swing 1 V (normalised), f0 5 MHz; PFD reset 200 ps, dead zone 40 ps. Bandwidth and phase margin from the linear model over the pump current's pk-pk range; lock time (phase error within 1 % of Tref to the end), overshoot of the effective control and final phase error from the time-domain simulator, from an all-zero code.
@@ -334,7 +334,7 @@ With R scaled x10 the ten-node loop is the one-node loop, in the linear model an
 effective control, the sum of the node levels, obeys the same equations whatever the split). With R unscaled the
 zero moves out ten times and the phase margin falls from 65 to 8 deg: the loop rings for 10 us (thesis section
 4.5.3). A 20 % pk-pk current variation at hand-off moves this loop's bandwidth by +-7.5 % (the thesis' +-5 % for
-+-10 %, lines 2680-2682, is the square-root law; this loop, damped at 0.72, follows Icp more closely) and does not
++-10 % (Allan thesis, section 4.4.1) is the square-root law; this loop, damped at 0.72, follows Icp more closely) and does not
 disturb acquisition; 50 % slows it by 0.4 us. Plots in `docs/loop/`: `acquisition.svg` (below), `nodes.svg` (the
 ten node voltages), `variation.svg` (0, 20 and 50 %), `bode.svg`.
 
@@ -350,7 +350,7 @@ is checked at every combination of their ends, at 8 and at 16 MHz, before and af
 the zero were built to the same loop: the series R at each node is chosen (its zero is set by passives only; the
 proportional path's zero follows Icp Kv and loses 17 deg at the windows' ends). The shared rotating RC (thesis
 4.6) would make the filter 2.4 times smaller but needs transmission gates driven by analog neighbours and an odd
-number of sections against charge sharing (lines 2880-2885): it is the fallback if the laid-out area misses.
+number of sections against charge sharing (Allan thesis, section 4.6.1): it is the fallback if the laid-out area misses.
 
 <!-- ccploop design --md -->
 | quantity | value | why |

@@ -6,7 +6,7 @@ Top subcircuit `ccp_array_n{N}` (N = 4..16), ports in this order:
 
 Cell k (k = 0..N-1) drives node CTRLk, which carries its own MiM capacitor
 `sky130_fd_pr__cap_mim_m3_1` (first terminal = capm top plate = VSS, second = met3 bottom plate = CTRLk).
-Inverting thermometer code (thesis ../shared/seeds/000_50ceec7e00fdd013.txt line 2553): logical level of node k is
+Inverting thermometer code (Allan thesis, section 4.2.1): logical level of node k is
 l_k = v_k for even k and l_k = VDD - v_k for odd k. Sign s_k = +1 (even), -1 (odd).
 UP drives logical ones from left to right (code rises, VCO speeds up); DN drives logical zeros from right to left.
 
