@@ -75,8 +75,10 @@ fn planned_runs(target: &str) -> Vec<Vec<String>> {
     let text = String::from_utf8_lossy(&out.stdout);
     assert!(out.status.success(), "make -n {target}: {}", String::from_utf8_lossy(&out.stderr));
     // CI runs the short form
+    // the runner's environment (form, progress count) ahead of it, then its arguments
     text.lines()
-        .filter_map(|l| l.strip_prefix("RUN_FORM=short bench/run_bench.sh "))
+        .filter(|l| l.starts_with("RUN_FORM=short "))
+        .filter_map(|l| l.split_once(" bench/run_bench.sh ").map(|x| x.1))
         .map(|l| l.split_whitespace().map(String::from).collect())
         .collect()
 }
