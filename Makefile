@@ -3,9 +3,9 @@
 #                   at every corner, check it against spec/spec.toml and print the figures
 #                   and print the loop's design point (hand analysis, crates/loopmodel: `ccploop design`)
 #   make test       cargo tests, the flow above, and the planted faults (each must fail); ends `N passed, N failed`
-# Steps: gds drc lvs pex signoff sim sim-<bench> check figures faults loop loop-vco vco-long loop-docs mutants.  Knobs: N TRIM CAP B (build folder)
-# FAULT (a fault file); a knob changed in an existing build folder rebuilds what depends on it. The conditions
-# (PVT points, model set) come from spec/spec.toml alone.
+# Steps: gds drc lvs pex signoff sim sim-<bench> check figures faults loop loop-vco vco-long loop-docs mutants.  Knobs: N TRIM CAP B (build folder);
+# a knob changed in an existing build folder rebuilds what depends on it. The conditions (PVT points, model set)
+# come from spec/spec.toml alone. Planted bugs are patches that tests/faults.sh applies to a copy of the project.
 
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
@@ -16,7 +16,6 @@ N ?= 8
 TRIM ?= 0.5
 CAP ?= 10
 B ?= build
-FAULT ?=
 
 # the flow's blocks take N = 4, 8 or 16 (the VCO splits its tuning current into 16 units); 8 is the loop's design point
 ifeq ($(filter $(N),4 8 16),)
@@ -43,8 +42,8 @@ harness = $(B)/$(TOP_$(1)).harness.spice
 
 # ---- the design point: a stamp file, rewritten (at parse time) only when its content changes, so a changed knob
 # rebuilds what depends on it and nothing else. Its tag names every measurement file (docs/INTERFACES.md).
-DESIGN_LINES = 'design_n $(N)' 'design_trim_um $(TRIM)' 'design_cap_um $(CAP)' 'design_fault $(or $(FAULT),none)'
-DP := n$(N)_t$(TRIM)_c$(CAP)$(if $(FAULT),_f$(basename $(notdir $(FAULT))))
+DESIGN_LINES = 'design_n $(N)' 'design_trim_um $(TRIM)' 'design_cap_um $(CAP)'
+DP := n$(N)_t$(TRIM)_c$(CAP)
 write_if_changed = printf '%s\n' $(2) > $(1).new && if cmp -s $(1).new $(1); then rm -f $(1).new; else mv -f $(1).new $(1); fi
 STAMPS := $(shell mkdir -p $(B) && $(call write_if_changed,$(B)/design.txt,$(DESIGN_LINES)) && echo ok)
 ifneq ($(STAMPS),ok)
@@ -84,14 +83,14 @@ $(CCPC) $(SPECCHECK) $(CCPLOOP) &: $(shell find crates libs pdks -name '*.rs' -n
 	@touch $(CCPC) $(SPECCHECK) $(CCPLOOP)
 
 # ---- compile: netlist, GDS (one file a cell under cells/ and the whole library), LEF, bench harness ----
-# ccpc writes every view but leaves a file whose bytes are already there untouched: the harness records the
-# fault file's name too, so a renamed fault re-runs the benches and not the sign-off.
-CCPC_RUN = $(CCPC) --nodes $(N) --trim $(TRIM) --cap $(CAP) --out $(B) $(if $(FAULT),--fault $(FAULT))
+# ccpc writes every view but leaves a file whose bytes are already there untouched, so a rerun that changes one
+# view re-runs only what depends on it.
+CCPC_RUN = $(CCPC) --nodes $(N) --trim $(TRIM) --cap $(CAP) --out $(B)
 BLOCKS = ccp_array vco
 # the digital block's views come from the same ccpc run (issue 7)
 BLOCKS += pfd
 gds: $(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).gds)
-$(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).gds $(B)/$(TOP_$(b)).spice $(B)/$(TOP_$(b)).harness.spice) &: $(CCPC) $(FAULT) $(B)/design.txt
+$(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).gds $(B)/$(TOP_$(b)).spice $(B)/$(TOP_$(b)).harness.spice) &: $(CCPC) $(B)/design.txt
 	$(CCPC) kit >/dev/null
 	$(CCPC_RUN)
 	@touch $(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).gds $(B)/$(TOP_$(b)).spice $(B)/$(TOP_$(b)).harness.spice)
@@ -166,7 +165,7 @@ figures: $(SIMS) $(SPECCHECK)
 views: gds
 	cp $(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).lef $(B)/$(TOP_$(b)).spice) views/
 
-# ---- planted faults: each must make its check fail ----
+# ---- planted faults: each a patch (tests/cases/faults/) applied to a copy of the project, must make its check fail ----
 faults: tools
 	tests/faults.sh $(B)/faults
 

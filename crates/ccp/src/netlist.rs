@@ -10,9 +10,8 @@ pub fn subckt_line(name: &str, ports: &[Port]) -> String {
 }
 
 /// Top subcircuit on `ports`, the top cell's declared ports (VDD VSS UP UPB DN DNB CTRL0..CTRL{N-1}); slice k
-/// sees node k-1 on LEFT, k+1 on RIGHT. `swap_updn` (a planted fault) feeds the slices DN where UP enters the
-/// array, and back.
-pub fn top(p: &ArrayParams, ports: &[Port], slice_names: &[String], swap_updn: bool) -> String {
+/// sees node k-1 on LEFT, k+1 on RIGHT.
+pub fn top(p: &ArrayParams, ports: &[Port], slice_names: &[String]) -> String {
     let n = p.n;
     let name = p.top_name();
     let ctrl: Vec<String> = (0..n).map(|k| format!("CTRL{k}")).collect();
@@ -22,7 +21,7 @@ pub fn top(p: &ArrayParams, ports: &[Port], slice_names: &[String], swap_updn: b
     );
     // the missing neighbours: position -1 is logical 1 of an odd node (0 V); position N is logical 0
     let right_tie = if n.is_multiple_of(2) { "VSS" } else { "VDD" };
-    let ctl = if swap_updn { "DN DNB UP UPB" } else { "UP UPB DN DNB" };
+    let ctl = "UP UPB DN DNB";
     for k in 0..n {
         let left = if k == 0 { "VSS".to_string() } else { ctrl[k - 1].clone() };
         let right = if k + 1 == n { right_tie.to_string() } else { ctrl[k + 1].clone() };
@@ -35,15 +34,15 @@ pub fn top(p: &ArrayParams, ports: &[Port], slice_names: &[String], swap_updn: b
 /// The harness the benches include (docs/INTERFACES.md): the design point the array was compiled at (a comment:
 /// the bench runner writes it into every measurement file), a transient instance with free nodes starting at
 /// logical zero, and a DC instance with every node held by a source. The supply is the run's (`run_vdd`, which
-/// the runner's setup.spice gives), not the design's. `fault` is the fault file as given, or `none`.
-pub fn harness(p: &ArrayParams, cnode_f: f64, fault: &str) -> String {
+/// the runner's setup.spice gives), not the design's.
+pub fn harness(p: &ArrayParams, cnode_f: f64) -> String {
     let n = p.n;
     let name = p.top_name();
     let t: Vec<String> = (0..n).map(|k| format!("T{k}")).collect();
     let d: Vec<String> = (0..n).map(|k| format!("D{k}")).collect();
     let mut s = format!(
         "* bench harness for {name}, written by ccpc\n\
-         * design point: N={n} trim={trim} um cap={cap} um fault={fault}\n\
+         * design point: N={n} trim={trim} um cap={cap} um\n\
          .csparam ccp_n={n}\n.csparam ccp_cnode={cnode_f:.6e}\n\
          XT VDD 0 UPT UPBT DNT DNBT {} {name}\nXD VDD 0 UPD UPBD DND DNBD {} {name}\n",
         t.join(" "),
@@ -62,7 +61,7 @@ pub fn harness(p: &ArrayParams, cnode_f: f64, fault: &str) -> String {
 
 /// The VCO's harness (the bench deck instantiates the VCO itself): its node count for the deck and the design
 /// point it was compiled at, as a comment.
-pub fn vco_harness(d: &crate::cells::vco::VcoDesign, fault: &str) -> String {
+pub fn vco_harness(d: &crate::cells::vco::VcoDesign) -> String {
     let name = &d.top().layout.name;
     let s = &d.sizes;
     let n = d.n;
@@ -73,7 +72,7 @@ pub fn vco_harness(d: &crate::cells::vco::VcoDesign, fault: &str) -> String {
     let mut h = format!(
         "* bench harness for {name}, written by ccpc\n\
          * design point: N={n} node_m={m} (node pair m = {nm} x 8 / N) base_m={bm} stages={st} \
-         node W/L={w}/{l} um fault={fault}\n\
+         node W/L={w}/{l} um\n\
          * ports: VDD VSS CTRL0..CTRL{last} {b} OUT\n\
          .csparam vco_n={n}\n.csparam vco_bits={nbits}\n\
          * the VCO under test; the deck drives its nodes (PWL, six points, altered per run) and its band bits, and loads\n\
@@ -108,7 +107,7 @@ pub fn vco_harness(d: &crate::cells::vco::VcoDesign, fault: &str) -> String {
 /// on its four outputs as their load and for the cross-check: `XA`, every node held by `VA<k>` but node N/2,
 /// which a switch holds on `VHK` until `SEN` falls and then leaves to its pumps; and `XD`, the DC instance,
 /// every node held by `VD<k>`, its pump lines the deck's own. The deck sets every level from the run's supply.
-pub fn pfd_harness(b: &crate::cells::pfd::Block, p: &ArrayParams, fault: &str) -> String {
+pub fn pfd_harness(b: &crate::cells::pfd::Block, p: &ArrayParams) -> String {
     let n = p.n;
     let array = p.top_name();
     let k = n / 2;
@@ -117,7 +116,7 @@ pub fn pfd_harness(b: &crate::cells::pfd::Block, p: &ArrayParams, fault: &str) -
     let d: Vec<String> = (0..n).map(|i| format!("D{i}")).collect();
     let mut h = format!(
         "* bench harness for {name}, written by ccpc\n\
-         * design point: N={n} trim={trim} um cap={cap} um fault={fault}\n\
+         * design point: N={n} trim={trim} um cap={cap} um\n\
          * ports: {ports}\n\
          .include \"{array}.spice\"\n\
          .csparam pfd_ccp_n={n}\n.csparam pfd_node={k}\n\
@@ -154,14 +153,13 @@ pub fn pfd_harness(b: &crate::cells::pfd::Block, p: &ArrayParams, fault: &str) -
 mod tests {
     use super::*;
     use crate::cells::pfd;
-    use crate::faults::Faults;
 
     #[test]
     fn the_pfd_harness_loads_the_block_with_the_array_of_its_build() {
-        let b = pfd::describe(&Faults::default()).unwrap();
+        let b = pfd::describe().unwrap();
         let p = ArrayParams { n: 8, ..Default::default() };
-        let h = pfd_harness(&b, &p, "none");
-        assert!(h.contains("* design point: N=8 trim=0.5 um cap=10 um fault=none\n"), "{h}");
+        let h = pfd_harness(&b, &p);
+        assert!(h.contains("* design point: N=8 trim=0.5 um cap=10 um\n"), "{h}");
         assert!(
             h.contains(".ic v(XP.q0n)={run_vdd} v(XP.q1n)={run_vdd} v(XP.q2n)={run_vdd} v(XP.upq)=0 v(XP.dnq)=0\n")
         );

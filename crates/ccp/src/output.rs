@@ -1,12 +1,11 @@
 //! Writes a compiled design: the whole netlist, GDS and LEF of the top, the bench harness, and one SPICE and one
 //! GDS file per cell under cells/. Everything is built in memory first, written to a scratch folder, and only
 //! then moved into place, so a failure leaves no partial output. A file whose bytes are already there is left
-//! alone: its time stamp stays, so a change of the fault file alone in the harness does not re-run the sign-off.
+//! alone: its time stamp stays, so a rerun that changes one view does not re-run what depends on the others.
 
 use crate::Design;
 use crate::cells::pfd::Block;
 use crate::cells::vco::VcoDesign;
-use crate::faults::Faults;
 use crate::netlist;
 use layout::{Cell, gds, lef};
 use std::fs;
@@ -17,8 +16,8 @@ fn gds_bytes(name: &str, cells: &[&Cell]) -> Result<Vec<u8>, String> {
     Ok(gds::to_bytes(&gds::library(name, cells)?)?)
 }
 
-/// The files of a design, as (relative path, bytes). `fault` names the fault file (or `none`) in the harness.
-pub fn files(d: &Design, fault: &str) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
+/// The files of a design, as (relative path, bytes).
+pub fn files(d: &Design) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let top = d.top();
     let name = &top.layout.name;
     let mut out: Vec<(PathBuf, Vec<u8>)> = Vec::new();
@@ -27,7 +26,7 @@ pub fn files(d: &Design, fault: &str) -> Result<Vec<(PathBuf, Vec<u8>)>, String>
     out.push((format!("{name}.gds").into(), gds_bytes(name, &all)?));
     // the whole block is drawn on li to met4: its abstract obstructs all of them
     out.push((format!("{name}.lef").into(), lef::write(&top.layout, &sky130::layers::ROUTING)?.into_bytes()));
-    let h = netlist::harness(&d.params, d.cap.nominal_farad(), fault);
+    let h = netlist::harness(&d.params, d.cap.nominal_farad());
     out.push((format!("{name}.harness.spice").into(), h.into_bytes()));
     for c in &d.cells {
         let n = &c.layout.name;
@@ -38,13 +37,13 @@ pub fn files(d: &Design, fault: &str) -> Result<Vec<(PathBuf, Vec<u8>)>, String>
 }
 
 /// Writes the design into `dir`; returns how many files it has and the ones it (re)wrote.
-pub fn write(d: &Design, fault: &str, dir: &Path) -> Result<(usize, Vec<PathBuf>), String> {
-    write_files(&files(d, fault)?, dir)
+pub fn write(d: &Design, dir: &Path) -> Result<(usize, Vec<PathBuf>), String> {
+    write_files(&files(d)?, dir)
 }
 
 /// The files of a compiled VCO: the same views as the array's (whole netlist, GDS and LEF of the top, the
 /// harness, one SPICE and one GDS file a cell under cells/).
-pub fn vco_files(d: &VcoDesign, fault: &str) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
+pub fn vco_files(d: &VcoDesign) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let top = d.top();
     let name = &top.layout.name;
     let mut out: Vec<(PathBuf, Vec<u8>)> = Vec::new();
@@ -52,7 +51,7 @@ pub fn vco_files(d: &VcoDesign, fault: &str) -> Result<Vec<(PathBuf, Vec<u8>)>, 
     let all: Vec<&Cell> = d.cells.iter().map(|c| &c.layout).collect();
     out.push((format!("{name}.gds").into(), gds_bytes(name, &all)?));
     out.push((format!("{name}.lef").into(), lef::write(&top.layout, &sky130::layers::ROUTING)?.into_bytes()));
-    out.push((format!("{name}.harness.spice").into(), netlist::vco_harness(d, fault).into_bytes()));
+    out.push((format!("{name}.harness.spice").into(), netlist::vco_harness(d).into_bytes()));
     for c in &d.cells {
         let n = &c.layout.name;
         out.push((Path::new("cells").join(format!("{n}.spice")), c.spice.clone().into_bytes()));
@@ -64,10 +63,10 @@ pub fn vco_files(d: &VcoDesign, fault: &str) -> Result<Vec<(PathBuf, Vec<u8>)>, 
 /// The files of the digital block (`pfd_div8`): its SPICE and Verilog views, both written from one description,
 /// and (issue 7 item 5) its layout drawn from the same description: the GDS (the sc_hd cells by
 /// reference, no struct of theirs), the LEF, and the block as its own cell under cells/, as the other blocks write
-/// theirs. `f` carries the layout's fault (`div_clk_open`).
-pub fn pfd_files(b: &Block, f: &Faults) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
+/// theirs.
+pub fn pfd_files(b: &Block) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let name = &b.name;
-    let drawn = crate::cells::pfd::layout::draw(b, f)?;
+    let drawn = crate::cells::pfd::layout::draw(b)?;
     let gds = gds_bytes(name, &[&drawn.cell])?;
     // the cells use li; the block routes on met1 and met2
     let obstruct = [sky130::layers::LI, sky130::layers::MET1, sky130::layers::MET2];
@@ -81,10 +80,10 @@ pub fn pfd_files(b: &Block, f: &Faults) -> Result<Vec<(PathBuf, Vec<u8>)>, Strin
     ])
 }
 
-/// The digital block's bench harness (`netlist::pfd_harness`): the real array of the design point `p` as its load,
-/// the fault file `fault` named as the other harnesses name it. Written beside `pfd_files`.
-pub fn pfd_harness_file(b: &Block, p: &crate::params::ArrayParams, fault: &str) -> (PathBuf, Vec<u8>) {
-    (format!("{}.harness.spice", b.name).into(), netlist::pfd_harness(b, p, fault).into_bytes())
+/// The digital block's bench harness (`netlist::pfd_harness`): the real array of the design point `p` as its load.
+/// Written beside `pfd_files`.
+pub fn pfd_harness_file(b: &Block, p: &crate::params::ArrayParams) -> (PathBuf, Vec<u8>) {
+    (format!("{}.harness.spice", b.name).into(), netlist::pfd_harness(b, p).into_bytes())
 }
 
 /// Writes files into `dir` through a scratch folder; returns how many there are and the ones it (re)wrote.

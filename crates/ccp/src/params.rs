@@ -15,13 +15,16 @@ pub const L_EN_UM: f64 = 3.0;
 pub const L_SW_UM: f64 = 0.35;
 pub const CAP_MIN_UM: f64 = 2.0; // Magic's MiM generator range, KIT-NOTES.md
 pub const CAP_MAX_UM: f64 = 30.0;
-/// Supply range the array's 1.8 V devices take (V). Above: 1.95 V is the highest operating voltage of the kit's
-/// 1.8 V devices (nfet/pfet_01v8_lvt). Below: the lvt pfet's |Vth| is 0.64 V at ss -40 C (W 1.8 / L 3 um,
-/// combined models, measured once with an ngspice op), so under 0.8 V a pump whose gate swings to the far rail
-/// has less than 0.16 V of overdrive and runs subthreshold.
-pub const DEFAULT_N: usize = 4;
-pub const DEFAULT_TRIM_UM: f64 = 0.5;
-pub const DEFAULT_CAP_UM: f64 = 10.0;
+// Supply range the array's 1.8 V devices take (V). Above: 1.95 V is the highest operating voltage of the kit's
+// 1.8 V devices (nfet/pfet_01v8_lvt). Below: the lvt pfet's |Vth| is 0.64 V at ss -40 C (W 1.8 / L 3 um,
+// combined models, measured once with an ngspice op), so under 0.8 V a pump whose gate swings to the far rail
+// has less than 0.16 V of overdrive and runs subthreshold.
+// (the supply is the run's, not the design's: the bench runner holds it to this range; see bench/run_bench.sh)
+
+/// What ccpc compiles when no flag says otherwise (the flow passes its own knobs: N = 8 there).
+pub const CCPC_N: usize = 4;
+pub const CCPC_TRIM_UM: f64 = 0.5;
+pub const CCPC_CAP_UM: f64 = 10.0;
 
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct ArrayParams {
@@ -32,7 +35,7 @@ pub struct ArrayParams {
 
 impl Default for ArrayParams {
     fn default() -> Self {
-        ArrayParams { n: DEFAULT_N, trim_um: DEFAULT_TRIM_UM, cap_um: DEFAULT_CAP_UM }
+        ArrayParams { n: CCPC_N, trim_um: CCPC_TRIM_UM, cap_um: CCPC_CAP_UM }
     }
 }
 

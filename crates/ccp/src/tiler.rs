@@ -7,24 +7,12 @@ use sky130::contacts;
 use sky130::layers;
 use sky130::rules::*;
 
-/// Extra met2 drawn by a planted fault.
-#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
-pub struct TopFaults {
-    /// a met2 bridge between the risers of node k and node k+1
-    pub short_nodes: Option<usize>,
-    /// a met1 tab left 0.10 um from the VDD rail (m1.2 asks 0.14)
-    pub spacing_cut: bool,
-    /// the UP/UPB and DN/DNB pin labels swapped (the netlister swaps them too)
-    pub swap_updn: bool,
-}
-
 pub struct Tiling<'a> {
     pub name: String,
     pub n: usize,
     pub frame: Frame,
     /// slice cell name for each position
     pub slices: &'a [String],
-    pub faults: TopFaults,
 }
 
 /// The array's ports in the top subcircuit's order (docs/INTERFACES.md): VDD VSS UP UPB DN DNB CTRL0..CTRL{N-1};
@@ -75,27 +63,14 @@ impl Tiling<'_> {
         // lands on its metal's pin purpose (x/16)
         c.pin("VDD", layers::MET1, edge(f.y_vdd, RAIL_W))?;
         c.pin("VSS", layers::MET1, edge(f.y_vss, RAIL_W))?;
-        let (up, dn) = if self.faults.swap_updn { (f.y_dn, f.y_up) } else { (f.y_up, f.y_dn) };
-        let (upb, dnb) = if self.faults.swap_updn { (f.y_dnb, f.y_upb) } else { (f.y_upb, f.y_dnb) };
-        c.pin("UP", layers::MET1, edge(up, TRACK_W))?;
-        c.pin("UPB", layers::MET1, edge(upb, TRACK_W))?;
-        c.pin("DN", layers::MET1, edge(dn, TRACK_W))?;
-        c.pin("DNB", layers::MET1, edge(dnb, TRACK_W))?;
+        c.pin("UP", layers::MET1, edge(f.y_up, TRACK_W))?;
+        c.pin("UPB", layers::MET1, edge(f.y_upb, TRACK_W))?;
+        c.pin("DN", layers::MET1, edge(f.y_dn, TRACK_W))?;
+        c.pin("DNB", layers::MET1, edge(f.y_dnb, TRACK_W))?;
         for k in 0..n {
             let x = k * f.pitch + f.x_riser;
             let y0 = f.y_vss + RAIL_W / 2 + 300;
             c.pin(format!("CTRL{k}"), layers::MET2, Rect::new(x - MET2_PAD / 2, y0, x + MET2_PAD / 2, y0 + 600))?;
-        }
-        if let Some(k) = self.faults.short_nodes {
-            let k = k as i32;
-            let y = f.y_vss + 1100;
-            c.rect(layers::MET2, Rect::new(k * f.pitch + f.x_riser, y, (k + 1) * f.pitch + f.x_riser, y + TRACK_W));
-        }
-        if self.faults.spacing_cut {
-            // a tab from the DNB track towards the VDD rail, 0.10 um short of it
-            let x = f.pitch / 2;
-            let top_of_rail = f.y_vdd + RAIL_W / 2;
-            c.rect(layers::MET1, Rect::new(x, top_of_rail + 100, x + 1000, f.y_dnb));
         }
         let outline = Rect::new(0, f.bottom, w, f.top);
         c.rect(layers::BOUNDARY, outline);

@@ -24,10 +24,6 @@ fn scratch(name: &str) -> PathBuf {
     d
 }
 
-fn cases() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases")
-}
-
 #[test]
 fn bad_input_is_one_line_and_leaves_nothing() {
     for (args, says) in [
@@ -38,8 +34,6 @@ fn bad_input_is_one_line_and_leaves_nothing() {
         (vec!["--trim", "-0.5"], "trim width = -0.5 um is out of range"),
         (vec!["--trim", "x"], "--trim x: not a number"),
         (vec!["--cap", "40"], "capacitor side = 40 um is out of range"),
-        // a supply the 1.8 V devices cannot take, and one too low to switch them
-        (vec!["--fault", "/nonexistent.fault"], "cannot read fault file /nonexistent.fault"),
     ] {
         let out = scratch(&format!("bad{}", args.join("_").replace('/', "")));
         let mut a = args.clone();
@@ -52,19 +46,6 @@ fn bad_input_is_one_line_and_leaves_nothing() {
         assert!(stdout.is_empty());
         assert!(!out.exists(), "{args:?} left {}", out.display());
     }
-}
-
-#[test]
-fn a_broken_fault_file_names_the_line() {
-    let d = scratch("badfault");
-    std::fs::create_dir_all(&d).unwrap();
-    let f = d.join("x.fault");
-    std::fs::write(&f, "open_cap = 9\n").unwrap();
-    let out = d.join("out");
-    let (code, _, stderr) = ccpc(&["--fault", f.to_str().unwrap(), "--out", out.to_str().unwrap()], &[]);
-    assert_eq!(code, 2);
-    assert!(stderr.contains("x.fault:1: open_cap = 9 is out of range: it must be 0 to 3"), "{stderr}");
-    assert!(!out.exists());
 }
 
 #[test]
@@ -100,45 +81,17 @@ fn default_and_sixteen_write_every_view_one_file_a_cell() {
 }
 
 #[test]
-fn the_fault_files_of_the_kit_compile() {
-    for f in [
-        "pullup_quarter",
-        "short_nodes",
-        "open_cap",
-        "spacing_cut",
-        "swap_updn",
-        "sch_w_double",
-        "sch_l_skew",
-        "narrow_diff",
-        "mim_grow",
-        "vco_node_open",
-        "vco_ctrl_open",
-    ] {
-        let out = scratch(&format!("fault_{f}"));
-        let path = cases().join("faults").join(format!("{f}.fault"));
-        let (code, _, stderr) = ccpc(&["--fault", path.to_str().unwrap(), "--out", out.to_str().unwrap()], &[]);
-        assert_eq!(code, 0, "{f}: {stderr}");
-    }
-}
-
-#[test]
 fn the_harness_records_the_design_point() {
     let d = scratch("design");
     std::fs::create_dir_all(&d).unwrap();
-    let f = cases().join("faults/mim_grow.fault");
-    let f = f.to_str().unwrap();
     let out = d.join("out");
-    let (code, _, stderr) = ccpc(&["--trim", "0.6", "--cap", "8", "--fault", f, "--out", out.to_str().unwrap()], &[]);
+    let (code, _, stderr) = ccpc(&["--trim", "0.6", "--cap", "8", "--out", out.to_str().unwrap()], &[]);
     assert_eq!(code, 0, "{stderr}");
     let h = std::fs::read_to_string(out.join("ccp_array_n4.harness.spice")).unwrap();
     assert!(h.contains(".csparam ccp_n=4\n"), "{h}");
-    assert!(h.contains(&format!("* design point: N=4 trim=0.6 um cap=8 um fault={f}\n")), "{h}");
+    assert!(h.contains("* design point: N=4 trim=0.6 um cap=8 um\n"), "{h}");
     // the supply is the run's, never the design's
     assert!(h.contains(".ic v(T0)=0 v(T1)={run_vdd} v(T2)=0 v(T3)={run_vdd}\n") && !h.contains("1.2"), "{h}");
-    let out = d.join("plain");
-    assert_eq!(ccpc(&["--out", out.to_str().unwrap()], &[]).0, 0);
-    let h = std::fs::read_to_string(out.join("ccp_array_n4.harness.spice")).unwrap();
-    assert!(h.contains("fault=none\n"), "{h}");
 }
 
 #[test]
@@ -149,14 +102,6 @@ fn a_rerun_rewrites_only_what_changed() {
     let (code, stdout, _) = ccpc(&["--out", o], &[]);
     assert_eq!(code, 0);
     assert!(stdout.contains("(0 rewritten"), "{stdout}");
-    // a new fault file name changes the harness only: the layout and netlist keep their time stamps
-    let dir = scratch("rerun_fault");
-    std::fs::create_dir_all(&dir).unwrap();
-    let f = dir.join("no_fault.fault");
-    std::fs::write(&f, "# no fault\n").unwrap();
-    let (code, stdout, stderr) = ccpc(&["--fault", f.to_str().unwrap(), "--out", o], &[]);
-    assert_eq!(code, 0, "{stderr}");
-    assert!(stdout.contains("(1 rewritten"), "{stdout}");
 }
 
 #[test]

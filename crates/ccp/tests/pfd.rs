@@ -2,30 +2,29 @@
 //! every cell on the site grid of one abutting row with taps close enough; the ports in the description's order with
 //! their LEF directions and uses; inputs on the left edge, outputs on the right (facing the array), the supplies on
 //! both; the kit's cells by reference only; byte-reproducible views; every net routed (the router's own geometric
-//! check, which a removed via or a moved trunk must fail); and the planted open clock changes the layout alone.
+//! check, which a removed via or a moved trunk must fail).
 //! Sign-off (Magic and KLayout DRC, netgen LVS, extraction) is run by `make signoff-pfd`: too slow for `cargo test`.
 
 use ccp::cells::pfd::layout::{self as pl, Owner, Routed};
 use ccp::cells::pfd::{self, Block};
-use ccp::faults::Faults;
 use ccp::output;
 use layout::{Direction, Master};
 use sky130::GRID;
 use sky130::layers;
 use sky130::stdcells::{HD_ROW_NM, HD_SITE_NM};
 
-fn block(f: &Faults) -> Block {
-    pfd::describe(f).unwrap()
+fn block() -> Block {
+    pfd::describe().unwrap()
 }
 
-fn draw(f: &Faults) -> Routed {
-    pl::draw(&block(f), f).unwrap_or_else(|e| panic!("pfd_div8: {e}"))
+fn draw() -> Routed {
+    pl::draw(&block()).unwrap_or_else(|e| panic!("pfd_div8: {e}"))
 }
 
 #[test]
 fn cells_stand_in_one_abutting_row_on_the_site_grid_with_taps() {
-    let r = draw(&Faults::default());
-    let b = block(&Faults::default());
+    let r = draw();
+    let b = block();
     // the description's instances in its order, taps between
     let names: Vec<&str> = r.row.iter().filter_map(|p| p.inst.as_deref()).collect();
     let want: Vec<&str> = b.insts.iter().map(|i| i.name.as_str()).collect();
@@ -71,7 +70,7 @@ fn cells_stand_in_one_abutting_row_on_the_site_grid_with_taps() {
 
 #[test]
 fn ports_come_in_order_with_direction_use_and_edge_pins() {
-    let r = draw(&Faults::default());
+    let r = draw();
     let top = &r.cell;
     let names: Vec<&str> = top.port_names().collect();
     assert_eq!(names, ["VDD", "VSS", "REF", "CKV", "FB", "UP", "UPB", "DN", "DNB"]);
@@ -116,9 +115,8 @@ fn ports_come_in_order_with_direction_use_and_edge_pins() {
 
 #[test]
 fn views_are_byte_reproducible_and_hold_no_kit_cell() {
-    let f = Faults::default();
-    let a = output::pfd_files(&block(&f), &f).unwrap();
-    let b = output::pfd_files(&block(&f), &f).unwrap();
+    let a = output::pfd_files(&block()).unwrap();
+    let b = output::pfd_files(&block()).unwrap();
     assert_eq!(a.len(), b.len());
     for ((pa, ba), (pb, bb)) in a.iter().zip(&b) {
         assert_eq!(pa, pb);
@@ -130,15 +128,15 @@ fn views_are_byte_reproducible_and_hold_no_kit_cell() {
     {
         assert!(names.contains(&f.to_string()), "no {f} in {names:?}");
     }
-    let r = draw(&f);
+    let r = draw();
     let lib = layout::gds::library("pfd_div8", &[&r.cell]).unwrap();
     assert_eq!(lib.structs.len(), 1, "the kit's cells are referenced, never copied");
 }
 
 #[test]
 fn every_net_is_routed_and_the_check_sees_an_open_and_a_short() {
-    let b = block(&Faults::default());
-    let r = draw(&Faults::default());
+    let b = block();
+    let r = draw();
     r.check(&b).unwrap();
     // each net's trunk in the channel; internal nets labelled by their names
     for net in
@@ -175,37 +173,4 @@ fn every_net_is_routed_and_the_check_sees_an_open_and_a_short() {
     });
     let e = close.check(&b).unwrap_err();
     assert!(e.contains("closer than 140 nm"), "{e}");
-}
-
-#[test]
-fn the_open_clock_fault_changes_the_layout_alone() {
-    let good = Faults::default();
-    for k in 0..ccp::faults::DIV_FLOPS {
-        let f = Faults { div_clk_open: Some(k), ..Default::default() };
-        let (a, b) = (block(&good), block(&f));
-        assert_eq!(a.spice(), b.spice(), "the netlist does not see a layout fault");
-        assert_eq!(a.verilog(), b.verilog());
-        let (ra, rb) = (draw(&good), draw(&f));
-        let inst = format!("XDIV{k}");
-        assert_eq!(rb.open, Some((inst.clone(), "CLK".to_string())));
-        // the same drawing but one mcon: the clock's own
-        let diff: Vec<_> = ra.access.iter().zip(&rb.access).filter(|(x, y)| x != y).collect();
-        assert_eq!(diff.len(), 1, "{diff:?}");
-        assert_eq!((diff[0].1.inst.as_str(), diff[0].1.pin.as_str(), diff[0].1.mcon), (inst.as_str(), "CLK", false));
-        let mcons = |r: &Routed| r.cell.shapes.iter().filter(|s| s.0 == layers::MCON).count();
-        assert_eq!(mcons(&ra), mcons(&rb) + 1);
-        // and the check knows the pin is meant to be open (it would refuse a join)
-        rb.check(&b).unwrap();
-        let ga = output::pfd_files(&a, &good).unwrap();
-        let gb = output::pfd_files(&b, &f).unwrap();
-        let gds = |v: &[(std::path::PathBuf, Vec<u8>)]| {
-            v.iter().find(|(p, _)| p.ends_with("pfd_div8.gds")).unwrap().1.clone()
-        };
-        assert!(gds(&ga) != gds(&gb));
-    }
-    // a flip-flop the divider does not have
-    let mut b = block(&Faults::default());
-    b.insts.retain(|i| i.name != "XDIV2");
-    let e = pl::draw(&b, &Faults { div_clk_open: Some(2), ..Default::default() }).unwrap_err();
-    assert!(e.contains("names XDIV2, which the block does not hold"), "{e}");
 }

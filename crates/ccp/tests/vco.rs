@@ -2,19 +2,17 @@
 //! its ports come in the schematic's order with their LEF directions and uses, the CTRL pins sit on the top edge
 //! in node order, the views are byte-reproducible, its flattened netlist holds the designer's devices (the
 //! reworked schematic with three band bits and MOS capacitors on the ring: 67 instances, 308 unit devices at
-//! N = 8), the ring stands in one row with every hop at most two stages long, other N are refused, and the two
-//! planted faults change the view they are meant to change. Sign-off (DRC, LVS, PEX) is run by hand with
-//! signoff/*.sh: Magic and KLayout are too slow for `cargo test`.
+//! N = 8), the ring stands in one row with every hop at most two stages long, and other N are refused.
+//! Sign-off (DRC, LVS, PEX) runs in the flow (`make signoff-vco`): Magic and KLayout are too slow for `cargo test`.
 
 use ccp::cells::vco::{self, VcoSizes};
-use ccp::faults::Faults;
 use ccp::output;
 use sky130::GRID;
 use std::collections::{BTreeMap, HashMap};
 use std::process::Command;
 
-fn compile(n: usize, f: &Faults) -> vco::VcoDesign {
-    vco::compile(n, &VcoSizes::default(), f).unwrap_or_else(|e| panic!("vco_n{n}: {e}"))
+fn compile(n: usize) -> vco::VcoDesign {
+    vco::compile(n, &VcoSizes::default()).unwrap_or_else(|e| panic!("vco_n{n}: {e}"))
 }
 
 /// Every leaf device of `top`, flattened: (model, w, l) -> count of unit devices (m counted out).
@@ -55,7 +53,7 @@ fn flat_devices(spice: &str, top: &str) -> BTreeMap<(String, String, String), us
 #[test]
 fn compiles_on_grid_with_ports_in_order_and_ctrl_pins_on_the_top_edge() {
     for n in vco::NODES {
-        let d = compile(n, &Faults::default());
+        let d = compile(n);
         let top = &d.top().layout;
         assert_eq!(top.name, format!("vco_n{n}"));
         for c in &d.cells {
@@ -102,7 +100,7 @@ fn compiles_on_grid_with_ports_in_order_and_ctrl_pins_on_the_top_edge() {
 
 #[test]
 fn the_flat_netlist_holds_the_schematics_devices() {
-    let d = compile(8, &Faults::default());
+    let d = compile(8);
     let got = flat_devices(&d.netlist(), "vco_n8");
     let (n, p) = ("sky130_fd_pr__nfet_01v8_lvt".to_string(), "sky130_fd_pr__pfet_01v8_lvt".to_string());
     let key = |m: &String, w: &str, l: &str| (m.clone(), w.to_string(), l.to_string());
@@ -132,7 +130,7 @@ fn the_flat_netlist_holds_the_schematics_devices() {
     assert_eq!(got.values().sum::<usize>(), 308);
     // N = 4 and 16: the node pairs' m scaled as 16 / N, the same unit count
     for nn in [4, 16] {
-        let g = flat_devices(&compile(nn, &Faults::default()).netlist(), &format!("vco_n{nn}"));
+        let g = flat_devices(&compile(nn).netlist(), &format!("vco_n{nn}"));
         assert_eq!(g, want, "N = {nn}");
     }
 }
@@ -152,7 +150,7 @@ fn the_ring_is_one_interleaved_row_with_short_hops() {
     }
     assert_eq!(vco::top::slot_order(5), vec![2, 1, 3, 0, 4]);
     // one ring row: every stage instance at the same y, side by side, the buffer after them
-    let d = compile(8, &Faults::default());
+    let d = compile(8);
     let stage = d.cells.iter().find(|c| c.layout.name == "vco_stage").unwrap().layout.outline.unwrap();
     let top = d.top();
     let labels: Vec<&str> = top.layout.labels().iter().map(|l| l.text.as_str()).collect();
@@ -165,8 +163,8 @@ fn the_ring_is_one_interleaved_row_with_short_hops() {
 
 #[test]
 fn views_are_byte_reproducible() {
-    let a = output::vco_files(&compile(8, &Faults::default()), "none").unwrap();
-    let b = output::vco_files(&compile(8, &Faults::default()), "none").unwrap();
+    let a = output::vco_files(&compile(8)).unwrap();
+    let b = output::vco_files(&compile(8)).unwrap();
     assert_eq!(a.len(), b.len());
     for ((pa, ba), (pb, bb)) in a.iter().zip(&b) {
         assert_eq!(pa, pb);
@@ -183,10 +181,10 @@ fn views_are_byte_reproducible() {
 #[test]
 fn other_node_counts_are_refused_naming_the_value_and_the_fix() {
     for n in [3, 5, 12, 32] {
-        let e = vco::compile(n, &VcoSizes::default(), &Faults::default()).err().expect("refused");
+        let e = vco::compile(n, &VcoSizes::default()).err().expect("refused");
         assert!(e.contains(&format!("vco_n{n}: nodes N = {n} is not drawn")) && e.contains("give --nodes 4, 8 or 16"));
     }
-    let e = vco::compile(8, &VcoSizes { stages: 4, ..Default::default() }, &Faults::default()).err().unwrap();
+    let e = vco::compile(8, &VcoSizes { stages: 4, ..Default::default() }).err().unwrap();
     assert!(e.contains("stages = 4; a ring needs an odd count"), "{e}");
     // ccpc still writes the array at such an N, and says why the VCO is not there
     let out = std::path::Path::new(env!("CARGO_TARGET_TMPDIR")).join("vco_n5");
@@ -196,32 +194,4 @@ fn other_node_counts_are_refused_naming_the_value_and_the_fix() {
     assert!(o.status.success());
     assert!(String::from_utf8_lossy(&o.stderr).contains("the VCO is not written: vco_n5: nodes N = 5 is not drawn"));
     assert!(out.join("ccp_array_n5.spice").is_file() && !out.join("vco_n5.spice").exists());
-}
-
-#[test]
-fn planted_faults_change_the_view_they_name() {
-    let base = compile(8, &Faults::default());
-    let devices = |d: &vco::VcoDesign| -> Vec<String> {
-        d.netlist().lines().filter(|l| l.contains(" sky130_fd_pr__")).map(String::from).collect()
-    };
-    // node open: in the schematic (node 3's units drain into open3) and in the layout (its drop left out)
-    let f = Faults { vco_node_open: Some(3), ..Default::default() };
-    let d = compile(8, &f);
-    let t = "sky130_fd_pr__nfet_01v8_lvt w=0.42 l=12 m=2\n";
-    assert!(d.netlist().contains(&format!("XT3 open3 CTRL3 ns3 VSS {t}")), "{}", d.netlist());
-    assert!(base.netlist().contains(&format!("XT3 PO CTRL3 ns3 VSS {t}")));
-    let shapes = |d: &vco::VcoDesign, name: &str| {
-        d.cells.iter().find(|c| c.layout.name.starts_with(name)).unwrap().layout.shapes.len()
-    };
-    assert!(shapes(&d, "vco_tune_n8") < shapes(&base, "vco_tune_n8"));
-    // CTRL open: the layout only (the netlist's devices and nets are the nominal ones)
-    let f = Faults { vco_ctrl_open: Some(2), ..Default::default() };
-    let d = compile(8, &f);
-    assert_eq!(devices(&d), devices(&base));
-    assert!(d.netlist().contains(&format!("XT2 PA CTRL2 ns2 VSS {t}")));
-    let pin = |d: &vco::VcoDesign| d.top().layout.pins().iter().find(|p| p.port == "CTRL2").unwrap().rect;
-    assert_ne!(pin(&d), pin(&base));
-    // node index out of range
-    let f = Faults { vco_ctrl_open: Some(8), ..Default::default() };
-    assert!(vco::compile(8, &VcoSizes::default(), &f).err().unwrap().contains("give a node 0 to 7"));
 }

@@ -1,14 +1,13 @@
 //! ccpc: compile a cascaded charge-pump array.
-//! usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--fault FILE] [--out DIR]
+//! usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--out DIR]
 //!        (also writes the VCO, vco_n{N}, for N = 4, 8 and 16; other N: the array alone, and a note why)
 //!        ccpc kit          (checks $PDK_ROOT / $PDK; prints `nokit: ...` and exits 3 for anything but sky130A)
 
-use ccp::faults::Faults;
 use ccp::params::{ArrayParams, N_MAX, N_MIN};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--fault FILE] [--out DIR] | ccpc kit";
+const USAGE: &str = "usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--out DIR] | ccpc kit";
 
 fn run() -> Result<(), (u8, String)> {
     let args: Vec<String> = std::env::args().skip(1).collect();
@@ -20,7 +19,6 @@ fn run() -> Result<(), (u8, String)> {
     }
     let mut p = ArrayParams::default();
     let mut out = PathBuf::from("build");
-    let mut fault_file: Option<String> = None;
     let mut it = args.iter();
     while let Some(a) = it.next() {
         let mut val = || it.next().cloned().ok_or_else(|| (2, format!("{a} needs a value; {USAGE}")));
@@ -37,7 +35,6 @@ fn run() -> Result<(), (u8, String)> {
             "--trim" => p.trim_um = num("--trim", val()?)?,
             "--cap" => p.cap_um = num("--cap", val()?)?,
             "--out" => out = PathBuf::from(val()?),
-            "--fault" => fault_file = Some(val()?),
             "-h" | "--help" => {
                 println!("{USAGE}");
                 return Ok(());
@@ -46,22 +43,10 @@ fn run() -> Result<(), (u8, String)> {
         }
     }
     p.validate().map_err(|e| (2, e))?;
-    let faults = match &fault_file {
-        // the harness records the file as one word (docs/INTERFACES.md, design_fault)
-        Some(f) if f.is_empty() || f.contains(char::is_whitespace) || f.contains('"') => {
-            return Err((2, format!("fault file '{f}': its path must be one word without quotes; rename it")));
-        }
-        Some(f) => {
-            let text = std::fs::read_to_string(f).map_err(|e| (2, format!("cannot read fault file {f}: {e}")))?;
-            Faults::parse(&text, f, p.n).map_err(|e| (2, e))?
-        }
-        None => Faults::default(),
-    };
-    let d = ccp::compile(&p, &faults).map_err(|e| (2, e))?;
-    let fault = fault_file.as_deref().unwrap_or("none");
-    let (total, written) = ccp::output::write(&d, fault, &out).map_err(|e| (1, e))?;
+    let d = ccp::compile(&p).map_err(|e| (2, e))?;
+    let (total, written) = ccp::output::write(&d, &out).map_err(|e| (1, e))?;
     println!(
-        "ccpc: {} (N={}, trim {} um, Wn {} um, Wp {} um, cap {} um, fault {}, pitch {} um, {:.1} x {:.1} um): \
+        "ccpc: {} (N={}, trim {} um, Wn {} um, Wp {} um, cap {} um, pitch {} um, {:.1} x {:.1} um): \
          {} files in {} ({} rewritten, the rest already current)",
         d.top().layout.name,
         p.n,
@@ -69,7 +54,6 @@ fn run() -> Result<(), (u8, String)> {
         p.wn_nm() as f64 / 1000.0,
         p.wp_nm() as f64 / 1000.0,
         p.cap_um,
-        fault,
         d.frame.pitch as f64 / 1000.0,
         (p.n as i32 * d.frame.pitch) as f64 / 1000.0,
         (d.frame.top - d.frame.bottom) as f64 / 1000.0,
@@ -78,10 +62,10 @@ fn run() -> Result<(), (u8, String)> {
         written.len()
     );
     // the digital block (PFD, divide-by-8, drivers): the same for every N
-    let b = ccp::cells::pfd::describe(&faults).map_err(|e| (2, e))?;
-    let mut files = ccp::output::pfd_files(&b, &faults).map_err(|e| (1, e))?;
+    let b = ccp::cells::pfd::describe().map_err(|e| (2, e))?;
+    let mut files = ccp::output::pfd_files(&b).map_err(|e| (1, e))?;
     // its bench harness: the array of this design point as its load (bench/pfd_div)
-    files.push(ccp::output::pfd_harness_file(&b, &p, fault));
+    files.push(ccp::output::pfd_harness_file(&b, &p));
     let (total, written) = ccp::output::write_files(&files, &out).map_err(|e| (1, e))?;
     println!(
         "ccpc: {} ({} sc_hd instances): {} files in {} ({} rewritten, the rest already current)",
@@ -98,8 +82,8 @@ fn run() -> Result<(), (u8, String)> {
         eprintln!("ccpc: note: the VCO is not written: {e}");
         return Ok(());
     }
-    let v = ccp::cells::vco::compile(p.n, &sizes, &faults).map_err(|e| (2, e))?;
-    let files = ccp::output::vco_files(&v, fault).map_err(|e| (1, e))?;
+    let v = ccp::cells::vco::compile(p.n, &sizes).map_err(|e| (2, e))?;
+    let files = ccp::output::vco_files(&v).map_err(|e| (1, e))?;
     let (total, written) = ccp::output::write_files(&files, &out).map_err(|e| (1, e))?;
     println!(
         "ccpc: {} (N={}, node pair m {}, {:.2} x {:.2} um, {:.0} um2): {} files in {} ({} rewritten, the rest \

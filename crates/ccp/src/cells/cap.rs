@@ -16,28 +16,17 @@ pub const VIA2_Y: i32 = -400;
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Cap {
     pub side: i32,
-    /// Drawn this much taller than the schematic's square (nm): a planted fault only, 0 otherwise. It grows
-    /// upwards, out of the array's top edge, where nothing else is drawn.
-    pub grow: i32,
 }
 
 impl Cap {
     pub fn square(side: i32) -> Cap {
-        Cap { side, grow: 0 }
+        Cap { side }
     }
     pub fn name(&self) -> String {
-        if self.grow == 0 {
-            format!("ccp_cap_s{}", self.side)
-        } else {
-            format!("ccp_cap_s{}_g{}", self.side, self.grow)
-        }
-    }
-    /// Drawn height of the capm.
-    fn height(&self) -> i32 {
-        self.side + self.grow
+        format!("ccp_cap_s{}", self.side)
     }
     pub fn plate(&self) -> Rect {
-        Rect::new(-CAPM_MET3_ENC, -PLATE_TAIL, self.side + CAPM_MET3_ENC, self.height() + CAPM_MET3_ENC)
+        Rect::new(-CAPM_MET3_ENC, -PLATE_TAIL, self.side + CAPM_MET3_ENC, self.side + CAPM_MET3_ENC)
     }
     /// C = 2.0 fF/um2 x (W + 0.15)(L + 0.15), the combined models' nominal value (KIT-NOTES.md).
     pub fn nominal_farad(&self) -> f64 {
@@ -57,8 +46,8 @@ impl Cap {
     /// through the capm as parasitic, about 15 fF for a 10 um sheet).
     pub fn draw(&self, inset: i32) -> Result<Cell, String> {
         let mut c = Cell::with_ports(self.name(), self.io())?;
-        let (s, h) = (self.side, self.height());
-        c.rect(layers::CAPM, Rect::new(0, 0, s, h));
+        let s = self.side;
+        c.rect(layers::CAPM, Rect::new(0, 0, s, s));
         c.rect(layers::MET3, self.plate());
         let n = ((s - 2 * CAPM_VIA3_MARGIN) / CAPM_VIA3_PITCH + 1).max(1);
         let used = (n - 1) * CAPM_VIA3_PITCH;
@@ -68,13 +57,12 @@ impl Cap {
             for j in 0..n {
                 c.rect(layers::VIA3, Rect::centered(x, start + j * CAPM_VIA3_PITCH, VIA3, VIA3));
             }
-            c.rect(layers::MET4, Rect::new(x - MET4_STRAP / 2, 0, x + MET4_STRAP / 2, h));
+            c.rect(layers::MET4, Rect::new(x - MET4_STRAP / 2, 0, x + MET4_STRAP / 2, s));
         }
         c.outline = Some(self.plate());
         Ok(c)
     }
-    /// SPICE subcircuit on the ports of `io`. Always the square: a grown cap is a
-    /// layout fault, and the schematic keeps what was meant.
+    /// SPICE subcircuit on the ports of `io`.
     pub fn spice(&self) -> String {
         let um = self.side as f64 / 1000.0;
         let n = self.name();
@@ -94,8 +82,5 @@ mod tests {
         let c = Cap::square(10000);
         assert!((c.nominal_farad() - 206.045e-15).abs() < 1e-17);
         assert!(c.draw(1180).unwrap().off_grid(GRID).is_empty());
-        let g = Cap { grow: 500, ..c };
-        assert_eq!(g.spice().replace(&g.name(), "X"), c.spice().replace(&c.name(), "X"));
-        assert!(g.draw(1180).unwrap().shapes.contains(&(layers::CAPM, Rect::new(0, 0, 10000, 10500))));
     }
 }

@@ -43,13 +43,6 @@ pub struct Frame {
     pub x_vss_stack: [i32; 2],
 }
 
-/// Faults the kit can plant in one slice (see crate::faults).
-#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
-pub struct SliceFaults {
-    /// the node's via2 into its capacitor plate is left out
-    pub open_cap: bool,
-}
-
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Slice {
     pub odd: bool,
@@ -57,9 +50,6 @@ pub struct Slice {
     pub nstack: Stack,
     pub cap: Cap,
     pub frame: Frame,
-    pub faults: SliceFaults,
-    /// a name suffix for a slice that differs from its siblings (a planted fault)
-    pub variant: Option<u32>,
 }
 
 impl Frame {
@@ -106,11 +96,7 @@ impl Frame {
 
 impl Slice {
     pub fn name(&self) -> String {
-        let base = if self.odd { "ccp_slice_o" } else { "ccp_slice_e" };
-        match self.variant {
-            Some(v) => format!("{base}_f{v}"),
-            None => base.to_string(),
-        }
+        if self.odd { "ccp_slice_o" } else { "ccp_slice_e" }.to_string()
     }
 
     /// The two stacks, placed so that the UP pump's switch sits left (at x_l, fed by node k-1) and the DN pump's
@@ -213,9 +199,7 @@ impl Slice {
         contacts::via1(&mut c, xr, own);
         let via2_y = f.y_cap0 + cap::VIA2_Y;
         c.rect(layers::MET2, Rect::new(xr - MET2_PAD / 2, own, xr + MET2_PAD / 2, via2_y));
-        if !self.faults.open_cap {
-            contacts::via2(&mut c, xr, via2_y);
-        }
+        contacts::via2(&mut c, xr, via2_y);
         // node capacitor; its top plate goes to VSS by two met4 straps down to via stacks on the VSS rail
         let cap_x = (f.pitch - self.cap.side) / 2;
         c.place(&self.cap.name(), Transform::shift(cap_x, f.y_cap0));
@@ -241,7 +225,6 @@ impl Slice {
         } else {
             format!("XP VDD LEFT UPB NODE VDD {p}\nXN VSS RIGHT DN NODE VSS {n}\n")
         };
-        // an opened capacitor is a layout fault only: the schematic keeps it on NODE, so LVS must see the difference
         let cap = format!("XC VSS NODE {}\n", self.cap.name());
         format!(
             "* {name}: one CCP node ({kind} slice)\n{header}{body}{cap}.ends {name}\n",

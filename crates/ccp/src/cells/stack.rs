@@ -24,15 +24,6 @@ pub struct Stack {
     pub w: i32,
     pub l_sw: i32,
     pub l_en: i32,
-    /// What the schematic says when it differs from the drawing: a planted fault only (LVS must see it).
-    pub sch: Option<SchDevices>,
-}
-
-/// The (W, L) in nm the schematic gives the switch and the enable device of a stack.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub struct SchDevices {
-    pub sw: (i32, i32),
-    pub en: (i32, i32),
 }
 
 /// Where a stack's terminals land, in its local frame.
@@ -55,15 +46,7 @@ impl Stack {
             Polarity::N => "ccp_nstack",
             Polarity::P => "ccp_pstack",
         };
-        match self.sch {
-            None => format!("{base}_w{}", self.w),
-            // a schematic that differs from its drawing gets a name of its own, so no sibling shares it
-            Some(s) => format!("{base}_w{}_sch{}x{}_{}x{}", self.w, s.sw.0, s.sw.1, s.en.0, s.en.1),
-        }
-    }
-    /// The schematic's devices: as drawn unless a fault says otherwise.
-    pub fn sch_devices(&self) -> SchDevices {
-        self.sch.unwrap_or(SchDevices { sw: (self.w, self.l_sw), en: (self.w, self.l_en) })
+        format!("{base}_w{}", self.w)
     }
     pub fn model(&self) -> &'static str {
         match self.pol {
@@ -172,20 +155,18 @@ impl Stack {
     /// SPICE subcircuit on the ports of `io`.
     pub fn spice(&self) -> String {
         let um = |v: i32| format!("{}", v as f64 / 1000.0);
-        let d = self.sch_devices();
         format!(
             "* {name}: rail - switch (gate GSW) - enable (gate GEN) - OUT\n\
              {header}\
-             XSW mid GSW RAIL B {m} w={wsw} l={lsw}\n\
-             XEN OUT GEN mid B {m} w={wen} l={len}\n\
+             XSW mid GSW RAIL B {m} w={w} l={lsw}\n\
+             XEN OUT GEN mid B {m} w={w} l={len}\n\
              .ends {name}\n",
             name = self.name(),
             header = netlist::subckt_line(&self.name(), &self.io()),
             m = self.model(),
-            wsw = um(d.sw.0),
-            lsw = um(d.sw.1),
-            wen = um(d.en.0),
-            len = um(d.en.1),
+            w = um(self.w),
+            lsw = um(self.l_sw),
+            len = um(self.l_en),
         )
     }
 }
@@ -196,7 +177,7 @@ mod tests {
     #[test]
     fn stack_is_on_grid_and_pads_clear_the_diffusion() {
         for pol in [Polarity::N, Polarity::P] {
-            let s = Stack { pol, w: 1800, l_sw: 350, l_en: 3000, sch: None };
+            let s = Stack { pol, w: 1800, l_sw: 350, l_en: 3000 };
             let c = s.draw().unwrap();
             assert!(c.off_grid(GRID).is_empty(), "{:?}", c.off_grid(GRID));
             let p = s.ports();
@@ -205,15 +186,9 @@ mod tests {
     }
     #[test]
     fn spice_names_both_devices() {
-        let s = Stack { pol: Polarity::P, w: 1800, l_sw: 350, l_en: 3000, sch: None };
+        let s = Stack { pol: Polarity::P, w: 1800, l_sw: 350, l_en: 3000 };
         let t = s.spice();
         assert!(t.contains("sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35"));
         assert!(t.contains("w=1.8 l=3"));
-        // a schematic edit changes the netlist and the name, never the drawing
-        let e = Stack { sch: Some(SchDevices { sw: (3600, 350), en: (1800, 3042) }), ..s };
-        assert!(e.spice().contains("XSW mid GSW RAIL B sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.35"));
-        assert!(e.spice().contains("w=1.8 l=3.042"));
-        assert_ne!(e.name(), s.name());
-        assert_eq!(e.draw().unwrap().shapes, s.draw().unwrap().shapes);
     }
 }

@@ -15,12 +15,8 @@
 //! rails are the cells' own, abutted, carried to both edges as the VDD and VSS pins. `Routed::check` then holds
 //! the drawing to the description: every net's pins and edge pin in one piece of metal, no piece holding two nets
 //! or a cell's obstruction, no met1/met2 of ours nearer than met1.2/met2.2 to anything but its own touching net.
-//!
-//! Fault `div_clk_open = k`: divider flip-flop k's CLK access is drawn without its mcon, so its pad, column and
-//! trunk stop on met1 above the pin: the clock is open in the layout only.
 
 use super::Block;
-use crate::faults::Faults;
 use layout::{Cell, Direction, Layer, Rect, Transform};
 use sky130::hd_abstract::{self, RAIL_HALF_NM};
 use sky130::layers;
@@ -105,7 +101,7 @@ pub struct Access {
     pub pin: String,
     pub net: String,
     pub at: (i32, i32),
-    /// the mcon (li1 pins) is drawn; false for a met1 pin and for the planted open clock
+    /// the mcon (li1 pins) is drawn; false for a met1 pin
     pub mcon: bool,
     pub li: bool,
 }
@@ -120,8 +116,6 @@ pub struct Routed {
     pub trunks: BTreeMap<String, (usize, Rect)>,
     /// every shape the checks see: ours, and the cells' pins, obstructions and rails
     pub shapes: Vec<Shape>,
-    /// the pin the fault leaves open (instance, pin), if any
-    pub open: Option<(String, String)>,
 }
 
 /// The track's centre y.
@@ -296,24 +290,11 @@ fn columns(allowed: &[&BTreeMap<i32, i32>]) -> Option<Vec<i32>> {
 }
 
 /// Draws the block from its description.
-pub fn draw(b: &Block, f: &Faults) -> Result<Routed, String> {
+pub fn draw(b: &Block) -> Result<Routed, String> {
     let row = place(b)?;
     let row_end = row.last().map(|p| p.at.dx + p.cell.width_nm()).unwrap_or(ROW_X);
     let width = row_end + ROW_X;
     let mut shapes = cell_shapes(b, &row)?;
-    let open = match f.div_clk_open {
-        Some(k) => {
-            let name = format!("XDIV{k}");
-            if !b.insts.iter().any(|i| i.name == name) {
-                return Err(format!(
-                    "{}: fault div_clk_open = {k} names {name}, which the block does not hold",
-                    b.name
-                ));
-            }
-            Some((name, "CLK".to_string()))
-        }
-        None => None,
-    };
     // the pins to reach: every signal pin on a net (an open output is left alone)
     let met1: Vec<Shape> = shapes.iter().filter(|s| s.layer == layers::MET1).cloned().collect();
     let met1: Vec<&Shape> = met1.iter().collect();
@@ -351,13 +332,12 @@ pub fn draw(b: &Block, f: &Faults) -> Result<Routed, String> {
     })?;
     let mut access: Vec<Access> = Vec::new();
     for ((inst, pin, net, li, c), x) in wants.iter().zip(xs) {
-        let is_open = open.as_ref().is_some_and(|(i, p)| i == inst && p == pin);
         access.push(Access {
             inst: inst.clone(),
             pin: pin.clone(),
             net: net.clone(),
             at: (x, c[&x]),
-            mcon: *li && !is_open,
+            mcon: *li,
             li: *li,
         });
     }
@@ -463,7 +443,7 @@ pub fn draw(b: &Block, f: &Faults) -> Result<Routed, String> {
     c.rect(layers::BOUNDARY, outline);
     c.outline = Some(outline);
     shapes.extend(ours);
-    let routed = Routed { cell: c, row, access, trunks, shapes, open };
+    let routed = Routed { cell: c, row, access, trunks, shapes };
     routed.check(b)?;
     Ok(routed)
 }
@@ -536,16 +516,13 @@ impl Routed {
                 return Err(format!("{}: net {n} touches the met1 inside {i} (a router bug)", b.name));
             }
         }
-        // every net's pins (and its edge pin) in one piece; the fault's pin in none of them
+        // every net's pins (and its edge pin) in one piece
         let mut pieces_of: BTreeMap<String, Vec<(String, usize)>> = BTreeMap::new();
         for (i, sh) in s.iter().enumerate() {
-            if let Owner::Pin { inst, pin, net } = &sh.owner {
-                if self.open.as_ref().is_some_and(|(oi, op)| oi == inst && op == pin) {
-                    continue;
-                }
-                if b.insts.iter().any(|x| &x.name == inst && x.net(pin).is_some()) {
-                    pieces_of.entry(net.clone()).or_default().push((format!("{inst}.{pin}"), piece[i]));
-                }
+            if let Owner::Pin { inst, pin, net } = &sh.owner
+                && b.insts.iter().any(|x| &x.name == inst && x.net(pin).is_some())
+            {
+                pieces_of.entry(net.clone()).or_default().push((format!("{inst}.{pin}"), piece[i]));
             }
         }
         for p in self.cell.pins() {
@@ -561,17 +538,6 @@ impl Routed {
                     "{}: net {net} is open: {} and {what} are not joined (a router bug)",
                     b.name, ends[0].0
                 ));
-            }
-        }
-        if let Some((inst, pin)) = &self.open {
-            let i = s
-                .iter()
-                .position(|sh| matches!(&sh.owner, Owner::Pin { inst: a, pin: p, .. } if a == inst && p == pin));
-            let net = b.insts.iter().find(|x| &x.name == inst).and_then(|x| x.net(pin)).unwrap_or_default();
-            if let (Some(i), Some(ends)) = (i, pieces_of.get(&net))
-                && ends.iter().any(|(_, k)| *k == piece[i])
-            {
-                return Err(format!("{}: the planted open at {inst}.{pin} is still joined to {net}", b.name));
             }
         }
         // spacing: ours against everything on met1/met2

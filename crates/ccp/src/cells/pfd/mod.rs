@@ -14,14 +14,10 @@
 //!   inv_8, UP and DN the N stacks through inv_2 (four inv_4 left UPB about 400 ps behind UP; this, 265 ps before
 //!   layout). Tried and measured worse after layout (README): REF and FB buffers in a mirror-symmetric row, all
 //!   four lines from Q_N, inv_1 on UP and DN (a 30-50 ps dead zone on REF's side).
-//!
-//! Faults (`crate::faults`): `pfd_swap` swaps REF and FB at the PFD's clocks in both views (LVS agrees; the
-//! transfer curve's sense must fail).
 
 // the layout, drawn from this description (issue 7 item 5)
 pub mod layout;
 
-use crate::faults::Faults;
 use crate::netlist;
 use ::layout::{Direction, Port, Use};
 use sky130::stdcells::{HdCell, hd_cell};
@@ -80,9 +76,7 @@ pub fn ports() -> Vec<Port> {
 }
 
 /// The description: divider, PFD, drivers (and a tie cell), in the order the layout places them.
-pub fn describe(f: &Faults) -> Result<Block, String> {
-    // the fault swaps the clocks the PFD's flip-flops see: REF then drives DN, FB drives UP
-    let (ck_up, ck_dn) = if f.pfd_swap { ("FB", "REF") } else { ("REF", "FB") };
+pub fn describe() -> Result<Block, String> {
     let insts = vec![
         Inst::new("XDIV0", "dfxbp_1", &[("CLK", "CKV"), ("D", "q0n"), ("Q_N", "q0n")])?,
         Inst::new("XDIV1", "dfxbp_1", &[("CLK", "q0n"), ("D", "q1n"), ("Q_N", "q1n")])?,
@@ -92,12 +86,12 @@ pub fn describe(f: &Faults) -> Result<Block, String> {
         Inst::new(
             "XFUP",
             "dfrbp_1",
-            &[("CLK", ck_up), ("D", "tie_hi"), ("RESET_B", "rst_b"), ("Q", "upq"), ("Q_N", "upqn")],
+            &[("CLK", "REF"), ("D", "tie_hi"), ("RESET_B", "rst_b"), ("Q", "upq"), ("Q_N", "upqn")],
         )?,
         Inst::new(
             "XFDN",
             "dfrbp_1",
-            &[("CLK", ck_dn), ("D", "tie_hi"), ("RESET_B", "rst_b"), ("Q", "dnq"), ("Q_N", "dnqn")],
+            &[("CLK", "FB"), ("D", "tie_hi"), ("RESET_B", "rst_b"), ("Q", "dnq"), ("Q_N", "dnqn")],
         )?,
         Inst::new("XRST", "nand2_1", &[("A", "UP"), ("B", "DN"), ("Y", "rst_b")])?,
         Inst::new("XUP", "inv_2", &[("A", "upqn"), ("Y", "UP")])?,
@@ -217,7 +211,7 @@ mod tests {
 
     #[test]
     fn both_views_hold_the_same_instances_and_nets() {
-        let b = describe(&Faults::default()).unwrap();
+        let b = describe().unwrap();
         let sp = b.spice();
         let v = b.verilog();
         assert!(sp.contains(".subckt pfd_div8 VDD VSS REF CKV FB UP UPB DN DNB\n"), "{sp}");
@@ -230,19 +224,11 @@ mod tests {
     }
 
     #[test]
-    fn the_swap_fault_swaps_the_pfds_clocks_in_both_views() {
-        let b = describe(&Faults { pfd_swap: true, ..Default::default() }).unwrap();
-        assert!(b.spice().contains("XFUP FB tie_hi"));
-        assert!(b.spice().contains("XFDN REF tie_hi"));
-        assert!(b.verilog().contains("XFUP (.CLK(FB)"));
-    }
-
-    #[test]
     fn a_broken_description_is_refused() {
-        let mut b = describe(&Faults::default()).unwrap();
+        let mut b = describe().unwrap();
         b.insts.retain(|i| i.name != "XRST");
         assert!(b.check().unwrap_err().contains("rst_b is read but driven by nothing"));
-        let mut b = describe(&Faults::default()).unwrap();
+        let mut b = describe().unwrap();
         b.insts.push(Inst::new("XX", "inv_2", &[("A", "REF"), ("Y", "UP")]).unwrap());
         assert!(b.check().unwrap_err().contains("net UP has 2 drivers"));
         assert!(Inst::new("XY", "inv_2", &[("B", "REF")]).unwrap_err().contains("does not have"));

@@ -23,7 +23,6 @@ pub mod tune;
 use super::mos::{Chain, PAD, PAD_Y, RAIL_Y, TRACK_PITCH, Y_DSTRAP, Y_SSTRAP};
 use super::stack::Polarity;
 use crate::CompiledCell;
-use crate::faults::Faults;
 use layout::{Cell, Rect, Transform};
 use sky130::contacts;
 use sky130::rules::{GRID, MIN_W_NM};
@@ -290,7 +289,6 @@ pub struct VcoDesign {
     pub n: usize,
     pub node_m: u32,
     pub sizes: VcoSizes,
-    pub faults: Faults,
     pub cells: Vec<CompiledCell>,
     /// the top's outline (nm)
     pub outline: Rect,
@@ -322,16 +320,11 @@ impl VcoDesign {
 }
 
 /// Compiles the VCO for N nodes.
-pub fn compile(n: usize, sizes: &VcoSizes, faults: &Faults) -> Result<VcoDesign, String> {
+pub fn compile(n: usize, sizes: &VcoSizes) -> Result<VcoDesign, String> {
     sizes.check()?;
     let node_m = sizes.node_m_at(n)?;
-    for k in [faults.vco_node_open, faults.vco_ctrl_open].into_iter().flatten() {
-        if k >= n {
-            return Err(format!("vco_n{n}: a fault names node {k}; give a node 0 to {}", n - 1));
-        }
-    }
     let mut cells: Vec<CompiledCell> = Vec::new();
-    let parts = top::build(n, node_m, sizes, faults, &mut cells)?;
+    let parts = top::build(n, node_m, sizes, &mut cells)?;
     let outline = parts.outline;
     for c in &cells {
         let off = c.layout.off_grid(GRID);
@@ -339,7 +332,7 @@ pub fn compile(n: usize, sizes: &VcoSizes, faults: &Faults) -> Result<VcoDesign,
             return Err(format!("cell {} draws off the 5 nm grid: {:?} (a compiler bug)", c.layout.name, off[0]));
         }
     }
-    Ok(VcoDesign { n, node_m, sizes: sizes.clone(), faults: *faults, cells, outline, parts })
+    Ok(VcoDesign { n, node_m, sizes: sizes.clone(), cells, outline, parts })
 }
 
 /// Adds a cell once (chains are shared between cells).

@@ -29,7 +29,6 @@ use super::stage;
 use super::tune::Tune;
 use super::{HOP_GAP, Lower, RING_TRACKS, VcoSizes, add, inst};
 use crate::CompiledCell;
-use crate::faults::Faults;
 use crate::netlist;
 use layout::{Cell, Direction, Port, Rect, Transform, Use};
 use sky130::contacts;
@@ -70,16 +69,10 @@ pub struct Parts {
 }
 
 /// Draws every cell of the block into `cells` (leaves first, the top last); returns its outline and parts.
-pub fn build(
-    n: usize,
-    node_m: u32,
-    s: &VcoSizes,
-    faults: &Faults,
-    cells: &mut Vec<CompiledCell>,
-) -> Result<Parts, String> {
+pub fn build(n: usize, node_m: u32, s: &VcoSizes, cells: &mut Vec<CompiledCell>) -> Result<Parts, String> {
     let top_name = name(n);
     // cells
-    let tune = Tune { n, node_m, sizes: s, faults };
+    let tune = Tune { n, node_m, sizes: s };
     let tc = tune.draw()?;
     add(cells, tc.layout.clone(), tc.spice.clone());
     let mc = mirror::draw(s, cells)?;

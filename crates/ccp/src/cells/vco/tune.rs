@@ -22,7 +22,6 @@
 
 use super::VcoSizes;
 use super::route::Routes;
-use crate::faults::Faults;
 use crate::netlist;
 use layout::{Cell, Direction, Port, Rect, Use};
 use sky130::contacts;
@@ -64,7 +63,6 @@ pub struct Tune<'a> {
     pub n: usize,
     pub node_m: u32,
     pub sizes: &'a VcoSizes,
-    pub faults: &'a Faults,
 }
 
 /// The points the top lands on (met3 pads drawn here), and the cell's size.
@@ -84,7 +82,7 @@ pub struct TuneCell {
 
 /// One group of columns: node k, or the base pair.
 struct Group {
-    /// the drain net (PA, PO, or `open{k}` under the fault) and the upper gate net (CTRLk, or VDD)
+    /// the drain net (PA or PO) and the upper gate net (CTRLk, or VDD)
     drain: String,
     gate: String,
     mid: String,
@@ -96,14 +94,7 @@ struct Group {
 
 impl Tune<'_> {
     pub fn name(&self) -> String {
-        let mut s = format!("vco_tune_n{}", self.n);
-        if let Some(k) = self.faults.vco_node_open {
-            s += &format!("_fo{k}");
-        }
-        if let Some(k) = self.faults.vco_ctrl_open {
-            s += &format!("_fc{k}");
-        }
-        s
+        format!("vco_tune_n{}", self.n)
     }
     pub fn io(&self) -> Vec<Port> {
         let mut v =
@@ -113,15 +104,9 @@ impl Tune<'_> {
         v.push(Port::new("PO", Direction::Inout, Use::Analog));
         v
     }
-    /// The net node k's tuning device drains into (a net of its own when the fault opens it).
+    /// The net node k's tuning device drains into.
     pub fn drain(&self, k: usize) -> String {
-        if self.faults.vco_node_open == Some(k) {
-            format!("open{k}")
-        } else if k.is_multiple_of(2) {
-            "PA".into()
-        } else {
-            "PO".into()
-        }
+        if k.is_multiple_of(2) { "PA".into() } else { "PO".into() }
     }
 
     fn groups(&self) -> Vec<Group> {
@@ -248,16 +233,6 @@ impl Tune<'_> {
             c.rect(layers::POLY, Rect::new(g.cols[0] - POLY_ENDCAP, ytg0, xg + CONT_POLY, ytg1));
             contacts::poly_contact(&mut c, xg, y_ct);
             contacts::mcon(&mut c, xg, y_ct);
-            // drain: the first column down to its trunk
-            if !g.drain.starts_with("open") {
-                let y = if g.drain == "PA" { y_pa } else { y_po };
-                contacts::mcon(&mut c, a, y_d);
-                // as wide as the via pads: a narrower line leaves notches between them (met2.2)
-                let h = MET2_PAD / 2;
-                c.rect(layers::MET2, Rect::new(a - h, y - h, a + h, y_d + h));
-                contacts::via1(&mut c, a, y_d);
-                contacts::via1(&mut c, a, y);
-            }
             // a group's columns share their drain, gate and mid node: one device each with m (the simulator
             // evaluates it once; netgen merges the drawn columns to the same)
             let (u, m) = (&g.tag, g.cols.len());
@@ -270,6 +245,14 @@ impl Tune<'_> {
                 g.mid,
                 dev(s.nu_w, s.nd_l)
             );
+            // drain: the first column down to its trunk
+            let y = if g.drain == "PA" { y_pa } else { y_po };
+            contacts::mcon(&mut c, a, y_d);
+            // as wide as the via pads: a narrower line leaves notches between them (met2.2)
+            let h = MET2_PAD / 2;
+            c.rect(layers::MET2, Rect::new(a - h, y - h, a + h, y_d + h));
+            contacts::via1(&mut c, a, y_d);
+            contacts::via1(&mut c, a, y);
         }
         // the VDD strip under every unit, its contact on the VDD spine with the base pair's upper strip
         c.rect(layers::POLY, Rect::new(x_first - POLY_ENDCAP, ydg0, x_vdd + CONT_POLY, ydg1));
@@ -292,16 +275,9 @@ impl Tune<'_> {
         for (k, g) in groups[..self.n].iter().enumerate() {
             let xg = last_col(g) + w + GATE_CONT_DX;
             let net = format!("CTRL{k}");
-            // the fault: no climb, and the pin's metal halfway to the previous node's line, touching nothing
-            let x = if self.faults.vco_ctrl_open == Some(k) {
-                let prev = if k == 0 { X_VSS } else { last_col(&groups[k - 1]) + w + GATE_CONT_DX };
-                (xg + prev) / 2 / GRID * GRID
-            } else {
-                contacts::via1(&mut c, xg, y_ct);
-                super::route::m2(&mut c, &[(xg, y_ct), (xg, height - TRACK_W / 2)])?;
-                xg
-            };
-            let pin = Rect::new(x - TRACK_W / 2, height - TRACK_W, x + TRACK_W / 2, height);
+            contacts::via1(&mut c, xg, y_ct);
+            super::route::m2(&mut c, &[(xg, y_ct), (xg, height - TRACK_W / 2)])?;
+            let pin = Rect::new(xg - TRACK_W / 2, height - TRACK_W, xg + TRACK_W / 2, height);
             c.rect(layers::MET2, pin);
             c.pin(&net, layers::MET2, pin)?;
         }
