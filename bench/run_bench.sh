@@ -115,13 +115,13 @@ fi
 { printf 'run_block %s\nrun_bench %s\nrun_pvt %s\nrun_view %s\nrun_design %s\nrun_form %s\n' "$block" "$bench" "$pvt" "$view" "$tag" "$form"
   cat "$design" "$tmp.res"; } > "$tmp"
 rm -f "$tmp.res"
-# every key once, every value present and a finite number (the model set and the fault file are the text values)
+# every key once, every value present and a finite number (the model set and the run point are the text values)
 bad=$(awk '
   { key = $1; val = $2 }
   NF < 2 { print "key " key " has no value"; exit }
   NF > 2 { print "key " key " has more than one value: " $0; exit }
   seen[key]++ { print "key " key " appears twice"; exit }
-  key == "models" || key == "design_fault" || key ~ /^run_/ { next }
+  key == "models" || key ~ /^run_/ { next }
   tolower(val) ~ /nan|inf/ { print "key " key " is " val; exit }
   val !~ /^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ { print "key " key " value " val " is not a number"; exit }
 ' "$tmp")

@@ -14,7 +14,7 @@
 use crate::linear::Loop;
 use crate::net::{NodeNet, Zero};
 use crate::process;
-use crate::timesim::{Pfd, Pump, Sense, Sim, Vco};
+use crate::timesim::{Pfd, Pump, Sim, Vco};
 use crate::{Error, num};
 use std::f64::consts::PI;
 use std::fmt::Write;
@@ -389,7 +389,6 @@ pub fn lock_sim(d: &DesignPoint, fref: f64, mismatch: f64) -> Sim {
         m: M,
         fref,
         pfd: Pfd { t_reset: d.t_reset_max, t_dead: 50e-12 },
-        sense: Sense::Normal,
         init_code: (code - 1.0).max(0.0),
         init_phase: 0.0,
         fref_step: None,

@@ -28,7 +28,7 @@ use crate::linear::Loop;
 use crate::net::{NodeNet, Zero};
 use crate::num;
 use crate::plot::{self, Axes, Series};
-use crate::timesim::{Pfd, Pump, Sense, Sim, Trace, Vco};
+use crate::timesim::{Pfd, Pump, Sim, Trace, Vco};
 use std::fmt::Write;
 use std::path::Path;
 
@@ -76,7 +76,6 @@ fn case(n: usize, r_scaled: bool, var_pkpk: f64) -> Case {
         m: M,
         fref: FREF,
         pfd: Pfd { t_reset: 200e-12, t_dead: 40e-12 },
-        sense: Sense::Normal,
         init_code: 0.0,
         init_phase: 0.0,
         fref_step: None,

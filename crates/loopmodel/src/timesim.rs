@@ -21,14 +21,6 @@ use crate::handoff::FreqTable;
 use crate::net::{NodeNet, Zero};
 use std::f64::consts::PI;
 
-/// Which PFD output drives which pump. `Swapped` is the fault of UP and DN exchanged at the array: the loop must
-/// run away.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Sense {
-    Normal,
-    Swapped,
-}
-
 #[derive(Clone, Debug, PartialEq)]
 pub enum Vco {
     /// f = f0 + kv_node * (sum of the node levels).
@@ -101,7 +93,6 @@ pub struct Sim {
     pub m: f64,
     pub fref: f64,
     pub pfd: Pfd,
-    pub sense: Sense,
     /// Initial effective code (nodes): full nodes, one partial node, empty nodes.
     pub init_code: f64,
     /// Initial phase of the divider behind the reference, in reference cycles.
@@ -224,7 +215,6 @@ impl Sim {
     fn currents(&self, v: &[f64], up: bool, dn: bool, out: &mut [f64], w: &mut [f64]) {
         let (n, vdd, pu) = (self.n, self.vdd, &self.pump);
         out.iter_mut().for_each(|x| *x = 0.0);
-        let (up, dn) = self.at_array(up, dn);
         if !up && !dn {
             return;
         }
@@ -255,18 +245,9 @@ impl Sim {
         }
     }
 
-    /// The PFD's UP and DN as the array (and the proportional path) receive them: a swapped sense exchanges them.
-    fn at_array(&self, up: bool, dn: bool) -> (bool, bool) {
-        match self.sense {
-            Sense::Normal => (up, dn),
-            Sense::Swapped => (dn, up),
-        }
-    }
-
     /// Target of the proportional path (Hz).
     fn prop_target(&self, up: bool, dn: bool) -> f64 {
         let Zero::Proportional { kp_hz, .. } = self.net.zero else { return 0.0 };
-        let (up, dn) = self.at_array(up, dn);
         kp_hz * (up as i32 - dn as i32) as f64
     }
 

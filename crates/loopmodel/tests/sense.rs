@@ -1,8 +1,9 @@
-//! The time-domain simulator's sense: UP speeds the VCO up. With UP and DN swapped at the array the loop must run
-//! away instead of locking; with a UP/DN mismatch the static phase error has the sign and size the PFD's reset
+//! The time-domain simulator's sense: UP speeds the VCO up, and the loops lock from a preset code (with UP and DN
+//! swapped at the array they run away instead: tests/cases/mutants/updn_swapped.patch plants that in a copy and
+//! these tests must fail); with a UP/DN mismatch the static phase error has the sign and size the PFD's reset
 //! pulse implies.
 
-use loopmodel::timesim::{Sense, Sim};
+use loopmodel::timesim::Sim;
 use loopmodel::{design, thesis};
 
 fn near_lock(mut s: Sim) -> Sim {
@@ -22,20 +23,6 @@ fn the_loops_lock_from_a_preset_code() {
         assert!(tr.final_pe_pct(20).abs() < 0.01, "{name}: {}", tr.final_pe_pct(20));
         assert!(tr.final_freq_error() < 1e-3, "{name}: {}", tr.final_freq_error());
         assert!(!tr.ran_away());
-    }
-}
-
-#[test]
-fn swapped_up_and_dn_run_away() {
-    for (name, mut s) in [
-        ("thesis N=10", near_lock(thesis::cases().remove(1).sim)),
-        ("design", design::lock_sim(&design::POINT, design::FREF_LO, 0.0)),
-    ] {
-        s.sense = Sense::Swapped;
-        let tr = s.run().unwrap();
-        assert!(tr.ran_away(), "{name} with UP/DN swapped did not run away");
-        assert!(tr.lock_time(0.01, 20).is_none(), "{name} with UP/DN swapped locked");
-        assert!(tr.final_freq_error() > 0.05, "{name}: {}", tr.final_freq_error());
     }
 }
 

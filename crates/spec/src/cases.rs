@@ -23,7 +23,7 @@ pub const CAP_UM: f64 = 10.0;
 pub const K: usize = 1;
 
 pub fn design() -> DesignPoint {
-    DesignPoint { n: N_CELLS, trim_um: TRIM_UM, cap_um: CAP_UM, fault: "none".into() }
+    DesignPoint { n: N_CELLS, trim_um: TRIM_UM, cap_um: CAP_UM }
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -93,7 +93,6 @@ fn header(spec: &Spec, run: &RunId) -> Kv {
     kv.set("design_n", d.n as f64);
     kv.set("design_trim_um", d.trim_um);
     kv.set("design_cap_um", d.cap_um);
-    kv.set_text("design_fault", d.fault);
     kv
 }
 

@@ -7,12 +7,11 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 /// Keys whose value is text; every other value must be a finite number.
-pub const TEXT_KEYS: [&str; 8] =
-    ["models", "design_fault", "run_block", "run_bench", "run_pvt", "run_view", "run_design", "run_form"];
+pub const TEXT_KEYS: [&str; 7] = ["models", "run_block", "run_bench", "run_pvt", "run_view", "run_design", "run_form"];
 
-/// The design point every measurement file records (docs/INTERFACES.md): the Makefile's knobs N, TRIM, CAP and
-/// the fault file (`none`). Figures of different design points are never judged together.
-pub const DESIGN_KEYS: [&str; 4] = ["design_n", "design_trim_um", "design_cap_um", "design_fault"];
+/// The design point every measurement file records (docs/INTERFACES.md): the Makefile's knobs N, TRIM and CAP.
+/// Figures of different design points are never judged together.
+pub const DESIGN_KEYS: [&str; 3] = ["design_n", "design_trim_um", "design_cap_um"];
 
 #[derive(Debug, Clone)]
 pub struct MeasureFile {
@@ -41,8 +40,8 @@ impl MeasureFile {
     /// the design tag of its name.
     pub fn design_point(&self) -> Result<DesignPoint, Error> {
         let file = self.path.display();
-        let fix = "rebuild it with the current kit: the bench runner records design_n, design_trim_um, \
-                   design_cap_um and design_fault in every measurement file";
+        let fix = "rebuild it with the current kit: the bench runner records design_n, design_trim_um and \
+                   design_cap_um in every measurement file";
         let num = |k: &str| {
             self.get(k).ok_or_else(|| Error::new(&file, format!("has no {k} (the design point it was made at)"), fix))
         };
@@ -50,12 +49,9 @@ impl MeasureFile {
         if n < 1.0 || n.fract() != 0.0 {
             return Err(Error::new(&file, format!("design_n = {n} is not a node count"), fix));
         }
-        let fault = self.texts.get("design_fault").cloned();
-        let fault =
-            fault.ok_or_else(|| Error::new(&file, "has no design_fault (the design point it was made at)", fix))?;
-        let d = DesignPoint { n: n as usize, trim_um: num("design_trim_um")?, cap_um: num("design_cap_um")?, fault };
-        let (tn, tt, tc, tf) = run::parse_tag(&self.run.design).expect("a parsed name has a valid tag");
-        if (tn, tf) != (d.n, d.fault_stem()) || !same(tt, d.trim_um) || !same(tc, d.cap_um) {
+        let d = DesignPoint { n: n as usize, trim_um: num("design_trim_um")?, cap_um: num("design_cap_um")? };
+        let (tn, tt, tc) = run::parse_tag(&self.run.design).expect("a parsed name has a valid tag");
+        if tn != d.n || !same(tt, d.trim_um) || !same(tc, d.cap_um) {
             return Err(Error::new(
                 &file,
                 format!("its name says design point {} but its content says {}", self.run.design, d.tag()),
@@ -221,8 +217,8 @@ impl MeasureSet {
     }
 
     /// The one design point every file was made at (None for an empty set). A file that records none, or two
-    /// files that differ, is an error naming both files and both values: figures of a 0.5 um and a 0.6 um array,
-    /// or of a fault build and a clean one, are never judged together.
+    /// files that differ, is an error naming both files and both values: figures of a 0.5 um and a 0.6 um array
+    /// are never judged together.
     pub fn design_point(&self) -> Result<Option<DesignPoint>, Error> {
         let mut first: Option<(&MeasureFile, DesignPoint)> = None;
         for f in &self.files {
@@ -238,8 +234,7 @@ impl MeasureSet {
             ]
             .into_iter()
             .find(|(_, a, b)| !same(*a, *b))
-            .map(|(k, a, b)| (k, a.to_string(), b.to_string()))
-            .or_else(|| (d0.fault != d.fault).then(|| ("design_fault", d0.fault.clone(), d.fault.clone())));
+            .map(|(k, a, b)| (k, a.to_string(), b.to_string()));
             if let Some((key, a, b)) = differ {
                 return Err(Error::new(
                     f.path.display(),
@@ -338,14 +333,14 @@ mod tests {
         }
     }
 
-    const DP: &str = "design_n 4\ndesign_trim_um 0.5\ndesign_cap_um 10\ndesign_fault none\n";
+    const DP: &str = "design_n 4\ndesign_trim_um 0.5\ndesign_cap_um 10\n";
 
     #[test]
     fn design_point_read_and_refused() {
         let f = parse(SO, DP).unwrap();
         let d = f.design_point().unwrap();
-        assert_eq!((d.n, d.trim_um, d.cap_um, d.fault.as_str()), (4, 0.5, 10.0, "none"));
-        assert_eq!(d.line(), "design point: N=4, trim 0.5 um, cap 10 um, fault none");
+        assert_eq!((d.n, d.trim_um, d.cap_um), (4, 0.5, 10.0));
+        assert_eq!(d.line(), "design point: N=4, trim 0.5 um, cap 10 um");
         let none = parse(SO, "drc_magic_errors 0\n").unwrap();
         let e = none.design_point().unwrap_err();
         assert!(e.0.starts_with(&format!("m/{SO}: has no design_n")) && e.0.contains("fix:"), "{e}");
@@ -359,15 +354,6 @@ mod tests {
         let so6 = "ccp_array__signoff__n4_t0.6_c10.txt";
         let e = set((TT, DP), (so6, &DP.replace("0.5", "0.6"))).design_point().unwrap_err();
         assert!(e.0.contains(&format!("m/{so6}: design_trim_um = 0.6, but m/{TT} has design_trim_um = 0.5")), "{e}");
-        let sof = "ccp_array__signoff__n4_t0.5_c10_fopen_cap.txt";
-        let e =
-            set((TT, DP), (sof, &DP.replace("none", "tests/cases/faults/open_cap.fault"))).design_point().unwrap_err();
-        assert!(
-            e.0.contains(
-                "design_fault = tests/cases/faults/open_cap.fault, but m/ccp_array__cp_gain__tt_27C_1.2V__pre__n4_t0.5_c10.txt has design_fault = none"
-            ),
-            "{e}"
-        );
         // ngspice and the Makefile may write one number two ways
         assert!(set((TT, DP), (SO, &DP.replace("0.5", "0.50"))).design_point().is_ok());
         assert_eq!(MeasureSet::default().design_point().unwrap(), None);

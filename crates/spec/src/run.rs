@@ -8,7 +8,7 @@
 //! ```
 //!
 //! A PVT point is named by its values, `<process>_<temp>C_<vdd>V`; a design point by the flow's knobs,
-//! `n<N>_t<trim um>_c<cap um>` and `_f<fault file stem>` for a fault build.
+//! `n<N>_t<trim um>_c<cap um>`.
 
 use std::fmt;
 
@@ -52,48 +52,31 @@ impl fmt::Display for Pvt {
     }
 }
 
-/// The design point: the flow's knobs N, TRIM, CAP and the fault file (`none` for a clean build).
+/// The design point: the flow's knobs N, TRIM and CAP.
 #[derive(Debug, Clone, PartialEq)]
 pub struct DesignPoint {
     pub n: usize,
     pub trim_um: f64,
     pub cap_um: f64,
-    pub fault: String,
 }
 
 impl DesignPoint {
-    /// The fault file's stem (`tests/cases/faults/open_cap.fault` -> open_cap), or None for a clean build.
-    pub fn fault_stem(&self) -> Option<String> {
-        (self.fault != "none").then(|| {
-            let base = self.fault.rsplit('/').next().unwrap_or(&self.fault);
-            base.strip_suffix(".fault").unwrap_or(base).to_string()
-        })
-    }
-    /// As it stands in a file name: `n4_t0.5_c10`, `n4_t0.5_c10_fopen_cap`.
+    /// As it stands in a file name: `n4_t0.5_c10`.
     pub fn tag(&self) -> String {
-        let mut s = format!("n{}_t{}_c{}", self.n, self.trim_um, self.cap_um);
-        if let Some(f) = self.fault_stem() {
-            s += &format!("_f{f}");
-        }
-        s
+        format!("n{}_t{}_c{}", self.n, self.trim_um, self.cap_um)
     }
     /// As printed in the report and the figures.
     pub fn line(&self) -> String {
-        format!("design point: N={}, trim {} um, cap {} um, fault {}", self.n, self.trim_um, self.cap_um, self.fault)
+        format!("design point: N={}, trim {} um, cap {} um", self.n, self.trim_um, self.cap_um)
     }
 }
 
-/// A design tag read back: (N, trim, cap, fault stem).
-pub fn parse_tag(tag: &str) -> Option<(usize, f64, f64, Option<String>)> {
+/// A design tag read back: (N, trim, cap).
+pub fn parse_tag(tag: &str) -> Option<(usize, f64, f64)> {
     let rest = tag.strip_prefix('n')?;
     let (n, rest) = rest.split_once("_t")?;
-    let (t, rest) = rest.split_once("_c")?;
-    let (c, fault) = match rest.split_once("_f") {
-        Some((c, f)) if !f.is_empty() => (c, Some(f.to_string())),
-        Some(_) => return None,
-        None => (rest, None),
-    };
-    Some((n.parse().ok()?, t.parse().ok()?, c.parse().ok()?, fault))
+    let (t, c) = rest.split_once("_c")?;
+    Some((n.parse().ok()?, t.parse().ok()?, c.parse().ok()?))
 }
 
 /// Where a run's file comes from.
@@ -172,14 +155,12 @@ mod tests {
 
     #[test]
     fn design_tags() {
-        let d = DesignPoint { n: 4, trim_um: 0.5, cap_um: 10.0, fault: "none".into() };
+        let d = DesignPoint { n: 4, trim_um: 0.5, cap_um: 10.0 };
         assert_eq!(d.tag(), "n4_t0.5_c10");
-        assert_eq!(parse_tag("n4_t0.5_c10"), Some((4, 0.5, 10.0, None)));
-        let f = DesignPoint { fault: "tests/cases/faults/open_cap.fault".into(), ..d };
-        assert_eq!(f.tag(), "n4_t0.5_c10_fopen_cap");
-        assert_eq!(parse_tag(&f.tag()), Some((4, 0.5, 10.0, Some("open_cap".into()))));
+        assert_eq!(parse_tag("n4_t0.5_c10"), Some((4, 0.5, 10.0)));
         assert_eq!(parse_tag("n4_t0.5"), None);
-        assert_eq!(parse_tag("n4_t0.5_c10_f"), None);
+        // a tag with anything after the cap (the fault builds' `_f<name>` of old) is not a design point
+        assert_eq!(parse_tag("n4_t0.5_c10_fopen_cap"), None);
     }
 
     #[test]

@@ -172,21 +172,21 @@ fn a_row_of_a_bench_not_written_yet_measured_in_part_stays_unmet() {
 #[test]
 fn the_design_point_is_printed_and_a_mixed_set_refused() {
     let r = speccheck(&["--spec", "spec/spec.toml", "--measure", "tests/cases/gates/base"]);
-    assert!(r.stdout.contains("design point: N=8, trim 0.5 um, cap 10 um, fault none"), "{}", r.stdout);
+    assert!(r.stdout.contains("design point: N=8, trim 0.5 um, cap 10 um"), "{}", r.stdout);
     let r = speccheck(&["--spec", "spec/spec.toml", "--measure", "tests/cases/gates/base", "--figures"]);
     assert_eq!(r.code, 0);
-    assert!(r.stdout.starts_with("design point: N=8, trim 0.5 um, cap 10 um, fault none\n"), "{}", r.stdout);
-    // one file of a 0.6 um array among the 0.5 um ones: refused, whatever is asked for
+    assert!(r.stdout.starts_with("design point: N=8, trim 0.5 um, cap 10 um\n"), "{}", r.stdout);
+    // one file of a 0.6 um array (or of 8 um capacitors) among the default ones: refused, whatever is asked for
     let ss = cp("ss_85C_1.2V", "post");
     for (name, key, from, to) in [
         ("trim", ss.as_str(), "design_trim_um 0.5", "design_trim_um 0.6"),
-        ("fault", SO, "design_fault none", "design_fault tests/cases/faults/open_cap.fault"),
+        ("cap", SO, "design_cap_um 10", "design_cap_um 8"),
     ] {
         let dir = scratch(&format!("mixed-{name}"));
         let text = std::fs::read_to_string(gates().join("base").join(key)).unwrap();
         assert!(text.contains(from));
         // the file's name carries its design point too
-        let tag = if name == "trim" { "n8_t0.6_c10" } else { "n8_t0.5_c10_fopen_cap" };
+        let tag = if name == "trim" { "n8_t0.6_c10" } else { "n8_t0.5_c8" };
         let renamed = key.replace("n8_t0.5_c10", tag);
         std::fs::write(
             dir.join(&renamed),

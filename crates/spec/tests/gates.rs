@@ -31,7 +31,7 @@ fn committed_cases_are_the_ones_the_table_makes() {
 fn base_passes_every_row_of_a_built_bench_and_leaves_the_others_unmet() {
     let spec = spec();
     let ev = check::evaluate(&spec, &MeasureSet::load_dirs(&[gates().join(BASE)]).unwrap()).unwrap();
-    assert_eq!(ev.design.as_ref().unwrap().line(), "design point: N=8, trim 0.5 um, cap 10 um, fault none");
+    assert_eq!(ev.design.as_ref().unwrap().line(), "design point: N=8, trim 0.5 um, cap 10 um");
     for (row, r) in spec.rows.iter().zip(&ev.results) {
         // the rows of built benches pass; the PLL's, the pump's (and the VCO's until its bench runs) stay unmet
         let want = match row.class {
