@@ -59,26 +59,30 @@ pub fn compile(p: &ArrayParams) -> Result<Design, String> {
     let cap = Cap::square(um_to_nm(p.cap_um));
     let frame = Frame::new(&pstack, &nstack, &cap);
     let mut cells: Vec<CompiledCell> = Vec::new();
-    let add = |layout: Cell, spice: String, cells: &mut Vec<CompiledCell>| {
-        if !cells.iter().any(|c| c.layout.name == layout.name) {
-            cells.push(CompiledCell { layout, spice });
+    // cells are shared by name: a second, different cell under a name already taken would vanish from both views
+    let add = |layout: Cell, spice: String, cells: &mut Vec<CompiledCell>| -> Result<(), String> {
+        match cells.iter().find(|c| c.layout.name == layout.name) {
+            None => cells.push(CompiledCell { layout, spice }),
+            Some(c) if c.layout == layout && c.spice == spice => {}
+            Some(_) => return Err(format!("two different cells are named {} (a compiler bug)", layout.name)),
         }
+        Ok(())
     };
-    add(nstack.draw()?, nstack.spice(), &mut cells);
-    add(pstack.draw()?, pstack.spice(), &mut cells);
+    add(nstack.draw()?, nstack.spice(), &mut cells)?;
+    add(pstack.draw()?, pstack.spice(), &mut cells)?;
     let mut slice_names = Vec::new();
     for k in 0..p.n {
         let s = Slice { odd: k % 2 == 1, pstack, nstack, cap, frame };
         if k == 0 {
-            add(cap.draw(s.cap_inset())?, cap.spice(), &mut cells);
+            add(cap.draw(s.cap_inset())?, cap.spice(), &mut cells)?;
         }
-        add(s.draw()?, s.spice(), &mut cells);
+        add(s.draw()?, s.spice(), &mut cells)?;
         slice_names.push(s.name());
     }
     let tiling = tiler::Tiling { name: p.top_name(), n: p.n, frame, slices: &slice_names };
     let top = tiling.draw()?;
     let spice = netlist::top(p, top.ports(), &slice_names);
-    add(top, spice, &mut cells);
+    add(top, spice, &mut cells)?;
     for c in &cells {
         let off = c.layout.off_grid(GRID);
         if !off.is_empty() {
