@@ -5,8 +5,8 @@
 #   VERILOG, SPICE  pfd_div8.v and pfd_div8.spice as ccpc writes them
 #   RUNDIR          made afresh; everything the checks write goes there (a folder under the build folder)
 #   CHECK           div8 (the divider), phase (PFD sense, reset, complements at exact phase offsets), freq (the
-#                   sign under a frequency difference), equiv (the two views, and edited Verilog that must not
-#                   match); all four when none is named
+#                   sign under a frequency difference), equiv (the two views, and the Verilog with each planted
+#                   bug of tests/cases/logic/*.patch, which must not match); all four when none is named
 # Prints one PASS or FAIL line a check; exits 1 when any check fails, 2 on bad input.
 # The kit's models are read where the kit keeps them ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog), never
 # copied: compiled FUNCTIONAL with power pins (VDD/VSS on supply nets) and UNIT_DELAY: every flip-flop's
@@ -62,7 +62,9 @@ icarus() {
   fi
 }
 
-# the two views, then edited copies of the Verilog that must not match (one edit each, checked to have applied)
+# the two views, then planted bugs in the Verilog view that must not match: each a patch in tests/cases/logic/
+# (`deliberate test bug` on its first line), applied with git apply (no fuzz) to a copy of the view; a patch that no
+# longer applies exactly, or that leaves the copy as it was, fails
 equiv() {
   local out
   out=$("$here/equiv.sh" "$v" "$sp" "$run/equiv/views" 2>&1)
@@ -70,26 +72,41 @@ equiv() {
     0) pass "equiv: Yosys's netlist of pfd_div8.v matches ccpc's pfd_div8.spice in netgen, instance for instance and net for net ($out)" ;;
     *) miss "equiv: the two views of pfd_div8 do not match ($out)" ;;
   esac
-  local name edit what m
-  while IFS='|' read -r name edit what; do
-    m=$run/equiv/$name.v
-    sed "$edit" "$v" > "$m"
+  local p name what d m
+  # the fixed list: every one runs, and a patch in the folder that is not listed is an error too
+  local names=(moved_net swapped_clocks swapped_pins other_cell)
+  for p in "$here"/../cases/logic/*.patch; do
+    name=$(basename "$p" .patch)
+    [[ " ${names[*]} " == *" $name "* ]] || miss "equiv: $p is in no list: add it to the equiv check of tests/logic/run.sh"
+  done
+  for name in "${names[@]}"; do
+    p=$(cd "$here/../cases/logic" && pwd)/$name.patch
+    [ -f "$p" ] || { miss "equiv: the planted bug $p is missing"; continue; }
+    what=$(sed -n '1s/^deliberate test bug: \([^(;]*\).*/\1/p' "$p" | sed 's/ *$//')
+    if [ -z "$what" ]; then
+      miss "equiv: $p does not open with 'deliberate test bug: <what it breaks>'"
+      continue
+    fi
+    # the copy stands beside the comparison's run folder, which equiv.sh makes afresh
+    d=$run/equiv/src/$name
+    mkdir -p "$d" && cp "$v" "$d/pfd_div8.v"
+    # git finds no repository above the copy (inside one, git apply skips a path outside the current folder)
+    if ! (cd "$d" && GIT_CEILING_DIRECTORIES=$(dirname "$d") git apply --check "$p" && GIT_CEILING_DIRECTORIES=$(dirname "$d") git apply "$p") > "$d/apply.txt" 2>&1; then
+      miss "equiv: $name.patch no longer applies exactly to $v (see $d/apply.txt; update tests/cases/logic)"
+      continue
+    fi
+    m=$d/pfd_div8.v
     if cmp -s "$m" "$v"; then
-      miss "equiv: the edit '$name' did not apply to $v (update tests/logic/run.sh)"
+      miss "equiv: $name.patch left $v as it was (update tests/cases/logic)"
       continue
     fi
     out=$("$here/equiv.sh" "$m" "$sp" "$run/equiv/$name" 2>&1)
     case $? in
-      1) pass "equiv: $what is caught ($out)" ;;
-      0) miss "equiv: $what is NOT caught: the views still match ($out)" ;;
-      *) miss "equiv: $what: the comparison did not run ($out)" ;;
+      1) pass "equiv: $what is caught ($name.patch; $out)" ;;
+      0) miss "equiv: $what is NOT caught: the views still match ($name.patch; $out)" ;;
+      *) miss "equiv: $what: the comparison did not run ($name.patch; $out)" ;;
     esac
-  done << 'EOF'
-moved_net|s/XRST (.A(UP), .B(DN)/XRST (.A(UP), .B(DNB)/|the reset nand's B moved from DN to DNB in the Verilog
-swapped_clocks|s/\.CLK(REF)/.CLK(@)/; s/\.CLK(FB)/.CLK(REF)/; s/\.CLK(@)/.CLK(FB)/|REF and FB swapped at the PFD in the Verilog only
-swapped_pins|s/.Q(q2), .Q_N(q2n)/.Q(q2n), .Q_N(q2)/|the last divider flip-flop's Q and Q_N swapped in the Verilog
-other_cell|s/sky130_fd_sc_hd__inv_8 XUPB /sky130_fd_sc_hd__inv_4 XUPB /|the UPB driver as an inv_4 in the Verilog
-EOF
+  done
 }
 
 for c in "${checks[@]}"; do
