@@ -1,23 +1,40 @@
 #!/usr/bin/env bash
-# Planted faults (brief, "Proof"): each is built from its file in tests/cases/faults/, taken through the steps
-# that must see it (its block's sign-off always; one bench run, before layout for a fault in the design and after it
-# for one in the layout, where a row needs it; a row must fail by its value, not by the runs left out),
-# and held against spec/spec.toml. The rows of the second field must FAIL, those of the third must still PASS
-# (the pull-up and swap faults are in the design itself, so LVS agrees), and the make targets of the fourth must
-# fail the build. The sixth, when given, holds sign-off values the fault must produce exactly: the property faults
-# leave a unique match and no pin error, and netgen's errors are counted one by one (one W, one L, one MiM, and
-# the two devices on a narrowed diffusion), so only the property count can catch them.
-# usage: tests/faults.sh OUTDIR   (prints one PASS/FAIL line a check; exits 1 if any fault slips through)
+# Planted faults (brief, "Proof"; issue 13): each is a patch in tests/cases/faults/ (a unified diff against the
+# project's sources whose first lines say that it is a deliberate test bug, what it breaks and which check must catch
+# it), applied to a copy of the project and never to the project itself: no code path of the product exists for a
+# fault. For each fault of the fixed list below:
+#  - the project's files (git ls-files, mtimes kept) are copied to OUTDIR/<name>/src, and its cargo target is seeded
+#    with a copy of this tree's target/release (cargo then rebuilds only the crate the patch touches; one target
+#    folder a copy: a target folder shared between copies keeps a binary built from another copy's sources);
+#  - `git apply --check`, then `git apply` (no fuzz: a patch that no longer applies exactly FAILS);
+#  - make, in the copy, builds what the fault needs (B=build in the copy): its block's sign-off always, and one bench
+#    run, before layout for a fault in the design and after it for one in the layout, where a row needs it; the
+#    copy's ccpc must differ from this tree's (the patch was built);
+#  - the copy's speccheck holds the measurements against spec/spec.toml: the rows of the second field must FAIL by
+#    their value (not by a run left out), those of the third must still PASS (the pull-up and swap faults are in the
+#    design itself, so LVS agrees), the make targets of the fourth must fail the build, and the sixth, when given,
+#    holds sign-off values the fault must produce exactly: the property faults leave a unique match and no pin error,
+#    and netgen's errors are counted one by one (one W, one L, one MiM, the two devices on a narrowed diffusion), so
+#    only the property count can catch them.
+# usage: tests/faults.sh OUTDIR [NAME ...]   (default: every fault of the list)
+#   JOBS   faults built at once, 2 at most (default 2); each one's make runs one step at a time
+#   KEEP=1 keeps each copy's cargo target (by default removed once its checks are done, to spare the disk)
+# Prints one PASS/FAIL line a check, in the list's order, then each fault's time; exits 1 if any check misses.
 set -u
-out=${1:?usage: tests/faults.sh OUTDIR}
-jobs=${JOBS:-$(nproc)}
-mkdir -p "$out"
-cd "$(dirname "$0")/.."
-speccheck=target/release/speccheck
+out=${1:?usage: tests/faults.sh OUTDIR [NAME ...]}
+shift
+root=$(cd "$(dirname "$0")/.." && pwd)
+mkdir -p "$out" && out=$(cd "$out" && pwd)
+jobs=${JOBS:-2}
+[[ $jobs =~ ^[1-9][0-9]*$ ]] || { echo "FAIL tests/faults.sh: JOBS=$jobs is not a count of faults to build at once"; exit 1; }
+# two at a time at most: each builds and checks a block of its own, with Magic, KLayout, netgen and ngspice
+[ "$jobs" -le 2 ] || jobs=2
+cd "$root"
 
 # name | rows that must fail | rows that must pass | make targets that must fail the build | what it builds: make
 #      targets (sim-<bench>, signoff-<block>), `run:<block>:<bench>:<pvt>:<view>` for one bench run | the sign-off
-#      values of its block it must give (optional) | make knobs of its build (optional)
+#      values of the array it must give (optional) | make knobs of its build (optional) | logic: the Icarus sense
+#      checks of tests/logic must all fail on the copy's views, which must still agree (optional)
 same="lvs_match=1 lvs_pin_errors=0"
 so=signoff-ccp_array
 # a fault in the design shows at any point: one cp_gain run (tt, before layout) is enough to catch it by its value
@@ -25,10 +42,13 @@ tt=run:ccp_array:cp_gain:tt_27C_1.2V:pre
 # a fault in the layout only shows after extraction
 tt_post=run:ccp_array:cp_gain:tt_27C_1.2V:post
 faults=(
+  # the brief's four: a pull-up mis-sized to a quarter, two adjacent nodes shorted in the layout, a node capacitor
+  # opened, a metal spacing cut (just past m1.2, with its passing twin at the rule)
   "pullup_quarter|blk.updn blk.handoff blk.iup|blk.lvs blk.drc_magic blk.drc_klayout|check-measured|$so $tt"
   "short_nodes|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so"
   "open_cap|blk.lvs blk.cnode blk.slope|blk.drc_magic blk.drc_klayout|lvs|$so $tt_post"
   "spacing_cut|blk.drc_magic blk.drc_klayout|blk.lvs|drc|$so"
+  "spacing_at_rule||blk.drc_magic blk.drc_klayout blk.lvs||$so|drc_magic_errors=0 drc_klayout_errors=0 $same lvs_property_errors=0"
   "swap_updn|blk.iup blk.idn blk.order|blk.lvs blk.drc_magic blk.drc_klayout|check-measured|$so $tt"
   # at N=8 a doubled W in one of eight like slices leaves netgen unable to pair the symmetric nets (it fails LVS all
   # the same); the 4-node array shows that the property error alone catches it
@@ -43,47 +63,138 @@ faults=(
   # the digital block (issue 7): divider flip-flop 1's clock left off its net in the layout only (LVS fails, DRC
   # stays clean)
   "div_clk_open|pfd.lvs|pfd.drc_magic pfd.drc_klayout|lvs|signoff-pfd"
-  # REF and FB swapped at the PFD in the design (netlist and layout alike: LVS passes): the transistor-level PFD's
-  # sense, slope and dead zone fail at tt before layout
-  "pfd_swap|pfd.sense pfd.slope pfd.deadzone|pfd.lvs pfd.drc_magic pfd.drc_klayout|check-measured|signoff-pfd run:pfd:pfd_div:tt_27C_1.2V:pre"
+  # REF and FB swapped at the PFD in the design (netlist, Verilog and layout alike: LVS passes): the
+  # transistor-level PFD's sense, slope and dead zone fail at tt before layout, and so do the four Icarus sense
+  # checks, while the two views still agree (the fault is in the description, which both views come from)
+  "pfd_swap|pfd.sense pfd.slope pfd.deadzone|pfd.lvs pfd.drc_magic pfd.drc_klayout|check-measured|signoff-pfd run:pfd:pfd_div:tt_27C_1.2V:pre|||sense"
 )
+names=()
+for f in "${faults[@]}"; do names+=("${f%%|*}"); done
+
+# every patch in the folder is in the list, and each opens with the words "deliberate test bug"
 bad=0
-for f in "${faults[@]}"; do
-  IFS='|' read -r name must_fail must_pass targets benches values knobs <<< "$f"
-  dir=$out/$name
-  rm -rf "$dir"
-  dp=$(make --no-print-directory -s B="$dir" FAULT="tests/cases/faults/$name.fault" $knobs print-DP)
-  builds=()
+for p in tests/cases/faults/*.patch; do
+  [ -e "$p" ] || continue
+  n=$(basename "$p" .patch)
+  [[ " ${names[*]} " == *" $n "* ]] || { echo "FAIL fault patch $p is in no list: add it to tests/faults.sh"; bad=1; }
+done
+for n in "${names[@]}"; do
+  p=tests/cases/faults/$n.patch
+  if [ ! -f "$p" ]; then echo "FAIL fault $n: $p is missing"; bad=1
+  elif ! head -1 "$p" | grep -q "^deliberate test bug"; then
+    echo "FAIL fault $n: $p does not open with the words 'deliberate test bug'"; bad=1
+  fi
+done
+[ $# -gt 0 ] && names=("$@")
+
+# the copies are seeded from this tree's binaries: build them first (the Makefile's `tools` does the same)
+tgt=${CARGO_TARGET_DIR:-$root/target}/release
+if ! cargo build --release --quiet --bins > "$out/tools.log" 2>&1; then
+  echo "FAIL tests/faults.sh: this tree's tools do not build (see $out/tools.log)"; exit 1
+fi
+
+# one fault: copy, patch, build, check; its PASS/FAIL lines into OUTDIR/<name>.result
+run_fault() {
+  local name=$1 entry=$2
+  local must_fail must_pass targets benches values knobs logic
+  IFS='|' read -r _ must_fail must_pass targets benches values knobs logic <<< "$entry"
+  local dir=$out/$name src=$out/$name/src res=$out/$name.result log=$out/$name.log
+  local t0=$SECONDS
+  rm -rf "$dir" "$res" "$log"
+  mkdir -p "$src"
+  say() { echo "$*" >> "$res"; }
+  # the project's files as git sees them (tracked and new, not ignored, deleted ones left out), mtimes kept
+  git ls-files -z -co --exclude-standard | while IFS= read -r -d '' f; do [ -e "$f" ] && printf '%s\0' "$f"; done \
+    | tar --null -T - -cf - | tar -xf - -C "$src" \
+    && mkdir -p "$src/target" && cp -a "$tgt" "$src/target/" \
+    || { say "FAIL fault $name: the project could not be copied to $src"; return; }
+  # git must find no repository above the copy: inside one, git apply skips paths outside the current folder
+  local patch=$root/tests/cases/faults/$name.patch
+  if ! (cd "$src" && export GIT_CEILING_DIRECTORIES=$dir && git apply --check "$patch" && git apply "$patch") > "$dir/apply.txt" 2>&1; then
+    say "FAIL fault $name: $patch no longer applies exactly (see $dir/apply.txt): update the patch"
+    return
+  fi
+  say "PASS fault $name: its patch applies exactly"
+  # the copy's make, one step at a time, its own cargo target (never another copy's or this tree's), and nothing
+  # of a calling make's flags or knobs
+  mk() {
+    (cd "$src" && env -u CARGO_TARGET_DIR -u CARGO_BUILD_TARGET_DIR -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+      make --no-print-directory JOBS=1 B=build $knobs "$@")
+  }
+  local dp
+  dp=$(mk -s print-DP 2>> "$log")
+  local builds=() t
   for t in $benches; do
     case $t in
-      run:*) IFS=: read -r _ blk bch pvt view <<< "$t"; builds+=("$dir/measure/${blk}__${bch}__${pvt}__${view}__$dp.txt") ;;
+      run:*) IFS=: read -r _ blk bch pvt view <<< "$t"; builds+=("build/measure/${blk}__${bch}__${pvt}__${view}__$dp.txt") ;;
       *) builds+=("$t") ;;
     esac
   done
   # -k: a fault may stop one step (that step is what must catch it); the others still run
-  make -k -j"$jobs" --no-print-directory B="$dir" FAULT="tests/cases/faults/$name.fault" $knobs "${builds[@]}" > "$dir.log" 2>&1
-  $speccheck --spec spec/spec.toml --measure "$dir/measure" > "$dir.check.txt" 2>&1
-  status() { awk -v id="$1" '$1 == id { print $NF; exit }' "$dir.check.txt"; }
+  mk -k "${builds[@]}" >> "$log" 2>&1
+  if cmp -s "$src/target/release/ccpc" "$tgt/ccpc"; then
+    say "FAIL fault $name: the copy's ccpc is this tree's: the patch was not built (see $log)"
+    return
+  fi
+  say "PASS fault $name: the copy's ccpc was rebuilt from the patched sources"
+  local check=$dir/check.txt
+  (cd "$src" && target/release/speccheck --spec spec/spec.toml --measure build/measure) > "$check" 2>&1
+  status() { awk -v id="$1" '$1 == id { print $NF; exit }' "$check"; }
+  local row s kv got
   for row in $must_fail; do
     s=$(status "$row")
     # caught by its value, not by a run the fault build left out: the unmet list says `fails:`
-    if [ "$s" = FAIL ] && grep -q "^  $row \[[a-z]*\] fails:" "$dir.check.txt"; then echo "PASS fault $name caught by $row"
-    else echo "FAIL fault $name slipped through $row (status ${s:-none}; see $dir.check.txt, $dir.log)"; bad=1; fi
+    if [ "$s" = FAIL ] && grep -q "^  $row \[[a-z]*\] fails:" "$check"; then say "PASS fault $name caught by $row"
+    else say "FAIL fault $name slipped through $row (status ${s:-none}; see $check, $log)"; fi
   done
   for row in $must_pass; do
     s=$(status "$row")
-    if [ "$s" = PASS ]; then echo "PASS fault $name leaves $row passing"
-    else echo "FAIL fault $name also broke $row (status ${s:-none}; see $dir.check.txt)"; bad=1; fi
+    if [ "$s" = PASS ]; then say "PASS fault $name leaves $row passing"
+    else say "FAIL fault $name also broke $row (status ${s:-none}; see $check)"; fi
   done
   for kv in $values; do
-    got=$(awk -v k="${kv%%=*}" '$1 == k { print $2 }' "$dir"/measure/ccp_array__signoff__*.txt 2>/dev/null)
-    if [ "$got" = "${kv#*=}" ]; then echo "PASS fault $name gives ${kv%%=*} ${kv#*=}"
-    else echo "FAIL fault $name gives ${kv%%=*} ${got:-nothing}, want ${kv#*=} (see $dir/measure/ccp_array__signoff__*.txt, $dir/run/ccp_array__lvs/lvs_report.txt)"; bad=1; fi
+    got=$(awk -v k="${kv%%=*}" '$1 == k { print $2 }' "$src"/build/measure/ccp_array__signoff__*.txt 2>/dev/null)
+    if [ "$got" = "${kv#*=}" ]; then say "PASS fault $name gives ${kv%%=*} ${kv#*=}"
+    else say "FAIL fault $name gives ${kv%%=*} ${got:-nothing}, want ${kv#*=} (see $src/build/measure/ccp_array__signoff__*.txt, $src/build/run/ccp_array__lvs/lvs_report.txt)"; fi
   done
   for t in $targets; do
-    if make --no-print-directory B="$dir" FAULT="tests/cases/faults/$name.fault" $knobs "$t" >> "$dir.log" 2>&1; then
-      echo "FAIL fault $name: make $t passed (see $dir.log)"; bad=1
-    else echo "PASS fault $name fails make $t"; fi
+    if mk "$t" >> "$log" 2>&1; then say "FAIL fault $name: make $t passed (see $log)"
+    else say "PASS fault $name fails make $t"; fi
   done
+  if [ "$logic" = sense ]; then
+    # the Icarus sense checks on the copy's Verilog: all four must fail, none pass; the two views still agree
+    local lg=$dir/logic.txt
+    (cd "$src" && tests/logic/run.sh build/pfd_div8.v build/pfd_div8.spice build/run/pfd__logic phase freq) > "$lg" 2>&1
+    local rc=$?
+    if [ $rc -eq 1 ] && [ "$(grep -c '^FAIL sense: ' "$lg")" -eq 4 ] && ! grep -q '^PASS sense: ' "$lg"; then
+      say "PASS fault $name fails all four Icarus sense checks (tests/logic)"
+    else say "FAIL fault $name: the Icarus sense checks did not all fail (exit $rc; see $lg)"; fi
+    if (cd "$src" && tests/logic/equiv.sh build/pfd_div8.v build/pfd_div8.spice build/run/pfd__logic_equiv) >> "$lg" 2>&1; then
+      say "PASS fault $name leaves the two views agreeing in netgen (the fault is in the description, LVS cannot see it)"
+    else say "FAIL fault $name: the copy's two views do not agree (see $lg)"; fi
+  fi
+  [ "${KEEP:-0}" = 1 ] || rm -rf "$src/target"
+  echo "$name $((SECONDS - t0))" > "$dir/time.txt"
+}
+
+start=$SECONDS
+for n in "${names[@]}"; do
+  e=
+  for f in "${faults[@]}"; do [ "${f%%|*}" = "$n" ] && e=$f; done
+  if [ -z "$e" ]; then echo "FAIL fault $n is not in the list of tests/faults.sh"; bad=1; continue; fi
+  while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n; done
+  run_fault "$n" "$e" &
 done
+wait
+for n in "${names[@]}"; do
+  [ -f "$out/$n.result" ] || { grep -q "^$n|" <(printf '%s\n' "${faults[@]}") && { echo "FAIL fault $n printed nothing"; bad=1; }; continue; }
+  cat "$out/$n.result"
+  grep -q '^FAIL ' "$out/$n.result" && bad=1
+  # a fault whose checks stopped short without a FAIL line (its shell killed) is no pass
+  [ -f "$out/$n/time.txt" ] || grep -q '^FAIL ' "$out/$n.result" || { echo "FAIL fault $n did not finish its checks (see $out/$n.log)"; bad=1; }
+done
+for n in "${names[@]}"; do
+  [ -f "$out/$n/time.txt" ] && printf 'time %s s\n' "$(cat "$out/$n/time.txt")"
+done
+echo "time all $((SECONDS - start)) s (JOBS=$jobs)"
 exit $bad

@@ -1,58 +1,70 @@
 #!/usr/bin/env bash
-# Planted changes in the loop model (issue 5, item 8): each is made in a scratch copy of crates/loopmodel and the
-# tests named beside it must fail. Prints one PASS/FAIL line a change; exits 1 if any change slips through.
+# Planted changes in the loop model (issue 5, item 8; issue 13): each is a patch in tests/cases/mutants/ (a unified
+# diff against crates/loopmodel whose first lines say that it is a deliberate test bug, what it breaks and which
+# tests must catch it), applied to a copy of the project, never to the project itself; the tests named beside it in
+# the fixed list below must fail there. The copy is the project's files (git ls-files, mtimes kept) with its cargo
+# target seeded by a copy of this tree's target/release, so cargo rebuilds only the loop model; each copy has a
+# target folder of its own (a target folder shared between copies keeps a binary built from another copy's sources).
+# `git apply --check` then `git apply`: a patch that no longer applies exactly FAILS.
+# Prints one PASS/FAIL line a change; exits 1 if any change slips through.
 # usage: tests/mutants.sh OUTDIR
 set -u
 out=${1:?usage: tests/mutants.sh OUTDIR}
-cd "$(dirname "$0")/.."
-mkdir -p "$out"
-out=$(cd "$out" && pwd)
-# one target folder for every change, so the dependencies build once
-export CARGO_TARGET_DIR=$out/target
+root=$(cd "$(dirname "$0")/.." && pwd)
+mkdir -p "$out" && out=$(cd "$out" && pwd)
+cd "$root"
 
-# name | file under crates/loopmodel | text that must appear exactly once | its replacement | test targets
+# name (tests/cases/mutants/<name>.patch) | test targets of `cargo test -p loopmodel` that must fail
 changes=(
-  "Icp doubled in the linear model|src/linear.rs|* (self.icp * self.kv_node) / (s * self.m)|* (2.0 * self.icp * self.kv_node) / (s * self.m)|--lib --test cli"
-  "Kv doubled in the time-domain VCO|src/timesim.rs|Vco::Linear { f0, kv_node } => f0 + kv_node *|Vco::Linear { f0, kv_node } => f0 + 2.0 * kv_node *|--test crosscheck"
-  "node capacitance halved in the time domain|src/timesim.rs|let (c1, c2) = (net.c1, net.c2);|let (c1, c2) = (0.5 * net.c1, 0.5 * net.c2);|--test crosscheck"
-  "UP and DN swapped where the simulator's array receives them|src/timesim.rs|Sense::Normal => (up, dn),|Sense::Normal => (dn, up),|--test sense"
-  "min taken for max: worst phase margin|src/design.rs|self.pm_min_deg = self.pm_min_deg.min(pm);|self.pm_min_deg = self.pm_min_deg.max(pm);|--test design"
-  "max taken for min: worst bandwidth|src/design.rs|self.bw_max_hz = self.bw_max_hz.max(bw);|self.bw_max_hz = self.bw_max_hz.min(bw);|--test design"
+  "icp_doubled|--lib --test cli"
+  "kv_doubled|--test crosscheck"
+  "cnode_halved|--test crosscheck"
+  "updn_swapped|--test sense"
+  "pm_max_for_min|--test design"
+  "bw_min_for_max|--test design"
 )
 
 bad=0
-i=0
+names=()
+for c in "${changes[@]}"; do names+=("${c%%|*}"); done
+for p in tests/cases/mutants/*.patch; do
+  [ -e "$p" ] || continue
+  n=$(basename "$p" .patch)
+  [[ " ${names[*]} " == *" $n "* ]] || { echo "FAIL planted change $p is in no list: add it to tests/mutants.sh"; bad=1; }
+done
+
+# the copies are seeded from this tree's build, test binaries and all: build them first
+tgt=${CARGO_TARGET_DIR:-$root/target}/release
+if ! cargo test --release --no-run -q -p loopmodel > "$out/seed.log" 2>&1; then
+  echo "FAIL tests/mutants.sh: this tree's loop model does not build its tests (see $out/seed.log)"; exit 1
+fi
+
 for c in "${changes[@]}"; do
-  IFS='|' read -r name file from to targets <<< "$c"
-  i=$((i + 1))
-  ws=$out/ws$i
-  rm -rf "$ws"; mkdir -p "$ws/crates" "$ws/docs" "$ws/tests/cases"
-  cp -r crates/loopmodel "$ws/crates/"
-  cp -r docs/loop "$ws/docs/"
-  cp -r tests/cases/loop "$ws/tests/cases/"
-  cp Cargo.lock "$ws/"
-  printf '[workspace]\nresolver = "2"\nmembers = ["crates/loopmodel"]\n' > "$ws/Cargo.toml"
-  # make the change; it must apply exactly once, or the change no longer tests what it names
-  if ! python3 - "$ws/crates/loopmodel/$file" "$from" "$to" <<'PY'
-import sys
-path, a, b = sys.argv[1], sys.argv[2].replace("\\n", "\n"), sys.argv[3].replace("\\n", "\n")
-s = open(path).read()
-if s.count(a) != 1:
-    sys.exit(1)
-open(path, "w").write(s.replace(a, b))
-PY
-  then
-    echo "FAIL planted change '$name' no longer applies to crates/loopmodel/$file (update tests/mutants.sh)"; bad=1; continue
+  IFS='|' read -r name targets <<< "$c"
+  patch=$root/tests/cases/mutants/$name.patch
+  what=$(sed -n '1s/^deliberate test bug: \([^;]*\);.*/\1/p' "$patch" 2>/dev/null)
+  if [ ! -f "$patch" ]; then echo "FAIL planted change $name: $patch is missing"; bad=1; continue; fi
+  if [ -z "$what" ]; then echo "FAIL planted change $name: $patch does not open with 'deliberate test bug: <what>;'"; bad=1; continue; fi
+  dir=$out/$name src=$out/$name/src log=$out/$name.log
+  rm -rf "$dir" && mkdir -p "$src"
+  git ls-files -z -co --exclude-standard | while IFS= read -r -d '' f; do [ -e "$f" ] && printf '%s\0' "$f"; done \
+    | tar --null -T - -cf - | tar -xf - -C "$src" && mkdir -p "$src/target" && cp -a "$tgt" "$src/target/" \
+    || { echo "FAIL planted change $name: the project could not be copied to $src"; bad=1; continue; }
+  # git must find no repository above the copy: inside one, git apply skips paths outside the current folder
+  if ! (cd "$src" && export GIT_CEILING_DIRECTORIES=$dir && git apply --check "$patch" && git apply "$patch") > "$dir/apply.txt" 2>&1; then
+    echo "FAIL planted change $name no longer applies exactly (see $dir/apply.txt): update $patch"; bad=1; continue
   fi
-  log=$out/mutant$i.log
   # shellcheck disable=SC2086
-  if (cd "$ws" && cargo test --release --offline -q -p loopmodel $targets) > "$log" 2>&1; then
-    echo "FAIL planted change '$name' slipped through: $targets passed (see $log)"; bad=1
-  elif grep -q "^error\(\[E[0-9]*\]\)\?:" "$log" && ! grep -q "test result" "$log"; then
-    echo "FAIL planted change '$name' did not compile (see $log)"; bad=1
+  (cd "$src" && env -u CARGO_TARGET_DIR -u CARGO_BUILD_TARGET_DIR cargo test --release -q -p loopmodel $targets) > "$log" 2>&1
+  rc=$?
+  if [ $rc -eq 0 ]; then
+    echo "FAIL planted change $name ($what) slipped through: $targets passed (see $log)"; bad=1
+  elif ! grep -q "^test result: FAILED" "$log"; then
+    echo "FAIL planted change $name ($what) did not compile or run its tests (see $log)"; bad=1
   else
     caught=$(grep -E "^    [a-z_:]+$" "$log" | sed 's/^ *//' | sort -u | tr '\n' ' ')
-    echo "PASS planted change '$name' caught by: ${caught:-a failing test} "
+    echo "PASS planted change $name ($what) caught by: ${caught:-a failing test}"
   fi
+  [ "${KEEP:-0}" = 1 ] || rm -rf "$src/target"
 done
 exit $bad

@@ -4,13 +4,14 @@
 #  2. the default flow: compile N=8 (the CCP array and the VCO), DRC (Magic, KLayout), LVS, PEX, every bench at every PVT point and view its
 #     rows name, every block row of spec/spec.toml held against it; the figures and the unmet list are printed
 #  3. N=16 from the same compiler: both DRC decks and LVS clean, and its code walks both ways in order at tt
-#  4. knobs: a changed N, TRIM, CAP or FAULT in an existing build folder rebuilds what depends on it, and only that
+#  4. knobs: a changed N, TRIM or CAP in an existing build folder rebuilds what depends on it, and only that
 #  5. bad input to the flow's scripts: one line, a non-zero exit
-#  6. the planted faults (tests/faults.sh): each must fail its check
+#  6. the planted faults (tests/faults.sh): each a patch applied to a copy of the project, each must fail its check
 #  7. the loop model (crates/loopmodel): its design point and the thesis comparison as `make` prints them, the
 #     planted changes (tests/mutants.sh: each must fail its tests), and the simulator's speed (printed only)
 #  8. the digital block's logic (tests/logic, `make logic`): the divider, the PFD's sense, reset and complements in
-#     Icarus on the kit's sc_hd models, the two views equal in netgen; the REF/FB swap must fail the sense checks
+#     Icarus on the kit's sc_hd models, the two views equal in netgen, the planted Verilog edits not (the REF/FB swap
+#     in the design, which must fail the sense checks, is a fault of section 6: tests/cases/faults/pfd_swap.patch)
 set -u
 cd "$(dirname "$0")/.."
 jobs=${JOBS:-$(nproc)}
@@ -88,11 +89,10 @@ mk -q TRIM=0.6 CAP=8 gds
 mk TRIM=0.6 CAP=8 gds "$K/ccp_array_n8.harness.spice" && grep -q "w=0.6 l=0.35" "$K/ccp_array_n8.spice" \
   && grep -q "design point: N=8 trim=0.6 um cap=8 um" "$K/ccp_array_n8.harness.spice"
 check $? "knobs: TRIM=0.6 CAP=8 rebuilds the netlist and the harness at 0.6 um and 8 um"
-mk -q TRIM=0.6 CAP=8 FAULT=tests/cases/faults/swap_updn.fault "$K/ccp_array_n8.harness.spice"
-[ $? -ne 0 ]; check $? "knobs: FAULT puts the harness out of date"
-mk TRIM=0.6 CAP=8 "$K/ccp_array_n8.harness.spice" && grep -qx "design_fault none" "$K/design.txt" \
+mk TRIM=0.6 CAP=8 "$K/ccp_array_n8.harness.spice" \
+  && [ "$(awk '{ printf "%s ", $1 }' "$K/design.txt")" = "design_n design_trim_um design_cap_um " ] \
   && ! grep -qi "vdd" "$K/design.txt" && grep -q "v(T1)={run_vdd}" "$K/ccp_array_n8.harness.spice"
-check $? "knobs: the design point holds no supply: the harness starts its nodes at the run's (run_vdd)"
+check $? "knobs: the design point is N, TRIM and CAP and holds no supply: the harness starts its nodes at the run's (run_vdd)"
 mk N=4 TRIM=0.6 CAP=8 gds && [ -f "$K/ccp_array_n4.gds" ] && [ -f "$K/vco_n4.gds" ] && grep -qx "design_n 4" "$K/design.txt"
 check $? "knobs: N=4 builds the 4-node array and its VCO"
 one_line_fail "N=5: the flow builds the array and the VCO for N = 4, 8 or 16" make --no-print-directory B="$K" N=5 gds
@@ -122,8 +122,8 @@ check $? "a broken spec file is one line naming it"
 ! ls "$B"/bad/*.txt > /dev/null 2>&1
 check $? "refused runs leave no measurement file"
 
-echo "== 6. planted faults"
-tests/faults.sh "$B/faults" > "$B/faults.txt" 2>&1
+echo "== 6. planted faults (patches applied to copies of the project, two at a time at most)"
+JOBS=$((jobs < 2 ? jobs : 2)) tests/faults.sh "$B/faults" > "$B/faults.txt" 2>&1
 while read -r verdict rest; do
   case $verdict in PASS) ok "$rest" ;; FAIL) ko "$rest" ;; esac
 done < "$B/faults.txt"
@@ -153,14 +153,6 @@ while read -r verdict rest; do
 done < "$B/logic.txt"
 [ "$(grep -cE '^(PASS|FAIL) ' "$B/logic.txt")" -ge 20 ] || ko "make logic printed fewer checks than it holds (see $B/logic.txt)"
 [ $rc -eq 0 ] || grep -q '^FAIL ' "$B/logic.txt" || ko "make logic failed with no FAIL line (see $B/logic.txt)"
-# the REF/FB swap in the design: all four Icarus sense checks must fail, the views still agree (swapped in both)
-LS=$B/logic_swap
-make --no-print-directory B="$LS" FAULT=tests/cases/faults/pfd_swap.fault gds > "$B/logic_swap.txt" 2>&1
-tests/logic/run.sh "$LS/pfd_div8.v" "$LS/pfd_div8.spice" "$LS/run/pfd__logic" phase freq >> "$B/logic_swap.txt" 2>&1
-[ $? -eq 1 ] && [ "$(grep -c '^FAIL sense: ' "$B/logic_swap.txt")" -eq 4 ] && ! grep -q '^PASS sense: ' "$B/logic_swap.txt"
-check $? "logic: the REF/FB swap (pfd_swap.fault) fails all four Icarus sense checks (see $B/logic_swap.txt)"
-tests/logic/equiv.sh "$LS/pfd_div8.v" "$LS/pfd_div8.spice" "$LS/run/pfd__logic_equiv" >> "$B/logic_swap.txt" 2>&1
-check $? "logic: the swapped build's two views still agree in netgen (the fault is in the description, LVS cannot see it)"
 
 echo
 sed -n '/^UNMET LIST/,$p' "$B/check.txt"

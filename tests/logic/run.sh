@@ -76,6 +76,7 @@ equiv() {
   # the fixed list: every one runs, and a patch in the folder that is not listed is an error too
   local names=(moved_net swapped_clocks swapped_pins other_cell)
   for p in "$here"/../cases/logic/*.patch; do
+    [ -e "$p" ] || continue
     name=$(basename "$p" .patch)
     [[ " ${names[*]} " == *" $name "* ]] || miss "equiv: $p is in no list: add it to the equiv check of tests/logic/run.sh"
   done

@@ -30,7 +30,7 @@ make test     # the tests: cargo tests, the flow above, N=16 sign-off, knob rebu
               # prints the unmet list and ends with `N passed, N failed` (this is what CI runs)
 ```
 
-Knobs: `make N=16 TRIM=0.6 CAP=8 B=build/n16` (and `FAULT=file`); a knob changed in an existing build folder
+Knobs: `make N=16 TRIM=0.6 CAP=8 B=build/n16`; a knob changed in an existing build folder
 rebuilds what depends on it. The conditions (PVT points, model set, RC pairs) live in `spec/spec.toml` alone: the
 Makefile includes what `speccheck --make-vars` writes from it and expands one bench-rule template over the PVT
 points each bench's rows name. Every run is named and headed by its whole identity, block, bench, PVT point
@@ -185,7 +185,8 @@ its P-stack enables (3.6 times the gate area). The kit's cells are instanced by 
   the mirror; every comparison ends in a reset; a 5 % frequency difference drives the right sign; UPB and DNB are
   the complements at every sample. Yosys (read_slang) reads the Verilog and writes SPICE, and netgen matches it with
   ccpc's SPICE instance for instance and net for net; four edited netlists (a moved net, REF/FB swapped in one
-  view, Q/Q_N swapped, another driver size) must each fail to match.
+  view, Q/Q_N swapped, another driver size; patches on the Verilog view in `tests/cases/logic/`) must each fail to
+  match.
 - Layout (`crates/ccp/src/cells/pfd/layout.rs`): one row of the cells by reference on the 0.46 um site grid with
   tapvpwrvgnd_1 at most 14 um apart, routed by the compiler on li, met1 and met2 (each pin an mcon and a met1 pad on
   its li shape clear of the cell's own met1, a met2 column into a channel of met1 trunks), 71.3 x 6.6 um (472 um2,
@@ -235,13 +236,13 @@ DN (a 30-50 ps dead zone on REF's side before layout).
 | `spec/spec.toml` | the specification table as data: the brief's 6 binding and 3 stretch rows, our block rows with reasons (each names its bench, block, PVT points and views), and the conditions: the named PVT points and the long form's axes |
 | `libs/layout` | the layout kernel, knowing no kit: geometry, all 8 orientations, cells whose ports are declared once with direction and use, instances of cells drawn elsewhere (sc_hd by reference), GDS (gds21) and LEF (lef21) writers |
 | `pdks/sky130` | the kit's values: layers, design rules, contacts and vias, sc_hd references, the kit check (`nokit`) |
-| `crates/ccp` | the compiler `ccpc` (the designs): `cells/` (one cell a file: `stack.rs`, `cap.rs`, `slice.rs`), `tiler.rs`, `netlist.rs`, `faults.rs` |
+| `crates/ccp` | the compiler `ccpc` (the designs): `cells/` (one cell a file: `stack.rs`, `cap.rs`, `slice.rs`), `tiler.rs`, `netlist.rs` |
 | `crates/loopmodel` | hand analysis, `ccploop`: `linear.rs` (L(s) from the active node), `net.rs` (each way of making the zero), `closed.rs` (second-order closed forms), `handoff.rs` (node step, hand-off spread, the VCO bench's table), `timesim.rs` (behavioural loop), `stepresp.rs` (the cross-check), `thesis.rs`, `plot.rs` (plotters, SVG), `process.rs` (the kit's MiM and xhrpoly values), `design.rs` (the design point) |
 | `crates/spec` | `speccheck`: the run point (`run.rs`), the benches as plug-ins (`benches/`, one file a bench: its block, figures, figures table and passing gate-case file), the table, the unmet list, the gate cases, the Makefile's conditions (`makevars.rs`) |
 | `crates/ccp/src/cells/vco/` | the VCO, one cell a file: `tune.rs` (the tuning and base pairs as a dense array of vertical long-L columns), `mirror.rs`, `bias.rs` (the band legs), `stage.rs` (a starved inverter with its node's MOS capacitors), `buf.rs`, `top.rs` (floorplan, routing, pins), `route.rs` (met3/met4 with a net-aware spacing check); `cells/mos.rs` draws any chain of 1 to 4 lvt devices with its taps |
 | `bench/` | one folder a bench, one ngspice deck with its `.control` script each (`cp_gain`: the charge-pump gain, thesis Figure 4.9 procedure; `vco_code`: the VCO against its code); `run_bench.sh` runs one at one run point |
 | `signoff/` | Magic DRC (`drc(full)`), KLayout DRC (feol, beol, offgrid), Magic extraction (flat; devices for LVS, R and C for PEX), netgen LVS |
-| `tests/` | `run.sh` (README's test command), `faults.sh` (layout faults), `mutants.sh` (planted changes in the loop model); `cases/` holds the inputs the kit writes (fault files, gate cases, a frequency-table example) |
+| `tests/` | `run.sh` (README's test command), `faults.sh` (planted faults, each a patch on a copy), `mutants.sh` (planted changes in the loop model, the same way), `logic/` (the digital block's logic checks); `cases/` holds the inputs the kit writes (the planted bugs as patches under `faults/`, `mutants/` and `logic/`, gate cases, a frequency-table example) |
 | `docs/loop/` | the thesis comparison as `ccploop compare` writes it (table and SVG plots), checked against the tool |
 | `views/` | the committed small views of the default blocks (LEF, schematic netlist of `ccp_array_n8` and `vco_n8`), checked against the compiler |
 
@@ -261,18 +262,51 @@ one GDS file a cell under `cells/`. GDS, waveforms and extraction output are nev
   (`signoff/pex_reduce.awk`): 308 devices and 3,600 capacitors become 98 and 260, and a run takes minutes, not
   hours. The array's post view keeps every resistor. Extracted ports are put in the schematic's order.
 - Post-layout: the same decks on the extracted netlists at every PVT point.
-- Planted faults (`tests/cases/faults/`), each must fail in every test run: a pull-up at a quarter of its width
-  (UP/DN balance, hand-off and current rows fail, LVS still passes), two adjacent nodes shorted in met2 (LVS),
-  a node capacitor's plate left unconnected (LVS, node capacitance and node slope), a met1 spacing cut (both DRCs),
-  UP/DN swapped where they enter the array (LVS passes; the current sense, node slope and node order fail), and
-  four that only netgen's property errors catch (unique match, no pin error): a switch W doubled and an enable L
-  made 1.4 % longer in the netlist only, a P-stack diffusion narrowed to 90 % and a MiM drawn 10 x 10.5 um in the
-  layout only.
-- The VCO's two planted faults: one tuning node's drain left off its summing node in schematic and layout alike (LVS
-  passes; its step vanishes and the step and step-spread rows fail at tt before layout), and one control line opened
-  in the layout only (LVS fails on two pins).
+- Planted faults: each a patch applied to a copy of the project, which sign-off, the benches or the logic checks
+  must catch in every test run (the list is under "Planted bugs" below).
 - Missing data: a row of a bench that exists (cp_gain, vco_code, sign-off) fails when a point, a view, a cell or a
   key is missing; only rows of benches not written yet (the PLL's, the pump's) stand in the unmet list unmeasured.
+
+## Planted bugs
+
+Every planted bug is a patch (a unified diff, applied with `git apply`, which allows no fuzz) whose first lines say
+that it is a deliberate test bug, what it breaks and which check must catch it. The scripts apply it to a copy of
+the project (its files as git lists them, with a cargo target seeded from the tree's, one target folder a copy),
+never to the project itself: no code path of the product, no switch and no knob, exists for a fault. A patch that
+no longer applies exactly fails the test run, and each list is fixed in its script (a patch in a folder that no
+list names fails too). `make test` runs them all on every run: `tests/faults.sh` (section 6 of `tests/run.sh`; two
+faults at a time, each built by the copy's own make with `B=build`, its rows checked by the copy's `speccheck`),
+`tests/logic/run.sh` (section 8, `make logic`) and `tests/mutants.sh` (section 7). Unless a knob is named, a fault
+builds the default design point (N = 8) and runs its block's sign-off, plus one bench run at tt 27 C: before layout
+for damage in the design, after it for damage in the layout only. A row "caught" fails by its value (the unmet list
+says `fails:`), not by a run left out.
+
+| patch | what it damages | what must catch it |
+|---|---|---|
+| `tests/cases/faults/pullup_quarter.patch` | slice 2's pull-up (the P stack, an even node's UP pump) at a quarter of its width (1.8 -> 0.45 um), in netlist and layout | `blk.updn`, `blk.handoff`, `blk.iup` (cp_gain, before layout), `make check-measured`; DRC and LVS still pass |
+| `tests/cases/faults/short_nodes.patch` | adjacent nodes 1 and 2 bridged in met2, layout only | `blk.lvs`, `make lvs`; both DRC decks still pass |
+| `tests/cases/faults/open_cap.patch` | node 2's via2 into its MiM plate left out, layout only | `blk.lvs`, `make lvs`; `blk.cnode`, `blk.slope` (cp_gain, after layout); DRC still passes |
+| `tests/cases/faults/spacing_cut.patch` | a met1 tab 0.135 um from the VDD rail, just past m1.2 (0.14 um) | `blk.drc_magic`, `blk.drc_klayout`, `make drc`; LVS still passes |
+| `tests/cases/faults/spacing_at_rule.patch` | the same tab at exactly 0.14 um: the passing twin of the spacing cut | nothing may: both DRC decks report 0, LVS a unique match with no property or pin error |
+| `tests/cases/faults/swap_updn.patch` | UP/UPB and DN/DNB swapped where they enter the array, in netlist and layout | `blk.iup`, `blk.idn`, `blk.order` (cp_gain, before layout), `make check-measured`; DRC and LVS still pass |
+| `tests/cases/faults/sch_w_double.patch` | slice 1's P-stack switch at twice its width, netlist only (N = 4) | `blk.lvs` by its property error alone (`lvs_property_errors 1`, unique match, no pin error), `make lvs` |
+| `tests/cases/faults/sch_l_skew.patch` | slice 2's N-stack enable 1.4 % longer (3 -> 3.042 um, past netgen's 1 %), netlist only | `blk.lvs` (`lvs_property_errors 1`, unique match, no pin error), `make lvs` |
+| `tests/cases/faults/narrow_diff.patch` | slice 1's P-stack diffusion at 90 % of its width (1.8 -> 1.62 um), layout only | `blk.lvs` (`lvs_property_errors 2`: both devices on it, unique match, no pin error), `make lvs` |
+| `tests/cases/faults/mim_grow.patch` | node 1's MiM drawn 10 x 10.5 um, layout only | `blk.lvs` (`lvs_property_errors 1`, unique match, no pin error), `make lvs` |
+| `tests/cases/faults/vco_node_open.patch` | vco_n8: node 3's tuning device drains into a net of its own, in schematic and layout | `vco.df_node`, `vco.step_spread` (vco_code, before layout), `make check-measured`; DRC and LVS still pass |
+| `tests/cases/faults/vco_ctrl_open.patch` | vco_n8: node 2's CTRL pin joined to no gate, layout only | `vco.lvs`, `make lvs`; both DRC decks still pass |
+| `tests/cases/faults/div_clk_open.patch` | pfd_div8: divider flip-flop 1's clock pin left without its mcon, layout only | `pfd.lvs`, `make lvs`; both DRC decks still pass |
+| `tests/cases/faults/pfd_swap.patch` | REF and FB swapped at the PFD's flip-flop clocks, in netlist, Verilog and layout | `pfd.sense`, `pfd.slope`, `pfd.deadzone` (pfd_div, before layout), `make check-measured`, and all four Icarus sense checks (tests/logic); DRC, LVS and the views' equivalence still pass |
+| `tests/cases/logic/moved_net.patch` | pfd_div8.v (the Verilog view ccpc writes): the reset nand's B input moved from DN to DNB | `tests/logic/equiv.sh`: the two views must not match |
+| `tests/cases/logic/swapped_clocks.patch` | pfd_div8.v: REF and FB swapped at the PFD's clocks in the Verilog only | `tests/logic/equiv.sh` |
+| `tests/cases/logic/swapped_pins.patch` | pfd_div8.v: the last divider flip-flop's Q and Q_N swapped | `tests/logic/equiv.sh` |
+| `tests/cases/logic/other_cell.patch` | pfd_div8.v: the UPB driver an inv_4 instead of the inv_8 | `tests/logic/equiv.sh` |
+| `tests/cases/mutants/icp_doubled.patch` | the loop model: Icp doubled in the linear model's L(s) | `cargo test -p loopmodel --lib --test cli` |
+| `tests/cases/mutants/kv_doubled.patch` | the loop model: Kv doubled in the time-domain simulator's VCO | `cargo test -p loopmodel --test crosscheck` |
+| `tests/cases/mutants/cnode_halved.patch` | the loop model: the node capacitances halved in the time domain | `cargo test -p loopmodel --test crosscheck` |
+| `tests/cases/mutants/updn_swapped.patch` | the loop model: UP and DN swapped where the simulator's array and proportional path take them (the loop runs away) | `cargo test -p loopmodel --test sense` |
+| `tests/cases/mutants/pm_max_for_min.patch` | the loop model: max taken for min of the worst phase margin | `cargo test -p loopmodel --test design` |
+| `tests/cases/mutants/bw_min_for_max.patch` | the loop model: min taken for max of the worst bandwidth | `cargo test -p loopmodel --test design` |
 
 ## Hand analysis: the loop, the thesis comparison and the design point
 
@@ -293,8 +327,8 @@ The two agree: a 0.2 % reference step in the simulator, read back through the se
 0.7 deg and its bandwidth within 4 % on the thesis' loops (65 deg and 39 deg), and within 5 deg and 3 % on our
 design point, whose C2 adds the pole the second-order reading leaves out. A factor of 2 in Icp, Kv or C moves
 the phase margin by 11 to 14 deg (the bandwidth by 11 to 89 %), and the tests fail on it; with UP and DN swapped the loop runs away, and a test
-sees it (`crates/loopmodel/tests/`; `tests/mutants.sh` plants each of these changes in the code and requires a
-failing test).
+sees it (`crates/loopmodel/tests/`; `tests/mutants.sh` plants each of these changes, a patch in `tests/cases/mutants/`,
+in a copy of the code and requires a failing test).
 
 ### The thesis' comparison (Figures 3.8 and 3.9), reproduced
 

@@ -51,7 +51,7 @@ lines (every node held but node N/2, which a switch leaves free for the cross-ch
 ## Bench harness (written by `ccpc`, file `<build>/ccp_array_n{N}.harness.spice`)
 ```
 * bench harness for ccp_array_n4, written by ccpc
-* design point: N=4 trim=0.5 um cap=10 um fault=none
+* design point: N=4 trim=0.5 um cap=10 um
 .csparam ccp_n=4
 .csparam ccp_cnode=<farad>        $ nominal MiM capacitance of one node
 XT VDD 0 UPT UPBT DNT DNBT T0 T1 T2 T3 ccp_array_n4       $ transient instance (free nodes)
@@ -63,10 +63,11 @@ VD0 D0 0 0
 The supply is the run's, never the design's: `run_vdd` comes from the runner's `setup.spice`.
 
 ## Design point and rebuilds
-The Makefile's knobs N, TRIM, CAP and FAULT make the design point. It writes them (at parse time, only when they
-change) into `<build>/design.txt` as `design_n`, `design_trim_um`, `design_cap_um`, `design_fault` lines, so a
-knob changed in an existing build folder rebuilds what depends on it. ccpc leaves a file whose bytes are already
-there untouched. Its tag `n<N>_t<TRIM>_c<CAP>` (and `_f<fault file stem>`) names every run.
+The Makefile's knobs N, TRIM and CAP make the design point. It writes them (at parse time, only when they change)
+into `<build>/design.txt` as `design_n`, `design_trim_um`, `design_cap_um` lines, so a knob changed in an existing
+build folder rebuilds what depends on it. ccpc leaves a file whose bytes are already there untouched. Its tag
+`n<N>_t<TRIM>_c<CAP>` names every run. A planted fault is no knob: it is a patch applied to a copy of the project,
+built in that copy's own build folder (tests/faults.sh; README, "Planted bugs").
 
 ## Conditions: PVT points, in spec/spec.toml only
 `[conditions]` names the PVT points (`pvt = [{ process, temp, vdd, rc }, ...]`, each named by its values
@@ -86,11 +87,11 @@ the run point and the design point and then the deck's `RESULT` lines.
 ## Measurements: `key value` lines, one file a run, named by the run
 Benches print `RESULT <key> <value>` on stdout; the runner collects them into
 `build/measure/<block>__<bench>__<pvt>__<view>__<design>.txt`, e.g.
-`ccp_array__cp_gain__ss_85C_1.2V__post__n4_t0.5_c10.txt` (view = pre | post; fault runs use their own build
-folder), and a block's sign-off into `build/measure/<block>__signoff__<design>.txt`. Every file opens with its run
+`ccp_array__cp_gain__ss_85C_1.2V__post__n4_t0.5_c10.txt` (view = pre | post; a planted fault runs in a copy of
+the project with its own build folder), and a block's sign-off into `build/measure/<block>__signoff__<design>.txt`. Every file opens with its run
 point, `run_block`, `run_bench`, `run_pvt`, `run_view`, `run_form` (benches only; `long` runs go to
 `build/measure-long`) and `run_design`, and the design point,
-`design_n`, `design_trim_um`, `design_cap_um`, `design_fault` (the fault file, or `none`; text).
+`design_n`, `design_trim_um`, `design_cap_um`.
 `speccheck` refuses (exit 2, one line naming the file, the value and the fix): a file whose content disagrees with
 its name; a bench file whose `vdd_V`, `temp_C` or `models` is not its point's, or whose point is neither a named
 point nor one of the long form's; a set whose files differ in their design point, and a file that records none.

@@ -83,6 +83,6 @@ A measurement that fails prints -1 or 0, which fails its rows.
   DC currents times the PFD's on-times; a factor of 2 reads 50 % or 100 %, UP and DN swapped 200 %.
 - **Transfer slope** (row `pfd.slope`): the PFD's on-time difference against the time difference set at its
   pins: one for one; the difference read at the pins is printed beside the set one.
-- **Sense** (row `pfd.sense`): REF leading gives UP; the planted fault `pfd_swap` (REF and FB swapped at the PFD,
-  LVS passes) fails it.
+- **Sense** (row `pfd.sense`): REF leading gives UP; the planted fault `tests/cases/faults/pfd_swap.patch` (REF and FB
+  swapped at the PFD, LVS passes) fails it.
 - **Divider** (row `pfd.div_ratio`): FB's period over CKV's at 128 MHz, apart from the bisection's pass or fail.
