@@ -42,7 +42,9 @@ fi
 for c in "${changes[@]}"; do
   IFS='|' read -r name targets <<< "$c"
   patch=$root/tests/cases/mutants/$name.patch
-  what=$(sed -n '1s/^deliberate test bug: \([^;]*\);.*/\1/p' "$patch" 2>/dev/null)
+  # what it breaks: its opening paragraph from "deliberate test bug: " to the first ";"
+  what=$(awk 'NF == 0 { exit } { printf "%s%s", (NR > 1 ? " " : ""), $0 }' "$patch" 2>/dev/null \
+    | sed -n 's/^deliberate test bug: \([^;]*\);.*/\1/p')
   if [ ! -f "$patch" ]; then echo "FAIL planted change $name: $patch is missing"; bad=1; continue; fi
   if [ -z "$what" ]; then echo "FAIL planted change $name: $patch does not open with 'deliberate test bug: <what>;'"; bad=1; continue; fi
   dir=$out/$name src=$out/$name/src log=$out/$name.log
