@@ -157,8 +157,11 @@ run_fault() {
     if [ "$got" = "${kv#*=}" ]; then say "PASS fault $name gives ${kv%%=*} ${kv#*=}"
     else say "FAIL fault $name gives ${kv%%=*} ${got:-nothing}, want ${kv#*=} (see $src/build/measure/ccp_array__signoff__*.txt, $src/build/run/ccp_array__lvs/lvs_report.txt)"; fi
   done
+  # the gates (`make lvs`, `make drc`) held to the block the fault builds, not to every block's sign-off
+  local blk=
+  for t in $benches; do case $t in signoff-*) blk=${t#signoff-} ;; esac; done
   for t in $targets; do
-    if mk "$t" >> "$log" 2>&1; then say "FAIL fault $name: make $t passed (see $log)"
+    if mk ${blk:+SIGNOFF_BLOCKS=$blk} "$t" >> "$log" 2>&1; then say "FAIL fault $name: make $t passed (see $log)"
     else say "PASS fault $name fails make $t"; fi
   done
   if [ "$logic" = sense ]; then
@@ -178,7 +181,12 @@ run_fault() {
 }
 
 start=$SECONDS
+# the faults that run a bench take the longest: they start first, so the short ones fill the other slot
+slow=() quick=()
 for n in "${names[@]}"; do
+  if printf '%s\n' "${faults[@]}" | grep -q "^$n|.*run:"; then slow+=("$n"); else quick+=("$n"); fi
+done
+for n in "${slow[@]}" "${quick[@]}"; do
   e=
   for f in "${faults[@]}"; do [ "${f%%|*}" = "$n" ] && e=$f; done
   if [ -z "$e" ]; then echo "FAIL fault $n is not in the list of tests/faults.sh"; bad=1; continue; fi
