@@ -36,6 +36,8 @@ done
 v=$(realpath "$v") sp=$(realpath "$sp")
 rm -rf "$run"
 mkdir -p "$run" || { echo "tests/logic/run.sh: cannot make the run folder $run" >&2; exit 2; }
+# absolute: git takes only absolute ceiling folders (the equiv check's patches)
+run=$(cd "$run" && pwd)
 ud=1 # the unit delay (ns), one a flip-flop: the divider's ripple (3 ns) stays inside a CKV period at 128 MHz (7.8 ns)
 fail=0
 pass() { echo "PASS $*"; }
