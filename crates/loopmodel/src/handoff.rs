@@ -172,7 +172,7 @@ pub const END_KEY: &str = "run_end";
 
 /// The `key value` lines of a measurement file (lines starting with '#' and blank lines skipped), read whole or
 /// refused: a line that is not `key value`, a key written twice, a value that is not a finite number (the run
-/// point's `run_` keys, `models` and `design_fault` are text), no end line, an end line whose count disagrees,
+/// point's `run_` keys and `models` are text), no end line, an end line whose count disagrees,
 /// or a line after it. The error names the file, the line, the value and the fix.
 pub fn read_measurement(text: &str, file: &str) -> Result<std::collections::BTreeMap<String, String>, Error> {
     let rerun = "rerun the bench that writes it (make sim): bench/run_bench.sh ends every file with `run_end <count>`";
@@ -204,7 +204,7 @@ pub fn read_measurement(text: &str, file: &str) -> Result<std::collections::BTre
         if kv.contains_key(key) {
             return Err(at(format!("key {key} appears twice"), "let each run write each key once"));
         }
-        let text_key = key.starts_with("run_") || key == "models" || key == "design_fault";
+        let text_key = key.starts_with("run_") || key == "models";
         if !text_key && !value.parse::<f64>().is_ok_and(f64::is_finite) {
             return Err(at(format!("{key} = '{value}' is not a number"), rerun));
         }
@@ -316,7 +316,7 @@ mod tests {
             }
         }
         // text where the run point and the model set belong is fine
-        let ok = seal(&format!("{M}models combined/sky130.lib.spice:tt\ndesign_fault none\n"));
+        let ok = seal(&format!("{M}models combined/sky130.lib.spice:tt\n"));
         assert_eq!(read_measurement(&ok, "m.txt").unwrap()["models"], "combined/sky130.lib.spice:tt");
     }
 

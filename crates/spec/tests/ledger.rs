@@ -22,7 +22,7 @@ fn scratch(name: &str) -> PathBuf {
     d
 }
 
-const DP: &str = "design_n 8\ndesign_trim_um 0.5\ndesign_cap_um 10\ndesign_fault none\n";
+const DP: &str = "design_n 8\ndesign_trim_um 0.5\ndesign_cap_um 10\n";
 
 /// A file of `bench` (no plug-in needed) at tt before layout, holding `body`.
 fn write(dir: &Path, block: &str, bench: &str, body: &str) {
