@@ -9,8 +9,9 @@
 
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
-# `make` alone runs the main job (the conditions' rule below would otherwise be the first target)
-.DEFAULT_GOAL := all
+# `make` alone runs the main job: `all` is the first target (its prerequisites are given further down; the
+# conditions' rule would otherwise be the first)
+all:
 
 # ---- Rust, found as .ci/run finds it, so that `make` works with an empty HOME too: the machine's rustup
 # toolchain when HOME has none, and crates cached in the build's own folder when HOME has no cargo home ----
