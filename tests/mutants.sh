@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Planted changes in the loop model (issue 5, item 8; issue 13): each is a patch in tests/cases/mutants/ (a unified
-# diff against crates/loopmodel whose first lines say that it is a deliberate test bug, what it breaks and which
+# diff against the loop model or the checker whose first lines say that it is a deliberate test bug, what it breaks and which
 # tests must catch it), applied to a copy of the project, never to the project itself; the tests named beside it in
 # the fixed list below must fail there. The copy is the project's files (git ls-files, mtimes kept) with its cargo
 # target seeded by a copy of this tree's target/release, so cargo rebuilds only the loop model; each copy has a
@@ -14,14 +14,30 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$out" && out=$(cd "$out" && pwd)
 cd "$root"
 
-# name (tests/cases/mutants/<name>.patch) | test targets of `cargo test -p loopmodel` that must fail
+# name (tests/cases/mutants/<name>.patch) | the package and test targets of `cargo test` that must fail
 changes=(
-  "icp_doubled|--lib --test cli"
-  "kv_doubled|--test crosscheck"
-  "cnode_halved|--test crosscheck"
-  "updn_swapped|--test sense"
-  "pm_max_for_min|--test design"
-  "bw_min_for_max|--test design"
+  "icp_doubled|-p loopmodel --lib --test cli"
+  "kv_doubled|-p loopmodel --test crosscheck"
+  "cnode_halved|-p loopmodel --test crosscheck"
+  "updn_swapped|-p loopmodel --test sense"
+  "pm_max_for_min|-p loopmodel --test design"
+  "bw_min_for_max|-p loopmodel --test design"
+  # the checker's figures, each term planted alone, and its worst case (issue 14): the gate cases must fail
+  "blk_slope_up_only|-p spec --test gates"
+  "blk_xcheck_up_only|-p spec --test gates"
+  "blk_handoff_up_only|-p spec --test gates"
+  "blk_updn_up_stronger_only|-p spec --test gates"
+  "vco_df_node_node0_only|-p spec --test gates"
+  "vco_kv_sense_zero_passes|-p spec --test gates"
+  "pfd_skew_up_only|-p spec --test gates"
+  "pfd_width_up_only|-p spec --test gates"
+  "pfd_width_sign|-p spec --test gates"
+  "pfd_offset_sign|-p spec --test gates"
+  "pfd_xcheck_lead_only|-p spec --test gates"
+  "judge_min_for_max|-p spec --lib"
+  # ccploop vco's least and greatest gain and worst margin, on unequal gains in both orders
+  "ccploop_vco_best_margin|-p loopmodel --test cli"
+  "ccploop_vco_gains_swapped|-p loopmodel --test cli"
 )
 
 bad=0
@@ -35,7 +51,7 @@ done
 
 # the copies are seeded from this tree's build, test binaries and all: build them first
 tgt=${CARGO_TARGET_DIR:-$root/target}/release
-if ! cargo test --release --no-run -q -p loopmodel > "$out/seed.log" 2>&1; then
+if ! cargo test --release --no-run -q -p loopmodel -p spec > "$out/seed.log" 2>&1; then
   echo "FAIL tests/mutants.sh: this tree's loop model does not build its tests (see $out/seed.log)"; exit 1
 fi
 
@@ -57,7 +73,7 @@ for c in "${changes[@]}"; do
     echo "FAIL planted change $name no longer applies exactly (see $dir/apply.txt): update $patch"; bad=1; continue
   fi
   # shellcheck disable=SC2086
-  (cd "$src" && env -u CARGO_TARGET_DIR -u CARGO_BUILD_TARGET_DIR cargo test --release -q -p loopmodel $targets) > "$log" 2>&1
+  (cd "$src" && env -u CARGO_TARGET_DIR -u CARGO_BUILD_TARGET_DIR cargo test --release -q $targets) > "$log" 2>&1
   rc=$?
   if [ $rc -eq 0 ]; then
     echo "FAIL planted change $name ($what) slipped through: $targets passed (see $log)"; bad=1

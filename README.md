@@ -17,7 +17,10 @@ six binding rows and the pump's targets stand in the unmet list until their benc
 ## Two commands
 
 On a machine with ngspice 45, Magic 8.3, netgen, KLayout 0.30, a Rust toolchain and the sky130A kit at
-`$PDK_ROOT` (`.ci/run` installs what is missing):
+`$PDK_ROOT` (`.ci/run` installs what is missing). Both work on a fresh clone and with an empty HOME: the Makefile
+finds the machine's rustup toolchain as `.ci/run` does, and keeps the crates it fetches in `target/cargo-home`.
+Each bench run prints a progress line as it starts and as it ends (`progress: end <run>: 7 of 20 ended, 585 s since
+the first run started`).
 
 ```
 make          # main job on the embedded default (N = 8): compile the array, the VCO and the digital block, sign off (DRC x2,
@@ -25,9 +28,10 @@ make          # main job on the embedded default (N = 8): compile the array, the
               # VCO's frequency against code, per point and band, beside its cross-checks) and the spec table,
               # print the loop's design point, the loop predicted from the measured VCO, and write the thesis
               # comparison (table and plots) to build/loop
-make test     # the tests: cargo tests, the flow above, N=16 sign-off, knob rebuilds, bad input, the planted faults
-              # in the array, the VCO, the digital block and the loop model, the digital block's logic (Icarus, Yosys);
-              # prints the unmet list and ends with `N passed, N failed` (this is what CI runs)
+make test     # the tests: cargo tests, the command above run as written (`make`, no target), N=16 sign-off, knob
+              # rebuilds, bad input, the planted bugs (patches on copies of the project), the digital block's logic
+              # (Icarus, Yosys), LVS against damaged copies of each block, the sign-off scripts' guards; prints each
+              # step's time, the unmet list, and ends with `N passed, N failed` (this is what CI runs)
 ```
 
 Knobs: `make N=16 TRIM=0.6 CAP=8 B=build/n16`; a knob changed in an existing build folder
@@ -254,7 +258,16 @@ one GDS file a cell under `cells/`. GDS, waveforms and extraction output are nev
 
 ## Sign-off, as run
 
-- DRC: Magic `drc(full)` = 0 boxes, and `sky130A_mr.drc` with feol, beol and offgrid on = 0 items.
+- DRC: Magic `drc(full)` = 0 boxes, and `sky130A_mr.drc` with feol, beol and offgrid on = 0 items plus the kit's
+  own grid check (`ccpc grid FILE.gds TOP`: every vertex of every shape on every layer, every placement and every
+  text of the GDS on the 5 nm grid; Magic snaps off-grid input and checks the snapped copy, and the KLayout deck's
+  off-grid section covers some layers only), counted into `drc_klayout_errors`. Magic's DRC fails, writing no
+  figure, on a GDS missing or cut short, a top cell absent or empty, a cell placed by reference that neither the
+  file nor the kit's sc_hd holds, and any line of its log it does not print on a clean read ("snapped to grid"
+  among them); it takes the top's extent after the kit's cells are loaded (before, a cell placed by reference is a
+  1 x 1 placeholder and its faults go unchecked). KLayout's report is read as XML: a missing input or report, a
+  report without its categories or items, or an item it cannot read fails. `tests/drc_guards.sh` garbles each input
+  and must see each fail, with the clean blocks passing.
 - LVS: Magic's flat device extraction against the compiler's netlist, netgen with `sky130A_setup.tcl`: unique
   match, no pin mismatch, no property error (W, L, MiM W/L); the errors are counted one by one from netgen's
   report, and `make lvs` fails on any of them. netgen pairs top-level pins by name, never by position (two ports
@@ -277,8 +290,10 @@ one GDS file a cell under `cells/`. GDS, waveforms and extraction output are nev
 - Post-layout: the same decks on the extracted netlists at every PVT point.
 - Planted faults: each a patch applied to a copy of the project, which sign-off, the benches or the logic checks
   must catch in every test run (the list is under "Planted bugs" below).
-- Missing data: a row of a bench that exists (cp_gain, vco_code, sign-off) fails when a point, a view, a cell or a
-  key is missing; only rows of benches not written yet (the PLL's, the pump's) stand in the unmet list unmeasured.
+- Missing data: a row of a bench that exists (cp_gain, vco_code, pfd_div, sign-off) fails when a point, a view, a
+  cell or a key is missing; only rows of benches not written yet (the PLL's, the pump's) stand in the unmet list
+  unmeasured. A deck writes no figure from a measurement that failed (`tests/deck_guards.sh` runs each deck on a
+  block that does not switch), and every measure file ends with `run_end <count>`: a file cut short is refused.
 
 ## Planted bugs
 
@@ -320,6 +335,20 @@ says `fails:`), not by a run left out.
 | `tests/cases/mutants/updn_swapped.patch` | the loop model: UP and DN swapped where the simulator's array and proportional path take them (the loop runs away) | `cargo test -p loopmodel --test sense` |
 | `tests/cases/mutants/pm_max_for_min.patch` | the loop model: max taken for min of the worst phase margin | `cargo test -p loopmodel --test design` |
 | `tests/cases/mutants/bw_min_for_max.patch` | the loop model: min taken for max of the worst bandwidth | `cargo test -p loopmodel --test design` |
+| `tests/cases/mutants/blk_slope_up_only.patch` | the checker: the array's slope read on its UP side only | `cargo test -p spec --test gates` (the DN side planted alone) |
+| `tests/cases/mutants/blk_xcheck_up_only.patch` | the checker: the array's transient-against-DC cross-check read on its UP side only | `cargo test -p spec --test gates` |
+| `tests/cases/mutants/blk_handoff_up_only.patch` | the checker: the hand-off variation read on its UP side only | `cargo test -p spec --test gates` |
+| `tests/cases/mutants/blk_updn_up_stronger_only.patch` | the checker: the UP/DN mismatch counted only when UP is the stronger | `cargo test -p spec --test gates` (DN the stronger, planted alone) |
+| `tests/cases/mutants/vco_df_node_node0_only.patch` | the checker: the VCO's node step read at node 0 only | `cargo test -p spec --test gates` (one other node planted alone) |
+| `tests/cases/mutants/vco_kv_sense_zero_passes.patch` | the checker: a flat node (zero gain) taken as the right sense | `cargo test -p spec --test gates` (cases at the limit, 0, and each side of it) |
+| `tests/cases/mutants/pfd_skew_up_only.patch` | the checker: the drivers' skew read on the UP line only | `cargo test -p spec --test gates` |
+| `tests/cases/mutants/pfd_width_up_only.patch` | the checker: the width distortion read on the UP line only | `cargo test -p spec --test gates` |
+| `tests/cases/mutants/pfd_width_sign.patch` | the checker: the width distortion read with its sign, not its size | `cargo test -p spec --test gates` (each sign planted) |
+| `tests/cases/mutants/pfd_offset_sign.patch` | the checker: the PFD's offset read with its sign, not its size | `cargo test -p spec --test gates` |
+| `tests/cases/mutants/pfd_xcheck_lead_only.patch` | the checker: the charge cross-check read on the REF-leading run only | `cargo test -p spec --test gates` (the FB-leading run planted alone) |
+| `tests/cases/mutants/judge_min_for_max.patch` | the checker: a max limit's worst case taken as the lowest sample | `cargo test -p spec --lib` (unequal samples, both orders) |
+| `tests/cases/mutants/ccploop_vco_best_margin.patch` | `ccploop vco`: the best phase margin of the two gains printed, not the worst | `cargo test -p loopmodel --test cli` (unequal gains, both orders) |
+| `tests/cases/mutants/ccploop_vco_gains_swapped.patch` | `ccploop vco`: the mid-rail gains printed greatest first | `cargo test -p loopmodel --test cli` |
 
 ## Hand analysis: the loop, the thesis comparison and the design point
 
@@ -443,12 +472,28 @@ printed beside ours in every report, and `crates/spec/tests/binding.rs` fails if
 | core area | <= 0.02 mm2 | confirmed | 0.0161 mm2 estimated |
 
 New block rows hold the next blocks to the design point (`crates/spec/tests/design_rows.rs` compares them with
-`ccploop design`): `vco.kv_node` 6.25-16.66 MHz/V, `vco.df_node` 7.5-20 MHz, `vco.range` covering 57.6-140.8 MHz
-(narrowed to 60.8-134.4 MHz when the VCO was drawn: after layout its top codes compress at ss 85 C, and the 3-bit
-band it needed steps by up to x1.2),
-`pump.icp` 0.59-1.84 uA at the nominal trim code, `pump.icp_r` 1.024-1.6 V, `pump.updn` <= 10 % (5 % since issue 7: the extracted PFD resets in up to 4 ns), `pump.leak`
-<= 1 % of Icp. The VCO's are measured now (above); the pump's bench is not written yet, so its rows stand in the
-unmet list with the PLL's.
+`ccploop design`): `vco.kv_node` 6.25-16.66 MHz/V, `vco.df_node` 7.5-20 MHz, `vco.range` covering 57.6-140.8 MHz,
+`pump.icp` 0.59-1.84 uA at the nominal trim code, `pump.icp_r` 1.024-1.6 V, `pump.updn` <= 5 % (10 % when first
+set, tightened with issue 7: the extracted PFD resets in up to 4 ns), `pump.leak` <= 1 % of Icp.
+
+A limit never changes once it is set. `spec/first_limits.toml` records every row's first limit and the limit it is
+held at, and `crates/spec/tests/first_limits.rs` fails when a row differs from its record, when a record is looser
+than its first value, or when a row has none. Eight block limits had been eased after they were set (`blk.handoff`,
+`vco.power_f`, `vco.f_xcheck`, `vco.power`, `vco.range`, `vco.kv_xcheck`, `vco.step_spread`, `pfd.skew`); they are
+back at their first values, each an `open` row: measured and printed every run, a miss stands in the unmet list
+with its worst figure and the reason (what is out of reach, and the issue that takes it up) instead of failing the
+check. Three rows were tightened soon after they were set (`blk.iup` and `blk.idn` 3-25 -> 4-16 uA, `pump.updn` 10
+-> 5 %) and are held at the tighter value, their first beside it in the record.
+
+The unmet list is the brief's ledger, printed by CI from `spec/spec.toml` alone: every binding, block and stretch
+row not met or not measured (a stretch row stands in it until it is measured), then every bench, cell, view, fault,
+proof, trim and release item of the brief not built yet (`[[ledger]]`: the pump bench, lock from a preset code,
+static phase error, loop gain, supply step, jitter and its check against `.noise`, the Rust model against ngspice,
+the trim routine and its proof at ss and ff, the 30-run Monte Carlo, the PLL's layout, the datasheet, the symbol, the
+Verilog-A view, the brief's faults on the PLL's rows, the DLL release and the 8- and 16-node variants) and the
+long form's misses. An item leaves the list only when a measurement shows it built: a file of its own bench that
+writes its key, or, for a long-form miss, a run at its point and view that passes its row
+(`crates/spec/tests/ledger.rs`). No release while the list holds anything (`speccheck --release`).
 
 ## Packages
 
