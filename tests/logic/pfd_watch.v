@@ -60,6 +60,13 @@ module pfd_watch (
             both_since = -1.0;
         end
 
+    // " (first miss at T ns)" once a sample missed, else empty (Icarus loses a string chosen by ?: among
+    // $sformatf's arguments, so the testbenches call this)
+    function string miss_note(input integer unused);
+        if (wrong != 0) miss_note = $sformatf(" (first miss at %.4f ns)", first_wrong);
+        else miss_note = "";
+    endfunction
+
     // a new count: on-times run from now (a pulse already high counts from now on)
     task clear;
         begin

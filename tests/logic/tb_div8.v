@@ -7,6 +7,7 @@
 module tb_div8;
     localparam real UD = `UD;  // the models' unit delay (ns), as the runner sets UNIT_DELAY
     localparam integer PERIODS = 100;
+    localparam real TOL = 0.001;  // the models' time resolution (1 ps): FB's delay after its CKV edge, to within it
     reg REF, CKV;
     wire FB, UP, UPB, DN, DNB;
     supply1 vdd;
@@ -75,7 +76,7 @@ module tb_div8;
                 "div8: CKV at 128 MHz: %0d FB periods (want %0d), each %0d to %0d CKV rising edges (want 8)",
                 periods, PERIODS, n_min, n_max));
         verdict(periods == PERIODS && h_min == 4 && h_max == 4
-                && lat_max - lat_min < 0.001 && lat_min > 3.0 * UD - 0.001 && lat_min < 3.0 * UD + 0.001,
+                && lat_max - lat_min < TOL && lat_min > 3.0 * UD - TOL && lat_min < 3.0 * UD + TOL,
                 $sformatf({"div8: FB high at %0d to %0d of the 8 CKV edges (want 4: duty 50 %%), rising %.3f to %.3f ns ",
                            "after its CKV edge (want 3 unit delays, %.3f ns: the ripple)"},
                           h_min, h_max, lat_min, lat_max, 3.0 * UD));

@@ -12,6 +12,7 @@ module tb_pfd_freq;
     localparam real UD = `UD;  // the models' unit delay (ns), as the runner sets UNIT_DELAY
     localparam real TV = 10.0;  // CKV period (ns): FB 80 ns
     localparam real TOL = 0.001;  // the models' time resolution (1 ps)
+    localparam integer MIN_SAMPLES = 10000;  // the complements want more samples than this (the watch ran)
     localparam integer SETTLE = 20, COUNT = 180;
     localparam real RATIO = 4.0;
     reg REF, CKV;
@@ -65,9 +66,8 @@ module tb_pfd_freq;
                 100.0 * up_on / span, RATIO));
         verdict(w.both_max > 0 && w.both_max < UD + TOL, $sformatf({"reset: with a frequency difference, UP and DN ",
                 "high together for %.3f ns at most (want the reset delay, %.3f ns)"}, w.both_max, UD));
-        verdict(w.wrong == 0 && w.samples > 10000, $sformatf({"complements: with a frequency difference, UPB = ~UP ",
-                "and DNB = ~DN at %0d of %0d samples%0s"}, w.samples - w.wrong, w.samples, w.wrong ?
-                $sformatf(" (first miss at %.4f ns)", w.first_wrong) : ""));
+        verdict(w.wrong == 0 && w.samples > MIN_SAMPLES, $sformatf({"complements: with a frequency difference, UPB = ~UP ",
+                "and DNB = ~DN at %0d of %0d samples%0s"}, w.samples - w.wrong, w.samples, w.miss_note(0)));
         $display("END tb_pfd_freq checks=%0d", checks);
         $finish;
     end

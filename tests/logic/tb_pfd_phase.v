@@ -14,6 +14,7 @@ module tb_pfd_phase;
     localparam real TV = 10.0;  // CKV period (ns)
     localparam real TF = 8 * TV;  // FB period: 80 ns
     localparam real TOL = 0.001;  // the models' time resolution (1 ps)
+    localparam integer MIN_SAMPLES = 10000;  // the complements want more samples than this (the watch ran)
     localparam integer NOFF = 15;  // offsets a pass
     localparam integer PASSES = 2;  // every offset twice, at different times in the divider's sequence
     reg REF, CKV;
@@ -51,11 +52,22 @@ module tb_pfd_phase;
         near = a - b < TOL && b - a < TOL;
     endfunction
 
+    // a bound in simulated time (a count of FB periods, never seconds): a wait for FB that never ends (a divider
+    // stuck at X) prints a FAIL line and stops without the END line, which the runner then reports as cut short
+    localparam real LIMIT = 2 * (NOFF * PASSES + 3) * TF;
+    initial begin
+        #(LIMIT);
+        $display("FAIL phase: still running after %.0f ns of simulated time (FB stopped?): cut short", LIMIT);
+        $finish;
+    end
+
     reg ckv_on = 0;
     initial begin
         wait (ckv_on);
         forever #(TV / 2) CKV = ~CKV;
     end
+    integer k, lead_n = 0, lead_ok = 0, lag_n = 0, lag_ok = 0, zero_n = 0, zero_ok = 0, ends_ok = 0, fb_ok = 0;
+    real t0, fb_k, d, wl, wr;
     real fb_at = -1.0;
     integer fb_rises = 0;
     always @(posedge FB) begin
@@ -63,8 +75,6 @@ module tb_pfd_phase;
         fb_rises = fb_rises + 1;
     end
 
-    integer k, lead_n = 0, lead_ok = 0, lag_n = 0, lag_ok = 0, zero_n = 0, zero_ok = 0, ends_ok = 0, fb_ok = 0;
-    real t0, fb_k, d, wl, wr;
     initial begin
         start_block;
         verdict(started_known(0), "phase: starts known after the forced load and reset (FB, UP, DN 0; UPB, DNB 1)");
@@ -118,9 +128,8 @@ module tb_pfd_phase;
                 "pulse each"}, ends_ok, NOFF * PASSES));
         verdict(w.both_max > 0 && w.both_max < UD + TOL, $sformatf({"reset: UP and DN high together for %.3f ns at ",
                 "most (want the reset delay, %.3f ns)"}, w.both_max, UD));
-        verdict(w.wrong == 0 && w.samples > 10000, $sformatf({"complements: UPB = ~UP and DNB = ~DN at %0d of %0d ",
-                "samples%0s"}, w.samples - w.wrong, w.samples, w.wrong ? $sformatf(" (first miss at %.4f ns)",
-                w.first_wrong) : ""));
+        verdict(w.wrong == 0 && w.samples > MIN_SAMPLES, $sformatf({"complements: UPB = ~UP and DNB = ~DN at %0d of %0d ",
+                "samples%0s"}, w.samples - w.wrong, w.samples, w.miss_note(0)));
         $display("END tb_pfd_phase checks=%0d", checks);
         $finish;
     end
