@@ -216,6 +216,13 @@ faults: tools
 logic: gds
 	tests/logic/run.sh $(B)/pfd_div8.v $(B)/pfd_div8.spice $(B)/run/pfd__logic
 
+# the logic checks' own cases (tests/logic/cases.sh): each planted bug of tests/cases/logic/checks/, applied to a
+# copy of tests/logic and the Verilog view, must fail exactly the checks it names; each twin just inside a check's
+# tolerance must pass them all. One PASS/FAIL line a case, two cases at a time.
+.PHONY: logic-cases
+logic-cases: gds
+	tests/logic/cases.sh $(B)/pfd_div8.v $(B)/pfd_div8.spice $(B)/run/pfd__logic_cases
+
 # ---- hand analysis of the loop (crates/loopmodel): the design point, and the thesis' 1-node/10-node comparison ----
 # the loop of the design point with the VCO as measured, every PVT point and view (pre and post layout)
 loop-vco: $(call runs_of,vco_code) $(CCPLOOP)
