@@ -43,9 +43,9 @@ points each bench's rows name. Every run is named and headed by its whole identi
 `ccploop vco`) refuse a file without it or with a count that disagrees (cut short), a key written twice or a value
 that is not a number; `speccheck` also refuses a file whose content disagrees with its name, a run at a point the
 table does not name, and files of two design points together.
-Single steps: `make gds drc lvs pex signoff sim check figures faults loop loop-vco vco-long loop-docs mutants`, and
-`make sim-<bench>`, `make signoff-<block>` for one bench or block; `make vco-long` runs the VCO's long form (every
-band at every code, at every point of the long form's axes, before and after layout) and prints its table.
+Single steps: `make gds drc lvs pex signoff sim check figures faults logic logic-cases loop loop-vco vco-long loop-docs
+mutants`, and `make sim-<bench>`, `make signoff-<block>` for one bench or block; `make vco-long` runs the VCO's long
+form (every band at every code, at every point of the long form's axes, before and after layout) and prints its table.
 The loop model on its own: `target/release/ccploop --n N --kv-node HZ_PER_V --icp A --c-node F --r-node OHM
 --c2-node F --m M --fref HZ` (series R at each node; `--zero shared|prop`, `--r-out`, `--icp-var`, `--freq-table`
 for the other zeros, the pump's output resistance, the hand-off spread and a measured frequency-against-code
@@ -192,7 +192,14 @@ its P-stack enables (3.6 times the gate area). The kit's cells are instanced by 
   the complements at every sample. Yosys (read_slang) reads the Verilog and writes SPICE, and netgen matches it with
   ccpc's SPICE instance for instance and net for net; four edited netlists (a moved net, REF/FB swapped in one
   view, Q/Q_N swapped, another driver size; patches on the Verilog view in `tests/cases/logic/`) must each fail to
-  match.
+  match. The 17 Icarus checks are held to their own planted bugs (`make logic-cases`, `tests/logic/cases.sh`): each
+  patch of `tests/cases/logic/checks/` goes on a copy of `tests/logic` and the Verilog view, the testbenches that
+  read a patched file run again, and exactly the checks the case names must fail, each other one pass: a divider
+  dividing by 7 and by 9, the PFD's reset removed, a start without a load; an edge the watch or a testbench reads
+  1.001 ps late and early at one phase point (each term of each check: fails) and 0.999 ps (passes), the on-time
+  ratio at 3.999 (fails) and 4.001 (passes), one complement sample wrong, the watch stopped at 10000 samples (fails)
+  and 10001 (passes). Each tolerance is one named constant in its testbench (`TOL`, `RATIO`, `MIN_SAMPLES`); a wait
+  for FB that never ends is cut short by a bound in simulated time and fails. 55 cases, two at a time.
 - Layout (`crates/ccp/src/cells/pfd/layout.rs`): one row of the cells by reference on the 0.46 um site grid with
   tapvpwrvgnd_1 at most 14 um apart, routed by the compiler on li, met1 and met2 (each pin an mcon and a met1 pad on
   its li shape clear of the cell's own met1, a met2 column into a channel of met1 trunks), 71.3 x 6.6 um (472 um2,
@@ -304,9 +311,10 @@ never to the project itself: no code path of the product, no switch and no knob,
 no longer applies exactly fails the test run, and each list is fixed in its script (a patch in a folder that no
 list names fails too). `make test` runs them all on every run: `tests/faults.sh` (section 6 of `tests/run.sh`; two
 faults at a time, each built by the copy's own make with `B=build`, its rows checked by the copy's `speccheck`),
-`tests/logic/run.sh` (section 8, `make logic`) and `tests/mutants.sh` (section 7). Unless a knob is named, a fault
-builds the default design point (N = 8) and runs its block's sign-off, plus one bench run at tt 27 C: before layout
-for damage in the design, after it for damage in the layout only. A row "caught" fails by its value (the unmet list
+`tests/logic/run.sh` and `tests/logic/cases.sh` (section 8, `make logic` and `make logic-cases`) and
+`tests/mutants.sh` (section 7). Unless a knob is named, a fault builds the default design point (N = 8) and runs its
+block's sign-off, plus one bench run at tt 27 C: before layout for damage in the design, after it for damage in the
+layout only. A row "caught" fails by its value (the unmet list
 says `fails:`), not by a run left out.
 
 | patch | what it damages | what must catch it |
@@ -329,6 +337,24 @@ says `fails:`), not by a run left out.
 | `tests/cases/logic/swapped_clocks.patch` | pfd_div8.v: REF and FB swapped at the PFD's clocks in the Verilog only | `tests/logic/equiv.sh` |
 | `tests/cases/logic/swapped_pins.patch` | pfd_div8.v: the last divider flip-flop's Q and Q_N swapped | `tests/logic/equiv.sh` |
 | `tests/cases/logic/other_cell.patch` | pfd_div8.v: the UPB driver an inv_4 instead of the inv_8 | `tests/logic/equiv.sh` |
+| `tests/cases/logic/checks/div7.patch` | pfd_div8.v: the divider divides by 7 (XDIV0 reset in state 1: 0 -> 1 -> 2 on one CKV edge; FB still high for 4 edges) | `tests/logic/cases.sh`: tb_div8's divide-by-8 checks at 128 and 64 MHz; what follows from FB's period: tb_pfd_phase's FB timing, both senses, equal edges and one pulse each, tb_pfd_freq's 'REF faster'; every other check passes |
+| `tests/cases/logic/checks/div9.patch` | pfd_div8.v: the divider divides by 9 (a dfxbp remembers state 1 and holds Q0 low for one edge: state 2 lasts two CKV periods) | the same, with tb_div8's duty and delay check by its count of FB periods (90 of 100) and tb_pfd_freq's 'REF slower' instead of 'REF faster' |
+| `tests/cases/logic/checks/reset_removed.patch` | pfd_div8.v: the reset nand's B input tied low: the PFD never resets after the forced start | tb_pfd_phase's both senses, equal edges, reset after every comparison and reset pulse (never both high and low again: its lower side), tb_pfd_freq's both senses and reset pulse; start, FB timing, complements and the divider pass |
+| `tests/cases/logic/checks/lead_up_late_1001.patch`, `tests/cases/logic/checks/lead_up_early_1001.patch`, `tests/cases/logic/checks/lead_up_late_0999.patch`, `tests/cases/logic/checks/lead_up_early_0999.patch` | pfd_watch.v (what the checks read): UP's falling edge at the 12.34 ns lead read 1.001 ps late, early; the twins 0.999 ps | tb_pfd_phase's REF-leading sense check (UP - DN equal to the lead to 1 ps, TOL) fails the 1.001 ps ones alone; the 0.999 ps twins pass every check |
+| `tests/cases/logic/checks/lead_reset_late_1001.patch`, `tests/cases/logic/checks/lead_reset_early_1001.patch`, `tests/cases/logic/checks/lead_reset_late_0999.patch`, `tests/cases/logic/checks/lead_reset_early_0999.patch` | pfd_watch.v: both falling edges at the 12.34 ns lead read 1.001 ps late, early (the difference exact, the reset width off); twins 0.999 ps | the REF-leading sense check by its reset-width term alone; the twins pass |
+| `tests/cases/logic/checks/lag_dn_late_1001.patch`, `tests/cases/logic/checks/lag_dn_early_1001.patch`, `tests/cases/logic/checks/lag_dn_late_0999.patch`, `tests/cases/logic/checks/lag_dn_early_0999.patch` | pfd_watch.v: DN's falling edge at the 12.34 ns lag read 1.001 ps late, early; twins 0.999 ps | tb_pfd_phase's FB-leading sense check alone; the twins pass |
+| `tests/cases/logic/checks/lag_reset_late_1001.patch`, `tests/cases/logic/checks/lag_reset_early_1001.patch`, `tests/cases/logic/checks/lag_reset_late_0999.patch`, `tests/cases/logic/checks/lag_reset_early_0999.patch` | pfd_watch.v: both falling edges at the 12.34 ns lag read 1.001 ps late, early; twins 0.999 ps | the FB-leading sense check by its reset-width term alone; the twins pass |
+| `tests/cases/logic/checks/zero_up_late_1001.patch`, `tests/cases/logic/checks/zero_up_early_1001.patch`, `tests/cases/logic/checks/zero_up_late_0999.patch`, `tests/cases/logic/checks/zero_up_early_0999.patch`, `tests/cases/logic/checks/zero_dn_late_1001.patch`, `tests/cases/logic/checks/zero_dn_early_1001.patch`, `tests/cases/logic/checks/zero_dn_late_0999.patch`, `tests/cases/logic/checks/zero_dn_early_0999.patch` | pfd_watch.v: UP's, then DN's, falling edge at equal edges read 1.001 ps late, early; twins 0.999 ps | tb_pfd_phase's equal-edges check (both the reset width to 1 ps) alone; the twins pass |
+| `tests/cases/logic/checks/both_late_1001.patch`, `tests/cases/logic/checks/both_late_0999.patch` | pfd_watch.v: the 10th time UP and DN are high together read as ending 1.001 ps late; twin 0.999 ps | both reset-pulse checks (tb_pfd_phase, tb_pfd_freq: at most the reset delay + 1 ps) alone; the twin passes |
+| `tests/cases/logic/checks/compl_upb_one.patch`, `tests/cases/logic/checks/compl_dnb_one.patch` | pfd_watch.v: UPB, then DNB, read inverted at one sample (the 5000th) | both complement checks (tb_pfd_phase, tb_pfd_freq) alone |
+| `tests/cases/logic/checks/samples_10000.patch`, `tests/cases/logic/checks/samples_10001.patch` | pfd_watch.v: the watch stops after 10000 samples; twin after 10001 | both complement checks (they want more than MIN_SAMPLES, 10000) alone; the twin passes |
+| `tests/cases/logic/checks/fb_late_1001.patch`, `tests/cases/logic/checks/fb_early_1001.patch`, `tests/cases/logic/checks/fb_late_0999.patch`, `tests/cases/logic/checks/fb_early_0999.patch`, `tests/cases/logic/checks/fb_twice.patch` | tb_pfd_phase.v: FB's rising edge at comparison 6 read 1.001 ps late, early (twins 0.999 ps); counted twice | tb_pfd_phase's 'FB rose once and on time' (to 1 ps) alone; the twins pass |
+| `tests/cases/logic/checks/ends_up_high.patch`, `tests/cases/logic/checks/ends_dn_high.patch`, `tests/cases/logic/checks/ends_two_pulses.patch` | tb_pfd_phase.v: UP, then DN, read high at the end of one comparison (a reset missing once); a second UP pulse counted | tb_pfd_phase's 'comparisons end with UP and DN low after one pulse each' alone |
+| `tests/cases/logic/checks/freq_fast_3999.patch`, `tests/cases/logic/checks/freq_fast_4001.patch`, `tests/cases/logic/checks/freq_slow_3999.patch`, `tests/cases/logic/checks/freq_slow_4001.patch` | tb_pfd_freq.v: the leading line's on-time read as 3.999 times the other's, REF faster, then slower; twins 4.001 | tb_pfd_freq's sense check of that run (RATIO 4) alone; the 4.001 twins pass |
+| `tests/cases/logic/checks/lat_late_1001.patch`, `tests/cases/logic/checks/lat_early_1001.patch`, `tests/cases/logic/checks/lat_late_0999.patch`, `tests/cases/logic/checks/lat_early_0999.patch`, `tests/cases/logic/checks/lat_one_late_1001.patch`, `tests/cases/logic/checks/lat_one_late_0999.patch` | tb_div8.v: every FB rise read 1.001 ps late, early after its CKV edge; one FB rise 1.001 ps late (a spread); twins 0.999 ps | tb_div8's duty and delay check (3 unit delays to 1 ps, TOL) alone; the twins pass |
+| `tests/cases/logic/checks/duty_high5.patch`, `tests/cases/logic/checks/duty_high3.patch` | tb_div8.v: one CKV edge of one FB period read as finding FB high (5 of 8), then low (3 of 8) | tb_div8's duty and delay check alone |
+| `tests/cases/logic/checks/start_no_div2_load.patch` | start.vh: the forced load of the last divider flip-flop left out (FB stays X) | every start check, all of tb_div8 and tb_pfd_freq; tb_pfd_phase waits for FB and is cut short by its bound in simulated time |
+| `tests/cases/logic/checks/start_no_pfd_reset.patch` | start.vh: the PFD's forced reset left out (both PFD flip-flops start X) | every start check and every PFD check that reads UP or DN; FB's timing and the divider's ratio and duty pass |
 | `tests/cases/mutants/icp_doubled.patch` | the loop model: Icp doubled in the linear model's L(s) | `cargo test -p loopmodel --lib --test cli` |
 | `tests/cases/mutants/kv_doubled.patch` | the loop model: Kv doubled in the time-domain simulator's VCO | `cargo test -p loopmodel --test crosscheck` |
 | `tests/cases/mutants/cnode_halved.patch` | the loop model: the node capacitances halved in the time domain | `cargo test -p loopmodel --test crosscheck` |
