@@ -14,7 +14,8 @@
 #     planted changes (tests/mutants.sh: each must fail its tests), and the simulator's speed (printed only)
 #  8. the digital block's logic (tests/logic, `make logic`): the divider, the PFD's sense, reset and complements in
 #     Icarus on the kit's sc_hd models, the two views equal in netgen, the planted Verilog edits not (the REF/FB swap
-#     in the design, which must fail the sense checks, is a fault of section 6: tests/cases/faults/pfd_swap.patch)
+#     in the design, which must fail the sense checks, is a fault of section 6: tests/cases/faults/pfd_swap.patch),
+#     and the checks' own planted cases just past and just inside each limit (tests/logic/cases.sh)
 #  9. LVS holds each block's interface (tests/lvs_damage.sh: one device just past netgen's tolerance, two ports
 #     swapped, each must fail make lvs and pass make drc) and the sign-off scripts' guards (tests/signoff_guards.sh
 #     for LVS and extraction, tests/drc_guards.sh for both DRC decks and the kit's grid check)
@@ -253,6 +254,16 @@ while read -r verdict rest; do
 done < "$B/logic.txt"
 [ "$(grep -cE '^(PASS|FAIL) ' "$B/logic.txt")" -ge 20 ] || ko "make logic printed fewer checks than it holds (see $B/logic.txt)"
 [ $rc -eq 0 ] || grep -q '^FAIL ' "$B/logic.txt" || ko "make logic failed with no FAIL line (see $B/logic.txt)"
+
+# the logic checks' own cases (tests/logic/cases.sh): each planted bug just past a check's limit fails exactly the
+# checks it names; each twin just inside a tolerance passes them all
+make --no-print-directory B="$B/n8" logic-cases > "$B/logic_cases.txt" 2>&1
+rc=$?
+while read -r verdict rest; do
+  case $verdict in PASS) ok "logic: $rest" ;; FAIL) ko "logic: $rest" ;; esac
+done < "$B/logic_cases.txt"
+[ "$(grep -cE '^(PASS|FAIL) logic case' "$B/logic_cases.txt")" -ge 56 ] || ko "make logic-cases printed fewer cases than it holds (see $B/logic_cases.txt)"
+[ $rc -eq 0 ] || grep -q '^FAIL ' "$B/logic_cases.txt" || ko "make logic-cases failed with no FAIL line (see $B/logic_cases.txt)"
 
 step "9. LVS holds each block's interface and sizes (a copy with one device just past netgen's tolerance, a copy with two ports swapped); the sign-off scripts' guards"
 for t in lvs_damage signoff_guards; do
