@@ -19,6 +19,8 @@
 # usage: tests/faults.sh OUTDIR [NAME ...]   (default: every fault of the list)
 #   JOBS   faults built at once, 2 at most (default 2); each one's make runs one step at a time
 #   KEEP=1 keeps each copy's cargo target (by default removed once its checks are done, to spare the disk)
+#   CLEAN_CHECK  the clean build's `speccheck` output: an open row (a known miss) catches a fault only where the fault
+#          build misses it further than the clean build (or the clean build passes it)
 # Prints one PASS/FAIL line a check, in the list's order, then each fault's time; exits 1 if any check misses.
 set -u
 out=${1:?usage: tests/faults.sh OUTDIR [NAME ...]}
@@ -72,6 +74,23 @@ names=()
 for f in "${faults[@]}"; do names+=("${f%%|*}"); done
 
 # every patch in the folder is in the list, and each opens with the words "deliberate test bug"
+# further ROW FAULT_CHECK CLEAN_CHECK: "yes <why>" when the open row ROW misses in the fault's check further past its
+# limit (<= or >=) than in the clean build's check, or passes there; "no <why>" otherwise, and when it cannot tell
+further() {
+  local row=$1 fc=$2 cc=$3
+  [ -n "$cc" ] && [ -f "$cc" ] || { echo "no the clean build's check (CLEAN_CHECK) is not given"; return; }
+  local cs fw cw kind
+  cs=$(awk -v id="$row" '$1 == id { print $NF; exit }' "$cc")
+  [ "$cs" = PASS ] && { echo "yes the clean build passes it"; return; }
+  fw=$(sed -n "s/^  $row \[[a-z]*\] misses: \([-0-9.e+]*\) at .*/\1/p" "$fc")
+  cw=$(sed -n "s/^  $row \[[a-z]*\] misses: \([-0-9.e+]*\) at .*/\1/p" "$cc")
+  kind=$(sed -n "s/^  $row \[[a-z]*\] misses: .*, limit \([<>]=\) .*/\1/p" "$fc")
+  if [ -z "$fw" ] || [ -z "$cw" ] || [ -z "$kind" ]; then echo "no its miss is not one number under <= or >= in both checks"; return; fi
+  if awk -v f="$fw" -v c="$cw" -v k="$kind" 'BEGIN { exit !((k == "<=" && f > c) || (k == ">=" && f < c)) }'; then
+    echo "yes $fw against the clean build's $cw"
+  else echo "no $fw, not past the clean build's $cw"; fi
+}
+
 bad=0
 for p in tests/cases/faults/*.patch; do
   [ -e "$p" ] || continue
@@ -143,8 +162,17 @@ run_fault() {
   local row s kv got
   for row in $must_fail; do
     s=$(status "$row")
-    # caught by its value, not by a run the fault build left out: the unmet list says `fails:`
+    # caught by its value, not by a run the fault build left out: the unmet list says `fails:`; an open row (a
+    # known miss) says `misses:`, and catches the fault only where it misses in the fault build further than in the
+    # clean one (CLEAN_CHECK, the clean build's check)
     if [ "$s" = FAIL ] && grep -q "^  $row \[[a-z]*\] fails:" "$check"; then say "PASS fault $name caught by $row"
+    elif [ "$s" = UNMET ] && grep -q "^  $row \[[a-z]*\] misses:" "$check"; then
+      local verdict
+      verdict=$(further "$row" "$check" "${CLEAN_CHECK:-}")
+      case $verdict in
+        yes*) say "PASS fault $name caught by $row (an open row: ${verdict#yes })" ;;
+        *) say "FAIL fault $name slipped through $row (an open row: ${verdict#no }; see $check)" ;;
+      esac
     else say "FAIL fault $name slipped through $row (status ${s:-none}; see $check, $log)"; fi
   done
   for row in $must_pass; do

@@ -224,7 +224,7 @@ check $? "a broken spec file is one line naming it"
 check $? "refused runs leave no measurement file"
 
 step "6. planted faults (patches applied to copies of the project, two at a time at most)"
-JOBS=$((jobs < 2 ? jobs : 2)) tests/faults.sh "$B/faults" > "$B/faults.txt" 2>&1
+CLEAN_CHECK="$B/check.txt" JOBS=$((jobs < 2 ? jobs : 2)) tests/faults.sh "$B/faults" > "$B/faults.txt" 2>&1
 while read -r verdict rest; do
   case $verdict in PASS) ok "$rest" ;; FAIL) ko "$rest" ;; esac
 done < "$B/faults.txt"
