@@ -6,6 +6,10 @@
 * frequency expected there (a floor of 20 MHz before anything is known), tran max step 50 ps.
 .include setup.spice
 VDD VDD 0 1.2
+* A measurement that fails writes no figure, and nothing is derived from it (issue 13): a job whose output does not
+* give the crossings it counts leaves its frequency at -1 (never a frequency), and every figure that reads a -1, or
+* a job that did not run, is left out; the rows of a key left out fail (not measured). A `meas` that fails leaves
+* its vector as it was (ngspice 45 writes nothing), so each is set to a value it cannot take just before.
 
 .control
 set num_threads=1
@@ -96,14 +100,18 @@ let fp_res = vector(3)*0 - 1
 let pw_res = -1
 let duty_res = -1
 let start_res = -1
-let kvloc = vector(nn)*0
-let kvint = vector(nn)*0
+* (-1e30: not measured)
+let kvloc = vector(nn)*0 - 1e30
+let kvint = vector(nn)*0 - 1e30
 let kvslo = vector(nn)*0
 let kvshi = vector(nn)*0
 * the held levels either side of mid-rail the local gain is read between (logical)
 let lkv0 = 0.4
 let lkv1 = 0.6
 let phase = 0
+* a band chosen (both its ends measured), the power point set from measured codes
+let bfound = 0
+let powok = 0
 * retries of a stalled transient (count-limited) and the shift of its breakpoints
 let nretry = 0
 let jit = 0
@@ -326,6 +334,9 @@ while ji < nj
       else
         let go = 0
       end
+      if nfs >= 599
+        let go = 0
+      end
     end
   end
   if $ty_s = 1
@@ -364,8 +375,8 @@ while ji < nj
     let ym = mean(w*fi)*length(w)/wn
     let sxy = mean(w*(xv - xm)*(fi - ym))
     let sxx = mean(w*(xv - xm)*(xv - xm))
-    * (printed only; a window with no period in it reads 0)
-    let kvl = 0
+    * (printed only; a window with no period in it writes none)
+    let kvl = -1e30
     if sxx > 0
       let kvl = 1e-6*sxy/sxx
     end
@@ -380,9 +391,14 @@ while ji < nj
       let fz = fi[i]
       let i = i + 1
     end
-    let kvi = 1e-6*(fz - fa)
+    let kvi = -1e30
+    if (fa > 0) & (fz > 0)
+      let kvi = 1e-6*(fz - fa)
+    end
   end
-  * where the output's crossings end: a transient that stalled ("timestep too small") ends short of its stop
+  * where the transient ends: one that stalled ("timestep too small") ends short of its stop; and where the
+  * output's crossings end: an output that stops switching before the stop measured nothing
+  let tend = time[length(time) - 1]
   let tlx = 0
   let fx = 0
   if nc > 2
@@ -390,11 +406,16 @@ while ji < nj
     let fx = 1/(tcx[nc - 1] - tcx[nc - 2])
   end
   setplot $scratch
+  let tej = 0
+  let tlj = 0
+  let fxj = 0
+  let tej = {$tp}.tend
   let tlj = {$tp}.tlx
   let fxj = {$tp}.fx
-  let stalled = 1
+  let stalled = tej lt (tstop*(1 - 1e-6))
+  let dead = 1
   if fxj > 0
-    let stalled = tlj lt (tstop - 3/fxj)
+    let dead = tlj lt (tstop - 3/fxj)
   end
   if (stalled = 1) & (nretry < 3)
     * run it again with its breakpoints moved a few ps (count-limited)
@@ -410,8 +431,17 @@ while ji < nj
     echo STALL job $&ji stopped short of its end three times
   end
   let nretry = 0
+  * the job's figures, each -1 (failed) unless its vector is there and the job ran to its end with its output
+  * switching throughout
+  let fpj = -1
+  let fcj = -1
   let fpj = {$tp}.fpm
   let fcj = {$tp}.fcw
+  if (stalled = 1) | (dead = 1) | (fpj <= 0)
+    echo FAILED job $&ji type $&ty band $&b code $&c: its output did not switch to the end of the transient
+    let fpj = -1
+    let fcj = -1
+  end
   if ty = 0
     let fper[b*ncode + c] = fpj
     let fcnt[b*ncode + c] = fcj
@@ -420,8 +450,14 @@ while ji < nj
     let fper[b*ncode + c] = fpj
   end
   if ty = 1
-    let kvloc[ka] = {$tp}.kvl
-    let kvint[ka] = {$tp}.kvi
+    let kvl = -1e30
+    let kvi = -1e30
+    if fpj > 0
+      let kvl = {$tp}.kvl
+      let kvi = {$tp}.kvi
+    end
+    let kvloc[ka] = kvl
+    let kvint[ka] = kvi
   end
   if ty = 5
     if la0 < 0.5
@@ -432,9 +468,14 @@ while ji < nj
   end
   if ty = 2
     let fp_res[0] = fpj
-    let pw_res = {$tp}.pwm
-    let duty_res = {$tp}.dtm
-    let start_res = {$tp}.nfs
+    let pw_res = -1
+    let duty_res = -1
+    let start_res = -1
+    if fpj > 0
+      let pw_res = {$tp}.pwm
+      let duty_res = {$tp}.dtm
+      let start_res = {$tp}.nfs
+    end
   end
   if ty = 3
     let fp_res[1] = fpj
@@ -502,12 +543,15 @@ while ji < nj
     if bcov >= 0
       let bsel = bcov
     end
+    * no band measured at both ends: no band is chosen, and nothing of one is measured or written
+    let bfound = bsel ge 0
     if bsel < 0
+      echo FAILED band choice: no band setting gave both code 0 and code N
       let bsel = 1
     end
     * short form: the chosen band's staircase in full, codes 0 to N-1 (code N's mean period is enough)
     let c = 0
-    while c < nn
+    while (c < nn) & (bfound = 1)
       if fcnt[bsel*ncode + c] < 0
         let jb[nj] = bsel
         let jc[nj] = c
@@ -521,7 +565,7 @@ while ji < nj
   if (ji = nj) & (phase = 1)
     * one slow ramp per node: node k from logical 0 to 1, the others at code k
     let k = 0
-    while k < nn
+    while (k < nn) & (bfound = 1)
       let jb[nj] = bsel
       let jc[nj] = k
       let jk[nj] = k
@@ -548,17 +592,23 @@ while ji < nj
   end
   if (ji = nj) & (phase = 2)
     * analog level of the active node for about fpow, interpolated on the staircase
+    * (only between two measured codes; the nearest end only when every code is measured)
     let kpow = -1
+    let nmiss = 0
     let k = 0
     while k < nn
       let fa = fper[bsel*ncode + k]
       let fz = fper[bsel*ncode + k + 1]
-      if (kpow < 0) & (fa <= fpow) & (fz > fpow)
+      if (kpow < 0) & (fa > 0) & (fa <= fpow) & (fz > fpow)
         let kpow = k
         let lpow = (fpow - fa)/(fz - fa)
       end
+      if (fa <= 0) | (fz <= 0)
+        let nmiss = nmiss + 1
+      end
       let k = k + 1
     end
+    let powok = bfound
     if kpow < 0
       * 100 MHz outside the band's span: nearest end
       let kpow = 0
@@ -567,9 +617,13 @@ while ji < nj
         let kpow = nn - 1
         let lpow = 1
       end
+      if nmiss > 0
+        echo FAILED power point: a code of the staircase was not measured, so the level for 100 MHz is not known
+        let powok = 0
+      end
     end
     let t = 2
-    while t < 5
+    while (t < 5) & (powok = 1)
       let jb[nj] = bsel
       let jc[nj] = kpow
       let jk[nj] = kpow
@@ -585,12 +639,13 @@ end
 alter vdd dc = $&vsup
 
 * ---------------- results ----------------
+* each figure only from measured values: a frequency is positive, -1 a failed or missing one
 let b = 0
 while b < nb
   let c = 0
   while c < ncode
     let ix = b*ncode + c
-    if fper[ix] > -1
+    if fper[ix] > 0
       set bs = "$&b"
       set cs = "$&c"
       let fm = 1e-6*fper[ix]
@@ -604,41 +659,76 @@ while b < nb
   end
   let b = b + 1
 end
-let f0s = 1e-6*fper[bsel*ncode]
-let f8s = 1e-6*fper[bsel*ncode + nn]
-let mlo = 100*(1e-6*flo_spec/f0s - 1)
-let mhi = 100*(f8s/(1e-6*fhi_spec) - 1)
-echo RESULT vco_band $&bsel
-echo RESULT vco_band_ok $&bandok
-echo RESULT vco_f_code0_MHz $&f0s
-echo RESULT vco_f_codeN_MHz $&f8s
-echo RESULT vco_margin_code0_pct $&mlo
-echo RESULT vco_margin_codeN_pct $&mhi
+if bfound
+  let f0q = fper[bsel*ncode]
+  let f8q = fper[bsel*ncode + nn]
+  let f0s = 1e-6*f0q
+  let f8s = 1e-6*f8q
+  echo RESULT vco_band $&bsel
+  echo RESULT vco_band_ok $&bandok
+  if f0q > 0
+    echo RESULT vco_f_code0_MHz $&f0s
+  end
+  if f8q > 0
+    echo RESULT vco_f_codeN_MHz $&f8s
+  end
+  if f0q > 0
+    let mlo = 100*(1e-6*flo_spec/f0s - 1)
+    echo RESULT vco_margin_code0_pct $&mlo
+  end
+  if f8q > 0
+    let mhi = 100*(f8s/(1e-6*fhi_spec) - 1)
+    echo RESULT vco_margin_codeN_pct $&mhi
+  end
+end
 * the chosen band: code k by period and by count, node k's step, local gain at mid-rail and its ramp
 let k = 0
-while k < nn
-  let fk = 1e-6*fper[bsel*ncode + k]
-  let ck = 1e-6*fcnt[bsel*ncode + k]
-  let st = 1e-6*(fper[bsel*ncode + k + 1] - fper[bsel*ncode + k])
+while (k < nn) & (bfound = 1)
+  let fa = fper[bsel*ncode + k]
+  let fz = fper[bsel*ncode + k + 1]
+  let ca = fcnt[bsel*ncode + k]
+  let fk = 1e-6*fa
+  let ck = 1e-6*ca
+  let st = 1e-6*(fz - fa)
   let kl = kvloc[k]
   let ki = kvint[k]
   let ks = 1e-6*(kvshi[k] - kvslo[k])/((lkv1 - lkv0)*vsup)
-  echo RESULT vco_f_MHz_$&k $&fk
-  echo RESULT vco_fcnt_MHz_$&k $&ck
-  echo RESULT vco_df_MHz_$&k $&st
-  echo RESULT vco_kv_MHz_per_V_$&k $&ks
-  echo RESULT vco_kvramp_MHz_per_V_$&k $&kl
-  echo RESULT vco_kvint_MHz_$&k $&ki
+  if fa > 0
+    echo RESULT vco_f_MHz_$&k $&fk
+  end
+  if ca > 0
+    echo RESULT vco_fcnt_MHz_$&k $&ck
+  end
+  if (fa > 0) & (fz > 0)
+    echo RESULT vco_df_MHz_$&k $&st
+  end
+  if (kvslo[k] > 0) & (kvshi[k] > 0)
+    echo RESULT vco_kv_MHz_per_V_$&k $&ks
+  end
+  if kl > -1e29
+    echo RESULT vco_kvramp_MHz_per_V_$&k $&kl
+  end
+  if ki > -1e29
+    echo RESULT vco_kvint_MHz_$&k $&ki
+  end
   let k = k + 1
 end
-let fpw = 1e-6*fp_res[0]
-let dfdv = 1e-6*(fp_res[1] - fp_res[2])/0.1
-echo RESULT vco_power_uW $&pw_res
-echo RESULT vco_power_f_MHz $&fpw
-echo RESULT vco_power_node $&kpow
-echo RESULT vco_power_level $&lpow
-echo RESULT vco_duty_pct $&duty_res
-echo RESULT vco_dfdvdd_MHz_per_V $&dfdv
-echo RESULT vco_start_cycles $&start_res
+if powok
+  let fpw = 1e-6*fp_res[0]
+  if fp_res[0] > 0
+    echo RESULT vco_power_uW $&pw_res
+    echo RESULT vco_power_f_MHz $&fpw
+    echo RESULT vco_power_node $&kpow
+    echo RESULT vco_power_level $&lpow
+    echo RESULT vco_duty_pct $&duty_res
+  end
+  if (fp_res[0] > 0) & (fp_res[1] > 0) & (fp_res[2] > 0)
+    let dfdv = 1e-6*(fp_res[1] - fp_res[2])/0.1
+    echo RESULT vco_dfdvdd_MHz_per_V $&dfdv
+  end
+  if fp_res[0] > 0
+    echo RESULT vco_start_cycles $&start_res
+  end
+end
 .endc
 .end

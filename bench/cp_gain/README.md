@@ -37,7 +37,8 @@ VDD - v_k for odd k, with sign s_k = +1 for even k and -1 for odd k (docs/INTERF
    every node is at logical 1, then DN is held until every node is back at 0.
    - Each hold lasts 2 (N+3) C_nom VDD / 5 uA. This is a count, not adaptive. `tran` has a 0.2 ns maximum step.
    - If any node is short of 0.9 VDD (logical) at the end of the UP hold, or above 0.1 VDD at the end of the
-     DN hold, the deck prints an `ERROR` line and writes every transient key as `nan`. The runner then fails.
+     DN hold, or the transient stops short of its end, the deck prints an `ERROR` line and writes no transient key
+     (`tr_*`, `ieff_*`): the rows that read them fail as not measured.
    - For each node, the deck takes the VDD/2 crossing of l_k, the logical slope dl_k/dt there (`deriv`) and
      C_k * dl_k/dt, the transient's pump current.
    - ieff(t) = sum_k C_k s_k dv_k/dt. Its average, minimum and maximum are taken over the interior of the sweep,
@@ -45,6 +46,15 @@ VDD - v_k for odd k, with sign s_k = +1 for even k and -1 for odd k (docs/INTERF
      - UP: from node 1's crossing to node N-2's crossing;
      - DN: from node N-2's crossing to node 1's crossing.
      A code that walks the wrong way still gets its window (in time order); blk.order fails it.
+
+**A measurement that fails writes no figure**, and no figure is derived from one (issue 13). ngspice 45 leaves a
+vector as it was when its `meas` fails, and an analysis that fails leaves no plot, so the deck sets each value to
+-1e30 just before and writes its key only when the value moved: an `op` that does not solve leaves out that
+`dc_i*_uA_<k>`; an AC probe that does not run leaves out `cnode_fF_<k>`, that node's `tr_i*_uA_<k>` and both `ieff_*`
+windows (ieff sums every node's C_k); a node that does not cross mid-rail leaves out its `tr_t*_ns_<k>`,
+`tr_slope_*_Vus_<k>` and `tr_i*_uA_<k>`, and an `ieff_*` window that lacks an end crossing is not written. A `FAILED`
+line in the log names what was left out and why. The checker fails a row whose keys a run lacks (not measured);
+`tests/deck_guards.sh` runs the deck on an array without pumps and holds this.
 
 `.option rshunt=1e12` keeps a node that a layout fault leaves floating (an open capacitor plate) from making the
 operating point singular; it leaks under 1 pA at mid-rail.

@@ -12,7 +12,9 @@ and it loads the block with the real CCP array of the same build.
 The Makefile's bench template calls `bench/run_bench.sh pfd_div pfd PVT VIEW DUT HARNESS DESIGN RUNDIR OUTFILE`
 at every PVT point and view the pfd rows of `spec/spec.toml` name: tt 27 C, ss 85 C, ff -40 C, and ss -40 C for
 the divider's rows (its flip-flops are slowest there), before layout (`<build>/pfd_div8.spice`) and after it
-(`<build>/pex/pfd_div8.spice`).
+(`<build>/pex/pfd_div8.spice`). The PFD's jobs (2 to 4 below) run only at the points the PFD's rows name (the deck's
+`pfd_points`: tt 27 C, ss 85 C, ff -40 C); at ss -40 C the divider runs alone. A point a PFD row gains and that list
+lacks is not measured there, and the row fails (not measured).
 
 Each run is one ngspice process with one model load; the `.control` script drives every sweep. The harness
 (`ccpc` writes `<build>/pfd_div8.harness.spice`, `crates/ccp/src/netlist.rs` `pfd_harness`) provides:
@@ -31,15 +33,17 @@ most three times; the deck prints `CHECKS STALLS` and `RETRY` lines, and a `STAL
 
 ## Jobs, in order
 
-1. **Divider.** A transient at 128 MHz, then eight bisection steps in log f over 128 MHz to 16 x 128 MHz (below
-   128 MHz when it fails there). A clock passes when, after 8 clocks to settle, FB rises exactly three times in
+1. **Divider.** A transient at 128 MHz, then six bisection steps in log f over 128 MHz to 16 x 128 MHz (a bracket
+   of 16^(1/64), 4.4 %, whose low end is written); none when it fails at 128 MHz (the margin row fails there whatever
+   the figure, and each octave down doubles the transient). A clock passes when, after 8 clocks to settle, FB rises exactly three times in
    the next 24 clocks, each period 8 clocks to half a clock, at full swing.
-   - `div_fmax_MHz`: the highest clock that passed; `div_fail_MHz`: the lowest that failed;
+   - `div_fmax_MHz`: the highest clock that passed (none passed: not written); `div_fail_MHz`: the lowest that
+     failed (none failed: not written);
    - `div_margin_pct`: `div_fmax_MHz` over 128 MHz, less 1, in %;
    - `div_ratio_128`: FB's period over CKV's at 128 MHz, from two FB periods.
 2. **PFD.** A short transient with REF low gives FB's first rise from the operating point at the PFD's clock
-   (`pfd_ckv_MHz`: 400, 200 or 100 MHz, the fastest the divider runs at with a quarter of its measured clock to
-   spare); the divider starts from the same operating point with the same clock in the next transient, so its FB
+   (`pfd_ckv_MHz`: 400, 300, 200 or 100 MHz, the fastest the divider runs at with a quarter of its measured clock
+   to spare; none: the PFD's jobs are not run); the divider starts from the same operating point with the same clock in the next transient, so its FB
    edges fall on the same times, and REF's rising edges (50 ps ramps) are put `dt` ahead of them. One transient
    of comparisons: two in phase to settle the flip-flops (node K held), one with REF leading by 6 ns and one with
    FB leading by 6 ns (the cross-check), then the transfer's 15 points: 0, +-5, +-10, +-20, +-50, +-100, +-200,
@@ -75,7 +79,26 @@ most three times; the deck prints `CHECKS STALLS` and `RETRY` lines, and a `STAL
    Keys `pfd_x_<run>_*` (`run` = `lead`, `lag`): `iup_uA`, `idn_uA`, `cnode_fF`, `ton_up_ns`, `ton_dn_ns`,
    `v0_V`, `v1_V`, `q_fC`, `qexp_fC`; `pfd_x_node` names K.
 
-A measurement that fails prints -1 or 0, which fails its rows.
+**A measurement that fails writes no figure**, and no figure is derived from one (issue 13). ngspice 45 leaves a
+vector as it was when its `meas` fails and reads 0 from a window past a transient's end without a word, so the deck
+sets each value to one it cannot take just before (-1 for a time, -1e30 else), holds every window inside its
+transient, and marks each comparison measured only when REF's and FB's edges were found and its window lies inside.
+What is left out, with a `FAILED` line in the log:
+- the divider: no clock divided, or a point stalled past its retries: `div_fmax_MHz`, `div_margin_pct` (and on a
+  stall `div_fail_MHz`); FB short of three rises at 128 MHz: `div_ratio_128`; no PFD clock the divider runs at: every
+  `pfd_*` key (the PFD's jobs are not run);
+- a job whose calibration finds no FB edge (its transient is not run) or that stalls past its retries: everything of
+  that job;
+- a comparison of the transfer curve not measured: every key of the curve (`pfd_tr_*`, slope, offset, sense, dead
+  zone, reset, width);
+- an edge of UP, UPB, DN or DNB not found in a cross-check comparison: both skew keys (the `EDGES` lines show -1;
+  before issue 13 the skew was the largest difference of the -1 sentinels, 0 ps, and passed);
+- the power window past the transient's end: `pfd_power_uW` (and `pfd_power_dt_ps` when a comparison's edges are
+  missing);
+- a cross-check comparison, a level of node K, or XD's operating point or AC probe not measured: every `pfd_x_*` key.
+
+The checker fails a row whose keys a run lacks (not measured). `tests/deck_guards.sh` runs the deck on the block
+with FB tied low (no divider figure, no PFD figure) and with the four driver outputs cut (no skew).
 
 ## Cross-checks (independent, each catches a factor of 2 or a swapped sense)
 

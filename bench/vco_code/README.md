@@ -24,8 +24,9 @@ Every limit is a count, never a time:
 - each transient lasts a fixed number of cycles of the frequency expected at that point (the highest frequency
   measured at a lower code of the band, or a 20 MHz floor);
 - `tran` has a 50 ps maximum step (KIT-NOTES: 50 ps or less at 128 MHz);
-- a transient that stalls ("timestep too small" at a PWL corner) is run again with its corners moved by a few ps, at
-  most three times; the deck prints `CHECKS STALLS` and `RETRY` lines, and a `STALL` line fails the run.
+- a transient that stalls ("timestep too small" at a PWL corner: its time axis ends short of its stop) is run again
+  with its corners moved by a few ps, at most three times; the deck prints `CHECKS STALLS` and `RETRY` lines, and a
+  `STALL` line fails the run.
 
 ## Jobs, in order
 
@@ -57,8 +58,18 @@ Every limit is a count, never a time:
      nothing.
 
 Also written: `vco_band`, `vco_band_ok`, `vco_f_code0_MHz`, `vco_f_codeN_MHz`, the margins at both ends, and
-`vco_f_b<b>_c<k>_MHz` and `vco_fcnt_b<b>_c<k>_MHz` for every band and code run. A measurement that fails prints -1,
-which fails its rows.
+`vco_f_b<b>_c<k>_MHz` and `vco_fcnt_b<b>_c<k>_MHz` for every band and code run.
+
+**A measurement that fails writes no figure**, and no figure is derived from one (issue 13). A job whose output
+gives too few crossings for its mean period, or stops switching more than three periods before the transient's end,
+measured nothing: its frequency is held as -1 (never a frequency) and every key that reads it is left out, with a
+`FAILED` line in the log: `vco_f_MHz_<k>` and `vco_fcnt_MHz_<k>` of its code, the steps `vco_df_MHz_<k>` on either side,
+`vco_kv_MHz_per_V_<k>` (both held levels needed), `vco_kvint_MHz_<k>` and `vco_kvramp_MHz_per_V_<k>` (the ramp and a full
+period before it and after it), the range ends and their margins, and the power point's keys (its job, and for
+`vco_dfdvdd_MHz_per_V` both supply steps). No band measured at both ends: no band is chosen, and nothing of one is
+run or written (`vco_band`, `vco_band_ok` and every per-code key left out). The power point is set only between two
+measured codes (the nearest end only when every code is measured). The checker fails a row whose keys a run lacks
+(not measured); `tests/deck_guards.sh` runs the deck on a VCO whose output never switches and holds this.
 
 ## Cross-checks (independent, each catches a factor of 2 or a swapped sense)
 
