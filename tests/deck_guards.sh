@@ -3,8 +3,8 @@
 # one; a run that stops short or is killed writes no file. Each check runs a deck through bench/run_bench.sh on a
 # garbled DUT (a copy of the build's netlist, edited here) at tt 27 C before layout, and must see the affected keys
 # absent from the measurement file, the keys of what still works present, and speccheck name those keys as missing
-# at that point. With a deck that writes a sentinel instead (-1, 0) the key would be there, and for the skew and the
-# transient currents its value passes its row.
+# at that point. With a deck that writes a sentinel instead (-1, 0) the key would be there, and the skew's (0 ps)
+# passes its row.
 #   cp_gain:  the array replaced by a stub with its ports and its node capacitors (no pump): no crossing, no
 #             transient current, no ieff; the DC currents (0) and node capacitances still written;
 #   vco_code: the VCO replaced by a stub with its ports (OUT never switches): no frequency, no band, no gain, no
@@ -14,7 +14,8 @@
 #             (UP, UPB, DN, DNB never switch): no skew (every edge measurement fails), the divider's figures and
 #             the on-times (0, measured) still written. This one runs a copy of the deck with two counts cut (one
 #             bisection step, the transfer's 0 and +-5 ps points): its guards are the deck's own;
-#   the runner: an ngspice that is killed, or that prints a STALL, leaves no measurement file.
+#   the runner: an ngspice that is killed, or that prints a STALL, leaves no measurement file;
+#   and the pfd_div deck's PFD points (it runs the PFD only there) are the points the PFD's rows name.
 # usage: tests/deck_guards.sh OUTDIR   (one PASS/FAIL line a check; exits 1 on a miss)
 set -u
 out=${1:?usage: tests/deck_guards.sh OUTDIR}
@@ -71,6 +72,32 @@ missing() {
     ko "$name: speccheck does not fail $row for want of $key at $pt/pre (status ${st:-none}: $line; see $dir/../check.txt)"
   fi
 }
+
+# ---- pfd_div: the points its PFD jobs run at are the points the PFD's rows name (every pfd_div row but the
+# divider's); the table's model set heads each. A garbled copy (one point dropped) must not agree. ----
+rows_points() { # the PVT points of spec/spec.toml's pfd_div rows whose figure is not the divider's
+  awk '/^\[\[row\]\]/ { flush(); inrow = 1; bench = ""; fig = ""; pvt = ""; next }
+    /^\[/ { flush() }
+    inrow && /^bench = / { bench = $3; gsub(/"/, "", bench) }
+    inrow && /^figure = / { fig = $3; gsub(/"/, "", fig) }
+    inrow && /^pvt = / { pvt = $0; sub(/^pvt = /, "", pvt) }
+    function flush() { if (inrow && bench == "pfd_div" && fig !~ /^div_/) { gsub(/[][" ]/, "", pvt)
+        n = split(pvt, a, ","); for (i = 1; i <= n; i++) if (a[i] != "") print a[i] }; inrow = 0 }
+    END { flush() }' spec/spec.toml | sort -u
+}
+deck_points() { # the deck's pfd_points as <process>_<temp>C_<vdd>V, each checked for the table's model set
+  local models; models=$(sed -n 's/^models = "\([^"]*\)".*/\1/p' spec/spec.toml)
+  grep -m1 '^set pfd_points = ' "$1" | grep -o '"[^"]*"' | tr -d '"' \
+    | awk -v m="$models" '{ split($1, a, ":"); if (a[1] != m || NF != 3) print "bad:" $0; else print a[2] "_" $2 "C_" $3 "V" }' | sort -u
+}
+want=$(rows_points)
+got=$(deck_points bench/pfd_div/pfd_div.spice)
+if [ -n "$want" ] && [ "$want" = "$got" ]; then ok "pfd_div: the deck's PFD points are the PFD rows' ($(echo $want))"
+else ko "pfd_div: the deck's PFD points ($(echo $got)) are not the PFD rows' ($(echo $want)): edit pfd_points in bench/pfd_div/pfd_div.spice"; fi
+mkdir -p "$out/deck"
+sed 's/ "combined\/sky130.lib.spice:ss 85 1.2"//' bench/pfd_div/pfd_div.spice > "$out/deck/pfd_points_garbled.spice"
+if [ "$want" != "$(deck_points "$out/deck/pfd_points_garbled.spice")" ]; then ok "pfd_div: a deck with a PFD point dropped disagrees with the rows"
+else ko "pfd_div: a deck with a PFD point dropped still agrees with the rows (the check reads nothing)"; fi
 
 # ---- cp_gain: the array as a stub (its ports, a capacitor on each node, no pump) ----
 mkdir -p "$out/dut"

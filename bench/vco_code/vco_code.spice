@@ -164,7 +164,7 @@ while ji < nj
   if (ty >= 2) & (ty <= 4)
     let fg = 0.8*fpow
   end
-  if ty = 5
+  if (ty = 5) & (fper[b*ncode + c] > 0)
     let fg = fper[b*ncode + c]
   end
   let ta = 1
@@ -396,8 +396,8 @@ while ji < nj
       let kvi = 1e-6*(fz - fa)
     end
   end
-  * where the transient ends: one that stalled ("timestep too small") ends short of its stop; and where the
-  * output's crossings end: an output that stops switching before the stop measured nothing
+  * where the transient ends (one that stalled, "timestep too small", ends short of its stop) and where the output's
+  * crossings end
   let tend = time[length(time) - 1]
   let tlx = 0
   let fx = 0
@@ -412,11 +412,15 @@ while ji < nj
   let tej = {$tp}.tend
   let tlj = {$tp}.tlx
   let fxj = {$tp}.fx
-  let stalled = tej lt (tstop*(1 - 1e-6))
+  let shrt = tej lt (tstop*(1 - 1e-6))
   let dead = 1
   if fxj > 0
     let dead = tlj lt (tstop - 3/fxj)
   end
+  * a transient that stopped short and took the crossings with it runs again (one that stalls near its end with
+  * its crossings taken measures as it is); an output that stops switching in a transient that ran to its end
+  * measured nothing, and another run would not change that
+  let stalled = dead & shrt
   if (stalled = 1) & (nretry < 3)
     * run it again with its breakpoints moved a few ps (count-limited)
     echo RETRY job $&ji stalled at $&tlj of $&tstop s: run again with its breakpoints moved
@@ -437,8 +441,8 @@ while ji < nj
   let fcj = -1
   let fpj = {$tp}.fpm
   let fcj = {$tp}.fcw
-  if (stalled = 1) | (dead = 1) | (fpj <= 0)
-    echo FAILED job $&ji type $&ty band $&b code $&c: its output did not switch to the end of the transient
+  if (dead = 1) | (fpj <= 0)
+    echo FAILED job $&ji type $&ty band $&b code $&c: its output stopped switching before the transient ended
     let fpj = -1
     let fcj = -1
   end

@@ -24,9 +24,10 @@ Every limit is a count, never a time:
 - each transient lasts a fixed number of cycles of the frequency expected at that point (the highest frequency
   measured at a lower code of the band, or a 20 MHz floor);
 - `tran` has a 50 ps maximum step (KIT-NOTES: 50 ps or less at 128 MHz);
-- a transient that stalls ("timestep too small" at a PWL corner: its time axis ends short of its stop) is run again
-  with its corners moved by a few ps, at most three times; the deck prints `CHECKS STALLS` and `RETRY` lines, and a
-  `STALL` line fails the run.
+- a transient that stalls ("timestep too small" at a PWL corner: its time axis ends short of its stop) before its
+  output's last three periods is run again with its corners moved by a few ps, at most three times (one that stalls
+  later keeps the crossings it counts and measures as it is); the deck prints `CHECKS STALLS` and `RETRY` lines, and
+  a `STALL` line fails the run.
 
 ## Jobs, in order
 
