@@ -428,6 +428,7 @@ while (job < 2) & (pfdrun = 1)
   end
   let tstop = tfb + (nj + 0.5)*tref
   set tstop_s = "$&tstop"
+  set per_s = "$&per"
   set tfb_s = "$&tfb"
   set tref_s = "$&tref"
   set nj_s = "$&nj"
@@ -450,7 +451,7 @@ while (job < 2) & (pfdrun = 1)
   * per comparison m: the time difference at the pins (FB's rise minus REF's, 50 %), the on-times of UP, DN and of
   * the active-low UPB, DNB (the line's integral over a period about FB's edge, from 0.45 of it before, over VDD);
   * okc: both edges found and the window inside the transient (the last one ends at the stop, 0.05 Tref early:
-  * every line is idle there); 1 ps of slack for the stop's rounding
+  * every line is idle there), to the half clock a transient may end short of its stop and still count as run
   let dtm = vector($nj_s)*0
   let okc = vector($nj_s)*0
   let onup = vector($nj_s)*0
@@ -472,7 +473,7 @@ while (job < 2) & (pfdrun = 1)
     meas tran ta when v(ref)=$vh_s rise=1 from=$&w0
     meas tran tb when v(fb)=$vh_s rise=1 from=$&w0
     let dtm[i] = tb - ta
-    let inw = (w1 - tlast) le 1e-12
+    let inw = (w1 - tlast) le 0.5*$per_s
     let okc[i] = (ta gt 0) & (tb gt 0) & inw
     if ($job_s = 0) & (inw = 1)
       let iu = -1e30
@@ -542,7 +543,7 @@ while (job < 2) & (pfdrun = 1)
     let ta = $tfb_s + 1.5*$tref_s
     let tb = ta + 2*$tref_s
     let ivdd = -1e30
-    if (tb - tlast) <= 1e-12
+    if (tb - tlast) <= 0.5*$per_s
       meas tran ivdd avg vddp#branch from=$&ta to=$&tb
     end
     if ivdd > -1e29
