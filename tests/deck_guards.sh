@@ -187,11 +187,12 @@ printf '#!/bin/sh\n# deliberate test tool: prints one figure, then is killed\nec
 printf '#!/bin/sh\n# deliberate test tool: a deck that checks its stalls and reports one\necho "CHECKS STALLS"\necho "RESULT vdd_V 1.2"\necho "STALL job 0 stopped short of its end three times"\nexit 0\n' > "$out/fake/stall/ngspice"
 chmod +x "$out/fake/killed/ngspice" "$out/fake/stall/ngspice"
 for t in killed stall; do
+  case $t in killed) what="is killed" ;; stall) what="reports a stall it could not run past" ;; esac
   PATH="$out/fake/$t:$PATH" run cp_gain ccp_array "$B/ccp_array_n8.spice" "$B/ccp_array_n8.harness.spice" "fake_$t"
   rc=$?
   f=$(file "fake_$t" ccp_array cp_gain)
-  if [ $rc -ne 0 ] && [ ! -e "$f" ]; then ok "runner: an ngspice that is $t fails the run and writes no file"
-  else ko "runner: an ngspice that is $t gave exit $rc and ${f##*/} $([ -e "$f" ] && echo written || echo absent)"; fi
+  if [ $rc -ne 0 ] && [ ! -e "$f" ]; then ok "runner: an ngspice that $what fails the run and writes no file"
+  else ko "runner: an ngspice that $what gave exit $rc and ${f##*/} $([ -e "$f" ] && echo written || echo absent)"; fi
 done
 
 echo "$pass passed, $fail failed"
