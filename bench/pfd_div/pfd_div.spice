@@ -604,7 +604,7 @@ while i < ndt
   let i = i + 1
 end
 if (pfdrun = 1) & (trok = 0)
-  echo FAILED pfd_tr_*, pfd_slope, pfd_offset_ps, pfd_sense_*, pfd_deadzone_ps, pfd_reset_*, pfd_width_*: a comparison of the transfer curve measured nothing
+  echo FAILED pfd_tr_* slope offset sense deadzone reset width: a comparison of the transfer curve measured nothing
 end
 if trok = 1
 let dd = vector(ndt)*0

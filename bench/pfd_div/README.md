@@ -35,16 +35,17 @@ most three times; the deck prints `CHECKS STALLS` and `RETRY` lines, and a `STAL
 
 1. **Divider.** A transient at 128 MHz, then six bisection steps in log f over 128 MHz to 16 x 128 MHz (a bracket
    of 16^(1/64), 4.4 %, whose low end is written); none when it fails at 128 MHz (the margin row fails there whatever
-   the figure, and each octave down doubles the transient). A clock passes when, after 8 clocks to settle, FB rises exactly three times in
-   the next 24 clocks, each period 8 clocks to half a clock, at full swing.
+   the figure, and each octave down doubles the transient). A clock passes when, after 8 clocks to settle, FB rises
+   exactly three times in the next 24 clocks, each period 8 clocks to half a clock, at full swing.
    - `div_fmax_MHz`: the highest clock that passed (none passed: not written); `div_fail_MHz`: the lowest that
      failed (none failed: not written);
    - `div_margin_pct`: `div_fmax_MHz` over 128 MHz, less 1, in %;
    - `div_ratio_128`: FB's period over CKV's at 128 MHz, from two FB periods.
 2. **PFD.** A short transient with REF low gives FB's first rise from the operating point at the PFD's clock
    (`pfd_ckv_MHz`: 400, 300, 200 or 100 MHz, the fastest the divider runs at with a quarter of its measured clock
-   to spare; none: the PFD's jobs are not run); the divider starts from the same operating point with the same clock in the next transient, so its FB
-   edges fall on the same times, and REF's rising edges (50 ps ramps) are put `dt` ahead of them. One transient
+   to spare; none: the PFD's jobs are not run); the divider starts from the same operating point with the same
+   clock in the next transient, so its FB edges fall on the same times, and REF's rising edges (50 ps ramps) are put
+   `dt` ahead of them. One transient
    of comparisons: two in phase to settle the flip-flops (node K held), one with REF leading by 6 ns and one with
    FB leading by 6 ns (the cross-check), then the transfer's 15 points: 0, +-5, +-10, +-20, +-50, +-100, +-200,
    +-500 ps. For each comparison, over one period about FB's edge: the time difference read at the pins (FB's

@@ -64,10 +64,10 @@ Also written: `vco_band`, `vco_band_ok`, `vco_f_code0_MHz`, `vco_f_codeN_MHz`, t
 **A measurement that fails writes no figure**, and no figure is derived from one (issue 13). A job whose output
 gives too few crossings for its mean period, or stops switching more than three periods before the transient's end,
 measured nothing: its frequency is held as -1 (never a frequency) and every key that reads it is left out, with a
-`FAILED` line in the log: `vco_f_MHz_<k>` and `vco_fcnt_MHz_<k>` of its code, the steps `vco_df_MHz_<k>` on either side,
-`vco_kv_MHz_per_V_<k>` (both held levels needed), `vco_kvint_MHz_<k>` and `vco_kvramp_MHz_per_V_<k>` (the ramp and a full
-period before it and after it), the range ends and their margins, and the power point's keys (its job, and for
-`vco_dfdvdd_MHz_per_V` both supply steps). No band measured at both ends: no band is chosen, and nothing of one is
+`FAILED` line in the log: `vco_f_MHz_<k>` and `vco_fcnt_MHz_<k>` of its code, the steps `vco_df_MHz_<k>` on either
+side, `vco_kv_MHz_per_V_<k>` (both held levels needed), `vco_kvint_MHz_<k>` and `vco_kvramp_MHz_per_V_<k>` (the ramp
+and a full period before it and after it), the range ends and their margins, and the power point's keys (its job,
+and for `vco_dfdvdd_MHz_per_V` both supply steps). No band measured at both ends: no band is chosen, and nothing of one is
 run or written (`vco_band`, `vco_band_ok` and every per-code key left out). The power point is set only between two
 measured codes (the nearest end only when every code is measured). The checker fails a row whose keys a run lacks
 (not measured); `tests/deck_guards.sh` runs the deck on a VCO whose output never switches and holds this.
