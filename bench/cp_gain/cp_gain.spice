@@ -295,8 +295,8 @@ end
 let ieffup = 1e6*dsum
 let ieffdn = -ieffup
 let cnok = {$scratch}.cnok
-* windows leave the end cells out, as the thesis does ("neglecting end-effects", 000_50ceec7e00fdd013.txt
-* line 2680): from node 1's crossing to node N-2's
+* windows leave the end cells out, as the thesis does ("neglecting end-effects", Allan thesis,
+* section 4.4.1): from node 1's crossing to node N-2's
 let nl = $n_s - 2
 set nl_s = "$&nl"
 * UP window: left to right

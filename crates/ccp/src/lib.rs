@@ -1,5 +1,5 @@
-//! OverLockCheck's array compiler: a cascaded charge-pump (CCP) array of N nodes (thesis section 3.3 and 4.2,
-//! ../shared/seeds/000_50ceec7e00fdd013.txt lines 1944-2060 and 2523-2556), drawn device by device on sky130A.
+//! OverLockCheck's array compiler: a cascaded charge-pump (CCP) array of N nodes (Allan thesis, sections 3.3
+//! and 4.2), drawn device by device on sky130A.
 //! `compile` gives the cells (layout and SPICE, one cell each); `output` writes them. The layout kernel is the
 //! `layout` crate (libs/layout), the kit's layers, rules, contacts and check the `sky130` crate (pdks/sky130).
 

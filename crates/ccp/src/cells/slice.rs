@@ -1,5 +1,5 @@
-//! Cell `ccp_slice_e` / `ccp_slice_o`: one node of the cascaded charge pump (thesis Figure 4.1 with the inverting
-//! code of section 4.2.1, lines 2545-2556): a P stack, an N stack and the node's MiM capacitor.
+//! Cell `ccp_slice_e` / `ccp_slice_o`: one node of the cascaded charge pump (Allan thesis, Figure 4.1 with the
+//! inverting code of section 4.2.1): a P stack, an N stack and the node's MiM capacitor.
 //! Even slice: P = UP pump (enable UPB, switch LEFT), N = DN pump (enable DN, switch RIGHT).
 //! Odd slice:  N = UP pump (enable UP, switch LEFT),   P = DN pump (enable DNB, switch RIGHT).
 //! Rows from the bottom: VDD rail + n-tap, DNB and UPB tracks (met1), P row, channel with the node tracks B and A

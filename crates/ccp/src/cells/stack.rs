@@ -1,6 +1,6 @@
 //! Cell `ccp_pstack` / `ccp_nstack`: one half of a tri-state pump, two devices in series on one diffusion:
 //! rail - switch (L = `l_sw`, gate = a neighbour node) - enable (L = `l_en`, gate = UP/UPB/DN/DNB) - output.
-//! The long enable device sets the pump current; the switch only has to be on (thesis line 2556, Figure 4.4:
+//! The long enable device sets the pump current; the switch only has to be on (Allan thesis, section 4.2.1, Figure 4.4:
 //! the redundant halves of the tri-state inverters are left out).
 //! Local frame: diffusion from (0, 0) to (ltot, w). The switch pad sits on the channel side (+y for P, -y for N),
 //! the enable pad on the outer side.

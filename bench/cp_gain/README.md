@@ -1,9 +1,9 @@
 # cp_gain: charge-pump gain of the CCP array
 
 This bench measures the pump current of each cell and the effective charge-pump current Icp of the whole
-array as the thermometer code is swept up and back down. It follows the procedure of thesis Figure 4.9
-(../shared/seeds/000_50ceec7e00fdd013.txt lines 2678-2690). It also gives the UP/DN current mismatch that the
-thesis discusses at lines 2690-2710 of the same file.
+array as the thermometer code is swept up and back down. It follows the procedure of the Allan thesis,
+section 4.4.1, Figure 4.9. It also gives the UP/DN current mismatch that the thesis discusses in the same
+section.
 
 ## How
 
@@ -42,7 +42,7 @@ VDD - v_k for odd k, with sign s_k = +1 for even k and -1 for odd k (docs/INTERF
    - For each node, the deck takes the VDD/2 crossing of l_k, the logical slope dl_k/dt there (`deriv`) and
      C_k * dl_k/dt, the transient's pump current.
    - ieff(t) = sum_k C_k s_k dv_k/dt. Its average, minimum and maximum are taken over the interior of the sweep,
-     leaving the end cells out as the thesis does ("neglecting end-effects", line 2680):
+     leaving the end cells out as the thesis does ("neglecting end-effects", Allan thesis, section 4.4.1):
      - UP: from node 1's crossing to node N-2's crossing;
      - DN: from node N-2's crossing to node 1's crossing.
      A code that walks the wrong way still gets its window (in time order); blk.order fails it.
@@ -84,6 +84,6 @@ The transient per-cell current is normally a few per cent below the DC one, for 
 
 An even cell's UP pump is a P stack and an odd cell's UP pump is an N stack, so dc_iup alternates between two
 values. dc_idn_uA_k of an even cell equals dc_iup_uA_k of an odd cell. That is the symmetry behind the thesis
-remark on matched UP/DN extremes (lines 2690-2710).
+remark on matched UP/DN extremes (Allan thesis, section 4.4).
 
 A sign flip (UP/DN swapped) makes the DC keys negative.

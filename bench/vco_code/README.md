@@ -2,8 +2,8 @@
 
 This bench measures the VCO (`vco_n<N>`, drawn by `ccpc`) the way the CCP array drives it: through its N control
 nodes in the array's inverting thermometer code. Even nodes count up from 0 V and odd nodes from VDD, so every
-second node drives an active-low element (thesis `../shared/seeds/000_50ceec7e00fdd013.txt` lines 2545-2556; the
-per-node steps and Kvco of the thesis' 60-node VCO are in appendix B, lines 4128-4170). Code k puts nodes 0..k-1 at
+second node drives an active-low element (Allan thesis, section 4.2.1; the
+per-node steps and Kvco of the thesis' 60-node VCO are in its appendix B). Code k puts nodes 0..k-1 at
 logical one and the rest at logical zero.
 
 ## How
