@@ -18,7 +18,8 @@
 #     and the checks' own planted cases just past and just inside each limit (tests/logic/cases.sh)
 #  9. LVS holds each block's interface (tests/lvs_damage.sh: one device just past netgen's tolerance, two ports
 #     swapped, each must fail make lvs and pass make drc) and the sign-off scripts' guards (tests/signoff_guards.sh
-#     for LVS and extraction, tests/drc_guards.sh for both DRC decks and the kit's grid check)
+#     for LVS and extraction, tests/drc_guards.sh for both DRC decks and the kit's grid check), and the decks' own
+#     (tests/deck_guards.sh: a failed measurement writes no figure)
 set -u
 cd "$(dirname "$0")/.."
 jobs=${JOBS:-$(nproc)}
@@ -134,6 +135,9 @@ grep -q "^before_trim_8mhz_pm_sampled_min_deg " "$B/main.txt" || missing+=" the 
 grep -q "^loop: the thesis comparison" "$B/main.txt" && [ -s "$B/n8/loop/comparison.md" ] || missing+=" the thesis comparison;"
 [ -z "$missing" ]
 check $? "make prints what README promises${missing:+ (missing:$missing)}"
+# README's measured tables are what these runs give (speccheck --readme writes them, each headed by its runs)
+target/release/speccheck --spec spec/spec.toml --measure "$B/n8/measure" --readme-check README.md > "$B/readme_check.txt" 2>&1
+check $? "README's measured tables are the ones the main job's runs give (see $B/readme_check.txt; paste \`speccheck --readme\`)"
 # the Makefile's gates pass where they must: on the clean default build
 for t in drc lvs check-measured; do
   make --no-print-directory B="$B/n8" $t > "$B/gate_$t.txt" 2>&1
@@ -279,6 +283,13 @@ rc=$?
 while read -r verdict rest; do case $verdict in PASS) ok "drc guards: $rest" ;; FAIL) ko "drc guards: $rest" ;; esac; done < "$B/drc_guards.txt"
 [ "$(grep -cE '^(PASS|FAIL) ' "$B/drc_guards.txt")" -ge 40 ] || ko "tests/drc_guards.sh printed fewer checks than it holds (see $B/drc_guards.txt)"
 [ $rc -eq 0 ] || grep -q '^FAIL ' "$B/drc_guards.txt" || ko "tests/drc_guards.sh exited $rc with no FAIL line (see $B/drc_guards.txt)"
+
+# the decks' guards: a measurement that fails writes no figure, a run killed or stalled writes no file
+tests/deck_guards.sh "$B/deck_guards" > "$B/deck_guards.txt" 2>&1
+rc=$?
+while read -r verdict rest; do case $verdict in PASS) ok "deck guards: $rest" ;; FAIL) ko "deck guards: $rest" ;; esac; done < "$B/deck_guards.txt"
+grep -q '^PASS' "$B/deck_guards.txt" || ko "tests/deck_guards.sh printed no PASS (see $B/deck_guards.txt)"
+[ $rc -eq 0 ] || grep -q '^FAIL ' "$B/deck_guards.txt" || ko "tests/deck_guards.sh exited $rc with no FAIL line (see $B/deck_guards.txt)"
 
 step_end
 echo
