@@ -521,9 +521,11 @@ while ji < nj
   end
   if (ji = nj) & (phase = 5)
     * the slowest band that covers the range: the least gain a node and the least power (the range holds 10 %
-    * at each end already); none covering: the best-centred one (log margins), which fails the range row
+    * at each end already); none covering: the best-centred one (log margins), which fails the range row.
+    * Slowest by the code-0 frequency measured, not by the band's number (tests/deck_worst.sh runs both orders)
     let best = -1e9
     let bcov = -1
+    let fcov = 0
     let bq = 0
     while bq < nb
       let f0q = fper[bq*ncode]
@@ -537,8 +539,9 @@ while ji < nj
           let best = sc
           let bsel = bq
         end
-        if (sc >= 0) & (bcov < 0)
+        if (sc >= 0) & ((bcov < 0) | (f0q < fcov))
           let bcov = bq
+          let fcov = f0q
         end
       end
       let bq = bq + 1
