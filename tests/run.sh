@@ -19,7 +19,8 @@
 #  9. LVS holds each block's interface (tests/lvs_damage.sh: one device just past netgen's tolerance, two ports
 #     swapped, each must fail make lvs and pass make drc) and the sign-off scripts' guards (tests/signoff_guards.sh
 #     for LVS and extraction, tests/drc_guards.sh for both DRC decks and the kit's grid check), and the decks' own
-#     (tests/deck_guards.sh: a failed measurement writes no figure)
+#     (tests/deck_guards.sh: a failed measurement writes no figure; tests/deck_worst.sh: each worst value a deck takes,
+#     on stub blocks with known answers in both orders)
 set -u
 cd "$(dirname "$0")/.."
 jobs=${JOBS:-$(nproc)}
@@ -290,6 +291,13 @@ rc=$?
 while read -r verdict rest; do case $verdict in PASS) ok "deck guards: $rest" ;; FAIL) ko "deck guards: $rest" ;; esac; done < "$B/deck_guards.txt"
 grep -q '^PASS' "$B/deck_guards.txt" || ko "tests/deck_guards.sh printed no PASS (see $B/deck_guards.txt)"
 [ $rc -eq 0 ] || grep -q '^FAIL ' "$B/deck_guards.txt" || ko "tests/deck_guards.sh exited $rc with no FAIL line (see $B/deck_guards.txt)"
+# the decks' own worst, least and greatest values on stub DUTs with known answers, both orders, and their planted
+# bugs (tests/deck_worst.sh, tests/cases/deck_worst/*.patch): each must fail its key's check in both orders
+tests/deck_worst.sh "$B/deck_worst" > "$B/deck_worst.txt" 2>&1
+rc=$?
+while read -r verdict rest; do case $verdict in PASS) ok "deck worst: $rest" ;; FAIL) ko "deck worst: $rest" ;; esac; done < "$B/deck_worst.txt"
+[ "$(grep -cE '^(PASS|FAIL) ' "$B/deck_worst.txt")" -ge 35 ] || ko "tests/deck_worst.sh printed fewer checks than it holds (see $B/deck_worst.txt)"
+[ $rc -eq 0 ] || grep -q '^FAIL ' "$B/deck_worst.txt" || ko "tests/deck_worst.sh exited $rc with no FAIL line (see $B/deck_worst.txt)"
 
 step_end
 echo
