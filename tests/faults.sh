@@ -51,7 +51,9 @@ faults=(
   "open_cap|blk.lvs blk.cnode blk.slope|blk.drc_magic blk.drc_klayout|lvs|$so $tt_post"
   "spacing_cut|blk.drc_magic blk.drc_klayout|blk.lvs|drc|$so"
   "spacing_at_rule||blk.drc_magic blk.drc_klayout blk.lvs||$so|drc_magic_errors=0 drc_klayout_errors=0 $same lvs_property_errors=0"
-  "swap_updn|blk.iup blk.idn blk.order|blk.lvs blk.drc_magic blk.drc_klayout|check-measured|$so $tt"
+  # swapped, no node crosses in the UP hold, so the deck writes no crossing time and blk.order is "not measured" (a
+  # missing figure fails the row, but not by its value): the currents' sense catches it by value
+  "swap_updn|blk.iup blk.idn|blk.lvs blk.drc_magic blk.drc_klayout|check-measured|$so $tt"
   # at N=8 a doubled W in one of eight like slices leaves netgen unable to pair the symmetric nets (it fails LVS all
   # the same); the 4-node array shows that the property error alone catches it
   "sch_w_double|blk.lvs|blk.drc_magic blk.drc_klayout|lvs|$so|$same lvs_property_errors=1|N=4"

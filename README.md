@@ -324,7 +324,7 @@ says `fails:`), not by a run left out.
 | `tests/cases/faults/open_cap.patch` | node 2's via2 into its MiM plate left out, layout only | `blk.lvs`, `make lvs`; `blk.cnode`, `blk.slope` (cp_gain, after layout); DRC still passes |
 | `tests/cases/faults/spacing_cut.patch` | a met1 tab 0.135 um from the VDD rail, just past m1.2 (0.14 um) | `blk.drc_magic`, `blk.drc_klayout`, `make drc`; LVS still passes |
 | `tests/cases/faults/spacing_at_rule.patch` | the same tab at exactly 0.14 um: the passing twin of the spacing cut | nothing may: both DRC decks report 0, LVS a unique match with no property or pin error |
-| `tests/cases/faults/swap_updn.patch` | UP/UPB and DN/DNB swapped where they enter the array, in netlist and layout | `blk.iup`, `blk.idn`, `blk.order` (cp_gain, before layout), `make check-measured`; DRC and LVS still pass |
+| `tests/cases/faults/swap_updn.patch` | UP/UPB and DN/DNB swapped where they enter the array, in netlist and layout | `blk.iup`, `blk.idn` (cp_gain, before layout), `make check-measured` (and `blk.order`, not measured: no node crosses, so the deck writes no crossing time); DRC and LVS still pass |
 | `tests/cases/faults/sch_w_double.patch` | slice 1's P-stack switch at twice its width, netlist only (N = 4) | `blk.lvs` by its property error alone (`lvs_property_errors 1`, unique match, no pin error), `make lvs` |
 | `tests/cases/faults/sch_l_skew.patch` | slice 2's N-stack enable 1.4 % longer (3 -> 3.042 um, past netgen's 1 %), netlist only | `blk.lvs` (`lvs_property_errors 1`, unique match, no pin error), `make lvs` |
 | `tests/cases/faults/narrow_diff.patch` | slice 1's P-stack diffusion at 90 % of its width (1.8 -> 1.62 um), layout only | `blk.lvs` (`lvs_property_errors 2`: both devices on it, unique match, no pin error), `make lvs` |
