@@ -31,6 +31,14 @@ pass=0; fail=0
 ok() { pass=$((pass + 1)); echo "PASS $*"; }
 ko() { fail=$((fail + 1)); echo "FAIL $*"; }
 check() { if [ "$1" = 0 ]; then ok "$2"; else ko "$2"; fi; }
+# tally OUT RC MIN PREFIX: count a script's PASS/FAIL lines (written to OUT, exit status RC) as this run's own,
+# PREFIX before each; fewer than MIN verdict lines, or a non-zero exit with no FAIL line, is a FAIL too
+tally() {
+  local out=$1 rc=$2 min=$3 prefix=${4:-} verdict rest
+  while read -r verdict rest; do case $verdict in PASS) ok "$prefix$rest" ;; FAIL) ko "$prefix$rest" ;; esac; done < "$out"
+  [ "$(grep -cE '^(PASS|FAIL) ' "$out")" -ge "$min" ] || ko "$out holds fewer verdicts than its check makes ($min)"
+  [ "$rc" -eq 0 ] || grep -q '^FAIL ' "$out" || ko "$out: its check exited $rc with no FAIL line"
+}
 # each step's time: wall, and the CPU of this script and of every process it waited for (the runs of that step),
 # printed as the step ends and as a table at the end (README's time table is made from it)
 hz=$(getconf CLK_TCK)
@@ -230,10 +238,7 @@ check $? "refused runs leave no measurement file"
 
 step "6. planted faults (patches applied to copies of the project, two at a time at most)"
 CLEAN_CHECK="$B/check.txt" JOBS=$((jobs < 2 ? jobs : 2)) tests/faults.sh "$B/faults" > "$B/faults.txt" 2>&1
-while read -r verdict rest; do
-  case $verdict in PASS) ok "$rest" ;; FAIL) ko "$rest" ;; esac
-done < "$B/faults.txt"
-grep -q . "$B/faults.txt" || ko "tests/faults.sh printed nothing"
+tally "$B/faults.txt" $? 100
 
 step "7. loop model: design point, thesis comparison, planted changes, speed"
 target/release/ccploop design > "$B/design.txt" 2>&1 && grep -q "^before_trim_8mhz_pm_sampled_min_deg " "$B/design.txt"
@@ -242,10 +247,7 @@ grep -E "^(n|icp_a|r_node_ohm|c1_node_f|c2_node_f|bw3db_hz|pm_deg|before_trim_8m
 target/release/ccploop compare "$B/loop" > "$B/compare.txt" 2>&1 && [ -s "$B/loop/comparison.md" ] && [ -s "$B/loop/acquisition.svg" ]
 check $? "ccploop compare writes the thesis comparison's table and plots (see $B/loop)"
 tests/mutants.sh "$B/mutants" > "$B/mutants.txt" 2>&1
-while read -r verdict rest; do
-  case $verdict in PASS) ok "$rest" ;; FAIL) ko "$rest" ;; esac
-done < "$B/mutants.txt"
-grep -q . "$B/mutants.txt" || ko "tests/mutants.sh printed nothing"
+tally "$B/mutants.txt" $? 20
 # a benchmark, not a test: a count of runs, the rate printed, nothing gated on it
 cargo bench --quiet -p loopmodel --bench speed 2>/dev/null | sed 's/^/  /'
 
@@ -253,51 +255,29 @@ cargo bench --quiet -p loopmodel --bench speed 2>/dev/null | sed 's/^/  /'
 step "8. the digital block's logic"
 # ccpc's pfd_div8.v in Icarus on the kit's sc_hd models, and its two views equal in netgen: one line a check
 make --no-print-directory B="$B/n8" logic > "$B/logic.txt" 2>&1
-rc=$?
-while read -r verdict rest; do
-  case $verdict in PASS) ok "logic: $rest" ;; FAIL) ko "logic: $rest" ;; esac
-done < "$B/logic.txt"
-[ "$(grep -cE '^(PASS|FAIL) ' "$B/logic.txt")" -ge 20 ] || ko "make logic printed fewer checks than it holds (see $B/logic.txt)"
-[ $rc -eq 0 ] || grep -q '^FAIL ' "$B/logic.txt" || ko "make logic failed with no FAIL line (see $B/logic.txt)"
+tally "$B/logic.txt" $? 20 "logic: "
 
 # the logic checks' own cases (tests/logic/cases.sh): each planted bug just past a check's limit fails exactly the
 # checks it names; each twin just inside a tolerance passes them all
 make --no-print-directory B="$B/n8" logic-cases > "$B/logic_cases.txt" 2>&1
-rc=$?
-while read -r verdict rest; do
-  case $verdict in PASS) ok "logic: $rest" ;; FAIL) ko "logic: $rest" ;; esac
-done < "$B/logic_cases.txt"
-[ "$(grep -cE '^(PASS|FAIL) logic case' "$B/logic_cases.txt")" -ge 56 ] || ko "make logic-cases printed fewer cases than it holds (see $B/logic_cases.txt)"
-[ $rc -eq 0 ] || grep -q '^FAIL ' "$B/logic_cases.txt" || ko "make logic-cases failed with no FAIL line (see $B/logic_cases.txt)"
+tally "$B/logic_cases.txt" $? 56 "logic: "
 
 step "9. LVS holds each block's interface and sizes (a copy with one device just past netgen's tolerance, a copy with two ports swapped); the sign-off scripts' guards"
 for t in lvs_damage signoff_guards; do
   tests/$t.sh "$B/n8" "$B/$t" > "$B/$t.txt" 2>&1
-  rc=$?
-  while read -r verdict rest; do case $verdict in PASS) ok "$rest" ;; FAIL) ko "$rest" ;; esac; done < "$B/$t.txt"
-  grep -q '^PASS' "$B/$t.txt" || ko "tests/$t.sh printed no PASS (see $B/$t.txt)"
-  [ $rc -eq 0 ] || grep -q '^FAIL ' "$B/$t.txt" || ko "tests/$t.sh exited $rc with no FAIL line (see $B/$t.txt)"
+  tally "$B/$t.txt" $? 10
 done
 # the DRC steps' guards and the kit's grid check: each input removed or garbled must fail, the clean blocks pass
 tests/drc_guards.sh "$B/drc_guards" > "$B/drc_guards.txt" 2>&1
-rc=$?
-while read -r verdict rest; do case $verdict in PASS) ok "drc guards: $rest" ;; FAIL) ko "drc guards: $rest" ;; esac; done < "$B/drc_guards.txt"
-[ "$(grep -cE '^(PASS|FAIL) ' "$B/drc_guards.txt")" -ge 40 ] || ko "tests/drc_guards.sh printed fewer checks than it holds (see $B/drc_guards.txt)"
-[ $rc -eq 0 ] || grep -q '^FAIL ' "$B/drc_guards.txt" || ko "tests/drc_guards.sh exited $rc with no FAIL line (see $B/drc_guards.txt)"
+tally "$B/drc_guards.txt" $? 40 "drc guards: "
 
 # the decks' guards: a measurement that fails writes no figure, a run killed or stalled writes no file
 tests/deck_guards.sh "$B/deck_guards" > "$B/deck_guards.txt" 2>&1
-rc=$?
-while read -r verdict rest; do case $verdict in PASS) ok "deck guards: $rest" ;; FAIL) ko "deck guards: $rest" ;; esac; done < "$B/deck_guards.txt"
-grep -q '^PASS' "$B/deck_guards.txt" || ko "tests/deck_guards.sh printed no PASS (see $B/deck_guards.txt)"
-[ $rc -eq 0 ] || grep -q '^FAIL ' "$B/deck_guards.txt" || ko "tests/deck_guards.sh exited $rc with no FAIL line (see $B/deck_guards.txt)"
+tally "$B/deck_guards.txt" $? 27 "deck guards: "
 # the decks' own worst, least and greatest values on stub DUTs with known answers, both orders, and their planted
 # bugs (tests/deck_worst.sh, tests/cases/deck_worst/*.patch): each must fail its key's check in both orders
 tests/deck_worst.sh "$B/deck_worst" > "$B/deck_worst.txt" 2>&1
-rc=$?
-while read -r verdict rest; do case $verdict in PASS) ok "deck worst: $rest" ;; FAIL) ko "deck worst: $rest" ;; esac; done < "$B/deck_worst.txt"
-[ "$(grep -cE '^(PASS|FAIL) ' "$B/deck_worst.txt")" -ge 35 ] || ko "tests/deck_worst.sh printed fewer checks than it holds (see $B/deck_worst.txt)"
-[ $rc -eq 0 ] || grep -q '^FAIL ' "$B/deck_worst.txt" || ko "tests/deck_worst.sh exited $rc with no FAIL line (see $B/deck_worst.txt)"
+tally "$B/deck_worst.txt" $? 35 "deck worst: "
 
 step_end
 echo

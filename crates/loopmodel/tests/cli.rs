@@ -281,31 +281,9 @@ fn the_measured_vco_gives_the_loop_it_predicts() {
     let rows: Vec<&str> = out.lines().filter(|l| !l.starts_with('#')).collect();
     assert_eq!(rows.len(), 6, "three PVT points, pre and post: {out}");
     // independently: the linear model at the same two gains, through the flags a designer would type
-    let at = |gain: &str, fref: &str| {
-        let (c, o, e) = ccploop(&[
-            "--n",
-            "8",
-            "--kv-node",
-            gain,
-            "--icp",
-            "1e-6",
-            "--c-node",
-            "1.785e-12",
-            "--r-node",
-            "1.28e6",
-            "--c2-node",
-            "59.5e-15",
-            "--m",
-            "8",
-            "--fref",
-            fref,
-        ]);
-        assert_eq!(c, 0, "{e}");
-        (kv(&o, "bw3db_hz") / 1e3, kv(&o, "pm_sampled_deg"))
-    };
     // the base files step 11.75 MHz a node over the 1.2 V swing: 9.79 MHz/V; their mid-rail gain is 10.5 MHz/V
-    let (bw_lo, pm_lo) = at(&format!("{}", 11.75e6 / 1.2), "8e6");
-    let (bw_hi, pm_hi) = at("10.5e6", "8e6");
+    let (bw_lo, pm_lo) = loop_at(11.75e6 / 1.2, 8e6);
+    let (bw_hi, pm_hi) = loop_at(10.5e6, 8e6);
     for r in &rows {
         let w: Vec<&str> = r.split_whitespace().collect();
         assert_eq!((w[1], w[2]), ("9.79-9.79", "10.50-10.50"), "{r}");
