@@ -10,6 +10,8 @@
 set -u
 [ $# -eq 2 ] || { echo "usage: tests/signoff_guards.sh BUILD OUT" >&2; exit 2; }
 build=${1%/} out=${2%/}
+# the build folder as an absolute path: the checks run tools from folders of their own
+build=$(cd "$build" 2>/dev/null && pwd || echo "$build")
 cd "$(dirname "$0")/.."
 here=$PWD
 bad=0
