@@ -75,7 +75,7 @@ for c in "${changes[@]}"; do
   # an integration test finds its crate's binaries by the absolute path it was built with (CARGO_BIN_EXE_*): the
   # seeded test binaries would still run this tree's, unpatched. Their sources touched, cargo builds them anew in
   # the copy, pointing at the copy's binaries.
-  for c in $(cd "$src" && git apply --numstat "$patch" | awk '{ print $3 }' | sed -n 's#^\(crates/[^/]*\|libs/[^/]*\|pdks/[^/]*\)/.*#\1#p' | sort -u); do
+  for c in $(cd "$src" && GIT_CEILING_DIRECTORIES=$dir git apply --numstat "$patch" | awk '{ print $3 }' | sed -n 's#^\(crates/[^/]*\|libs/[^/]*\|pdks/[^/]*\)/.*#\1#p' | sort -u); do
     find "$src/$c/tests" "$src/$c/benches" -name '*.rs' -exec touch {} + 2> /dev/null
   done
   # shellcheck disable=SC2086
