@@ -63,10 +63,21 @@ zeros from right to left. The missing neighbours at the ends are tied off. Sizes
 P stack W = 3.6 x trim (1.8 um, UP and DN matched at tt), node capacitor 10 x 10 um (206 fF).
 Interfaces between the steps: `docs/INTERFACES.md`.
 
-Measured (default, model set `combined/sky130.lib.spice`, `make figures` prints the full table): cell pump current
-at mid-rail 7.8-8.0 uA at tt 27 C, 5.7-6.7 uA at ss 85 C, 9.2-12.0 uA at ff -40 C; node capacitance 208-212 fF
-before layout, 219-226 fF after; the transient's current (node capacitance x slope) agrees with the DC bench within
-6 %; effective array current 14 uA at tt with a +-16 % hand-off ripple (Allan thesis, section 4.4.1: about +-10 %).
+Measured (`make figures` prints every cell beside its cross-checks; the effective array current's hand-off
+variation compares with the Allan thesis, section 4.4.1, about +-10 %):
+
+<!-- speccheck --readme cp_gain -->
+Runs: block `ccp_array`, bench `cp_gain`, design point `n8_t0.5_c10`, short form, model set `combined/sky130.lib.spice` (tt, ss, ff); one row a run (`make` writes them to build/measure; `speccheck --readme` prints this table).
+
+| PVT point | view | C node (fF) | UP, DC (uA) | DN, DC (uA) | UP/DN mismatch, worst (%) | hand-off variation UP, DN (%) | transient against DC, worst (%) |
+|---|---|---|---|---|---|---|---|
+| tt_27C_1.2V | pre | 208 .. 212 | 7.76 .. 8.03 | 7.76 .. 8.03 | 3.4 | 16.1, 16.0 | 3.8 |
+| ss_85C_1.2V | pre | 208 .. 212 | 5.73 .. 6.70 | 5.73 .. 6.70 | 15.5 | 12.1, 12.8 | 5.6 |
+| ff_-40C_1.2V | pre | 208 .. 212 | 9.23 .. 12.03 | 9.23 .. 12.03 | 26.4 | 25.5, 25.7 | 3.9 |
+| tt_27C_1.2V | post | 219 .. 226 | 7.70 .. 7.95 | 7.69 .. 7.94 | 3.2 | 15.6, 15.6 | 4.1 |
+| ss_85C_1.2V | post | 219 .. 226 | 5.69 .. 6.65 | 5.69 .. 6.65 | 15.6 | 11.7, 12.5 | 5.8 |
+| ff_-40C_1.2V | post | 219 .. 226 | 9.13 .. 11.85 | 9.13 .. 11.85 | 25.9 | 24.7, 25.1 | 4.0 |
+<!-- end -->
 
 ## The VCO
 
@@ -91,38 +102,43 @@ the array; VSS and VDD on the side edges; BAND0..BAND2 and OUT on the bottom edg
 with no property or pin error, R and C extracted.
 
 `bench/vco_code` (its README says how) measures, in one ngspice run a PVT point, the code span in every band, the
-staircase in the band it picks (the slowest that covers 60.8-134.4 MHz), each node's step and its quasi-static
+staircase in the band it picks (the slowest that covers the `vco.range` row's ends, 57.6-140.8 MHz), each node's step and its quasi-static
 local gain at mid-rail, power and duty at 100 MHz, dF/dVDD and the start-up, with three independent cross-checks
 (frequency by period and by count, a ramp's integral against the step, the gain's sign against the code's).
 Measured (short form, model set `combined/sky130.lib.spice`, VDD 1.2 V; `make figures` prints the full table,
 every code beside its cross-checks; `make vco-long` every band at every code at the long form's 15 points):
 
-<!-- vco_code: build/measure -->
-| PVT point | view | band | code span (MHz) | node step (MHz) | local gain (MHz/V) | power | duty (%) | dF/dVDD (MHz/V) |
+<!-- speccheck --readme vco_code -->
+Runs: block `vco`, bench `vco_code`, design point `n8_t0.5_c10`, short form, model set `combined/sky130.lib.spice` (tt, ss, ff); one row a run (`make` writes them to build/measure; `speccheck --readme` prints this table).
+
+| PVT point | view | band | code span (MHz) | node step (MHz) | local gain (MHz/V) | power (uW) at (MHz) | duty (%) | dF/dVDD (MHz/V) |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1.2V | pre | 0 | 33.4 .. 134.5 | 11.9 .. 13.4 | 9.4 .. 11.5 | 64.2 at 104.5 MHz | 47.9 | 212 |
-| tt_27C_1.2V | post | 5 | 48.7 .. 152.3 | 10.9 .. 15.5 | 9.1 .. 12.8 | 82.5 at 105.4 MHz | 50.3 | 234 |
-| ss_85C_1.2V | pre | 1 | 39.4 .. 141.5 | 11.6 .. 13.5 | 10.1 .. 11.7 | 49.8 at 95.2 MHz | 49.3 | 140 |
-| ss_85C_1.2V | post | 6 | 57.7 .. 146.7 | 8.6 .. 15.1 | 7.6 .. 13.4 | 71.0 at 101.8 MHz | 51.9 | 211 |
-| ff_-40C_1.2V | pre | 0 | 34.0 .. 153.0 | 12.9 .. 16.9 | 9.1 .. 13.2 | 78.0 at 94.4 MHz | 46.3 | 227 |
-| ff_-40C_1.2V | post | 3 | 33.2 .. 138.4 | 12.4 .. 13.5 | 9.1 .. 10.4 | 101.4 at 100.9 MHz | 48.4 | 294 |
+| tt_27C_1.2V | pre | 1 | 37.5 .. 150.3 | 13.4 .. 14.7 | 10.7 .. 12.6 | 60.0 at 94.1 | 47.8 | 177 |
+| ss_85C_1.2V | pre | 1 | 39.4 .. 141.5 | 11.6 .. 13.5 | 10.1 .. 11.7 | 49.8 at 95.2 | 49.3 | 140 |
+| ff_-40C_1.2V | pre | 0 | 34.0 .. 153.0 | 12.9 .. 16.9 | 9.1 .. 13.2 | 78.0 at 94.4 | 46.3 | 227 |
+| tt_27C_1.2V | post | 5 | 48.7 .. 152.3 | 10.9 .. 15.5 | 9.1 .. 12.8 | 82.5 at 105.4 | 50.3 | 234 |
+| ss_85C_1.2V | post | 5 | 47.4 .. 130.2 | 8.3 .. 13.4 | 7.4 .. 11.8 | 68.0 at 96.3 | 51.9 | 181 |
+| ff_-40C_1.2V | post | 4 | 43.2 .. 161.4 | 13.3 .. 15.7 | 10.0 .. 11.4 | 99.3 at 105.2 | 48.5 | 284 |
 <!-- end -->
 
 After layout the ring runs about a third slower (its wiring, 10-18 fF a node), and the bench picks a band three to six
-steps up; every row holds before and after layout at the three points CI runs. The loop predicted from these
+steps up. At the first limits, restored this session, the VCO misses `vco.range` (no band covers 57.6-140.8 MHz at
+ss 85 C after layout), `vco.power`, `vco.power_f` and both cross-checks: they stand in the unmet list as open rows
+with their worst figures (issue 19 takes up the redraw). The loop predicted from these
 (`make loop-vco`, `ccploop vco`): the design point's loop with the lowest and highest measured node gain, at the 8
 and the 16 MHz reference.
 
 <!-- ccploop vco: build/measure -->
+From the same runs (`ccploop vco build/measure`):
 ```
 # the loop of the design point (ccploop design) with the VCO's measured gain; before trim (pump at its nominal code)
 # run                        kv 64-128 MHz/V    kv mid-rail MHz/V   bw3db kHz (8 MHz ref)  pm deg (8 MHz, sampled)  bw3db kHz (16 MHz)  pm deg (16 MHz)
-ff_-40C_1.2V/post                  10.37-11.24          9.15-10.37                322-389                     62.0             322-389             64.6
+ff_-40C_1.2V/post                  11.98-12.97         10.02-11.44                350-447                     62.0             350-447             65.1
 ff_-40C_1.2V/pre                   12.00-13.19          9.07-13.22                320-455                     61.9             320-455             64.5
-ss_85C_1.2V/post                    8.03-12.58          7.56-13.45                273-463                     60.9             273-463             63.1
+ss_85C_1.2V/post                    6.93-10.09          7.36-11.80                254-408                     60.2             254-408             62.2
 ss_85C_1.2V/pre                     9.64-11.24         10.07-11.66                338-403                     62.1             338-403             64.9
 tt_27C_1.2V/post                    9.94-12.93          9.13-12.75                322-446                     62.0             322-446             64.6
-tt_27C_1.2V/pre                    10.36-11.16          9.42-11.48                331-398                     62.1             331-398             64.8
+tt_27C_1.2V/pre                    11.40-12.00         10.66-12.60                371-434                     62.1             371-434             65.4
 ```
 <!-- end -->
 
@@ -130,7 +146,9 @@ tt_27C_1.2V/pre                    10.36-11.16          9.42-11.48              
 
 `make vco-long` runs every band at every code at the long form's 15 points (five process corners at -40, 27 and
 125 C, 1.2 V; spec/spec.toml `[conditions] long`), before and after layout, and prints every band's staircase
-beside the cross-checks (30 runs, 53 minutes on 5 cores). The band the bench picks covers 60.8-134.4 MHz at all 30;
+beside the cross-checks (30 runs, 53 minutes on 5 cores). The table below is from the long form as run for issue 6
+(commit 66f3248, the deck and the range row of then, 60.8-134.4 MHz): it was not run again this session, after the
+decks' guards and the range row's return to 57.6-140.8 MHz. Then the band the bench picked covered 60.8-134.4 MHz at all 30;
 margins are 100 (60.8/f(code 0) - 1) and 100 (f(code N)/134.4 - 1). The least are 1.7 % (sf -40 C after layout, at
 code 0: its span is x2.55 against the x2.21 the range needs, and no band centres it better) and 0.1 % (tt 27 C before
 layout, at code N: the bench takes the slowest band that covers, and band 1 covers there with 11 % at both ends).
@@ -214,33 +232,28 @@ its P-stack enables (3.6 times the gate area). The kit's cells are instanced by 
   what moves the lock point), the power at 100 MHz, and cross-checks the charge one array node takes from the PFD
   (C dV) against the array's own pump current times the measured on-times.
 
-| point | view | divider top (MHz) | slope | offset (ps) | dead zone (ps) | reset (ns) | skew UP, DN (ps) | width UP, DN (ps) | power (uW) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1.2V | pre | 870 | 1.019 | -1 | 5 | 1.14-1.22 | 270, 264 | 88, 64 | 9.8 |
-| ss_85C_1.2V | pre | 686 | 1.025 | 2 | 10 | 1.42-1.52 | 273, 266 | 79, 53 | 9.8 |
-| ff_-40C_1.2V | pre | 1024 | 1.018 | -3 | 5 | 1.00-1.08 | 265, 263 | 86, 63 | 9.7 |
-| ss_-40C_1.2V | pre | 264 | | | | | | | |
-| tt_27C_1.2V | post | 512 | 0.90-1.00 | 137-152 | 5 | 2.53-3.43 | 201-525, 32-385 | -142..-465, 65..-282 | 16-18 |
-| ss_85C_1.2V | post | 403 | 0.88-0.99 | 144-162 | 10 | 3.10-3.76 | 178-520, 10-369 | -174..-449, 3..-272 | 16-18 |
-| ff_-40C_1.2V | post | 590 | 0.95-1.00 | 156-166 | 5 | 2.24-2.84 | 250-581, 77-435 | -190..-569, 42..-366 | 16-18 |
-| ss_-40C_1.2V | post | 147 | | | | | | | |
+<!-- speccheck --readme pfd_div -->
+Runs: block `pfd`, bench `pfd_div`, design point `n8_t0.5_c10`, short form, model set `combined/sky130.lib.spice` (tt, ss, ff); one row a run (`make` writes them to build/measure; `speccheck --readme` prints this table).
 
-Before layout every row passes. After extraction the cells run about twice as slow (the kit's sc_hd netlists carry
-no junction areas) and four things are open, each a row's post view in the unmet list (`open_views`: measured and
-printed every run, a miss there is unmet rather than failed, no release while one stands; the pre view still
-gates): the offset (137-166 ps against 125: FB comes from a cell at 1.2 V, REF from the bench's ideal source), the
-width distortion (up to 465-569 ps against 300: Q switches up to 0.5 ns after Q_N), the divider's margin at ss -40 C
-(15 % against 50), and the post runs' reproducibility: the same extraction with its capacitors in another order
-(Magic writes them in no fixed order) moved skew, width and slope by up to 0.34 ns and 0.12 between two runs, so the
-transfer's rows (slope, dead zone, offset, skew, width) stand open after layout until the bench pins every state
-the comparisons start from (the harness already sets the flip-flops' by `.ic`). The reset pulse, 2.2-3.8 ns after
-layout, moved the design point's budget from 2 ns at 10 % pump mismatch to 4 ns at 5 % (the same 0.32 % of Tref;
-`pump.updn` now 5 %). The lock point moves by the width distortion, not the skew (a delay common to a line's two
-edges moves nothing), so the static phase error's budget moved from the skew row (now 600 ps, under a third of the
-shortest reset) to the new width row (300 ps). Tried and measured worse after layout: FB through a buf_2 (offset
-318-346 ps) or straight from the divider (about 500 ps); REF and FB each through a buf_2 in a mirror-symmetric row
-(536-772 ps); all four lines from Q_N, UPB and DNB through buf_8 (width 300-700 ps, UPB the wider); inv_1 on UP and
-DN (a 30-50 ps dead zone on REF's side before layout).
+| PVT point | view | divider top (MHz) | slope | offset (ps) | dead zone (ps) | reset (ns) | skew UP, DN (ps) | width UP, DN (ps) | power (uW) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1.2V | pre | 861 | 1.019 | -1 | 5 | 1.14 .. 1.22 | 270, 264 | 88, 64 | 9.8 |
+| ss_85C_1.2V | pre | 664 | 1.025 | 2 | 10 | 1.42 .. 1.51 | 273, 266 | 79, 53 | 9.8 |
+| ff_-40C_1.2V | pre | 1024 | 1.018 | -3 | 5 | 1.00 .. 1.08 | 265, 263 | 86, 62 | 9.7 |
+| ss_-40C_1.2V | pre | 256 | - | - | - | - | - | - | - |
+| tt_27C_1.2V | post | 512 | 0.905 | 154 | 5 | 2.90 .. 3.42 | 204, 31 | -143, 66 | 18.3 |
+| ss_85C_1.2V | post | 395 | 0.877 | 144 | 10 | 3.52 .. 3.76 | 178, 11 | -175, 2 | 18.3 |
+| ff_-40C_1.2V | post | 583 | 0.947 | 165 | 5 | 2.59 .. 2.84 | 250, 77 | -190, 42 | 18.1 |
+| ss_-40C_1.2V | post | 146 | - | - | - | - | - | - | - |
+<!-- end -->
+
+Before layout every row passes. After extraction the cells run about (the kit's sc_hd netlists carry no junction areas) and the offset, the width distortion, the slope and the divider's
+margin at ss -40 C miss; their post view is an open view (`open_views`: measured and printed every
+run, a miss there is unmet rather than failed, no release while one stands; the pre view still gates). The reason
+held since issue 7, that the post runs did not reproduce, no longer stands (an independent run found them
+reproducible with the harness's `.ic`); issue 16 takes the rows back to gating after layout and draws the matched
+paths. The divider's bisection now stops at 6 steps and searches no clock below 128 MHz, and the PFD runs only at
+the PFD rows' points (tt 27, ss 85, ff -40 C), so at ss -40 C only the divider's figures are written.
 
 ## Layout of the repository (the flow a designer follows)
 
