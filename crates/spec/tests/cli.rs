@@ -92,6 +92,13 @@ fn write_run(dir: &std::path::Path, name: &str, body: Option<&str>) {
     std::fs::write(dir.join(name), text).unwrap();
 }
 
+/// speccheck over the gate cases' base with `dir` laid over it, and `flags`.
+fn over_base(dir: &str, flags: &[&str]) -> Run {
+    let mut args = vec!["--spec", "spec/spec.toml", "--measure", "tests/cases/gates/base", "--measure", dir];
+    args.extend_from_slice(flags);
+    speccheck(&args)
+}
+
 /// A file of a bench the checker has no plug-in for yet (a ledger item's bench), as the runner
 /// writes it.
 fn ledger_file(name: &str, body: &str) -> String {
@@ -135,15 +142,7 @@ fn release_fails_while_the_unmet_list_holds_a_row() {
     for (name, body) in bodies {
         std::fs::write(dir.join(&name), ledger_file(&name, &body)).unwrap();
     }
-    let r = speccheck(&[
-        "--spec",
-        "spec/spec.toml",
-        "--measure",
-        "tests/cases/gates/base",
-        "--measure",
-        dir.to_str().unwrap(),
-        "--release",
-    ]);
+    let r = over_base(dir.to_str().unwrap(), &["--release"]);
     assert_eq!(r.code, 0, "{}{}", r.stdout, r.stderr);
     assert_eq!(unmet_list(&r.stdout), Vec::<String>::new());
     assert!(r.stdout.contains(&format!("{HEADING}\n  (none)")));
@@ -151,14 +150,7 @@ fn release_fails_while_the_unmet_list_holds_a_row() {
 
 #[test]
 fn a_fail_exits_1_and_stands_in_the_list() {
-    let r = speccheck(&[
-        "--spec",
-        "spec/spec.toml",
-        "--measure",
-        "tests/cases/gates/base",
-        "--measure",
-        "tests/cases/gates/blk.iup-min-fail",
-    ]);
+    let r = over_base("tests/cases/gates/blk.iup-min-fail", &[]);
     assert_eq!(r.code, 1);
     let line = r.stdout.lines().find(|l| l.starts_with("  blk.iup ")).expect("blk.iup in the unmet list");
     assert!(line.contains("3.99") && line.contains("ss_85C_1.2V/post cell 1 up"), "{line}");
@@ -188,14 +180,7 @@ fn a_row_of_a_built_bench_measured_in_part_fails_and_names_what_is_missing() {
 fn a_row_of_a_bench_not_written_yet_measured_in_part_stays_unmet() {
     let dir = scratch("pll-partial");
     write_run(&dir, &run_name("pll", "pll", "tt_27C_1.2V", "pre"), Some("pll_pm_deg 60\n"));
-    let r = speccheck(&[
-        "--spec",
-        "spec/spec.toml",
-        "--measure",
-        "tests/cases/gates/base",
-        "--measure",
-        dir.to_str().unwrap(),
-    ]);
+    let r = over_base(dir.to_str().unwrap(), &[]);
     assert_eq!(r.code, 0, "{}{}", r.stdout, r.stderr);
     let line = r.stdout.lines().find(|l| l.starts_with("  pll.pm ")).unwrap();
     assert!(line.contains("measured only in part (bench pll not written yet)"), "{line}");
@@ -259,14 +244,7 @@ fn the_design_point_is_printed_and_a_mixed_set_refused() {
         ),
     )
     .unwrap();
-    let r = speccheck(&[
-        "--spec",
-        "spec/spec.toml",
-        "--measure",
-        "tests/cases/gates/base",
-        "--measure",
-        dir.to_str().unwrap(),
-    ]);
+    let r = over_base(dir.to_str().unwrap(), &[]);
     one_line_error(&r, SO, "has no design_n");
 }
 
@@ -429,28 +407,14 @@ fn a_measurement_file_cut_short_or_garbled_is_refused() {
         for (what, says, text) in garbled(&whole) {
             let dir = scratch(&format!("garbled-{}", what.replace(' ', "-")));
             std::fs::write(dir.join(&name), &text).unwrap();
-            let r = speccheck(&[
-                "--spec",
-                "spec/spec.toml",
-                "--measure",
-                "tests/cases/gates/base",
-                "--measure",
-                dir.to_str().unwrap(),
-            ]);
+            let r = over_base(dir.to_str().unwrap(), &[]);
             one_line_error(&r, &name, &says);
             assert!(r.stdout.is_empty(), "{what}: {}", r.stdout);
         }
         // the whole file passes
         let dir = scratch("garbled-none");
         std::fs::write(dir.join(&name), &whole).unwrap();
-        let r = speccheck(&[
-            "--spec",
-            "spec/spec.toml",
-            "--measure",
-            "tests/cases/gates/base",
-            "--measure",
-            dir.to_str().unwrap(),
-        ]);
+        let r = over_base(dir.to_str().unwrap(), &[]);
         assert_eq!(r.code, 0, "{}{}", r.stdout, r.stderr);
     }
 }
