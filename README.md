@@ -389,6 +389,28 @@ says `fails:`), not by a run left out.
 | `tests/cases/mutants/ccploop_vco_best_margin.patch` | `ccploop vco`: the best phase margin of the two gains printed, not the worst | `cargo test -p loopmodel --test cli` (unequal gains, both orders) |
 | `tests/cases/mutants/ccploop_vco_gains_swapped.patch` | `ccploop vco`: the mid-rail gains printed greatest first | `cargo test -p loopmodel --test cli` |
 
+<!-- ci time -->
+## CI's time
+
+Each step of `tests/run.sh` prints its wall time and the CPU time of the runs it waited for. Run that made this
+table: `.ci/run` on a clean clone of commit 13d410c (`d=$(mktemp -d); git clone -q . $d && cd $d &&
+HOME=$(mktemp -d) CI=true bash .ci/run`), on the 8-core machine of this session (JOBS=8; another test run
+shared the machine for its first 8 steps 7 to 9 (the loop model and its planted changes, the logic checks and their cases, the LVS damage
+copies and the guards, some 15 minutes more) were still running when this table was written, and CI prints them.
+
+| step | wall (s) | CPU (s) |
+|---|---|---|
+| 1. cargo tests | 72 | 170 |
+| 2. README's main command as README writes it: `make` with no target (in the tests' build folder) | 3227 | 14491 |
+| 3. N=16 from the same compiler: DRC, LVS, and cp_gain at tt before layout | 54 | 75 |
+| 4. knobs rebuild what depends on them (compile step only, in a folder of its own) | 0 | 1 |
+| 5. bad input to the scripts | 0 | 0 |
+| 6. planted faults (patches applied to copies of the project, two at a time at most) | 1140 | 4914 |
+
+Section 2 is the benches' short form: 20 runs, of which the four post-layout `pfd_div` runs and the six `vco_code`
+runs take most of the CPU. On 2 cores it cannot end within 60 minutes (issue 14, item 8, stays open for that).
+<!-- end ci time -->
+
 ## Hand analysis: the loop, the thesis comparison and the design point
 
 `crates/loopmodel` models the loop seen from the active node, L(s) = Icp Kv_node Z_node(s) / (s M) (thesis lines
