@@ -395,8 +395,9 @@ says `fails:`), not by a run left out.
 Each step of `tests/run.sh` prints its wall time and the CPU time of the runs it waited for. Run that made this
 table: `.ci/run` on a clean clone of commit 13d410c (`d=$(mktemp -d); git clone -q . $d && cd $d &&
 HOME=$(mktemp -d) CI=true bash .ci/run`), on the 8-core machine of this session (JOBS=8; another test run
-shared the machine for its first 8 steps 7 to 9 (the loop model and its planted changes, the logic checks and their cases, the LVS damage
-copies and the guards, some 15 minutes more) were still running when this table was written, and CI prints them.
+shared the machine for its first 8 minutes). Steps 7 to 9 (the loop model and its planted changes, the logic
+checks and their cases, the LVS damage copies and the guards, some 15 minutes more) were still running when this
+table was written; CI prints them.
 
 | step | wall (s) | CPU (s) |
 |---|---|---|
