@@ -395,9 +395,8 @@ says `fails:`), not by a run left out.
 Each step of `tests/run.sh` prints its wall time and the CPU time of the runs it waited for. Run that made this
 table: `.ci/run` on a clean clone of commit 13d410c (`d=$(mktemp -d); git clone -q . $d && cd $d &&
 HOME=$(mktemp -d) CI=true bash .ci/run`), on the 8-core machine of this session (JOBS=8; another test run
-shared the machine for its first 8 minutes). Steps 7 to 9 (the loop model and its planted changes, the logic
-checks and their cases, the LVS damage copies and the guards, some 15 minutes more) were still running when this
-table was written; CI prints them.
+shared the machine for its first 8 minutes). Step 9 (the LVS damage copies and the sign-off, DRC and deck guards,
+some 10 minutes more) was still running when this table was written; CI prints it.
 
 | step | wall (s) | CPU (s) |
 |---|---|---|
@@ -407,6 +406,8 @@ table was written; CI prints them.
 | 4. knobs rebuild what depends on them (compile step only, in a folder of its own) | 0 | 1 |
 | 5. bad input to the scripts | 0 | 0 |
 | 6. planted faults (patches applied to copies of the project, two at a time at most) | 1140 | 4914 |
+| 7. loop model: design point, thesis comparison, planted changes, speed | 615 | 1803 |
+| 8. the digital block's logic | 49 | 103 |
 
 Section 2 is the benches' short form: 20 runs, of which the four post-layout `pfd_div` runs and the six `vco_code`
 runs take most of the CPU. On 2 cores it cannot end within 60 minutes (issue 14, item 8, stays open for that).
