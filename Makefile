@@ -51,9 +51,10 @@ endif
 TOP_ccp_array = ccp_array_n$(N)
 TOP_vco = vco_n$(N)
 # resistors the benches' post view shorts (signoff/pex_reduce.awk): under 1 kOhm, with the 30 fF or less on a VCO
-# node, RC is under 30 ps, below the benches' 50 ps time step; the array keeps every resistor (its benches are slow
-# enough either way)
-PEX_RMIN_ccp_array = 0
+# node, RC is under 30 ps, below the benches' 50 ps time step; the array's under 100 ohm (RC far under a ps; its
+# pump currents move by 0.2 % at most against the whole extraction, cp_gain at tt 27 C, while the fractions of an
+# ohm it also holds made the run four times slower)
+PEX_RMIN_ccp_array = 100
 PEX_RMIN_vco = 1000
 # the digital block (issue 7: PFD, divide-by-8 and pump drivers of sc_hd cells placed by reference), the same for
 # every N; its post view shorts resistors under 100 ohm (a few fF a node: RC under 2 ps, far below any bench step,

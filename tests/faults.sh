@@ -3,11 +3,12 @@
 # project's sources whose first lines say that it is a deliberate test bug, what it breaks and which check must catch
 # it), applied to a copy of the project and never to the project itself: no code path of the product exists for a
 # fault. For each fault of the fixed list below:
-#  - the project's files (git ls-files, mtimes kept) are copied to OUTDIR/<name>/src, and its cargo target is seeded
-#    with a copy of this tree's target/release (cargo then rebuilds only the crate the patch touches; one target
-#    folder a copy: a target folder shared between copies keeps a binary built from another copy's sources);
+#  - the patch is applied to a slot (tests/slot.sh: a copy of the project's files with a cargo target of its own,
+#    seeded once from this tree's target/release; one slot a job, the faults of a slot one after another, each
+#    slot's previous patch taken back first, so cargo rebuilds only the crates the two patches touch);
 #  - `git apply --check`, then `git apply` (no fuzz: a patch that no longer applies exactly FAILS);
-#  - make, in the copy, builds what the fault needs (B=build in the copy): its block's sign-off always, and one bench
+#  - make, in the slot, builds what the fault needs into the fault's own build folder (OUTDIR/<name>/build, made
+#    afresh): its block's sign-off always, and one bench
 #    run, before layout for a fault in the design and after it for one in the layout, where a row needs it; the
 #    copy's ccpc must differ from this tree's (the patch was built);
 #  - the copy's speccheck holds the measurements against spec/spec.toml: the rows of the second field must FAIL by
@@ -18,7 +19,7 @@
 #    only the property count can catch them.
 # usage: tests/faults.sh OUTDIR [NAME ...]   (default: every fault of the list)
 #   JOBS   faults built at once, 2 at most (default 2); each one's make runs one step at a time
-#   KEEP=1 keeps each copy's cargo target (by default removed once its checks are done, to spare the disk)
+#   KEEP=1 keeps each slot's cargo target (by default removed once its slot's faults are done, to spare the disk)
 #   CLEAN_CHECK  the clean build's `speccheck` output: an open row (a known miss) catches a fault only where the fault
 #          build misses it further than the clean build (or the clean build passes it)
 # Prints one PASS/FAIL line a check, in the list's order, then each fault's time; exits 1 if any check misses.
@@ -32,7 +33,7 @@ jobs=${JOBS:-2}
 # two at a time at most: each builds and checks a block of its own, with Magic, KLayout, netgen and ngspice
 [ "$jobs" -le 2 ] || jobs=2
 cd "$root"
-
+. tests/slot.sh
 # name | rows that must fail | rows that must pass | make targets that must fail the build | what it builds: make
 #      targets (sim-<bench>, signoff-<block>), `run:<block>:<bench>:<pvt>:<view>` for one bench run | the sign-off
 #      values of the array it must give (optional) | make knobs of its build (optional) | logic: the Icarus sense
@@ -119,35 +120,31 @@ run_fault() {
   local name=$1 entry=$2
   local must_fail must_pass targets benches values knobs logic
   IFS='|' read -r _ must_fail must_pass targets benches values knobs logic <<< "$entry"
-  local dir=$out/$name src=$out/$name/src res=$out/$name.result log=$out/$name.log
+  local slot=$out/slot$3
+  local dir=$out/$name src=$slot/src res=$out/$name.result log=$out/$name.log
   local t0=$SECONDS
   rm -rf "$dir" "$res" "$log"
-  mkdir -p "$src"
+  mkdir -p "$dir"
   say() { echo "$*" >> "$res"; }
-  # the project's files as git sees them (tracked and new, not ignored, deleted ones left out), mtimes kept
-  git ls-files -z -co --exclude-standard | while IFS= read -r -d '' f; do [ -e "$f" ] && printf '%s\0' "$f"; done \
-    | tar --null -T - -cf - | tar -xf - -C "$src" \
-    && mkdir -p "$src/target" && cp -a "$tgt" "$src/target/" \
-    || { say "FAIL fault $name: the project could not be copied to $src"; return; }
-  # git must find no repository above the copy: inside one, git apply skips paths outside the current folder
   local patch=$root/tests/cases/faults/$name.patch
-  if ! (cd "$src" && export GIT_CEILING_DIRECTORIES=$dir && git apply --check "$patch" && git apply "$patch") > "$dir/apply.txt" 2>&1; then
+  if ! slot_apply "$slot" "$patch" > "$dir/apply.txt" 2>&1; then
     say "FAIL fault $name: $patch no longer applies exactly (see $dir/apply.txt): update the patch"
     return
   fi
   say "PASS fault $name: its patch applies exactly"
-  # the copy's make, one step at a time, its own cargo target (never another copy's or this tree's), and nothing
-  # of a calling make's flags or knobs
+  # the copy's make, one step at a time, its cargo target the slot's (never another slot's or this tree's), its
+  # build folder the fault's own (made afresh), and nothing of a calling make's flags or knobs
+  local b=$dir/build
   mk() {
     (cd "$src" && env -u CARGO_TARGET_DIR -u CARGO_BUILD_TARGET_DIR -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
-      make --no-print-directory JOBS=1 B=build $knobs "$@")
+      make --no-print-directory JOBS=1 B="$b" $knobs "$@")
   }
   local dp
   dp=$(mk -s print-DP 2>> "$log")
   local builds=() t
   for t in $benches; do
     case $t in
-      run:*) IFS=: read -r _ blk bch pvt view <<< "$t"; builds+=("build/measure/${blk}__${bch}__${pvt}__${view}__$dp.txt") ;;
+      run:*) IFS=: read -r _ blk bch pvt view <<< "$t"; builds+=("$b/measure/${blk}__${bch}__${pvt}__${view}__$dp.txt") ;;
       *) builds+=("$t") ;;
     esac
   done
@@ -159,7 +156,7 @@ run_fault() {
   fi
   say "PASS fault $name: the copy's ccpc was rebuilt from the patched sources"
   local check=$dir/check.txt
-  (cd "$src" && target/release/speccheck --spec spec/spec.toml --measure build/measure) > "$check" 2>&1
+  (cd "$src" && target/release/speccheck --spec spec/spec.toml --measure "$b/measure") > "$check" 2>&1
   status() { awk -v id="$1" '$1 == id { print $NF; exit }' "$check"; }
   local row s kv got
   for row in $must_fail; do
@@ -183,9 +180,9 @@ run_fault() {
     else say "FAIL fault $name also broke $row (status ${s:-none}; see $check)"; fi
   done
   for kv in $values; do
-    got=$(awk -v k="${kv%%=*}" '$1 == k { print $2 }' "$src"/build/measure/ccp_array__signoff__*.txt 2>/dev/null)
+    got=$(awk -v k="${kv%%=*}" '$1 == k { print $2 }' "$b"/measure/ccp_array__signoff__*.txt 2>/dev/null)
     if [ "$got" = "${kv#*=}" ]; then say "PASS fault $name gives ${kv%%=*} ${kv#*=}"
-    else say "FAIL fault $name gives ${kv%%=*} ${got:-nothing}, want ${kv#*=} (see $src/build/measure/ccp_array__signoff__*.txt, $src/build/run/ccp_array__lvs/lvs_report.txt)"; fi
+    else say "FAIL fault $name gives ${kv%%=*} ${got:-nothing}, want ${kv#*=} (see $b/measure/ccp_array__signoff__*.txt, $b/run/ccp_array__lvs/lvs_report.txt)"; fi
   done
   # the gates (`make lvs`, `make drc`) held to the block the fault builds, not to every block's sign-off
   local blk=
@@ -197,33 +194,43 @@ run_fault() {
   if [ "$logic" = sense ]; then
     # the Icarus sense checks on the copy's Verilog: all four must fail, none pass; the two views still agree
     local lg=$dir/logic.txt
-    (cd "$src" && tests/logic/run.sh build/pfd_div8.v build/pfd_div8.spice build/run/pfd__logic phase freq) > "$lg" 2>&1
+    (cd "$src" && tests/logic/run.sh "$b/pfd_div8.v" "$b/pfd_div8.spice" "$b/run/pfd__logic" phase freq) > "$lg" 2>&1
     local rc=$?
     if [ $rc -eq 1 ] && [ "$(grep -c '^FAIL sense: ' "$lg")" -eq 4 ] && ! grep -q '^PASS sense: ' "$lg"; then
       say "PASS fault $name fails all four Icarus sense checks (tests/logic)"
     else say "FAIL fault $name: the Icarus sense checks did not all fail (exit $rc; see $lg)"; fi
-    if (cd "$src" && tests/logic/equiv.sh build/pfd_div8.v build/pfd_div8.spice build/run/pfd__logic_equiv) >> "$lg" 2>&1; then
+    if (cd "$src" && tests/logic/equiv.sh "$b/pfd_div8.v" "$b/pfd_div8.spice" "$b/run/pfd__logic_equiv") >> "$lg" 2>&1; then
       say "PASS fault $name leaves the two views agreeing in netgen (the fault is in the description, LVS cannot see it)"
     else say "FAIL fault $name: the copy's two views do not agree (see $lg)"; fi
   fi
-  [ "${KEEP:-0}" = 1 ] || rm -rf "$src/target"
   echo "$name $((SECONDS - t0))" > "$dir/time.txt"
 }
 
 start=$SECONDS
+rm -f "$out"/slot*.result
 # the faults that run a bench take the longest: they start first, so the short ones fill the other slot
 slow=() quick=()
 for n in "${names[@]}"; do
   if printf '%s\n' "${faults[@]}" | grep -q "^$n|.*run:"; then slow+=("$n"); else quick+=("$n"); fi
 done
-for n in "${slow[@]}" "${quick[@]}"; do
-  e=
-  for f in "${faults[@]}"; do [ "${f%%|*}" = "$n" ] && e=$f; done
-  if [ -z "$e" ]; then echo "FAIL fault $n is not in the list of tests/faults.sh"; bad=1; continue; fi
-  while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n; done
-  run_fault "$n" "$e" &
+# one slot a job (tests/slot.sh): each slot takes every jobs-th fault of that order, one after another
+order=("${slow[@]}" "${quick[@]}")
+for ((q = 0; q < jobs; q++)); do
+  (
+    slot_init "$out/slot$q" "$root" "$tgt" || { echo "FAIL tests/faults.sh: the project could not be copied to $out/slot$q" > "$out/slot$q.result"; exit 1; }
+    for ((i = q; i < ${#order[@]}; i += jobs)); do
+      n=${order[i]} e=
+      for f in "${faults[@]}"; do [ "${f%%|*}" = "$n" ] && e=$f; done
+      if [ -z "$e" ]; then echo "FAIL fault $n is not in the list of tests/faults.sh" > "$out/$n.result"; continue; fi
+      run_fault "$n" "$e" "$q"
+    done
+    [ "${KEEP:-0}" = 1 ] || rm -rf "$out/slot$q/src/target"
+  ) &
 done
 wait
+for ((q = 0; q < jobs; q++)); do
+  [ -f "$out/slot$q.result" ] && { cat "$out/slot$q.result"; bad=1; }
+done
 for n in "${names[@]}"; do
   [ -f "$out/$n.result" ] || { grep -q "^$n|" <(printf '%s\n' "${faults[@]}") && { echo "FAIL fault $n printed nothing"; bad=1; }; continue; }
   cat "$out/$n.result"

@@ -2,9 +2,9 @@
 # Planted changes in the loop model (issue 5, item 8; issue 13): each is a patch in tests/cases/mutants/ (a unified
 # diff against the loop model or the checker whose first lines say that it is a deliberate test bug, what it breaks and which
 # tests must catch it), applied to a copy of the project, never to the project itself; the tests named beside it in
-# the fixed list below must fail there. The copy is the project's files (git ls-files, mtimes kept) with its cargo
-# target seeded by a copy of this tree's target/release, so cargo rebuilds only the loop model; each copy has a
-# target folder of its own (a target folder shared between copies keeps a binary built from another copy's sources).
+# the fixed list below must fail there. The copy is a slot (tests/slot.sh: the project's files, mtimes kept, with a
+# cargo target of its own seeded from this tree's target/release); the changes go into it one after another, each
+# one's predecessor taken back first, so cargo rebuilds only the crates the two touch.
 # `git apply --check` then `git apply`: a patch that no longer applies exactly FAILS.
 # Prints one PASS/FAIL line a change; exits 1 if any change slips through.
 # usage: tests/mutants.sh OUTDIR
@@ -13,6 +13,7 @@ out=${1:?usage: tests/mutants.sh OUTDIR}
 root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$out" && out=$(cd "$out" && pwd)
 cd "$root"
+. tests/slot.sh
 
 # name (tests/cases/mutants/<name>.patch) | the package and test targets of `cargo test` that must fail
 changes=(
@@ -55,6 +56,10 @@ if ! cargo test --release --no-run -q -p loopmodel -p spec > "$out/seed.log" 2>&
   echo "FAIL tests/mutants.sh: this tree's loop model does not build its tests (see $out/seed.log)"; exit 1
 fi
 
+# one slot (tests/slot.sh), the changes one after another in it, each one's predecessor taken back first
+if ! slot_init "$out/slot" "$root" "$tgt"; then
+  echo "FAIL tests/mutants.sh: the project could not be copied to $out/slot"; exit 1
+fi
 for c in "${changes[@]}"; do
   IFS='|' read -r name targets <<< "$c"
   patch=$root/tests/cases/mutants/$name.patch
@@ -63,22 +68,16 @@ for c in "${changes[@]}"; do
     | sed -n 's/^deliberate test bug: \([^;]*\);.*/\1/p')
   if [ ! -f "$patch" ]; then echo "FAIL planted change $name: $patch is missing"; bad=1; continue; fi
   if [ -z "$what" ]; then echo "FAIL planted change $name: $patch does not open with 'deliberate test bug: <what>;'"; bad=1; continue; fi
-  dir=$out/$name src=$out/$name/src log=$out/$name.log
-  rm -rf "$dir" && mkdir -p "$src"
-  git ls-files -z -co --exclude-standard | while IFS= read -r -d '' f; do [ -e "$f" ] && printf '%s\0' "$f"; done \
-    | tar --null -T - -cf - | tar -xf - -C "$src" && mkdir -p "$src/target" && cp -a "$tgt" "$src/target/" \
-    || { echo "FAIL planted change $name: the project could not be copied to $src"; bad=1; continue; }
-  # git must find no repository above the copy: inside one, git apply skips paths outside the current folder
-  if ! (cd "$src" && export GIT_CEILING_DIRECTORIES=$dir && git apply --check "$patch" && git apply "$patch") > "$dir/apply.txt" 2>&1; then
+  dir=$out/$name src=$out/slot/src log=$out/$name.log
+  rm -rf "$dir" && mkdir -p "$dir"
+  if ! slot_apply "$out/slot" "$patch" > "$dir/apply.txt" 2>&1; then
     echo "FAIL planted change $name no longer applies exactly (see $dir/apply.txt): update $patch"; bad=1; continue
   fi
-  # an integration test finds its crate's binaries by the absolute path it was built with (CARGO_BIN_EXE_*): the
-  # seeded test binaries would still run this tree's, unpatched. Their sources touched, cargo builds them anew in
-  # the copy, pointing at the copy's binaries.
-  for c in $(cd "$src" && GIT_CEILING_DIRECTORIES=$dir git apply --numstat "$patch" | awk '{ print $3 }' | sed -n 's#^\(crates/[^/]*\|libs/[^/]*\|pdks/[^/]*\)/.*#\1#p' | sort -u); do
+  # the integration tests of each crate the patch touches are rebuilt (their binaries in the seeded target are
+  # newer than the patched sources' build)
+  for c in $(cd "$src" && GIT_CEILING_DIRECTORIES=$out/slot git apply --numstat "$patch" | awk '{ print $3 }' | sed -n 's#^\(crates/[^/]*\|libs/[^/]*\|pdks/[^/]*\)/.*#\1#p' | sort -u); do
     find "$src/$c/tests" "$src/$c/benches" -name '*.rs' -exec touch {} + 2> /dev/null
   done
-  # shellcheck disable=SC2086
   (cd "$src" && env -u CARGO_TARGET_DIR -u CARGO_BUILD_TARGET_DIR cargo test --release -q $targets) > "$log" 2>&1
   rc=$?
   if [ $rc -eq 0 ]; then
@@ -89,6 +88,6 @@ for c in "${changes[@]}"; do
     caught=$(grep -E "^    [a-z_:]+$" "$log" | sed 's/^ *//' | sort -u | tr '\n' ' ')
     echo "PASS planted change $name ($what) caught by: ${caught:-a failing test}"
   fi
-  [ "${KEEP:-0}" = 1 ] || rm -rf "$src/target"
 done
+[ "${KEEP:-0}" = 1 ] || rm -rf "$out/slot/src/target"
 exit $bad

@@ -263,21 +263,34 @@ make --no-print-directory B="$B/n8" logic-cases > "$B/logic_cases.txt" 2>&1
 tally "$B/logic_cases.txt" $? 56 "logic: "
 
 step "9. LVS holds each block's interface and sizes (a copy with one device just past netgen's tolerance, a copy with two ports swapped); the sign-off scripts' guards"
-for t in lvs_damage signoff_guards; do
-  tests/$t.sh "$B/n8" "$B/$t" > "$B/$t.txt" 2>&1
-  tally "$B/$t.txt" $? 10
+# two streams side by side (one core each): the two scripts that build and damage copies of the default build
+# folder ($B/n8), one after the other; and the guards that build folders of their own
+rm -f "$B"/{lvs_damage,signoff_guards,drc_guards,deck_guards,deck_worst}.rc
+(
+  for t in lvs_damage signoff_guards; do
+    tests/$t.sh "$B/n8" "$B/$t" > "$B/$t.txt" 2>&1
+    echo $? > "$B/$t.rc"
+  done
+) &
+guards_a=$!
+# the DRC steps' guards and the kit's grid check: each input removed or garbled must fail, the clean blocks pass;
+# the decks' guards: a measurement that fails writes no figure, a run killed or stalled writes no file; the decks'
+# own worst, least and greatest values on stub DUTs with known answers, both orders, and their planted bugs
+# (tests/deck_worst.sh, tests/cases/deck_worst/*.patch): each must fail its key's check in both orders
+(
+  for t in drc_guards deck_guards deck_worst; do
+    tests/$t.sh "$B/$t" > "$B/$t.txt" 2>&1
+    echo $? > "$B/$t.rc"
+  done
+) &
+guards_b=$!
+wait $guards_a $guards_b
+# each script's verdicts, in a fixed order; a script that left no exit status failed
+for g in "lvs_damage|10|" "signoff_guards|10|" "drc_guards|40|drc guards: " "deck_guards|27|deck guards: " "deck_worst|35|deck worst: "; do
+  IFS='|' read -r t min prefix <<< "$g"
+  rc=$(cat "$B/$t.rc" 2> /dev/null || echo 1)
+  tally "$B/$t.txt" "$rc" "$min" "$prefix"
 done
-# the DRC steps' guards and the kit's grid check: each input removed or garbled must fail, the clean blocks pass
-tests/drc_guards.sh "$B/drc_guards" > "$B/drc_guards.txt" 2>&1
-tally "$B/drc_guards.txt" $? 40 "drc guards: "
-
-# the decks' guards: a measurement that fails writes no figure, a run killed or stalled writes no file
-tests/deck_guards.sh "$B/deck_guards" > "$B/deck_guards.txt" 2>&1
-tally "$B/deck_guards.txt" $? 27 "deck guards: "
-# the decks' own worst, least and greatest values on stub DUTs with known answers, both orders, and their planted
-# bugs (tests/deck_worst.sh, tests/cases/deck_worst/*.patch): each must fail its key's check in both orders
-tests/deck_worst.sh "$B/deck_worst" > "$B/deck_worst.txt" 2>&1
-tally "$B/deck_worst.txt" $? 35 "deck worst: "
 
 step_end
 echo

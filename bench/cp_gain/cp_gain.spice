@@ -2,6 +2,9 @@
 * Run by bench/run_bench.sh, which writes setup.spice (the run point: process corner, temperature, supply run_vdd,
 * DUT and harness) into the run folder, and heads the measurement file with the run point and design point.
 .include setup.spice
+* KLU, ngspice's other direct sparse solver, for time: a third less on an extracted view; its keys against the
+* default solver's are in README's CI's time section (a direct solver either way: no accuracy is traded)
+.option klu
 * A node left floating by a layout fault (an open capacitor plate) must not make the operating point singular:
 * 1 Tohm from every node to ground leaks under 1 pA at mid-rail, far below the pump's microamps.
 .option rshunt=1e12

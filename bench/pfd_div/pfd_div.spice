@@ -6,6 +6,9 @@
 * every node held by VD<k>). One ngspice process a PVT point; every limit is a count (bisection steps, clock
 * cycles, comparisons, retries); tran max step 50 ps, less at the divider's fastest clocks.
 .include setup.spice
+* KLU, ngspice's other direct sparse solver, for time: a third less on an extracted view; its keys against the
+* default solver's are in README's CI's time section (a direct solver either way: no accuracy is traded)
+.option klu
 * 1 Tohm from every node to ground: node K, once its hold opens, is held by nothing but its pumps
 .option rshunt=1e12
 * A measurement that fails writes no figure, and nothing is derived from it (issue 13). A `meas` that fails leaves
@@ -83,15 +86,15 @@ let ncx = 1
 let dtx = 6e-9
 let lx0 = 0.35
 * the transfer curve's time differences, REF leading positive: the in-phase point, then each magnitude leading and
-* lagging, fine near zero
-let dmag = vector(8)*0
+* lagging, as few as the rows need (a count: each is a 20 ns comparison at 19.4 ps): fine up to the dead zone's limit
+* (5, 10, 20 ps: pfd.deadzone reads the smallest of these from which every larger one follows), and 100 and 500 ps
+* for the slope's least-squares line and the sense rows (500 ps, the last pair)
+let dmag = vector(6)*0
 let dmag[1] = 5e-12
 let dmag[2] = 10e-12
 let dmag[3] = 20e-12
-let dmag[4] = 50e-12
-let dmag[5] = 100e-12
-let dmag[6] = 200e-12
-let dmag[7] = 500e-12
+let dmag[4] = 100e-12
+let dmag[5] = 500e-12
 let ndt = 2*length(dmag) - 1
 let dts = vector(ndt)*0
 let i = 1
@@ -337,8 +340,9 @@ let nx2 = nsettle + 2*ncx
 set nx0_s = "$&nx0"
 set nx1_s = "$&nx1"
 set nx2_s = "$&nx2"
-* job 1 (power): three comparisons in phase, two measured
-let npw = 3
+* job 1 (power): two comparisons in phase, the second measured (the first settles the flip-flops; one reference
+* period of a steady state is its mean power, and each comparison is 80 ns at 50 ps)
+let npw = 2
 * what the jobs give, each marked measured or not: a job that ran to its end (jobok), each comparison whose edges
 * were found and whose window lies inside the transient (okc0, okc1), every edge of the skew found (skok), node K's
 * levels (vst, -1e30 until read), the power (-1e30 until read)
@@ -539,9 +543,9 @@ while (job < 2) & (pfdrun = 1)
     meas tran vk1 find v(a{$kn_s}) at=$&tb
     meas tran vk2 find v(a{$kn_s}) at=$&tc
   else
-    * the block's supply current over the last two reference periods
+    * the block's supply current over the reference periods after the first
     let ta = $tfb_s + 1.5*$tref_s
-    let tb = ta + 2*$tref_s
+    let tb = ta + ($nj_s - 1)*$tref_s
     let ivdd = -1e30
     if (tb - tlast) <= 0.5*$per_s
       meas tran ivdd avg vddp#branch from=$&ta to=$&tb

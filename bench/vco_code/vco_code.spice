@@ -5,6 +5,9 @@
 * sources VB<i>, the start-up kick). Limits are counts: a transient's length is a fixed number of cycles of the
 * frequency expected there (a floor of 20 MHz before anything is known), tran max step 50 ps.
 .include setup.spice
+* KLU, ngspice's other direct sparse solver, for time: a third less on an extracted view; its keys against the
+* default solver's are in README's CI's time section (a direct solver either way: no accuracy is traded)
+.option klu
 VDD VDD 0 1.2
 * A measurement that fails writes no figure, and nothing is derived from it (issue 13): a job whose output does not
 * give the crossings it counts leaves its frequency at -1 (never a frequency), and every figure that reads a -1, or

@@ -305,7 +305,9 @@ one GDS file a cell under `cells/`. GDS, waveforms and extraction output are nev
   written whole (`pex/<top>.rc.spice`). The benches' post view of the VCO shorts the resistors under 1 kOhm (with
   the 30 fF or less of a node, RC under 30 ps, below the benches' 40-50 ps step) and merges what is then in parallel
   (`signoff/pex_reduce.awk`): 308 devices and 3,600 capacitors become 98 and 260, and a run takes minutes, not
-  hours. The array's post view keeps every resistor. Extracted ports are put in the declared order
+  hours. The array's and the digital block's post views short the resistors under 100 ohm (RC far under a ps; the
+  array's pump currents move by 0.2 % at most against the whole extraction, cp_gain at tt 27 C, and the run is four
+  times faster without the fractions of an ohm). Extracted ports are put in the declared order
   (`<top>.ports`); a layout whose pin names are not the declared ones fails extraction.
 - Post-layout: the same decks on the extracted netlists at every PVT point.
 - Planted faults: each a patch applied to a copy of the project, which sign-off, the benches or the logic checks

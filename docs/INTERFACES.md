@@ -28,8 +28,8 @@ array's node pins face them in the PLL top), VSS on the left edge and VDD on the
 and OUT on the bottom edge (met3). The ring nodes r0..r2 carry labels in the layout, so the extracted view keeps their
 names (the bench's start-up kick uses them). Extraction puts the extracted subcircuit's ports in the order of the
 block's port declaration (signoff/extract.sh, sixth argument: `<top>.ports`, below). The benches' post view is the R
-and C extraction (`pex/<top>.rc.spice`) reduced by `signoff/pex_reduce.awk`: resistors under `PEX_RMIN_<block>` ohm shorted (1 kOhm for the VCO, none for
-the array), then parallel capacitors and parallel device copies merged.
+and C extraction (`pex/<top>.rc.spice`) reduced by `signoff/pex_reduce.awk`: resistors under `PEX_RMIN_<block>` ohm shorted (1 kOhm for the VCO, 100 ohm for
+the array and the digital block), then parallel capacitors and parallel device copies merged.
 
 VCO harness (`<build>/vco_n{N}.harness.spice`): the design point as a comment, `.csparam vco_n` and `vco_bits`,
 the instance `XV VDD 0 C0 .. C{N-1} B0 B1 B2 OUT vco_n{N}` with 10 fF on OUT, the node sources `VC<k>` (PWL), the band

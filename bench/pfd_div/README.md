@@ -47,8 +47,9 @@ most three times; the deck prints `CHECKS STALLS` and `RETRY` lines, and a `STAL
    clock in the next transient, so its FB edges fall on the same times, and REF's rising edges (50 ps ramps) are put
    `dt` ahead of them. One transient
    of comparisons: two in phase to settle the flip-flops (node K held), one with REF leading by 6 ns and one with
-   FB leading by 6 ns (the cross-check), then the transfer's 15 points: 0, +-5, +-10, +-20, +-50, +-100, +-200,
-   +-500 ps. For each comparison, over one period about FB's edge: the time difference read at the pins (FB's
+   FB leading by 6 ns (the cross-check), then the transfer's 11 points: 0, +-5, +-10, +-20, +-100, +-500 ps (as
+   few as the rows need: fine up to the dead zone's 20 ps limit, 100 and 500 ps for the slope and the sense). For
+   each comparison, over one period about FB's edge: the time difference read at the pins (FB's
    50 % crossing less REF's), and the on-times of UP and DN and of the active-low UPB and DNB (each line's
    integral over VDD). The transfer's x axis is the time difference as set: REF's edge (an exact source) against
    FB's as the divider gives it undisturbed (the calibration's, at FB's pin). The difference read at the pins is
@@ -56,7 +57,7 @@ most three times; the deck prints `CHECKS STALLS` and `RETRY` lines, and a `STAL
    PFD's own switching (its rails' resistance, its wiring's coupling), which would blur the axis.
    - `pfd_tr_dt_ps_<i>`, `pfd_tr_pin_ps_<i>`, `pfd_tr_d_ps_<i>`: each transfer point, the time difference as set
      and as read at the pins, and UP's on-time less DN's; `pfd_pin_dev_ps`, the largest gap between the two;
-   - `pfd_slope`, `pfd_offset_ps`: least-squares line through the 15 points; the offset is where the loop settles
+   - `pfd_slope`, `pfd_offset_ps`: least-squares line through the 11 points; the offset is where the loop settles
      (UP and DN equal), a static phase error by itself;
    - `pfd_sense_lead_ps`, `pfd_sense_lag_ps`: UP-DN with REF leading by 500 ps and with FB leading by 500 ps, each
      from the in-phase point's (positive: towards UP; negative: towards DN);
@@ -68,8 +69,8 @@ most three times; the deck prints `CHECKS STALLS` and `RETRY` lines, and a `STAL
      phase, DN's with REF leading by 500 ps and UP's with FB leading by 500 ps (each printed too);
    - `pfd_skew_up_ps`, `pfd_skew_dn_ps`: UP against UPB and DN against DNB at the array's pins, 50 % crossings,
      the worse of the two edges over the 6 ns comparisons (`EDGES` lines in the log give each edge).
-3. **Power.** CKV at 100 MHz, REF at 12.5 MHz in phase with FB (near lock), three comparisons:
-   `pfd_power_uW`, VDDP's mean current over the last two reference periods times the supply (the drivers charging
+3. **Power.** CKV at 100 MHz, REF at 12.5 MHz in phase with FB (near lock), two comparisons (the first settles the flip-flops):
+   `pfd_power_uW`, VDDP's mean current over the last reference period times the supply (the drivers charging
    the array's gates included); `pfd_power_dt_ps`, the largest REF-FB difference there.
 4. **Cross-check with the array.** Node K's voltage between comparisons (pumps idle) before the 6 ns lead, between
    it and the 6 ns lag, and after; then, on `XD` with node K held at each run's mean level and its neighbours at
