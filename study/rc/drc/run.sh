@@ -15,8 +15,8 @@ export CCPC=${CCPC:-$root/target/release/ccpc}
 : "${PYTHON_EXE:?run.sh: PYTHON_EXE (a python with the klayout module) is not set}"
 run=$1
 rm -rf "$run"; mkdir -p "$run"; run=$(realpath "$run")
-taskset -c 2-7 "$CCPC" --nodes 4 --out "$run/ccpc" > "$run/ccpc.log" 2>&1 || { echo "run.sh: ccpc failed: read $run/ccpc.log" >&2; exit 1; }
-taskset -c 2-7 "$PYTHON_EXE" "$here/cells.py" "$run/gds" "$run/ccpc/ccp_array_n4.gds" > "$run/cells.log" 2>&1 \
+"$CCPC" --nodes 4 --out "$run/ccpc" > "$run/ccpc.log" 2>&1 || { echo "run.sh: ccpc failed: read $run/ccpc.log" >&2; exit 1; }
+"$PYTHON_EXE" "$here/cells.py" "$run/gds" "$run/ccpc/ccp_array_n4.gds" > "$run/cells.log" 2>&1 \
   || { echo "run.sh: cells.py failed: read $run/cells.log" >&2; exit 1; }
 cells=$(sed -n 's|^cells.py: .*/\([^/]*\)\.gds$|\1|p' "$run/cells.log")
 [ -n "$cells" ] || { echo "run.sh: cells.py wrote no cell" >&2; exit 1; }
@@ -25,9 +25,9 @@ for c in $cells; do jobs="$jobs magic:$c klayout:$c"; done
 printf '%s\n' $jobs | xargs -P 3 -I{} sh -c '
   tool=${1%%:*} c=${1#*:}
   if [ "$tool" = magic ]; then
-    taskset -c 2-7 "$2/signoff/drc_magic.sh" "$3/gds/$c.gds" "$c" "$3/magic/$c" "$3/magic/$c.out" > "$3/magic_$c.log" 2>&1
+    "$2/signoff/drc_magic.sh" "$3/gds/$c.gds" "$c" "$3/magic/$c" "$3/magic/$c.out" > "$3/magic_$c.log" 2>&1
   else
-    taskset -c 2-7 "$2/signoff/drc_klayout.sh" "$3/gds/$c.gds" "$c" "$3/klayout/$c" "$3/klayout/$c.out" > "$3/klayout_$c.log" 2>&1
+    "$2/signoff/drc_klayout.sh" "$3/gds/$c.gds" "$c" "$3/klayout/$c" "$3/klayout/$c.out" > "$3/klayout_$c.log" 2>&1
   fi' _ {} "$root" "$run" || true
 {
   echo "cell magic_errors klayout_errors | magic rules | klayout rules"
@@ -47,7 +47,7 @@ printf '%s\n' $jobs | xargs -P 3 -I{} sh -c '
 # as plain poly would be clean too)
 for c in a0_res b0_pump e1_node_mim; do
   mkdir -p "$run/ext/$c"
-  (cd "$run/ext/$c" && GDS="$run/gds/$c.gds" TOP=$c OUT="$run/ext/$c.spice" MODE=lvs taskset -c 2-7 magic -dnull -noconsole \
+  (cd "$run/ext/$c" && GDS="$run/gds/$c.gds" TOP=$c OUT="$run/ext/$c.spice" MODE=lvs magic -dnull -noconsole \
     -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$root/signoff/magic_ext.tcl" > magic.log 2>&1) \
     && grep -qxF "magic_ext: $c (lvs) -> $run/ext/$c.spice" "$run/ext/$c/magic.log" \
     || { echo "run.sh: extraction of $c failed: read $run/ext/$c/magic.log" >&2; exit 1; }

@@ -12,18 +12,18 @@ root=$(cd "$here/../../.." && pwd)
 : "${PYTHON_EXE:?run.sh: PYTHON_EXE (a python with the klayout module) is not set}"
 run=$1
 rm -rf "$run"; mkdir -p "$run"; run=$(realpath "$run")
-taskset -c 2-7 "$PYTHON_EXE" "$here/../drc/cells.py" "$run/gds" > "$run/cells.log" 2>&1 \
+"$PYTHON_EXE" "$here/../drc/cells.py" "$run/gds" > "$run/cells.log" 2>&1 \
   || { echo "run.sh: cells.py failed: read $run/cells.log" >&2; exit 1; }
 [ -s "$run/gds/l1_node_rc.gds" ] || { echo "run.sh: cells.py wrote no l1_node_rc.gds" >&2; exit 1; }
 sed 's/^# l1_node_rc /# l2_node_rc_w500 /' "$here/l1_node_rc.ports" > "$run/l2.ports"
 schs=$(cd "$here/sch" && ls *.spice | sed 's/\.spice$//')
 printf '%s\n' $schs | xargs -P 3 -I{} sh -c '
-  taskset -c 2-7 "$1/signoff/lvs.sh" "$2/gds/l1_node_rc.gds" l1_node_rc "$3/sch/$4.spice" "$3/l1_node_rc.ports" "$2/$4" "$2/$4.out" > "$2/$4.log" 2>&1' \
+  "$1/signoff/lvs.sh" "$2/gds/l1_node_rc.gds" l1_node_rc "$3/sch/$4.spice" "$3/l1_node_rc.ports" "$2/$4" "$2/$4.out" > "$2/$4.log" 2>&1' \
   _ "$root" "$run" "$here" {} || true
 # the 0.5 um-leg cell against its own schematics (the generic model name, where W is a number)
 schs2=$(cd "$here/sch_w500" && ls *.spice | sed 's/\.spice$//')
 printf '%s\n' $schs2 | xargs -P 3 -I{} sh -c '
-  taskset -c 2-7 "$1/signoff/lvs.sh" "$2/gds/l2_node_rc_w500.gds" l2_node_rc_w500 "$3/sch_w500/$4.spice" "$2/l2.ports" "$2/w500_$4" "$2/w500_$4.out" > "$2/w500_$4.log" 2>&1' \
+  "$1/signoff/lvs.sh" "$2/gds/l2_node_rc_w500.gds" l2_node_rc_w500 "$3/sch_w500/$4.spice" "$2/l2.ports" "$2/w500_$4" "$2/w500_$4.out" > "$2/w500_$4.log" 2>&1' \
   _ "$root" "$run" "$here" {} || true
 {
   echo "schematic lvs_match lvs_property_errors lvs_pin_errors lvs_port_errors | netgen property lines"
@@ -40,7 +40,7 @@ printf '%s\n' $schs2 | xargs -P 3 -I{} sh -c '
 } > "$run/table.txt"
 first=$(printf '%s\n' $schs | head -1)
 # the same cell with 0.5 um legs: extraction only (signoff/extract.sh, device-only), to see the name and W it gets
-taskset -c 2-7 "$root/signoff/extract.sh" "$run/gds/l2_node_rc_w500.gds" l2_node_rc_w500 "$run/w500" "$run/w500.spice" lvs \
+"$root/signoff/extract.sh" "$run/gds/l2_node_rc_w500.gds" l2_node_rc_w500 "$run/w500" "$run/w500.spice" lvs \
   "$here/l1_node_rc.ports" > "$run/w500.log" 2>&1 || { echo "run.sh: extraction of l2_node_rc_w500 failed: read $run/w500.log" >&2; exit 1; }
 {
   echo "# l1_node_rc (0.35 um legs), from $run/$first/layout.spice"

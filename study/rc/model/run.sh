@@ -20,7 +20,7 @@ run=$1
 R_TARGET=${R_TARGET:-1.28e6} C1_TARGET=${C1_TARGET:-1.785e-12} C2_TARGET=${C2_TARGET:-59.5e-15} NSEG=${NSEG:-8}
 rm -rf "$run"; mkdir -p "$run"; run=$(realpath "$run")
 sed "s|@PDK_ROOT@|$PDK_ROOT|" "$here/fit.cir" > "$run/fit.cir"
-(cd "$run" && taskset -c 2-7 ngspice -b fit.cir > fit.log 2>&1) || { echo "run.sh: ngspice failed on fit.cir: read $run/fit.log" >&2; exit 1; }
+(cd "$run" && ngspice -b fit.cir > fit.log 2>&1) || { echo "run.sh: ngspice failed on fit.cir: read $run/fit.log" >&2; exit 1; }
 # `name = value` lines of ngspice's print
 val() { awk -v n="$1" '$1 == n && $2 == "=" { v = $3; c++ } END { if (c == 1) print v; else exit 1 }' "$2" \
   || { echo "run.sh: no single value of $1 in $2" >&2; exit 1; }; }
@@ -59,12 +59,12 @@ for c in $corners; do
       -e "s|@WC1@|$wc1|g" -e "s|@WC2@|$wc2|g" -e "s|^@CHAIN@$|$chain|" "$here/corner.cir.in" > "$run/$c/corner.cir"
 done
 # three at a time
-printf '%s\n' $corners | xargs -P 3 -I{} sh -c 'cd "$1/$2" && taskset -c 2-7 ngspice -b corner.cir > corner.log 2>&1' _ "$run" {} \
+printf '%s\n' $corners | xargs -P 3 -I{} sh -c 'cd "$1/$2" && ngspice -b corner.cir > corner.log 2>&1' _ "$run" {} \
   || { echo "run.sh: an ngspice corner run failed: read $run/*/corner.log" >&2; exit 1; }
 # ngspice and the body's temperature coefficient (tc_check.cir, no kit model loaded)
 for t in -40 125; do
   sed "s|@TEMP@|$t|" "$here/tc_check.cir" > "$run/tc_check_$t.cir"
-  (cd "$run" && taskset -c 2-7 ngspice -b "tc_check_$t.cir" > "tc_check_$t.log" 2>&1) \
+  (cd "$run" && ngspice -b "tc_check_$t.cir" > "tc_check_$t.log" 2>&1) \
     || { echo "run.sh: ngspice failed on tc_check.cir at $t C: read $run/tc_check_$t.log" >&2; exit 1; }
   echo "tc_check temp $t tc_ra $(val tc_ra "$run/tc_check_$t.log") tc_rb $(val tc_rb "$run/tc_check_$t.log") tc_rc $(val tc_rc "$run/tc_check_$t.log")"
 done > "$run/tc_check.txt"

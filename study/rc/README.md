@@ -17,16 +17,16 @@ and runs LVS on a small resistor-plus-MiM cell. The Rust kit is not changed. Not
 | `lvs/run.sh RUNDIR` | `signoff/lvs.sh` (Magic extraction + netgen with sky130A_setup.tcl) of `l1_node_rc` against each schematic in `lvs/sch/`, and of `l2_node_rc_w500` against `lvs/sch_w500/` |
 | `lvs/l1_node_rc.ports` | the LVS cell's ports, in the format of `signoff/ports.awk` |
 
-To run: `PYTHON_EXE=... CCPC=target/release/ccpc study/rc/{model,drc,lvs}/run.sh /work/runs/NAME/{model,drc,lvs}`.
-Each tool runs on `taskset -c 2-7`, with at most three at once.
+To run: `PYTHON_EXE=... CCPC=target/release/ccpc study/rc/{model,drc,lvs}/run.sh RUN/{model,drc,lvs}`.
+At most three tools run at once.
 
 ## The runs behind every figure (2026-12-17, worktree h15-rc at df2f67a + this folder)
 
 | run | command | tools, model set |
 |---|---|---|
-| **M1** | `model/run.sh /work/runs/helperR/model` | ngspice-45, one thread. Model set: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, one `.lib` section per run (tt ss ff sf fs ll hh hl lh), -40/27/125 C via `option temp` inside the run. R is 10 mV / I with the resistor at the loop node's 0.6 V common mode and its substrate at 0 V. C is \|I\| / (2 pi 1 MHz) for a 1 V AC source |
-| **D1** | `drc/run.sh /work/runs/helperR/drc4` | Magic 8.3 rev 629 with sky130A.magicrc and `drc(full)` (signoff/magic_drc.tcl). KLayout 0.30.8 with sky130A_mr.drc, feol=1 beol=1 offgrid=1 thr=1, plus `ccpc grid` (signoff/drc_klayout.sh). Pump cells use ccpc's `ccp_slice_e` from `ccpc --nodes 4` (trim 0.5 um, Wn 0.5 um, Wp 1.8 um) |
-| **L1** | `lvs/run.sh /work/runs/helperR/lvs3` | Magic 8.3 rev 629 extraction, flat, device only (signoff/extract.sh). Netgen 1.5.321 with `$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl` (signoff/lvs.sh, verdict read by signoff/netgen_errors.awk) |
+| **M1** | `model/run.sh RUN/model` | ngspice-45, one thread. Model set: `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, one `.lib` section per run (tt ss ff sf fs ll hh hl lh), -40/27/125 C via `option temp` inside the run. R is 10 mV / I with the resistor at the loop node's 0.6 V common mode and its substrate at 0 V. C is \|I\| / (2 pi 1 MHz) for a 1 V AC source |
+| **D1** | `drc/run.sh RUN/drc4` | Magic 8.3 rev 629 with sky130A.magicrc and `drc(full)` (signoff/magic_drc.tcl). KLayout 0.30.8 with sky130A_mr.drc, feol=1 beol=1 offgrid=1 thr=1, plus `ccpc grid` (signoff/drc_klayout.sh). Pump cells use ccpc's `ccp_slice_e` from `ccpc --nodes 4` (trim 0.5 um, Wn 0.5 um, Wp 1.8 um) |
+| **L1** | `lvs/run.sh RUN/lvs3` | Magic 8.3 rev 629 extraction, flat, device only (signoff/extract.sh). Netgen 1.5.321 with `$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl` (signoff/lvs.sh, verdict read by signoff/netgen_errors.awk) |
 
 ## 1. R and the MiM from the models (run M1)
 
