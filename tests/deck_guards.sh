@@ -164,10 +164,10 @@ else
   cp bench/run_bench.sh "$out/deck/"
   # deliberate test change to a copy of the deck: one bisection step (512 MHz: the PFD then runs at 400 MHz) and
   # the transfer's 0 and +-5 ps points only, so the run stays short; no guard is touched
-  sed -E 's/^let nbis = [0-9]+$/let nbis = 1/; s/^let dmag = vector\(8\)\*0$/let dmag = vector(2)*0/; /^let dmag\[[2-7]\] = /d' \
+  sed -E 's/^let nbis = [0-9]+$/let nbis = 1/; s/^let dmag = vector\([0-9]+\)\*0$/let dmag = vector(2)*0/; /^let dmag\[[2-9]\] = /d' \
     bench/pfd_div/pfd_div.spice > "$out/deck/pfd_div/pfd_div.spice"
   if [ "$(grep -cE '^let nbis = 1$|^let dmag = vector\(2\)\*0$' "$out/deck/pfd_div/pfd_div.spice")" != 2 ] \
-    || grep -qE '^let dmag\[[2-7]\]' "$out/deck/pfd_div/pfd_div.spice"; then
+    || grep -qE '^let dmag\[[2-9]\]' "$out/deck/pfd_div/pfd_div.spice"; then
     ko "pfd_div dead drivers: the deck's counts (nbis, dmag) are not written as this test cuts them"
   else
     run pfd_div pfd "$out/dut/pfd_nodrv.spice" "$B/pfd_div8.harness.spice" pfd_nodrv "$out/deck/run_bench.sh"

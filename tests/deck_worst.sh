@@ -242,12 +242,12 @@ decks() {
   # deliberate test change: no job after the band choice (its staircase loop runs no code, its ramp phase never opens)
   sed -i -E '/^  if \(ji = nj\) & \(phase = 5\)$/,/^    let phase = 1$/ s/^    while \(c < nn\) & \(bfound = 1\)$/    while (c < 0) \& (bfound = 1)/; s/^  if \(ji = nj\) & \(phase = 1\)$/  if (ji = nj) \& (phase = -1)/' "$dst/vco_code/vco_code.spice"
   # deliberate test change: one bisection step, the transfer's 0 and +-5 ps points (tests/deck_guards.sh's cut)
-  sed -i -E 's/^let nbis = [0-9]+$/let nbis = 1/; s/^let dmag = vector\(8\)\*0$/let dmag = vector(2)*0/; /^let dmag\[[2-7]\] = /d' "$dst/pfd_div/pfd_div.spice"
+  sed -i -E 's/^let nbis = [0-9]+$/let nbis = 1/; s/^let dmag = vector\([0-9]+\)\*0$/let dmag = vector(2)*0/; /^let dmag\[[2-9]\] = /d' "$dst/pfd_div/pfd_div.spice"
   if [ "$(grep -cE '^    while \(c < 0\) & \(bfound = 1\)$|^  if \(ji = nj\) & \(phase = -1\)$' "$dst/vco_code/vco_code.spice")" != 2 ]; then
     ko "deck copy $dst: vco_code's band choice and ramp phase are not written as this test cuts them"; return 1
   fi
   if [ "$(grep -cE '^let nbis = 1$|^let dmag = vector\(2\)\*0$' "$dst/pfd_div/pfd_div.spice")" != 2 ] \
-    || grep -qE '^let dmag\[[2-7]\]' "$dst/pfd_div/pfd_div.spice"; then
+    || grep -qE '^let dmag\[[2-9]\]' "$dst/pfd_div/pfd_div.spice"; then
     ko "deck copy $dst: pfd_div's counts (nbis, dmag) are not written as this test cuts them"; return 1
   fi
 }

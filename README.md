@@ -74,9 +74,9 @@ Runs: block `ccp_array`, bench `cp_gain`, design point `n8_t0.5_c10`, short form
 | tt_27C_1.2V | pre | 208 .. 212 | 7.76 .. 8.03 | 7.76 .. 8.03 | 3.4 | 16.1, 16.0 | 3.8 |
 | ss_85C_1.2V | pre | 208 .. 212 | 5.73 .. 6.70 | 5.73 .. 6.70 | 15.5 | 12.1, 12.8 | 5.6 |
 | ff_-40C_1.2V | pre | 208 .. 212 | 9.23 .. 12.03 | 9.23 .. 12.03 | 26.4 | 25.5, 25.7 | 3.9 |
-| tt_27C_1.2V | post | 219 .. 226 | 7.70 .. 7.95 | 7.69 .. 7.94 | 3.2 | 15.6, 15.6 | 4.1 |
-| ss_85C_1.2V | post | 219 .. 226 | 5.69 .. 6.65 | 5.69 .. 6.65 | 15.6 | 11.7, 12.5 | 5.8 |
-| ff_-40C_1.2V | post | 219 .. 226 | 9.13 .. 11.85 | 9.13 .. 11.85 | 25.9 | 24.7, 25.1 | 4.0 |
+| tt_27C_1.2V | post | 219 .. 226 | 7.71 .. 7.96 | 7.70 .. 7.96 | 3.2 | 15.6, 15.6 | 4.0 |
+| ss_85C_1.2V | post | 219 .. 226 | 5.70 .. 6.66 | 5.70 .. 6.66 | 15.6 | 11.7, 12.5 | 5.8 |
+| ff_-40C_1.2V | post | 219 .. 226 | 9.15 .. 11.88 | 9.15 .. 11.88 | 26.0 | 24.8, 25.2 | 4.0 |
 <!-- end -->
 
 ## The VCO
@@ -237,13 +237,13 @@ Runs: block `pfd`, bench `pfd_div`, design point `n8_t0.5_c10`, short form, mode
 
 | PVT point | view | divider top (MHz) | slope | offset (ps) | dead zone (ps) | reset (ns) | skew UP, DN (ps) | width UP, DN (ps) | power (uW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1.2V | pre | 861 | 1.019 | -1 | 5 | 1.14 .. 1.22 | 270, 264 | 88, 64 | 9.8 |
-| ss_85C_1.2V | pre | 664 | 1.025 | 2 | 10 | 1.42 .. 1.51 | 273, 266 | 79, 53 | 9.8 |
-| ff_-40C_1.2V | pre | 1024 | 1.018 | -3 | 5 | 1.00 .. 1.08 | 265, 263 | 86, 62 | 9.7 |
+| tt_27C_1.2V | pre | 861 | 1.018 | -1 | 5 | 1.14 .. 1.22 | 270, 264 | 88, 63 | 9.8 |
+| ss_85C_1.2V | pre | 664 | 1.024 | 1 | 5 | 1.42 .. 1.51 | 273, 266 | 80, 51 | 9.8 |
+| ff_-40C_1.2V | pre | 1024 | 1.019 | -3 | 5 | 1.00 .. 1.08 | 265, 263 | 86, 62 | 9.7 |
 | ss_-40C_1.2V | pre | 256 | - | - | - | - | - | - | - |
-| tt_27C_1.2V | post | 512 | 0.905 | 154 | 5 | 2.90 .. 3.42 | 204, 31 | -143, 66 | 18.3 |
-| ss_85C_1.2V | post | 395 | 0.877 | 144 | 10 | 3.52 .. 3.76 | 178, 11 | -175, 2 | 18.3 |
-| ff_-40C_1.2V | post | 583 | 0.947 | 165 | 5 | 2.59 .. 2.84 | 250, 77 | -190, 42 | 18.1 |
+| tt_27C_1.2V | post | 512 | 0.912 | 151 | 5 | 2.90 .. 3.42 | 202, 37 | -141, 63 | 18.3 |
+| ss_85C_1.2V | post | 395 | 0.881 | 146 | 10 | 3.51 .. 3.76 | 178, 9 | -174, 3 | 18.3 |
+| ff_-40C_1.2V | post | 583 | 0.956 | 165 | 5 | 2.59 .. 2.84 | 250, 77 | -190, 42 | 18.1 |
 | ss_-40C_1.2V | post | 146 | - | - | - | - | - | - | - |
 <!-- end -->
 
@@ -394,25 +394,57 @@ says `fails:`), not by a run left out.
 <!-- ci time -->
 ## CI's time
 
-Each step of `tests/run.sh` prints its wall time and the CPU time of the runs it waited for. Run that made this
-table: `.ci/run` on a clean clone of commit 13d410c (`d=$(mktemp -d); git clone -q . $d && cd $d &&
-HOME=$(mktemp -d) CI=true bash .ci/run`), on the 8-core machine of this session (JOBS=8; another test run
-shared the machine for its first 8 minutes). Step 9 (the LVS damage copies and the sign-off, DRC and deck guards,
-some 10 minutes more) was still running when this table was written; CI prints it.
+Each step of `tests/run.sh` prints its wall time and the CPU time of the runs it waited for, and `make` prints a
+progress line as each bench run starts and ends (its name, n of N, seconds since the first run). Run that made this
+table: `.ci/run` on a clean clone of commit df2f67a with an empty HOME (`d=$(mktemp -d); git clone -q . $d && cd $d
+&& HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`), held to 2 cores of this session's machine (`nproc`,
+and so JOBS, read 2; other work ran on the other six cores meanwhile). It took 50.0 minutes from start to end,
+apt-get included. It ended 607 passed, 11 failed: README's generated tables and the deck guards' copies of the
+digital block's counts had not yet followed the decks' new counts (both brought up to date after it; no deck or
+run changed).
 
 | step | wall (s) | CPU (s) |
 |---|---|---|
-| 1. cargo tests | 72 | 170 |
-| 2. README's main command as README writes it: `make` with no target (in the tests' build folder) | 3227 | 14491 |
-| 3. N=16 from the same compiler: DRC, LVS, and cp_gain at tt before layout | 54 | 75 |
-| 4. knobs rebuild what depends on them (compile step only, in a folder of its own) | 0 | 1 |
-| 5. bad input to the scripts | 0 | 0 |
-| 6. planted faults (patches applied to copies of the project, two at a time at most) | 1140 | 4914 |
-| 7. loop model: design point, thesis comparison, planted changes, speed | 615 | 1803 |
-| 8. the digital block's logic | 49 | 103 |
+| 1. cargo tests | 64 | 111 |
+| 2. README's main command as README writes it: `make` with no target (in the tests' build folder) | 1957 | 3801 |
+| 3. N=16 from the same compiler: DRC, LVS, and cp_gain at tt before layout | 25 | 35 |
+| 4. knobs rebuild what depends on them (compile step only, in a folder of its own) | 0 | 0 |
+| 5. bad input to the scripts | 1 | 1 |
+| 6. planted faults (patches applied to copies of the project, two at a time at most) | 359 | 696 |
+| 7. loop model: design point, thesis comparison, planted changes, speed | 318 | 563 |
+| 8. the digital block's logic | 33 | 61 |
+| 9. LVS holds each block's interface and sizes (a copy with one device just past netgen's tolerance, a copy with two ports swapped); the sign-off scripts' guards | 149 | 170 |
+| all | 2906 | 5438 |
 
-Section 2 is the benches' short form: 20 runs, of which the four post-layout `pfd_div` runs and the six `vco_code`
-runs take most of the CPU. On 2 cores it cannot end within 60 minutes (issue 14, item 8, stays open for that).
+Step 2 is the benches' short form, 20 runs two at a time: `vco_code` 1907 s of run time (six runs, 213-414 s
+each), `pfd_div` 1729 s (eight, 86-349 s), `cp_gain` 117 s (six, 13-29 s), from the runs' progress lines.
+
+What was cut for 2 cores (issue 14, item 8), by count or by tooling; no point or view that a row names was dropped:
+- **Planted bugs in slots** (`tests/slot.sh`): each fault and each loop-model change is applied to one of two
+  working copies (one for the changes) whose cargo target is seeded once and kept, the previous patch taken back
+  first, so cargo rebuilds the crates the two patches touch and nothing else. Every fresh copy used to rebuild
+  every crate: the cargo home lives in the target folder (`target/cargo-home`), cargo records the crates' sources
+  by a path relative to the target, and a copy's target did not hold it. The 14 faults took 1140 s wall and 4914 s
+  CPU in the clean-clone run of 13d410c on 8 cores (the table this one replaces), 359 and 696 s on 2 cores here.
+- **KLU** (`.option klu` in the three decks), ngspice's other direct sparse solver. Keys against the default
+  solver's, each pair of runs alike otherwise (same build, PVT point, view and deck): `vco_code` at tt 27 C before
+  layout, equal to the last printed digit; `cp_gain` at tt 27 C after layout, within 0.1 %; `pfd_div` at tt 27 C
+  before layout, within 1 ps (transfer points, pin readings, widths) and 0.1 % (the rest). `pfd_div` at tt 27 C
+  after layout differs: the transfer's points all move by 4.3-4.9 ps between the solvers (offset 151.1 against
+  155.7 ps, the DN skew 36.4 against 31.5 ps, the DN width 62.1 against 65.6 ps), while each solver moves by under
+  0.6 ps when its reltol is made ten times tighter. The two settle the extracted block to states 4.5 ps apart; the
+  cause is not found yet, and the rows it touches are open after layout (pfd.offset misses by 25 ps or more either
+  way). Issue 16 (the post runs that gate) takes it up.
+- **The digital block's counts**: the transfer's 11 points instead of 15 (+-50 and +-200 ps dropped: the dead zone
+  reads the points up to its 20 ps limit, the slope and the sense the 100 and 500 ps pairs), and the power over one
+  reference period after one that settles (was two after one): 12 % fewer time points a run.
+- **The array's post view** shorts the resistors under 100 ohm (was none): `cp_gain` at tt 27 C after layout reads
+  within 0.23 % of the whole extraction's keys, in 26 s against 111 s.
+- **Step 9** runs its guards in two streams, one a core.
+
+Room: about 10 of the 60 minutes. The PLL's benches to come (issue 17: `pll_lock` at five points before layout and
+three after) need more than that; issue 16 (item 6) cuts the digital block's post runs, and the VCO's runs (half
+of step 2) are the next to take by count once issue 19 measures them settled.
 <!-- end ci time -->
 
 ## Hand analysis: the loop, the thesis comparison and the design point
