@@ -192,9 +192,10 @@ fn target(row: &Row, side: &str) -> (String, String) {
         return Default::default();
     }
     let i = if side == "min" { 1 } else { 2 };
-    // the last view the row gates (an open view's miss is unmet, not failed)
+    // the last view the row gates (an open view's miss is unmet, not failed), and a point it gates
     let view = row.views.iter().rev().find(|v| !row.open_views.contains(v)).unwrap_or(&row.views[0]);
-    (row.pvt[i.min(row.pvt.len() - 1)].clone(), view.clone())
+    let gated: Vec<&String> = row.pvt.iter().filter(|p| !row.open_pvt.contains(p)).collect();
+    (gated[i.min(gated.len() - 1)].clone(), view.clone())
 }
 
 /// A value another row still accepts, so a case trips only its own row.

@@ -178,7 +178,7 @@ fn eval_row(row: &Row, set: &MeasureSet, n: usize, design: &str) -> Result<RowRe
             .into_iter()
             .map(|(c, v)| {
                 let name = format!("{}__{}__{c}__{v}__{design}.txt", row.block, fig.bench);
-                let open = row.open_views.contains(&v);
+                let open = row.open_views.contains(&v) || row.open_pvt.contains(&c);
                 (format!("{c}/{v}"), set.bench_file(&row.block, fig.bench, &c, &v), name, open)
             })
             .collect(),
@@ -242,8 +242,8 @@ fn eval_row(row: &Row, set: &MeasureSet, n: usize, design: &str) -> Result<RowRe
     let (status, note) = if !gates {
         (Status::Info, String::new())
     } else if let (true, Some((false, m, a))) = (ok && missing.is_empty(), &open_miss) {
-        let views = row.open_views.join(", ");
-        (Status::Unmet, format!("open at {views}: {m} at {a}, limit {} (see the row's reason)", row.limit_text()))
+        let places = row.open_views.iter().chain(&row.open_pvt).cloned().collect::<Vec<_>>().join(", ");
+        (Status::Unmet, format!("open at {places}: {m} at {a}, limit {} (see the row's reason)", row.limit_text()))
     } else if let (false, Some(why)) = (ok, &row.open) {
         // an open row's miss is listed with its worst figure, not failed (its reason says why)
         let also =

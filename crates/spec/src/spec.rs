@@ -146,6 +146,9 @@ pub struct Row {
     /// Views at which the row is measured and printed but a miss is an open item, not yet met: it stands in the
     /// unmet list (no release while it does) instead of failing the check. The reason says what is open and why.
     pub open_views: Vec<String>,
+    /// PVT points at which a miss is an open item in the same way (a point the row gained before the design was
+    /// drawn to it); the reason says what is open there and why.
+    pub open_pvt: Vec<String>,
     /// A row the design misses today, at its first limit, for the reason given (what is out of reach and where
     /// the work to meet it stands): measured and printed every run, a miss stands in the unmet list with its
     /// worst figure instead of failing the check, and no release is cut while it does.
@@ -236,6 +239,8 @@ struct RawRow {
     views: Vec<String>,
     #[serde(default)]
     open_views: Vec<String>,
+    #[serde(default)]
+    open_pvt: Vec<String>,
     open: Option<String>,
 }
 
@@ -458,6 +463,27 @@ fn build_row(r: RawRow, cond: &Conditions, file: &impl fmt::Display) -> Result<R
             "keep at least one view out of open_views",
         ));
     }
+    if let Some(p) = r.open_pvt.iter().find(|p| !r.pvt.contains(p)) {
+        return Err(Error::new(
+            &at,
+            format!("open point '{p}' is not one of the row's PVT points"),
+            "name a point of `pvt`",
+        ));
+    }
+    if !r.open_pvt.is_empty() && r.open_pvt.len() >= r.pvt.len() {
+        return Err(Error::new(
+            &at,
+            "every PVT point of the row is open: nothing would gate it",
+            "keep at least one point out of open_pvt",
+        ));
+    }
+    if let Some(p) = r.open_pvt.iter().find(|p| !r.reason.contains(p.as_str())) {
+        return Err(Error::new(
+            &at,
+            format!("open point '{p}' is not named in the row's reason"),
+            "say in `reason` what is open at that point and why",
+        ));
+    }
     if r.open.as_deref().is_some_and(|o| o.trim().is_empty()) {
         return Err(Error::new(&at, "open = \"\" says nothing", "say what is out of reach and why, or drop the key"));
     }
@@ -515,6 +541,7 @@ fn build_row(r: RawRow, cond: &Conditions, file: &impl fmt::Display) -> Result<R
         pvt: r.pvt,
         views: r.views,
         open_views: r.open_views,
+        open_pvt: r.open_pvt,
         open: r.open,
     })
 }

@@ -72,7 +72,8 @@ fn with_no_measurement_the_rows_of_built_benches_fail_and_the_others_stay_unmet(
 }
 
 const SO: &str = "ccp_array__signoff__n8_t0.5_c10.txt";
-const POINTS: [&str; 3] = ["tt_27C_1.2V", "ss_85C_1.2V", "ff_-40C_1.2V"];
+// the PLL's rows and the pump's: the three every block is held at, and the pump's skewed corners (issue 15)
+const POINTS: [&str; 5] = ["tt_27C_1.2V", "ss_85C_1.2V", "ff_-40C_1.2V", "sf_-40C_1.2V", "fs_85C_1.2V"];
 
 fn run_name(block: &str, bench: &str, pvt: &str, view: &str) -> String {
     format!("{block}__{bench}__{pvt}__{view}__n8_t0.5_c10.txt")
@@ -168,7 +169,8 @@ fn a_row_of_a_built_bench_measured_in_part_fails_and_names_what_is_missing() {
     assert!(line.contains("measured only in part (bench cp_gain exists"), "{line}");
     assert!(
         line.contains(
-            ": tt_27C_1.2V/post, ss_85C_1.2V/pre, ss_85C_1.2V/post, ff_-40C_1.2V/pre, ff_-40C_1.2V/post: \
+            ": tt_27C_1.2V/post, ss_85C_1.2V/pre, ss_85C_1.2V/post, ff_-40C_1.2V/pre, ff_-40C_1.2V/post, \
+             sf_-40C_1.2V/pre, sf_-40C_1.2V/post, fs_85C_1.2V/pre, fs_85C_1.2V/post: \
              no ccp_array__cp_gain__<pvt>__<view>__n8_t0.5_c10.txt"
         ),
         "{line}"

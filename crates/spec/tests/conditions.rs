@@ -18,8 +18,12 @@ fn spec() -> Spec {
 #[test]
 fn table_holds_the_kits_conditions() {
     let c = spec().conditions;
-    // the three every block is held at, and the divide-by-8's slowest (issue 7: the digital block's divider rows)
-    assert_eq!(c.names(), ["tt_27C_1.2V", "ss_85C_1.2V", "ff_-40C_1.2V", "ss_-40C_1.2V"]);
+    // the three every block is held at, the divide-by-8's slowest (issue 7: the digital block's divider rows), and
+    // the skewed corners the array's rows add (issue 15: a pump's P and N halves drift apart most there)
+    assert_eq!(
+        c.names(),
+        ["tt_27C_1.2V", "ss_85C_1.2V", "ff_-40C_1.2V", "ss_-40C_1.2V", "sf_-40C_1.2V", "fs_85C_1.2V"]
+    );
     assert_eq!(c.models, "combined/sky130.lib.spice");
     // Magic extracts at its nominal RC only: every point pairs with it
     assert!(c.pvt.iter().all(|p| p.rc == "nominal"));
