@@ -67,16 +67,20 @@ Measured (`make figures` prints every cell beside its cross-checks; the effectiv
 variation compares with the Allan thesis, section 4.4.1, about +-10 %):
 
 <!-- speccheck --readme cp_gain -->
-Runs: block `ccp_array`, bench `cp_gain`, design point `n8_t0.5_c10`, short form, model set `combined/sky130.lib.spice` (tt, ss, ff); one row a run (`make` writes them to build/measure; `speccheck --readme` prints this table).
+Runs: block `ccp_array`, bench `cp_gain`, design point `n8_t0.5_c10`, short form, model set `combined/sky130.lib.spice` (tt, ss, ff, sf, fs); one row a run (`make` writes them to build/measure; `speccheck --readme` prints this table).
 
 | PVT point | view | C node (fF) | UP, DC (uA) | DN, DC (uA) | UP/DN mismatch, worst (%) | hand-off variation UP, DN (%) | transient against DC, worst (%) |
 |---|---|---|---|---|---|---|---|
 | tt_27C_1.2V | pre | 208 .. 212 | 7.76 .. 8.03 | 7.76 .. 8.03 | 3.4 | 16.1, 16.0 | 3.8 |
 | ss_85C_1.2V | pre | 208 .. 212 | 5.73 .. 6.70 | 5.73 .. 6.70 | 15.5 | 12.1, 12.8 | 5.6 |
 | ff_-40C_1.2V | pre | 208 .. 212 | 9.23 .. 12.03 | 9.23 .. 12.03 | 26.4 | 25.5, 25.7 | 3.9 |
+| sf_-40C_1.2V | pre | 208 .. 210 | 4.72 .. 11.25 | 4.72 .. 11.25 | 81.8 | 47.1, 47.4 | 7.8 |
+| fs_85C_1.2V | pre | 208 .. 213 | 6.23 .. 9.87 | 6.23 .. 9.87 | 45.3 | 8.9, 8.6 | 20.8 |
 | tt_27C_1.2V | post | 219 .. 226 | 7.71 .. 7.96 | 7.70 .. 7.96 | 3.2 | 15.6, 15.6 | 4.0 |
 | ss_85C_1.2V | post | 219 .. 226 | 5.70 .. 6.66 | 5.70 .. 6.66 | 15.6 | 11.7, 12.5 | 5.8 |
 | ff_-40C_1.2V | post | 219 .. 226 | 9.15 .. 11.88 | 9.15 .. 11.88 | 26.0 | 24.8, 25.2 | 4.0 |
+| sf_-40C_1.2V | post | 219 .. 223 | 4.69 .. 11.12 | 4.69 .. 11.12 | 81.3 | 46.6, 46.9 | 7.9 |
+| fs_85C_1.2V | post | 219 .. 226 | 6.18 .. 9.79 | 6.18 .. 9.79 | 45.1 | 8.7, 8.4 | 20.9 |
 <!-- end -->
 
 ## The VCO
@@ -607,8 +611,9 @@ state-retention tie-offs and shared filter sections (thesis sections 4.6, 4.7) a
 leaves out the pump's linear output resistance (the linear model has it; the simulator has the square-law
 headroom), the shared sections' rotation, leakage and noise sources.
 
-The VCO: sf -40 C and fs 85 C join the short form with the pump's issue (the conditions name them then); the long
-form shows the band at sf -40 C and fs -40..125 C already. Its drawn area (5098 um2) is above the 1500 um2 the loop
+The VCO: the conditions name sf -40 C and fs 85 C since the array's rows took them (issue 15, item 4); the VCO's
+rows do not name them yet, so its short form runs tt, ss and ff only, and its long form shows the band at sf -40 C
+and fs -40..125 C. Its drawn area (5098 um2) is above the 1500 um2 the loop
 model budgeted: the starvers (W 3.67 um, m = 7, five stages) and the tuning array dominate, and the PLL's binding
 area row is held on the PLL's layout. The local gain at mid-rail is read from two held levels; the slow ramp's own
 slope (printed) reads the bias chain's lag, as the starvers' gates (about 1 pF) settle on their diode in about ten
