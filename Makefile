@@ -3,7 +3,7 @@
 #                   at every corner, check it against spec/spec.toml and print the figures
 #                   and print the loop's design point (hand analysis, crates/loopmodel: `ccploop design`)
 #   make test       cargo tests, the flow above, and the planted faults (each must fail); ends `N passed, N failed`
-# Steps: gds drc lvs pex signoff sim sim-<bench> check figures faults loop loop-vco vco-long loop-docs mutants.  Knobs: N TRIM CAP B (build folder);
+# Steps: gds drc lvs pex signoff sim sim-<bench> check figures faults loop loop-vco vco-long array-long loop-docs mutants.  Knobs: N TRIM CAP B (build folder);
 # a knob changed in an existing build folder rebuilds what depends on it. The conditions (PVT points, model set)
 # come from spec/spec.toml alone. Planted bugs are patches that tests/faults.sh applies to a copy of the project.
 
@@ -94,7 +94,7 @@ endif
 $(B)/conditions.mk: spec/spec.toml $(SPECCHECK)
 	$(SPECCHECK) --spec spec/spec.toml --make-vars > $@.new && mv -f $@.new $@
 
-.PHONY: all kit tools gds drc lvs pex signoff sim check check-measured figures views faults loop loop-vco vco-long loop-docs mutants test clean
+.PHONY: all kit tools gds drc lvs pex signoff sim check check-measured figures views faults loop loop-vco vco-long array-long loop-docs mutants test clean
 all: figures check loop loop-vco
 
 kit: $(CCPC)
@@ -176,13 +176,15 @@ pex: $(foreach b,$(SIGNOFF_BLOCKS),$(call dut_post,$(b)))
 # the run's name is its identity: <block>__<bench>__<pvt>__<view>__<design>, for its file and its run folder; each
 # run prints a progress line as it starts and as it ends (n of N, seconds since the first run of this make started:
 # PROGRESS_FILE keeps the count, the runner reads the time from it; each make starts a new count)
-PROGRESS_RESET := $(shell rm -f $(B)/run/progress.txt $(B)/run/long__progress.txt)
-# bench_rule BENCH PVT VIEW MEASURE-DIR FORM (short | long: the runner's RUN_FORM; a long run's folder says so)
+PROGRESS_RESET := $(shell rm -f $(B)/run/progress.txt $(B)/run/long__progress.txt $(B)/run/along__progress.txt)
+# bench_rule BENCH PVT VIEW MEASURE-DIR FORM RUNS PREFIX: FORM is the runner's RUN_FORM (short | long), RUNS the
+# variable listing the target's runs (its count is the progress lines' N), PREFIX heads the run folder and the
+# progress file (empty for the short form, long__ for the VCO's long form, along__ for the array's)
 define bench_rule
 $(4)/$(BLOCK_$(1))__$(1)__$(2)__$(3)__$(DP).txt: $(call dut_$(3),$(BLOCK_$(1))) $(call harness,$(BLOCK_$(1))) bench/$(1)/$(1).spice bench/run_bench.sh $(B)/design.txt
-	RUN_FORM=$(5) PROGRESS_FILE=$(B)/run/$(if $(filter long,$(5)),long__)progress.txt PROGRESS_TOTAL=$$(words $$(if $$(filter long,$(5)),$$(LONG_RUNS),$$(SIMS))) bench/run_bench.sh $(1) $(BLOCK_$(1)) $(2) $(3) $(call dut_$(3),$(BLOCK_$(1))) $(call harness,$(BLOCK_$(1))) $(B)/design.txt $(B)/run/$(if $(filter long,$(5)),long__)$(BLOCK_$(1))__$(1)__$(2)__$(3)__$(DP) $$@
+	RUN_FORM=$(5) PROGRESS_FILE=$(B)/run/$(7)progress.txt PROGRESS_TOTAL=$$(words $$($(6))) bench/run_bench.sh $(1) $(BLOCK_$(1)) $(2) $(3) $(call dut_$(3),$(BLOCK_$(1))) $(call harness,$(BLOCK_$(1))) $(B)/design.txt $(B)/run/$(7)$(BLOCK_$(1))__$(1)__$(2)__$(3)__$(DP) $$@
 endef
-$(foreach b,$(BENCHES),$(foreach p,$(POINTS_$(b)),$(foreach v,$(VIEWS_$(b)),$(eval $(call bench_rule,$(b),$(p),$(v),$(MEAS),short)))))
+$(foreach b,$(BENCHES),$(foreach p,$(POINTS_$(b)),$(foreach v,$(VIEWS_$(b)),$(eval $(call bench_rule,$(b),$(p),$(v),$(MEAS),short,SIMS,)))))
 runs_of = $(foreach p,$(POINTS_$(1)),$(foreach v,$(VIEWS_$(1)),$(MEAS)/$(BLOCK_$(1))__$(1)__$(p)__$(v)__$(DP).txt))
 SIMS := $(foreach b,$(BENCHES),$(call runs_of,$(b)))
 sim: $(SIMS)
@@ -233,9 +235,17 @@ loop-vco: $(call runs_of,vco_code) $(CCPLOOP)
 # [conditions] long), before and after layout; its table is the datasheet's (build/measure-long)
 LONG := $(B)/measure-long
 LONG_RUNS := $(foreach p,$(LONG_POINTS),$(foreach v,pre post,$(LONG)/vco__vco_code__$(p)__$(v)__$(DP).txt))
-$(foreach p,$(LONG_POINTS),$(foreach v,pre post,$(eval $(call bench_rule,vco_code,$(p),$(v),$(LONG),long))))
+$(foreach p,$(LONG_POINTS),$(foreach v,pre post,$(eval $(call bench_rule,vco_code,$(p),$(v),$(LONG),long,LONG_RUNS,long__))))
 vco-long: $(LONG_RUNS) $(SPECCHECK)
 	$(SPECCHECK) --spec spec/spec.toml --measure $(LONG) --figures
+
+# the array's long form: cp_gain at every point of its long axes (spec/spec.toml [conditions] long_array: five
+# process corners at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V), before and after layout (build/measure-array-long)
+ARRAY_LONG := $(B)/measure-array-long
+ARRAY_LONG_RUNS := $(foreach p,$(LONG_ARRAY_POINTS),$(foreach v,pre post,$(ARRAY_LONG)/ccp_array__cp_gain__$(p)__$(v)__$(DP).txt))
+$(foreach p,$(LONG_ARRAY_POINTS),$(foreach v,pre post,$(eval $(call bench_rule,cp_gain,$(p),$(v),$(ARRAY_LONG),long,ARRAY_LONG_RUNS,along__))))
+array-long: $(ARRAY_LONG_RUNS) $(SPECCHECK)
+	$(SPECCHECK) --spec spec/spec.toml --measure $(ARRAY_LONG) --figures
 
 loop: $(CCPLOOP)
 	$(CCPLOOP) design

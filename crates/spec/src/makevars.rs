@@ -7,7 +7,8 @@
 //! POINTS_cp_gain = tt_27C_1.2V ...           the PVT points its rows name, in the table's order
 //! VIEWS_cp_gain = pre post                   the views its rows name
 //! SIGNOFF_BLOCKS = ccp_array                 blocks with sign-off rows
-//! POINTS = ...  LONG_POINTS = ...            every named point; the long form's combinations
+//! POINTS = ...  LONG_POINTS = ...            every named point; the VCO's long form's combinations
+//! LONG_ARRAY_POINTS = ...                    the array's long form's combinations (make array-long)
 //! MODELS = combined/sky130.lib.spice         under $PDK_ROOT/sky130A/libs.tech/
 //! RC_<point> = nominal                       the extraction's RC corner paired with each point
 //! ```
@@ -44,8 +45,10 @@ pub fn text(spec: &Spec) -> String {
     blocks.dedup();
     let _ = writeln!(out, "SIGNOFF_BLOCKS = {}", blocks.join(" "));
     let _ = writeln!(out, "POINTS = {}", c.names().join(" "));
-    let long: Vec<String> = c.long_points().iter().map(|p| p.name()).collect();
+    let long: Vec<String> = c.long.points().iter().map(|p| p.name()).collect();
     let _ = writeln!(out, "LONG_POINTS = {}", long.join(" "));
+    let long_array: Vec<String> = c.long_array_points().iter().map(|p| p.name()).collect();
+    let _ = writeln!(out, "LONG_ARRAY_POINTS = {}", long_array.join(" "));
     let _ = writeln!(out, "MODELS = {}", c.models);
     for p in &c.pvt {
         let _ = writeln!(out, "RC_{} = {}", p.name(), p.rc);

@@ -62,6 +62,21 @@ pub struct Axes {
     pub vdd: Vec<f64>,
 }
 
+impl Axes {
+    /// Every combination, process first, then temperature, then supply.
+    pub fn points(&self) -> Vec<Pvt> {
+        let mut v = Vec::new();
+        for p in &self.process {
+            for &t in &self.temp {
+                for &vdd in &self.vdd {
+                    v.push(Pvt { process: p.clone(), temp: t, vdd });
+                }
+            }
+        }
+        v
+    }
+}
+
 /// The conditions every run is made at: the one source the Makefile's bench rules are generated from
 /// (`speccheck --make-vars`, crate::makevars).
 #[derive(Debug, Clone, PartialEq, Deserialize)]
@@ -71,8 +86,11 @@ pub struct Conditions {
     pub model_loads_per_corner: u32,
     /// The named PVT points rows may name (the short form, which CI runs).
     pub pvt: Vec<PvtDef>,
-    /// The long form's axes (make targets of their own; no row names them).
+    /// The long form's axes (make targets of their own; no row names them): the VCO's (make vco-long).
     pub long: Axes,
+    /// The array's long form (issue 15, make array-long): its own axes, with the supply's; none if absent.
+    #[serde(default)]
+    pub long_array: Option<Axes>,
 }
 
 impl Conditions {
@@ -82,17 +100,19 @@ impl Conditions {
     pub fn names(&self) -> Vec<String> {
         self.pvt.iter().map(PvtDef::name).collect()
     }
-    /// Every combination of the long form's axes, process first.
+    /// Every point of the long forms (the VCO's axes, then the array's points not among them), process first.
     pub fn long_points(&self) -> Vec<Pvt> {
-        let mut v = Vec::new();
-        for p in &self.long.process {
-            for &t in &self.long.temp {
-                for &vdd in &self.long.vdd {
-                    v.push(Pvt { process: p.clone(), temp: t, vdd });
-                }
+        let mut v = self.long.points();
+        for p in self.long_array_points() {
+            if !v.contains(&p) {
+                v.push(p);
             }
         }
         v
+    }
+    /// Every combination of the array's long axes (none without them).
+    pub fn long_array_points(&self) -> Vec<Pvt> {
+        self.long_array.as_ref().map(Axes::points).unwrap_or_default()
     }
 }
 
@@ -354,6 +374,22 @@ fn check_conditions(c: &Conditions, file: &impl fmt::Display) -> Result<(), Erro
     }
     if c.long.process.is_empty() || c.long.temp.is_empty() || c.long.vdd.is_empty() {
         return Err(Error::new(file, "[conditions.long] has an empty axis", "give each axis at least one value"));
+    }
+    if let Some(a) = &c.long_array {
+        if a.process.is_empty() || a.temp.is_empty() || a.vdd.is_empty() {
+            return Err(Error::new(
+                file,
+                "[conditions] long_array has an empty axis",
+                "give each axis at least one value",
+            ));
+        }
+        if let Some(v) = a.vdd.iter().find(|v| !(0.8..=1.95).contains(*v)) {
+            return Err(Error::new(
+                file,
+                format!("[conditions] long_array supply {v} V is out of range"),
+                "the 1.8 V devices take 0.8 to 1.95 V",
+            ));
+        }
     }
     if c.model_loads_per_corner != 1 {
         return Err(Error::new(

@@ -30,6 +30,11 @@ fn table_holds_the_kits_conditions() {
     assert_eq!(c.model_loads_per_corner, 1);
     assert_eq!(c.long.process, ["tt", "ss", "ff", "sf", "fs"]);
     assert_eq!(c.long.temp, [-40.0, 27.0, 125.0]);
+    // the array's long form (issue 15): the five corners at three temperatures and at the supply's ends too
+    let a = c.long_array.as_ref().expect("the array's long axes");
+    assert_eq!(a.process, ["tt", "ss", "ff", "sf", "fs"]);
+    assert_eq!(a.temp, [-40.0, 27.0, 125.0]);
+    assert_eq!(a.vdd, [1.08, 1.2, 1.32]);
 }
 
 #[test]
@@ -61,11 +66,25 @@ fn make_vars_name_each_built_bench_at_the_points_its_rows_name() {
         assert_eq!(get(&format!("RC_{}", p.name())), p.rc);
     }
     assert_eq!(get("LONG_POINTS").split_whitespace().count(), 15);
+    let along: Vec<String> = get("LONG_ARRAY_POINTS").split_whitespace().map(String::from).collect();
+    assert_eq!(along.len(), 45);
+    for p in ["tt_-40C_1.08V", "sf_-40C_1.32V", "fs_125C_1.2V", "ff_27C_1.08V"] {
+        assert!(along.iter().any(|x| x == p), "{p} is not in the array's long form");
+    }
+    // each is a point a bench file may carry (the checker takes a run of the long forms, and no other)
+    for p in &along {
+        assert!(s.conditions.long_points().iter().any(|x| x.name() == *p), "{p}");
+    }
 }
 
 /// `make -n` in a scratch build folder with the conditions written from the table: every bench run it would
 /// make, and its arguments.
 fn planned_runs(target: &str) -> Vec<Vec<String>> {
+    planned_runs_of(target, "short")
+}
+
+/// The bench runs `make -n TARGET` plans in a fresh build folder, of the runner's form FORM.
+fn planned_runs_of(target: &str, form: &str) -> Vec<Vec<String>> {
     let b = scratch(&format!("make-n-{target}"));
     std::fs::write(b.join("conditions.mk"), makevars::text(&spec())).unwrap();
     let out = Command::new("make")
@@ -81,7 +100,7 @@ fn planned_runs(target: &str) -> Vec<Vec<String>> {
     // CI runs the short form
     // the runner's environment (form, progress count) ahead of it, then its arguments
     text.lines()
-        .filter(|l| l.starts_with("RUN_FORM=short "))
+        .filter(|l| l.starts_with(&format!("RUN_FORM={form} ")))
         .filter_map(|l| l.split_once(" bench/run_bench.sh ").map(|x| x.1))
         .map(|l| l.split_whitespace().map(String::from).collect())
         .collect()
@@ -112,6 +131,30 @@ fn the_makefile_runs_every_bench_at_the_tables_points_and_views() {
     }
     assert_eq!(got, want);
     assert_eq!(runs.len(), want.len(), "a run is made twice");
+}
+
+#[test]
+fn make_array_long_runs_the_array_at_every_point_of_its_long_axes() {
+    let s = spec();
+    let runs = planned_runs_of("array-long", "long");
+    let want: BTreeSet<(String, String)> = s
+        .conditions
+        .long_array_points()
+        .iter()
+        .flat_map(|p| ["pre", "post"].map(|v| (p.name(), v.to_string())))
+        .collect();
+    assert_eq!(want.len(), 90);
+    let mut got = BTreeSet::new();
+    for a in &runs {
+        assert_eq!(a.len(), 9, "{a:?}");
+        assert_eq!((a[0].as_str(), a[1].as_str()), ("cp_gain", "ccp_array"), "{a:?}");
+        let stem = format!("ccp_array__cp_gain__{}__{}__n8_t0.5_c10", a[2], a[3]);
+        assert!(a[7].ends_with(&format!("/run/along__{stem}")), "{a:?}");
+        assert!(a[8].ends_with(&format!("/measure-array-long/{stem}.txt")), "{a:?}");
+        got.insert((a[2].clone(), a[3].clone()));
+    }
+    assert_eq!(got, want);
+    assert_eq!(runs.len(), 90, "a run is made twice");
 }
 
 #[test]
