@@ -62,7 +62,7 @@ for d in "${decks[@]}"; do
   done
 done
 
-run_one() { (cd "$4" && taskset -c 2-7 ngspice -b "$1.spice" > log.txt 2>&1) || true; }
+run_one() { (cd "$4" && ngspice -b "$1.spice" > log.txt 2>&1) || true; }
 for j in "${jobs_list[@]}"; do
   set -- $j
   run_one "$@" &
@@ -73,7 +73,7 @@ wait
 out="$here/results.txt"; tmp="$out.tmp"; fail=0
 {
   echo "# pump study results: <deck> <corner> <temp C> <key> <value>; model set: sky130A combined sky130.lib.spice, VDD 1.2 V"
-  echo "# written by study/pump/run.sh from RUNROOT=$root"
+  echo "# written by study/pump/run.sh (its run folder, RUNROOT, lies outside the repository)"
   for j in "${jobs_list[@]}"; do
     set -- $j
     if grep -q '^RESULT end 1' "$4/log.txt" 2>/dev/null && ! grep -qi 'error' "$4/log.txt"; then

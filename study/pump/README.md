@@ -253,7 +253,7 @@ brief (see below).
 - The five process sections carry the nominal sheet resistance; the resistor's sheet corners are hh/ll (tt
   devices): R(zero) 1.472 / 1.088 MOhm there, Icp 0.86 / 1.18 uA, Icp x R 1.267 / 1.288 V (pump_iv).
 
-## How the design got here (attempts: scratch runs under /work/runs/helperP, not kept in the repository)
+## How the design got here (attempts: scratch runs, not kept in the repository)
 
 1. First cut: P half VDD - source - switch - enable (0.42/1.5) - node, single-device sources (P 4/1, N 2/1), bias
    from a beta multiplier plus an N follower driving R2 into a P diode, a P-leg DAC with nfet switches into
@@ -291,6 +291,6 @@ brief (see below).
 ## Rerun
 
 ```
-study/pump/run.sh /work/runs/<you>/pump      # all decks, all points (about 3 minutes on three cores)
+study/pump/run.sh RUNROOT      # all decks, all points (about 3 minutes on three cores)
 study/pump/summarize.sh                      # the tables above, from results.txt
 ```
