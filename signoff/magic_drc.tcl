@@ -10,6 +10,9 @@ proc cannot {why} {
     puts "magic_drc: cannot check: $why"
     quit -noprompt
 }
+# no file locks: the kit's cell views are only read, and two Magic runs at once (two blocks, two streams of CI)
+# read the same ones; a lock makes the second open them read-only and say so in its log, which the caller fails
+locking disable
 gds read $gds
 # `load` of a name the file does not hold creates a new, empty cell
 if {[lsearch -exact [cellname list allcells] $top] < 0} {

@@ -5,6 +5,9 @@ set gds $::env(GDS)
 set top $::env(TOP)
 set out $::env(OUT)
 set mode $::env(MODE)
+# no file locks: the kit's cell views are only read, and two Magic runs at once (two blocks, two streams of CI)
+# read the same ones; a lock makes the second open them read-only and say so in its log, which the caller fails
+locking disable
 gds read $gds
 load $top
 select top cell

@@ -239,7 +239,8 @@ one_case() {
   # a named check the runs do not hold is an error of the table
   for k in $must; do
     case $k in *.cut) continue ;; esac
-    printf '%s\n' "${checks[@]}" | grep -q "^$k|" || wrong+=("$k is no check of the table")
+    # a here-string, not a pipe: under pipefail, grep -q leaving early can kill printf and fail the test
+    grep -q "^$k|" <<< "$(printf '%s\n' "${checks[@]}")" || wrong+=("$k is no check of the table")
     [[ " $tbs " == *" ${k%%.*} "* ]] || wrong+=("$k is in a testbench the patch does not feed")
   done
   if [ -n "$text" ] && ! grep -qF -- "$text" "$d/run.txt" "$d"/run/tb_*/sim.txt 2> /dev/null; then
