@@ -118,7 +118,9 @@ by one line in `BENCHES`. A gating row of a built bench with data missing or par
 a cell short of `design_n`, one key of several) is FAIL with a note naming what is missing; a row of a bench not
 written yet stands in the unmet list (UNMET) until it is. A row's `open_views` (a subset of its views, never all)
 are measured and printed like the others, but a miss there is UNMET with a note `open at <views>: ...`, not FAIL:
-a known open item, in the unmet list (no release while it stands) and explained in the row's reason.
+a known open item, in the unmet list (no release while it stands) and explained in the row's reason. A row's
+`open_pvt` (a subset of its PVT points, never all, each named in its reason) does the same at points: the array's
+mismatch and cross-check rows at sf -40 C and fs 85 C until the pump is drawn to the design point (issue 15).
 cp_gain keys (currents in uA, logical sense, positive when the pump works the right way round):
 - `cnode_fF`, `vdd_V`, `temp_C`, `models` (model set, e.g. combined/sky130.lib.spice:tt)
 - `dc_iup_uA_<k>`, `dc_idn_uA_<k>`: DC bench, node k held at VDD/2, neighbours at their code values
