@@ -278,7 +278,7 @@ the PFD rows' points (tt 27, ss 85, ff -40 C), so at ss -40 C only the divider's
 | `signoff/` | Magic DRC (`drc(full)`), KLayout DRC (feol, beol, offgrid), Magic extraction (flat; devices for LVS, R and C for PEX), netgen LVS |
 | `tests/` | `run.sh` (README's test command), `faults.sh` (planted faults, each a patch on a copy), `mutants.sh` (planted changes in the loop model, the same way), `logic/` (the digital block's logic checks); `cases/` holds the inputs the kit writes (the planted bugs as patches under `faults/`, `mutants/` and `logic/`, gate cases, a frequency-table example) |
 | `docs/loop/` | the thesis comparison as `ccploop compare` writes it (table and SVG plots), checked against the tool |
-| `study/` | design studies ahead of a block (issue 15): `rc/` (the node's xhrpoly resistor and MiM from the kit's models, MiM stackings on both DRC decks, LVS of resistor legs), `pump/` (the pump slice and its bias with the 4-bit trim at schematic level, at the five PVT points); each README names its runs and what it did not do; no signed-off block uses them yet |
+| `study/` | design studies ahead of a block (issue 15): `rc/` (the node's xhrpoly resistor and MiM from the kit's models, MiM stackings on both DRC decks, LVS of resistor legs), `pump/` (the pump slice and its bias with the 4-bit trim at schematic level, at the five PVT points), `handoff/` (a level-shifted neighbour on the pump's N hand-off switch); each README names its runs and what it did not do; no signed-off block uses them yet |
 | `views/` | the committed small views of the default blocks (LEF, schematic netlist and port declaration of `ccp_array_n8`, `vco_n8` and `pfd_div8`), checked against the compiler |
 
 The compiler writes, into the build folder: `ccp_array_nN.spice` (schematic), `ccp_array_nN.gds` (whole
@@ -616,7 +616,8 @@ held at the five PVT points of issue 15 (the mismatch and cross-check rows open 
 spine's P and N halves part), and the pump drawn to the design point exists as a schematic study only
 (`study/pump/README.md`: Icp, Icp x R and leakage met at the five points; UP/DN mismatch met over 0.20-0.95 V of the
 swing, not over 0.1-1.1 V; and a hand-off whose pair of slices delivers up to twice Icp over half a node's travel,
-which the loop model does not assume). ngspice 45 drops the xhrpoly model's temperature coefficient
+which the loop model does not assume; `study/handoff/README.md` brings the two hand-offs an N switch takes over down to
+1.54-1.66 x Icp and leaves the two a P switch takes over at 1.95-1.97, with four attempts recorded). ngspice 45 drops the xhrpoly model's temperature coefficient
 (`study/rc/README.md`): simulated, the zero resistor and the pump's bias resistor are flat over -40 to 125 C. The CCP's
 state-retention tie-offs and shared filter sections (thesis sections 4.6, 4.7) are not drawn. The time-domain model
 leaves out the pump's linear output resistance (the linear model has it; the simulator has the square-law
