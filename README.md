@@ -405,28 +405,29 @@ says `fails:`), not by a run left out.
 
 Each step of `tests/run.sh` prints its wall time and the CPU time of the runs it waited for, and `make` prints a
 progress line as each bench run starts and ends (its name, n of N, seconds since the first run). Run that made this
-table: `.ci/run` on a clean clone of commit df2f67a with an empty HOME (`d=$(mktemp -d); git clone -q . $d && cd $d
+table: `.ci/run` on a clean clone of commit 44fef5b with an empty HOME (`d=$(mktemp -d); git clone -q . $d && cd $d
 && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`), held to 2 cores of this session's machine (`nproc`,
-and so JOBS, read 2; other work ran on the other six cores meanwhile). It took 50.0 minutes from start to end,
-apt-get included. It ended 607 passed, 11 failed: README's generated tables and the deck guards' copies of the
-digital block's counts had not yet followed the decks' new counts (both brought up to date after it; no deck or
-run changed).
+and so JOBS, read 2; a design study ran on four of the other six cores for part of it). It took 55.2 minutes from
+start to end, apt-get included, and ended 648 passed, 0 failed. An earlier run of the same form, on commit
+df2f67a (20 bench runs, before the array's rows took sf -40 C and fs 85 C), took 50.0 minutes with the other cores
+quieter.
 
 | step | wall (s) | CPU (s) |
 |---|---|---|
-| 1. cargo tests | 64 | 111 |
-| 2. README's main command as README writes it: `make` with no target (in the tests' build folder) | 1957 | 3801 |
-| 3. N=16 from the same compiler: DRC, LVS, and cp_gain at tt before layout | 25 | 35 |
-| 4. knobs rebuild what depends on them (compile step only, in a folder of its own) | 0 | 0 |
-| 5. bad input to the scripts | 1 | 1 |
-| 6. planted faults (patches applied to copies of the project, two at a time at most) | 359 | 696 |
-| 7. loop model: design point, thesis comparison, planted changes, speed | 318 | 563 |
-| 8. the digital block's logic | 33 | 61 |
-| 9. LVS holds each block's interface and sizes (a copy with one device just past netgen's tolerance, a copy with two ports swapped); the sign-off scripts' guards | 149 | 170 |
-| all | 2906 | 5438 |
+| 1. cargo tests | 55 | 95 |
+| 2. README's main command as README writes it: `make` with no target (in the tests' build folder) | 1986 | 3818 |
+| 3. N=16 from the same compiler: DRC, LVS, and cp_gain at tt before layout | 30 | 43 |
+| 4. knobs rebuild what depends on them (compile step only, in a folder of its own) | 1 | 0 |
+| 5. bad input to the scripts | 0 | 0 |
+| 6. planted faults (patches applied to copies of the project, two at a time at most) | 400 | 780 |
+| 7. loop model: design point, thesis comparison, planted changes, speed | 386 | 684 |
+| 8. the digital block's logic | 43 | 80 |
+| 9. LVS holds each block's interface and sizes (a copy with one device just past netgen's tolerance, a copy with two ports swapped); the sign-off scripts' guards | 334 | 380 |
+| all | 3235 | 5880 |
 
-Step 2 is the benches' short form, 20 runs two at a time: `vco_code` 1907 s of run time (six runs, 213-414 s
-each), `pfd_div` 1729 s (eight, 86-349 s), `cp_gain` 117 s (six, 13-29 s), from the runs' progress lines.
+Step 2 is the benches' short form, 24 runs two at a time. From the runs' progress lines: `pfd_div` 1882 s of run
+time (eight runs), `vco_code` 1718 s (six), `cp_gain` 167 s (ten). In df2f67a's run, `vco_code` took 1907 s (six runs
+of 213-414 s), `pfd_div` 1729 s (eight of 86-349 s) and `cp_gain` 117 s (six of 13-29 s).
 
 What was cut for 2 cores (issue 14, item 8), by count or by tooling; no point or view that a row names was dropped:
 - **Planted bugs in slots** (`tests/slot.sh`): each fault and each loop-model change is applied to one of two
@@ -451,8 +452,8 @@ What was cut for 2 cores (issue 14, item 8), by count or by tooling; no point or
   within 0.23 % of the whole extraction's keys, in 26 s against 111 s.
 - **Step 9** runs its guards in two streams, one a core.
 
-Room: about 10 of the 60 minutes. The PLL's benches to come (issue 17: `pll_lock` at five points before layout and
-three after) need more than that; issue 16 (item 6) cuts the digital block's post runs, and the VCO's runs (half
+Room: about 5 of the 60 minutes (10 on the quieter run). The PLL's benches to come (issue 17: `pll_lock` at five points before layout and
+three after) need more than that; issue 16 (item 6) cuts the digital block's post runs, and the VCO's runs (near half
 of step 2) are the next to take by count once issue 19 measures them settled.
 <!-- end ci time -->
 
