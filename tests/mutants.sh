@@ -73,11 +73,13 @@ for c in "${changes[@]}"; do
   if ! slot_apply "$out/slot" "$patch" > "$dir/apply.txt" 2>&1; then
     echo "FAIL planted change $name no longer applies exactly (see $dir/apply.txt): update $patch"; bad=1; continue
   fi
-  # the integration tests of each crate the patch touches are rebuilt (their binaries in the seeded target are
-  # newer than the patched sources' build)
+  # an integration test finds its crate's binaries by the absolute path it was built with (CARGO_BIN_EXE_*): the
+  # seeded test binaries would still run this tree's, unpatched. Their sources touched, cargo builds them anew in
+  # the slot, pointing at the slot's binaries.
   for c in $(cd "$src" && GIT_CEILING_DIRECTORIES=$out/slot git apply --numstat "$patch" | awk '{ print $3 }' | sed -n 's#^\(crates/[^/]*\|libs/[^/]*\|pdks/[^/]*\)/.*#\1#p' | sort -u); do
     find "$src/$c/tests" "$src/$c/benches" -name '*.rs' -exec touch {} + 2> /dev/null
   done
+  # shellcheck disable=SC2086
   (cd "$src" && env -u CARGO_TARGET_DIR -u CARGO_BUILD_TARGET_DIR cargo test --release -q $targets) > "$log" 2>&1
   rc=$?
   if [ $rc -eq 0 ]; then

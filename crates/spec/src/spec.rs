@@ -116,6 +116,25 @@ impl Conditions {
     }
 }
 
+/// A long form's axes: none empty, every supply one the 1.8 V devices take (bench/run_bench.sh refuses the rest).
+fn check_axes(file: &impl fmt::Display, name: &str, a: &Axes) -> Result<(), Error> {
+    if a.process.is_empty() || a.temp.is_empty() || a.vdd.is_empty() {
+        return Err(Error::new(
+            file,
+            format!("[conditions] {name} has an empty axis"),
+            "give each axis at least one value",
+        ));
+    }
+    if let Some(v) = a.vdd.iter().find(|v| !(0.8..=1.95).contains(*v)) {
+        return Err(Error::new(
+            file,
+            format!("[conditions] {name} supply {v} V is out of range"),
+            "the 1.8 V devices take 0.8 to 1.95 V",
+        ));
+    }
+    Ok(())
+}
+
 /// A row's limit, all inclusive.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub enum Limit {
@@ -372,24 +391,9 @@ fn check_conditions(c: &Conditions, file: &impl fmt::Display) -> Result<(), Erro
             return Err(Error::new(file, format!("[conditions] {name} has no rc corner"), "give rc = \"nominal\""));
         }
     }
-    if c.long.process.is_empty() || c.long.temp.is_empty() || c.long.vdd.is_empty() {
-        return Err(Error::new(file, "[conditions.long] has an empty axis", "give each axis at least one value"));
-    }
+    check_axes(file, "long", &c.long)?;
     if let Some(a) = &c.long_array {
-        if a.process.is_empty() || a.temp.is_empty() || a.vdd.is_empty() {
-            return Err(Error::new(
-                file,
-                "[conditions] long_array has an empty axis",
-                "give each axis at least one value",
-            ));
-        }
-        if let Some(v) = a.vdd.iter().find(|v| !(0.8..=1.95).contains(*v)) {
-            return Err(Error::new(
-                file,
-                format!("[conditions] long_array supply {v} V is out of range"),
-                "the 1.8 V devices take 0.8 to 1.95 V",
-            ));
-        }
+        check_axes(file, "long_array", a)?;
     }
     if c.model_loads_per_corner != 1 {
         return Err(Error::new(
