@@ -6,6 +6,7 @@
 
 use crate::Design;
 use crate::cells::pfd::Block;
+use crate::cells::pump::PumpDesign;
 use crate::cells::vco::VcoDesign;
 use crate::netlist;
 use layout::{Cell, gds, lef};
@@ -55,6 +56,28 @@ pub fn vco_files(d: &VcoDesign) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     out.push((format!("{name}.lef").into(), lef::write(&top.layout, &sky130::layers::ROUTING)?.into_bytes()));
     out.push((format!("{name}.ports").into(), netlist::ports_view(name, top.layout.ports()).into_bytes()));
     out.push((format!("{name}.harness.spice").into(), netlist::vco_harness(d).into_bytes()));
+    for c in &d.cells {
+        let n = &c.layout.name;
+        out.push((Path::new("cells").join(format!("{n}.spice")), c.spice.clone().into_bytes()));
+        out.push((Path::new("cells").join(format!("{n}.gds")), gds_bytes(n, &[&c.layout])?));
+    }
+    Ok(out)
+}
+
+/// The files of the pump block (`ccp_pump_n{N}`): the same views as the VCO's. It is drawn on li, met1 and met2
+/// only (met3 and up are kept for the nodes' MiM capacitors): its abstract obstructs those three.
+pub fn pump_files(d: &PumpDesign) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
+    let top = d.top();
+    let name = &top.layout.name;
+    let mut out: Vec<(PathBuf, Vec<u8>)> = Vec::new();
+    out.push((format!("{name}.spice").into(), d.netlist().into_bytes()));
+    let all: Vec<&Cell> = d.cells.iter().map(|c| &c.layout).collect();
+    out.push((format!("{name}.gds").into(), gds_bytes(name, &all)?));
+    let obstruct = [sky130::layers::LI, sky130::layers::MET1, sky130::layers::MET2];
+    out.push((format!("{name}.lef").into(), lef::write(&top.layout, &obstruct)?.into_bytes()));
+    out.push((format!("{name}.ports").into(), netlist::ports_view(name, top.layout.ports()).into_bytes()));
+    let h = crate::cells::pump::harness::harness(d.n, name);
+    out.push((format!("{name}.harness.spice").into(), h.into_bytes()));
     for c in &d.cells {
         let n = &c.layout.name;
         out.push((Path::new("cells").join(format!("{n}.spice")), c.spice.clone().into_bytes()));

@@ -1,6 +1,7 @@
 //! ccpc: compile a cascaded charge-pump array.
 //! usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--out DIR]
-//!        (also writes the VCO, vco_n{N}, for N = 4, 8 and 16; other N: the array alone, and a note why)
+//!        (also writes the digital block and the pump block, ccp_pump_n{N}, for every N, and the VCO, vco_n{N}, for
+//!        N = 4, 8 and 16; other N: no VCO, and a note why)
 //!        ccpc kit          (checks $PDK_ROOT / $PDK; prints `nokit: ...` and exits 3 for anything but sky130A)
 //!        ccpc grid FILE.gds TOP   (the kit's 5 nm grid check of a written GDS, every shape of every layer: prints
 //!                          each shape or placement off the grid and `grid_offgrid N`; exits 0 on none, 1 on some, 2 when the
@@ -109,6 +110,24 @@ fn run() -> Result<(), (u8, String)> {
         "ccpc: {} ({} sc_hd instances): {} files in {} ({} rewritten, the rest already current)",
         b.name,
         b.insts.len(),
+        total,
+        out.display(),
+        written.len()
+    );
+    // the pump block (issue 15: the current-source slices, one a node), for every N the array takes
+    let v = ccp::cells::pump::compile(p.n, &ccp::cells::pump::PumpSizes::default()).map_err(|e| (2, e))?;
+    let files = ccp::output::pump_files(&v).map_err(|e| (1, e))?;
+    let (total, written) = ccp::output::write_files(&files, &out).map_err(|e| (1, e))?;
+    println!(
+        "ccpc: {} (N={}, slice {:.2} x {:.2} um, {:.2} x {:.2} um, {:.0} um2, bias generator not joined yet): {} files \
+         in {} ({} rewritten, the rest already current)",
+        v.top().layout.name,
+        p.n,
+        v.slice.width() as f64 / 1000.0,
+        v.slice.height() as f64 / 1000.0,
+        v.outline.width() as f64 / 1000.0,
+        v.outline.height() as f64 / 1000.0,
+        v.area_um2(),
         total,
         out.display(),
         written.len()

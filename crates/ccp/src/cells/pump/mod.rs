@@ -1,0 +1,203 @@
+//! The pump block (`ccp_pump_n{N}`, issue 15): the CCP array's current-source pump slices, one a node, and (to
+//! come) their bias generator. The schematic is the design study's (study/pump/README.md, `pump_cells.spice`):
+//! each slice is a P half (VDD - enable PE - self-cascode source PSA over PSB on PBIAS - hand-off switch PW - NODE)
+//! and an N half (NODE - enable NE - hand-off switch NW - self-cascode source NSB over NSA on NBIAS - VSS); the
+//! even slice `ccp_pump_e` pumps UP with its P half (PE gate UPB, PW gate LEFT) and DN with its N half (NE gate DN,
+//! NW gate RIGHT), the odd slice `ccp_pump_o` the other way round (NE gate UP, NW gate LEFT, PE gate DNB, PW gate
+//! RIGHT). One file a cell: `slice.rs` (both slices), `top.rs` (the block), `bias.rs` and `harness.rs` (stubs
+//! until the bias generator and the bench are merged). Every size lives in `PumpSizes`.
+//!
+//! Drawn from `mos::Chain`s (one W a chain, so each device is its own chain, joined by met1/met2 routing), on li,
+//! met1 and met2 only: met3, capm and met4 above the slices are kept free for the node's own MiM capacitor.
+//!
+//! Deviations from the study's sizes (W and L of every device are kept; only how a device is drawn changes):
+//! - PSB (16/0.35) is drawn as m = 2 copies of 8/0.35 and NSB (16/0.5) as m = 4 copies of 4/0.5, the same total
+//!   W and the same L. Why: a chain's diffusion is W tall, so a single 16 um device is a 16 um tall strip; with one
+//!   in each half the slice would be about 38 um tall, and it has to stay under about 29 um (the node's 29.7 um MiM
+//!   above it). PSB at 8 um matches PSA (8/1), so the P row is one height; NSB at 4 um keeps the N row under 8 um.
+//!   The schematic says the same (`w=8 l=0.35 m=2`, `w=4 l=0.5 m=4` on the kit devices); the study's figures were
+//!   simulated with single devices (`w=16`), which the models bin alike only to within the width bins' spread:
+//!   the bench's pre-layout view is the one to quote, not the study's.
+//!
+//! Until the bias generator is merged, the block is drawn and signed off without it: PBIAS and NBIAS are then
+//! temporary top ports (after the CTRL ports), and the TRIM ports are absent (`top::io`, `top::BiasJoin`).
+
+pub mod bias;
+pub mod harness;
+pub mod slice;
+pub mod top;
+
+use super::mos::Chain;
+use super::stack::Polarity;
+use crate::CompiledCell;
+use layout::{Cell, Rect};
+use sky130::rules::GRID;
+
+/// Every size of a slice (nm, and m copies), named as in the study: `w` is one copy's W, `m` the copies drawn in
+/// parallel (total W = w x m), `l` the L. Default: the study's sizes (study/pump/README.md), the two 16 um
+/// sources split into copies (module note).
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct PumpSizes {
+    pub pe_w: i32,
+    pub pe_l: i32,
+    pub pe_m: u32,
+    pub psa_w: i32,
+    pub psa_l: i32,
+    pub psa_m: u32,
+    pub psb_w: i32,
+    pub psb_l: i32,
+    pub psb_m: u32,
+    pub pw_w: i32,
+    pub pw_l: i32,
+    pub pw_m: u32,
+    pub nsa_w: i32,
+    pub nsa_l: i32,
+    pub nsa_m: u32,
+    pub nsb_w: i32,
+    pub nsb_l: i32,
+    pub nsb_m: u32,
+    pub nw_w: i32,
+    pub nw_l: i32,
+    pub nw_m: u32,
+    pub ne_w: i32,
+    pub ne_l: i32,
+    pub ne_m: u32,
+}
+
+impl Default for PumpSizes {
+    fn default() -> Self {
+        PumpSizes {
+            pe_w: 420,
+            pe_l: 1500,
+            pe_m: 1,
+            psa_w: 8000,
+            psa_l: 1000,
+            psa_m: 1,
+            // the study's 16/0.35, as two copies of 8/0.35 (module note)
+            psb_w: 8000,
+            psb_l: 350,
+            psb_m: 2,
+            pw_w: 1000,
+            pw_l: 700,
+            pw_m: 1,
+            nsa_w: 2000,
+            nsa_l: 2000,
+            nsa_m: 1,
+            // the study's 16/0.5, as four copies of 4/0.5 (module note)
+            nsb_w: 4000,
+            nsb_l: 500,
+            nsb_m: 4,
+            nw_w: 1000,
+            nw_l: 350,
+            nw_m: 1,
+            ne_w: 500,
+            ne_l: 350,
+            ne_m: 1,
+        }
+    }
+}
+
+/// The slice's devices: (name, polarity, w, l, m), P half from the rail to the node, then N half from the rail.
+pub type Device = (&'static str, Polarity, i32, i32, u32);
+
+impl PumpSizes {
+    pub fn devices(&self) -> [Device; 8] {
+        use Polarity::{N, P};
+        [
+            ("PE", P, self.pe_w, self.pe_l, self.pe_m),
+            ("PSA", P, self.psa_w, self.psa_l, self.psa_m),
+            ("PSB", P, self.psb_w, self.psb_l, self.psb_m),
+            ("PW", P, self.pw_w, self.pw_l, self.pw_m),
+            ("NSA", N, self.nsa_w, self.nsa_l, self.nsa_m),
+            ("NSB", N, self.nsb_w, self.nsb_l, self.nsb_m),
+            ("NW", N, self.nw_w, self.nw_l, self.nw_m),
+            ("NE", N, self.ne_w, self.ne_l, self.ne_m),
+        ]
+    }
+    /// One device's chain.
+    pub fn chain(&self, dev: &str) -> Chain {
+        let d = self.devices().into_iter().find(|d| d.0 == dev).expect("a slice device");
+        Chain { pol: d.1, w: d.2, l: vec![d.3], m: d.4 }
+    }
+    /// Refuses sizes a chain cannot take, naming the device, the value and the fix.
+    pub fn check(&self) -> Result<(), String> {
+        for d in self.devices() {
+            self.chain(d.0).check().map_err(|e| format!("PumpSizes: {}: {e}", d.0))?;
+        }
+        Ok(())
+    }
+}
+
+/// Node counts the block is drawn for (the array's range).
+pub const N_MIN: usize = 4;
+pub const N_MAX: usize = 16;
+
+/// A compiled pump block: its cells (leaves first, the top last) and the point it was drawn at.
+pub struct PumpDesign {
+    pub n: usize,
+    pub sizes: PumpSizes,
+    pub cells: Vec<CompiledCell>,
+    /// the top's outline and one slice's (nm)
+    pub outline: Rect,
+    pub slice: Rect,
+}
+
+impl PumpDesign {
+    pub fn top(&self) -> &CompiledCell {
+        self.cells.last().expect("a design has a top cell")
+    }
+    pub fn netlist(&self) -> String {
+        let mut s = format!(
+            "* {} written by ccpc {} (OverLockCheck). N={} (the pump study's slices; bias generator not joined yet)\n",
+            self.top().layout.name,
+            env!("CARGO_PKG_VERSION"),
+            self.n
+        );
+        for c in &self.cells {
+            s += "\n";
+            s += &c.spice;
+        }
+        s
+    }
+    pub fn area_um2(&self) -> f64 {
+        self.outline.width() as f64 * self.outline.height() as f64 / 1e6
+    }
+}
+
+/// Adds a cell once; a second, different cell under a name already taken is a compiler bug (it would vanish from
+/// both views).
+pub fn add(cells: &mut Vec<CompiledCell>, layout: Cell, spice: String) -> Result<(), String> {
+    match cells.iter().find(|c| c.layout.name == layout.name) {
+        None => cells.push(CompiledCell { layout, spice }),
+        Some(c) if c.layout == layout && c.spice == spice => {}
+        Some(_) => return Err(format!("two different cells are named {} (a compiler bug)", layout.name)),
+    }
+    Ok(())
+}
+
+/// Compiles the pump block for N nodes (N = 4 to 16): the chains, the two slices, the top.
+pub fn compile(n: usize, s: &PumpSizes) -> Result<PumpDesign, String> {
+    if !(N_MIN..=N_MAX).contains(&n) {
+        return Err(format!("ccp_pump_n{n}: nodes N = {n} is out of range: give --nodes {N_MIN} to {N_MAX}"));
+    }
+    s.check()?;
+    let mut cells: Vec<CompiledCell> = Vec::new();
+    for d in s.devices() {
+        let ch = s.chain(d.0);
+        add(&mut cells, ch.draw()?, ch.spice())?;
+    }
+    let sl = slice::Slices::draw(s)?;
+    add(&mut cells, sl.even.clone(), sl.spice(false))?;
+    add(&mut cells, sl.odd.clone(), sl.spice(true))?;
+    let t = top::draw(n, &sl, None)?;
+    let outline = t.outline.ok_or("the pump top has no outline (a compiler bug)")?;
+    let spice = top::spice(n, &t, None);
+    add(&mut cells, t, spice)?;
+    for c in &cells {
+        let off = c.layout.off_grid(GRID);
+        if !off.is_empty() {
+            return Err(format!("cell {} draws off the 5 nm grid: {:?} (a compiler bug)", c.layout.name, off[0]));
+        }
+    }
+    Ok(PumpDesign { n, sizes: s.clone(), cells, outline, slice: Rect::new(0, 0, sl.f.width, sl.f.height) })
+}
