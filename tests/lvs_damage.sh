@@ -12,22 +12,29 @@
 #    `make drc` passes.
 # Each copy keeps the build's time stamps, so make redoes only the damaged block's LVS; a copy whose damage a rebuild
 # undid fails. Nothing here names a block: the blocks and their tops come from the Makefile.
-# usage: tests/lvs_damage.sh BUILD OUT   (BUILD: the default build folder, signed off (make brings it up to date
-# first); prints one PASS/FAIL line a check and exits 1 on any miss)
+# usage: tests/lvs_damage.sh BUILD OUT [BLOCK ...]   (BUILD: the default build folder, signed off (make brings it up
+# to date first); BLOCK: only these of the Makefile's blocks, every make step limited to them (SIGNOFF_BLOCKS);
+# prints one PASS/FAIL line a check and exits 1 on any miss)
 set -u
-[ $# -eq 2 ] || { echo "usage: tests/lvs_damage.sh BUILD OUT" >&2; exit 2; }
+[ $# -ge 2 ] || { echo "usage: tests/lvs_damage.sh BUILD OUT [BLOCK ...]" >&2; exit 2; }
 build=${1%/} out=${2%/}
+shift 2
+only="$*"
 cd "$(dirname "$0")/.."
 jobs=${JOBS:-2}
 kitlib=${PDK_ROOT:-/nonexistent}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 bad=0
 pass() { echo "PASS lvs_damage $*"; }
 fail() { echo "FAIL lvs_damage $*"; bad=1; }
-mk() { make --no-print-directory JOBS="$jobs" "$@"; }
+mk() { make --no-print-directory JOBS="$jobs" ${only:+"SIGNOFF_BLOCKS=$only"} "$@"; }
 var() { make -s --no-print-directory B="$build" "print-$1"; }
 [ -f "$kitlib" ] || { fail "nokit: PDK_ROOT=${PDK_ROOT:-} holds no sky130A ($kitlib missing)"; exit 1; }
 blocks=$(var SIGNOFF_BLOCKS)
 [ -n "$blocks" ] || { fail "the Makefile names no block to sign off (print-SIGNOFF_BLOCKS)"; exit 1; }
+for b in $only; do
+  [[ " $blocks " == *" $b "* ]] || { fail "block $b is not one the Makefile signs off ($blocks)"; exit 1; }
+done
+[ -n "$only" ] && blocks=$only
 # the build must be signed off and current, or the copies would rebuild (and undo) what they damage: make brings
 # it up to date (nothing to do on a build just signed off), then must have nothing left to do
 rm -rf "$out"; mkdir -p "$out"

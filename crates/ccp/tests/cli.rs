@@ -68,6 +68,11 @@ fn default_and_sixteen_write_every_view_one_file_a_cell() {
         assert!(stdout.contains(&format!("ccp_array_n{n}")));
         for ext in ["spice", "gds", "lef", "harness.spice"] {
             assert!(out.join(format!("ccp_array_n{n}.{ext}")).is_file(), "{ext}");
+            assert!(out.join(format!("ccp_pump_n{n}.{ext}")).is_file(), "pump {ext}");
+        }
+        assert!(stdout.contains(&format!("ccp_pump_n{n} (N={n}, slice ")), "{stdout}");
+        for cell in ["ccp_pump_e", "ccp_pump_o"] {
+            assert!(out.join("cells").join(format!("{cell}.gds")).is_file(), "{cell}");
         }
         for cell in ["ccp_nstack_w500", "ccp_pstack_w1800", "ccp_cap_s10000", "ccp_slice_e", "ccp_slice_o"] {
             assert!(out.join("cells").join(format!("{cell}.spice")).is_file());
@@ -117,7 +122,7 @@ fn output_is_byte_reproducible() {
 
 #[test]
 fn the_committed_views_are_what_the_compiler_writes() {
-    // the flow's default design point (the Makefile's N = 8): the array, the VCO and the digital block
+    // the flow's default design point (the Makefile's N = 8): the array, the VCO, the digital block and the pump block
     let out = scratch("views");
     assert_eq!(ccpc(&["--nodes", "8", "--out", out.to_str().unwrap()], &[]).0, 0);
     let views = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../views");
@@ -131,6 +136,9 @@ fn the_committed_views_are_what_the_compiler_writes() {
         "pfd_div8.lef",
         "pfd_div8.spice",
         "pfd_div8.ports",
+        "ccp_pump_n8.lef",
+        "ccp_pump_n8.spice",
+        "ccp_pump_n8.ports",
     ] {
         let want = std::fs::read_to_string(views.join(f))
             .expect("views/ holds the default blocks' LEF, netlist and port declaration");
@@ -145,7 +153,7 @@ fn each_block_declares_its_ports_once_and_its_netlist_follows() {
     // name the same ports in the same order, for every block ccpc writes; LVS holds both to the declaration
     let out = scratch("ports");
     assert_eq!(ccpc(&["--nodes", "8", "--out", out.to_str().unwrap()], &[]).0, 0);
-    for top in ["ccp_array_n8", "vco_n8", "pfd_div8"] {
+    for top in ["ccp_array_n8", "vco_n8", "pfd_div8", "ccp_pump_n8"] {
         let decl = std::fs::read_to_string(out.join(format!("{top}.ports"))).unwrap();
         let rows: Vec<Vec<&str>> =
             decl.lines().filter(|l| !l.starts_with('#')).map(|l| l.split(' ').collect::<Vec<_>>()).collect();

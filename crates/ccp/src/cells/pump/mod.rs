@@ -201,3 +201,116 @@ pub fn compile(n: usize, s: &PumpSizes) -> Result<PumpDesign, String> {
     }
     Ok(PumpDesign { n, sizes: s.clone(), cells, outline, slice: Rect::new(0, 0, sl.f.width, sl.f.height) })
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use sky130::layers;
+    use sky130::rules::TRACK_W;
+
+    fn compiled(n: usize) -> PumpDesign {
+        compile(n, &PumpSizes::default()).unwrap_or_else(|e| panic!("ccp_pump_n{n}: {e}"))
+    }
+
+    #[test]
+    fn four_to_sixteen_compile_on_grid_with_ports_in_order() {
+        for n in [4, 5, 16] {
+            let d = compiled(n);
+            let top = &d.top().layout;
+            assert_eq!(top.name, format!("ccp_pump_n{n}"));
+            let mut want: Vec<String> = ["VDD", "VSS", "UP", "UPB", "DN", "DNB"].map(String::from).to_vec();
+            want.extend((0..n).map(|k| format!("CTRL{k}")));
+            // the temporary form, until the bias generator is joined
+            want.extend(["PBIAS".to_string(), "NBIAS".to_string()]);
+            assert_eq!(top.port_names().collect::<Vec<_>>(), want);
+            assert_eq!(top.pins().len(), want.len(), "one pin a port");
+            let sp = d.netlist();
+            assert!(sp.contains(&format!(".subckt ccp_pump_n{n} {}\n", want.join(" "))), "{sp}");
+            for c in &d.cells {
+                assert!(c.layout.off_grid(sky130::GRID).is_empty(), "{}", c.layout.name);
+            }
+        }
+        // the final order, with the bias generator joined
+        let names: Vec<String> = top::io(4, true).into_iter().map(|p| p.name).collect();
+        assert_eq!(names.join(" "), "VDD VSS UP UPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 CTRL0 CTRL1 CTRL2 CTRL3");
+        for n in [3, 17] {
+            let e = compile(n, &PumpSizes::default()).err().unwrap();
+            assert!(e.contains(&format!("nodes N = {n} is out of range: give --nodes 4 to 16")), "{e}");
+        }
+    }
+
+    #[test]
+    fn netlist_chains_neighbours_and_ties_ends() {
+        let t = compiled(4).netlist();
+        assert!(t.contains("X0 VDD VSS UP UPB DN DNB VSS CTRL1 CTRL0 PBIAS NBIAS ccp_pump_e\n"), "{t}");
+        assert!(t.contains("X1 VDD VSS UP UPB DN DNB CTRL0 CTRL2 CTRL1 PBIAS NBIAS ccp_pump_o\n"), "{t}");
+        assert!(t.contains("X3 VDD VSS UP UPB DN DNB CTRL2 VSS CTRL3 PBIAS NBIAS ccp_pump_o\n"), "{t}");
+        let t5 = compiled(5).netlist();
+        assert!(t5.contains("X4 VDD VSS UP UPB DN DNB CTRL3 VDD CTRL4 PBIAS NBIAS ccp_pump_e\n"), "{t5}");
+        // the study's slices: even P = UP pump, odd N = UP pump; the sources on the bias lines
+        assert!(t.contains(".subckt ccp_pump_e VDD VSS UP UPB DN DNB LEFT RIGHT NODE PBIAS NBIAS\n"));
+        assert!(t.contains("XPE VDD UPB p0 VDD ccp_mos_p1_w420_l1500_m1\n"));
+        assert!(t.contains("XPW p1 LEFT NODE VDD ccp_mos_p1_w1000_l700_m1\n"));
+        assert!(t.contains("XNW n1 RIGHT n2 VSS ccp_mos_n1_w1000_l350_m1\n"));
+        assert!(t.contains("XNE n2 DN NODE VSS ccp_mos_n1_w500_l350_m1\n"));
+        assert!(t.contains("XPE VDD DNB p0 VDD ccp_mos_p1_w420_l1500_m1\n"));
+        assert!(t.contains("XPW p1 RIGHT NODE VDD ccp_mos_p1_w1000_l700_m1\n"));
+        assert!(t.contains("XNE n2 UP NODE VSS ccp_mos_n1_w500_l350_m1\n"));
+        assert!(t.contains("XPSB pm PBIAS p1 VDD ccp_mos_p1_w8000_l350_m2\n"));
+        assert!(t.contains("XNSA VSS NBIAS nm VSS ccp_mos_n1_w2000_l2000_m1\n"));
+    }
+
+    #[test]
+    fn sizes_are_the_studys_in_total_w_and_l() {
+        // study/pump/README.md: W/L (um) of every device, total W = w x m
+        let want = [
+            ("PE", 420, 1500),
+            ("PSA", 8000, 1000),
+            ("PSB", 16000, 350),
+            ("PW", 1000, 700),
+            ("NSA", 2000, 2000),
+            ("NSB", 16000, 500),
+            ("NW", 1000, 350),
+            ("NE", 500, 350),
+        ];
+        let got: Vec<(&str, i32, i32)> =
+            PumpSizes::default().devices().iter().map(|d| (d.0, d.2 * d.4 as i32, d.3)).collect();
+        assert_eq!(got, want);
+    }
+
+    #[test]
+    fn the_slice_leaves_met3_up_free_and_fits_under_its_mim() {
+        let d = compiled(8);
+        assert!(d.slice.width() <= 26_000 && d.slice.height() <= 29_000, "{:?}", d.slice);
+        let upper = [layers::VIA2, layers::MET3, layers::VIA3, layers::MET4, layers::CAPM];
+        let upper: Vec<layout::Layer> = upper.iter().flat_map(|l| [Some(*l), l.pin_twin()]).flatten().collect();
+        for c in &d.cells {
+            for (l, _) in &c.layout.shapes {
+                assert!(!upper.contains(l), "{} draws {l}", c.layout.name);
+            }
+        }
+    }
+
+    #[test]
+    fn node_tracks_of_one_level_never_meet() {
+        for n in [4, 5, 16] {
+            let d = compiled(n);
+            let sl = slice::Slices::draw(&PumpSizes::default()).unwrap();
+            let top = &d.top().layout;
+            for y in [sl.f.y_a, sl.f.y_b] {
+                let mut runs: Vec<Rect> = top
+                    .shapes
+                    .iter()
+                    .filter(|(l, r)| *l == layers::MET2 && r.y0 + r.y1 == 2 * y && r.height() == TRACK_W)
+                    .map(|s| s.1)
+                    .collect();
+                runs.sort_by_key(|r| r.x0);
+                // node tracks plus the end ties on this level
+                assert!(runs.len() >= n / 2, "N={n}: {runs:?}");
+                for p in runs.windows(2) {
+                    assert!(p[0].x1 + 140 <= p[1].x0, "N={n}: {:?} and {:?} meet", p[0], p[1]);
+                }
+            }
+        }
+    }
+}

@@ -123,7 +123,8 @@ impl Slices {
 
     /// Each device's nets (S, G, D, B) in the even or the odd slice.
     pub fn nets(odd: bool) -> [(&'static str, [&'static str; 4]); 8] {
-        let (pe_g, pw_g, nw_g, ne_g) = if odd { ("DNB", "RIGHT", "LEFT", "UP") } else { ("UPB", "LEFT", "RIGHT", "DN") };
+        let (pe_g, pw_g, nw_g, ne_g) =
+            if odd { ("DNB", "RIGHT", "LEFT", "UP") } else { ("UPB", "LEFT", "RIGHT", "DN") };
         [
             ("PE", ["VDD", pe_g, "p0", "VDD"]),
             ("PSA", ["p0", "PBIAS", "pm", "VDD"]),
@@ -171,14 +172,14 @@ fn drop(c: &mut Cell, from: (i32, i32), y: i32, via: bool) -> Result<(), String>
 fn draw_one(s: &PumpSizes, odd: bool) -> Result<(Cell, SliceFrame), String> {
     let name = if odd { ODD } else { EVEN };
     let mut c = Cell::with_ports(name, io())?;
-    let [pe, psa, psb, pw, nsa, nsb, nw, ne] =
-        ["PE", "PSA", "PSB", "PW", "NSA", "NSB", "NW", "NE"].map(|d| s.chain(d));
+    let [pe, psa, psb, pw, nsa, nsb, nw, ne] = ["PE", "PSA", "PSB", "PW", "NSA", "NSB", "NW", "NE"].map(|d| s.chain(d));
     let n_h = [&nsa, &nsb, &nw, &ne].into_iter().map(h).max().unwrap_or(0);
     let p_h = [&pe, &psa, &psb, &pw].into_iter().map(h).max().unwrap_or(0);
     // the channel's levels, bottom up
     let y_nbias = n_h + CH_MARGIN;
     let lv = |k: i32| y_nbias + k * LEVEL_PITCH;
-    let (y_dn, y_up, y_b, y_a, y_node, y_dnb, y_upb, y_pbias) = (lv(1), lv(2), lv(3), lv(4), lv(5), lv(6), lv(7), lv(8));
+    let (y_dn, y_up, y_b, y_a, y_node, y_dnb, y_upb, y_pbias) =
+        (lv(1), lv(2), lv(3), lv(4), lv(5), lv(6), lv(7), lv(8));
     let y_top = y_pbias + CH_MARGIN + p_h;
     // N row, R0, left to right
     let mut x = 0;
