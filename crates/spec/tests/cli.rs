@@ -12,6 +12,8 @@ const BINDING: [&str; 6] = ["pll.lock_range", "pll.spe", "pll.pm", "pll.jitter",
 const TARGETS: [&str; 4] = ["pump.icp", "pump.icp_r", "pump.updn", "pump.leak"];
 const HEADING: &str = spec::report::UNMET_HEADING;
 const STRETCH: [&str; 3] = ["pll.spur", "pll.supply_step", "pll.lock_time"];
+/// The pump block's sign-off rows (issue 15): their bench (signoff) exists, so with no measurement they fail.
+const PUMP_SIGNOFF: [&str; 3] = ["pump.drc_magic", "pump.drc_klayout", "pump.lvs"];
 
 fn unmet_list(stdout: &str) -> Vec<String> {
     let after = stdout.split(HEADING).nth(1).expect("no unmet list heading");
@@ -46,11 +48,11 @@ fn with_no_measurement_the_rows_of_built_benches_fail_and_the_others_stay_unmet(
     assert_eq!(r.code, 1, "{}{}", r.stdout, r.stderr);
     let list = unmet_list(&r.stdout);
     // the PLL's 6 binding rows, the array's 11 and the VCO's 15 block rows, the digital block's (issue 7), and the
-    // pump's targets
+    // pump's targets and sign-off rows (issue 15)
     let pfd = Spec::load(&spec_path()).unwrap().rows.iter().filter(|r| r.block == "pfd").count();
     assert!(pfd >= 9, "the digital block's rows: {pfd}");
     let ledger = Spec::load(&spec_path()).unwrap().ledger.len();
-    assert_eq!(list.len(), 6 + STRETCH.len() + 11 + 15 + pfd + TARGETS.len() + ledger, "{list:?}");
+    assert_eq!(list.len(), 6 + STRETCH.len() + 11 + 15 + pfd + TARGETS.len() + PUMP_SIGNOFF.len() + ledger, "{list:?}");
     assert!(BINDING.iter().all(|b| list.contains(&b.to_string())));
     assert!(r.stdout.contains("design point: none (no measurement file)"), "{}", r.stdout);
     let status = |id: &str| {
@@ -65,6 +67,9 @@ fn with_no_measurement_the_rows_of_built_benches_fail_and_the_others_stay_unmet(
     };
     assert_eq!(status("blk.iup"), "FAIL");
     assert_eq!(status("blk.lvs"), "FAIL");
+    for row in PUMP_SIGNOFF {
+        assert_eq!(status(row), "FAIL", "{row}");
+    }
     assert_eq!(status("pll.pm"), "UNMET");
     let line = r.stdout.lines().find(|l| l.starts_with("  blk.lvs ")).unwrap();
     assert!(line.contains("ccp_array signoff: no ccp_array__signoff__<design>.txt"), "{line}");
