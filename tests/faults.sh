@@ -65,6 +65,9 @@ faults=(
   # caught at tt before layout), and a control line opened in the layout only (LVS fails)
   "vco_node_open|vco.df_node vco.step_spread|vco.lvs vco.drc_magic vco.drc_klayout|check-measured|signoff-vco run:vco:vco_code:tt_27C_1.2V:pre"
   "vco_ctrl_open|vco.lvs|vco.drc_magic vco.drc_klayout|lvs|signoff-vco"
+  # the pump block (issue 15): node 2's track left without its via on slice 2's NODE riser, in the layout only (LVS
+  # fails, DRC stays clean)
+  "pump_ctrl_open|pump.lvs|pump.drc_magic pump.drc_klayout|lvs|signoff-pump"
   # the digital block (issue 7): divider flip-flop 1's clock left off its net in the layout only (LVS fails, DRC
   # stays clean)
   "div_clk_open|pfd.lvs|pfd.drc_magic pfd.drc_klayout|lvs|signoff-pfd"
