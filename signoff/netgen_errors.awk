@@ -7,7 +7,8 @@
 #   mismatch lines (`Property X in circuit1 has no matching property in circuit2`, `... has no (property) match in
 #   circuit N.`, `... parallel/series network does not match ...`);
 # - a pin error is one row of a "Subcircuit pins:" table marked `**Mismatch**`, `(no pin...)` or `(no matching pin)`;
-#   every other row must pair a name with itself.
+#   every other row must pair a name with itself. A table ends with its closing rule, or (after a top cell whose nets
+#   did not match) with netgen's "Cell pin lists are equivalent." in its place.
 # Where the verdict and the counts are read, every line must be one netgen is known to write there, or the report is
 # not read at all (exit 2, one line on stderr naming the file, the line and why): the final result section (one
 # "Final result:" with its verdict, then netgen's closing lines), each pin table (header, rule, two-column rows,
@@ -75,6 +76,9 @@ is_prop($0) { prop++; next }
 table == 1 { if ($0 ~ /^Circuit 1: .*\|Circuit 2: /) { table = 2; next }; bad("a pin table without its header") }
 table == 2 { if ($0 ~ /^-+\|-+ *$/) { table = 3; next }; bad("a pin table header without its rule") }
 table == 3 && /^-+ *$/ { table = 0; tables++; next }
+# after a top cell whose nets did not match, netgen 1.5 leaves the table's closing rule out and goes on with this line
+# (its mismatched rows are counted above)
+table == 3 && /^Cell pin lists are equivalent\.$/ { table = 0; tables++; next }
 # a row pairs one name with the same name, or is marked as netgen marks what does not pair
 table == 3 {
   if (split($0, side, "|") != 2) bad("a pin table row that is not two columns")
