@@ -126,7 +126,7 @@ pub fn draw(n: usize, sl: &Slices, bias: Option<&BiasJoin>) -> Result<Cell, Stri
         node_at.push((xs[0], y));
     }
     // end ties: position -1 to VSS, position N to VSS (N even) or VDD (N odd)
-    let rail_n = if n % 2 == 0 { f.y_vss } else { f.y_vdd };
+    let rail_n = if n.is_multiple_of(2) { f.y_vss } else { f.y_vdd };
     for (y, land, tie, to) in [
         (f.track_y(-1), sx(0) + f.left_x(false), x0 / 2, f.y_vss),
         (f.track_y(n as i64), sx(n - 1) + f.right_x(odd(n - 1)), x_end + MARGIN / 2, rail_n),
