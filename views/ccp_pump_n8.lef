@@ -2,13 +2,13 @@ VERSION 5.8 ;
 MACRO ccp_pump_n8 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 97.840 BY 24.660 ;
+    SIZE 84.880 BY 28.460 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
         PORT 
             LAYER met1 ;
-                RECT 0.000 24.020 0.600 24.500 ; 
+                RECT 0.000 27.820 0.600 28.300 ; 
         END 
     END VDD 
     PIN VSS 
@@ -24,7 +24,7 @@ MACRO ccp_pump_n8
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0.000 8.960 0.600 9.280 ; 
+                RECT 0.000 12.860 0.600 13.180 ; 
         END 
     END UP 
     PIN UPB 
@@ -32,7 +32,7 @@ MACRO ccp_pump_n8
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0.000 11.960 0.600 12.280 ; 
+                RECT 0.000 15.860 0.600 16.180 ; 
         END 
     END UPB 
     PIN DN 
@@ -40,7 +40,7 @@ MACRO ccp_pump_n8
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0.000 8.360 0.600 8.680 ; 
+                RECT 0.000 12.260 0.600 12.580 ; 
         END 
     END DN 
     PIN DNB 
@@ -48,7 +48,7 @@ MACRO ccp_pump_n8
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0.000 11.360 0.600 11.680 ; 
+                RECT 0.000 15.260 0.600 15.580 ; 
         END 
     END DNB 
     PIN CTRL0 
@@ -56,7 +56,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 13.145 10.135 13.515 10.505 ; 
+                RECT 11.525 14.035 11.895 14.405 ; 
         END 
     END CTRL0 
     PIN CTRL1 
@@ -64,7 +64,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 13.945 9.535 14.315 9.905 ; 
+                RECT 12.325 13.435 12.695 13.805 ; 
         END 
     END CTRL1 
     PIN CTRL2 
@@ -72,7 +72,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 36.605 10.135 36.975 10.505 ; 
+                RECT 31.745 14.035 32.115 14.405 ; 
         END 
     END CTRL2 
     PIN CTRL3 
@@ -80,7 +80,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 37.405 9.535 37.775 9.905 ; 
+                RECT 32.545 13.435 32.915 13.805 ; 
         END 
     END CTRL3 
     PIN CTRL4 
@@ -88,7 +88,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 60.065 10.135 60.435 10.505 ; 
+                RECT 51.965 14.035 52.335 14.405 ; 
         END 
     END CTRL4 
     PIN CTRL5 
@@ -96,7 +96,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 60.865 9.535 61.235 9.905 ; 
+                RECT 52.765 13.435 53.135 13.805 ; 
         END 
     END CTRL5 
     PIN CTRL6 
@@ -104,7 +104,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 83.525 10.135 83.895 10.505 ; 
+                RECT 72.185 14.035 72.555 14.405 ; 
         END 
     END CTRL6 
     PIN CTRL7 
@@ -112,7 +112,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 84.325 9.535 84.695 9.905 ; 
+                RECT 72.985 13.435 73.355 13.805 ; 
         END 
     END CTRL7 
     PIN PBIAS 
@@ -120,7 +120,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 0.000 12.560 0.600 12.880 ; 
+                RECT 0.000 16.460 0.600 16.780 ; 
         END 
     END PBIAS 
     PIN NBIAS 
@@ -128,16 +128,16 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 0.000 7.760 0.600 8.080 ; 
+                RECT 0.000 11.660 0.600 11.980 ; 
         END 
     END NBIAS 
     OBS 
         LAYER li1 ;
-            RECT 0.000 0.000 97.840 24.660 ; 
+            RECT 0.000 0.000 84.880 28.460 ; 
         LAYER met1 ;
-            RECT 0.000 0.000 97.840 24.660 ; 
+            RECT 0.000 0.000 84.880 28.460 ; 
         LAYER met2 ;
-            RECT 0.000 0.000 97.840 24.660 ; 
+            RECT 0.000 0.000 84.880 28.460 ; 
     END 
 END ccp_pump_n8 
 END LIBRARY 

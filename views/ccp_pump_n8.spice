@@ -25,10 +25,10 @@ XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7
 XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 .ends ccp_mos_n1_w2000_l2000_m1
 
-* ccp_mos_n1_w4000_l500_m4: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 4 um, L 0.5 um, 4 in parallel
-.subckt ccp_mos_n1_w4000_l500_m4 S G0 D B
-XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
-.ends ccp_mos_n1_w4000_l500_m4
+* ccp_mos_n1_w8000_l500_m2: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 8 um, L 0.5 um, 2 in parallel
+.subckt ccp_mos_n1_w8000_l500_m2 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 m=2
+.ends ccp_mos_n1_w8000_l500_m2
 
 * ccp_mos_n1_w1000_l350_m1: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 1 um, L 0.35 um, 1 in parallel
 .subckt ccp_mos_n1_w1000_l350_m1 S G0 D B
@@ -47,7 +47,7 @@ XPSA p0 PBIAS pm VDD ccp_mos_p1_w8000_l1000_m1
 XPSB pm PBIAS p1 VDD ccp_mos_p1_w8000_l350_m2
 XPW p1 LEFT NODE VDD ccp_mos_p1_w1000_l700_m1
 XNSA VSS NBIAS nm VSS ccp_mos_n1_w2000_l2000_m1
-XNSB nm NBIAS n1 VSS ccp_mos_n1_w4000_l500_m4
+XNSB nm NBIAS n1 VSS ccp_mos_n1_w8000_l500_m2
 XNW n1 RIGHT n2 VSS ccp_mos_n1_w1000_l350_m1
 XNE n2 DN NODE VSS ccp_mos_n1_w500_l350_m1
 .ends ccp_pump_e
@@ -59,7 +59,7 @@ XPSA p0 PBIAS pm VDD ccp_mos_p1_w8000_l1000_m1
 XPSB pm PBIAS p1 VDD ccp_mos_p1_w8000_l350_m2
 XPW p1 RIGHT NODE VDD ccp_mos_p1_w1000_l700_m1
 XNSA VSS NBIAS nm VSS ccp_mos_n1_w2000_l2000_m1
-XNSB nm NBIAS n1 VSS ccp_mos_n1_w4000_l500_m4
+XNSB nm NBIAS n1 VSS ccp_mos_n1_w8000_l500_m2
 XNW n1 LEFT n2 VSS ccp_mos_n1_w1000_l350_m1
 XNE n2 UP NODE VSS ccp_mos_n1_w500_l350_m1
 .ends ccp_pump_o

@@ -83,10 +83,10 @@ impl Default for PumpSizes {
             nsa_w: 2000,
             nsa_l: 2000,
             nsa_m: 1,
-            // the study's 16/0.5, as four copies of 4/0.5 (module note)
-            nsb_w: 4000,
+            // the study's 16/0.5, as two copies of 8/0.5 (module note)
+            nsb_w: 8000,
             nsb_l: 500,
-            nsb_m: 4,
+            nsb_m: 2,
             nw_w: 1000,
             nw_l: 350,
             nw_m: 1,

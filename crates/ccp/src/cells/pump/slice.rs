@@ -29,7 +29,7 @@ pub const ODD: &str = "ccp_pump_o";
 /// Pitch of the channel's met2 levels (a via1's met2 pad 0.37 um and m2.2 0.14 um, rounded up).
 pub const LEVEL_PITCH: i32 = 600;
 /// From a row's outline to the nearest channel level.
-const CH_MARGIN: i32 = 500;
+const CH_MARGIN: i32 = 400;
 /// NODE's N-row riser stands this far right of NE's outline, and at least `EDGE_KEEP` from the slice's right edge
 /// (the mirrored neighbour's riser stands as far from it on the other side).
 const NODE_JOG: i32 = 100;
