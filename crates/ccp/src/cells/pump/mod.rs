@@ -11,16 +11,27 @@
 //! met1 and met2 only: met3, capm and met4 above the slices are kept free for the node's own MiM capacitor.
 //!
 //! Deviations from the study's sizes (W and L of every device are kept; only how a device is drawn changes):
-//! - PSB (16/0.35) is drawn as m = 2 copies of 8/0.35 and NSB (16/0.5) as m = 4 copies of 4/0.5, the same total
-//!   W and the same L. Why: a chain's diffusion is W tall, so a single 16 um device is a 16 um tall strip; with one
-//!   in each half the slice would be about 38 um tall, and it has to stay under about 29 um (the node's 29.7 um MiM
-//!   above it). PSB at 8 um matches PSA (8/1), so the P row is one height; NSB at 4 um keeps the N row under 8 um.
-//!   The schematic says the same (`w=8 l=0.35 m=2`, `w=4 l=0.5 m=4` on the kit devices); the study's figures were
-//!   simulated with single devices (`w=16`), which the models bin alike only to within the width bins' spread:
-//!   the bench's pre-layout view is the one to quote, not the study's.
+//! - PSB (16/0.35) is drawn as m = 2 copies of 8/0.35 and NSB (16/0.5) as m = 2 copies of 8/0.5: the same total W
+//!   and the same L. Why: a chain's diffusion is W tall, so a single 16 um device is a 16 um tall strip; with one in
+//!   each half the slice would be about 38 um tall, and it has to stay under about 29 um (the node's 29.7 um MiM
+//!   above it). At 8 um both halves' rows are as tall as PSA (8/1). The schematic says the same (`w=8 l=0.35 m=2`,
+//!   `w=8 l=0.5 m=2` on the kit devices). How far that moves the current (a scratch ngspice run, model set
+//!   `combined/sky130.lib.spice`, sections tt ss ff sf fs at 27 C, 1.2 V: each self-cascode source alone, PSA + PSB
+//!   on PBIAS = 0.618 V, NSA + NSB on NBIAS = 0.535 V (the study's tt 27 C bias levels), drain at 0.2, 0.6 and 0.95
+//!   V, split against single): P -0.14 % to +0.05 %, N -0.19 % to 0.00 %. NSB as 4 x 4/0.5 was tried first: the
+//!   4 um copies sit in another width bin and moved the N current by -1.3 % (tt 27 C, 0.6 V), so 8 um copies were
+//!   kept. The bias generator's replicas of these devices (RPSB, CPSB, RNSB) are best drawn split the same way, so
+//!   that the mirrors stay exact.
 //!
-//! Until the bias generator is merged, the block is drawn and signed off without it: PBIAS and NBIAS are then
-//! temporary top ports (after the CTRL ports), and the TRIM ports are absent (`top::io`, `top::BiasJoin`).
+//! Drawn and checked (scratch build folders, `taskset -c 2,3 make B=<folder> N=<n> JOBS=2 signoff-pump
+//! <folder>/pex/ccp_pump_n<n>.spice`; N = 5 with ccpc and signoff/drc_magic.sh, drc_klayout.sh, lvs.sh directly, the
+//! Makefile taking N = 4, 8, 16 only):
+//! - slice (`ccp_pump_e`, `ccp_pump_o`): 10.11 x 28.46 um (287.7 um2); margins of 2 um left and right of the slices;
+//! - `ccp_pump_n8`: 84.88 x 28.46 um, 2416 um2; `ccp_pump_n4`: 44.44 x 28.46 um, 1265 um2; `ccp_pump_n16`: 165.76 x
+//!   28.46 um, 4718 um2; `ccp_pump_n5`: 54.55 x 28.46 um, 1552 um2 (the odd end tie to VDD);
+//! - every one of the four: Magic drc(full) 0 errors, KLayout sky130A_mr.drc (feol, beol, offgrid) 0 and the 5 nm
+//!   grid check 0, LVS (netgen) unique match with 0 property, pin and port errors; PEX view written for N = 4, 8, 16
+//!   (N = 8: 4067 R and C elements before the 100 ohm reduction, 80 devices). No bias generator in any of them.
 
 pub mod bias;
 pub mod harness;

@@ -48,6 +48,19 @@ keep their names through extraction (q0n q1n q2n q2 upq upqn dnq dnqn rst_b tie_
 lines (every node held but node N/2, which a switch leaves free for the cross-check), the DC array `XD`, and
 `.ic` on the flip-flops' state nets (divider at Q = 0, PFD reset). Keys: bench/pfd_div/README.md.
 
+## The pump block (written by `ccpc`, crate crates/ccp, cells/pump/; issue 15)
+The current-source pump slices of study/pump (`ccp_pump_e`, `ccp_pump_o`, ports `VDD VSS UP UPB DN DNB LEFT RIGHT
+NODE PBIAS NBIAS`), one a node, wired as the array's: slice k sees node k-1 on LEFT and node k+1 on RIGHT, the
+missing neighbours tied (CTRL{-1} -> VSS; CTRL{N} -> VSS for even N, VDD for odd N). Top subcircuit
+`ccp_pump_n{N}` (N = 4..16). Its final ports, once the bias generator `ccp_pump_bias` (ports `VDD VSS TRIM0 TRIM1
+TRIM2 TRIM3 PBIAS NBIAS`) is joined at its left end: `VDD VSS UP UPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 CTRL0 ...
+CTRL{N-1}`, PBIAS and NBIAS internal and labelled. Until then (TEMPORARY form, the one written today): `VDD VSS UP
+UPB DN DNB CTRL0 ... CTRL{N-1} PBIAS NBIAS`, no TRIM ports, the two bias lines driven from outside. Layers li, met1
+and met2 only (met3 and up stay free for the nodes' MiM capacitors; the LEF obstructs li to met2). Pins: VDD, VSS
+(met1) and UP, UPB, DN, DNB, PBIAS, NBIAS (met2) on the left edge; CTRLk on met2 over node k's track above its
+slice. Post view: resistors under 100 ohm shorted (`PEX_RMIN_pump`). Harness: written by the bench's step (a stub
+header until then).
+
 ## Port declaration (written by `ccpc`, file `<build>/<top>.ports`, one a block; the default's in views/)
 Each block's ports are declared once, on its top layout cell (libs/layout, `Cell::port`), with direction and use;
 the netlist's `.subckt` line, the LEF's pins and this file are written from that declaration. One line a port, in
