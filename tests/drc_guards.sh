@@ -60,7 +60,7 @@ echo "== Magic DRC (signoff/drc_magic.sh)"
 M=signoff/drc_magic.sh
 # controls: the default blocks pass the guards (pfd_div8 places sc_hd cells by reference; vco_n8's log carries
 # Magic's "units rescaled" line), as does a fixture on the grid
-for t in ccp_array_n8 vco_n8 pfd_div8; do must_pass "magic: $t is clean" "drc_magic_errors 0" $M "$B/$t.gds" $t; done
+for t in ccp_array_n8 vco_n8 pfd_div8 ccp_pump_n8; do must_pass "magic: $t is clean" "drc_magic_errors 0" $M "$B/$t.gds" $t; done
 must_pass "magic: capm on the grid is clean" "drc_magic_errors 0" $M "$fx/capm_on.gds" guard
 # a kit cell placed by reference alone is read from sc_hd and checked (its tap and latch-up faults, as a lone cell)
 $M "$fx/kitref.gds" guard "$O/run/magic_kitref" "$O/out/magic_kitref.txt" > /dev/null 2>&1 \
@@ -85,7 +85,7 @@ grid_case() {
   if [ $rc -eq "$want_rc" ] && printf '%s\n' "$got" | grep -qF -- "$want"; then ok "grid: $name"
   else ko "grid: $name: want exit $want_rc and '$want'; got exit $rc: $(printf '%s' "$got" | tail -2)"; fi
 }
-for t in ccp_array_n8 vco_n8 pfd_div8; do grid_case "$t on the grid" 0 "grid_offgrid 0" "$B/$t.gds" $t; done
+for t in ccp_array_n8 vco_n8 pfd_div8 ccp_pump_n8; do grid_case "$t on the grid" 0 "grid_offgrid 0" "$B/$t.gds" $t; done
 grid_case "capm on the grid" 0 "grid_offgrid 0" "$fx/capm_on.gds" guard
 grid_case "capm 1 nm off" 1 "offgrid cell guard: boundary 89/44 at (11001, " "$fx/capm_off.gds" guard
 grid_case "capm 1 nm off counted" 1 "grid_offgrid 1" "$fx/capm_off.gds" guard

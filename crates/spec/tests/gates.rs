@@ -107,6 +107,7 @@ fn every_gating_row_has_each_side_just_past_and_just_inside() {
         "blk.lvs-port-fail",
         "vco.lvs-port-fail",
         "pfd.lvs-port-fail",
+        "pump.lvs-port-fail",
         "blk.order-up-fail",
         "blk.order-dn-fail",
     ] {
