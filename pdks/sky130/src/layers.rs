@@ -8,6 +8,8 @@ pub const NWELL: Layer = Layer::new("nwell", 64, 20);
 pub const DIFF: Layer = Layer::new("diff", 65, 20);
 pub const TAP: Layer = Layer::new("tap", 65, 44);
 pub const POLY: Layer = Layer::new("poly", 66, 20);
+/// Precision poly resistor marker over the body between the contact slots (the model's and Magic's L).
+pub const POLYRES: Layer = Layer::new("polyres", 66, 13);
 pub const LICON: Layer = Layer::new("licon", 66, 44);
 pub const LI: Layer = Layer::new("li", 67, 20).routable("li1").with_pin(67, 16).with_label(67, 5);
 pub const MCON: Layer = Layer::new("mcon", 67, 44);
@@ -22,6 +24,8 @@ pub const CAPM: Layer = Layer::new("capm", 89, 44);
 pub const NSDM: Layer = Layer::new("nsdm", 93, 44);
 pub const PSDM: Layer = Layer::new("psdm", 94, 20);
 pub const NPC: Layer = Layer::new("npc", 95, 20);
+/// The 2 kOhm/sq implant of the xhrpoly resistor (`sky130_fd_pr__res_xhigh_po_*`), as Magic writes the device.
+pub const URPM: Layer = Layer::new("urpm", 79, 20);
 pub const LVTN: Layer = Layer::new("lvtn", 125, 44);
 /// Cell boundary, which KLayout's density checks use.
 pub const BOUNDARY: Layer = Layer::new("boundary", 235, 4);

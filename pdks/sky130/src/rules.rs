@@ -34,6 +34,20 @@ pub const CAPM_VIA3_MARGIN: i32 = 1000; // capm.4 (0.14): vias well inside the t
 pub const CAPM_VIA3_PITCH: i32 = 2000;
 pub const MET4_STRAP: i32 = 400; // via3 + 0.1 each side (m4.3 asks 0.065)
 pub const CAPM_SP: i32 = 840; // capm.2a
+// xhrpoly resistor (`sky130_fd_pr__res_xhigh_po_0p35`): the stack Magic's device generator writes (poly, POLYRES
+// over the body, licon slots in the heads, NPC, URPM and PSDM round the poly), as study/rc section 2 read it
+pub const XHR_W: i32 = 350; // poly.1a for xhrpoly; Magic extracts the _0p35 device for 0.34 < w < 0.36 only
+pub const XHR_SP: i32 = 210; // poly.2: distance between precision resistors
+pub const XHR_SLOT_W: i32 = 190; // licon.1b: the resistor's contact slot, 0.19 wide
+pub const XHR_SLOT_L: i32 = 2000; // licon.1c: and 2.0 long
+pub const XHR_HEAD: i32 = 2080; // poly past the body: slot + licon.8a (0.08); Magic's xpc is this + 0.08 = 2.16 (licon.1c + li.5)
+pub const XHR_NPC_ENC: i32 = 95; // npc round the resistor's poly, as Magic writes it
+pub const XHR_URPM_ENC: i32 = 200; // urpm round the resistor's poly (rpm.3 / urpm.3)
+pub const XHR_PSDM_ENC: i32 = 125; // psdm round the resistor's poly, as Magic writes it
+pub const URPM_W: i32 = 1270; // urpm.1a
+pub const URPM_SP: i32 = 840; // urpm.2
+pub const XHR_DIFF_SP: i32 = 480; // poly.9: xhrpoly (body and heads) to diffusion or tap
+pub const XHR_POLY_SP: i32 = 480; // poly.9: xhrpoly to unrelated poly (rpm.7 + rpm.3 is 0.40)
 pub const MIN_W_NM: i32 = 420; // device W >= 0.42 um (KIT-NOTES: W/nf >= 0.42)
 pub const MIN_L_LVT_NM: i32 = 350; // pfet_01v8_lvt needs L >= 0.35 um
 
