@@ -90,6 +90,30 @@ pub fn pfd_harness_file(b: &Block, p: &crate::params::ArrayParams) -> (PathBuf, 
     (format!("{}.harness.spice", b.name).into(), netlist::pfd_harness(b, p).into_bytes())
 }
 
+/// The files of the pump's bias generator (`ccp_pump_bias`, checked alone until the block top places it): its
+/// whole netlist, GDS and port declaration, and one SPICE, GDS and port file a cell under cells/ (so that each
+/// leaf, the resistor among them, can be checked alone too).
+pub fn bias_files(b: &crate::cells::pump::bias::BiasCell) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
+    let top = b.top();
+    let name = &top.layout.name;
+    let all: Vec<&Cell> = b.cells.iter().map(|c| &c.layout).collect();
+    let mut out: Vec<(PathBuf, Vec<u8>)> = vec![
+        (format!("{name}.spice").into(), b.netlist().into_bytes()),
+        (format!("{name}.gds").into(), gds_bytes(name, &all)?),
+        (format!("{name}.ports").into(), netlist::ports_view(name, top.layout.ports()).into_bytes()),
+    ];
+    for c in &b.cells {
+        let n = &c.layout.name;
+        out.push((Path::new("cells").join(format!("{n}.spice")), c.spice.clone().into_bytes()));
+        out.push((Path::new("cells").join(format!("{n}.gds")), gds_bytes(n, &[&c.layout])?));
+        out.push((
+            Path::new("cells").join(format!("{n}.ports")),
+            netlist::ports_view(n, c.layout.ports()).into_bytes(),
+        ));
+    }
+    Ok(out)
+}
+
 /// Writes files into `dir` through a scratch folder; returns how many there are and the ones it (re)wrote.
 pub fn write_files(files: &[(PathBuf, Vec<u8>)], dir: &Path) -> Result<(usize, Vec<PathBuf>), String> {
     let scratch = dir.join(format!(".ccpc-{}", std::process::id()));

@@ -17,6 +17,7 @@
 //! chains must not abut side by side: their rails would short.
 
 pub mod route;
+pub mod trunks;
 
 use super::stack::Polarity;
 use crate::netlist;

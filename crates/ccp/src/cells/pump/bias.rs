@@ -22,11 +22,17 @@
 //! Floorplan and routing: see `layout` below (the drawing) and the report of `compile`.
 
 use crate::CompiledCell;
-use crate::cells::mos::Chain;
+use crate::cells::mos::trunks::{self, Landing, Lift, NetSpec};
+use crate::cells::mos::{Chain, RAIL_Y, TRACK_PITCH};
 use crate::cells::stack::Polarity;
+use crate::cells::vco::Placed;
+use crate::cells::vco::route::{self, Routes};
 use crate::cells::xres::XRes;
 use crate::netlist;
-use layout::{Direction, Layer, Port, Rect, Use};
+use layout::{Cell, Direction, Layer, Orientation, Port, Rect, Transform, Use};
+use sky130::contacts;
+use sky130::layers;
+use sky130::rules::*;
 
 pub const NAME: &str = "ccp_pump_bias";
 
@@ -99,8 +105,8 @@ impl Default for BiasSizes {
             n2_m: 8,
             nd_w: 8000,
             nd_l: 1000,
-            r1: XRes::matching(41.1, 2),
-            r2: XRes::matching(71.3, 4),
+            r1: XRes::matching(41.1, 3),
+            r2: XRes::matching(71.3, 5),
             sw_w: 420,
             sw_l: 350,
             ua_w: 420,
@@ -277,13 +283,456 @@ pub fn schematic(s: &BiasSizes) -> String {
     t
 }
 
+// ---------------------------------------------------------------------------------------------------------------
+// Layout
+
+/// Gap between the resistors, the short rows and the tall block (nm), and the right margin that holds the PBIAS
+/// and NBIAS landings.
+const GAP: i32 = 1000;
+const RIGHT: i32 = 1400;
+/// Channel between the bottom N row and the P row above it (grown so the tall block's N chains fit under
+/// `y_mid`), and between the upper P row and the N row above it.
+const CH_A_MIN: i32 = 600;
+const CH_B: i32 = 1000;
+/// y of the TRIM pins' via2 (met2 pin from the bottom edge up to its pad).
+const PIN_Y: i32 = 300;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum Row {
+    /// N chains R0 standing on y
+    NUp(i32),
+    /// P chains flipped (MX) hanging from y
+    PDown(i32),
+    /// P chains R0 standing on y
+    PUp(i32),
+    /// N chains flipped hanging from y
+    NDown(i32),
+}
+
+impl Row {
+    fn at(self, x: i32) -> Transform {
+        match self {
+            Row::NUp(y) | Row::PUp(y) => Transform::shift(x, y),
+            Row::PDown(y) | Row::NDown(y) => Transform::new(Orientation::MX, x, y),
+        }
+    }
+}
+
+/// The chains' rows and the block's levels (nm), from the sizes.
+struct Floor {
+    placed: Vec<(Dev, Placed)>,
+    res: Vec<(&'static str, XRes, [&'static str; 3], Transform)>,
+    xs0: i32,
+    xs1: i32,
+    xt0: i32,
+    xt1: i32,
+    y_mid: i32,
+    y_n2: i32,
+    width: i32,
+    height: i32,
+}
+
+impl Floor {
+    fn get(&self, name: &str) -> &Placed {
+        &self.placed.iter().find(|(d, _)| d.name == name).unwrap_or_else(|| panic!("no device {name}")).1
+    }
+}
+
+/// Rows, bottom up. Short rows (x from xs0): N1 the switched DAC units (their TRIM gates drop to the bottom edge);
+/// P1 (flipped) the core mirror, QJ and two of the NBIAS replica's devices; P2 QK and SP; N2 (flipped) the DAC's
+/// upper devices and the start-up's nfets; N3 the core's N2 and the DAC reference. The tall block (x from xt0):
+/// the W 8 um devices, N at the bottom, P on the P rows' rail line.
+const S_N1: [&str; 4] = ["L4A", "L3A", "L2A", "L1A"];
+const S_P1: [&str; 5] = ["QJ", "P2", "P1", "CPW", "CPE"];
+const S_P2: [&str; 2] = ["SP", "QK"];
+const S_N2: [&str; 8] = ["L0A", "L0B", "L1B", "L2B", "L3B", "L4B", "N1", "SI"];
+const S_N3: [&str; 3] = ["N2", "NRA", "NRB"];
+const T_N: [&str; 5] = ["NC", "ND", "SN", "RNSA", "RNSB"];
+const T_P: [&str; 5] = ["CPSA", "CPSB", "RPE", "RPSA", "RPSB"];
+
+fn floor(s: &BiasSizes) -> Result<Floor, String> {
+    let devs = devices(s);
+    let find = |n: &str| devs.iter().find(|d| d.name == n).cloned().ok_or_else(|| format!("{NAME}: no device {n}"));
+    let h = |names: &[&str]| -> Result<i32, String> {
+        let mut m = 0;
+        for n in names {
+            m = m.max(find(n)?.chain.ports().outline.y1);
+        }
+        Ok(m)
+    };
+    let w = |names: &[&str]| -> Result<i32, String> {
+        let mut t = 0;
+        for n in names {
+            t += find(n)?.chain.ports().outline.x1;
+        }
+        Ok(t)
+    };
+    // resistors at the left, side by side, R1 then R2
+    let r1w = s.r1.ports().outline.x1;
+    let res = vec![
+        ("R1", s.r1, ["s", "VSS", "VSS"], Transform::shift(0, 0)),
+        ("R2", s.r2, ["d", "VSS", "VSS"], Transform::shift(r1w, 0)),
+    ];
+    let xr = r1w + s.r2.ports().outline.x1;
+    let xs0 = xr + GAP;
+    let ws = [w(&S_N1)?, w(&S_P1)?, w(&S_P2)?, w(&S_N2)?, w(&S_N3)?].into_iter().max().unwrap_or(0);
+    let xs1 = xs0 + ws;
+    let xt0 = xs1 + GAP;
+    let xt1 = xt0 + w(&T_N)?.max(w(&T_P)?);
+    let y_mid = (h(&S_N1)? + CH_A_MIN + h(&S_P1)?).max(h(&T_N)?);
+    let y_n2 = y_mid + h(&S_P2)? + CH_B + h(&S_N2)?;
+    let height = (y_n2 + h(&S_N3)?).max(y_mid + h(&T_P)?);
+    let mut placed = Vec::new();
+    let rows: [(&[&str], Row, i32); 7] = [
+        (&S_N1, Row::NUp(0), xs0),
+        (&S_P1, Row::PDown(y_mid), xs0),
+        (&S_P2, Row::PUp(y_mid), xs0),
+        (&S_N2, Row::NDown(y_n2), xs0),
+        (&S_N3, Row::NUp(y_n2), xs0),
+        (&T_N, Row::NUp(0), xt0),
+        (&T_P, Row::PUp(y_mid), xt0),
+    ];
+    for (names, row, x0) in rows {
+        let mut x = x0;
+        for n in names {
+            let d = find(n)?;
+            let pl = Placed::new(d.chain.clone(), row.at(x));
+            x += d.chain.ports().outline.x1;
+            placed.push((d, pl));
+        }
+    }
+    if placed.len() != devs.len() {
+        return Err(format!("{NAME}: {} devices placed of {} (a floorplan bug)", placed.len(), devs.len()));
+    }
+    Ok(Floor { placed, res, xs0, xs1, xt0, xt1, y_mid, y_n2, width: xt1 + RIGHT, height })
+}
+
+/// Gate k of copy j of a placed chain: the centre of its met1 pad, and of its spot on its met2 track (m > 1).
+fn gate_at(p: &Placed, j: u32, k: usize) -> ((i32, i32), Option<(i32, i32)>) {
+    let ch = &p.chain;
+    let pt = ch.ports();
+    let pitch = pt.d.0 - pt.s.0;
+    let n = ch.l.len();
+    let order: Vec<usize> = if j % 2 == 0 { (0..n).collect() } else { (0..n).rev().collect() };
+    let mut x = pt.s.0 + j as i32 * pitch + LICON / 2 + LICON_GATE_SP;
+    let mut cx = x;
+    for dev in order {
+        if dev == k {
+            let half = ch.l[dev] / 2;
+            cx = x + half - half.rem_euclid(GRID);
+            break;
+        }
+        x += ch.l[dev] + POLY_SP;
+    }
+    let y = pt.g[0].1;
+    let track = (ch.m > 1).then(|| p.at.apply(cx, y + (k as i32 + 1) * TRACK_PITCH));
+    (p.at.apply(cx, y), track)
+}
+
+/// Gate k of every copy of a placed chain, as lifts: its spot on its met2 track (m > 1) or its met1 pad.
+fn gate_lifts(p: &Placed, k: usize) -> Vec<Lift> {
+    (0..p.chain.m)
+        .map(|j| match gate_at(p, j, k) {
+            (_, Some(t)) => Lift { p: t, via1: false },
+            (pad, None) => Lift { p: pad, via1: true },
+        })
+        .collect()
+}
+
+/// A via1 + via2 stack on a met1 rail at (x, y): a landing of the rail's net on met3.
+fn rail_stack(c: &mut Cell, x: i32, y: i32) -> (i32, i32) {
+    contacts::via1(c, x, y);
+    contacts::via2(c, x, y);
+    (x, y)
+}
+
+/// Compiles the bias generator: its leaf cells (chains, resistors), then `ccp_pump_bias`.
+pub fn compile(s: &BiasSizes) -> Result<BiasCell, String> {
+    let f = floor(s)?;
+    let mut cells: Vec<CompiledCell> = Vec::new();
+    let mut c = Cell::with_ports(NAME, io())?;
+    for (d, p) in &f.placed {
+        crate::cells::vco::add_chain(&mut cells, &d.chain)?;
+        p.place(&mut c);
+    }
+    for (_, r, _, at) in &f.res {
+        if !cells.iter().any(|k| k.layout.name == r.name()) {
+            cells.push(CompiledCell { layout: r.draw()?, spice: r.spice() });
+        }
+        c.place(&r.name(), *at);
+    }
+    let g = |n: &str| f.get(n).clone();
+
+    // rails: VSS at the bottom across everything; VDD on the P rows' rail line (both S rails as one bus, T's
+    // rail carried across the gap); VSS of N2/N3 as one bus, joined to the bottom rail by a met3 lane left of S
+    let hr = RAIL_W / 2;
+    c.rect(layers::MET1, Rect::new(0, RAIL_Y - hr, f.width, RAIL_Y + hr));
+    let ym = f.y_mid;
+    c.rect(layers::MET1, Rect::new(f.xs0, ym - RAIL_Y - hr, f.xs1, ym + RAIL_Y + hr));
+    c.rect(layers::MET1, Rect::new(f.xs0, ym + RAIL_Y - hr, f.xt1, ym + RAIL_Y + hr));
+    let lane = f.xs0 - GAP / 2;
+    c.rect(layers::MET1, Rect::new(lane - hr, f.y_n2 - RAIL_Y - hr, f.xs1, f.y_n2 + RAIL_Y + hr));
+    let mut r = Routes::default();
+    let v0 = rail_stack(&mut c, lane, RAIL_Y);
+    let v1 = rail_stack(&mut c, lane, f.y_n2);
+    r.pad3("VSS", v0);
+    r.pad3("VSS", v1);
+    r.drop3(&mut c, "VSS", lane, v0.1, v1.1);
+
+    // sources on their rails
+    for (d, p) in &f.placed {
+        if d.nets[0] == "VDD" || d.nets[0] == "VSS" {
+            p.tie_rail(&mut c, 0)?;
+        }
+    }
+    // diodes of long L in met1
+    for n in ["P2", "N1", "ND"] {
+        g(n).diode(&mut c)?;
+    }
+    // series links between abutting chains
+    // NC's gate to ND's (both d) in met1 along their gate row; N1's drain (a) into SI's source
+    route::m1(&mut c, &[g("ND").gate(0), g("NC").gate(0)])?;
+    for (a, b) in [
+        ("N1", "SI"),
+        ("RPE", "RPSA"),
+        ("RPSA", "RPSB"),
+        ("CPSA", "CPSB"),
+        ("NRA", "NRB"),
+        ("L0A", "L0B"),
+        ("RNSA", "RNSB"),
+    ] {
+        let (pa, pb) = (g(a), g(b));
+        crate::cells::vco::link_last_d(&mut c, &pa, pb.col(0))?;
+    }
+
+    // TRIM: the switched legs' G0 straight down to met2 pins on the bottom edge (a copy's track spot each)
+    let mut pins: Vec<(String, Layer, Rect)> = Vec::new();
+    let trim: Vec<((i32, i32), Vec<Lift>)> = (1..5)
+        .map(|k| {
+            let v = gate_lifts(&g(&p_name(k, 'A')), 0);
+            (v[0].p, v)
+        })
+        .collect();
+
+    // landings: every terminal not tied in met1, with its alternatives
+    let mut land: Vec<Landing> = Vec::new();
+    let mut add = |net: &str, cands: Vec<Lift>| land.push(Landing { net: net.to_string(), cands });
+    let gates = |dev: &str, k: usize| gate_lifts(&g(dev), k);
+    // the S (parity 0) or D (parity 1) columns: on their strap when there is one, and their pads
+    let cols = |dev: &str, parity: u32| -> Vec<Lift> {
+        let p = g(dev);
+        let mut v = Vec::new();
+        for k in (parity..=p.chain.m).step_by(2) {
+            if let Some(q) = p.strap(k) {
+                v.push(Lift { p: q, via1: false });
+            }
+            v.push(Lift { p: p.col(k), via1: true });
+        }
+        v
+    };
+    for k in 0..5 {
+        let (a, b) = (p_name(k, 'A'), p_name(k, 'B'));
+        add("r", gates(&a, 1));
+        add("r", gates(&b, 0));
+        add("PBIAS", cols(&b, 1));
+        if k > 0 {
+            let mid = format!("l{k}m");
+            add(&mid, cols(&a, 1));
+            add(&mid, cols(&b, 0));
+        }
+    }
+    add("VDD", gates("L0A", 0));
+    add("VDD", gates("NRA", 0));
+    add("r", gates("NRA", 1));
+    add("r", gates("NRB", 0));
+    add("r", cols("NRB", 1));
+    add("b", gates("QJ", 0));
+    add("r", cols("QJ", 1));
+    add("b", gates("P2", 0));
+    add("b", gates("P1", 0));
+    add("a", cols("P1", 1));
+    add("b", gates("QK", 0));
+    add("d", cols("QK", 1));
+    add("a", gates("SP", 0));
+    add("x", cols("SP", 1));
+    add("a", gates("N1", 0));
+    add("x", gates("SI", 0));
+    // SI's drain (VDD) is a gate's width from its gate: carried right in met2 past the chain's edge, lifted there
+    {
+        let si = g("SI");
+        let d = si.col(1);
+        let to = (si.outline().x1 + 400, d.1);
+        contacts::via1(&mut c, d.0, d.1);
+        crate::cells::vco::route::m2(&mut c, &[d, to])?;
+        add("VDD", vec![Lift { p: to, via1: false }]);
+    }
+    add("a", gates("N2", 0));
+    add("b", cols("N2", 1));
+    add("s", cols("N2", 0));
+    add("d", gates("ND", 0));
+    add("r", cols("NC", 1));
+    add("a", gates("SN", 0));
+    add("x", cols("SN", 1));
+    add("NBIAS", gates("RNSA", 0));
+    add("NBIAS", gates("RNSB", 0));
+    add("NBIAS", cols("RNSB", 1));
+    add("VSS", gates("CPE", 0));
+    add("cp0", cols("CPE", 1));
+    add("VSS", gates("CPW", 0));
+    add("cp1", cols("CPW", 0));
+    add("NBIAS", cols("CPW", 1));
+    add("cp0", cols("CPSA", 0));
+    add("PBIAS", gates("CPSA", 0));
+    add("PBIAS", gates("CPSB", 0));
+    add("cp1", cols("CPSB", 1));
+    add("VSS", gates("RPE", 0));
+    add("PBIAS", gates("RPSA", 0));
+    add("PBIAS", gates("RPSB", 0));
+    add("PBIAS", cols("RPSB", 1));
+    for (_, x, rn, at) in &f.res {
+        let a = at.apply(x.ports().a.0, x.ports().a.1);
+        add(rn[0], vec![Lift { p: a, via1: true }]);
+    }
+    // the supplies' gates reach their rails through a stack on a rail: VDD on the P rows' rail line, VSS on the
+    // bottom rail or the N2/N3 bus; every 0.8 um along them, clear of the TRIM pins and the VSS lane
+    let trim_x: Vec<i32> = trim.iter().flat_map(|t| t.1.iter().map(|l| l.p.0)).collect();
+    let along = |y: i32, x0: i32, x1: i32, avoid_trim: bool| -> Vec<Lift> {
+        let mut v = Vec::new();
+        let mut x = x0 + 800;
+        while x < x1 - 800 {
+            if (!avoid_trim || trim_x.iter().all(|t| (t - x).abs() > 1000)) && (x - lane).abs() > 1000 {
+                v.push(Lift { p: (x, y), via1: true });
+            }
+            x += 800;
+        }
+        v
+    };
+    add("VDD", along(ym + RAIL_Y, f.xs0, f.xt1, false));
+    add("VSS", [along(RAIL_Y, f.xs0, f.xt1, true), along(f.y_n2, f.xs0, f.xs1, false)].concat());
+
+    let x_pin = f.width - RIGHT / 2;
+    let mut specs: Vec<NetSpec> = Vec::new();
+    for l in &land {
+        if !specs.iter().any(|s| s.net == l.net) {
+            let reach = if l.net == "PBIAS" || l.net == "NBIAS" { vec![x_pin] } else { vec![] };
+            specs.push(NetSpec { net: l.net.clone(), fixed: None, reach });
+        }
+    }
+    for (k, t) in trim.iter().enumerate() {
+        let net = format!("TRIM{k}");
+        land.push(Landing { net: net.clone(), cands: t.1.clone() });
+        specs.push(NetSpec { net, fixed: Some(PIN_Y), reach: vec![] });
+    }
+    let fixed = vec![("VSS".to_string(), layers::MET3, Rect::new(lane - 250, RAIL_Y - 250, lane + 250, f.y_n2 + 250))];
+    let p = trunks::plan(&land, &specs, &fixed, (600, f.height - 600), 100)?;
+    trunks::draw(&mut c, &mut r, &land, &specs, &p)?;
+    for (n, s) in specs.iter().enumerate() {
+        let h = MET2_PAD / 2;
+        if s.fixed.is_some() {
+            let i = land.iter().position(|l| l.net == s.net).unwrap_or(0);
+            let x = land[i].cands[p.pick[i]].p.0;
+            contacts::via2(&mut c, x, PIN_Y);
+            let pin = Rect::new(x - h, 0, x + h, PIN_Y + h);
+            c.rect(layers::MET2, pin);
+            pins.push((s.net.clone(), layers::MET2, pin));
+        } else if !s.reach.is_empty() {
+            let y = p.y[n];
+            let pin = Rect::new(x_pin - h, y - h, f.width, y + h);
+            c.rect(layers::MET2, pin);
+            pins.push((s.net.clone(), layers::MET2, pin));
+        }
+    }
+    r.bridge(&mut c);
+    if std::env::var("BIAS_DEBUG").is_ok() {
+        debug_conflicts(&r, &f);
+    }
+    r.check(NAME)?;
+    pins.push(("VSS".into(), layers::MET1, Rect::new(0, RAIL_Y - hr, f.width, RAIL_Y + hr)));
+    pins.push(("VDD".into(), layers::MET1, Rect::new(f.xs0, ym + RAIL_Y - hr, f.xt1, ym + RAIL_Y + hr)));
+    for (n, l, rect) in &pins {
+        c.pin(n.clone(), *l, *rect)?;
+    }
+    let outline = Rect::new(0, 0, f.width, f.height);
+    c.outline = Some(outline);
+    for k in &cells {
+        let off = k.layout.off_grid(GRID);
+        if !off.is_empty() {
+            return Err(format!("cell {} draws off the 5 nm grid: {:?} (a compiler bug)", k.layout.name, off[0]));
+        }
+    }
+    if !c.off_grid(GRID).is_empty() {
+        return Err(format!("cell {NAME} draws off the 5 nm grid: {:?} (a compiler bug)", c.off_grid(GRID)[0]));
+    }
+    cells.push(CompiledCell { layout: c, spice: spice(s) });
+    Ok(BiasCell { cells, outline, pins })
+}
+
+fn debug_conflicts(r: &Routes, f: &Floor) {
+    eprintln!(
+        "y_mid {} y_n2 {} height {} width {} xs0 {} xs1 {} xt0 {}",
+        f.y_mid, f.y_n2, f.height, f.width, f.xs0, f.xs1, f.xt0
+    );
+    for layer in [layers::MET3, layers::MET4] {
+        let v: Vec<&(String, Layer, Rect)> = r.shapes.iter().filter(|s| s.1 == layer).collect();
+        for (i, a) in v.iter().enumerate() {
+            for b in &v[i + 1..] {
+                if a.0 == b.0 {
+                    continue;
+                }
+                let dx = (a.2.x0 - b.2.x1).max(b.2.x0 - a.2.x1);
+                let dy = (a.2.y0 - b.2.y1).max(b.2.y0 - a.2.y1);
+                if dx < 300 && dy < 300 {
+                    eprintln!("{layer} {} {:?} -- {} {:?}", a.0, a.2, b.0, b.2);
+                }
+            }
+        }
+    }
+}
+
+fn p_name(k: usize, half: char) -> String {
+    format!("L{k}{half}")
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
     #[test]
+    fn debug_compile() {
+        if std::env::var("BIAS_DEBUG").is_ok() {
+            match compile(&BiasSizes::default()) {
+                Ok(b) => eprintln!("ok {:?}", b.outline),
+                Err(e) => eprintln!("ERR {e}"),
+            }
+        }
+    }
+    #[test]
     fn dump_schematic() {
         if let Ok(p) = std::env::var("BIAS_DUMP") {
             std::fs::write(p, schematic(&BiasSizes::default())).unwrap();
+        }
+    }
+}
+#[cfg(test)]
+mod dims {
+    use super::*;
+    #[test]
+    fn print_dims() {
+        for d in devices(&BiasSizes::default()) {
+            let p = d.chain.ports();
+            println!(
+                "{:6} {:32} w {:6} h {:6} g {:?} s {:?} d {:?}",
+                d.name,
+                d.chain.name(),
+                p.outline.x1,
+                p.outline.y1,
+                p.g,
+                p.s,
+                p.d
+            );
+        }
+        for (n, r, _) in resistors(&BiasSizes::default()) {
+            let p = r.ports();
+            println!("{n} {} {:?}", r.name(), p);
         }
     }
 }
