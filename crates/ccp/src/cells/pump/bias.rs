@@ -294,8 +294,8 @@ const RIGHT: i32 = 1400;
 /// `y_mid`), and between the upper P row and the N row above it.
 const CH_A_MIN: i32 = 600;
 const CH_B: i32 = 1000;
-/// y of the TRIM pins' via2 (met2 pin from the bottom edge up to its pad).
-const PIN_Y: i32 = 300;
+/// x of the TRIM pins' via2 (met2 pin from the left edge to its pad).
+const PIN_X: i32 = 300;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 enum Row {
@@ -338,17 +338,17 @@ impl Floor {
     }
 }
 
-/// Rows, bottom up. Short rows (x from xs0): N1 the switched DAC units (their TRIM gates drop to the bottom edge);
-/// P1 (flipped) the core mirror, QJ and two of the NBIAS replica's devices; P2 QK and SP; N2 (flipped) the DAC's
-/// upper devices and the start-up's nfets; N3 the core's N2 and the DAC reference. The tall block (x from xt0):
-/// the W 8 um devices, N at the bottom, P on the P rows' rail line.
-const S_N1: [&str; 4] = ["L4A", "L3A", "L2A", "L1A"];
-const S_P1: [&str; 5] = ["QJ", "P2", "P1", "CPW", "CPE"];
-const S_P2: [&str; 2] = ["SP", "QK"];
-const S_N2: [&str; 8] = ["L0A", "L0B", "L1B", "L2B", "L3B", "L4B", "N1", "SI"];
-const S_N3: [&str; 3] = ["N2", "NRA", "NRB"];
-const T_N: [&str; 5] = ["NC", "ND", "SN", "RNSA", "RNSB"];
-const T_P: [&str; 5] = ["CPSA", "CPSB", "RPE", "RPSA", "RPSB"];
+/// Rows, bottom up. Short rows (x from xs0): N1 the taller nfets (the core's N2 beside R1, the DAC's upper devices,
+/// the start-up's), as tall as the tall block's N chains leave room for under the P rows; P1 (flipped) the core
+/// mirror, QJ and two of the NBIAS replica's devices; P2 SP and QK; N2 (flipped) and N3 the DAC's switched units and
+/// its reference. The tall block (x from xt0): the W 8 um devices, N at the bottom, P on the P rows' rail line.
+const S_N1: [&str; 10] = ["N2", "NRB", "L0B", "L1B", "L2B", "L3B", "L4B", "SN", "N1", "SI"];
+const S_P1: [&str; 5] = ["CPE", "CPW", "QJ", "P2", "P1"];
+const S_P2: [&str; 2] = ["QK", "SP"];
+const S_N2: [&str; 3] = ["L4A", "L3A", "L1A"];
+const S_N3: [&str; 3] = ["NRA", "L2A", "L0A"];
+const T_N: [&str; 4] = ["NC", "ND", "RNSA", "RNSB"];
+const T_P: [&str; 5] = ["RPE", "RPSA", "RPSB", "CPSA", "CPSB"];
 
 fn floor(s: &BiasSizes) -> Result<Floor, String> {
     let devs = devices(s);
@@ -439,6 +439,65 @@ fn gate_lifts(p: &Placed, k: usize) -> Vec<Lift> {
         .collect()
 }
 
+/// Joins gate k of every copy of `chains` (abutting, one gate-row level) on one met2 line at their track level:
+/// the copies' tracks, and for a chain of one copy a met1 riser from its gate pad and a via1. The line's ends.
+fn gate_bus(c: &mut Cell, chains: &[Placed], k: usize) -> Result<((i32, i32), (i32, i32)), String> {
+    let mut xs = Vec::new();
+    let mut y = None;
+    for p in chains {
+        for j in 0..p.chain.m {
+            let (pad, track) = gate_at(p, j, k);
+            let t = track.unwrap_or_else(|| {
+                let dy = (k as i32 + 1) * TRACK_PITCH;
+                // the track level is above the gate row in the chain's own frame
+                let up = p.at.apply(0, 1).1 - p.at.apply(0, 0).1;
+                (pad.0, pad.1 + up * dy)
+            });
+            if track.is_none() {
+                route::m1(c, &[pad, t])?;
+                contacts::via1(c, t.0, t.1);
+            }
+            if y.is_some_and(|y| y != t.1) {
+                return Err(format!("{NAME}: the gate bus over {} is not level (a floorplan bug)", p.chain.name()));
+            }
+            y = Some(t.1);
+            xs.push(t.0);
+        }
+    }
+    let y = y.ok_or_else(|| format!("{NAME}: an empty gate bus (a floorplan bug)"))?;
+    let (x0, x1) = (xs.iter().copied().min().unwrap_or(0), xs.iter().copied().max().unwrap_or(0));
+    route::m2(c, &[(x0, y), (x1, y)])?;
+    Ok(((x0, y), (x1, y)))
+}
+
+/// Joins the drains of `chains` (abutting, R0 or MX alike) on one met2 line at their D-strap level: the straps,
+/// and for a chain without one a met1 drop from its drain pad and a via1. The line's ends.
+fn d_bus(c: &mut Cell, chains: &[Placed]) -> Result<((i32, i32), (i32, i32)), String> {
+    let mut xs = Vec::new();
+    let mut y = 0;
+    for p in chains {
+        for col in (1..=p.chain.m).step_by(2) {
+            let pad = p.col(col);
+            let at = p.at.apply(p.chain.ports().s.0 + 0, crate::cells::mos::Y_DSTRAP);
+            y = at.1;
+            if p.strap(col).is_none() {
+                route::m1(c, &[pad, (pad.0, y)])?;
+                contacts::via1(c, pad.0, y);
+            }
+            xs.push(pad.0);
+        }
+    }
+    let (x0, x1) = (xs.iter().copied().min().unwrap_or(0), xs.iter().copied().max().unwrap_or(0));
+    route::m2(c, &[(x0, y), (x1, y)])?;
+    Ok(((x0, y), (x1, y)))
+}
+
+/// Lifts along a met2 line, every 0.4 um.
+fn on_line(line: ((i32, i32), (i32, i32))) -> Vec<Lift> {
+    let ((x0, y), (x1, _)) = line;
+    (0..).map(|i| x0 + i * 400).take_while(|x| *x <= x1).map(|x| Lift { p: (x, y), via1: false }).collect()
+}
+
 /// A via1 + via2 stack on a met1 rail at (x, y): a landing of the rail's net on met3.
 fn rail_stack(c: &mut Cell, x: i32, y: i32) -> (i32, i32) {
     contacts::via1(c, x, y);
@@ -470,6 +529,11 @@ pub fn compile(s: &BiasSizes) -> Result<BiasCell, String> {
     let ym = f.y_mid;
     c.rect(layers::MET1, Rect::new(f.xs0, ym - RAIL_Y - hr, f.xs1, ym + RAIL_Y + hr));
     c.rect(layers::MET1, Rect::new(f.xs0, ym + RAIL_Y - hr, f.xt1, ym + RAIL_Y + hr));
+    // the P2 row's and the tall block's nwells meet across the gap (nwell.2a asks 1.27 um between two wells):
+    // one well, as high as the lower of the two facing chains' wells
+    let well = |p: &Placed| p.chain.ports().diff.y1 + NWELL_ENC_PDIFF;
+    let (p2_last, tp_first) = (g(S_P2[S_P2.len() - 1]), g(T_P[0]));
+    c.rect(layers::NWELL, Rect::new(f.xs1, ym, f.xt0, ym + well(&p2_last).min(well(&tp_first))));
     let lane = f.xs0 - GAP / 2;
     c.rect(layers::MET1, Rect::new(lane - hr, f.y_n2 - RAIL_Y - hr, f.xs1, f.y_n2 + RAIL_Y + hr));
     let mut r = Routes::default();
@@ -492,27 +556,14 @@ pub fn compile(s: &BiasSizes) -> Result<BiasCell, String> {
     // series links between abutting chains
     // NC's gate to ND's (both d) in met1 along their gate row; N1's drain (a) into SI's source
     route::m1(&mut c, &[g("ND").gate(0), g("NC").gate(0)])?;
-    for (a, b) in [
-        ("N1", "SI"),
-        ("RPE", "RPSA"),
-        ("RPSA", "RPSB"),
-        ("CPSA", "CPSB"),
-        ("NRA", "NRB"),
-        ("L0A", "L0B"),
-        ("RNSA", "RNSB"),
-    ] {
+    for (a, b) in [("N1", "SI"), ("RPE", "RPSA"), ("RPSA", "RPSB"), ("CPSA", "CPSB"), ("RNSA", "RNSB")] {
         let (pa, pb) = (g(a), g(b));
         crate::cells::vco::link_last_d(&mut c, &pa, pb.col(0))?;
     }
 
-    // TRIM: the switched legs' G0 straight down to met2 pins on the bottom edge (a copy's track spot each)
+    // TRIM: the switched legs' G0, on trunks to met2 pins on the left edge (over the resistors)
     let mut pins: Vec<(String, Layer, Rect)> = Vec::new();
-    let trim: Vec<((i32, i32), Vec<Lift>)> = (1..5)
-        .map(|k| {
-            let v = gate_lifts(&g(&p_name(k, 'A')), 0);
-            (v[0].p, v)
-        })
-        .collect();
+    let x_left = PIN_X;
 
     // landings: every terminal not tied in met1, with its alternatives
     let mut land: Vec<Landing> = Vec::new();
@@ -530,21 +581,26 @@ pub fn compile(s: &BiasSizes) -> Result<BiasCell, String> {
         }
         v
     };
+    // r: one met2 bus a row over the gates it drives (the DAC's B units and NRB; the A units' and NRA's upper
+    // gates in each of the two upper rows); PBIAS: one met2 bus over the B units' drains
+    let b_units: Vec<Placed> = (0..5).map(|k| g(&p_name(k, 'B'))).collect();
+    let mut r_bus = vec![g("NRB")];
+    r_bus.extend(b_units.iter().cloned());
+    for (bus, k) in [(r_bus, 0), (vec![g("L4A"), g("L3A"), g("L1A")], 1), (vec![g("NRA"), g("L2A"), g("L0A")], 1)] {
+        let line = gate_bus(&mut c, &bus, k)?;
+        add("r", on_line(line));
+    }
+    add("PBIAS", on_line(d_bus(&mut c, &b_units)?));
     for k in 0..5 {
         let (a, b) = (p_name(k, 'A'), p_name(k, 'B'));
-        add("r", gates(&a, 1));
-        add("r", gates(&b, 0));
-        add("PBIAS", cols(&b, 1));
-        if k > 0 {
-            let mid = format!("l{k}m");
-            add(&mid, cols(&a, 1));
-            add(&mid, cols(&b, 0));
-        }
+        let mid = format!("l{k}m");
+        add(&mid, cols(&a, 1));
+        add(&mid, cols(&b, 0));
     }
     add("VDD", gates("L0A", 0));
     add("VDD", gates("NRA", 0));
-    add("r", gates("NRA", 1));
-    add("r", gates("NRB", 0));
+    add("nrm", cols("NRA", 1));
+    add("nrm", cols("NRB", 0));
     add("r", cols("NRB", 1));
     add("b", gates("QJ", 0));
     add("r", cols("QJ", 1));
@@ -595,49 +651,44 @@ pub fn compile(s: &BiasSizes) -> Result<BiasCell, String> {
     }
     // the supplies' gates reach their rails through a stack on a rail: VDD on the P rows' rail line, VSS on the
     // bottom rail or the N2/N3 bus; every 0.8 um along them, clear of the TRIM pins and the VSS lane
-    let trim_x: Vec<i32> = trim.iter().flat_map(|t| t.1.iter().map(|l| l.p.0)).collect();
-    let along = |y: i32, x0: i32, x1: i32, avoid_trim: bool| -> Vec<Lift> {
+    let along = |y: i32, x0: i32, x1: i32| -> Vec<Lift> {
         let mut v = Vec::new();
         let mut x = x0 + 800;
         while x < x1 - 800 {
-            if (!avoid_trim || trim_x.iter().all(|t| (t - x).abs() > 1000)) && (x - lane).abs() > 1000 {
+            if (x - lane).abs() > 1000 {
                 v.push(Lift { p: (x, y), via1: true });
             }
             x += 800;
         }
         v
     };
-    add("VDD", along(ym + RAIL_Y, f.xs0, f.xt1, false));
-    add("VSS", [along(RAIL_Y, f.xs0, f.xt1, true), along(f.y_n2, f.xs0, f.xs1, false)].concat());
+    add("VDD", along(ym + RAIL_Y, f.xs0, f.xt1));
+    add("VSS", [along(RAIL_Y, f.xs0, f.xt1), along(f.y_n2, f.xs0, f.xs1)].concat());
+    for k in 1..5 {
+        add(&format!("TRIM{}", k - 1), gates(&p_name(k, 'A'), 0));
+    }
 
     let x_pin = f.width - RIGHT / 2;
     let mut specs: Vec<NetSpec> = Vec::new();
     for l in &land {
         if !specs.iter().any(|s| s.net == l.net) {
-            let reach = if l.net == "PBIAS" || l.net == "NBIAS" { vec![x_pin] } else { vec![] };
+            let reach = match l.net.as_str() {
+                "PBIAS" | "NBIAS" => vec![x_pin],
+                n if n.starts_with("TRIM") => vec![x_left],
+                _ => vec![],
+            };
             specs.push(NetSpec { net: l.net.clone(), fixed: None, reach });
         }
-    }
-    for (k, t) in trim.iter().enumerate() {
-        let net = format!("TRIM{k}");
-        land.push(Landing { net: net.clone(), cands: t.1.clone() });
-        specs.push(NetSpec { net, fixed: Some(PIN_Y), reach: vec![] });
     }
     let fixed = vec![("VSS".to_string(), layers::MET3, Rect::new(lane - 250, RAIL_Y - 250, lane + 250, f.y_n2 + 250))];
     let p = trunks::plan(&land, &specs, &fixed, (600, f.height - 600), 100)?;
     trunks::draw(&mut c, &mut r, &land, &specs, &p)?;
     for (n, s) in specs.iter().enumerate() {
         let h = MET2_PAD / 2;
-        if s.fixed.is_some() {
-            let i = land.iter().position(|l| l.net == s.net).unwrap_or(0);
-            let x = land[i].cands[p.pick[i]].p.0;
-            contacts::via2(&mut c, x, PIN_Y);
-            let pin = Rect::new(x - h, 0, x + h, PIN_Y + h);
-            c.rect(layers::MET2, pin);
-            pins.push((s.net.clone(), layers::MET2, pin));
-        } else if !s.reach.is_empty() {
-            let y = p.y[n];
-            let pin = Rect::new(x_pin - h, y - h, f.width, y + h);
+        let y = p.y[n];
+        for &x in &s.reach {
+            let pin =
+                if x == x_left { Rect::new(0, y - h, x + h, y + h) } else { Rect::new(x - h, y - h, f.width, y + h) };
             c.rect(layers::MET2, pin);
             pins.push((s.net.clone(), layers::MET2, pin));
         }
