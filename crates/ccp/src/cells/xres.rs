@@ -135,7 +135,7 @@ impl XRes {
     }
     /// B is at the top for an even leg count (and for one leg: its other end is at the bottom).
     fn b_on_top(&self) -> bool {
-        self.legs % 2 == 0
+        self.legs.is_multiple_of(2)
     }
 
     pub fn ports(&self) -> XResPorts {

@@ -113,7 +113,7 @@ impl Model<'_> {
         let len: i64 = self.of[n].iter().map(|&i| (self.land[i].cands[pick[i]].p.1 - y[n]).abs() as i64).sum();
         k * 1_000_000_000 + len
     }
-    /// Every pair of shapes of different nets (or a net and a fixed shape, the second index `usize::MAX`) too close.
+    /// Every pair of shapes of different nets too close (with a fixed shape: the net's index twice), and where.
     fn conflicts(&self, pick: &[usize], y: &[i32]) -> Vec<(usize, usize, String)> {
         let all = self.all(pick, y);
         let mut bad = Vec::new();
@@ -255,10 +255,10 @@ pub fn plan(
     let bad: Vec<String> = md.conflicts(&pick, &y).into_iter().map(|b| b.2).collect();
     if !bad.is_empty() {
         return Err(format!(
-            "trunks: no plan keeps met3/met4 {SPACE} nm apart; {} conflicts left:\n{} (move a device or give a \
+            "trunks: no plan keeps met3/met4 {SPACE} nm apart; {} conflicts left: {} (move a device or give a \
              landing more alternatives)",
             bad.len(),
-            bad.join("\n")
+            bad.iter().take(4).cloned().collect::<Vec<_>>().join("; ")
         ));
     }
     Ok(Plan { pick, y })
@@ -355,5 +355,22 @@ mod tests {
         ];
         let e = plan(&land2, &nets, &[], (0, 6000), 100).unwrap_err();
         assert!(e.contains("conflicts left") && e.contains("of net a") && e.contains("of net b"), "{e}");
+    }
+
+    #[test]
+    fn a_fixed_end_drops_to_its_y_without_a_trunk() {
+        let land = vec![Landing { net: "t".into(), cands: vec![lift(0, 5000)] }];
+        let nets = vec![NetSpec { net: "t".into(), fixed: Some(300), reach: vec![] }];
+        let p = plan(&land, &nets, &[], (0, 6000), 100).unwrap();
+        assert_eq!(p.y, vec![300]);
+        let mut c = Cell::new("t");
+        let mut r = Routes::default();
+        draw(&mut c, &mut r, &land, &nets, &p).unwrap();
+        assert!(r.shapes.iter().all(|s| s.1 == layers::MET3));
+        assert!(r.shapes.iter().any(|s| s.2 == Rect::new(-250, 50, 250, 5250)), "{:?}", r.shapes);
+        // a fixed shape of another net in the way is a conflict the plan names
+        let wall = vec![("u".to_string(), layers::MET3, Rect::new(-100, 2000, 100, 2200))];
+        let e = plan(&land, &nets, &wall, (0, 6000), 100).unwrap_err();
+        assert!(e.contains("of net t") && e.contains("of net u"), "{e}");
     }
 }

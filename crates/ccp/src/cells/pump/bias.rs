@@ -8,18 +8,29 @@
 //! (CPE, CPSA, CPSB, CPW); SP/SN/SI start the core.
 //!
 //! Every device is drawn from `mos::Chain`s (m as parallel copies on one diffusion) and the two resistors from
-//! `xres::XRes`; every size lives in `BiasSizes` (Default: the study's). Two kinds of device differ in form from
+//! `xres::XRes`; every size lives in `BiasSizes` (Default: the study's). Three kinds of device differ in form from
 //! the study's lines, not in value:
 //! - the W 16 um devices (RPSB, CPSB: 16/0.35; RNSB: 16/0.5) are drawn as two copies of W 8 um (netgen adds
-//!   parallel W; the cell's netlist says `w=8 m=2`), which keeps the cell near 30 um tall;
+//!   parallel W; the cell's netlist says `w=8 m=2`), which keeps the cell near 25 um tall;
 //! - a switch and the unit above it (SR under NRA, each K under its LA) share one chain of two devices of W
 //!   0.42 um, so each copy has its own node between them (the study's netlist ties the copies' mid nodes; with
 //!   equal copies the two are the same circuit);
-//! - R1 and R2 are 2 and 4 legs (`XRes::matching`), each leg a kit device with its own heads, their lengths chosen
-//!   so that R at tt 27 C is the study's single device's (20.565 and 17.845 um, 41.13 and 71.38 um in all:
-//!   0.07 % and 0.11 % longer than the study's L, inside netgen's 1 %).
+//! - R1 and R2 are 3 and 5 legs (`XRes::matching`), each leg a kit device with its own heads, their lengths chosen
+//!   so that R at tt 27 C is the study's single device's: 13.72 and 14.285 um, 41.16 and 71.425 um in all, 0.15 %
+//!   and 0.18 % longer than the study's L (netgen compares the summed L at 1 %).
 //!
-//! Floorplan and routing: see `layout` below (the drawing) and the report of `compile`.
+//! Floorplan (`floor`), left to right: R1 and R2 (legs upright, their B ends on the bottom VSS rail); five short
+//! rows; the tall block of the W 8 um devices. Rows bottom up: N1 (the taller nfets: the core's N2 beside R1, NRB
+//! and the DAC's B units, the start-up's SN, N1, SI), P1 (flipped: CPE, CPW, QJ, P2, P1), P2 (QK, SP; its rail and
+//! P1's are one VDD bus), N2 (flipped) and N3 (the DAC's switched units and NRA; their rails are one VSS bus, tied
+//! to the bottom rail by a met3 lane left of the rows). The tall block: NC, ND, RNSA, RNSB standing on the bottom
+//! rail, RPE, RPSA, RPSB, CPSA, CPSB on the P rows' rail line.
+//!
+//! Wiring: sources on their rails, long-L diodes and abutting series pairs in met1/met2; r over each row's gates
+//! and PBIAS over the B units' drains on met2 buses; every other terminal lifted to met3 and joined on one met4
+//! trunk a net, the landings and trunk heights picked by `mos::trunks` (met3/met4 spacing held net against net).
+//! Pins: PBIAS and NBIAS on met2 at the right edge, TRIM0..TRIM3 on met2 at the left edge (over the resistors),
+//! VSS on the bottom met1 rail, VDD on the P rows' met1 rail.
 
 use crate::CompiledCell;
 use crate::cells::mos::trunks::{self, Landing, Lift, NetSpec};
@@ -413,7 +424,7 @@ fn gate_at(p: &Placed, j: u32, k: usize) -> ((i32, i32), Option<(i32, i32)>) {
     let pt = ch.ports();
     let pitch = pt.d.0 - pt.s.0;
     let n = ch.l.len();
-    let order: Vec<usize> = if j % 2 == 0 { (0..n).collect() } else { (0..n).rev().collect() };
+    let order: Vec<usize> = if j.is_multiple_of(2) { (0..n).collect() } else { (0..n).rev().collect() };
     let mut x = pt.s.0 + j as i32 * pitch + LICON / 2 + LICON_GATE_SP;
     let mut cx = x;
     for dev in order {
@@ -439,9 +450,12 @@ fn gate_lifts(p: &Placed, k: usize) -> Vec<Lift> {
         .collect()
 }
 
+/// A horizontal met2 line by its two ends.
+type Line = ((i32, i32), (i32, i32));
+
 /// Joins gate k of every copy of `chains` (abutting, one gate-row level) on one met2 line at their track level:
 /// the copies' tracks, and for a chain of one copy a met1 riser from its gate pad and a via1. The line's ends.
-fn gate_bus(c: &mut Cell, chains: &[Placed], k: usize) -> Result<((i32, i32), (i32, i32)), String> {
+fn gate_bus(c: &mut Cell, chains: &[Placed], k: usize) -> Result<Line, String> {
     let mut xs = Vec::new();
     let mut y = None;
     for p in chains {
@@ -472,14 +486,13 @@ fn gate_bus(c: &mut Cell, chains: &[Placed], k: usize) -> Result<((i32, i32), (i
 
 /// Joins the drains of `chains` (abutting, R0 or MX alike) on one met2 line at their D-strap level: the straps,
 /// and for a chain without one a met1 drop from its drain pad and a via1. The line's ends.
-fn d_bus(c: &mut Cell, chains: &[Placed]) -> Result<((i32, i32), (i32, i32)), String> {
+fn d_bus(c: &mut Cell, chains: &[Placed]) -> Result<Line, String> {
     let mut xs = Vec::new();
     let mut y = 0;
     for p in chains {
         for col in (1..=p.chain.m).step_by(2) {
             let pad = p.col(col);
-            let at = p.at.apply(p.chain.ports().s.0 + 0, crate::cells::mos::Y_DSTRAP);
-            y = at.1;
+            y = p.at.apply(0, crate::cells::mos::Y_DSTRAP).1;
             if p.strap(col).is_none() {
                 route::m1(c, &[pad, (pad.0, y)])?;
                 contacts::via1(c, pad.0, y);
@@ -493,7 +506,7 @@ fn d_bus(c: &mut Cell, chains: &[Placed]) -> Result<((i32, i32), (i32, i32)), St
 }
 
 /// Lifts along a met2 line, every 0.4 um.
-fn on_line(line: ((i32, i32), (i32, i32))) -> Vec<Lift> {
+fn on_line(line: Line) -> Vec<Lift> {
     let ((x0, y), (x1, _)) = line;
     (0..).map(|i| x0 + i * 400).take_while(|x| *x <= x1).map(|x| Lift { p: (x, y), via1: false }).collect()
 }
@@ -694,9 +707,6 @@ pub fn compile(s: &BiasSizes) -> Result<BiasCell, String> {
         }
     }
     r.bridge(&mut c);
-    if std::env::var("BIAS_DEBUG").is_ok() {
-        debug_conflicts(&r, &f);
-    }
     r.check(NAME)?;
     pins.push(("VSS".into(), layers::MET1, Rect::new(0, RAIL_Y - hr, f.width, RAIL_Y + hr)));
     pins.push(("VDD".into(), layers::MET1, Rect::new(f.xs0, ym + RAIL_Y - hr, f.xt1, ym + RAIL_Y + hr)));
@@ -718,28 +728,6 @@ pub fn compile(s: &BiasSizes) -> Result<BiasCell, String> {
     Ok(BiasCell { cells, outline, pins })
 }
 
-fn debug_conflicts(r: &Routes, f: &Floor) {
-    eprintln!(
-        "y_mid {} y_n2 {} height {} width {} xs0 {} xs1 {} xt0 {}",
-        f.y_mid, f.y_n2, f.height, f.width, f.xs0, f.xs1, f.xt0
-    );
-    for layer in [layers::MET3, layers::MET4] {
-        let v: Vec<&(String, Layer, Rect)> = r.shapes.iter().filter(|s| s.1 == layer).collect();
-        for (i, a) in v.iter().enumerate() {
-            for b in &v[i + 1..] {
-                if a.0 == b.0 {
-                    continue;
-                }
-                let dx = (a.2.x0 - b.2.x1).max(b.2.x0 - a.2.x1);
-                let dy = (a.2.y0 - b.2.y1).max(b.2.y0 - a.2.y1);
-                if dx < 300 && dy < 300 {
-                    eprintln!("{layer} {} {:?} -- {} {:?}", a.0, a.2, b.0, b.2);
-                }
-            }
-        }
-    }
-}
-
 fn p_name(k: usize, half: char) -> String {
     format!("L{k}{half}")
 }
@@ -747,43 +735,113 @@ fn p_name(k: usize, half: char) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::sync::OnceLock;
+
+    fn compiled() -> &'static BiasCell {
+        static B: OnceLock<BiasCell> = OnceLock::new();
+        B.get_or_init(|| compile(&BiasSizes::default()).unwrap())
+    }
+
     #[test]
-    fn debug_compile() {
-        if std::env::var("BIAS_DEBUG").is_ok() {
-            match compile(&BiasSizes::default()) {
-                Ok(b) => eprintln!("ok {:?}", b.outline),
-                Err(e) => eprintln!("ERR {e}"),
+    fn ports_are_in_order_and_pinned_where_the_top_expects() {
+        let b = compiled();
+        let names: Vec<&str> = b.top().layout.port_names().collect();
+        assert_eq!(names, ["VDD", "VSS", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "PBIAS", "NBIAS"]);
+        assert!(b.top().spice.contains(".subckt ccp_pump_bias VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS\n"));
+        let o = b.outline;
+        for (n, l, r) in &b.pins {
+            match n.as_str() {
+                "PBIAS" | "NBIAS" => assert!(*l == layers::MET2 && r.x1 == o.x1, "{n} {r:?}"),
+                t if t.starts_with("TRIM") => assert!(*l == layers::MET2 && r.x0 == 0, "{t} {r:?}"),
+                "VDD" | "VSS" => assert_eq!(*l, layers::MET1),
+                other => panic!("pin of an undeclared port {other}"),
+            }
+            assert!(r.x0 >= o.x0 && r.x1 <= o.x1 && r.y0 >= o.y0 && r.y1 <= o.y1, "{n} {r:?} outside {o:?}");
+        }
+        assert_eq!(b.pins.len(), 8);
+        assert_eq!(b.top().layout.pins().len(), 8);
+        // the cell stays near the slices' height
+        assert!(o.height() <= 30_000, "{o:?}");
+    }
+
+    #[test]
+    fn every_cell_is_on_grid_and_named_once_leaves_first() {
+        let b = compiled();
+        let names: Vec<&str> = b.cells.iter().map(|c| c.layout.name.as_str()).collect();
+        assert_eq!(names.last(), Some(&NAME));
+        for (i, c) in b.cells.iter().enumerate() {
+            assert!(c.layout.off_grid(GRID).is_empty(), "{}", c.layout.name);
+            assert!(!names[i + 1..].contains(&c.layout.name.as_str()), "{} twice", c.layout.name);
+        }
+        for d in devices(&BiasSizes::default()) {
+            assert!(names.contains(&d.chain.name().as_str()), "{} missing", d.chain.name());
+        }
+        assert!(names.contains(&"ccp_xres_0p35_l13720_n3") && names.contains(&"ccp_xres_0p35_l14285_n5"));
+    }
+
+    /// (model, L um, total W um) of every MOS device of a netlist's subcircuit, chains expanded, sorted.
+    fn mos_of(lines: &[String]) -> Vec<(String, String, i64)> {
+        let mut v = Vec::new();
+        for l in lines {
+            let t: Vec<&str> = l.split_whitespace().collect();
+            let Some(model) = t.iter().find(|w| w.contains("fet_01v8")) else { continue };
+            let get = |k: &str| t.iter().find_map(|w| w.strip_prefix(k)).map(|v| v.parse::<f64>().unwrap());
+            let (w, m) = (get("w=").unwrap(), get("m=").unwrap_or(1.0));
+            v.push((model.to_string(), format!("{}", get("l=").unwrap()), (w * m * 1000.0).round() as i64));
+        }
+        v.sort();
+        v
+    }
+
+    #[test]
+    fn the_devices_are_the_studys() {
+        let path = concat!(env!("CARGO_MANIFEST_DIR"), "/../../study/pump/pump_cells.spice");
+        let study = std::fs::read_to_string(path).unwrap_or_else(|e| panic!("{path}: {e}"));
+        let body: Vec<String> = study
+            .lines()
+            .skip_while(|l| !l.starts_with(".subckt ccp_pump_bias "))
+            .take_while(|l| !l.starts_with(".ends"))
+            .map(String::from)
+            .collect();
+        assert!(body.len() > 30, "no ccp_pump_bias in {path}");
+        // ours: each device of each chain, its W times the chain's copies
+        let s = BiasSizes::default();
+        let mut ours = Vec::new();
+        for d in devices(&s) {
+            for &l in &d.chain.l {
+                ours.push(format!(
+                    "X {} w={} l={} m={}",
+                    d.chain.model(),
+                    d.chain.w as f64 / 1000.0,
+                    l as f64 / 1000.0,
+                    d.chain.m
+                ));
             }
         }
+        assert_eq!(mos_of(&ours), mos_of(&body));
+        // the resistors: the legs' summed L within netgen's 1 % of the study's, R the study's one device's
+        for (name, r, _) in resistors(&s) {
+            let line = body.iter().find(|l| l.starts_with(&format!("X{name} "))).unwrap();
+            let l: f64 = line.split("l=").nth(1).unwrap().trim().parse().unwrap();
+            assert!((r.total_um() / l - 1.0).abs() < 0.01, "{name}: {} against {l}", r.total_um());
+            let one = crate::cells::xres::OHM_PER_UM * l + crate::cells::xres::OHM_FIXED;
+            // within half a grid step a leg
+            let step = r.legs as f64 * crate::cells::xres::OHM_PER_UM * GRID as f64 / 2000.0;
+            assert!((r.nominal_ohm() - one).abs() <= step, "{name}: {} against {one}", r.nominal_ohm());
+        }
+        assert_eq!(s.r1.name(), "ccp_xres_0p35_l13720_n3");
+        assert_eq!(s.r2.name(), "ccp_xres_0p35_l14285_n5");
     }
+
     #[test]
-    fn dump_schematic() {
-        if let Ok(p) = std::env::var("BIAS_DUMP") {
-            std::fs::write(p, schematic(&BiasSizes::default())).unwrap();
-        }
-    }
-}
-#[cfg(test)]
-mod dims {
-    use super::*;
-    #[test]
-    fn print_dims() {
-        for d in devices(&BiasSizes::default()) {
-            let p = d.chain.ports();
-            println!(
-                "{:6} {:32} w {:6} h {:6} g {:?} s {:?} d {:?}",
-                d.name,
-                d.chain.name(),
-                p.outline.x1,
-                p.outline.y1,
-                p.g,
-                p.s,
-                p.d
-            );
-        }
-        for (n, r, _) in resistors(&BiasSizes::default()) {
-            let p = r.ports();
-            println!("{n} {} {:?}", r.name(), p);
-        }
+    fn the_netlist_instances_every_device_on_its_nets() {
+        let t = spice(&BiasSizes::default());
+        assert!(t.contains("XN2 s a b VSS ccp_mos_n1_w2000_l1000_m8\n"), "{t}");
+        assert!(t.contains("XRPSB rpm PBIAS PBIAS VDD ccp_mos_p1_w8000_l350_m2\n"), "{t}");
+        assert!(t.contains("XL4A VSS TRIM3 r l4m VSS ccp_mos_n2_w420_l350_2000_m8\n"), "{t}");
+        assert!(t.contains("XL0A VSS VDD r l0m VSS ccp_mos_n2_w420_l350_2000_m1\n"), "{t}");
+        assert!(t.contains("XR1 s VSS VSS ccp_xres_0p35_l13720_n3\n"), "{t}");
+        assert!(t.contains("XR2 d VSS VSS ccp_xres_0p35_l14285_n5\n"), "{t}");
+        assert_eq!(t.lines().filter(|l| l.starts_with('X')).count(), devices(&BiasSizes::default()).len() + 2);
     }
 }
