@@ -147,7 +147,13 @@ fn descend(md: &Model, pick: &mut [usize], y: &mut [i32], ys: (i32, i32), step: 
     for _sweep in 0..40 {
         let mut changed = false;
         for n in 0..nets.len() {
-            let others = md.all(pick, y);
+            // only shapes within reach of any of this net's alternatives can conflict with it
+            let xs =
+                md.of[n].iter().flat_map(|&i| land[i].cands.iter().map(|c| c.p.0)).chain(nets[n].reach.iter().copied());
+            let (lo, hi) = xs.fold((i32::MAX, i32::MIN), |(a, b), x| (a.min(x), b.max(x)));
+            let (lo, hi) = (lo.saturating_sub(W + SPACE), hi.saturating_add(W + SPACE));
+            let others: Vec<(usize, Layer, Rect)> =
+                md.all(pick, y).into_iter().filter(|(m, _, r)| *m != n && r.x1 >= lo && r.x0 <= hi).collect();
             // the net's trunk
             if nets[n].fixed.is_none() {
                 let mut best = (md.cost(n, &md.shapes(n, pick, y), &others, pick, y), y[n]);

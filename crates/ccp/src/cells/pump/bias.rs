@@ -843,5 +843,12 @@ mod tests {
         assert!(t.contains("XR1 s VSS VSS ccp_xres_0p35_l13720_n3\n"), "{t}");
         assert!(t.contains("XR2 d VSS VSS ccp_xres_0p35_l14285_n5\n"), "{t}");
         assert_eq!(t.lines().filter(|l| l.starts_with('X')).count(), devices(&BiasSizes::default()).len() + 2);
+        // the schematic alone holds the compiled cell's subcircuits, cell for cell (in another order)
+        let blocks = |n: String| {
+            let mut v: Vec<String> = n.split("\n\n").skip(1).map(String::from).collect();
+            v.sort();
+            v
+        };
+        assert_eq!(blocks(schematic(&BiasSizes::default())), blocks(compiled().netlist()));
     }
 }
