@@ -56,9 +56,10 @@ mod tests {
     use std::process::Command;
 
     /// The tests that read the kit, by their full names in this test binary.
-    const KIT_TESTS: [&str; 2] = [
+    const KIT_TESTS: [&str; 3] = [
         "stdcells::tests::the_table_matches_the_kits_spice_and_lef",
         "hd_abstract::tests::the_table_matches_the_kits_lef",
+        "layers::tests::the_resistor_layers_are_the_kits",
     ];
 
     /// Each test that reads the kit, run again in a child of this test binary with the kit taken away (PDK_ROOT

@@ -43,4 +43,18 @@ mod tests {
         assert_eq!(LI.lef, Some("li1"));
         assert!(VIA1.pin_twin().is_none() && VIA1.lef.is_none());
     }
+
+    /// The resistor's marker and implant as the kit's Magic tech writes and reads them (`calma` lines of its GDS
+    /// styles): a kit without the file fails with `nokit:` (a layer left unchecked is no pass).
+    #[test]
+    fn the_resistor_layers_are_the_kits() {
+        let tech = crate::kit::read_for_test("libs.tech/magic/sky130A.tech");
+        for (name, l) in [("POLYRES", POLYRES), ("URPM", URPM), ("NPC", NPC), ("PSDM", PSDM)] {
+            let want = format!("calma {name} {} {}", l.gds.layer, l.gds.datatype);
+            assert!(tech.lines().any(|t| t.trim() == want), "the kit's Magic tech has no `{want}`");
+            // and the check tells a layer off by one datatype apart
+            let off = format!("calma {name} {} {}", l.gds.layer, l.gds.datatype + 1);
+            assert!(!tech.lines().any(|t| t.trim() == off), "`{off}` too");
+        }
+    }
 }
