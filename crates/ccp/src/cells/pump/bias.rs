@@ -30,7 +30,7 @@
 //! and PBIAS over the B units' drains on met2 buses; every other terminal lifted to met3 and joined on one met4
 //! trunk a net, the landings and trunk heights picked by `mos::trunks` (met3/met4 spacing held net against net).
 //! Pins: PBIAS and NBIAS on met2 at the right edge, TRIM0..TRIM3 on met2 at the left edge (over the resistors),
-//! VSS on the bottom met1 rail, VDD on the P rows' met1 rail.
+//! VSS on the bottom met1 rail (the whole width), VDD on the P rows' met1 rail (from the rows to the right edge).
 
 use crate::CompiledCell;
 use crate::cells::mos::trunks::{self, Landing, Lift, NetSpec};
@@ -541,7 +541,7 @@ pub fn compile(s: &BiasSizes) -> Result<BiasCell, String> {
     c.rect(layers::MET1, Rect::new(0, RAIL_Y - hr, f.width, RAIL_Y + hr));
     let ym = f.y_mid;
     c.rect(layers::MET1, Rect::new(f.xs0, ym - RAIL_Y - hr, f.xs1, ym + RAIL_Y + hr));
-    c.rect(layers::MET1, Rect::new(f.xs0, ym + RAIL_Y - hr, f.xt1, ym + RAIL_Y + hr));
+    c.rect(layers::MET1, Rect::new(f.xs0, ym + RAIL_Y - hr, f.width, ym + RAIL_Y + hr));
     // the P2 row's and the tall block's nwells meet across the gap (nwell.2a asks 1.27 um between two wells):
     // one well, as high as the lower of the two facing chains' wells
     let well = |p: &Placed| p.chain.ports().diff.y1 + NWELL_ENC_PDIFF;
@@ -709,7 +709,7 @@ pub fn compile(s: &BiasSizes) -> Result<BiasCell, String> {
     r.bridge(&mut c);
     r.check(NAME)?;
     pins.push(("VSS".into(), layers::MET1, Rect::new(0, RAIL_Y - hr, f.width, RAIL_Y + hr)));
-    pins.push(("VDD".into(), layers::MET1, Rect::new(f.xs0, ym + RAIL_Y - hr, f.xt1, ym + RAIL_Y + hr)));
+    pins.push(("VDD".into(), layers::MET1, Rect::new(f.xs0, ym + RAIL_Y - hr, f.width, ym + RAIL_Y + hr)));
     for (n, l, rect) in &pins {
         c.pin(n.clone(), *l, *rect)?;
     }
