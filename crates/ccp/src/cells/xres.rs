@@ -313,5 +313,12 @@ mod tests {
         assert!(e.contains("cell ccp_xres_0p35_l21730_n0: 0 legs; give 1 to 64"), "{e}");
         let e = XRes { leg_nm: 21733, legs: 2 }.check().unwrap_err();
         assert!(e.contains("leg L = 21.733 um; give 1 to 200 um on the 5 nm grid"), "{e}");
+        // each limit, just past it and just inside
+        assert!(XRes { leg_nm: 21730, legs: 65 }.check().unwrap_err().contains("65 legs; give 1 to 64"));
+        assert!(XRes { leg_nm: 21730, legs: 64 }.check().is_ok() && XRes { leg_nm: 21730, legs: 1 }.check().is_ok());
+        assert!(XRes { leg_nm: 995, legs: 2 }.check().unwrap_err().contains("leg L = 0.995 um"));
+        assert!(XRes { leg_nm: 200_005, legs: 2 }.check().unwrap_err().contains("leg L = 200.005 um"));
+        assert!(XRes { leg_nm: 1000, legs: 2 }.check().is_ok() && XRes { leg_nm: 200_000, legs: 2 }.check().is_ok());
+        assert!(XRes { leg_nm: 995, legs: 2 }.draw().is_err());
     }
 }
