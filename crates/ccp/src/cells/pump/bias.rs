@@ -67,7 +67,8 @@ pub struct BiasSizes {
     /// R1 (PTAT core) and R2 (CTAT branch): the study's total L (um) as legs
     pub r1: XRes,
     pub r2: XRes,
-    /// the DAC: a unit is a switch (W sw_w, L sw_l) under A (ua_w/ua_l) under B (ub_w/ub_l); the reference
+    /// the DAC: a unit is a switch (W sw_w, which must equal ua_w: one chain; L sw_l) under A (ua_w/ua_l) under B
+    /// (ub_w/ub_l); the reference
     /// NR has `nr_m` units, the legs `legs_m` (leg 0 always on, legs 1..4 switched by TRIM0..TRIM3)
     pub sw_w: i32,
     pub sw_l: i32,
@@ -149,6 +150,20 @@ impl Default for BiasSizes {
             nsb_l: 500,
             nsb_m: 2,
         }
+    }
+}
+
+impl BiasSizes {
+    /// Refuses sizes the drawing cannot take as given: a switch and the A unit above it are one chain of one W.
+    pub fn check(&self) -> Result<(), String> {
+        if self.sw_w != self.ua_w {
+            return Err(format!(
+                "BiasSizes: sw_w = {} nm and ua_w = {} nm; the DAC's switch and the A unit above it are drawn as one \
+                 chain of one W: give them the same W",
+                self.sw_w, self.ua_w
+            ));
+        }
+        Ok(())
     }
 }
 
@@ -520,6 +535,7 @@ fn rail_stack(c: &mut Cell, x: i32, y: i32) -> (i32, i32) {
 
 /// Compiles the bias generator: its leaf cells (chains, resistors), then `ccp_pump_bias`.
 pub fn compile(s: &BiasSizes) -> Result<BiasCell, String> {
+    s.check()?;
     let f = floor(s)?;
     let mut cells: Vec<CompiledCell> = Vec::new();
     let mut c = Cell::with_ports(NAME, io())?;
@@ -762,6 +778,18 @@ mod tests {
         assert_eq!(b.top().layout.pins().len(), 8);
         // the cell stays near the slices' height
         assert!(o.height() <= 30_000, "{o:?}");
+    }
+
+    #[test]
+    fn sizes_a_device_cannot_take_are_refused_by_name() {
+        let e = compile(&BiasSizes { sw_w: 415, ..Default::default() }).err().unwrap();
+        assert!(e.contains("sw_w = 415 nm and ua_w = 420 nm") && e.contains("give them the same W"), "{e}");
+        let e = compile(&BiasSizes { ub_w: 415, ..Default::default() }).err().unwrap();
+        assert!(e.contains("W = 0.415 um; give 0.42 to 20 um"), "{e}");
+        let e = compile(&BiasSizes { pu_l: 345, ..Default::default() }).err().unwrap();
+        assert!(e.contains("L0 = 0.345 um; give 0.35 to 20 um"), "{e}");
+        let e = compile(&BiasSizes { r1: XRes { leg_nm: 13_721, legs: 3 }, ..Default::default() }).err().unwrap();
+        assert!(e.contains("cell ccp_xres_0p35_l13721_n3: leg L = 13.721 um"), "{e}");
     }
 
     #[test]
