@@ -68,8 +68,8 @@ pub struct BiasSizes {
     pub r1: XRes,
     pub r2: XRes,
     /// the DAC: a unit is a switch (W sw_w, which must equal ua_w: one chain; L sw_l) under A (ua_w/ua_l) under B
-    /// (ub_w/ub_l); the reference
-    /// NR has `nr_m` units, the legs `legs_m` (leg 0 always on, legs 1..4 switched by TRIM0..TRIM3)
+    /// (ub_w/ub_l); the reference NR has `nr_m` units, the legs `legs_m` (leg 0 always on, legs 1..4 switched by
+    /// TRIM0..TRIM3)
     pub sw_w: i32,
     pub sw_l: i32,
     pub ua_w: i32,
