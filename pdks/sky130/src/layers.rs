@@ -8,6 +8,8 @@ pub const NWELL: Layer = Layer::new("nwell", 64, 20);
 pub const DIFF: Layer = Layer::new("diff", 65, 20);
 pub const TAP: Layer = Layer::new("tap", 65, 44);
 pub const POLY: Layer = Layer::new("poly", 66, 20);
+/// Precision poly resistor marker over the body between the contact slots (the model's and Magic's L).
+pub const POLYRES: Layer = Layer::new("polyres", 66, 13);
 pub const LICON: Layer = Layer::new("licon", 66, 44);
 pub const LI: Layer = Layer::new("li", 67, 20).routable("li1").with_pin(67, 16).with_label(67, 5);
 pub const MCON: Layer = Layer::new("mcon", 67, 44);
@@ -22,6 +24,8 @@ pub const CAPM: Layer = Layer::new("capm", 89, 44);
 pub const NSDM: Layer = Layer::new("nsdm", 93, 44);
 pub const PSDM: Layer = Layer::new("psdm", 94, 20);
 pub const NPC: Layer = Layer::new("npc", 95, 20);
+/// The 2 kOhm/sq implant of the xhrpoly resistor (`sky130_fd_pr__res_xhigh_po_*`), as Magic writes the device.
+pub const URPM: Layer = Layer::new("urpm", 79, 20);
 pub const LVTN: Layer = Layer::new("lvtn", 125, 44);
 /// Cell boundary, which KLayout's density checks use.
 pub const BOUNDARY: Layer = Layer::new("boundary", 235, 4);
@@ -38,5 +42,19 @@ mod tests {
         assert_eq!(MET2.pin_twin().map(|l| (l.gds.layer, l.gds.datatype, l.lef)), Some((69, 16, Some("met2"))));
         assert_eq!(LI.lef, Some("li1"));
         assert!(VIA1.pin_twin().is_none() && VIA1.lef.is_none());
+    }
+
+    /// The resistor's marker and implant as the kit's Magic tech writes and reads them (`calma` lines of its GDS
+    /// styles): a kit without the file fails with `nokit:` (a layer left unchecked is no pass).
+    #[test]
+    fn the_resistor_layers_are_the_kits() {
+        let tech = crate::kit::read_for_test("libs.tech/magic/sky130A.tech");
+        for (name, l) in [("POLYRES", POLYRES), ("URPM", URPM), ("NPC", NPC), ("PSDM", PSDM)] {
+            let want = format!("calma {name} {} {}", l.gds.layer, l.gds.datatype);
+            assert!(tech.lines().any(|t| t.trim() == want), "the kit's Magic tech has no `{want}`");
+            // and the check tells a layer off by one datatype apart
+            let off = format!("calma {name} {} {}", l.gds.layer, l.gds.datatype + 1);
+            assert!(!tech.lines().any(|t| t.trim() == off), "`{off}` too");
+        }
     }
 }

@@ -6,3 +6,4 @@ pub mod pump;
 pub mod slice;
 pub mod stack;
 pub mod vco;
+pub mod xres;
