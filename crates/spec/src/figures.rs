@@ -457,8 +457,9 @@ mod tests {
     fn every_figure_names_its_bench() {
         for f in all() {
             assert!(!f.bench.is_empty() && !f.keys.is_empty(), "{}", f.name);
-            let unbuilt = ["pll_", "pump_"].iter().any(|p| f.name.starts_with(p));
-            assert_eq!(f.built(), !unbuilt, "{}: the PLL and the pump have no bench yet", f.name);
+            // the pump's bench is written; it runs in the flow once its block is merged (benches/pump.rs)
+            let unbuilt = f.name.starts_with("pll_") || (f.name.starts_with("pump_") && !benches::pump::BENCH.built);
+            assert_eq!(f.built(), !unbuilt, "{}: the PLL has no bench yet, the pump's is not in the flow", f.name);
         }
         assert!(find("pll_spe_pct").unwrap().is_key() && !find("lvs").unwrap().is_key());
         assert_eq!(find("pump_icp").unwrap().ends(), Some(("pump_icp_min_uA", "pump_icp_max_uA")));

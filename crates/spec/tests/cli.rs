@@ -9,7 +9,22 @@ use spec::{cases, measure};
 const BINDING: [&str; 6] = ["pll.lock_range", "pll.spe", "pll.pm", "pll.jitter", "pll.power", "pll.area"];
 /// The VCO's and the pump's targets (issue 5's design point): their benches are not written yet.
 /// The pump's targets (issue 5's design point): its bench is not written yet.
-const TARGETS: [&str; 4] = ["pump.icp", "pump.icp_r", "pump.updn", "pump.leak"];
+// the pump's rows (its bench is written, not yet in the flow: benches/pump.rs)
+const TARGETS: [&str; 13] = [
+    "pump.icp",
+    "pump.icp_r",
+    "pump.updn",
+    "pump.leak",
+    "pump.trim_lsb",
+    "pump.trim_mono",
+    "pump.flat",
+    "pump.handoff",
+    "pump.startup",
+    "pump.spe",
+    "pump.xcheck",
+    "pump.xtrim",
+    "pump.xr",
+];
 const HEADING: &str = spec::report::UNMET_HEADING;
 const STRETCH: [&str; 3] = ["pll.spur", "pll.supply_step", "pll.lock_time"];
 
@@ -118,9 +133,8 @@ fn release_fails_while_the_unmet_list_holds_a_row() {
             let pll = "pll_lock_lo_MHz 50\npll_lock_hi_MHz 150\npll_spe_pct 1\npll_pm_deg 60\npll_jitter_c2c_ps 10\n\
                        pll_power_uW 100\npll_spur_dBc -60\npll_supply_step_ps 20\npll_lock_time_us 2\n";
             write_run(&dir, &run_name("pll", "pll", p, v), Some(pll));
-            let pump = "pump_icp_min_uA 0.8\npump_icp_max_uA 1.2\npump_icp_r_min_V 1.1\npump_icp_r_max_V 1.5\n\
-                        pump_updn_pct 3\npump_leak_pct 0.1\n";
-            write_run(&dir, &run_name("pump", "pump", p, v), Some(pump));
+            // the pump's bench writes a passing file of its own (benches/pump.rs, `base`)
+            write_run(&dir, &run_name("pump", "pump", p, v), None);
         }
     }
     write_run(&dir, "pll__signoff__n8_t0.5_c10.txt", Some("pll_area_mm2 0.01\n"));

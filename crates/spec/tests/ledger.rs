@@ -44,6 +44,12 @@ fn every_item_stands_in_the_list_until_built() {
     let ev = check::evaluate(&spec, &MeasureSet::load_dirs(&[gates().join(BASE)]).unwrap()).unwrap();
     assert_eq!(ev.ledger.len(), spec.ledger.len());
     for (it, r) in spec.ledger.iter().zip(&ev.ledger) {
+        // the pump's bench leaves the list once it runs in the flow: base/ then holds its files, which write the
+        // item's key (pump_icp_min_uA)
+        if it.id == "bench.pump" && spec::benches::pump::BENCH.built {
+            assert!(r.built && r.note.is_empty(), "{}: {r:?}", it.id);
+            continue;
+        }
         assert!(!r.built && r.note.contains(&it.what), "{}: {r:?}", it.id);
     }
     assert_eq!(ev.exit_code(false), 0, "an item not built yet fails nothing before a release");

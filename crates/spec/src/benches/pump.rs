@@ -1,8 +1,56 @@
-//! The pump's bench (issue 8, not written yet): the current at the nominal trim code, Icp R, UP/DN and leakage,
-//! the targets of the hand analysis (crates/loopmodel/src/design.rs).
+//! pump: the pump block (`ccp_pump_n{N}`: N pump slices and their bias generator with its 4-bit Icp trim, issue 15)
+//! at its design point (ccploop design: Icp 1 uA at trim code 7, 125 nA a step; a 1.28 MOhm zero resistor of
+//! 0.35 um xhrpoly). bench/pump at each PVT point: every node's UP and DN current over its swing at codes 4, 7 and
+//! 11 (UP/DN mismatch, flatness, the array's whole current through a hand-off), the trim codes 0..15 at the middle
+//! node (LSB, monotonic sense, a code against its bits), Icp x R with R read by a DC probe on the kit's resistor,
+//! idle leakage at the run's temperature and at 125 C, the bias's start-up from a supply ramp and its power, and
+//! each node's current by a transient (its capacitance by an AC probe times its slope) against the DC bench.
+//!
+//! Not built until the block is in the flow: ccpc's `ccp_pump_n{N}` and its harness
+//! (crates/ccp/src/cells/pump/harness.rs) must be merged and the Makefile must name the block's netlist
+//! (`TOP_pump`); then `built` flips to true, and the gate cases are written again.
 
-use super::{Bench, no_matches, no_terms, plant_key};
-use crate::figures::{key_figure, pair_figure};
+use super::{Bench, Term, no_matches};
+use crate::Error;
+use crate::cases::{K, Kv, N_CELLS};
+use crate::figures::{Kind, Sample, Source, Value, bench_figure, key_figure, pair_figure, xcheck_cells, xcheck_pct};
+use crate::measure::MeasureFile;
+use crate::readme::{fmt_or, pair, span, worst};
+use crate::run::RunId;
+use crate::spec::Spec;
+use std::fmt::Write;
+
+macro_rules! fig {
+    ($name:literal, $kind:expr, $raw:expr, $keys:expr, $compute:expr) => {
+        bench_figure!("pump", Source::Bench, $name, $kind, $raw, $keys, $compute)
+    };
+}
+
+/// The PFD's longest reset pulse and the shortest reference period the design point budgets the static phase
+/// error with (ccploop design; rows pfd.reset and pll.spe): mismatch x reset / Tref.
+pub const RESET_NS: f64 = 4.0;
+pub const TREF_NS: f64 = 62.5;
+
+/// The codes the swing is swept at (the used span's ends and the nominal).
+const CODES: [u32; 3] = [7, 4, 11];
+
+/// The flatness keys: I(V)/I(mid) at the window's ends, UP and DN, each code.
+const FLAT: [&str; 12] = [
+    "pump_flat_up_lo_c7",
+    "pump_flat_up_hi_c7",
+    "pump_flat_dn_lo_c7",
+    "pump_flat_dn_hi_c7",
+    "pump_flat_up_lo_c4",
+    "pump_flat_up_hi_c4",
+    "pump_flat_dn_lo_c4",
+    "pump_flat_dn_hi_c4",
+    "pump_flat_up_lo_c11",
+    "pump_flat_up_hi_c11",
+    "pump_flat_dn_lo_c11",
+    "pump_flat_dn_hi_c11",
+];
+
+const HANDOFF: [&str; 4] = ["pump_ho_up_min_x", "pump_ho_up_max_x", "pump_ho_dn_min_x", "pump_ho_dn_max_x"];
 
 pub static BENCH: Bench = Bench {
     name: "pump",
@@ -13,11 +61,430 @@ pub static BENCH: Bench = Bench {
         pair_figure!("pump_icp_r", "pump", "pump_icp_r_min_V", "pump_icp_r_max_V"),
         key_figure!("pump_updn_pct", "pump"),
         key_figure!("pump_leak_pct", "pump"),
+        key_figure!("pump_trim_lsb_pct", "pump"),
+        key_figure!("pump_trim_step_min_lsb", "pump"),
+        fig!("pump_flat", Kind::Value, false, &FLAT, flat),
+        fig!("pump_handoff", Kind::Value, false, &HANDOFF, handoff),
+        key_figure!("pump_start_us", "pump"),
+        fig!("pump_spe", Kind::Value, false, &["pump_updn_pct", "pump_leak_run_pct"], spe),
+        fig!(
+            "pump_xcheck",
+            Kind::Value,
+            false,
+            &["pump_tr_iup_uA_<k>", "pump_tr_idn_uA_<k>", "pump_iup_uA_<k>", "pump_idn_uA_<k>"],
+            xcheck
+        ),
+        key_figure!("pump_x_trim_pct", "pump"),
+        fig!("pump_x_r", Kind::Value, true, &["pump_x_r_pct"], x_r),
     ],
-    table: None,
-    base: None,
-    plant: plant_key,
+    table: Some(table),
+    base: Some(base),
+    plant,
     matches: no_matches,
-    terms: no_terms,
-    readme: &[],
+    terms,
+    readme: &[
+        ("Icp code 7 (uA)", |f| span(f.get("pump_icp_min_uA"), f.get("pump_icp_max_uA"), 3)),
+        ("Icp x R (V)", |f| span(f.get("pump_icp_r_min_V"), f.get("pump_icp_r_max_V"), 3)),
+        ("LSB (% Icp)", |f| fmt_or(f.get("pump_trim_lsb_pct"), 1)),
+        ("UP/DN window, full swing (%)", |f| pair(f.get("pump_updn_pct"), f.get("pump_updn_full_pct"), 1)),
+        ("flatness, worst (%)", |f| worst(flat(f), 1)),
+        ("hand-off UP, DN max (x Icp)", |f| pair(f.get("pump_ho_up_max_x"), f.get("pump_ho_dn_max_x"), 2)),
+        ("leakage 125 C (% Icp)", |f| fmt_or(f.get("pump_leak_pct"), 2)),
+        ("static phase error (% Tref)", |f| worst(spe(f), 2)),
+        ("start-up (us)", |f| fmt_or(f.get("pump_start_us"), 2)),
+        ("bias (uW)", |f| fmt_or(f.get("pump_bias_uW"), 1)),
+    ],
 };
+
+/// |I(V)/I(mid) - 1| in % at the window's ends, UP and DN, codes 7, 4 and 11.
+fn flat(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
+    if FLAT.iter().any(|k| f.get(k).is_none()) {
+        return Ok(vec![]);
+    }
+    Ok(FLAT
+        .iter()
+        .map(|k| {
+            let r = f.get(k).unwrap_or(f64::NAN);
+            Sample { value: Value::Num((r - 1.0).abs() * 100.0), at: format!("{} {k} = {r}", f.place()) }
+        })
+        .collect())
+}
+
+/// The array's whole pumped current through a hand-off, over a node's own current at mid-rail: its
+/// peak-to-peak over its middle, (max - min) / ((max + min) / 2) in %, UP and DN.
+fn handoff(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
+    let mut out = Vec::new();
+    for dir in ["up", "dn"] {
+        let (kmin, kmax) = (format!("pump_ho_{dir}_min_x"), format!("pump_ho_{dir}_max_x"));
+        let (Some(lo), Some(hi)) = (f.get(&kmin), f.get(&kmax)) else { continue };
+        if lo > hi {
+            return Err(Error::new(
+                f.path.display(),
+                format!("{kmin} = {lo} is above {kmax} = {hi}"),
+                "rerun the bench: the deck writes its min and max the wrong way round",
+            ));
+        }
+        out.push(Sample {
+            value: Value::Num(pk_pk_pct(lo, hi)),
+            at: format!("{} {dir}: {lo} .. {hi} x Icp", f.place()),
+        });
+    }
+    Ok(out)
+}
+
+/// (max - min) / ((max + min) / 2) in %; a minimum at or below zero counts as zero (200 %: the current stalled).
+pub fn pk_pk_pct(min: f64, max: f64) -> f64 {
+    let lo = min.max(0.0);
+    if max <= 0.0 { 200.0 } else { (max - lo) / ((max + lo) / 2.0) * 100.0 }
+}
+
+/// The static phase error the pump implies at the run's point, in % of Tref: the UP/DN mismatch over the window
+/// times the PFD's reset pulse over the shortest reference period, plus the idle leakage at the run's temperature
+/// in % of Icp (the loop pulses to cancel it).
+fn spe(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
+    let (Some(m), Some(l)) = (f.get("pump_updn_pct"), f.get("pump_leak_run_pct")) else { return Ok(vec![]) };
+    Ok(vec![Sample {
+        value: Value::Num(spe_pct(m, l)),
+        at: format!("{}: mismatch {m} % x {RESET_NS} ns / {TREF_NS} ns + leakage {l} %", f.place()),
+    }])
+}
+
+pub fn spe_pct(mismatch_pct: f64, leak_pct: f64) -> f64 {
+    mismatch_pct.abs() * RESET_NS / TREF_NS + leak_pct.abs()
+}
+
+/// Each node's transient current (C_k x its slope at mid-rail) against its DC current, UP and DN.
+fn xcheck(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
+    let mut out = Vec::new();
+    for dir in ["up", "dn"] {
+        out.extend(xcheck_cells(f, &format!("pump_tr_i{dir}_uA_"), &format!("pump_i{dir}_uA_"), |k| {
+            format!("node {k} {dir}")
+        })?);
+    }
+    Ok(out)
+}
+
+/// R by the DC probe against the model's straight line, either way.
+fn x_r(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
+    Ok(f.get("pump_x_r_pct").map(|v| vec![Sample { value: Value::Num(v.abs()), at: f.place() }]).unwrap_or_default())
+}
+
+/// `prefix<mV>` keys in order of their level.
+fn levels(f: &MeasureFile, prefix: &str) -> Vec<(f64, f64)> {
+    let mut v: Vec<(f64, f64)> = f
+        .values
+        .iter()
+        .filter_map(|(k, &x)| k.strip_prefix(prefix).and_then(|s| s.parse::<f64>().ok()).map(|mv| (mv, x)))
+        .collect();
+    v.sort_by(|a, b| a.0.total_cmp(&b.0));
+    v
+}
+
+/// The figures table: one block a run, as the design study's tables (study/pump).
+fn table(files: &[&MeasureFile]) -> String {
+    let mut out = String::new();
+    let _ = writeln!(
+        out,
+        "pump figures (currents in uA, logical sense; DC: each node held, the others at their code values; mismatch \
+         |Iup-Idn|/mean, worst over the nodes; tr = C_k (AC probe) x the node's slope at mid-rail)"
+    );
+    for f in files {
+        let g = |k: &str| f.get(k).unwrap_or(f64::NAN);
+        let models = f.texts.get("models").cloned().unwrap_or_default();
+        let _ = writeln!(out, "\n{} {} [{}]", f.run.block, f.place(), models);
+        let _ = writeln!(
+            out,
+            "  Icp at code 7, mid-rail: {:.3} .. {:.3} (mean {:.3}); R probe {:.0} ohm, the model's line {:.0} ohm \
+             ({:+.3} %); Icp x R {:.3} .. {:.3} V",
+            g("pump_icp_min_uA"),
+            g("pump_icp_max_uA"),
+            g("pump_icp_uA"),
+            g("pump_r_ohm"),
+            g("pump_r_line_ohm"),
+            g("pump_x_r_pct"),
+            g("pump_icp_r_min_V"),
+            g("pump_icp_r_max_V")
+        );
+        let codes: Vec<String> = (0..16).map(|c| format!("{:.3}", g(&format!("pump_icp_uA_c{c}")))).collect();
+        let _ = writeln!(out, "  trim, codes 0..15 (node N/2): {}", codes.join(" "));
+        let _ = writeln!(
+            out,
+            "  LSB {:.1} nA ({:.2} % of Icp at code 7); smallest step {:.3} LSB; largest |DNL| {:.3} LSB; a code \
+             against its bits: worst {:.2} % (code {:.0}; code 15 rises {:.3}, its bits {:.3})",
+            g("pump_trim_lsb_nA"),
+            g("pump_trim_lsb_pct"),
+            g("pump_trim_step_min_lsb"),
+            g("pump_trim_dnl_max_lsb"),
+            g("pump_x_trim_pct"),
+            g("pump_x_trim_code"),
+            g("pump_x_trim_rise15_uA"),
+            g("pump_x_trim_bits15_uA")
+        );
+        let lv: Vec<f64> = levels(f, "pump_updn_c7_pct_at_").iter().map(|x| x.0).collect();
+        let head: Vec<String> = lv.iter().map(|mv| format!("{:>6.2}", mv / 1000.0)).collect();
+        let _ = writeln!(out, "  UP/DN mismatch % at the node's level (V): {}", head.join(""));
+        for c in CODES {
+            let row: Vec<String> =
+                levels(f, &format!("pump_updn_c{c}_pct_at_")).iter().map(|x| format!("{:>6.1}", x.1)).collect();
+            let _ = writeln!(
+                out,
+                "    code {c:>2}: {}   window {:.2}..{:.2} V {:.1}, full {:.1}",
+                row.join(""),
+                g("pump_win_lo_V"),
+                g("pump_win_hi_V"),
+                g(&format!("pump_updn_c{c}_pct")),
+                g(&format!("pump_updn_c{c}_full_pct"))
+            );
+        }
+        for (dir, key) in [("UP", "iup"), ("DN", "idn")] {
+            let row: Vec<String> =
+                levels(f, &format!("pump_{key}_c7_uA_at_")).iter().map(|x| format!("{:>6.3}", x.1)).collect();
+            let _ = writeln!(out, "    {dir} code 7, mean over the nodes, uA: {}", row.join(""));
+        }
+        let fl: Vec<String> = CODES
+            .iter()
+            .map(|c| {
+                let h = |k: &str| g(&format!("pump_flat_{k}_c{c}"));
+                format!("code {c} UP {:.3}/{:.3} DN {:.3}/{:.3}", h("up_lo"), h("up_hi"), h("dn_lo"), h("dn_hi"))
+            })
+            .collect();
+        let _ = writeln!(out, "  flatness I/I(mid) at the window's ends (lo/hi): {}", fl.join("; "));
+        let _ = writeln!(
+            out,
+            "  hand-off, the array's whole current over a node's own: UP {:.3} .. {:.3}, DN {:.3} .. {:.3} x Icp",
+            g("pump_ho_up_min_x"),
+            g("pump_ho_up_max_x"),
+            g("pump_ho_dn_min_x"),
+            g("pump_ho_dn_max_x")
+        );
+        let _ = writeln!(
+            out,
+            "  idle leakage: {:.3} nA ({:.4} % of Icp) at the run's temperature; {:.3} nA at 125 C ({:.3} % of {:.3} \
+             uA); static phase error implied {:.3} % of Tref",
+            g("pump_leak_run_nA"),
+            g("pump_leak_run_pct"),
+            g("pump_leak_nA"),
+            g("pump_leak_pct"),
+            g("pump_leak_icp_uA"),
+            spe_pct(g("pump_updn_pct"), g("pump_leak_run_pct"))
+        );
+        let _ = writeln!(
+            out,
+            "  bias {:.2} uA, {:.2} uW (PBIAS {:.3} V, NBIAS {:.3} V); start-up from a 1 us ramp: settled {:.2} us \
+             ({:.0} of {:.0} points; settled at the end {:.0})",
+            g("pump_bias_uA"),
+            g("pump_bias_uW"),
+            g("pump_pbias_V"),
+            g("pump_nbias_V"),
+            g("pump_start_us"),
+            g("pump_start_steps"),
+            g("pump_start_points"),
+            g("pump_start_settled")
+        );
+        let _ = writeln!(out, "  node   C_k fF   up tr    up dc   diff %   dn tr    dn dc   diff %");
+        let n = (0..).take_while(|k| f.get(&format!("pump_iup_uA_{k}")).is_some()).count();
+        for k in 0..n {
+            let h = |p: &str| g(&format!("{p}{k}"));
+            let (ut, ud, dt, dd) = (h("pump_tr_iup_uA_"), h("pump_iup_uA_"), h("pump_tr_idn_uA_"), h("pump_idn_uA_"));
+            let _ = writeln!(
+                out,
+                "  {k:>4} {:>8.1} {ut:>8.3} {ud:>8.3} {:>8.2} {dt:>8.3} {dd:>8.3} {:>8.2}",
+                h("pump_cnode_fF_"),
+                xcheck_pct(ut, ud),
+                xcheck_pct(dt, dd)
+            );
+        }
+    }
+    out
+}
+
+/// A run that passes every row with room to spare: a little more current at ss and fs (the bias follows the
+/// resistor), a little less at ff and sf, a little more mismatch after extraction. The keys the figures read and a
+/// few of the table's; the table's per-level and per-code keys are left out (it prints NaN for them), which keeps the
+/// gate cases small while the bench is not in the flow (each case of a bench not built holds a file at every point).
+fn base(_: &Spec, run: &RunId, kv: &mut Kv) {
+    let scale = match run.pvt.as_ref().map_or("tt", |p| p.process.as_str()) {
+        "ss" | "fs" => 1.05,
+        "ff" | "sf" => 0.95,
+        _ => 1.0,
+    };
+    let post = if run.view.as_deref() == Some("post") { 1.1 } else { 1.0 };
+    kv.set("pump_n", N_CELLS as f64);
+    kv.set("pump_cbench_fF", 1000.0);
+    kv.set("pump_win_lo_V", 0.2);
+    kv.set("pump_win_hi_V", 0.9);
+    for k in 0..N_CELLS {
+        let (up, dn) = (1.0 * scale, 0.99 * scale);
+        kv.set(&format!("pump_iup_uA_{k}"), up);
+        kv.set(&format!("pump_idn_uA_{k}"), dn);
+        kv.set(&format!("pump_cnode_fF_{k}"), 1010.0);
+        kv.set(&format!("pump_tr_iup_uA_{k}"), up * 1.02);
+        kv.set(&format!("pump_tr_idn_uA_{k}"), dn * 0.98);
+    }
+    kv.set("pump_icp_min_uA", 0.99 * scale);
+    kv.set("pump_icp_max_uA", 1.0 * scale);
+    kv.set("pump_icp_uA", 0.995 * scale);
+    kv.set("pump_r_ohm", 1_280_120.0);
+    kv.set("pump_r_line_ohm", 1_280_124.0);
+    kv.set("pump_x_r_pct", -0.0003);
+    kv.set("pump_icp_r_min_V", 1.267 * scale);
+    kv.set("pump_icp_r_max_V", 1.28 * scale);
+    kv.set("pump_bias_uA", 5.2);
+    kv.set("pump_bias_uW", 6.24);
+    kv.set("pump_pbias_V", 0.62);
+    kv.set("pump_nbias_V", 0.54);
+    kv.set("pump_trim_lsb_nA", 125.0 * scale);
+    kv.set("pump_trim_lsb_pct", 12.5);
+    kv.set("pump_trim_step_min_lsb", 0.95);
+    kv.set("pump_trim_dnl_max_lsb", 0.05);
+    kv.set("pump_x_trim_pct", 1.5);
+    kv.set("pump_x_trim_code", 15.0);
+    kv.set("pump_x_trim_rise15_uA", 1.84);
+    kv.set("pump_x_trim_bits15_uA", 1.87);
+    for c in CODES {
+        kv.set(&format!("pump_updn_c{c}_pct"), 2.0 * post);
+        kv.set(&format!("pump_updn_c{c}_full_pct"), 20.0 * post);
+    }
+    for k in FLAT {
+        kv.set(k, 0.98);
+    }
+    kv.set("pump_updn_pct", 2.0 * post);
+    kv.set("pump_updn_full_pct", 20.0 * post);
+    kv.set("pump_leak_run_nA", 0.1);
+    kv.set("pump_leak_run_pct", 0.01);
+    kv.set("pump_ho_up_min_x", 1.0);
+    kv.set("pump_ho_up_max_x", 1.1);
+    kv.set("pump_ho_dn_min_x", 1.0);
+    kv.set("pump_ho_dn_max_x", 1.1);
+    kv.set("pump_start_us", 2.0);
+    kv.set("pump_start_steps", 95.0);
+    kv.set("pump_start_points", 311.0);
+    kv.set("pump_start_settled", 1.0);
+    kv.set("pump_start_end_dpbias_mV", 0.02);
+    kv.set("pump_start_end_dnbias_mV", 0.01);
+    kv.set("pump_start_end_dibias_pct", 0.04);
+    kv.set("pump_tr_hold_us", 18.0);
+    kv.set("pump_leak_nA", 3.0);
+    kv.set("pump_leak_icp_uA", 1.0);
+    kv.set("pump_leak_pct", 0.3);
+}
+
+/// `(max - min) / ((max + min) / 2) = h` about the middle of `dir`'s pair.
+fn put_handoff(kv: &mut Kv, dir: &str, v: f64) {
+    let (kmin, kmax) = (format!("pump_ho_{dir}_min_x"), format!("pump_ho_{dir}_max_x"));
+    let (h, mid) = (v / 100.0, (kv.get(&kmin) + kv.get(&kmax)) / 2.0);
+    kv.set(&kmin, mid * (1.0 - h / 2.0));
+    kv.set(&kmax, mid * (1.0 + h / 2.0));
+}
+
+fn put_xcheck(kv: &mut Kv, dir: &str, v: f64) {
+    let dc = kv.get(&format!("pump_i{dir}_uA_{K}"));
+    kv.set(&format!("pump_tr_i{dir}_uA_{K}"), dc * (1.0 + v / 100.0));
+}
+
+fn plant(_: &Spec, figure: &str, kv: &mut Kv, v: f64) {
+    match figure {
+        // the nominal code's UP end at the window's top, below mid-rail's current
+        "pump_flat" => kv.set("pump_flat_up_hi_c7", 1.0 - v / 100.0),
+        "pump_handoff" => put_handoff(kv, "up", v),
+        // the leakage at the run's temperature carries it, the mismatch held where it is (its own row's)
+        "pump_spe" => {
+            let m = kv.get("pump_updn_pct");
+            kv.set("pump_leak_run_pct", v - m * RESET_NS / TREF_NS);
+        }
+        "pump_xcheck" => put_xcheck(kv, "up", v),
+        "pump_x_r" => kv.set("pump_x_r_pct", v),
+        key => kv.set(key, v),
+    }
+}
+
+/// The terms `plant` leaves alone: the other ends, directions and codes of the flatness (and a current above
+/// mid-rail's), the DN hand-off, the DN transient, R above the line and below it.
+fn terms(figure: &str) -> Vec<Term> {
+    match figure {
+        "pump_flat" => vec![
+            ("up-lo", |_, kv, v| kv.set("pump_flat_up_lo_c7", 1.0 - v / 100.0)),
+            ("dn-lo", |_, kv, v| kv.set("pump_flat_dn_lo_c7", 1.0 - v / 100.0)),
+            ("dn-hi", |_, kv, v| kv.set("pump_flat_dn_hi_c7", 1.0 - v / 100.0)),
+            ("code4", |_, kv, v| kv.set("pump_flat_up_hi_c4", 1.0 - v / 100.0)),
+            ("code11", |_, kv, v| kv.set("pump_flat_dn_lo_c11", 1.0 - v / 100.0)),
+            ("above", |_, kv, v| kv.set("pump_flat_up_lo_c7", 1.0 + v / 100.0)),
+        ],
+        "pump_handoff" => vec![("dn", |_, kv, v| put_handoff(kv, "dn", v))],
+        "pump_xcheck" => {
+            vec![("dn", |_, kv, v| put_xcheck(kv, "dn", v)), ("below", |_, kv, v| put_xcheck(kv, "up", -v))]
+        }
+        "pump_x_r" => vec![("negative", |_, kv, v| kv.set("pump_x_r_pct", -v))],
+        _ => vec![],
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::figures::find;
+    use crate::measure::with_run_keys;
+    use std::path::Path;
+
+    const F: &str = "pump__pump__tt_27C_1.2V__pre__n8_t0.5_c10.txt";
+
+    fn file(text: &str) -> MeasureFile {
+        MeasureFile::parse(Path::new(F), &with_run_keys(F, text)).unwrap()
+    }
+
+    fn nums(name: &str, text: &str) -> Vec<f64> {
+        find(name)
+            .unwrap()
+            .compute(&file(text))
+            .unwrap()
+            .into_iter()
+            .map(|s| if let Value::Num(v) = s.value { v } else { panic!() })
+            .collect()
+    }
+
+    #[test]
+    fn the_static_phase_error_adds_the_mismatch_over_the_reset_and_the_leakage() {
+        // the design point's budget: 5 % over 4 ns of 62.5 ns and 1 % of leakage, 1.32 %
+        assert!((spe_pct(5.0, 1.0) - 1.32).abs() < 1e-12);
+        let v = nums("pump_spe", "pump_updn_pct 2\npump_leak_run_pct 0.5\n");
+        assert!((v[0] - (2.0 * 4.0 / 62.5 + 0.5)).abs() < 1e-12, "{v:?}");
+        // a quarter-size pull-up: UP a quarter of DN is 120 % mismatch, far past the budget on its own
+        assert!(spe_pct(120.0, 0.0) > 1.32 * 5.0);
+    }
+
+    #[test]
+    fn the_hand_off_reads_both_directions_and_refuses_a_min_above_its_max() {
+        let v = nums(
+            "pump_handoff",
+            "pump_ho_up_min_x 1\npump_ho_up_max_x 1.98\npump_ho_dn_min_x 1\npump_ho_dn_max_x 1.2\n",
+        );
+        assert!((v[0] - 0.98 / 1.49 * 100.0).abs() < 1e-9 && (v[1] - 0.2 / 1.1 * 100.0).abs() < 1e-9, "{v:?}");
+        let bad = "pump_ho_up_min_x 1.98\npump_ho_up_max_x 1\npump_ho_dn_min_x 1\npump_ho_dn_max_x 1.2\n";
+        assert!(find("pump_handoff").unwrap().compute(&file(bad)).is_err());
+        assert_eq!(pk_pk_pct(-0.1, 1.0), 200.0);
+    }
+
+    #[test]
+    fn the_cross_checks_see_a_factor_of_two_and_a_swap() {
+        let x = |tr: f64| nums("pump_xcheck", &format!("pump_tr_iup_uA_0 {tr}\npump_iup_uA_0 1\n"))[0];
+        assert!((x(1.02) - 2.0).abs() < 1e-9);
+        assert!((x(0.5) - 50.0).abs() < 1e-9 && (x(2.0) - 100.0).abs() < 1e-9);
+        // UP and DN swapped: the node moves the wrong way, its current reads negative
+        assert!((x(-1.0) - 200.0).abs() < 1e-9);
+        assert_eq!(nums("pump_x_r", "pump_x_r_pct -3\n"), [3.0]);
+    }
+
+    #[test]
+    fn flatness_counts_either_side_of_mid_rail() {
+        let mut t = String::new();
+        for k in FLAT {
+            t += &format!("{k} 0.99\n");
+        }
+        let t = t.replace("pump_flat_dn_hi_c11 0.99", "pump_flat_dn_hi_c11 1.12");
+        let v = nums("pump_flat", &t);
+        assert_eq!(v.len(), 12);
+        assert!((v.iter().copied().fold(0.0, f64::max) - 12.0).abs() < 1e-9, "{v:?}");
+        // one key missing: no sample (the row says what is missing)
+        assert!(nums("pump_flat", "pump_flat_up_lo_c7 0.9\n").is_empty());
+    }
+}
