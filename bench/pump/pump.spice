@@ -249,6 +249,7 @@ if $newp ne 0
   let got = length({$dp}.va{$ms}#branch)
 end
 let oktrim = 0
+let lsb = 0
 let icu = vector(16)
 let icd = vector(16)
 if got = 32
@@ -336,6 +337,7 @@ if $newp ne 0
   let got = length({$dp}.va{$ms}#branch)
 end
 let okleak = 0
+let ihm = -1e30
 if (got = 2) & (okh = 1)
   let ih = {$dp}.va{$ms}#branch
   let ihu = 1e6*sm*ih[0]
@@ -344,10 +346,12 @@ if (got = 2) & (okh = 1)
   if ihd < ihm
     let ihm = ihd
   end
+end
+if ihm > 0
   let lp = 100*lmaxh/(1000*ihm)
   let okleak = 1
 else
-  echo FAILED pump_leak_pct: Icp at 125 C was not measured ($&got points of 2) or a leakage sweep failed
+  echo FAILED pump_leak_pct: Icp at 125 C was not measured ($&got points of 2), is not positive, or a leakage sweep failed
 end
 if $newp ne 0
   destroy $dp
@@ -421,8 +425,11 @@ if nok = n
     let imin = vecmin(id7)
   end
 end
+set newp = 0
 if (nok = n) & (vecmin(cnk) > 0) & (imin > 0)
   let oktr = 1
+else
+  echo FAILED pump_tr_*: a node, its capacitance or its DC current was not measured, or a current is not positive: no transient is run
 end
 if oktr = 1
   let k = 0
@@ -627,6 +634,7 @@ if nok = n
     let mu = vector(i1 - i0 + 1)*0
     let md = vector(i1 - i0 + 1)*0
     let fl = vector(4)*0 + 1
+    let fok = 1
     let k = 0
     while k < n
       set ks = "$&k"
@@ -646,6 +654,11 @@ if nok = n
       let im = 6 - 1 + i0
       let a = iwlo - 1 + i0
       let b = iwhi - 1 + i0
+      if (uc[im] le 0) | (dc7[im] le 0)
+        let fok = 0
+        let uc = 0*uc + 1
+        let dc7 = 0*dc7 + 1
+      end
       let r = vector(4)
       let r[0] = uc[a]/uc[im]
       let r[1] = uc[b]/uc[im]
@@ -680,14 +693,18 @@ if nok = n
     echo RESULT pump_updn_c{$code}_full_pct $&fmax
     let updn_c{$code} = wmax
     let updnf_c{$code} = fmax
-    let x = fl[0]
-    echo RESULT pump_flat_up_lo_c{$code} $&x
-    let x = fl[1]
-    echo RESULT pump_flat_up_hi_c{$code} $&x
-    let x = fl[2]
-    echo RESULT pump_flat_dn_lo_c{$code} $&x
-    let x = fl[3]
-    echo RESULT pump_flat_dn_hi_c{$code} $&x
+    if fok = 1
+      let x = fl[0]
+      echo RESULT pump_flat_up_lo_c{$code} $&x
+      let x = fl[1]
+      echo RESULT pump_flat_up_hi_c{$code} $&x
+      let x = fl[2]
+      echo RESULT pump_flat_dn_lo_c{$code} $&x
+      let x = fl[3]
+      echo RESULT pump_flat_dn_hi_c{$code} $&x
+    else
+      echo FAILED pump_flat_*_c{$code}: a node pumps nothing at mid-rail, so no ratio to it is written
+    end
   end
   let x = updn_c7
   if updn_c4 > x
@@ -716,9 +733,13 @@ if nok = n
     end
     let k = k + 1
   end
-  let lpct = 100*lmax/(1000*imin)
   echo RESULT pump_leak_run_nA $&lmax
-  echo RESULT pump_leak_run_pct $&lpct
+  if imin > 0
+    let lpct = 100*lmax/(1000*imin)
+    echo RESULT pump_leak_run_pct $&lpct
+  else
+    echo FAILED pump_leak_run_pct: a node pumps nothing at code 7, so no fraction of it is written
+  end
   * hand-off: the array's whole pumped current while node k crosses its swing, over node k's own current at
   * mid-rail; UP from node k to k+1 (k = 0 .. N-2), DN from node k to k-1 (k = 1 .. N-1)
   let hmax_u = -1e30
@@ -729,7 +750,7 @@ if nok = n
   while k < n
     set ks = "$&k"
     if k < n - 1
-      let x = hu{$ks}/u7k{$ks}[6]
+      let x = hu{$ks}/(u7k{$ks}[6] + (u7k{$ks}[6] le 0))
       if vecmax(x) > hmax_u
         let hmax_u = vecmax(x)
       end
@@ -738,7 +759,7 @@ if nok = n
       end
     end
     if k > 0
-      let x = hd{$ks}/d7k{$ks}[6]
+      let x = hd{$ks}/(d7k{$ks}[6] + (d7k{$ks}[6] le 0))
       if vecmax(x) > hmax_d
         let hmax_d = vecmax(x)
       end
@@ -748,10 +769,14 @@ if nok = n
     end
     let k = k + 1
   end
-  echo RESULT pump_ho_up_min_x $&hmin_u
-  echo RESULT pump_ho_up_max_x $&hmax_u
-  echo RESULT pump_ho_dn_min_x $&hmin_d
-  echo RESULT pump_ho_dn_max_x $&hmax_d
+  if (vecmin(iu7) > 0) & (vecmin(id7) > 0)
+    echo RESULT pump_ho_up_min_x $&hmin_u
+    echo RESULT pump_ho_up_max_x $&hmax_u
+    echo RESULT pump_ho_dn_min_x $&hmin_d
+    echo RESULT pump_ho_dn_max_x $&hmax_d
+  else
+    echo FAILED pump_ho_*: a node pumps nothing at mid-rail, so no current over its own is written
+  end
 end
 
 * the trim: Icp(code) = (UP + DN)/2 at node m; the LSB over the end points, the smallest step over either
@@ -768,9 +793,18 @@ if oktrim = 1
   end
   let lsb = (ic[15] - ic[0])/15
   let lsbn = 1000*lsb
-  let lsbp = 100*lsb/ic[7]
   echo RESULT pump_trim_lsb_nA $&lsbn
-  echo RESULT pump_trim_lsb_pct $&lsbp
+  if ic[7] > 0
+    let lsbp = 100*lsb/ic[7]
+    echo RESULT pump_trim_lsb_pct $&lsbp
+  else
+    echo FAILED pump_trim_lsb_pct: code 7 pumps nothing, so no fraction of it is written
+  end
+end
+if (oktrim = 1) & (lsb le 0)
+  echo FAILED pump_trim_step_min_lsb, pump_trim_dnl_max_lsb, pump_x_trim_*: code 15 is not above code 0, so no step in LSB is written
+end
+if (oktrim = 1) & (lsb > 0)
   let su = icu[1,15] - icu[0,14]
   let sd = icd[1,15] - icd[0,14]
   let smin = vecmin(su)
@@ -795,7 +829,9 @@ if oktrim = 1
       let y = $dirv
       let rise = y[$c] - y[0]
       let bits = b0*(y[1] - y[0]) + b1*(y[2] - y[0]) + b2*(y[4] - y[0]) + b3*(y[8] - y[0])
-      let e = 100*abs(rise - bits)/abs(rise)
+      * a code that does not move from code 0 reads 200 %
+      let flat0 = abs(rise) le 0
+      let e = 100*abs(rise - bits)/(abs(rise) + flat0) + 200*flat0
       if e > xw
         let xw = e
         let xcode = $c

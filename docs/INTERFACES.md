@@ -48,6 +48,16 @@ keep their names through extraction (q0n q1n q2n q2 upq upqn dnq dnqn rst_b tie_
 lines (every node held but node N/2, which a switch leaves free for the cross-check), the DC array `XD`, and
 `.ic` on the flip-flops' state nets (divider at Q = 0, PFD reset). Keys: bench/pfd_div/README.md.
 
+## The pump block (issue 15; ccpc's `ccp_pump_n{N}`, crate crates/ccp, cells/pump/)
+Top subcircuit `ccp_pump_n{N}`, ports in this order: `VDD VSS UP UPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 CTRL0 .. CTRL{N-1}`:
+N pump slices (node k's neighbours as the array's: CTRL{-1} tied to VSS, CTRL{N} to VSS for even N) and one bias
+generator on the internal nets PBIAS and NBIAS, labelled, so `v(xa.pbias)` reads them in both views. TRIM3..TRIM0
+is the binary Icp code (Icp = (1 + code)/8 of the design point's 1 uA at code 7). Harness
+(`<build>/ccp_pump_n{N}.harness.spice`, cells/pump/harness.rs): the design point as a comment, `.csparam pump_n`
+and `pump_cb`, the one instance `XA VDD 0 UP UPB DN DNB TR0 TR1 TR2 TR3 A0 .. A{N-1}`, each node held by `VA<k>`
+through the hold `BA<k>` (v(SEN) siemens: held while the deck's SEN is high, free on the bench capacitor `CA<k>` once
+it falls). The deck drives UP UPB DN DNB, TR0..TR3 and SEN. Keys: bench/pump/README.md.
+
 ## Port declaration (written by `ccpc`, file `<build>/<top>.ports`, one a block; the default's in views/)
 Each block's ports are declared once, on its top layout cell (libs/layout, `Cell::port`), with direction and use;
 the netlist's `.subckt` line, the LEF's pins and this file are written from that declaration. One line a port, in

@@ -1,0 +1,132 @@
+# pump: the pump block at its design point
+
+This bench measures the pump block `ccp_pump_n{N}` (issue 15): N pump slices and their bias generator with its 4-bit
+Icp trim. Its ports are `VDD VSS UP UPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 CTRL0 .. CTRL{N-1}`. It checks the block
+against the design point (`ccploop design`: Icp 1 uA at trim code 7 of 0..15, 125 nA a step, codes 4..11 used; a
+1.28 MOhm zero resistor of 0.35 um xhrpoly at each node; UP/DN mismatch at most 5 %, leakage at most 1 % of Icp).
+It reuses the methods of the design study (study/pump: pump_iv, pump_trim, pump_leak, pump_startup, pump_handoff)
+in the bench's form: one ngspice run a PVT point and view, and `RESULT` lines the runner collects.
+
+## How
+
+`bench/run_bench.sh pump pump PVT VIEW DUT HARNESS DESIGN RUNDIR OUTFILE` writes `RUNDIR/setup.spice`, copies
+`pump.spice` beside it and runs `ngspice -b` there (docs/INTERFACES.md). `setup.spice` holds the one `.lib` line
+(`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <process>`), `.temp`, the supply `run_vdd`, the DUT and the
+harness that ccpc writes as `<build>/ccp_pump_n{N}.harness.spice` (crates/ccp/src/cells/pump/harness.rs).
+
+The harness holds one instance of the block, `XA`. Node k is on `A<k>`. It is held by the source `VA<k>` through the
+hold `BA<k>` (a conductance of v(SEN) siemens) while `SEN` is high, and it is free on its bench capacitor `CA<k>`
+(1 pF, about the design point's C1) once `SEN` falls. The harness also gives `.csparam pump_n` and `pump_cb`. The
+deck drives the pump lines and the trim bits from one selector source `VSEL` through B sources. The selector
+values are: 0 idle, 1 UP, 2 DN at code 7; 3 UP, 4 DN at code 4; 5 UP, 6 DN at code 11; 7+2c UP, 8+2c DN at code c.
+A sweep of `VSEL` is a sweep over those settings, and a PWL on it is a transient's pulse train. There is one
+instance of the block only: each instance costs the run about a second and a half of device set-up in ngspice 45
+with the kit's models, and every analysis evaluates it. So the deck walks the nodes by altering the sources.
+
+Every sweep is a fixed count of points. Every transient's length is a count of node times, worked out from what was
+measured before it. The run loads the models once and uses one thread (`set num_threads=1`). The temperature
+moves only by `option temp` inside the run.
+
+Logical level of node k: its voltage for even k, VDD less it for odd k; sign s_k = +1 (even), -1 (odd). Currents are
+in uA, logical sense (positive when the pump works). The node's levels are 0 .. VDD in 12 steps (100 mV at 1.2 V).
+
+1. **DC benches, node by node.** For each node k, the other nodes are held at their code values (j < k logical 1,
+   j > k logical 0).
+   - (1) One nested sweep: node k over 0 .. VDD, times the selector 0, 1, 2 (idle, UP and DN at code 7), 39 points.
+     It gives node k's idle leakage at the run's temperature, its UP and DN currents over the whole swing, and the
+     array's whole current (every node source's, logical sense) while node k crosses its swing (the hand-off).
+     At node 0 it also gives the bias: the supply current with the pumps idle, and PBIAS and NBIAS (`v(xa.pbias)`,
+     `v(xa.nbias)`: the block labels the nets, so the extracted view keeps their names). The same point reads the
+     R probe.
+   - (2) One nested sweep: node k over 0.1 .. 1.1 V (scaled by VDD/1.2), times the selector 3 .. 6 (UP and DN at
+     codes 4 and 11), 44 points.
+   - (3) An AC probe at mid-rail, pumps idle, code 7: 1 V on `VA<k>` at 1 MHz gives C_k = -Im(I)/omega. This is
+     the bench capacitor, the block's own junctions and, after layout, its wiring.
+2. **Trim codes 0..15**, UP and DN, at node N/2 at mid-rail: one sweep of the selector 7 .. 38, 32 points. It gives
+   the LSB ((I15 - I0)/15, and in % of Icp at code 7), the smallest step in LSB over either direction (the monotonic
+   sense), the largest |DNL|, and the bit-weight cross-check. For every code of two bits or more, the deck compares
+   the code's rise from code 0 with the sum of its bits' own rises, and writes the worst, in % of the rise.
+3. **Idle leakage at 125 C** (`option temp=125`; the run's temperature is restored after it). Every node is swept
+   over 0.1 .. 1.1 V with the pumps idle, 11 points. Icp there is UP and DN at node N/2 at code 7. The leakage is the
+   worst |current| over the nodes and levels, and its % is taken of the smaller of the two.
+4. **Start-up.** The supply ramps from 0 V to VDD in 1 us, with the pumps idle at code 7 and every node held at
+   0 V. The transient runs to 6 us with a 20 ns step at most (at least 300 points). The bias has settled once PBIAS
+   and NBIAS stay within 5 mV of their DC values (step 1) and the supply current stays within 2 % of its own. The
+   settling time is the last time any of the three was outside its band. A bias that never starts reads the run's
+   end (6 us), and `pump_start_settled` is 0.
+5. **Transient cross-check.** Every node is released onto its bench capacitor from logical zero at code 7. UP is
+   held until every node is at logical one, then DN until every node is back. Each hold is 1.5 (N + 2) node times
+   at the largest C_k and the smallest DC current, with a step of a thirtieth of a node time at most. Each node's
+   current is C_k times its logical slope where it crosses mid-rail. A node short of 0.9 VDD (logical) at the end of
+   the UP hold, or above 0.1 VDD at the end of the DN hold, makes the deck write no `pump_tr_` key.
+
+**A measurement that fails writes no figure**, and no figure is derived from one (issue 13). Every analysis runs
+from the scratch plot. A sweep that makes no plot, or one shorter than its count, is read as failed. A `meas` or a
+value is set to -1e30 just before it is taken, and a key is written only when the value moved. A node whose
+sweeps fail writes no key of its own, and every key that reads every node (Icp's ends, mismatch, flatness, leakage,
+hand-off, the transient) is then left out. A trim sweep that fails leaves out every trim key. A `FAILED` line in the
+log names what was left out and why. All `RESULT` lines are written after the last analysis. ngspice writes its
+warnings unbuffered and its output buffered, so a warning that an analysis printed (the kit's Eta0 check at 125 C
+at ss) could otherwise fall inside a line. tests/deck_guards.sh does not run this deck yet: it builds its DUTs with
+`make`, and the block is not in the flow (crates/spec/src/benches/pump.rs).
+
+The mismatch and flatness window is 0.20 .. 0.90 V at 1.2 V (levels 2 .. 9, `pump_win_lo_V`, `pump_win_hi_V`). The
+lead sets it from the per-level table. The keys give every level, so a narrower or wider window can be read off
+the file.
+
+## Keys
+
+| key | meaning |
+|---|---|
+| `models`, `temp_C`, `vdd_V`, `pump_n`, `pump_cbench_fF` | model set, temperature, supply, N, bench capacitor |
+| `pump_iup_uA_<k>`, `pump_idn_uA_<k>` | node k's UP and DN current at mid-rail, code 7, the others at their code values |
+| `pump_cnode_fF_<k>` | node k's capacitance (AC probe), bench capacitor included |
+| `pump_icp_min_uA`, `pump_icp_max_uA`, `pump_icp_uA` | the least and greatest of those 2N currents, their mean |
+| `pump_r_ohm`, `pump_r_line_ohm`, `pump_x_r_pct` | R of eight legs of 21.73 um of 0.35 um xhrpoly by a 10 mV DC probe at mid-rail; the model's line (7373.60 ohm/um x L - 212.83 ohm a leg, study/rc); probe against line, signed % |
+| `pump_icp_r_min_V`, `pump_icp_r_max_V` | Icp's ends times the probe's R |
+| `pump_bias_uA`, `pump_bias_uW`, `pump_pbias_V`, `pump_nbias_V` | the bias's supply current (pumps idle, code 7) and power at VDD, its two lines |
+| `pump_win_lo_V`, `pump_win_hi_V` | the window the mismatch and flatness read |
+| `pump_updn_c<c>_pct_at_<mV>` | c = 7, 4, 11: mismatch \|Iup-Idn\|/mean, worst over the nodes, at each level 0.1 .. 1.1 V (scaled; mV at the run's VDD) |
+| `pump_iup_c<c>_uA_at_<mV>`, `pump_idn_c<c>_uA_at_<mV>` | UP and DN current at that level, mean over the nodes |
+| `pump_updn_c<c>_pct`, `pump_updn_c<c>_full_pct` | the worst over the window, and over 0.1 .. 1.1 V |
+| `pump_updn_pct`, `pump_updn_full_pct` | the same, worst over the three codes (pump.updn reads the first) |
+| `pump_flat_{up,dn}_{lo,hi}_c<c>` | I(V)/I(mid-rail) at the window's low and high end, the node furthest from 1 |
+| `pump_leak_run_nA`, `pump_leak_run_pct` | idle leakage at the run's temperature, worst, and in % of the smallest Icp at code 7 |
+| `pump_ho_{up,dn}_{min,max}_x` | the array's whole pumped current while a node crosses 0 .. VDD, over that node's own mid-rail current: UP from node k to k+1 (k = 0 .. N-2), DN from k to k-1 (k = 1 .. N-1); least and greatest over the nodes |
+| `pump_icp_uA_c<c>` | c = 0..15: (UP + DN)/2 at node N/2 at mid-rail |
+| `pump_trim_lsb_nA`, `pump_trim_lsb_pct` | (I15 - I0)/15, and in % of I7 |
+| `pump_trim_step_min_lsb`, `pump_trim_dnl_max_lsb` | the smallest step between adjacent codes, UP or DN, in LSB; the largest \|step/LSB - 1\| |
+| `pump_x_trim_pct`, `pump_x_trim_code` | a code's rise from code 0 against the sum of its bits' own rises, worst (UP or DN), and its code |
+| `pump_x_trim_rise15_uA`, `pump_x_trim_bits15_uA` | code 15's rise and the sum of the four bits' rises, (UP + DN)/2 |
+| `pump_leak_nA`, `pump_leak_icp_uA`, `pump_leak_pct` | idle leakage at 125 C, worst; Icp at 125 C; their ratio in % |
+| `pump_start_us`, `pump_start_steps`, `pump_start_points`, `pump_start_settled` | settling time from the ramp's start; time points until then, in all; settled at the run's end (1/0) |
+| `pump_start_end_dpbias_mV`, `pump_start_end_dnbias_mV`, `pump_start_end_dibias_pct` | the bias lines and current at the run's end against their DC values |
+| `pump_tr_iup_uA_<k>`, `pump_tr_idn_uA_<k>`, `pump_tr_hold_us` | C_k x node k's logical slope at its mid-rail crossing, UP and DN hold; the hold |
+
+The checker's figures (crates/spec/src/benches/pump.rs): `pump_icp` and `pump_icp_r` are pairs of ends. The key
+figures are `pump_updn_pct`, `pump_leak_pct`, `pump_trim_lsb_pct`, `pump_trim_step_min_lsb`, `pump_start_us` and
+`pump_x_trim_pct`. The computed ones are these:
+- `pump_flat`: |ratio - 1| in %, twelve samples.
+- `pump_handoff`: (max - min)/((max + min)/2) in %, UP and DN.
+- `pump_spe`: `pump_updn_pct` x 4 ns / 62.5 ns + `pump_leak_run_pct`, the static phase error the pump implies at
+  the run's point.
+- `pump_xcheck`: |tr - dc|/dc per node and direction.
+- `pump_x_r`: |`pump_x_r_pct`|.
+
+## Reading it
+
+- The odd and even slices are the same devices wired the other way round, so node k's UP current is node k+1's DN
+  current. The nodes at the array's ends see a tied neighbour (VSS) where the others see a held node at the same
+  level, so all nodes read the same current before layout.
+- The mismatch over the whole swing (0.1 .. 1.1 V) is large: 19-69 % over codes 4, 7 and 11 at the five points
+  (stand-in DUT). Each half has a source, a switch and an enable in series, and 0.1 V leaves either half too little
+  headroom (study/pump). The window is where the rows are held.
+- The hand-off reads about 2 x Icp. Both the outgoing node's and the next node's pumps run at full current over half
+  of the outgoing node's travel (study/pump, study/handoff). That is the open item of row pump.handoff.
+- The transient agrees with DC within about 2 % on 1 pF. With 50 fF the neighbours' moves, coupled through the
+  hand-off switches' gates, moved it by up to 28 %. That is why the bench capacitor is about C1.
+- Run time before layout: 20-31 s a run, one run at a time on two cores (the five points, stand-in DUT), 22.7 s
+  at tt 27 C with nothing else on the cores. About 10 s of it is ngspice loading the models and setting up the
+  devices. The node-by-node sweeps take about 8 s: the R probe's eight behavioural resistors add a quarter to every
+  DC point. The trim sweep takes 2 s (each change of code moves the bias and costs the solver 50-70 ms a point), and
+  the two transients about 2 s.
