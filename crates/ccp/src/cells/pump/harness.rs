@@ -11,8 +11,8 @@
 //!
 //! One instance: every instance of the block costs the run its devices' set-up (a second or more each in ngspice
 //! 45 with the kit's models) and every analysis their evaluation, so the deck walks the nodes by altering the
-//! sources, and ramps this instance's own supply for the start-up. Logical level of
-//! node k: its voltage for even k, the supply less it for odd k (docs/INTERFACES.md).
+//! sources, and ramps this instance's own supply for the start-up. Logical level of node k: its voltage for even
+//! k, the supply less it for odd k (docs/INTERFACES.md).
 
 /// The bench capacitor on each node (F), about the design point's C1 (1.785 pF): a transient's node moves at the
 /// pace it does in the loop, and the couplings of the block's own devices (a neighbour's hand-off switch gate) weigh
@@ -23,7 +23,7 @@ pub const BENCH_CAP_F: f64 = 1e-12;
 /// The harness of the pump block `top` with `n` nodes.
 pub fn harness(n: usize, top: &str) -> String {
     // logical zero: even nodes at VSS, odd nodes at the supply
-    let zero = |k: usize| if k % 2 == 0 { "0" } else { "{run_vdd}" };
+    let zero = |k: usize| if k.is_multiple_of(2) { "0" } else { "{run_vdd}" };
     let a: Vec<String> = (0..n).map(|k| format!("A{k}")).collect();
     let mut s = format!(
         "* bench harness for {top}, written by ccpc\n\
@@ -48,7 +48,7 @@ mod tests {
     use super::*;
 
     #[test]
-    fn every_node_is_held_through_its_switch_and_starts_at_logical_zero() {
+    fn every_node_is_held_through_its_hold_and_starts_at_logical_zero() {
         let h = harness(8, "ccp_pump_n8");
         assert!(h.starts_with("* bench harness for ccp_pump_n8, written by ccpc\n* design point: N=8 "), "{h}");
         assert!(h.contains(".csparam pump_n=8\n"));
