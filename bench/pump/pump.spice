@@ -14,16 +14,18 @@ VDD VDD 0 pwl(0 1.2 1 1.2 2 1.2)
 VSEN SEN 0 pwl(0 1 1 1 2 1)
 * The selector: one source, swept in the DC benches and a PWL in the transient, sets the pump lines and the trim
 * code (B sources of it and of the supply; ideal drivers are the bench's, none is in the block):
-*   0 idle, 1 UP, 2 DN at code 7; 3 UP, 4 DN at code 4; 5 UP, 6 DN at code 11; 7+2c UP, 8+2c DN at code c (0..15)
+*   0 idle, 1 UP, 2 DN at code 7; 3 UP, 4 DN at code 4; 5 UP, 6 DN at code 11; 7+i UP at code g(i) and 38-i DN at
+*   code g(i), i = 0..15, g the Gray sequence 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 (one bit changes a step, so the
+*   solver follows the bias from one code to the next)
 VSEL SEL 0 pwl(0 0 1 0 2 0 3 0 4 0 5 0)
-BUP UP 0 V = v(vdd)*pwl(v(sel), 0,0, 1,1, 2,0, 3,1, 4,0, 5,1, 6,0, 7,1, 8,0, 9,1, 10,0, 11,1, 12,0, 13,1, 14,0, 15,1, 16,0, 17,1, 18,0, 19,1, 20,0, 21,1, 22,0, 23,1, 24,0, 25,1, 26,0, 27,1, 28,0, 29,1, 30,0, 31,1, 32,0, 33,1, 34,0, 35,1, 36,0, 37,1, 38,0)
-BDN DN 0 V = v(vdd)*pwl(v(sel), 0,0, 1,0, 2,1, 3,0, 4,1, 5,0, 6,1, 7,0, 8,1, 9,0, 10,1, 11,0, 12,1, 13,0, 14,1, 15,0, 16,1, 17,0, 18,1, 19,0, 20,1, 21,0, 22,1, 23,0, 24,1, 25,0, 26,1, 27,0, 28,1, 29,0, 30,1, 31,0, 32,1, 33,0, 34,1, 35,0, 36,1, 37,0, 38,1)
+BUP UP 0 V = v(vdd)*pwl(v(sel), 0,0, 1,1, 2,0, 3,1, 4,0, 5,1, 6,0, 7,1, 8,1, 9,1, 10,1, 11,1, 12,1, 13,1, 14,1, 15,1, 16,1, 17,1, 18,1, 19,1, 20,1, 21,1, 22,1, 23,0, 24,0, 25,0, 26,0, 27,0, 28,0, 29,0, 30,0, 31,0, 32,0, 33,0, 34,0, 35,0, 36,0, 37,0, 38,0)
+BDN DN 0 V = v(vdd)*pwl(v(sel), 0,0, 1,0, 2,1, 3,0, 4,1, 5,0, 6,1, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,0, 16,0, 17,0, 18,0, 19,0, 20,0, 21,0, 22,0, 23,1, 24,1, 25,1, 26,1, 27,1, 28,1, 29,1, 30,1, 31,1, 32,1, 33,1, 34,1, 35,1, 36,1, 37,1, 38,1)
 BUPB UPB 0 V = v(vdd) - v(up)
 BDNB DNB 0 V = v(vdd) - v(dn)
-BTR0 TR0 0 V = v(vdd)*pwl(v(sel), 0,1, 1,1, 2,1, 3,0, 4,0, 5,1, 6,1, 7,0, 8,0, 9,1, 10,1, 11,0, 12,0, 13,1, 14,1, 15,0, 16,0, 17,1, 18,1, 19,0, 20,0, 21,1, 22,1, 23,0, 24,0, 25,1, 26,1, 27,0, 28,0, 29,1, 30,1, 31,0, 32,0, 33,1, 34,1, 35,0, 36,0, 37,1, 38,1)
-BTR1 TR1 0 V = v(vdd)*pwl(v(sel), 0,1, 1,1, 2,1, 3,0, 4,0, 5,1, 6,1, 7,0, 8,0, 9,0, 10,0, 11,1, 12,1, 13,1, 14,1, 15,0, 16,0, 17,0, 18,0, 19,1, 20,1, 21,1, 22,1, 23,0, 24,0, 25,0, 26,0, 27,1, 28,1, 29,1, 30,1, 31,0, 32,0, 33,0, 34,0, 35,1, 36,1, 37,1, 38,1)
-BTR2 TR2 0 V = v(vdd)*pwl(v(sel), 0,1, 1,1, 2,1, 3,1, 4,1, 5,0, 6,0, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,1, 16,1, 17,1, 18,1, 19,1, 20,1, 21,1, 22,1, 23,0, 24,0, 25,0, 26,0, 27,0, 28,0, 29,0, 30,0, 31,1, 32,1, 33,1, 34,1, 35,1, 36,1, 37,1, 38,1)
-BTR3 TR3 0 V = v(vdd)*pwl(v(sel), 0,0, 1,0, 2,0, 3,0, 4,0, 5,1, 6,1, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,0, 16,0, 17,0, 18,0, 19,0, 20,0, 21,0, 22,0, 23,1, 24,1, 25,1, 26,1, 27,1, 28,1, 29,1, 30,1, 31,1, 32,1, 33,1, 34,1, 35,1, 36,1, 37,1, 38,1)
+BTR0 TR0 0 V = v(vdd)*pwl(v(sel), 0,1, 1,1, 2,1, 3,0, 4,0, 5,1, 6,1, 7,0, 8,1, 9,1, 10,0, 11,0, 12,1, 13,1, 14,0, 15,0, 16,1, 17,1, 18,0, 19,0, 20,1, 21,1, 22,0, 23,0, 24,1, 25,1, 26,0, 27,0, 28,1, 29,1, 30,0, 31,0, 32,1, 33,1, 34,0, 35,0, 36,1, 37,1, 38,0)
+BTR1 TR1 0 V = v(vdd)*pwl(v(sel), 0,1, 1,1, 2,1, 3,0, 4,0, 5,1, 6,1, 7,0, 8,0, 9,1, 10,1, 11,1, 12,1, 13,0, 14,0, 15,0, 16,0, 17,1, 18,1, 19,1, 20,1, 21,0, 22,0, 23,0, 24,0, 25,1, 26,1, 27,1, 28,1, 29,0, 30,0, 31,0, 32,0, 33,1, 34,1, 35,1, 36,1, 37,0, 38,0)
+BTR2 TR2 0 V = v(vdd)*pwl(v(sel), 0,1, 1,1, 2,1, 3,1, 4,1, 5,0, 6,0, 7,0, 8,0, 9,0, 10,0, 11,1, 12,1, 13,1, 14,1, 15,1, 16,1, 17,1, 18,1, 19,0, 20,0, 21,0, 22,0, 23,0, 24,0, 25,0, 26,0, 27,1, 28,1, 29,1, 30,1, 31,1, 32,1, 33,1, 34,1, 35,0, 36,0, 37,0, 38,0)
+BTR3 TR3 0 V = v(vdd)*pwl(v(sel), 0,0, 1,0, 2,0, 3,0, 4,0, 5,1, 6,1, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,1, 16,1, 17,1, 18,1, 19,1, 20,1, 21,1, 22,1, 23,1, 24,1, 25,1, 26,1, 27,1, 28,1, 29,1, 30,1, 31,0, 32,0, 33,0, 34,0, 35,0, 36,0, 37,0, 38,0)
 
 * The zero resistor's kind and size, the bench's own (study/rc): eight legs of 21.73 um of 0.35 um xhrpoly in
 * series, read by a DC probe of 10 mV at mid-rail with its substrate at VSS.
@@ -221,7 +223,7 @@ while k < n
   let k = k + 1
 end
 
-* ---- the trim codes 0..15, UP and DN, at node m = N/2 at mid-rail (selector 7 .. 38) ----
+* ---- the trim codes 0..15, UP and DN, at node m = N/2 at mid-rail (selector 7 .. 38, the codes in Gray order) ----
 let m = floor(n/2)
 set ms = "$&m"
 let sm = 1 - 2*(m - 2*floor(m/2))
@@ -255,12 +257,14 @@ let icd = vector(16)
 if got = 32
   let oktrim = 1
   let ia = {$dp}.va{$ms}#branch
-  let c = 0
-  while c < 16
-    set cs = "$&c"
-    let icu[$cs] = 1e6*sm*ia[2*c]
-    let icd[$cs] = -1e6*sm*ia[2*c + 1]
-    let c = c + 1
+  compose gray values 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8
+  let i = 0
+  while i < 16
+    let gi = gray[i]
+    set gs = "$&gi"
+    let icu[$gs] = 1e6*sm*ia[i]
+    let icd[$gs] = -1e6*sm*ia[31 - i]
+    let i = i + 1
   end
 else
   echo FAILED trim codes: the sweep over the codes did not run ($&got points of 32): no trim key is written

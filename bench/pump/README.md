@@ -18,7 +18,9 @@ The harness holds one instance of the block, `XA`. Node k is on `A<k>`. It is he
 hold `BA<k>` (a conductance of v(SEN) siemens) while `SEN` is high, and it is free on its bench capacitor `CA<k>`
 (1 pF, about the design point's C1) once `SEN` falls. The harness also gives `.csparam pump_n` and `pump_cb`. The
 deck drives the pump lines and the trim bits from one selector source `VSEL` through B sources. The selector
-values are: 0 idle, 1 UP, 2 DN at code 7; 3 UP, 4 DN at code 4; 5 UP, 6 DN at code 11; 7+2c UP, 8+2c DN at code c.
+values are: 0 idle, 1 UP, 2 DN at code 7; 3 UP, 4 DN at code 4; 5 UP, 6 DN at code 11; 7+i UP and 38-i DN at code
+g(i), i = 0..15, where g is the Gray sequence 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 (one bit changes a step, which
+cut the trim sweep's time by a third).
 A sweep of `VSEL` is a sweep over those settings, and a PWL on it is a transient's pulse train. There is one
 instance of the block only: each instance costs the run about a second and a half of device set-up in ngspice 45
 with the kit's models, and every analysis evaluates it. So the deck walks the nodes by altering the sources.
@@ -42,7 +44,8 @@ in uA, logical sense (positive when the pump works). The node's levels are 0 .. 
      codes 4 and 11), 44 points.
    - (3) An AC probe at mid-rail, pumps idle, code 7: 1 V on `VA<k>` at 1 MHz gives C_k = -Im(I)/omega. This is
      the bench capacitor, the block's own junctions and, after layout, its wiring.
-2. **Trim codes 0..15**, UP and DN, at node N/2 at mid-rail: one sweep of the selector 7 .. 38, 32 points. It gives
+2. **Trim codes 0..15**, UP and DN, at node N/2 at mid-rail: one sweep of the selector 7 .. 38, 32 points (the
+   other nodes have codes 4, 7 and 11 from step 1). It gives
    the LSB ((I15 - I0)/15, and in % of Icp at code 7), the smallest step in LSB over either direction (the monotonic
    sense), the largest |DNL|, and the bit-weight cross-check. For every code of two bits or more, the deck compares
    the code's rise from code 0 with the sum of its bits' own rises, and writes the worst, in % of the rise.
@@ -128,5 +131,6 @@ figures are `pump_updn_pct`, `pump_leak_pct`, `pump_trim_lsb_pct`, `pump_trim_st
 - Run time before layout: 20-31 s a run, one run at a time on two cores (the five points, stand-in DUT), 22.7 s
   at tt 27 C with nothing else on the cores. About 10 s of it is ngspice loading the models and setting up the
   devices. The node-by-node sweeps take about 8 s: the R probe's eight behavioural resistors add a quarter to every
-  DC point. The trim sweep takes 2 s (each change of code moves the bias and costs the solver 50-70 ms a point), and
-  the two transients about 2 s.
+  DC point. The trim sweep takes about 2 s (each change of code moves the bias, and the solver takes 50-70 ms a
+  point), and the two transients about 2 s. The times move by half with the machine's load: the same run took 37 s
+  while other jobs ran on the other cores.
