@@ -3,9 +3,9 @@
 * the cross-checks (DC against the transient, a code against its bits, R against the model's line). README.md
 * beside this deck says how and lists the keys. Run by bench/run_bench.sh: setup.spice holds the only .lib line,
 * .temp, run_vdd, the DUT netlist and its harness (ccpc writes <build>/ccp_pump_n<N>.harness.spice: .csparam
-* pump_n and pump_cb, the instance XA with its node sources VA<k> behind the switches SA<k> and bench capacitors
-* CA<k>). Every sweep and transient is a fixed count of points or a length computed
-* from what was measured before it; nothing loops on a condition.
+* pump_n and pump_cb, the one instance XA with its node sources VA<k> behind the holds BA<k> (v(SEN) siemens) and
+* its bench capacitors CA<k>). Every sweep and transient is a fixed count of points or a length computed from what
+* was measured before it; nothing loops on a condition.
 .include setup.spice
 
 * Supply and the hold line (a PWL each, for the transients). The values are placeholders: the control script sets
