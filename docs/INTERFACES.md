@@ -61,6 +61,11 @@ and met2 only (met3 and up stay free for the nodes' MiM capacitors; the LEF obst
 slice. Post view: resistors under 100 ohm shorted (`PEX_RMIN_pump`). Harness: written by the bench's step (a stub
 header until then).
 
+Pump harness (`<build>/ccp_pump_n{N}.harness.spice`, cells/pump/harness.rs): the design point as a comment, `.csparam pump_n`
+and `pump_cb`, the one instance `XA VDD 0 UP UPB DN DNB TR0 TR1 TR2 TR3 A0 .. A{N-1}`, each node held by `VA<k>`
+through the hold `BA<k>` (v(SEN) siemens: held while the deck's SEN is high, free on the bench capacitor `CA<k>` once
+it falls). The deck drives UP UPB DN DNB, TR0..TR3 and SEN. Keys: bench/pump/README.md.
+
 ## Port declaration (written by `ccpc`, file `<build>/<top>.ports`, one a block; the default's in views/)
 Each block's ports are declared once, on its top layout cell (libs/layout, `Cell::port`), with direction and use;
 the netlist's `.subckt` line, the LEF's pins and this file are written from that declaration. One line a port, in
