@@ -63,9 +63,12 @@ let vh = vdd/2
 * the node's levels: 0 .. VDD in 12 steps (100 mV at 1.2 V); level 6 is mid-rail; the mismatch, flatness and
 * leakage read 0.1 .. 1.1 V scaled by VDD/1.2 (levels 1 .. 11), the hand-off the whole swing
 let dv = vdd/12
-* the window the mismatch and flatness rows read: 0.2 .. 0.9 V at 1.2 V (levels 2 .. 9), written with the keys
-let iwlo = 2
-let iwhi = 9
+* the window the mismatch and flatness rows read: the node's swing short of each rail by one level, 0.1 .. 1.1 V at
+* 1.2 V (levels 1 .. 11), written with the keys: a node swings rail to rail as the code moves, and the loop locks
+* wherever the active node has VCO gain (both kinds of node drive NMOS gates, so from about 0.4 V to the rail; the
+* hand-off overlaps the next node with the last part of that travel), so no narrower window is the loop's
+let iwlo = 1
+let iwhi = 11
 * the model's straight line for one leg of the probe (study/rc: tt, 27 C), eight legs
 let rline = 8*(7373.60*21.73 - 212.83)
 * the start-up: supply ramp, the settling tolerances (each bias line within 5 mV of its DC value and the supply

@@ -73,9 +73,12 @@ warnings unbuffered and its output buffered, so a warning that an analysis print
 at ss) could otherwise fall inside a line. tests/deck_guards.sh does not run this deck yet: it builds its DUTs with
 `make`, and the block is not in the flow (crates/spec/src/benches/pump.rs).
 
-The mismatch and flatness window is 0.20 .. 0.90 V at 1.2 V (levels 2 .. 9, `pump_win_lo_V`, `pump_win_hi_V`). The
-lead sets it from the per-level table. The keys give every level, so a narrower or wider window can be read off
-the file.
+The mismatch and flatness window is the node's swing short of each rail by one level: 0.1 .. 1.1 V at 1.2 V
+(levels 1 .. 11, `pump_win_lo_V`, `pump_win_hi_V`, scaled with the run's VDD). A node swings rail to rail as the code
+moves, and the loop locks wherever the active node has VCO gain: both kinds of node drive NMOS gates, so from about
+0.4 V up to the rail, and the hand-off runs the next node over the last part of that travel. No narrower window is
+the loop's, so the rows read this one. The keys give every level, so the figures inside it (for example 0.2 .. 0.9
+V) can be read off the file and stand in `speccheck --figures`' per-level table.
 
 ## Keys
 
@@ -123,7 +126,7 @@ figures are `pump_updn_pct`, `pump_leak_pct`, `pump_trim_lsb_pct`, `pump_trim_st
   level, so all nodes read the same current before layout.
 - The mismatch over the whole swing (0.1 .. 1.1 V) is large: 19-69 % over codes 4, 7 and 11 at the five points
   (stand-in DUT). Each half has a source, a switch and an enable in series, and 0.1 V leaves either half too little
-  headroom (study/pump). The window is where the rows are held.
+  headroom (study/pump). Rows pump.updn, pump.flat and pump.spe are held over this swing and stand open with it.
 - The hand-off reads about 2 x Icp. Both the outgoing node's and the next node's pumps run at full current over half
   of the outgoing node's travel (study/pump, study/handoff). That is the open item of row pump.handoff.
 - The transient agrees with DC within about 2 % on 1 pF. With 50 fF the neighbours' moves, coupled through the
