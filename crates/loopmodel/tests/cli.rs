@@ -413,3 +413,73 @@ fn a_measurement_file_cut_short_or_garbled_is_refused() {
         assert!(out.is_empty(), "{what}: {out}");
     }
 }
+
+/// One loop's (-3 dB bandwidth in kHz, sampled phase margin) at a gain, a pump current and a series R, through the
+/// flags: the independent reading `ccploop vco` is held to when the pump bench ran at the VCO's point.
+fn loop_with(gain: f64, icp: f64, r: f64, fref: f64) -> (f64, f64) {
+    let (g, i, rr, f) = (format!("{gain}"), format!("{icp}"), format!("{r}"), format!("{fref}"));
+    let (c, o, e) = ccploop(&[
+        "--n",
+        "8",
+        "--kv-node",
+        &g,
+        "--icp",
+        &i,
+        "--c-node",
+        "1.785e-12",
+        "--r-node",
+        &rr,
+        "--c2-node",
+        "59.5e-15",
+        "--m",
+        "8",
+        "--fref",
+        &f,
+    ]);
+    assert_eq!(c, 0, "{e}");
+    (kv(&o, "bw3db_hz") / 1e3, kv(&o, "pm_sampled_deg"))
+}
+
+#[test]
+fn ccploop_vco_takes_the_pump_benchs_icp_and_r_at_the_same_point() {
+    let base = root().join("tests/cases/gates/base/vco__vco_code__tt_27C_1.2V__pre__n8_t0.5_c10.txt");
+    let dir = root().join("target/test-ccploop-vco-pump");
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    std::fs::copy(&base, dir.join(base.file_name().unwrap())).unwrap();
+    let pump = |icp: &str, r: &str| {
+        format!(
+            "run_block pump\nrun_bench pump\nrun_pvt tt_27C_1.2V\nrun_view pre\npump_icp_uA {icp}\npump_r_ohm {r}\nrun_end 6\n"
+        )
+    };
+    let file = dir.join("pump__pump__tt_27C_1.2V__pre__n8_t0.5_c10.txt");
+    // twice the design's current and half its R, then the design's: the bandwidth follows Icp x R, the margin R
+    for (icp, r) in [(2.0, 0.64e6), (1.0, 1.28e6), (1.0, 2.56e6)] {
+        std::fs::write(&file, pump(&format!("{icp}"), &format!("{r}"))).unwrap();
+        let (code, out, err) = ccploop(&["vco", dir.to_str().unwrap()]);
+        assert_eq!(code, 0, "{err}");
+        let row: Vec<&str> = out.lines().find(|l| !l.starts_with('#')).unwrap().split_whitespace().collect();
+        assert_eq!((row[7], row[8]), (format!("{icp:.3}").as_str(), format!("{:.4}", r / 1e6).as_str()));
+        let (bw_lo, pm_lo) = loop_with(11.75e6 / 1.2, icp * 1e-6, r, 8e6);
+        let (bw_hi, pm_hi) = loop_with(10.5e6, icp * 1e-6, r, 8e6);
+        let bw: Vec<f64> = row[3].split('-').map(|x| x.parse().unwrap()).collect();
+        assert!((bw[0] / bw_lo - 1.0).abs() < 0.02 && (bw[1] / bw_hi - 1.0).abs() < 0.02, "{row:?}: {bw_lo} {bw_hi}");
+        let pm: f64 = row[4].parse().unwrap();
+        assert!((pm - pm_lo.min(pm_hi)).abs() < 1.0, "{row:?}: {pm} against {pm_lo} {pm_hi}");
+    }
+    // a pump file without its R, or cut short: refused, naming it
+    std::fs::write(&file, "run_block pump\npump_icp_uA 1.0\nrun_end 2\n").unwrap();
+    let (code, _, err) = ccploop(&["vco", dir.to_str().unwrap()]);
+    assert_eq!(code, 2);
+    assert!(err.contains("no pump_r_ohm") && err.contains("pump__pump__tt_27C"), "{err}");
+    std::fs::write(&file, "run_block pump\npump_icp_uA 1.0\npump_r_ohm 1.28e6\n").unwrap();
+    let (code, _, err) = ccploop(&["vco", dir.to_str().unwrap()]);
+    assert_eq!(code, 2);
+    assert!(err.contains("no end line"), "{err}");
+    // no pump file at the point: the design's values, and the columns say so
+    std::fs::remove_file(&file).unwrap();
+    let (code, out, _) = ccploop(&["vco", dir.to_str().unwrap()]);
+    assert_eq!(code, 0);
+    let row = out.lines().find(|l| !l.starts_with('#')).unwrap();
+    assert!(row.ends_with("design  design"), "{row}");
+}

@@ -205,7 +205,10 @@ fn compare(args: &[String]) -> Result<String, Error> {
 /// The loop of the design point with the measured VCO: for every vco_code run in `dir`, the node gain over the
 /// codes that lock 64-128 MHz (from the staircase) and each node's local gain at mid-rail (the ramp), and the
 /// loop's -3 dB bandwidth and phase margin (with the sampling delay) at the lowest and highest of them, at the
-/// 8 and the 16 MHz reference. Before trim: the pump is at its nominal code.
+/// 8 and the 16 MHz reference. Before trim: the pump is at its nominal code. Where the pump bench ran at the same
+/// PVT point and view (`pump__pump__<pvt>__<view>__*.txt` in `dir`), its measured Icp at code 7 (the mean of its
+/// nodes' UP and DN) and its R probe (the zero resistor's kind and size) replace the design point's; C1 and C2
+/// stay the design point's until the array draws them (issue 15, item 3), and the last two columns say which.
 fn vco(args: &[String]) -> Result<String, Error> {
     let [dir] = args else {
         return Err(err(format!("vco takes one argument, the measure folder; {USAGE}")));
@@ -226,7 +229,7 @@ fn vco(args: &[String]) -> Result<String, Error> {
     }
     let mut s = String::from(
         "# the loop of the design point (ccploop design) with the VCO's measured gain; before trim (pump at its nominal code)\n\
-         # run                        kv 64-128 MHz/V    kv mid-rail MHz/V   bw3db kHz (8 MHz ref)  pm deg (8 MHz, sampled)  bw3db kHz (16 MHz)  pm deg (16 MHz)\n",
+         # run                        kv 64-128 MHz/V    kv mid-rail MHz/V   bw3db kHz (8 MHz ref)  pm deg (8 MHz, sampled)  bw3db kHz (16 MHz)  pm deg (16 MHz)  icp uA  R MOhm\n",
     );
     for p in files {
         let name = p.display().to_string();
@@ -244,16 +247,22 @@ fn vco(args: &[String]) -> Result<String, Error> {
             Some((a, b)) => (a.min(mlo), b.max(mhi)),
             None => (mlo, mhi),
         };
-        let at = |kv: f64, fref: f64| Loop { kv_node: kv, ..design::POINT.nominal(fref) }.report();
-        let (r8lo, r8hi, r16lo, r16hi) = (at(lo, 8e6), at(hi, 8e6), at(lo, 16e6), at(hi, 16e6));
         let pvt = keys.get("run_pvt").cloned().unwrap_or_default();
         let view = keys.get("run_view").cloned().unwrap_or_default();
+        let pump = pump_at(Path::new(dir), &pvt, &view)?;
+        let (icp, r) = pump.unwrap_or((design::POINT.icp, design::POINT.r));
+        let at = |kv: f64, fref: f64| {
+            let nominal = design::POINT.nominal(fref);
+            let net = NodeNet { zero: Zero::SeriesR { r }, ..nominal.net };
+            Loop { kv_node: kv, icp, net, ..nominal }.report()
+        };
+        let (r8lo, r8hi, r16lo, r16hi) = (at(lo, 8e6), at(hi, 8e6), at(lo, 16e6), at(hi, 16e6));
         let mhz = |x: Option<(f64, f64)>| {
             x.map_or("not spanned".to_string(), |(a, b)| format!("{:.2}-{:.2}", a / 1e6, b / 1e6))
         };
         let _ = writeln!(
             s,
-            "{:<28} {:>17} {:>19} {:>22} {:>24} {:>19} {:>16}",
+            "{:<28} {:>17} {:>19} {:>22} {:>24} {:>19} {:>16} {:>7} {:>7}",
             format!("{pvt}/{view}"),
             mhz(stair),
             mhz(Some((mlo, mhi))),
@@ -261,9 +270,46 @@ fn vco(args: &[String]) -> Result<String, Error> {
             format!("{:.1}", r8lo.pm_sampled_deg.min(r8hi.pm_sampled_deg)),
             format!("{:.0}-{:.0}", r16lo.bw3db_hz / 1e3, r16hi.bw3db_hz / 1e3),
             format!("{:.1}", r16lo.pm_sampled_deg.min(r16hi.pm_sampled_deg)),
+            pump.map_or("design".to_string(), |(i, _)| format!("{:.3}", i * 1e6)),
+            pump.map_or("design".to_string(), |(_, r)| format!("{:.4}", r / 1e6)),
         );
     }
     Ok(s)
+}
+
+/// The pump bench's Icp at code 7 (A) and its R probe (ohm) at one PVT point and view, when it ran there: the file is
+/// read as strictly as the VCO's (cut short, a repeated key or a value that is not a number is refused), and a file
+/// that lacks either key is refused too, naming it.
+fn pump_at(dir: &Path, pvt: &str, view: &str) -> Result<Option<(f64, f64)>, Error> {
+    let prefix = format!("pump__pump__{pvt}__{view}__");
+    let mut found: Vec<PathBuf> = std::fs::read_dir(dir)
+        .map_err(|e| err(format!("{}: cannot read the measure folder ({e})", dir.display())))?
+        .filter_map(|e| e.ok().map(|e| e.path()))
+        .filter(|p| {
+            p.file_name().and_then(|n| n.to_str()).is_some_and(|n| n.starts_with(&prefix) && n.ends_with(".txt"))
+        })
+        .collect();
+    found.sort();
+    let Some(p) = found.first() else { return Ok(None) };
+    if found.len() > 1 {
+        return Err(err(format!(
+            "{}: {} pump files at {pvt}/{view}; keep one design point a folder",
+            dir.display(),
+            found.len()
+        )));
+    }
+    let name = p.display().to_string();
+    let text = std::fs::read_to_string(p).map_err(|e| err(format!("{name}: cannot read ({e})")))?;
+    let keys = handoff::read_measurement(&text, &name)?;
+    let get = |k: &str| -> Result<f64, Error> {
+        let v = keys.get(k).ok_or_else(|| err(format!("{name}: no {k}; rerun the pump bench (make sim-pump)")))?;
+        let x: f64 = v.parse().map_err(|_| err(format!("{name}: {k} = '{v}' is not a number")))?;
+        if !(x.is_finite() && x > 0.0) {
+            return Err(err(format!("{name}: {k} = {v}: a pump current and a resistance must be above zero")));
+        }
+        Ok(x)
+    };
+    Ok(Some((get("pump_icp_uA")? * 1e-6, get("pump_r_ohm")?)))
 }
 
 fn run() -> Result<String, Error> {
