@@ -64,8 +64,10 @@ pub fn vco_files(d: &VcoDesign) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     Ok(out)
 }
 
-/// The files of the pump block (`ccp_pump_n{N}`): the same views as the VCO's. It is drawn on li, met1 and met2
-/// only (met3 and up are kept for the nodes' MiM capacitors): its abstract obstructs those three.
+/// The files of the pump block (`ccp_pump_n{N}`): the same views as the VCO's, and a port file a cell under cells/
+/// (so that each leaf, the bias generator's resistors among them, can be checked alone). The slices and the gap are
+/// drawn on li, met1 and met2 only (met3 and up are kept for the nodes' MiM capacitors), the bias generator on met3
+/// and met4 too: its abstract obstructs li to met2 over the block and met3, met4 over the bias's outline.
 pub fn pump_files(d: &PumpDesign) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let top = d.top();
     let name = &top.layout.name;
@@ -74,7 +76,8 @@ pub fn pump_files(d: &PumpDesign) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let all: Vec<&Cell> = d.cells.iter().map(|c| &c.layout).collect();
     out.push((format!("{name}.gds").into(), gds_bytes(name, &all)?));
     let obstruct = [sky130::layers::LI, sky130::layers::MET1, sky130::layers::MET2];
-    out.push((format!("{name}.lef").into(), lef::write(&top.layout, &obstruct)?.into_bytes()));
+    let upper = [(sky130::layers::MET3, d.bias), (sky130::layers::MET4, d.bias)];
+    out.push((format!("{name}.lef").into(), lef::write_with(&top.layout, &obstruct, &upper)?.into_bytes()));
     out.push((format!("{name}.ports").into(), netlist::ports_view(name, top.layout.ports()).into_bytes()));
     let h = crate::cells::pump::harness::harness(d.n, name);
     out.push((format!("{name}.harness.spice").into(), h.into_bytes()));
@@ -82,6 +85,10 @@ pub fn pump_files(d: &PumpDesign) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
         let n = &c.layout.name;
         out.push((Path::new("cells").join(format!("{n}.spice")), c.spice.clone().into_bytes()));
         out.push((Path::new("cells").join(format!("{n}.gds")), gds_bytes(n, &[&c.layout])?));
+        out.push((
+            Path::new("cells").join(format!("{n}.ports")),
+            netlist::ports_view(n, c.layout.ports()).into_bytes(),
+        ));
     }
     Ok(out)
 }
@@ -111,30 +118,6 @@ pub fn pfd_files(b: &Block) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
 /// Written beside `pfd_files`.
 pub fn pfd_harness_file(b: &Block, p: &crate::params::ArrayParams) -> (PathBuf, Vec<u8>) {
     (format!("{}.harness.spice", b.name).into(), netlist::pfd_harness(b, p).into_bytes())
-}
-
-/// The files of the pump's bias generator (`ccp_pump_bias`, checked alone until the block top places it): its
-/// whole netlist, GDS and port declaration, and one SPICE, GDS and port file a cell under cells/ (so that each
-/// leaf, the resistor among them, can be checked alone too).
-pub fn bias_files(b: &crate::cells::pump::bias::BiasCell) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
-    let top = b.top();
-    let name = &top.layout.name;
-    let all: Vec<&Cell> = b.cells.iter().map(|c| &c.layout).collect();
-    let mut out: Vec<(PathBuf, Vec<u8>)> = vec![
-        (format!("{name}.spice").into(), b.netlist().into_bytes()),
-        (format!("{name}.gds").into(), gds_bytes(name, &all)?),
-        (format!("{name}.ports").into(), netlist::ports_view(name, top.layout.ports()).into_bytes()),
-    ];
-    for c in &b.cells {
-        let n = &c.layout.name;
-        out.push((Path::new("cells").join(format!("{n}.spice")), c.spice.clone().into_bytes()));
-        out.push((Path::new("cells").join(format!("{n}.gds")), gds_bytes(n, &[&c.layout])?));
-        out.push((
-            Path::new("cells").join(format!("{n}.ports")),
-            netlist::ports_view(n, c.layout.ports()).into_bytes(),
-        ));
-    }
-    Ok(out)
 }
 
 /// Writes files into `dir` through a scratch folder; returns how many there are and the ones it (re)wrote.

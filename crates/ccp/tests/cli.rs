@@ -177,28 +177,30 @@ fn each_block_declares_its_ports_once_and_its_netlist_follows() {
 }
 
 #[test]
-fn bias_writes_the_bias_and_its_cells_and_refuses_other_arguments() {
+fn the_pump_block_writes_its_bias_generator_and_its_cells_and_bias_alone_is_gone() {
     let out = scratch("bias");
-    let (code, stdout, stderr) = ccpc(&["bias", "--out", out.to_str().unwrap()], &[]);
+    let (code, stdout, stderr) = ccpc(&["--nodes", "4", "--out", out.to_str().unwrap()], &[]);
     assert_eq!(code, 0, "{stderr}");
-    assert!(stdout.starts_with("ccpc: ccp_pump_bias ("), "{stdout}");
-    for ext in ["spice", "gds", "ports"] {
-        assert!(out.join(format!("ccp_pump_bias.{ext}")).is_file(), "{ext}");
-    }
-    for cell in ["ccp_xres_0p35_l13720_n3", "ccp_xres_0p35_l14285_n5", "ccp_mos_p1_w500_l2000_m12"] {
+    assert!(
+        stdout.contains("ccp_pump_n4 (N=4, slice ") && stdout.contains("bias generator 69.49 x 25.24 um"),
+        "{stdout}"
+    );
+    for cell in ["ccp_pump_bias", "ccp_xres_0p35_l13720_n3", "ccp_xres_0p35_l14285_n5", "ccp_mos_p1_w500_l2000_m12"] {
         for ext in ["spice", "gds", "ports"] {
             assert!(out.join("cells").join(format!("{cell}.{ext}")).is_file(), "{cell}.{ext}");
         }
     }
-    let decl = std::fs::read_to_string(out.join("ccp_pump_bias.ports")).unwrap();
+    let decl = std::fs::read_to_string(out.join("cells/ccp_pump_bias.ports")).unwrap();
     assert!(decl.contains("\n1 VDD inout power\n2 VSS inout ground\n3 TRIM0 input signal\n"), "{decl}");
-    assert!(decl.contains("\n7 PBIAS output analog\n8 NBIAS output analog\n"), "{decl}");
-    let sp = std::fs::read_to_string(out.join("ccp_pump_bias.spice")).unwrap();
+    let sp = std::fs::read_to_string(out.join("ccp_pump_n4.spice")).unwrap();
     assert!(sp.contains(".subckt ccp_pump_bias VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS\n"));
-    for args in [vec!["bias", "--nodes", "8"], vec!["bias", "--out"]] {
-        let (code, stdout, stderr) = ccpc(&args, &[]);
-        assert_eq!(code, 2, "{args:?}: {stderr}");
-        assert!(stderr.contains("bias takes [--out DIR]") && stderr.lines().count() == 1, "{stderr}");
-        assert!(stdout.is_empty());
-    }
+    assert!(sp.contains("XB VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS ccp_pump_bias\n"));
+    // the pump's abstract obstructs met3 and met4 over the bias generator only (the MiM capacitors go above the
+    // slices)
+    let lef = std::fs::read_to_string(out.join("ccp_pump_n4.lef")).unwrap();
+    assert!(lef.contains("LAYER met3") && lef.contains("LAYER met4"), "{lef}");
+    lef21::LefLibrary::open(out.join("ccp_pump_n4.lef")).expect("the LEF reads back");
+    // the bias generator is written with the block: `ccpc bias` is no command any more
+    let (code, _, stderr) = ccpc(&["bias", "--out", out.to_str().unwrap()], &[]);
+    assert_eq!(code, 2, "{stderr}");
 }

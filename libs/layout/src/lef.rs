@@ -43,6 +43,12 @@ pub fn pin_use(u: Use) -> LefPinUse {
 /// routable layers the block uses, each obstructed over the whole outline (pins stay reachable at the edge and by
 /// via).
 pub fn write(top: &Cell, obstruct: &[Layer]) -> Result<String, LayoutError> {
+    write_with(top, obstruct, &[])
+}
+
+/// As `write`, and besides each `(layer, rect)` of `partial` obstructed over that rect only (a layer a part of
+/// the block uses, e.g. a sub-block's upper metals).
+pub fn write_with(top: &Cell, obstruct: &[Layer], partial: &[(Layer, Rect)]) -> Result<String, LayoutError> {
     let outline = top.outline.ok_or_else(|| LayoutError::NoOutline { cell: top.name.clone() })?;
     let mut m = LefMacro::new(&top.name);
     m.class = Some(LefMacroClass::Block { tp: None });
@@ -86,6 +92,18 @@ pub fn write(top: &Cell, obstruct: &[Layer]) -> Result<String, LayoutError> {
         m.obs.push(LefLayerGeometries {
             layer_name: name.to_string(),
             geometries: vec![rect(&outline)],
+            ..Default::default()
+        });
+    }
+    for (layer, r) in partial {
+        let name = layer.lef.ok_or_else(|| LayoutError::NotRoutable {
+            cell: top.name.clone(),
+            pin: "(obstruction)".into(),
+            layer: layer.to_string(),
+        })?;
+        m.obs.push(LefLayerGeometries {
+            layer_name: name.to_string(),
+            geometries: vec![rect(r)],
             ..Default::default()
         });
     }

@@ -2,8 +2,6 @@
 //! usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--out DIR]
 //!        (also writes the digital block and the pump block, ccp_pump_n{N}, for every N, and the VCO, vco_n{N}, for
 //!        N = 4, 8 and 16; other N: no VCO, and a note why)
-//!        ccpc bias [--out DIR]   (the pump's bias generator alone, ccp_pump_bias, with the study's sizes: its
-//!                          netlist, GDS and port declaration, and its cells under cells/)
 //!        ccpc kit          (checks $PDK_ROOT / $PDK; prints `nokit: ...` and exits 3 for anything but sky130A)
 //!        ccpc grid FILE.gds TOP   (the kit's 5 nm grid check of a written GDS, every shape of every layer: prints
 //!                          each shape or placement off the grid and `grid_offgrid N`; exits 0 on none, 1 on some, 2 when the
@@ -13,7 +11,7 @@ use ccp::params::{ArrayParams, N_MAX, N_MIN};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--out DIR] | ccpc bias [--out DIR] | ccpc kit | ccpc grid FILE.gds TOP";
+const USAGE: &str = "usage: ccpc [--nodes N] [--trim UM] [--cap UM] [--out DIR] | ccpc kit | ccpc grid FILE.gds TOP";
 
 /// `ccpc grid FILE.gds TOP`: Ok(number of elements off the grid), each printed; Err when it cannot check.
 fn grid(args: &[String]) -> Result<usize, (u8, String)> {
@@ -57,27 +55,6 @@ fn run() -> Result<(), (u8, String)> {
             0 => Ok(()),
             n => Err((1, format!("grid: {n} elements of {} off the {} nm grid (listed above)", args[1], sky130::GRID))),
         };
-    }
-    if args.first().map(String::as_str) == Some("bias") {
-        let out = match &args[1..] {
-            [] => PathBuf::from("build"),
-            [flag, dir] if flag == "--out" => PathBuf::from(dir),
-            _ => return Err((2, format!("bias takes [--out DIR]; {USAGE}"))),
-        };
-        let b = ccp::cells::pump::bias::compile(&ccp::cells::pump::bias::BiasSizes::default()).map_err(|e| (2, e))?;
-        let files = ccp::output::bias_files(&b).map_err(|e| (1, e))?;
-        let (total, written) = ccp::output::write_files(&files, &out).map_err(|e| (1, e))?;
-        println!(
-            "ccpc: {} ({:.2} x {:.2} um, {:.0} um2): {} files in {} ({} rewritten, the rest already current)",
-            b.top().layout.name,
-            b.outline.width() as f64 / 1000.0,
-            b.outline.height() as f64 / 1000.0,
-            b.area_um2(),
-            total,
-            out.display(),
-            written.len()
-        );
-        return Ok(());
     }
     let mut p = ArrayParams::default();
     let mut out = PathBuf::from("build");
@@ -142,12 +119,14 @@ fn run() -> Result<(), (u8, String)> {
     let files = ccp::output::pump_files(&v).map_err(|e| (1, e))?;
     let (total, written) = ccp::output::write_files(&files, &out).map_err(|e| (1, e))?;
     println!(
-        "ccpc: {} (N={}, slice {:.2} x {:.2} um, {:.2} x {:.2} um, {:.0} um2, bias generator not joined yet): {} files \
-         in {} ({} rewritten, the rest already current)",
+        "ccpc: {} (N={}, slice {:.2} x {:.2} um, bias generator {:.2} x {:.2} um, {:.2} x {:.2} um, {:.0} um2): {} \
+         files in {} ({} rewritten, the rest already current)",
         v.top().layout.name,
         p.n,
         v.slice.width() as f64 / 1000.0,
         v.slice.height() as f64 / 1000.0,
+        v.bias.width() as f64 / 1000.0,
+        v.bias.height() as f64 / 1000.0,
         v.outline.width() as f64 / 1000.0,
         v.outline.height() as f64 / 1000.0,
         v.area_um2(),

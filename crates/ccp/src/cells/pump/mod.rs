@@ -73,6 +73,8 @@ pub struct PumpSizes {
     pub ne_w: i32,
     pub ne_l: i32,
     pub ne_m: u32,
+    /// the bias generator's sizes (its replicas of a slice's devices must be the slice's: `check`)
+    pub bias: bias::BiasSizes,
 }
 
 impl Default for PumpSizes {
@@ -104,6 +106,7 @@ impl Default for PumpSizes {
             ne_w: 500,
             ne_l: 350,
             ne_m: 1,
+            bias: bias::BiasSizes::default(),
         }
     }
 }
@@ -130,12 +133,29 @@ impl PumpSizes {
         let d = self.devices().into_iter().find(|d| d.0 == dev).expect("a slice device");
         Chain { pol: d.1, w: d.2, l: vec![d.3], m: d.4 }
     }
-    /// Refuses sizes a chain cannot take, naming the device, the value and the fix.
+    /// Refuses sizes a chain cannot take, naming the device, the value and the fix; and a bias whose replicas
+    /// are not the slice's devices (the mirrors would not be exact).
     pub fn check(&self) -> Result<(), String> {
         for d in self.devices() {
             self.chain(d.0).check().map_err(|e| format!("PumpSizes: {}: {e}", d.0))?;
         }
-        Ok(())
+        let b = &self.bias;
+        for (dev, slice, replica) in [
+            ("PE", (self.pe_w, self.pe_l, self.pe_m), (b.en_w, b.en_l, 1)),
+            ("PSA", (self.psa_w, self.psa_l, self.psa_m), (b.psa_w, b.psa_l, 1)),
+            ("PSB", (self.psb_w, self.psb_l, self.psb_m), (b.psb_w, b.psb_l, b.psb_m)),
+            ("PW", (self.pw_w, self.pw_l, self.pw_m), (b.pw_w, b.pw_l, 1)),
+            ("NSA", (self.nsa_w, self.nsa_l, self.nsa_m), (b.nsa_w, b.nsa_l, 1)),
+            ("NSB", (self.nsb_w, self.nsb_l, self.nsb_m), (b.nsb_w, b.nsb_l, b.nsb_m)),
+        ] {
+            if slice != replica {
+                return Err(format!(
+                    "PumpSizes: the slice's {dev} is w/l/m {slice:?} and the bias's replica of it {replica:?} (nm): \
+                     give both the same"
+                ));
+            }
+        }
+        b.check()
     }
 }
 
@@ -148,9 +168,10 @@ pub struct PumpDesign {
     pub n: usize,
     pub sizes: PumpSizes,
     pub cells: Vec<CompiledCell>,
-    /// the top's outline and one slice's (nm)
+    /// the top's outline, one slice's and the bias generator's (nm)
     pub outline: Rect,
     pub slice: Rect,
+    pub bias: Rect,
 }
 
 impl PumpDesign {
@@ -159,7 +180,7 @@ impl PumpDesign {
     }
     pub fn netlist(&self) -> String {
         let mut s = format!(
-            "* {} written by ccpc {} (OverLockCheck). N={} (the pump study's slices; bias generator not joined yet)\n",
+            "* {} written by ccpc {} (OverLockCheck). N={} (the pump study's slices and bias generator)\n",
             self.top().layout.name,
             env!("CARGO_PKG_VERSION"),
             self.n
@@ -200,9 +221,15 @@ pub fn compile(n: usize, s: &PumpSizes) -> Result<PumpDesign, String> {
     let sl = slice::Slices::draw(s)?;
     add(&mut cells, sl.even.clone(), sl.spice(false))?;
     add(&mut cells, sl.odd.clone(), sl.spice(true))?;
-    let t = top::draw(n, &sl, None)?;
+    // the bias generator's cells: its chains may be the slices' (one cell, added once)
+    let b = bias::compile(&s.bias)?;
+    for c in &b.cells {
+        add(&mut cells, c.layout.clone(), c.spice.clone())?;
+    }
+    let j = top::BiasJoin::of(&b)?;
+    let t = top::draw(n, &sl, &j)?;
     let outline = t.outline.ok_or("the pump top has no outline (a compiler bug)")?;
-    let spice = top::spice(n, &t, None);
+    let spice = top::spice(n, &t, &j);
     add(&mut cells, t, spice)?;
     for c in &cells {
         let off = c.layout.off_grid(GRID);
@@ -210,7 +237,14 @@ pub fn compile(n: usize, s: &PumpSizes) -> Result<PumpDesign, String> {
             return Err(format!("cell {} draws off the 5 nm grid: {:?} (a compiler bug)", c.layout.name, off[0]));
         }
     }
-    Ok(PumpDesign { n, sizes: s.clone(), cells, outline, slice: Rect::new(0, 0, sl.f.width, sl.f.height) })
+    Ok(PumpDesign {
+        n,
+        sizes: s.clone(),
+        cells,
+        outline,
+        slice: Rect::new(0, 0, sl.f.width, sl.f.height),
+        bias: b.outline,
+    })
 }
 
 #[cfg(test)]
@@ -230,9 +264,8 @@ mod tests {
             let top = &d.top().layout;
             assert_eq!(top.name, format!("ccp_pump_n{n}"));
             let mut want: Vec<String> = ["VDD", "VSS", "UP", "UPB", "DN", "DNB"].map(String::from).to_vec();
+            want.extend((0..4).map(|k| format!("TRIM{k}")));
             want.extend((0..n).map(|k| format!("CTRL{k}")));
-            // the temporary form, until the bias generator is joined
-            want.extend(["PBIAS".to_string(), "NBIAS".to_string()]);
             assert_eq!(top.port_names().collect::<Vec<_>>(), want);
             assert_eq!(top.pins().len(), want.len(), "one pin a port");
             let sp = d.netlist();
@@ -241,8 +274,7 @@ mod tests {
                 assert!(c.layout.off_grid(sky130::GRID).is_empty(), "{}", c.layout.name);
             }
         }
-        // the final order, with the bias generator joined
-        let names: Vec<String> = top::io(4, true).into_iter().map(|p| p.name).collect();
+        let names: Vec<String> = top::io(4).into_iter().map(|p| p.name).collect();
         assert_eq!(names.join(" "), "VDD VSS UP UPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 CTRL0 CTRL1 CTRL2 CTRL3");
         for n in [3, 17] {
             let e = compile(n, &PumpSizes::default()).err().unwrap();
@@ -251,8 +283,50 @@ mod tests {
     }
 
     #[test]
+    fn the_bias_generator_is_instanced_once_and_its_lines_labelled() {
+        let d = compiled(4);
+        let sp = d.netlist();
+        let top = &d.top();
+        assert!(top.spice.contains("XB VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS ccp_pump_bias\n"), "{}", top.spice);
+        assert_eq!(sp.matches(".subckt ccp_pump_bias VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS\n").count(), 1);
+        // every cell once (the bias's chains that are the slices' too, among them)
+        let names: Vec<&str> = d.cells.iter().map(|c| c.layout.name.as_str()).collect();
+        for (i, n) in names.iter().enumerate() {
+            assert!(!names[i + 1..].contains(n), "{n} twice");
+            assert_eq!(sp.matches(&format!(".subckt {n} ")).count(), 1, "{n}");
+        }
+        // placed at the origin, left of the slices; the top's own PBIAS and NBIAS are labels, not pins
+        let t = &top.layout;
+        let at: Vec<_> = t.insts.iter().filter(|i| i.master.name() == bias::NAME).collect();
+        assert_eq!(at.len(), 1);
+        assert_eq!(at[0].at, layout::Transform::shift(0, 0));
+        assert!(d.bias.x1 < top::slices_x(&top::BiasJoin::of(&bias::compile(&d.sizes.bias).unwrap()).unwrap()));
+        let labels: Vec<&str> = t.labels().iter().map(|l| l.text.as_str()).collect();
+        assert_eq!(labels, ["PBIAS", "NBIAS"]);
+        assert!(t.pins().iter().all(|p| p.port != "PBIAS" && p.port != "NBIAS"));
+        // the TRIM pins are the bias's, on the block's left edge; VDD, VSS, UP..DNB on the left edge too
+        for p in t.pins() {
+            if !p.port.starts_with("CTRL") {
+                assert_eq!(p.rect.x0, 0, "{} {:?}", p.port, p.rect);
+            }
+        }
+    }
+
+    #[test]
+    fn a_bias_whose_replicas_are_not_the_slices_devices_is_refused() {
+        let mut s = PumpSizes::default();
+        s.bias.psa_l = 1200;
+        let e = compile(4, &s).err().unwrap();
+        assert!(e.contains("the slice's PSA is w/l/m (8000, 1000, 1)") && e.contains("(8000, 1200, 1)"), "{e}");
+        let s = PumpSizes { nsb_m: 3, ..Default::default() };
+        let e = compile(4, &s).err().unwrap();
+        assert!(e.contains("the slice's NSB") && e.contains("give both the same"), "{e}");
+    }
+
+    #[test]
     fn netlist_chains_neighbours_and_ties_ends() {
         let t = compiled(4).netlist();
+        assert!(t.contains("XB VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS ccp_pump_bias\n"), "{t}");
         assert!(t.contains("X0 VDD VSS UP UPB DN DNB VSS CTRL1 CTRL0 PBIAS NBIAS ccp_pump_e\n"), "{t}");
         assert!(t.contains("X1 VDD VSS UP UPB DN DNB CTRL0 CTRL2 CTRL1 PBIAS NBIAS ccp_pump_o\n"), "{t}");
         assert!(t.contains("X3 VDD VSS UP UPB DN DNB CTRL2 VSS CTRL3 PBIAS NBIAS ccp_pump_o\n"), "{t}");
@@ -295,11 +369,23 @@ mod tests {
         assert!(d.slice.width() <= 26_000 && d.slice.height() <= 29_000, "{:?}", d.slice);
         let upper = [layers::VIA2, layers::MET3, layers::VIA3, layers::MET4, layers::CAPM];
         let upper: Vec<layout::Layer> = upper.iter().flat_map(|l| [Some(*l), l.pin_twin()]).flatten().collect();
-        for c in &d.cells {
+        // the slices, their chains and the top's own drawing (the gap); the bias generator uses met3 and met4 over
+        // its own outline (bias.rs), left of every slice
+        let s = PumpSizes::default();
+        let mut ours: Vec<String> = s.devices().iter().map(|dv| s.chain(dv.0).name()).collect();
+        ours.extend([slice::EVEN, slice::ODD, "ccp_pump_n8"].map(String::from));
+        let mut seen = 0;
+        for c in d.cells.iter().filter(|c| ours.contains(&c.layout.name)) {
+            seen += 1;
             for (l, _) in &c.layout.shapes {
                 assert!(!upper.contains(l), "{} draws {l}", c.layout.name);
             }
         }
+        assert_eq!(seen, 11, "8 chains, 2 slices, the top");
+        assert!(
+            d.bias.x1
+                < d.top().layout.insts.iter().filter(|i| i.master.name() != bias::NAME).map(|i| i.at.dx).min().unwrap()
+        );
     }
 
     #[test]
