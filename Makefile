@@ -61,10 +61,10 @@ PEX_RMIN_vco = 1000
 # while the cells' li and the rails' hundreds of ohms stay)
 TOP_pfd = pfd_div8
 PEX_RMIN_pfd = 100
-# the pump block (issue 15: the current-source pump slices of the study, one a node; the bias generator joins
-# later), drawn for every N; its post view shorts resistors under 100 ohm: its nodes carry about 1 uA, so 100 ohm
-# drops 0.1 uV, and with the few fF a net holds RC is far under a ps, while the slices' long-L gates' and the
-# lines' own resistance (hundreds of ohms and up) stays
+# the pump block (issue 15: the current-source pump slices of the study, one a node, and their bias generator at
+# its left end), drawn for every N; its post view shorts resistors under 100 ohm: its nodes carry about 1 uA, so
+# 100 ohm drops 0.1 uV, and with the few fF a net holds RC is far under a ps, while the slices' long-L gates' and
+# the lines' own resistance (hundreds of ohms and up) stays
 TOP_pump = ccp_pump_n$(N)
 PEX_RMIN_pump = 100
 # every view a block has: netlist, extracted netlist, harness

@@ -2,7 +2,7 @@ VERSION 5.8 ;
 MACRO ccp_pump_n8 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 84.880 BY 28.460 ;
+    SIZE 158.870 BY 28.460 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
@@ -24,7 +24,7 @@ MACRO ccp_pump_n8
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0.000 12.860 0.600 13.180 ; 
+                RECT 0.000 25.340 0.600 25.660 ; 
         END 
     END UP 
     PIN UPB 
@@ -32,7 +32,7 @@ MACRO ccp_pump_n8
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0.000 15.860 0.600 16.180 ; 
+                RECT 0.000 25.940 0.600 26.260 ; 
         END 
     END UPB 
     PIN DN 
@@ -40,7 +40,7 @@ MACRO ccp_pump_n8
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0.000 12.260 0.600 12.580 ; 
+                RECT 0.000 26.540 0.600 26.860 ; 
         END 
     END DN 
     PIN DNB 
@@ -48,15 +48,47 @@ MACRO ccp_pump_n8
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0.000 15.260 0.600 15.580 ; 
+                RECT 0.000 27.140 0.600 27.460 ; 
         END 
     END DNB 
+    PIN TRIM0 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met2 ;
+                RECT 0.000 16.315 0.485 16.685 ; 
+        END 
+    END TRIM0 
+    PIN TRIM1 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met2 ;
+                RECT 0.000 24.115 0.485 24.485 ; 
+        END 
+    END TRIM1 
+    PIN TRIM2 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met2 ;
+                RECT 0.000 15.515 0.485 15.885 ; 
+        END 
+    END TRIM2 
+    PIN TRIM3 
+        DIRECTION INPUT ; 
+        USE SIGNAL ; 
+        PORT 
+            LAYER met2 ;
+                RECT 0.000 17.115 0.485 17.485 ; 
+        END 
+    END TRIM3 
     PIN CTRL0 
         DIRECTION OUTPUT ; 
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 11.525 14.035 11.895 14.405 ; 
+                RECT 85.515 14.035 85.885 14.405 ; 
         END 
     END CTRL0 
     PIN CTRL1 
@@ -64,7 +96,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 12.325 13.435 12.695 13.805 ; 
+                RECT 86.315 13.435 86.685 13.805 ; 
         END 
     END CTRL1 
     PIN CTRL2 
@@ -72,7 +104,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 31.745 14.035 32.115 14.405 ; 
+                RECT 105.735 14.035 106.105 14.405 ; 
         END 
     END CTRL2 
     PIN CTRL3 
@@ -80,7 +112,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 32.545 13.435 32.915 13.805 ; 
+                RECT 106.535 13.435 106.905 13.805 ; 
         END 
     END CTRL3 
     PIN CTRL4 
@@ -88,7 +120,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 51.965 14.035 52.335 14.405 ; 
+                RECT 125.955 14.035 126.325 14.405 ; 
         END 
     END CTRL4 
     PIN CTRL5 
@@ -96,7 +128,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 52.765 13.435 53.135 13.805 ; 
+                RECT 126.755 13.435 127.125 13.805 ; 
         END 
     END CTRL5 
     PIN CTRL6 
@@ -104,7 +136,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 72.185 14.035 72.555 14.405 ; 
+                RECT 146.175 14.035 146.545 14.405 ; 
         END 
     END CTRL6 
     PIN CTRL7 
@@ -112,32 +144,20 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 72.985 13.435 73.355 13.805 ; 
+                RECT 146.975 13.435 147.345 13.805 ; 
         END 
     END CTRL7 
-    PIN PBIAS 
-        DIRECTION INOUT ; 
-        USE ANALOG ; 
-        PORT 
-            LAYER met2 ;
-                RECT 0.000 16.460 0.600 16.780 ; 
-        END 
-    END PBIAS 
-    PIN NBIAS 
-        DIRECTION INOUT ; 
-        USE ANALOG ; 
-        PORT 
-            LAYER met2 ;
-                RECT 0.000 11.660 0.600 11.980 ; 
-        END 
-    END NBIAS 
     OBS 
         LAYER li1 ;
-            RECT 0.000 0.000 84.880 28.460 ; 
+            RECT 0.000 0.000 158.870 28.460 ; 
         LAYER met1 ;
-            RECT 0.000 0.000 84.880 28.460 ; 
+            RECT 0.000 0.000 158.870 28.460 ; 
         LAYER met2 ;
-            RECT 0.000 0.000 84.880 28.460 ; 
+            RECT 0.000 0.000 158.870 28.460 ; 
+        LAYER met3 ;
+            RECT 0.000 0.000 69.490 25.240 ; 
+        LAYER met4 ;
+            RECT 0.000 0.000 69.490 25.240 ; 
     END 
 END ccp_pump_n8 
 END LIBRARY 

@@ -1,14 +1,16 @@
-//! The pump block (`ccp_pump_n{N}`, issue 15): the CCP array's current-source pump slices, one a node, and (to
-//! come) their bias generator. The schematic is the design study's (study/pump/README.md, `pump_cells.spice`):
-//! each slice is a P half (VDD - enable PE - self-cascode source PSA over PSB on PBIAS - hand-off switch PW - NODE)
-//! and an N half (NODE - enable NE - hand-off switch NW - self-cascode source NSB over NSA on NBIAS - VSS); the
-//! even slice `ccp_pump_e` pumps UP with its P half (PE gate UPB, PW gate LEFT) and DN with its N half (NE gate DN,
-//! NW gate RIGHT), the odd slice `ccp_pump_o` the other way round (NE gate UP, NW gate LEFT, PE gate DNB, PW gate
-//! RIGHT). One file a cell: `slice.rs` (both slices), `top.rs` (the block), `bias.rs` and `harness.rs` (stubs
-//! until the bias generator and the bench are merged). Every size lives in `PumpSizes`.
+//! The pump block (`ccp_pump_n{N}`, issue 15): the CCP array's current-source pump slices, one a node, and their bias
+//! generator (`ccp_pump_bias`, bias.rs) at the block's left end. The schematic is the design study's
+//! (study/pump/README.md, `pump_cells.spice`): each slice is a P half (VDD - enable PE - self-cascode source PSA over
+//! PSB on PBIAS - hand-off switch PW - NODE) and an N half (NODE - enable NE - hand-off switch NW - self-cascode source
+//! NSB over NSA on NBIAS - VSS); the even slice `ccp_pump_e` pumps UP with its P half (PE gate UPB, PW gate LEFT) and
+//! DN with its N half (NE gate DN, NW gate RIGHT), the odd slice `ccp_pump_o` the other way round (NE gate UP, NW gate
+//! LEFT, PE gate DNB, PW gate RIGHT). One file a cell: `slice.rs` (both slices), `top.rs` (the block and the bias's
+//! join), `bias.rs` (the bias generator), `harness.rs` (a stub until the bench is merged). Every size lives in
+//! `PumpSizes` (the bias's in its `bias` field; `check` holds the bias's replicas of a slice's devices to the slice's).
 //!
 //! Drawn from `mos::Chain`s (one W a chain, so each device is its own chain, joined by met1/met2 routing), on li,
-//! met1 and met2 only: met3, capm and met4 above the slices are kept free for the node's own MiM capacitor.
+//! met1 and met2 only: met3, capm and met4 above the slices are kept free for the node's own MiM capacitor (the
+//! bias generator, left of every slice, uses met3 and met4 over its own outline).
 //!
 //! Deviations from the study's sizes (W and L of every device are kept; only how a device is drawn changes):
 //! - PSB (16/0.35) is drawn as m = 2 copies of 8/0.35 and NSB (16/0.5) as m = 2 copies of 8/0.5: the same total W
@@ -23,15 +25,24 @@
 //!   kept. The bias generator's replicas of these devices (RPSB, CPSB, RNSB) are best drawn split the same way, so
 //!   that the mirrors stay exact.
 //!
-//! Drawn and checked (scratch build folders, `taskset -c 2,3 make B=<folder> N=<n> JOBS=2 signoff-pump
-//! <folder>/pex/ccp_pump_n<n>.spice`; N = 5 with ccpc and signoff/drc_magic.sh, drc_klayout.sh, lvs.sh directly, the
-//! Makefile taking N = 4, 8, 16 only):
-//! - slice (`ccp_pump_e`, `ccp_pump_o`): 10.11 x 28.46 um (287.7 um2); margins of 2 um left and right of the slices;
-//! - `ccp_pump_n8`: 84.88 x 28.46 um, 2416 um2; `ccp_pump_n4`: 44.44 x 28.46 um, 1265 um2; `ccp_pump_n16`: 165.76 x
-//!   28.46 um, 4718 um2; `ccp_pump_n5`: 54.55 x 28.46 um, 1552 um2 (the odd end tie to VDD);
-//! - every one of the four: Magic drc(full) 0 errors, KLayout sky130A_mr.drc (feol, beol, offgrid) 0 and the 5 nm
-//!   grid check 0, LVS (netgen) unique match with 0 property, pin and port errors; PEX view written for N = 4, 8, 16
-//!   (N = 8: 4067 R and C elements before the 100 ohm reduction, 80 devices). No bias generator in any of them.
+//! Drawn and checked with the bias generator joined (scratch build folders, `taskset -c 2-5 make B=<folder> N=<n>
+//! JOBS=4 signoff-pump <folder>/pex/ccp_pump_n<n>.spice`, N = 4, 8, 16):
+//! - slice (`ccp_pump_e`, `ccp_pump_o`): 10.11 x 28.46 um (287.7 um2); the bias generator 69.49 x 25.24 um at the
+//!   origin, a gap of 6.5 um (the join's columns and the left end tie) before the first slice, 2 um right of the last;
+//! - `ccp_pump_n4`: 118.43 x 28.46 um, 3371 um2; `ccp_pump_n8`: 158.87 x 28.46 um, 4521 um2; `ccp_pump_n16`: 239.75 x
+//!   28.46 um, 6823 um2 (the bias's 1754 um2 and its gap, 185 um2, in each);
+//! - each of the three: Magic drc(full) 0 errors, KLayout sky130A_mr.drc (feol, beol, offgrid) 0 and the 5 nm grid
+//!   check 0, LVS (netgen) unique match with 0 property, pin and port errors; PEX view written (N = 8: 9774 R and C
+//!   elements before the 100 ohm reduction), PBIAS and NBIAS named in it. `tests/lvs_damage.sh <build n8> <dir> pump`
+//!   (W x1.015 of ccp_mos_n1_w2000_l1000_m8 fails LVS, x1.005 passes, UP/UPB swapped fails on ports, DRC passing) and
+//!   `tests/faults.sh <dir> pump_ctrl_open` (caught by pump.lvs, both DRC decks passing) pass.
+//! - op (ngspice 45, `combined/sky130.lib.spice` tt, 27 C, 1.2 V, one thread; N = 8, TRIM code 7 = TRIM0..2 high,
+//!   TRIM3 low; node 3 held at 0.6 V by a source, its switches' gates full on (CTRL2 1.2 V, CTRL4 0 V), the other
+//!   nodes at 0.6 V): UP on / DN off, 0.997 uA into node 3 on the netlist and 0.996 uA on the extracted view (the
+//!   study: 0.998 uA); UP off / DN on, 0.998 and 0.997 uA out of it; PBIAS 0.618 / 0.617 V, NBIAS 0.535 / 0.536 V.
+//! - N = 5 (the odd end tie to VDD; the Makefile takes N = 4, 8, 16 only): `ccpc --nodes 5`, then
+//!   signoff/drc_magic.sh, drc_klayout.sh and lvs.sh directly: 128.54 x 28.46 um, 3658 um2, DRC 0 and 0, LVS unique
+//!   match with 0 property, pin and port errors; no PEX view and no op for it.
 
 pub mod bias;
 pub mod harness;

@@ -1,15 +1,15 @@
-//! Cell `ccp_pump_n{N}`: the block. N slices side by side (even, odd, even, ... as in the array: slice k sees node
-//! k-1 on LEFT and node k+1 on RIGHT), between a left and a right margin:
+//! Cell `ccp_pump_n{N}`: the block. The bias generator at the left end, then N slices side by side (even, odd,
+//! even, ... as in the array: slice k sees node k-1 on LEFT and node k+1 on RIGHT), then a right margin:
 //! - the slices' full-width lines (UP, UPB, DN, DNB, PBIAS, NBIAS, met2) and rails (VDD, VSS, met1) join by
-//!   abutment and run on through the left margin to the block's left edge, where they are pinned;
+//!   abutment; the lines end at the first slice's left edge, where the join below brings them in; the rails run on
+//!   to both edges of the block;
 //! - node k's track (met2, on level A for even k and B for odd k, `SliceFrame::track_y`) runs from slice k-1's
 //!   RIGHT riser over slice k's NODE riser to slice k+1's LEFT riser, with a via1 on each; two node tracks of one
 //!   level never overlap, as every slice's LEFT riser stands left of its RIGHT riser;
 //! - the end ties: the missing neighbour left of slice 0 (position -1, logical 1 of an odd node) is VSS, the one
 //!   right of slice N-1 (position N, logical 0) is VSS for even N and VDD for odd N: each a track from the end
-//!   slice's riser into the margin and a met1 riser to the rail;
-//! - CTRLk is pinned on node k's track over slice k's NODE riser.
-//!
+//!   slice's riser into the margin (1 um from the slices) and a met1 riser to the rail;
+//! - CTRLk is pinned on node k's track over slice k's NODE riser;
 //! - the bias generator `ccp_pump_bias` (bias.rs) stands at the left end, in its own frame (its lower-left corner at
 //!   the block's origin, its VSS rail on the slices' VSS rail line), joined in the gap between it and the slices
 //!   (`join_bias`): its VDD rail on into the gap and up a met1 column to the slices' VDD rail; its PBIAS and NBIAS
@@ -18,7 +18,7 @@
 //!   the slices' top). UP, UPB, DN and DNB come in on met2 lines above the bias (its met2 ends at 25.04 um), from
 //!   pins on the left edge to a met1 column each in the gap and down to their slice lines. The bias's TRIM pins
 //!   (met2, its left edge) are the block's TRIM pins. PBIAS and NBIAS are internal and labelled on their met2 in
-//!   the gap.
+//!   the gap. Pins: VDD, VSS, UP..DNB and TRIM0..3 on the left edge.
 //!
 //! Layers: li, met1 and met2 over the slices and in the gap; the bias uses met3 and met4 over its own outline too
 //! (the LEF obstructs li to met2 over the whole block and met3, met4 over the bias).
@@ -31,7 +31,7 @@ use sky130::contacts;
 use sky130::layers;
 use sky130::rules::{MET1_PAD, MET2_PAD, RAIL_W, TRACK_W};
 
-/// The margins left and right of the slices (end ties, pins).
+/// The margin right of the slices (the end tie), and the tie's room left of them.
 pub const MARGIN: i32 = 2000;
 /// Width of the edge pins.
 const PIN_W: i32 = 600;

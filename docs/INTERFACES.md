@@ -51,15 +51,22 @@ lines (every node held but node N/2, which a switch leaves free for the cross-ch
 ## The pump block (written by `ccpc`, crate crates/ccp, cells/pump/; issue 15)
 The current-source pump slices of study/pump (`ccp_pump_e`, `ccp_pump_o`, ports `VDD VSS UP UPB DN DNB LEFT RIGHT
 NODE PBIAS NBIAS`), one a node, wired as the array's: slice k sees node k-1 on LEFT and node k+1 on RIGHT, the
-missing neighbours tied (CTRL{-1} -> VSS; CTRL{N} -> VSS for even N, VDD for odd N). Top subcircuit
-`ccp_pump_n{N}` (N = 4..16). Its final ports, once the bias generator `ccp_pump_bias` (ports `VDD VSS TRIM0 TRIM1
-TRIM2 TRIM3 PBIAS NBIAS`) is joined at its left end: `VDD VSS UP UPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 CTRL0 ...
-CTRL{N-1}`, PBIAS and NBIAS internal and labelled. Until then (TEMPORARY form, the one written today): `VDD VSS UP
-UPB DN DNB CTRL0 ... CTRL{N-1} PBIAS NBIAS`, no TRIM ports, the two bias lines driven from outside. Layers li, met1
-and met2 only (met3 and up stay free for the nodes' MiM capacitors; the LEF obstructs li to met2). Pins: VDD, VSS
-(met1) and UP, UPB, DN, DNB, PBIAS, NBIAS (met2) on the left edge; CTRLk on met2 over node k's track above its
-slice. Post view: resistors under 100 ohm shorted (`PEX_RMIN_pump`). Harness: written by the bench's step (a stub
-header until then).
+missing neighbours tied (CTRL{-1} -> VSS; CTRL{N} -> VSS for even N, VDD for odd N), and their bias generator
+`ccp_pump_bias` (ports `VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS`, 69.49 x 25.24 um) at the block's left end.
+Top subcircuit `ccp_pump_n{N}` (N = 4..16), ports `VDD VSS UP UPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 CTRL0 ...
+CTRL{N-1}`; it instances the bias as `XB VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS ccp_pump_bias` and the slices as
+`X<k>`. PBIAS and NBIAS are internal nets, labelled (met2) in the top cell, so the extracted view keeps the names
+`PBIAS` and `NBIAS`. TRIM3..TRIM0 is the binary trim code (TRIM0 the LSB; Icp = (1 + code) units, the study's
+0.998 uA at code 7, tt 27 C). Layers: li, met1 and met2 over the slices and the gap between them and the bias; the
+bias uses met3 and met4 over its own outline (from the origin, 69.49 x 25.24 um): the LEF obstructs li to met2 over
+the whole block and met3, met4 over the bias only, so met3 and up stay free over the slices for the nodes' MiM
+capacitors. Pins, all but CTRLk on the left edge (x = 0): VSS (met1, the bottom rail, y 0.40 um) and VDD (met1, the
+top rail, y 28.06 um); UP, UPB, DN, DNB (met2, above the bias, y 25.50, 26.10, 26.70, 27.30 um); TRIM0..TRIM3
+(met2, the bias's own pins, y 16.50, 24.30, 15.70, 17.30 um); CTRLk on met2 over node k's track above its slice.
+Outline: (75.99 + 10.11 N + 2) x 28.46 um (N = 8: 158.87 x 28.46 um). Post view: resistors under 100 ohm shorted
+(`PEX_RMIN_pump`). Harness: written by the bench's step (a stub header until then). Every cell of the block,
+the bias's among them, is written under `<build>/cells/` with its SPICE, GDS and port file (`ccpc bias`, which wrote
+the bias alone, is gone).
 
 ## Port declaration (written by `ccpc`, file `<build>/<top>.ports`, one a block; the default's in views/)
 Each block's ports are declared once, on its top layout cell (libs/layout, `Cell::port`), with direction and use;
