@@ -176,4 +176,14 @@ mod tests {
             write(&c, &[]).unwrap_err().to_string().contains("pin Q is on poly.pin (66/16), which LEF cannot name")
         );
     }
+
+    #[test]
+    fn a_partial_obstruction_covers_its_rect_only() {
+        let text = write_with(&block(), &[M1], &[(M2, Rect::new(0, -200, 1000, 500))]).unwrap();
+        assert!(text.contains("LAYER met1 ;\n            RECT 0.000 -0.200 5.000 3.000 ;"), "{text}");
+        assert!(text.contains("LAYER met2 ;\n            RECT 0.000 -0.200 1.000 0.500 ;"), "{text}");
+        let unroutable = Layer::new("poly", 66, 20);
+        let e = write_with(&block(), &[], &[(unroutable, Rect::new(0, 0, 10, 10))]).unwrap_err().to_string();
+        assert!(e.contains("(obstruction)"), "{e}");
+    }
 }
