@@ -43,6 +43,12 @@ pub fn pin_use(u: Use) -> LefPinUse {
 /// routable layers the block uses, each obstructed over the whole outline (pins stay reachable at the edge and by
 /// via).
 pub fn write(top: &Cell, obstruct: &[Layer]) -> Result<String, LayoutError> {
+    write_with(top, obstruct, &[])
+}
+
+/// As `write`, and besides each `(layer, rect)` of `partial` obstructed over that rect only (a layer a part of
+/// the block uses, e.g. a sub-block's upper metals).
+pub fn write_with(top: &Cell, obstruct: &[Layer], partial: &[(Layer, Rect)]) -> Result<String, LayoutError> {
     let outline = top.outline.ok_or_else(|| LayoutError::NoOutline { cell: top.name.clone() })?;
     let mut m = LefMacro::new(&top.name);
     m.class = Some(LefMacroClass::Block { tp: None });
@@ -86,6 +92,18 @@ pub fn write(top: &Cell, obstruct: &[Layer]) -> Result<String, LayoutError> {
         m.obs.push(LefLayerGeometries {
             layer_name: name.to_string(),
             geometries: vec![rect(&outline)],
+            ..Default::default()
+        });
+    }
+    for (layer, r) in partial {
+        let name = layer.lef.ok_or_else(|| LayoutError::NotRoutable {
+            cell: top.name.clone(),
+            pin: "(obstruction)".into(),
+            layer: layer.to_string(),
+        })?;
+        m.obs.push(LefLayerGeometries {
+            layer_name: name.to_string(),
+            geometries: vec![rect(r)],
             ..Default::default()
         });
     }
@@ -157,5 +175,15 @@ mod tests {
         assert!(
             write(&c, &[]).unwrap_err().to_string().contains("pin Q is on poly.pin (66/16), which LEF cannot name")
         );
+    }
+
+    #[test]
+    fn a_partial_obstruction_covers_its_rect_only() {
+        let text = write_with(&block(), &[M1], &[(M2, Rect::new(0, -200, 1000, 500))]).unwrap();
+        assert!(text.contains("LAYER met1 ;\n            RECT 0.000 -0.200 5.000 3.000 ;"), "{text}");
+        assert!(text.contains("LAYER met2 ;\n            RECT 0.000 -0.200 1.000 0.500 ;"), "{text}");
+        let unroutable = Layer::new("poly", 66, 20);
+        let e = write_with(&block(), &[], &[(unroutable, Rect::new(0, 0, 10, 10))]).unwrap_err().to_string();
+        assert!(e.contains("(obstruction)"), "{e}");
     }
 }

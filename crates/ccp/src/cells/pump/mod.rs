@@ -1,14 +1,16 @@
-//! The pump block (`ccp_pump_n{N}`, issue 15): the CCP array's current-source pump slices, one a node, and (to
-//! come) their bias generator. The schematic is the design study's (study/pump/README.md, `pump_cells.spice`):
-//! each slice is a P half (VDD - enable PE - self-cascode source PSA over PSB on PBIAS - hand-off switch PW - NODE)
-//! and an N half (NODE - enable NE - hand-off switch NW - self-cascode source NSB over NSA on NBIAS - VSS); the
-//! even slice `ccp_pump_e` pumps UP with its P half (PE gate UPB, PW gate LEFT) and DN with its N half (NE gate DN,
-//! NW gate RIGHT), the odd slice `ccp_pump_o` the other way round (NE gate UP, NW gate LEFT, PE gate DNB, PW gate
-//! RIGHT). One file a cell: `slice.rs` (both slices), `top.rs` (the block), `bias.rs` and `harness.rs` (stubs
-//! until the bias generator and the bench are merged). Every size lives in `PumpSizes`.
+//! The pump block (`ccp_pump_n{N}`, issue 15): the CCP array's current-source pump slices, one a node, and their bias
+//! generator (`ccp_pump_bias`, bias.rs) at the block's left end. The schematic is the design study's
+//! (study/pump/README.md, `pump_cells.spice`): each slice is a P half (VDD - enable PE - self-cascode source PSA over
+//! PSB on PBIAS - hand-off switch PW - NODE) and an N half (NODE - enable NE - hand-off switch NW - self-cascode source
+//! NSB over NSA on NBIAS - VSS); the even slice `ccp_pump_e` pumps UP with its P half (PE gate UPB, PW gate LEFT) and
+//! DN with its N half (NE gate DN, NW gate RIGHT), the odd slice `ccp_pump_o` the other way round (NE gate UP, NW gate
+//! LEFT, PE gate DNB, PW gate RIGHT). One file a cell: `slice.rs` (both slices), `top.rs` (the block and the bias's
+//! join), `bias.rs` (the bias generator), `harness.rs` (a stub until the bench is merged). Every size lives in
+//! `PumpSizes` (the bias's in its `bias` field; `check` holds the bias's replicas of a slice's devices to the slice's).
 //!
 //! Drawn from `mos::Chain`s (one W a chain, so each device is its own chain, joined by met1/met2 routing), on li,
-//! met1 and met2 only: met3, capm and met4 above the slices are kept free for the node's own MiM capacitor.
+//! met1 and met2 only: met3, capm and met4 above the slices are kept free for the node's own MiM capacitor (the
+//! bias generator, left of every slice, uses met3 and met4 over its own outline).
 //!
 //! Deviations from the study's sizes (W and L of every device are kept; only how a device is drawn changes):
 //! - PSB (16/0.35) is drawn as m = 2 copies of 8/0.35 and NSB (16/0.5) as m = 2 copies of 8/0.5: the same total W
@@ -23,15 +25,24 @@
 //!   kept. The bias generator's replicas of these devices (RPSB, CPSB, RNSB) are best drawn split the same way, so
 //!   that the mirrors stay exact.
 //!
-//! Drawn and checked (scratch build folders, `taskset -c 2,3 make B=<folder> N=<n> JOBS=2 signoff-pump
-//! <folder>/pex/ccp_pump_n<n>.spice`; N = 5 with ccpc and signoff/drc_magic.sh, drc_klayout.sh, lvs.sh directly, the
-//! Makefile taking N = 4, 8, 16 only):
-//! - slice (`ccp_pump_e`, `ccp_pump_o`): 10.11 x 28.46 um (287.7 um2); margins of 2 um left and right of the slices;
-//! - `ccp_pump_n8`: 84.88 x 28.46 um, 2416 um2; `ccp_pump_n4`: 44.44 x 28.46 um, 1265 um2; `ccp_pump_n16`: 165.76 x
-//!   28.46 um, 4718 um2; `ccp_pump_n5`: 54.55 x 28.46 um, 1552 um2 (the odd end tie to VDD);
-//! - every one of the four: Magic drc(full) 0 errors, KLayout sky130A_mr.drc (feol, beol, offgrid) 0 and the 5 nm
-//!   grid check 0, LVS (netgen) unique match with 0 property, pin and port errors; PEX view written for N = 4, 8, 16
-//!   (N = 8: 4067 R and C elements before the 100 ohm reduction, 80 devices). No bias generator in any of them.
+//! Drawn and checked with the bias generator joined (scratch build folders, `taskset -c 2-5 make B=<folder> N=<n>
+//! JOBS=4 signoff-pump <folder>/pex/ccp_pump_n<n>.spice`, N = 4, 8, 16):
+//! - slice (`ccp_pump_e`, `ccp_pump_o`): 10.11 x 28.46 um (287.7 um2); the bias generator 69.49 x 25.24 um at the
+//!   origin, a gap of 6.5 um (the join's columns and the left end tie) before the first slice, 2 um right of the last;
+//! - `ccp_pump_n4`: 118.43 x 28.46 um, 3371 um2; `ccp_pump_n8`: 158.87 x 28.46 um, 4521 um2; `ccp_pump_n16`: 239.75 x
+//!   28.46 um, 6823 um2 (the bias's 1754 um2 and its gap, 185 um2, in each);
+//! - each of the three: Magic drc(full) 0 errors, KLayout sky130A_mr.drc (feol, beol, offgrid) 0 and the 5 nm grid
+//!   check 0, LVS (netgen) unique match with 0 property, pin and port errors; PEX view written (N = 8: 9774 R and C
+//!   elements before the 100 ohm reduction), PBIAS and NBIAS named in it. `tests/lvs_damage.sh <build n8> <dir> pump`
+//!   (W x1.015 of ccp_mos_n1_w2000_l1000_m8 fails LVS, x1.005 passes, UP/UPB swapped fails on ports, DRC passing) and
+//!   `tests/faults.sh <dir> pump_ctrl_open` (caught by pump.lvs, both DRC decks passing) pass.
+//! - op (ngspice 45, `combined/sky130.lib.spice` tt, 27 C, 1.2 V, one thread; N = 8, TRIM code 7 = TRIM0..2 high,
+//!   TRIM3 low; node 3 held at 0.6 V by a source, its switches' gates full on (CTRL2 1.2 V, CTRL4 0 V), the other
+//!   nodes at 0.6 V): UP on / DN off, 0.997 uA into node 3 on the netlist and 0.996 uA on the extracted view (the
+//!   study: 0.998 uA); UP off / DN on, 0.998 and 0.997 uA out of it; PBIAS 0.618 / 0.617 V, NBIAS 0.535 / 0.536 V.
+//! - N = 5 (the odd end tie to VDD; the Makefile takes N = 4, 8, 16 only): `ccpc --nodes 5`, then
+//!   signoff/drc_magic.sh, drc_klayout.sh and lvs.sh directly: 128.54 x 28.46 um, 3658 um2, DRC 0 and 0, LVS unique
+//!   match with 0 property, pin and port errors; no PEX view and no op for it.
 
 pub mod bias;
 pub mod harness;
@@ -73,6 +84,8 @@ pub struct PumpSizes {
     pub ne_w: i32,
     pub ne_l: i32,
     pub ne_m: u32,
+    /// the bias generator's sizes (its replicas of a slice's devices must be the slice's: `check`)
+    pub bias: bias::BiasSizes,
 }
 
 impl Default for PumpSizes {
@@ -104,6 +117,7 @@ impl Default for PumpSizes {
             ne_w: 500,
             ne_l: 350,
             ne_m: 1,
+            bias: bias::BiasSizes::default(),
         }
     }
 }
@@ -130,12 +144,29 @@ impl PumpSizes {
         let d = self.devices().into_iter().find(|d| d.0 == dev).expect("a slice device");
         Chain { pol: d.1, w: d.2, l: vec![d.3], m: d.4 }
     }
-    /// Refuses sizes a chain cannot take, naming the device, the value and the fix.
+    /// Refuses sizes a chain cannot take, naming the device, the value and the fix; and a bias whose replicas
+    /// are not the slice's devices (the mirrors would not be exact).
     pub fn check(&self) -> Result<(), String> {
         for d in self.devices() {
             self.chain(d.0).check().map_err(|e| format!("PumpSizes: {}: {e}", d.0))?;
         }
-        Ok(())
+        let b = &self.bias;
+        for (dev, slice, replica) in [
+            ("PE", (self.pe_w, self.pe_l, self.pe_m), (b.en_w, b.en_l, 1)),
+            ("PSA", (self.psa_w, self.psa_l, self.psa_m), (b.psa_w, b.psa_l, 1)),
+            ("PSB", (self.psb_w, self.psb_l, self.psb_m), (b.psb_w, b.psb_l, b.psb_m)),
+            ("PW", (self.pw_w, self.pw_l, self.pw_m), (b.pw_w, b.pw_l, 1)),
+            ("NSA", (self.nsa_w, self.nsa_l, self.nsa_m), (b.nsa_w, b.nsa_l, 1)),
+            ("NSB", (self.nsb_w, self.nsb_l, self.nsb_m), (b.nsb_w, b.nsb_l, b.nsb_m)),
+        ] {
+            if slice != replica {
+                return Err(format!(
+                    "PumpSizes: the slice's {dev} is w/l/m {slice:?} and the bias's replica of it {replica:?} (nm): \
+                     give both the same"
+                ));
+            }
+        }
+        b.check()
     }
 }
 
@@ -148,9 +179,10 @@ pub struct PumpDesign {
     pub n: usize,
     pub sizes: PumpSizes,
     pub cells: Vec<CompiledCell>,
-    /// the top's outline and one slice's (nm)
+    /// the top's outline, one slice's and the bias generator's (nm)
     pub outline: Rect,
     pub slice: Rect,
+    pub bias: Rect,
 }
 
 impl PumpDesign {
@@ -159,7 +191,7 @@ impl PumpDesign {
     }
     pub fn netlist(&self) -> String {
         let mut s = format!(
-            "* {} written by ccpc {} (OverLockCheck). N={} (the pump study's slices; bias generator not joined yet)\n",
+            "* {} written by ccpc {} (OverLockCheck). N={} (the pump study's slices and bias generator)\n",
             self.top().layout.name,
             env!("CARGO_PKG_VERSION"),
             self.n
@@ -200,9 +232,15 @@ pub fn compile(n: usize, s: &PumpSizes) -> Result<PumpDesign, String> {
     let sl = slice::Slices::draw(s)?;
     add(&mut cells, sl.even.clone(), sl.spice(false))?;
     add(&mut cells, sl.odd.clone(), sl.spice(true))?;
-    let t = top::draw(n, &sl, None)?;
+    // the bias generator's cells: its chains may be the slices' (one cell, added once)
+    let b = bias::compile(&s.bias)?;
+    for c in &b.cells {
+        add(&mut cells, c.layout.clone(), c.spice.clone())?;
+    }
+    let j = top::BiasJoin::of(&b)?;
+    let t = top::draw(n, &sl, &j)?;
     let outline = t.outline.ok_or("the pump top has no outline (a compiler bug)")?;
-    let spice = top::spice(n, &t, None);
+    let spice = top::spice(n, &t, &j);
     add(&mut cells, t, spice)?;
     for c in &cells {
         let off = c.layout.off_grid(GRID);
@@ -210,7 +248,14 @@ pub fn compile(n: usize, s: &PumpSizes) -> Result<PumpDesign, String> {
             return Err(format!("cell {} draws off the 5 nm grid: {:?} (a compiler bug)", c.layout.name, off[0]));
         }
     }
-    Ok(PumpDesign { n, sizes: s.clone(), cells, outline, slice: Rect::new(0, 0, sl.f.width, sl.f.height) })
+    Ok(PumpDesign {
+        n,
+        sizes: s.clone(),
+        cells,
+        outline,
+        slice: Rect::new(0, 0, sl.f.width, sl.f.height),
+        bias: b.outline,
+    })
 }
 
 #[cfg(test)]
@@ -230,9 +275,8 @@ mod tests {
             let top = &d.top().layout;
             assert_eq!(top.name, format!("ccp_pump_n{n}"));
             let mut want: Vec<String> = ["VDD", "VSS", "UP", "UPB", "DN", "DNB"].map(String::from).to_vec();
+            want.extend((0..4).map(|k| format!("TRIM{k}")));
             want.extend((0..n).map(|k| format!("CTRL{k}")));
-            // the temporary form, until the bias generator is joined
-            want.extend(["PBIAS".to_string(), "NBIAS".to_string()]);
             assert_eq!(top.port_names().collect::<Vec<_>>(), want);
             assert_eq!(top.pins().len(), want.len(), "one pin a port");
             let sp = d.netlist();
@@ -241,8 +285,7 @@ mod tests {
                 assert!(c.layout.off_grid(sky130::GRID).is_empty(), "{}", c.layout.name);
             }
         }
-        // the final order, with the bias generator joined
-        let names: Vec<String> = top::io(4, true).into_iter().map(|p| p.name).collect();
+        let names: Vec<String> = top::io(4).into_iter().map(|p| p.name).collect();
         assert_eq!(names.join(" "), "VDD VSS UP UPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 CTRL0 CTRL1 CTRL2 CTRL3");
         for n in [3, 17] {
             let e = compile(n, &PumpSizes::default()).err().unwrap();
@@ -251,8 +294,50 @@ mod tests {
     }
 
     #[test]
+    fn the_bias_generator_is_instanced_once_and_its_lines_labelled() {
+        let d = compiled(4);
+        let sp = d.netlist();
+        let top = &d.top();
+        assert!(top.spice.contains("XB VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS ccp_pump_bias\n"), "{}", top.spice);
+        assert_eq!(sp.matches(".subckt ccp_pump_bias VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS\n").count(), 1);
+        // every cell once (the bias's chains that are the slices' too, among them)
+        let names: Vec<&str> = d.cells.iter().map(|c| c.layout.name.as_str()).collect();
+        for (i, n) in names.iter().enumerate() {
+            assert!(!names[i + 1..].contains(n), "{n} twice");
+            assert_eq!(sp.matches(&format!(".subckt {n} ")).count(), 1, "{n}");
+        }
+        // placed at the origin, left of the slices; the top's own PBIAS and NBIAS are labels, not pins
+        let t = &top.layout;
+        let at: Vec<_> = t.insts.iter().filter(|i| i.master.name() == bias::NAME).collect();
+        assert_eq!(at.len(), 1);
+        assert_eq!(at[0].at, layout::Transform::shift(0, 0));
+        assert!(d.bias.x1 < top::slices_x(&top::BiasJoin::of(&bias::compile(&d.sizes.bias).unwrap()).unwrap()));
+        let labels: Vec<&str> = t.labels().iter().map(|l| l.text.as_str()).collect();
+        assert_eq!(labels, ["PBIAS", "NBIAS"]);
+        assert!(t.pins().iter().all(|p| p.port != "PBIAS" && p.port != "NBIAS"));
+        // the TRIM pins are the bias's, on the block's left edge; VDD, VSS, UP..DNB on the left edge too
+        for p in t.pins() {
+            if !p.port.starts_with("CTRL") {
+                assert_eq!(p.rect.x0, 0, "{} {:?}", p.port, p.rect);
+            }
+        }
+    }
+
+    #[test]
+    fn a_bias_whose_replicas_are_not_the_slices_devices_is_refused() {
+        let mut s = PumpSizes::default();
+        s.bias.psa_l = 1200;
+        let e = compile(4, &s).err().unwrap();
+        assert!(e.contains("the slice's PSA is w/l/m (8000, 1000, 1)") && e.contains("(8000, 1200, 1)"), "{e}");
+        let s = PumpSizes { nsb_m: 3, ..Default::default() };
+        let e = compile(4, &s).err().unwrap();
+        assert!(e.contains("the slice's NSB") && e.contains("give both the same"), "{e}");
+    }
+
+    #[test]
     fn netlist_chains_neighbours_and_ties_ends() {
         let t = compiled(4).netlist();
+        assert!(t.contains("XB VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS ccp_pump_bias\n"), "{t}");
         assert!(t.contains("X0 VDD VSS UP UPB DN DNB VSS CTRL1 CTRL0 PBIAS NBIAS ccp_pump_e\n"), "{t}");
         assert!(t.contains("X1 VDD VSS UP UPB DN DNB CTRL0 CTRL2 CTRL1 PBIAS NBIAS ccp_pump_o\n"), "{t}");
         assert!(t.contains("X3 VDD VSS UP UPB DN DNB CTRL2 VSS CTRL3 PBIAS NBIAS ccp_pump_o\n"), "{t}");
@@ -295,11 +380,23 @@ mod tests {
         assert!(d.slice.width() <= 26_000 && d.slice.height() <= 29_000, "{:?}", d.slice);
         let upper = [layers::VIA2, layers::MET3, layers::VIA3, layers::MET4, layers::CAPM];
         let upper: Vec<layout::Layer> = upper.iter().flat_map(|l| [Some(*l), l.pin_twin()]).flatten().collect();
-        for c in &d.cells {
+        // the slices, their chains and the top's own drawing (the gap); the bias generator uses met3 and met4 over
+        // its own outline (bias.rs), left of every slice
+        let s = PumpSizes::default();
+        let mut ours: Vec<String> = s.devices().iter().map(|dv| s.chain(dv.0).name()).collect();
+        ours.extend([slice::EVEN, slice::ODD, "ccp_pump_n8"].map(String::from));
+        let mut seen = 0;
+        for c in d.cells.iter().filter(|c| ours.contains(&c.layout.name)) {
+            seen += 1;
             for (l, _) in &c.layout.shapes {
                 assert!(!upper.contains(l), "{} draws {l}", c.layout.name);
             }
         }
+        assert_eq!(seen, 11, "8 chains, 2 slices, the top");
+        assert!(
+            d.bias.x1
+                < d.top().layout.insts.iter().filter(|i| i.master.name() != bias::NAME).map(|i| i.at.dx).min().unwrap()
+        );
     }
 
     #[test]
