@@ -62,11 +62,13 @@ PEX_RMIN_vco = 1000
 TOP_pfd = pfd_div8
 PEX_RMIN_pfd = 100
 # the pump block (issue 15: the current-source pump slices of the study, one a node, and their bias generator at
-# its left end), drawn for every N; its post view shorts resistors under 100 ohm: its nodes carry about 1 uA, so
-# 100 ohm drops 0.1 uV, and with the few fF a net holds RC is far under a ps, while the slices' long-L gates' and
-# the lines' own resistance (hundreds of ohms and up) stays
+# its left end), drawn for every N; its post view shorts resistors under 1 kOhm: its lines carry at most a few uA, so
+# 1 kOhm drops a few mV at most, and with the few fF a net holds RC is under a ps. At tt 27 C after layout the bench
+# read Icp 0.09 % higher and the worst UP/DN mismatch (code 11 at 1.1 V, where the P sources leave saturation)
+# 0.9 points lower than with the resistors from 100 ohm to 1 kOhm kept, the other rows' figures within 0.1 %, in
+# 42 s against 118 s (bench/pump; the three resistors above 1 kOhm join one VSS node to VSS and carry no current)
 TOP_pump = ccp_pump_n$(N)
-PEX_RMIN_pump = 100
+PEX_RMIN_pump = 1000
 # every view a block has: netlist, extracted netlist, harness
 dut_pre = $(B)/$(TOP_$(1)).spice
 dut_post = $(B)/pex/$(TOP_$(1)).spice

@@ -280,12 +280,15 @@ fn the_measured_vco_gives_the_loop_it_predicts() {
     assert_eq!(code, 0, "{err}");
     let rows: Vec<&str> = out.lines().filter(|l| !l.starts_with('#')).collect();
     assert_eq!(rows.len(), 6, "three PVT points, pre and post: {out}");
-    // independently: the linear model at the same two gains, through the flags a designer would type
+    // independently: the linear model at the same two gains, through the flags a designer would type, with the
+    // pump bench's Icp and R where its base file ran at the point (the gate cases' base: every point and view)
     // the base files step 11.75 MHz a node over the 1.2 V swing: 9.79 MHz/V; their mid-rail gain is 10.5 MHz/V
-    let (bw_lo, pm_lo) = loop_at(11.75e6 / 1.2, 8e6);
-    let (bw_hi, pm_hi) = loop_at(10.5e6, 8e6);
     for r in &rows {
         let w: Vec<&str> = r.split_whitespace().collect();
+        let icp: f64 = w[7].parse::<f64>().expect("the base has a pump file at every point") * 1e-6;
+        let rz: f64 = w[8].parse::<f64>().unwrap() * 1e6;
+        let (bw_lo, pm_lo) = loop_with(11.75e6 / 1.2, icp, rz, 8e6);
+        let (bw_hi, pm_hi) = loop_with(10.5e6, icp, rz, 8e6);
         assert_eq!((w[1], w[2]), ("9.79-9.79", "10.50-10.50"), "{r}");
         let bw: Vec<f64> = w[3].split('-').map(|x| x.parse().unwrap()).collect();
         // within 2 % (the design point rounds C1 and C2 to its MiM sides)

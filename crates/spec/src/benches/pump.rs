@@ -55,7 +55,7 @@ const HANDOFF: [&str; 4] = ["pump_ho_up_min_x", "pump_ho_up_max_x", "pump_ho_dn_
 pub static BENCH: Bench = Bench {
     name: "pump",
     block: "pump",
-    built: false,
+    built: true,
     figures: &[
         pair_figure!("pump_icp", "pump", "pump_icp_min_uA", "pump_icp_max_uA"),
         pair_figure!("pump_icp_r", "pump", "pump_icp_r_min_V", "pump_icp_r_max_V"),

@@ -28,7 +28,7 @@ array's node pins face them in the PLL top), VSS on the left edge and VDD on the
 and OUT on the bottom edge (met3). The ring nodes r0..r2 carry labels in the layout, so the extracted view keeps their
 names (the bench's start-up kick uses them). Extraction puts the extracted subcircuit's ports in the order of the
 block's port declaration (signoff/extract.sh, sixth argument: `<top>.ports`, below). The benches' post view is the R
-and C extraction (`pex/<top>.rc.spice`) reduced by `signoff/pex_reduce.awk`: resistors under `PEX_RMIN_<block>` ohm shorted (1 kOhm for the VCO, 100 ohm for
+and C extraction (`pex/<top>.rc.spice`) reduced by `signoff/pex_reduce.awk`: resistors under `PEX_RMIN_<block>` ohm shorted (1 kOhm for the VCO and the pump block, 100 ohm for
 the array and the digital block), then parallel capacitors and parallel device copies merged.
 
 VCO harness (`<build>/vco_n{N}.harness.spice`): the design point as a comment, `.csparam vco_n` and `vco_bits`,
@@ -63,8 +63,8 @@ the whole block and met3, met4 over the bias only, so met3 and up stay free over
 capacitors. Pins, all but CTRLk on the left edge (x = 0): VSS (met1, the bottom rail, y 0.40 um) and VDD (met1, the
 top rail, y 28.06 um); UP, UPB, DN, DNB (met2, above the bias, y 25.50, 26.10, 26.70, 27.30 um); TRIM0..TRIM3
 (met2, the bias's own pins, y 16.50, 24.30, 15.70, 17.30 um); CTRLk on met2 over node k's track above its slice.
-Outline: (75.99 + 10.11 N + 2) x 28.46 um (N = 8: 158.87 x 28.46 um). Post view: resistors under 100 ohm shorted
-(`PEX_RMIN_pump`). Harness: written by the bench's step (a stub header until then). Every cell of the block,
+Outline: (75.99 + 10.11 N + 2) x 28.46 um (N = 8: 158.87 x 28.46 um). Post view: resistors under 1 kOhm shorted
+(`PEX_RMIN_pump`). Every cell of the block,
 the bias's among them, is written under `<build>/cells/` with its SPICE, GDS and port file (`ccpc bias`, which wrote
 the bias alone, is gone).
 
