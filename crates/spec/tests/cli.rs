@@ -7,10 +7,9 @@ use spec::spec::Spec;
 use spec::{cases, measure};
 
 const BINDING: [&str; 6] = ["pll.lock_range", "pll.spe", "pll.pm", "pll.jitter", "pll.power", "pll.area"];
-/// The VCO's and the pump's targets (issue 5's design point): their benches are not written yet.
-/// The pump's targets (issue 5's design point): its bench is not written yet.
-// the pump's rows (its bench is written, not yet in the flow: benches/pump.rs)
-const TARGETS: [&str; 13] = [
+/// The pump's rows (issue 15): its bench is built, so with no measurement they fail, and on the gate cases' base
+/// (a passing file at every point and view) they pass and leave the unmet list.
+const PUMP: [&str; 13] = [
     "pump.icp",
     "pump.icp_r",
     "pump.updn",
@@ -43,13 +42,19 @@ fn unmet_list(stdout: &str) -> Vec<String> {
 fn unmet_list_names_the_six_binding_rows_and_the_targets_today() {
     let r = speccheck(&["--spec", "spec/spec.toml", "--measure", "tests/cases/gates/base"]);
     assert_eq!(r.code, 0, "{}{}", r.stdout, r.stderr);
-    // the binding rows, the stretch rows until they are measured, the pump's targets, then the brief's ledger
+    // the binding rows, the stretch rows until they are measured, then the brief's ledger (the pump's rows pass on
+    // the base, and its ledger item `bench.pump` is left by the base's pump files)
     let spec = Spec::load(&spec_path()).unwrap();
     let ledger: Vec<&str> = spec.ledger.iter().map(|i| i.id.as_str()).collect();
     assert!(ledger.len() >= 20, "the ledger lists what the brief asks for: {ledger:?}");
-    let want: Vec<&str> =
-        BINDING.iter().chain(STRETCH.iter()).chain(TARGETS.iter()).copied().chain(ledger.iter().copied()).collect();
+    let want: Vec<&str> = BINDING
+        .iter()
+        .chain(STRETCH.iter())
+        .copied()
+        .chain(ledger.iter().copied().filter(|&i| i != "bench.pump"))
+        .collect();
     assert_eq!(unmet_list(&r.stdout), want);
+    assert!(PUMP.iter().all(|p| !want.contains(p)));
     // stretch rows are printed, gate nothing, and stay out of the list
     for s in ["pll.spur", "pll.supply_step", "pll.lock_time"] {
         assert!(r.stdout.lines().any(|l| l.starts_with(s) && l.trim_end().ends_with("INFO")), "{s}");
@@ -67,7 +72,7 @@ fn with_no_measurement_the_rows_of_built_benches_fail_and_the_others_stay_unmet(
     let pfd = Spec::load(&spec_path()).unwrap().rows.iter().filter(|r| r.block == "pfd").count();
     assert!(pfd >= 9, "the digital block's rows: {pfd}");
     let ledger = Spec::load(&spec_path()).unwrap().ledger.len();
-    assert_eq!(list.len(), 6 + STRETCH.len() + 11 + 15 + pfd + TARGETS.len() + PUMP_SIGNOFF.len() + ledger, "{list:?}");
+    assert_eq!(list.len(), 6 + STRETCH.len() + 11 + 15 + pfd + PUMP.len() + PUMP_SIGNOFF.len() + ledger, "{list:?}");
     assert!(BINDING.iter().all(|b| list.contains(&b.to_string())));
     assert!(r.stdout.contains("design point: none (no measurement file)"), "{}", r.stdout);
     let status = |id: &str| {
@@ -82,7 +87,7 @@ fn with_no_measurement_the_rows_of_built_benches_fail_and_the_others_stay_unmet(
     };
     assert_eq!(status("blk.iup"), "FAIL");
     assert_eq!(status("blk.lvs"), "FAIL");
-    for row in PUMP_SIGNOFF {
+    for row in PUMP_SIGNOFF.iter().chain(PUMP.iter()) {
         assert_eq!(status(row), "FAIL", "{row}");
     }
     assert_eq!(status("pll.pm"), "UNMET");
