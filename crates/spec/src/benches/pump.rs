@@ -86,7 +86,7 @@ pub static BENCH: Bench = Bench {
         ("Icp code 7 (uA)", |f| span(f.get("pump_icp_min_uA"), f.get("pump_icp_max_uA"), 3)),
         ("Icp x R (V)", |f| span(f.get("pump_icp_r_min_V"), f.get("pump_icp_r_max_V"), 3)),
         ("LSB (% Icp)", |f| fmt_or(f.get("pump_trim_lsb_pct"), 1)),
-        ("UP/DN window, full swing (%)", |f| pair(f.get("pump_updn_pct"), f.get("pump_updn_full_pct"), 1)),
+        ("UP/DN over the swing, over 0.2-0.9 V (%)", |f| pair(f.get("pump_updn_pct"), inner_updn(f), 1)),
         ("flatness, worst (%)", |f| worst(flat(f), 1)),
         ("hand-off UP, DN max (x Icp)", |f| pair(f.get("pump_ho_up_max_x"), f.get("pump_ho_dn_max_x"), 2)),
         ("leakage 125 C (% Icp)", |f| fmt_or(f.get("pump_leak_pct"), 2)),
@@ -178,6 +178,20 @@ fn levels(f: &MeasureFile, prefix: &str) -> Vec<(f64, f64)> {
         .collect();
     v.sort_by(|a, b| a.0.total_cmp(&b.0));
     v
+}
+
+/// The worst UP/DN mismatch over codes 4, 7 and 11 at the levels inside 0.2-0.9 V (scaled by the run's VDD over
+/// 1.2 V), from the per-level keys: the swing's middle, beside the row's figure over the whole swing (README's
+/// table; it gates nothing). None when the run wrote no level there.
+fn inner_updn(f: &MeasureFile) -> Option<f64> {
+    let s = f.get("vdd_V").unwrap_or(1.2) / 1.2;
+    let (lo, hi) = (200.0 * s - 1e-6, 900.0 * s + 1e-6);
+    ["4", "7", "11"]
+        .iter()
+        .flat_map(|c| levels(f, &format!("pump_updn_c{c}_pct_at_")))
+        .filter(|&(mv, _)| mv >= lo && mv <= hi)
+        .map(|(_, x)| x)
+        .fold(None, |m: Option<f64>, x| Some(m.map_or(x, |m| m.max(x))))
 }
 
 /// The figures table: one block a run, as the design study's tables (study/pump).
@@ -440,6 +454,22 @@ mod tests {
             .into_iter()
             .map(|s| if let Value::Num(v) = s.value { v } else { panic!() })
             .collect()
+    }
+
+    #[test]
+    fn the_inner_mismatch_is_the_greatest_inside_0_2_to_0_9_v_in_either_order() {
+        // unequal levels and codes, in both orders: the greatest inside the window, never one outside it
+        for (a, b) in [(3.0, 7.0), (7.0, 3.0)] {
+            let t = format!(
+                "vdd_V 1.2\npump_updn_c7_pct_at_100 90\npump_updn_c7_pct_at_200 {a}\npump_updn_c4_pct_at_900 {b}\n\
+                 pump_updn_c11_pct_at_500 1\npump_updn_c11_pct_at_1000 80\n"
+            );
+            assert_eq!(inner_updn(&file(&t)), Some(7.0), "{t}");
+        }
+        // at 1.08 V the window is 180-810 mV: a level at 900 mV is outside it
+        let t = "vdd_V 1.08\npump_updn_c7_pct_at_180 2\npump_updn_c7_pct_at_900 50\n";
+        assert_eq!(inner_updn(&file(t)), Some(2.0));
+        assert_eq!(inner_updn(&file("vdd_V 1.2\n")), None);
     }
 
     #[test]
