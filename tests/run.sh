@@ -178,9 +178,11 @@ done
 [ $bad = 0 ] && ls -d "$B"/n8/run/*__tt_27C_1.2V__* > /dev/null 2>&1
 check $? "every run's setup.spice loads the process, temperature and supply its name gives"
 
-step "3. N=16 from the same compiler: DRC, LVS, and cp_gain at tt before layout"
-make -j"$jobs" --no-print-directory B="$B/n16" N=16 signoff-ccp_array "$B/n16/measure/ccp_array__cp_gain__tt_27C_1.2V__pre__n16_t0.5_c10.txt" > "$B/n16.txt" 2>&1
+step "3. N=16 and N=4 from the same compiler: DRC, LVS, and cp_gain and the pump bench at tt before layout (N=16); the pump block's DRC and LVS (N=4)"
+make -j"$jobs" --no-print-directory B="$B/n16" N=16 signoff-ccp_array signoff-pump "$B/n16/measure/ccp_array__cp_gain__tt_27C_1.2V__pre__n16_t0.5_c10.txt" "$B/n16/measure/pump__pump__tt_27C_1.2V__pre__n16_t0.5_c10.txt" > "$B/n16.txt" 2>&1
 check $? "N=16 compiled, checked, extracted and simulated (see $B/n16.txt)"
+make -j"$jobs" --no-print-directory B="$B/n4" N=4 signoff-pump > "$B/n4.txt" 2>&1
+check $? "N=4: the pump block compiled and checked (see $B/n4.txt)"
 target/release/speccheck --spec spec/spec.toml --measure "$B/n16/measure" --figures > "$B/n16.figures.txt" 2>&1
 grep -q "up hold: nodes cross mid-rail in the order 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15$" "$B/n16.figures.txt"
 check $? "N=16: UP walks the code from node 0 to node 15"
@@ -190,6 +192,21 @@ want() { grep -qx "$1" "$B/n16/measure/ccp_array__signoff__n16_t0.5_c10.txt" 2>/
 for kv in "drc_magic_errors 0" "drc_klayout_errors 0" "lvs_match 1" "lvs_property_errors 0" "lvs_pin_errors 0" "lvs_port_errors 0"; do
   want "$kv"; check $? "N=16 $kv"
 done
+# the pump block at N = 16 and N = 4: sign-off clean, and at N = 16 its bench's rows held by the table (every node)
+for n in 16 4; do
+  for kv in "drc_magic_errors 0" "drc_klayout_errors 0" "lvs_match 1" "lvs_property_errors 0" "lvs_pin_errors 0" "lvs_port_errors 0"; do
+    grep -qx "$kv" "$B/n$n/measure/pump__signoff__n${n}_t0.5_c10.txt" 2>/dev/null
+    check $? "N=$n pump block: $kv"
+  done
+done
+p16="$B/n16/measure/pump__pump__tt_27C_1.2V__pre__n16_t0.5_c10.txt"
+grep -q "^pump_iup_uA_15 " "$p16" 2>/dev/null && ! grep -q "^pump_iup_uA_16 " "$p16"
+check $? "N=16: the pump bench measured sixteen nodes"
+# Icp at code 7 over the sixteen nodes inside row pump.icp's window (0.59-1.84 uA), read from the table
+lim=$(awk '/^id = "pump.icp"$/ { r = 1 } r && /^min = / { lo = $3 } r && /^max = / { print lo, $3; exit }' spec/spec.toml)
+awk -v lim="$lim" 'BEGIN { split(lim, l, " ") } $1 == "pump_icp_min_uA" { lo = $2 } $1 == "pump_icp_max_uA" { hi = $2 }
+  END { exit !(l[1] != "" && lo != "" && hi != "" && lo + 0 >= l[1] && hi + 0 <= l[2]) }' "$p16" 2>/dev/null
+check $? "N=16: Icp at code 7 inside pump.icp's window ($lim uA) at every node"
 
 step "4. knobs rebuild what depends on them (compile step only, in a folder of its own)"
 K=$B/knobs

@@ -5,14 +5,15 @@ A Rust kit that designs and signs off, on SKY130 (sky130A), a low-area ring-osci
 cells, each driving its own `sky130_fd_pr__cap_mim_m3_1` node, together a thermometer-coded control vector for
 the VCO (Allan thesis, sections 3.3 and 4.2).
 
-Today the kit holds three blocks, each from the Rust compiler through layout, DRC, LVS, extraction and simulation
+Today the kit holds four blocks, each from the Rust compiler through layout, DRC, LVS, extraction and simulation
 before and after layout: the CCP array, the thermometer-tuned ring VCO it drives (`vco_n8`, characterised
-against its code at every PVT point by `bench/vco_code`), and the digital block of sky130_fd_sc_hd cells (`pfd_div8`:
-PFD, divide-by-8, pump drivers; `bench/pfd_div`, with its logic checked in Icarus and Yosys). Beside them is the hand analysis of the loop
+against its code at every PVT point by `bench/vco_code`), the digital block of sky130_fd_sc_hd cells (`pfd_div8`:
+PFD, divide-by-8, pump drivers; `bench/pfd_div`, with its logic checked in Icarus and Yosys), and the pump of the
+design point with its trimmable bias (`ccp_pump_n8`, `bench/pump`: issue 15; its node filters come next). Beside them is the hand analysis of the loop
 (`crates/loopmodel`, `ccploop`): a linear model, a behavioural time-domain simulator, the thesis' one-node against
 ten-node comparison, and the PLL's design point, from which the specification is fixed and the VCO's and the pump's
-targets are written; `ccploop vco` predicts the loop from the VCO as measured. The PLL's other blocks come next: its
-six binding rows and the pump's targets stand in the unmet list until their benches exist.
+targets are written; `ccploop vco` predicts the loop from the VCO and the pump as measured. The PLL's other blocks
+come next: its six binding rows stand in the unmet list until their benches exist.
 
 ## Two commands
 
@@ -23,12 +24,14 @@ Each bench run prints a progress line as it starts and as it ends (`progress: en
 the first run started`).
 
 ```
-make          # main job on the embedded default (N = 8): compile the array, the VCO and the digital block, sign off (DRC x2,
-              # LVS, PEX), run cp_gain and vco_code at tt/ss/ff before and after layout, print the figures (the
-              # VCO's frequency against code, per point and band, beside its cross-checks) and the spec table,
-              # print the loop's design point, the loop predicted from the measured VCO, and write the thesis
-              # comparison (table and plots) to build/loop
-make test     # the tests: cargo tests, the command above run as written (`make`, no target), N=16 sign-off, knob
+make          # main job on the embedded default (N = 8): compile the array, the VCO, the digital block and the pump
+              # block, sign them off (DRC x2, LVS, PEX), run each block's bench at the PVT points its rows name
+              # before and after layout, print the figures (the VCO's frequency against code, per point and band,
+              # beside its cross-checks; the pump's current against trim code and node level, its UP/DN mismatch
+              # and the static phase error it implies) and the spec table, print the loop's design point, the loop
+              # predicted from the measured VCO and pump, and write the thesis comparison (table and plots) to
+              # build/loop
+make test     # the tests: cargo tests, the command above run as written (`make`, no target), N=16 and N=4 sign-off, knob
               # rebuilds, bad input, the planted bugs (patches on copies of the project), the digital block's logic
               # (Icarus, Yosys), LVS against damaged copies of each block, the sign-off scripts' guards; prints each
               # step's time, the unmet list, and ends with `N passed, N failed` (this is what CI runs)
@@ -86,6 +89,67 @@ Runs: block `ccp_array`, bench `cp_gain`, design point `n8_t0.5_c10`, short form
 | sf_-40C_1.2V | post | 219 .. 223 | 4.69 .. 11.12 | 4.69 .. 11.12 | 81.3 | 46.6, 46.9 | 7.9 |
 | fs_85C_1.2V | post | 219 .. 226 | 6.18 .. 9.79 | 6.18 .. 9.79 | 45.1 | 8.7, 8.4 | 20.9 |
 <!-- end -->
+
+## The pump block (issue 15: the design point's pump and its bias)
+
+`ccp_pump_n8` is the pump of the design point (`ccploop design`: Icp 1 uA at trim code 7 of 0..15, 125 nA a step),
+drawn by `ccpc` (`crates/ccp/src/cells/pump/`) from the design study in `study/pump`: eight current-source slices,
+one a node, wired as the array's (inverting thermometer code, neighbour-gated hand-off switches, the ends tied off),
+and one bias generator at the block's left end. Each half of a slice is an enable, a self-cascode current source
+on one of the two bias lines and a hand-off switch in series (P: VDD - enable PE 0.42/1.5 - PSA 8/1 - PSB 16/0.35 -
+switch PW 1/0.7 - node; N: node - enable NE 0.5/0.35 - switch NW 1/0.35 - NSB 16/0.5 - NSA 2/2 - VSS), so UP and DN
+come from one bias, mirrored both ways. The bias (`ccp_pump_bias`) is a weak-inversion beta multiplier (PTAT) and a
+loop-free CTAT branch, both across xhrpoly resistors of the zero resistor's kind (R1 41.1 um, R2 71.3 um of
+0.35 um, drawn as 3 and 5 legs, `cells/xres.rs`), summed into a 4-bit binary DAC (TRIM3..TRIM0, Icp = (1 + code)
+units) whose output feeds PBIAS and, through a replica of a slice's P half, NBIAS; a start-up injector runs while
+the core is off. Every device is a `mos::Chain`; the 16 um devices are drawn as two copies of 8 um (same W and L,
+so the slice stays 28.46 um tall). Sizes: slice 10.11 x 28.46 um, bias 69.49 x 25.24 um (1754 um2), block
+158.87 x 28.46 um (4521 um2) at N = 8, 118.43 x 28.46 um at N = 4, 239.75 x 28.46 um at N = 16; the slices use li
+to met2 only, so their MiM capacitors can sit over them. Both DRC decks clean, LVS unique with no property, pin or
+port error, R and C extracted, at N = 4, 8 and 16 (CI signs off N = 8 in step 2, N = 16 and N = 4 in step 3).
+
+Not in the block yet: each node's zero resistor (1.28 MOhm of xhrpoly), C1 (1.785 pF) and C2 (59.5 fF), issue 15
+item 3. Until they are drawn, `ccp_array_n8` (above) is still the array the digital block drives and the VCO
+faces; the pump block takes its place with its node filters. `ccploop vco` (below) already takes the pump bench's
+measured Icp and R at each PVT point and view where both benches ran; C1 and C2 stay the design point's there.
+
+`bench/pump` (its README says how) measures, in one ngspice run a PVT point and view, every node's UP and DN
+current over the node's swing at codes 4, 7 and 11, the trim codes 0..15 (LSB, monotonic sense, a code against the
+sum of its bits), Icp x R with R read by a DC probe on eight legs of the zero resistor's own kind and size, the idle
+leakage at 125 C (in the same run, one model load), the bias's start-up from a 1 us supply ramp and its power, the
+hand-off (the array's whole current while a node crosses its swing), and each node's current by a transient (its
+capacitance by an AC probe times its slope) against DC. Measured (`make figures` prints every level and code):
+
+<!-- speccheck --readme pump -->
+Runs: block `pump`, bench `pump`, design point `n8_t0.5_c10`, short form, model set `combined/sky130.lib.spice` (tt, ss, ff, sf, fs); one row a run (`make` writes them to build/measure; `speccheck --readme` prints this table).
+
+| PVT point | view | Icp code 7 (uA) | Icp x R (V) | LSB (% Icp) | UP/DN over the swing, over 0.2-0.9 V (%) | flatness, worst (%) | hand-off UP, DN max (x Icp) | leakage 125 C (% Icp) | static phase error (% Tref) | start-up (us) | bias (uW) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1.2V | pre | 0.997 .. 0.998 | 1.277 .. 1.277 | 12.3 | 55.3, 2.7 | 43.4 | 1.98, 1.98 | 0.04 | 3.54 | 1.69 | 6.2 |
+| ss_85C_1.2V | pre | 1.014 .. 1.015 | 1.298 .. 1.299 | 12.2 | 69.2, 5.3 | 51.5 | 1.98, 1.98 | 0.00 | 4.43 | 1.61 | 6.9 |
+| ff_-40C_1.2V | pre | 0.981 .. 0.982 | 1.256 .. 1.257 | 12.3 | 40.6, 1.9 | 33.9 | 1.98, 1.98 | 0.31 | 2.60 | 1.79 | 5.6 |
+| sf_-40C_1.2V | pre | 0.906 .. 0.907 | 1.160 .. 1.161 | 11.9 | 56.4, 2.4 | 44.1 | 1.98, 1.98 | 0.01 | 3.61 | 2.93 | 5.1 |
+| fs_85C_1.2V | pre | 1.086 .. 1.090 | 1.390 .. 1.395 | 12.2 | 60.9, 3.7 | 46.9 | 2.07, 2.07 | 0.76 | 4.12 | 1.17 | 7.4 |
+| tt_27C_1.2V | post | 0.996 .. 0.997 | 1.276 .. 1.276 | 12.3 | 56.3, 2.8 | 44.0 | 1.98, 1.98 | 0.05 | 3.60 | 1.45 | 6.2 |
+| ss_85C_1.2V | post | 1.013 .. 1.014 | 1.297 .. 1.297 | 12.2 | 70.0, 5.5 | 52.0 | 1.98, 1.98 | 0.01 | 4.48 | 1.43 | 6.8 |
+| ff_-40C_1.2V | post | 0.980 .. 0.981 | 1.255 .. 1.256 | 12.3 | 41.6, 1.9 | 34.6 | 1.98, 1.98 | 0.32 | 2.66 | 1.55 | 5.6 |
+| sf_-40C_1.2V | post | 0.906 .. 0.906 | 1.159 .. 1.160 | 11.8 | 57.3, 2.5 | 44.6 | 1.98, 1.98 | 0.01 | 3.67 | 2.97 | 5.1 |
+| fs_85C_1.2V | post | 1.085 .. 1.088 | 1.389 .. 1.393 | 12.2 | 61.8, 3.8 | 47.4 | 2.07, 2.07 | 0.76 | 4.17 | 1.35 | 7.4 |
+<!-- end -->
+
+How far the pump is from the design point, from these runs: Icp at code 7 is 0.91-1.09 uA over the five points
+(1.0 uA designed; lowest at sf -40 C, highest at fs 85 C), Icp x R 1.16-1.39 V (1.28 V designed, window
+1.024-1.6 V), the LSB 11.8-12.3 % of Icp (12.5 %), the trim monotonic at every point. At mid-swing the current is
+flat and UP and DN agree: over 0.2-0.9 V the mismatch is at most 1.9-5.3 % (the most at code 11, ss 85 C). At the
+swing's ends it is not: within about 0.25 V of a rail the pushing half (source, switch and enable in series) runs
+out of headroom, and at 0.1 V from a rail the mismatch reaches 41-70 % and the current falls 34-52 % from its
+mid-rail value. Rows `pump.updn`, `pump.flat` and `pump.spe` are held over the node's whole swing (0.1 V short of
+each rail: the loop locks wherever the active node has VCO gain, from about 0.4 V to the rail for both kinds of
+node) and stand open with these figures; `pump.handoff` stands open at 1.98-2.07 x Icp (a node and its next pump
+together at full current over half of the outgoing node's travel: study/pump and study/handoff, where a
+level-shifted neighbour on the N switch brought its side to 1.54-1.66 x Icp but not the P side). Leakage at 125 C
+is 0.00-0.76 % of Icp (limit 1 %), the bias starts within 1.2-3.0 us of the ramp's start (limit 5 us) and takes
+5.1-7.4 uW.
 
 ## The VCO
 
@@ -270,16 +334,16 @@ the PFD rows' points (tt 27, ss 85, ff -40 C), so at ss -40 C only the divider's
 | `spec/spec.toml` | the specification table as data: the brief's 6 binding and 3 stretch rows, our block rows with reasons (each names its bench, block, PVT points and views), and the conditions: the named PVT points and the long form's axes |
 | `libs/layout` | the layout kernel, knowing no kit: geometry, all 8 orientations, cells whose ports are declared once with direction and use, instances of cells drawn elsewhere (sc_hd by reference), GDS (gds21) and LEF (lef21) writers |
 | `pdks/sky130` | the kit's values: layers, design rules, contacts and vias, sc_hd references, the kit check (`nokit`) |
-| `crates/ccp` | the compiler `ccpc` (the designs): `cells/` (one cell a file: `stack.rs`, `cap.rs`, `slice.rs`), `tiler.rs`, `netlist.rs` |
+| `crates/ccp` | the compiler `ccpc` (the designs): `cells/` (one cell a file: `stack.rs`, `cap.rs`, `slice.rs`; `xres.rs`, a series xhrpoly resistor; `pump/`, the pump block: `slice.rs`, `bias.rs`, `top.rs`, `harness.rs`), `tiler.rs`, `netlist.rs` |
 | `crates/loopmodel` | hand analysis, `ccploop`: `linear.rs` (L(s) from the active node), `net.rs` (each way of making the zero), `closed.rs` (second-order closed forms), `handoff.rs` (node step, hand-off spread, the VCO bench's table), `timesim.rs` (behavioural loop), `stepresp.rs` (the cross-check), `thesis.rs`, `plot.rs` (plotters, SVG), `process.rs` (the kit's MiM and xhrpoly values), `design.rs` (the design point) |
 | `crates/spec` | `speccheck`: the run point (`run.rs`), the benches as plug-ins (`benches/`, one file a bench: its block, figures, figures table and passing gate-case file), the table, the unmet list, the gate cases, the Makefile's conditions (`makevars.rs`) |
 | `crates/ccp/src/cells/vco/` | the VCO, one cell a file: `tune.rs` (the tuning and base pairs as a dense array of vertical long-L columns), `mirror.rs`, `bias.rs` (the band legs), `stage.rs` (a starved inverter with its node's MOS capacitors), `buf.rs`, `top.rs` (floorplan, routing, pins), `route.rs` (met3/met4 with a net-aware spacing check); `cells/mos.rs` draws any chain of 1 to 4 lvt devices with its taps |
-| `bench/` | one folder a bench, one ngspice deck with its `.control` script each (`cp_gain`: the charge-pump gain, thesis Figure 4.9 procedure; `vco_code`: the VCO against its code); `run_bench.sh` runs one at one run point |
+| `bench/` | one folder a bench, one ngspice deck with its `.control` script each (`cp_gain`: the charge-pump gain, thesis Figure 4.9 procedure; `vco_code`: the VCO against its code; `pfd_div`: the digital block; `pump`: the pump block); `run_bench.sh` runs one at one run point |
 | `signoff/` | Magic DRC (`drc(full)`), KLayout DRC (feol, beol, offgrid), Magic extraction (flat; devices for LVS, R and C for PEX), netgen LVS |
 | `tests/` | `run.sh` (README's test command), `faults.sh` (planted faults, each a patch on a copy), `mutants.sh` (planted changes in the loop model, the same way), `logic/` (the digital block's logic checks); `cases/` holds the inputs the kit writes (the planted bugs as patches under `faults/`, `mutants/` and `logic/`, gate cases, a frequency-table example) |
 | `docs/loop/` | the thesis comparison as `ccploop compare` writes it (table and SVG plots), checked against the tool |
-| `study/` | design studies ahead of a block (issue 15): `rc/` (the node's xhrpoly resistor and MiM from the kit's models, MiM stackings on both DRC decks, LVS of resistor legs), `pump/` (the pump slice and its bias with the 4-bit trim at schematic level, at the five PVT points), `handoff/` (a level-shifted neighbour on the pump's N hand-off switch); each README names its runs and what it did not do; no signed-off block uses them yet |
-| `views/` | the committed small views of the default blocks (LEF, schematic netlist and port declaration of `ccp_array_n8`, `vco_n8` and `pfd_div8`), checked against the compiler |
+| `study/` | design studies ahead of a block (issue 15): `rc/` (the node's xhrpoly resistor and MiM from the kit's models, MiM stackings on both DRC decks, LVS of resistor legs), `pump/` (the pump slice and its bias with the 4-bit trim at schematic level, at the five PVT points), `handoff/` (a level-shifted neighbour on the pump's N hand-off switch); each README names its runs and what it did not do; the pump block is drawn from `pump/`'s schematic |
+| `views/` | the committed small views of the default blocks (LEF, schematic netlist and port declaration of `ccp_array_n8`, `vco_n8`, `pfd_div8` and `ccp_pump_n8`), checked against the compiler |
 
 The compiler writes, into the build folder: `ccp_array_nN.spice` (schematic), `ccp_array_nN.gds` (whole
 hierarchy, for the tools), `ccp_array_nN.lef`, `ccp_array_nN.harness.spice` (bench instances), and one SPICE and
@@ -316,13 +380,15 @@ one GDS file a cell under `cells/`. GDS, waveforms and extraction output are nev
   (`signoff/pex_reduce.awk`): 308 devices and 3,600 capacitors become 98 and 260, and a run takes minutes, not
   hours. The array's and the digital block's post views short the resistors under 100 ohm (RC far under a ps; the
   array's pump currents move by 0.2 % at most against the whole extraction, cp_gain at tt 27 C, and the run is four
-  times faster without the fractions of an ohm). Extracted ports are put in the declared order
+  times faster without the fractions of an ohm). The pump block's post view shorts the resistors under 1 kOhm (its
+  lines carry a few uA: a few mV at most; Icp within 0.09 % and the worst mismatch 0.9 points of the view that keeps
+  them from 100 ohm, at tt 27 C, in 42 s against 118 s: the Makefile says so beside `PEX_RMIN_pump`). Extracted ports are put in the declared order
   (`<top>.ports`); a layout whose pin names are not the declared ones fails extraction.
 - Post-layout: the same decks on the extracted netlists at every PVT point.
 - Planted faults: each a patch applied to a copy of the project, which sign-off, the benches or the logic checks
   must catch in every test run (the list is under "Planted bugs" below).
-- Missing data: a row of a bench that exists (cp_gain, vco_code, pfd_div, sign-off) fails when a point, a view, a
-  cell or a key is missing; only rows of benches not written yet (the PLL's, the pump's) stand in the unmet list
+- Missing data: a row of a bench that exists (cp_gain, vco_code, pfd_div, pump, sign-off) fails when a point, a
+  view, a cell or a key is missing; only rows of benches not written yet (the PLL's) stand in the unmet list
   unmeasured. A deck writes no figure from a measurement that failed (`tests/deck_guards.sh` runs each deck on a
   block that does not switch), and every measure file ends with `run_end <count>`: a file cut short is refused.
 
@@ -611,14 +677,18 @@ SVG backend only (the loop model's plots; no fonts needed, byte-reproducible).
 
 ## Left out, for later issues
 
-The PLL itself (sc_hd PFD and divider, lock, jitter, supply, trim, Monte Carlo, datasheet, symbol, Verilog-A): its
-rows, and the pump's targets, are in the unmet list. The array is not yet rebuilt to the design point: its rows are
-held at the five PVT points of issue 15 (the mismatch and cross-check rows open at sf -40 C and fs 85 C, where the
-spine's P and N halves part), and the pump drawn to the design point exists as a schematic study only
-(`study/pump/README.md`: Icp, Icp x R and leakage met at the five points; UP/DN mismatch met over 0.20-0.95 V of the
-swing, not over 0.1-1.1 V; and a hand-off whose pair of slices delivers up to twice Icp over half a node's travel,
-which the loop model does not assume; `study/handoff/README.md` brings the two hand-offs an N switch takes over down to
-1.54-1.66 x Icp and leaves the two a P switch takes over at 1.95-1.97, with four attempts recorded). ngspice 45 drops the xhrpoly model's temperature coefficient
+The PLL itself (lock, jitter, supply, trim, Monte Carlo, datasheet, symbol, Verilog-A): its rows are in the unmet
+list. The array is not yet rebuilt to the design point: its rows are held at the five PVT points of issue 15 (the
+mismatch and cross-check rows open at sf -40 C and fs 85 C, where the spine's P and N halves part). The pump of the
+design point is drawn and signed off as a block of its own (`ccp_pump_n8`, above) without its node filters: each
+node's zero resistor, C1 and C2 (issue 15 item 3, with the array's area against the loop model's filter budget),
+the array rebuilt from it, its planted bugs' remaining items and `make array-long`'s run for the new array are
+left for the next session of issue 15. Its bench's rows over the node's whole swing (pump.updn, pump.flat,
+pump.spe) and its hand-off (pump.handoff) stand open: the current sources run out of headroom within about 0.25 V of
+a rail, and a node and its next pump together at full current over half a node's travel, which the loop model does
+not assume (`study/handoff/README.md` brings the two hand-offs an N switch takes over down to 1.54-1.66 x Icp and
+leaves the two a P switch takes over at 1.95-1.97, with four attempts recorded). No Monte Carlo of the pump's
+mismatch (its sources sit in weak to moderate inversion) is run yet. ngspice 45 drops the xhrpoly model's temperature coefficient
 (`study/rc/README.md`): simulated, the zero resistor and the pump's bias resistor are flat over -40 to 125 C. The CCP's
 state-retention tie-offs and shared filter sections (thesis sections 4.6, 4.7) are not drawn. The time-domain model
 leaves out the pump's linear output resistance (the linear model has it; the simulator has the square-law
