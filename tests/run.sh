@@ -280,23 +280,27 @@ make --no-print-directory B="$B/n8" logic-cases > "$B/logic_cases.txt" 2>&1
 tally "$B/logic_cases.txt" $? 56 "logic: "
 
 step "9. LVS holds each block's interface and sizes (a copy with one device just past netgen's tolerance, a copy with two ports swapped); the sign-off scripts' guards"
-# two streams side by side (one core each): the two scripts that build and damage copies of the default build
-# folder ($B/n8), one after the other; and the guards that build folders of their own
+# two streams side by side (one core each), balanced by their times in the clean-clone run of 44fef5b on 2 cores
+# (the decks' guards took 174 s; the DRC guards 132 s, the decks' worst values 28 s, the LVS damage and the sign-off
+# guards 25 s together): the decks' guards alone in one; in the other the DRC steps' guards and the kit's grid
+# check, the decks' own worst, least and greatest values, then the two scripts that build and damage copies of the
+# default build folder ($B/n8), one after the other (they share it). Each input removed or garbled must fail and
+# the clean blocks pass; a measurement that fails writes no figure, a run killed or stalled writes no file; the
+# decks' worst values on stub DUTs with known answers, both orders, and their planted bugs
+# (tests/deck_worst.sh, tests/cases/deck_worst/*.patch) must each fail its key's check in both orders
 rm -f "$B"/{lvs_damage,signoff_guards,drc_guards,deck_guards,deck_worst}.rc
 (
-  for t in lvs_damage signoff_guards; do
-    tests/$t.sh "$B/n8" "$B/$t" > "$B/$t.txt" 2>&1
-    echo $? > "$B/$t.rc"
-  done
+  tests/deck_guards.sh "$B/deck_guards" > "$B/deck_guards.txt" 2>&1
+  echo $? > "$B/deck_guards.rc"
 ) &
 guards_a=$!
-# the DRC steps' guards and the kit's grid check: each input removed or garbled must fail, the clean blocks pass;
-# the decks' guards: a measurement that fails writes no figure, a run killed or stalled writes no file; the decks'
-# own worst, least and greatest values on stub DUTs with known answers, both orders, and their planted bugs
-# (tests/deck_worst.sh, tests/cases/deck_worst/*.patch): each must fail its key's check in both orders
 (
-  for t in drc_guards deck_guards deck_worst; do
+  for t in drc_guards deck_worst; do
     tests/$t.sh "$B/$t" > "$B/$t.txt" 2>&1
+    echo $? > "$B/$t.rc"
+  done
+  for t in lvs_damage signoff_guards; do
+    tests/$t.sh "$B/n8" "$B/$t" > "$B/$t.txt" 2>&1
     echo $? > "$B/$t.rc"
   done
 ) &
