@@ -249,11 +249,13 @@ $(foreach p,$(LONG_POINTS),$(foreach v,pre post,$(eval $(call bench_rule,vco_cod
 vco-long: $(LONG_RUNS) $(SPECCHECK)
 	$(SPECCHECK) --spec spec/spec.toml --measure $(LONG) --figures
 
-# the array's long form: cp_gain at every point of its long axes (spec/spec.toml [conditions] long_array: five
-# process corners at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V), before and after layout (build/measure-array-long)
+# the array's long form: cp_gain and the pump bench at every point of its long axes (spec/spec.toml [conditions]
+# long_array: five process corners at -40, 27 and 125 C and 1.08, 1.2 and 1.32 V), before and after layout
+# (build/measure-array-long)
 ARRAY_LONG := $(B)/measure-array-long
-ARRAY_LONG_RUNS := $(foreach p,$(LONG_ARRAY_POINTS),$(foreach v,pre post,$(ARRAY_LONG)/ccp_array__cp_gain__$(p)__$(v)__$(DP).txt))
-$(foreach p,$(LONG_ARRAY_POINTS),$(foreach v,pre post,$(eval $(call bench_rule,cp_gain,$(p),$(v),$(ARRAY_LONG),long,ARRAY_LONG_RUNS,along__))))
+ARRAY_LONG_BENCHES := cp_gain pump
+ARRAY_LONG_RUNS := $(foreach b,$(ARRAY_LONG_BENCHES),$(foreach p,$(LONG_ARRAY_POINTS),$(foreach v,pre post,$(ARRAY_LONG)/$(BLOCK_$(b))__$(b)__$(p)__$(v)__$(DP).txt)))
+$(foreach b,$(ARRAY_LONG_BENCHES),$(foreach p,$(LONG_ARRAY_POINTS),$(foreach v,pre post,$(eval $(call bench_rule,$(b),$(p),$(v),$(ARRAY_LONG),long,ARRAY_LONG_RUNS,along__)))))
 array-long: $(ARRAY_LONG_RUNS) $(SPECCHECK)
 	$(SPECCHECK) --spec spec/spec.toml --measure $(ARRAY_LONG) --figures
 

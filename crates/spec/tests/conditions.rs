@@ -134,27 +134,36 @@ fn the_makefile_runs_every_bench_at_the_tables_points_and_views() {
 }
 
 #[test]
-fn make_array_long_runs_the_array_at_every_point_of_its_long_axes() {
+fn make_array_long_runs_the_array_and_the_pump_at_every_point_of_their_long_axes() {
     let s = spec();
     let runs = planned_runs_of("array-long", "long");
-    let want: BTreeSet<(String, String)> = s
-        .conditions
-        .long_array_points()
+    let want: BTreeSet<(String, String, String)> = [("cp_gain", "ccp_array"), ("pump", "pump")]
         .iter()
-        .flat_map(|p| ["pre", "post"].map(|v| (p.name(), v.to_string())))
+        .flat_map(|(b, _)| {
+            s.conditions
+                .long_array_points()
+                .iter()
+                .flat_map(|p| ["pre", "post"].map(|v| (b.to_string(), p.name(), v.to_string())))
+                .collect::<Vec<_>>()
+        })
         .collect();
-    assert_eq!(want.len(), 90);
+    assert_eq!(want.len(), 180);
     let mut got = BTreeSet::new();
     for a in &runs {
         assert_eq!(a.len(), 9, "{a:?}");
-        assert_eq!((a[0].as_str(), a[1].as_str()), ("cp_gain", "ccp_array"), "{a:?}");
-        let stem = format!("ccp_array__cp_gain__{}__{}__n8_t0.5_c10", a[2], a[3]);
+        let block = match a[0].as_str() {
+            "cp_gain" => "ccp_array",
+            "pump" => "pump",
+            other => panic!("array-long runs bench {other}: {a:?}"),
+        };
+        assert_eq!(a[1], block, "{a:?}");
+        let stem = format!("{block}__{}__{}__{}__n8_t0.5_c10", a[0], a[2], a[3]);
         assert!(a[7].ends_with(&format!("/run/along__{stem}")), "{a:?}");
         assert!(a[8].ends_with(&format!("/measure-array-long/{stem}.txt")), "{a:?}");
-        got.insert((a[2].clone(), a[3].clone()));
+        got.insert((a[0].clone(), a[2].clone(), a[3].clone()));
     }
     assert_eq!(got, want);
-    assert_eq!(runs.len(), 90, "a run is made twice");
+    assert_eq!(runs.len(), 180, "a run is made twice");
 }
 
 #[test]

@@ -49,9 +49,9 @@ table does not name, and files of two design points together.
 Single steps: `make gds drc lvs pex signoff sim check figures faults logic logic-cases loop loop-vco vco-long
 array-long loop-docs mutants`, and `make sim-<bench>`, `make signoff-<block>` for one bench or block; `make vco-long`
 runs the VCO's long form (every band at every code, at every point of the long form's axes, before and after layout)
-and prints its table; `make array-long` runs the array's bench at every point of its own long axes (five corners at
--40, 27 and 125 C and at 1.08, 1.2 and 1.32 V: 90 runs, before and after layout, into build/measure-array-long) and
-prints its figures. Neither runs in CI; no run of `make array-long` in full is recorded yet (two of its points were
+and prints its table; `make array-long` runs the array's bench and the pump's at every point of their own long axes
+(five corners at -40, 27 and 125 C and at 1.08, 1.2 and 1.32 V: 180 runs, before and after layout, into
+build/measure-array-long) and prints their figures. Neither runs in CI; no run of `make array-long` in full is recorded yet (two of its points were
 run to try the target: sf -40 C 1.08 V before layout, fs 125 C 1.32 V after).
 The loop model on its own: `target/release/ccploop --n N --kv-node HZ_PER_V --icp A --c-node F --r-node OHM
 --c2-node F --m M --fref HZ` (series R at each node; `--zero shared|prop`, `--r-out`, `--icp-var`, `--freq-table`
