@@ -181,6 +181,50 @@ else
   fi
 fi
 
+# ---- pump: the block with its slices left out (the bias generator alone: no node is pumped), and with its slices'
+# UP and DN lines swapped (every node pumped the wrong way round): each current reads 0 or less, so no figure taken
+# over a node's own current, or over the trim's step, is written, and the log names each with a FAILED line; and
+# the block's netlist cut short inside its top subcircuit: the run fails and writes no file ----
+pump_slice='^X[0-9]+ VDD VSS UP UPB DN DNB [A-Z0-9]+ [A-Z0-9]+ CTRL[0-9]+ PBIAS NBIAS ccp_pump_[eo]$'
+if ! grep -q '^\.subckt ccp_pump_n8 ' "$B/ccp_pump_n8.spice" || [ "$(grep -cE "$pump_slice" "$B/ccp_pump_n8.spice")" != 8 ]; then
+  ko "pump guards: the block's top subcircuit and its eight slice lines are not in $B/ccp_pump_n8.spice as this test edits them"
+else
+  sed -E "/$pump_slice/d; 1i * deliberate test DUT: ccp_pump_n8 with its eight slices left out (the bias generator alone, no node pumped)" \
+    "$B/ccp_pump_n8.spice" > "$out/dut/pump_dead.spice"
+  sed -E "/$pump_slice/s/^(X[0-9]+ VDD VSS) UP UPB DN DNB /\1 DN DNB UP UPB /; 1i * deliberate test DUT: ccp_pump_n8 with its slices' UP and DN lines swapped (UP/UPB on the slices' DN/DNB, and back)" \
+    "$B/ccp_pump_n8.spice" > "$out/dut/pump_swap.spice"
+  for t in dead swap; do
+    case $t in dead) what="pump dead slices" ;; swap) what="pump UP/DN swapped" ;; esac
+    run pump pump "$out/dut/pump_$t.spice" "$B/ccp_pump_n8.harness.spice" "pump_$t"
+    f=$(file "pump_$t" pump pump)
+    absent "$what" "$f" 'pump_leak_run_pct|pump_ho_[a-z_]+|pump_flat_[a-z0-9_]+' "leakage fraction, hand-off and flatness (each over a node's own current)"
+    absent "$what" "$f" 'pump_trim_lsb_pct|pump_trim_step_min_lsb|pump_trim_dnl_max_lsb|pump_x_trim_[a-z0-9_]+' "trim step, monotonic sense and superposition"
+    absent "$what" "$f" 'pump_tr_[a-z0-9_]+' "transient currents (pump_tr_*)"
+    absent "$what" "$f" 'pump_leak_(pct|nA|icp_uA)' "leakage at 125 C"
+    present "$what" "$f" pump_iup_uA_0 pump_idn_uA_7 pump_icp_min_uA pump_cnode_fF_3 pump_updn_pct pump_pbias_V pump_start_us
+    log=$out/pump_$t/run/ngspice.log
+    miss=""
+    for l in 'FAILED pump_flat_\*_c7:' 'FAILED pump_leak_run_pct:' 'FAILED pump_ho_\*:' 'FAILED pump_trim_lsb_pct:' \
+      'FAILED pump_trim_step_min_lsb ' 'FAILED pump_leak_pct:' 'FAILED pump_tr_\*:'; do
+      grep -q "^$l" "$log" 2> /dev/null || miss="$miss '${l//\\/}'"
+    done
+    if [ -z "$miss" ]; then ok "$what: the log names each figure left out (FAILED lines)"
+    else ko "$what: no line$miss in $log"; fi
+    missing "$what" "$out/pump_$t/measure" pump.spe pump_leak_run_pct
+    missing "$what" "$out/pump_$t/measure" pump.handoff pump_ho_
+    missing "$what" "$out/pump_$t/measure" pump.trim_mono pump_trim_step_min_lsb
+    missing "$what" "$out/pump_$t/measure" pump.xcheck pump_tr_iup_uA_
+  done
+  # cut inside the top subcircuit, after its first slice line: no .ends, the other slices gone
+  awk -v re="$pump_slice" '{ print } /^\.subckt ccp_pump_n8 / { top = 1 } top && $0 ~ re { exit }' "$B/ccp_pump_n8.spice" \
+    > "$out/dut/pump_cut.spice"
+  run pump pump "$out/dut/pump_cut.spice" "$B/ccp_pump_n8.harness.spice" pump_cut
+  rc=$?
+  f=$(file pump_cut pump pump)
+  if [ $rc -ne 0 ] && [ ! -e "$f" ]; then ok "pump cut netlist: the run fails and writes no file"
+  else ko "pump cut netlist: exit $rc and ${f##*/} $([ -e "$f" ] && echo written || echo absent) (see $out/pump_cut/runner.log)"; fi
+fi
+
 # ---- the runner: a killed ngspice, and one that reports a stall it could not run past, leave no file ----
 mkdir -p "$out/fake/killed" "$out/fake/stall"
 printf '#!/bin/sh\n# deliberate test tool: prints one figure, then is killed\necho "RESULT vdd_V 1.2"\nkill -9 $$\n' > "$out/fake/killed/ngspice"

@@ -14,9 +14,9 @@
 #  - the copy's speccheck holds the measurements against spec/spec.toml: the rows of the second field must FAIL by
 #    their value (not by a run left out), those of the third must still PASS (the pull-up and swap faults are in the
 #    design itself, so LVS agrees), the make targets of the fourth must fail the build, and the sixth, when given,
-#    holds sign-off values the fault must produce exactly: the property faults leave a unique match and no pin error,
-#    and netgen's errors are counted one by one (one W, one L, one MiM, the two devices on a narrowed diffusion), so
-#    only the property count can catch them.
+#    holds the sign-off values of the block it signs off that the fault must produce exactly: the property faults
+#    leave a unique match and no pin error, and netgen's errors are counted one by one (one W, one L, one MiM, the
+#    two devices on a narrowed diffusion, the pump bias's one halved W), so only the property count can catch them.
 # usage: tests/faults.sh OUTDIR [NAME ...]   (default: every fault of the list)
 #   JOBS   faults built at once, 2 at most (default 2); each one's make runs one step at a time
 #   KEEP=1 keeps each slot's cargo target (by default removed once its slot's faults are done, to spare the disk)
@@ -44,6 +44,8 @@ so=signoff-ccp_array
 tt=run:ccp_array:cp_gain:tt_27C_1.2V:pre
 # a fault in the layout only shows after extraction
 tt_post=run:ccp_array:cp_gain:tt_27C_1.2V:post
+# the pump block's faults in the design: one pump run (tt, before layout)
+pump_tt=run:pump:pump:tt_27C_1.2V:pre
 faults=(
   # the brief's four: a pull-up mis-sized to a quarter, two adjacent nodes shorted in the layout, a node capacitor
   # opened, a metal spacing cut (just past m1.2, with its passing twin at the rule)
@@ -68,6 +70,15 @@ faults=(
   # the pump block (issue 15): node 2's track left without its via on slice 2's NODE riser, in the layout only (LVS
   # fails, DRC stays clean)
   "pump_ctrl_open|pump.lvs|pump.drc_magic pump.drc_klayout|lvs|signoff-pump"
+  # the array's faults moved to the pump block, and its own (issue 15, item 8): the slices' P sources at a quarter
+  # of their width and the UP/DN enables swapped, in the design (LVS passes; caught by value at tt before layout);
+  # a trim bit stuck at 0 in the design (the trim's monotonic sense fails, LVS passes); the bias's PBIAS mirror
+  # device at half its W and two adjacent nodes bridged, in the layout only (LVS fails)
+  "pump_pullup_quarter|pump.icp_r pump.updn pump.spe pump.handoff pump.xtrim|pump.lvs pump.drc_magic pump.drc_klayout|check-measured|signoff-pump $pump_tt"
+  "pump_trim_stuck|pump.trim_mono pump.trim_lsb pump.icp pump.icp_r|pump.lvs pump.drc_magic pump.drc_klayout|check-measured|signoff-pump $pump_tt"
+  "pump_swap_updn|pump.icp pump.icp_r pump.updn|pump.lvs pump.drc_magic pump.drc_klayout|check-measured|signoff-pump $pump_tt"
+  "pump_mirror_half|pump.lvs|pump.drc_magic pump.drc_klayout|lvs|signoff-pump|$same lvs_property_errors=1"
+  "pump_short_nodes|pump.lvs|pump.drc_magic pump.drc_klayout|lvs|signoff-pump"
   # the digital block (issue 7): divider flip-flop 1's clock left off its net in the layout only (LVS fails, DRC
   # stays clean)
   "div_clk_open|pfd.lvs|pfd.drc_magic pfd.drc_klayout|lvs|signoff-pfd"
@@ -182,14 +193,16 @@ run_fault() {
     if [ "$s" = PASS ]; then say "PASS fault $name leaves $row passing"
     else say "FAIL fault $name also broke $row (status ${s:-none}; see $check)"; fi
   done
-  for kv in $values; do
-    got=$(awk -v k="${kv%%=*}" '$1 == k { print $2 }' "$b"/measure/ccp_array__signoff__*.txt 2>/dev/null)
-    if [ "$got" = "${kv#*=}" ]; then say "PASS fault $name gives ${kv%%=*} ${kv#*=}"
-    else say "FAIL fault $name gives ${kv%%=*} ${got:-nothing}, want ${kv#*=} (see $b/measure/ccp_array__signoff__*.txt, $b/run/ccp_array__lvs/lvs_report.txt)"; fi
-  done
-  # the gates (`make lvs`, `make drc`) held to the block the fault builds, not to every block's sign-off
+  # the block the fault signs off: its sign-off values, and the gates (`make lvs`, `make drc`) held to it, not to
+  # every block's sign-off
   local blk=
   for t in $benches; do case $t in signoff-*) blk=${t#signoff-} ;; esac; done
+  local sb=${blk:-ccp_array}
+  for kv in $values; do
+    got=$(awk -v k="${kv%%=*}" '$1 == k { print $2 }' "$b"/measure/${sb}__signoff__*.txt 2>/dev/null)
+    if [ "$got" = "${kv#*=}" ]; then say "PASS fault $name gives ${kv%%=*} ${kv#*=}"
+    else say "FAIL fault $name gives ${kv%%=*} ${got:-nothing}, want ${kv#*=} (see $b/measure/${sb}__signoff__*.txt, $b/run/${sb}__lvs/lvs_report.txt)"; fi
+  done
   for t in $targets; do
     if mk ${blk:+SIGNOFF_BLOCKS=$blk} "$t" >> "$log" 2>&1; then say "FAIL fault $name: make $t passed (see $log)"
     else say "PASS fault $name fails make $t"; fi
