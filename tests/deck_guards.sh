@@ -14,6 +14,11 @@
 #             (UP, UPB, DN, DNB never switch): no skew (every edge measurement fails), the divider's figures and
 #             the on-times (0, measured) still written. This one runs a copy of the deck with two counts cut (one
 #             bisection step, the transfer's 0 and +-5 ps points): its guards are the deck's own;
+#   pump:     the block with its slices left out (the bias generator alone), and with its slices' UP and DN lines
+#             swapped: every node current reads 0 or less, so no leakage fraction, hand-off, flatness, trim step or
+#             superposition, 125 C leakage or transient current is written, and the log names each with a FAILED
+#             line; the currents, node capacitances, mismatch (200 %), bias lines and start-up still written; and
+#             the block's netlist cut short inside its top subcircuit: the run fails and writes no file;
 #   the runner: an ngspice that is killed, or that prints a STALL, leaves no measurement file;
 #   and the pfd_div deck's PFD points (it runs the PFD only there) are the points the PFD's rows name.
 # usage: tests/deck_guards.sh OUTDIR   (one PASS/FAIL line a check; exits 1 on a miss)

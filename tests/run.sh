@@ -286,7 +286,7 @@ guards_a=$!
 guards_b=$!
 wait $guards_a $guards_b
 # each script's verdicts, in a fixed order; a script that left no exit status failed
-for g in "lvs_damage|10|" "signoff_guards|10|" "drc_guards|40|drc guards: " "deck_guards|27|deck guards: " "deck_worst|35|deck worst: "; do
+for g in "lvs_damage|10|" "signoff_guards|10|" "drc_guards|40|drc guards: " "deck_guards|48|deck guards: " "deck_worst|35|deck worst: "; do
   IFS='|' read -r t min prefix <<< "$g"
   rc=$(cat "$B/$t.rc" 2> /dev/null || echo 1)
   tally "$B/$t.txt" "$rc" "$min" "$prefix"

@@ -70,8 +70,11 @@ sweeps fail writes no key of its own, and every key that reads every node (Icp's
 hand-off, the transient) is then left out. A trim sweep that fails leaves out every trim key. A `FAILED` line in the
 log names what was left out and why. All `RESULT` lines are written after the last analysis. ngspice writes its
 warnings unbuffered and its output buffered, so a warning that an analysis printed (the kit's Eta0 check at 125 C
-at ss) could otherwise fall inside a line. tests/deck_guards.sh does not run this deck yet: it builds its DUTs with
-`make`, and the block is not in the flow (crates/spec/src/benches/pump.rs).
+at ss) could otherwise fall inside a line. tests/deck_guards.sh runs this deck at tt 27 C before layout on two DUTs
+made from the block's netlist, one with its slices left out and one with its slices' UP and DN lines swapped: every
+current reads 0 or less, the figures taken over a node's own current or over the trim's step are left out, each
+named by a FAILED line (ngspice's `echo` drops their commas), and the mismatch reads 200 %; and on the netlist cut
+short inside its top subcircuit, where the run fails and writes no file.
 
 The mismatch and flatness window is the node's swing short of each rail by one level: 0.1 .. 1.1 V at 1.2 V
 (levels 1 .. 11, `pump_win_lo_V`, `pump_win_hi_V`, scaled with the run's VDD). A node swings rail to rail as the code
