@@ -423,6 +423,12 @@ says `fails:`), not by a run left out.
 | `tests/cases/faults/vco_ctrl_open.patch` | vco_n8: node 2's CTRL pin joined to no gate, layout only | `vco.lvs`, `make lvs`; both DRC decks still pass |
 | `tests/cases/faults/div_clk_open.patch` | pfd_div8: divider flip-flop 1's clock pin left without its mcon, layout only | `pfd.lvs`, `make lvs`; both DRC decks still pass |
 | `tests/cases/faults/pfd_swap.patch` | REF and FB swapped at the PFD's flip-flop clocks, in netlist, Verilog and layout | `pfd.sense`, `pfd.slope`, `pfd.deadzone` (pfd_div, before layout), `make check-measured`, and all four Icarus sense checks (tests/logic); DRC, LVS and the views' equivalence still pass |
+| `tests/cases/faults/pump_ctrl_open.patch` | ccp_pump_n8: node 2's track left without its via on slice 2's NODE riser, layout only | `pump.lvs`, `make lvs`; both DRC decks still pass |
+| `tests/cases/faults/pump_pullup_quarter.patch` | ccp_pump_n8: every slice's P current source (PSA and PSB, the pull-up) at a quarter of its width, in netlist and layout (the brief's pull-up fault on the new cells) | `pump.icp_r` (1.277 to 0.822 V), `pump.xtrim`, and past the clean build's worst on the open rows `pump.updn`, `pump.spe` (3.54 to 5.77 % of Tref), `pump.handoff` (pump bench, before layout), `make check-measured`; DRC and LVS still pass (`pump.icp` does not: the quarter source still pumps 0.64 uA, inside 0.59-1.84) |
+| `tests/cases/faults/pump_trim_stuck.patch` | ccp_pump_n8: trim bit TRIM2 stuck at 0 (its DAC leg's switch gate on VSS), in netlist and layout | `pump.trim_mono` (a step of -4.15 LSB), `pump.trim_lsb`, `pump.icp`, `pump.icp_r` (pump bench, before layout), `make check-measured`; LVS (a unique match) and DRC still pass |
+| `tests/cases/faults/pump_swap_updn.patch` | ccp_pump_n8: the slices' UP and DN enables swapped, in netlist and layout | `pump.icp`, `pump.icp_r` (the currents' sense), `pump.updn` past the clean build's worst (pump bench, before layout), `make check-measured`; DRC and LVS still pass |
+| `tests/cases/faults/pump_mirror_half.patch` | ccp_pump_n8: the bias's PBIAS mirror device (RPSB) drawn at half its W, layout only | `pump.lvs` by its property error alone (`lvs_property_errors 1`, unique match, no pin error), `make lvs`; both DRC decks still pass |
+| `tests/cases/faults/pump_short_nodes.patch` | ccp_pump_n8: adjacent nodes 1 and 2 bridged in met2, layout only | `pump.lvs`, `make lvs`; both DRC decks still pass |
 | `tests/cases/logic/moved_net.patch` | pfd_div8.v (the Verilog view ccpc writes): the reset nand's B input moved from DN to DNB | `tests/logic/equiv.sh`: the two views must not match |
 | `tests/cases/logic/swapped_clocks.patch` | pfd_div8.v: REF and FB swapped at the PFD's clocks in the Verilog only | `tests/logic/equiv.sh` |
 | `tests/cases/logic/swapped_pins.patch` | pfd_div8.v: the last divider flip-flop's Q and Q_N swapped | `tests/logic/equiv.sh` |
