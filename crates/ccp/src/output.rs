@@ -4,11 +4,11 @@
 //! bytes are already there is left alone: its time stamp stays, so a rerun that changes one view does not re-run
 //! what depends on the others.
 
-use crate::Design;
 use crate::cells::pfd::Block;
 use crate::cells::pump::PumpDesign;
 use crate::cells::vco::VcoDesign;
 use crate::netlist;
+use crate::{CompiledCell, Design};
 use layout::{Cell, gds, lef};
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -18,25 +18,45 @@ fn gds_bytes(name: &str, cells: &[&Cell]) -> Result<Vec<u8>, String> {
     Ok(gds::to_bytes(&gds::library(name, cells, sky130::GRID)?)?)
 }
 
-/// The files of a design, as (relative path, bytes).
-pub fn files(d: &Design) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
-    let top = d.top();
+/// A block's views, as (relative path, bytes): the whole netlist, the GDS of every cell, the top's LEF (given),
+/// its port declaration, its bench harness (given), and one SPICE and one GDS file a cell under cells/, with a
+/// port file a cell too when `cell_ports`. `cells` holds the leaf cells first and the top last.
+fn block_files(
+    netlist: String,
+    cells: &[CompiledCell],
+    lef: String,
+    harness: String,
+    cell_ports: bool,
+) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
+    let top = cells.last().ok_or("a block has a top cell (a compiler bug)")?;
     let name = &top.layout.name;
     let mut out: Vec<(PathBuf, Vec<u8>)> = Vec::new();
-    out.push((format!("{name}.spice").into(), d.netlist().into_bytes()));
-    let all: Vec<&Cell> = d.cells.iter().map(|c| &c.layout).collect();
+    out.push((format!("{name}.spice").into(), netlist.into_bytes()));
+    let all: Vec<&Cell> = cells.iter().map(|c| &c.layout).collect();
     out.push((format!("{name}.gds").into(), gds_bytes(name, &all)?));
-    // the whole block is drawn on li to met4: its abstract obstructs all of them
-    out.push((format!("{name}.lef").into(), lef::write(&top.layout, &sky130::layers::ROUTING)?.into_bytes()));
+    out.push((format!("{name}.lef").into(), lef.into_bytes()));
     out.push((format!("{name}.ports").into(), netlist::ports_view(name, top.layout.ports()).into_bytes()));
-    let h = netlist::harness(&d.params, d.cap.nominal_farad());
-    out.push((format!("{name}.harness.spice").into(), h.into_bytes()));
-    for c in &d.cells {
+    out.push((format!("{name}.harness.spice").into(), harness.into_bytes()));
+    for c in cells {
         let n = &c.layout.name;
         out.push((Path::new("cells").join(format!("{n}.spice")), c.spice.clone().into_bytes()));
         out.push((Path::new("cells").join(format!("{n}.gds")), gds_bytes(n, &[&c.layout])?));
+        if cell_ports {
+            out.push((
+                Path::new("cells").join(format!("{n}.ports")),
+                netlist::ports_view(n, c.layout.ports()).into_bytes(),
+            ));
+        }
     }
     Ok(out)
+}
+
+/// The files of a design, as (relative path, bytes).
+pub fn files(d: &Design) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
+    // the whole block is drawn on li to met4: its abstract obstructs all of them
+    let lef = lef::write(&d.top().layout, &sky130::layers::ROUTING)?;
+    let h = netlist::harness(&d.params, d.cap.nominal_farad());
+    block_files(d.netlist(), &d.cells, lef, h, false)
 }
 
 /// Writes the design into `dir`; returns how many files it has and the ones it (re)wrote.
@@ -47,21 +67,8 @@ pub fn write(d: &Design, dir: &Path) -> Result<(usize, Vec<PathBuf>), String> {
 /// The files of a compiled VCO: the same views as the array's (whole netlist, GDS and LEF of the top, the
 /// harness, one SPICE and one GDS file a cell under cells/).
 pub fn vco_files(d: &VcoDesign) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
-    let top = d.top();
-    let name = &top.layout.name;
-    let mut out: Vec<(PathBuf, Vec<u8>)> = Vec::new();
-    out.push((format!("{name}.spice").into(), d.netlist().into_bytes()));
-    let all: Vec<&Cell> = d.cells.iter().map(|c| &c.layout).collect();
-    out.push((format!("{name}.gds").into(), gds_bytes(name, &all)?));
-    out.push((format!("{name}.lef").into(), lef::write(&top.layout, &sky130::layers::ROUTING)?.into_bytes()));
-    out.push((format!("{name}.ports").into(), netlist::ports_view(name, top.layout.ports()).into_bytes()));
-    out.push((format!("{name}.harness.spice").into(), netlist::vco_harness(d).into_bytes()));
-    for c in &d.cells {
-        let n = &c.layout.name;
-        out.push((Path::new("cells").join(format!("{n}.spice")), c.spice.clone().into_bytes()));
-        out.push((Path::new("cells").join(format!("{n}.gds")), gds_bytes(n, &[&c.layout])?));
-    }
-    Ok(out)
+    let lef = lef::write(&d.top().layout, &sky130::layers::ROUTING)?;
+    block_files(d.netlist(), &d.cells, lef, netlist::vco_harness(d), false)
 }
 
 /// The files of the pump block (`ccp_pump_n{N}`): the same views as the VCO's, and a port file a cell under cells/
@@ -70,27 +77,11 @@ pub fn vco_files(d: &VcoDesign) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
 /// and met4 too: its abstract obstructs li to met2 over the block and met3, met4 over the bias's outline.
 pub fn pump_files(d: &PumpDesign) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let top = d.top();
-    let name = &top.layout.name;
-    let mut out: Vec<(PathBuf, Vec<u8>)> = Vec::new();
-    out.push((format!("{name}.spice").into(), d.netlist().into_bytes()));
-    let all: Vec<&Cell> = d.cells.iter().map(|c| &c.layout).collect();
-    out.push((format!("{name}.gds").into(), gds_bytes(name, &all)?));
     let obstruct = [sky130::layers::LI, sky130::layers::MET1, sky130::layers::MET2];
     let upper = [(sky130::layers::MET3, d.bias), (sky130::layers::MET4, d.bias)];
-    out.push((format!("{name}.lef").into(), lef::write_with(&top.layout, &obstruct, &upper)?.into_bytes()));
-    out.push((format!("{name}.ports").into(), netlist::ports_view(name, top.layout.ports()).into_bytes()));
-    let h = crate::cells::pump::harness::harness(d.n, name);
-    out.push((format!("{name}.harness.spice").into(), h.into_bytes()));
-    for c in &d.cells {
-        let n = &c.layout.name;
-        out.push((Path::new("cells").join(format!("{n}.spice")), c.spice.clone().into_bytes()));
-        out.push((Path::new("cells").join(format!("{n}.gds")), gds_bytes(n, &[&c.layout])?));
-        out.push((
-            Path::new("cells").join(format!("{n}.ports")),
-            netlist::ports_view(n, c.layout.ports()).into_bytes(),
-        ));
-    }
-    Ok(out)
+    let lef = lef::write_with(&top.layout, &obstruct, &upper)?;
+    let h = crate::cells::pump::harness::harness(d.n, &top.layout.name);
+    block_files(d.netlist(), &d.cells, lef, h, true)
 }
 
 /// The files of the digital block (`pfd_div8`): its SPICE and Verilog views, both written from one description,

@@ -303,29 +303,9 @@ fn the_measured_vco_gives_the_loop_it_predicts() {
 }
 
 /// The loop's figures at one node gain, through the flags a designer would type: (-3 dB bandwidth in kHz, phase
-/// margin with the sampling delay).
+/// margin with the sampling delay), at the design point's Icp and R.
 fn loop_at(gain: f64, fref: f64) -> (f64, f64) {
-    let (g, f) = (format!("{gain}"), format!("{fref}"));
-    let (c, o, e) = ccploop(&[
-        "--n",
-        "8",
-        "--kv-node",
-        &g,
-        "--icp",
-        "1e-6",
-        "--c-node",
-        "1.785e-12",
-        "--r-node",
-        "1.28e6",
-        "--c2-node",
-        "59.5e-15",
-        "--m",
-        "8",
-        "--fref",
-        &f,
-    ]);
-    assert_eq!(c, 0, "{e}");
-    (kv(&o, "bw3db_hz") / 1e3, kv(&o, "pm_sampled_deg"))
+    loop_with(gain, 1e-6, 1.28e6, fref)
 }
 
 #[test]

@@ -83,19 +83,8 @@ pub fn write_with(top: &Cell, obstruct: &[Layer], partial: &[(Layer, Rect)]) -> 
             ..Default::default()
         });
     }
-    for layer in obstruct {
-        let name = layer.lef.ok_or_else(|| LayoutError::NotRoutable {
-            cell: top.name.clone(),
-            pin: "(obstruction)".into(),
-            layer: layer.to_string(),
-        })?;
-        m.obs.push(LefLayerGeometries {
-            layer_name: name.to_string(),
-            geometries: vec![rect(&outline)],
-            ..Default::default()
-        });
-    }
-    for (layer, r) in partial {
+    // the whole outline on each layer of `obstruct`, then each partial obstruction on its own rectangle
+    for (layer, r) in obstruct.iter().map(|l| (l, &outline)).chain(partial.iter().map(|(l, r)| (l, r))) {
         let name = layer.lef.ok_or_else(|| LayoutError::NotRoutable {
             cell: top.name.clone(),
             pin: "(obstruction)".into(),
