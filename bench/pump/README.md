@@ -39,7 +39,11 @@ in uA, logical sense (positive when the pump works). The node's levels are 0 .. 
      array's whole current (every node source's, logical sense) while node k crosses its swing (the hand-off).
      At node 0 it also gives the bias: the supply current with the pumps idle, and PBIAS and NBIAS (`v(xa.pbias)`,
      `v(xa.nbias)`: the block labels the nets, so the extracted view keeps their names). The same point reads the
-     R probe.
+     R probe: eight legs in series carry one current, so the deck holds one leg at its share of the 10 mV (1.25 mV)
+     and reads R as eight times that leg's. Its body is a behavioural resistor that every analysis evaluates at every
+     iteration; eight of them cost each iteration about a tenth more than one. The chain's 10 mV moves the body's
+     substrate term by about 1e-5 of R, so the two read the same to the keys' digits (pump_r_ohm 0.0008 % apart at
+     tt 27 C and ss 85 C).
    - (2) One nested sweep: node k over 0.1 .. 1.1 V (scaled by VDD/1.2), times the selector 3 .. 6 (UP and DN at
      codes 4 and 11), 44 points.
    - (3) An AC probe at mid-rail, pumps idle, code 7: 1 V on `VA<k>` at 1 MHz gives C_k = -Im(I)/omega. This is
@@ -88,7 +92,7 @@ V) can be read off the file and stand in `speccheck --figures`' per-level table.
 | `pump_iup_uA_<k>`, `pump_idn_uA_<k>` | node k's UP and DN current at mid-rail, code 7, the others at their code values |
 | `pump_cnode_fF_<k>` | node k's capacitance (AC probe), bench capacitor included |
 | `pump_icp_min_uA`, `pump_icp_max_uA`, `pump_icp_uA` | the least and greatest of those 2N currents, their mean |
-| `pump_r_ohm`, `pump_r_line_ohm`, `pump_x_r_pct` | R of eight legs of 21.73 um of 0.35 um xhrpoly by a 10 mV DC probe at mid-rail; the model's line (7373.60 ohm/um x L - 212.83 ohm a leg, study/rc); probe against line, signed % |
+| `pump_r_ohm`, `pump_r_line_ohm`, `pump_x_r_pct` | R of eight legs of 21.73 um of 0.35 um xhrpoly by a 10 mV DC probe at mid-rail (one leg held at its share, 1.25 mV, times eight); the model's line (7373.60 ohm/um x L - 212.83 ohm a leg, study/rc); probe against line, signed % |
 | `pump_icp_r_min_V`, `pump_icp_r_max_V` | Icp's ends times the probe's R |
 | `pump_bias_uA`, `pump_bias_uW`, `pump_pbias_V`, `pump_nbias_V` | the bias's supply current (pumps idle, code 7) and power at VDD, its two lines |
 | `pump_win_lo_V`, `pump_win_hi_V` | the window the mismatch and flatness read |
