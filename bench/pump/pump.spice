@@ -420,7 +420,9 @@ alter @vdd[pwl] = [ 0 $&vdd 1 $&vdd 2 $&vdd ]
 
 * ---- the transient cross-check: every node free on its bench capacitor from logical zero, code 7, UP held until
 * every node is at logical one, then DN until every node is back; each node's current C_k x its logical slope at
-* mid-rail against its DC current. The hold: 1.5 (N + 2) node times at the largest C and the smallest DC current.
+* mid-rail against its DC current. The hold: N + 2 node times at the largest C and the smallest DC current (the last
+* node reached 0.9 VDD logical 4.2-4.8 node times into the UP hold, and node 0 was back below 0.1 VDD 4.2 node
+* times into the DN hold, at ff -40 C and ss 85 C before layout and sf -40 C after; the guard below stays).
 let oktr = 0
 let tri = vector(n)*0 - 1e30
 let trd = vector(n)*0 - 1e30
@@ -448,7 +450,7 @@ if oktr = 1
     let k = k + 1
   end
   let tnode = vecmax(cnk)*vdd/(1e-6*imin)
-  let hold = 1.5*(n + 2)*tnode
+  let hold = (n + 2)*tnode
   let trel = 2e-9
   let tup = 4e-9
   let tdn = tup + hold

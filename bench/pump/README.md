@@ -62,8 +62,11 @@ in uA, logical sense (positive when the pump works). The node's levels are 0 .. 
    settling time is the last time any of the three was outside its band. A bias that never starts reads the run's
    end (6 us), and `pump_start_settled` is 0.
 5. **Transient cross-check.** Every node is released onto its bench capacitor from logical zero at code 7. UP is
-   held until every node is at logical one, then DN until every node is back. Each hold is 1.5 (N + 2) node times
-   at the largest C_k and the smallest DC current, with a step of a thirtieth of a node time at most. Each node's
+   held until every node is at logical one, then DN until every node is back. Each hold is N + 2 node times at the
+   largest C_k and the smallest DC current, with a step of a thirtieth of a node time at most (the last node reached
+   0.9 VDD logical 4.2-4.8 node times into the UP hold at ff -40 C and ss 85 C before layout and sf -40 C after, and
+   node 0 was back below 0.1 VDD 4.2 node times into the DN hold; the holds were 1.5 (N + 2) node times until the
+   run's time was cut, and every `pump_tr_` current moved by 0.007 % at most with it). Each node's
    current is C_k times its logical slope where it crosses mid-rail. A node short of 0.9 VDD (logical) at the end of
    the UP hold, or above 0.1 VDD at the end of the DN hold, makes the deck write no `pump_tr_` key.
 
