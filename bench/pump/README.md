@@ -138,9 +138,38 @@ figures are `pump_updn_pct`, `pump_leak_pct`, `pump_trim_lsb_pct`, `pump_trim_st
   of the outgoing node's travel (study/pump, study/handoff). That is the open item of row pump.handoff.
 - The transient agrees with DC within about 2 % on 1 pF. With 50 fF the neighbours' moves, coupled through the
   hand-off switches' gates, moved it by up to 28 %. That is why the bench capacitor is about C1.
-- Run time before layout: 20-31 s a run, one run at a time on two cores (the five points, stand-in DUT), 22.7 s
-  at tt 27 C with nothing else on the cores. About 10 s of it is ngspice loading the models and setting up the
-  devices. The node-by-node sweeps take about 8 s: the R probe's eight behavioural resistors add a quarter to every
-  DC point. The trim sweep takes about 2 s (each change of code moves the bias, and the solver takes 50-70 ms a
-  point), and the two transients about 2 s. The times move by half with the machine's load: the same run took 37 s
-  while other jobs ran on the other cores.
+- Run time (combined/sky130.lib.spice, stand-in DUT, one run on one core while other jobs ran on the machine's
+  other cores; ngspice's own `rusage` figures, which move less with the load than the wall clock): tt 27 C before
+  layout 25.1 s (7.7 s loading the models, 15.9 s of analyses) before the cut below and 20.4 s (7.0 s, 12.2 s)
+  after it; ss 85 C before layout 32.7 s (7.7 s, 23.9 s) and 27.3 s (11.7 s, 14.2 s); tt 27 C after layout 38.5 s
+  (8.0 s, 28.9 s) and 31.6 s (8.6 s, 21.3 s). The loading takes 7-12 s with the machine's load. Of the analyses,
+  about three quarters is the devices' evaluation (ngspice's matrix load time, about 0.6-0.8 ms a Newton
+  iteration), so a run costs its count of iterations: 17 800 at tt 27 C before layout (21 500 before the cut),
+  24 100 at ss 85 C (30 400), 22 100 at tt 27 C after layout (27 200).
+- Where they go (tt 27 C before layout, after the cut): a node's code-7 sweep about 640, codes 4 and 11 about 710,
+  the leakage at 125 C about 275, the AC probe about 100; the trim sweep 1 730; the start-up 940; the cross-check
+  transient 2 070. A sweep point 0.1 V from the last one takes about 6 iterations. An analysis's operating point
+  (found afresh from the junction guess each time, by gmin stepping: the idle pumps leave nodes that float on
+  leakage) takes about 100-250, and so does a nested sweep's step of its outer source (the node jumps back a whole
+  swing and the pump lines or the code change at once). So the per-node analyses (four operating points and five
+  outer steps a node) cost most, and a shorter list of levels saves little: codes 4 and 11 at 0.1, 0.6 and 1.1 V
+  alone took 727 iterations at node 0 against 500 for the eleven levels, each 0.5 V step needing 100 or more.
+- The cut (against the runs before it at the ten points: every key written as before, each within 0.02 % or, for
+  a key in %, 0.0003 points, `pump_tr_hold_us` aside; the row figures the same to their printed digits but
+  pump_xcheck, 0.011 points at most, and pump_x_r, 0.0002 points):
+  `.option noopiter` (14 % fewer iterations, every key the same); the R probe as one leg at its share of the 10 mV
+  (each iteration about a tenth cheaper than with eight behavioural bodies); the cross-check's holds N + 2 node
+  times (a quarter of the transient). No level, node, code, PVT point or view is left out.
+- Tried and not kept (tt 27 C before layout unless named): `rshunt=1e12` (the iterations of the idle sweeps fell
+  by a third, but it moved pump_x_r_pct by 0.1 points and the leakage at the run's temperature by half);
+  `gminsteps=0` for the 125 C leakage (source stepping: 3x the iterations, and it found another operating point,
+  41 uA of leakage); `gminfactor` 30, 100 and 1000, `itl2` 20, 100 and 200 (no fewer iterations); KLU (more
+  iterations); a transient step of a twentieth of a node time (pump_xcheck moved by 0.11 points); the selector
+  swept in finer steps through the trim codes (more iterations). A run of its own for the R probe is not allowed
+  (one model load a run), and a switch in front of it would not spare its evaluation.
+- What would go further: every per-node analysis starts from a fresh operating point or a full-swing jump. One
+  continuous path through the states (a node's levels up at one setting and down at the next, the selector moved in
+  fine steps between settings, where 31 steps of 0.1 cost 158 iterations against 257 for three whole steps) would
+  spare most of them, but ngspice's DC sweep restarts its inner source at every outer step and starts every
+  analysis afresh, so that path needs the node's level to be a function of one swept source, which the harness's
+  plain node sources do not give.
