@@ -130,19 +130,19 @@ Runs: block `pump`, bench `pump`, design point `n8_t0.5_c10`, short form, model 
 | ff_-40C_1.2V | pre | 0.981 .. 0.982 | 1.256 .. 1.257 | 12.3 | 40.6, 1.9 | 33.9 | 1.98, 1.98 | 0.31 | 2.60 | 1.79 | 5.6 |
 | sf_-40C_1.2V | pre | 0.906 .. 0.907 | 1.160 .. 1.161 | 11.9 | 56.4, 2.4 | 44.1 | 1.98, 1.98 | 0.01 | 3.61 | 2.93 | 5.1 |
 | fs_85C_1.2V | pre | 1.086 .. 1.090 | 1.390 .. 1.395 | 12.2 | 60.9, 3.7 | 46.9 | 2.07, 2.07 | 0.76 | 4.12 | 1.17 | 7.4 |
-| tt_27C_1.2V | post | 0.996 .. 0.997 | 1.276 .. 1.276 | 12.3 | 56.3, 2.8 | 44.0 | 1.98, 1.98 | 0.05 | 3.60 | 1.45 | 6.2 |
-| ss_85C_1.2V | post | 1.013 .. 1.014 | 1.297 .. 1.297 | 12.2 | 70.0, 5.5 | 52.0 | 1.98, 1.98 | 0.01 | 4.48 | 1.43 | 6.8 |
-| ff_-40C_1.2V | post | 0.980 .. 0.981 | 1.255 .. 1.256 | 12.3 | 41.6, 1.9 | 34.6 | 1.98, 1.98 | 0.32 | 2.66 | 1.55 | 5.6 |
-| sf_-40C_1.2V | post | 0.906 .. 0.906 | 1.159 .. 1.160 | 11.8 | 57.3, 2.5 | 44.6 | 1.98, 1.98 | 0.01 | 3.67 | 2.97 | 5.1 |
-| fs_85C_1.2V | post | 1.085 .. 1.088 | 1.389 .. 1.393 | 12.2 | 61.8, 3.8 | 47.4 | 2.07, 2.07 | 0.76 | 4.17 | 1.35 | 7.4 |
+| tt_27C_1.2V | post | 0.997 .. 0.998 | 1.277 .. 1.277 | 12.3 | 55.3, 2.7 | 43.4 | 1.98, 1.98 | 0.05 | 3.54 | 1.45 | 6.2 |
+| ss_85C_1.2V | post | 1.014 .. 1.015 | 1.298 .. 1.299 | 12.2 | 69.2, 5.3 | 51.5 | 1.98, 1.98 | 0.01 | 4.43 | 1.43 | 6.9 |
+| ff_-40C_1.2V | post | 0.981 .. 0.982 | 1.256 .. 1.257 | 12.3 | 40.6, 1.9 | 33.9 | 1.98, 1.98 | 0.31 | 2.60 | 1.55 | 5.6 |
+| sf_-40C_1.2V | post | 0.906 .. 0.907 | 1.160 .. 1.161 | 11.9 | 56.4, 2.4 | 44.1 | 1.98, 1.98 | 0.01 | 3.61 | 2.97 | 5.1 |
+| fs_85C_1.2V | post | 1.086 .. 1.090 | 1.390 .. 1.395 | 12.2 | 60.9, 3.7 | 46.9 | 2.07, 2.07 | 0.76 | 4.12 | 1.35 | 7.4 |
 <!-- end -->
 
-How far the pump is from the design point, from these runs: Icp at code 7 is 0.91-1.09 uA over the five points
-(1.0 uA designed; lowest at sf -40 C, highest at fs 85 C), Icp x R 1.16-1.39 V (1.28 V designed, window
-1.024-1.6 V), the LSB 11.8-12.3 % of Icp (12.5 %), the trim monotonic at every point. At mid-swing the current is
+How far the pump is from the design point, from these runs (before and after layout alike, to the digits shown): Icp at code 7 is 0.91-1.09 uA over the five points
+(1.0 uA designed; lowest at sf -40 C, highest at fs 85 C), Icp x R 1.160-1.395 V (1.28 V designed, window
+1.024-1.6 V), the LSB 11.9-12.3 % of Icp (12.5 %), the trim monotonic at every point. At mid-swing the current is
 flat and UP and DN agree: over 0.2-0.9 V the mismatch is at most 1.9-5.3 % (the most at code 11, ss 85 C). At the
 swing's ends it is not: within about 0.25 V of a rail the pushing half (source, switch and enable in series) runs
-out of headroom, and at 0.1 V from a rail the mismatch reaches 41-70 % and the current falls 34-52 % from its
+out of headroom, and at 0.1 V from a rail the mismatch reaches 41-69 % and the current falls 34-52 % from its
 mid-rail value. Rows `pump.updn`, `pump.flat` and `pump.spe` are held over the node's whole swing (0.1 V short of
 each rail: the loop locks wherever the active node has VCO gain, from about 0.4 V to the rail for both kinds of
 node) and stand open with these figures; `pump.handoff` stands open at 1.98-2.07 x Icp (a node and its next pump
