@@ -137,7 +137,9 @@ Runs: block `pump`, bench `pump`, design point `n8_t0.5_c10`, short form, model 
 | fs_85C_1.2V | post | 1.086 .. 1.090 | 1.390 .. 1.395 | 12.2 | 60.9, 3.7 | 46.9 | 2.07, 2.07 | 0.76 | 4.12 | 1.35 | 7.4 |
 <!-- end -->
 
-How far the pump is from the design point, from these runs (after layout within 0.3 % of before it, start-up aside): Icp at code 7 is 0.91-1.09 uA over the five points
+How far the pump is from the design point, from these runs (after layout the DC figures equal those before it: the
+post view shorts the resistors under 1 kOhm and keeps none on a current path, so what it adds is the extracted
+capacitance, which moves the start-up by up to 15 % and the idle leakage, tens of pA, by up to a factor of 2): Icp at code 7 is 0.91-1.09 uA over the five points
 (1.0 uA designed; lowest at sf -40 C, highest at fs 85 C), Icp x R 1.160-1.395 V (1.28 V designed, window
 1.024-1.6 V), the LSB 11.9-12.3 % of Icp (12.5 %), the trim monotonic at every point. At mid-swing the current is
 flat and UP and DN agree: over 0.2-0.9 V the mismatch is at most 1.9-5.3 % (the most at code 11, ss 85 C). At the
