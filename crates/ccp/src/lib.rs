@@ -17,6 +17,7 @@ use params::ArrayParams;
 use sky130::{GRID, um_to_nm};
 
 /// One compiled cell: its layout and its SPICE subcircuit.
+#[derive(Clone)]
 pub struct CompiledCell {
     pub layout: Cell,
     pub spice: String,

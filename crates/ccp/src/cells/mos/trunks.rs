@@ -89,23 +89,28 @@ impl Model<'_> {
         v
     }
     /// Conflicts of net n's shapes with every other net's (given) and the fixed shapes, and its drops' length.
+    /// `fixed` holds the fixed shapes within reach of the net (`descend` leaves out the others, which no shape of
+    /// the net can come close to).
     fn cost(
         &self,
         n: usize,
         mine: &[(Layer, Rect)],
         others: &[(usize, Layer, Rect)],
+        fixed: &[&(String, Layer, Rect)],
         pick: &[usize],
         y: &[i32],
     ) -> i64 {
         let mut k = 0i64;
         for (l, r) in mine {
+            // the rectangles' distance first: the cheap test, which rules out nearly every pair before the
+            // layers' and nets' names are compared
             for (m, lo, ro) in others {
-                if *m != n && lo == l && close(r, ro) {
+                if close(r, ro) && *m != n && lo == l {
                     k += 1;
                 }
             }
-            for (net, lo, ro) in self.fixed {
-                if *net != self.nets[n].net && lo == l && close(r, ro) {
+            for (net, lo, ro) in fixed {
+                if close(r, ro) && lo == l && *net != self.nets[n].net {
                     k += 1;
                 }
             }
@@ -119,14 +124,14 @@ impl Model<'_> {
         let mut bad = Vec::new();
         for (i, (n, l, r)) in all.iter().enumerate() {
             for (m, lo, ro) in &all[i + 1..] {
-                if n != m && l == lo && close(r, ro) {
+                if close(r, ro) && n != m && l == lo {
                     let w =
                         format!("{l} of net {} at {r:?} and of net {} at {ro:?}", self.nets[*n].net, self.nets[*m].net);
                     bad.push((*n, *m, w));
                 }
             }
             for (net, lo, ro) in self.fixed {
-                if *net != self.nets[*n].net && l == lo && close(r, ro) {
+                if close(r, ro) && l == lo && *net != self.nets[*n].net {
                     bad.push((*n, *n, format!("{l} of net {} at {r:?} and of net {net} at {ro:?}", self.nets[*n].net)));
                 }
             }
@@ -154,14 +159,16 @@ fn descend(md: &Model, pick: &mut [usize], y: &mut [i32], ys: (i32, i32), step: 
             let (lo, hi) = (lo.saturating_sub(W + SPACE), hi.saturating_add(W + SPACE));
             let others: Vec<(usize, Layer, Rect)> =
                 md.all(pick, y).into_iter().filter(|(m, _, r)| *m != n && r.x1 >= lo && r.x0 <= hi).collect();
+            let fixed: Vec<&(String, Layer, Rect)> =
+                md.fixed.iter().filter(|(_, _, r)| r.x1 >= lo && r.x0 <= hi).collect();
             // the net's trunk
             if nets[n].fixed.is_none() {
-                let mut best = (md.cost(n, &md.shapes(n, pick, y), &others, pick, y), y[n]);
+                let mut best = (md.cost(n, &md.shapes(n, pick, y), &others, &fixed, pick, y), y[n]);
                 let mut t = ys.0;
                 while t <= ys.1 {
                     let mut y2 = y.to_vec();
                     y2[n] = t;
-                    let c = md.cost(n, &md.shapes(n, pick, &y2), &others, pick, &y2);
+                    let c = md.cost(n, &md.shapes(n, pick, &y2), &others, &fixed, pick, &y2);
                     if c < best.0 {
                         best = (c, t);
                     }
@@ -174,11 +181,11 @@ fn descend(md: &Model, pick: &mut [usize], y: &mut [i32], ys: (i32, i32), step: 
             }
             // its landings' alternatives
             for &i in &md.of[n].clone() {
-                let mut best = (md.cost(n, &md.shapes(n, pick, y), &others, pick, y), pick[i]);
+                let mut best = (md.cost(n, &md.shapes(n, pick, y), &others, &fixed, pick, y), pick[i]);
                 for k in 0..land[i].cands.len() {
                     let mut p2 = pick.to_vec();
                     p2[i] = k;
-                    let c = md.cost(n, &md.shapes(n, &p2, y), &others, &p2, y);
+                    let c = md.cost(n, &md.shapes(n, &p2, y), &others, &fixed, &p2, y);
                     if c < best.0 {
                         best = (c, k);
                     }

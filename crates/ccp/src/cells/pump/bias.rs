@@ -168,6 +168,7 @@ impl BiasSizes {
 }
 
 /// The compiled bias: its cells (leaves first, `ccp_pump_bias` last), outline and pins in its frame.
+#[derive(Clone)]
 pub struct BiasCell {
     pub cells: Vec<CompiledCell>,
     pub outline: Rect,
@@ -533,8 +534,22 @@ fn rail_stack(c: &mut Cell, x: i32, y: i32) -> (i32, i32) {
     (x, y)
 }
 
-/// Compiles the bias generator: its leaf cells (chains, resistors), then `ccp_pump_bias`.
+/// Compiles the bias generator: its leaf cells (chains, resistors), then `ccp_pump_bias`. A process draws each set
+/// of sizes once and hands out copies after: the floorplan's trunk planner takes most of a second, and one `ccpc`
+/// run or test binary asks for the same bias for every N it draws.
 pub fn compile(s: &BiasSizes) -> Result<BiasCell, String> {
+    static DRAWN: std::sync::Mutex<Vec<(BiasSizes, BiasCell)>> = std::sync::Mutex::new(Vec::new());
+    let lock = || DRAWN.lock().unwrap_or_else(|e| e.into_inner());
+    if let Some((_, b)) = lock().iter().find(|(k, _)| k == s) {
+        return Ok(b.clone());
+    }
+    let b = draw(s)?;
+    lock().push((s.clone(), b.clone()));
+    Ok(b)
+}
+
+/// Draws the bias generator (`compile` keeps what it draws).
+fn draw(s: &BiasSizes) -> Result<BiasCell, String> {
     s.check()?;
     let f = floor(s)?;
     let mut cells: Vec<CompiledCell> = Vec::new();
