@@ -224,17 +224,26 @@ run_fault() {
 
 start=$SECONDS
 rm -f "$out"/slot*.result
-# the faults that run a bench take the longest: they start first, so the short ones fill the other slot
+# the faults that run a bench take the longest: they start first, so the short ones fill the other slot; the two
+# that run the VCO's and the digital block's benches (minutes each) lead, so they land in different slots
 slow=() quick=()
 for n in "${names[@]}"; do
-  if printf '%s\n' "${faults[@]}" | grep -q "^$n|.*run:"; then slow+=("$n"); else quick+=("$n"); fi
+  if printf '%s\n' "${faults[@]}" | grep -q "^$n|.*run:\(vco\|pfd\):"; then slow=("$n" "${slow[@]}")
+  elif printf '%s\n' "${faults[@]}" | grep -q "^$n|.*run:"; then slow+=("$n"); else quick+=("$n"); fi
 done
-# one slot a job (tests/slot.sh): each slot takes every jobs-th fault of that order, one after another
 order=("${slow[@]}" "${quick[@]}")
+# one slot a job (tests/slot.sh): each slot takes the next fault of that order from one shared count as soon as it
+# is free (a fixed list and a fixed order; which slot runs a fault does not change what is checked)
+echo 0 > "$out/queue.next"
+next_fault() {
+  local i
+  i=$( (flock 9; i=$(cat "$out/queue.next"); echo $((i + 1)) > "$out/queue.next"; echo "$i") 9>> "$out/queue.lock")
+  [ "$i" -lt ${#order[@]} ] && echo "$i"
+}
 for ((q = 0; q < jobs; q++)); do
   (
     slot_init "$out/slot$q" "$root" "$tgt" || { echo "FAIL tests/faults.sh: the project could not be copied to $out/slot$q" > "$out/slot$q.result"; exit 1; }
-    for ((i = q; i < ${#order[@]}; i += jobs)); do
+    while i=$(next_fault); do
       n=${order[i]} e=
       for f in "${faults[@]}"; do [ "${f%%|*}" = "$n" ] && e=$f; done
       if [ -z "$e" ]; then echo "FAIL fault $n is not in the list of tests/faults.sh" > "$out/$n.result"; continue; fi
