@@ -479,56 +479,45 @@ says `fails:`), not by a run left out.
 
 Each step of `tests/run.sh` prints its wall time and the CPU time of the runs it waited for, and `make` prints a
 progress line as each bench run starts and ends (its name, n of N, seconds since the first run). Run that made this
-table: `.ci/run` on a clean clone of commit 44fef5b with an empty HOME (`d=$(mktemp -d); git clone -q . $d && cd $d
+table: `.ci/run` on a clean clone of commit 01688e1 with an empty HOME (`d=$(mktemp -d); git clone -q . $d && cd $d
 && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`), held to 2 cores of this session's machine (`nproc`,
-and so JOBS, read 2; a design study ran on four of the other six cores for part of it). It took 55.2 minutes from
-start to end, apt-get included, and ended 648 passed, 0 failed. An earlier run of the same form, on commit
-df2f67a (20 bench runs, before the array's rows took sf -40 C and fs 85 C), took 50.0 minutes with the other cores
-quieter.
+and so JOBS, read 2; nothing else heavy ran on the machine after its first minutes). It ended 785 passed, 0 failed, and
+took **73.1 minutes** from start to end, apt-get included (71.3 in `tests/run.sh`): **over the 60-minute limit**.
 
 | step | wall (s) | CPU (s) |
 |---|---|---|
-| 1. cargo tests | 55 | 95 |
-| 2. README's main command as README writes it: `make` with no target (in the tests' build folder) | 1986 | 3818 |
-| 3. N=16 from the same compiler: DRC, LVS, and cp_gain at tt before layout | 30 | 43 |
-| 4. knobs rebuild what depends on them (compile step only, in a folder of its own) | 1 | 0 |
+| 1. cargo tests | 82 | 142 |
+| 2. README's main command as README writes it: `make` with no target (in the tests' build folder) | 2696 | 5249 |
+| 3. N=16 and N=4 from the same compiler: DRC, LVS, and cp_gain and the pump bench at tt before layout (N=16); the pump block's DRC and LVS (N=4) | 58 | 95 |
+| 4. knobs rebuild what depends on them (compile step only, in a folder of its own) | 3 | 3 |
 | 5. bad input to the scripts | 0 | 0 |
-| 6. planted faults (patches applied to copies of the project, two at a time at most) | 400 | 780 |
-| 7. loop model: design point, thesis comparison, planted changes, speed | 386 | 684 |
-| 8. the digital block's logic | 43 | 80 |
-| 9. LVS holds each block's interface and sizes (a copy with one device just past netgen's tolerance, a copy with two ports swapped); the sign-off scripts' guards | 334 | 380 |
-| all | 3235 | 5880 |
+| 6. planted faults (patches applied to copies of the project, two at a time at most) | 696 | 1366 |
+| 7. loop model: design point, thesis comparison, planted changes, speed | 480 | 851 |
+| 8. the digital block's logic | 47 | 86 |
+| 9. LVS holds each block's interface and sizes (a copy with one device just past netgen's tolerance, a copy with two ports swapped); the sign-off scripts' guards | 216 | 420 |
+| all steps | 4278 | 8212 |
 
-Step 2 is the benches' short form, 24 runs two at a time. From the runs' progress lines: `pfd_div` 1882 s of run
-time (eight runs), `vco_code` 1718 s (six), `cp_gain` 167 s (ten). In df2f67a's run, `vco_code` took 1907 s (six runs
-of 213-414 s), `pfd_div` 1729 s (eight of 86-349 s) and `cp_gain` 117 s (six of 13-29 s).
-
-What was cut for 2 cores (issue 14, item 8), by count or by tooling; no point or view that a row names was dropped:
-- **Planted bugs in slots** (`tests/slot.sh`): each fault and each loop-model change is applied to one of two
-  working copies (one for the changes) whose cargo target is seeded once and kept, the previous patch taken back
-  first, so cargo rebuilds the crates the two patches touch and nothing else. Every fresh copy used to rebuild
-  every crate: the cargo home lives in the target folder (`target/cargo-home`), cargo records the crates' sources
-  by a path relative to the target, and a copy's target did not hold it. The 14 faults took 1140 s wall and 4914 s
-  CPU in the clean-clone run of 13d410c on 8 cores (the table this one replaces), 359 and 696 s on 2 cores here.
-- **KLU** (`.option klu` in the three decks), ngspice's other direct sparse solver. Keys against the default
-  solver's, each pair of runs alike otherwise (same build, PVT point, view and deck): `vco_code` at tt 27 C before
-  layout, equal to the last printed digit; `cp_gain` at tt 27 C after layout, within 0.1 %; `pfd_div` at tt 27 C
-  before layout, within 1 ps (transfer points, pin readings, widths) and 0.1 % (the rest). `pfd_div` at tt 27 C
-  after layout differs: the transfer's points all move by 4.3-4.9 ps between the solvers (offset 151.1 against
-  155.7 ps, the DN skew 36.4 against 31.5 ps, the DN width 62.1 against 65.6 ps), while each solver moves by under
-  0.6 ps when its reltol is made ten times tighter. The two settle the extracted block to states 4.5 ps apart; the
-  cause is not found yet, and the rows it touches are open after layout (pfd.offset misses by 25 ps or more either
-  way). Issue 16 (the post runs that gate) takes it up.
-- **The digital block's counts**: the transfer's 11 points instead of 15 (+-50 and +-200 ps dropped: the dead zone
-  reads the points up to its 20 ps limit, the slope and the sense the 100 and 500 ps pairs), and the power over one
-  reference period after one that settles (was two after one): 12 % fewer time points a run.
-- **The array's post view** shorts the resistors under 100 ohm (was none): `cp_gain` at tt 27 C after layout reads
-  within 0.23 % of the whole extraction's keys, in 26 s against 111 s.
-- **Step 9** runs its guards in two streams, one a core.
-
-Room: about 5 of the 60 minutes (10 on the quieter run). The PLL's benches to come (issue 17: `pll_lock` at five points before layout and
-three after) need more than that; issue 16 (item 6) cuts the digital block's post runs, and the VCO's runs (near half
-of step 2) are the next to take by count once issue 19 measures them settled.
+Why, as far as these runs show:
+- **The machine ran slower than in the last 2-core run** (44fef5b, 55.2 minutes). The bench runs that did not change
+  (the same decks, blocks and points: cp_gain, vco_code and pfd_div, 24 runs) took 4881 s against 3767 s there,
+  30 % longer; step 7 (the loop model, unchanged but for two patches rewritten) took 851 s of CPU against 684,
+  24 % more. Scaled back by that factor the run would take about 56 minutes: an estimate, not a measurement, and
+  no 2-core run of this commit under 60 minutes is recorded.
+- **What this commit adds**: the pump block's sign-off and its ten bench runs (292 s of run time in step 2), its
+  sign-off at N = 16 and N = 4 and its bench at N = 16 (step 3), six planted bugs (330 s of fault time in step 6),
+  its deck guards and its LVS damage (step 9).
+- **What was cut for it, by tooling** (no point, view, fault or check dropped):
+  - **ccpc** draws the pump's bias once a process and its trunk planner tests rectangles' distance before names: 3.8 s
+    to 1.0 s a run (every file byte for byte as before); the ccp crate's tests 54 s to 15 s (both timed while
+    other runs shared the machine).
+  - **Planted faults** take the next fault from one shared queue, the VCO's and the digital block's bench faults
+    first: a static split had put both in one slot (844 s against 399 s in a 6-core run of 44d81db).
+  - **Step 9's two streams** are balanced by their measured times (the decks' guards alone in one): 216 s here, with
+    the pump's guards added, against 334 s in 44fef5b's run.
+  - **The pump bench** (its README): gmin stepping straight away, one leg for the R probe, shorter transient holds:
+    about a fifth off each run, every key within 0.02 %.
+- **Next to cut**: the digital block's post-layout runs (issue 16, item 6: 1813 s of the 2511 s of pfd_div here) and
+  the VCO's runs (issue 19: 2168 s here), the two benches that are 90 % of step 2.
 <!-- end ci time -->
 
 ## Hand analysis: the loop, the thesis comparison and the design point
