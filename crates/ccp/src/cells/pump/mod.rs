@@ -25,8 +25,8 @@
 //!   kept. The bias generator's replicas of these devices (RPSB, CPSB, RNSB) are best drawn split the same way, so
 //!   that the mirrors stay exact.
 //!
-//! Drawn and checked with the bias generator joined (scratch build folders, `taskset -c 2-5 make B=<folder> N=<n>
-//! JOBS=4 signoff-pump <folder>/pex/ccp_pump_n<n>.spice`, N = 4, 8, 16):
+//! Drawn and checked with the bias generator joined (scratch build folders, `make B=<folder> N=<n> signoff-pump
+//! <folder>/pex/ccp_pump_n<n>.spice`, N = 4, 8, 16):
 //! - slice (`ccp_pump_e`, `ccp_pump_o`): 10.11 x 28.46 um (287.7 um2); the bias generator 69.49 x 25.24 um at the
 //!   origin, a gap of 6.5 um (the join's columns and the left end tie) before the first slice, 2 um right of the last;
 //! - `ccp_pump_n4`: 118.43 x 28.46 um, 3371 um2; `ccp_pump_n8`: 158.87 x 28.46 um, 4521 um2; `ccp_pump_n16`: 239.75 x
