@@ -281,14 +281,16 @@ fn the_measured_vco_gives_the_loop_it_predicts() {
     let rows: Vec<&str> = out.lines().filter(|l| !l.starts_with('#')).collect();
     assert_eq!(rows.len(), 6, "three PVT points, pre and post: {out}");
     // independently: the linear model at the same two gains, through the flags a designer would type, with the
-    // pump bench's Icp and R where its base file ran at the point (the gate cases' base: every point and view)
+    // pump bench's Icp, R, C1 and C2 where its base file ran at the point (the gate cases' base: every point and view)
     // the base files step 11.75 MHz a node over the 1.2 V swing: 9.79 MHz/V; their mid-rail gain is 10.5 MHz/V
     for r in &rows {
         let w: Vec<&str> = r.split_whitespace().collect();
         let icp: f64 = w[7].parse::<f64>().expect("the base has a pump file at every point") * 1e-6;
         let rz: f64 = w[8].parse::<f64>().unwrap() * 1e6;
-        let (bw_lo, pm_lo) = loop_with(11.75e6 / 1.2, icp, rz, 8e6);
-        let (bw_hi, pm_hi) = loop_with(10.5e6, icp, rz, 8e6);
+        let c1: f64 = w[9].parse::<f64>().unwrap() * 1e-12;
+        let c2: f64 = w[10].parse::<f64>().unwrap() * 1e-15;
+        let (bw_lo, pm_lo) = loop_with(11.75e6 / 1.2, icp, rz, c1, c2, 8e6);
+        let (bw_hi, pm_hi) = loop_with(10.5e6, icp, rz, c1, c2, 8e6);
         assert_eq!((w[1], w[2]), ("9.79-9.79", "10.50-10.50"), "{r}");
         let bw: Vec<f64> = w[3].split('-').map(|x| x.parse().unwrap()).collect();
         // within 2 % (the design point rounds C1 and C2 to its MiM sides)
@@ -305,7 +307,7 @@ fn the_measured_vco_gives_the_loop_it_predicts() {
 /// The loop's figures at one node gain, through the flags a designer would type: (-3 dB bandwidth in kHz, phase
 /// margin with the sampling delay), at the design point's Icp and R.
 fn loop_at(gain: f64, fref: f64) -> (f64, f64) {
-    loop_with(gain, 1e-6, 1.28e6, fref)
+    loop_with(gain, 1e-6, 1.28e6, 1.785e-12, 59.5e-15, fref)
 }
 
 #[test]
@@ -397,10 +399,11 @@ fn a_measurement_file_cut_short_or_garbled_is_refused() {
     }
 }
 
-/// One loop's (-3 dB bandwidth in kHz, sampled phase margin) at a gain, a pump current and a series R, through the
-/// flags: the independent reading `ccploop vco` is held to when the pump bench ran at the VCO's point.
-fn loop_with(gain: f64, icp: f64, r: f64, fref: f64) -> (f64, f64) {
-    let (g, i, rr, f) = (format!("{gain}"), format!("{icp}"), format!("{r}"), format!("{fref}"));
+/// One loop's (-3 dB bandwidth in kHz, sampled phase margin) at a gain, a pump current and a node network (series R,
+/// C1, C2), through the flags: the independent reading `ccploop vco` is held to when the pump bench ran at the VCO's
+/// point.
+fn loop_with(gain: f64, icp: f64, r: f64, c1: f64, c2: f64, fref: f64) -> (f64, f64) {
+    let [g, i, rr, cc1, cc2, f] = [gain, icp, r, c1, c2, fref].map(|x| format!("{x}"));
     let (c, o, e) = ccploop(&[
         "--n",
         "8",
@@ -409,11 +412,11 @@ fn loop_with(gain: f64, icp: f64, r: f64, fref: f64) -> (f64, f64) {
         "--icp",
         &i,
         "--c-node",
-        "1.785e-12",
+        &cc1,
         "--r-node",
         &rr,
         "--c2-node",
-        "59.5e-15",
+        &cc2,
         "--m",
         "8",
         "--fref",
@@ -423,46 +426,75 @@ fn loop_with(gain: f64, icp: f64, r: f64, fref: f64) -> (f64, f64) {
     (kv(&o, "bw3db_hz") / 1e3, kv(&o, "pm_sampled_deg"))
 }
 
+/// A pump file at tt 27 C before layout with eight nodes: Icp (uA), and each node's R (ohm), C1 and C2 (fF), a value
+/// a node, then its end line.
+fn pump_file(icp: f64, r: [f64; 8], c1: [f64; 8], c2: [f64; 8]) -> String {
+    let mut s =
+        format!("run_block pump\nrun_bench pump\nrun_pvt tt_27C_1.2V\nrun_view pre\npump_n 8\npump_icp_uA {icp}\n");
+    for k in 0..8 {
+        s += &format!("pump_rz_ohm_{k} {}\npump_c1_fF_{k} {}\npump_c2_fF_{k} {}\n", r[k], c1[k], c2[k]);
+    }
+    format!("{s}run_end {}\n", 6 + 3 * 8)
+}
+
 #[test]
-fn ccploop_vco_takes_the_pump_benchs_icp_and_r_at_the_same_point() {
+fn ccploop_vco_takes_the_pump_benchs_icp_r_and_capacitors_at_the_same_point() {
     let base = root().join("tests/cases/gates/base/vco__vco_code__tt_27C_1.2V__pre__n8_t0.5_c10.txt");
     let dir = root().join("target/test-ccploop-vco-pump");
     let _ = std::fs::remove_dir_all(&dir);
     std::fs::create_dir_all(&dir).unwrap();
     std::fs::copy(&base, dir.join(base.file_name().unwrap())).unwrap();
-    let pump = |icp: &str, r: &str| {
-        format!(
-            "run_block pump\nrun_bench pump\nrun_pvt tt_27C_1.2V\nrun_view pre\npump_icp_uA {icp}\npump_r_ohm {r}\nrun_end 6\n"
-        )
-    };
     let file = dir.join("pump__pump__tt_27C_1.2V__pre__n8_t0.5_c10.txt");
-    // twice the design's current and half its R, then the design's: the bandwidth follows Icp x R, the margin R
-    for (icp, r) in [(2.0, 0.64e6), (1.0, 1.28e6), (1.0, 2.56e6)] {
-        std::fs::write(&file, pump(&format!("{icp}"), &format!("{r}"))).unwrap();
+    // twice the design's current and half its R, the design's, twice its R, twice its C1, twice its C2: the bandwidth
+    // follows Icp x R, the margin R C1 and C2. The loop takes the mean node network, so unequal nodes (half of them
+    // 10 % low, half 10 % high) read as the mean
+    let uneven = |x: f64| [0.9, 1.1, 0.9, 1.1, 0.9, 1.1, 0.9, 1.1].map(|f| f * x);
+    for (icp, r, c1, c2) in [
+        (2.0, 0.64e6, 1785.0, 59.5),
+        (1.0, 1.28e6, 1785.0, 59.5),
+        (1.0, 2.56e6, 1785.0, 59.5),
+        (1.0, 1.28e6, 3570.0, 59.5),
+        (1.0, 1.28e6, 1785.0, 119.0),
+    ] {
+        std::fs::write(&file, pump_file(icp, uneven(r), uneven(c1), uneven(c2))).unwrap();
         let (code, out, err) = ccploop(&["vco", dir.to_str().unwrap()]);
         assert_eq!(code, 0, "{err}");
         let row: Vec<&str> = out.lines().find(|l| !l.starts_with('#')).unwrap().split_whitespace().collect();
-        assert_eq!((row[7], row[8]), (format!("{icp:.3}").as_str(), format!("{:.4}", r / 1e6).as_str()));
-        let (bw_lo, pm_lo) = loop_with(11.75e6 / 1.2, icp * 1e-6, r, 8e6);
-        let (bw_hi, pm_hi) = loop_with(10.5e6, icp * 1e-6, r, 8e6);
+        let want = [format!("{icp:.3}"), format!("{:.4}", r / 1e6), format!("{:.4}", c1 / 1e3), format!("{c2:.2}")];
+        assert_eq!(row[7..11], want, "{out}");
+        let (bw_lo, pm_lo) = loop_with(11.75e6 / 1.2, icp * 1e-6, r, c1 * 1e-15, c2 * 1e-15, 8e6);
+        let (bw_hi, pm_hi) = loop_with(10.5e6, icp * 1e-6, r, c1 * 1e-15, c2 * 1e-15, 8e6);
         let bw: Vec<f64> = row[3].split('-').map(|x| x.parse().unwrap()).collect();
         assert!((bw[0] / bw_lo - 1.0).abs() < 0.02 && (bw[1] / bw_hi - 1.0).abs() < 0.02, "{row:?}: {bw_lo} {bw_hi}");
         let pm: f64 = row[4].parse().unwrap();
         assert!((pm - pm_lo.min(pm_hi)).abs() < 1.0, "{row:?}: {pm} against {pm_lo} {pm_hi}");
     }
-    // a pump file without its R, or cut short: refused, naming it
-    std::fs::write(&file, "run_block pump\npump_icp_uA 1.0\nrun_end 2\n").unwrap();
-    let (code, _, err) = ccploop(&["vco", dir.to_str().unwrap()]);
-    assert_eq!(code, 2);
-    assert!(err.contains("no pump_r_ohm") && err.contains("pump__pump__tt_27C"), "{err}");
-    std::fs::write(&file, "run_block pump\npump_icp_uA 1.0\npump_r_ohm 1.28e6\n").unwrap();
+    // the capacitors matter: twice C1 moves the margin or the bandwidth past the check's tolerances above
+    let (bw1, pm1) = loop_with(10.5e6, 1e-6, 1.28e6, 1.785e-12, 59.5e-15, 8e6);
+    let (bw2, pm2) = loop_with(10.5e6, 1e-6, 1.28e6, 3.57e-12, 59.5e-15, 8e6);
+    assert!((pm1 - pm2).abs() > 2.0 || (bw1 / bw2 - 1.0).abs() > 0.05, "{bw1} {pm1} against {bw2} {pm2}");
+    // a pump file without a node's C1, without its R, or cut short: refused, naming it and the key
+    let whole = pump_file(1.0, [1.28e6; 8], [1785.0; 8], [59.5; 8]);
+    for (key, says) in [("pump_c1_fF_5 ", "no pump_c1_fF_5"), ("pump_rz_ohm_0 ", "no pump_rz_ohm_0")] {
+        let cut: String = whole.lines().filter(|l| !l.starts_with(key)).map(|l| format!("{l}\n")).collect();
+        std::fs::write(&file, cut.replace("run_end 30", "run_end 29")).unwrap();
+        let (code, _, err) = ccploop(&["vco", dir.to_str().unwrap()]);
+        assert_eq!(code, 2);
+        assert!(err.contains(says) && err.contains("pump__pump__tt_27C"), "{err}");
+    }
+    std::fs::write(&file, whole.replace("run_end 30\n", "")).unwrap();
     let (code, _, err) = ccploop(&["vco", dir.to_str().unwrap()]);
     assert_eq!(code, 2);
     assert!(err.contains("no end line"), "{err}");
-    // no pump file at the point: the design's values, and the columns say so
+    // a capacitance of zero (an open node capacitor read as nothing) is refused, not taken
+    std::fs::write(&file, whole.replace("pump_c1_fF_2 1785\n", "pump_c1_fF_2 0\n")).unwrap();
+    let (code, _, err) = ccploop(&["vco", dir.to_str().unwrap()]);
+    assert_eq!(code, 2);
+    assert!(err.contains("pump_c1_fF_2 = 0"), "{err}");
+    // no pump file at the point: the design's values, and the four columns say so
     std::fs::remove_file(&file).unwrap();
     let (code, out, _) = ccploop(&["vco", dir.to_str().unwrap()]);
     assert_eq!(code, 0);
     let row = out.lines().find(|l| !l.starts_with('#')).unwrap();
-    assert!(row.ends_with("design  design"), "{row}");
+    assert!(row.split_whitespace().rev().take(4).all(|w| w == "design"), "{row}");
 }

@@ -207,8 +207,8 @@ fn compare(args: &[String]) -> Result<String, Error> {
 /// loop's -3 dB bandwidth and phase margin (with the sampling delay) at the lowest and highest of them, at the
 /// 8 and the 16 MHz reference. Before trim: the pump is at its nominal code. Where the pump bench ran at the same
 /// PVT point and view (`pump__pump__<pvt>__<view>__*.txt` in `dir`), its measured Icp at code 7 (the mean of its
-/// nodes' UP and DN) and its R probe (the zero resistor's kind and size) replace the design point's; C1 and C2
-/// stay the design point's until the array draws them (issue 15, item 3), and the last two columns say which.
+/// nodes' UP and DN) and each node's zero resistor, C1 and C2 as its AC probe reads them in the block (the mean over
+/// the nodes) replace the design point's; the last four columns say which.
 fn vco(args: &[String]) -> Result<String, Error> {
     let [dir] = args else {
         return Err(err(format!("vco takes one argument, the measure folder; {USAGE}")));
@@ -229,7 +229,7 @@ fn vco(args: &[String]) -> Result<String, Error> {
     }
     let mut s = String::from(
         "# the loop of the design point (ccploop design) with the VCO's measured gain; before trim (pump at its nominal code)\n\
-         # run                        kv 64-128 MHz/V    kv mid-rail MHz/V   bw3db kHz (8 MHz ref)  pm deg (8 MHz, sampled)  bw3db kHz (16 MHz)  pm deg (16 MHz)  icp uA  R MOhm\n",
+         # run                        kv 64-128 MHz/V    kv mid-rail MHz/V   bw3db kHz (8 MHz ref)  pm deg (8 MHz, sampled)  bw3db kHz (16 MHz)  pm deg (16 MHz)  icp uA  R MOhm  C1 pF  C2 fF\n",
     );
     for p in files {
         let name = p.display().to_string();
@@ -250,10 +250,11 @@ fn vco(args: &[String]) -> Result<String, Error> {
         let pvt = keys.get("run_pvt").cloned().unwrap_or_default();
         let view = keys.get("run_view").cloned().unwrap_or_default();
         let pump = pump_at(Path::new(dir), &pvt, &view)?;
-        let (icp, r) = pump.unwrap_or((design::POINT.icp, design::POINT.r));
+        let d = &design::POINT;
+        let (icp, r, c1, c2) = pump.map_or((d.icp, d.r, d.c1(), d.c2()), |p| (p.icp, p.r, p.c1, p.c2));
         let at = |kv: f64, fref: f64| {
-            let nominal = design::POINT.nominal(fref);
-            let net = NodeNet { zero: Zero::SeriesR { r }, ..nominal.net };
+            let nominal = d.nominal(fref);
+            let net = NodeNet { zero: Zero::SeriesR { r }, c1, c2, ..nominal.net };
             Loop { kv_node: kv, icp, net, ..nominal }.report()
         };
         let (r8lo, r8hi, r16lo, r16hi) = (at(lo, 8e6), at(hi, 8e6), at(lo, 16e6), at(hi, 16e6));
@@ -262,7 +263,7 @@ fn vco(args: &[String]) -> Result<String, Error> {
         };
         let _ = writeln!(
             s,
-            "{:<28} {:>17} {:>19} {:>22} {:>24} {:>19} {:>16} {:>7} {:>7}",
+            "{:<28} {:>17} {:>19} {:>22} {:>24} {:>19} {:>16} {:>7} {:>7} {:>6} {:>6}",
             format!("{pvt}/{view}"),
             mhz(stair),
             mhz(Some((mlo, mhi))),
@@ -270,17 +271,29 @@ fn vco(args: &[String]) -> Result<String, Error> {
             format!("{:.1}", r8lo.pm_sampled_deg.min(r8hi.pm_sampled_deg)),
             format!("{:.0}-{:.0}", r16lo.bw3db_hz / 1e3, r16hi.bw3db_hz / 1e3),
             format!("{:.1}", r16lo.pm_sampled_deg.min(r16hi.pm_sampled_deg)),
-            pump.map_or("design".to_string(), |(i, _)| format!("{:.3}", i * 1e6)),
-            pump.map_or("design".to_string(), |(_, r)| format!("{:.4}", r / 1e6)),
+            pump.map_or("design".to_string(), |p| format!("{:.3}", p.icp * 1e6)),
+            pump.map_or("design".to_string(), |p| format!("{:.4}", p.r / 1e6)),
+            pump.map_or("design".to_string(), |p| format!("{:.4}", p.c1 * 1e12)),
+            pump.map_or("design".to_string(), |p| format!("{:.2}", p.c2 * 1e15)),
         );
     }
     Ok(s)
 }
 
-/// The pump bench's Icp at code 7 (A) and its R probe (ohm) at one PVT point and view, when it ran there: the file is
-/// read as strictly as the VCO's (cut short, a repeated key or a value that is not a number is refused), and a file
-/// that lacks either key is refused too, naming it.
-fn pump_at(dir: &Path, pvt: &str, view: &str) -> Result<Option<(f64, f64)>, Error> {
+/// The pump as its bench measured it at one PVT point and view: Icp at code 7 (A) and the node network's mean
+/// over the nodes (ohm, F).
+#[derive(Clone, Copy)]
+struct Pump {
+    icp: f64,
+    r: f64,
+    c1: f64,
+    c2: f64,
+}
+
+/// The pump bench's figures at one PVT point and view, when it ran there: the file is read as strictly as the
+/// VCO's (cut short, a repeated key or a value that is not a number is refused), and a file that lacks Icp, the
+/// node count or any node's R, C1 or C2 is refused too, naming it and the key.
+fn pump_at(dir: &Path, pvt: &str, view: &str) -> Result<Option<Pump>, Error> {
     let prefix = format!("pump__pump__{pvt}__{view}__");
     let mut found: Vec<PathBuf> = std::fs::read_dir(dir)
         .map_err(|e| err(format!("{}: cannot read the measure folder ({e})", dir.display())))?
@@ -305,11 +318,30 @@ fn pump_at(dir: &Path, pvt: &str, view: &str) -> Result<Option<(f64, f64)>, Erro
         let v = keys.get(k).ok_or_else(|| err(format!("{name}: no {k}; rerun the pump bench (make sim-pump)")))?;
         let x: f64 = v.parse().map_err(|_| err(format!("{name}: {k} = '{v}' is not a number")))?;
         if !(x.is_finite() && x > 0.0) {
-            return Err(err(format!("{name}: {k} = {v}: a pump current and a resistance must be above zero")));
+            return Err(err(format!(
+                "{name}: {k} = {v}: a pump current, a resistance, a capacitance and a node count must be above zero"
+            )));
         }
         Ok(x)
     };
-    Ok(Some((get("pump_icp_uA")? * 1e-6, get("pump_r_ohm")?)))
+    let n = get("pump_n")?;
+    if n.fract() != 0.0 || n > 64.0 {
+        return Err(err(format!("{name}: pump_n = {n} is not a node count of 1 to 64; rerun the pump bench")));
+    }
+    // the mean over the nodes: the loop model takes one node network, and the nodes are alike by design
+    let mean = |key: &str, unit: f64| -> Result<f64, Error> {
+        let mut sum = 0.0;
+        for k in 0..n as usize {
+            sum += get(&format!("{key}_{k}"))?;
+        }
+        Ok(sum / n * unit)
+    };
+    Ok(Some(Pump {
+        icp: get("pump_icp_uA")? * 1e-6,
+        r: mean("pump_rz_ohm", 1.0)?,
+        c1: mean("pump_c1_fF", 1e-15)?,
+        c2: mean("pump_c2_fF", 1e-15)?,
+    }))
 }
 
 fn run() -> Result<String, Error> {
