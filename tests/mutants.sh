@@ -39,6 +39,8 @@ changes=(
   # ccploop vco's least and greatest gain and worst margin, on unequal gains in both orders
   "ccploop_vco_best_margin|-p loopmodel --test cli"
   "ccploop_vco_gains_swapped|-p loopmodel --test cli"
+  # ccploop vco's loop from the pump bench's C1 and C2, not the design point's
+  "ccploop_vco_design_caps|-p loopmodel --test cli"
 )
 
 bad=0
