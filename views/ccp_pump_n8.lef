@@ -2,7 +2,7 @@ VERSION 5.8 ;
 MACRO ccp_pump_n8 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 158.870 BY 28.460 ;
+    SIZE 339.030 BY 30.125 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
@@ -96,7 +96,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 86.315 13.435 86.685 13.805 ; 
+                RECT 109.890 13.435 110.260 13.805 ; 
         END 
     END CTRL1 
     PIN CTRL2 
@@ -104,7 +104,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 105.735 14.035 106.105 14.405 ; 
+                RECT 152.885 14.035 153.255 14.405 ; 
         END 
     END CTRL2 
     PIN CTRL3 
@@ -112,7 +112,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 106.535 13.435 106.905 13.805 ; 
+                RECT 177.260 13.435 177.630 13.805 ; 
         END 
     END CTRL3 
     PIN CTRL4 
@@ -120,7 +120,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 125.955 14.035 126.325 14.405 ; 
+                RECT 220.255 14.035 220.625 14.405 ; 
         END 
     END CTRL4 
     PIN CTRL5 
@@ -128,7 +128,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 126.755 13.435 127.125 13.805 ; 
+                RECT 244.630 13.435 245.000 13.805 ; 
         END 
     END CTRL5 
     PIN CTRL6 
@@ -136,7 +136,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 146.175 14.035 146.545 14.405 ; 
+                RECT 287.625 14.035 287.995 14.405 ; 
         END 
     END CTRL6 
     PIN CTRL7 
@@ -144,20 +144,20 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 146.975 13.435 147.345 13.805 ; 
+                RECT 312.000 13.435 312.370 13.805 ; 
         END 
     END CTRL7 
     OBS 
         LAYER li1 ;
-            RECT 0.000 0.000 158.870 28.460 ; 
+            RECT 0.000 0.000 339.030 30.125 ; 
         LAYER met1 ;
-            RECT 0.000 0.000 158.870 28.460 ; 
+            RECT 0.000 0.000 339.030 30.125 ; 
         LAYER met2 ;
-            RECT 0.000 0.000 158.870 28.460 ; 
+            RECT 0.000 0.000 339.030 30.125 ; 
         LAYER met3 ;
-            RECT 0.000 0.000 69.490 25.240 ; 
+            RECT 0.000 0.000 339.030 30.125 ; 
         LAYER met4 ;
-            RECT 0.000 0.000 69.490 25.240 ; 
+            RECT 0.000 0.000 339.030 30.125 ; 
     END 
 END ccp_pump_n8 
 END LIBRARY 

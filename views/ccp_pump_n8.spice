@@ -229,7 +229,29 @@ XR1 s VSS VSS ccp_xres_0p35_l13720_n3
 XR2 d VSS VSS ccp_xres_0p35_l14285_n5
 .ends ccp_pump_bias
 
-* ccp_pump_n8: current-source pump slices of the 8-node CCP array (study/pump) and their bias generator
+* ccp_xres_0p35_l21730_n8: 8 legs of sky130_fd_pr__res_xhigh_po_0p35, L 21.73 um each (173.84 um in all), 1280124 Ohm at tt 27 C (kit model line)
+.subckt ccp_xres_0p35_l21730_n8 A B SUB
+XR0 A n1 SUB sky130_fd_pr__res_xhigh_po_0p35 l=21.73
+XR1 n1 n2 SUB sky130_fd_pr__res_xhigh_po_0p35 l=21.73
+XR2 n2 n3 SUB sky130_fd_pr__res_xhigh_po_0p35 l=21.73
+XR3 n3 n4 SUB sky130_fd_pr__res_xhigh_po_0p35 l=21.73
+XR4 n4 n5 SUB sky130_fd_pr__res_xhigh_po_0p35 l=21.73
+XR5 n5 n6 SUB sky130_fd_pr__res_xhigh_po_0p35 l=21.73
+XR6 n6 n7 SUB sky130_fd_pr__res_xhigh_po_0p35 l=21.73
+XR7 n7 B SUB sky130_fd_pr__res_xhigh_po_0p35 l=21.73
+.ends ccp_xres_0p35_l21730_n8
+
+* ccp_cap_s29725: node capacitor, capm top plate = TOP, met3 bottom plate = BOT
+.subckt ccp_cap_s29725 TOP BOT
+XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=29.725 l=29.725
+.ends ccp_cap_s29725
+
+* ccp_cap_w1000_l5855: node capacitor, capm top plate = TOP, met3 bottom plate = BOT
+.subckt ccp_cap_w1000_l5855 TOP BOT
+XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1 l=5.855
+.ends ccp_cap_w1000_l5855
+
+* ccp_pump_n8: current-source pump slices of the 8-node CCP array (study/pump), their bias generator and each node's zero resistor, C1 and C2
 .subckt ccp_pump_n8 VDD VSS UP UPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 CTRL0 CTRL1 CTRL2 CTRL3 CTRL4 CTRL5 CTRL6 CTRL7
 XB VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS ccp_pump_bias
 X0 VDD VSS UP UPB DN DNB VSS CTRL1 CTRL0 PBIAS NBIAS ccp_pump_e
@@ -240,4 +262,28 @@ X4 VDD VSS UP UPB DN DNB CTRL3 CTRL5 CTRL4 PBIAS NBIAS ccp_pump_e
 X5 VDD VSS UP UPB DN DNB CTRL4 CTRL6 CTRL5 PBIAS NBIAS ccp_pump_o
 X6 VDD VSS UP UPB DN DNB CTRL5 CTRL7 CTRL6 PBIAS NBIAS ccp_pump_e
 X7 VDD VSS UP UPB DN DNB CTRL6 VSS CTRL7 PBIAS NBIAS ccp_pump_o
+XR0 CTRL0 FLT0 VSS ccp_xres_0p35_l21730_n8
+XC10 VSS FLT0 ccp_cap_s29725
+XC20 VSS CTRL0 ccp_cap_w1000_l5855
+XR1 CTRL1 FLT1 VSS ccp_xres_0p35_l21730_n8
+XC11 VSS FLT1 ccp_cap_s29725
+XC21 VSS CTRL1 ccp_cap_w1000_l5855
+XR2 CTRL2 FLT2 VSS ccp_xres_0p35_l21730_n8
+XC12 VSS FLT2 ccp_cap_s29725
+XC22 VSS CTRL2 ccp_cap_w1000_l5855
+XR3 CTRL3 FLT3 VSS ccp_xres_0p35_l21730_n8
+XC13 VSS FLT3 ccp_cap_s29725
+XC23 VSS CTRL3 ccp_cap_w1000_l5855
+XR4 CTRL4 FLT4 VSS ccp_xres_0p35_l21730_n8
+XC14 VSS FLT4 ccp_cap_s29725
+XC24 VSS CTRL4 ccp_cap_w1000_l5855
+XR5 CTRL5 FLT5 VSS ccp_xres_0p35_l21730_n8
+XC15 VSS FLT5 ccp_cap_s29725
+XC25 VSS CTRL5 ccp_cap_w1000_l5855
+XR6 CTRL6 FLT6 VSS ccp_xres_0p35_l21730_n8
+XC16 VSS FLT6 ccp_cap_s29725
+XC26 VSS CTRL6 ccp_cap_w1000_l5855
+XR7 CTRL7 FLT7 VSS ccp_xres_0p35_l21730_n8
+XC17 VSS FLT7 ccp_cap_s29725
+XC27 VSS CTRL7 ccp_cap_w1000_l5855
 .ends ccp_pump_n8

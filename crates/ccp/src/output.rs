@@ -72,14 +72,12 @@ pub fn vco_files(d: &VcoDesign) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
 }
 
 /// The files of the pump block (`ccp_pump_n{N}`): the same views as the VCO's, and a port file a cell under cells/
-/// (so that each leaf, the bias generator's resistors among them, can be checked alone). The slices and the gap are
-/// drawn on li, met1 and met2 only (met3 and up are kept for the nodes' MiM capacitors), the bias generator on met3
-/// and met4 too: its abstract obstructs li to met2 over the block and met3, met4 over the bias's outline.
+/// (so that each leaf, the bias generator's resistors among them, can be checked alone). The nodes' MiM capacitors
+/// (met3 plates, met4 straps) cover the slices and the bias generator uses met3 and met4 over its own outline: its
+/// abstract obstructs li to met4 over the whole block.
 pub fn pump_files(d: &PumpDesign) -> Result<Vec<(PathBuf, Vec<u8>)>, String> {
     let top = d.top();
-    let obstruct = [sky130::layers::LI, sky130::layers::MET1, sky130::layers::MET2];
-    let upper = [(sky130::layers::MET3, d.bias), (sky130::layers::MET4, d.bias)];
-    let lef = lef::write_with(&top.layout, &obstruct, &upper)?;
+    let lef = lef::write(&top.layout, &sky130::layers::ROUTING)?;
     let h = crate::cells::pump::harness::harness(d.n, &top.layout.name);
     block_files(d.netlist(), &d.cells, lef, h, true)
 }
@@ -111,6 +109,33 @@ pub fn pfd_harness_file(b: &Block, p: &crate::params::ArrayParams) -> (PathBuf, 
     (format!("{}.harness.spice", b.name).into(), netlist::pfd_harness(b, p).into_bytes())
 }
 
+/// A block's files, as (relative path, bytes).
+pub type Files = Vec<(PathBuf, Vec<u8>)>;
+
+/// Refuses two blocks that write one file (a cell under cells/) with different contents: one folder holds every
+/// block's cells, so the second would replace the first's and its cell views would no longer be its own.
+pub fn one_cell_a_name(blocks: &[(&str, &Files)]) -> Result<(), String> {
+    let mut seen: std::collections::BTreeMap<&Path, (&str, &[u8])> = std::collections::BTreeMap::new();
+    for (block, files) in blocks {
+        for (rel, bytes) in files.iter() {
+            match seen.get(rel.as_path()) {
+                Some((other, b)) if *b != bytes.as_slice() => {
+                    return Err(format!(
+                        "{block} and {other} both write {} with different contents: two different cells share a \
+                         name; give one of them other sizes",
+                        rel.display()
+                    ));
+                }
+                Some(_) => {}
+                None => {
+                    seen.insert(rel.as_path(), (block, bytes));
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
 /// Writes files into `dir` through a scratch folder; returns how many there are and the ones it (re)wrote.
 pub fn write_files(files: &[(PathBuf, Vec<u8>)], dir: &Path) -> Result<(usize, Vec<PathBuf>), String> {
     let scratch = dir.join(format!(".ccpc-{}", std::process::id()));
@@ -135,4 +160,22 @@ pub fn write_files(files: &[(PathBuf, Vec<u8>)], dir: &Path) -> Result<(usize, V
     }
     let _ = fs::remove_dir_all(&scratch);
     Ok((files.len(), written))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn two_blocks_may_share_a_cell_only_byte_for_byte() {
+        let f = |p: &str, b: &[u8]| (PathBuf::from(p), b.to_vec());
+        let a = vec![f("cells/ccp_cap_s29725.gds", b"one"), f("a.gds", b"a")];
+        let same = vec![f("cells/ccp_cap_s29725.gds", b"one"), f("b.gds", b"b")];
+        let other = vec![f("b.gds", b"b"), f("cells/ccp_cap_s29725.gds", b"two")];
+        assert!(one_cell_a_name(&[("ccp_array_n8", &a), ("ccp_pump_n8", &same)]).is_ok());
+        for (x, y) in [(&a, &other), (&other, &a)] {
+            let e = one_cell_a_name(&[("first", x), ("second", y)]).unwrap_err();
+            assert!(e.contains("second and first both write cells/ccp_cap_s29725.gds with different contents"), "{e}");
+        }
+    }
 }

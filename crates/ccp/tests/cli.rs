@@ -195,10 +195,16 @@ fn the_pump_block_writes_its_bias_generator_and_its_cells_and_bias_alone_is_gone
     let sp = std::fs::read_to_string(out.join("ccp_pump_n4.spice")).unwrap();
     assert!(sp.contains(".subckt ccp_pump_bias VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS\n"));
     assert!(sp.contains("XB VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS ccp_pump_bias\n"));
-    // the pump's abstract obstructs met3 and met4 over the bias generator only (the MiM capacitors go above the
-    // slices)
+    // the pump's abstract obstructs li to met4 over the whole block (the nodes' MiMs cover the slices, the bias
+    // generator uses met3 and met4 over its own outline)
     let lef = std::fs::read_to_string(out.join("ccp_pump_n4.lef")).unwrap();
     assert!(lef.contains("LAYER met3") && lef.contains("LAYER met4"), "{lef}");
+    let obs = &lef[lef.find("OBS").expect("an OBS section")..];
+    for layer in ["li1", "met1", "met2", "met3", "met4"] {
+        let at = obs.find(&format!("LAYER {layer} ;")).unwrap_or_else(|| panic!("no {layer} in OBS: {obs}"));
+        let rect = obs[at..].lines().nth(1).unwrap_or("").trim();
+        assert_eq!(rect, "RECT 0.000 0.000 204.290 30.125 ;", "{layer}: the whole block");
+    }
     lef21::LefLibrary::open(out.join("ccp_pump_n4.lef")).expect("the LEF reads back");
     // the bias generator is written with the block: `ccpc bias` is no command any more
     let (code, _, stderr) = ccpc(&["bias", "--out", out.to_str().unwrap()], &[]);

@@ -30,6 +30,7 @@ pub const TRACK_W: i32 = 320; // met1/met2 signal tracks, as wide as a via pad
 pub const CAPM_MET3_ENC: i32 = 140; // capm.3
 pub const CAPM_OTHER_MET3_SP: i32 = 1340; // capm.11: capm to unrelated metal3
 pub const CAPM_VIA2_SP: i32 = 100; // capm.8
+pub const CAPM_VIA3_ENC: i32 = 140; // capm.4: capm round a via3 on it
 pub const CAPM_VIA3_MARGIN: i32 = 1000; // capm.4 (0.14): vias well inside the top plate
 pub const CAPM_VIA3_PITCH: i32 = 2000;
 pub const MET4_STRAP: i32 = 400; // via3 + 0.1 each side (m4.3 asks 0.065)

@@ -83,7 +83,37 @@ fn run() -> Result<(), (u8, String)> {
     }
     p.validate().map_err(|e| (2, e))?;
     let d = ccp::compile(&p).map_err(|e| (2, e))?;
-    let (total, written) = ccp::output::write(&d, &out).map_err(|e| (1, e))?;
+    // every block's files first: two blocks that write one cell name with different contents are refused before
+    // anything is written (one folder holds every block's cells/)
+    let array_files = ccp::output::files(&d).map_err(|e| (1, e))?;
+    let b = ccp::cells::pfd::describe().map_err(|e| (2, e))?;
+    let mut pfd_files = ccp::output::pfd_files(&b).map_err(|e| (1, e))?;
+    // its bench harness: the array of this design point as its load (bench/pfd_div)
+    pfd_files.push(ccp::output::pfd_harness_file(&b, &p));
+    // the pump block (issue 15: the current-source slices, one a node, and their filters), for every N the array
+    // takes
+    let v = ccp::cells::pump::compile(p.n, &ccp::cells::pump::PumpSizes::default()).map_err(|e| (2, e))?;
+    let pump_files = ccp::output::pump_files(&v).map_err(|e| (1, e))?;
+    // the VCO beside the array, for the node counts it is drawn for
+    let sizes = ccp::cells::vco::VcoSizes::default();
+    let vco = match sizes.node_m_at(p.n) {
+        Ok(_) => {
+            let vd = ccp::cells::vco::compile(p.n, &sizes).map_err(|e| (2, e))?;
+            let files = ccp::output::vco_files(&vd).map_err(|e| (1, e))?;
+            Some((vd, files))
+        }
+        Err(_) => None,
+    };
+    let mut blocks: Vec<(&str, &ccp::output::Files)> = vec![
+        (d.top().layout.name.as_str(), &array_files),
+        (b.name.as_str(), &pfd_files),
+        (v.top().layout.name.as_str(), &pump_files),
+    ];
+    if let Some((vd, files)) = &vco {
+        blocks.push((vd.top().layout.name.as_str(), files));
+    }
+    ccp::output::one_cell_a_name(&blocks).map_err(|e| (2, e))?;
+    let (total, written) = ccp::output::write_files(&array_files, &out).map_err(|e| (1, e))?;
     println!(
         "ccpc: {} (N={}, trim {} um, Wn {} um, Wp {} um, cap {} um, pitch {} um, {:.1} x {:.1} um): \
          {} files in {} ({} rewritten, the rest already current)",
@@ -101,11 +131,7 @@ fn run() -> Result<(), (u8, String)> {
         written.len()
     );
     // the digital block (PFD, divide-by-8, drivers): the same for every N
-    let b = ccp::cells::pfd::describe().map_err(|e| (2, e))?;
-    let mut files = ccp::output::pfd_files(&b).map_err(|e| (1, e))?;
-    // its bench harness: the array of this design point as its load (bench/pfd_div)
-    files.push(ccp::output::pfd_harness_file(&b, &p));
-    let (total, written) = ccp::output::write_files(&files, &out).map_err(|e| (1, e))?;
+    let (total, written) = ccp::output::write_files(&pfd_files, &out).map_err(|e| (1, e))?;
     println!(
         "ccpc: {} ({} sc_hd instances): {} files in {} ({} rewritten, the rest already current)",
         b.name,
@@ -114,13 +140,13 @@ fn run() -> Result<(), (u8, String)> {
         out.display(),
         written.len()
     );
-    // the pump block (issue 15: the current-source slices, one a node), for every N the array takes
-    let v = ccp::cells::pump::compile(p.n, &ccp::cells::pump::PumpSizes::default()).map_err(|e| (2, e))?;
-    let files = ccp::output::pump_files(&v).map_err(|e| (1, e))?;
-    let (total, written) = ccp::output::write_files(&files, &out).map_err(|e| (1, e))?;
+    // the pump block
+    let (total, written) = ccp::output::write_files(&pump_files, &out).map_err(|e| (1, e))?;
+    let split = v.tiles.split_um2();
     println!(
-        "ccpc: {} (N={}, slice {:.2} x {:.2} um, bias generator {:.2} x {:.2} um, {:.2} x {:.2} um, {:.0} um2): {} \
-         files in {} ({} rewritten, the rest already current)",
+        "ccpc: {} (N={}, slice {:.2} x {:.2} um, bias generator {:.2} x {:.2} um, {:.2} x {:.2} um, {:.0} um2: \
+         the bias's strip {:.0}, {} node tiles at {:.3} um {:.0}, the right edge {:.0}): {} files in {} ({} \
+         rewritten, the rest already current)",
         v.top().layout.name,
         p.n,
         v.slice.width() as f64 / 1000.0,
@@ -130,19 +156,22 @@ fn run() -> Result<(), (u8, String)> {
         v.outline.width() as f64 / 1000.0,
         v.outline.height() as f64 / 1000.0,
         v.area_um2(),
+        split.0,
+        p.n,
+        v.tiles.pitch as f64 / 1000.0,
+        split.1,
+        split.2,
         total,
         out.display(),
         written.len()
     );
     // the VCO beside the array, for the node counts it is drawn for
-    let sizes = ccp::cells::vco::VcoSizes::default();
-    if sizes.node_m_at(p.n).is_err() {
-        let e = sizes.node_m_at(p.n).unwrap_err();
-        eprintln!("ccpc: note: the VCO is not written: {e}");
+    let Some((v, files)) = vco else {
+        if let Err(e) = sizes.node_m_at(p.n) {
+            eprintln!("ccpc: note: the VCO is not written: {e}");
+        }
         return Ok(());
-    }
-    let v = ccp::cells::vco::compile(p.n, &sizes).map_err(|e| (2, e))?;
-    let files = ccp::output::vco_files(&v).map_err(|e| (1, e))?;
+    };
     let (total, written) = ccp::output::write_files(&files, &out).map_err(|e| (1, e))?;
     println!(
         "ccpc: {} (N={}, node pair m {}, {:.2} x {:.2} um, {:.0} um2): {} files in {} ({} rewritten, the rest \

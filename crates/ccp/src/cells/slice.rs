@@ -55,7 +55,7 @@ pub struct Slice {
 impl Frame {
     pub fn new(p: &Stack, n: &Stack, cap: &Cap) -> Frame {
         let ltot = p.ports().ltot.max(n.ports().ltot);
-        let pitch = (cap.side + CAPM_MET3_ENC * 2 + CAPM_OTHER_MET3_SP + 20).max(2 * (XS + ltot) + 1200);
+        let pitch = (cap.w + CAPM_MET3_ENC * 2 + CAPM_OTHER_MET3_SP + 20).max(2 * (XS + ltot) + 1200);
         let pitch = (pitch + 9) / 10 * 10; // keep pitch/2 on grid
         let y_p0 = 2500;
         let y_p1 = y_p0 + p.w;
@@ -81,7 +81,7 @@ impl Frame {
             y_vss,
             y_cap0,
             bottom: -200,
-            top: y_cap0 + cap.side + 200,
+            top: y_cap0 + cap.l + 200,
             x_l,
             x_r: pitch - x_l,
             x_riser: pitch / 2,
@@ -115,7 +115,7 @@ impl Slice {
 
     /// Inset of the capacitor's via columns: they sit right above the VSS via stacks.
     pub fn cap_inset(&self) -> i32 {
-        self.frame.x_vss_stack[0] - (self.frame.pitch - self.cap.side) / 2
+        self.frame.x_vss_stack[0] - (self.frame.pitch - self.cap.w) / 2
     }
 
     /// Ports VDD VSS UP UPB DN DNB LEFT RIGHT NODE, in the subcircuit's order: LEFT and RIGHT are the neighbour
@@ -201,7 +201,7 @@ impl Slice {
         c.rect(layers::MET2, Rect::new(xr - MET2_PAD / 2, own, xr + MET2_PAD / 2, via2_y));
         contacts::via2(&mut c, xr, via2_y);
         // node capacitor; its top plate goes to VSS by two met4 straps down to via stacks on the VSS rail
-        let cap_x = (f.pitch - self.cap.side) / 2;
+        let cap_x = (f.pitch - self.cap.w) / 2;
         c.place(&self.cap.name(), Transform::shift(cap_x, f.y_cap0));
         for x in f.x_vss_stack {
             contacts::via1(&mut c, x, f.y_vss);
@@ -210,7 +210,7 @@ impl Slice {
             contacts::via3(&mut c, x, f.y_vss + 500);
             c.rect(
                 layers::MET4,
-                Rect::new(x - MET4_STRAP / 2, f.y_vss + 500, x + MET4_STRAP / 2, f.y_cap0 + self.cap.side),
+                Rect::new(x - MET4_STRAP / 2, f.y_vss + 500, x + MET4_STRAP / 2, f.y_cap0 + self.cap.l),
             );
         }
         c.outline = Some(Rect::new(0, f.bottom, f.pitch, f.top));

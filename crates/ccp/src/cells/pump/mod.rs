@@ -9,8 +9,28 @@
 //! `PumpSizes` (the bias's in its `bias` field; `check` holds the bias's replicas of a slice's devices to the slice's).
 //!
 //! Drawn from `mos::Chain`s (one W a chain, so each device is its own chain, joined by met1/met2 routing), on li,
-//! met1 and met2 only: met3, capm and met4 above the slices are kept free for the node's own MiM capacitor (the
-//! bias generator, left of every slice, uses met3 and met4 over its own outline).
+//! met1 and met2 only: met3, capm and met4 above the slices are kept for the node's own MiM capacitors (the bias
+//! generator, left of every slice, uses met3 and met4 over its own outline).
+//!
+//! Each node's filter (issue 15, item 3; the design point's, `ccploop design`), drawn in the block (top.rs: the node
+//! tiles; `PumpSizes::r`, `c1`, `c2`), in the netlist as `XR<k> CTRL<k> FLT<k> VSS ccp_xres_0p35_l21730_n8`,
+//! `XC1<k> VSS FLT<k> ccp_cap_s29725`, `XC2<k> VSS CTRL<k> ccp_cap_w1000_l5855` (the cells' ports: A B SUB, TOP BOT):
+//! - R_k, the series zero resistor: eight legs of 21.73 um of 0.35 um xhrpoly (xres.rs), 1.28 MOhm from the kit
+//!   model's line (study/rc, run M1), from node k to FLT<k>, its substrate terminal on VSS;
+//! - C1_k: a 29.725 um square MiM, 1.785 pF (study/rc, run M1), FLT<k> on its met3 plate, VSS on its capm;
+//! - C2_k: a 1.0 x 5.855 um MiM (13.81 fF from the model: 2.0 fF/um2 x (W + 0.15)(L + 0.15)) on node k, sized so
+//!   that with the node's own capacitance after layout it makes the design point's C2, 59.5 fF in all. The node's
+//!   own figure, 45.72 fF (`NODE_OWN_FF`), is the inner nodes' mean of study/nodec's run NC1 (N = 8: an ngspice AC
+//!   probe at 2.5 MHz, combined/sky130.lib.spice tt, 27 C, 1.2 V, code 7, on the block as Magic extracts it with
+//!   capacitance and coupling and no resistance, each FLT held; the node is the active one, its hand-off switches
+//!   on): the node totals 58.33 fF (even nodes) and 60.66-60.76 fF (odd), 59.53 fF on average; the end nodes,
+//!   whose tracks are shorter, 48.12 (node 0) and 53.39 fF (node 7); the same at N = 4 and 16 (runs NC2, NC3).
+//!   Of the own 44.5-46.9 fF, the extracted wiring is 28.1-30.5 fF (to the neighbour nodes, the UP line beside
+//!   the track, C1 plates above it and the substrate) and the rest the devices (the slice's drains and, through its
+//!   switch, its P source's drain, the neighbours' switch gates, the resistor's end). The same probe on the
+//!   project's post view (R+C) reads 84.9 fF: Magic's extresist also adds every coupling capacitor of a node it
+//!   splits to that node's ground capacitance (Magic issue 550), about 25 fF a node here; see study/nodec;
+//!   the size is not taken from that view. One C2 for every node, as the loop model has one.
 //!
 //! Deviations from the study's sizes (W and L of every device are kept; only how a device is drawn changes):
 //! - PSB (16/0.35) is drawn as m = 2 copies of 8/0.35 and NSB (16/0.5) as m = 2 copies of 8/0.5: the same total W
@@ -25,32 +45,42 @@
 //!   kept. The bias generator's replicas of these devices (RPSB, CPSB, RNSB) are best drawn split the same way, so
 //!   that the mirrors stay exact.
 //!
-//! Drawn and checked with the bias generator joined (scratch build folders, `make B=<folder> N=<n> signoff-pump
-//! <folder>/pex/ccp_pump_n<n>.spice`, N = 4, 8, 16):
-//! - slice (`ccp_pump_e`, `ccp_pump_o`): 10.11 x 28.46 um (287.7 um2); the bias generator 69.49 x 25.24 um at the
-//!   origin, a gap of 6.5 um (the join's columns and the left end tie) before the first slice, 2 um right of the last;
-//! - `ccp_pump_n4`: 118.43 x 28.46 um, 3371 um2; `ccp_pump_n8`: 158.87 x 28.46 um, 4521 um2; `ccp_pump_n16`: 239.75 x
-//!   28.46 um, 6823 um2 (the bias's 1754 um2 and its gap, 185 um2, in each);
-//! - each of the three: Magic drc(full) 0 errors, KLayout sky130A_mr.drc (feol, beol, offgrid) 0 and the 5 nm grid
-//!   check 0, LVS (netgen) unique match with 0 property, pin and port errors; PEX view written (N = 8: 9774 R and C
-//!   elements before the 100 ohm reduction), PBIAS and NBIAS named in it. `tests/lvs_damage.sh <build n8> <dir> pump`
-//!   (W x1.015 of ccp_mos_n1_w2000_l1000_m8 fails LVS, x1.005 passes, UP/UPB swapped fails on ports, DRC passing) and
-//!   `tests/faults.sh <dir> pump_ctrl_open` (caught by pump.lvs, both DRC decks passing) pass.
+//! Drawn and checked with the filters (scratch build folders; `make B=<folder> N=<n> signoff-pump
+//! <folder>/pex/ccp_pump_n<n>.spice`, N = 4, 8, 16, 3 jobs; N = 5 by `ccpc --nodes 5` and signoff/drc_magic.sh,
+//! drc_klayout.sh and lvs.sh directly):
+//! - slice (`ccp_pump_e`, `ccp_pump_o`) 10.11 x 28.46 um; the bias generator 69.49 x 25.24 um at the origin, the
+//!   gap's columns and the left end tie 6.5 um right of it; node tiles 33.685 um apart (C1 29.725, 1.48, C2 1.0,
+//!   1.48), the first C1 1.34 um right of the bias; the block 30.125 um tall (C1 and 0.2 um each side);
+//! - `ccp_pump_n4` 204.29 x 30.125 um, 6154 um2; `ccp_pump_n5` 237.97 um, 7169 um2; `ccp_pump_n8` 339.03 um,
+//!   10213 um2; `ccp_pump_n16` 608.51 um, 18331 um2. Split (`Tiles::split_um2`): the bias's strip 2134 um2 (70.83 um
+//!   wide: the bias's 1754 um2, its keep-out and the lines and rail above it), the tiles 1014.7 um2 a node (less
+//!   one 1.48 um gap), the right edge 6 um2. At N = 8 against `ccploop design`'s budget: filter 9797 + pumps 480 +
+//!   bias and trims 600 = 10877 um2, 13052 um2 with its 20 % for wiring: the block is 94 % and 78 % of them;
+//! - each of the four: Magic drc(full) 0 errors, KLayout sky130A_mr.drc (feol, beol, offgrid) 0 and the 5 nm grid
+//!   check 0, LVS (netgen) a unique match with 0 property, pin and port errors (the 64 legs extracted as
+//!   `res_xhigh_po_0p35 l=21.73`, merged by netgen into one resistor a node; a scratch LVS of the N = 8 layout
+//!   against its netlist with every leg of the node resistor 1.2 % long (21.995 um) gave 8 property errors, one a
+//!   node, and with 0.55 % (21.85 um) none); PEX written for N = 4, 8, 16 (N = 8: 13350 elements), its post view
+//!   (`PEX_RMIN_pump` = 1000) keeping the 64 legs, devices of 1.28 MOhm together, which the reduction does not touch;
+//!   FLT0..FLT<N-1> named in it. `tests/lvs_damage.sh <build n8> <dir> pump` passes (W x1.015 of
+//!   ccp_mos_n1_w2000_l1000_m8 fails LVS, x1.005 passes, UP/UPB swapped fails on ports, DRC passing);
+//! - study/nodec's run NC1 (N = 8, the probe above) also gives R_k by DC (10 mV across it) 1.28012 MOhm at every
+//!   node and C1 after layout 1841.5 fF (inner nodes; 1843.1 and 1836.6 fF at the ends: the MiM's 1785 fF and its
+//!   plate's parasitics);
 //! - op (ngspice 45, `combined/sky130.lib.spice` tt, 27 C, 1.2 V, one thread; N = 8, TRIM code 7 = TRIM0..2 high,
 //!   TRIM3 low; node 3 held at 0.6 V by a source, its switches' gates full on (CTRL2 1.2 V, CTRL4 0 V), the other
-//!   nodes at 0.6 V): UP on / DN off, 0.997 uA into node 3 on the netlist and 0.996 uA on the extracted view (the
-//!   study: 0.998 uA); UP off / DN on, 0.998 and 0.997 uA out of it; PBIAS 0.618 / 0.617 V, NBIAS 0.535 / 0.536 V.
-//! - N = 5 (the odd end tie to VDD; the Makefile takes N = 4, 8, 16 only): `ccpc --nodes 5`, then
-//!   signoff/drc_magic.sh, drc_klayout.sh and lvs.sh directly: 128.54 x 28.46 um, 3658 um2, DRC 0 and 0, LVS unique
-//!   match with 0 property, pin and port errors; no PEX view and no op for it.
+//!   nodes at 0.6 V): UP on / DN off, 0.997 uA into node 3 on the netlist and on the extracted view (the study:
+//!   0.998 uA); UP off / DN on, 0.998 uA out of it on both; PBIAS 0.618 V, NBIAS 0.535 V on both.
 
 pub mod bias;
 pub mod harness;
 pub mod slice;
 pub mod top;
 
+use super::cap::Cap;
 use super::mos::Chain;
 use super::stack::Polarity;
+use super::xres::XRes;
 use crate::CompiledCell;
 use layout::{Cell, Rect};
 use sky130::rules::GRID;
@@ -86,7 +116,22 @@ pub struct PumpSizes {
     pub ne_m: u32,
     /// the bias generator's sizes (its replicas of a slice's devices must be the slice's: `check`)
     pub bias: bias::BiasSizes,
+    /// each node's filter: the zero resistor (node to FLT), C1 (FLT to VSS) and C2 (node to VSS)
+    pub r: XRes,
+    pub c1: Cap,
+    pub c2: Cap,
 }
+
+/// The design point's zero resistor: eight legs of 21.73 um of 0.35 um xhrpoly, 1.28 MOhm from the kit model's
+/// line (study/rc, run M1).
+pub const R_NODE: XRes = XRes { leg_nm: 21_730, legs: 8 };
+/// The design point's C1: 1.785 pF, a 29.725 um square (study/rc, run M1).
+pub const C1_SIDE: i32 = 29_725;
+/// C2's MiM (module note: the design point's 59.5 fF less the node's own capacitance after layout, `NODE_OWN_FF`).
+pub const C2_W: i32 = 1_000;
+pub const C2_L: i32 = 5_855;
+/// The node's own capacitance after layout (fF), the inner nodes' mean (module note: run NC1).
+pub const NODE_OWN_FF: f64 = 45.72;
 
 impl Default for PumpSizes {
     fn default() -> Self {
@@ -118,6 +163,9 @@ impl Default for PumpSizes {
             ne_l: 350,
             ne_m: 1,
             bias: bias::BiasSizes::default(),
+            r: R_NODE,
+            c1: Cap::square(C1_SIDE),
+            c2: Cap::rect(C2_W, C2_L),
         }
     }
 }
@@ -183,6 +231,8 @@ pub struct PumpDesign {
     pub outline: Rect,
     pub slice: Rect,
     pub bias: Rect,
+    /// where the node tiles stand
+    pub tiles: top::Tiles,
 }
 
 impl PumpDesign {
@@ -237,10 +287,16 @@ pub fn compile(n: usize, s: &PumpSizes) -> Result<PumpDesign, String> {
     for c in &b.cells {
         add(&mut cells, c.layout.clone(), c.spice.clone())?;
     }
+    // each node's filter: the resistor, C1 (reached by a tail the top draws) and C2 (its tail over its track)
+    add(&mut cells, s.r.draw()?, s.r.spice())?;
+    add(&mut cells, s.c1.draw_bare(&top::c1_columns(&s.c1))?, s.c1.spice())?;
+    let h = s.c2.w / 2;
+    add(&mut cells, s.c2.draw_columns(&[h - h % GRID], true)?, s.c2.spice())?;
     let j = top::BiasJoin::of(&b)?;
-    let t = top::draw(n, &sl, &j)?;
+    let tiles = top::Tiles::new(n, s, &sl.f, &j)?;
+    let t = top::draw(n, &sl, &j, &tiles)?;
     let outline = t.outline.ok_or("the pump top has no outline (a compiler bug)")?;
-    let spice = top::spice(n, &t, &j);
+    let spice = top::spice(n, &t, &j, &tiles);
     add(&mut cells, t, spice)?;
     for c in &cells {
         let off = c.layout.off_grid(GRID);
@@ -255,6 +311,7 @@ pub fn compile(n: usize, s: &PumpSizes) -> Result<PumpDesign, String> {
         outline,
         slice: Rect::new(0, 0, sl.f.width, sl.f.height),
         bias: b.outline,
+        tiles,
     })
 }
 
@@ -313,7 +370,7 @@ mod tests {
         assert_eq!(at[0].at, layout::Transform::shift(0, 0));
         assert!(d.bias.x1 < top::slices_x(&top::BiasJoin::of(&bias::compile(&d.sizes.bias).unwrap()).unwrap()));
         let labels: Vec<&str> = t.labels().iter().map(|l| l.text.as_str()).collect();
-        assert_eq!(labels, ["PBIAS", "NBIAS"]);
+        assert_eq!(labels, ["PBIAS", "NBIAS", "FLT0", "FLT1", "FLT2", "FLT3"]);
         assert!(t.pins().iter().all(|p| p.port != "PBIAS" && p.port != "NBIAS"));
         // the TRIM pins are the bias's, on the block's left edge; VDD, VSS, UP..DNB on the left edge too
         for p in t.pins() {
@@ -380,11 +437,11 @@ mod tests {
         assert!(d.slice.width() <= 26_000 && d.slice.height() <= 29_000, "{:?}", d.slice);
         let upper = [layers::VIA2, layers::MET3, layers::VIA3, layers::MET4, layers::CAPM];
         let upper: Vec<layout::Layer> = upper.iter().flat_map(|l| [Some(*l), l.pin_twin()]).flatten().collect();
-        // the slices, their chains and the top's own drawing (the gap); the bias generator uses met3 and met4 over
-        // its own outline (bias.rs), left of every slice
+        // the slices and their chains; the bias generator uses met3 and met4 over its own outline (bias.rs), the
+        // top its tails and via stacks beside the MiMs (each_node_stands_under_its_own_c1)
         let s = PumpSizes::default();
         let mut ours: Vec<String> = s.devices().iter().map(|dv| s.chain(dv.0).name()).collect();
-        ours.extend([slice::EVEN, slice::ODD, "ccp_pump_n8"].map(String::from));
+        ours.extend([slice::EVEN, slice::ODD].map(String::from));
         let mut seen = 0;
         for c in d.cells.iter().filter(|c| ours.contains(&c.layout.name)) {
             seen += 1;
@@ -392,11 +449,96 @@ mod tests {
                 assert!(!upper.contains(l), "{} draws {l}", c.layout.name);
             }
         }
-        assert_eq!(seen, 11, "8 chains, 2 slices, the top");
+        assert_eq!(seen, 10, "8 chains, 2 slices");
         assert!(
             d.bias.x1
                 < d.top().layout.insts.iter().filter(|i| i.master.name() != bias::NAME).map(|i| i.at.dx).min().unwrap()
         );
+    }
+
+    /// Each placed instance of `name` in the top, as its outline's rectangle in the top's frame (the cell's own
+    /// outline shifted: the top places every cell unturned).
+    fn placed(d: &PumpDesign, name: &str) -> Vec<Rect> {
+        let cell = d.cells.iter().find(|c| c.layout.name == name).unwrap_or_else(|| panic!("no cell {name}"));
+        let o = cell.layout.outline.unwrap_or_else(|| panic!("{name} has no outline"));
+        d.top()
+            .layout
+            .insts
+            .iter()
+            .filter(|i| i.master.name() == name)
+            .map(|i| {
+                assert_eq!(i.at.orient, layout::Orientation::R0, "{name} turned");
+                Rect::new(o.x0 + i.at.dx, o.y0 + i.at.dy, o.x1 + i.at.dx, o.y1 + i.at.dy)
+            })
+            .collect()
+    }
+
+    #[test]
+    fn each_node_stands_under_its_own_c1_and_the_mims_keep_off_the_bias() {
+        for n in [4, 5, 8, 16] {
+            let d = compiled(n);
+            let s = &d.sizes;
+            let enc = sky130::rules::CAPM_MET3_ENC;
+            // the capm of each MiM: its plate's outline less capm.3's enclosure (C2's plate has its tail below)
+            let c1: Vec<Rect> = placed(&d, &s.c1.name()).iter().map(|r| r.grow(-enc)).collect();
+            let c2: Vec<Rect> = placed(&d, &s.c2.name())
+                .iter()
+                .map(|r| Rect::new(r.x0 + enc, r.y1 - enc - s.c2.l, r.x1 - enc, r.y1 - enc))
+                .collect();
+            let sl: Vec<Rect> = [slice::EVEN, slice::ODD].iter().flat_map(|m| placed(&d, m)).collect();
+            let rs = placed(&d, &s.r.name());
+            assert_eq!((c1.len(), c2.len(), sl.len(), rs.len()), (n, n, n, n), "N={n}");
+            let mut all = c1.clone();
+            all.extend(&c2);
+            for (i, a) in all.iter().enumerate() {
+                assert_eq!(a.width() * a.height(), if i < n { s.c1.w * s.c1.l } else { s.c2.w * s.c2.l });
+                // off the bias and its met3 by capm.11's 1.34 um, inside the block
+                assert!(a.x0 >= d.bias.x1 + sky130::rules::CAPM_OTHER_MET3_SP, "N={n}: {a:?}");
+                assert!(a.y0 > 0 && a.x1 < d.outline.x1 && a.y1 < d.outline.y1, "N={n}: {a:?}");
+                // one MiM from another: their plates 1.2 um apart (capm.2b) or more
+                for b in &all[i + 1..] {
+                    let gap = (b.x0 - a.x1).max(a.x0 - b.x1).max(b.y0 - a.y1).max(a.y0 - b.y1);
+                    assert!(gap >= top::MIM_GAP, "N={n}: {a:?} and {b:?} {gap} nm apart");
+                }
+            }
+            // node k's slice and resistor under node k's C1: inside its x extent, below its top (C1 starts 0.2 um
+            // above the block's bottom edge, where the slice's VSS rail begins)
+            let mut sl = sl;
+            sl.sort_by_key(|r| r.x0);
+            let mut rs = rs;
+            rs.sort_by_key(|r| r.x0);
+            for k in 0..n {
+                for r in [sl[k], rs[k]] {
+                    let c = c1[k];
+                    let under = c.x0 <= r.x0 && r.x1 <= c.x1 && r.y0 >= 0 && r.y1 <= c.y1;
+                    assert!(under, "N={n} node {k}: {r:?} not under {c:?}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn the_filter_sizes_are_the_design_points() {
+        let s = PumpSizes::default();
+        // R: 1.28 MOhm from the kit model's line; C1 1.785 pF (study/rc, run M1); names as the bench expects them
+        assert_eq!(s.r.name(), "ccp_xres_0p35_l21730_n8");
+        assert!((s.r.nominal_ohm() - 1.28e6).abs() < 1e3, "{}", s.r.nominal_ohm());
+        assert_eq!(s.c1.name(), "ccp_cap_s29725");
+        assert!((s.c1.nominal_farad() - 1.785e-12).abs() < 0.5e-15, "{}", s.c1.nominal_farad());
+        // C2's MiM and the node's own capacitance after layout make the design point's 59.5 fF (module note)
+        assert_eq!(s.c2.name(), format!("ccp_cap_w{C2_W}_l{C2_L}"));
+        let own = NODE_OWN_FF;
+        assert!((s.c2.nominal_farad() * 1e15 + own - 59.5).abs() < 0.1, "{}", s.c2.nominal_farad() * 1e15 + own);
+        let t = compiled(4).netlist();
+        for k in 0..4 {
+            assert!(t.contains(&format!("XR{k} CTRL{k} FLT{k} VSS ccp_xres_0p35_l21730_n8\n")), "{t}");
+            assert!(t.contains(&format!("XC1{k} VSS FLT{k} ccp_cap_s29725\n")), "{t}");
+            assert!(t.contains(&format!("XC2{k} VSS CTRL{k} {}\n", s.c2.name())), "{t}");
+        }
+        assert!(
+            t.contains(".subckt ccp_xres_0p35_l21730_n8 A B SUB\n") && t.contains(".subckt ccp_cap_s29725 TOP BOT\n")
+        );
+        assert!(t.contains(&format!(".subckt {} TOP BOT\n", s.c2.name())));
     }
 
     #[test]

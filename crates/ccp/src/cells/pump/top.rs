@@ -1,15 +1,33 @@
-//! Cell `ccp_pump_n{N}`: the block. The bias generator at the left end, then N slices side by side (even, odd,
-//! even, ... as in the array: slice k sees node k-1 on LEFT and node k+1 on RIGHT), then a right margin:
-//! - the slices' full-width lines (UP, UPB, DN, DNB, PBIAS, NBIAS, met2) and rails (VDD, VSS, met1) join by
-//!   abutment; the lines end at the first slice's left edge, where the join below brings them in; the rails run on
-//!   to both edges of the block;
+//! Cell `ccp_pump_n{N}`: the block. The bias generator at the left end, then N node tiles (module note of mod.rs
+//! for the sizes): tile k holds slice k (even, odd, even, ... as in the array: slice k sees node k-1 on LEFT and
+//! node k+1 on RIGHT), node k's zero resistor R_k right of it and, over both, node k's C1 MiM; right of C1, in a
+//! column of its own, node k's C2 MiM. Why so: C1 (29.725 um square) is far wider than a slice and its resistor
+//! (10.11 + 1.5 + 6.23 um), so the tile's pitch is set by the MiMs alone (C1, 1.48 um, C2, 1.48 um: capm.3 and
+//! capm.11, a plate 1.34 um from another node's capm; KLayout's capm.2b is the same distance), and everything
+//! below met3 fits under C1; C2 is a strip 1 um wide (capm.1) beside C1, where it costs the least width.
+//! - the slices' full-width lines (UP, UPB, DN, DNB, PBIAS, NBIAS, met2) run on across the gaps between the slices,
+//!   from the first slice's left edge, where the join below brings them in, to the last slice's right edge; the
+//!   rails (VDD, VSS, met1) run to both edges of the block;
 //! - node k's track (met2, on level A for even k and B for odd k, `SliceFrame::track_y`) runs from slice k-1's
-//!   RIGHT riser over slice k's NODE riser to slice k+1's LEFT riser, with a via1 on each; two node tracks of one
-//!   level never overlap, as every slice's LEFT riser stands left of its RIGHT riser;
+//!   RIGHT riser over slice k's NODE riser to slice k+1's LEFT riser, with a via1 on each, and at least as far as
+//!   its resistor's A end and its C2's via2; two node tracks of one level never overlap, as every slice's LEFT
+//!   riser stands left of its RIGHT riser and a track ends before the next tile's slice;
 //! - the end ties: the missing neighbour left of slice 0 (position -1, logical 1 of an odd node) is VSS, the one
 //!   right of slice N-1 (position N, logical 0) is VSS for even N and VDD for odd N: each a track from the end
-//!   slice's riser into the margin (1 um from the slices) and a met1 riser to the rail;
+//!   slice's riser 1 um past the slice (in the bias's gap, or between slice N-1 and its resistor) and a met1 riser
+//!   to the rail;
 //! - CTRLk is pinned on node k's track over slice k's NODE riser;
+//! - R_k (`xres.rs`, 8 legs of 21.73 um) stands 1.5 um right of slice k on the block's bottom edge: its SUB strip
+//!   (met1, the cell's height) meets the VSS rail, its top (27.49 um) stays 0.33 um under the VDD rail; both ends
+//!   are at its top: A (the node) drops in met1 to the node's track, B (FLT<k>) goes along met2 to a via2 in a
+//!   met3 tail of C1's plate, right of C1's capm (0.29 um from it: capm.8) near C1's top, where C2 is not
+//!   (capm.11); FLT<k> is labelled on that tail;
+//! - C1_k (`cap.rs`, drawn without a tail) has its capm from 0.2 um above the block's bottom edge; its top plate
+//!   goes to VSS by two via3 columns under met4 straps, 1 um in from its sides, joined by a met4 strap along the
+//!   VSS rail to every tile's stack;
+//! - C2_k (`cap.rs`, its plate's tail below the capm) stands in the column with its capm 0.4 um above node k's
+//!   track, its tail's via2 on the track; its top plate's via3 column is under a met4 strap that runs down to a
+//!   via stack (via1, via2, via3) on the VSS rail, 1.34 um or more from every capm;
 //! - the bias generator `ccp_pump_bias` (bias.rs) stands at the left end, in its own frame (its lower-left corner at
 //!   the block's origin, its VSS rail on the slices' VSS rail line), joined in the gap between it and the slices
 //!   (`join_bias`): its VDD rail on into the gap and up a met1 column to the slices' VDD rail; its PBIAS and NBIAS
@@ -18,18 +36,22 @@
 //!   the slices' top). UP, UPB, DN and DNB come in on met2 lines above the bias (its met2 ends at 25.04 um), from
 //!   pins on the left edge to a met1 column each in the gap and down to their slice lines. The bias's TRIM pins
 //!   (met2, its left edge) are the block's TRIM pins. PBIAS and NBIAS are internal and labelled on their met2 in
-//!   the gap. Pins: VDD, VSS, UP..DNB and TRIM0..3 on the left edge.
+//!   the gap. Pins: VDD, VSS, UP..DNB and TRIM0..3 on the left edge. No MiM over the bias (it uses met3 and met4
+//!   over its own outline): node 0's C1 starts 1.34 um right of it, over the gap's columns.
 //!
-//! Layers: li, met1 and met2 over the slices and in the gap; the bias uses met3 and met4 over its own outline too
-//! (the LEF obstructs li to met2 over the whole block and met3, met4 over the bias).
+//! Layers: li to met2 under the MiMs and in the gap, met3 to met4 for the MiMs, their tails and VSS stacks, and over
+//! the bias's own outline (the LEF obstructs li to met4 over the whole block).
 
+use super::super::cap::Cap;
+use super::super::xres::XRes;
+use super::PumpSizes;
 use super::bias::{self, BiasCell};
 use super::slice::{self, Slices};
 use crate::netlist;
 use layout::{Cell, Direction, Port, Rect, Transform, Use};
 use sky130::contacts;
 use sky130::layers;
-use sky130::rules::{MET1_PAD, MET2_PAD, RAIL_W, TRACK_W};
+use sky130::rules::{CAPM_MET3_ENC, CAPM_OTHER_MET3_SP, MET1_PAD, MET2_PAD, MET3_PAD, MET4_STRAP, RAIL_W, TRACK_W};
 
 /// The margin right of the slices (the end tie), and the tie's room left of them.
 pub const MARGIN: i32 = 2000;
@@ -156,15 +178,151 @@ fn slice_name(k: usize) -> &'static str {
     if k % 2 == 1 { slice::ODD } else { slice::EVEN }
 }
 
-/// Draws the block's top cell (the slices are drawn by `Slices::draw`).
-pub fn draw(n: usize, sl: &Slices, b: &BiasJoin) -> Result<Cell, String> {
+/// capm to the capm of another node's plate: capm.3 (the plate 0.14 um round its capm) and capm.11 (1.34 um from a
+/// capm to unrelated met3); KLayout's capm.2b (1.2 um between bottom plates) is the same distance.
+pub const MIM_GAP: i32 = CAPM_MET3_ENC + CAPM_OTHER_MET3_SP;
+/// C1's capm from the block's bottom edge, and the block's top and right edges from the topmost and rightmost capm.
+pub const CAP_Y0: i32 = 200;
+pub const EDGE: i32 = 200;
+/// From a slice's right edge to its resistor's outline (the right end tie's riser stands between them).
+pub const RES_GAP: i32 = 1500;
+/// C1's two via3 columns, in from its sides.
+const C1_COLUMN_IN: i32 = 1000;
+/// The FLT via2 in C1's tail, right of C1's capm: its cut 0.29 um off the capm (capm.8: 0.1).
+const FLT_VIA_X: i32 = 390;
+/// C2's capm stands this far above its node's track, where the via2 into its tail lands (cap.rs: `VIA2_Y`).
+const C2_OVER_TRACK: i32 = -super::super::cap::VIA2_Y;
+
+/// The node tiles (module note): where each node's slice, resistor and MiMs stand (nm, block frame).
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Tiles {
+    pub n: usize,
+    /// from one node's C1 to the next's: C1, the gap, C2, the gap
+    pub pitch: i32,
+    /// slice 0's left edge (the bias, the gap's columns and the left end tie before it)
+    pub x0: i32,
+    /// a slice's left edge from its C1's capm left edge
+    pub c1_in: i32,
+    pub slice_w: i32,
+    pub r: XRes,
+    pub c1: Cap,
+    pub c2: Cap,
+    pub width: i32,
+    pub height: i32,
+}
+
+impl Tiles {
+    /// The tiles for N nodes: C1 of node 0 1.34 um right of the bias (whose met3 may reach its outline: capm.11),
+    /// slice 0 where the gap's columns end; refuses sizes that do not fit the plan, naming what and the fix.
+    pub fn new(n: usize, s: &PumpSizes, f: &slice::SliceFrame, b: &BiasJoin) -> Result<Tiles, String> {
+        let (r, c1, c2) = (s.r, s.c1, s.c2);
+        r.check()?;
+        c1.check()?;
+        c2.check()?;
+        let x0 = slices_x(b);
+        let c1x0 = b.outline.x1 + CAPM_OTHER_MET3_SP;
+        let t = Tiles {
+            n,
+            pitch: c1.w + MIM_GAP + c2.w + MIM_GAP,
+            x0,
+            c1_in: x0 - c1x0,
+            slice_w: f.width,
+            r,
+            c1,
+            c2,
+            width: c1x0 + (n as i32 - 1) * (c1.w + 2 * MIM_GAP + c2.w) + c1.w + MIM_GAP + c2.w + EDGE,
+            height: CAP_Y0 + c1.l + EDGE,
+        };
+        let rp = r.ports();
+        let fits =
+            |what: &str, ok: bool, fix: &str| if ok { Ok(()) } else { Err(format!("{}: {what}: {fix}", name(n))) };
+        fits("a slice stands left of its C1", t.c1_in >= 0, "move the slices right (a compiler bug)")?;
+        fits(
+            &format!(
+                "slice and resistor ({} um) do not fit under C1 ({} um)",
+                (t.rx(0) + rp.outline.x1 - t.sx(0)) as f64 / 1e3,
+                c1.w as f64 / 1e3
+            ),
+            t.rx(0) + rp.outline.x1 <= t.c1x(0) + c1.w,
+            "give a wider C1 or a resistor of fewer, longer legs",
+        )?;
+        fits(
+            &format!("the block ({} nm) is lower than a slice ({} nm)", t.height, f.height),
+            t.height >= f.height,
+            "give a taller C1",
+        )?;
+        fits(
+            &format!("{} reaches the VDD rail", r.name()),
+            rp.outline.y1 + 140 <= f.y_vdd - RAIL_W / 2,
+            "give it shorter legs",
+        )?;
+        fits(
+            &format!("{}'s B end is at its bottom, on the VSS rail", r.name()),
+            rp.b.1 > rp.a.1 / 2,
+            "give it an even number of legs",
+        )?;
+        // C2 between its node's track and 1.34 um under C1's FLT tail (capm.11), for either level
+        let top = f.y_a.max(f.y_b) + C2_OVER_TRACK + c2.l;
+        fits(
+            &format!(
+                "C2 {} reaches {top} nm, within 1.34 um of the FLT tail at {} nm",
+                c2.name(),
+                t.flt_y() - MET3_PAD / 2
+            ),
+            top + CAPM_OTHER_MET3_SP <= t.flt_y() - MET3_PAD / 2,
+            "give C2 a shorter L and a wider W",
+        )?;
+        Ok(t)
+    }
+    /// Slice k's left edge.
+    pub fn sx(&self, k: usize) -> i32 {
+        self.x0 + k as i32 * self.pitch
+    }
+    /// C1's capm left edge of node k.
+    pub fn c1x(&self, k: usize) -> i32 {
+        self.sx(k) - self.c1_in
+    }
+    /// Resistor k's outline left edge.
+    pub fn rx(&self, k: usize) -> i32 {
+        self.sx(k) + self.slice_w + RES_GAP
+    }
+    /// C2's capm left edge of node k.
+    pub fn c2x(&self, k: usize) -> i32 {
+        self.c1x(k) + self.c1.w + MIM_GAP
+    }
+    /// x of C2's via3 column, its tail's via2 and the VSS stack below it.
+    pub fn col_x(&self, k: usize) -> i32 {
+        let h = self.c2.w / 2;
+        self.c2x(k) + h - h % sky130::GRID
+    }
+    /// x of the FLT via2 in C1's tail.
+    pub fn flt_x(&self, k: usize) -> i32 {
+        self.c1x(k) + self.c1.w + FLT_VIA_X
+    }
+    /// y of the FLT route: the resistor's B pad.
+    pub fn flt_y(&self) -> i32 {
+        self.r.ports().b.1
+    }
+    /// The area split (um2): the bias's strip (the bias, its keep-out), the tiles (C1, C2 and their gaps over
+    /// the slices, the resistors and the gap's columns), the right edge.
+    pub fn split_um2(&self) -> (f64, f64, f64) {
+        let h = self.height as f64 / 1e6;
+        let bias = self.c1x(0) as f64 * h;
+        let tiles = (self.n as i32 * self.pitch - MIM_GAP) as f64 * h;
+        (bias, tiles, self.width as f64 * h - bias - tiles)
+    }
+}
+
+/// Draws the block's top cell (the slices are drawn by `Slices::draw`, the resistor and the MiMs by xres.rs and
+/// cap.rs).
+pub fn draw(n: usize, sl: &Slices, b: &BiasJoin, t: &Tiles) -> Result<Cell, String> {
     let f = sl.f;
     let top = name(n);
     let mut c = Cell::with_ports(&top, io(n))?;
-    let x0 = slices_x(b);
-    let sx = |k: usize| x0 + k as i32 * f.width;
-    let x_end = sx(n);
-    let total = x_end + MARGIN;
+    let x0 = t.x0;
+    let sx = |k: usize| t.sx(k);
+    let x_end = sx(n - 1) + f.width;
+    let total = t.width;
     for k in 0..n {
         c.place(slice_name(k), Transform::shift(sx(k), 0));
     }
@@ -174,7 +332,13 @@ pub fn draw(n: usize, sl: &Slices, b: &BiasJoin) -> Result<Cell, String> {
     let line = |y: i32, a: i32, b: i32| Rect::new(a, y - TRACK_W / 2, b, y + TRACK_W / 2);
     c.rect(layers::MET1, rail(f.y_vss, 0, total));
     c.rect(layers::MET1, rail(f.y_vdd, 0, total));
-    // node tracks: node k from slice k-1's RIGHT over slice k's NODE to slice k+1's LEFT
+    // the full-width lines across the gaps between the slices
+    for net in slice::LINES {
+        c.rect(layers::MET2, line(f.line_y(net).unwrap_or(0), x0, x_end));
+    }
+    let rp = t.r.ports();
+    // node tracks: node k from slice k-1's RIGHT over slice k's NODE to slice k+1's LEFT, and on over its
+    // resistor's A end and its C2's via2
     let odd = |k: usize| k % 2 == 1;
     let mut node_at = Vec::new();
     for k in 0..n {
@@ -189,7 +353,9 @@ pub fn draw(n: usize, sl: &Slices, b: &BiasJoin) -> Result<Cell, String> {
         for &x in &xs {
             contacts::via1(&mut c, x, y);
         }
-        let (a, b) = (xs.iter().min().copied().unwrap_or(0), xs.iter().max().copied().unwrap_or(0));
+        let ends = [t.rx(k) + rp.a.0, t.col_x(k)];
+        let (a, b) =
+            (xs.iter().chain(&ends).min().copied().unwrap_or(0), xs.iter().chain(&ends).max().copied().unwrap_or(0));
         c.rect(layers::MET2, line(y, a - TRACK_W / 2, b + TRACK_W / 2));
         node_at.push((xs[0], y));
     }
@@ -205,6 +371,45 @@ pub fn draw(n: usize, sl: &Slices, b: &BiasJoin) -> Result<Cell, String> {
         let h = TIE_W / 2;
         c.rect(layers::MET1, Rect::new(tie - h, y.min(to) - h, tie + h, y.max(to) + h));
     }
+    // each node's filter (module note)
+    for k in 0..n {
+        let y = f.track_y(k as i64);
+        // R: on the VSS rail (its SUB strip meets it), A down to the node's track, B along met2 to C1's tail
+        let rx = t.rx(k);
+        c.place(&t.r.name(), Transform::shift(rx, 0));
+        let (ax, ay) = (rx + rp.a.0, rp.a.1);
+        c.rect(layers::MET1, Rect::new(ax - TRACK_W / 2, y, ax + TRACK_W / 2, ay));
+        contacts::via1(&mut c, ax, y);
+        let (bx, fy, fx) = (rx + rp.b.0, t.flt_y(), t.flt_x(k));
+        contacts::via1(&mut c, bx, fy);
+        c.rect(layers::MET2, line(fy, bx, fx));
+        contacts::via2(&mut c, fx, fy);
+        c.rect(layers::MET3, Rect::new(t.c1x(k) + t.c1.w, fy - MET3_PAD / 2, fx + MET3_PAD / 2, fy + MET3_PAD / 2));
+        c.label(format!("FLT{k}"), layers::MET3, (fx, fy)).map_err(|e| e.to_string())?;
+        // C1 over the slice and the resistor; C2 in the column right of it, its tail's via2 on the node's track
+        c.place(&t.c1.name(), Transform::shift(t.c1x(k), CAP_Y0));
+        let cx = t.col_x(k);
+        c.place(&t.c2.name(), Transform::shift(t.c2x(k), y + C2_OVER_TRACK));
+        contacts::via2(&mut c, cx, y);
+        // VSS: a via stack from the rail to met4 below C2, C2's strap down to it
+        contacts::via1(&mut c, cx, f.y_vss);
+        contacts::via2(&mut c, cx, f.y_vss);
+        contacts::via3(&mut c, cx, f.y_vss);
+        c.rect(
+            layers::MET4,
+            Rect::new(cx - MET4_STRAP / 2, f.y_vss, cx + MET4_STRAP / 2, y + C2_OVER_TRACK + MET4_STRAP),
+        );
+    }
+    // VSS on met4 along the bottom: every C1's straps to every stack
+    c.rect(
+        layers::MET4,
+        Rect::new(
+            t.c1x(0) + C1_COLUMN_IN - MET4_STRAP / 2,
+            f.y_vss - MET4_STRAP / 2,
+            t.col_x(n - 1) + MET3_PAD / 2,
+            f.y_vss + MET4_STRAP / 2,
+        ),
+    );
     // pins, in port order
     c.pin("VDD", layers::MET1, rail(f.y_vdd, 0, PIN_W))?;
     c.pin("VSS", layers::MET1, rail(f.y_vss, 0, PIN_W))?;
@@ -217,18 +422,24 @@ pub fn draw(n: usize, sl: &Slices, b: &BiasJoin) -> Result<Cell, String> {
     for (k, &(x, y)) in node_at.iter().enumerate() {
         c.pin(format!("CTRL{k}"), layers::MET2, Rect::centered(x, y, MET2_PAD, MET2_PAD))?;
     }
-    let outline = Rect::new(0, 0, total, f.height);
+    let outline = Rect::new(0, 0, total, t.height);
     c.rect(layers::BOUNDARY, outline);
     c.outline = Some(outline);
     Ok(c)
 }
 
+/// C1's via3 columns (local x), for cap.rs's `draw_bare`.
+pub fn c1_columns(c1: &Cap) -> [i32; 2] {
+    [C1_COLUMN_IN, c1.w - C1_COLUMN_IN]
+}
+
 /// The top subcircuit on the cell's declared ports: slice k sees node k-1 on LEFT and node k+1 on RIGHT, the
 /// missing neighbours tied (position -1 to VSS, position N to VSS for even N, VDD for odd N).
-pub fn spice(n: usize, c: &Cell, b: &BiasJoin) -> String {
+pub fn spice(n: usize, c: &Cell, b: &BiasJoin, t: &Tiles) -> String {
     let top = name(n);
     let mut s = format!(
-        "* {top}: current-source pump slices of the {n}-node CCP array (study/pump) and their bias generator\n{}",
+        "* {top}: current-source pump slices of the {n}-node CCP array (study/pump), their bias generator and each \
+         node's zero resistor, C1 and C2\n{}",
         netlist::subckt_line(&top, c.ports())
     );
     s += &format!("XB VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS {}\n", b.cell);
@@ -238,6 +449,12 @@ pub fn spice(n: usize, c: &Cell, b: &BiasJoin) -> String {
         let left = if k == 0 { "VSS".to_string() } else { ctrl(k - 1) };
         let right = if k + 1 == n { right_tie.to_string() } else { ctrl(k + 1) };
         s += &format!("X{k} VDD VSS UP UPB DN DNB {left} {right} {} PBIAS NBIAS {}\n", ctrl(k), slice_name(k));
+    }
+    // each node's filter: the zero resistor from the node to FLT<k>, C1 on FLT<k>, C2 on the node
+    for k in 0..n {
+        s += &format!("XR{k} CTRL{k} FLT{k} VSS {}\n", t.r.name());
+        s += &format!("XC1{k} VSS FLT{k} {}\n", t.c1.name());
+        s += &format!("XC2{k} VSS CTRL{k} {}\n", t.c2.name());
     }
     s += &format!(".ends {top}\n");
     s
