@@ -79,6 +79,14 @@ faults=(
   "pump_swap_updn|pump.icp pump.icp_r pump.updn|pump.lvs pump.drc_magic pump.drc_klayout|check-measured|signoff-pump $pump_tt"
   "pump_mirror_half|pump.lvs|pump.drc_magic pump.drc_klayout|lvs|signoff-pump|$same lvs_property_errors=1"
   "pump_short_nodes|pump.lvs|pump.drc_magic pump.drc_klayout|lvs|signoff-pump"
+  # the pump block's node filters (issue 15, item 3), in the layout only: node 2's C1 plate cut off its resistor (LVS
+  # fails; pump.c1 after layout is to catch it too once the pump bench measures it), node 6's C1 MiM drawn 1.35 %
+  # taller (LVS by its property error alone), and a met1 spacing cut beside node 1's resistor with its passing twin
+  # at the rule
+  "pump_open_cap|pump.lvs|pump.drc_magic pump.drc_klayout|lvs|signoff-pump"
+  "pump_mim_grow|pump.lvs|pump.drc_magic pump.drc_klayout|lvs|signoff-pump|$same lvs_property_errors=1"
+  "pump_spacing_cut|pump.drc_magic pump.drc_klayout|pump.lvs|drc|signoff-pump"
+  "pump_spacing_at_rule||pump.drc_magic pump.drc_klayout pump.lvs||signoff-pump|drc_magic_errors=0 drc_klayout_errors=0 $same lvs_property_errors=0"
   # the digital block (issue 7): divider flip-flop 1's clock left off its net in the layout only (LVS fails, DRC
   # stays clean)
   "div_clk_open|pfd.lvs|pfd.drc_magic pfd.drc_klayout|lvs|signoff-pfd"
