@@ -64,6 +64,15 @@
 //!   (`PEX_RMIN_pump` = 1000) keeping the 64 legs, devices of 1.28 MOhm together, which the reduction does not touch;
 //!   FLT0..FLT<N-1> named in it. `tests/lvs_damage.sh <build n8> <dir> pump` passes (W x1.015 of
 //!   ccp_mos_n1_w2000_l1000_m8 fails LVS, x1.005 passes, UP/UPB swapped fails on ports, DRC passing);
+//! - planted faults on the new cells (`tests/faults.sh <dir> <name>`, JOBS=2): pump_open_cap (node 2's FLT via2
+//!   left out) fails pump.lvs with both DRC decks passing; pump_mim_grow (node 6's C1 0.4 um taller) gives a unique
+//!   match with 1 property error and no pin error; pump_spacing_cut fails both DRC decks with LVS passing, its twin
+//!   pump_spacing_at_rule passes all three. Node 6, not node 1, for the MiM: at even N the block is its own mirror
+//!   image (node k and N-1-k with UP and DN, UPB and DNB exchanged) and netgen resolves that symmetry by property
+//!   value before pin names: with node 0's, 1's or 2's C1 grown (scratch LVS runs, N = 8; node 1's at N = 4 and 16
+//!   too) it takes the mirror and reports 8 to 20 pin errors besides the property error. The earlier pump faults
+//!   (pump_ctrl_open, redrawn on the new top, pump_short_nodes, pump_mirror_half, pump_pullup_quarter,
+//!   pump_trim_stuck, pump_swap_updn) are all still caught on this block;
 //! - study/nodec's run NC1 (N = 8, the probe above) also gives R_k by DC (10 mV across it) 1.28012 MOhm at every
 //!   node and C1 after layout 1841.5 fF (inner nodes; 1843.1 and 1836.6 fF at the ends: the MiM's 1785 fF and its
 //!   plate's parasitics);

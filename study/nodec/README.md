@@ -1,0 +1,52 @@
+# study/nodec: each CCP node's capacitance and zero resistor in the pump block after layout (issue 15, item 3)
+
+The design point (`ccploop design`) asks C2 = 59.5 fF at each node "in all": the MiM C2 plus everything else the node
+carries inside the block. This folder measures what the node carries after layout, so that C2's MiM is sized to
+the rest, and reads back C1 and R as drawn. It changes nothing in the kit and is not wired into `make` or CI.
+
+| file | what it is |
+|---|---|
+| `run.sh RUNDIR [N]` | builds `ccp_pump_n<N>` (N = 4, 8, 16) with the project's `make ... signoff-pump` and its post view, extracts the same GDS C-only (`magic_cext.tcl`), runs `probe.sh` on both views and writes `RUNDIR/table.txt` |
+| `magic_cext.tcl` | Magic, flat, capacitance and coupling, no resistance (each coupling capacitor written once) |
+| `probe.sh VIEW N TOP RUNDIR` | one ngspice run on one extracted view: for each node k in turn the active node (its hand-off switches on, its neighbours at the rails, the rest at 0.6 V, every FLT held at its node's level), the capacitance at CTRL<k> (imag(Y)/2 pi f at 2.5 and 10 MHz), at FLT<k>, and R_k by DC (10 mV across it) |
+| `results.txt` | run NC1's table, NC2's and NC3's sums and means |
+
+To run: `study/nodec/run.sh RUN/nc1 8` (and `4`, `16`). One ngspice thread a run.
+
+## Runs
+
+| run | command | tools, model set |
+|---|---|---|
+| **NC1** | `study/nodec/run.sh RUN/nc1 8` | Magic 8.3 (sky130A.magicrc; `signoff/extract.sh` for the post view, `magic_cext.tcl` for the C-only one), ngspice 45 with `combined/sky130.lib.spice` section tt, 27 C, VDD 1.2 V, TRIM code 7 (TRIM0..2 high), UP and DN off |
+| **NC2** | `study/nodec/run.sh RUN/nc2 4` | the same, N = 4 |
+| **NC3** | `study/nodec/run.sh RUN/nc3 16` | the same, N = 16 |
+
+## What they give (C2 = `ccp_cap_w1000_l5855`, its MiM 13.81 fF from the model)
+
+| quantity (tt, 27 C, 1.2 V) | C-only view | post view (the project's R+C) |
+|---|---|---|
+| node capacitance, inner nodes (NC1: nodes 1-6), 2.5 MHz | 58.33 fF (even), 60.66-60.76 fF (odd), mean 59.53 | 82.38-87.39 fF, mean 84.85 |
+| node capacitance, end nodes (NC1: 0 and 7) | 48.12 and 53.39 fF | 63.19 and 71.50 fF |
+| the same at 10 MHz | 0.09 fF less | 0.18 fF less |
+| inner mean, N = 4 (NC2) and 16 (NC3) | 59.49 and 59.54 fF | 84.78 and 84.88 fF |
+| the node's own (total less C2's MiM), inner mean | 45.72 fF | 71.04 fF |
+| of which the extracted capacitors on the node's net | 28.09-30.52 fF | 49.41-54.43 fF |
+| C1 after layout (FLT<k>), inner nodes | 1841.5 fF | 1869.4 fF |
+| R_k by DC | 1.28012 MOhm, every node | 1.28012 MOhm |
+
+C2's MiM was sized on the C-only view's inner mean (59.53 fF against 59.5): 1.0 um wide (capm.1's least) and
+5.855 um long. The end nodes come out 6-11 fF short of it; odd and even nodes differ by 2.4 fF (the odd node's track
+runs beside the UP line).
+
+Why the two views differ: Magic's `extresist` (the project's R+C extraction, signoff/magic_ext.tcl) adds each
+coupling capacitor of a node it splits to that node's capacitance to ground as well, while `ext2spice` still writes
+the coupling capacitor itself (Magic issue 550, "extresist converts coupling capacitance to substrate capacitance
+and can double-count preserved coupling caps"). In NC1 the node's extracted capacitors sum to 30.5 fF in the C-only
+view and 54.4 fF in the post view; the whole block's to 1247 fF and 2452 fF (NC2, N = 4: 786 and 1541 fF; NC3,
+N = 16: 2170 and 4276 fF). The post view is what the benches
+simulate after layout: there the nodes read about 25 fF above what they carry.
+
+Checked (a scratch probe of NC1's C-only view, node 3, with FLT left free instead of held): it reads the R-C1
+branch's share on top, 8.32 fF at 1 MHz and 0.07 fF at 10 MHz, against 8.39 and 0.08 fF from R = 1.28 MOhm and
+C1 = 1.84 pF, so the FLT nets are where the labels say and R and C1 are in series on them. Not done here: other PVT points, the nodes' voltage dependence (all at 0.6 V), a node whose switches
+are off (its P source's drain no longer hangs on it), and mismatch.
