@@ -69,6 +69,11 @@ PEX_RMIN_pfd = 100
 # 42 s against 118 s (bench/pump; the three resistors above 1 kOhm join one VSS node to VSS and carry no current)
 TOP_pump = ccp_pump_n$(N)
 PEX_RMIN_pump = 1000
+# how each block is extracted for its post view: R and C (pex) unless named here. The pump block's is C with
+# coupling and no wire R (pexc): Magic's R+C flow counts each coupling capacitor of a node it splits twice (its
+# issue 550; study/nodec run NC1: the block's capacitors sum to 2452 fF against 1247 fF, a node reads 84.9 fF against
+# 59.5), and the pump's wires carry microamps (the 1 kOhm reduction above kept none of them on a current path)
+PEX_MODE_pump = pexc
 # every view a block has: netlist, extracted netlist, harness
 dut_pre = $(B)/$(TOP_$(1)).spice
 dut_post = $(B)/pex/$(TOP_$(1)).spice
@@ -159,7 +164,7 @@ $(MEAS)/$(1)__signoff__$(DP).txt: $(B)/design.txt $(B)/signoff/$(1)/drc_magic.tx
 # benches' post view has every resistor under PEX_RMIN_<block> ohm shorted (signoff/pex_reduce.awk; 0: none); its
 # ports in the declared order (a bench instances the block by position)
 $(B)/pex/$(TOP_$(1)).rc.spice: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).ports $(EXTRACT_SCRIPTS)
-	signoff/extract.sh $$< $(TOP_$(1)) $(B)/run/$(1)__pex $$@ pex $(B)/$(TOP_$(1)).ports
+	signoff/extract.sh $$< $(TOP_$(1)) $(B)/run/$(1)__pex $$@ $(or $(PEX_MODE_$(1)),pex) $(B)/$(TOP_$(1)).ports
 $(B)/pex/$(TOP_$(1)).spice: $(B)/pex/$(TOP_$(1)).rc.spice signoff/pex_reduce.awk
 	awk -v RMIN=$(PEX_RMIN_$(1)) -f signoff/pex_reduce.awk $$< > $$@.new && mv -f $$@.new $$@
 endef

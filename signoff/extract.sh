@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Magic extraction, flat. usage: signoff/extract.sh GDS TOP RUNDIR OUT MODE [PORTS]   (MODE lvs | pex)
+# Magic extraction, flat. usage: signoff/extract.sh GDS TOP RUNDIR OUT MODE [PORTS]   (MODE lvs | pex | pexc)
 # With PORTS (<top>.ports, the block's port declaration, which ccpc writes from the top cell's declared ports), the
 # extracted subcircuit's ports are put in the declared order: Magic numbers them in the order it reads the pin
 # labels, and a bench instances the block by position. A layout whose pin names are not the declared ones fails.
@@ -13,7 +13,7 @@ gds=$1 top=$2 run=$3 out=$4 mode=$5 decl=${6:-}
 here=$(cd "$(dirname "$0")" && pwd)
 rc="${PDK_ROOT:?nokit: PDK_ROOT is not set}/sky130A/libs.tech/magic/sky130A.magicrc"
 [ -f "$rc" ] || { echo "nokit: PDK_ROOT=$PDK_ROOT holds no sky130A ($rc missing)" >&2; exit 3; }
-[ "$mode" = lvs ] || [ "$mode" = pex ] || { echo "extract.sh: MODE $mode is neither lvs nor pex" >&2; exit 2; }
+case $mode in lvs | pex | pexc) ;; *) echo "extract.sh: MODE $mode is none of lvs, pex (R and C), pexc (C only)" >&2; exit 2 ;; esac
 [ -s "$gds" ] || { echo "extract.sh: the GDS $gds is missing or empty (make gds writes it with ccpc)" >&2; exit 1; }
 if [ -n "$decl" ]; then
   want=$(awk -f "$here/ports.awk" "$decl") || { echo "extract.sh: cannot read the port declaration $decl" >&2; exit 1; }

@@ -1,5 +1,6 @@
 # Magic extraction of one GDS top cell, flattened first (hierarchical C extraction gave a negative capacitor).
-# env: GDS (absolute path), TOP (cell name), OUT (SPICE file to write), MODE (lvs: devices only | pex: R and C)
+# env: GDS (absolute path), TOP (cell name), OUT (SPICE file to write), MODE (lvs: devices only | pex: R and C |
+# pexc: C with coupling, no wire R)
 # Run in a folder of your own (extract do local keeps .ext files out of the kit's folders).
 set gds $::env(GDS)
 set top $::env(TOP)
@@ -33,6 +34,16 @@ if {$mode eq "pex"} {
     ext2spice cthresh 0
     ext2spice rthresh 0
     ext2spice extresist on
+} elseif {$mode eq "pexc"} {
+    # capacitance with coupling and no wire resistance: extresist (pex) adds each coupling capacitor of a node it
+    # splits to that node's ground capacitance too, while ext2spice still writes the coupling capacitor (Magic issue
+    # 550, open): for a block whose wires carry microamps, the wires' R is nothing and that double count is not
+    extract do capacitance
+    extract do coupling
+    extract no resistance
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0
 } else {
     extract no capacitance
     extract no coupling

@@ -162,6 +162,24 @@ must_fail_ex "a GDS cut short by 8 bytes" cut8 "$E/cut8.gds" "$top"
 head -c $((size / 2)) "$gds" > "$E/half.gds"
 must_fail_ex "a GDS cut to half" half "$E/half.gds" "$top"
 must_fail_ex "a top cell the GDS does not hold" nocell "$gds" nokit_top
+if signoff/extract.sh "$gds" "$top" "$E/badmode" "$E/badmode.spice" rc "$decl" > "$E/badmode.log" 2>&1 || [ -e "$E/badmode.spice" ]; then
+  fail "extract.sh: a MODE that is none of lvs, pex, pexc passed or left a netlist (see $E/badmode.log)"
+else pass "extract.sh: a MODE that is none of lvs, pex, pexc fails with no netlist ($(tail -1 "$E/badmode.log"))"; fi
+# a C-only post view (pexc, the pump block's: Makefile PEX_MODE_pump) holds capacitors, coupling ones among them,
+# and no wire resistor; an R+C one (pex) holds wire resistors
+for b in $blocks; do
+  t=$(var "TOP_$b") m=$(var "PEX_MODE_$b")
+  f=$build/pex/$t.rc.spice
+  [ -s "$f" ] || { fail "extract.sh: $f is missing: run make B=$build pex first"; continue; }
+  read -r nr nc ncc < <(awk -v top="$t" 'tolower($1) == ".subckt" { on = ($2 == top); next } tolower($1) == ".ends" { on = 0 }
+    on && /^[Rr]/ { r++ } on && /^[Cc]/ { c++; if ($3 != "VSS" && $3 != "0" && $2 != "VSS" && $2 != "0") cc++ }
+    END { print r + 0, c + 0, cc + 0 }' "$f")
+  if [ "${m:-pex}" = pexc ]; then
+    if [ "$nr" -eq 0 ] && [ "$ncc" -gt 0 ]; then pass "extract.sh: $t's post view (pexc) holds $nc capacitors, $ncc of them coupling, and no wire resistor"
+    else fail "extract.sh: $t's post view (pexc) holds $nr wire resistors and $ncc coupling capacitors (see $f)"; fi
+  elif [ "$nr" -gt 0 ] && [ "$nc" -gt 0 ]; then pass "extract.sh: $t's post view (pex) holds $nr wire resistors and $nc capacitors"
+  else fail "extract.sh: $t's post view (pex) holds $nr wire resistors and $nc capacitors (see $f)"; fi
+done
 awk '/^#/ { print; next } { print } END { printf "%d NOKIT input signal\n", NR - 1 }' "$decl" > "$E/extra.ports"
 must_fail_ex "a declared port the layout has no pin for" extra "$gds" "$top" "$E/extra.ports"
 # Magic's netlist without the top subcircuit (the real Magic, then the .subckt line removed)
