@@ -251,6 +251,16 @@ XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=29.725 l=29.725
 XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1 l=5.855
 .ends ccp_cap_w1000_l5855
 
+* ccp_cap_w1000_l10800: node capacitor, capm top plate = TOP, met3 bottom plate = BOT
+.subckt ccp_cap_w1000_l10800 TOP BOT
+XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1 l=10.8
+.ends ccp_cap_w1000_l10800
+
+* ccp_cap_w1000_l8510: node capacitor, capm top plate = TOP, met3 bottom plate = BOT
+.subckt ccp_cap_w1000_l8510 TOP BOT
+XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1 l=8.51
+.ends ccp_cap_w1000_l8510
+
 * ccp_pump_n8: current-source pump slices of the 8-node CCP array (study/pump), their bias generator and each node's zero resistor, C1 and C2
 .subckt ccp_pump_n8 VDD VSS UP UPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 CTRL0 CTRL1 CTRL2 CTRL3 CTRL4 CTRL5 CTRL6 CTRL7
 XB VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS ccp_pump_bias
@@ -264,7 +274,7 @@ X6 VDD VSS UP UPB DN DNB CTRL5 CTRL7 CTRL6 PBIAS NBIAS ccp_pump_e
 X7 VDD VSS UP UPB DN DNB CTRL6 VSS CTRL7 PBIAS NBIAS ccp_pump_o
 XR0 CTRL0 FLT0 VSS ccp_xres_0p35_l21730_n8
 XC10 VSS FLT0 ccp_cap_s29725
-XC20 VSS CTRL0 ccp_cap_w1000_l5855
+XC20 VSS CTRL0 ccp_cap_w1000_l10800
 XR1 CTRL1 FLT1 VSS ccp_xres_0p35_l21730_n8
 XC11 VSS FLT1 ccp_cap_s29725
 XC21 VSS CTRL1 ccp_cap_w1000_l5855
@@ -285,5 +295,5 @@ XC16 VSS FLT6 ccp_cap_s29725
 XC26 VSS CTRL6 ccp_cap_w1000_l5855
 XR7 CTRL7 FLT7 VSS ccp_xres_0p35_l21730_n8
 XC17 VSS FLT7 ccp_cap_s29725
-XC27 VSS CTRL7 ccp_cap_w1000_l5855
+XC27 VSS CTRL7 ccp_cap_w1000_l8510
 .ends ccp_pump_n8

@@ -129,6 +129,9 @@ pub struct PumpSizes {
     pub r: XRes,
     pub c1: Cap,
     pub c2: Cap,
+    /// C2 of the end nodes, 0 and N-1, whose tracks are shorter (module note); the same W as `c2`
+    pub c2_first: Cap,
+    pub c2_last: Cap,
 }
 
 /// The design point's zero resistor: eight legs of 21.73 um of 0.35 um xhrpoly, 1.28 MOhm from the kit model's
@@ -141,6 +144,12 @@ pub const C2_W: i32 = 1_000;
 pub const C2_L: i32 = 5_855;
 /// The node's own capacitance after layout (fF), the inner nodes' mean (module note: run NC1).
 pub const NODE_OWN_FF: f64 = 45.72;
+/// The end nodes' C2: node 0's own capacitance is 34.31 fF and node N-1's 39.58 fF (run NC1: 48.12 and 53.39 fF
+/// with the inner nodes' 13.81 fF MiM), so their MiMs are longer by what their shorter tracks lack.
+pub const C2_FIRST_L: i32 = 10_800;
+pub const C2_LAST_L: i32 = 8_510;
+pub const NODE_OWN_FIRST_FF: f64 = 34.31;
+pub const NODE_OWN_LAST_FF: f64 = 39.58;
 
 impl Default for PumpSizes {
     fn default() -> Self {
@@ -175,6 +184,8 @@ impl Default for PumpSizes {
             r: R_NODE,
             c1: Cap::square(C1_SIDE),
             c2: Cap::rect(C2_W, C2_L),
+            c2_first: Cap::rect(C2_W, C2_FIRST_L),
+            c2_last: Cap::rect(C2_W, C2_LAST_L),
         }
     }
 }
@@ -299,8 +310,10 @@ pub fn compile(n: usize, s: &PumpSizes) -> Result<PumpDesign, String> {
     // each node's filter: the resistor, C1 (reached by a tail the top draws) and C2 (its tail over its track)
     add(&mut cells, s.r.draw()?, s.r.spice())?;
     add(&mut cells, s.c1.draw_bare(&top::c1_columns(&s.c1))?, s.c1.spice())?;
-    let h = s.c2.w / 2;
-    add(&mut cells, s.c2.draw_columns(&[h - h % GRID], true)?, s.c2.spice())?;
+    for c2 in [s.c2, s.c2_first, s.c2_last] {
+        let h = c2.w / 2;
+        add(&mut cells, c2.draw_columns(&[h - h % GRID], true)?, c2.spice())?;
+    }
     let j = top::BiasJoin::of(&b)?;
     let tiles = top::Tiles::new(n, s, &sl.f, &j)?;
     let t = top::draw(n, &sl, &j, &tiles)?;
@@ -490,17 +503,29 @@ mod tests {
             let enc = sky130::rules::CAPM_MET3_ENC;
             // the capm of each MiM: its plate's outline less capm.3's enclosure (C2's plate has its tail below)
             let c1: Vec<Rect> = placed(&d, &s.c1.name()).iter().map(|r| r.grow(-enc)).collect();
-            let c2: Vec<Rect> = placed(&d, &s.c2.name())
+            // every node's C2, the end nodes' own among them, with its capm's area
+            let c2: Vec<(Rect, i32)> = [s.c2, s.c2_first, s.c2_last]
                 .iter()
-                .map(|r| Rect::new(r.x0 + enc, r.y1 - enc - s.c2.l, r.x1 - enc, r.y1 - enc))
+                .flat_map(|c| {
+                    placed(&d, &c.name())
+                        .iter()
+                        .map(|r| (Rect::new(r.x0 + enc, r.y1 - enc - c.l, r.x1 - enc, r.y1 - enc), c.w * c.l))
+                        .collect::<Vec<_>>()
+                })
                 .collect();
             let sl: Vec<Rect> = [slice::EVEN, slice::ODD].iter().flat_map(|m| placed(&d, m)).collect();
             let rs = placed(&d, &s.r.name());
             assert_eq!((c1.len(), c2.len(), sl.len(), rs.len()), (n, n, n, n), "N={n}");
-            let mut all = c1.clone();
+            let mut all: Vec<(Rect, i32)> = c1.iter().map(|r| (*r, s.c1.w * s.c1.l)).collect();
             all.extend(&c2);
+            let all: Vec<Rect> = all
+                .iter()
+                .map(|(a, area)| {
+                    assert_eq!(a.width() * a.height(), *area, "N={n}: {a:?}");
+                    *a
+                })
+                .collect();
             for (i, a) in all.iter().enumerate() {
-                assert_eq!(a.width() * a.height(), if i < n { s.c1.w * s.c1.l } else { s.c2.w * s.c2.l });
                 // off the bias and its met3 by capm.11's 1.34 um, inside the block
                 assert!(a.x0 >= d.bias.x1 + sky130::rules::CAPM_OTHER_MET3_SP, "N={n}: {a:?}");
                 assert!(a.y0 > 0 && a.x1 < d.outline.x1 && a.y1 < d.outline.y1, "N={n}: {a:?}");
@@ -536,13 +561,20 @@ mod tests {
         assert!((s.c1.nominal_farad() - 1.785e-12).abs() < 0.5e-15, "{}", s.c1.nominal_farad());
         // C2's MiM and the node's own capacitance after layout make the design point's 59.5 fF (module note)
         assert_eq!(s.c2.name(), format!("ccp_cap_w{C2_W}_l{C2_L}"));
-        let own = NODE_OWN_FF;
-        assert!((s.c2.nominal_farad() * 1e15 + own - 59.5).abs() < 0.1, "{}", s.c2.nominal_farad() * 1e15 + own);
+        for (c2, own) in [(s.c2, NODE_OWN_FF), (s.c2_first, NODE_OWN_FIRST_FF), (s.c2_last, NODE_OWN_LAST_FF)] {
+            assert!((c2.nominal_farad() * 1e15 + own - 59.5).abs() < 0.1, "{}", c2.nominal_farad() * 1e15 + own);
+        }
         let t = compiled(4).netlist();
         for k in 0..4 {
             assert!(t.contains(&format!("XR{k} CTRL{k} FLT{k} VSS ccp_xres_0p35_l21730_n8\n")), "{t}");
             assert!(t.contains(&format!("XC1{k} VSS FLT{k} ccp_cap_s29725\n")), "{t}");
-            assert!(t.contains(&format!("XC2{k} VSS CTRL{k} {}\n", s.c2.name())), "{t}");
+            // the end nodes' C2 are their own (module note)
+            let c2 = match k {
+                0 => s.c2_first,
+                3 => s.c2_last,
+                _ => s.c2,
+            };
+            assert!(t.contains(&format!("XC2{k} VSS CTRL{k} {}\n", c2.name())), "{t}");
         }
         assert!(
             t.contains(".subckt ccp_xres_0p35_l21730_n8 A B SUB\n") && t.contains(".subckt ccp_cap_s29725 TOP BOT\n")

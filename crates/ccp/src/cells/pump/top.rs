@@ -207,6 +207,8 @@ pub struct Tiles {
     pub r: XRes,
     pub c1: Cap,
     pub c2: Cap,
+    pub c2_first: Cap,
+    pub c2_last: Cap,
     pub width: i32,
     pub height: i32,
 }
@@ -218,7 +220,18 @@ impl Tiles {
         let (r, c1, c2) = (s.r, s.c1, s.c2);
         r.check()?;
         c1.check()?;
-        c2.check()?;
+        for e in [c2, s.c2_first, s.c2_last] {
+            e.check()?;
+            if e.w != c2.w {
+                return Err(format!(
+                    "{}: C2 {} is not as wide as {}: the column's pitch takes one W; give the end nodes' C2 W {} nm",
+                    name(n),
+                    e.name(),
+                    c2.name(),
+                    c2.w
+                ));
+            }
+        }
         let x0 = slices_x(b);
         let c1x0 = b.outline.x1 + CAPM_OTHER_MET3_SP;
         let t = Tiles {
@@ -230,6 +243,8 @@ impl Tiles {
             r,
             c1,
             c2,
+            c2_first: s.c2_first,
+            c2_last: s.c2_last,
             width: c1x0 + (n as i32 - 1) * (c1.w + 2 * MIM_GAP + c2.w) + c1.w + MIM_GAP + c2.w + EDGE,
             height: CAP_Y0 + c1.l + EDGE,
         };
@@ -262,16 +277,18 @@ impl Tiles {
             "give it an even number of legs",
         )?;
         // C2 between its node's track and 1.34 um under C1's FLT tail (capm.11), for either level
-        let top = f.y_a.max(f.y_b) + C2_OVER_TRACK + c2.l;
-        fits(
-            &format!(
-                "C2 {} reaches {top} nm, within 1.34 um of the FLT tail at {} nm",
-                c2.name(),
-                t.flt_y() - MET3_PAD / 2
-            ),
-            top + CAPM_OTHER_MET3_SP <= t.flt_y() - MET3_PAD / 2,
-            "give C2 a shorter L and a wider W",
-        )?;
+        for e in [c2, s.c2_first, s.c2_last] {
+            let top = f.y_a.max(f.y_b) + C2_OVER_TRACK + e.l;
+            fits(
+                &format!(
+                    "C2 {} reaches {top} nm, within 1.34 um of the FLT tail at {} nm",
+                    e.name(),
+                    t.flt_y() - MET3_PAD / 2
+                ),
+                top + CAPM_OTHER_MET3_SP <= t.flt_y() - MET3_PAD / 2,
+                "give C2 a shorter L and a wider W",
+            )?;
+        }
         Ok(t)
     }
     /// Slice k's left edge.
@@ -285,6 +302,14 @@ impl Tiles {
     /// Resistor k's outline left edge.
     pub fn rx(&self, k: usize) -> i32 {
         self.sx(k) + self.slice_w + RES_GAP
+    }
+    /// Node k's C2: the end nodes' own, the inner nodes' one.
+    pub fn c2_of(&self, k: usize) -> Cap {
+        match k {
+            0 => self.c2_first,
+            k if k + 1 == self.n => self.c2_last,
+            _ => self.c2,
+        }
     }
     /// C2's capm left edge of node k.
     pub fn c2x(&self, k: usize) -> i32 {
@@ -389,7 +414,7 @@ pub fn draw(n: usize, sl: &Slices, b: &BiasJoin, t: &Tiles) -> Result<Cell, Stri
         // C1 over the slice and the resistor; C2 in the column right of it, its tail's via2 on the node's track
         c.place(&t.c1.name(), Transform::shift(t.c1x(k), CAP_Y0));
         let cx = t.col_x(k);
-        c.place(&t.c2.name(), Transform::shift(t.c2x(k), y + C2_OVER_TRACK));
+        c.place(&t.c2_of(k).name(), Transform::shift(t.c2x(k), y + C2_OVER_TRACK));
         contacts::via2(&mut c, cx, y);
         // VSS: a via stack from the rail to met4 below C2, C2's strap down to it
         contacts::via1(&mut c, cx, f.y_vss);
@@ -454,7 +479,7 @@ pub fn spice(n: usize, c: &Cell, b: &BiasJoin, t: &Tiles) -> String {
     for k in 0..n {
         s += &format!("XR{k} CTRL{k} FLT{k} VSS {}\n", t.r.name());
         s += &format!("XC1{k} VSS FLT{k} {}\n", t.c1.name());
-        s += &format!("XC2{k} VSS CTRL{k} {}\n", t.c2.name());
+        s += &format!("XC2{k} VSS CTRL{k} {}\n", t.c2_of(k).name());
     }
     s += &format!(".ends {top}\n");
     s
