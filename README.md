@@ -9,7 +9,7 @@ Today the kit holds four blocks, each from the Rust compiler through layout, DRC
 before and after layout: the CCP array, the thermometer-tuned ring VCO it drives (`vco_n8`, characterised
 against its code at every PVT point by `bench/vco_code`), the digital block of sky130_fd_sc_hd cells (`pfd_div8`:
 PFD, divide-by-8, pump drivers; `bench/pfd_div`, with its logic checked in Icarus and Yosys), and the pump of the
-design point with its trimmable bias (`ccp_pump_n8`, `bench/pump`: issue 15; its node filters come next). Beside them is the hand analysis of the loop
+design point with its trimmable bias and each node's zero resistor, C1 and C2 under the node's own MiM (`ccp_pump_n8`, `bench/pump`: issue 15). Beside them is the hand analysis of the loop
 (`crates/loopmodel`, `ccploop`): a linear model, a behavioural time-domain simulator, the thesis' one-node against
 ten-node comparison, and the PLL's design point, from which the specification is fixed and the VCO's and the pump's
 targets are written; `ccploop vco` predicts the loop from the VCO and the pump as measured. The PLL's other blocks
@@ -103,15 +103,42 @@ loop-free CTAT branch, both across xhrpoly resistors of the zero resistor's kind
 0.35 um, drawn as 3 and 5 legs, `cells/xres.rs`), summed into a 4-bit binary DAC (TRIM3..TRIM0, Icp = (1 + code)
 units) whose output feeds PBIAS and, through a replica of a slice's P half, NBIAS; a start-up injector runs while
 the core is off. Every device is a `mos::Chain`; the 16 um devices are drawn as two copies of 8 um (same W and L,
-so the slice stays 28.46 um tall). Sizes: slice 10.11 x 28.46 um, bias 69.49 x 25.24 um (1754 um2), block
-158.87 x 28.46 um (4521 um2) at N = 8, 118.43 x 28.46 um at N = 4, 239.75 x 28.46 um at N = 16; the slices use li
-to met2 only, so their MiM capacitors can sit over them. Both DRC decks clean, LVS unique with no property, pin or
-port error, R and C extracted, at N = 4, 8 and 16 (CI signs off N = 8 in step 2, N = 16 and N = 4 in step 3).
+so the slice stays 28.46 um tall); the slices use li to met2 only, so each node's MiMs sit over them.
 
-Not in the block yet: each node's zero resistor (1.28 MOhm of xhrpoly), C1 (1.785 pF) and C2 (59.5 fF), issue 15
-item 3. Until they are drawn, `ccp_array_n8` (above) is still the array the digital block drives and the VCO
-faces; the pump block takes its place with its node filters. `ccploop vco` (below) already takes the pump bench's
-measured Icp and R at each PVT point and view where both benches ran; C1 and C2 stay the design point's there.
+Each node's filter is drawn in the block (issue 15, item 3): the series zero resistor R_k, eight legs of 21.73 um of
+0.35 um xhrpoly (`cells/xres.rs`, 1.28 MOhm from the kit model's line, study/rc run M1) from CTRL<k> to an internal
+net FLT<k>, its substrate terminal on VSS; C1_k, a 29.725 um square MiM (1.785 pF) from FLT<k> to VSS; C2_k, a MiM
+1.0 um wide from CTRL<k> to VSS (netlist: `XR<k> CTRL<k> FLT<k> VSS ccp_xres_0p35_l21730_n8`, `XC1<k> VSS FLT<k>
+ccp_cap_s29725`, `XC2<k> VSS CTRL<k> ccp_cap_w1000_l<L>`; FLT<k> is labelled on C1's plate, so the extracted view
+keeps the name). C2's MiM is what the design point's C2 (59.5 fF "in all") leaves once the node's own capacitance
+after layout is counted (study/nodec, run NC1: an ngspice AC probe at 2.5 MHz on the block extracted with
+capacitance and coupling, tt 27 C, code 7, the node active): 5.855 um long (13.81 fF) at the inner nodes, whose own
+is 44.5-46.9 fF; 10.8 um at node 0 and 8.51 um at node N-1, whose shorter tracks carry 34.3 and 39.6 fF. With them
+the nodes carry 58.33-60.76 fF (N = 8, the same probe: even inner nodes 58.33, odd 60.66-60.76, node 0 60.58, node 7
+60.04), C1 after layout 1836.7-1843.2 fF (the MiM's 1785 fF and its plate's parasitics, 3 %), R_k 1.28012 MOhm by DC
+at every node. Floorplan (`cells/pump/top.rs`): the bias at the left end, then N node tiles 33.685 um apart; tile k
+holds slice k and R_k under node k's C1 (study/rc run D1 found MiM over xhrpoly, over the lvt devices and over
+met1/met2 clean on both decks), and C2 in a column right of C1, 1.48 um from it and from the next tile's C1 (capm.3 +
+capm.11). VSS reaches the MiMs' top plates by met4 straps down to a via stack on the VSS rail in each column; node 0's
+C1 starts 1.34 um right of the bias, whose met3 and met4 it keeps off. Sizes (ccpc): slice 10.11 x 28.46 um, bias
+69.49 x 25.24 um (1754 um2), block 30.125 um tall: `ccp_pump_n4` 204.29 um wide (6154 um2), `ccp_pump_n8` 339.03 um
+(10213 um2), `ccp_pump_n16` 608.51 um (18331 um2). At every N: the bias's strip 2134 um2 (the bias, its 1.34 um
+keep-out, the lines above it), 1014.7 um2 a node tile, 6 um2 of right edge. Against `ccploop design`'s budget at N = 8
+(filter 9797 + pumps 480 + bias and trims 600 = 10877 um2, 13052 um2 with its 20 % for wiring) the block is 94 % and
+78 %; a node tile against the model's 1285 um2 a node (C1, C2, R with their spacing and a 60 um2 pump) is 79 %; the
+bias strip (2134 um2) is 3.6 times the model's 600. Row `pump.area` holds the drawn area to the budget.
+
+Signed off at N = 4, 8 and 16 (`make B=<folder> N=<n> signoff-pump`; CI signs off N = 8 in step 2, N = 16 and N = 4
+in step 3) and at N = 5 (signoff/drc_magic.sh, drc_klayout.sh and lvs.sh directly; the odd end tie to VDD): Magic
+drc(full) 0, KLayout sky130A_mr.drc (feol, beol, offgrid) 0 and the 5 nm grid check 0, LVS a unique match with 0
+property, pin and port errors at all four. Magic extracts the 64 legs as `res_xhigh_po_0p35 l=21.73` and netgen
+merges each node's eight into one resistor and compares the summed L: a scratch LVS of the N = 8 layout against its
+netlist with every leg 1.2 % long gave 8 property errors, one a node, and with 0.55 % none. The post view is C with
+coupling and no wire R (`PEX_MODE_pump = pexc`, "Sign-off, as run").
+
+`ccp_array_n8` (above) stays the array the digital block's bench drives (bench/pfd_div) until the PLL's top takes
+the pump block (issue 25). `ccploop vco` (below) takes the pump bench's measured Icp and each node's R, C1 and C2
+(its AC probe in the block, the mean over the nodes) at each PVT point and view where both benches ran.
 
 `bench/pump` (its README says how) measures, in one ngspice run a PVT point and view, every node's UP and DN
 current over the node's swing at codes 4, 7 and 11, the trim codes 0..15 (LSB, monotonic sense, a code against the
@@ -344,7 +371,7 @@ the PFD rows' points (tt 27, ss 85, ff -40 C), so at ss -40 C only the divider's
 | `signoff/` | Magic DRC (`drc(full)`), KLayout DRC (feol, beol, offgrid), Magic extraction (flat; devices for LVS, R and C for PEX), netgen LVS |
 | `tests/` | `run.sh` (README's test command), `faults.sh` (planted faults, each a patch on a copy), `mutants.sh` (planted changes in the loop model, the same way), `logic/` (the digital block's logic checks); `cases/` holds the inputs the kit writes (the planted bugs as patches under `faults/`, `mutants/` and `logic/`, gate cases, a frequency-table example) |
 | `docs/loop/` | the thesis comparison as `ccploop compare` writes it (table and SVG plots), checked against the tool |
-| `study/` | design studies ahead of a block (issue 15): `rc/` (the node's xhrpoly resistor and MiM from the kit's models, MiM stackings on both DRC decks, LVS of resistor legs), `pump/` (the pump slice and its bias with the 4-bit trim at schematic level, at the five PVT points), `handoff/` (a level-shifted neighbour on the pump's N hand-off switch); each README names its runs and what it did not do; the pump block is drawn from `pump/`'s schematic |
+| `study/` | design studies ahead of a block (issue 15): `rc/` (the node's xhrpoly resistor and MiM from the kit's models, MiM stackings on both DRC decks, LVS of resistor legs), `pump/` (the pump slice and its bias with the 4-bit trim at schematic level, at the five PVT points), `handoff/` (a level-shifted neighbour on the pump's N hand-off switch), `nodec/` (each pump node's capacitance, C1 and R after layout by ngspice probes on the R+C and on a C-only extraction: C2's size, and the R+C view's double-counted coupling); each README names its runs and what it did not do; the pump block is drawn from `pump/`'s schematic |
 | `views/` | the committed small views of the default blocks (LEF, schematic netlist and port declaration of `ccp_array_n8`, `vco_n8`, `pfd_div8` and `ccp_pump_n8`), checked against the compiler |
 
 The compiler writes, into the build folder: `ccp_array_nN.spice` (schematic), `ccp_array_nN.gds` (whole
@@ -382,10 +409,21 @@ one GDS file a cell under `cells/`. GDS, waveforms and extraction output are nev
   (`signoff/pex_reduce.awk`): 308 devices and 3,600 capacitors become 98 and 260, and a run takes minutes, not
   hours. The array's and the digital block's post views short the resistors under 100 ohm (RC far under a ps; the
   array's pump currents move by 0.2 % at most against the whole extraction, cp_gain at tt 27 C, and the run is four
-  times faster without the fractions of an ohm). The pump block's post view shorts the resistors under 1 kOhm (its
-  lines carry a few uA: a few mV at most; Icp within 0.09 % and the worst mismatch 0.9 points of the view that keeps
-  them from 100 ohm, at tt 27 C, in 42 s against 118 s: the Makefile says so beside `PEX_RMIN_pump`). Extracted ports are put in the declared order
-  (`<top>.ports`); a layout whose pin names are not the declared ones fails extraction.
+  times faster without the fractions of an ohm). Extracted ports are put in the declared order (`<top>.ports`); a
+  layout whose pin names are not the declared ones fails extraction.
+- **Magic's R+C extraction counts coupling twice.** Its `extresist` adds every coupling capacitor of a node it splits
+  to that node's capacitance to ground as well, while `ext2spice` still writes the coupling capacitor (Magic issue
+  550, "extresist converts coupling capacitance to substrate capacitance and can double-count preserved coupling
+  caps", open). On `ccp_pump_n8` (study/nodec run NC1, before the end nodes' C2 were resized) the extracted
+  capacitors summed to 2452 fF in the R+C view against 1247 fF extracted with capacitance and coupling alone, and a
+  node read 84.9 fF against 59.5 fF. So the pump block's post view is Magic's flat extraction with capacitance and
+  coupling and no wire R (`signoff/extract.sh` MODE `pexc`, Makefile `PEX_MODE_pump`): its lines carry microamps,
+  and the 1 kOhm reduction it had before kept no wire resistor on a current path (Icp within 0.09 % of the view that
+  keeps them from 100 ohm, tt 27 C). The array's, the VCO's and the digital block's post views are still R+C
+  (`pex`) and carry the double count: their figures after layout see more capacitance than the layout has (not
+  measured for them here; the VCO's and the digital block's post views are issues 19 and 16). `tests/signoff_guards.sh`
+  holds each post view to its mode (a pexc view has coupling capacitors and no wire resistor, a pex view wire
+  resistors) and fails a mode that is none of the three.
 - Post-layout: the same decks on the extracted netlists at every PVT point.
 - Planted faults: each a patch applied to a copy of the project, which sign-off, the benches or the logic checks
   must catch in every test run (the list is under "Planted bugs" below).
@@ -431,6 +469,10 @@ says `fails:`), not by a run left out.
 | `tests/cases/faults/pump_swap_updn.patch` | ccp_pump_n8: the slices' UP and DN enables swapped, in netlist and layout | `pump.icp`, `pump.icp_r` (the currents' sense), `pump.updn` past the clean build's worst (pump bench, before layout), `make check-measured`; DRC and LVS still pass |
 | `tests/cases/faults/pump_mirror_half.patch` | ccp_pump_n8: the bias's PBIAS mirror device (RPSB) drawn at half its W, layout only | `pump.lvs` by its property error alone (`lvs_property_errors 1`, unique match, no pin error), `make lvs`; both DRC decks still pass |
 | `tests/cases/faults/pump_short_nodes.patch` | ccp_pump_n8: adjacent nodes 1 and 2 bridged in met2, layout only | `pump.lvs`, `make lvs`; both DRC decks still pass |
+| `tests/cases/faults/pump_open_cap.patch` | ccp_pump_n8: node 2's via2 from its zero resistor's FLT route into C1's plate left out (the brief's opened node capacitor on the new cells), layout only | `pump.lvs`, `make lvs`, and `pump.c1` after layout (pump bench, tt 27 C, post: node 2 reads no C1); both DRC decks still pass. That it breaks the phase margin is the ledger's `fault.open_cap_pm` (the PLL's loop-gain bench) |
+| `tests/cases/faults/pump_mim_grow.patch` | ccp_pump_n8: node 6's C1 MiM drawn 29.725 x 30.125 um (L +1.35 %, past netgen's 1 %), layout only | `pump.lvs` by its property error alone (`lvs_property_errors 1`, unique match, no pin error), `make lvs`; both DRC decks still pass. Node 6, not node 1: with node 0's, 1's or 2's C1 grown netgen paired the block with its mirror image (node k with N-1-k, UP/DN exchanged) and failed on pins besides the property, which would not show that the property error alone catches it |
+| `tests/cases/faults/pump_spacing_cut.patch` | ccp_pump_n8: a met1 tab from node 1's resistor's A riser 0.135 um from its SUB strip, just past m1.2 (0.14 um) | `pump.drc_magic`, `pump.drc_klayout`, `make drc`; LVS still passes |
+| `tests/cases/faults/pump_spacing_at_rule.patch` | the same tab at exactly 0.14 um: the passing twin | nothing may: both DRC decks report 0, LVS a unique match with no property or pin error |
 | `tests/cases/logic/moved_net.patch` | pfd_div8.v (the Verilog view ccpc writes): the reset nand's B input moved from DN to DNB | `tests/logic/equiv.sh`: the two views must not match |
 | `tests/cases/logic/swapped_clocks.patch` | pfd_div8.v: REF and FB swapped at the PFD's clocks in the Verilog only | `tests/logic/equiv.sh` |
 | `tests/cases/logic/swapped_pins.patch` | pfd_div8.v: the last divider flip-flop's Q and Q_N swapped | `tests/logic/equiv.sh` |
@@ -473,6 +515,7 @@ says `fails:`), not by a run left out.
 | `tests/cases/mutants/judge_min_for_max.patch` | the checker: a max limit's worst case taken as the lowest sample | `cargo test -p spec --lib` (unequal samples, both orders) |
 | `tests/cases/mutants/ccploop_vco_best_margin.patch` | `ccploop vco`: the best phase margin of the two gains printed, not the worst | `cargo test -p loopmodel --test cli` (unequal gains, both orders) |
 | `tests/cases/mutants/ccploop_vco_gains_swapped.patch` | `ccploop vco`: the mid-rail gains printed greatest first | `cargo test -p loopmodel --test cli` |
+| `tests/cases/mutants/ccploop_vco_design_caps.patch` | `ccploop vco`: the measured C1 and C2 printed, the loop predicted from the design point's | `cargo test -p loopmodel --test cli` (twice C1, twice C2) |
 
 <!-- ci time -->
 ## CI's time
