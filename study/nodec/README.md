@@ -50,3 +50,20 @@ Checked (a scratch probe of NC1's C-only view, node 3, with FLT left free instea
 branch's share on top, 8.32 fF at 1 MHz and 0.07 fF at 10 MHz, against 8.39 and 0.08 fF from R = 1.28 MOhm and
 C1 = 1.84 pF, so the FLT nets are where the labels say and R and C1 are in series on them. Not done here: other PVT points, the nodes' voltage dependence (all at 0.6 V), a node whose switches
 are off (its P source's drain no longer hangs on it), and mismatch.
+
+## Run NC4: the end nodes' own C2 (after NC1-NC3)
+
+NC1 left node 0 and node N-1 6-11 fF short of 59.5 fF (one C2 for every node). Their MiMs are now longer by what their
+shorter tracks lack (`crates/ccp/src/cells/pump/mod.rs`: `C2_FIRST_L` 10.8 um, `C2_LAST_L` 8.51 um, 1.0 um wide:
+25.19 and 19.92 fF from the model). Run **NC4**: `study/nodec/run.sh RUN/nc4 8` on the commit that made them, the same
+tools and point as NC1. By then the project's post view of the pump block is itself C with coupling and no wire R
+(`PEX_MODE_pump = pexc`), so the run's two views read the same.
+
+| node (N = 8, tt 27 C, 2.5 MHz) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| capacitance at CTRL<k> (fF) | 60.58 | 60.66 | 58.33 | 60.76 | 58.33 | 60.76 | 58.33 | 60.04 |
+| C1 at FLT<k> (fF) | 1843.2 | 1841.6 | 1841.5 | 1841.5 | 1841.5 | 1841.5 | 1841.5 | 1836.7 |
+
+R_k by DC: 1.28012 MOhm at every node. Sign-off of the same commit at N = 4, 5, 8 and 16: both DRC decks 0, LVS a
+unique match with no property, pin or port error. Not run: NC4 at N = 4 and 16 (their end nodes' tracks are as
+long as N = 8's, so the same MiMs are kept).
