@@ -64,6 +64,6 @@ tools and point as NC1. By then the project's post view of the pump block is its
 | capacitance at CTRL<k> (fF) | 60.58 | 60.66 | 58.33 | 60.76 | 58.33 | 60.76 | 58.33 | 60.04 |
 | C1 at FLT<k> (fF) | 1843.2 | 1841.6 | 1841.5 | 1841.5 | 1841.5 | 1841.5 | 1841.5 | 1836.7 |
 
-R_k by DC: 1.28012 MOhm at every node. Sign-off of the same commit at N = 4, 5, 8 and 16: both DRC decks 0, LVS a
-unique match with no property, pin or port error. Not run: NC4 at N = 4 and 16 (their end nodes' tracks are as
-long as N = 8's, so the same MiMs are kept).
+R_k by DC: 1.28012 MOhm at every node. The same at N = 4 (`run.sh RUN/nc4-4 4`: 60.58, 60.66, 58.33, 60.04 fF) and
+N = 16 (`run.sh RUN/nc4-16 16`: node 0 60.58, inner 58.33-60.76, node 15 60.04 fF), C1 1836.7-1843.2 fF at both. Sign-off
+of the same commit at N = 4, 5, 8 and 16: both DRC decks 0, LVS a unique match with no property, pin or port error.
