@@ -126,8 +126,9 @@ BLOCKS += pfd
 # the pump block's views too (issue 15)
 BLOCKS += pump
 gds: $(foreach b,$(BLOCKS),$(B)/$(TOP_$(b)).gds)
-# <top>.ports is each block's port declaration (order, name, direction, use), which LVS holds both views to
-BLOCK_VIEWS = gds spice harness.spice ports
+# <top>.ports is each block's port declaration (order, name, direction, use), which LVS holds both views to; the
+# LEF's SIZE is the block's area (the sign-off's area step)
+BLOCK_VIEWS = gds spice harness.spice ports lef
 $(foreach b,$(BLOCKS),$(foreach v,$(BLOCK_VIEWS),$(B)/$(TOP_$(b)).$(v))) &: $(CCPC) $(B)/design.txt
 	$(CCPC) kit >/dev/null
 	$(CCPC_RUN)
@@ -149,9 +150,13 @@ $(B)/signoff/$(1)/drc_klayout.txt: $(B)/$(TOP_$(1)).gds signoff/drc_klayout.sh s
 $(B)/signoff/$(1)/lvs.txt: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).spice $(B)/$(TOP_$(1)).ports $(LVS_SCRIPTS)
 	@mkdir -p $$(@D)
 	signoff/lvs.sh $$< $(TOP_$(1)) $(B)/$(TOP_$(1)).spice $(B)/$(TOP_$(1)).ports $(B)/run/$(1)__lvs $$@
+# the block's area: its LEF's SIZE, and the GDS top cell's bounding box by KLayout beside it (its cross-check)
+$(B)/signoff/$(1)/area.txt: $(B)/$(TOP_$(1)).gds $(B)/$(TOP_$(1)).lef signoff/area.sh signoff/klayout_bbox.py
+	@mkdir -p $$(@D)
+	signoff/area.sh $$< $(B)/$(TOP_$(1)).lef $(TOP_$(1)) $(B)/run/$(1)__area $$@
 # the run point and the design point head it, as they head every bench's file, and the end line `run_end <count of
 # key lines>` closes it; written whole into a temporary file and moved into place (docs/INTERFACES.md)
-$(MEAS)/$(1)__signoff__$(DP).txt: $(B)/design.txt $(B)/signoff/$(1)/drc_magic.txt $(B)/signoff/$(1)/drc_klayout.txt $(B)/signoff/$(1)/lvs.txt
+$(MEAS)/$(1)__signoff__$(DP).txt: $(B)/design.txt $(B)/signoff/$(1)/drc_magic.txt $(B)/signoff/$(1)/drc_klayout.txt $(B)/signoff/$(1)/lvs.txt $(B)/signoff/$(1)/area.txt
 	@mkdir -p $$(@D)
 	{ printf 'run_block %s\nrun_bench signoff\nrun_design %s\n' $(1) $(DP); cat $$^; } \
 	  | awk '{ print } NF && !/^[ \t]*#/ { n++ } END { print "run_end", n + 0 }' > $$@.tmp && mv -f $$@.tmp $$@

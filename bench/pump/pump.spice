@@ -1,11 +1,11 @@
-* pump: the pump block's bench (issue 15): Icp at the trim codes, Icp x R, UP/DN mismatch and flatness over the
-* node's swing, hand-off, idle leakage (at the run's temperature and at 125 C), the bias's start-up and power, and
-* the cross-checks (DC against the transient, a code against its bits, R against the model's line). README.md
-* beside this deck says how and lists the keys. Run by bench/run_bench.sh: setup.spice holds the only .lib line,
-* .temp, run_vdd, the DUT netlist and its harness (ccpc writes <build>/ccp_pump_n<N>.harness.spice: .csparam
-* pump_n and pump_cb, the one instance XA with its node sources VA<k> behind the holds BA<k> (v(SEN) siemens) and
-* its bench capacitors CA<k>). Every sweep and transient is a fixed count of points or a length computed from what
-* was measured before it; nothing loops on a condition.
+* pump: the pump block's bench (issue 15): Icp at the trim codes, each node's filter (its zero resistor, C1 and C2,
+* by an AC probe) and Icp x R, UP/DN mismatch and flatness over the node's swing, hand-off, idle leakage (at the
+* run's temperature and at 125 C), the bias's start-up and power, and the cross-checks (DC against the transient, a
+* code against its bits, R against the model's line). README.md beside this deck says how and lists the keys. Run by
+* bench/run_bench.sh: setup.spice holds the only .lib line, .temp, run_vdd, the DUT netlist and its harness (ccpc
+* writes <build>/ccp_pump_n<N>.harness.spice: .csparam pump_n, the one instance XA with its node sources VA<k>
+* behind the holds BA<k>, each v(S<k>) siemens from its own hold line VS<k>). Every sweep and transient is a fixed
+* count of points or a length computed from what was measured before it; nothing loops on a condition.
 .include setup.spice
 * Every analysis starts from an operating point found afresh, and this block's idle pumps leave nodes that float on
 * leakage: plain iteration from the junction guess mostly spent its 100 tries and ngspice went on to gmin stepping
@@ -13,33 +13,24 @@
 * that run, every key the same to its printed digits.
 .option noopiter
 
-* Supply and the hold line (a PWL each, for the transients). The values are placeholders: the control script sets
-* each from run_vdd.
+* Supply (a PWL, for the start-up). The values are placeholders: the control script sets them from run_vdd.
 VDD VDD 0 pwl(0 1.2 1 1.2 2 1.2)
-VSEN SEN 0 pwl(0 1 1 1 2 1)
 * The selector: one source, swept in the DC benches and a PWL in the transient, sets the pump lines and the trim
 * code (B sources of it and of the supply; ideal drivers are the bench's, none is in the block):
 *   0 idle, 1 UP, 2 DN at code 7; 3 UP, 4 DN at code 4; 5 UP, 6 DN at code 11; 7+i UP at code g(i) and 38-i DN at
 *   code g(i), i = 0..15, g the Gray sequence 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 (one bit changes a step, so the
-*   solver follows the bias from one code to the next)
+*   solver follows the bias from one code to the next); -3 UP, -2 idle, -1 DN at code 1 (the transient cross-check:
+*   idle sits between UP and DN, so a step from idle to either passes through no other setting)
 VSEL SEL 0 pwl(0 0 1 0 2 0 3 0 4 0 5 0)
-BUP UP 0 V = v(vdd)*pwl(v(sel), 0,0, 1,1, 2,0, 3,1, 4,0, 5,1, 6,0, 7,1, 8,1, 9,1, 10,1, 11,1, 12,1, 13,1, 14,1, 15,1, 16,1, 17,1, 18,1, 19,1, 20,1, 21,1, 22,1, 23,0, 24,0, 25,0, 26,0, 27,0, 28,0, 29,0, 30,0, 31,0, 32,0, 33,0, 34,0, 35,0, 36,0, 37,0, 38,0)
-BDN DN 0 V = v(vdd)*pwl(v(sel), 0,0, 1,0, 2,1, 3,0, 4,1, 5,0, 6,1, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,0, 16,0, 17,0, 18,0, 19,0, 20,0, 21,0, 22,0, 23,1, 24,1, 25,1, 26,1, 27,1, 28,1, 29,1, 30,1, 31,1, 32,1, 33,1, 34,1, 35,1, 36,1, 37,1, 38,1)
+BUP UP 0 V = v(vdd)*pwl(v(sel), -3,1, -2,0, -1,0, 0,0, 1,1, 2,0, 3,1, 4,0, 5,1, 6,0, 7,1, 8,1, 9,1, 10,1, 11,1, 12,1, 13,1, 14,1, 15,1, 16,1, 17,1, 18,1, 19,1, 20,1, 21,1, 22,1, 23,0, 24,0, 25,0, 26,0, 27,0, 28,0, 29,0, 30,0, 31,0, 32,0, 33,0, 34,0, 35,0, 36,0, 37,0, 38,0)
+BDN DN 0 V = v(vdd)*pwl(v(sel), -3,0, -2,0, -1,1, 0,0, 1,0, 2,1, 3,0, 4,1, 5,0, 6,1, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,0, 16,0, 17,0, 18,0, 19,0, 20,0, 21,0, 22,0, 23,1, 24,1, 25,1, 26,1, 27,1, 28,1, 29,1, 30,1, 31,1, 32,1, 33,1, 34,1, 35,1, 36,1, 37,1, 38,1)
 BUPB UPB 0 V = v(vdd) - v(up)
 BDNB DNB 0 V = v(vdd) - v(dn)
-BTR0 TR0 0 V = v(vdd)*pwl(v(sel), 0,1, 1,1, 2,1, 3,0, 4,0, 5,1, 6,1, 7,0, 8,1, 9,1, 10,0, 11,0, 12,1, 13,1, 14,0, 15,0, 16,1, 17,1, 18,0, 19,0, 20,1, 21,1, 22,0, 23,0, 24,1, 25,1, 26,0, 27,0, 28,1, 29,1, 30,0, 31,0, 32,1, 33,1, 34,0, 35,0, 36,1, 37,1, 38,0)
-BTR1 TR1 0 V = v(vdd)*pwl(v(sel), 0,1, 1,1, 2,1, 3,0, 4,0, 5,1, 6,1, 7,0, 8,0, 9,1, 10,1, 11,1, 12,1, 13,0, 14,0, 15,0, 16,0, 17,1, 18,1, 19,1, 20,1, 21,0, 22,0, 23,0, 24,0, 25,1, 26,1, 27,1, 28,1, 29,0, 30,0, 31,0, 32,0, 33,1, 34,1, 35,1, 36,1, 37,0, 38,0)
-BTR2 TR2 0 V = v(vdd)*pwl(v(sel), 0,1, 1,1, 2,1, 3,1, 4,1, 5,0, 6,0, 7,0, 8,0, 9,0, 10,0, 11,1, 12,1, 13,1, 14,1, 15,1, 16,1, 17,1, 18,1, 19,0, 20,0, 21,0, 22,0, 23,0, 24,0, 25,0, 26,0, 27,1, 28,1, 29,1, 30,1, 31,1, 32,1, 33,1, 34,1, 35,0, 36,0, 37,0, 38,0)
-BTR3 TR3 0 V = v(vdd)*pwl(v(sel), 0,0, 1,0, 2,0, 3,0, 4,0, 5,1, 6,1, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,1, 16,1, 17,1, 18,1, 19,1, 20,1, 21,1, 22,1, 23,1, 24,1, 25,1, 26,1, 27,1, 28,1, 29,1, 30,1, 31,0, 32,0, 33,0, 34,0, 35,0, 36,0, 37,0, 38,0)
+BTR0 TR0 0 V = v(vdd)*pwl(v(sel), -3,1, -2,1, -1,1, 0,1, 1,1, 2,1, 3,0, 4,0, 5,1, 6,1, 7,0, 8,1, 9,1, 10,0, 11,0, 12,1, 13,1, 14,0, 15,0, 16,1, 17,1, 18,0, 19,0, 20,1, 21,1, 22,0, 23,0, 24,1, 25,1, 26,0, 27,0, 28,1, 29,1, 30,0, 31,0, 32,1, 33,1, 34,0, 35,0, 36,1, 37,1, 38,0)
+BTR1 TR1 0 V = v(vdd)*pwl(v(sel), -3,0, -2,0, -1,0, 0,1, 1,1, 2,1, 3,0, 4,0, 5,1, 6,1, 7,0, 8,0, 9,1, 10,1, 11,1, 12,1, 13,0, 14,0, 15,0, 16,0, 17,1, 18,1, 19,1, 20,1, 21,0, 22,0, 23,0, 24,0, 25,1, 26,1, 27,1, 28,1, 29,0, 30,0, 31,0, 32,0, 33,1, 34,1, 35,1, 36,1, 37,0, 38,0)
+BTR2 TR2 0 V = v(vdd)*pwl(v(sel), -3,0, -2,0, -1,0, 0,1, 1,1, 2,1, 3,1, 4,1, 5,0, 6,0, 7,0, 8,0, 9,0, 10,0, 11,1, 12,1, 13,1, 14,1, 15,1, 16,1, 17,1, 18,1, 19,0, 20,0, 21,0, 22,0, 23,0, 24,0, 25,0, 26,0, 27,1, 28,1, 29,1, 30,1, 31,1, 32,1, 33,1, 34,1, 35,0, 36,0, 37,0, 38,0)
+BTR3 TR3 0 V = v(vdd)*pwl(v(sel), -3,0, -2,0, -1,0, 0,0, 1,0, 2,0, 3,0, 4,0, 5,1, 6,1, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,1, 16,1, 17,1, 18,1, 19,1, 20,1, 21,1, 22,1, 23,1, 24,1, 25,1, 26,1, 27,1, 28,1, 29,1, 30,1, 31,0, 32,0, 33,0, 34,0, 35,0, 36,0, 37,0, 38,0)
 
-* The zero resistor's kind and size, the bench's own (study/rc): eight legs of 21.73 um of 0.35 um xhrpoly in
-* series, read by a DC probe of 10 mV at mid-rail with its substrate at VSS. The legs carry one current, so the
-* probe holds one leg at an eighth of that (1.25 mV, each leg's own share) and reads R as eight times its R: one
-* behavioural body instead of eight, which every analysis evaluates at every iteration (the body's substrate
-* term moves by about 1e-5 of R over the chain's 10 mV, well under the keys' printed digits).
-VRA RA 0 0.60125
-VRB RB 0 0.6
-XR0 RA RB 0 sky130_fd_pr__res_xhigh_po_0p35 l=21.73
 .control
 set num_threads=1
 if $?bench_models
@@ -57,7 +48,6 @@ set run_temp = "$temp"
 setplot new
 set scratch = $curplot
 let n = pump_n
-let cb = pump_cb
 let vdd = run_vdd
 let vh = vdd/2
 * the node's levels: 0 .. VDD in 12 steps (100 mV at 1.2 V); level 6 is mid-rail; the mismatch, flatness and
@@ -69,7 +59,7 @@ let dv = vdd/12
 * hand-off overlaps the next node with the last part of that travel), so no narrower window is the loop's
 let iwlo = 1
 let iwhi = 11
-* the model's straight line for one leg of the probe (study/rc: tt, 27 C), eight legs
+* the model's straight line for the zero resistor, eight legs of 21.73 um (study/rc: tt, 27 C)
 let rline = 8*(7373.60*21.73 - 212.83)
 * the start-up: supply ramp, the settling tolerances (each bias line within 5 mV of its DC value and the supply
 * current within 2 % of its own), and the run's length after the ramp starts
@@ -85,32 +75,41 @@ let lv1 = dv
 let lv11 = 11*dv
 set lv1_s = "$&lv1"
 set lv11_s = "$&lv11"
-echo pump: N=$n_s VDD=$vdd_s bench C=$&cb
+echo pump: N=$n_s VDD=$vdd_s
 alter @vdd[pwl] = [ 0 $&vdd 1 $&vdd 2 $&vdd ]
-let vra = vh + 0.01/8
-alter vra dc = $&vra
-alter vrb dc = $vh_s
 alter vsel dc = 0
-alter vsen dc = 1
 
-* what the analyses keep: each node source's current and each node, the supply's current, the bias lines, the probe
+* what the analyses keep: each node source's current and each node, the supply's current, the bias lines
 let k = 0
 while k < n
   set ks = "$&k"
   save i(va{$ks}) v(a{$ks})
   let k = k + 1
 end
-save i(vdd) i(vra) v(xa.pbias) v(xa.nbias) v(sel)
+save i(vdd) v(xa.pbias) v(xa.nbias) v(sel)
 
-* per node: measured (1) or not (0), code 7 at mid-rail, capacitance; -1e30 until measured
+* per node: measured (1) or not (0), code 7 at mid-rail; the filter by the AC fit (C1, C2, R, their fit's
+* residual); -1e30 until measured
 let okn = vector(n)*0
 let iu7 = vector(n)*0 - 1e30
 let id7 = vector(n)*0 - 1e30
-let cnk = vector(n)*0 - 1e30
+let c1k = vector(n)*0 - 1e30
+let c2k = vector(n)*0 - 1e30
+let rzk = vector(n)*0 - 1e30
+let fres = vector(n)*0 - 1e30
 let ibias = -1e30
 let pbref = -1e30
 let nbref = -1e30
-let rprobe = -1e30
+* the AC probe's three frequencies (Hz), 20, 110 and 200 kHz, about the zero (70 kHz at the design point), where
+* each of R, C1 and C2 moves the admittance; lin 3, as ngspice 45's `ac lin 2` gives one point. Higher up the idle
+* pump's own internal poles enter (from about 300 kHz at sf -40 C): with 30 kHz to 600 kHz the fit read C1 1.4 %
+* low there (its model misses the probe by 0.9 %), with these 0.05 % (0.08 %)
+let fac1 = 20e3
+let fac2 = 200e3
+set fac1_s = "$&fac1"
+set fac2_s = "$&fac2"
+* the fit's model is refused when it misses any of the three points by more than this (%)
+let fresmax = 1
 
 * ---- the DC benches, node by node: node k swept over its swing, the others at their code values ----
 let k = 0
@@ -168,11 +167,10 @@ while k < n
     let hu{$ks} = tu
     let hd{$ks} = td
     if k = 0
-      * the bias: the supply current with the pumps idle at code 7 (node 0 at mid-rail), its lines, and the probe
+      * the bias: the supply current with the pumps idle at code 7 (node 0 at mid-rail), and its lines
       let ibias = -1e6*{$dp}.vdd#branch[6]
       let pbref = {$dp}.pbt[6]
       let nbref = {$dp}.nbt[6]
-      let rprobe = 8*(0.01/8)/(-{$dp}.vra#branch[6])
     end
   else
     echo FAILED node $ks at code 7: the sweep did not run ($&got points of 39): no key of node $ks is written
@@ -205,21 +203,83 @@ while k < n
       destroy $dp
     end
   end
-  * (3) node k's capacitance by an AC probe at mid-rail, pumps idle, code 7: C = -Im(I)/omega
+  * (3) node k's filter by an AC probe at mid-rail, pumps idle, code 7: the admittance Y the source sees (its hold's
+  * 1 ohm taken off) at three frequencies, fit exactly to Y = G + jwC2 + jwC1/(1 + jw tau), tau = R C1. The branch's
+  * real over imaginary part is w tau, so each point gives Re Y = G + w Im(Y) tau - w^2 tau C2: linear in G, tau and
+  * tau C2, three points three equations (Cramer's rule); then R and C1 from the middle point's branch. The model's
+  * admittance at all three points against the probe's is the fit's residual: a node that is not such a network (no
+  * resistor, an open C1) makes the system singular or the residual large, and writes no figure.
   if okn[$ks] = 1
     alter va{$ks} dc = $vh_s
     alter vsel dc = 0
     alter @va{$ks}[acmag] = 1
     setplot $scratch
-    ac lin 1 1e6 1e6
+    ac lin 3 $fac1_s $fac2_s
     set acp = $curplot
     setplot $scratch
     strcmp newp $acp $scratch
+    let okf = 0
+    let got = 0
     if $newp ne 0
-      let cnk[$ks] = -imag({$acp}.va{$ks}#branch)/(2*pi*1e6)
-      destroy $acp
+      let got = length({$acp}.va{$ks}#branch)
+    end
+    if got = 3
+      let ya = -{$acp}.va{$ks}#branch
+      let w = real(2*pi*{$acp}.frequency)
+      if vecmin(mag(ya)) > 0
+        let ya1 = 1/ya - 1
+        if vecmin(mag(ya1)) > 0
+          let okf = 1
+        end
+      end
+    end
+    if okf = 1
+      let y = 1/ya1
+      let g = real(y)
+      let u = w*imag(y)
+      let v = -w*w
+      let det = (u[1]*v[2] - u[2]*v[1]) - (u[0]*v[2] - u[2]*v[0]) + (u[0]*v[1] - u[1]*v[0])
+      * a singular system: the three points do not tell the branch's time constant apart from C2
+      if abs(det) le 1e-9*abs(u[1]*v[2])
+        let okf = 0
+      end
+    end
+    if okf = 1
+      let gg = (g[0]*(u[1]*v[2] - u[2]*v[1]) - u[0]*(g[1]*v[2] - g[2]*v[1]) + v[0]*(g[1]*u[2] - g[2]*u[1]))/det
+      let tau = ((g[1]*v[2] - g[2]*v[1]) - (g[0]*v[2] - g[2]*v[0]) + (g[0]*v[1] - g[1]*v[0]))/det
+      let ptc = ((u[1]*g[2] - u[2]*g[1]) - (u[0]*g[2] - u[2]*g[0]) + (u[0]*g[1] - u[1]*g[0]))/det
+      if (tau le 0) | (ptc le 0)
+        let okf = 0
+      end
+    end
+    if okf = 1
+      let c2 = ptc/tau
+      let xb = imag(y[1]) - w[1]*c2
+      let gb = g[1] - gg
+      if (gb le 0) | (xb le 0)
+        let okf = 0
+      end
+    end
+    if okf = 1
+      let rz = gb/(gb*gb + xb*xb)
+      let c1 = tau/rz
+      let yp = gg + j(w*c2) + j(w*c1)/(1 + j(w*tau))
+      let res = 100*vecmax(mag(yp - y)/mag(y))
+      let fres[$ks] = res
+      if res > fresmax
+        let okf = 0
+        echo FAILED pump_c1_fF_$ks, pump_c2_fF_$ks, pump_rz_ohm_$ks: the fit misses the probe by $&res % (over $&fresmax %): node $ks is no resistor into C1 beside C2
+      end
     else
-      echo FAILED pump_cnode_fF_$ks: the AC probe did not run
+      echo FAILED pump_c1_fF_$ks, pump_c2_fF_$ks, pump_rz_ohm_$ks: the AC probe did not run ($&got points of 3) or its three points fit no resistor into C1 beside C2
+    end
+    if okf = 1
+      let c1k[$ks] = c1
+      let c2k[$ks] = c2
+      let rzk[$ks] = rz
+    end
+    if $newp ne 0
+      destroy $acp
     end
     alter @va{$ks}[acmag] = 0
   end
@@ -418,146 +478,196 @@ if $newp ne 0
 end
 alter @vdd[pwl] = [ 0 $&vdd 1 $&vdd 2 $&vdd ]
 
-* ---- the transient cross-check: every node free on its bench capacitor from logical zero, code 7, UP held until
-* every node is at logical one, then DN until every node is back; each node's current C_k x its logical slope at
-* mid-rail against its DC current. The hold: N + 2 node times at the largest C and the smallest DC current (the last
-* node reached 0.9 VDD logical 4.2-4.8 node times into the UP hold, and node 0 was back below 0.1 VDD 4.2 node
-* times into the DN hold, at ff -40 C and ss 85 C before layout and sf -40 C after; the guard below stays).
-let oktr = 0
-let tri = vector(n)*0 - 1e30
-let trd = vector(n)*0 - 1e30
+* ---- the transient cross-check: each node's current by its charge rate on its own filter against the DC bench, UP
+* and DN. At code 7 a steady current lifts the node by Icp R C1/(C1 + C2), 1.2 V, at once, so no steady ramp fits the
+* swing, and short pulses read the edges' charge more than the current (study: 1.5 fC an UP pulse, 13 fC a DN pulse
+* at tt 27 C, against 10 fC for 10 ns of Icp). So the transient runs at trim code 1 (two units: a quarter of the lift)
+* and its current is taken to code 7 by the trim sweep's own ratio, I(7)/I(1) at node N/2, UP and DN apart (the
+* slices share the bias lines, so the ratio is the bias's; pump.xtrim holds the codes to their bits). Node k is
+* released from its hold at v0 with its filter settled (the operating point), its pump turned on at code 1, and once
+* the filter has settled (10 R C1 C2/(C1 + C2): the two plates then ramp together) its code-1 current is (C1 + C2)
+* x its logical slope over a window of fixed rise. v0 puts the window's middle at mid-rail, from the DC current and
+* the fit; the window must stay inside 0.05 .. 0.95 VDD (logical) or the node writes no key. A free node's
+* neighbours are held at the levels the DC bench held them at (left logical 1, right logical 0), so nodes three
+* apart run together: three groups (k mod 3), each one transient UP and one DN. ----
+let trw = 0.1*vdd/1.2
+let tr1u = vector(n)*0 - 1e30
+let tr1d = vector(n)*0 - 1e30
+let trwin = -1e30
 let nok = mean(okn)*length(okn)
-let imin = -1e30
-if nok = n
-  let imin = vecmin(iu7)
-  if vecmin(id7) < imin
-    let imin = vecmin(id7)
-  end
-end
 set newp = 0
-if (nok = n) & (vecmin(cnk) > 0) & (imin > 0)
-  let oktr = 1
-else
-  echo FAILED pump_tr_*: a node, its capacitance or its DC current was not measured, or a current is not positive: no transient is run
-end
-if oktr = 1
-  let k = 0
-  while k < n
-    set ks = "$&k"
-    let sk = 1 - 2*(k - 2*floor(k/2))
-    let v0 = (1 - sk)/2*vdd
-    alter va{$ks} dc = $&v0
-    let k = k + 1
-  end
-  let tnode = vecmax(cnk)*vdd/(1e-6*imin)
-  let hold = (n + 2)*tnode
-  let trel = 2e-9
-  let tup = 4e-9
-  let tdn = tup + hold
-  let tend = tdn + hold
-  let t1 = trel + 1e-9
-  alter @vsen[pwl] = [ 0 1 $&trel 1 $&t1 0 ]
-  let t1 = tup + 1e-10
-  let t2 = tdn + 1e-10
-  alter @vsel[pwl] = [ 0 0 $&tup 0 $&t1 1 $&tdn 1 $&t2 2 $&tend 2 ]
-  let tmx = tnode/30
-  set tend_s = "$&tend"
-  set tmx_s = "$&tmx"
-  set tdn_s = "$&tdn"
-  let tupe = tdn - 1e-9
-  let tdne = tend - 1e-9
-  set tupe_s = "$&tupe"
-  set tdne_s = "$&tdne"
-  setplot $scratch
-  tran $tmx_s $tend_s 0 $tmx_s
-  set tp = $curplot
-  setplot $scratch
-  strcmp newp $tp $scratch
-  if $newp = 0
-    let oktr = 0
-    echo FAILED transient: it did not run: no pump_tr_ key is written
-  else
-    let tl = {$tp}.time[length({$tp}.time) - 1]
-    if tl < tend - 1e-9
-      let oktr = 0
-      echo FAILED transient: it stopped at $&tl s, short of $tend_s s: no pump_tr_ key is written
-    end
+* the trim sweep's code-1 over code-7 currents, UP and DN
+let rtu = -1e30
+let rtd = -1e30
+if (oktrim = 1) & (nok = n)
+  if (icu[1] > 0) & (icd[1] > 0) & (icu[7] > 0) & (icd[7] > 0)
+    let rtu = icu[1]/icu[7]
+    let rtd = icd[1]/icd[7]
   end
 end
-if $?trbad
-  unset trbad
+if (nok < n) | (rtu < -1e29)
+  echo FAILED pump_tr_*: not every node was measured, or the trim sweep gave no positive code 1 and code 7: no transient is run
+  let nok = 0
 end
-if oktr = 1
-  setplot $tp
-  let k = 0
-  while k < $n_s
-    set ks = "$&k"
-    let sk = 1 - 2*(k - 2*floor(k/2))
-    let l{$ks} = (1 - sk)/2*$vdd_s + sk*v(a{$ks})
-    let dl{$ks} = sk*deriv(v(a{$ks}))
-    let lu = -1e30
-    let ld = -1e30
-    meas tran lu find l{$ks} at=$tupe_s
-    meas tran ld find l{$ks} at=$tdne_s
-    if (lu < 0.9*$vdd_s) | (ld < -1e29) | (ld > 0.1*$vdd_s)
-      echo FAILED transient: node $ks at logical $&lu V at the end of the UP hold, $&ld V at the end of the DN hold: the sweep did not complete, no pump_tr_ key is written
-      set trbad = 1
-    end
-    let k = k + 1
-  end
-  setplot $scratch
-  if $?trbad
-    let oktr = 0
-  end
+let ng = 3
+if n < 3
+  let ng = n
 end
-if oktr = 1
-  setplot $tp
-  let k = 0
-  while k < $n_s
-    set ks = "$&k"
-    let triu{$ks} = -1e30
-    let trid{$ks} = -1e30
-    let k = k + 1
-  end
-  let k = 0
-  while k < $n_s
-    set ks = "$&k"
-    let tcu = -1
-    let tcd = -1
-    meas tran tcu when l{$ks}=$vh_s rise=1
-    meas tran tcd when l{$ks}=$vh_s fall=1 td=$tdn_s
-    if (tcu > 0) & (tcd > 0)
-      let su = -1e30
-      let sd = -1e30
-      meas tran su find dl{$ks} at=$&tcu
-      meas tran sd find dl{$ks} at=$&tcd
-      if (su > -1e29) & (sd > -1e29)
-        let iu = 1e6*{$scratch}.cnk[$ks]*su
-        let id = -1e6*{$scratch}.cnk[$ks]*sd
-        let triu{$ks} = iu
-        let trid{$ks} = id
+let grp = 0
+while (grp < ng) & (nok = n)
+  foreach dir up dn
+    setplot $scratch
+    strcmp dcmp $dir up
+    * the free nodes (k = grp mod 3) and their DC currents, fits and settling times
+    let okg = 1
+    let nfree = 0
+    let t2mx = 0
+    let t2mn = 1
+    let cimin = 1
+    let k = grp
+    while k < n
+      set ks = "$&k"
+      if $dcmp = 0
+        let ik = 1e-6*iu7[$ks]*rtu
       else
-        echo FAILED pump_tr_iup_uA_$ks, pump_tr_idn_uA_$ks: the slope at mid-rail was not read
+        let ik = 1e-6*id7[$ks]*rtd
       end
-    else
-      echo FAILED pump_tr_iup_uA_$ks, pump_tr_idn_uA_$ks: node $ks does not cross mid-rail in a hold
+      if (ik le 0) | (c1k[$ks] le 0) | (c2k[$ks] le 0) | (rzk[$ks] le 0)
+        let okg = 0
+        echo FAILED pump_tr_i{$dir}_uA_$ks: its current or its filter was not measured, or the current is not positive: no transient is run
+      else
+        let t2 = rzk[$ks]*c1k[$ks]*c2k[$ks]/(c1k[$ks] + c2k[$ks])
+        if t2 > t2mx
+          let t2mx = t2
+        end
+        if t2 < t2mn
+          let t2mn = t2
+        end
+        if (c1k[$ks] + c2k[$ks])/ik < cimin
+          let cimin = (c1k[$ks] + c2k[$ks])/ik
+        end
+      end
+      let nfree = nfree + 1
+      let k = k + 3
     end
-    let k = k + 1
+    if okg = 1
+      * the timing: on at ton, the window from ta to tb (its rise trw at the fastest node), the end just after
+      let ton = 10e-9
+      let ta = ton + 10*t2mx
+      let tw = trw*cimin
+      let tb = ta + tw
+      let tend = tb + 1e-9
+      let tmid = (ta + tb)/2 - ton
+      let trwin = tw
+      if $dcmp = 0
+        let selon = -3
+      else
+        let selon = -1
+      end
+      * the held levels, and each free node's start: its lift at the window's middle is i R C1/(C1 + C2) + i tmid/(C1
+      * + C2), so it starts that far below mid-rail (UP) or above it (DN), logical
+      let j = 0
+      while j < n
+        set js = "$&j"
+        let sj = 1 - 2*(j - 2*floor(j/2))
+        let r3 = j - 3*floor(j/3)
+        let g3 = grp - 3*floor(grp/3)
+        if r3 = g3
+          let ctj = c1k[$js] + c2k[$js]
+          if $dcmp = 0
+            let ij = 1e-6*iu7[$js]*rtu
+            let lj = vh - (ij*rzk[$js]*c1k[$js]/ctj + ij*tmid/ctj)
+          else
+            let ij = 1e-6*id7[$js]*rtd
+            let lj = vh + (ij*rzk[$js]*c1k[$js]/ctj + ij*tmid/ctj)
+          end
+          let lj = lj + (0.02*vdd - lj)*(lj lt 0.02*vdd) + (0.98*vdd - lj)*(lj gt 0.98*vdd)
+          alter @vs{$js}[pwl] = [ 0 1 2e-9 1 3e-9 0 ]
+        else
+          let d3 = r3 - g3 + 3*(r3 lt g3)
+          if d3 = 2
+            * the left neighbour of a free node: logical 1
+            let lj = vdd
+          else
+            let lj = 0
+          end
+        end
+        let vj = (1 - sj)/2*vdd + sj*lj
+        alter va{$js} dc = $&vj
+        let j = j + 1
+      end
+      alter vsel dc = -2
+      let t1 = ton + 1e-10
+      alter @vsel[pwl] = [ 0 -2 $&ton -2 $&t1 $&selon ]
+      let tmx = t2mn/4
+      set tend_s = "$&tend"
+      set tmx_s = "$&tmx"
+      set ta_s = "$&ta"
+      set tb_s = "$&tb"
+      setplot $scratch
+      tran $tmx_s $tend_s 0 $tmx_s
+      set tp = $curplot
+      setplot $scratch
+      strcmp newp $tp $scratch
+      let okt = 0
+      if $newp ne 0
+        let tl = {$tp}.time[length({$tp}.time) - 1]
+        if tl > tend - 1e-10
+          let okt = 1
+        else
+          echo FAILED pump_tr_i{$dir}_uA_*: group $&grp: its transient stopped at $&tl s, short of $tend_s s: no key of its nodes is written
+        end
+      else
+        echo FAILED pump_tr_i{$dir}_uA_*: group $&grp: its transient did not run: no key of its nodes is written
+      end
+      if okt = 1
+        let k = grp
+        while k < n
+          set ks = "$&k"
+          let sk = 1 - 2*(k - 2*floor(k/2))
+          setplot $tp
+          let la = -1e30
+          let lb = -1e30
+          meas tran la find v(a{$ks}) at=$ta_s
+          meas tran lb find v(a{$ks}) at=$tb_s
+          setplot $scratch
+          let la = {$tp}.la
+          let lb = {$tp}.lb
+          if (la > -1e29) & (lb > -1e29)
+            let la = (1 - sk)/2*vdd + sk*la
+            let lb = (1 - sk)/2*vdd + sk*lb
+            if (la < 0.05*vdd) | (la > 0.95*vdd) | (lb < 0.05*vdd) | (lb > 0.95*vdd)
+              echo FAILED pump_tr_i{$dir}_uA_$ks: node $ks at logical $&la V and $&lb V over the window, outside 0.05 .. 0.95 VDD: no key is written
+            else
+              let ix = 1e6*(c1k[$ks] + c2k[$ks])*(lb - la)/(tb - ta)
+              if $dcmp = 0
+                let tr1u[$ks] = ix
+              else
+                let tr1d[$ks] = -ix
+              end
+            end
+          else
+            echo FAILED pump_tr_i{$dir}_uA_$ks: node $ks's level over the window was not read
+          end
+          let k = k + 3
+        end
+      end
+      if $newp ne 0
+        destroy $tp
+      end
+    end
+    * every node held again, the selector back at idle code 7
+    let j = 0
+    while j < n
+      set js = "$&j"
+      alter @vs{$js}[pwl] = [ 0 1 1 1 ]
+      let j = j + 1
+    end
+    alter @vsel[pwl] = [ 0 0 1 0 ]
+    alter vsel dc = 0
   end
-  setplot $scratch
-  let k = 0
-  while k < n
-    set ks = "$&k"
-    let tri[$ks] = {$tp}.triu{$ks}
-    let trd[$ks] = {$tp}.trid{$ks}
-    let k = k + 1
-  end
+  let grp = grp + 1
 end
-if $newp ne 0
-  destroy $tp
-end
-alter @vsen[pwl] = [ 0 1 1 1 2 1 ]
-alter vsel dc = 0
 
 * ---- the report: every RESULT line after the last analysis, so that no warning the analyses print (ngspice
 * writes them unbuffered) can fall inside one ----
@@ -566,8 +676,6 @@ echo RESULT models $bench_models
 echo RESULT temp_C $run_temp
 echo RESULT vdd_V $vdd_s
 echo RESULT pump_n $n_s
-let cbf = 1e15*cb
-echo RESULT pump_cbench_fF $&cbf
 let wlo = iwlo*dv
 let whi = iwhi*dv
 echo RESULT pump_win_lo_V $&wlo
@@ -587,9 +695,15 @@ while k < n
     echo RESULT pump_iup_uA_$ks $&x
     let x = id7[$ks]
     echo RESULT pump_idn_uA_$ks $&x
-    let x = cnk[$ks]
-    if x > -1e29
-      let x = 1e15*cnk[$ks]
+    * the node's filter (AC fit) and its whole capacitance at low frequency, C1 + C2
+    if rzk[$ks] > -1e29
+      let x = 1e15*c1k[$ks]
+      echo RESULT pump_c1_fF_$ks $&x
+      let x = 1e15*c2k[$ks]
+      echo RESULT pump_c2_fF_$ks $&x
+      let x = rzk[$ks]
+      echo RESULT pump_rz_ohm_$ks $&x
+      let x = 1e15*(c1k[$ks] + c2k[$ks])
       echo RESULT pump_cnode_fF_$ks $&x
     end
   end
@@ -609,15 +723,51 @@ if nok = n
   echo RESULT pump_icp_max_uA $&imax
   let icp7 = mean(iu7 + id7)/2
   echo RESULT pump_icp_uA $&icp7
-  if rprobe > -1e29
-    let xr = 100*(rprobe - rline)/rline
-    echo RESULT pump_r_ohm $&rprobe
+  * each node's filter, its least and greatest over the nodes; R against the model's line, the node furthest from it
+  * (signed); Icp x R node by node, UP and DN, least and greatest
+  if vecmin(rzk) > -1e29
+    let x = 1e15*vecmin(c1k)
+    echo RESULT pump_c1_min_fF $&x
+    let x = 1e15*vecmax(c1k)
+    echo RESULT pump_c1_max_fF $&x
+    let x = 1e15*vecmin(c2k)
+    echo RESULT pump_c2_min_fF $&x
+    let x = 1e15*vecmax(c2k)
+    echo RESULT pump_c2_max_fF $&x
+    let x = vecmin(rzk)
+    echo RESULT pump_rz_min_ohm $&x
+    let x = vecmax(rzk)
+    echo RESULT pump_rz_max_ohm $&x
+    let x = vecmax(fres)
+    echo RESULT pump_fit_res_pct $&x
+    let rmean = mean(rzk)
+    echo RESULT pump_r_ohm $&rmean
     echo RESULT pump_r_line_ohm $&rline
+    let xrk = 100*(rzk - rline)/rline
+    let xr = xrk[0]
+    let i = 1
+    while i < n
+      set is = "$&i"
+      if abs(xrk[$is]) > abs(xr)
+        let xr = xrk[$is]
+      end
+      let i = i + 1
+    end
     echo RESULT pump_x_r_pct $&xr
-    let irlo = 1e-6*imin*rprobe
-    let irhi = 1e-6*imax*rprobe
+    let iru = 1e-6*iu7*rzk
+    let ird = 1e-6*id7*rzk
+    let irlo = vecmin(iru)
+    let irhi = vecmax(iru)
+    if vecmin(ird) < irlo
+      let irlo = vecmin(ird)
+    end
+    if vecmax(ird) > irhi
+      let irhi = vecmax(ird)
+    end
     echo RESULT pump_icp_r_min_V $&irlo
     echo RESULT pump_icp_r_max_V $&irhi
+  else
+    echo FAILED pump_c1_*, pump_c2_*, pump_rz_*, pump_r_ohm, pump_x_r_pct, pump_icp_r_*: a node's filter was not measured: no figure over the nodes is written
   end
   if ibias > -1e29
     let pw = ibias*vdd
@@ -864,20 +1014,27 @@ if okst = 1
   echo RESULT pump_start_end_dnbias_mV $&st_enm
   echo RESULT pump_start_end_dibias_pct $&st_eip
 end
-if oktr = 1
-  let holdu = 1e6*hold
-  echo RESULT pump_tr_hold_us $&holdu
-  let k = 0
-  while k < n
-    set ks = "$&k"
-    if (tri[$ks] > -1e29) & (trd[$ks] > -1e29)
-      let x = tri[$ks]
-      echo RESULT pump_tr_iup_uA_$ks $&x
-      let x = trd[$ks]
-      echo RESULT pump_tr_idn_uA_$ks $&x
-    end
-    let k = k + 1
+* the transient's currents at code 1, and taken to code 7 by the trim sweep's ratio
+if trwin > 0
+  let x = 1e6*trwin
+  echo RESULT pump_tr_window_us $&x
+  echo RESULT pump_tr_ratio_up $&rtu
+  echo RESULT pump_tr_ratio_dn $&rtd
+end
+let k = 0
+while k < n
+  set ks = "$&k"
+  if (tr1u[$ks] > -1e29) & (tr1d[$ks] > -1e29)
+    let x = tr1u[$ks]
+    echo RESULT pump_tr1_iup_uA_$ks $&x
+    let x = tr1d[$ks]
+    echo RESULT pump_tr1_idn_uA_$ks $&x
+    let x = tr1u[$ks]/rtu
+    echo RESULT pump_tr_iup_uA_$ks $&x
+    let x = tr1d[$ks]/rtd
+    echo RESULT pump_tr_idn_uA_$ks $&x
   end
+  let k = k + 1
 end
 if okleak = 1
   echo RESULT pump_leak_nA $&lmaxh

@@ -9,7 +9,7 @@ use spec::{cases, measure};
 const BINDING: [&str; 6] = ["pll.lock_range", "pll.spe", "pll.pm", "pll.jitter", "pll.power", "pll.area"];
 /// The pump's rows (issue 15): its bench is built, so with no measurement they fail, and on the gate cases' base
 /// (a passing file at every point and view) they pass and leave the unmet list.
-const PUMP: [&str; 13] = [
+const PUMP: [&str; 16] = [
     "pump.icp",
     "pump.icp_r",
     "pump.updn",
@@ -23,11 +23,15 @@ const PUMP: [&str; 13] = [
     "pump.xcheck",
     "pump.xtrim",
     "pump.xr",
+    "pump.c1",
+    "pump.c2",
+    "pump.rz",
 ];
 const HEADING: &str = spec::report::UNMET_HEADING;
 const STRETCH: [&str; 3] = ["pll.spur", "pll.supply_step", "pll.lock_time"];
-/// The pump block's sign-off rows (issue 15): their bench (signoff) exists, so with no measurement they fail.
-const PUMP_SIGNOFF: [&str; 3] = ["pump.drc_magic", "pump.drc_klayout", "pump.lvs"];
+/// The pump block's sign-off rows (issue 15), its area among them: their bench (signoff) exists, so with no
+/// measurement they fail.
+const PUMP_SIGNOFF: [&str; 5] = ["pump.drc_magic", "pump.drc_klayout", "pump.lvs", "pump.area", "pump.area_x"];
 
 fn unmet_list(stdout: &str) -> Vec<String> {
     let after = stdout.split(HEADING).nth(1).expect("no unmet list heading");

@@ -40,3 +40,27 @@ fn vco_and_pump_rows_are_the_design_windows() {
     inside(&spec, "pump.updn", f64::NAN, POINT.updn_max * 100.0);
     inside(&spec, "pump.leak", f64::NAN, POINT.leak_max * 100.0);
 }
+
+#[test]
+fn the_filter_rows_are_the_windows_the_loop_was_designed_over() {
+    let spec = Spec::load(&spec_path()).unwrap();
+    // the loop model scales C1 and C2 together over the C1 plate's spread, and R over the sheet's and temperature's
+    let (c0, c1) = design::c_window(POINT.c1_side_um);
+    let (r0, r1) = design::r_window();
+    inside(&spec, "pump.c1", POINT.c1() * c0 * 1e15, POINT.c1() * c1 * 1e15);
+    inside(&spec, "pump.c2", POINT.c2() * c0 * 1e15, POINT.c2() * c1 * 1e15);
+    inside(&spec, "pump.rz", POINT.r * r0, POINT.r * r1);
+    // the windows `ccploop design` prints (C x0.884 .. x1.122, R x0.676 .. x1.359)
+    assert!((c0 - 0.884).abs() < 5e-4 && (c1 - 1.122).abs() < 5e-4, "{c0} {c1}");
+    assert!((r0 - 0.676).abs() < 5e-4 && (r1 - 1.359).abs() < 5e-4, "{r0} {r1}");
+}
+
+#[test]
+fn the_pump_blocks_area_is_the_loop_models_budget_for_it() {
+    let spec = Spec::load(&spec_path()).unwrap();
+    // the filter, the pumps and their bias and trims, plus the wiring and wells share (ccploop design's core area)
+    let budget = (POINT.filter_area() + POINT.n as f64 * design::AREA_PUMP_CELL + design::AREA_BIAS_TRIM)
+        * (1.0 + design::AREA_OVERHEAD);
+    assert!((budget - 13052.0).abs() < 1.0, "{budget}");
+    inside(&spec, "pump.area", f64::NAN, budget);
+}

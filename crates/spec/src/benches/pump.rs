@@ -2,9 +2,10 @@
 //! at its design point (ccploop design: Icp 1 uA at trim code 7, 125 nA a step; a 1.28 MOhm zero resistor of
 //! 0.35 um xhrpoly). bench/pump at each PVT point: every node's UP and DN current over its swing at codes 4, 7 and
 //! 11 (UP/DN mismatch, flatness, the array's whole current through a hand-off), the trim codes 0..15 at the middle
-//! node (LSB, monotonic sense, a code against its bits), Icp x R with R read by a DC probe on the kit's resistor,
-//! idle leakage at the run's temperature and at 125 C, the bias's start-up from a supply ramp and its power, and
-//! each node's current by a transient (its capacitance by an AC probe times its slope) against the DC bench.
+//! node (LSB, monotonic sense, a code against its bits), each node's filter (its zero resistor, C1 and C2, by an AC
+//! probe fit to the network) and Icp x R with that R, idle leakage at the run's temperature and at 125 C, the bias's
+//! start-up from a supply ramp and its power, and each node's current by a transient (its charge rate on its own
+//! filter at trim code 1, taken to code 7 by the trim's ratio) against the DC bench.
 //!
 //! Not built until the block is in the flow: ccpc's `ccp_pump_n{N}` and its harness
 //! (crates/ccp/src/cells/pump/harness.rs) must be merged and the Makefile must name the block's netlist
@@ -52,6 +53,13 @@ const FLAT: [&str; 12] = [
 
 const HANDOFF: [&str; 4] = ["pump_ho_up_min_x", "pump_ho_up_max_x", "pump_ho_dn_min_x", "pump_ho_dn_max_x"];
 
+/// Each node's filter by the AC fit: (figure, the node's key prefix, its least, its greatest, what, unit).
+pub const FILTER: [(&str, &str, &str, &str, &str, &str); 3] = [
+    ("pump_c1", "pump_c1_fF_", "pump_c1_min_fF", "pump_c1_max_fF", "C1", "fF"),
+    ("pump_c2", "pump_c2_fF_", "pump_c2_min_fF", "pump_c2_max_fF", "C2", "fF"),
+    ("pump_rz", "pump_rz_ohm_", "pump_rz_min_ohm", "pump_rz_max_ohm", "R", "ohm"),
+];
+
 pub static BENCH: Bench = Bench {
     name: "pump",
     block: "pump",
@@ -76,6 +84,11 @@ pub static BENCH: Bench = Bench {
         ),
         key_figure!("pump_x_trim_pct", "pump"),
         fig!("pump_x_r", Kind::Value, true, &["pump_x_r_pct"], x_r),
+        fig!("pump_c1", Kind::Value, true, &["pump_c1_fF_<k>", "pump_c1_min_fF", "pump_c1_max_fF"], |f| filter(f, 0)),
+        fig!("pump_c2", Kind::Value, true, &["pump_c2_fF_<k>", "pump_c2_min_fF", "pump_c2_max_fF"], |f| filter(f, 1)),
+        fig!("pump_rz", Kind::Value, true, &["pump_rz_ohm_<k>", "pump_rz_min_ohm", "pump_rz_max_ohm"], |f| filter(
+            f, 2
+        )),
     ],
     table: Some(table),
     base: Some(base),
@@ -93,8 +106,42 @@ pub static BENCH: Bench = Bench {
         ("static phase error (% Tref)", |f| worst(spe(f), 2)),
         ("start-up (us)", |f| fmt_or(f.get("pump_start_us"), 2)),
         ("bias (uW)", |f| fmt_or(f.get("pump_bias_uW"), 1)),
+        ("C1 (fF)", |f| span(f.get("pump_c1_min_fF"), f.get("pump_c1_max_fF"), 0)),
+        ("C2 (fF)", |f| span(f.get("pump_c2_min_fF"), f.get("pump_c2_max_fF"), 1)),
+        ("R (MOhm)", |f| span(f.get("pump_rz_min_ohm").map(|r| r / 1e6), f.get("pump_rz_max_ohm").map(|r| r / 1e6), 4)),
     ],
 };
+
+/// One sample a node of the filter's `i`th quantity (FILTER); the deck's least and greatest must be the nodes' own
+/// (a deck that wrote them the wrong way round, or from other values, is a broken run, never a figure).
+fn filter(f: &MeasureFile, i: usize) -> Result<Vec<Sample>, Error> {
+    let (_, prefix, lo, hi, what, unit) = FILTER[i];
+    let (nodes, a, b) = (f.cells(prefix)?, f.get(lo), f.get(hi));
+    let (v, a, b) = match (nodes, a, b) {
+        (None, None, None) => return Ok(vec![]),
+        (Some(v), Some(a), Some(b)) => (v, a, b),
+        _ => {
+            return Err(Error::new(
+                f.path.display(),
+                format!("has some of {prefix}<k>, {lo}, {hi} but not all"),
+                "rerun the bench: it writes each node's value and their least and greatest together",
+            ));
+        }
+    };
+    let (mn, mx) = v.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(m, x), &y| (m.min(y), x.max(y)));
+    let near = |p: f64, q: f64| (p - q).abs() <= 1e-6 * p.abs().max(q.abs());
+    if !near(a, mn) || !near(b, mx) {
+        return Err(Error::new(
+            f.path.display(),
+            format!("{lo} = {a} and {hi} = {b}, but the nodes' {what} spans {mn} .. {mx} {unit}"),
+            "rerun the bench: the deck writes the least and greatest of the nodes' own values (min first)",
+        ));
+    }
+    Ok(v.iter()
+        .enumerate()
+        .map(|(k, &x)| Sample { value: Value::Num(x), at: format!("{} node {k} {what}", f.place()) })
+        .collect())
+}
 
 /// |I(V)/I(mid) - 1| in % at the window's ends, UP and DN, codes 7, 4 and 11.
 fn flat(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
@@ -153,7 +200,8 @@ pub fn spe_pct(mismatch_pct: f64, leak_pct: f64) -> f64 {
     mismatch_pct.abs() * RESET_NS / TREF_NS + leak_pct.abs()
 }
 
-/// Each node's transient current (C_k x its slope at mid-rail) against its DC current, UP and DN.
+/// Each node's transient current (its charge rate on its own filter at code 1, taken to code 7 by the trim sweep's
+/// ratio) against its DC current at code 7, UP and DN.
 fn xcheck(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
     let mut out = Vec::new();
     for dir in ["up", "dn"] {
@@ -164,7 +212,7 @@ fn xcheck(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
     Ok(out)
 }
 
-/// R by the DC probe against the model's straight line, either way.
+/// The nodes' R (AC fit) against the model's straight line, the node furthest from it, either way.
 fn x_r(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
     Ok(f.get("pump_x_r_pct").map(|v| vec![Sample { value: Value::Num(v.abs()), at: f.place() }]).unwrap_or_default())
 }
@@ -200,7 +248,8 @@ fn table(files: &[&MeasureFile]) -> String {
     let _ = writeln!(
         out,
         "pump figures (currents in uA, logical sense; DC: each node held, the others at their code values; mismatch \
-         |Iup-Idn|/mean, worst over the nodes; tr = C_k (AC probe) x the node's slope at mid-rail)"
+         |Iup-Idn|/mean, worst over the nodes; filter: each node's C1, C2 and R by an AC probe fit to the network; tr1 \
+         = (C1 + C2) x the node's slope at code 1, tr = tr1 taken to code 7 by the trim sweep's ratio)"
     );
     for f in files {
         let g = |k: &str| f.get(k).unwrap_or(f64::NAN);
@@ -208,16 +257,31 @@ fn table(files: &[&MeasureFile]) -> String {
         let _ = writeln!(out, "\n{} {} [{}]", f.run.block, f.place(), models);
         let _ = writeln!(
             out,
-            "  Icp at code 7, mid-rail: {:.3} .. {:.3} (mean {:.3}); R probe {:.0} ohm, the model's line {:.0} ohm \
-             ({:+.3} %); Icp x R {:.3} .. {:.3} V",
+            "  Icp at code 7, mid-rail: {:.3} .. {:.3} (mean {:.3}); R (AC fit) {:.0} .. {:.0} ohm (mean {:.0}), the \
+             model's line {:.0} ohm (worst node {:+.3} %); Icp x R {:.3} .. {:.3} V",
             g("pump_icp_min_uA"),
             g("pump_icp_max_uA"),
             g("pump_icp_uA"),
+            g("pump_rz_min_ohm"),
+            g("pump_rz_max_ohm"),
             g("pump_r_ohm"),
             g("pump_r_line_ohm"),
             g("pump_x_r_pct"),
             g("pump_icp_r_min_V"),
             g("pump_icp_r_max_V")
+        );
+        let _ = writeln!(
+            out,
+            "  filter: C1 {:.1} .. {:.1} fF, C2 {:.2} .. {:.2} fF (the node's own capacitance in it); the fit's model \
+             against the probe, worst {:.3} %; transient window {:.3} us, code 1 over code 7 UP {:.4}, DN {:.4}",
+            g("pump_c1_min_fF"),
+            g("pump_c1_max_fF"),
+            g("pump_c2_min_fF"),
+            g("pump_c2_max_fF"),
+            g("pump_fit_res_pct"),
+            g("pump_tr_window_us"),
+            g("pump_tr_ratio_up"),
+            g("pump_tr_ratio_dn")
         );
         let codes: Vec<String> = (0..16).map(|c| format!("{:.3}", g(&format!("pump_icp_uA_c{c}")))).collect();
         let _ = writeln!(out, "  trim, codes 0..15 (node N/2): {}", codes.join(" "));
@@ -295,16 +359,23 @@ fn table(files: &[&MeasureFile]) -> String {
             g("pump_start_points"),
             g("pump_start_settled")
         );
-        let _ = writeln!(out, "  node   C_k fF   up tr    up dc   diff %   dn tr    dn dc   diff %");
+        let _ = writeln!(
+            out,
+            "  node    C1 fF   C2 fF    R Mohm  up tr1   up tr    up dc   diff %  dn tr1   dn tr    dn dc   diff %"
+        );
         let n = (0..).take_while(|k| f.get(&format!("pump_iup_uA_{k}")).is_some()).count();
         for k in 0..n {
             let h = |p: &str| g(&format!("{p}{k}"));
             let (ut, ud, dt, dd) = (h("pump_tr_iup_uA_"), h("pump_iup_uA_"), h("pump_tr_idn_uA_"), h("pump_idn_uA_"));
             let _ = writeln!(
                 out,
-                "  {k:>4} {:>8.1} {ut:>8.3} {ud:>8.3} {:>8.2} {dt:>8.3} {dd:>8.3} {:>8.2}",
-                h("pump_cnode_fF_"),
+                "  {k:>4} {:>8.1} {:>7.2} {:>9.5} {:>7.4} {ut:>8.3} {ud:>8.3} {:>8.2} {:>7.4} {dt:>8.3} {dd:>8.3} {:>8.2}",
+                h("pump_c1_fF_"),
+                h("pump_c2_fF_"),
+                h("pump_rz_ohm_") / 1e6,
+                h("pump_tr1_iup_uA_"),
                 xcheck_pct(ut, ud),
+                h("pump_tr1_idn_uA_"),
                 xcheck_pct(dt, dd)
             );
         }
@@ -324,25 +395,44 @@ fn base(_: &Spec, run: &RunId, kv: &mut Kv) {
     };
     let post = if run.view.as_deref() == Some("post") { 1.1 } else { 1.0 };
     kv.set("pump_n", N_CELLS as f64);
-    kv.set("pump_cbench_fF", 1000.0);
     kv.set("pump_win_lo_V", 0.2);
     kv.set("pump_win_hi_V", 0.9);
+    // the filter: C1 and R the same at every node (the kit's MiM and xhrpoly are the same at every device corner),
+    // C2 a little more at the array's inner nodes (two neighbours' switch gates), more after extraction
+    let (c1, rz, ratio) = (1790.0, 1_278_000.0, 0.254);
+    let c2x = if run.view.as_deref() == Some("post") { 3.0 } else { 0.0 };
     for k in 0..N_CELLS {
         let (up, dn) = (1.0 * scale, 0.99 * scale);
+        let c2 = if k == 0 || k == N_CELLS - 1 { 60.0 } else { 61.0 } + c2x;
         kv.set(&format!("pump_iup_uA_{k}"), up);
         kv.set(&format!("pump_idn_uA_{k}"), dn);
-        kv.set(&format!("pump_cnode_fF_{k}"), 1010.0);
+        kv.set(&format!("pump_c1_fF_{k}"), c1);
+        kv.set(&format!("pump_c2_fF_{k}"), c2);
+        kv.set(&format!("pump_rz_ohm_{k}"), rz);
+        kv.set(&format!("pump_cnode_fF_{k}"), c1 + c2);
+        kv.set(&format!("pump_tr1_iup_uA_{k}"), up * 1.02 * ratio);
+        kv.set(&format!("pump_tr1_idn_uA_{k}"), dn * 0.98 * ratio);
         kv.set(&format!("pump_tr_iup_uA_{k}"), up * 1.02);
         kv.set(&format!("pump_tr_idn_uA_{k}"), dn * 0.98);
     }
+    kv.set("pump_c1_min_fF", c1);
+    kv.set("pump_c1_max_fF", c1);
+    kv.set("pump_c2_min_fF", 60.0 + c2x);
+    kv.set("pump_c2_max_fF", 61.0 + c2x);
+    kv.set("pump_rz_min_ohm", rz);
+    kv.set("pump_rz_max_ohm", rz);
+    kv.set("pump_fit_res_pct", 0.05);
+    kv.set("pump_tr_window_us", 0.73);
+    kv.set("pump_tr_ratio_up", ratio);
+    kv.set("pump_tr_ratio_dn", ratio);
     kv.set("pump_icp_min_uA", 0.99 * scale);
     kv.set("pump_icp_max_uA", 1.0 * scale);
     kv.set("pump_icp_uA", 0.995 * scale);
-    kv.set("pump_r_ohm", 1_280_120.0);
+    kv.set("pump_r_ohm", rz);
     kv.set("pump_r_line_ohm", 1_280_124.0);
-    kv.set("pump_x_r_pct", -0.0003);
-    kv.set("pump_icp_r_min_V", 1.267 * scale);
-    kv.set("pump_icp_r_max_V", 1.28 * scale);
+    kv.set("pump_x_r_pct", -0.17);
+    kv.set("pump_icp_r_min_V", 1.265 * scale);
+    kv.set("pump_icp_r_max_V", 1.278 * scale);
     kv.set("pump_bias_uA", 5.2);
     kv.set("pump_bias_uW", 6.24);
     kv.set("pump_pbias_V", 0.62);
@@ -377,7 +467,6 @@ fn base(_: &Spec, run: &RunId, kv: &mut Kv) {
     kv.set("pump_start_end_dpbias_mV", 0.02);
     kv.set("pump_start_end_dnbias_mV", 0.01);
     kv.set("pump_start_end_dibias_pct", 0.04);
-    kv.set("pump_tr_hold_us", 18.0);
     kv.set("pump_leak_nA", 3.0);
     kv.set("pump_leak_icp_uA", 1.0);
     kv.set("pump_leak_pct", 0.3);
@@ -396,6 +485,16 @@ fn put_xcheck(kv: &mut Kv, dir: &str, v: f64) {
     kv.set(&format!("pump_tr_i{dir}_uA_{K}"), dc * (1.0 + v / 100.0));
 }
 
+/// Node K's value of the filter's `i`th quantity at `v`, and the least and greatest over the nodes as the deck writes
+/// them: one node past a limit while the others pass.
+fn put_filter(kv: &mut Kv, i: usize, v: f64) {
+    let (_, prefix, lo, hi, _, _) = FILTER[i];
+    kv.set(&format!("{prefix}{K}"), v);
+    let all: Vec<f64> = (0..N_CELLS).map(|k| kv.get(&format!("{prefix}{k}"))).collect();
+    kv.set(lo, all.iter().copied().fold(f64::INFINITY, f64::min));
+    kv.set(hi, all.iter().copied().fold(f64::NEG_INFINITY, f64::max));
+}
+
 fn plant(_: &Spec, figure: &str, kv: &mut Kv, v: f64) {
     match figure {
         // the nominal code's UP end at the window's top, below mid-rail's current
@@ -408,6 +507,9 @@ fn plant(_: &Spec, figure: &str, kv: &mut Kv, v: f64) {
         }
         "pump_xcheck" => put_xcheck(kv, "up", v),
         "pump_x_r" => kv.set("pump_x_r_pct", v),
+        "pump_c1" => put_filter(kv, 0, v),
+        "pump_c2" => put_filter(kv, 1, v),
+        "pump_rz" => put_filter(kv, 2, v),
         key => kv.set(key, v),
     }
 }
@@ -502,6 +604,44 @@ mod tests {
         // UP and DN swapped: the node moves the wrong way, its current reads negative
         assert!((x(-1.0) - 200.0).abs() < 1e-9);
         assert_eq!(nums("pump_x_r", "pump_x_r_pct -3\n"), [3.0]);
+    }
+
+    #[test]
+    fn each_nodes_filter_is_a_sample_and_the_ends_must_be_the_nodes_own_in_either_order() {
+        // unequal nodes, rising and falling: every node a sample, whichever holds the least and the greatest
+        for vals in [[1700.0, 1790.0, 1850.0], [1850.0, 1790.0, 1700.0]] {
+            let nodes: String = vals.iter().enumerate().map(|(k, v)| format!("pump_c1_fF_{k} {v}\n")).collect();
+            let t = format!("{nodes}pump_c1_min_fF 1700\npump_c1_max_fF 1850\n");
+            let mut v = nums("pump_c1", &t);
+            v.sort_by(f64::total_cmp);
+            assert_eq!(v, [1700.0, 1790.0, 1850.0], "{t}");
+            // the ends written the wrong way round, or not the nodes' own: a broken run, never a figure
+            for bad in ["pump_c1_min_fF 1850\npump_c1_max_fF 1700\n", "pump_c1_min_fF 1790\npump_c1_max_fF 1850\n"] {
+                let e = find("pump_c1").unwrap().compute(&file(&format!("{nodes}{bad}"))).unwrap_err();
+                assert!(e.0.contains("but the nodes' C1 spans 1700 .. 1850 fF"), "{e}");
+            }
+        }
+        // the nodes without their ends, or the ends without their nodes
+        for half in ["pump_rz_ohm_0 1280000\n", "pump_rz_min_ohm 1280000\npump_rz_max_ohm 1280000\n"] {
+            assert!(find("pump_rz").unwrap().compute(&file(half)).unwrap_err().0.contains("not all"), "{half}");
+        }
+        let c2 = nums("pump_c2", "pump_c2_fF_0 60\npump_c2_fF_1 61.5\npump_c2_min_fF 60\npump_c2_max_fF 61.5\n");
+        assert_eq!(c2, [60.0, 61.5]);
+        assert!(nums("pump_c2", "pump_c1_fF_0 1790\n").is_empty());
+    }
+
+    #[test]
+    fn a_planted_node_moves_the_ends_with_it() {
+        let spec =
+            crate::spec::Spec::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("../../spec/spec.toml")).unwrap();
+        let run = RunId::parse(F).unwrap();
+        let mut kv = Kv::default();
+        base(&spec, &run, &mut kv);
+        plant(&spec, "pump_c2", &mut kv, 70.0);
+        assert_eq!(kv.get(&format!("pump_c2_fF_{K}")), 70.0);
+        assert_eq!((kv.get("pump_c2_min_fF"), kv.get("pump_c2_max_fF")), (60.0, 70.0));
+        plant(&spec, "pump_rz", &mut kv, 800_000.0);
+        assert_eq!((kv.get("pump_rz_min_ohm"), kv.get("pump_rz_max_ohm")), (800_000.0, 1_278_000.0));
     }
 
     #[test]
