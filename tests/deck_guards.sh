@@ -17,8 +17,12 @@
 #   pump:     the block with its slices left out (the bias generator alone), and with its slices' UP and DN lines
 #             swapped: every node current reads 0 or less, so no leakage fraction, hand-off, flatness, trim step or
 #             superposition, 125 C leakage or transient current is written, and the log names each with a FAILED
-#             line; the currents, node capacitances, mismatch (200 %), bias lines and start-up still written; and
-#             the block's netlist cut short inside its top subcircuit: the run fails and writes no file;
+#             line; the currents, each node's filter (C1, C2, R), mismatch (200 %), bias lines and start-up still
+#             written; the block with each node's zero resistor and C1 left out (C2 alone at the node; with C1 kept
+#             alone its plate would float, a singular DC matrix): the AC fit refuses every node, so no C1, C2 or R,
+#             no Icp x R or R against the line, and no transient current (it needs the filter) is written, each
+#             named by a FAILED line, the currents and the trim still written; and the block's netlist cut short
+#             inside its top subcircuit: the run fails and writes no file;
 #   the runner: an ngspice that is killed, or that prints a STALL, leaves no measurement file;
 #   and the pfd_div deck's PFD points (it runs the PFD only there) are the points the PFD's rows name.
 # usage: tests/deck_guards.sh OUTDIR   (one PASS/FAIL line a check; exits 1 on a miss)
@@ -204,9 +208,10 @@ else
     f=$(file "pump_$t" pump pump)
     absent "$what" "$f" 'pump_leak_run_pct|pump_ho_[a-z_]+|pump_flat_[a-z0-9_]+' "leakage fraction, hand-off and flatness (each over a node's own current)"
     absent "$what" "$f" 'pump_trim_lsb_pct|pump_trim_step_min_lsb|pump_trim_dnl_max_lsb|pump_x_trim_[a-z0-9_]+' "trim step, monotonic sense and superposition"
-    absent "$what" "$f" 'pump_tr_[a-z0-9_]+' "transient currents (pump_tr_*)"
+    absent "$what" "$f" 'pump_tr1?_[a-z0-9_]+' "transient currents (pump_tr_*, pump_tr1_*)"
     absent "$what" "$f" 'pump_leak_(pct|nA|icp_uA)' "leakage at 125 C"
-    present "$what" "$f" pump_iup_uA_0 pump_idn_uA_7 pump_icp_min_uA pump_cnode_fF_3 pump_updn_pct pump_pbias_V pump_start_us
+    present "$what" "$f" pump_iup_uA_0 pump_idn_uA_7 pump_icp_min_uA pump_cnode_fF_3 pump_c1_fF_3 pump_rz_min_ohm \
+      pump_updn_pct pump_pbias_V pump_start_us
     log=$out/pump_$t/run/ngspice.log
     miss=""
     for l in 'FAILED pump_flat_\*_c7:' 'FAILED pump_leak_run_pct:' 'FAILED pump_ho_\*:' 'FAILED pump_trim_lsb_pct:' \
@@ -220,6 +225,35 @@ else
     missing "$what" "$out/pump_$t/measure" pump.trim_mono pump_trim_step_min_lsb
     missing "$what" "$out/pump_$t/measure" pump.xcheck pump_tr_iup_uA_
   done
+  # each node's zero resistor and C1 left out (the lines the block draws them with): the node has C2 alone
+  pump_xr='^XR[0-9]+ CTRL[0-9]+ FLT[0-9]+ VSS ccp_xres_0p35_l21730_n8$'
+  pump_c1='^XC1[0-9]+ VSS FLT[0-9]+ ccp_cap_s29725$'
+  if [ "$(grep -cE "$pump_xr" "$B/ccp_pump_n8.spice")" != 8 ] || [ "$(grep -cE "$pump_c1" "$B/ccp_pump_n8.spice")" != 8 ]; then
+    ko "pump open filter: the eight zero-resistor lines (XR<k> CTRL<k> FLT<k> VSS ccp_xres_0p35_l21730_n8) and C1 lines (XC1<k> VSS FLT<k> ccp_cap_s29725) are not in $B/ccp_pump_n8.spice as this test edits them"
+  else
+    sed -E "/$pump_xr/d; /$pump_c1/d; 1i * deliberate test DUT: ccp_pump_n8 with each node's zero resistor and C1 left out (C2 alone at the node)" \
+      "$B/ccp_pump_n8.spice" > "$out/dut/pump_nor.spice"
+    what="pump open filter"
+    run pump pump "$out/dut/pump_nor.spice" "$B/ccp_pump_n8.harness.spice" pump_nor
+    f=$(file pump_nor pump pump)
+    absent "$what" "$f" 'pump_(c1|c2|rz|cnode)_[a-zA-Z0-9_]+|pump_fit_res_pct' "each node's filter (C1, C2, R) and its fit"
+    absent "$what" "$f" 'pump_r_ohm|pump_x_r_pct|pump_icp_r_[a-zA-Z_]+' "R, R against the line, Icp x R"
+    absent "$what" "$f" 'pump_tr1?_[a-z0-9_]+' "transient currents (pump_tr_*, pump_tr1_*)"
+    present "$what" "$f" pump_iup_uA_0 pump_idn_uA_7 pump_icp_min_uA pump_updn_pct pump_trim_lsb_pct pump_trim_step_min_lsb pump_start_us
+    log=$out/pump_nor/run/ngspice.log
+    miss=""
+    for l in 'FAILED pump_c1_fF_0 ' 'FAILED pump_c1_fF_7 ' 'FAILED pump_c1_\*' 'FAILED pump_tr_iup_uA_0:' 'FAILED pump_tr_idn_uA_7:'; do
+      grep -q "^$l" "$log" 2> /dev/null || miss="$miss '${l//\\/}'"
+    done
+    if [ -z "$miss" ]; then ok "$what: the log names each figure left out (FAILED lines)"
+    else ko "$what: no line$miss in $log"; fi
+    missing "$what" "$out/pump_nor/measure" pump.c1 pump_c1_fF_
+    missing "$what" "$out/pump_nor/measure" pump.c2 pump_c2_fF_
+    missing "$what" "$out/pump_nor/measure" pump.rz pump_rz_ohm_
+    missing "$what" "$out/pump_nor/measure" pump.xr pump_x_r_pct
+    missing "$what" "$out/pump_nor/measure" pump.icp_r pump_icp_r_min_V
+    missing "$what" "$out/pump_nor/measure" pump.xcheck pump_tr_iup_uA_
+  fi
   # cut inside the top subcircuit, after its first slice line: no .ends, the other slices gone
   awk -v re="$pump_slice" '{ print } /^\.subckt ccp_pump_n8 / { top = 1 } top && $0 ~ re { exit }' "$B/ccp_pump_n8.spice" \
     > "$out/dut/pump_cut.spice"

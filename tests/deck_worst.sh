@@ -13,7 +13,13 @@
 #             fall and rise delay (UP against UPB 30 and 80 ps, DN against DNB 110 and 40 ps in order A; each pair
 #             the other way round in order B, so the worse edge changes places). pfd_reset_min_ns and _max_ns
 #             within 60 ps above the shorter and longer delay (the stub's own 15 ps latches), pfd_skew_{up,dn}_ps
-#             within 12 ps above the worse edge's delay.
+#             within 12 ps above the worse edge's delay;
+#   pump:     the pump block as known networks: node k a current of w_k x (1 + trim code)/8 uA with the pump lines, an
+#             ideal resistor R_k into C1_k and C2_k beside it (and 5 GOhm to VSS); order A has C1, R, C2 and w rising,
+#             falling or mixed over the nodes, order B each the other way round. pump_{c1,c2}_{min,max}_fF,
+#             pump_rz_{min,max}_ohm (the AC fit), pump_icp_{min,max}_uA and pump_icp_r_{min,max}_V within 0.1 %,
+#             pump_x_r_pct (the node furthest from the model's line, signed) within 0.02 points, and each node's
+#             transient current against its DC current within 0.5 % (the fit and the cross-check on ideal R and C).
 # The stubs are test fixtures written here (their ports from the build's netlists, as the harnesses instance them),
 # not blocks. They hold no transistor, so the runs use a stub kit (PDK_ROOT=OUTDIR/kit: a combined/sky130.lib.spice
 # whose tt section is empty), which spares each run the model load; pfd_div's harness is ccpc's, copied beside a stub
@@ -150,6 +156,53 @@ vco_known() { # ORDER FLO_MHZ FHI_MHZ: prints slowest fastest best count
         if (fast < 0 || f0[i] > f0[fast + 1]) fast = i - 1 } }
     print slow, fast, best, nc }'
 }
+# pump: each node's C1 (fF), R (MOhm), C2 (fF) and current weight, node 0 first
+pump_c1() { case $1 in A) echo "1700 1720 1740 1760 1780 1800 1820 1840" ;; B) echo "1840 1820 1800 1780 1760 1740 1720 1700" ;; esac; }
+pump_rz() { case $1 in A) echo "1.34 1.32 1.30 1.28 1.26 1.24 1.22 1.20" ;; B) echo "1.20 1.22 1.24 1.26 1.28 1.30 1.32 1.34" ;; esac; }
+pump_c2() { case $1 in A) echo "58 62 56 64 60 57 63 59" ;; B) echo "59 63 57 60 64 56 62 58" ;; esac; }
+pump_w() { case $1 in A) echo "0.96 1.00 1.04 0.98 1.02 1.06 0.94 1.01" ;; B) echo "1.01 0.94 1.06 1.02 0.98 1.04 1.00 0.96" ;; esac; }
+pump_stub() { # ORDER: the pump block as known networks
+  local ports k=0 s c1 rz c2 w
+  ports=$(grep -m1 '^\.subckt ccp_pump_n8 ' "$B/ccp_pump_n8.spice")
+  read -r -a c1 <<< "$(pump_c1 "$1")"; read -r -a rz <<< "$(pump_rz "$1")"
+  read -r -a c2 <<< "$(pump_c2 "$1")"; read -r -a w <<< "$(pump_w "$1")"
+  cat <<EOT
+* deliberate test DUT for tests/deck_worst.sh: the pump block as known networks (no transistor). Node k takes
+* w_k x (1 + code)/8 uA while UP is high and gives it while DN is high (logical sense: even k its voltage, odd k VDD
+* less it), code the trim bits' binary value; an ideal R_k into C1_k and C2_k beside it; the bias lines at fixed
+* fractions of the supply, which a resistor loads
+$ports
+Bcode code VSS V = v(TRIM0)/v(VDD) + 2*v(TRIM1)/v(VDD) + 4*v(TRIM2)/v(VDD) + 8*v(TRIM3)/v(VDD)
+BPB PBIAS VSS V = 0.55*v(VDD)
+BNB NBIAS VSS V = 0.45*v(VDD)
+RB VDD VSS 240k
+EOT
+  for ((k = 0; k < 8; k++)); do
+    s=1; [ $((k % 2)) = 1 ] && s=-1
+    echo "B$k VSS CTRL$k I = $s*${w[$k]}*1.25e-7*(1 + v(code))*(v(UP) - v(DN))/v(VDD)"
+    echo "R$k CTRL$k FLT$k ${rz[$k]}meg"
+    echo "C1$k FLT$k VSS ${c1[$k]}f"
+    echo "C2$k CTRL$k VSS ${c2[$k]}f"
+    echo "RL$k CTRL$k VSS 5g"
+  done
+  echo ".ends"
+}
+# the known figures: least and greatest C1, C2 (fF), R (ohm), Icp (uA), Icp x R (V), and the node furthest from the
+# model's line for R (signed %)
+pump_known() { # ORDER
+  awk -v c1s="$(pump_c1 "$1")" -v rzs="$(pump_rz "$1")" -v c2s="$(pump_c2 "$1")" -v ws="$(pump_w "$1")" 'BEGIN {
+    n = split(c1s, c1, " "); split(rzs, rz, " "); split(c2s, c2, " "); split(ws, w, " ")
+    line = 8*(7373.60*21.73 - 212.83)
+    for (i = 1; i <= n; i++) {
+      r = rz[i]*1e6; ir = w[i]*1e-6*r; x = 100*(r - line)/line
+      if (i == 1 || c1[i] < a1) a1 = c1[i]; if (i == 1 || c1[i] > b1) b1 = c1[i]
+      if (i == 1 || c2[i] < a2) a2 = c2[i]; if (i == 1 || c2[i] > b2) b2 = c2[i]
+      if (i == 1 || r < ar) ar = r; if (i == 1 || r > br) br = r
+      if (i == 1 || w[i] < aw) aw = w[i]; if (i == 1 || w[i] > bw) bw = w[i]
+      if (i == 1 || ir < ai) ai = ir; if (i == 1 || ir > bi) bi = ir
+      if (i == 1 || (x < 0 ? -x : x) > (xr < 0 ? -xr : xr)) xr = x }
+    printf "%.8g %.8g %.8g %.8g %.8g %.8g %.8g %.8g %.8g %.8g %.8g\n", a1, b1, a2, b2, ar, br, aw, bw, ai, bi, xr }'
+}
 # pfd_div: reset delays of UP and DN, UPB's fall and rise delays, DNB's (ps)
 pfd_order() { case $1 in A) echo "400 200 30 80 110 40" ;; B) echo "200 400 80 30 40 110" ;; esac; }
 pfd_stub() { # ORDER: a behavioural pfd_div8
@@ -230,6 +283,7 @@ for o in A B; do
   cp_stub $o > "$dut/cp_$o.spice"
   vco_stub $o > "$dut/vco_$o.spice"
   pfd_stub $o > "$dut/pfd/pfd_$o.spice"
+  pump_stub $o > "$dut/pump_$o.spice"
 done
 
 # ---------------- decks: a copy of a bench folder, vco_code and pfd_div with counts cut ----------------
@@ -238,7 +292,7 @@ decks() {
   local src=$1 dst=$2 b
   rm -rf "$dst"; mkdir -p "$dst"
   cp "$src/run_bench.sh" "$dst/"
-  for b in cp_gain vco_code pfd_div; do mkdir -p "$dst/$b"; cp "$src/$b/$b.spice" "$dst/$b/"; done
+  for b in cp_gain vco_code pfd_div pump; do mkdir -p "$dst/$b"; cp "$src/$b/$b.spice" "$dst/$b/"; done
   # deliberate test change: no job after the band choice (its staircase loop runs no code, its ramp phase never opens)
   sed -i -E '/^  if \(ji = nj\) & \(phase = 5\)$/,/^    let phase = 1$/ s/^    while \(c < nn\) & \(bfound = 1\)$/    while (c < 0) \& (bfound = 1)/; s/^  if \(ji = nj\) & \(phase = 1\)$/  if (ji = nj) \& (phase = -1)/' "$dst/vco_code/vco_code.spice"
   # deliberate test change: one bisection step, the transfer's 0 and +-5 ps points (tests/deck_guards.sh's cut)
@@ -263,10 +317,11 @@ runs() {
   for o in A B; do one cp_gain ccp_array "$dut/cp_$o.spice" "$B/ccp_array_n8.harness.spice" cp_gain_$o & done; wait
   for o in A B; do one vco_code vco "$dut/vco_$o.spice" "$B/vco_n8.harness.spice" vco_code_$o & done; wait
   for o in A B; do one pfd_div pfd "$dut/pfd/pfd_$o.spice" "$dut/pfd/pfd_div8.harness.spice" pfd_div_$o & done; wait
+  for o in A B; do one pump pump "$dut/pump_$o.spice" "$B/ccp_pump_n8.harness.spice" pump_$o & done; wait
 }
 mfile() { # TAG BENCH ORDER
   local blk
-  case $2 in cp_gain) blk=ccp_array ;; vco_code) blk=vco ;; pfd_div) blk=pfd ;; esac
+  case $2 in cp_gain) blk=ccp_array ;; vco_code) blk=vco ;; pfd_div) blk=pfd ;; pump) blk=pump ;; esac
   echo "$out/$1/$2_$3/${blk}__${2}__${pt}__pre__$dp.txt"
 }
 val() { awk -v k="$2" '$1 == k { print $2; exit }' "$1" 2>/dev/null; }
@@ -318,12 +373,43 @@ check_pfd() { # FILE ORDER
   within "pfd_div order $o: pfd_skew_up_ps, UP's worse edge ($fau ps falling UPB, $rau ps rising)" "$(val "$f" pfd_skew_up_ps)" "$su" "$((su + 12))"
   within "pfd_div order $o: pfd_skew_dn_ps, DN's worse edge ($fad ps falling DNB, $rad ps rising)" "$(val "$f" pfd_skew_dn_ps)" "$sd" "$((sd + 12))"
 }
+# near LABEL GOT WANT TOL: PASS when GOT is within TOL (relative) of WANT
+near() { within "$1" "$2" "$(awk -v x="$3" -v t="$4" 'BEGIN { y = x*(1 - t); z = x*(1 + t); print (y < z ? y : z) }')" \
+  "$(awk -v x="$3" -v t="$4" 'BEGIN { y = x*(1 - t); z = x*(1 + t); print (y < z ? z : y) }')"; }
+check_pump() { # FILE ORDER
+  local f=$1 o=$2 a1 b1 a2 b2 ar br aw bw ai bi xr k d t c
+  read -r a1 b1 a2 b2 ar br aw bw ai bi xr <<< "$(pump_known "$o")"
+  near "pump order $o: pump_c1_min_fF (the AC fit: the least C1 of the nodes)" "$(val "$f" pump_c1_min_fF)" "$a1" 0.001
+  near "pump order $o: pump_c1_max_fF" "$(val "$f" pump_c1_max_fF)" "$b1" 0.001
+  near "pump order $o: pump_c2_min_fF" "$(val "$f" pump_c2_min_fF)" "$a2" 0.001
+  near "pump order $o: pump_c2_max_fF" "$(val "$f" pump_c2_max_fF)" "$b2" 0.001
+  near "pump order $o: pump_rz_min_ohm" "$(val "$f" pump_rz_min_ohm)" "$ar" 0.001
+  near "pump order $o: pump_rz_max_ohm" "$(val "$f" pump_rz_max_ohm)" "$br" 0.001
+  near "pump order $o: pump_icp_min_uA" "$(val "$f" pump_icp_min_uA)" "$aw" 0.001
+  near "pump order $o: pump_icp_max_uA" "$(val "$f" pump_icp_max_uA)" "$bw" 0.001
+  near "pump order $o: pump_icp_r_min_V (node by node, Icp x its own R)" "$(val "$f" pump_icp_r_min_V)" "$ai" 0.001
+  near "pump order $o: pump_icp_r_max_V" "$(val "$f" pump_icp_r_max_V)" "$bi" 0.001
+  within "pump order $o: pump_x_r_pct, the node furthest from the model's line (signed)" "$(val "$f" pump_x_r_pct)" \
+    "$(awk -v x="$xr" 'BEGIN { print x - 0.02 }')" "$(awk -v x="$xr" 'BEGIN { print x + 0.02 }')"
+  # the transient on the ideal networks: each node's current against its DC current
+  local worst="" miss=""
+  for k in 0 1 2 3 4 5 6 7; do
+    for d in iup idn; do
+      t=$(val "$f" "pump_tr_${d}_uA_$k"); c=$(val "$f" "pump_${d}_uA_$k")
+      if [ -z "$t" ] || [ -z "$c" ]; then miss="$miss pump_tr_${d}_uA_$k"; continue; fi
+      worst=$(awk -v t="$t" -v c="$c" -v w="${worst:-0}" 'BEGIN { x = 100*(t - c)/c; x = x < 0 ? -x : x; print (x > w ? x : w) }')
+    done
+  done
+  if [ -n "$miss" ]; then ko "pump order $o: the transient currents:$miss not written"
+  else within "pump order $o: each node's transient current against its DC current, worst (%)" "$worst" 0 0.5; fi
+}
 check_all() { # TAG DECKS
   local o
   for o in A B; do
     check_cp "$(mfile "$1" cp_gain $o)" $o
     check_vco "$(mfile "$1" vco_code $o)" $o "$2/vco_code/vco_code.spice"
     check_pfd "$(mfile "$1" pfd_div $o)" $o
+    check_pump "$(mfile "$1" pump $o)" $o
   done
 }
 
@@ -332,7 +418,8 @@ if decks bench "$out/decks"; then
   runs "$out/decks" good
   check_all good "$out/decks"
   # a check that reads nothing fails: each key removed from a copy of a good file
-  for kv in cp_gain:A:ieff_up_min_uA cp_gain:B:ieff_dn_max_uA vco_code:A:vco_band pfd_div:B:pfd_reset_max_ns pfd_div:A:pfd_skew_up_ps; do
+  for kv in cp_gain:A:ieff_up_min_uA cp_gain:B:ieff_dn_max_uA vco_code:A:vco_band pfd_div:B:pfd_reset_max_ns pfd_div:A:pfd_skew_up_ps \
+    pump:A:pump_c1_min_fF pump:B:pump_rz_max_ohm pump:A:pump_icp_r_max_V pump:B:pump_x_r_pct pump:A:pump_tr_idn_uA_3; do
     IFS=: read -r b o k <<< "$kv"
     g=$out/garbled/$b/$(basename "$(mfile good "$b" "$o")")
     mkdir -p "$(dirname "$g")"
@@ -341,6 +428,7 @@ if decks bench "$out/decks"; then
       cp_gain) r=$(check_cp "$g" "$o") ;;
       vco_code) r=$(check_vco "$g" "$o" "$out/decks/vco_code/vco_code.spice") ;;
       pfd_div) r=$(check_pfd "$g" "$o") ;;
+      pump) r=$(check_pump "$g" "$o") ;;
     esac
     if grep -q "^FAIL .*not written" <<< "$r"; then ok "$b order $o: a file without $k fails its check"
     else ko "$b order $o: a file without $k does not fail its check"; fi
@@ -356,6 +444,11 @@ planted=(
   "pfd_skew_up_better_edge|pfd_div|pfd_skew_up_ps"
   "pfd_skew_dn_better_edge|pfd_div|pfd_skew_dn_ps"
   "vco_band_fastest_covering|vco_code|vco_band"
+  "pump_c1_min_max_swapped|pump|pump_c1_m"
+  "pump_c2_min_max_swapped|pump|pump_c2_m"
+  "pump_rz_min_max_swapped|pump|pump_rz_m"
+  "pump_icp_r_min_max_swapped|pump|pump_icp_r_m"
+  "pump_x_r_nearest_node|pump|pump_x_r_pct"
 )
 for entry in "${planted[@]}"; do
   IFS='|' read -r name bench key <<< "$entry"
@@ -376,6 +469,7 @@ for entry in "${planted[@]}"; do
       cp_gain) blk=ccp_array; d=$dut/cp_$o.spice; h=$B/ccp_array_n8.harness.spice ;;
       vco_code) blk=vco; d=$dut/vco_$o.spice; h=$B/vco_n8.harness.spice ;;
       pfd_div) blk=pfd; d=$dut/pfd/pfd_$o.spice; h=$dut/pfd/pfd_div8.harness.spice ;;
+      pump) blk=pump; d=$dut/pump_$o.spice; h=$B/ccp_pump_n8.harness.spice ;;
     esac
     ( mkdir -p "$out/planted_$name/${bench}_$o"; rm -f "$out/planted_$name/${bench}_$o/"*.txt
       PDK_ROOT=$kit "$dir/decks/run_bench.sh" "$bench" "$blk" $pt pre "$d" "$h" "$B/design.txt" \
@@ -388,6 +482,7 @@ for entry in "${planted[@]}"; do
       cp_gain) r=$(check_cp "$f" $o) ;;
       vco_code) r=$(check_vco "$f" $o "$dir/decks/vco_code/vco_code.spice") ;;
       pfd_div) r=$(check_pfd "$f" $o) ;;
+      pump) r=$(check_pump "$f" $o) ;;
     esac
     printf '%s\n' "$r" > "$dir/check_$o.txt"
     if [ ! -f "$f" ]; then

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
-# The guards of LVS and extraction (issue 13, item 4): every input of signoff/lvs.sh, signoff/extract.sh and
-# signoff/netgen_errors.awk is removed or garbled in a copy, and each must fail: a check that cannot run is never a
-# pass, a zero or a silent skip. Beside each, the unharmed input must pass (so a failure means the guard, not a broken
-# test). Also signoff/pex_reduce.awk on nets named sky130_* (issue 16, tests/cases/pex/sky130_nets.spice).
+# The guards of LVS and extraction (issue 13, item 4), and of the area step (issue 15): every input of
+# signoff/lvs.sh, signoff/extract.sh, signoff/netgen_errors.awk and signoff/area.sh is removed or garbled in a copy,
+# and each must fail: a check that cannot run is never a pass, a zero or a silent skip. Beside each, the unharmed
+# input must pass (so a failure means the guard, not a broken test). Also signoff/pex_reduce.awk on nets named
+# sky130_* (issue 16, tests/cases/pex/sky130_nets.spice).
 # The inputs come from an already signed-off build folder (its GDS, schematic, declaration and netgen report); the
 # tools' outputs are garbled where only a tool could write them: netgen and Magic are wrapped (on PATH, in OUT) by
 # scripts that run the real tool and then remove or cut what it wrote, or write nothing.
@@ -188,6 +189,43 @@ if [ -n "$ref_blk" ]; then
 else
   fail "no block places kit cells by reference: the by-reference guard is untested"
 fi
+
+# ---- signoff/area.sh: the block's LEF and GDS, each missing or garbled (issue 15: the area row and its cross-check)
+A=$out/area; mkdir -p "$A"
+lef=$build/$top.lef
+area() { # $1 tag, then GDS LEF TOP; runs area.sh into $A/$1.txt
+  local tag=$1; shift
+  signoff/area.sh "$@" "$A/$tag.run" "$A/$tag.txt" > "$A/$tag.log" 2>&1
+}
+must_fail_area() { # $1 what, then area's arguments
+  local what=$1; shift
+  area "$@"; local rc=$?
+  if [ $rc -ne 0 ] && [ ! -e "$A/$1.txt" ]; then pass "area.sh: $what fails ($(head -1 "$A/$1.log"))"
+  else fail "area.sh: $what gave exit $rc and $([ -e "$A/$1.txt" ] && echo a result || echo no result) (see $A/$1.log)"; fi
+}
+if area clean "$gds" "$lef" "$top" && [ "$(grep -cE '^area_(um2|w_um|h_um|gds_w_um|gds_h_um) [0-9.]+$' "$A/clean.txt")" = 5 ]; then
+  pass "area.sh: $top reads $(awk '$1 == "area_um2" { print $2 }' "$A/clean.txt") um2, its five keys written"
+else fail "area.sh: $top does not read (see $A/clean.log)"; fi
+must_fail_area "a LEF missing" nolef "$gds" "$A/none.lef" "$top"
+sed "s/^MACRO $top\b/MACRO other_$top/; s/^END $top\b/END other_$top/" "$lef" > "$A/nomacro.lef"
+must_fail_area "a LEF without the macro $top" nomacro "$gds" "$A/nomacro.lef" "$top"
+awk '{ print } $1 == "SIZE" { print }' "$lef" > "$A/twosize.lef"
+must_fail_area "a LEF with two SIZE lines" twosize "$gds" "$A/twosize.lef" "$top"
+grep -v '^ *SIZE ' "$lef" > "$A/nosize.lef"
+must_fail_area "a LEF with no SIZE line" nosize "$gds" "$A/nosize.lef" "$top"
+sed -E 's/^( *SIZE [0-9.]+ BY )[0-9.]+/\1x/' "$lef" > "$A/badsize.lef"
+must_fail_area "a LEF whose SIZE is not two numbers" badsize "$gds" "$A/badsize.lef" "$top"
+must_fail_area "a GDS missing" nogds "$A/none.gds" "$lef" "$top"
+head -c 3000 "$gds" > "$A/cut.gds"
+must_fail_area "a GDS cut short" cutgds "$A/cut.gds" "$lef" "$top"
+# the LEF names the top cell, the GDS has none of that name; then a GDS whose top cell of that name is empty
+sed "s/^MACRO $top\b/MACRO nocell_$top/; s/^END $top\b/END nocell_$top/" "$lef" > "$A/nocell.lef"
+must_fail_area "a GDS without the LEF's cell" nocell "$gds" "$A/nocell.lef" "nocell_$top"
+printf 'import klayout.db as db\nly = db.Layout()\nly.read(input)\nly.create_cell("empty_%s")\nly.write(output)\n' "$top" > "$A/empty.py"
+sed "s/^MACRO $top\b/MACRO empty_$top/; s/^END $top\b/END empty_$top/" "$lef" > "$A/empty.lef"
+if klayout -b -r "$A/empty.py" -rd input="$gds" -rd output="$A/empty.gds" > "$A/empty_make.log" 2>&1; then
+  must_fail_area "a top cell with no shape" empty "$A/empty.gds" "$A/empty.lef" "empty_$top"
+else fail "area.sh: could not write the GDS with an empty cell (see $A/empty_make.log)"; fi
 
 # ---- signoff/pex_reduce.awk: nets named sky130_* (issue 16) ----
 P=$out/pex_reduce.spice

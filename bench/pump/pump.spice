@@ -19,17 +19,16 @@ VDD VDD 0 pwl(0 1.2 1 1.2 2 1.2)
 * code (B sources of it and of the supply; ideal drivers are the bench's, none is in the block):
 *   0 idle, 1 UP, 2 DN at code 7; 3 UP, 4 DN at code 4; 5 UP, 6 DN at code 11; 7+i UP at code g(i) and 38-i DN at
 *   code g(i), i = 0..15, g the Gray sequence 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 (one bit changes a step, so the
-*   solver follows the bias from one code to the next); -3 UP, -2 idle, -1 DN at code 1 (the transient cross-check:
-*   idle sits between UP and DN, so a step from idle to either passes through no other setting)
+*   solver follows the bias from one code to the next); -2 UP, -1 DN at code 1 (the transient cross-check)
 VSEL SEL 0 pwl(0 0 1 0 2 0 3 0 4 0 5 0)
-BUP UP 0 V = v(vdd)*pwl(v(sel), -3,1, -2,0, -1,0, 0,0, 1,1, 2,0, 3,1, 4,0, 5,1, 6,0, 7,1, 8,1, 9,1, 10,1, 11,1, 12,1, 13,1, 14,1, 15,1, 16,1, 17,1, 18,1, 19,1, 20,1, 21,1, 22,1, 23,0, 24,0, 25,0, 26,0, 27,0, 28,0, 29,0, 30,0, 31,0, 32,0, 33,0, 34,0, 35,0, 36,0, 37,0, 38,0)
-BDN DN 0 V = v(vdd)*pwl(v(sel), -3,0, -2,0, -1,1, 0,0, 1,0, 2,1, 3,0, 4,1, 5,0, 6,1, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,0, 16,0, 17,0, 18,0, 19,0, 20,0, 21,0, 22,0, 23,1, 24,1, 25,1, 26,1, 27,1, 28,1, 29,1, 30,1, 31,1, 32,1, 33,1, 34,1, 35,1, 36,1, 37,1, 38,1)
+BUP UP 0 V = v(vdd)*pwl(v(sel), -2,1, -1,0, 0,0, 1,1, 2,0, 3,1, 4,0, 5,1, 6,0, 7,1, 8,1, 9,1, 10,1, 11,1, 12,1, 13,1, 14,1, 15,1, 16,1, 17,1, 18,1, 19,1, 20,1, 21,1, 22,1, 23,0, 24,0, 25,0, 26,0, 27,0, 28,0, 29,0, 30,0, 31,0, 32,0, 33,0, 34,0, 35,0, 36,0, 37,0, 38,0)
+BDN DN 0 V = v(vdd)*pwl(v(sel), -2,0, -1,1, 0,0, 1,0, 2,1, 3,0, 4,1, 5,0, 6,1, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,0, 16,0, 17,0, 18,0, 19,0, 20,0, 21,0, 22,0, 23,1, 24,1, 25,1, 26,1, 27,1, 28,1, 29,1, 30,1, 31,1, 32,1, 33,1, 34,1, 35,1, 36,1, 37,1, 38,1)
 BUPB UPB 0 V = v(vdd) - v(up)
 BDNB DNB 0 V = v(vdd) - v(dn)
-BTR0 TR0 0 V = v(vdd)*pwl(v(sel), -3,1, -2,1, -1,1, 0,1, 1,1, 2,1, 3,0, 4,0, 5,1, 6,1, 7,0, 8,1, 9,1, 10,0, 11,0, 12,1, 13,1, 14,0, 15,0, 16,1, 17,1, 18,0, 19,0, 20,1, 21,1, 22,0, 23,0, 24,1, 25,1, 26,0, 27,0, 28,1, 29,1, 30,0, 31,0, 32,1, 33,1, 34,0, 35,0, 36,1, 37,1, 38,0)
-BTR1 TR1 0 V = v(vdd)*pwl(v(sel), -3,0, -2,0, -1,0, 0,1, 1,1, 2,1, 3,0, 4,0, 5,1, 6,1, 7,0, 8,0, 9,1, 10,1, 11,1, 12,1, 13,0, 14,0, 15,0, 16,0, 17,1, 18,1, 19,1, 20,1, 21,0, 22,0, 23,0, 24,0, 25,1, 26,1, 27,1, 28,1, 29,0, 30,0, 31,0, 32,0, 33,1, 34,1, 35,1, 36,1, 37,0, 38,0)
-BTR2 TR2 0 V = v(vdd)*pwl(v(sel), -3,0, -2,0, -1,0, 0,1, 1,1, 2,1, 3,1, 4,1, 5,0, 6,0, 7,0, 8,0, 9,0, 10,0, 11,1, 12,1, 13,1, 14,1, 15,1, 16,1, 17,1, 18,1, 19,0, 20,0, 21,0, 22,0, 23,0, 24,0, 25,0, 26,0, 27,1, 28,1, 29,1, 30,1, 31,1, 32,1, 33,1, 34,1, 35,0, 36,0, 37,0, 38,0)
-BTR3 TR3 0 V = v(vdd)*pwl(v(sel), -3,0, -2,0, -1,0, 0,0, 1,0, 2,0, 3,0, 4,0, 5,1, 6,1, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,1, 16,1, 17,1, 18,1, 19,1, 20,1, 21,1, 22,1, 23,1, 24,1, 25,1, 26,1, 27,1, 28,1, 29,1, 30,1, 31,0, 32,0, 33,0, 34,0, 35,0, 36,0, 37,0, 38,0)
+BTR0 TR0 0 V = v(vdd)*pwl(v(sel), -2,1, -1,1, 0,1, 1,1, 2,1, 3,0, 4,0, 5,1, 6,1, 7,0, 8,1, 9,1, 10,0, 11,0, 12,1, 13,1, 14,0, 15,0, 16,1, 17,1, 18,0, 19,0, 20,1, 21,1, 22,0, 23,0, 24,1, 25,1, 26,0, 27,0, 28,1, 29,1, 30,0, 31,0, 32,1, 33,1, 34,0, 35,0, 36,1, 37,1, 38,0)
+BTR1 TR1 0 V = v(vdd)*pwl(v(sel), -2,0, -1,0, 0,1, 1,1, 2,1, 3,0, 4,0, 5,1, 6,1, 7,0, 8,0, 9,1, 10,1, 11,1, 12,1, 13,0, 14,0, 15,0, 16,0, 17,1, 18,1, 19,1, 20,1, 21,0, 22,0, 23,0, 24,0, 25,1, 26,1, 27,1, 28,1, 29,0, 30,0, 31,0, 32,0, 33,1, 34,1, 35,1, 36,1, 37,0, 38,0)
+BTR2 TR2 0 V = v(vdd)*pwl(v(sel), -2,0, -1,0, 0,1, 1,1, 2,1, 3,1, 4,1, 5,0, 6,0, 7,0, 8,0, 9,0, 10,0, 11,1, 12,1, 13,1, 14,1, 15,1, 16,1, 17,1, 18,1, 19,0, 20,0, 21,0, 22,0, 23,0, 24,0, 25,0, 26,0, 27,1, 28,1, 29,1, 30,1, 31,1, 32,1, 33,1, 34,1, 35,0, 36,0, 37,0, 38,0)
+BTR3 TR3 0 V = v(vdd)*pwl(v(sel), -2,0, -1,0, 0,0, 1,0, 2,0, 3,0, 4,0, 5,1, 6,1, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,1, 16,1, 17,1, 18,1, 19,1, 20,1, 21,1, 22,1, 23,1, 24,1, 25,1, 26,1, 27,1, 28,1, 29,1, 30,1, 31,0, 32,0, 33,0, 34,0, 35,0, 36,0, 37,0, 38,0)
 
 .control
 set num_threads=1
@@ -108,8 +107,10 @@ let fac1 = 20e3
 let fac2 = 200e3
 set fac1_s = "$&fac1"
 set fac2_s = "$&fac2"
-* the fit's model is refused when it misses any of the three points by more than this (%)
+* the fit's model is refused when it misses any of the three points by more than this (%), or when its branch
+* carries less than this share of the admittance at the middle point
 let fresmax = 1
+let brmin = 0.5
 
 * ---- the DC benches, node by node: node k swept over its swing, the others at their code values ----
 let k = 0
@@ -207,8 +208,11 @@ while k < n
   * 1 ohm taken off) at three frequencies, fit exactly to Y = G + jwC2 + jwC1/(1 + jw tau), tau = R C1. The branch's
   * real over imaginary part is w tau, so each point gives Re Y = G + w Im(Y) tau - w^2 tau C2: linear in G, tau and
   * tau C2, three points three equations (Cramer's rule); then R and C1 from the middle point's branch. The model's
-  * admittance at all three points against the probe's is the fit's residual: a node that is not such a network (no
-  * resistor, an open C1) makes the system singular or the residual large, and writes no figure.
+  * admittance at all three points against the probe's is the fit's residual. A node that is not such a network
+  * writes no figure: a singular system, a residual over fresmax, or a branch that carries under brmin of the
+  * admittance at the middle point (the design point's carries about 95 %; with the resistor left out, the idle
+  * pump's own internal nodes fit as a branch of 1.4 GOhm and 3.6 fF that carries 1.5 %, and on the block before its
+  * filter was drawn up to 24 %).
   if okn[$ks] = 1
     alter va{$ks} dc = $vh_s
     alter vsel dc = 0
@@ -266,9 +270,15 @@ while k < n
       let yp = gg + j(w*c2) + j(w*c1)/(1 + j(w*tau))
       let res = 100*vecmax(mag(yp - y)/mag(y))
       let fres[$ks] = res
+      let ybr = j(w[1]*c1)/(1 + j(w[1]*tau))
+      let share = mag(ybr)/mag(y[1])
       if res > fresmax
         let okf = 0
         echo FAILED pump_c1_fF_$ks, pump_c2_fF_$ks, pump_rz_ohm_$ks: the fit misses the probe by $&res % (over $&fresmax %): node $ks is no resistor into C1 beside C2
+      end
+      if share < brmin
+        let okf = 0
+        echo FAILED pump_c1_fF_$ks, pump_c2_fF_$ks, pump_rz_ohm_$ks: the fit's branch carries $&share of the admittance (under $&brmin): node $ks has no resistor into C1
       end
     else
       echo FAILED pump_c1_fF_$ks, pump_c2_fF_$ks, pump_rz_ohm_$ks: the AC probe did not run ($&got points of 3) or its three points fit no resistor into C1 beside C2
@@ -480,16 +490,17 @@ alter @vdd[pwl] = [ 0 $&vdd 1 $&vdd 2 $&vdd ]
 
 * ---- the transient cross-check: each node's current by its charge rate on its own filter against the DC bench, UP
 * and DN. At code 7 a steady current lifts the node by Icp R C1/(C1 + C2), 1.2 V, at once, so no steady ramp fits the
-* swing, and short pulses read the edges' charge more than the current (study: 1.5 fC an UP pulse, 13 fC a DN pulse
-* at tt 27 C, against 10 fC for 10 ns of Icp). So the transient runs at trim code 1 (two units: a quarter of the lift)
-* and its current is taken to code 7 by the trim sweep's own ratio, I(7)/I(1) at node N/2, UP and DN apart (the
-* slices share the bias lines, so the ratio is the bias's; pump.xtrim holds the codes to their bits). Node k is
-* released from its hold at v0 with its filter settled (the operating point), its pump turned on at code 1, and once
-* the filter has settled (10 R C1 C2/(C1 + C2): the two plates then ramp together) its code-1 current is (C1 + C2)
-* x its logical slope over a window of fixed rise. v0 puts the window's middle at mid-rail, from the DC current and
-* the fit; the window must stay inside 0.05 .. 0.95 VDD (logical) or the node writes no key. A free node's
-* neighbours are held at the levels the DC bench held them at (left logical 1, right logical 0), so nodes three
-* apart run together: three groups (k mod 3), each one transient UP and one DN. ----
+* swing, and short pulses read the edges' charge more than the current (1.5 fC an UP pulse, 13 fC a DN pulse at tt
+* 27 C, against 10 fC for 10 ns of Icp). So the transient runs at trim code 1 (two units: a quarter of the lift), and
+* its current is taken to code 7 by the trim sweep's own ratio, I(7)/I(1) at node N/2, each stack's own (the slices
+* share the bias lines, so the ratio is the bias's; pump.xtrim holds the codes to their bits). Node k is held at v0
+* with its pump on at code 1 and its filter settled (the operating point: no enable edge kicks the bias lines), is
+* released, and once the filter has settled (10 R C1 C2/(C1 + C2): the two plates then ramp together) its code-1
+* current is (C1 + C2) x its logical slope over a window of fixed rise. v0 puts the window's middle at mid-rail, from
+* the DC current and the fit; the window must stay inside 0.05 .. 0.95 VDD (logical) or the node writes no key. A
+* free node's neighbours are held at the levels the DC bench held them at (left logical 1, right logical 0), and
+* nodes four apart run together: four groups (k mod 4), each one transient UP and one DN. (Three apart, the groups
+* read up to 5.7 % over DC at ss -40 C 1.08 V, where each node alone read 0.9 % and four apart 1.1 %.) ----
 let trw = 0.1*vdd/1.2
 let tr1u = vector(n)*0 - 1e30
 let tr1d = vector(n)*0 - 1e30
@@ -509,8 +520,23 @@ if (nok < n) | (rtu < -1e29)
   echo FAILED pump_tr_*: not every node was measured, or the trim sweep gave no positive code 1 and code 7: no transient is run
   let nok = 0
 end
-let ng = 3
-if n < 3
+* each node's ratio is its own stack's: the P stack pumps UP at nodes of node N/2's parity and DN at the others, the
+* N stack the other way round (a node of the other parity takes N/2's DN ratio for its UP)
+let rku = vector(n)*0 + rtu
+let rkd = vector(n)*0 + rtd
+let k = 0
+while k < n
+  set ks = "$&k"
+  if (k - m) - 2*floor((k - m)/2) > 0
+    let rku[$ks] = rtd
+    let rkd[$ks] = rtu
+  end
+  let k = k + 1
+end
+* the groups: nodes ngap apart run together
+let ngap = 4
+let ng = ngap
+if n < ngap
   let ng = n
 end
 let grp = 0
@@ -518,9 +544,8 @@ while (grp < ng) & (nok = n)
   foreach dir up dn
     setplot $scratch
     strcmp dcmp $dir up
-    * the free nodes (k = grp mod 3) and their DC currents, fits and settling times
+    * the free nodes (k = grp mod ngap) and their DC currents, fits and settling times
     let okg = 1
-    let nfree = 0
     let t2mx = 0
     let t2mn = 1
     let cimin = 1
@@ -528,9 +553,9 @@ while (grp < ng) & (nok = n)
     while k < n
       set ks = "$&k"
       if $dcmp = 0
-        let ik = 1e-6*iu7[$ks]*rtu
+        let ik = 1e-6*iu7[$ks]*rku[$ks]
       else
-        let ik = 1e-6*id7[$ks]*rtd
+        let ik = 1e-6*id7[$ks]*rkd[$ks]
       end
       if (ik le 0) | (c1k[$ks] le 0) | (c2k[$ks] le 0) | (rzk[$ks] le 0)
         let okg = 0
@@ -547,12 +572,12 @@ while (grp < ng) & (nok = n)
           let cimin = (c1k[$ks] + c2k[$ks])/ik
         end
       end
-      let nfree = nfree + 1
-      let k = k + 3
+      let k = k + ngap
     end
     if okg = 1
-      * the timing: on at ton, the window from ta to tb (its rise trw at the fastest node), the end just after
-      let ton = 10e-9
+      * the timing: the pump on from the operating point, the node released by ton, the window from ta to tb (its
+      * rise trw at the fastest node), the end just after
+      let ton = 3e-9
       let ta = ton + 10*t2mx
       let tw = trw*cimin
       let tb = ta + tw
@@ -560,7 +585,7 @@ while (grp < ng) & (nok = n)
       let tmid = (ta + tb)/2 - ton
       let trwin = tw
       if $dcmp = 0
-        let selon = -3
+        let selon = -2
       else
         let selon = -1
       end
@@ -570,23 +595,22 @@ while (grp < ng) & (nok = n)
       while j < n
         set js = "$&j"
         let sj = 1 - 2*(j - 2*floor(j/2))
-        let r3 = j - 3*floor(j/3)
-        let g3 = grp - 3*floor(grp/3)
-        if r3 = g3
+        let r3 = j - ngap*floor(j/ngap)
+        if r3 = grp
           let ctj = c1k[$js] + c2k[$js]
           if $dcmp = 0
-            let ij = 1e-6*iu7[$js]*rtu
+            let ij = 1e-6*iu7[$js]*rku[$js]
             let lj = vh - (ij*rzk[$js]*c1k[$js]/ctj + ij*tmid/ctj)
           else
-            let ij = 1e-6*id7[$js]*rtd
+            let ij = 1e-6*id7[$js]*rkd[$js]
             let lj = vh + (ij*rzk[$js]*c1k[$js]/ctj + ij*tmid/ctj)
           end
           let lj = lj + (0.02*vdd - lj)*(lj lt 0.02*vdd) + (0.98*vdd - lj)*(lj gt 0.98*vdd)
           alter @vs{$js}[pwl] = [ 0 1 2e-9 1 3e-9 0 ]
         else
-          let d3 = r3 - g3 + 3*(r3 lt g3)
-          if d3 = 2
-            * the left neighbour of a free node: logical 1
+          * the left neighbour of a free node logical 1, the others (its right neighbour among them) logical 0
+          let d3 = r3 - grp + ngap*(r3 lt grp)
+          if d3 = ngap - 1
             let lj = vdd
           else
             let lj = 0
@@ -596,9 +620,8 @@ while (grp < ng) & (nok = n)
         alter va{$js} dc = $&vj
         let j = j + 1
       end
-      alter vsel dc = -2
-      let t1 = ton + 1e-10
-      alter @vsel[pwl] = [ 0 -2 $&ton -2 $&t1 $&selon ]
+      alter vsel dc = $&selon
+      alter @vsel[pwl] = [ 0 $&selon 1 $&selon ]
       let tmx = t2mn/4
       set tend_s = "$&tend"
       set tmx_s = "$&tmx"
@@ -649,7 +672,7 @@ while (grp < ng) & (nok = n)
           else
             echo FAILED pump_tr_i{$dir}_uA_$ks: node $ks's level over the window was not read
           end
-          let k = k + 3
+          let k = k + ngap
         end
       end
       if $newp ne 0
@@ -1029,9 +1052,9 @@ while k < n
     echo RESULT pump_tr1_iup_uA_$ks $&x
     let x = tr1d[$ks]
     echo RESULT pump_tr1_idn_uA_$ks $&x
-    let x = tr1u[$ks]/rtu
+    let x = tr1u[$ks]/rku[$ks]
     echo RESULT pump_tr_iup_uA_$ks $&x
-    let x = tr1d[$ks]/rtd
+    let x = tr1d[$ks]/rkd[$ks]
     echo RESULT pump_tr_idn_uA_$ks $&x
   end
   let k = k + 1

@@ -68,10 +68,15 @@ Outline: (75.99 + 10.11 N + 2) x 28.46 um (N = 8: 158.87 x 28.46 um). Post view:
 the bias's among them, is written under `<build>/cells/` with its SPICE, GDS and port file (`ccpc bias`, which wrote
 the bias alone, is gone).
 
-Pump harness (`<build>/ccp_pump_n{N}.harness.spice`, cells/pump/harness.rs): the design point as a comment, `.csparam pump_n`
-and `pump_cb`, the one instance `XA VDD 0 UP UPB DN DNB TR0 TR1 TR2 TR3 A0 .. A{N-1}`, each node held by `VA<k>`
-through the hold `BA<k>` (v(SEN) siemens: held while the deck's SEN is high, free on the bench capacitor `CA<k>` once
-it falls). The deck drives UP UPB DN DNB, TR0..TR3 and SEN. Keys: bench/pump/README.md.
+Each node's filter (issue 15 item 3) sits in the block: `XR<k> CTRL<k> FLT<k> VSS <zero resistor>`, C1 from FLT<k>
+to VSS and C2 from CTRL<k> to VSS (MiMs, top plate on VSS); FLT<k> is labelled, so the extracted view keeps it. The
+bench reads each node's R, C1 and C2 through the node's port alone (an AC probe fit to the network).
+
+Pump harness (`<build>/ccp_pump_n{N}.harness.spice`, cells/pump/harness.rs): the design point as a comment, `.csparam
+pump_n`, the one instance `XA VDD 0 UP UPB DN DNB TR0 TR1 TR2 TR3 A0 .. A{N-1}`, each node held by `VA<k>` through
+the hold `BA<k>` (v(S<k>) siemens: held while its own hold line `S<k>`, the source `VS<k>`, is high, as it is by
+default; free on the block's own filter once the deck takes it low). No bench capacitor. The deck drives UP UPB DN
+DNB, TR0..TR3 and the hold lines. Keys: bench/pump/README.md.
 
 ## Port declaration (written by `ccpc`, file `<build>/<top>.ports`, one a block; the default's in views/)
 Each block's ports are declared once, on its top layout cell (libs/layout, `Cell::port`), with direction and use;
@@ -168,6 +173,8 @@ Sign-off writes `build/measure/<block>__signoff__<design>.txt`: the run point, t
 `drc_klayout_errors`, `lvs_match` (1/0), `lvs_property_errors` (netgen's property mismatches, one per device
 property outside its tolerance), `lvs_pin_errors` (rows of netgen's pin tables that do not pair), `lvs_port_errors`
 (the interface against the block's port declaration `<top>.ports`: each position of the schematic's `.subckt` line
-that does not hold the declared name, each declared port the layout has no pin for, each layout pin not declared).
+that does not hold the declared name, each declared port the layout has no pin for, each layout pin not declared),
+and the block's area (signoff/area.sh): `area_um2` (its LEF's SIZE, W x H), `area_w_um`, `area_h_um` (the SIZE),
+`area_gds_w_um`, `area_gds_h_um` (the GDS top cell's bounding box, by KLayout: signoff/klayout_bbox.py).
 `make lvs` fails on lvs_match != 1 or any property, pin or port error. The file closes with the end line
 `run_end <count>`.

@@ -1,9 +1,10 @@
 # pump: the pump block at its design point
 
-This bench measures the pump block `ccp_pump_n{N}` (issue 15): N pump slices and their bias generator with its 4-bit
-Icp trim. Its ports are `VDD VSS UP UPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 CTRL0 .. CTRL{N-1}`. It checks the block
-against the design point (`ccploop design`: Icp 1 uA at trim code 7 of 0..15, 125 nA a step, codes 4..11 used; a
-1.28 MOhm zero resistor of 0.35 um xhrpoly at each node; UP/DN mismatch at most 5 %, leakage at most 1 % of Icp).
+This bench measures the pump block `ccp_pump_n{N}` (issue 15): N pump slices, each node's filter (its zero resistor
+into C1, and C2 at the node) and their bias generator with its 4-bit Icp trim. Its ports are `VDD VSS UP UPB DN DNB
+TRIM0 TRIM1 TRIM2 TRIM3 CTRL0 .. CTRL{N-1}`. It checks the block against the design point (`ccploop design`: Icp 1 uA
+at trim code 7 of 0..15, 125 nA a step, codes 4..11 used; a 1.28 MOhm zero resistor of 0.35 um xhrpoly, C1 1.785 pF
+and C2 59.5 fF at each node; UP/DN mismatch at most 5 %, leakage at most 1 % of Icp).
 It reuses the methods of the design study (study/pump: pump_iv, pump_trim, pump_leak, pump_startup, pump_handoff)
 in the bench's form: one ngspice run a PVT point and view, and `RESULT` lines the runner collects.
 
@@ -15,12 +16,13 @@ in the bench's form: one ngspice run a PVT point and view, and `RESULT` lines th
 harness that ccpc writes as `<build>/ccp_pump_n{N}.harness.spice` (crates/ccp/src/cells/pump/harness.rs).
 
 The harness holds one instance of the block, `XA`. Node k is on `A<k>`. It is held by the source `VA<k>` through the
-hold `BA<k>` (a conductance of v(SEN) siemens) while `SEN` is high, and it is free on its bench capacitor `CA<k>`
-(1 pF, about the design point's C1) once `SEN` falls. The harness also gives `.csparam pump_n` and `pump_cb`. The
-deck drives the pump lines and the trim bits from one selector source `VSEL` through B sources. The selector
-values are: 0 idle, 1 UP, 2 DN at code 7; 3 UP, 4 DN at code 4; 5 UP, 6 DN at code 11; 7+i UP and 38-i DN at code
-g(i), i = 0..15, where g is the Gray sequence 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 (one bit changes a step, which
-cut the trim sweep's time by a third).
+hold `BA<k>` (a conductance of v(S<k>) siemens) while its own hold line `S<k>` (source `VS<k>`, high by default) is
+high, and it is free on the block's own filter once the deck takes that line low. There is no bench capacitor: each
+node carries its C1 (behind its zero resistor) and C2 in the block, and the deck measures them. The harness also gives
+`.csparam pump_n`. The deck drives the pump lines and the trim bits from one selector source `VSEL` through B
+sources. The selector values are: 0 idle, 1 UP, 2 DN at code 7; 3 UP, 4 DN at code 4; 5 UP, 6 DN at code 11; 7+i UP
+and 38-i DN at code g(i), i = 0..15, where g is the Gray sequence 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 (one bit
+changes a step, which cut the trim sweep's time by a third); -2 UP, -1 DN at code 1 (the transient cross-check).
 A sweep of `VSEL` is a sweep over those settings, and a PWL on it is a transient's pulse train. There is one
 instance of the block only: each instance costs the run about a second and a half of device set-up in ngspice 45
 with the kit's models, and every analysis evaluates it. So the deck walks the nodes by altering the sources.
@@ -38,16 +40,24 @@ in uA, logical sense (positive when the pump works). The node's levels are 0 .. 
      It gives node k's idle leakage at the run's temperature, its UP and DN currents over the whole swing, and the
      array's whole current (every node source's, logical sense) while node k crosses its swing (the hand-off).
      At node 0 it also gives the bias: the supply current with the pumps idle, and PBIAS and NBIAS (`v(xa.pbias)`,
-     `v(xa.nbias)`: the block labels the nets, so the extracted view keeps their names). The same point reads the
-     R probe: eight legs in series carry one current, so the deck holds one leg at its share of the 10 mV (1.25 mV)
-     and reads R as eight times that leg's. Its body is a behavioural resistor that every analysis evaluates at every
-     iteration; eight of them cost each iteration about a tenth more than one. The chain's 10 mV moves the body's
-     substrate term by about 1e-5 of R, so the two read the same to the keys' digits (pump_r_ohm 0.0008 % apart at
-     tt 27 C and ss 85 C).
+     `v(xa.nbias)`: the block labels the nets, so the extracted view keeps their names).
    - (2) One nested sweep: node k over 0.1 .. 1.1 V (scaled by VDD/1.2), times the selector 3 .. 6 (UP and DN at
      codes 4 and 11), 44 points.
-   - (3) An AC probe at mid-rail, pumps idle, code 7: 1 V on `VA<k>` at 1 MHz gives C_k = -Im(I)/omega. This is
-     the bench capacitor, the block's own junctions and, after layout, its wiring.
+   - (3) The node's filter by an AC probe at mid-rail, pumps idle, code 7: 1 V on `VA<k>` at 20, 110 and 200 kHz
+     (`ac lin 3`; the zero is at 70 kHz at the design point) gives the node's admittance Y (the hold's 1 ohm taken
+     off), fit exactly to Y = G + jwC2 + jwC1/(1 + jw tau), tau = R C1: G the idle node's conductance, C2 all the
+     node's capacitance beside the zero's branch (its MiM, the pump's junctions, the neighbours' switch gates, the
+     resistor's own capacitance at its end and, after layout, wiring), R and C1 the branch. The branch's real over
+     imaginary part is w tau, so each frequency gives Re Y = G + w Im(Y) tau - w^2 tau C2, linear in G, tau and
+     tau C2: three frequencies, three equations (Cramer's rule); R and C1 then come from the middle frequency's
+     branch. The model's admittance at the three frequencies against the probe's is the fit's residual
+     (`pump_fit_res_pct`). A node that is not such a network writes no figure: a singular system (a node with no
+     branch at all: Y = G + jwC), a residual over 1 %, or a branch that carries under half of the admittance at 110
+     kHz (the design point's carries about 95 %; with the resistor left out, the idle pump's own internal nodes fit
+     as a branch of 1.4 GOhm and 3.6 fF that carries 1.5 %, tests/deck_guards.sh; on the block as it was before its
+     filter was drawn, up to 24 %, or a residual over 1 %, at the five points). The same fit gives the node's
+     R for Icp x R and for the cross-check against the model's line (eight legs of 21.73 um, 7373.60 ohm/um x L -
+     212.83 ohm a leg, study/rc).
 2. **Trim codes 0..15**, UP and DN, at node N/2 at mid-rail: one sweep of the selector 7 .. 38, 32 points (the
    other nodes have codes 4, 7 and 11 from step 1). It gives
    the LSB ((I15 - I0)/15, and in % of Icp at code 7), the smallest step in LSB over either direction (the monotonic
@@ -61,14 +71,38 @@ in uA, logical sense (positive when the pump works). The node's levels are 0 .. 
    and NBIAS stay within 5 mV of their DC values (step 1) and the supply current stays within 2 % of its own. The
    settling time is the last time any of the three was outside its band. A bias that never starts reads the run's
    end (6 us), and `pump_start_settled` is 0.
-5. **Transient cross-check.** Every node is released onto its bench capacitor from logical zero at code 7. UP is
-   held until every node is at logical one, then DN until every node is back. Each hold is N + 2 node times at the
-   largest C_k and the smallest DC current, with a step of a thirtieth of a node time at most (the last node reached
-   0.9 VDD logical 4.2-4.8 node times into the UP hold at ff -40 C and ss 85 C before layout and sf -40 C after, and
-   node 0 was back below 0.1 VDD 4.2 node times into the DN hold; the holds were 1.5 (N + 2) node times until the
-   run's time was cut, and every `pump_tr_` current moved by 0.007 % at most with it). Each node's
-   current is C_k times its logical slope where it crosses mid-rail. A node short of 0.9 VDD (logical) at the end of
-   the UP hold, or above 0.1 VDD at the end of the DN hold, makes the deck write no `pump_tr_` key.
+5. **Transient cross-check**, each node's current by its charge rate on its own filter against the DC bench. With
+   the series R a steady current at code 7 lifts the node by Icp R C1/(C1 + C2), 1.2 V, at once, so the slope at
+   mid-rail of a node pumped from rail to rail (the method before the filter was drawn) cannot work: no ramp fits
+   inside the swing. Short pulses of code 7 were tried first, on a scratch copy of this deck at node 4 of the
+   stand-in (below): a single pulse's settled step reads the edges' charge more than the current (the enables kick
+   the bias lines: at tt 27 C 1.5 fC an UP pulse and 13 fC a DN pulse, against 10 fC for 10 ns of Icp; NBIAS jumps
+   19 mV at DN's edge and the DN current runs 14 % over its DC value 10-20 ns into a pulse, 4 % at 40-80 ns), and
+   the difference of two widths (10 and 20 ns), which cancels the edges, still read UP 33 % low at fs 85 C (a held
+   node's UP current there is 5 % low 10-20 ns into a pulse, so most of the rest comes with the free node's fast
+   move, 0.3 V in 20 ns; not isolated further). So the deck measures a settled current at a code whose lift fits
+   the swing, and takes it to code 7 by the trim's own ratio:
+   - at trim code 1 (two units, a quarter of the lift: about 0.3 V), nodes four apart run together (four groups,
+     k mod 4), each group one transient UP and one DN; a free node's neighbours are held at the levels the DC
+     bench held them at (left logical 1, right logical 0), the others at logical 0. (Three apart, the groups read
+     up to 5.7 % over DC at ss -40 C 1.08 V, where each node alone read 0.9 % and four apart 1.1 %; not isolated.)
+   - each free node is held at v0 with its pump on at code 1 (selector -2 UP, -1 DN) and its filter settled: that
+     is the transient's operating point, so no enable edge kicks the bias lines; it is released by 3 ns;
+   - once the filter has settled (10 R C1 C2/(C1 + C2) after the release, 0.8-0.9 us: the two plates then ramp
+     together), its code-1 current is (C1 + C2) x its logical slope over a window of fixed rise, 0.1 V (scaled by
+     VDD/1.2) at the fastest node of the group (0.65-0.82 us at the five points); v0 puts the window's middle at
+     mid-rail (from the node's DC current and its fit), and a node whose window leaves 0.05 .. 0.95 VDD (logical)
+     writes no key;
+   - the code-1 current is taken to code 7 by the trim sweep's ratio I(7)/I(1) at node N/2, each stack's own
+     (`pump_tr_ratio_up`, `_dn` are node N/2's; the P stack pumps UP at nodes of N/2's parity and DN at the others,
+     so a node of the other parity takes the DN ratio for its UP): the slices share one bias, so the ratio is the
+     bias's, and row pump.xtrim holds each code to the sum of its bits (at ss -40 C 1.08 V node 3's own code 1 and
+     code 7 by DC give node 4's DN ratio to the printed digits);
+   - the step is a quarter of the fastest settling time at most. The transient has no edge in its window, so the
+     pulses' edge charge does not enter it; a factor of 2 in the DC or in C reads 50 % or 100 %, a node pumped the
+     wrong way reads a negative current (200 %), and a current that is not positive runs no transient (no key).
+   On ideal networks (tests/deck_worst.sh: known R, C1, C2 and currents at every node, no transistor) the fit returns
+   every value to the printed digits and the transient each node's current to 0.02 %.
 
 **A measurement that fails writes no figure**, and no figure is derived from one (issue 13). Every analysis runs
 from the scratch plot. A sweep that makes no plot, or one shorter than its count, is read as failed. A `meas` or a
@@ -77,11 +111,14 @@ sweeps fail writes no key of its own, and every key that reads every node (Icp's
 hand-off, the transient) is then left out. A trim sweep that fails leaves out every trim key. A `FAILED` line in the
 log names what was left out and why. All `RESULT` lines are written after the last analysis. ngspice writes its
 warnings unbuffered and its output buffered, so a warning that an analysis printed (the kit's Eta0 check at 125 C
-at ss) could otherwise fall inside a line. tests/deck_guards.sh runs this deck at tt 27 C before layout on two DUTs
-made from the block's netlist, one with its slices left out and one with its slices' UP and DN lines swapped: every
-current reads 0 or less, the figures taken over a node's own current or over the trim's step are left out, each
-named by a FAILED line (ngspice's `echo` drops their commas), and the mismatch reads 200 %; and on the netlist cut
-short inside its top subcircuit, where the run fails and writes no file.
+at ss) could otherwise fall inside a line. tests/deck_guards.sh runs this deck at tt 27 C before layout on three DUTs
+made from the block's netlist: one with its slices left out and one with its slices' UP and DN lines swapped, where
+every current reads 0 or less, the figures taken over a node's own current or over the trim's step are left out,
+each named by a FAILED line (ngspice's `echo` drops their commas), and the mismatch reads 200 % (each node's filter
+is still read); one with each node's zero resistor left out, where the fit refuses every node and no C1, C2, R,
+Icp x R or transient current is written; and on the netlist cut short inside its top subcircuit, where the run
+fails and writes no file. A key that reads every node (C1's, C2's and R's ends, R against the line, Icp x R) is
+written only when every node's fit was.
 
 The mismatch and flatness window is the node's swing short of each rail by one level: 0.1 .. 1.1 V at 1.2 V
 (levels 1 .. 11, `pump_win_lo_V`, `pump_win_hi_V`, scaled with the run's VDD). A node swings rail to rail as the code
@@ -94,12 +131,15 @@ V) can be read off the file and stand in `speccheck --figures`' per-level table.
 
 | key | meaning |
 |---|---|
-| `models`, `temp_C`, `vdd_V`, `pump_n`, `pump_cbench_fF` | model set, temperature, supply, N, bench capacitor |
+| `models`, `temp_C`, `vdd_V`, `pump_n` | model set, temperature, supply, N |
 | `pump_iup_uA_<k>`, `pump_idn_uA_<k>` | node k's UP and DN current at mid-rail, code 7, the others at their code values |
-| `pump_cnode_fF_<k>` | node k's capacitance (AC probe), bench capacitor included |
+| `pump_c1_fF_<k>`, `pump_c2_fF_<k>`, `pump_rz_ohm_<k>` | node k's filter by the AC probe's fit: C1, C2 (all the node's capacitance beside the branch), the zero resistor |
+| `pump_c1_min_fF`, `pump_c1_max_fF`, `pump_c2_min_fF`, `pump_c2_max_fF`, `pump_rz_min_ohm`, `pump_rz_max_ohm` | their least and greatest over the nodes (written when every node's fit is) |
+| `pump_cnode_fF_<k>` | node k's whole capacitance at low frequency, C1 + C2 (the transient's) |
+| `pump_fit_res_pct` | the fit's model against the probe at its three frequencies, worst over the nodes and frequencies |
 | `pump_icp_min_uA`, `pump_icp_max_uA`, `pump_icp_uA` | the least and greatest of those 2N currents, their mean |
-| `pump_r_ohm`, `pump_r_line_ohm`, `pump_x_r_pct` | R of eight legs of 21.73 um of 0.35 um xhrpoly by a 10 mV DC probe at mid-rail (one leg held at its share, 1.25 mV, times eight); the model's line (7373.60 ohm/um x L - 212.83 ohm a leg, study/rc); probe against line, signed % |
-| `pump_icp_r_min_V`, `pump_icp_r_max_V` | Icp's ends times the probe's R |
+| `pump_r_ohm`, `pump_r_line_ohm`, `pump_x_r_pct` | the nodes' R (fit), their mean; the model's line for eight legs of 21.73 um of 0.35 um xhrpoly (7373.60 ohm/um x L - 212.83 ohm a leg, study/rc); the node furthest from the line, signed % |
+| `pump_icp_r_min_V`, `pump_icp_r_max_V` | each node's UP and DN current at code 7 times its own R, least and greatest |
 | `pump_bias_uA`, `pump_bias_uW`, `pump_pbias_V`, `pump_nbias_V` | the bias's supply current (pumps idle, code 7) and power at VDD, its two lines |
 | `pump_win_lo_V`, `pump_win_hi_V` | the window the mismatch and flatness read |
 | `pump_updn_c<c>_pct_at_<mV>` | c = 7, 4, 11: mismatch \|Iup-Idn\|/mean, worst over the nodes, at each level 0.1 .. 1.1 V (scaled; mV at the run's VDD) |
@@ -117,17 +157,24 @@ V) can be read off the file and stand in `speccheck --figures`' per-level table.
 | `pump_leak_nA`, `pump_leak_icp_uA`, `pump_leak_pct` | idle leakage at 125 C, worst; Icp at 125 C; their ratio in % |
 | `pump_start_us`, `pump_start_steps`, `pump_start_points`, `pump_start_settled` | settling time from the ramp's start; time points until then, in all; settled at the run's end (1/0) |
 | `pump_start_end_dpbias_mV`, `pump_start_end_dnbias_mV`, `pump_start_end_dibias_pct` | the bias lines and current at the run's end against their DC values |
-| `pump_tr_iup_uA_<k>`, `pump_tr_idn_uA_<k>`, `pump_tr_hold_us` | C_k x node k's logical slope at its mid-rail crossing, UP and DN hold; the hold |
+| `pump_tr1_iup_uA_<k>`, `pump_tr1_idn_uA_<k>` | (C1 + C2) x node k's logical slope at code 1 once its filter has settled, UP and DN |
+| `pump_tr_ratio_up`, `pump_tr_ratio_dn`, `pump_tr_window_us` | the trim sweep's code-1 over code-7 current at node N/2, UP and DN; the slope's window |
+| `pump_tr_iup_uA_<k>`, `pump_tr_idn_uA_<k>` | the code-1 transient currents over those ratios: node k's transient current at code 7 |
 
 The checker's figures (crates/spec/src/benches/pump.rs): `pump_icp` and `pump_icp_r` are pairs of ends. The key
 figures are `pump_updn_pct`, `pump_leak_pct`, `pump_trim_lsb_pct`, `pump_trim_step_min_lsb`, `pump_start_us` and
 `pump_x_trim_pct`. The computed ones are these:
+- `pump_c1`, `pump_c2`, `pump_rz`: each node's value a sample (rows pump.c1, pump.c2, pump.rz: one node past a limit
+  fails the row); the file's least and greatest must be the nodes' own, or the file is refused as a broken run.
 - `pump_flat`: |ratio - 1| in %, twelve samples.
 - `pump_handoff`: (max - min)/((max + min)/2) in %, UP and DN.
 - `pump_spe`: `pump_updn_pct` x 4 ns / 62.5 ns + `pump_leak_run_pct`, the static phase error the pump implies at
   the run's point.
-- `pump_xcheck`: |tr - dc|/dc per node and direction.
+- `pump_xcheck`: |tr - dc|/dc per node and direction (`pump_tr_i{up,dn}_uA_<k>` against `pump_i{up,dn}_uA_<k>`).
 - `pump_x_r`: |`pump_x_r_pct`|.
+
+The block's area is the sign-off's (signoff/area.sh: the LEF's SIZE as `area_um2`, and the GDS top cell's bounding
+box by KLayout as its cross-check, figure `area_x_um`; rows pump.area and pump.area_x).
 
 ## Reading it
 
@@ -139,8 +186,28 @@ figures are `pump_updn_pct`, `pump_leak_pct`, `pump_trim_lsb_pct`, `pump_trim_st
   headroom (study/pump). Rows pump.updn, pump.flat and pump.spe are held over this swing and stand open with it.
 - The hand-off reads about 2 x Icp. Both the outgoing node's and the next node's pumps run at full current over half
   of the outgoing node's travel (study/pump, study/handoff). That is the open item of row pump.handoff.
-- The transient agrees with DC within about 2 % on 1 pF. With 50 fF the neighbours' moves, coupled through the
-  hand-off switches' gates, moved it by up to 28 %. That is why the bench capacitor is about C1.
+- The stand-in: the runs of issue 15 item 3 below were made before the block was drawn with its filter, on the
+  block's netlist (ccpc) with each node's filter added by a script in the form the block draws it (`XR<k> CTRL<k>
+  FLT<k> VSS ccp_xres_0p35_l21730_n8`, eight legs of 21.73 um; `XC1<k> VSS FLT<k> ccp_cap_s29725`, a 29.725 um MiM;
+  `XC2<k> VSS CTRL<k>` a 5.305 um MiM) and, after layout, on the block's extracted netlist with the same lines added
+  (the pump extracted, its filter not).
+- The filter (issue 15 item 3), on that stand-in, at the five points
+  before and after layout: C1 1789.0-1800.2 fF (the MiM's 1785.0 fF and the resistor's own capacitance at its end,
+  about 4 fF; the MiM is the same at every point, so the 3-11 fF more at ss 85 C is the fit's error, from the idle
+  pump's own admittance), R 1.2713-1.2787 MOhm (0.11-0.69 % under the model's line; the kit's resistor and MiMs
+  alone, with no pump, read 0.11 % under it), the fit's model within 0.21 % of the probe. C2 reads 67.2-75.1 fF
+  before layout and 80.8-103.2 fF after: the stand-in's C2 is a whole 59.5 fF MiM, and the node's own capacitance
+  comes on top of it, 7.7-15.6 fF before layout (the pump's junctions, the neighbours' switch gates, the
+  resistor's end) and 21.3-43.6 fF after (the extracted wiring; the array's inner nodes about 10 fF more than the
+  end nodes). The drawn C2 must be 59.5 fF less that, and what layout adds here (13.6-28.0 fF over the nodes and
+  points) is wider than row pump.c2's window (52.7-66.7 fF, 14 fF wide): with this wiring no one C2 MiM keeps every
+  node inside it before and after layout; the drawn block's own wiring decides it.
+- The transient cross-check agrees with DC within 2.6 % at every node, direction, point and view of the stand-in
+  (-1.4 .. -2.6 %: the nodes the P stack pumps read about 0.9 % low, those the N stack pumps 1.9-2.6 %; worst ss
+  85 C before layout, node 1 UP), and at two points of the long form (before layout: ss -40 C 1.08 V +1.1 %, ff
+  125 C 1.32 V -2.6 %). The few per cent low are not isolated: a held node's transient current at code 1 agrees
+  with DC to 0.3 %, the node's capacitance with its pump on differs from the idle probe's by 0.1-0.25 %, a finer step
+  or reltol 1e-4 moved nothing, and on ideal networks the method is exact to 0.02 % (tests/deck_worst.sh).
 - Run time (combined/sky130.lib.spice, stand-in DUT, one run on one core while other jobs ran on the machine's
   other cores; ngspice's own `rusage` figures, which move less with the load than the wall clock): tt 27 C before
   layout 25.1 s (7.7 s loading the models, 15.9 s of analyses) before the cut below and 20.4 s (7.0 s, 12.2 s)
@@ -176,3 +243,14 @@ figures are `pump_updn_pct`, `pump_leak_pct`, `pump_trim_lsb_pct`, `pump_trim_st
   spare most of them, but ngspice's DC sweep restarts its inner source at every outer step and starts every
   analysis afresh, so that path needs the node's level to be a function of one swept source, which the harness's
   plain node sources do not give.
+- Run time with the filter drawn (issue 15 item 3; combined/sky130.lib.spice, one run a core, three at a time on an
+  otherwise shared machine, so the seconds move with its load; ngspice's `rusage`): most of the cost is the block's
+  own. Its 64 xhrpoly legs (eight a node), each a behavioural body with two parasitic capacitors, take a Newton
+  iteration from 0.31 to 0.98 ms: the deck before this issue's item 3, at tt 27 C before layout, on the block without
+  its filter and on the stand-in with it, 17 817 and 17 903 iterations, 5.6 s and 17.6 s of analyses, 11.1 s and
+  23.1 s in all. This deck on the stand-in: tt 27 C before layout 18 790 iterations (the earlier deck 17 903), 21.0 s
+  of analyses, 26.7 s in all; ss 85 C before layout 26 293 (24 139), 26.5 s (26.7 s), 31.7 s (33.3 s); tt 27 C after
+  layout 24 350 (22 146), 27.7 s (29.5 s), 32.9 s (35.3 s). So the deck itself adds 5-10 % of iterations: its eight
+  cross-check transients take 2 740-3 092 (the old one 2 888-2 972), each with its own operating point, and the
+  three-frequency probe costs what the 1 MHz probe did (one operating point a node); the R probe's body is gone. The
+  ten runs of `make sim-pump` on the stand-in took 123 s on three cores.
