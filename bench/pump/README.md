@@ -204,7 +204,7 @@ box by KLayout as its cross-check, figure `area_x_um`; rows pump.area and pump.a
   node inside it before and after layout; the drawn block's own wiring decides it.
 - The transient cross-check agrees with DC within 2.6 % at every node, direction, point and view of the stand-in
   (-1.4 .. -2.6 %: the nodes the P stack pumps read about 0.9 % low, those the N stack pumps 1.9-2.6 %; worst ss
-  85 C before layout, node 1 UP), and at two points of the long form (before layout: ss -40 C 1.08 V +1.1 %, ff
+  85 C before layout, nodes 1 and 5 UP), and at two points of the long form (before layout: ss -40 C 1.08 V +1.1 %, ff
   125 C 1.32 V -2.6 %). The few per cent low are not isolated: a held node's transient current at code 1 agrees
   with DC to 0.3 %, the node's capacitance with its pump on differs from the idle probe's by 0.1-0.25 %, a finer step
   or reltol 1e-4 moved nothing, and on ideal networks the method is exact to 0.02 % (tests/deck_worst.sh).
