@@ -495,8 +495,13 @@ alter @vdd[pwl] = [ 0 $&vdd 1 $&vdd 2 $&vdd ]
 * its current is taken to code 7 by the trim sweep's own ratio, I(7)/I(1) at node N/2, each stack's own (the slices
 * share the bias lines, so the ratio is the bias's; pump.xtrim holds the codes to their bits). Node k is held at v0
 * with its pump on at code 1 and its filter settled (the operating point: no enable edge kicks the bias lines), is
-* released, and once the filter has settled (10 R C1 C2/(C1 + C2): the two plates then ramp together) its code-1
-* current is (C1 + C2) x its logical slope over a window of fixed rise. v0 puts the window's middle at mid-rail, from
+* released, and once the filter has settled (10 R C1 C2/(C1 + C2): the two plates then ramp together) and one more
+* window's time has passed (the release's step kicks the bias lines, which recover far slower than the filter: with
+* 10 R C1 C2/(C1 + C2) alone the schematic's UP read 9-11.5 % under DC, and 1.2-2.6 % with 40 of them, tt 27 C) its
+* code-1 current is (C1 + C2) x its logical slope over a window of fixed rise; the window's two halves must rise
+* alike within 4 %, or the node writes no key (settled: with the shorter wait, tt 27 C before layout, the halves
+* parted by 12.5-13 % where the node read 9.3-9.6 % under DC, 4.9 % where 5.1 %, 3.3 % where 4.3 %, 0.6 % where 1 %;
+* with the wait, at most 2.2 % over the five points before and after layout). v0 puts the window's middle at mid-rail, from
 * the DC current and the fit; the window must stay inside 0.05 .. 0.95 VDD (logical) or the node writes no key. A
 * free node's neighbours are held at the levels the DC bench held them at (left logical 1, right logical 0), and
 * nodes four apart run together: four groups (k mod 4), each one transient UP and one DN. (Three apart, the groups
@@ -578,8 +583,8 @@ while (grp < ng) & (nok = n)
       * the timing: the pump on from the operating point, the node released by ton, the window from ta to tb (its
       * rise trw at the fastest node), the end just after
       let ton = 3e-9
-      let ta = ton + 10*t2mx
       let tw = trw*cimin
+      let ta = ton + 10*t2mx + tw
       let tb = ta + tw
       let tend = tb + 1e-9
       let tmid = (ta + tb)/2 - ton
@@ -627,6 +632,8 @@ while (grp < ng) & (nok = n)
       set tmx_s = "$&tmx"
       set ta_s = "$&ta"
       set tb_s = "$&tb"
+      let tm = (ta + tb)/2
+      set tm_s = "$&tm"
       setplot $scratch
       tran $tmx_s $tend_s 0 $tmx_s
       set tp = $curplot
@@ -651,26 +658,41 @@ while (grp < ng) & (nok = n)
           setplot $tp
           let la = -1e30
           let lb = -1e30
+          let lm = -1e30
           meas tran la find v(a{$ks}) at=$ta_s
           meas tran lb find v(a{$ks}) at=$tb_s
+          meas tran lm find v(a{$ks}) at=$tm_s
           setplot $scratch
           let la = {$tp}.la
           let lb = {$tp}.lb
-          if (la > -1e29) & (lb > -1e29)
+          let lm = {$tp}.lm
+          if (la > -1e29) & (lb > -1e29) & (lm > -1e29)
             let la = (1 - sk)/2*vdd + sk*la
             let lb = (1 - sk)/2*vdd + sk*lb
-            if (la < 0.05*vdd) | (la > 0.95*vdd) | (lb < 0.05*vdd) | (lb > 0.95*vdd)
-              echo FAILED pump_tr_i{$dir}_uA_$ks: node $ks at logical $&la V and $&lb V over the window, outside 0.05 .. 0.95 VDD: no key is written
+            let lm = (1 - sk)/2*vdd + sk*lm
+            * settled: the window's two halves rise alike (a ratio under 0 or past 4 % is not)
+            let hr = 0
+            if abs(lm - la) > 0
+              let hr = abs((lb - lm)/(lm - la) - 1)
             else
-              let ix = 1e6*(c1k[$ks] + c2k[$ks])*(lb - la)/(tb - ta)
-              if $dcmp = 0
-                let tr1u[$ks] = ix
+              let hr = 1
+            end
+            if hr > 0.04
+              echo FAILED pump_tr_i{$dir}_uA_$ks: node $ks: its two half-windows rise $&la to $&lm and $&lm to $&lb V: not settled within 4 %, no key is written
+            else
+              if (la < 0.05*vdd) | (la > 0.95*vdd) | (lb < 0.05*vdd) | (lb > 0.95*vdd)
+                echo FAILED pump_tr_i{$dir}_uA_$ks: node $ks at logical $&la V and $&lb V over the window, outside 0.05 .. 0.95 VDD: no key is written
               else
-                let tr1d[$ks] = -ix
+                let ix = 1e6*(c1k[$ks] + c2k[$ks])*(lb - la)/(tb - ta)
+                if $dcmp = 0
+                  let tr1u[$ks] = ix
+                else
+                  let tr1d[$ks] = -ix
+                end
               end
             end
           else
-            echo FAILED pump_tr_i{$dir}_uA_$ks: node $ks's level over the window was not read
+            echo FAILED pump_tr_i{$dir}_uA_$ks: node $ks: its level over the window was not read
           end
           let k = k + ngap
         end

@@ -88,11 +88,18 @@ in uA, logical sense (positive when the pump works). The node's levels are 0 .. 
      up to 5.7 % over DC at ss -40 C 1.08 V, where each node alone read 0.9 % and four apart 1.1 %; not isolated.)
    - each free node is held at v0 with its pump on at code 1 (selector -2 UP, -1 DN) and its filter settled: that
      is the transient's operating point, so no enable edge kicks the bias lines; it is released by 3 ns;
-   - once the filter has settled (10 R C1 C2/(C1 + C2) after the release, 0.8-0.9 us: the two plates then ramp
-     together), its code-1 current is (C1 + C2) x its logical slope over a window of fixed rise, 0.1 V (scaled by
-     VDD/1.2) at the fastest node of the group (0.65-0.82 us at the five points); v0 puts the window's middle at
-     mid-rail (from the node's DC current and its fit), and a node whose window leaves 0.05 .. 0.95 VDD (logical)
-     writes no key;
+   - once the filter has settled (10 R C1 C2/(C1 + C2) after the release: the two plates then ramp together) and
+     one more window's time has passed, its code-1 current is (C1 + C2) x its logical slope over a window of fixed
+     rise, 0.1 V (scaled by VDD/1.2) at the fastest node of the group (0.65-0.82 us at the five points); v0 puts the
+     window's middle at mid-rail (from the node's DC current and its fit), and a node whose window leaves 0.05 ..
+     0.95 VDD (logical) writes no key. The extra window: the release's step kicks the bias lines, which recover far
+     slower than the filter. On the drawn block before layout, whose node carries 25 fF beside C1 (no wiring) and
+     so settles in a third of the stand-in's time, the wait of 10 R C1 C2/(C1 + C2) alone read the P stack 4-9.6 %
+     under DC at tt 27 C (pump.xcheck 11.5 % at fs 85 C); with the extra window every node reads 0.9-2.2 % under
+     DC at the five points before and after layout (runs of this deck on `ccp_pump_n8`, n8_t0.5_c10). The window's
+     two halves must rise alike within 4 %, or the node writes no key: with the short wait the halves parted by
+     12.5-13 % where a node read 9.3-9.6 % under DC, 4.9 % where 5.1 %, 3.3 % where 4.3 % (tt 27 C before layout);
+     with the wait by at most 2.2 %;
    - the code-1 current is taken to code 7 by the trim sweep's ratio I(7)/I(1) at node N/2, each stack's own
      (`pump_tr_ratio_up`, `_dn` are node N/2's; the P stack pumps UP at nodes of N/2's parity and DN at the others,
      so a node of the other parity takes the DN ratio for its UP): the slices share one bias, so the ratio is the
