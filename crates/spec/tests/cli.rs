@@ -151,16 +151,24 @@ fn release_fails_while_the_unmet_list_holds_a_row() {
             write_run(&dir, &run_name("pump", "pump", p, v), None);
         }
     }
-    write_run(&dir, "pll__signoff__n8_t0.5_c10.txt", Some("pll_area_mm2 0.01\n"));
-    // and every ledger item built: its bench writes its key; a long-form miss's point passes its row
+    // and every ledger item built: its bench writes its key (a sign-off item's, the PLL's sign-off file); a long-form
+    // miss's point passes its row
     let spec = Spec::load(&spec_path()).unwrap();
+    let mut signoff = String::from("pll_area_mm2 0.01\n");
+    for it in spec.ledger.iter().filter(|it| it.bench.as_deref() == Some("signoff")) {
+        let k = it.key.as_deref().unwrap();
+        if k != "pll_area_mm2" {
+            signoff += &format!("{k} 1\n");
+        }
+    }
+    write_run(&dir, "pll__signoff__n8_t0.5_c10.txt", Some(&signoff));
     let mut bodies: std::collections::BTreeMap<String, String> = Default::default();
     for it in &spec.ledger {
         match (&it.bench, &it.key, &it.row, &it.pvt, &it.view) {
             (Some(b), Some(k), ..) if b != "signoff" => {
                 *bodies.entry(run_name("pll", b, "tt_27C_1.2V", "pre")).or_default() += &format!("{k} 1\n");
             }
-            (Some(_), Some(k), ..) => assert_eq!(k, "pll_area_mm2", "{}: the PLL's sign-off writes it above", it.id),
+            (Some(_), Some(_), ..) => {} // the PLL's sign-off file above writes it
             (_, _, Some(r), Some(p), Some(v)) => {
                 let row = spec.row(r).unwrap();
                 write_run(&dir, &run_name(&row.block, row.figure.bench, p, v), None);
