@@ -80,9 +80,10 @@ faults=(
   "pump_mirror_half|pump.lvs|pump.drc_magic pump.drc_klayout|lvs|signoff-pump|$same lvs_property_errors=1"
   "pump_short_nodes|pump.lvs|pump.drc_magic pump.drc_klayout|lvs|signoff-pump"
   # the pump block's node filters (issue 15, item 3), in the layout only: node 2's C1 plate cut off its resistor (LVS
-  # fails; pump.c1 after layout is to catch it too once the pump bench measures it), node 6's C1 MiM drawn 1.35 %
-  # taller (LVS by its property error alone), and a met1 spacing cut beside node 1's resistor with its passing twin
-  # at the rule
+  # fails; the pump bench after layout writes no filter figure at all: the cut-off plate is a net of capacitors
+  # alone, which leaves the simulation's DC solution singular, so every node's fit is refused and pump.c1 misses by
+  # want of data, not by value), node 6's C1 MiM drawn 1.35 % taller (LVS by its property error alone), and a met1
+  # spacing cut beside node 1's resistor with its passing twin at the rule
   "pump_open_cap|pump.lvs|pump.drc_magic pump.drc_klayout|lvs|signoff-pump"
   "pump_mim_grow|pump.lvs|pump.drc_magic pump.drc_klayout|lvs|signoff-pump|$same lvs_property_errors=1"
   "pump_spacing_cut|pump.drc_magic pump.drc_klayout|pump.lvs|drc|signoff-pump"

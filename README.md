@@ -469,7 +469,7 @@ says `fails:`), not by a run left out.
 | `tests/cases/faults/pump_swap_updn.patch` | ccp_pump_n8: the slices' UP and DN enables swapped, in netlist and layout | `pump.icp`, `pump.icp_r` (the currents' sense), `pump.updn` past the clean build's worst (pump bench, before layout), `make check-measured`; DRC and LVS still pass |
 | `tests/cases/faults/pump_mirror_half.patch` | ccp_pump_n8: the bias's PBIAS mirror device (RPSB) drawn at half its W, layout only | `pump.lvs` by its property error alone (`lvs_property_errors 1`, unique match, no pin error), `make lvs`; both DRC decks still pass |
 | `tests/cases/faults/pump_short_nodes.patch` | ccp_pump_n8: adjacent nodes 1 and 2 bridged in met2, layout only | `pump.lvs`, `make lvs`; both DRC decks still pass |
-| `tests/cases/faults/pump_open_cap.patch` | ccp_pump_n8: node 2's via2 from its zero resistor's FLT route into C1's plate left out (the brief's opened node capacitor on the new cells), layout only | `pump.lvs`, `make lvs`, and `pump.c1` after layout (pump bench, tt 27 C, post: node 2 reads no C1); both DRC decks still pass. That it breaks the phase margin is the ledger's `fault.open_cap_pm` (the PLL's loop-gain bench) |
+| `tests/cases/faults/pump_open_cap.patch` | ccp_pump_n8: node 2's via2 from its zero resistor's FLT route into C1's plate left out (the brief's opened node capacitor on the new cells), layout only | `pump.lvs`, `make lvs`; both DRC decks still pass. After layout the pump bench writes no filter figure (the cut-off plate is a net of capacitors alone, which leaves the simulation's DC solution singular: every node's fit is refused, so `pump.c1` misses by want of data, not by value; a run of the fault at tt 27 C). That it breaks the phase margin is the ledger's `fault.open_cap_pm` (the PLL's loop-gain bench) |
 | `tests/cases/faults/pump_mim_grow.patch` | ccp_pump_n8: node 6's C1 MiM drawn 29.725 x 30.125 um (L +1.35 %, past netgen's 1 %), layout only | `pump.lvs` by its property error alone (`lvs_property_errors 1`, unique match, no pin error), `make lvs`; both DRC decks still pass. Node 6, not node 1: with node 0's, 1's or 2's C1 grown netgen paired the block with its mirror image (node k with N-1-k, UP/DN exchanged) and failed on pins besides the property, which would not show that the property error alone catches it |
 | `tests/cases/faults/pump_spacing_cut.patch` | ccp_pump_n8: a met1 tab from node 1's resistor's A riser 0.135 um from its SUB strip, just past m1.2 (0.14 um) | `pump.drc_magic`, `pump.drc_klayout`, `make drc`; LVS still passes |
 | `tests/cases/faults/pump_spacing_at_rule.patch` | the same tab at exactly 0.14 um: the passing twin | nothing may: both DRC decks report 0, LVS a unique match with no property or pin error |
