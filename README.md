@@ -142,33 +142,45 @@ the pump block (issue 25). `ccploop vco` (below) takes the pump bench's measured
 
 `bench/pump` (its README says how) measures, in one ngspice run a PVT point and view, every node's UP and DN
 current over the node's swing at codes 4, 7 and 11, the trim codes 0..15 (LSB, monotonic sense, a code against the
-sum of its bits), Icp x R with R read by a DC probe on eight legs of the zero resistor's own kind and size, the idle
-leakage at 125 C (in the same run, one model load), the bias's start-up from a 1 us supply ramp and its power, the
-hand-off (the array's whole current while a node crosses its swing), and each node's current by a transient (its
-capacitance by an AC probe times its slope) against DC. Measured (`make figures` prints every level and code):
+sum of its bits), each node's zero resistor, C1 and C2 in the block by an AC probe at the node (pumps idle, code 7,
+mid-rail, 20, 110 and 200 kHz, fit exactly to Y = G + jwC2 + jwC1/(1 + jwRC1): C2 is all the node's capacitance
+beside the zero's branch, its MiM, the pump's junctions, the neighbours' gates and, after layout, the wiring; a node
+that is no such network writes no figure), Icp x R with each node's own R, the idle leakage at 125 C (in the same
+run, one model load), the bias's start-up from a 1 us supply ramp and its power, the hand-off (the array's whole
+current while a node crosses its swing), and each node's current by a transient against DC: at trim code 1 (a
+steady code-7 current would lift the node by Icp R C1/(C1 + C2), 1.2 V, at once), the node released with its pump on
+and its filter settled, (C1 + C2) x its slope over a 0.1 V window at mid-rail once the filter and the bias lines
+have settled, taken to code 7 by the trim sweep's own ratio. The block's area is its sign-off's (`signoff/area.sh`:
+the LEF's SIZE, cross-checked against the GDS top cell's box by KLayout). Measured (`make figures` prints every level
+and code):
 
 <!-- speccheck --readme pump -->
 Runs: block `pump`, bench `pump`, design point `n8_t0.5_c10`, short form, model set `combined/sky130.lib.spice` (tt, ss, ff, sf, fs); one row a run (`make` writes them to build/measure; `speccheck --readme` prints this table).
 
-| PVT point | view | Icp code 7 (uA) | Icp x R (V) | LSB (% Icp) | UP/DN over the swing, over 0.2-0.9 V (%) | flatness, worst (%) | hand-off UP, DN max (x Icp) | leakage 125 C (% Icp) | static phase error (% Tref) | start-up (us) | bias (uW) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1.2V | pre | 0.997 .. 0.998 | 1.277 .. 1.277 | 12.3 | 55.3, 2.7 | 43.4 | 1.98, 1.98 | 0.04 | 3.54 | 1.69 | 6.2 |
-| ss_85C_1.2V | pre | 1.014 .. 1.015 | 1.298 .. 1.299 | 12.2 | 69.2, 5.3 | 51.5 | 1.98, 1.98 | 0.00 | 4.43 | 1.61 | 6.9 |
-| ff_-40C_1.2V | pre | 0.981 .. 0.982 | 1.256 .. 1.257 | 12.3 | 40.6, 1.9 | 33.9 | 1.98, 1.98 | 0.31 | 2.60 | 1.79 | 5.6 |
-| sf_-40C_1.2V | pre | 0.906 .. 0.907 | 1.160 .. 1.161 | 11.9 | 56.4, 2.4 | 44.1 | 1.98, 1.98 | 0.01 | 3.61 | 2.93 | 5.1 |
-| fs_85C_1.2V | pre | 1.086 .. 1.090 | 1.390 .. 1.395 | 12.2 | 60.9, 3.7 | 46.9 | 2.07, 2.07 | 0.76 | 4.12 | 1.17 | 7.4 |
-| tt_27C_1.2V | post | 0.997 .. 0.998 | 1.277 .. 1.277 | 12.3 | 55.3, 2.7 | 43.4 | 1.98, 1.98 | 0.05 | 3.54 | 1.45 | 6.2 |
-| ss_85C_1.2V | post | 1.014 .. 1.015 | 1.298 .. 1.299 | 12.2 | 69.2, 5.3 | 51.5 | 1.98, 1.98 | 0.01 | 4.43 | 1.43 | 6.9 |
-| ff_-40C_1.2V | post | 0.981 .. 0.982 | 1.256 .. 1.257 | 12.3 | 40.6, 1.9 | 33.9 | 1.98, 1.98 | 0.31 | 2.60 | 1.55 | 5.6 |
-| sf_-40C_1.2V | post | 0.906 .. 0.907 | 1.160 .. 1.161 | 11.9 | 56.4, 2.4 | 44.1 | 1.98, 1.98 | 0.01 | 3.61 | 2.97 | 5.1 |
-| fs_85C_1.2V | post | 1.086 .. 1.090 | 1.390 .. 1.395 | 12.2 | 60.9, 3.7 | 46.9 | 2.07, 2.07 | 0.76 | 4.12 | 1.35 | 7.4 |
+| PVT point | view | Icp code 7 (uA) | Icp x R (V) | LSB (% Icp) | UP/DN over the swing, over 0.2-0.9 V (%) | flatness, worst (%) | hand-off UP, DN max (x Icp) | leakage 125 C (% Icp) | static phase error (% Tref) | start-up (us) | bias (uW) | C1 (fF) | C2 (fF) | R (MOhm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1.2V | pre | 0.997 .. 0.998 | 1.274 .. 1.275 | 12.3 | 55.3, 2.7 | 43.4 | 1.98, 1.98 | 0.04 | 3.54 | 1.69 | 6.2 | 1791 .. 1791 | 25.3 .. 35.5 | 1.2778 .. 1.2778 |
+| ss_85C_1.2V | pre | 1.014 .. 1.015 | 1.291 .. 1.292 | 12.2 | 69.2, 5.3 | 51.5 | 1.98, 1.98 | 0.00 | 4.43 | 1.61 | 6.9 | 1792 .. 1792 | 26.2 .. 36.4 | 1.2737 .. 1.2737 |
+| ff_-40C_1.2V | pre | 0.981 .. 0.982 | 1.254 .. 1.256 | 12.3 | 40.6, 1.9 | 33.9 | 1.98, 1.98 | 0.31 | 2.60 | 1.79 | 5.6 | 1789 .. 1789 | 24.5 .. 34.6 | 1.2787 .. 1.2787 |
+| sf_-40C_1.2V | pre | 0.906 .. 0.907 | 1.158 .. 1.158 | 11.9 | 56.4, 2.4 | 44.1 | 1.98, 1.98 | 0.01 | 3.61 | 2.93 | 5.1 | 1790 .. 1790 | 22.8 .. 32.9 | 1.2775 .. 1.2775 |
+| fs_85C_1.2V | pre | 1.086 .. 1.090 | 1.388 .. 1.393 | 12.2 | 60.9, 3.7 | 46.9 | 2.07, 2.07 | 0.76 | 4.12 | 1.17 | 7.4 | 1789 .. 1789 | 29.4 .. 39.7 | 1.2785 .. 1.2785 |
+| tt_27C_1.2V | post | 0.997 .. 0.998 | 1.280 .. 1.283 | 12.3 | 55.3, 2.7 | 43.4 | 1.98, 1.98 | 0.05 | 3.54 | 1.57 | 6.2 | 1829 .. 1838 | 58.3 .. 60.8 | 1.2839 .. 1.2860 |
+| ss_85C_1.2V | post | 1.014 .. 1.015 | 1.296 .. 1.299 | 12.2 | 69.2, 5.3 | 51.5 | 1.98, 1.98 | 0.01 | 4.43 | 1.53 | 6.9 | 1838 .. 1847 | 59.1 .. 61.6 | 1.2786 .. 1.2806 |
+| ff_-40C_1.2V | post | 0.981 .. 0.982 | 1.260 .. 1.263 | 12.3 | 40.6, 1.9 | 33.9 | 1.98, 1.98 | 0.31 | 2.60 | 1.73 | 5.6 | 1828 .. 1837 | 57.2 .. 59.6 | 1.2842 .. 1.2863 |
+| sf_-40C_1.2V | post | 0.906 .. 0.907 | 1.159 .. 1.161 | 11.9 | 56.4, 2.4 | 44.1 | 1.98, 1.98 | 0.01 | 3.61 | 3.09 | 5.1 | 1829 .. 1839 | 53.0 .. 55.4 | 1.2788 .. 1.2808 |
+| fs_85C_1.2V | post | 1.086 .. 1.090 | 1.395 .. 1.402 | 12.2 | 60.9, 3.7 | 46.9 | 2.07, 2.07 | 0.76 | 4.12 | 1.25 | 7.4 | 1827 .. 1837 | 63.0 .. 65.4 | 1.2844 .. 1.2865 |
 <!-- end -->
 
-How far the pump is from the design point, from these runs (after layout the DC figures equal those before it: the
-post view shorts the resistors under 1 kOhm and keeps none on a current path, so what it adds is the extracted
-capacitance, which moves the start-up by up to 15 % and the idle leakage, tens of pA, by up to a factor of 2): Icp at code 7 is 0.91-1.09 uA over the five points
-(1.0 uA designed; lowest at sf -40 C, highest at fs 85 C), Icp x R 1.160-1.395 V (1.28 V designed, window
-1.024-1.6 V), the LSB 11.9-12.3 % of Icp (12.5 %), the trim monotonic at every point. At mid-swing the current is
+How far the pump is from the design point, from these runs (after layout the DC currents equal those before it:
+the post view is C with coupling and no wire R, so what it adds is the extracted capacitance, which moves the
+start-up by up to 10 % and the idle leakage, tens of pA, by up to a factor of 2): Icp at code 7 is 0.91-1.09 uA over the five points
+(1.0 uA designed; lowest at sf -40 C, highest at fs 85 C), Icp x R 1.158-1.402 V (1.28 V designed, window
+1.024-1.6 V). Each node's filter: C1 1789-1792 fF before layout and 1827-1847 fF after (1785 fF designed, window
+1579-2002: the MiM and, after layout, its plate's wiring), R 1.274-1.279 MOhm before and 1.279-1.287 after (1.28
+designed; 0.1-0.5 % under the model's line for eight legs of 21.73 um, row pump.xr), C2 53.0-65.4 fF after layout
+(59.5 designed, window 52.7-66.7, held after layout only: before it the node carries no wiring, and reads
+22.8-39.7 fF); the area 10213 um2 (budget 13052). The transient reads each node's current 0.9-2.8 % under DC at the
+five points before and after layout. The LSB 11.9-12.3 % of Icp (12.5 %), the trim monotonic at every point. At mid-swing the current is
 flat and UP and DN agree: over 0.2-0.9 V the mismatch is at most 1.9-5.3 % (the most at code 11, ss 85 C). At the
 swing's ends it is not: within about 0.25 V of a rail the pushing half (source, switch and enable in series) runs
 out of headroom, and at 0.1 V from a rail the mismatch reaches 41-69 % and the current falls 34-52 % from its
@@ -233,13 +245,13 @@ and the 16 MHz reference.
 From the same runs (`ccploop vco build/measure`):
 ```
 # the loop of the design point (ccploop design) with the VCO's measured gain; before trim (pump at its nominal code)
-# run                        kv 64-128 MHz/V    kv mid-rail MHz/V   bw3db kHz (8 MHz ref)  pm deg (8 MHz, sampled)  bw3db kHz (16 MHz)  pm deg (16 MHz)
-ff_-40C_1.2V/post                  11.98-12.97         10.02-11.44                350-447                     62.0             350-447             65.1
-ff_-40C_1.2V/pre                   12.00-13.19          9.07-13.22                320-455                     61.9             320-455             64.5
-ss_85C_1.2V/post                    6.93-10.09          7.36-11.80                254-408                     60.2             254-408             62.2
-ss_85C_1.2V/pre                     9.64-11.24         10.07-11.66                338-403                     62.1             338-403             64.9
-tt_27C_1.2V/post                    9.94-12.93          9.13-12.75                322-446                     62.0             322-446             64.6
-tt_27C_1.2V/pre                    11.40-12.00         10.66-12.60                371-434                     62.1             371-434             65.4
+# run                        kv 64-128 MHz/V    kv mid-rail MHz/V   bw3db kHz (8 MHz ref)  pm deg (8 MHz, sampled)  bw3db kHz (16 MHz)  pm deg (16 MHz)  icp uA  R MOhm  C1 pF  C2 fF
+ff_-40C_1.2V/post                  11.98-12.97         10.02-11.44                343-438                     62.6             343-438             65.6   0.981  1.2850 1.8340  58.55
+ff_-40C_1.2V/pre                   12.00-13.19          9.07-13.22                303-420                     65.3             303-420             67.9   0.981  1.2787 1.7891  26.35
+ss_85C_1.2V/post                    6.93-10.09          7.36-11.80                255-412                     60.8             255-412             62.8   1.014  1.2794 1.8441  60.53
+ss_85C_1.2V/pre                     9.64-11.24         10.07-11.66                327-386                     65.7             327-386             68.5   1.014  1.2737 1.7920  28.13
+tt_27C_1.2V/post                    9.94-12.93          9.13-12.75                321-445                     62.4             321-445             65.0   0.998  1.2847 1.8349  59.72
+tt_27C_1.2V/pre                    11.40-12.00         10.66-12.60                353-409                     66.2             353-409             69.3   0.998  1.2778 1.7912  27.23
 ```
 <!-- end -->
 
