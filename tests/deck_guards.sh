@@ -248,7 +248,7 @@ else
     if [ -z "$miss" ]; then ok "$what: the log names each figure left out (FAILED lines)"
     else ko "$what: no line$miss in $log"; fi
     missing "$what" "$out/pump_nor/measure" pump.c1 pump_c1_fF_
-    missing "$what" "$out/pump_nor/measure" pump.c2 pump_c2_fF_
+    # pump.c2 is held after layout only (this guard runs before it): its keys' absence is checked above
     missing "$what" "$out/pump_nor/measure" pump.rz pump_rz_ohm_
     missing "$what" "$out/pump_nor/measure" pump.xr pump_x_r_pct
     missing "$what" "$out/pump_nor/measure" pump.icp_r pump_icp_r_min_V
