@@ -2,7 +2,7 @@ VERSION 5.8 ;
 MACRO ccp_pump_n8 
     CLASS BLOCK  ;
     ORIGIN 0.000 0.000 ;
-    SIZE 339.030 BY 30.125 ;
+    SIZE 339.170 BY 30.125 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
@@ -72,7 +72,7 @@ MACRO ccp_pump_n8
         USE SIGNAL ; 
         PORT 
             LAYER met2 ;
-                RECT 0.000 15.515 0.485 15.885 ; 
+                RECT 0.000 19.315 0.485 19.685 ; 
         END 
     END TRIM2 
     PIN TRIM3 
@@ -88,7 +88,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 85.515 14.035 85.885 14.405 ; 
+                RECT 85.655 14.035 86.025 14.405 ; 
         END 
     END CTRL0 
     PIN CTRL1 
@@ -96,7 +96,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 109.890 13.435 110.260 13.805 ; 
+                RECT 110.030 13.435 110.400 13.805 ; 
         END 
     END CTRL1 
     PIN CTRL2 
@@ -104,7 +104,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 152.885 14.035 153.255 14.405 ; 
+                RECT 153.025 14.035 153.395 14.405 ; 
         END 
     END CTRL2 
     PIN CTRL3 
@@ -112,7 +112,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 177.260 13.435 177.630 13.805 ; 
+                RECT 177.400 13.435 177.770 13.805 ; 
         END 
     END CTRL3 
     PIN CTRL4 
@@ -120,7 +120,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 220.255 14.035 220.625 14.405 ; 
+                RECT 220.395 14.035 220.765 14.405 ; 
         END 
     END CTRL4 
     PIN CTRL5 
@@ -128,7 +128,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 244.630 13.435 245.000 13.805 ; 
+                RECT 244.770 13.435 245.140 13.805 ; 
         END 
     END CTRL5 
     PIN CTRL6 
@@ -136,7 +136,7 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 287.625 14.035 287.995 14.405 ; 
+                RECT 287.765 14.035 288.135 14.405 ; 
         END 
     END CTRL6 
     PIN CTRL7 
@@ -144,20 +144,20 @@ MACRO ccp_pump_n8
         USE ANALOG ; 
         PORT 
             LAYER met2 ;
-                RECT 312.000 13.435 312.370 13.805 ; 
+                RECT 312.140 13.435 312.510 13.805 ; 
         END 
     END CTRL7 
     OBS 
         LAYER li1 ;
-            RECT 0.000 0.000 339.030 30.125 ; 
+            RECT 0.000 0.000 339.170 30.125 ; 
         LAYER met1 ;
-            RECT 0.000 0.000 339.030 30.125 ; 
+            RECT 0.000 0.000 339.170 30.125 ; 
         LAYER met2 ;
-            RECT 0.000 0.000 339.030 30.125 ; 
+            RECT 0.000 0.000 339.170 30.125 ; 
         LAYER met3 ;
-            RECT 0.000 0.000 339.030 30.125 ; 
+            RECT 0.000 0.000 339.170 30.125 ; 
         LAYER met4 ;
-            RECT 0.000 0.000 339.030 30.125 ; 
+            RECT 0.000 0.000 339.170 30.125 ; 
     END 
 END ccp_pump_n8 
 END LIBRARY 

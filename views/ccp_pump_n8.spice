@@ -20,6 +20,11 @@ XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 m=2
 XM0_0 D G0 S B sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7
 .ends ccp_mos_p1_w1000_l700_m1
 
+* ccp_mos_n1_w500_l350_m1: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 0.5 um, L 0.35 um, 1 in parallel
+.subckt ccp_mos_n1_w500_l350_m1 S G0 D B
+XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
+.ends ccp_mos_n1_w500_l350_m1
+
 * ccp_mos_n1_w2000_l2000_m1: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 2 um, L 2 um, 1 in parallel
 .subckt ccp_mos_n1_w2000_l2000_m1 S G0 D B
 XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=2 l=2
@@ -35,21 +40,16 @@ XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 m=2
 XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35
 .ends ccp_mos_n1_w1000_l350_m1
 
-* ccp_mos_n1_w500_l350_m1: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 0.5 um, L 0.35 um, 1 in parallel
-.subckt ccp_mos_n1_w500_l350_m1 S G0 D B
-XM0_0 D G0 S B sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35
-.ends ccp_mos_n1_w500_l350_m1
-
 * ccp_pump_e: current-source pump slice (study/pump), even slice: P half = UP pump (PE gate UPB, PW gate LEFT), N half = DN pump (NE gate DN, NW gate RIGHT); self-cascode sources on PBIAS / NBIAS
 .subckt ccp_pump_e VDD VSS UP UPB DN DNB LEFT RIGHT NODE PBIAS NBIAS
 XPE VDD UPB p0 VDD ccp_mos_p1_w420_l1500_m1
 XPSA p0 PBIAS pm VDD ccp_mos_p1_w8000_l1000_m1
 XPSB pm PBIAS p1 VDD ccp_mos_p1_w8000_l350_m2
 XPW p1 LEFT NODE VDD ccp_mos_p1_w1000_l700_m1
-XNSA VSS NBIAS nm VSS ccp_mos_n1_w2000_l2000_m1
+XNE VSS DN ne VSS ccp_mos_n1_w500_l350_m1
+XNSA ne NBIAS nm VSS ccp_mos_n1_w2000_l2000_m1
 XNSB nm NBIAS n1 VSS ccp_mos_n1_w8000_l500_m2
-XNW n1 RIGHT n2 VSS ccp_mos_n1_w1000_l350_m1
-XNE n2 DN NODE VSS ccp_mos_n1_w500_l350_m1
+XNW n1 RIGHT NODE VSS ccp_mos_n1_w1000_l350_m1
 .ends ccp_pump_e
 
 * ccp_pump_o: current-source pump slice (study/pump), odd slice: N half = UP pump (NE gate UP, NW gate LEFT), P half = DN pump (PE gate DNB, PW gate RIGHT); self-cascode sources on PBIAS / NBIAS
@@ -58,10 +58,10 @@ XPE VDD DNB p0 VDD ccp_mos_p1_w420_l1500_m1
 XPSA p0 PBIAS pm VDD ccp_mos_p1_w8000_l1000_m1
 XPSB pm PBIAS p1 VDD ccp_mos_p1_w8000_l350_m2
 XPW p1 RIGHT NODE VDD ccp_mos_p1_w1000_l700_m1
-XNSA VSS NBIAS nm VSS ccp_mos_n1_w2000_l2000_m1
+XNE VSS UP ne VSS ccp_mos_n1_w500_l350_m1
+XNSA ne NBIAS nm VSS ccp_mos_n1_w2000_l2000_m1
 XNSB nm NBIAS n1 VSS ccp_mos_n1_w8000_l500_m2
-XNW n1 LEFT n2 VSS ccp_mos_n1_w1000_l350_m1
-XNE n2 UP NODE VSS ccp_mos_n1_w500_l350_m1
+XNW n1 LEFT NODE VSS ccp_mos_n1_w1000_l350_m1
 .ends ccp_pump_o
 
 * ccp_mos_n1_w2000_l1000_m8: sky130_fd_pr__nfet_01v8_lvt chain S - G0 - D, W 2 um, L 1 um, 8 in parallel
@@ -223,7 +223,8 @@ XCPE VDD VSS cp0 VDD ccp_mos_p1_w420_l1500_m1
 XCPSA cp0 PBIAS cpm VDD ccp_mos_p1_w8000_l1000_m1
 XCPSB cpm PBIAS cp1 VDD ccp_mos_p1_w8000_l350_m2
 XCPW cp1 VSS NBIAS VDD ccp_mos_p1_w1000_l700_m1
-XRNSA VSS NBIAS rnm VSS ccp_mos_n1_w2000_l2000_m1
+XRNE VSS VDD rne VSS ccp_mos_n1_w500_l350_m1
+XRNSA rne NBIAS rnm VSS ccp_mos_n1_w2000_l2000_m1
 XRNSB rnm NBIAS NBIAS VSS ccp_mos_n1_w8000_l500_m2
 XR1 s VSS VSS ccp_xres_0p35_l13720_n3
 XR2 d VSS VSS ccp_xres_0p35_l14285_n5
@@ -246,20 +247,20 @@ XR7 n7 B SUB sky130_fd_pr__res_xhigh_po_0p35 l=21.73
 XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=29.725 l=29.725
 .ends ccp_cap_s29725
 
-* ccp_cap_w1000_l5855: node capacitor, capm top plate = TOP, met3 bottom plate = BOT
-.subckt ccp_cap_w1000_l5855 TOP BOT
-XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1 l=5.855
-.ends ccp_cap_w1000_l5855
+* ccp_cap_w1000_l1505: node capacitor, capm top plate = TOP, met3 bottom plate = BOT
+.subckt ccp_cap_w1000_l1505 TOP BOT
+XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1 l=1.505
+.ends ccp_cap_w1000_l1505
 
-* ccp_cap_w1000_l10800: node capacitor, capm top plate = TOP, met3 bottom plate = BOT
-.subckt ccp_cap_w1000_l10800 TOP BOT
-XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1 l=10.8
-.ends ccp_cap_w1000_l10800
+* ccp_cap_w1000_l5900: node capacitor, capm top plate = TOP, met3 bottom plate = BOT
+.subckt ccp_cap_w1000_l5900 TOP BOT
+XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1 l=5.9
+.ends ccp_cap_w1000_l5900
 
-* ccp_cap_w1000_l8510: node capacitor, capm top plate = TOP, met3 bottom plate = BOT
-.subckt ccp_cap_w1000_l8510 TOP BOT
-XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1 l=8.51
-.ends ccp_cap_w1000_l8510
+* ccp_cap_w1000_l3875: node capacitor, capm top plate = TOP, met3 bottom plate = BOT
+.subckt ccp_cap_w1000_l3875 TOP BOT
+XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1 l=3.875
+.ends ccp_cap_w1000_l3875
 
 * ccp_pump_n8: current-source pump slices of the 8-node CCP array (study/pump), their bias generator and each node's zero resistor, C1 and C2
 .subckt ccp_pump_n8 VDD VSS UP UPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 CTRL0 CTRL1 CTRL2 CTRL3 CTRL4 CTRL5 CTRL6 CTRL7
@@ -274,26 +275,26 @@ X6 VDD VSS UP UPB DN DNB CTRL5 CTRL7 CTRL6 PBIAS NBIAS ccp_pump_e
 X7 VDD VSS UP UPB DN DNB CTRL6 VSS CTRL7 PBIAS NBIAS ccp_pump_o
 XR0 CTRL0 FLT0 VSS ccp_xres_0p35_l21730_n8
 XC10 VSS FLT0 ccp_cap_s29725
-XC20 VSS CTRL0 ccp_cap_w1000_l10800
+XC20 VSS CTRL0 ccp_cap_w1000_l5900
 XR1 CTRL1 FLT1 VSS ccp_xres_0p35_l21730_n8
 XC11 VSS FLT1 ccp_cap_s29725
-XC21 VSS CTRL1 ccp_cap_w1000_l5855
+XC21 VSS CTRL1 ccp_cap_w1000_l1505
 XR2 CTRL2 FLT2 VSS ccp_xres_0p35_l21730_n8
 XC12 VSS FLT2 ccp_cap_s29725
-XC22 VSS CTRL2 ccp_cap_w1000_l5855
+XC22 VSS CTRL2 ccp_cap_w1000_l1505
 XR3 CTRL3 FLT3 VSS ccp_xres_0p35_l21730_n8
 XC13 VSS FLT3 ccp_cap_s29725
-XC23 VSS CTRL3 ccp_cap_w1000_l5855
+XC23 VSS CTRL3 ccp_cap_w1000_l1505
 XR4 CTRL4 FLT4 VSS ccp_xres_0p35_l21730_n8
 XC14 VSS FLT4 ccp_cap_s29725
-XC24 VSS CTRL4 ccp_cap_w1000_l5855
+XC24 VSS CTRL4 ccp_cap_w1000_l1505
 XR5 CTRL5 FLT5 VSS ccp_xres_0p35_l21730_n8
 XC15 VSS FLT5 ccp_cap_s29725
-XC25 VSS CTRL5 ccp_cap_w1000_l5855
+XC25 VSS CTRL5 ccp_cap_w1000_l1505
 XR6 CTRL6 FLT6 VSS ccp_xres_0p35_l21730_n8
 XC16 VSS FLT6 ccp_cap_s29725
-XC26 VSS CTRL6 ccp_cap_w1000_l5855
+XC26 VSS CTRL6 ccp_cap_w1000_l1505
 XR7 CTRL7 FLT7 VSS ccp_xres_0p35_l21730_n8
 XC17 VSS FLT7 ccp_cap_s29725
-XC27 VSS CTRL7 ccp_cap_w1000_l8510
+XC27 VSS CTRL7 ccp_cap_w1000_l3875
 .ends ccp_pump_n8

@@ -182,7 +182,7 @@ fn the_pump_block_writes_its_bias_generator_and_its_cells_and_bias_alone_is_gone
     let (code, stdout, stderr) = ccpc(&["--nodes", "4", "--out", out.to_str().unwrap()], &[]);
     assert_eq!(code, 0, "{stderr}");
     assert!(
-        stdout.contains("ccp_pump_n4 (N=4, slice ") && stdout.contains("bias generator 69.49 x 25.24 um"),
+        stdout.contains("ccp_pump_n4 (N=4, slice ") && stdout.contains("bias generator 69.63 x 25.24 um"),
         "{stdout}"
     );
     for cell in ["ccp_pump_bias", "ccp_xres_0p35_l13720_n3", "ccp_xres_0p35_l14285_n5", "ccp_mos_p1_w500_l2000_m12"] {
@@ -203,7 +203,7 @@ fn the_pump_block_writes_its_bias_generator_and_its_cells_and_bias_alone_is_gone
     for layer in ["li1", "met1", "met2", "met3", "met4"] {
         let at = obs.find(&format!("LAYER {layer} ;")).unwrap_or_else(|| panic!("no {layer} in OBS: {obs}"));
         let rect = obs[at..].lines().nth(1).unwrap_or("").trim();
-        assert_eq!(rect, "RECT 0.000 0.000 204.290 30.125 ;", "{layer}: the whole block");
+        assert_eq!(rect, "RECT 0.000 0.000 204.430 30.125 ;", "{layer}: the whole block");
     }
     lef21::LefLibrary::open(out.join("ccp_pump_n4.lef")).expect("the LEF reads back");
     // the bias generator is written with the block: `ccpc bias` is no command any more

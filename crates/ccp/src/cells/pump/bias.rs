@@ -4,8 +4,9 @@
 //! branch (ND diode beside R2), twelve the sum node r, from which a copy of I(ND) (NC) is taken; r is the DAC's
 //! reference diode (NRA/NRB, 8 units, with SR, its switch's replica), whose legs of 1 (always on), 1, 2, 4 and 8
 //! units (K/LA/LB) sum into PBIAS; PBIAS is a slice's P source, diode-connected under its enable's replica (RPE,
-//! RPSA, RPSB); NBIAS is a slice's N source (RNSA, RNSB), diode-connected, fed by a replica of a slice's P half
-//! (CPE, CPSA, CPSB, CPW); SP/SN/SI start the core.
+//! RPSA, RPSB); NBIAS is a slice's N source (RNSA, RNSB), diode-connected over its enable's replica (RNE, on the
+//! rail as in a slice: study/nhalf, which moved the slice's N enable from the node to the rail and added RNE to
+//! the study's bias), fed by a replica of a slice's P half (CPE, CPSA, CPSB, CPW); SP/SN/SI start the core.
 //!
 //! Every device is drawn from `mos::Chain`s (m as parallel copies on one diffusion) and the two resistors from
 //! `xres::XRes`; every size lives in `BiasSizes` (Default: the study's). Three kinds of device differ in form from
@@ -23,7 +24,7 @@
 //! rows; the tall block of the W 8 um devices. Rows bottom up: N1 (the taller nfets: the core's N2 beside R1, NRB
 //! and the DAC's B units, the start-up's SN, N1, SI), P1 (flipped: CPE, CPW, QJ, P2, P1), P2 (QK, SP; its rail and
 //! P1's are one VDD bus), N2 (flipped) and N3 (the DAC's switched units and NRA; their rails are one VSS bus, tied
-//! to the bottom rail by a met3 lane left of the rows). The tall block: NC, ND, RNSA, RNSB standing on the bottom
+//! to the bottom rail by a met3 lane left of the rows). The tall block: NC, ND, RNE, RNSA, RNSB standing on the bottom
 //! rail, RPE, RPSA, RPSB, CPSA, CPSB on the P rows' rail line.
 //!
 //! Wiring: sources on their rails, long-L diodes and abutting series pairs in met1/met2; r over each row's gates
@@ -95,7 +96,9 @@ pub struct BiasSizes {
     pub psb_m: u32,
     pub pw_w: i32,
     pub pw_l: i32,
-    /// a slice's N source: nsa under nsb (`nsb_m` copies)
+    /// a slice's N half: enable (ne, on the rail), source (nsa under nsb, nsb as `nsb_m` copies)
+    pub ne_w: i32,
+    pub ne_l: i32,
     pub nsa_w: i32,
     pub nsa_l: i32,
     pub nsb_w: i32,
@@ -143,6 +146,8 @@ impl Default for BiasSizes {
             psb_m: 2,
             pw_w: 1000,
             pw_l: 700,
+            ne_w: 500,
+            ne_l: 350,
             nsa_w: 2000,
             nsa_l: 2000,
             // the study's 16/0.5 as two copies of 8
@@ -256,7 +261,9 @@ pub fn devices(s: &BiasSizes) -> Vec<Dev> {
         dev("CPSA", P, s.psa_w, &[s.psa_l], 1, &["cp0", "PBIAS", "cpm", "VDD"]),
         dev("CPSB", P, s.psb_w, &[s.psb_l], s.psb_m, &["cpm", "PBIAS", "cp1", "VDD"]),
         dev("CPW", P, s.pw_w, &[s.pw_l], 1, &["cp1", "VSS", "NBIAS", "VDD"]),
-        dev("RNSA", N, s.nsa_w, &[s.nsa_l], 1, &["VSS", "NBIAS", "rnm", "VSS"]),
+        // under its enable's replica, on the rail as in a slice (study/nhalf)
+        dev("RNE", N, s.ne_w, &[s.ne_l], 1, &["VSS", "VDD", "rne", "VSS"]),
+        dev("RNSA", N, s.nsa_w, &[s.nsa_l], 1, &["rne", "NBIAS", "rnm", "VSS"]),
         dev("RNSB", N, s.nsb_w, &[s.nsb_l], s.nsb_m, &["rnm", "NBIAS", "NBIAS", "VSS"]),
     ]);
     v
@@ -374,7 +381,7 @@ const S_P1: [&str; 5] = ["CPE", "CPW", "QJ", "P2", "P1"];
 const S_P2: [&str; 2] = ["QK", "SP"];
 const S_N2: [&str; 3] = ["L4A", "L3A", "L1A"];
 const S_N3: [&str; 3] = ["NRA", "L2A", "L0A"];
-const T_N: [&str; 4] = ["NC", "ND", "RNSA", "RNSB"];
+const T_N: [&str; 5] = ["NC", "ND", "RNE", "RNSA", "RNSB"];
 const T_P: [&str; 5] = ["RPE", "RPSA", "RPSB", "CPSA", "CPSB"];
 
 fn floor(s: &BiasSizes) -> Result<Floor, String> {
@@ -600,7 +607,8 @@ fn draw(s: &BiasSizes) -> Result<BiasCell, String> {
     // series links between abutting chains
     // NC's gate to ND's (both d) in met1 along their gate row; N1's drain (a) into SI's source
     route::m1(&mut c, &[g("ND").gate(0), g("NC").gate(0)])?;
-    for (a, b) in [("N1", "SI"), ("RPE", "RPSA"), ("RPSA", "RPSB"), ("CPSA", "CPSB"), ("RNSA", "RNSB")] {
+    for (a, b) in [("N1", "SI"), ("RPE", "RPSA"), ("RPSA", "RPSB"), ("CPSA", "CPSB"), ("RNE", "RNSA"), ("RNSA", "RNSB")]
+    {
         let (pa, pb) = (g(a), g(b));
         crate::cells::vco::link_last_d(&mut c, &pa, pb.col(0))?;
     }
@@ -673,6 +681,7 @@ fn draw(s: &BiasSizes) -> Result<BiasCell, String> {
     add("r", cols("NC", 1));
     add("a", gates("SN", 0));
     add("x", cols("SN", 1));
+    add("VDD", gates("RNE", 0));
     add("NBIAS", gates("RNSA", 0));
     add("NBIAS", gates("RNSB", 0));
     add("NBIAS", cols("RNSB", 1));
@@ -850,7 +859,11 @@ mod tests {
         // ours: each device of each chain, its W times the chain's copies
         let s = BiasSizes::default();
         let mut ours = Vec::new();
-        for d in devices(&s) {
+        // RNE, the N enable's replica, is study/nhalf's addition to the study's bias: a slice's NE on the rail
+        let rne = devices(&s).into_iter().find(|d| d.name == "RNE").expect("RNE");
+        assert_eq!((rne.chain.w, rne.chain.l.clone(), rne.chain.m), (s.ne_w, vec![s.ne_l], 1));
+        assert_eq!(rne.nets, ["VSS", "VDD", "rne", "VSS"]);
+        for d in devices(&s).into_iter().filter(|d| d.name != "RNE") {
             for &l in &d.chain.l {
                 ours.push(format!(
                     "X {} w={} l={} m={}",

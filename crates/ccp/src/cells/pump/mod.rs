@@ -1,12 +1,16 @@
 //! The pump block (`ccp_pump_n{N}`, issue 15): the CCP array's current-source pump slices, one a node, and their bias
 //! generator (`ccp_pump_bias`, bias.rs) at the block's left end. The schematic is the design study's
-//! (study/pump/README.md, `pump_cells.spice`): each slice is a P half (VDD - enable PE - self-cascode source PSA over
-//! PSB on PBIAS - hand-off switch PW - NODE) and an N half (NODE - enable NE - hand-off switch NW - self-cascode source
-//! NSB over NSA on NBIAS - VSS); the even slice `ccp_pump_e` pumps UP with its P half (PE gate UPB, PW gate LEFT) and
-//! DN with its N half (NE gate DN, NW gate RIGHT), the odd slice `ccp_pump_o` the other way round (NE gate UP, NW gate
-//! LEFT, PE gate DNB, PW gate RIGHT). One file a cell: `slice.rs` (both slices), `top.rs` (the block and the bias's
-//! join), `bias.rs` (the bias generator), `harness.rs` (a stub until the bench is merged). Every size lives in
-//! `PumpSizes` (the bias's in its `bias` field; `check` holds the bias's replicas of a slice's devices to the slice's).
+//! (study/pump/README.md, `pump_cells.spice`), with the N half's enable moved to the rail (study/nhalf): each slice is
+//! a P half (VDD - enable PE - self-cascode source PSA over PSB on PBIAS - hand-off switch PW - NODE) and an N half
+//! (NODE - hand-off switch NW - self-cascode source NSB over NSA on NBIAS - enable NE - VSS). With NE on the node side
+//! the idle source pulled its drain to VSS and the node charged it again at every DN edge: a UP+DN pair of 4 ns at 16 MHz
+//! left -8.1 to -9.0 fC on its node, with NE on the rail -0.59 to +0.94 fC (study/nhalf, run R2: the schematic, eight
+//! slices wired as the block's, at the five PVT points). The even slice `ccp_pump_e` pumps UP with its P half (PE gate
+//! UPB, PW gate LEFT) and DN with its N half (NE gate DN, NW gate RIGHT), the odd slice `ccp_pump_o` the other way
+//! round (NE gate UP, NW gate LEFT, PE gate DNB, PW gate RIGHT). One file a cell: `slice.rs` (both slices), `top.rs`
+//! (the block and the bias's join), `bias.rs` (the bias generator), `harness.rs` (a stub until the bench is merged).
+//! Every size lives in `PumpSizes` (the bias's in its `bias` field; `check` holds the bias's replicas of a slice's
+//! devices to the slice's).
 //!
 //! Drawn from `mos::Chain`s (one W a chain, so each device is its own chain, joined by met1/met2 routing), on li,
 //! met1 and met2 only: met3, capm and met4 above the slices are kept for the node's own MiM capacitors (the bias
@@ -14,23 +18,29 @@
 //!
 //! Each node's filter (issue 15, item 3; the design point's, `ccploop design`), drawn in the block (top.rs: the node
 //! tiles; `PumpSizes::r`, `c1`, `c2`), in the netlist as `XR<k> CTRL<k> FLT<k> VSS ccp_xres_0p35_l21730_n8`,
-//! `XC1<k> VSS FLT<k> ccp_cap_s29725`, `XC2<k> VSS CTRL<k> ccp_cap_w1000_l5855` (the cells' ports: A B SUB, TOP BOT):
+//! `XC1<k> VSS FLT<k> ccp_cap_s29725`, `XC2<k> VSS CTRL<k> ccp_cap_w1000_l1505` (the cells' ports: A B SUB, TOP BOT):
 //! - R_k, the series zero resistor: eight legs of 21.73 um of 0.35 um xhrpoly (xres.rs), 1.28 MOhm from the kit
 //!   model's line (study/rc, run M1), from node k to FLT<k>, its substrate terminal on VSS;
 //! - C1_k: a 29.725 um square MiM, 1.785 pF (study/rc, run M1), FLT<k> on its met3 plate, VSS on its capm;
-//! - C2_k: a 1.0 x 5.855 um MiM (13.81 fF from the model: 2.0 fF/um2 x (W + 0.15)(L + 0.15)) on node k, sized so
-//!   that with the node's own capacitance after layout it makes the design point's C2, 59.5 fF in all. The node's
-//!   own figure, 45.72 fF (`NODE_OWN_FF`), is the inner nodes' mean of study/nodec's run NC1 (N = 8: an ngspice AC
-//!   probe at 2.5 MHz, combined/sky130.lib.spice tt, 27 C, 1.2 V, code 7, on the block as Magic extracts it with
-//!   capacitance and coupling and no resistance, each FLT held; the node is the active one, its hand-off switches
-//!   on): the node totals 58.33 fF (even nodes) and 60.66-60.76 fF (odd), 59.53 fF on average; the end nodes,
-//!   whose tracks are shorter, 48.12 (node 0) and 53.39 fF (node 7); the same at N = 4 and 16 (runs NC2, NC3).
-//!   Of the own 44.5-46.9 fF, the extracted wiring is 28.1-30.5 fF (to the neighbour nodes, the UP line beside
-//!   the track, C1 plates above it and the substrate) and the rest the devices (the slice's drains and, through its
-//!   switch, its P source's drain, the neighbours' switch gates, the resistor's end). The same probe on the
-//!   project's post view (R+C) reads 84.9 fF: Magic's extresist also adds every coupling capacitor of a node it
-//!   splits to that node's ground capacitance (Magic issue 550), about 25 fF a node here; see study/nodec;
-//!   the size is not taken from that view. One C2 for every node, as the loop model has one.
+//! - C2_k: a MiM on node k (2.0 fF/um2 x (W + 0.15)(L + 0.15) from the model), sized so that with the node's own
+//!   capacitance after layout it makes the design point's C2, 59.5 fF in all. With the N half's enable at the rail
+//!   (study/nhalf) the active node carries, through its N switch, the N source's drain (the two 8/0.5 copies of NSB),
+//!   about 11 fF more than with the enable on the node side: the pump bench's AC fit on the post view (N = 8,
+//!   combined/sky130.lib.spice tt, 27 C, 1.2 V, code 7, the node active) read 69.67 fF (even inner nodes), 71.86-71.91
+//!   fF (odd), 71.96 fF (node 0) and 71.19 fF (node 7) with the former MiMs (13.81 fF inner, 25.19 fF at node 0, 19.92
+//!   fF at node 7), where study/nodec's run NC1 (the same probe, the enable on the node side) had read 58.33,
+//!   60.66-60.76, 60.58 and 60.04 fF. The MiMs were first cut by that difference to 1.0 x 1.0 um (inner), 1.0 x 5.385
+//!   um (node 0) and 1.0 x 3.425 um (node N-1); the same fit then read 57.26 fF (even inner nodes), 59.37-59.42 fF
+//!   (odd), 58.31 fF (node 0) and 58.46 fF (node 7): the shorter plates carry less of their own. So the node's own
+//!   figure is 55.69 fF (`NODE_OWN_FF`, the inner nodes' mean, 58.33 fF less the 2.645 fF MiM), 45.58 fF at node 0 and
+//!   50.24 fF at node N-1, and C2's MiM is 1.0 x 1.505 um (3.81 fF), 1.0 x 5.9 um at node 0 and 1.0 x 3.875 um at node
+//!   N-1; with them the same fit reads 58.60 fF (even inner nodes), 60.71-60.76 fF (odd), 59.61 fF (node 0) and 59.58
+//!   fF (node 7). Of the former own 44.5-46.9 fF (run NC1) the extracted wiring was 28.1-30.5 fF (to the neighbour
+//!   nodes, the UP line beside the track, C1 plates above it and the substrate) and the rest the devices (the slice's
+//!   drains and, through its switches, its sources' drains, the neighbours' switch gates, the resistor's end). The same
+//!   probe on an R+C view reads about 25 fF a node more: Magic's extresist also adds every coupling capacitor of a node
+//!   it splits to that node's ground capacitance (Magic issue 550), see study/nodec; the size is not taken from that
+//!   view. One C2 for every node, as the loop model has one.
 //!
 //! Deviations from the study's sizes (W and L of every device are kept; only how a device is drawn changes):
 //! - PSB (16/0.35) is drawn as m = 2 copies of 8/0.35 and NSB (16/0.5) as m = 2 copies of 8/0.5: the same total W
@@ -48,12 +58,12 @@
 //! Drawn and checked with the filters (scratch build folders; `make B=<folder> N=<n> signoff-pump
 //! <folder>/pex/ccp_pump_n<n>.spice`, N = 4, 8, 16, 3 jobs; N = 5 by `ccpc --nodes 5` and signoff/drc_magic.sh,
 //! drc_klayout.sh and lvs.sh directly):
-//! - slice (`ccp_pump_e`, `ccp_pump_o`) 10.11 x 28.46 um; the bias generator 69.49 x 25.24 um at the origin, the
+//! - slice (`ccp_pump_e`, `ccp_pump_o`) 10.11 x 28.46 um; the bias generator 69.63 x 25.24 um at the origin, the
 //!   gap's columns and the left end tie 6.5 um right of it; node tiles 33.685 um apart (C1 29.725, 1.48, C2 1.0,
 //!   1.48), the first C1 1.34 um right of the bias; the block 30.125 um tall (C1 and 0.2 um each side);
-//! - `ccp_pump_n4` 204.29 x 30.125 um, 6154 um2; `ccp_pump_n5` 237.97 um, 7169 um2; `ccp_pump_n8` 339.03 um,
-//!   10213 um2; `ccp_pump_n16` 608.51 um, 18331 um2. Split (`Tiles::split_um2`): the bias's strip 2134 um2 (70.83 um
-//!   wide: the bias's 1754 um2, its keep-out and the lines and rail above it), the tiles 1014.7 um2 a node (less
+//! - `ccp_pump_n4` 204.43 x 30.125 um, 6158 um2; `ccp_pump_n5` 238.12 um, 7173 um2; `ccp_pump_n8` 339.17 um,
+//!   10217 um2; `ccp_pump_n16` 608.65 um, 18336 um2. Split (`Tiles::split_um2`): the bias's strip 2138 um2 (70.97 um
+//!   wide: the bias's 1757 um2, its keep-out and the lines and rail above it), the tiles 1014.7 um2 a node (less
 //!   one 1.48 um gap), the right edge 6 um2. At N = 8 against `ccploop design`'s budget: filter 9797 + pumps 480 +
 //!   bias and trims 600 = 10877 um2, 13052 um2 with its 20 % for wiring: the block is 94 % and 78 % of them;
 //! - each of the four: Magic drc(full) 0 errors, KLayout sky130A_mr.drc (feol, beol, offgrid) 0 and the 5 nm grid
@@ -79,7 +89,13 @@
 //! - op (ngspice 45, `combined/sky130.lib.spice` tt, 27 C, 1.2 V, one thread; N = 8, TRIM code 7 = TRIM0..2 high,
 //!   TRIM3 low; node 3 held at 0.6 V by a source, its switches' gates full on (CTRL2 1.2 V, CTRL4 0 V), the other
 //!   nodes at 0.6 V): UP on / DN off, 0.997 uA into node 3 on the netlist and on the extracted view (the study:
-//!   0.998 uA); UP off / DN on, 0.998 uA out of it on both; PBIAS 0.618 V, NBIAS 0.535 V on both.
+//!   0.998 uA); UP off / DN on, 0.998 uA out of it on both; PBIAS 0.618 V, NBIAS 0.535 V on both. (Run on the slice
+//!   with NE on the node side; with NE at the rail the pump bench reads 0.998 uA both ways, PBIAS 0.618 V and
+//!   NBIAS 0.541 V at tt 27 C before layout, `make figures`.)
+//! - With NE at the rail (study/nhalf) N = 4, 8 and 16 were signed off again (`make B=<folder> N=<n> JOBS=2
+//!   signoff-pump <folder>/pex/ccp_pump_n<n>.spice`): both DRC decks 0, LVS a unique match with 0 property, pin and
+//!   port errors at each; the bias generator is 0.14 um wider (RNE, NE's replica, in its tall block) and every block
+//!   with it; N = 5 was not signed off again, nor `tests/lvs_damage.sh` run again.
 
 pub mod bias;
 pub mod harness;
@@ -141,15 +157,15 @@ pub const R_NODE: XRes = XRes { leg_nm: 21_730, legs: 8 };
 pub const C1_SIDE: i32 = 29_725;
 /// C2's MiM (module note: the design point's 59.5 fF less the node's own capacitance after layout, `NODE_OWN_FF`).
 pub const C2_W: i32 = 1_000;
-pub const C2_L: i32 = 5_855;
-/// The node's own capacitance after layout (fF), the inner nodes' mean (module note: run NC1).
-pub const NODE_OWN_FF: f64 = 45.72;
-/// The end nodes' C2: node 0's own capacitance is 34.31 fF and node N-1's 39.58 fF (run NC1: 48.12 and 53.39 fF
-/// with the inner nodes' 13.81 fF MiM), so their MiMs are longer by what their shorter tracks lack.
-pub const C2_FIRST_L: i32 = 10_800;
-pub const C2_LAST_L: i32 = 8_510;
-pub const NODE_OWN_FIRST_FF: f64 = 34.31;
-pub const NODE_OWN_LAST_FF: f64 = 39.58;
+pub const C2_L: i32 = 1_505;
+/// The node's own capacitance after layout (fF), the inner nodes' mean (module note: the pump bench's post view).
+pub const NODE_OWN_FF: f64 = 55.69;
+/// The end nodes' C2: node 0's own capacitance is 45.58 fF and node N-1's 50.24 fF (module note), so their MiMs
+/// are longer by what their shorter tracks lack.
+pub const C2_FIRST_L: i32 = 5_900;
+pub const C2_LAST_L: i32 = 3_875;
+pub const NODE_OWN_FIRST_FF: f64 = 45.58;
+pub const NODE_OWN_LAST_FF: f64 = 50.24;
 
 impl Default for PumpSizes {
     fn default() -> Self {
@@ -190,7 +206,8 @@ impl Default for PumpSizes {
     }
 }
 
-/// The slice's devices: (name, polarity, w, l, m), P half from the rail to the node, then N half from the rail.
+/// The slice's devices: (name, polarity, w, l, m), P half from the rail to the node, then N half from the rail
+/// (both enables at their rails: study/nhalf).
 pub type Device = (&'static str, Polarity, i32, i32, u32);
 
 impl PumpSizes {
@@ -201,10 +218,10 @@ impl PumpSizes {
             ("PSA", P, self.psa_w, self.psa_l, self.psa_m),
             ("PSB", P, self.psb_w, self.psb_l, self.psb_m),
             ("PW", P, self.pw_w, self.pw_l, self.pw_m),
+            ("NE", N, self.ne_w, self.ne_l, self.ne_m),
             ("NSA", N, self.nsa_w, self.nsa_l, self.nsa_m),
             ("NSB", N, self.nsb_w, self.nsb_l, self.nsb_m),
             ("NW", N, self.nw_w, self.nw_l, self.nw_m),
-            ("NE", N, self.ne_w, self.ne_l, self.ne_m),
         ]
     }
     /// One device's chain.
@@ -224,6 +241,7 @@ impl PumpSizes {
             ("PSA", (self.psa_w, self.psa_l, self.psa_m), (b.psa_w, b.psa_l, 1)),
             ("PSB", (self.psb_w, self.psb_l, self.psb_m), (b.psb_w, b.psb_l, b.psb_m)),
             ("PW", (self.pw_w, self.pw_l, self.pw_m), (b.pw_w, b.pw_l, 1)),
+            ("NE", (self.ne_w, self.ne_l, self.ne_m), (b.ne_w, b.ne_l, 1)),
             ("NSA", (self.nsa_w, self.nsa_l, self.nsa_m), (b.nsa_w, b.nsa_l, 1)),
             ("NSB", (self.nsb_w, self.nsb_l, self.nsb_m), (b.nsb_w, b.nsb_l, b.nsb_m)),
         ] {
@@ -426,13 +444,14 @@ mod tests {
         assert!(t.contains(".subckt ccp_pump_e VDD VSS UP UPB DN DNB LEFT RIGHT NODE PBIAS NBIAS\n"));
         assert!(t.contains("XPE VDD UPB p0 VDD ccp_mos_p1_w420_l1500_m1\n"));
         assert!(t.contains("XPW p1 LEFT NODE VDD ccp_mos_p1_w1000_l700_m1\n"));
-        assert!(t.contains("XNW n1 RIGHT n2 VSS ccp_mos_n1_w1000_l350_m1\n"));
-        assert!(t.contains("XNE n2 DN NODE VSS ccp_mos_n1_w500_l350_m1\n"));
+        assert!(t.contains("XNW n1 RIGHT NODE VSS ccp_mos_n1_w1000_l350_m1\n"));
+        assert!(t.contains("XNE VSS DN ne VSS ccp_mos_n1_w500_l350_m1\n"));
         assert!(t.contains("XPE VDD DNB p0 VDD ccp_mos_p1_w420_l1500_m1\n"));
         assert!(t.contains("XPW p1 RIGHT NODE VDD ccp_mos_p1_w1000_l700_m1\n"));
-        assert!(t.contains("XNE n2 UP NODE VSS ccp_mos_n1_w500_l350_m1\n"));
+        assert!(t.contains("XNE VSS UP ne VSS ccp_mos_n1_w500_l350_m1\n"));
+        assert!(t.contains("XNW n1 LEFT NODE VSS ccp_mos_n1_w1000_l350_m1\n"));
         assert!(t.contains("XPSB pm PBIAS p1 VDD ccp_mos_p1_w8000_l350_m2\n"));
-        assert!(t.contains("XNSA VSS NBIAS nm VSS ccp_mos_n1_w2000_l2000_m1\n"));
+        assert!(t.contains("XNSA ne NBIAS nm VSS ccp_mos_n1_w2000_l2000_m1\n"));
     }
 
     #[test]
@@ -443,10 +462,10 @@ mod tests {
             ("PSA", 8000, 1000),
             ("PSB", 16000, 350),
             ("PW", 1000, 700),
+            ("NE", 500, 350),
             ("NSA", 2000, 2000),
             ("NSB", 16000, 500),
             ("NW", 1000, 350),
-            ("NE", 500, 350),
         ];
         let got: Vec<(&str, i32, i32)> =
             PumpSizes::default().devices().iter().map(|d| (d.0, d.2 * d.4 as i32, d.3)).collect();

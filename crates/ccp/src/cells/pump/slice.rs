@@ -3,8 +3,9 @@
 //!
 //! Floorplan of the even slice (the odd one is its mirror image about its vertical centre line, so that in both
 //! the LEFT line stands left of the RIGHT line, as the top's node tracks need):
-//! - N row at the bottom, chains R0 on the VSS rail, left to right NSA, NSB, NW, NE (each chain's drain joins the
-//!   next one's source along the pad row, `vco::link_last_d`); right of NE a met1 riser carries NODE up;
+//! - N row at the bottom, chains R0 on the VSS rail, left to right NE, NSA, NSB, NW (each chain's drain joins the
+//!   next one's source along the pad row, `vco::link_last_d`); right of NW a met1 riser carries NODE up. NE stands
+//!   on the rail, as PE does, so that the node does not recharge the source's drain at every DN edge (study/nhalf);
 //! - P row at the top, chains turned R180 under the VDD rail, left to right PW, PSB, PSA, PE (source on the right);
 //!   PW's drain column climbs down as NODE's second riser; a filler nwell runs to the right edge;
 //! - the channel between them: nine met2 levels, from the P row down PBIAS, UPB, DNB, NODE (local), A, B (the top's
@@ -30,7 +31,7 @@ pub const ODD: &str = "ccp_pump_o";
 pub const LEVEL_PITCH: i32 = 600;
 /// From a row's outline to the nearest channel level.
 const CH_MARGIN: i32 = 400;
-/// NODE's N-row riser stands this far right of NE's outline, and at least `EDGE_KEEP` from the slice's right edge
+/// NODE's N-row riser stands this far right of NW's outline, and at least `EDGE_KEEP` from the slice's right edge
 /// (the mirrored neighbour's riser stands as far from it on the other side).
 const NODE_JOG: i32 = 100;
 const EDGE_KEEP: i32 = 400;
@@ -130,10 +131,10 @@ impl Slices {
             ("PSA", ["p0", "PBIAS", "pm", "VDD"]),
             ("PSB", ["pm", "PBIAS", "p1", "VDD"]),
             ("PW", ["p1", pw_g, "NODE", "VDD"]),
-            ("NSA", ["VSS", "NBIAS", "nm", "VSS"]),
+            ("NE", ["VSS", ne_g, "ne", "VSS"]),
+            ("NSA", ["ne", "NBIAS", "nm", "VSS"]),
             ("NSB", ["nm", "NBIAS", "n1", "VSS"]),
-            ("NW", ["n1", nw_g, "n2", "VSS"]),
-            ("NE", ["n2", ne_g, "NODE", "VSS"]),
+            ("NW", ["n1", nw_g, "NODE", "VSS"]),
         ]
     }
 
@@ -172,8 +173,8 @@ fn drop(c: &mut Cell, from: (i32, i32), y: i32, via: bool) -> Result<(), String>
 fn draw_one(s: &PumpSizes, odd: bool) -> Result<(Cell, SliceFrame), String> {
     let name = if odd { ODD } else { EVEN };
     let mut c = Cell::with_ports(name, io())?;
-    let [pe, psa, psb, pw, nsa, nsb, nw, ne] = ["PE", "PSA", "PSB", "PW", "NSA", "NSB", "NW", "NE"].map(|d| s.chain(d));
-    let n_h = [&nsa, &nsb, &nw, &ne].into_iter().map(h).max().unwrap_or(0);
+    let [pe, psa, psb, pw, ne, nsa, nsb, nw] = ["PE", "PSA", "PSB", "PW", "NE", "NSA", "NSB", "NW"].map(|d| s.chain(d));
+    let n_h = [&ne, &nsa, &nsb, &nw].into_iter().map(h).max().unwrap_or(0);
     let p_h = [&pe, &psa, &psb, &pw].into_iter().map(h).max().unwrap_or(0);
     // the channel's levels, bottom up
     let y_nbias = n_h + CH_MARGIN;
@@ -184,7 +185,7 @@ fn draw_one(s: &PumpSizes, odd: bool) -> Result<(Cell, SliceFrame), String> {
     // N row, R0, left to right
     let mut x = 0;
     let mut n_row = Vec::new();
-    for ch in [&nsa, &nsb, &nw, &ne] {
+    for ch in [&ne, &nsa, &nsb, &nw] {
         n_row.push(Placed::new(ch.clone(), Transform::shift(x, 0)));
         x += width(ch);
     }
@@ -197,7 +198,7 @@ fn draw_one(s: &PumpSizes, odd: bool) -> Result<(Cell, SliceFrame), String> {
         x += width(ch);
     }
     let p_end = x;
-    let (mnsa, mnsb, mnw, mne) = (&n_row[0], &n_row[1], &n_row[2], &n_row[3]);
+    let (mne, mnsa, mnsb, mnw) = (&n_row[0], &n_row[1], &n_row[2], &n_row[3]);
     let (mpw, mpsb, mpsa, mpe) = (&p_row[0], &p_row[1], &p_row[2], &p_row[3]);
     let x_node = n_end + NODE_JOG;
     let w = (x_node + EDGE_KEEP).max(p_end);
@@ -206,9 +207,9 @@ fn draw_one(s: &PumpSizes, odd: bool) -> Result<(Cell, SliceFrame), String> {
         p.place(&mut c);
     }
     // sources on their rails, the rails across the slice
-    mnsa.tie_rail(&mut c, 0)?;
+    mne.tie_rail(&mut c, 0)?;
     mpe.tie_rail(&mut c, 0)?;
-    let (y_vss, y_vdd) = (mnsa.rail_y(), mpe.rail_y());
+    let (y_vss, y_vdd) = (mne.rail_y(), mpe.rail_y());
     c.rect(layers::MET1, rail(y_vss, 0, w));
     c.rect(layers::MET1, rail(y_vdd, 0, w));
     // the P row's nwell on to the right edge (the neighbour's filler meets it)
@@ -216,9 +217,9 @@ fn draw_one(s: &PumpSizes, odd: bool) -> Result<(Cell, SliceFrame), String> {
         c.rect(layers::NWELL, Rect::new(p_end, y_top - (DIFF_Y0 + pe.w + NWELL_ENC_PDIFF), w, y_top));
     }
     // the series links, drain to the next source along the pad row
+    link_last_d(&mut c, mne, mnsa.col(0))?;
     link_last_d(&mut c, mnsa, mnsb.col(0))?;
     link_last_d(&mut c, mnsb, mnw.col(0))?;
-    link_last_d(&mut c, mnw, mne.col(0))?;
     link_last_d(&mut c, mpe, mpsa.col(0))?;
     link_last_d(&mut c, mpsa, mpsb.col(0))?;
     link_last_d(&mut c, mpsb, mpw.col(0))?;
@@ -234,12 +235,12 @@ fn draw_one(s: &PumpSizes, odd: bool) -> Result<(Cell, SliceFrame), String> {
     let (gl, gr) = (mpw.gate(0), mnw.gate(0));
     drop(&mut c, gl, y_b, false)?;
     drop(&mut c, gr, y_a, false)?;
-    // NODE: PW's drain column down to the local level, NE's drain out to its riser and up; met2 between them
+    // NODE: PW's drain column down to the local level, NW's drain out to its riser and up; met2 between them
     let dp = mpw.col(mpw.chain.m);
     drop(&mut c, dp, y_node, true)?;
-    let dn = mne.col(mne.chain.m);
-    if mne.chain.m % 2 == 0 || mpw.chain.m % 2 == 0 {
-        return Err(format!("{name}: PW and NE are drawn with their drain at the chain's end: give them an odd m"));
+    let dn = mnw.col(mnw.chain.m);
+    if mnw.chain.m % 2 == 0 || mpw.chain.m % 2 == 0 {
+        return Err(format!("{name}: PW and NW are drawn with their drain at the chain's end: give them an odd m"));
     }
     path(&mut c, Metal::M1, PAD, &[dn, (x_node, PAD_Y), (x_node, y_node)])?;
     contacts::via1(&mut c, x_node, y_node);

@@ -52,13 +52,13 @@ lines (every node held but node N/2, which a switch leaves free for the cross-ch
 The current-source pump slices of study/pump (`ccp_pump_e`, `ccp_pump_o`, ports `VDD VSS UP UPB DN DNB LEFT RIGHT
 NODE PBIAS NBIAS`), one a node, wired as the array's: slice k sees node k-1 on LEFT and node k+1 on RIGHT, the
 missing neighbours tied (CTRL{-1} -> VSS; CTRL{N} -> VSS for even N, VDD for odd N), and their bias generator
-`ccp_pump_bias` (ports `VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS`, 69.49 x 25.24 um) at the block's left end.
+`ccp_pump_bias` (ports `VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS`, 69.63 x 25.24 um) at the block's left end.
 Top subcircuit `ccp_pump_n{N}` (N = 4..16), ports `VDD VSS UP UPB DN DNB TRIM0 TRIM1 TRIM2 TRIM3 CTRL0 ...
 CTRL{N-1}`; it instances the bias as `XB VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 PBIAS NBIAS ccp_pump_bias` and the slices as
 `X<k>`. PBIAS and NBIAS are internal nets, labelled (met2) in the top cell, so the extracted view keeps the names
 `PBIAS` and `NBIAS`. TRIM3..TRIM0 is the binary trim code (TRIM0 the LSB; Icp = (1 + code) units, the study's
 0.998 uA at code 7, tt 27 C). Layers: li, met1 and met2 over the slices and the gap between them and the bias; the
-bias uses met3 and met4 over its own outline (from the origin, 69.49 x 25.24 um): the LEF obstructs li to met2 over
+bias uses met3 and met4 over its own outline (from the origin, 69.63 x 25.24 um): the LEF obstructs li to met2 over
 the whole block and met3, met4 over the bias only, so met3 and up stay free over the slices for the nodes' MiM
 capacitors. Pins, all but CTRLk on the left edge (x = 0): VSS (met1, the bottom rail, y 0.40 um) and VDD (met1, the
 top rail, y 28.06 um); UP, UPB, DN, DNB (met2, above the bias, y 25.50, 26.10, 26.70, 27.30 um); TRIM0..TRIM3
