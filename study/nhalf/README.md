@@ -59,6 +59,7 @@ half's (pump.leak, below).
 - R1: `study/nhalf/run.sh <root> a b` with `DECKS="pulse dc"` (pulse at tt 27, ss 85, ff -40, sf -40, fs 85 C; dc
   at those five and at the five corners at 125 C): 30 runs.
 - R2: `DECKS=block study/nhalf/run.sh <root> a b` (block at the five points): 10 runs.
+- R3: `DECKS="pulse block" study/nhalf/run.sh <root> c` (attempt 2, below): 10 runs.
 
 ### R1, pulse: charge on the node (fC), even slice
 
@@ -141,12 +142,36 @@ half's (pump.leak, below).
      all five, its LSB and steps within 0.2 nA of (a)'s; the leakage at 125 C the same to 0.02 nA but sf (0.095 nA
      against 0.117), worst 0.756 % of Icp at fs 125 C (a: 0.757 %): the idle leakage is the P half's (PE).
 
-No second attempt was run: what is left of the pair's charge follows the P half, not the N half. Across the five
-points the N half's part is nearly constant (DN alone 1.8-2.3 fC short) while the pair's charge moves with the P
-half's own excess (UP alone: sf -0.24, ss -0.01, tt +0.21, ff +0.36, fs +0.60 fC; the pair in R1: -0.40, -0.08,
-+0.18, +0.41, +0.72 fC, the same order), so no size of NE can cancel it at every corner: a fixed offset on the N
-side moves all five points alike, and their spread (1.1 fC in R1, 1.5 fC in R2) is three to four times the aim's
-window of -0.2 .. +0.2 fC.
+2. (c): (b) with a MOS capacitor on each bias line in the bias generator (`cells_c.spice`: NBIAS an lvt nfet 10/10
+   um to VSS, PBIAS an lvt pfet 10/10 um to VDD), to see how much of (b)'s remaining charge the lines' kicks make
+   (run R3). Not kept: the kicks fall (NBIAS 7-10 mV on one slice, 9-13 mV in the array; PBIAS 2-5 mV), DN alone
+   turns from 1.8-2.3 fC short to 0.44-0.64 fC over (the N half's internal nodes, no longer masked by the line's
+   sag), and the pair's charge moves to -0.25 .. -1.43 fC on one slice and -0.01 .. -1.36 fC in the array: further
+   from 0 than (b) at four of the five points on one slice and three in the array (tt, ss, sf; sf -40 C: -2.2 % of
+   Tref), its spread across the points (1.2-1.3 fC) no smaller.
+
+| variant | point | Icp UP / DN uA | pair, cycle 16 at 16 MHz | % of Tref at 1 uA | cycle 1 | cycle 8 | lone pair (200 ns) | UP alone beyond Icp x 10 ns | DN alone beyond | odd: UP (N half) beyond | odd: DN (P half) beyond | NBIAS rise / fall mV | PBIAS rise / fall mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| c | tt 27 C | 0.998 / 0.998 | -0.831 | -1.330 | -0.10 | -0.832 | +1.53 | +0.36 | -0.54 | -1.37 | -0.09 | 0.7 / -8.5 | 3.4 / -0.2 |
+| c | ss 85 C | 1.015 / 1.015 | -1.054 | -1.686 | -0.23 | -1.054 | +1.66 | +0.16 | -0.58 | -1.50 | -0.36 | 0.8 / -9.7 | 3.5 / -0.2 |
+| c | ff -40 C | 0.982 / 0.982 | -0.640 | -1.024 | -0.01 | -0.641 | +1.23 | +0.49 | -0.47 | -1.19 | +0.12 | 0.6 / -7.3 | 3.2 / -0.2 |
+| c | sf -40 C | 0.907 / 0.907 | -1.429 | -2.287 | -1.01 | -1.429 | +0.08 | -0.16 | -0.64 | -1.27 | -0.53 | 0.6 / -7.2 | 1.8 / -0.1 |
+| c | fs 85 C | 1.090 / 1.088 | -0.248 | -0.397 | +0.67 | -0.247 | +2.90 | +0.87 | -0.44 | -1.44 | +0.33 | 0.8 / -9.7 | 5.1 / -0.3 |
+
+| variant | point | pair, cycle 16 | % of Tref at 1 uA | cycle 1 | cycle 8 | NBIAS rise / fall mV, cycle 16 |
+|---|---|---|---|---|---|---|
+| c | tt 27 C | -0.660 | -1.057 | +2.58 | -0.624 | 3.0 / -11.0 |
+| c | ss 85 C | -0.926 | -1.482 | +2.82 | -0.865 | 3.6 / -11.4 |
+| c | ff -40 C | -0.417 | -0.667 | +2.17 | -0.402 | 2.6 / -10.3 |
+| c | sf -40 C | -1.356 | -2.169 | +0.92 | -1.341 | 2.9 / -9.0 |
+| c | fs 85 C | -0.012 | -0.019 | +4.15 | +0.029 | 3.8 / -13.2 |
+
+No third attempt was run: what is left of the pair's charge follows the P half, not the N half. Across the five
+points the N half's part is nearly constant in (b) (DN alone 1.8-2.3 fC short) while the pair's charge moves with
+the P half's own excess (UP alone: sf -0.24, ss -0.01, tt +0.21, ff +0.36, fs +0.60 fC; the pair in R1: -0.40,
+-0.08, +0.18, +0.41, +0.72 fC, the same order), so no size of NE can cancel it at every corner: a fixed offset on
+the N side moves all five points alike, and their spread (1.1 fC in R1, 1.5 fC in R2, 1.2-1.3 fC with the lines
+stiffened in R3) is three to four times the aim's window of -0.2 .. +0.2 fC.
 
 ## Drawn: (b) in the block
 
@@ -170,9 +195,8 @@ about 11 fF more than in (a); they were not run again with a lighter C2.
 
 - The pair's charge at ff -40, sf -40 and fs 85 C (0.4-0.9 fC, 0.6-1.5 % of Tref at 1 uA): under the 2 % row, over
   the 0.32 % share. It tracks the P half's turn-on (PE 0.42/1.5 charging the source's top node through about
-  70 kOhm, sized for the idle leakage) and the bias lines' kicks (NBIAS 32-43 mV, PBIAS 6-18 mV): a stiffer NBIAS
-  and PBIAS (a capacitor on each line in the bias generator) or a P enable that turns on as fast as NE are the next
-  things to try; not run here.
+  70 kOhm, sized for the idle leakage); stiffer bias lines alone make it worse (attempt 2). A P enable that turns on
+  as fast as NE without more idle leakage is the next thing to try; not run here.
 - Only the schematic was simulated here: the drawn block's pair charge (with its wiring) is the pump bench's pulse
   row's, not this study's.
 - No Monte Carlo: the pair's charge under device mismatch is not simulated.
@@ -182,5 +206,6 @@ about 11 fF more than in (a); they were not run again with a lighter C2.
 ```
 DECKS="pulse dc" study/nhalf/run.sh RUNROOT a b     # R1: 30 runs, about 8 minutes on two cores
 DECKS=block study/nhalf/run.sh RUNROOT2 a b         # R2: 10 runs, about 4 minutes on two cores
+DECKS="pulse block" study/nhalf/run.sh RUNROOT3 c   # R3: 10 runs, about 5 minutes on two cores
 study/nhalf/summarize.sh RUNROOT/results.txt        # the tables above
 ```
