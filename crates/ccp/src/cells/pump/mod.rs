@@ -95,7 +95,9 @@
 //! - With NE at the rail (study/nhalf) N = 4, 8 and 16 were signed off again (`make B=<folder> N=<n> JOBS=2
 //!   signoff-pump <folder>/pex/ccp_pump_n<n>.spice`): both DRC decks 0, LVS a unique match with 0 property, pin and
 //!   port errors at each; the bias generator is 0.14 um wider (RNE, NE's replica, in its tall block) and every block
-//!   with it; N = 5 was not signed off again, nor `tests/lvs_damage.sh` run again.
+//!   with it; N = 5 (`ccpc --nodes 5`, signoff/drc_magic.sh, drc_klayout.sh and lvs.sh directly) the same, and
+//!   `tests/lvs_damage.sh <build n8> <dir> pump` passes (W x1.015 of ccp_mos_n1_w2000_l1000_m8 fails LVS, x1.005
+//!   passes, UP/UPB swapped fails on ports, DRC passing).
 
 pub mod bias;
 pub mod harness;
