@@ -63,6 +63,9 @@ half's (pump.leak, below).
 
 ### R1, pulse: charge on the node (fC), even slice
 
+Signs: charge into the node is positive; "beyond" is the charge less the half's signed Icp x 10 ns, so -13.37
+under DN alone means 13.37 fC more taken out than Icp x 10 ns, +2.06 that 2.06 fC less was taken out.
+
 | variant | point | Icp UP / DN uA | pair, cycle 16 at 16 MHz | % of Tref at 1 uA | cycle 1 | cycle 8 | lone pair (200 ns) | UP alone beyond Icp x 10 ns | DN alone beyond | odd: UP (N half) beyond | odd: DN (P half) beyond | NBIAS rise / fall mV | PBIAS rise / fall mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | a | tt 27 C | 0.998 / 0.997 | -8.873 | -14.196 | -10.84 | -9.385 | -11.49 | +0.96 | -13.37 | -13.14 | +0.76 | 41.8 / -10.9 | 11.7 / -1.0 |
