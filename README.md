@@ -97,12 +97,12 @@ drawn by `ccpc` (`crates/ccp/src/cells/pump/`) from the design study in `study/p
 one a node, wired as the array's (inverting thermometer code, neighbour-gated hand-off switches, the ends tied off),
 and one bias generator at the block's left end. Each half of a slice is an enable, a self-cascode current source
 on one of the two bias lines and a hand-off switch in series (P: VDD - enable PE 0.42/1.5 - PSA 8/1 - PSB 16/0.35 -
-switch PW 1/0.7 - node; N: node - enable NE 0.5/0.35 - switch NW 1/0.35 - NSB 16/0.5 - NSA 2/2 - VSS), so UP and DN
-come from one bias, mirrored both ways. The bias (`ccp_pump_bias`) is a weak-inversion beta multiplier (PTAT) and a
+switch PW 1/0.7 - node; N: node - switch NW 1/0.35 - NSB 16/0.5 - NSA 2/2 - enable NE 0.5/0.35 - VSS), so UP and DN
+come from one bias, mirrored both ways, and both enables stand at their rails (below). The bias (`ccp_pump_bias`) is a weak-inversion beta multiplier (PTAT) and a
 loop-free CTAT branch, both across xhrpoly resistors of the zero resistor's kind (R1 41.1 um, R2 71.3 um of
 0.35 um, drawn as 3 and 5 legs, `cells/xres.rs`), summed into a 4-bit binary DAC (TRIM3..TRIM0, Icp = (1 + code)
-units) whose output feeds PBIAS and, through a replica of a slice's P half, NBIAS; a start-up injector runs while
-the core is off. Every device is a `mos::Chain`; the 16 um devices are drawn as two copies of 8 um (same W and L,
+units) whose output feeds PBIAS and, through a replica of a slice's P half, NBIAS (the NBIAS diode with a copy of
+the N enable, RNE, under its source, as PBIAS's has RPE); a start-up injector runs while the core is off. Every device is a `mos::Chain`; the 16 um devices are drawn as two copies of 8 um (same W and L,
 so the slice stays 28.46 um tall); the slices use li to met2 only, so each node's MiMs sit over them.
 
 Each node's filter is drawn in the block (issue 15, item 3): the series zero resistor R_k, eight legs of 21.73 um of
@@ -111,22 +111,35 @@ net FLT<k>, its substrate terminal on VSS; C1_k, a 29.725 um square MiM (1.785 p
 1.0 um wide from CTRL<k> to VSS (netlist: `XR<k> CTRL<k> FLT<k> VSS ccp_xres_0p35_l21730_n8`, `XC1<k> VSS FLT<k>
 ccp_cap_s29725`, `XC2<k> VSS CTRL<k> ccp_cap_w1000_l<L>`; FLT<k> is labelled on C1's plate, so the extracted view
 keeps the name). C2's MiM is what the design point's C2 (59.5 fF "in all") leaves once the node's own capacitance
-after layout is counted (study/nodec, run NC1: an ngspice AC probe at 2.5 MHz on the block extracted with
-capacitance and coupling, tt 27 C, code 7, the node active): 5.855 um long (13.81 fF) at the inner nodes, whose own
-is 44.5-46.9 fF; 10.8 um at node 0 and 8.51 um at node N-1, whose shorter tracks carry 34.3 and 39.6 fF. With them
-the nodes carry 58.33-60.76 fF (N = 8, the same probe: even inner nodes 58.33, odd 60.66-60.76, node 0 60.58, node 7
-60.04), C1 after layout 1836.7-1843.2 fF (the MiM's 1785 fF and its plate's parasitics, 3 %), R_k 1.28012 MOhm by DC
-at every node. Floorplan (`cells/pump/top.rs`): the bias at the left end, then N node tiles 33.685 um apart; tile k
+after layout is counted: 1.505 um long (3.8 fF) at the inner nodes, whose own is about 55.7 fF, 5.9 um at node 0
+and 3.875 um at node N-1, whose shorter tracks carry less (45.6 and 50.2 fF; the bench's AC fit after layout, tt
+27 C, N = 8). With them the nodes carry 58.60-60.75 fF (study/nodec run NC5: an ngspice AC probe at 2.5 MHz on the
+block extracted with capacitance and coupling, tt 27 C, code 7, the node active; even inner nodes 58.60, odd
+60.70-60.75, node 0 59.60, node 7 59.58), C1 after layout 1836.4-1843.0 fF (the MiM's 1785 fF and its plate's
+parasitics, 3 %), R_k 1.28012 MOhm by DC at every node. Most of C2 is the node's own junctions and gates since the
+N enable stands at the rail (the idle N source's drains hang on the node through its switch), and they move with
+the FET corner and temperature: after layout C2 reads 52.0 fF at sf -40 C and 66.7 fF at fs 85 C, past row
+`pump.c2`'s 52.7-66.7 fF at both, where it stands open (no MiM size keeps a 14.7 fF spread inside a 14 fF window).
+
+Both enables stand at their rails (study/nhalf). With the N enable on the node side, as first drawn, the idle N
+source pulled the nodes below it to VSS and the node charged them again at every DN edge: in lock, where UP and DN
+are on together for the PFD's reset every cycle, a pair of 4 ns at 16 MHz left -8.1 to -9.0 fC on its node once the
+train had settled (13-14 % of Tref at 1 uA, for the loop to cancel by a phase offset), and -0.59 to +0.94 fC with
+the enable at the rail (-0.95 to +1.50 % of Tref): study/nhalf run R2, the schematic of eight slices wired as the
+block's, each node with the design point's filter, combined/sky130.lib.spice tt 27, ss 85, ff -40, sf -40, fs 85 C,
+code 7. ss 85 C (-0.16 fC) is within the design point's 0.32 % share for UP/DN imbalance (0.2 fC), tt 27 C at it
+(+0.20 fC); ff -40, sf -40 and fs 85 C are not (+0.55, -0.59, +0.94 fC): what is left follows the P half's enable
+(study/nhalf, its two attempts). The DC figures moved by 0.2 % of Icp or 0.2 points at most. Floorplan (`cells/pump/top.rs`): the bias at the left end, then N node tiles 33.685 um apart; tile k
 holds slice k and R_k under node k's C1 (study/rc run D1 found MiM over xhrpoly, over the lvt devices and over
 met1/met2 clean on both decks), and C2 in a column right of C1, 1.48 um from it and from the next tile's C1 (capm.3 +
 capm.11). VSS reaches the MiMs' top plates by met4 straps down to a via stack on the VSS rail in each column; node 0's
 C1 starts 1.34 um right of the bias, whose met3 and met4 it keeps off. Sizes (ccpc): slice 10.11 x 28.46 um, bias
-69.49 x 25.24 um (1754 um2), block 30.125 um tall: `ccp_pump_n4` 204.29 um wide (6154 um2), `ccp_pump_n8` 339.03 um
-(10213 um2), `ccp_pump_n16` 608.51 um (18331 um2). At every N: the bias's strip 2134 um2 (the bias, its 1.34 um
+69.63 x 25.24 um (1757 um2), block 30.125 um tall: `ccp_pump_n4` 204.43 um wide (6158 um2), `ccp_pump_n8` 339.17 um
+(10217 um2), `ccp_pump_n16` 608.65 um (18336 um2). At every N: the bias's strip 2138 um2 (the bias, its 1.34 um
 keep-out, the lines above it), 1014.7 um2 a node tile, 6 um2 of right edge. Against `ccploop design`'s budget at N = 8
 (filter 9797 + pumps 480 + bias and trims 600 = 10877 um2, 13052 um2 with its 20 % for wiring) the block is 94 % and
 78 %; a node tile against the model's 1285 um2 a node (C1, C2, R with their spacing and a 60 um2 pump) is 79 %; the
-bias strip (2134 um2) is 3.6 times the model's 600. Row `pump.area` holds the drawn area to the budget.
+bias strip (2138 um2) is 3.6 times the model's 600. Row `pump.area` holds the drawn area to the budget.
 
 Signed off at N = 4, 8 and 16 (`make B=<folder> N=<n> signoff-pump`; CI signs off N = 8 in step 2, N = 16 and N = 4
 in step 3) and at N = 5 (signoff/drc_magic.sh, drc_klayout.sh and lvs.sh directly; the odd end tie to VDD): Magic
@@ -159,28 +172,28 @@ Runs: block `pump`, bench `pump`, design point `n8_t0.5_c10`, short form, model 
 
 | PVT point | view | Icp code 7 (uA) | Icp x R (V) | LSB (% Icp) | UP/DN over the swing, over 0.2-0.9 V (%) | flatness, worst (%) | hand-off UP, DN max (x Icp) | leakage 125 C (% Icp) | static phase error (% Tref) | start-up (us) | bias (uW) | C1 (fF) | C2 (fF) | R (MOhm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1.2V | pre | 0.997 .. 0.998 | 1.274 .. 1.275 | 12.3 | 55.3, 2.7 | 43.4 | 1.98, 1.98 | 0.04 | 3.54 | 1.69 | 6.2 | 1791 .. 1791 | 25.3 .. 35.5 | 1.2778 .. 1.2778 |
-| ss_85C_1.2V | pre | 1.014 .. 1.015 | 1.291 .. 1.292 | 12.2 | 69.2, 5.3 | 51.5 | 1.98, 1.98 | 0.00 | 4.43 | 1.61 | 6.9 | 1792 .. 1792 | 26.2 .. 36.4 | 1.2737 .. 1.2737 |
-| ff_-40C_1.2V | pre | 0.981 .. 0.982 | 1.254 .. 1.256 | 12.3 | 40.6, 1.9 | 33.9 | 1.98, 1.98 | 0.31 | 2.60 | 1.79 | 5.6 | 1789 .. 1789 | 24.5 .. 34.6 | 1.2787 .. 1.2787 |
-| sf_-40C_1.2V | pre | 0.906 .. 0.907 | 1.158 .. 1.158 | 11.9 | 56.4, 2.4 | 44.1 | 1.98, 1.98 | 0.01 | 3.61 | 2.93 | 5.1 | 1790 .. 1790 | 22.8 .. 32.9 | 1.2775 .. 1.2775 |
-| fs_85C_1.2V | pre | 1.086 .. 1.090 | 1.388 .. 1.393 | 12.2 | 60.9, 3.7 | 46.9 | 2.07, 2.07 | 0.76 | 4.12 | 1.17 | 7.4 | 1789 .. 1789 | 29.4 .. 39.7 | 1.2785 .. 1.2785 |
-| tt_27C_1.2V | post | 0.997 .. 0.998 | 1.280 .. 1.283 | 12.3 | 55.3, 2.7 | 43.4 | 1.98, 1.98 | 0.05 | 3.54 | 1.57 | 6.2 | 1829 .. 1838 | 58.3 .. 60.8 | 1.2839 .. 1.2860 |
-| ss_85C_1.2V | post | 1.014 .. 1.015 | 1.296 .. 1.299 | 12.2 | 69.2, 5.3 | 51.5 | 1.98, 1.98 | 0.01 | 4.43 | 1.53 | 6.9 | 1838 .. 1847 | 59.1 .. 61.6 | 1.2786 .. 1.2806 |
-| ff_-40C_1.2V | post | 0.981 .. 0.982 | 1.260 .. 1.263 | 12.3 | 40.6, 1.9 | 33.9 | 1.98, 1.98 | 0.31 | 2.60 | 1.73 | 5.6 | 1828 .. 1837 | 57.2 .. 59.6 | 1.2842 .. 1.2863 |
-| sf_-40C_1.2V | post | 0.906 .. 0.907 | 1.159 .. 1.161 | 11.9 | 56.4, 2.4 | 44.1 | 1.98, 1.98 | 0.01 | 3.61 | 3.09 | 5.1 | 1829 .. 1839 | 53.0 .. 55.4 | 1.2788 .. 1.2808 |
-| fs_85C_1.2V | post | 1.086 .. 1.090 | 1.395 .. 1.402 | 12.2 | 60.9, 3.7 | 46.9 | 2.07, 2.07 | 0.76 | 4.12 | 1.25 | 7.4 | 1827 .. 1837 | 63.0 .. 65.4 | 1.2844 .. 1.2865 |
+| tt_27C_1.2V | pre | 0.998 .. 0.998 | 1.275 .. 1.276 | 12.3 | 55.5, 2.9 | 43.4 | 1.98, 1.98 | 0.04 | 3.55 | 1.51 | 6.2 | 1791 .. 1791 | 22.3 .. 31.1 | 1.2778 .. 1.2778 |
+| ss_85C_1.2V | pre | 1.015 .. 1.015 | 1.292 .. 1.293 | 12.3 | 69.3, 5.4 | 51.5 | 1.98, 1.98 | 0.00 | 4.44 | 1.45 | 6.9 | 1792 .. 1792 | 23.6 .. 32.5 | 1.2737 .. 1.2737 |
+| ff_-40C_1.2V | pre | 0.982 .. 0.982 | 1.255 .. 1.256 | 12.3 | 40.8, 1.7 | 33.9 | 1.98, 1.98 | 0.31 | 2.61 | 1.61 | 5.6 | 1789 .. 1789 | 21.1 .. 30.0 | 1.2786 .. 1.2786 |
+| sf_-40C_1.2V | pre | 0.907 .. 0.907 | 1.158 .. 1.159 | 11.9 | 56.5, 2.6 | 44.1 | 1.99, 1.99 | 0.01 | 3.61 | 2.75 | 5.1 | 1790 .. 1790 | 19.2 .. 28.0 | 1.2775 .. 1.2775 |
+| fs_85C_1.2V | pre | 1.087 .. 1.090 | 1.390 .. 1.393 | 12.2 | 61.1, 3.9 | 46.9 | 2.08, 2.08 | 0.76 | 4.13 | 1.01 | 7.4 | 1789 .. 1789 | 27.0 .. 36.0 | 1.2785 .. 1.2785 |
+| tt_27C_1.2V | post | 0.998 .. 0.998 | 1.281 .. 1.284 | 12.3 | 55.5, 2.9 | 43.4 | 1.98, 1.98 | 0.02 | 3.55 | 1.43 | 6.2 | 1828 .. 1838 | 58.6 .. 60.8 | 1.2842 .. 1.2863 |
+| ss_85C_1.2V | post | 1.015 .. 1.015 | 1.297 .. 1.300 | 12.2 | 69.3, 5.4 | 51.5 | 1.98, 1.98 | 0.02 | 4.44 | 1.39 | 6.9 | 1837 .. 1847 | 60.2 .. 62.4 | 1.2788 .. 1.2809 |
+| ff_-40C_1.2V | post | 0.982 .. 0.982 | 1.261 .. 1.263 | 12.3 | 40.8, 1.7 | 33.9 | 1.98, 1.98 | 0.29 | 2.61 | 1.61 | 5.6 | 1827 .. 1837 | 56.7 .. 58.8 | 1.2845 .. 1.2866 |
+| sf_-40C_1.2V | post | 0.907 .. 0.907 | 1.160 .. 1.162 | 11.9 | 56.5, 2.6 | 44.1 | 1.99, 1.99 | 0.04 | 3.61 | 3.01 | 5.1 | 1829 .. 1838 | 52.0 .. 54.2 | 1.2791 .. 1.2811 |
+| fs_85C_1.2V | post | 1.088 .. 1.090 | 1.397 .. 1.402 | 12.2 | 61.1, 3.9 | 46.9 | 2.08, 2.08 | 0.74 | 4.13 | 1.25 | 7.4 | 1826 .. 1836 | 64.6 .. 66.7 | 1.2846 .. 1.2868 |
 <!-- end -->
 
 How far the pump is from the design point, from these runs (after layout the DC currents equal those before it:
 the post view is C with coupling and no wire R, so what it adds is the extracted capacitance, which moves the
 start-up by up to 10 % and the idle leakage, tens of pA, by up to a factor of 2): Icp at code 7 is 0.91-1.09 uA over the five points
 (1.0 uA designed; lowest at sf -40 C, highest at fs 85 C), Icp x R 1.158-1.402 V (1.28 V designed, window
-1.024-1.6 V). Each node's filter: C1 1789-1792 fF before layout and 1827-1847 fF after (1785 fF designed, window
+1.024-1.6 V). Each node's filter: C1 1789-1792 fF before layout and 1826-1847 fF after (1785 fF designed, window
 1579-2002: the MiM and, after layout, its plate's wiring), R 1.274-1.279 MOhm before and 1.279-1.287 after (1.28
-designed; 0.1-0.5 % under the model's line for eight legs of 21.73 um, row pump.xr), C2 53.0-65.4 fF after layout
+designed; 0.1-0.5 % under the model's line for eight legs of 21.73 um, row pump.xr), C2 52.0-66.7 fF after layout
 (59.5 designed, window 52.7-66.7, held after layout only: before it the node carries no wiring, and reads
-22.8-39.7 fF); the area 10213 um2 (budget 13052). The transient reads each node's current 0.9-2.8 % under DC at the
-five points before and after layout. The LSB 11.9-12.3 % of Icp (12.5 %), the trim monotonic at every point. At mid-swing the current is
+19.2-36.0 fF; open at sf -40 C and fs 85 C, above); the area 10217 um2 (budget 13052). The transient reads each
+node's current within 2.5 % of DC at the five points before and after layout. The LSB 11.9-12.3 % of Icp (12.5 %), the trim monotonic at every point. At mid-swing the current is
 flat and UP and DN agree: over 0.2-0.9 V the mismatch is at most 1.9-5.3 % (the most at code 11, ss 85 C). At the
 swing's ends it is not: within about 0.25 V of a rail the pushing half (source, switch and enable in series) runs
 out of headroom, and at 0.1 V from a rail the mismatch reaches 41-69 % and the current falls 34-52 % from its
@@ -189,7 +202,7 @@ each rail: the loop locks wherever the active node has VCO gain, from about 0.4 
 node) and stand open with these figures; `pump.handoff` stands open at 1.98-2.07 x Icp (a node and its next pump
 together at full current over half of the outgoing node's travel: study/pump and study/handoff, where a
 level-shifted neighbour on the N switch brought its side to 1.54-1.66 x Icp but not the P side). Leakage at 125 C
-is 0.00-0.76 % of Icp (limit 1 %), the bias starts within 1.2-3.0 us of the ramp's start (limit 5 us) and takes
+is 0.00-0.76 % of Icp (limit 1 %), the bias starts within 1.0-3.0 us of the ramp's start (limit 5 us) and takes
 5.1-7.4 uW.
 
 ## The VCO
