@@ -67,3 +67,17 @@ tools and point as NC1. By then the project's post view of the pump block is its
 R_k by DC: 1.28012 MOhm at every node. The same at N = 4 (`run.sh RUN/nc4-4 4`: 60.58, 60.66, 58.33, 60.04 fF) and
 N = 16 (`run.sh RUN/nc4-16 16`: node 0 60.58, inner 58.33-60.76, node 15 60.04 fF), C1 1836.7-1843.2 fF at both. Sign-off
 of the same commit at N = 4, 5, 8 and 16: both DRC decks 0, LVS a unique match with no property, pin or port error.
+
+## Run NC5: after the N enable moved to the rail (study/nhalf)
+
+With the N half's enable at the rail, the idle N source's drains hang on the active node through its switch, and the
+C2 MiMs were cut to 1.505 um (inner nodes), 5.9 um (node 0) and 3.875 um (node N-1) to keep 59.5 fF in all. Run
+**NC5**: `study/nodec/run.sh RUN/nc5 8` on that commit, the same tools and point as NC1 (both views C-only, as in NC4).
+
+| node (N = 8, tt 27 C, 2.5 MHz) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| capacitance at CTRL<k> (fF) | 59.60 | 60.70 | 58.60 | 60.75 | 58.60 | 60.75 | 58.60 | 59.58 |
+| C1 at FLT<k> (fF) | 1843.0 | 1841.4 | 1841.3 | 1841.3 | 1841.3 | 1841.3 | 1841.3 | 1836.4 |
+
+The block's extracted capacitors sum to 1234.8 fF. Not run for NC5: N = 4 and 16, other PVT points (the pump bench
+reads C2 at all five after layout: 52.0-66.7 fF, its junctions moving with the corner).
