@@ -193,6 +193,11 @@ box by KLayout as its cross-check, figure `area_x_um`; rows pump.area and pump.a
   headroom (study/pump). Rows pump.updn, pump.flat and pump.spe are held over this swing and stand open with it.
 - The hand-off reads about 2 x Icp. Both the outgoing node's and the next node's pumps run at full current over half
   of the outgoing node's travel (study/pump, study/handoff). That is the open item of row pump.handoff.
+- On the drawn block (`ccp_pump_n8` with its filters, the N enable at the rail; the lead's runs of this deck at the
+  five points before and after layout, n8_t0.5_c10): C1 1789-1792 fF before layout and 1826-1847 fF after, R
+  1.274-1.279 and 1.279-1.287 MOhm, C2 19.2-36.0 fF before layout (no wiring; row pump.c2 is held after layout only)
+  and 52.0-66.7 fF after (its MiMs are sized to what the wiring and the pump's junctions leave of 59.5 fF), the
+  transient within 2.5 % of DC at every node. README's pump table is these runs'.
 - The stand-in: the runs of issue 15 item 3 below were made before the block was drawn with its filter, on the
   block's netlist (ccpc) with each node's filter added by a script in the form the block draws it (`XR<k> CTRL<k>
   FLT<k> VSS ccp_xres_0p35_l21730_n8`, eight legs of 21.73 um; `XC1<k> VSS FLT<k> ccp_cap_s29725`, a 29.725 um MiM;
