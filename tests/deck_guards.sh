@@ -16,13 +16,16 @@
 #             bisection step, the transfer's 0 and +-5 ps points): its guards are the deck's own;
 #   pump:     the block with its slices left out (the bias generator alone), and with its slices' UP and DN lines
 #             swapped: every node current reads 0 or less, so no leakage fraction, hand-off, flatness, trim step or
-#             superposition, 125 C leakage or transient current is written, and the log names each with a FAILED
-#             line; the currents, each node's filter (C1, C2, R), mismatch (200 %), bias lines and start-up still
-#             written; the block with each node's zero resistor and C1 left out (C2 alone at the node; with C1 kept
-#             alone its plate would float, a singular DC matrix): the AC fit refuses every node, so no C1, C2 or R,
-#             no Icp x R or R against the line, and no transient current (it needs the filter) is written, each
-#             named by a FAILED line, the currents and the trim still written; and the block's netlist cut short
-#             inside its top subcircuit: the run fails and writes no file;
+#             superposition, 125 C leakage, transient current or pulse pair is written, and the log names each with
+#             a FAILED line; the currents, each node's filter (C1, C2, R), mismatch (200 %), bias lines and start-up
+#             still written; the block with each node's zero resistor and C1 left out (C2 alone at the node; with C1
+#             kept alone its plate would float, a singular DC matrix): the AC fit refuses every node, so no C1, C2 or
+#             R, no Icp x R or R against the line, and no transient current or pulse pair (they need the filter) is
+#             written, each named by a FAILED line, the currents and the trim still written; the pulse pairs' free
+#             transient stopped short (a copy of the deck whose free-node transient ends half-way; the rest as it
+#             is): none of the free node's pulse keys is written and the log says why, the held node's lone UP pulse
+#             and every other key still written; and the block's netlist cut short inside its top subcircuit: the
+#             run fails and writes no file;
 #   the runner: an ngspice that is killed, or that prints a STALL, leaves no measurement file;
 #   and the pfd_div deck's PFD points (it runs the PFD only there) are the points the PFD's rows name.
 # usage: tests/deck_guards.sh OUTDIR   (one PASS/FAIL line a check; exits 1 on a miss)
@@ -210,12 +213,13 @@ else
     absent "$what" "$f" 'pump_trim_lsb_pct|pump_trim_step_min_lsb|pump_trim_dnl_max_lsb|pump_x_trim_[a-z0-9_]+' "trim step, monotonic sense and superposition"
     absent "$what" "$f" 'pump_tr1?_[a-z0-9_]+' "transient currents (pump_tr_*, pump_tr1_*)"
     absent "$what" "$f" 'pump_leak_(pct|nA|icp_uA)' "leakage at 125 C"
+    absent "$what" "$f" 'pump_q[a-z0-9_]+' "pulse pairs and lone pulses (pump_qpair_*, pump_qup_*, pump_qdn_*)"
     present "$what" "$f" pump_iup_uA_0 pump_idn_uA_7 pump_icp_min_uA pump_cnode_fF_3 pump_c1_fF_3 pump_rz_min_ohm \
       pump_updn_pct pump_pbias_V pump_start_us
     log=$out/pump_$t/run/ngspice.log
     miss=""
     for l in 'FAILED pump_flat_\*_c7:' 'FAILED pump_leak_run_pct:' 'FAILED pump_ho_\*:' 'FAILED pump_trim_lsb_pct:' \
-      'FAILED pump_trim_step_min_lsb ' 'FAILED pump_leak_pct:' 'FAILED pump_tr_\*:'; do
+      'FAILED pump_trim_step_min_lsb ' 'FAILED pump_leak_pct:' 'FAILED pump_tr_\*:' 'FAILED pump_qpair_\*'; do
       grep -q "^$l" "$log" 2> /dev/null || miss="$miss '${l//\\/}'"
     done
     if [ -z "$miss" ]; then ok "$what: the log names each figure left out (FAILED lines)"
@@ -224,6 +228,7 @@ else
     missing "$what" "$out/pump_$t/measure" pump.handoff pump_ho_
     missing "$what" "$out/pump_$t/measure" pump.trim_mono pump_trim_step_min_lsb
     missing "$what" "$out/pump_$t/measure" pump.xcheck pump_tr_iup_uA_
+    missing "$what" "$out/pump_$t/measure" pump.qbal pump_qpair_fC
   done
   # each node's zero resistor and C1 left out (the lines the block draws them with): the node has C2 alone
   pump_xr='^XR[0-9]+ CTRL[0-9]+ FLT[0-9]+ VSS ccp_xres_0p35_l21730_n8$'
@@ -239,10 +244,12 @@ else
     absent "$what" "$f" 'pump_(c1|c2|rz|cnode)_[a-zA-Z0-9_]+|pump_fit_res_pct' "each node's filter (C1, C2, R) and its fit"
     absent "$what" "$f" 'pump_r_ohm|pump_x_r_pct|pump_icp_r_[a-zA-Z_]+' "R, R against the line, Icp x R"
     absent "$what" "$f" 'pump_tr1?_[a-z0-9_]+' "transient currents (pump_tr_*, pump_tr1_*)"
+    absent "$what" "$f" 'pump_q[a-z0-9_]+' "pulse pairs and lone pulses (pump_qpair_*, pump_qup_*, pump_qdn_*)"
     present "$what" "$f" pump_iup_uA_0 pump_idn_uA_7 pump_icp_min_uA pump_updn_pct pump_trim_lsb_pct pump_trim_step_min_lsb pump_start_us
     log=$out/pump_nor/run/ngspice.log
     miss=""
-    for l in 'FAILED pump_c1_fF_0 ' 'FAILED pump_c1_fF_7 ' 'FAILED pump_c1_\*' 'FAILED pump_tr_iup_uA_0:' 'FAILED pump_tr_idn_uA_7:'; do
+    for l in 'FAILED pump_c1_fF_0 ' 'FAILED pump_c1_fF_7 ' 'FAILED pump_c1_\*' 'FAILED pump_tr_iup_uA_0:' 'FAILED pump_tr_idn_uA_7:' \
+      'FAILED pump_qpair_\*'; do
       grep -q "^$l" "$log" 2> /dev/null || miss="$miss '${l//\\/}'"
     done
     if [ -z "$miss" ]; then ok "$what: the log names each figure left out (FAILED lines)"
@@ -253,6 +260,29 @@ else
     missing "$what" "$out/pump_nor/measure" pump.xr pump_x_r_pct
     missing "$what" "$out/pump_nor/measure" pump.icp_r pump_icp_r_min_V
     missing "$what" "$out/pump_nor/measure" pump.xcheck pump_tr_iup_uA_
+    missing "$what" "$out/pump_nor/measure" pump.qbal pump_qpair_fC
+  fi
+  # the pulse pairs' free-node transient stopped short: a copy of the deck whose free transient ends half-way
+  mkdir -p "$out/deck_q/pump"
+  cp bench/run_bench.sh "$out/deck_q/"
+  # deliberate test change to a copy of the deck: the free node's pulse transient stops at half its length (as a
+  # transient that gives up would); the deck's own check against its full length is untouched
+  awk '{ print } $0 == "    set qend_s = \"$&qend\"" { n++; print "    if $qfree = 0"; print "      let qcut = qend/2"; print "      set qend_s = \"$&qcut\""; print "    end" }
+    END { if (n != 1) exit 1 }' bench/pump/pump.spice > "$out/deck_q/pump/pump.spice"
+  if [ $? -ne 0 ]; then
+    ko "pump pairs cut short: the deck's pulse transient's end (set qend_s = \"\$&qend\") is not written as this test cuts it"
+  else
+    what="pump pairs cut short"
+    run pump pump "$B/ccp_pump_n8.spice" "$B/ccp_pump_n8.harness.spice" pump_qcut "$out/deck_q/run_bench.sh"
+    f=$(file pump_qcut pump pump)
+    absent "$what" "$f" 'pump_qpair_[a-zA-Z0-9_]+|pump_qup_(w4|extra)_fC|pump_qdn_[a-z0-9_]+' "the free node's pulse keys"
+    present "$what" "$f" pump_qup_held_fC pump_iup_uA_4 pump_c1_fF_4 pump_tr_iup_uA_4 pump_trim_lsb_pct pump_start_us pump_leak_pct
+    log=$out/pump_qcut/run/ngspice.log
+    if grep -q "^FAILED pump_qpair_\* .*: the pulses at the free node stopped at " "$log" 2> /dev/null; then
+      ok "$what: the log says the free node's pulses stopped short (FAILED line)"
+    else ko "$what: no FAILED line for the free node's pulses in $log"; fi
+    missing "$what" "$out/pump_qcut/measure" pump.qbal pump_qpair_fC
+    missing "$what" "$out/pump_qcut/measure" pump.xqbal pump_qup_w4_fC
   fi
   # cut inside the top subcircuit, after its first slice line: no .ends, the other slices gone
   awk -v re="$pump_slice" '{ print } /^\.subckt ccp_pump_n8 / { top = 1 } top && $0 ~ re { exit }' "$B/ccp_pump_n8.spice" \

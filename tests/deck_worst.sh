@@ -19,7 +19,11 @@
 #             falling or mixed over the nodes, order B each the other way round. pump_{c1,c2}_{min,max}_fF,
 #             pump_rz_{min,max}_ohm (the AC fit), pump_icp_{min,max}_uA and pump_icp_r_{min,max}_V within 0.1 %,
 #             pump_x_r_pct (the node furthest from the model's line, signed) within 0.02 points, and each node's
-#             transient current against its DC current within 0.5 % (the fit and the cross-check on ideal R and C).
+#             transient current against its DC current within 0.5 % (the fit and the cross-check on ideal R and C);
+#             and the pulse pairs: each node also takes a known charge on UP's rising edge and gives one on DN's
+#             (order A 1.5 and 4 fC at node N/2, the pair net DN; order B 4 and 1.5 fC, net UP), so the pair's net
+#             charge a cycle, each lone pulse's charge beyond its current x 4 ns, the lone UP pulse into the held node
+#             and the static phase error they imply are known: within 2 % and 0.02 fC (3 % for the phase error).
 # The stubs are test fixtures written here (their ports from the build's netlists, as the harnesses instance them),
 # not blocks. They hold no transistor, so the runs use a stub kit (PDK_ROOT=OUTDIR/kit: a combined/sky130.lib.spice
 # whose tt section is empty), which spares each run the model load; pfd_div's harness is ccpc's, copied beside a stub
@@ -161,25 +165,37 @@ pump_c1() { case $1 in A) echo "1700 1720 1740 1760 1780 1800 1820 1840" ;; B) e
 pump_rz() { case $1 in A) echo "1.34 1.32 1.30 1.28 1.26 1.24 1.22 1.20" ;; B) echo "1.20 1.22 1.24 1.26 1.28 1.30 1.32 1.34" ;; esac; }
 pump_c2() { case $1 in A) echo "58 62 56 64 60 57 63 59" ;; B) echo "59 63 57 60 64 56 62 58" ;; esac; }
 pump_w() { case $1 in A) echo "0.96 1.00 1.04 0.98 1.02 1.06 0.94 1.01" ;; B) echo "1.01 0.94 1.06 1.02 0.98 1.04 1.00 0.96" ;; esac; }
+# each node's charge (fC) on UP's rising edge (into the node, logical sense) and on DN's (out of it)
+pump_qu() { case $1 in A) echo "0.5 0.7 0.9 1.1 1.5 1.3 1.7 1.9" ;; B) echo "1.9 1.7 1.3 1.5 4 1.1 0.9 0.7" ;; esac; }
+pump_qd() { case $1 in A) echo "2.5 3.5 3 2 4 5 4.5 3.2" ;; B) echo "3.2 4.5 5 2 1.5 3 3.5 2.5" ;; esac; }
 pump_stub() { # ORDER: the pump block as known networks
-  local ports k=0 s c1 rz c2 w
+  local ports k=0 s c1 rz c2 w qu qd
   ports=$(grep -m1 '^\.subckt ccp_pump_n8 ' "$B/ccp_pump_n8.spice")
   read -r -a c1 <<< "$(pump_c1 "$1")"; read -r -a rz <<< "$(pump_rz "$1")"
   read -r -a c2 <<< "$(pump_c2 "$1")"; read -r -a w <<< "$(pump_w "$1")"
+  read -r -a qu <<< "$(pump_qu "$1")"; read -r -a qd <<< "$(pump_qd "$1")"
   cat <<EOT
 * deliberate test DUT for tests/deck_worst.sh: the pump block as known networks (no transistor). Node k takes
 * w_k x (1 + code)/8 uA while UP is high and gives it while DN is high (logical sense: even k its voltage, odd k VDD
-* less it), code the trim bits' binary value; an ideal R_k into C1_k and C2_k beside it; the bias lines at fixed
-* fractions of the supply, which a resistor loads
+* less it), code the trim bits' binary value; it also takes qu_k as UP rises and gives qd_k as DN rises (q x the
+* current of 1 fF and 100 kOhm in series on the line, where it flows one way, over 1 fF x VDD: none as the line falls
+* or in a DC or AC analysis; a B source's ddt() read 0 in a transient after the first of a run, and 1 fF's own
+* current, rectified, read its edges' charge 2-3 % short); an ideal R_k into C1_k and C2_k beside it; the bias lines
+* at fixed fractions of the supply, which a resistor loads
 $ports
 Bcode code VSS V = v(TRIM0)/v(VDD) + 2*v(TRIM1)/v(VDD) + 4*v(TRIM2)/v(VDD) + 8*v(TRIM3)/v(VDD)
 BPB PBIAS VSS V = 0.55*v(VDD)
 BNB NBIAS VSS V = 0.45*v(VDD)
 RB VDD VSS 240k
+CXU UP xu 1f
+RXU xu VSS 100k
+CXD DN xd 1f
+RXD xd VSS 100k
 EOT
   for ((k = 0; k < 8; k++)); do
     s=1; [ $((k % 2)) = 1 ] && s=-1
     echo "B$k VSS CTRL$k I = $s*${w[$k]}*1.25e-7*(1 + v(code))*(v(UP) - v(DN))/v(VDD)"
+    echo "BQ$k VSS CTRL$k I = $s*(${qu[$k]}*max(v(xu), 0) - ${qd[$k]}*max(v(xd), 0))/(1e5*v(VDD))"
     echo "R$k CTRL$k FLT$k ${rz[$k]}meg"
     echo "C1$k FLT$k VSS ${c1[$k]}f"
     echo "C2$k CTRL$k VSS ${c2[$k]}f"
@@ -202,6 +218,15 @@ pump_known() { # ORDER
       if (i == 1 || ir < ai) ai = ir; if (i == 1 || ir > bi) bi = ir
       if (i == 1 || (x < 0 ? -x : x) > (xr < 0 ? -xr : xr)) xr = x }
     printf "%.8g %.8g %.8g %.8g %.8g %.8g %.8g %.8g %.8g %.8g %.8g\n", a1, b1, a2, b2, ar, br, aw, bw, ai, bi, xr }'
+}
+# the pulse pairs' known figures at node N/2 = 4 (code 7: w_4 uA, the pulses 4 ns wide at 50 % on linear ramps, so
+# each carries w_4 x 4 fC of current): the pair's net charge, the lone UP's and DN's beyond it, the lone UP pulse
+# into the held node, the static phase error (% of 62.5 ns)
+pump_qknown() { # ORDER
+  awk -v ws="$(pump_w "$1")" -v qus="$(pump_qu "$1")" -v qds="$(pump_qd "$1")" 'BEGIN {
+    split(ws, w, " "); split(qus, u, " "); split(qds, d, " ")
+    q = u[5] - d[5]
+    printf "%.8g %.8g %.8g %.8g %.8g\n", q, u[5], -d[5], 4*w[5] + u[5], 100*(q < 0 ? -q : q)/(w[5]*62.5) }'
 }
 # pfd_div: reset delays of UP and DN, UPB's fall and rise delays, DNB's (ps)
 pfd_order() { case $1 in A) echo "400 200 30 80 110 40" ;; B) echo "200 400 80 30 40 110" ;; esac; }
@@ -402,6 +427,17 @@ check_pump() { # FILE ORDER
   done
   if [ -n "$miss" ]; then ko "pump order $o: the transient currents:$miss not written"
   else within "pump order $o: each node's transient current against its DC current, worst (%)" "$worst" 0 0.5; fi
+  # the pulse pairs at node N/2: each within 2 % and 0.02 fC of its known value (the stub's own edge charge comes out
+  # of the integration 1-1.5 % over its q; the held and the free readings of one pulse agree to 0.3 %)
+  local q qu qd qh sp
+  read -r q qu qd qh sp <<< "$(pump_qknown "$o")"
+  qwithin() { within "$1" "$2" "$(awk -v x="$3" 'BEGIN { a = x < 0 ? -x : x; print x - 0.02 - 0.02*a }')" \
+    "$(awk -v x="$3" 'BEGIN { a = x < 0 ? -x : x; print x + 0.02 + 0.02*a }')"; }
+  qwithin "pump order $o: pump_qpair_fC, the pair's net charge a cycle (known qu - qd at node 4)" "$(val "$f" pump_qpair_fC)" "$q"
+  qwithin "pump order $o: pump_qup_extra_fC, a lone UP pulse beyond Iup x 4 ns" "$(val "$f" pump_qup_extra_fC)" "$qu"
+  qwithin "pump order $o: pump_qdn_extra_fC, a lone DN pulse beyond Idn x 4 ns" "$(val "$f" pump_qdn_extra_fC)" "$qd"
+  qwithin "pump order $o: pump_qup_held_fC, the lone UP pulse into the held node" "$(val "$f" pump_qup_held_fC)" "$qh"
+  near "pump order $o: pump_qpair_spe_pct, |Q| over Icp x 62.5 ns" "$(val "$f" pump_qpair_spe_pct)" "$sp" 0.03
 }
 check_all() { # TAG DECKS
   local o
@@ -419,7 +455,8 @@ if decks bench "$out/decks"; then
   check_all good "$out/decks"
   # a check that reads nothing fails: each key removed from a copy of a good file
   for kv in cp_gain:A:ieff_up_min_uA cp_gain:B:ieff_dn_max_uA vco_code:A:vco_band pfd_div:B:pfd_reset_max_ns pfd_div:A:pfd_skew_up_ps \
-    pump:A:pump_c1_min_fF pump:B:pump_rz_max_ohm pump:A:pump_icp_r_max_V pump:B:pump_x_r_pct pump:A:pump_tr_idn_uA_3; do
+    pump:A:pump_c1_min_fF pump:B:pump_rz_max_ohm pump:A:pump_icp_r_max_V pump:B:pump_x_r_pct pump:A:pump_tr_idn_uA_3 \
+    pump:B:pump_qpair_fC pump:A:pump_qup_held_fC; do
     IFS=: read -r b o k <<< "$kv"
     g=$out/garbled/$b/$(basename "$(mfile good "$b" "$o")")
     mkdir -p "$(dirname "$g")"
@@ -449,6 +486,8 @@ planted=(
   "pump_rz_min_max_swapped|pump|pump_rz_m"
   "pump_icp_r_min_max_swapped|pump|pump_icp_r_m"
   "pump_x_r_nearest_node|pump|pump_x_r_pct"
+  "pump_qpair_sign|pump|pump_qpair_fC"
+  "pump_qpair_two_cycles|pump|pump_qpair_fC"
 )
 for entry in "${planted[@]}"; do
   IFS='|' read -r name bench key <<< "$entry"

@@ -19,10 +19,15 @@ VDD VDD 0 pwl(0 1.2 1 1.2 2 1.2)
 * code (B sources of it and of the supply; ideal drivers are the bench's, none is in the block):
 *   0 idle, 1 UP, 2 DN at code 7; 3 UP, 4 DN at code 4; 5 UP, 6 DN at code 11; 7+i UP at code g(i) and 38-i DN at
 *   code g(i), i = 0..15, g the Gray sequence 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 (one bit changes a step, so the
-*   solver follows the bias from one code to the next); -2 UP, -1 DN at code 1 (the transient cross-check)
+*   solver follows the bias from one code to the next); -2 UP, -1 DN at code 1 (the transient cross-check); and at 0,
+*   UP and DN pulsed by PU and PD (the pulse pairs)
 VSEL SEL 0 pwl(0 0 1 0 2 0 3 0 4 0 5 0)
-BUP UP 0 V = v(vdd)*pwl(v(sel), -2,1, -1,0, 0,0, 1,1, 2,0, 3,1, 4,0, 5,1, 6,0, 7,1, 8,1, 9,1, 10,1, 11,1, 12,1, 13,1, 14,1, 15,1, 16,1, 17,1, 18,1, 19,1, 20,1, 21,1, 22,1, 23,0, 24,0, 25,0, 26,0, 27,0, 28,0, 29,0, 30,0, 31,0, 32,0, 33,0, 34,0, 35,0, 36,0, 37,0, 38,0)
-BDN DN 0 V = v(vdd)*pwl(v(sel), -2,0, -1,1, 0,0, 1,0, 2,1, 3,0, 4,1, 5,0, 6,1, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,0, 16,0, 17,0, 18,0, 19,0, 20,0, 21,0, 22,0, 23,1, 24,1, 25,1, 26,1, 27,1, 28,1, 29,1, 30,1, 31,1, 32,1, 33,1, 34,1, 35,1, 36,1, 37,1, 38,1)
+* The pulse pairs' lines (the last transient): UP and DN also rise with PU and PD, 0 V in every other analysis, pulsed
+* only while the selector is at 0 (idle, code 7), where the table above gives 0
+VPU PU 0 dc 0 pwl(0 0 1 0)
+VPD PD 0 dc 0 pwl(0 0 1 0)
+BUP UP 0 V = v(vdd)*(pwl(v(sel), -2,1, -1,0, 0,0, 1,1, 2,0, 3,1, 4,0, 5,1, 6,0, 7,1, 8,1, 9,1, 10,1, 11,1, 12,1, 13,1, 14,1, 15,1, 16,1, 17,1, 18,1, 19,1, 20,1, 21,1, 22,1, 23,0, 24,0, 25,0, 26,0, 27,0, 28,0, 29,0, 30,0, 31,0, 32,0, 33,0, 34,0, 35,0, 36,0, 37,0, 38,0) + v(pu))
+BDN DN 0 V = v(vdd)*(pwl(v(sel), -2,0, -1,1, 0,0, 1,0, 2,1, 3,0, 4,1, 5,0, 6,1, 7,0, 8,0, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,0, 16,0, 17,0, 18,0, 19,0, 20,0, 21,0, 22,0, 23,1, 24,1, 25,1, 26,1, 27,1, 28,1, 29,1, 30,1, 31,1, 32,1, 33,1, 34,1, 35,1, 36,1, 37,1, 38,1) + v(pd))
 BUPB UPB 0 V = v(vdd) - v(up)
 BDNB DNB 0 V = v(vdd) - v(dn)
 BTR0 TR0 0 V = v(vdd)*pwl(v(sel), -2,1, -1,1, 0,1, 1,1, 2,1, 3,0, 4,0, 5,1, 6,1, 7,0, 8,1, 9,1, 10,0, 11,0, 12,1, 13,1, 14,0, 15,0, 16,1, 17,1, 18,0, 19,0, 20,1, 21,1, 22,0, 23,0, 24,1, 25,1, 26,0, 27,0, 28,1, 29,1, 30,0, 31,0, 32,1, 33,1, 34,0, 35,0, 36,1, 37,1, 38,0)
@@ -692,6 +697,227 @@ while (grp < ng) & (nok = n)
   let grp = grp + 1
 end
 
+* ---- the pulse pairs (issue 15 items 5 and 6): in lock the PFD turns UP and DN on together for its reset pulse every
+* reference cycle, and the net charge they leave on the node is cancelled by a phase offset, that charge over Icp.
+* Node m = N/2 runs free on its own filter at code 7 from mid-rail (held there until 3 ns with its filter settled),
+* the others held at their code values as in the DC bench (left logical 1, right logical 0), and UP and DN (their
+* complements with them) pulse together for 4 ns (the design point's reset, ccploop design) once every 62.5 ns (16 MHz,
+* its shortest reference period); each edge a 150 ps ramp (the sc_hd buffers that drive the lines: 100-200 ps), the
+* width taken at 50 %. Eight cycles: four pairs, two lone UP pulses, two lone DN pulses, each kind read in its
+* periodic state (the last two pairs, the second of each lone pulse: the pump's internal nodes, and after layout the
+* pulse lines and bias lines they couple to the node's plates, do not recover in one period, so a reading across
+* cycles of one kind cancels them, and across kinds it did not: up to 23 % on an UP pulse after layout). A cycle's
+* charge is that of the node's two plates just before the next pulse, C2 v(node) + C1 v(FLT<m>), C1 and C2 the AC
+* fit's: the node does not come back to its plate between pulses (a pair throws it some 0.4 V down, R C2 is about half
+* a period) and its offset from the plate moves with it, so (C1 + C2) x the node's own drift read 15 % low at tt 27 C.
+* The filter plate is the loop's level (in lock the node's mean sits on it): its level at the read window's middle is
+* written, and the node's own as the pulse fires (a pair's charge grows with it: its DN half shares charge with the
+* node at turn-on, 24 fC/V at tt 27 C). The cross-check (pump_x_qbal): the lone UP pulse again, node m held at
+* mid-rail, its charge the hold source's over a cycle (no C, no plate: the DC bench's own sense), against the free
+* node's reading (UP's enable is at the rail, so its charge moves little with the node's level): a factor of 2 in the
+* reading reads 50 % or 100 %, the sense swapped 200 %. The PWL's corners are the transient's breakpoints, so the step
+* follows each ramp; 1 ns at most elsewhere (0.2, 0.5 and 2 ns moved the pair's charge by 0.4 % at most at tt 27 C).
+* A transient that stops short, a level, plate or charge not read, or a free node outside 0.05 .. 0.95 VDD (logical)
+* at a sample writes none of its keys (the free node's: pump_qpair_*, pump_qup_w4_fC, pump_qdn_w4_fC and the
+* extras; the held node's: pump_qup_held_fC). ----
+let qper = 62.5e-9
+let qw = 4e-9
+let qtr = 150e-12
+let qt0 = 10e-9
+let qts = 1e-9
+let qtmx = 1e-9
+set qtmx_s = "$&qtmx"
+let qok = 0
+let qokf = 0
+let qokh = 0
+let m = floor(n/2)
+set ms = "$&m"
+let sm = 1 - 2*(m - 2*floor(m/2))
+if okn[$ms] = 1
+  if (c1k[$ms] > 0) & (c2k[$ms] > 0) & (iu7[$ms] > 0) & (id7[$ms] > 0)
+    let qok = 1
+  end
+end
+if qok = 0
+  echo FAILED pump_qpair_*, pump_qup_*, pump_qdn_*: node $ms's currents or its filter were not measured, or a current is not positive: no pulse pair is run
+end
+* each run's own: 1 until it fails
+let qokf = qok
+let qokh = qok
+save v(xa.flt{$ms})
+* the two transients: node m free (UP's and DN's width in each cycle, ns; 0 off), then held (lone UP pulses)
+foreach qrun free held
+  setplot $scratch
+  strcmp qfree $qrun free
+  if $qfree = 0
+    let qok = qokf
+    set qkeys = "pump_qpair_* pump_qup_w4_* pump_qup_extra_* pump_qdn_*"
+  else
+    let qok = qokh
+    set qkeys = "pump_qup_held_*"
+  end
+  if qok = 1
+    if $qfree = 0
+      compose qwu values 4 4 4 4 4 4 0 0
+      compose qwd values 4 4 4 4 0 0 4 4
+    else
+      compose qwu values 4 4 4
+      compose qwd values 0 0 0
+    end
+    let qnc = length(qwu)
+    * every node at its code value, node m at mid-rail; node m's hold line falls by 3 ns when it runs free
+    let j = 0
+    while j < n
+      set js = "$&j"
+      let sj = 1 - 2*(j - 2*floor(j/2))
+      if j < m
+        let lj = vdd
+      else
+        let lj = 0
+      end
+      if j = m
+        let lj = vh
+      end
+      let vj = (1 - sj)/2*vdd + sj*lj
+      alter va{$js} dc = $&vj
+      let j = j + 1
+    end
+    if $qfree = 0
+      alter @vs{$ms}[pwl] = [ 0 1 2e-9 1 3e-9 0 ]
+    else
+      alter @vs{$ms}[pwl] = [ 0 1 1 1 ]
+    end
+    alter vsel dc = 0
+    alter @vsel[pwl] = [ 0 0 1 0 ]
+    * each line's PWL: a ramp up starting qtr/2 before the cycle's mark, flat to its width, a ramp down (a line that
+    * stays off still gets four corners, in order)
+    let qpu = vector(8*qnc)
+    let qpd = vector(8*qnc)
+    let k = 0
+    while k < qnc
+      let ta = qt0 + k*qper - qtr/2
+      let wu = 1e-9*qwu[k]
+      let wd = 1e-9*qwd[k]
+      let qpu[8*k] = ta
+      let qpu[8*k + 1] = 0
+      let qpu[8*k + 2] = ta + qtr
+      let qpu[8*k + 3] = wu gt 0
+      let qpu[8*k + 4] = ta + wu + (qtr + 1e-12)*(wu eq 0)
+      let qpu[8*k + 5] = wu gt 0
+      let qpu[8*k + 6] = ta + wu + qtr + (qtr + 2e-12)*(wu eq 0)
+      let qpu[8*k + 7] = 0
+      let qpd[8*k] = ta
+      let qpd[8*k + 1] = 0
+      let qpd[8*k + 2] = ta + qtr
+      let qpd[8*k + 3] = wd gt 0
+      let qpd[8*k + 4] = ta + wd + (qtr + 1e-12)*(wd eq 0)
+      let qpd[8*k + 5] = wd gt 0
+      let qpd[8*k + 6] = ta + wd + qtr + (qtr + 2e-12)*(wd eq 0)
+      let qpd[8*k + 7] = 0
+      let k = k + 1
+    end
+    alter @vpu[pwl] = qpu
+    alter @vpd[pwl] = qpd
+    let qend = qt0 + qnc*qper - qts + 0.5e-9
+    set qend_s = "$&qend"
+    setplot $scratch
+    tran $qtmx_s $qend_s 0 $qtmx_s
+    set tp = $curplot
+    setplot $scratch
+    strcmp newp $tp $scratch
+    let okt = 0
+    if $newp ne 0
+      let tl = {$tp}.time[length({$tp}.time) - 1]
+      if tl > qend - 1e-10
+        let okt = 1
+      else
+        echo FAILED $qkeys: the pulses at the $qrun node stopped at $&tl s, short of $&qend s: none is written
+      end
+    else
+      echo FAILED $qkeys: the pulses at the $qrun node did not run: none is written
+    end
+    if okt = 0
+      let qok = 0
+    end
+    * just before each pulse and after the last cycle: free, node m's level and its filter plate; held, the charge
+    * its hold source has given since the start
+    if okt = 1
+      setplot $tp
+      if $qfree ne 0
+        let qint = integ(va{$ms}#branch)
+      end
+      setplot $scratch
+    end
+    let qv = vector(qnc + 1)*0 - 1e30
+    let qf = vector(qnc + 1)*0 - 1e30
+    let k = 0
+    while (k le qnc) & (okt = 1)
+      set ks = "$&k"
+      let tt = qt0 + k*qper - qts
+      set tt_s = "$&tt"
+      setplot $tp
+      let la = -1e30
+      let lf = -1e30
+      if $qfree = 0
+        meas tran la find v(a{$ms}) at=$tt_s
+        meas tran lf find v(xa.flt{$ms}) at=$tt_s
+      else
+        meas tran la find qint at=$tt_s
+        let lf = 0
+      end
+      setplot $scratch
+      let qv[$ks] = {$tp}.la
+      let qf[$ks] = {$tp}.lf
+      let k = k + 1
+    end
+    if okt = 1
+      if (vecmin(qv) < -1e29) | (vecmin(qf) < -1e29)
+        let qok = 0
+        echo FAILED $qkeys: the level, filter plate or charge of the $qrun node was not read at a pulse: none is written
+      end
+    end
+    if (qok = 1) & ($qfree = 0)
+      * logical levels; a node at a rail pumps no full current, so its charge is not the pulses'
+      let ql = (1 - sm)/2*vdd + sm*qv
+      if (vecmin(ql) < 0.05*vdd) | (vecmax(ql) > 0.95*vdd)
+        let qok = 0
+        echo FAILED $qkeys: node $ms left 0.05 .. 0.95 VDD (logical $&ql V at the pulses): none is written
+      end
+    end
+    if qok = 1
+      if $qfree = 0
+        * the network's charge at each sample (fC), logical sense: positive when the cycle leaves net UP
+        let qq = 1e15*sm*(c2k[$ms]*qv + c1k[$ms]*qf)
+        let qpair = (qq[4] - qq[2])/2
+        let qlev = (1 - sm)/2*vdd + sm*qf[3]
+        let qvp = ql[3]
+        let qup4 = qq[6] - qq[5]
+        let qdn4 = qq[8] - qq[7]
+        let qiu = iu7[$ms]
+        let qid = id7[$ms]
+        let qupx = qup4 - qiu*1e9*qw
+        let qdnx = qdn4 + qid*1e9*qw
+        let qspe = 100*abs(qpair)/((qiu + qid)/2*1e9*qper)
+      else
+        * the third lone UP pulse into the held node, logical sense
+        let qheld = 1e15*sm*(qv[3] - qv[2])
+      end
+    end
+    if $newp ne 0
+      destroy $tp
+    end
+  end
+  if $qfree = 0
+    let qokf = qok
+  else
+    let qokh = qok
+  end
+end
+* every line back to idle, node m held again
+alter @vpu[pwl] = [ 0 0 1 0 ]
+alter @vpd[pwl] = [ 0 0 1 0 ]
+alter @vs{$ms}[pwl] = [ 0 1 1 1 ]
+
 * ---- the report: every RESULT line after the last analysis, so that no warning the analyses print (ngspice
 * writes them unbuffered) can fall inside one ----
 setplot $scratch
@@ -1058,6 +1284,22 @@ while k < n
     echo RESULT pump_tr_idn_uA_$ks $&x
   end
   let k = k + 1
+end
+* the pulse pairs at node m: the free node's, then the held node's
+if qokf = 1
+  echo RESULT pump_qpair_fC $&qpair
+  echo RESULT pump_qpair_level_V $&qlev
+  echo RESULT pump_qpair_vpulse_V $&qvp
+  echo RESULT pump_qpair_iup_uA $&qiu
+  echo RESULT pump_qpair_idn_uA $&qid
+  echo RESULT pump_qpair_spe_pct $&qspe
+  echo RESULT pump_qup_w4_fC $&qup4
+  echo RESULT pump_qdn_w4_fC $&qdn4
+  echo RESULT pump_qup_extra_fC $&qupx
+  echo RESULT pump_qdn_extra_fC $&qdnx
+end
+if qokh = 1
+  echo RESULT pump_qup_held_fC $&qheld
 end
 if okleak = 1
   echo RESULT pump_leak_nA $&lmaxh

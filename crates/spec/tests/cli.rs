@@ -9,7 +9,7 @@ use spec::{cases, measure};
 const BINDING: [&str; 6] = ["pll.lock_range", "pll.spe", "pll.pm", "pll.jitter", "pll.power", "pll.area"];
 /// The pump's rows (issue 15): its bench is built, so with no measurement they fail, and on the gate cases' base
 /// (a passing file at every point and view) they pass and leave the unmet list.
-const PUMP: [&str; 16] = [
+const PUMP: [&str; 18] = [
     "pump.icp",
     "pump.icp_r",
     "pump.updn",
@@ -20,6 +20,8 @@ const PUMP: [&str; 16] = [
     "pump.handoff",
     "pump.startup",
     "pump.spe",
+    "pump.qbal",
+    "pump.xqbal",
     "pump.xcheck",
     "pump.xtrim",
     "pump.xr",

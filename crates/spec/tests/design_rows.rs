@@ -39,6 +39,10 @@ fn vco_and_pump_rows_are_the_design_windows() {
     inside(&spec, "pump.icp_r", POINT.icp * POINT.r * i0, POINT.icp * POINT.r * i1);
     inside(&spec, "pump.updn", f64::NAN, POINT.updn_max * 100.0);
     inside(&spec, "pump.leak", f64::NAN, POINT.leak_max * 100.0);
+    // the static phase error: the whole budget, and the UP/DN imbalance's share over the reset at 16 MHz, which the
+    // pulse pairs' net charge is held to
+    inside(&spec, "pump.spe", f64::NAN, POINT.spe_pct());
+    inside(&spec, "pump.qbal", f64::NAN, POINT.updn_max * POINT.t_reset_max * design::FREF_HI * 100.0);
 }
 
 #[test]

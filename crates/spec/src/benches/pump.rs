@@ -5,7 +5,10 @@
 //! node (LSB, monotonic sense, a code against its bits), each node's filter (its zero resistor, C1 and C2, by an AC
 //! probe fit to the network) and Icp x R with that R, idle leakage at the run's temperature and at 125 C, the bias's
 //! start-up from a supply ramp and its power, and each node's current by a transient (its charge rate on its own
-//! filter at trim code 1, taken to code 7 by the trim's ratio) against the DC bench.
+//! filter at trim code 1, taken to code 7 by the trim's ratio) against the DC bench; and at the middle node, free on
+//! its own filter, the net charge a cycle of UP and DN pulsed together as the PFD's reset pulses them in lock (4 ns
+//! every 62.5 ns), with its cross-check (a lone UP pulse read so on the free node against the same pulse into the
+//! node held, by its source's current).
 //!
 //! Not built until the block is in the flow: ccpc's `ccp_pump_n{N}` and its harness
 //! (crates/ccp/src/cells/pump/harness.rs) must be merged and the Makefile must name the block's netlist
@@ -51,6 +54,14 @@ const FLAT: [&str; 12] = [
     "pump_flat_dn_hi_c11",
 ];
 
+/// The pulse pair's keys: its net charge a cycle (fC, logical sense), node N/2's DC UP and DN currents at code 7
+/// (uA) that the deck takes Icp from, and the deck's own static phase error (% Tref), which must agree.
+const QBAL: [&str; 4] = ["pump_qpair_fC", "pump_qpair_iup_uA", "pump_qpair_idn_uA", "pump_qpair_spe_pct"];
+
+/// pump.spe's keys: the DC mismatch, the leakage at the run's temperature and the pulse pair's.
+const SPE: [&str; 5] =
+    ["pump_updn_pct", "pump_leak_run_pct", "pump_qpair_fC", "pump_qpair_iup_uA", "pump_qpair_idn_uA"];
+
 const HANDOFF: [&str; 4] = ["pump_ho_up_min_x", "pump_ho_up_max_x", "pump_ho_dn_min_x", "pump_ho_dn_max_x"];
 
 /// Each node's filter by the AC fit: (figure, the node's key prefix, its least, its greatest, what, unit).
@@ -74,7 +85,9 @@ pub static BENCH: Bench = Bench {
         fig!("pump_flat", Kind::Value, false, &FLAT, flat),
         fig!("pump_handoff", Kind::Value, false, &HANDOFF, handoff),
         key_figure!("pump_start_us", "pump"),
-        fig!("pump_spe", Kind::Value, false, &["pump_updn_pct", "pump_leak_run_pct"], spe),
+        fig!("pump_spe", Kind::Value, false, &SPE, spe),
+        fig!("pump_qbal", Kind::Value, false, &QBAL, qbal),
+        fig!("pump_x_qbal", Kind::Value, false, &["pump_qup_w4_fC", "pump_qup_held_fC"], x_qbal),
         fig!(
             "pump_xcheck",
             Kind::Value,
@@ -104,6 +117,8 @@ pub static BENCH: Bench = Bench {
         ("hand-off UP, DN max (x Icp)", |f| pair(f.get("pump_ho_up_max_x"), f.get("pump_ho_dn_max_x"), 2)),
         ("leakage 125 C (% Icp)", |f| fmt_or(f.get("pump_leak_pct"), 2)),
         ("static phase error (% Tref)", |f| worst(spe(f), 2)),
+        ("pulse pair's charge (fC)", |f| fmt_or(f.get("pump_qpair_fC"), 2)),
+        ("pulse pair (% Tref)", |f| worst(qbal(f), 2)),
         ("start-up (us)", |f| fmt_or(f.get("pump_start_us"), 2)),
         ("bias (uW)", |f| fmt_or(f.get("pump_bias_uW"), 1)),
         ("C1 (fF)", |f| span(f.get("pump_c1_min_fF"), f.get("pump_c1_max_fF"), 0)),
@@ -186,18 +201,81 @@ pub fn pk_pk_pct(min: f64, max: f64) -> f64 {
 }
 
 /// The static phase error the pump implies at the run's point, in % of Tref: the UP/DN mismatch over the window
-/// times the PFD's reset pulse over the shortest reference period, plus the idle leakage at the run's temperature
-/// in % of Icp (the loop pulses to cancel it).
+/// times the PFD's reset pulse over the shortest reference period, plus the pulse pair's charge beyond its own DC
+/// mismatch over the reset (its edges' charge: the enables' injection and charge sharing, at mid-rail) over Icp x
+/// Tref, plus the idle leakage at the run's temperature in % of Icp (the loop pulses to cancel each).
 fn spe(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
     let (Some(m), Some(l)) = (f.get("pump_updn_pct"), f.get("pump_leak_run_pct")) else { return Ok(vec![]) };
+    let (Some(q), Some(up), Some(dn)) =
+        (f.get("pump_qpair_fC"), f.get("pump_qpair_iup_uA"), f.get("pump_qpair_idn_uA"))
+    else {
+        return Ok(vec![]);
+    };
+    let e = edge_pct(q, up, dn);
     Ok(vec![Sample {
-        value: Value::Num(spe_pct(m, l)),
-        at: format!("{}: mismatch {m} % x {RESET_NS} ns / {TREF_NS} ns + leakage {l} %", f.place()),
+        value: Value::Num(spe_pct(m, l) + e),
+        at: format!(
+            "{}: mismatch {m} % x {RESET_NS} ns / {TREF_NS} ns + the pair's edges {e:.4} % + leakage {l} %",
+            f.place()
+        ),
     }])
 }
 
 pub fn spe_pct(mismatch_pct: f64, leak_pct: f64) -> f64 {
     mismatch_pct.abs() * RESET_NS / TREF_NS + leak_pct.abs()
+}
+
+/// Icp at node N/2 (uA): the mean of its DC UP and DN currents at code 7.
+fn qpair_icp(up: f64, dn: f64) -> f64 {
+    (up + dn) / 2.0
+}
+
+/// A net charge `q` fC a reference cycle as the static phase error it implies, in % of Tref at 16 MHz: the loop
+/// cancels it with q / Icp of phase (fC / uA = ns). A current that is not positive reads 200 % (no pump).
+pub fn qbal_pct(q: f64, up: f64, dn: f64) -> f64 {
+    let icp = qpair_icp(up, dn);
+    if up <= 0.0 || dn <= 0.0 { 200.0 } else { q.abs() / (icp * TREF_NS) * 100.0 }
+}
+
+/// The pulse pair's charge beyond its DC mismatch over the reset, (Iup - Idn) x 4 ns, in % of Tref: what its edges
+/// leave (pump.spe adds it to the DC mismatch taken over the swing, so the mismatch is not counted twice).
+pub fn edge_pct(q: f64, up: f64, dn: f64) -> f64 {
+    qbal_pct(q - (up - dn) * RESET_NS, up, dn)
+}
+
+/// The pulse pair's net charge a cycle as static phase error (pump.qbal). The deck's own figure
+/// (`pump_qpair_spe_pct`) must be the same, or the file is refused as a broken run (its period or width is not the
+/// design point's, or it took another current).
+fn qbal(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
+    let vals: Vec<Option<f64>> = QBAL.iter().map(|k| f.get(k)).collect();
+    let [Some(q), Some(up), Some(dn), Some(deck)] = vals[..] else { return Ok(vec![]) };
+    let v = qbal_pct(q, up, dn);
+    if (v - deck).abs() > 1e-4 * v.abs().max(1e-2) {
+        return Err(Error::new(
+            f.path.display(),
+            format!(
+                "pump_qpair_spe_pct = {deck}, but pump_qpair_fC = {q} over Icp = {} uA x {TREF_NS} ns is {v} %",
+                qpair_icp(up, dn)
+            ),
+            "rerun the bench: the deck pulses the pairs once every 62.5 ns and takes Icp as node N/2's (UP + DN)/2",
+        ));
+    }
+    Ok(vec![Sample {
+        value: Value::Num(v),
+        at: format!("{}: {q} fC a cycle over {} uA x {TREF_NS} ns", f.place(), qpair_icp(up, dn)),
+    }])
+}
+
+/// The cross-check of the pulse charge's reading: a lone UP pulse of the reset's width read as the pair is (the
+/// charge on the free node's two plates, C1 and C2 from the AC fit), against the same pulse into node N/2 held at
+/// mid-rail (its hold source's charge over the cycle), in % of the latter. A factor of 2 in the reading (C, the
+/// samples' spacing) reads 50 % or 100 %, the sense swapped (UP read as DN) 200 %.
+fn x_qbal(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
+    let (Some(free), Some(held)) = (f.get("pump_qup_w4_fC"), f.get("pump_qup_held_fC")) else { return Ok(vec![]) };
+    Ok(vec![Sample {
+        value: Value::Num(xcheck_pct(free, held)),
+        at: format!("{}: {free} fC on the free node against {held} fC into the held node", f.place()),
+    }])
 }
 
 /// Each node's transient current (its charge rate on its own filter at code 1, taken to code 7 by the trim sweep's
@@ -338,13 +416,30 @@ fn table(files: &[&MeasureFile]) -> String {
         let _ = writeln!(
             out,
             "  idle leakage: {:.3} nA ({:.4} % of Icp) at the run's temperature; {:.3} nA at 125 C ({:.3} % of {:.3} \
-             uA); static phase error implied {:.3} % of Tref",
+             uA); static phase error implied {:.3} % of Tref (the pairs' edges in it)",
             g("pump_leak_run_nA"),
             g("pump_leak_run_pct"),
             g("pump_leak_nA"),
             g("pump_leak_pct"),
             g("pump_leak_icp_uA"),
             spe_pct(g("pump_updn_pct"), g("pump_leak_run_pct"))
+                + edge_pct(g("pump_qpair_fC"), g("pump_qpair_iup_uA"), g("pump_qpair_idn_uA"))
+        );
+        let (q, up, dn) = (g("pump_qpair_fC"), g("pump_qpair_iup_uA"), g("pump_qpair_idn_uA"));
+        let (free, held) = (g("pump_qup_w4_fC"), g("pump_qup_held_fC"));
+        let _ = writeln!(
+            out,
+            "  pulse pairs at node N/2 (UP and DN together {RESET_NS} ns every {TREF_NS} ns, free on its filter, its \
+             plate at {:.3} V, the node at {:.3} V as the pulse fires): {q:.3} fC a cycle (+ net UP), {:.2} % of \
+             Tref, its edges {:.2} %; UP alone {:+.3} fC and DN alone {:+.3} fC beyond Icp x {RESET_NS} ns; UP alone \
+             {free:.3} fC free against {held:.3} fC into the held node ({:.2} %)",
+            g("pump_qpair_level_V"),
+            g("pump_qpair_vpulse_V"),
+            qbal_pct(q, up, dn),
+            edge_pct(q, up, dn),
+            g("pump_qup_extra_fC"),
+            g("pump_qdn_extra_fC"),
+            xcheck_pct(free, held)
         );
         let _ = writeln!(
             out,
@@ -470,6 +565,36 @@ fn base(_: &Spec, run: &RunId, kv: &mut Kv) {
     kv.set("pump_leak_nA", 3.0);
     kv.set("pump_leak_icp_uA", 1.0);
     kv.set("pump_leak_pct", 0.3);
+    // the pulse pair at node N/2: a little net DN (0.16 % of Tref), a lone UP pulse's edges 1 fC, DN's 2 fC; the UP
+    // pulse into the held node 1 % under the free node's reading
+    let (up, dn) = (1.0 * scale, 0.99 * scale);
+    let q = -0.1;
+    kv.set("pump_qpair_fC", q);
+    kv.set("pump_qpair_level_V", 0.592);
+    kv.set("pump_qpair_vpulse_V", 0.56);
+    kv.set("pump_qpair_iup_uA", up);
+    kv.set("pump_qpair_idn_uA", dn);
+    kv.set("pump_qpair_spe_pct", qbal_pct(q, up, dn));
+    kv.set("pump_qup_w4_fC", up * RESET_NS + 1.0);
+    kv.set("pump_qdn_w4_fC", -dn * RESET_NS - 2.0);
+    kv.set("pump_qup_extra_fC", 1.0);
+    kv.set("pump_qdn_extra_fC", -2.0);
+    kv.set("pump_qup_held_fC", (up * RESET_NS + 1.0) / 1.01);
+}
+
+/// The pulse pair's net charge at `v` % of Tref, net DN (the sign the block reads) or net UP, the deck's own figure
+/// with it.
+fn put_qbal(kv: &mut Kv, v: f64, sign: f64) {
+    let (up, dn) = (kv.get("pump_qpair_iup_uA"), kv.get("pump_qpair_idn_uA"));
+    let q = sign * v / 100.0 * qpair_icp(up, dn) * TREF_NS;
+    kv.set("pump_qpair_fC", q);
+    kv.set("pump_qpair_spe_pct", qbal_pct(q, up, dn));
+}
+
+/// The free node's UP pulse `v` % over (or under) the held node's.
+fn put_x_qbal(kv: &mut Kv, v: f64) {
+    let held = kv.get("pump_qup_held_fC");
+    kv.set("pump_qup_w4_fC", held * (1.0 + v / 100.0));
 }
 
 /// `(max - min) / ((max + min) / 2) = h` about the middle of `dir`'s pair.
@@ -503,8 +628,11 @@ fn plant(_: &Spec, figure: &str, kv: &mut Kv, v: f64) {
         // the leakage at the run's temperature carries it, the mismatch held where it is (its own row's)
         "pump_spe" => {
             let m = kv.get("pump_updn_pct");
-            kv.set("pump_leak_run_pct", v - m * RESET_NS / TREF_NS);
+            let e = edge_pct(kv.get("pump_qpair_fC"), kv.get("pump_qpair_iup_uA"), kv.get("pump_qpair_idn_uA"));
+            kv.set("pump_leak_run_pct", v - m * RESET_NS / TREF_NS - e);
         }
+        "pump_qbal" => put_qbal(kv, v, -1.0),
+        "pump_x_qbal" => put_x_qbal(kv, v),
         "pump_xcheck" => put_xcheck(kv, "up", v),
         "pump_x_r" => kv.set("pump_x_r_pct", v),
         "pump_c1" => put_filter(kv, 0, v),
@@ -515,7 +643,8 @@ fn plant(_: &Spec, figure: &str, kv: &mut Kv, v: f64) {
 }
 
 /// The terms `plant` leaves alone: the other ends, directions and codes of the flatness (and a current above
-/// mid-rail's), the DN hand-off, the DN transient, R above the line and below it.
+/// mid-rail's), the DN hand-off, the DN transient, R above the line and below it, the pulse pair's net UP, the free
+/// node's UP pulse under the held node's, and pump.spe's edge term.
 fn terms(figure: &str) -> Vec<Term> {
     match figure {
         "pump_flat" => vec![
@@ -531,6 +660,17 @@ fn terms(figure: &str) -> Vec<Term> {
             vec![("dn", |_, kv, v| put_xcheck(kv, "dn", v)), ("below", |_, kv, v| put_xcheck(kv, "up", -v))]
         }
         "pump_x_r" => vec![("negative", |_, kv, v| kv.set("pump_x_r_pct", -v))],
+        // net UP as well as net DN
+        "pump_qbal" => vec![("up", |_, kv, v| put_qbal(kv, v, 1.0))],
+        "pump_x_qbal" => vec![("below", |_, kv, v| put_x_qbal(kv, -v))],
+        // the pair's edges carry it, the mismatch and the leakage held
+        "pump_spe" => vec![("edges", |_, kv, v| {
+            let (up, dn) = (kv.get("pump_qpair_iup_uA"), kv.get("pump_qpair_idn_uA"));
+            let e = v - spe_pct(kv.get("pump_updn_pct"), kv.get("pump_leak_run_pct"));
+            kv.set("pump_qpair_fC", (up - dn) * RESET_NS - e / 100.0 * qpair_icp(up, dn) * TREF_NS);
+            let q = kv.get("pump_qpair_fC");
+            kv.set("pump_qpair_spe_pct", qbal_pct(q, up, dn));
+        })],
         _ => vec![],
     }
 }
@@ -574,14 +714,53 @@ mod tests {
         assert_eq!(inner_updn(&file("vdd_V 1.2\n")), None);
     }
 
+    const PAIR: &str = "pump_qpair_iup_uA 1.01\npump_qpair_idn_uA 0.99\n";
+
     #[test]
-    fn the_static_phase_error_adds_the_mismatch_over_the_reset_and_the_leakage() {
+    fn the_static_phase_error_adds_the_mismatch_over_the_reset_the_pairs_edges_and_the_leakage() {
         // the design point's budget: 5 % over 4 ns of 62.5 ns and 1 % of leakage, 1.32 %
         assert!((spe_pct(5.0, 1.0) - 1.32).abs() < 1e-12);
-        let v = nums("pump_spe", "pump_updn_pct 2\npump_leak_run_pct 0.5\n");
-        assert!((v[0] - (2.0 * 4.0 / 62.5 + 0.5)).abs() < 1e-12, "{v:?}");
+        // a pair whose charge is its DC mismatch over the reset alone (0.02 uA x 4 ns) adds nothing
+        let v = nums("pump_spe", &format!("pump_updn_pct 2\npump_leak_run_pct 0.5\npump_qpair_fC 0.08\n{PAIR}"));
+        assert!((v[0] - (2.0 * 4.0 / 62.5 + 0.5)).abs() < 1e-9, "{v:?}");
+        // 6.25 fC of edges beyond it, either sign, is 10 % of 1 uA x 62.5 ns
+        for q in [0.08 - 6.25, 0.08 + 6.25] {
+            let v = nums("pump_spe", &format!("pump_updn_pct 2\npump_leak_run_pct 0.5\npump_qpair_fC {q}\n{PAIR}"));
+            assert!((v[0] - (2.0 * 4.0 / 62.5 + 0.5 + 10.0)).abs() < 1e-9, "{q}: {v:?}");
+        }
+        // no pair, no figure (the row says what is missing)
+        assert!(nums("pump_spe", "pump_updn_pct 2\npump_leak_run_pct 0.5\n").is_empty());
         // a quarter-size pull-up: UP a quarter of DN is 120 % mismatch, far past the budget on its own
         assert!(spe_pct(120.0, 0.0) > 1.32 * 5.0);
+    }
+
+    #[test]
+    fn the_pulse_pair_is_its_charge_over_icp_x_tref_either_sign_and_the_deck_must_agree() {
+        // 0.2 fC a cycle at 1 uA is 0.32 % of 62.5 ns: the design point's share; net DN and net UP alike
+        for q in [-0.2, 0.2] {
+            let t = format!("pump_qpair_fC {q}\n{PAIR}pump_qpair_spe_pct 0.32\n");
+            let v = nums("pump_qbal", &t);
+            assert!((v[0] - 0.32).abs() < 1e-12, "{v:?}");
+        }
+        // twice the charge, or half the current, is twice the figure
+        assert!((qbal_pct(-0.4, 1.01, 0.99) - 0.64).abs() < 1e-12);
+        assert!((qbal_pct(-0.2, 0.505, 0.495) - 0.64).abs() < 1e-12);
+        // no pump: 200 %, never a pass
+        assert_eq!(qbal_pct(0.0, 0.0, 1.0), 200.0);
+        // the deck's own figure from another period or current: a broken run
+        let e =
+            find("pump_qbal").unwrap().compute(&file(&format!("pump_qpair_fC -0.2\n{PAIR}pump_qpair_spe_pct 0.16\n")));
+        assert!(e.unwrap_err().0.contains("is 0.32 %"));
+        assert!(nums("pump_qbal", "pump_qpair_fC -0.2\n").is_empty());
+    }
+
+    #[test]
+    fn the_pulse_charge_cross_check_sees_a_factor_of_two_and_a_swapped_sense() {
+        let x = |free: f64| nums("pump_x_qbal", &format!("pump_qup_w4_fC {free}\npump_qup_held_fC 5\n"))[0];
+        assert!(x(5.0).abs() < 1e-9 && (x(5.05) - 1.0).abs() < 1e-9 && (x(4.95) - 1.0).abs() < 1e-9);
+        // the free node's reading at twice or half its charge, and UP read as DN
+        assert!((x(10.0) - 100.0).abs() < 1e-9 && (x(2.5) - 50.0).abs() < 1e-9 && (x(-5.0) - 200.0).abs() < 1e-9);
+        assert!(nums("pump_x_qbal", "pump_qup_w4_fC 5\n").is_empty());
     }
 
     #[test]

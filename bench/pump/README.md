@@ -23,7 +23,9 @@ node carries its C1 (behind its zero resistor) and C2 in the block, and the deck
 sources. The selector values are: 0 idle, 1 UP, 2 DN at code 7; 3 UP, 4 DN at code 4; 5 UP, 6 DN at code 11; 7+i UP
 and 38-i DN at code g(i), i = 0..15, where g is the Gray sequence 0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8 (one bit
 changes a step, which cut the trim sweep's time by a third); -2 UP, -1 DN at code 1 (the transient cross-check).
-A sweep of `VSEL` is a sweep over those settings, and a PWL on it is a transient's pulse train. There is one
+A sweep of `VSEL` is a sweep over those settings, and a PWL on it is a transient's pulse train. Two more sources,
+`VPU` and `VPD` (0 V in every other analysis), add to UP and DN: the pulse pairs' PWLs, run with the selector at 0
+(idle, code 7), where UPB and DNB follow as VDD less them. There is one
 instance of the block only: each instance costs the run about a second and a half of device set-up in ngspice 45
 with the kit's models, and every analysis evaluates it. So the deck walks the nodes by altering the sources.
 
@@ -104,6 +106,56 @@ in uA, logical sense (positive when the pump works). The node's levels are 0 .. 
    On ideal networks (tests/deck_worst.sh: known R, C1, C2 and currents at every node, no transistor) the fit returns
    every value to the printed digits and the transient each node's current to 0.02 %.
 
+6. **Pulse pairs** (issue 15 items 5 and 6). In lock the PFD turns UP and DN on together for its reset pulse every
+   reference cycle; their net charge Q a cycle is cancelled by a phase offset Q / Icp. Node m = N/2 runs free on its
+   own filter at code 7: held at mid-rail with its filter settled until 3 ns, the others at their code values as in
+   the DC bench (left logical 1, right logical 0). UP and DN (UPB and DNB with them) are on together for 4 ns (the
+   design point's reset, `ccploop design`) once every 62.5 ns (16 MHz, its shortest reference period), each edge a
+   150 ps linear ramp (the sc_hd buffers that drive the lines: 100-200 ps is fair), the width taken at 50 %.
+   - One transient of eight cycles: four pairs, two lone UP pulses, two lone DN pulses, each 4 ns. Each kind is read
+     in its periodic state: the pair over its third and fourth cycles (the first two are the pump's own settling: the
+     first pair from the idle operating point leaves 0.9 fC more than the third at tt 27 C), each lone pulse the
+     second of its two. The pump's internal nodes and, after layout, the bias lines and internal nodes coupled to the
+     node's plates (FLT4 couples 2-3 fF to each of UP, UPB, DN, DNB, PBIAS and NBIAS and 2.4 fF to its slice's
+     internal nodes in the extracted block) do not recover in one period, so a reading across cycles of different
+     kinds carries them: at tt 27 C after layout the first lone UP pulse after the pairs read 7 % over the third of
+     a train of three, the second 1.2 %.
+   - A cycle's charge is that of the node's two plates just before the next pulse (1 ns before its 50 % mark): C2
+     v(node) + C1 v(FLT<m>), C1 and C2 the AC probe's fit (step 1(3)); `xa.flt<m>` is the block's net, labelled in
+     the layout, so the extracted view has it too. The node does not come back to its plate between pulses (a pair
+     throws it some 0.4 V down, and R C2 is about half a period), and its offset from the plate moves as the node
+     drifts, so (C1 + C2) x the node's own drift a cycle read 15 % low at tt 27 C before layout (5.1 fC against 6.0
+     fC), where the charge on both plates is the fitted network's at any instant.
+   - Positive is net UP (logical sense). `pump_qpair_fC` is the pair's net charge a cycle, `pump_qpair_spe_pct` its
+     static phase error, |Q| / (Icp x 62.5 ns) with Icp node m's DC (UP + DN)/2 at code 7 (`pump_qpair_iup_uA`,
+     `_idn_uA`). `pump_qup_extra_fC` and `pump_qdn_extra_fC` are each lone pulse beyond its DC current x 4 ns: where
+     the pair's charge comes from (the lone pulses' charges do not add up to the pair's on a free node: alone, each
+     moves the node further during its pulse).
+   - The level: the filter plate starts at mid-rail and has drifted 6-15 mV down by the read cycles; its level at
+     the read window's middle is `pump_qpair_level_V` (the loop's level: in lock the node's mean sits on its plate),
+     and the node's own as the pulse fires `pump_qpair_vpulse_V` (25-35 mV under the plate before layout, 90-100 mV
+     after). A pair's charge grows with the node's level at DN's turn-on (the charge the node shares with the N
+     half's internal nodes): about 24 fC/V at tt 27 C before layout.
+   - The cross-check (row pump.xqbal): the lone UP pulse again, in a second transient of three cycles with node m
+     held at mid-rail: its charge is the hold source's over the third cycle (`integ` of its current; no C, no level:
+     the DC bench's own sense), `pump_qup_held_fC`, against the free node's reading `pump_qup_w4_fC`. UP's enable is
+     at the rail, so its charge moves little with the node's level. A factor of 2 in the reading reads 50 % or
+     100 %, UP read as DN 200 %. (Tried first: an 8 ns UP pulse less a 4 ns one against the DC UP current x 4 ns.
+     Before layout it agreed within 4 %, but not after: at tt 27 C the held node took 24 % more than the DC current
+     x 4 ns between its 4 ns and 8 ns pulses. There UP's turn-on throws PBIAS from 0.622 V to 0.564 V, and it is
+     still 0.58 V 8 ns later, so the UP current at the node runs at 1.23 uA against 0.998 uA DC; before layout PBIAS
+     moves 5 mV. The current into a held node also takes about 3 ns to rise, charging the P stack's internal nodes,
+     and runs on after UP falls as they empty: a 4 ns pulse is mostly edge. And pairs of 4 ns against pairs with UP
+     8 ns: the later UP raises the node at the next DN's turn-on, 10 % off before layout.)
+   - The PWL's corners are the transient's breakpoints, so the step follows each ramp; the step is 1 ns at most
+     elsewhere (0.2, 0.5 and 2 ns moved the pair's charge by 0.4 % at most at tt 27 C before layout). A transient
+     that stops short, a level, plate or charge not read, or a free node outside 0.05 .. 0.95 VDD (logical) at a
+     sample writes none of its keys (the free node's or the held node's), with a FAILED line; a node whose currents
+     or filter were not measured, or whose current is not positive, runs neither.
+   On ideal networks (tests/deck_worst.sh: each node also takes a known charge as UP rises and gives one as DN
+   rises) the pair's net charge, the lone pulses' extras and the held node's pulse come back within 1.5 %, net DN in
+   one order and net UP in the other.
+
 **A measurement that fails writes no figure**, and no figure is derived from one (issue 13). Every analysis runs
 from the scratch plot. A sweep that makes no plot, or one shorter than its count, is read as failed. A `meas` or a
 value is set to -1e30 just before it is taken, and a key is written only when the value moved. A node whose
@@ -116,8 +168,9 @@ made from the block's netlist: one with its slices left out and one with its sli
 every current reads 0 or less, the figures taken over a node's own current or over the trim's step are left out,
 each named by a FAILED line (ngspice's `echo` drops their commas), and the mismatch reads 200 % (each node's filter
 is still read); one with each node's zero resistor left out, where the fit refuses every node and no C1, C2, R,
-Icp x R or transient current is written; and on the netlist cut short inside its top subcircuit, where the run
-fails and writes no file. A key that reads every node (C1's, C2's and R's ends, R against the line, Icp x R) is
+Icp x R, transient current or pulse pair is written; on a copy of this deck whose free-node pulse transient stops
+half-way, where none of the free node's pulse keys is written and the held node's and every other key are; and on
+the netlist cut short inside its top subcircuit, where the run fails and writes no file. A key that reads every node (C1's, C2's and R's ends, R against the line, Icp x R) is
 written only when every node's fit was.
 
 The mismatch and flatness window is the node's swing short of each rail by one level: 0.1 .. 1.1 V at 1.2 V
@@ -160,6 +213,13 @@ V) can be read off the file and stand in `speccheck --figures`' per-level table.
 | `pump_tr1_iup_uA_<k>`, `pump_tr1_idn_uA_<k>` | (C1 + C2) x node k's logical slope at code 1 once its filter has settled, UP and DN |
 | `pump_tr_ratio_up`, `pump_tr_ratio_dn`, `pump_tr_window_us` | the trim sweep's code-1 over code-7 current at node N/2, UP and DN; the slope's window |
 | `pump_tr_iup_uA_<k>`, `pump_tr_idn_uA_<k>` | the code-1 transient currents over those ratios: node k's transient current at code 7 |
+| `pump_qpair_fC` | the pulse pair's net charge a cycle at node N/2 (UP and DN on together 4 ns every 62.5 ns, the node free on its filter), logical sense, + = net UP |
+| `pump_qpair_spe_pct` | its static phase error, \|Q\| / (Icp x 62.5 ns), % of Tref |
+| `pump_qpair_iup_uA`, `pump_qpair_idn_uA` | node N/2's DC UP and DN currents at code 7 that Icp is taken from |
+| `pump_qpair_level_V`, `pump_qpair_vpulse_V` | the node's filter plate at the read window's middle; the node itself as that pulse fires (logical) |
+| `pump_qup_w4_fC`, `pump_qdn_w4_fC` | a lone 4 ns UP pulse's and DN pulse's charge on the free node |
+| `pump_qup_extra_fC`, `pump_qdn_extra_fC` | each beyond its DC current x 4 ns (signed, logical sense) |
+| `pump_qup_held_fC` | the lone UP pulse into node N/2 held at mid-rail: its hold source's charge over the cycle |
 
 The checker's figures (crates/spec/src/benches/pump.rs): `pump_icp` and `pump_icp_r` are pairs of ends. The key
 figures are `pump_updn_pct`, `pump_leak_pct`, `pump_trim_lsb_pct`, `pump_trim_step_min_lsb`, `pump_start_us` and
@@ -168,8 +228,13 @@ figures are `pump_updn_pct`, `pump_leak_pct`, `pump_trim_lsb_pct`, `pump_trim_st
   fails the row); the file's least and greatest must be the nodes' own, or the file is refused as a broken run.
 - `pump_flat`: |ratio - 1| in %, twelve samples.
 - `pump_handoff`: (max - min)/((max + min)/2) in %, UP and DN.
-- `pump_spe`: `pump_updn_pct` x 4 ns / 62.5 ns + `pump_leak_run_pct`, the static phase error the pump implies at
-  the run's point.
+- `pump_spe`: `pump_updn_pct` x 4 ns / 62.5 ns + the pulse pair's charge beyond its DC mismatch over the reset,
+  |`pump_qpair_fC` - (`pump_qpair_iup_uA` - `pump_qpair_idn_uA`) x 4 ns| / (Icp x 62.5 ns), + `pump_leak_run_pct`:
+  the static phase error the pump implies at the run's point (the pair's edges added in issue 15 item 5; the
+  mismatch stays the DC one over the swing, so the mismatch over the reset is not counted twice).
+- `pump_qbal`: |`pump_qpair_fC`| / (Icp x 62.5 ns) in %, Icp = (`pump_qpair_iup_uA` + `pump_qpair_idn_uA`)/2; the
+  deck's own `pump_qpair_spe_pct` must agree, or the file is refused as a broken run.
+- `pump_x_qbal`: |`pump_qup_w4_fC` - `pump_qup_held_fC`| / `pump_qup_held_fC` in %.
 - `pump_xcheck`: |tr - dc|/dc per node and direction (`pump_tr_i{up,dn}_uA_<k>` against `pump_i{up,dn}_uA_<k>`).
 - `pump_x_r`: |`pump_x_r_pct`|.
 
