@@ -58,10 +58,6 @@ const FLAT: [&str; 12] = [
 /// (uA) that the deck takes Icp from, and the deck's own static phase error (% Tref), which must agree.
 const QBAL: [&str; 4] = ["pump_qpair_fC", "pump_qpair_iup_uA", "pump_qpair_idn_uA", "pump_qpair_spe_pct"];
 
-/// pump.spe's keys: the DC mismatch, the leakage at the run's temperature and the pulse pair's.
-const SPE: [&str; 5] =
-    ["pump_updn_pct", "pump_leak_run_pct", "pump_qpair_fC", "pump_qpair_iup_uA", "pump_qpair_idn_uA"];
-
 const HANDOFF: [&str; 4] = ["pump_ho_up_min_x", "pump_ho_up_max_x", "pump_ho_dn_min_x", "pump_ho_dn_max_x"];
 
 /// Each node's filter by the AC fit: (figure, the node's key prefix, its least, its greatest, what, unit).
@@ -85,7 +81,7 @@ pub static BENCH: Bench = Bench {
         fig!("pump_flat", Kind::Value, false, &FLAT, flat),
         fig!("pump_handoff", Kind::Value, false, &HANDOFF, handoff),
         key_figure!("pump_start_us", "pump"),
-        fig!("pump_spe", Kind::Value, false, &SPE, spe),
+        fig!("pump_spe", Kind::Value, false, &["pump_updn_pct", "pump_leak_run_pct"], spe),
         fig!("pump_qbal", Kind::Value, false, &QBAL, qbal),
         fig!("pump_x_qbal", Kind::Value, false, &["pump_qup_w4_fC", "pump_qup_held_fC"], x_qbal),
         fig!(
@@ -201,23 +197,14 @@ pub fn pk_pk_pct(min: f64, max: f64) -> f64 {
 }
 
 /// The static phase error the pump implies at the run's point, in % of Tref: the UP/DN mismatch over the window
-/// times the PFD's reset pulse over the shortest reference period, plus the pulse pair's charge beyond its own DC
-/// mismatch over the reset (its edges' charge: the enables' injection and charge sharing, at mid-rail) over Icp x
-/// Tref, plus the idle leakage at the run's temperature in % of Icp (the loop pulses to cancel each).
+/// times the PFD's reset pulse over the shortest reference period, plus the idle leakage at the run's temperature
+/// in % of Icp (the loop pulses to cancel it). The pulse pairs' charge is row pump.qbal's (measured at mid-rail only,
+/// against the imbalance's own share), not added here.
 fn spe(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
     let (Some(m), Some(l)) = (f.get("pump_updn_pct"), f.get("pump_leak_run_pct")) else { return Ok(vec![]) };
-    let (Some(q), Some(up), Some(dn)) =
-        (f.get("pump_qpair_fC"), f.get("pump_qpair_iup_uA"), f.get("pump_qpair_idn_uA"))
-    else {
-        return Ok(vec![]);
-    };
-    let e = edge_pct(q, up, dn);
     Ok(vec![Sample {
-        value: Value::Num(spe_pct(m, l) + e),
-        at: format!(
-            "{}: mismatch {m} % x {RESET_NS} ns / {TREF_NS} ns + the pair's edges {e:.4} % + leakage {l} %",
-            f.place()
-        ),
+        value: Value::Num(spe_pct(m, l)),
+        at: format!("{}: mismatch {m} % x {RESET_NS} ns / {TREF_NS} ns + leakage {l} %", f.place()),
     }])
 }
 
@@ -238,7 +225,7 @@ pub fn qbal_pct(q: f64, up: f64, dn: f64) -> f64 {
 }
 
 /// The pulse pair's charge beyond its DC mismatch over the reset, (Iup - Idn) x 4 ns, in % of Tref: what its edges
-/// leave (pump.spe adds it to the DC mismatch taken over the swing, so the mismatch is not counted twice).
+/// leave (the figures table prints it).
 pub fn edge_pct(q: f64, up: f64, dn: f64) -> f64 {
     qbal_pct(q - (up - dn) * RESET_NS, up, dn)
 }
@@ -416,14 +403,13 @@ fn table(files: &[&MeasureFile]) -> String {
         let _ = writeln!(
             out,
             "  idle leakage: {:.3} nA ({:.4} % of Icp) at the run's temperature; {:.3} nA at 125 C ({:.3} % of {:.3} \
-             uA); static phase error implied {:.3} % of Tref (the pairs' edges in it)",
+             uA); static phase error implied {:.3} % of Tref",
             g("pump_leak_run_nA"),
             g("pump_leak_run_pct"),
             g("pump_leak_nA"),
             g("pump_leak_pct"),
             g("pump_leak_icp_uA"),
             spe_pct(g("pump_updn_pct"), g("pump_leak_run_pct"))
-                + edge_pct(g("pump_qpair_fC"), g("pump_qpair_iup_uA"), g("pump_qpair_idn_uA"))
         );
         let (q, up, dn) = (g("pump_qpair_fC"), g("pump_qpair_iup_uA"), g("pump_qpair_idn_uA"));
         let (free, held) = (g("pump_qup_w4_fC"), g("pump_qup_held_fC"));
@@ -628,8 +614,7 @@ fn plant(_: &Spec, figure: &str, kv: &mut Kv, v: f64) {
         // the leakage at the run's temperature carries it, the mismatch held where it is (its own row's)
         "pump_spe" => {
             let m = kv.get("pump_updn_pct");
-            let e = edge_pct(kv.get("pump_qpair_fC"), kv.get("pump_qpair_iup_uA"), kv.get("pump_qpair_idn_uA"));
-            kv.set("pump_leak_run_pct", v - m * RESET_NS / TREF_NS - e);
+            kv.set("pump_leak_run_pct", v - m * RESET_NS / TREF_NS);
         }
         "pump_qbal" => put_qbal(kv, v, -1.0),
         "pump_x_qbal" => put_x_qbal(kv, v),
@@ -644,7 +629,7 @@ fn plant(_: &Spec, figure: &str, kv: &mut Kv, v: f64) {
 
 /// The terms `plant` leaves alone: the other ends, directions and codes of the flatness (and a current above
 /// mid-rail's), the DN hand-off, the DN transient, R above the line and below it, the pulse pair's net UP, the free
-/// node's UP pulse under the held node's, and pump.spe's edge term.
+/// node's UP pulse under the held node's.
 fn terms(figure: &str) -> Vec<Term> {
     match figure {
         "pump_flat" => vec![
@@ -663,14 +648,6 @@ fn terms(figure: &str) -> Vec<Term> {
         // net UP as well as net DN
         "pump_qbal" => vec![("up", |_, kv, v| put_qbal(kv, v, 1.0))],
         "pump_x_qbal" => vec![("below", |_, kv, v| put_x_qbal(kv, -v))],
-        // the pair's edges carry it, the mismatch and the leakage held
-        "pump_spe" => vec![("edges", |_, kv, v| {
-            let (up, dn) = (kv.get("pump_qpair_iup_uA"), kv.get("pump_qpair_idn_uA"));
-            let e = v - spe_pct(kv.get("pump_updn_pct"), kv.get("pump_leak_run_pct"));
-            kv.set("pump_qpair_fC", (up - dn) * RESET_NS - e / 100.0 * qpair_icp(up, dn) * TREF_NS);
-            let q = kv.get("pump_qpair_fC");
-            kv.set("pump_qpair_spe_pct", qbal_pct(q, up, dn));
-        })],
         _ => vec![],
     }
 }
@@ -717,21 +694,19 @@ mod tests {
     const PAIR: &str = "pump_qpair_iup_uA 1.01\npump_qpair_idn_uA 0.99\n";
 
     #[test]
-    fn the_static_phase_error_adds_the_mismatch_over_the_reset_the_pairs_edges_and_the_leakage() {
+    fn the_static_phase_error_adds_the_mismatch_over_the_reset_and_the_leakage() {
         // the design point's budget: 5 % over 4 ns of 62.5 ns and 1 % of leakage, 1.32 %
         assert!((spe_pct(5.0, 1.0) - 1.32).abs() < 1e-12);
-        // a pair whose charge is its DC mismatch over the reset alone (0.02 uA x 4 ns) adds nothing
-        let v = nums("pump_spe", &format!("pump_updn_pct 2\npump_leak_run_pct 0.5\npump_qpair_fC 0.08\n{PAIR}"));
-        assert!((v[0] - (2.0 * 4.0 / 62.5 + 0.5)).abs() < 1e-9, "{v:?}");
-        // 6.25 fC of edges beyond it, either sign, is 10 % of 1 uA x 62.5 ns
-        for q in [0.08 - 6.25, 0.08 + 6.25] {
-            let v = nums("pump_spe", &format!("pump_updn_pct 2\npump_leak_run_pct 0.5\npump_qpair_fC {q}\n{PAIR}"));
-            assert!((v[0] - (2.0 * 4.0 / 62.5 + 0.5 + 10.0)).abs() < 1e-9, "{q}: {v:?}");
-        }
-        // no pair, no figure (the row says what is missing)
-        assert!(nums("pump_spe", "pump_updn_pct 2\npump_leak_run_pct 0.5\n").is_empty());
+        let v = nums("pump_spe", "pump_updn_pct 2\npump_leak_run_pct 0.5\n");
+        assert!((v[0] - (2.0 * 4.0 / 62.5 + 0.5)).abs() < 1e-12, "{v:?}");
         // a quarter-size pull-up: UP a quarter of DN is 120 % mismatch, far past the budget on its own
         assert!(spe_pct(120.0, 0.0) > 1.32 * 5.0);
+        // the pair's edges (the table's): its charge beyond (Iup - Idn) x 4 ns, either sign; 6.25 fC is 10 % of 1 uA
+        // x 62.5 ns
+        for q in [0.08 - 6.25, 0.08 + 6.25] {
+            assert!((edge_pct(q, 1.01, 0.99) - 10.0).abs() < 1e-9, "{q}");
+        }
+        assert!(edge_pct(0.08, 1.01, 0.99).abs() < 1e-9);
     }
 
     #[test]

@@ -228,10 +228,9 @@ figures are `pump_updn_pct`, `pump_leak_pct`, `pump_trim_lsb_pct`, `pump_trim_st
   fails the row); the file's least and greatest must be the nodes' own, or the file is refused as a broken run.
 - `pump_flat`: |ratio - 1| in %, twelve samples.
 - `pump_handoff`: (max - min)/((max + min)/2) in %, UP and DN.
-- `pump_spe`: `pump_updn_pct` x 4 ns / 62.5 ns + the pulse pair's charge beyond its DC mismatch over the reset,
-  |`pump_qpair_fC` - (`pump_qpair_iup_uA` - `pump_qpair_idn_uA`) x 4 ns| / (Icp x 62.5 ns), + `pump_leak_run_pct`:
-  the static phase error the pump implies at the run's point (the pair's edges added in issue 15 item 5; the
-  mismatch stays the DC one over the swing, so the mismatch over the reset is not counted twice).
+- `pump_spe`: `pump_updn_pct` x 4 ns / 62.5 ns + `pump_leak_run_pct`, the static phase error the pump implies at
+  the run's point. The pulse pairs' charge is not added: row pump.qbal holds it against the imbalance's own share
+  (it is measured at mid-rail only, where pump.spe's mismatch is taken over the swing).
 - `pump_qbal`: |`pump_qpair_fC`| / (Icp x 62.5 ns) in %, Icp = (`pump_qpair_iup_uA` + `pump_qpair_idn_uA`)/2; the
   deck's own `pump_qpair_spe_pct` must agree, or the file is refused as a broken run.
 - `pump_x_qbal`: |`pump_qup_w4_fC` - `pump_qup_held_fC`| / `pump_qup_held_fC` in %.
@@ -273,6 +272,21 @@ box by KLayout as its cross-check, figure `area_x_um`; rows pump.area and pump.a
   125 C 1.32 V -2.6 %). The few per cent low are not isolated: a held node's transient current at code 1 agrees
   with DC to 0.3 %, the node's capacitance with its pump on differs from the idle probe's by 0.1-0.25 %, a finer step
   or reltol 1e-4 moved nothing, and on ideal networks the method is exact to 0.02 % (tests/deck_worst.sh).
+- The pulse pairs (issue 15 items 5 and 6; the drawn block of branch h15-qpulse, combined/sky130.lib.spice, node 4
+  of N = 8, design point n8_t0.5_c10, the five points before and after layout, `make sim-pump`): the pair leaves
+  net DN charge at every point, 5.86-6.77 fC a cycle before layout (8.6-12.0 % of Tref at 16 MHz; tt 27 C -6.10 fC,
+  9.78 %) and 8.80-9.91 fC after (12.9-17.5 %; worst sf -40 C after layout), against the 0.32 % (0.2 fC at 1 uA)
+  row pump.qbal holds it to. A lone DN pulse leaves 6.2-6.7 fC beyond Idn x 4 ns before layout and 10.8-11.5 fC
+  after, a lone UP pulse 0.6-2.4 fC and 1.9-4.0 fC beyond Iup x 4 ns: the N half's enable sits on the node's side
+  of its switch, and when DN turns it on the node charges the internal nodes between it and the source (the node
+  drops about 0.4 V at DN's edge on its 25 fF before layout). The cross-check (free node against held node, the lone
+  UP pulse) agrees within 0.4 % before layout and 1.6-4.3 % after (worst sf -40 C). On a scratch copy at tt 27 C
+  before layout, a lock-like pulse (UP leading DN by 6.6 ns, the pair's Q / Icp) still left 3.0 fC a cycle net DN:
+  UP's lead raises the node before DN shares its charge, so the offset in lock is larger than |Q| / Icp.
+- What the pairs cost (ngspice's `rusage`, one run a core, two to four at a time on the shared machine): 3 300-3 700
+  Newton iterations, 3.9-6.2 s of analysis a run (the runs 25-46 s in all), about 15 % of each run; `make
+  sim-pump`'s ten runs took 4 min 35 s on two cores. tests/deck_guards.sh gains one pump run (its free transient cut
+  short; the script took 3 min 15 s in all), tests/deck_worst.sh two planted bugs on the stub (about 4 s).
 - Run time (combined/sky130.lib.spice, stand-in DUT, one run on one core while other jobs ran on the machine's
   other cores; ngspice's own `rusage` figures, which move less with the load than the wall clock): tt 27 C before
   layout 25.1 s (7.7 s loading the models, 15.9 s of analyses) before the cut below and 20.4 s (7.0 s, 12.2 s)
