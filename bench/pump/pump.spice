@@ -701,25 +701,25 @@ end
 * reference cycle, and the net charge they leave on the node is cancelled by a phase offset, that charge over Icp.
 * Node m = N/2 runs free on its own filter at code 7 from mid-rail (held there until 3 ns with its filter settled),
 * the others held at their code values as in the DC bench (left logical 1, right logical 0), and UP and DN (their
-* complements with them) pulse together for 4 ns (the design point's reset, ccploop design) once every 62.5 ns (16 MHz,
-* its shortest reference period); each edge a 150 ps ramp (the sc_hd buffers that drive the lines: 100-200 ps), the
-* width taken at 50 %. Eight cycles: four pairs, two lone UP pulses, two lone DN pulses, each kind read in its
-* periodic state (the last two pairs, the second of each lone pulse: the pump's internal nodes, and after layout the
-* pulse lines and bias lines they couple to the node's plates, do not recover in one period, so a reading across
-* cycles of one kind cancels them, and across kinds it did not: up to 23 % on an UP pulse after layout). A cycle's
-* charge is that of the node's two plates just before the next pulse, C2 v(node) + C1 v(FLT<m>), C1 and C2 the AC
-* fit's: the node does not come back to its plate between pulses (a pair throws it some 0.4 V down, R C2 is about half
-* a period) and its offset from the plate moves with it, so (C1 + C2) x the node's own drift read 15 % low at tt 27 C.
-* The filter plate is the loop's level (in lock the node's mean sits on it): its level at the read window's middle is
-* written, and the node's own as the pulse fires (a pair's charge grows with it: its DN half shares charge with the
-* node at turn-on, 24 fC/V at tt 27 C). The cross-check (pump_x_qbal): the lone UP pulse again, node m held at
-* mid-rail, its charge the hold source's over a cycle (no C, no plate: the DC bench's own sense), against the free
-* node's reading (UP's enable is at the rail, so its charge moves little with the node's level): a factor of 2 in the
-* reading reads 50 % or 100 %, the sense swapped 200 %. The PWL's corners are the transient's breakpoints, so the step
-* follows each ramp; 1 ns at most elsewhere (0.2, 0.5 and 2 ns moved the pair's charge by 0.4 % at most at tt 27 C).
-* A transient that stops short, a level, plate or charge not read, or a free node outside 0.05 .. 0.95 VDD (logical)
-* at a sample writes none of its keys (the free node's: pump_qpair_*, pump_qup_w4_fC, pump_qdn_w4_fC and the
-* extras; the held node's: pump_qup_held_fC). ----
+* complements with them) pulse together for 4 ns (the design point's reset, ccploop design) once every 62.5 ns (16
+* MHz, its shortest reference period); each edge a 150 ps ramp (the sc_hd buffers that drive the lines: 100-200 ps),
+* the width taken at 50 %. Eight cycles: four pairs, two lone UP pulses, two lone DN pulses, each kind read in its
+* periodic state (the last two pairs, the second of each lone pulse): the pump's internal nodes, and after layout the
+* bias lines coupled to the node's plates, do not recover in one period, and a reading over cycles of one kind cancels
+* them (after layout the first lone UP pulse after the pairs read 7 % over the third of a train, the second 1.2 %). A
+* cycle's charge is that of the node's two plates just before the next pulse, C2 v(node) + C1 v(FLT<m>), C1 and C2 the
+* AC fit's: the node does not come back to its plate between pulses (a pair throws it some 0.4 V down, R C2 is about
+* half a period) and its offset from the plate moves with it, so (C1 + C2) x the node's own drift read 15 % low at tt
+* 27 C before layout. The filter plate is the loop's level (in lock the node's mean sits on it): its level at the read
+* window's middle is written, and the node's own as the pulse fires (a pair's charge grows with it: its DN half shares
+* charge with the node at turn-on, 24 fC/V at tt 27 C before layout). The cross-check (pump_x_qbal): the lone UP pulse
+* again, node m held at mid-rail, its charge the hold source's over a cycle (no C, no plate: the DC bench's own
+* sense), against the free node's reading (UP's enable is at the rail, so its charge moves little with the node's
+* level): a factor of 2 in the reading reads 50 % or 100 %, the sense swapped 200 %. The PWL's corners are the
+* transient's breakpoints, so the step follows each ramp; 1 ns at most elsewhere (0.2, 0.5 and 2 ns moved the pair's
+* charge by 0.4 % at most at tt 27 C before layout). A transient that stops short, a level, plate or charge not read,
+* or a free node outside 0.05 .. 0.95 VDD (logical) at a sample writes none of its keys (the free node's:
+* pump_qpair_*, pump_qup_w4_fC, pump_qdn_w4_fC and the extras; the held node's: pump_qup_held_fC). ----
 let qper = 62.5e-9
 let qw = 4e-9
 let qtr = 150e-12

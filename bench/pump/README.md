@@ -116,7 +116,7 @@ in uA, logical sense (positive when the pump works). The node's levels are 0 .. 
      in its periodic state: the pair over its third and fourth cycles (the first two are the pump's own settling: the
      first pair from the idle operating point leaves 0.9 fC more than the third at tt 27 C), each lone pulse the
      second of its two. The pump's internal nodes and, after layout, the bias lines and internal nodes coupled to the
-     node's plates (FLT4 couples 2-3 fF to each of UP, UPB, DN, DNB, PBIAS and NBIAS and 2.4 fF to its slice's
+     node's plates (FLT4 couples 1.7-3.4 fF to each of UP, UPB, DN, DNB, PBIAS and NBIAS and 2.4 fF to its slice's
      internal nodes in the extracted block) do not recover in one period, so a reading across cycles of different
      kinds carries them: at tt 27 C after layout the first lone UP pulse after the pairs read 7 % over the third of
      a train of three, the second 1.2 %.
@@ -131,9 +131,9 @@ in uA, logical sense (positive when the pump works). The node's levels are 0 .. 
      `_idn_uA`). `pump_qup_extra_fC` and `pump_qdn_extra_fC` are each lone pulse beyond its DC current x 4 ns: where
      the pair's charge comes from (the lone pulses' charges do not add up to the pair's on a free node: alone, each
      moves the node further during its pulse).
-   - The level: the filter plate starts at mid-rail and has drifted 6-15 mV down by the read cycles; its level at
+   - The level: the filter plate starts at mid-rail and has drifted 10-16 mV down by the read cycles; its level at
      the read window's middle is `pump_qpair_level_V` (the loop's level: in lock the node's mean sits on its plate),
-     and the node's own as the pulse fires `pump_qpair_vpulse_V` (25-35 mV under the plate before layout, 90-100 mV
+     and the node's own as the pulse fires `pump_qpair_vpulse_V` (21-29 mV under the plate before layout, 90-101 mV
      after). A pair's charge grows with the node's level at DN's turn-on (the charge the node shares with the N
      half's internal nodes): about 24 fC/V at tt 27 C before layout.
    - The cross-check (row pump.xqbal): the lone UP pulse again, in a second transient of three cycles with node m
