@@ -170,19 +170,32 @@ and code):
 <!-- speccheck --readme pump -->
 Runs: block `pump`, bench `pump`, design point `n8_t0.5_c10`, short form, model set `combined/sky130.lib.spice` (tt, ss, ff, sf, fs); one row a run (`make` writes them to build/measure; `speccheck --readme` prints this table).
 
-| PVT point | view | Icp code 7 (uA) | Icp x R (V) | LSB (% Icp) | UP/DN over the swing, over 0.2-0.9 V (%) | flatness, worst (%) | hand-off UP, DN max (x Icp) | leakage 125 C (% Icp) | static phase error (% Tref) | start-up (us) | bias (uW) | C1 (fF) | C2 (fF) | R (MOhm) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1.2V | pre | 0.998 .. 0.998 | 1.275 .. 1.276 | 12.3 | 55.5, 2.9 | 43.4 | 1.98, 1.98 | 0.04 | 3.55 | 1.51 | 6.2 | 1791 .. 1791 | 22.3 .. 31.1 | 1.2778 .. 1.2778 |
-| ss_85C_1.2V | pre | 1.015 .. 1.015 | 1.292 .. 1.293 | 12.3 | 69.3, 5.4 | 51.5 | 1.98, 1.98 | 0.00 | 4.44 | 1.45 | 6.9 | 1792 .. 1792 | 23.6 .. 32.5 | 1.2737 .. 1.2737 |
-| ff_-40C_1.2V | pre | 0.982 .. 0.982 | 1.255 .. 1.256 | 12.3 | 40.8, 1.7 | 33.9 | 1.98, 1.98 | 0.31 | 2.61 | 1.61 | 5.6 | 1789 .. 1789 | 21.1 .. 30.0 | 1.2786 .. 1.2786 |
-| sf_-40C_1.2V | pre | 0.907 .. 0.907 | 1.158 .. 1.159 | 11.9 | 56.5, 2.6 | 44.1 | 1.99, 1.99 | 0.01 | 3.61 | 2.75 | 5.1 | 1790 .. 1790 | 19.2 .. 28.0 | 1.2775 .. 1.2775 |
-| fs_85C_1.2V | pre | 1.087 .. 1.090 | 1.390 .. 1.393 | 12.2 | 61.1, 3.9 | 46.9 | 2.08, 2.08 | 0.76 | 4.13 | 1.01 | 7.4 | 1789 .. 1789 | 27.0 .. 36.0 | 1.2785 .. 1.2785 |
-| tt_27C_1.2V | post | 0.998 .. 0.998 | 1.281 .. 1.284 | 12.3 | 55.5, 2.9 | 43.4 | 1.98, 1.98 | 0.02 | 3.55 | 1.43 | 6.2 | 1828 .. 1838 | 58.6 .. 60.8 | 1.2842 .. 1.2863 |
-| ss_85C_1.2V | post | 1.015 .. 1.015 | 1.297 .. 1.300 | 12.2 | 69.3, 5.4 | 51.5 | 1.98, 1.98 | 0.02 | 4.44 | 1.39 | 6.9 | 1837 .. 1847 | 60.2 .. 62.4 | 1.2788 .. 1.2809 |
-| ff_-40C_1.2V | post | 0.982 .. 0.982 | 1.261 .. 1.263 | 12.3 | 40.8, 1.7 | 33.9 | 1.98, 1.98 | 0.29 | 2.61 | 1.61 | 5.6 | 1827 .. 1837 | 56.7 .. 58.8 | 1.2845 .. 1.2866 |
-| sf_-40C_1.2V | post | 0.907 .. 0.907 | 1.160 .. 1.162 | 11.9 | 56.5, 2.6 | 44.1 | 1.99, 1.99 | 0.04 | 3.61 | 3.01 | 5.1 | 1829 .. 1838 | 52.0 .. 54.2 | 1.2791 .. 1.2811 |
-| fs_85C_1.2V | post | 1.088 .. 1.090 | 1.397 .. 1.402 | 12.2 | 61.1, 3.9 | 46.9 | 2.08, 2.08 | 0.74 | 4.13 | 1.25 | 7.4 | 1826 .. 1836 | 64.6 .. 66.7 | 1.2846 .. 1.2868 |
+| PVT point | view | Icp code 7 (uA) | Icp x R (V) | LSB (% Icp) | UP/DN over the swing, over 0.2-0.9 V (%) | flatness, worst (%) | hand-off UP, DN max (x Icp) | leakage 125 C (% Icp) | static phase error (% Tref) | pulse pair's charge (fC) | pulse pair (% Tref) | start-up (us) | bias (uW) | C1 (fF) | C2 (fF) | R (MOhm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1.2V | pre | 0.998 .. 0.998 | 1.275 .. 1.276 | 12.3 | 55.5, 2.9 | 43.4 | 1.98, 1.98 | 0.04 | 3.55 | -0.02 | 0.04 | 1.51 | 6.2 | 1791 .. 1791 | 22.3 .. 31.1 | 1.2778 .. 1.2778 |
+| ss_85C_1.2V | pre | 1.015 .. 1.015 | 1.292 .. 1.293 | 12.3 | 69.3, 5.4 | 51.5 | 1.98, 1.98 | 0.00 | 4.44 | -0.22 | 0.34 | 1.45 | 6.9 | 1792 .. 1792 | 23.6 .. 32.5 | 1.2737 .. 1.2737 |
+| ff_-40C_1.2V | pre | 0.982 .. 0.982 | 1.255 .. 1.256 | 12.3 | 40.8, 1.7 | 33.9 | 1.98, 1.98 | 0.31 | 2.61 | 0.17 | 0.28 | 1.61 | 5.6 | 1789 .. 1789 | 21.1 .. 30.0 | 1.2786 .. 1.2786 |
+| sf_-40C_1.2V | pre | 0.907 .. 0.907 | 1.158 .. 1.159 | 11.9 | 56.5, 2.6 | 44.1 | 1.99, 1.99 | 0.01 | 3.61 | -0.73 | 1.29 | 2.75 | 5.1 | 1790 .. 1790 | 19.2 .. 28.0 | 1.2775 .. 1.2775 |
+| fs_85C_1.2V | pre | 1.087 .. 1.090 | 1.390 .. 1.393 | 12.2 | 61.1, 3.9 | 46.9 | 2.08, 2.08 | 0.76 | 4.13 | 0.74 | 1.09 | 1.01 | 7.4 | 1789 .. 1789 | 27.0 .. 36.0 | 1.2785 .. 1.2785 |
+| tt_27C_1.2V | post | 0.998 .. 0.998 | 1.281 .. 1.284 | 12.3 | 55.5, 2.9 | 43.4 | 1.98, 1.98 | 0.02 | 3.55 | -2.49 | 3.99 | 1.43 | 6.2 | 1828 .. 1838 | 58.6 .. 60.8 | 1.2842 .. 1.2863 |
+| ss_85C_1.2V | post | 1.015 .. 1.015 | 1.297 .. 1.300 | 12.2 | 69.3, 5.4 | 51.5 | 1.98, 1.98 | 0.02 | 4.44 | -2.66 | 4.20 | 1.39 | 6.9 | 1837 .. 1847 | 60.2 .. 62.4 | 1.2788 .. 1.2809 |
+| ff_-40C_1.2V | post | 0.982 .. 0.982 | 1.261 .. 1.263 | 12.3 | 40.8, 1.7 | 33.9 | 1.98, 1.98 | 0.29 | 2.61 | -2.57 | 4.18 | 1.61 | 5.6 | 1827 .. 1837 | 56.7 .. 58.8 | 1.2845 .. 1.2866 |
+| sf_-40C_1.2V | post | 0.907 .. 0.907 | 1.160 .. 1.162 | 11.9 | 56.5, 2.6 | 44.1 | 1.99, 1.99 | 0.04 | 3.61 | -3.94 | 6.95 | 3.01 | 5.1 | 1829 .. 1838 | 52.0 .. 54.2 | 1.2791 .. 1.2811 |
+| fs_85C_1.2V | post | 1.088 .. 1.090 | 1.397 .. 1.402 | 12.2 | 61.1, 3.9 | 46.9 | 2.08, 2.08 | 0.74 | 4.13 | -1.53 | 2.24 | 1.25 | 7.4 | 1826 .. 1836 | 64.6 .. 66.7 | 1.2846 .. 1.2868 |
 <!-- end -->
+
+The pulse pairs (row `pump.qbal`, bench step 6): in lock the PFD turns UP and DN on together for its reset every
+reference cycle, and the net charge Q they leave on the node is cancelled by a phase offset Q / Icp. The bench runs
+node N/2 free on its own filter at code 7 from mid-rail, UP and DN (UPB and DNB with them) on together for 4 ns every
+62.5 ns (16 MHz) with 150 ps edges, and reads a cycle's charge on the node's two plates (C2 v(node) + C1 v(FLT4), C1
+and C2 from the AC fit) in the periodic state, beside a lone UP and a lone DN pulse; the row holds |Q| / (Icp x
+62.5 ns) to 0.32 % of Tref, the design point's share for UP/DN imbalance over the reset (5 % x 4 ns / 62.5 ns; 0.2 fC
+a cycle at 1 uA). With both enables at their rails the pair leaves -0.73 to +0.74 fC before layout (0.04-1.29 % of
+Tref) and -1.5 to -3.9 fC after (2.2-6.9 %, the most at sf -40 C): after layout a lone DN pulse leaves 5.5-6.2 fC
+beyond Idn x 4 ns against 1.7-2.0 before, its edges and UP's kicking the extracted bias lines (PBIAS 58 mV at UP's
+edge). The row stands open; in lock UP leads DN, which adds to DN's charge, so the offset there is larger than this
+open-loop figure (bench/pump/README.md). Its cross-check (row `pump.xqbal`, 10 %): the lone UP pulse into the node
+held at mid-rail, its charge the hold source's, against the free node's plates: within 9.3 % at every point and view.
 
 How far the pump is from the design point, from these runs (after layout the DC currents equal those before it:
 the post view is C with coupling and no wire R, so what it adds is the extracted capacitance, which moves the
