@@ -756,21 +756,28 @@ SVG backend only (the loop model's plots; no fonts needed, byte-reproducible).
 ## Left out, for later issues
 
 The PLL itself (lock, jitter, supply, trim, Monte Carlo, datasheet, symbol, Verilog-A): its rows are in the unmet
-list. The array is not yet rebuilt to the design point: its rows are held at the five PVT points of issue 15 (the
-mismatch and cross-check rows open at sf -40 C and fs 85 C, where the spine's P and N halves part). The pump of the
-design point is drawn and signed off as a block of its own (`ccp_pump_n8`, above) without its node filters: each
-node's zero resistor, C1 and C2 (issue 15 item 3, with the array's area against the loop model's filter budget),
-the array rebuilt from it, its planted bugs' remaining items and `make array-long`'s run for the new array are
-left for the next session of issue 15. Its bench's rows over the node's whole swing (pump.updn, pump.flat,
-pump.spe) and its hand-off (pump.handoff) stand open: the current sources run out of headroom within about 0.25 V of
-a rail, and a node and its next pump together at full current over half a node's travel, which the loop model does
-not assume (`study/handoff/README.md` brings the two hand-offs an N switch takes over down to 1.54-1.66 x Icp and
-leaves the two a P switch takes over at 1.95-1.97, with four attempts recorded). No Monte Carlo of the pump's
-mismatch (its sources sit in weak to moderate inversion) is run yet. ngspice 45 drops the xhrpoly model's temperature coefficient
-(`study/rc/README.md`): simulated, the zero resistor and the pump's bias resistor are flat over -40 to 125 C. The CCP's
-state-retention tie-offs and shared filter sections (thesis sections 4.6, 4.7) are not drawn. The time-domain model
-leaves out the pump's linear output resistance (the linear model has it; the simulator has the square-law
-headroom), the shared sections' rotation, leakage and noise sources.
+list. The array at the design point is the pump block (`ccp_pump_n8`, above: pump slices, bias and trim, each node's
+zero resistor, C1 and C2); the spine array (`ccp_array_n8`) stays as the digital block's bench load until the PLL's
+top takes the pump block (issue 25), with its rows open at sf -40 C and fs 85 C, and is not redrawn. The pump block's
+rows that stand open, each with its best figure and reason in the unmet list:
+- pump.updn, pump.flat and pump.spe over the node's whole swing: the current sources run out of headroom within
+  about 0.25 V of a rail (study/pump, three attempts);
+- pump.handoff: a node and its next pump together at full current over half a node's travel, which the loop model
+  does not assume (`study/handoff/README.md` brings the two hand-offs an N switch takes over down to 1.54-1.66 x Icp
+  and leaves the two a P switch takes over at 1.95-1.97, with four attempts recorded);
+- pump.qbal, the pulse pairs' net charge: within 0.32 % of Tref before layout at two points only, 2.2-6.9 % after
+  (study/nhalf: the N enable moved to the rail, and a MOS capacitor on the bias lines tried and not kept); the
+  offset in lock, where UP leads DN, is not measured;
+- pump.c2 at sf -40 C and fs 85 C after layout: the node's own junctions, most of C2 since the N enable stands at
+  the rail, move 52.0-66.7 fF over the points, past the 14 fF window.
+No Monte Carlo of the pump's mismatch (its sources sit in weak to moderate inversion) is run yet. ngspice 45 drops
+the xhrpoly model's temperature coefficient (`study/rc/README.md`): simulated, the zero resistor and the pump's bias
+resistor are flat over -40 to 125 C. `make array-long` (the pump bench at the long axes' points) was not run with the
+node filters in the block. The array's, the VCO's and the digital block's post views count a split node's coupling
+capacitors twice (Magic's R+C flow; ledger item view.pex_coupling_once). The CCP's state-retention tie-offs and
+shared filter sections (thesis sections 4.6, 4.7) are not drawn. The time-domain model leaves out the pump's linear
+output resistance (the linear model has it; the simulator has the square-law headroom), the shared sections'
+rotation, leakage and noise sources.
 
 The VCO: the conditions name sf -40 C and fs 85 C since the array's rows took them (issue 15, item 4); the VCO's
 rows do not name them yet, so its short form runs tt, ss and ff only, and its long form shows the band at sf -40 C
