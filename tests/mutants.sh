@@ -6,7 +6,12 @@
 # cargo target of its own seeded from this tree's target/release); the changes go into it one after another, each
 # one's predecessor taken back first, so cargo rebuilds only the crates the two touch.
 # `git apply --check` then `git apply`: a patch that no longer applies exactly FAILS.
-# Prints one PASS/FAIL line a change; exits 1 if any change slips through.
+# Two slots side by side (JOBS, 2 at most): the changes to the loop model in one, the checker's in the other, each
+# slot's changes in the list's order: a change rebuilds one crate, mostly on one core. A slot's cargo builds
+# incrementally (CARGO_PROFILE_RELEASE_INCREMENTAL, in the copies only): a change after the first in a crate reuses
+# what is unchanged, 3-5 s of rebuild against 20 (the code is the same; a build setting, no test changed). In a
+# 2-core run: 196 s to 107 s, 332 to 182 CPU s, the same 20 lines.
+# Prints one PASS/FAIL line a change, in the list's order; exits 1 if any change slips through.
 # usage: tests/mutants.sh OUTDIR
 set -u
 out=${1:?usage: tests/mutants.sh OUTDIR}
@@ -56,40 +61,71 @@ if ! cargo test --release --no-run -q -p loopmodel -p spec > "$out/seed.log" 2>&
   echo "FAIL tests/mutants.sh: this tree's loop model does not build its tests (see $out/seed.log)"; exit 1
 fi
 
-# one slot (tests/slot.sh), the changes one after another in it, each one's predecessor taken back first
-if ! slot_init "$out/slot" "$root" "$tgt"; then
-  echo "FAIL tests/mutants.sh: the project could not be copied to $out/slot"; exit 1
-fi
-for c in "${changes[@]}"; do
+jobs=${JOBS:-2}
+[[ $jobs =~ ^[1-9][0-9]*$ ]] || { echo "FAIL tests/mutants.sh: JOBS=$jobs is not a count of slots"; exit 1; }
+[ "$jobs" -le 2 ] || jobs=2
+
+# one change in slot SLOT: its PASS/FAIL line into OUTDIR/<name>.result
+run_change() {
+  local c=$1 slot=$2 name targets patch what dir src log rc caught k
   IFS='|' read -r name targets <<< "$c"
   patch=$root/tests/cases/mutants/$name.patch
+  : > "$out/$name.result"
+  if [ ! -f "$patch" ]; then echo "FAIL planted change $name: $patch is missing" > "$out/$name.result"; return; fi
   # what it breaks: its opening paragraph from "deliberate test bug: " to the first ";"
   what=$(awk 'NF == 0 { exit } { printf "%s%s", (NR > 1 ? " " : ""), $0 }' "$patch" 2>/dev/null \
     | sed -n 's/^deliberate test bug: \([^;]*\);.*/\1/p')
-  if [ ! -f "$patch" ]; then echo "FAIL planted change $name: $patch is missing"; bad=1; continue; fi
-  if [ -z "$what" ]; then echo "FAIL planted change $name: $patch does not open with 'deliberate test bug: <what>;'"; bad=1; continue; fi
-  dir=$out/$name src=$out/slot/src log=$out/$name.log
+  if [ -z "$what" ]; then echo "FAIL planted change $name: $patch does not open with 'deliberate test bug: <what>;'" > "$out/$name.result"; return; fi
+  dir=$out/$name src=$slot/src log=$out/$name.log
   rm -rf "$dir" && mkdir -p "$dir"
-  if ! slot_apply "$out/slot" "$patch" > "$dir/apply.txt" 2>&1; then
-    echo "FAIL planted change $name no longer applies exactly (see $dir/apply.txt): update $patch"; bad=1; continue
+  if ! slot_apply "$slot" "$patch" > "$dir/apply.txt" 2>&1; then
+    echo "FAIL planted change $name no longer applies exactly (see $dir/apply.txt): update $patch" > "$out/$name.result"; return
   fi
   # an integration test finds its crate's binaries by the absolute path it was built with (CARGO_BIN_EXE_*): the
   # seeded test binaries would still run this tree's, unpatched. Their sources touched, cargo builds them anew in
   # the slot, pointing at the slot's binaries.
-  for c in $(cd "$src" && GIT_CEILING_DIRECTORIES=$out/slot git apply --numstat "$patch" | awk '{ print $3 }' | sed -n 's#^\(crates/[^/]*\|libs/[^/]*\|pdks/[^/]*\)/.*#\1#p' | sort -u); do
-    find "$src/$c/tests" "$src/$c/benches" -name '*.rs' -exec touch {} + 2> /dev/null
+  for k in $(cd "$src" && GIT_CEILING_DIRECTORIES=$slot git apply --numstat "$patch" | awk '{ print $3 }' | sed -n 's#^\(crates/[^/]*\|libs/[^/]*\|pdks/[^/]*\)/.*#\1#p' | sort -u); do
+    find "$src/$k/tests" "$src/$k/benches" -name '*.rs' -exec touch {} + 2> /dev/null
   done
   # shellcheck disable=SC2086
-  (cd "$src" && env -u CARGO_TARGET_DIR -u CARGO_BUILD_TARGET_DIR cargo test --release -q $targets) > "$log" 2>&1
+  (cd "$src" && env -u CARGO_TARGET_DIR -u CARGO_BUILD_TARGET_DIR CARGO_PROFILE_RELEASE_INCREMENTAL=true cargo test --release -q $targets) > "$log" 2>&1
   rc=$?
   if [ $rc -eq 0 ]; then
-    echo "FAIL planted change $name ($what) slipped through: $targets passed (see $log)"; bad=1
+    echo "FAIL planted change $name ($what) slipped through: $targets passed (see $log)"
   elif ! grep -q "^test result: FAILED" "$log"; then
-    echo "FAIL planted change $name ($what) did not compile or run its tests (see $log)"; bad=1
+    echo "FAIL planted change $name ($what) did not compile or run its tests (see $log)"
   else
     caught=$(grep -E "^    [a-z_:]+$" "$log" | sed 's/^ *//' | sort -u | tr '\n' ' ')
     echo "PASS planted change $name ($what) caught by: ${caught:-a failing test}"
+  fi > "$out/$name.result"
+}
+
+# the slots (tests/slot.sh): the loop model's changes in slot 0, the checker's in slot 1 (one slot: all in slot 0),
+# each slot's one after another, each one's predecessor taken back first
+rm -f "$out"/*.result
+for ((q = 0; q < jobs; q++)); do
+  (
+    if ! slot_init "$out/slot$q" "$root" "$tgt"; then
+      echo "FAIL tests/mutants.sh: the project could not be copied to $out/slot$q" > "$out/slot$q.result"; exit 1
+    fi
+    for c in "${changes[@]}"; do
+      s=0
+      [ "$jobs" -gt 1 ] && [[ " ${c#*|} " == *" -p spec "* ]] && s=1
+      [ "$s" = "$q" ] && run_change "$c" "$out/slot$q"
+    done
+    [ "${KEEP:-0}" = 1 ] || rm -rf "$out/slot$q/src/target"
+  ) &
+done
+wait
+for ((q = 0; q < jobs; q++)); do
+  [ -f "$out/slot$q.result" ] && { cat "$out/slot$q.result"; bad=1; }
+done
+for n in "${names[@]}"; do
+  if [ -s "$out/$n.result" ]; then
+    cat "$out/$n.result"
+    grep -q '^FAIL ' "$out/$n.result" && bad=1
+  else
+    echo "FAIL planted change $n printed nothing (see $out/$n.log)"; bad=1
   fi
 done
-[ "${KEEP:-0}" = 1 ] || rm -rf "$out/slot/src/target"
 exit $bad
