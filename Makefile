@@ -103,7 +103,12 @@ $(B)/conditions.mk: spec/spec.toml $(SPECCHECK)
 	$(SPECCHECK) --spec spec/spec.toml --make-vars > $@.new && mv -f $@.new $@
 
 .PHONY: all kit tools gds drc lvs pex signoff sim check check-measured figures views faults loop loop-vco vco-long array-long loop-docs mutants test clean
-all: figures check loop loop-vco
+# the views after layout first (.WAIT, GNU make 4.4 on: nothing right of it starts before everything left of it is
+# done), so that the runs after layout, which the run order puts first, can start first: make walks the runs in
+# order and starts each as a core frees, and a run whose extraction was still going when the walk passed it started
+# only after every run behind it (in the 2-core run of 3613275 the runs after layout started last, at 407 s)
+WAIT_FOR_VIEWS := $(if $(filter-out 3.% 4.0% 4.1% 4.2% 4.3%,$(MAKE_VERSION)),.WAIT)
+all: pex $(WAIT_FOR_VIEWS) figures check loop loop-vco
 
 kit: $(CCPC)
 	$(CCPC) kit
