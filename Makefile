@@ -202,11 +202,11 @@ endef
 $(foreach b,$(BENCHES),$(foreach p,$(POINTS_$(b)),$(foreach v,$(VIEWS_$(b)),$(eval $(call bench_rule,$(b),$(p),$(v),$(MEAS),short,SIMS,)))))
 runs_of = $(foreach p,$(POINTS_$(1)),$(foreach v,$(VIEWS_$(1)),$(MEAS)/$(BLOCK_$(1))__$(1)__$(p)__$(v)__$(DP).txt))
 # the order make starts the runs in (it takes them two at a time, in this order): the longest first, so that the
-# short ones fill both cores at the end. In a 2-core run of the main job the digital block's runs after layout took
-# 140-300 s each, the VCO's 130-310 s, the digital block's before layout 85-130 s, the pump's 30-45 s and the
-# array's 7-28 s (tests/run.sh's step 2 on a clean build; the list order of the table had the runs of minutes start
-# in the middle and the pump's last). Every run of the table is in SIMS once whatever this list says: a bench or
-# view it does not name comes after those it names, in the table's order.
+# short ones fill both cores at the end. In step 2 of a 2-core `.ci/run` of 4edfb84 the digital block's runs after
+# layout took 129-210 s each, the VCO's 223-230 s, the VCO's before layout 152-163 s, the digital block's 53-125 s,
+# the pump's 10-20 s and the array's 6-14 s (the table's order had put the runs of minutes in the middle). Every run
+# of the table is in SIMS once whatever this list says: a bench or view it does not name comes after those it
+# names, in the table's order.
 RUN_ORDER := pfd_div:post vco_code:post vco_code:pre pfd_div:pre pump:post pump:pre cp_gain:post cp_gain:pre
 runs_in_view = $(filter %__$(2)__$(DP).txt,$(call runs_of,$(1)))
 SIMS_TABLE := $(foreach b,$(BENCHES),$(call runs_of,$(b)))
