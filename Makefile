@@ -108,7 +108,12 @@ $(B)/conditions.mk: spec/spec.toml $(SPECCHECK)
 	$(SPECCHECK) --spec spec/spec.toml --make-vars > $@.new && mv -f $@.new $@
 
 .PHONY: all kit tools gds drc lvs pex signoff sim check check-measured figures views faults loop loop-vco vco-long array-long loop-docs mutants test clean
-all: figures check loop loop-vco
+# the views after layout first (.WAIT, GNU make 4.4 on: nothing right of it starts before everything left of it is
+# done), so that the runs after layout, which the run order puts first, can start first: make walks the runs in
+# order and starts each as a core frees, and a run whose extraction was still going when the walk passed it started
+# only after every run behind it (in the 2-core run of 3613275 the runs after layout started last, at 407 s)
+WAIT_FOR_VIEWS := $(if $(filter-out 3.% 4.0% 4.1% 4.2% 4.3%,$(MAKE_VERSION)),.WAIT)
+all: pex $(WAIT_FOR_VIEWS) figures check loop loop-vco
 
 kit: $(CCPC)
 	$(CCPC) kit
@@ -206,7 +211,17 @@ $(4)/$(BLOCK_$(1))__$(1)__$(2)__$(3)__$(DP).txt: $(call dut_$(3),$(BLOCK_$(1))) 
 endef
 $(foreach b,$(BENCHES),$(foreach p,$(POINTS_$(b)),$(foreach v,$(VIEWS_$(b)),$(eval $(call bench_rule,$(b),$(p),$(v),$(MEAS),short,SIMS,)))))
 runs_of = $(foreach p,$(POINTS_$(1)),$(foreach v,$(VIEWS_$(1)),$(MEAS)/$(BLOCK_$(1))__$(1)__$(p)__$(v)__$(DP).txt))
-SIMS := $(foreach b,$(BENCHES),$(call runs_of,$(b)))
+# the order make starts the runs in (it takes them two at a time, in this order): the longest first, so that the
+# short ones fill both cores at the end. In step 2 of a 2-core `.ci/run` of 4edfb84 the digital block's runs after
+# layout took 129-210 s each, the VCO's 223-230 s, the VCO's before layout 152-163 s, the digital block's 53-125 s,
+# the pump's 10-20 s and the array's 6-14 s (the table's order had put the runs of minutes in the middle). Every run
+# of the table is in SIMS once whatever this list says: a bench or view it does not name comes after those it
+# names, in the table's order.
+RUN_ORDER := pfd_div:post vco_code:post vco_code:pre pfd_div:pre pump:post pump:pre cp_gain:post cp_gain:pre
+runs_in_view = $(filter %__$(2)__$(DP).txt,$(call runs_of,$(1)))
+SIMS_TABLE := $(foreach b,$(BENCHES),$(call runs_of,$(b)))
+SIMS_FIRST := $(foreach o,$(RUN_ORDER),$(if $(filter $(word 1,$(subst :, ,$(o))),$(BENCHES)),$(call runs_in_view,$(word 1,$(subst :, ,$(o))),$(word 2,$(subst :, ,$(o))))))
+SIMS := $(SIMS_FIRST) $(filter-out $(SIMS_FIRST),$(SIMS_TABLE))
 sim: $(SIMS)
 # one bench's runs alone: make sim-cp_gain
 $(foreach b,$(BENCHES),$(eval sim-$(b): $(call runs_of,$(b))))
