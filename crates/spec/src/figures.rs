@@ -331,6 +331,24 @@ pub fn ends(f: &MeasureFile, lo: &str, hi: &str, range: bool) -> Result<Vec<Samp
     }
 }
 
+/// A measure file of the given name and text, its run keys added (the benches' tests).
+#[cfg(test)]
+pub fn test_file(name: &str, text: &str) -> MeasureFile {
+    MeasureFile::parse(std::path::Path::new(name), &crate::measure::with_run_keys(name, text)).unwrap()
+}
+
+/// A figure's numeric samples over a measure file of the given name and text (the benches' tests).
+#[cfg(test)]
+pub fn test_nums(file: &str, figure: &str, text: &str) -> Vec<f64> {
+    find(figure)
+        .unwrap()
+        .compute(&test_file(file, text))
+        .unwrap()
+        .into_iter()
+        .map(|s| if let Value::Num(v) = s.value { v } else { panic!("{figure}: a sample that is not a number") })
+        .collect()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

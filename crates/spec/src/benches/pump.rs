@@ -655,24 +655,17 @@ fn terms(figure: &str) -> Vec<Term> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::figures::find;
-    use crate::measure::with_run_keys;
+    use crate::figures::{find, test_file, test_nums};
     use std::path::Path;
 
     const F: &str = "pump__pump__tt_27C_1.2V__pre__n8_t0.5_c10.txt";
 
     fn file(text: &str) -> MeasureFile {
-        MeasureFile::parse(Path::new(F), &with_run_keys(F, text)).unwrap()
+        test_file(F, text)
     }
 
     fn nums(name: &str, text: &str) -> Vec<f64> {
-        find(name)
-            .unwrap()
-            .compute(&file(text))
-            .unwrap()
-            .into_iter()
-            .map(|s| if let Value::Num(v) = s.value { v } else { panic!() })
-            .collect()
+        test_nums(F, name, text)
     }
 
     #[test]

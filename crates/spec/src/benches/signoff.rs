@@ -147,24 +147,17 @@ fn matches(figure: &str) -> Vec<Edit> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::figures::find;
-    use crate::measure::with_run_keys;
+    use crate::figures::{find, test_file, test_nums};
     use std::path::Path;
 
     const SO: &str = "pump__signoff__n8_t0.5_c10.txt";
 
     fn file(text: &str) -> MeasureFile {
-        MeasureFile::parse(Path::new(SO), &with_run_keys(SO, text)).unwrap()
+        test_file(SO, text)
     }
 
     fn nums(name: &str, text: &str) -> Vec<f64> {
-        find(name)
-            .unwrap()
-            .compute(&file(text))
-            .unwrap()
-            .into_iter()
-            .map(|s| if let Value::Num(v) = s.value { v } else { panic!() })
-            .collect()
+        test_nums(SO, name, text)
     }
 
     const SIDES: &str = "area_um2 4521.4402\narea_w_um 158.87\narea_h_um 28.46\n";
