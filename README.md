@@ -603,8 +603,8 @@ Why, as far as these runs show:
 
 ## Hand analysis: the loop, the thesis comparison and the design point
 
-`crates/loopmodel` models the loop seen from the active node, L(s) = Icp Kv_node Z_node(s) / (s M) (thesis lines
-860-1040 and 2716-2731), with the node's capacitor, the element that makes the zero (a series R at each node; the
+`crates/loopmodel` models the loop seen from the active node, L(s) = Icp Kv_node Z_node(s) / (s M) (Allan thesis,
+sections 2.4 and 4.5.1), with the node's capacitor, the element that makes the zero (a series R at each node; the
 thesis' shared rotating RC of section 4.6; a proportional path into the VCO), the ripple capacitor and the pump's
 output resistance (section 4.4.1). It gives fc, phase margin (also with the PFD's sampling delay of Tref/2), the
 closed loop's -3 dB bandwidth, zeta and fn, the poles and zero, BW/fref, the node step and the spread under a
