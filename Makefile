@@ -83,7 +83,9 @@ harness = $(B)/$(TOP_$(1)).harness.spice
 # rebuilds what depends on it and nothing else. Its tag names every measurement file (docs/INTERFACES.md).
 DESIGN_LINES = 'design_n $(N)' 'design_trim_um $(TRIM)' 'design_cap_um $(CAP)'
 DP := n$(N)_t$(TRIM)_c$(CAP)
-write_if_changed = printf '%s\n' $(2) > $(1).new && if cmp -s $(1).new $(1); then rm -f $(1).new; else mv -f $(1).new $(1); fi
+# (its temporary file named by the shell's pid: makes that parse at once in one build folder, as `make drc lvs`'s
+# gates do, would otherwise take each other's)
+write_if_changed = printf '%s\n' $(2) > $(1).new.$$$$ && if cmp -s $(1).new.$$$$ $(1); then rm -f $(1).new.$$$$; else mv -f $(1).new.$$$$ $(1); fi
 STAMPS := $(shell mkdir -p $(B) && $(call write_if_changed,$(B)/design.txt,$(DESIGN_LINES)) && echo ok)
 ifneq ($(STAMPS),ok)
   $(error cannot write the design-point stamp in $(B): check that B names a writable folder)
@@ -187,21 +189,29 @@ $(foreach b,$(SIGNOFF_BLOCKS),$(eval signoff-$(b): $(MEAS)/$(b)__signoff__$(DP).
 print-%:
 	@echo '$($*)'
 
-drc: $(foreach b,$(SIGNOFF_BLOCKS),$(B)/signoff/$(b)/drc_magic.txt $(B)/signoff/$(b)/drc_klayout.txt)
-	@awk '$$2 != 0 { print "DRC miss in " FILENAME ": " $$0; bad = 1 } END { exit bad }' $^
+# the gates: every block's check runs whatever another's gives (make -k), every verdict is printed, one a block and
+# deck (signoff/gate.sh), and the gate fails if any fails. A check that cannot run fails: its file missing, or not
+# brought up to date (make -q), which is a previous run's and is never read as a verdict. The views come first, in
+# this make, so that `make drc lvs` does not compile them twice at once.
+DRC_FILES = $(foreach b,$(SIGNOFF_BLOCKS),$(B)/signoff/$(b)/drc_magic.txt $(B)/signoff/$(b)/drc_klayout.txt)
+LVS_FILES = $(foreach b,$(SIGNOFF_BLOCKS),$(B)/signoff/$(b)/lvs.txt)
+gate = rc=0; $(MAKE) --no-print-directory -k GATE_SUB=1 $(2) || rc=1; \
+  stale=$$(for f in $(2); do $(MAKE) --no-print-directory -q GATE_SUB=1 $$f > /dev/null 2>&1 || echo $$f; done); \
+  STALE="$$stale" signoff/gate.sh $(1) $(B) $(SIGNOFF_BLOCKS) || rc=1; exit $$rc
+drc: gds
+	@$(call gate,drc,$(DRC_FILES))
 # a unique match is not enough: netgen says "match uniquely" beside W/L/MiM property errors, and pairs pins by name
 # only (a swapped .subckt line matches): the ports are held to the declaration (lvs_port_errors)
-lvs: $(foreach b,$(SIGNOFF_BLOCKS),$(B)/signoff/$(b)/lvs.txt)
-	@for f in $^; do awk 'BEGIN { want["lvs_match"] = 1; want["lvs_property_errors"] = 0; want["lvs_pin_errors"] = 0; want["lvs_port_errors"] = 0 } \
-	  $$1 in want { seen[$$1] = 1; if ($$2 != want[$$1]) { print "LVS miss in " FILENAME ": " $$0 " (want " want[$$1] "; see lvs_report.txt and ports.txt in $(B)/run/<block>__lvs)"; bad = 1 } } \
-	  END { for (k in want) if (!(k in seen)) { print "LVS miss in " FILENAME ": no " k " (rerun signoff/lvs.sh)"; bad = 1 }; exit bad }' $$f || exit 1; done
+lvs: gds
+	@$(call gate,lvs,$(LVS_FILES))
 pex: $(foreach b,$(SIGNOFF_BLOCKS),$(call dut_post,$(b)))
 
 # ---- benches: one template, one rule a bench, PVT point and view; one ngspice run, one model load each ----
 # the run's name is its identity: <block>__<bench>__<pvt>__<view>__<design>, for its file and its run folder; each
 # run prints a progress line as it starts and as it ends (n of N, seconds since the first run of this make started:
 # PROGRESS_FILE keeps the count, the runner reads the time from it; each make starts a new count)
-PROGRESS_RESET := $(shell rm -f $(B)/run/progress.txt $(B)/run/long__progress.txt $(B)/run/along__progress.txt)
+# (not in the gates' own makes, GATE_SUB: they run no bench, and may run beside a make that does)
+PROGRESS_RESET := $(if $(GATE_SUB),,$(shell rm -f $(B)/run/progress.txt $(B)/run/long__progress.txt $(B)/run/along__progress.txt))
 # bench_rule BENCH PVT VIEW MEASURE-DIR FORM RUNS PREFIX: FORM is the runner's RUN_FORM (short | long), RUNS the
 # variable listing the target's runs (its count is the progress lines' N), PREFIX heads the run folder and the
 # progress file (empty for the short form, long__ for the VCO's long form, along__ for the array's)

@@ -64,7 +64,7 @@ copy() {
 result() { tr '\n' ' ' < "$1/signoff/$2/lvs.txt" 2>/dev/null | sed 's/ $//'; }
 # run make lvs and make drc in copy $1 for block $2; $3 = want lvs to fail (1) or pass (0); $4 = what was done
 judge() {
-  local c=$1 b=$2 lvs_fails=$3 what=$4 log=$1.log
+  local c=$1 b=$2 lvs_fails=$3 what=$4 log=$1.log o
   mk B="$c" lvs > "$log" 2>&1; local rc=$?
   local sch=$c/$(var "TOP_$b").spice
   if ! cmp -s "$sch" "$c.damaged.spice"; then
@@ -72,10 +72,14 @@ judge() {
     return
   fi
   if [ "$lvs_fails" = 1 ]; then
-    if [ $rc -ne 0 ] && [ -f "$c/signoff/$b/lvs.txt" ] && grep -q "^LVS miss in $c/signoff/$b/lvs.txt" "$log"; then
-      pass "$b: $what fails make lvs ($(result "$c" "$b"))"
+    # the block's own verdict fails (signoff/gate.sh, naming the copy's file), and every other block's is still
+    # printed, and passes: a failing block hides no other's verdict
+    local others=""
+    for o in $blocks; do [ "$o" = "$b" ] || grep -q "^lvs $o: PASS" "$log" || others+=" $o"; done
+    if [ $rc -ne 0 ] && [ -f "$c/signoff/$b/lvs.txt" ] && grep -q "^lvs $b: FAIL: .*($c/signoff/$b/lvs.txt)$" "$log" && [ -z "$others" ]; then
+      pass "$b: $what fails make lvs ($(result "$c" "$b")), the other blocks' verdicts printed"
     else
-      fail "$b: $what: make lvs did not fail on the block's LVS result (exit $rc, $(result "$c" "$b"); see $log)"
+      fail "$b: $what: make lvs did not fail on the block's LVS result, or hid a block's verdict (exit $rc, $(result "$c" "$b"), no PASS printed for:${others:- none}; see $log)"
     fi
   else
     if [ $rc -eq 0 ]; then pass "$b: $what passes make lvs ($(result "$c" "$b"))"

@@ -18,7 +18,8 @@
 #     and the checks' own planted cases just past and just inside each limit (tests/logic/cases.sh)
 #  9. LVS holds each block's interface (tests/lvs_damage.sh: one device just past netgen's tolerance, two ports
 #     swapped, each must fail make lvs and pass make drc) and the sign-off scripts' guards (tests/signoff_guards.sh
-#     for LVS and extraction, tests/drc_guards.sh for both DRC decks and the kit's grid check), and the decks' own
+#     for LVS and extraction, the gates' verdicts (every block's printed when one fails or cannot run) and the rules
+#     one DRC deck alone checks, tests/drc_guards.sh for both DRC decks and the kit's grid check), and the decks' own
 #     (tests/deck_guards.sh: a failed measurement writes no figure; tests/deck_worst.sh: each worst value a deck takes,
 #     on stub blocks with known answers in both orders)
 set -u

@@ -7,6 +7,7 @@
 # The inputs come from an already signed-off build folder (its GDS, schematic, declaration and netgen report); the
 # tools' outputs are garbled where only a tool could write them: netgen and Magic are wrapped (on PATH, in OUT) by
 # scripts that run the real tool and then remove or cut what it wrote, or write nothing.
+# The gates `make drc` and `make lvs` (issue 24): every block's verdict printed when one fails or cannot run.
 # usage: tests/signoff_guards.sh BUILD OUT   (one PASS/FAIL line a check; exits 1 on any miss)
 set -u
 [ $# -eq 2 ] || { echo "usage: tests/signoff_guards.sh BUILD OUT" >&2; exit 2; }
@@ -260,4 +261,89 @@ for l in "${want_lines[@]}"; do grep -qxF "$l" "$P" || ok=0; done
 grep -v '^\*' "$P" | grep -q 'g\.t\|inv_2_0/A' && ok=0
 if [ $ok = 1 ]; then pass "pex_reduce.awk: a device's nodes named sky130_* are merged and renamed like any other (see $P)"
 else fail "pex_reduce.awk: nets named sky130_* are not reduced as other nets (see $P)"; fi
+# ---- the gates (issue 24, item 4): `make drc` and `make lvs` run every block's check and print every verdict,
+# whatever one block gives, and fail if any fails; a check that cannot run is a failure ----
+G=$out/gate
+rm -rf "$G"; mkdir -p "$G"
+# signoff/gate.sh on stub results: blocks a (clean), b (a miss), c (no file), d (a line it does not read), e (a key
+# twice), f (a previous run's file: STALE); a block's failure must not hide the blocks after it
+stub() { mkdir -p "$G/stub/signoff/$1"; printf '%s\n' "${@:3}" > "$G/stub/signoff/$1/$2"; }
+clean_lvs=("lvs_match 1" "lvs_property_errors 0" "lvs_pin_errors 0" "lvs_port_errors 0")
+for b in a b d e f; do stub "$b" drc_magic.txt "drc_magic_errors 0"; stub "$b" drc_klayout.txt "drc_klayout_errors 0"; stub "$b" lvs.txt "${clean_lvs[@]}"; done
+stub b drc_magic.txt "drc_magic_errors 16"
+stub b lvs.txt "lvs_match 0" "lvs_property_errors 0" "lvs_pin_errors 2" "lvs_port_errors 0"
+stub d drc_klayout.txt "drc_klayout_errors zero"
+stub d lvs.txt "${clean_lvs[@]}" "lvs_extra 0"
+stub e drc_magic.txt "drc_magic_errors 0" "drc_magic_errors 0"
+stub e lvs.txt "${clean_lvs[@]}" "lvs_pin_errors 0"
+# gate_case KIND BLOCKS WANT-EXIT WANT-LINES...: each WANT line (a prefix) printed once, in that order
+gate_case() {
+  local kind=$1 blocks=$2 want_rc=$3 what=$4
+  shift 4
+  local o=$G/$kind.$(echo "$blocks" | tr -d ' ').txt rc
+  STALE="$G/stub/signoff/f/drc_magic.txt $G/stub/signoff/f/lvs.txt" signoff/gate.sh "$kind" "$G/stub" $blocks > "$o" 2>&1
+  rc=$?
+  local got want
+  got=$(grep -E "^$kind [a-z]+( [a-z]+)?: (PASS|FAIL)" "$o" | sed 's/\(PASS\|FAIL\).*/\1/' | tr '\n' '|')
+  want=$(printf '%s|' "$@")
+  if [ "$rc" = "$want_rc" ] && [ "$got" = "$want" ] && tail -1 "$o" | grep -q "^$kind: [0-9]* of [0-9]* checks pass"; then
+    pass "gate.sh $kind: $what (exit $rc; see $o)"
+  else fail "gate.sh $kind: $what: exit $rc (want $want_rc), verdicts '$got' (want '$want'; see $o)"; fi
+}
+gate_case drc "a" 0 "a clean block passes" "drc a magic: PASS" "drc a klayout: PASS"
+gate_case lvs "a" 0 "a clean block passes" "lvs a: PASS"
+gate_case drc "b a" 1 "a Magic miss in the first block fails, and the block after it still has its verdict" \
+  "drc b magic: FAIL" "drc b klayout: PASS" "drc a magic: PASS" "drc a klayout: PASS"
+gate_case lvs "b a" 1 "an LVS miss in the first block fails, and the block after it still has its verdict" "lvs b: FAIL" "lvs a: PASS"
+gate_case drc "a c d e f" 1 "no file, an unread value, a key twice and a stale file each fail; the clean block passes" \
+  "drc a magic: PASS" "drc a klayout: PASS" "drc c magic: FAIL" "drc c klayout: FAIL" "drc d magic: PASS" "drc d klayout: FAIL" \
+  "drc e magic: FAIL" "drc e klayout: PASS" "drc f magic: FAIL" "drc f klayout: PASS"
+gate_case lvs "c d e f a" 1 "no file, an unread line, a key twice and a stale file each fail; the clean block after them passes" \
+  "lvs c: FAIL" "lvs d: FAIL" "lvs e: FAIL" "lvs f: FAIL" "lvs a: PASS"
+o=$G/none.txt
+if signoff/gate.sh drc "$G/stub" > "$o" 2>&1; then fail "gate.sh: no block given passed (see $o)"
+else pass "gate.sh: no block given fails ($(head -1 "$o"))"; fi
+# the Makefile's gates on a copy of the build (its time stamps kept: only the damaged block's checks rerun) whose
+# first block's GDS is cut short: that block's checks cannot run, so both gates fail; every block's verdict is still
+# printed, the others' PASS
+copy_build() {
+  local e
+  mkdir -p "$1"
+  for e in "$build"/* "$build"/.[!.]*; do
+    [ -e "$e" ] || continue
+    case ${e##*/} in run | measure | measure-long | measure-array-long | pex | faults | loop) continue ;; esac
+    cp -a "$e" "$1/"
+  done
+}
+C=$G/build
+copy_build "$C"
+head -c 2000 "$gds" > "$C/$top.gds"
+for kind in drc lvs; do
+  o=$G/make_$kind.txt
+  make --no-print-directory JOBS="${JOBS:-2}" B="$C" "$kind" > "$o" 2>&1
+  rc=$?
+  miss=""
+  for b in $blocks; do
+    if [ "$kind" = drc ]; then labels="drc $b magic|drc $b klayout"; else labels="lvs $b"; fi
+    IFS='|' read -r -a ls <<< "$labels"
+    for l in "${ls[@]}"; do
+      if [ "$b" = "$b0" ]; then v=FAIL; else v=PASS; fi
+      [ "$(grep -c "^$l: $v" "$o")" -eq 1 ] || miss+=" '$l: $v';"
+    done
+  done
+  if [ $rc -ne 0 ] && [ -z "$miss" ]; then
+    pass "make $kind: $b0's GDS cut short fails the gate, and every block's verdict is printed ($(grep -m1 "^$kind: [0-9]* of " "$o"); see $o)"
+  else fail "make $kind on $b0's GDS cut short: exit $rc, missing verdicts:${miss:- none} (see $o)"; fi
+done
+# a previous run's result is no verdict: the first block's declaration emptied, signoff/lvs.sh stops before it
+# removes its old lvs.txt (which passed), so make leaves that file behind, out of date; the gate must fail it
+C=$G/stale
+copy_build "$C"
+: > "$C/$top.ports"
+o=$G/make_lvs_stale.txt
+make --no-print-directory JOBS="${JOBS:-2}" B="$C" lvs > "$o" 2>&1
+rc=$?
+if [ $rc -ne 0 ] && [ -s "$C/signoff/$b0/lvs.txt" ] && grep -q "^lvs $b0: FAIL: .* is a previous run's" "$o"; then
+  pass "make lvs: a previous run's lvs.txt left behind by a check that could not run is a FAIL, not its old PASS (see $o)"
+else fail "make lvs: a check that could not run left its previous lvs.txt and the gate read it (exit $rc; see $o)"; fi
 exit $bad

@@ -176,5 +176,7 @@ property outside its tolerance), `lvs_pin_errors` (rows of netgen's pin tables t
 that does not hold the declared name, each declared port the layout has no pin for, each layout pin not declared),
 and the block's area (signoff/area.sh): `area_um2` (its LEF's SIZE, W x H), `area_w_um`, `area_h_um` (the SIZE),
 `area_gds_w_um`, `area_gds_h_um` (the GDS top cell's bounding box, by KLayout: signoff/klayout_bbox.py).
-`make lvs` fails on lvs_match != 1 or any property, pin or port error. The file closes with the end line
+`make lvs` fails on lvs_match != 1 or any property, pin or port error, `make drc` on any error of either deck; each
+runs every block's check whatever another's gives and prints one verdict a block and deck (signoff/gate.sh), a check
+that could not run (its file missing or a previous run's) failing like a miss. The file closes with the end line
 `run_end <count>`.
