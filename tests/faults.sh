@@ -88,6 +88,10 @@ faults=(
   "pump_mim_grow|pump.lvs|pump.drc_magic pump.drc_klayout|lvs|signoff-pump|$same lvs_property_errors=1"
   "pump_spacing_cut|pump.drc_magic pump.drc_klayout|pump.lvs|drc|signoff-pump"
   "pump_spacing_at_rule||pump.drc_magic pump.drc_klayout pump.lvs||signoff-pump|drc_magic_errors=0 drc_klayout_errors=0 $same lvs_property_errors=0"
+  # a rule only Magic's deck checks (issue 24, item 3): an n-diffusion island 0.145 um from a poly contact in the
+  # odd pump slices (licon.14 asks 0.19 um): Magic fails it, the kit's KLayout deck has no such rule and must pass
+  # it (README, "Sign-off, as run": the rules only one deck checks); LVS still passes
+  "pump_polycont_diff|pump.drc_magic|pump.drc_klayout pump.lvs|drc|signoff-pump|drc_klayout_errors=0 $same lvs_property_errors=0"
   # the digital block (issue 7): divider flip-flop 1's clock left off its net in the layout only (LVS fails, DRC
   # stays clean)
   "div_clk_open|pfd.lvs|pfd.drc_magic pfd.drc_klayout|lvs|signoff-pfd"

@@ -346,4 +346,22 @@ rc=$?
 if [ $rc -ne 0 ] && [ -s "$C/signoff/$b0/lvs.txt" ] && grep -q "^lvs $b0: FAIL: .* is a previous run's" "$o"; then
   pass "make lvs: a previous run's lvs.txt left behind by a check that could not run is a FAIL, not its old PASS (see $o)"
 else fail "make lvs: a check that could not run left its previous lvs.txt and the gate read it (exit $rc; see $o)"; fi
+# ---- signoff/rules_only_one.sh (issue 24, item 3): the rules one DRC deck checks and the other does not, by name,
+# against the KLayout report of the build's first block; README quotes its output ----
+o=$G/rules.txt
+klrep=$build/run/${b0}__drc_klayout/drc_klayout.lyrdb
+if signoff/rules_only_one.sh "$klrep" > "$o" 2> "$o.err" && grep -qx "magic_only licon.9" "$o" && grep -qx "magic_only licon.11" "$o" \
+  && grep -qx "magic_only licon.14" "$o" && ! grep -q "^klayout_only licon.1$" "$o" && grep -q "^rules: magic [0-9]*, klayout [0-9]*, both " "$o"; then
+  pass "rules_only_one.sh: licon.9, licon.11 and licon.14 are Magic's alone ($(tail -1 "$o"); see $o)"
+else fail "rules_only_one.sh on $klrep: licon.9, .11, .14 not listed as Magic's alone (see $o, $o.err)"; fi
+# its inputs removed or garbled: no report, a report without categories, one with a category it cannot read
+: > "$G/empty.lyrdb"
+sed 's|<description>licon.1 *:|<description>licon one:|' "$klrep" > "$G/garbled.lyrdb"
+for r in "$G/none.lyrdb" "$G/empty.lyrdb" "$G/garbled.lyrdb"; do
+  if signoff/rules_only_one.sh "$r" > /dev/null 2> "$G/rules.err"; then fail "rules_only_one.sh: $r was read"
+  else pass "rules_only_one.sh: $r is not read ($(head -1 "$G/rules.err"))"; fi
+done
+if env PDK_ROOT=/nonexistent signoff/rules_only_one.sh "$klrep" > /dev/null 2> "$G/rules.err" || ! grep -q "^nokit:" "$G/rules.err"; then
+  fail "rules_only_one.sh: a PDK_ROOT without sky130A was not refused with nokit: (see $G/rules.err)"
+else pass "rules_only_one.sh: a PDK_ROOT without sky130A is refused ($(head -1 "$G/rules.err"))"; fi
 exit $bad
