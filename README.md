@@ -428,9 +428,36 @@ one GDS file a cell under `cells/`. GDS, waveforms and extraction output are nev
   1 x 1 placeholder and its faults go unchecked). KLayout's report is read as XML: a missing input or report, a
   report without its categories or items, or an item it cannot read fails. `tests/drc_guards.sh` garbles each input
   and must see each fail, with the clean blocks passing.
+- **Rules only one DRC deck checks.** Both decks run on every block and `make drc` fails on either's error, but
+  the two decks are not the same rule set: a rule one deck alone checks has one checker, and a fault against it is
+  seen by that deck only. `signoff/rules_only_one.sh` compares the rule names of Magic's full deck (`sky130A.tech`,
+  drc(full)) with the checks KLayout's `sky130A_mr.drc` ran (a sign-off report's categories, feol, beol and offgrid
+  on); on the pump block's report of the default build (N=8; the other blocks' give the same) it reads 172 names
+  in Magic's deck, 140 in KLayout's, 81 in both, 91 in Magic's alone, 59 in KLayout's alone. It compares names
+  only: a rule both name may differ in value or scope, and a rule may be checked under another number (Magic's
+  licon.1 is the contact's width, which KLayout calls licon.3).
+  - Magic's alone, because Magic checks relations between the devices and contacts it derives (a gate is poly
+    over diffusion, a poly contact is licon on poly), which the KLayout deck checks layer by layer and mostly not:
+    poly contact to diffusion (licon.14, 0.19 um) and to p-diffusion (licon.9, with psdm.5a: 0.235 um),
+    diffusion contact to gate (licon.11), licon.1b, .1c, .5a-c, .7, .8, .8a, .10, .16; poly to diffusion
+    (poly.4), poly.1b, .5-.9, .11, .13; the diffusion and tap rules difftap.4, .5, .8-.11, .14-.17, .19-.23, the
+    wells' nwell.4, .5a, .7, .8, dnwell.3, .5 and latch-up LU.2, LU.3 (Magic's full deck; KLayout's has no tap or
+    latch-up rule); the butted-junction and tap-area implant rules nsdm.5a, .5b, .10b, psdm.5a, .5b, .10b
+    (Magic's nsd/psd); lvtn.3a, .3b, .4b, .9, .10; capm.8, cap2m.8, via2.4a; and rules of devices and layers the
+    kit does not draw (hvi.5, hvntm.3, hvtp.4, denmos, depmos, var, varac, tunm.6a, .8, photo.2-4, rpm.3, .6, .7,
+    .9, rdl.1-3, .6).
+  - KLayout's alone, because the KLayout deck checks each layer's own width, spacing and enclosure, where Magic
+    reads the implants and npc into its device and contact types (and writes them back from those) and names no
+    such rule for them: the implants (nsdm.1-.4, .6, .6a, psdm likewise, nsdm_psdm_overlap), npc.1, .2, lvtn.1a,
+    .2, hvtp.1, .2, hvtr.1, .2, ncm.1, .2a, and
+    layers the kit does not draw (ldntm, thkox, tunm.1, .2, pwde, rpm.1a, .2, urpm, nsm, hvi.1, .2a, pad.2,
+    dnwell.1, nwell.6, .9); and licon.3-.6, ct.4, li.8, m1.4a, m2.4, m3.7, m4.7, m5.7, via2.5, capm.2b, cap2m.2b,
+    the off-grid check x.1b (beside which the kit's own grid check runs, `ccpc grid`) and x.2c.
+  The planted fault `pump_polycont_diff` shows one: an n-diffusion 0.145 um from a poly contact (licon.14 asks
+  0.19 um) gives Magic 28 boxes (16 licon.14, 12 poly.4) and KLayout 0; `make drc` fails by Magic alone.
 - LVS: Magic's flat device extraction against the compiler's netlist, netgen with `sky130A_setup.tcl`: unique
   match, no pin mismatch, no property error (W, L, MiM W/L); the errors are counted one by one from netgen's
-  report, and `make lvs` fails on any of them. netgen pairs top-level pins by name, never by position (two ports
+  report, and `make lvs` fails on any of them. `make drc` and `make lvs` run every block's check whatever another block's gives, print one verdict a block (and deck: `drc <block> magic|klayout: PASS|FAIL ...`, `lvs <block>: PASS|FAIL ...`) and the count, and fail if any fails (`signoff/gate.sh`). A check that cannot run is a FAIL: its result file missing, one a failed run left behind (make could not bring it up to date), a line or value the gate does not read. `tests/signoff_guards.sh` cuts the array's GDS short in a copy of the build and requires both gates to fail with every other block's PASS still printed; `tests/lvs_damage.sh` requires the same of each block's LVS damage. netgen pairs top-level pins by name, never by position (two ports
   swapped in a `.subckt` line match there), so each block's ports are declared once: `ccpc` writes `<top>.ports`
   (position, name, direction, use) from the top cell's declaration, and LVS holds the schematic's `.subckt` line
   (names and order) and the layout's pin names to it (`lvs_port_errors`, gated like the others). A block of kit
@@ -511,6 +538,7 @@ says `fails:`), not by a run left out.
 | `tests/cases/faults/pump_mim_grow.patch` | ccp_pump_n8: node 6's C1 MiM drawn 29.725 x 30.125 um (L +1.35 %, past netgen's 1 %), layout only | `pump.lvs` by its property error alone (`lvs_property_errors 1`, unique match, no pin error), `make lvs`; both DRC decks still pass. Node 6, not node 1: with node 0's, 1's or 2's C1 grown netgen paired the block with its mirror image (node k with N-1-k, UP/DN exchanged) and failed on pins besides the property, which would not show that the property error alone catches it |
 | `tests/cases/faults/pump_spacing_cut.patch` | ccp_pump_n8: a met1 tab from node 1's resistor's A riser 0.135 um from its SUB strip, just past m1.2 (0.14 um) | `pump.drc_magic`, `pump.drc_klayout`, `make drc`; LVS still passes |
 | `tests/cases/faults/pump_spacing_at_rule.patch` | the same tab at exactly 0.14 um: the passing twin | nothing may: both DRC decks report 0, LVS a unique match with no property or pin error |
+| `tests/cases/faults/pump_polycont_diff.patch` | ccp_pump_n8: in the odd slices, an n-diffusion island 0.145 um above the UP/DN enable's first poly contact (licon.14: 0.19 um; also 0.065 um from its poly, poly.4: 0.075 um), layout only | `pump.drc_magic`, `make drc` (Magic alone: 28 boxes, 16 licon.14 and 12 poly.4); `pump.drc_klayout` must pass (`drc_klayout_errors 0`: the kit's KLayout deck has neither rule), LVS a unique match with no property or pin error |
 | `tests/cases/logic/moved_net.patch` | pfd_div8.v (the Verilog view ccpc writes): the reset nand's B input moved from DN to DNB | `tests/logic/equiv.sh`: the two views must not match |
 | `tests/cases/logic/swapped_clocks.patch` | pfd_div8.v: REF and FB swapped at the PFD's clocks in the Verilog only | `tests/logic/equiv.sh` |
 | `tests/cases/logic/swapped_pins.patch` | pfd_div8.v: the last divider flip-flop's Q and Q_N swapped | `tests/logic/equiv.sh` |
