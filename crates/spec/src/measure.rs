@@ -406,6 +406,19 @@ mod tests {
         assert_eq!(MeasureSet::default().design_point().unwrap(), None);
     }
 
+    /// design_n is a node count: a whole number of at least 1; a fraction or a zero is refused, each alone (issue
+    /// 24: with the check read as `&&` both were taken, and the file's name then judged them).
+    #[test]
+    fn design_n_is_a_whole_count_of_at_least_one() {
+        for bad in ["0", "5.5", "0.5", "-1", "-2.5"] {
+            let e =
+                parse(SO, &DP.replace("design_n 4", &format!("design_n {bad}"))).unwrap().design_point().unwrap_err();
+            assert!(e.0.contains(&format!("design_n = {bad} is not a node count")) && e.0.contains("fix:"), "{e}");
+        }
+        let one = "ccp_array__signoff__n1_t0.5_c10.txt";
+        assert_eq!(parse(one, &DP.replace("design_n 4", "design_n 1")).unwrap().design_point().unwrap().n, 1);
+    }
+
     #[test]
     fn cells_gap_is_an_error() {
         let f = parse(TT, "x_0 1\nx_1 2\nx_3 4\n").unwrap();

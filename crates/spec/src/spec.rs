@@ -721,4 +721,33 @@ long = { process = ["tt", "ss"], temp = [-40, 125], vdd = [1.2] }
         let e = Spec::parse(&format!("{twice}\n{ROW}min = 1"), Path::new("t.toml")).unwrap_err();
         assert!(e.0.contains("lists tt_27C_1.2V twice"), "{e}");
     }
+
+    /// A PVT point is a process section, a finite temperature and a supply the 1.8 V devices take, each refused
+    /// alone while the other two are good (issue 24: a point with a good process and a bad supply or temperature
+    /// was accepted with the check read as `||`); the supply's range is inclusive, each end just inside and just past.
+    #[test]
+    fn a_pvt_point_is_refused_for_each_of_its_terms_alone() {
+        let good = "process = \"ss\", temp = 85, vdd = 1.2";
+        let with =
+            |point: &str| Spec::parse(&format!("{}\n{ROW}min = 1", COND.replace(good, point)), Path::new("t.toml"));
+        assert!(with(good).is_ok());
+        for ok in ["vdd = 0.8", "vdd = 1.95"] {
+            assert!(with(&good.replace("vdd = 1.2", ok)).is_ok(), "{ok}");
+        }
+        for bad in [
+            good.replace("vdd = 1.2", "vdd = 2.5"),
+            good.replace("vdd = 1.2", "vdd = 1.96"),
+            good.replace("vdd = 1.2", "vdd = 0.79"),
+            good.replace("temp = 85", "temp = nan"),
+            good.replace("temp = 85", "temp = inf"),
+            good.replace("\"ss\"", "\"SS\""),
+            good.replace("\"ss\"", "\"\""),
+        ] {
+            let e = with(&bad).unwrap_err();
+            assert!(
+                e.0.contains("is not a process section, a temperature and a supply") && e.0.contains("fix:"),
+                "{bad}: {e}"
+            );
+        }
+    }
 }

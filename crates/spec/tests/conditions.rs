@@ -77,6 +77,35 @@ fn make_vars_name_each_built_bench_at_the_points_its_rows_name() {
     }
 }
 
+/// SIGNOFF_BLOCKS (make signoff's blocks) is the blocks with a sign-off row whose figure is built, each once in
+/// the table's order, and no other: a block whose benches run but has no sign-off row is not signed off (issue 24:
+/// read with `||`, every block with a built bench row was listed).
+#[test]
+fn signoff_blocks_are_the_blocks_with_built_signoff_rows_only() {
+    let get = |s: &Spec| {
+        let vars = makevars::parse(&makevars::text(s));
+        let v = vars.iter().find(|(x, _)| x == "SIGNOFF_BLOCKS").map(|(_, v)| v.clone()).expect("SIGNOFF_BLOCKS");
+        v.split_whitespace().map(String::from).collect::<Vec<_>>()
+    };
+    let s = spec();
+    let mut want: Vec<String> = Vec::new();
+    for r in s.rows.iter().filter(|r| r.bench == "signoff" && r.figure.built()) {
+        if !want.contains(&r.block) {
+            want.push(r.block.clone());
+        }
+    }
+    assert!(want.len() >= 2, "the table signs off fewer than two blocks: this test holds little");
+    assert_eq!(get(&s), want);
+    // each signed-off block's sign-off rows taken out in turn: it leaves the set though its bench rows stay
+    for b in &want {
+        let mut t = s.clone();
+        t.rows.retain(|r| !(r.block == *b && r.bench == "signoff"));
+        assert!(t.rows.iter().any(|r| r.block == *b && r.figure.built()), "{b}: no built bench row is left");
+        let rest: Vec<String> = want.iter().filter(|x| *x != b).cloned().collect();
+        assert_eq!(get(&t), rest, "{b}'s sign-off rows taken out");
+    }
+}
+
 /// `make -n` in a scratch build folder with the conditions written from the table: every bench run it would
 /// make, and its arguments.
 fn planned_runs(target: &str) -> Vec<Vec<String>> {

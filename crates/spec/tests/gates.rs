@@ -174,3 +174,30 @@ fn the_binary_gives_each_case_its_exit_code() {
         assert!(line.trim_end().ends_with(want.name()), "case {}: {line}", c.name);
     }
 }
+
+/// The printed table's measured column: a figure with its unit, but "not measured", a count and a match bare (issue
+/// 24: with the test read as `&&`, every row not measured printed its unit after "not measured").
+#[test]
+fn the_measured_column_prints_a_unit_only_beside_a_number() {
+    let spec = spec();
+    let ev = check::evaluate(&spec, &MeasureSet::load_dirs(&[gates().join(BASE)]).unwrap()).unwrap();
+    let md = spec::report::markdown(&spec, &ev);
+    let mut kinds = [0; 4];
+    for (row, r) in spec.rows.iter().zip(&ev.results) {
+        let line = md.lines().find(|l| l.starts_with(&format!("| {} |", row.id))).expect("the row's line");
+        let cell = line.split(" | ").nth(4).expect("a measured cell");
+        let (want, kind) = if r.measured == "not measured" {
+            ("not measured".to_string(), 0)
+        } else if matches!(row.limit, Limit::Match | Limit::CountMax(_)) {
+            (r.measured.clone(), if row.limit == Limit::Match { 1 } else { 2 })
+        } else {
+            (format!("{} {}", r.measured, row.unit), 3)
+        };
+        assert_eq!(cell, want, "{}: {line}", row.id);
+        assert!(kind != 3 || !row.unit.is_empty(), "{}: a figure without a unit", row.id);
+        kinds[kind] += 1;
+    }
+    // each kind is there: rows not measured (with a unit of their own), matches, counts and figures
+    assert!(kinds.iter().all(|k| *k > 0), "{kinds:?}");
+    assert!(spec.rows.iter().zip(&ev.results).any(|(row, r)| r.measured == "not measured" && !row.unit.is_empty()));
+}

@@ -93,6 +93,45 @@ fn a_miss_at_an_open_point_is_unmet_and_at_a_gated_point_fails() {
     }
 }
 
+/// The gated point and an open point both past the limit (issue 24): the gated miss fails (an `open` row lists it
+/// as its own miss), and is never let through as the open point's.
+#[test]
+fn a_miss_at_a_gated_point_and_an_open_point_together_still_fails() {
+    let spec = spec();
+    let open: Vec<_> = spec.rows.iter().filter(|r| !r.open_pvt.is_empty()).collect();
+    assert!(!open.is_empty(), "the table names no open point: this test holds nothing");
+    for row in &open {
+        let case = cases::gate_cases(&spec)
+            .unwrap()
+            .into_iter()
+            .find(|c| c.row == row.id && c.fails && c.name.ends_with("-max-fail") | c.name.ends_with("-min-fail"))
+            .unwrap_or_else(|| panic!("{}: no failing limit case", row.id));
+        let f = &case.files[0];
+        let from = row.pvt.iter().find(|p| f.name.contains(&format!("__{p}__"))).expect("the case's point");
+        for p in &row.open_pvt {
+            let dir = scratch(&format!("{}-{p}-both", row.id));
+            let (name, text) = moved(&f.name, &f.text, from, p);
+            std::fs::write(dir.join(&name), text).unwrap();
+            let set = MeasureSet::load_dirs(&[gates().join(BASE), gates().join(&case.name), dir]).unwrap();
+            let ev = check::evaluate(&spec, &set).unwrap();
+            let r = ev.get(&row.id).unwrap();
+            assert!(
+                !r.note.starts_with("open at "),
+                "{} at {from} and {p}: a gated miss listed as open: {r:?}",
+                row.id
+            );
+            if row.open.is_none() {
+                assert_eq!(r.status, Status::Fail, "{} at {from} and {p}: {r:?}", row.id);
+                assert!(r.note.starts_with("fails: "), "{r:?}");
+                assert_eq!(ev.exit_code(false), 1, "{} at {from} and {p}", row.id);
+            } else {
+                assert_eq!(r.status, Status::Unmet, "{} at {from} and {p}: {r:?}", row.id);
+                assert!(r.note.starts_with("misses: "), "{r:?}");
+            }
+        }
+    }
+}
+
 #[test]
 fn open_points_are_points_of_the_row_named_in_its_reason_and_leave_one_gated() {
     let text = std::fs::read_to_string(spec_path()).unwrap();

@@ -53,6 +53,14 @@ fn a_miss_at_an_open_view_is_unmet_and_elsewhere_fails() {
         let r = ev.get(&row.id).unwrap();
         assert_eq!(r.status, case.want(&spec), "{}", row.id);
         assert_eq!(r.status == Status::Fail, row.open.is_none(), "{}: {r:?}", row.id);
+        // the miss at the gated view and at the open view together: the gated miss is never let through as the
+        // open view's (issue 24)
+        let set = MeasureSet::load_dirs(&[gates().join(BASE), gates().join(&case.name), moved]).unwrap();
+        let ev = check::evaluate(&spec, &set).unwrap();
+        let r = ev.get(&row.id).unwrap();
+        assert!(!r.note.starts_with("open at "), "{}: a gated miss listed as open: {r:?}", row.id);
+        assert_eq!(r.status, case.want(&spec), "{}: {r:?}", row.id);
+        assert_eq!(r.status == Status::Fail, row.open.is_none(), "{}: {r:?}", row.id);
     }
 }
 
