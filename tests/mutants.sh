@@ -41,6 +41,12 @@ changes=(
   "pfd_offset_sign|-p spec --test gates"
   "pfd_xcheck_lead_only|-p spec --test gates"
   "judge_min_for_max|-p spec --lib"
+  # the checker's branches a random draw of operator flips left alive (issue 24, item 1), each pinned by a test
+  "check_open_miss_gated_or|-p spec --test open_pvt --test open_views"
+  "measure_design_n_or_and|-p spec --lib"
+  "spec_pvt_point_and_or|-p spec --lib"
+  "makevars_signoff_and_or|-p spec --test conditions"
+  "report_bare_or_and|-p spec --test gates"
   # ccploop vco's least and greatest gain and worst margin, on unequal gains in both orders
   "ccploop_vco_best_margin|-p loopmodel --test cli"
   "ccploop_vco_gains_swapped|-p loopmodel --test cli"
