@@ -56,6 +56,21 @@ fn every_item_stands_in_the_list_until_built() {
     assert_eq!(ev.exit_code(true), 1, "no release while the ledger holds an item");
 }
 
+/// The brief's CI paragraph asks for a Liberty view compared with an independent simulation, an SDC file and a test
+/// holding it to the table (issue 24, item 7): each stands in the ledger, by its bench and key, until built.
+#[test]
+fn the_ledger_names_liberty_sdc_and_their_test() {
+    let spec = spec();
+    for (id, kind, key) in [
+        ("view.liberty", "view", "liberty_xcheck_worst_pct"),
+        ("view.sdc", "view", "sdc_out_multiply_by"),
+        ("proof.sdc_spec", "proof", "sdc_spec_mismatches"),
+    ] {
+        let it = spec.ledger.iter().find(|i| i.id == id).unwrap_or_else(|| panic!("the ledger has no {id}"));
+        assert_eq!((it.kind.as_str(), it.bench.as_deref(), it.key.as_deref()), (kind, Some("views"), Some(key)));
+    }
+}
+
 #[test]
 fn an_item_leaves_only_when_its_own_bench_writes_its_own_key() {
     let (id, bench, key) = ("bench.pll_lock", "pll_lock", "pll_lock_time_cycles");
