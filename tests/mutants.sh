@@ -10,7 +10,7 @@
 # slot's changes in the list's order: a change rebuilds one crate, mostly on one core. A slot's cargo builds
 # incrementally (CARGO_PROFILE_RELEASE_INCREMENTAL, in the copies only): a change after the first in a crate reuses
 # what is unchanged, 3-5 s of rebuild against 20 (the code is the same; a build setting, no test changed). In a
-# 2-core run: 196 s to 107 s, 332 to 182 CPU s, the same 20 lines.
+# 2-core run: 196 s to 107 s, 332 to 182 CPU s, the same 20 lines (the list held 20 changes then).
 # Prints one PASS/FAIL line a change, in the list's order; exits 1 if any change slips through.
 # usage: tests/mutants.sh OUTDIR
 set -u

@@ -582,6 +582,11 @@ says `fails:`), not by a run left out.
 | `tests/cases/mutants/ccploop_vco_best_margin.patch` | `ccploop vco`: the best phase margin of the two gains printed, not the worst | `cargo test -p loopmodel --test cli` (unequal gains, both orders) |
 | `tests/cases/mutants/ccploop_vco_gains_swapped.patch` | `ccploop vco`: the mid-rail gains printed greatest first | `cargo test -p loopmodel --test cli` |
 | `tests/cases/mutants/ccploop_vco_design_caps.patch` | `ccploop vco`: the measured C1 and C2 printed, the loop predicted from the design point's | `cargo test -p loopmodel --test cli` (twice C1, twice C2) |
+| `tests/cases/mutants/check_open_miss_gated_or.patch` | the checker: a row's gated verdict read with `||` in the open-miss branch (a gated miss beside an open one listed as open) | `cargo test -p spec --test open_pvt` (a gated and an open point both past the limit must fail) |
+| `tests/cases/mutants/measure_design_n_or_and.patch` | the checker: a measure file's `design_n` check read with `&&` (0 and 5.5 taken) | `cargo test -p spec --lib` |
+| `tests/cases/mutants/spec_pvt_point_and_or.patch` | the checker: a PVT point's check read with `||` after its process (a 2.5 V supply or a temperature that is not a number taken) | `cargo test -p spec --lib` (each bad term alone) |
+| `tests/cases/mutants/makevars_signoff_and_or.patch` | the checker: the blocks that sign off read with `||` (a block without a sign-off row signed off) | `cargo test -p spec --test conditions` |
+| `tests/cases/mutants/report_bare_or_and.patch` | the checker: a bare row's measured column read with `&&` ("not measured uA") | `cargo test -p spec --test gates` |
 
 <!-- ci time -->
 ## CI's time
@@ -769,8 +774,10 @@ row not met or not measured (a stretch row stands in it until it is measured), t
 proof, trim and release item of the brief not built yet (`[[ledger]]`: the pump bench, lock from a preset code,
 static phase error, loop gain, supply step, jitter and its check against `.noise`, the Rust model against ngspice,
 the trim routine and its proof at ss and ff, the 30-run Monte Carlo, the PLL's layout, the datasheet, the symbol, the
-Verilog-A view, the brief's faults on the PLL's rows, the DLL release and the 8- and 16-node variants) and the
-long form's misses. An item leaves the list only when a measurement shows it built: a file of its own bench that
+Verilog-A view, the Liberty view checked against an independent simulation, the SDC file (x8 generated clock,
+derates, corner-RC pairs) and the test holding it to spec/spec.toml, the brief's faults on the PLL's rows, the DLL
+release and the 8- and 16-node variants, and the post views extracted with each coupling capacitor counted once)
+and the long form's misses. An item leaves the list only when a measurement shows it built: a file of its own bench that
 writes its key, or, for a long-form miss, a run at its point and view that passes its row
 (`crates/spec/tests/ledger.rs`). No release while the list holds anything (`speccheck --release`).
 
