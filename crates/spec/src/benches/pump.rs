@@ -108,8 +108,14 @@ pub static BENCH: Bench = Bench {
         ("Icp code 7 (uA)", |f| span(f.get("pump_icp_min_uA"), f.get("pump_icp_max_uA"), 3)),
         ("Icp x R (V)", |f| span(f.get("pump_icp_r_min_V"), f.get("pump_icp_r_max_V"), 3)),
         ("LSB (% Icp)", |f| fmt_or(f.get("pump_trim_lsb_pct"), 1)),
-        ("UP/DN over the swing, over 0.2-0.9 V (%)", |f| pair(f.get("pump_updn_pct"), inner_updn(f), 1)),
-        ("flatness, worst (%)", |f| worst(flat(f), 1)),
+        ("UP/DN over the swing, over 0.2-0.9 V of node voltage, worst of codes 4, 7, 11 (%)", |f| {
+            pair(f.get("pump_updn_pct"), inner_updn(f, &CODES), 1)
+        }),
+        ("UP/DN at code 7: over the swing, over 0.2-0.9 V of node voltage (%)", |f| {
+            pair(f.get("pump_updn_c7_pct"), inner_updn(f, &[7]), 1)
+        }),
+        ("flatness, worst of codes 4, 7, 11 (%)", |f| worst(flat(f), 1)),
+        ("flatness at code 7 (%)", |f| worst(flat_at(f, 7), 1)),
         ("hand-off UP, DN max (x Icp)", |f| pair(f.get("pump_ho_up_max_x"), f.get("pump_ho_dn_max_x"), 2)),
         ("leakage 125 C (% Icp)", |f| fmt_or(f.get("pump_leak_pct"), 2)),
         ("static phase error (% Tref)", |f| worst(spe(f), 2)),
@@ -156,16 +162,27 @@ fn filter(f: &MeasureFile, i: usize) -> Result<Vec<Sample>, Error> {
 
 /// |I(V)/I(mid) - 1| in % at the window's ends, UP and DN, codes 7, 4 and 11.
 fn flat(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
-    if FLAT.iter().any(|k| f.get(k).is_none()) {
-        return Ok(vec![]);
+    Ok(flat_of(f, &FLAT))
+}
+
+/// The same at code `c` alone, its four samples (README's table beside the worst over the codes; it gates nothing).
+fn flat_at(f: &MeasureFile, c: u32) -> Result<Vec<Sample>, Error> {
+    let own = format!("_c{c}");
+    let keys: Vec<&str> = FLAT.iter().copied().filter(|k| k.ends_with(&own)).collect();
+    Ok(flat_of(f, &keys))
+}
+
+/// One sample a key; none when one of `keys` is missing (the row says what is missing).
+fn flat_of(f: &MeasureFile, keys: &[&str]) -> Vec<Sample> {
+    if keys.iter().any(|k| f.get(k).is_none()) {
+        return vec![];
     }
-    Ok(FLAT
-        .iter()
+    keys.iter()
         .map(|k| {
             let r = f.get(k).unwrap_or(f64::NAN);
             Sample { value: Value::Num((r - 1.0).abs() * 100.0), at: format!("{} {k} = {r}", f.place()) }
         })
-        .collect())
+        .collect()
 }
 
 /// The array's whole pumped current through a hand-off, over a node's own current at mid-rail: its
@@ -293,13 +310,15 @@ fn levels(f: &MeasureFile, prefix: &str) -> Vec<(f64, f64)> {
     v
 }
 
-/// The worst UP/DN mismatch over codes 4, 7 and 11 at the levels inside 0.2-0.9 V (scaled by the run's VDD over
-/// 1.2 V), from the per-level keys: the swing's middle, beside the row's figure over the whole swing (README's
-/// table; it gates nothing). None when the run wrote no level there.
-fn inner_updn(f: &MeasureFile) -> Option<f64> {
+/// The worst UP/DN mismatch over `codes` at the levels inside 0.2-0.9 V (scaled by the run's VDD over 1.2 V), from
+/// the per-level keys: the swing's middle, beside the row's figure over the whole swing (README's table; it gates
+/// nothing). The keys' levels are node voltage, each the worst over the nodes at that voltage, even and odd alike
+/// (the deck sweeps each node's source over 0 .. VDD), so the window is node voltage: an odd node's logical 0.2-0.9 V
+/// is 0.3-1.0 V of it and is not what this reads. None when the run wrote no level there.
+fn inner_updn(f: &MeasureFile, codes: &[u32]) -> Option<f64> {
     let s = f.get("vdd_V").unwrap_or(1.2) / 1.2;
     let (lo, hi) = (200.0 * s - 1e-6, 900.0 * s + 1e-6);
-    ["4", "7", "11"]
+    codes
         .iter()
         .flat_map(|c| levels(f, &format!("pump_updn_c{c}_pct_at_")))
         .filter(|&(mv, _)| mv >= lo && mv <= hi)
@@ -365,7 +384,11 @@ fn table(files: &[&MeasureFile]) -> String {
         );
         let lv: Vec<f64> = levels(f, "pump_updn_c7_pct_at_").iter().map(|x| x.0).collect();
         let head: Vec<String> = lv.iter().map(|mv| format!("{:>6.2}", mv / 1000.0)).collect();
-        let _ = writeln!(out, "  UP/DN mismatch % at the node's level (V): {}", head.join(""));
+        let _ = writeln!(
+            out,
+            "  UP/DN mismatch % at the node's voltage (V; worst over the nodes, even and odd alike): {}",
+            head.join("")
+        );
         for c in CODES {
             let row: Vec<String> =
                 levels(f, &format!("pump_updn_c{c}_pct_at_")).iter().map(|x| format!("{:>6.1}", x.1)).collect();
@@ -676,12 +699,76 @@ mod tests {
                 "vdd_V 1.2\npump_updn_c7_pct_at_100 90\npump_updn_c7_pct_at_200 {a}\npump_updn_c4_pct_at_900 {b}\n\
                  pump_updn_c11_pct_at_500 1\npump_updn_c11_pct_at_1000 80\n"
             );
-            assert_eq!(inner_updn(&file(&t)), Some(7.0), "{t}");
+            assert_eq!(inner_updn(&file(&t), &CODES), Some(7.0), "{t}");
         }
         // at 1.08 V the window is 180-810 mV: a level at 900 mV is outside it
         let t = "vdd_V 1.08\npump_updn_c7_pct_at_180 2\npump_updn_c7_pct_at_900 50\n";
-        assert_eq!(inner_updn(&file(t)), Some(2.0));
-        assert_eq!(inner_updn(&file("vdd_V 1.2\n")), None);
+        assert_eq!(inner_updn(&file(t), &CODES), Some(2.0));
+        assert_eq!(inner_updn(&file("vdd_V 1.2\n"), &CODES), None);
+    }
+
+    /// README's cell under the column whose header starts with `head`.
+    fn cell(head: &str, f: &MeasureFile) -> String {
+        let col = BENCH.readme.iter().find(|c| c.0.starts_with(head)).unwrap_or_else(|| panic!("no column {head}"));
+        (col.1)(f)
+    }
+
+    #[test]
+    fn the_code_7_mismatch_reads_code_7_alone_beside_the_worst_of_the_three_in_either_order() {
+        // unequal code-7 levels inside the window, in both orders, and codes 4 and 11 worse there: the code-7
+        // column takes code 7's greatest, the worst column the codes' greatest; neither reads a level outside
+        for (a, b) in [(3.0, 5.0), (5.0, 3.0)] {
+            let t = format!(
+                "vdd_V 1.2\npump_updn_c7_pct_at_100 40\npump_updn_c7_pct_at_300 {a}\npump_updn_c7_pct_at_800 {b}\n\
+                 pump_updn_c4_pct_at_500 6\npump_updn_c11_pct_at_900 9\npump_updn_c11_pct_at_1000 70\n\
+                 pump_updn_pct 70\npump_updn_c7_pct 40\n"
+            );
+            let f = file(&t);
+            assert_eq!(inner_updn(&f, &[7]), Some(5.0), "{t}");
+            assert_eq!(inner_updn(&f, &CODES), Some(9.0), "{t}");
+            assert_eq!(cell("UP/DN at code 7", &f), "40.0, 5.0", "{t}");
+            assert_eq!(cell("UP/DN over the swing", &f), "70.0, 9.0", "{t}");
+        }
+        // code 7 not written: its column is empty, the worst still reads the others
+        let f = file("vdd_V 1.2\npump_updn_c4_pct_at_500 6\npump_updn_pct 6\n");
+        assert_eq!(inner_updn(&f, &[7]), None);
+        assert_eq!(cell("UP/DN at code 7", &f), "-");
+        assert_eq!(cell("UP/DN over the swing", &f), "6.0, 6.0");
+    }
+
+    #[test]
+    fn the_headers_name_the_codes_and_the_window_as_node_voltage() {
+        let heads: Vec<&str> = BENCH.readme.iter().map(|c| c.0).collect();
+        for h in ["worst of codes 4, 7, 11", "at code 7", "0.2-0.9 V of node voltage"] {
+            assert!(heads.iter().filter(|x| x.contains(h)).count() >= 2, "{h}: {heads:?}");
+        }
+        // no window is left without its kind, and no column claims the logical level
+        assert!(heads.iter().filter(|x| x.contains("0.2-0.9 V")).all(|x| x.contains("node voltage")), "{heads:?}");
+        assert!(heads.iter().all(|x| !x.contains("logical")), "{heads:?}");
+    }
+
+    #[test]
+    fn the_code_7_flatness_reads_code_7_alone_in_either_order() {
+        // code 7's two unequal ends in both orders (one below mid-rail's current, one above), code 11 worse
+        for (lo, hi) in [(0.95, 1.03), (1.03, 0.95)] {
+            let mut t = String::new();
+            for k in FLAT {
+                t += &format!("{k} 0.99\n");
+            }
+            let t = t
+                .replace("pump_flat_up_lo_c7 0.99", &format!("pump_flat_up_lo_c7 {lo}"))
+                .replace("pump_flat_dn_hi_c7 0.99", &format!("pump_flat_dn_hi_c7 {hi}"))
+                .replace("pump_flat_dn_lo_c11 0.99", "pump_flat_dn_lo_c11 0.8");
+            let f = file(&t);
+            let v: Vec<f64> = flat_at(&f, 7).unwrap().iter().filter_map(crate::readme::num).collect();
+            assert_eq!(v.len(), 4, "{v:?}");
+            assert_eq!(cell("flatness at code 7", &f), "5.0", "{t}");
+            assert_eq!(cell("flatness, worst of codes", &f), "20.0", "{t}");
+        }
+        // one of code 7's keys missing: no figure at code 7, none over the codes
+        let f = file("pump_flat_up_lo_c7 0.9\npump_flat_up_hi_c7 0.9\npump_flat_dn_lo_c7 0.9\n");
+        assert_eq!(cell("flatness at code 7", &f), "-");
+        assert_eq!(cell("flatness, worst of codes", &f), "-");
     }
 
     const PAIR: &str = "pump_qpair_iup_uA 1.01\npump_qpair_idn_uA 0.99\n";
