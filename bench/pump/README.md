@@ -35,6 +35,9 @@ moves only by `option temp` inside the run.
 
 Logical level of node k: its voltage for even k, VDD less it for odd k; sign s_k = +1 (even), -1 (odd). Currents are
 in uA, logical sense (positive when the pump works). The node's levels are 0 .. VDD in 12 steps (100 mV at 1.2 V).
+The DC benches sweep each node's own voltage (its source `VA<k>`), so their levels, the per-level keys, the window
+and the flatness's low and high ends are node voltage, even and odd nodes alike, not the logical level: an odd
+node's logical 0.2 V is its 1.0 V of node voltage (below, "Keys" and "Reading it").
 
 1. **DC benches, node by node.** For each node k, the other nodes are held at their code values (j < k logical 1,
    j > k logical 0).
@@ -185,7 +188,10 @@ The mismatch and flatness window is the node's swing short of each rail by one l
 moves, and the loop locks wherever the active node has VCO gain: both kinds of node drive NMOS gates, so from about
 0.4 V up to the rail, and the hand-off runs the next node over the last part of that travel. No narrower window is
 the loop's, so the rows read this one. The keys give every level, so the figures inside it (for example 0.2 .. 0.9
-V) can be read off the file and stand in `speccheck --figures`' per-level table.
+V) can be read off the file and stand in `speccheck --figures`' per-level table. The window is symmetric about
+mid-rail, so over it node voltage and logical level give the same worst; a window that is not, such as 0.2 .. 0.9 V,
+reads differently the two ways, and the per-level keys give it as node voltage only (each level the worst over the
+nodes at that voltage, even and odd together).
 
 ## Keys
 
@@ -202,11 +208,11 @@ V) can be read off the file and stand in `speccheck --figures`' per-level table.
 | `pump_icp_r_min_V`, `pump_icp_r_max_V` | each node's UP and DN current at code 7 times its own R, least and greatest |
 | `pump_bias_uA`, `pump_bias_uW`, `pump_pbias_V`, `pump_nbias_V` | the bias's supply current (pumps idle, code 7) and power at VDD, its two lines |
 | `pump_win_lo_V`, `pump_win_hi_V` | the window the mismatch and flatness read |
-| `pump_updn_c<c>_pct_at_<mV>` | c = 7, 4, 11: mismatch \|Iup-Idn\|/mean, worst over the nodes, at each level 0.1 .. 1.1 V (scaled; mV at the run's VDD) |
+| `pump_updn_c<c>_pct_at_<mV>` | c = 7, 4, 11: mismatch \|Iup-Idn\|/mean, worst over the nodes, at each node voltage 0.1 .. 1.1 V (scaled; mV at the run's VDD; the node's own voltage, even and odd nodes alike, not the logical level) |
 | `pump_iup_c<c>_uA_at_<mV>`, `pump_idn_c<c>_uA_at_<mV>` | UP and DN current at that level, mean over the nodes |
 | `pump_updn_c<c>_pct`, `pump_updn_c<c>_full_pct` | the worst over the window, and over 0.1 .. 1.1 V |
 | `pump_updn_pct`, `pump_updn_full_pct` | the same, worst over the three codes (pump.updn reads the first) |
-| `pump_flat_{up,dn}_{lo,hi}_c<c>` | I(V)/I(mid-rail) at the window's low and high end, the node furthest from 1 |
+| `pump_flat_{up,dn}_{lo,hi}_c<c>` | I(V)/I(mid-rail) at the window's low and high end of node voltage (an odd node's logical high end is its `lo`), the node furthest from 1 |
 | `pump_leak_run_nA`, `pump_leak_run_pct` | idle leakage at the run's temperature, worst, and in % of the smallest Icp at code 7 |
 | `pump_ho_{up,dn}_{min,max}_x` | the array's whole pumped current while a node crosses 0 .. VDD, over that node's own mid-rail current: UP from node k to k+1 (k = 0 .. N-2), DN from k to k-1 (k = 1 .. N-1); least and greatest over the nodes |
 | `pump_icp_uA_c<c>` | c = 0..15: (UP + DN)/2 at node N/2 at mid-rail |
@@ -233,7 +239,9 @@ figures are `pump_updn_pct`, `pump_leak_pct`, `pump_trim_lsb_pct`, `pump_trim_st
 `pump_x_trim_pct`. The computed ones are these:
 - `pump_c1`, `pump_c2`, `pump_rz`: each node's value a sample (rows pump.c1, pump.c2, pump.rz: one node past a limit
   fails the row); the file's least and greatest must be the nodes' own, or the file is refused as a broken run.
-- `pump_flat`: |ratio - 1| in %, twelve samples.
+- `pump_flat`: |ratio - 1| in %, twelve samples. README's table prints their worst and, beside it, the worst of
+  code 7's four; and the mismatch over the swing and over 0.2 .. 0.9 V (node voltage, from the per-level keys), the
+  worst of the three codes and code 7's (neither gates a row).
 - `pump_handoff`: (max - min)/((max + min)/2) in %, UP and DN.
 - `pump_spe`: `pump_updn_pct` x 4 ns / 62.5 ns + `pump_leak_run_pct`, the static phase error the pump implies at
   the run's point. The pulse pairs' charge is not added: row pump.qbal holds it against the imbalance's own share
@@ -262,6 +270,37 @@ box by KLayout as its cross-check, figure `area_x_um`; rows pump.area and pump.a
   1.274-1.279 and 1.279-1.287 MOhm, C2 19.2-36.0 fF before layout (no wiring; row pump.c2 is held after layout only)
   and 52.0-66.7 fF after (its MiMs are sized to what the wiring and the pump's junctions leave of 59.5 fF), the
   transient within 2.5 % of DC at every node. README's pump table is these runs'.
+- README's table (issue 24 item 6): the mismatch over the swing (`pump_updn_pct`, the row's figure) and over 0.2 ..
+  0.9 V, each the worst of codes 4, 7 and 11 and beside it code 7's (`pump_updn_c7_pct`, the code-7 levels), and the
+  flatness, the worst of the three codes' twelve keys and code 7's four. Its 0.2 .. 0.9 V is node voltage: it is
+  read from the per-level keys, each the worst over the nodes at that voltage (the deck sweeps each node's own
+  source). Read as logical level, an odd node's 0.2 .. 0.9 V is its 0.3 .. 1.0 V of node voltage, where the P half
+  is 0.2 V from VDD and short of headroom. Scratch runs of this deck's DC sweeps on `ccp_pump_n8` of branch h24-d
+  (node k over 0.1 .. 1.1 V in 25 mV steps at codes 7, 4, 11, the others at their code values, each node's current
+  kept; combined/sky130.lib.spice, before layout, n8_t0.5_c10, the five points), worst over the nodes over 0.2 .. 0.9
+  V, tt 27 / ss 85 / ff -40 / sf -40 / fs 85 C: node voltage, codes 4, 7, 11: 2.88 / 5.45 / 1.74 / 2.63 / 3.88 %, code
+  7: 1.77 / 2.38 / 1.59 / 1.44 / 2.26 %; logical level, codes 4, 7, 11: 13.3 / 21.8 / 7.4 / 13.5 / 16.8 %, code 7:
+  6.9 / 10.3 / 4.7 / 5.3 / 9.2 % (each an odd node at 1.0 V of node voltage). On the 25 mV grid and the 100 mV grid the
+  worsts are the same (they sit at the window's ends, 0.2 or 0.9 V, or 1.0 V for an odd node's logical 0.2 V), and
+  nodes 3 and 4 alone give the same as all eight; the scratch runs' 100 mV points are within 0.08 points of the
+  deck's keys at every level and code. The node-voltage window is what the sentence "UP and DN agree at mid-swing"
+  means for each node (both halves have 0.2 V or more of headroom); a logical window holding the same for both
+  kinds of node must be symmetric (0.2 .. 1.0 V is not). With the others held at mid-rail instead of their code
+  values (the neighbours gate the node's hand-off switches) the same scratch runs read 23-188 % over 0.2 .. 0.9 V at
+  tt 27 C and sf -40 C (not isolated further), so the mismatch is read with the others at their code values only.
+- 2.4 % against 2.53 % at sf -40 C over 0.2 .. 0.9 V (issue 24: README's table on the block at d832c65, the N
+  enable on the node's side, against a bench apart from the project). Both are code 11 at 0.9 V of node voltage.
+  This deck on that block (its DUT from ccpc at d832c65, sf -40 C before layout) wrote 2.44 % there: node 3's DN
+  current 1.30959 uA against UP 1.34194 uA. A 25 mV sweep, a fresh operating point at 0.9 V, and either sweep with
+  reltol 1e-6, abstol 1e-15 and vntol 1e-9 all give DN 1.30843 uA, 2.53 %. So 2.53 % is right: the deck's sweep
+  (100 mV steps, ngspice's default reltol 1e-3) stopped 1.2 nA (0.09 %) off the solution, inside its tolerance, and
+  the mismatch of two currents 2.4 % apart carries that error as about 0.1 point. At tt 27 C on the same block the
+  ways agreed (2.73 %). On this branch's block the deck's 2.630 % at sf -40 C (code 11, 0.9 V) is what the 25 mV
+  sweep and the fresh operating point give at either tolerance (UP 1.34329, DN 1.30842 uA). The deck's sweeps keep
+  the default tolerance: a figure in the table carries about 0.1 point from it, within its printed digit at most
+  levels (the largest difference between the scratch and the deck at a level was 0.08 points, fs 85 C code 4 at 0.9
+  V). A whole sweep at the tight tolerance did not converge at every level on this block at sf -40 C (gmin and source
+  stepping failed, some levels read 200 %), so it is not a fix as it stands.
 - The stand-in: the runs of issue 15 item 3 below were made before the block was drawn with its filter, on the
   block's netlist (ccpc) with each node's filter added by a script in the form the block draws it (`XR<k> CTRL<k>
   FLT<k> VSS ccp_xres_0p35_l21730_n8`, eight legs of 21.73 um; `XC1<k> VSS FLT<k> ccp_cap_s29725`, a 29.725 um MiM;
