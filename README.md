@@ -170,18 +170,18 @@ and code):
 <!-- speccheck --readme pump -->
 Runs: block `pump`, bench `pump`, design point `n8_t0.5_c10`, short form, model set `combined/sky130.lib.spice` (tt, ss, ff, sf, fs); one row a run (`make` writes them to build/measure; `speccheck --readme` prints this table).
 
-| PVT point | view | Icp code 7 (uA) | Icp x R (V) | LSB (% Icp) | UP/DN over the swing, over 0.2-0.9 V (%) | flatness, worst (%) | hand-off UP, DN max (x Icp) | leakage 125 C (% Icp) | static phase error (% Tref) | pulse pair's charge (fC) | pulse pair (% Tref) | start-up (us) | bias (uW) | C1 (fF) | C2 (fF) | R (MOhm) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1.2V | pre | 0.998 .. 0.998 | 1.275 .. 1.276 | 12.3 | 55.5, 2.9 | 43.4 | 1.98, 1.98 | 0.04 | 3.55 | -0.02 | 0.04 | 1.51 | 6.2 | 1791 .. 1791 | 22.3 .. 31.1 | 1.2778 .. 1.2778 |
-| ss_85C_1.2V | pre | 1.015 .. 1.015 | 1.292 .. 1.293 | 12.3 | 69.3, 5.4 | 51.5 | 1.98, 1.98 | 0.00 | 4.44 | -0.22 | 0.34 | 1.45 | 6.9 | 1792 .. 1792 | 23.6 .. 32.5 | 1.2737 .. 1.2737 |
-| ff_-40C_1.2V | pre | 0.982 .. 0.982 | 1.255 .. 1.256 | 12.3 | 40.8, 1.7 | 33.9 | 1.98, 1.98 | 0.31 | 2.61 | 0.17 | 0.28 | 1.61 | 5.6 | 1789 .. 1789 | 21.1 .. 30.0 | 1.2786 .. 1.2786 |
-| sf_-40C_1.2V | pre | 0.907 .. 0.907 | 1.158 .. 1.159 | 11.9 | 56.5, 2.6 | 44.1 | 1.99, 1.99 | 0.01 | 3.61 | -0.73 | 1.29 | 2.75 | 5.1 | 1790 .. 1790 | 19.2 .. 28.0 | 1.2775 .. 1.2775 |
-| fs_85C_1.2V | pre | 1.087 .. 1.090 | 1.390 .. 1.393 | 12.2 | 61.1, 3.9 | 46.9 | 2.08, 2.08 | 0.76 | 4.13 | 0.74 | 1.09 | 1.01 | 7.4 | 1789 .. 1789 | 27.0 .. 36.0 | 1.2785 .. 1.2785 |
-| tt_27C_1.2V | post | 0.998 .. 0.998 | 1.281 .. 1.284 | 12.3 | 55.5, 2.9 | 43.4 | 1.98, 1.98 | 0.02 | 3.55 | -2.49 | 3.99 | 1.43 | 6.2 | 1828 .. 1838 | 58.6 .. 60.8 | 1.2842 .. 1.2863 |
-| ss_85C_1.2V | post | 1.015 .. 1.015 | 1.297 .. 1.300 | 12.2 | 69.3, 5.4 | 51.5 | 1.98, 1.98 | 0.02 | 4.44 | -2.66 | 4.20 | 1.39 | 6.9 | 1837 .. 1847 | 60.2 .. 62.4 | 1.2788 .. 1.2809 |
-| ff_-40C_1.2V | post | 0.982 .. 0.982 | 1.261 .. 1.263 | 12.3 | 40.8, 1.7 | 33.9 | 1.98, 1.98 | 0.29 | 2.61 | -2.57 | 4.18 | 1.61 | 5.6 | 1827 .. 1837 | 56.7 .. 58.8 | 1.2845 .. 1.2866 |
-| sf_-40C_1.2V | post | 0.907 .. 0.907 | 1.160 .. 1.162 | 11.9 | 56.5, 2.6 | 44.1 | 1.99, 1.99 | 0.04 | 3.61 | -3.94 | 6.95 | 3.01 | 5.1 | 1829 .. 1838 | 52.0 .. 54.2 | 1.2791 .. 1.2811 |
-| fs_85C_1.2V | post | 1.088 .. 1.090 | 1.397 .. 1.402 | 12.2 | 61.1, 3.9 | 46.9 | 2.08, 2.08 | 0.74 | 4.13 | -1.53 | 2.24 | 1.25 | 7.4 | 1826 .. 1836 | 64.6 .. 66.7 | 1.2846 .. 1.2868 |
+| PVT point | view | Icp code 7 (uA) | Icp x R (V) | LSB (% Icp) | UP/DN over the swing, over 0.2-0.9 V of node voltage, worst of codes 4, 7, 11 (%) | UP/DN at code 7: over the swing, over 0.2-0.9 V of node voltage (%) | flatness, worst of codes 4, 7, 11 (%) | flatness at code 7 (%) | hand-off UP, DN max (x Icp) | leakage 125 C (% Icp) | static phase error (% Tref) | pulse pair's charge (fC) | pulse pair (% Tref) | start-up (us) | bias (uW) | C1 (fF) | C2 (fF) | R (MOhm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1.2V | pre | 0.998 .. 0.998 | 1.275 .. 1.276 | 12.3 | 55.5, 2.9 | 37.3, 1.8 | 43.4 | 31.4 | 1.98, 1.98 | 0.04 | 3.55 | -0.02 | 0.04 | 1.51 | 6.2 | 1791 .. 1791 | 22.3 .. 31.1 | 1.2778 .. 1.2778 |
+| ss_85C_1.2V | pre | 1.015 .. 1.015 | 1.292 .. 1.293 | 12.3 | 69.3, 5.4 | 47.7, 2.4 | 51.5 | 38.5 | 1.98, 1.98 | 0.00 | 4.44 | -0.22 | 0.34 | 1.45 | 6.9 | 1792 .. 1792 | 23.6 .. 32.5 | 1.2737 .. 1.2737 |
+| ff_-40C_1.2V | pre | 0.982 .. 0.982 | 1.255 .. 1.256 | 12.3 | 40.8, 1.7 | 27.0, 1.6 | 33.9 | 23.8 | 1.98, 1.98 | 0.31 | 2.61 | 0.17 | 0.28 | 1.61 | 5.6 | 1789 .. 1789 | 21.1 .. 30.0 | 1.2786 .. 1.2786 |
+| sf_-40C_1.2V | pre | 0.907 .. 0.907 | 1.158 .. 1.159 | 11.9 | 56.5, 2.6 | 34.4, 1.4 | 44.1 | 29.3 | 1.99, 1.99 | 0.01 | 3.61 | -0.73 | 1.29 | 2.75 | 5.1 | 1790 .. 1790 | 19.2 .. 28.0 | 1.2775 .. 1.2775 |
+| fs_85C_1.2V | pre | 1.087 .. 1.090 | 1.390 .. 1.393 | 12.2 | 61.1, 3.9 | 43.6, 2.3 | 46.9 | 35.9 | 2.08, 2.08 | 0.76 | 4.13 | 0.74 | 1.09 | 1.01 | 7.4 | 1789 .. 1789 | 27.0 .. 36.0 | 1.2785 .. 1.2785 |
+| tt_27C_1.2V | post | 0.998 .. 0.998 | 1.281 .. 1.284 | 12.3 | 55.5, 2.9 | 37.3, 1.8 | 43.4 | 31.4 | 1.98, 1.98 | 0.02 | 3.55 | -2.49 | 3.99 | 1.43 | 6.2 | 1828 .. 1838 | 58.6 .. 60.8 | 1.2842 .. 1.2863 |
+| ss_85C_1.2V | post | 1.015 .. 1.015 | 1.297 .. 1.300 | 12.2 | 69.3, 5.4 | 47.7, 2.4 | 51.5 | 38.5 | 1.98, 1.98 | 0.02 | 4.44 | -2.66 | 4.20 | 1.39 | 6.9 | 1837 .. 1847 | 60.2 .. 62.4 | 1.2788 .. 1.2809 |
+| ff_-40C_1.2V | post | 0.982 .. 0.982 | 1.261 .. 1.263 | 12.3 | 40.8, 1.7 | 27.0, 1.6 | 33.9 | 23.8 | 1.98, 1.98 | 0.29 | 2.61 | -2.57 | 4.18 | 1.61 | 5.6 | 1827 .. 1837 | 56.7 .. 58.8 | 1.2845 .. 1.2866 |
+| sf_-40C_1.2V | post | 0.907 .. 0.907 | 1.160 .. 1.162 | 11.9 | 56.5, 2.6 | 34.4, 1.4 | 44.1 | 29.3 | 1.99, 1.99 | 0.04 | 3.61 | -3.94 | 6.95 | 3.01 | 5.1 | 1829 .. 1838 | 52.0 .. 54.2 | 1.2791 .. 1.2811 |
+| fs_85C_1.2V | post | 1.088 .. 1.090 | 1.397 .. 1.402 | 12.2 | 61.1, 3.9 | 43.6, 2.3 | 46.9 | 35.9 | 2.08, 2.08 | 0.74 | 4.13 | -1.53 | 2.24 | 1.25 | 7.4 | 1826 .. 1836 | 64.6 .. 66.7 | 1.2846 .. 1.2868 |
 <!-- end -->
 
 The pulse pairs (row `pump.qbal`, bench step 6): in lock the PFD turns UP and DN on together for its reset every
@@ -207,7 +207,9 @@ designed; 0.1-0.5 % under the model's line for eight legs of 21.73 um, row pump.
 (59.5 designed, window 52.7-66.7, held after layout only: before it the node carries no wiring, and reads
 19.2-36.0 fF; open at sf -40 C and fs 85 C, above); the area 10217 um2 (budget 13052). The transient reads each
 node's current within 2.5 % of DC at the five points before and after layout. The LSB 11.9-12.3 % of Icp (12.5 %), the trim monotonic at every point. At mid-swing the current is
-flat and UP and DN agree: over 0.2-0.9 V the mismatch is at most 1.9-5.3 % (the most at code 11, ss 85 C). At the
+flat and UP and DN agree: over 0.2-0.9 V of node voltage the mismatch is at most 1.7-5.4 % over codes 4, 7 and 11 (the
+most at code 11, ss 85 C) and 1.4-2.4 % at code 7; read as logical level (an odd node's 0.2-0.9 V is 0.3-1.0 V of node
+voltage) 7.4-21.8 % and 4.7-10.3 % (scratch runs at the five points before layout, bench/pump/README.md). At the
 swing's ends it is not: within about 0.25 V of a rail the pushing half (source, switch and enable in series) runs
 out of headroom, and at 0.1 V from a rail the mismatch reaches 41-69 % and the current falls 34-52 % from its
 mid-rail value. Rows `pump.updn`, `pump.flat` and `pump.spe` are held over the node's whole swing (0.1 V short of
