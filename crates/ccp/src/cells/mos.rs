@@ -16,6 +16,7 @@
 //! inside, P's nwell runs to the edges and merges); a P row flipped with MX meets an N row top to top. N and P
 //! chains must not abut side by side: their rails would short.
 
+pub mod placed;
 pub mod route;
 pub mod trunks;
 

@@ -1,4 +1,4 @@
-//! A met3/met4 trunk planner for cells wired as the VCO is (`vco::route`): every terminal is lifted to met3 at a
+//! A met3/met4 trunk planner for cells wired as the VCO is (`mos::route::Routes`): every terminal is lifted to met3 at a
 //! landing, each net has one met4 trunk, and a met3 drop runs from each landing to its net's trunk. A landing may
 //! have alternatives (another copy's gate on its track, another column on its strap, another point of a rail);
 //! the planner picks one of each landing's alternatives and a y for each net's trunk so that no met3 or met4
@@ -7,7 +7,7 @@
 //! a conflict is an error naming the nets and where; `draw` then draws the chosen plan into a cell and records its
 //! shapes in `Routes`, whose own check runs again on the drawing.
 
-use crate::cells::vco::route::{Routes, SPACE, W};
+use super::route::{Routes, SPACE, W};
 use layout::{Cell, Layer, Rect};
 use sky130::contacts;
 use sky130::layers;

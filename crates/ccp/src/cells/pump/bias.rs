@@ -34,11 +34,11 @@
 //! VSS on the bottom met1 rail (the whole width), VDD on the P rows' met1 rail (from the rows to the right edge).
 
 use crate::CompiledCell;
+use crate::cells::mos::placed::{self, Placed};
+use crate::cells::mos::route::{self, Routes};
 use crate::cells::mos::trunks::{self, Landing, Lift, NetSpec};
 use crate::cells::mos::{Chain, RAIL_Y, TRACK_PITCH};
 use crate::cells::stack::Polarity;
-use crate::cells::vco::Placed;
-use crate::cells::vco::route::{self, Routes};
 use crate::cells::xres::XRes;
 use crate::netlist;
 use layout::{Cell, Direction, Layer, Orientation, Port, Rect, Transform, Use};
@@ -562,7 +562,7 @@ fn draw(s: &BiasSizes) -> Result<BiasCell, String> {
     let mut cells: Vec<CompiledCell> = Vec::new();
     let mut c = Cell::with_ports(NAME, io())?;
     for (d, p) in &f.placed {
-        crate::cells::vco::add_chain(&mut cells, &d.chain)?;
+        placed::add_chain(&mut cells, &d.chain)?;
         p.place(&mut c);
     }
     for (_, r, _, at) in &f.res {
@@ -610,7 +610,7 @@ fn draw(s: &BiasSizes) -> Result<BiasCell, String> {
     for (a, b) in [("N1", "SI"), ("RPE", "RPSA"), ("RPSA", "RPSB"), ("CPSA", "CPSB"), ("RNE", "RNSA"), ("RNSA", "RNSB")]
     {
         let (pa, pb) = (g(a), g(b));
-        crate::cells::vco::link_last_d(&mut c, &pa, pb.col(0))?;
+        placed::link_last_d(&mut c, &pa, pb.col(0))?;
     }
 
     // TRIM: the switched legs' G0, on trunks to met2 pins on the left edge (over the resistors)
@@ -671,7 +671,7 @@ fn draw(s: &BiasSizes) -> Result<BiasCell, String> {
         let d = si.col(1);
         let to = (si.outline().x1 + 400, d.1);
         contacts::via1(&mut c, d.0, d.1);
-        crate::cells::vco::route::m2(&mut c, &[d, to])?;
+        route::m2(&mut c, &[d, to])?;
         add("VDD", vec![Lift { p: to, via1: false }]);
     }
     add("a", gates("N2", 0));

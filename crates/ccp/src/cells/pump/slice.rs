@@ -4,7 +4,7 @@
 //! Floorplan of the even slice (the odd one is its mirror image about its vertical centre line, so that in both
 //! the LEFT line stands left of the RIGHT line, as the top's node tracks need):
 //! - N row at the bottom, chains R0 on the VSS rail, left to right NE, NSA, NSB, NW (each chain's drain joins the
-//!   next one's source along the pad row, `vco::link_last_d`); right of NW a met1 riser carries NODE up. NE stands
+//!   next one's source along the pad row, `mos::placed::link_last_d`); right of NW a met1 riser carries NODE up. NE stands
 //!   on the rail, as PE does, so that the node does not recharge the source's drain at every DN edge (study/nhalf);
 //! - P row at the top, chains turned R180 under the VDD rail, left to right PW, PSB, PSA, PE (source on the right);
 //!   PW's drain column climbs down as NODE's second riser; a filler nwell runs to the right edge;
@@ -15,9 +15,9 @@
 //!
 //! Layers: li, met1 and met2 only.
 
+use super::super::mos::placed::{Placed, link_last_d, rail, width};
 use super::super::mos::route::{Metal, path};
 use super::super::mos::{Chain, PAD, PAD_Y};
-use super::super::vco::{Placed, link_last_d, rail, width};
 use super::PumpSizes;
 use crate::netlist;
 use layout::{Cell, Direction, Orientation, Port, Rect, Transform, Use};

@@ -9,9 +9,10 @@
 //! its D column, so its NB landing and its gate landing stand a copy apart. The BAND bits leave on met3 at the
 //! bottom edge, each straight down from its switch's gate (no N device stands under the switches).
 
-use super::route::{self, Routes};
-use super::{Lower, Placed, VcoSizes, chain, inst, link_last_d, rail, width};
+use super::{Lower, VcoSizes};
 use crate::CompiledCell;
+use crate::cells::mos::placed::{self, Placed, chain, inst, link_last_d, rail, width};
+use crate::cells::mos::route::{self, Routes};
 use crate::cells::stack::Polarity;
 use crate::netlist;
 use layout::{Cell, Direction, Port, Rect, Use};
@@ -91,7 +92,7 @@ pub fn draw(s: &VcoSizes, lo: &Lower, cells: &mut Vec<CompiledCell>) -> Result<B
     }
     let width = width_p.max(mnbd.outline().x1);
     for p in &placed {
-        super::add_chain(cells, &p.chain)?;
+        placed::add_chain(cells, &p.chain)?;
     }
     // sources on their rails
     for p in [&mpx, &mpb, &mna, &mnx, &mnbd].into_iter().chain(legs.iter().map(|l| &l.0)) {

@@ -5,9 +5,10 @@
 //! line there with a via1); OUT leaves on met3 at the bottom edge.
 
 use super::mos_y_dstrap;
-use super::route::{self, Routes};
-use super::{Lower, VcoSizes, chain, inst, width};
+use super::{Lower, VcoSizes};
 use crate::CompiledCell;
+use crate::cells::mos::placed::{self, chain, inst, width};
+use crate::cells::mos::route::{self, Routes};
 use crate::cells::stack::Polarity;
 use crate::netlist;
 use layout::{Cell, Direction, Port, Rect, Use};
@@ -51,7 +52,7 @@ pub fn draw(s: &VcoSizes, lo: &Lower, ob1_y: i32, cells: &mut Vec<CompiledCell>)
         (&p2, ["VDD", "ob1", "OUT", "VDD"], "MQP2"),
         (&n2, ["VSS", "ob1", "OUT", "VSS"], "MQN2"),
     ] {
-        super::add_chain(cells, &p.chain)?;
+        placed::add_chain(cells, &p.chain)?;
         p.place(&mut c);
         body += &inst(name, &nets, &p.chain.name());
         p.tie_rail(&mut c, 0)?;
@@ -86,8 +87,8 @@ pub fn draw(s: &VcoSizes, lo: &Lower, ob1_y: i32, cells: &mut Vec<CompiledCell>)
     r.check(NAME)?;
     c.pin("IN", layers::MET1, Rect::new(g1p.0 - 160, g1n.1, g1p.0 + 160, g1p.1))?;
     c.pin("OUT", layers::MET3, Rect::new(d2n.0 - h, 0, d2n.0 + h, route::W))?;
-    c.pin("VDD", layers::MET1, super::rail(p1.rail_y(), 0, width))?;
-    c.pin("VSS", layers::MET1, super::rail(n1.rail_y(), 0, width))?;
+    c.pin("VDD", layers::MET1, placed::rail(p1.rail_y(), 0, width))?;
+    c.pin("VSS", layers::MET1, placed::rail(n1.rail_y(), 0, width))?;
     c.outline = Some(Rect::new(0, 0, width, lo.y_top));
     let spice =
         format!("* {NAME}: two inverters, IN -> ob1 -> OUT\n{}{body}.ends {NAME}\n", netlist::subckt_line(NAME, &io()));

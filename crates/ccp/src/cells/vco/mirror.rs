@@ -5,9 +5,10 @@
 //! on met3 at x = `JOIN_X` in the left margin. The top lands PO on A's trunk and PA on C's (both from x = 0), and
 //! C's PA trunk runs on to the right edge for the bias.
 
-use super::route::Routes;
-use super::{Placed, VcoSizes, chain, inst, split_m, width};
+use super::VcoSizes;
 use crate::CompiledCell;
+use crate::cells::mos::placed::{self, Placed, chain, inst, split_m, width};
+use crate::cells::mos::route::{self, Routes};
 use crate::cells::stack::Polarity;
 use crate::netlist;
 use layout::{Cell, Direction, Orientation, Port, Rect, Transform, Use};
@@ -65,7 +66,7 @@ pub fn draw(s: &VcoSizes, cells: &mut Vec<CompiledCell>) -> Result<MirrorCell, S
             x += width(&ch);
             let p = Placed::new(ch, at);
             p.place(&mut c);
-            super::add_chain(cells, &p.chain)?;
+            placed::add_chain(cells, &p.chain)?;
             body += &inst(&format!("{name}{j}"), nets, &p.chain.name());
             p.tie_rail(&mut c, 0)?;
             row.push(p);
@@ -100,7 +101,7 @@ pub fn draw(s: &VcoSizes, cells: &mut Vec<CompiledCell>) -> Result<MirrorCell, S
     }
     // A's and B's PO trunks are closer than met4.2: one met4 plate over both
     let x1 = r.shapes.iter().filter(|(n, l, _)| n == "PO" && *l == layers::MET4).map(|s| s.2.x1).max().unwrap_or(0);
-    let hw = super::route::W / 2;
+    let hw = route::W / 2;
     let plate = Rect::new(JOIN_X - hw, trunks[0].1, x1, trunks[1].1);
     c.rect(layers::MET4, plate);
     r.shapes.push(("PO".into(), layers::MET4, plate));
@@ -112,7 +113,7 @@ pub fn draw(s: &VcoSizes, cells: &mut Vec<CompiledCell>) -> Result<MirrorCell, S
     let rails: Vec<i32> = placed.iter().map(|row| row[0].rail_y()).collect();
     c.pin("PO", layers::MET4, Rect::new(JOIN_X - hw, po_y - hw, JOIN_X + hw, po_y + hw))?;
     c.pin("PA", layers::MET4, Rect::new(JOIN_X - hw, pa_y - hw, JOIN_X + hw, pa_y + hw))?;
-    c.pin("VDD", layers::MET1, super::rail(rails[0], MARGIN, placed[0].last().map_or(MARGIN, |p| p.outline().x1)))?;
+    c.pin("VDD", layers::MET1, placed::rail(rails[0], MARGIN, placed[0].last().map_or(MARGIN, |p| p.outline().x1)))?;
     let height = 3 * h;
     c.outline = Some(Rect::new(0, 0, width, height));
     let spice = format!(

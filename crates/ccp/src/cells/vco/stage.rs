@@ -10,10 +10,10 @@
 //! hops land with a via1 at any track. PB and NB are met4 lines across the whole cell over the rails, away from
 //! the channel (abutting stages share them).
 
-use super::super::mos::route::{Metal, path};
-use super::route::{self, Routes};
-use super::{Chain, Lower, Placed, VcoSizes, chain, inst, width};
+use super::{Chain, Lower, VcoSizes};
 use crate::CompiledCell;
+use crate::cells::mos::placed::{self, Placed, chain, inst, width};
+use crate::cells::mos::route::{self, Metal, Routes, path};
 use crate::cells::stack::Polarity;
 use crate::netlist;
 use layout::{Cell, Direction, Port, Rect, Transform, Use};
@@ -79,7 +79,7 @@ pub fn draw(s: &VcoSizes, lo: &Lower, cells: &mut Vec<CompiledCell>) -> Result<S
         (&mcp, ["VDD", "OUT", "VDD", "VDD"], "MCP"),
         (&mcn, ["VSS", "OUT", "VSS", "VSS"], "MCN"),
     ] {
-        super::add_chain(cells, &p.chain)?;
+        placed::add_chain(cells, &p.chain)?;
         p.place(&mut c);
         body += &inst(name, &nets, &p.chain.name());
     }
@@ -107,8 +107,8 @@ pub fn draw(s: &VcoSizes, lo: &Lower, cells: &mut Vec<CompiledCell>) -> Result<S
     if dp > 0 {
         c.rect(layers::NWELL, Rect::new(xi, lo.y_top - dp - NWELL_OVERLAP, width, lo.y_top));
     }
-    c.rect(layers::MET1, super::rail(mps.rail_y(), 0, width));
-    c.rect(layers::MET1, super::rail(mns.rail_y(), 0, width));
+    c.rect(layers::MET1, placed::rail(mps.rail_y(), 0, width));
+    c.rect(layers::MET1, placed::rail(mns.rail_y(), 0, width));
     // PB and NB: a starve gate up to met4, a line across the cell
     for (p, net, y) in [(&mps, "PB", lo.y_pb), (&mns, "NB", lo.y_nb)] {
         let g = p.lift_gate(&mut c, p.chain.m / 2);
@@ -139,8 +139,8 @@ pub fn draw(s: &VcoSizes, lo: &Lower, cells: &mut Vec<CompiledCell>) -> Result<S
     c.pin("OUT", layers::MET1, Rect::new(cn.0 - RING_W / 2, cn.1, cn.0 + RING_W / 2, lo.y_lo))?;
     c.pin("PB", layers::MET4, Rect::new(0, lo.y_pb - h, route::W, lo.y_pb + h))?;
     c.pin("NB", layers::MET4, Rect::new(0, lo.y_nb - h, route::W, lo.y_nb + h))?;
-    c.pin("VDD", layers::MET1, super::rail(mps.rail_y(), 0, width))?;
-    c.pin("VSS", layers::MET1, super::rail(mns.rail_y(), 0, width))?;
+    c.pin("VDD", layers::MET1, placed::rail(mps.rail_y(), 0, width))?;
+    c.pin("VSS", layers::MET1, placed::rail(mns.rail_y(), 0, width))?;
     c.outline = Some(Rect::new(0, 0, width, lo.y_top));
     let spice = format!(
         "* {NAME}: current-starved inverter, P starve gate PB, N starve gate NB, MOS capacitors on OUT\n{}{body}.ends \

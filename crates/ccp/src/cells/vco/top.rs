@@ -20,15 +20,15 @@
 //! rail. Pins: CTRLk met2 top edge; VSS met3 left edge, VDD met3 right edge; BAND0..BAND2 and OUT met3 bottom
 //! edge.
 
-use super::super::mos::route::{Metal, path};
 use super::bias;
 use super::buf;
 use super::mirror;
-use super::route::{self, Routes};
 use super::stage;
 use super::tune::Tune;
-use super::{HOP_GAP, Lower, RING_TRACKS, VcoSizes, add, inst};
+use super::{HOP_GAP, Lower, RING_TRACKS, VcoSizes};
 use crate::CompiledCell;
+use crate::cells::mos::placed::{self, add, inst};
+use crate::cells::mos::route::{self, Metal, Routes, path};
 use crate::netlist;
 use layout::{Cell, Direction, Port, Rect, Transform, Use};
 use sky130::contacts;
@@ -231,10 +231,10 @@ pub fn build(n: usize, node_m: u32, s: &VcoSizes, cells: &mut Vec<CompiledCell>)
     // margin
     let bus_l = BUS_W / 2;
     let rail0 = super::mos_rail_y();
-    c.rect(layers::MET1, super::rail(rail0, bus_l, rx));
+    c.rect(layers::MET1, placed::rail(rail0, bus_l, rx));
     stack(&mut c, &mut r, "VSS", (bus_l, rail0));
     stack(&mut c, &mut r, "VSS", (x_vss, rail0));
-    c.rect(layers::MET1, super::rail(y2 + rail0, x_vss, rx));
+    c.rect(layers::MET1, placed::rail(y2 + rail0, x_vss, rx));
     stack(&mut c, &mut r, "VSS", (x_vss, y2 + rail0));
     r.drop3(&mut c, "VSS", x_vss, rail0, y2 + rail0);
     // the array's VSS landing to the bus (a pad short of the bus would be a met3.2 notch)
@@ -245,11 +245,11 @@ pub fn build(n: usize, node_m: u32, s: &VcoSizes, cells: &mut Vec<CompiledCell>)
     let mut vdd_rails: Vec<(i32, i32)> = row_ends.iter().map(|&(y, end, f)| (y + f.y_top - rail0, end)).collect();
     vdd_rails.extend(mc.rails.iter().map(|&y| (ym + y, rx)));
     for (y, from) in vdd_rails {
-        c.rect(layers::MET1, super::rail(y, from - BUS_W, bus_r));
+        c.rect(layers::MET1, placed::rail(y, from - BUS_W, bus_r));
         stack(&mut c, &mut r, "VDD", (bus_r, y));
     }
     let spine = at_tune.apply(tc.vdd.0, tc.vdd.1);
-    c.rect(layers::MET1, super::rail(ym + mc.rails[0], spine.0, rx));
+    c.rect(layers::MET1, placed::rail(ym + mc.rails[0], spine.0, rx));
     let y_rail = ym + mc.rails[0];
     if y_rail > tc.height {
         // the mirrors stand above the array: the spine's top carried up to their rail in met2 (over the array's

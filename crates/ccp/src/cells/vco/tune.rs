@@ -21,7 +21,8 @@
 //! The top lands PA, PO, VDD and VSS on the met3 pads this cell draws (`TuneCell`).
 
 use super::VcoSizes;
-use super::route::Routes;
+use crate::cells::mos::placed;
+use crate::cells::mos::route::{self, Routes};
 use crate::netlist;
 use layout::{Cell, Direction, Port, Rect, Use};
 use sky130::contacts;
@@ -181,7 +182,7 @@ impl Tune<'_> {
                 x += 500;
             }
             if rail {
-                c.rect(layers::MET1, super::rail(y, 0, width));
+                c.rect(layers::MET1, placed::rail(y, 0, width));
                 let mut x = tap.x0 + 120 + LICON / 2;
                 while x + LICON / 2 + 120 <= tap.x1 {
                     c.rect(layers::MCON, Rect::centered(x, y, MCON, MCON));
@@ -192,7 +193,7 @@ impl Tune<'_> {
             }
         }
         // VSS spine: the three tap rows, landed on met3 halfway up
-        super::route::m1(&mut c, &[(X_VSS, rb), (X_VSS, y_tt)])?;
+        route::m1(&mut c, &[(X_VSS, rb), (X_VSS, y_tt)])?;
         let vss = (X_VSS, y_tm);
         contacts::via1(&mut c, vss.0, vss.1);
         contacts::via2(&mut c, vss.0, vss.1);
@@ -221,7 +222,7 @@ impl Tune<'_> {
                 // mid node across the middle tap row in met1
                 contacts::mcon(&mut c, xc, y_nlo);
                 contacts::mcon(&mut c, xc, y_nhi);
-                super::route::m1(&mut c, &[(xc, y_nlo), (xc, y_nhi)])?;
+                route::m1(&mut c, &[(xc, y_nlo), (xc, y_nhi)])?;
             }
             // the group's mid nodes and drains tied in li
             let (a, b) = (cx(g.cols[0]), cx(last_col(g)));
@@ -258,7 +259,7 @@ impl Tune<'_> {
         c.rect(layers::POLY, Rect::new(x_first - POLY_ENDCAP, ydg0, x_vdd + CONT_POLY, ydg1));
         contacts::poly_contact(&mut c, x_vdd, y_cd);
         contacts::mcon(&mut c, x_vdd, y_cd);
-        super::route::m1(&mut c, &[(x_vdd, y_cd), (x_vdd, y_ct)])?;
+        route::m1(&mut c, &[(x_vdd, y_cd), (x_vdd, y_ct)])?;
         let vdd = (x_vdd, y_tm);
         contacts::via1(&mut c, vdd.0, vdd.1);
         contacts::via2(&mut c, vdd.0, vdd.1);
@@ -276,14 +277,14 @@ impl Tune<'_> {
             let xg = last_col(g) + w + GATE_CONT_DX;
             let net = format!("CTRL{k}");
             contacts::via1(&mut c, xg, y_ct);
-            super::route::m2(&mut c, &[(xg, y_ct), (xg, height - TRACK_W / 2)])?;
+            route::m2(&mut c, &[(xg, y_ct), (xg, height - TRACK_W / 2)])?;
             let pin = Rect::new(xg - TRACK_W / 2, height - TRACK_W, xg + TRACK_W / 2, height);
             c.rect(layers::MET2, pin);
             c.pin(&net, layers::MET2, pin)?;
         }
         r.check(&name)?;
         c.pin("VDD", layers::MET1, Rect::centered(x_vdd, y_tm, TRACK_W, TRACK_W))?;
-        c.pin("VSS", layers::MET1, super::rail(rb, 0, width))?;
+        c.pin("VSS", layers::MET1, placed::rail(rb, 0, width))?;
         c.pin("PA", layers::MET1, Rect::centered(x_pa, y_pa, TRACK_W, TRACK_W))?;
         c.pin("PO", layers::MET1, Rect::centered(x_po, y_po, TRACK_W, TRACK_W))?;
         let outline = Rect::new(0, 0, width, height);
