@@ -8,8 +8,8 @@
 //! - Figure 3.8's ten-node values "C1=42pF C^OfF" (section 3.4) read as 4.2 pF and 40 fF, as "1/N the requirements"
 //!   (section 3.4) says.
 //! - "a single control-voltage PLL with Kv/10" (section 3.4) read as: each of the ten nodes has a tenth of the single
-//!   node's gain, so the ten-node loop seen from its active node is the one-node loop (section 4.5.1, lines
-//!   2726-2731, "Kv reduced to Kv/N").
+//!   node's gain, so the ten-node loop seen from its active node is the one-node loop (section 4.5.1, "Kv reduced
+//!   to Kv/N").
 //!
 //! Values the thesis does not give, chosen here and stated in the table:
 //! - M = 1 and fref = 50 MHz: the thesis' loop analysis assumes M = 1 (section 2.4) and its system simulator runs
