@@ -15,7 +15,7 @@ use std::process::Command;
 const NEAR: usize = 160;
 
 /// Words that name a reference document (lower case).
-const REFERENCES: [&str; 5] = ["thesis", "allan", "toifl", "razavi", "seeds"];
+const REFERENCES: [&str; 4] = ["thesis", "allan", "toifl", "razavi"];
 
 /// The reference documents' files as INDEX.md lists them (no extension): a citation by any of these, or by its
 /// author-year head alone, is one by file name.
