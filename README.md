@@ -406,7 +406,7 @@ the PFD rows' points (tt 27, ss 85, ff -40 C), so at ss -40 C only the divider's
 | `crates/ccp` | the compiler `ccpc` (the designs): `cells/` (one cell a file: `stack.rs`, `cap.rs`, `slice.rs`; `xres.rs`, a series xhrpoly resistor; `pump/`, the pump block: `slice.rs`, `bias.rs`, `top.rs`, `harness.rs`), `tiler.rs`, `netlist.rs` |
 | `crates/loopmodel` | hand analysis, `ccploop`: `linear.rs` (L(s) from the active node), `net.rs` (each way of making the zero), `closed.rs` (second-order closed forms), `handoff.rs` (node step, hand-off spread, the VCO bench's table), `timesim.rs` (behavioural loop), `stepresp.rs` (the cross-check), `thesis.rs`, `plot.rs` (plotters, SVG), `process.rs` (the kit's MiM and xhrpoly values), `design.rs` (the design point) |
 | `crates/spec` | `speccheck`: the run point (`run.rs`), the benches as plug-ins (`benches/`, one file a bench: its block, figures, figures table and passing gate-case file), the table, the unmet list, the gate cases, the Makefile's conditions (`makevars.rs`) |
-| `crates/ccp/src/cells/vco/` | the VCO, one cell a file: `tune.rs` (the tuning and base pairs as a dense array of vertical long-L columns), `mirror.rs`, `bias.rs` (the band legs), `stage.rs` (a starved inverter with its node's MOS capacitors), `buf.rs`, `top.rs` (floorplan, routing, pins), `route.rs` (met3/met4 with a net-aware spacing check); `cells/mos.rs` draws any chain of 1 to 4 lvt devices with its taps |
+| `crates/ccp/src/cells/vco/` | the VCO, one cell a file: `tune.rs` (the tuning and base pairs as a dense array of vertical long-L columns), `mirror.rs`, `bias.rs` (the band legs), `stage.rs` (a starved inverter with its node's MOS capacitors), `buf.rs`, `top.rs` (floorplan, routing, pins); `cells/mos.rs` draws any chain of 1 to 4 lvt devices with its taps, and what more than one block uses lives beside it: `cells/mos/route.rs` (met1/met2 paths, and met3/met4 `Routes` with a net-aware spacing check), `cells/mos/placed.rs` (placed chains and their helpers); `crates/ccp/tests/modules.rs` holds every block folder off every other's |
 | `bench/` | one folder a bench, one ngspice deck with its `.control` script each (`cp_gain`: the charge-pump gain, thesis Figure 4.9 procedure; `vco_code`: the VCO against its code; `pfd_div`: the digital block; `pump`: the pump block); `run_bench.sh` runs one at one run point |
 | `signoff/` | Magic DRC (`drc(full)`), KLayout DRC (feol, beol, offgrid), Magic extraction (flat; devices for LVS, R and C for PEX), netgen LVS |
 | `tests/` | `run.sh` (README's test command), `faults.sh` (planted faults, each a patch on a copy), `mutants.sh` (planted changes in the loop model, the same way), `logic/` (the digital block's logic checks); `cases/` holds the inputs the kit writes (the planted bugs as patches under `faults/`, `mutants/` and `logic/`, gate cases, a frequency-table example) |
@@ -639,7 +639,7 @@ Why, as far as these runs show:
 ## Hand analysis: the loop, the thesis comparison and the design point
 
 `crates/loopmodel` models the loop seen from the active node, L(s) = Icp Kv_node Z_node(s) / (s M) (Allan thesis,
-sections 2.4 and 4.5.1), with the node's capacitor, the element that makes the zero (a series R at each node; the
+sections 2.4, 2.5 and 4.5.1), with the node's capacitor, the element that makes the zero (a series R at each node; the
 thesis' shared rotating RC of section 4.6; a proportional path into the VCO), the ripple capacitor and the pump's
 output resistance (section 4.4.1). It gives fc, phase margin (also with the PFD's sampling delay of Tref/2), the
 closed loop's -3 dB bandwidth, zeta and fn, the poles and zero, BW/fref, the node step and the spread under a
