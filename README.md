@@ -595,45 +595,44 @@ says `fails:`), not by a run left out.
 
 Each step of `tests/run.sh` prints its wall time and the CPU time of the runs it waited for, and `make` prints a
 progress line as each bench run starts and ends (its name, n of N, seconds since the first run). Run that made this
-table: `.ci/run` on a clean clone of commit 01688e1 with an empty HOME (`d=$(mktemp -d); git clone -q . $d && cd $d
-&& HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`), held to 2 cores of this session's machine (`nproc`,
-and so JOBS, read 2; nothing else heavy ran on the machine after its first minutes). It ended 785 passed, 0 failed, and
-took **73.1 minutes** from start to end, apt-get included (71.3 in `tests/run.sh`): **over the 60-minute limit**.
+table: `.ci/run` on a clean clone of commit a6c1785 (issue 15's work whole: the pump block with its node filters and
+both enables at its rails, its bench with the pulse pairs) with an empty HOME (`d=$(mktemp -d); git clone -q . $d &&
+cd $d && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`), held to 2 cores of this session's machine (`nproc`,
+and so JOBS, read 2; helpers worked on the other six cores, load average 5-7). It ended **927 passed, 0 failed**, and
+took **37.6 minutes** from start to end, apt-get and the tools' build included (36.5 in `tests/run.sh`): under the
+60-minute limit.
 
 | step | wall (s) | CPU (s) |
 |---|---|---|
-| 1. cargo tests | 82 | 142 |
-| 2. README's main command as README writes it: `make` with no target (in the tests' build folder) | 2696 | 5249 |
-| 3. N=16 and N=4 from the same compiler: DRC, LVS, and cp_gain and the pump bench at tt before layout (N=16); the pump block's DRC and LVS (N=4) | 58 | 95 |
-| 4. knobs rebuild what depends on them (compile step only, in a folder of its own) | 3 | 3 |
+| 1. cargo tests | 62 | 104 |
+| 2. README's main command as README writes it: `make` with no target (in the tests' build folder) | 1227 | 2428 |
+| 3. N=16 and N=4 from the same compiler: DRC, LVS, and cp_gain and the pump bench at tt before layout (N=16); the pump block's DRC and LVS (N=4) | 116 | 144 |
+| 4. knobs rebuild what depends on them (compile step only, in a folder of its own) | 1 | 1 |
 | 5. bad input to the scripts | 0 | 0 |
-| 6. planted faults (patches applied to copies of the project, two at a time at most) | 696 | 1366 |
-| 7. loop model: design point, thesis comparison, planted changes, speed | 480 | 851 |
-| 8. the digital block's logic | 47 | 86 |
-| 9. LVS holds each block's interface and sizes (a copy with one device just past netgen's tolerance, a copy with two ports swapped); the sign-off scripts' guards | 216 | 420 |
-| all steps | 4278 | 8212 |
+| 6. planted faults (patches applied to copies of the project, two at a time at most) | 460 | 909 |
+| 7. loop model: design point, thesis comparison, planted changes, speed | 144 | 254 |
+| 8. the digital block's logic | 20 | 37 |
+| 9. LVS holds each block's interface and sizes (a copy with one device just past netgen's tolerance, a copy with two ports swapped); the sign-off scripts' guards | 159 | 289 |
+| all steps | 2189 | 4166 |
 
-Why, as far as these runs show:
-- **The machine ran slower than in the last 2-core run** (44fef5b, 55.2 minutes). The bench runs that did not change
-  (the same decks, blocks and points: cp_gain, vco_code and pfd_div, 24 runs) took 4881 s against 3767 s there,
-  30 % longer; step 7 (the loop model, unchanged but for two patches rewritten) took 851 s of CPU against 684,
-  24 % more. Scaled back by that factor the run would take about 56 minutes: an estimate, not a measurement, and
-  no 2-core run of this commit under 60 minutes is recorded.
-- **What this commit adds**: the pump block's sign-off and its ten bench runs (292 s of run time in step 2), its
-  sign-off at N = 16 and N = 4 and its bench at N = 16 (step 3), six planted bugs (330 s of fault time in step 6),
-  its deck guards and its LVS damage (step 9).
-- **What was cut for it, by tooling** (no point, view, fault or check dropped):
-  - **ccpc** draws the pump's bias once a process and its trunk planner tests rectangles' distance before names: 3.8 s
-    to 1.0 s a run (every file byte for byte as before); the ccp crate's tests 54 s to 15 s (both timed while
-    other runs shared the machine).
-  - **Planted faults** take the next fault from one shared queue, the VCO's and the digital block's bench faults
-    first: a static split had put both in one slot (844 s against 399 s in a 6-core run of 44d81db).
-  - **Step 9's two streams** are balanced by their measured times (the decks' guards alone in one): 216 s here, with
-    the pump's guards added, against 334 s in 44fef5b's run.
-  - **The pump bench** (its README): gmin stepping straight away, one leg for the R probe, shorter transient holds:
-    about a fifth off each run, every key within 0.02 %.
-- **Next to cut**: the digital block's post-layout runs (issue 16, item 6: 1813 s of the 2511 s of pfd_div here) and
-  the VCO's runs (issue 19: 2168 s here), the two benches that are 90 % of step 2.
+As far as these runs show:
+- **The machine moves the time most.** README's earlier 2-core run (01688e1) took 73.1 minutes; the main job's 34
+  bench runs, then without the node filters, took 5249 CPU s there, and 2172 and 2515 s in two 2-core runs of this
+  session (clean clones of 3613275 and 4edfb84, the CI cuts below, before the filters were merged); with the filters,
+  2428 s in this one. A run at 01688e1's speed is not recorded since; scaled to it (an estimate, not a measurement),
+  this commit would take about 70 minutes.
+- **What issue 15 added**: the node filters' 64 xhrpoly legs make each pump run about twice as long (a Newton
+  iteration 0.31 to 0.98 ms, bench/pump/README.md), the pulse pairs about 15 % of a run more, the N = 16 pump run in
+  step 3 (116 s against 50), six more planted faults (pump_open_cap, pump_mim_grow, pump_spacing_cut and its twin,
+  and issue 24's pump_polycont_diff after this run) and the deck guards' two pump runs.
+- **What was cut, by tooling** (no point, view, row, fault, case or check dropped): the planted changes in the loop
+  model and the checker run in two slots side by side, each slot's cargo incremental (tests/mutants.sh: 196 s to
+  107 s, 332 to 182 CPU s on one input, the same lines); the main job starts its runs longest first, the views after
+  layout extracted first (`.WAIT`), so no run of minutes starts last. The decks' simulator settings are as they were.
+- **After this run**: issue 24's changes (five planted changes in the checker, one planted fault, the gates' and the
+  citation check's tests) add about a minute of CPU; the clean-clone run of the final commit was made on all 8
+  cores (its time is in the closing note, not here).
+- **Next to cut**: the VCO's and the digital block's runs, about 89 % of step 2 (issues 19 and 16).
 <!-- end ci time -->
 
 ## Hand analysis: the loop, the thesis comparison and the design point
