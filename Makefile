@@ -148,7 +148,7 @@ $(foreach b,$(BLOCKS),$(foreach v,$(BLOCK_VIEWS),$(B)/$(TOP_$(b)).$(v))) &: $(CC
 
 # ---- sign-off, one template over the blocks the table holds to it (SIGNOFF_BLOCKS) ----
 EXTRACT_SCRIPTS = signoff/extract.sh signoff/magic_ext.tcl signoff/ports.awk signoff/subckt_ports.awk
-LVS_SCRIPTS = signoff/lvs.sh signoff/netgen_errors.awk signoff/kit_cells.awk $(EXTRACT_SCRIPTS)
+LVS_SCRIPTS = signoff/lvs.sh signoff/netgen_errors.awk signoff/fingers.awk signoff/kit_cells.awk $(EXTRACT_SCRIPTS)
 # the scripts record what they measured; `make drc` and `make lvs` fail the build on a miss
 define signoff_rules
 $(B)/signoff/$(1)/drc_magic.txt: $(B)/$(TOP_$(1)).gds signoff/magic_drc.tcl signoff/drc_magic.sh

@@ -3,8 +3,8 @@
 # gives, and the exit status 1 when any of them fails.
 # usage: signoff/gate.sh drc|lvs BUILD BLOCK ...
 #   drc: BUILD/signoff/BLOCK/drc_magic.txt and drc_klayout.txt, each one line `drc_<deck>_errors N`: 0 passes
-#   lvs: BUILD/signoff/BLOCK/lvs.txt, each of lvs_match (want 1), lvs_property_errors, lvs_pin_errors and
-#        lvs_port_errors (want 0) once
+#   lvs: BUILD/signoff/BLOCK/lvs.txt, each of lvs_match (want 1), lvs_property_errors, lvs_pin_errors,
+#        lvs_port_errors and lvs_finger_errors (want 0) once
 #   STALE (environment): the files make could not bring up to date (their check failed or could not run); such a
 #        file is a failure whatever it holds, since it is a previous run's
 # A check that cannot run fails: a file missing, stale, empty, with a line or a value this does not read, a key
@@ -60,7 +60,7 @@ for b in "$@"; do
     verdict "$d/drc_magic.txt" "drc $b magic" drc_magic_errors=0
     verdict "$d/drc_klayout.txt" "drc $b klayout" drc_klayout_errors=0
   else
-    verdict "$d/lvs.txt" "lvs $b" lvs_match=1 lvs_property_errors=0 lvs_pin_errors=0 lvs_port_errors=0
+    verdict "$d/lvs.txt" "lvs $b" lvs_match=1 lvs_property_errors=0 lvs_pin_errors=0 lvs_port_errors=0 lvs_finger_errors=0
   fi
 done
 if [ "$kind" = drc ]; then where="the boxes in $build/run/<block>__drc_magic/drc_magic.txt, the items in $build/run/<block>__drc_klayout"

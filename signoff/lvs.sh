@@ -4,7 +4,9 @@
 # usage: signoff/lvs.sh GDS TOP SCHEMATIC PORTS RUNDIR OUT
 # OUT gets lvs_match (1 = netgen's final result "Circuits match uniquely.", no black box but the kit's device
 # models), lvs_property_errors (W/L/MiM values netgen finds apart beyond its tolerance, one a device property),
-# lvs_pin_errors (rows of netgen's pin tables that do not pair; signoff/netgen_errors.awk reads the report) and
+# lvs_pin_errors (rows of netgen's pin tables that do not pair; signoff/netgen_errors.awk reads the report),
+# lvs_finger_errors (the block's own devices finger by finger, signoff/fingers.awk: netgen adds parallel fingers'
+# widths before its 1 % tolerance, so one finger of m could be off by about m x 1 %) and
 # lvs_port_errors: the interface against PORTS (<top>.ports, the ports ccpc declares for the top cell, in order):
 # each position of the schematic's .subckt line that does not hold the declared name, and each declared port the
 # layout has no pin for or layout pin that is not declared. netgen pairs top-level pins by name, never by position,
@@ -26,6 +28,7 @@ done
 rm -f "$out"
 mkdir -p "$run"
 sch=$(realpath "$sch")
+own_sch=$sch
 # the declaration, the schematic's .subckt line, and (after extraction) the layout's pins, one name a line
 awk -f "$here/ports.awk" "$decl" > "$run/ports.declared" || { echo "lvs.sh: cannot read the declaration $decl" >&2; exit 1; }
 awk -v top="$top" -f "$here/subckt_ports.awk" "$sch" > "$run/ports.schematic" \
@@ -56,6 +59,11 @@ if [ -s "$run/kit_cells.spice" ]; then
   sch=$(realpath "$run/schematic.spice")
 fi
 lay=$(realpath "$run/layout.spice")
+# each finger of the block's own devices against a schematic finger (the kit cells' devices keep the kit's setup)
+fingers=$(awk -v top="$top" -v kitcells="$run/kit_cells.spice" -f "$here/fingers.awk" "$own_sch" "$lay" "$run/kit_cells.spice" 2> "$run/fingers.txt") \
+  || { echo "lvs.sh: the finger comparison of $top did not run: read $run/fingers.txt" >&2; exit 1; }
+read -r finger_errors fingers_compared kit_fingers <<< "$fingers"
+[[ $finger_errors =~ ^[0-9]+$ && $fingers_compared =~ ^[0-9]+$ && $kit_fingers =~ ^[0-9]+$ ]] || { echo "lvs.sh: the finger comparison of $top gave no count ($fingers)" >&2; exit 1; }
 rep="$run/lvs_report.txt"
 rm -f "$rep"
 (cd "$run" && netgen -batch lvs "$lay $top" "$sch $top" "$setup" lvs_report.txt > netgen.log 2>&1) || true
@@ -69,5 +77,5 @@ fi
 # the verdict and the errors, counted one by one; a report it cannot read is no result (signoff/netgen_errors.awk)
 counts=$(awk -f "$here/netgen_errors.awk" "$rep") || { echo "lvs.sh: cannot read netgen's report $rep" >&2; exit 1; }
 read -r match prop pins <<< "$counts"
-printf 'lvs_match %s\nlvs_property_errors %s\nlvs_pin_errors %s\nlvs_port_errors %s\n' "$match" "$prop" "$pins" "$ports" > "$out"
-echo "lvs: $top match=$match property_errors=$prop pin_errors=$pins port_errors=$ports (netgen, sky130A_setup.tcl; report $rep; ports against $decl: $(cat "$run/ports.txt"))"
+printf 'lvs_match %s\nlvs_property_errors %s\nlvs_pin_errors %s\nlvs_port_errors %s\nlvs_finger_errors %s\n' "$match" "$prop" "$pins" "$ports" "$finger_errors" > "$out"
+echo "lvs: $top match=$match property_errors=$prop pin_errors=$pins port_errors=$ports finger_errors=$finger_errors of $fingers_compared own fingers, $kit_fingers kit cell fingers paired (signoff/fingers.awk; $run/fingers.txt) (netgen, sky130A_setup.tcl; report $rep; ports against $decl: $(cat "$run/ports.txt"))"

@@ -11,6 +11,12 @@
 #  mode=swap   NETLIST with top=, a=, b=: the netlist with ports a and b swapped in the .subckt line of top (written
 #              on one line); exit 1 unless both were found there once.
 #  mode=cell   KITLIB with cell=: that cell's definition, `.subckt` to `.ends`.
+#  mode=fpick  SCHEMATIC: the widest multi-finger transistor of the schematic's own cells: the device line of largest
+#              W x m among those with m >= 2 (the first of equals); prints `<cell> <instance> <W> <m>`; exit 1 when
+#              no device line has m >= 2.
+#  mode=split  NETLIST with cell=, inst=, scale=: that device's m fingers written as m-1 fingers (the line as it
+#              was) and one finger `<inst>_f` of W x scale (m left out), so that one finger alone moves; exit 1
+#              unless exactly one line was split.
 function flush() { if (cur != "") statement(cur); cur = "" }
 function master(f, n,   i) { for (i = n; i > 1; i--) if (f[i] !~ /=/) return i; return 0 }
 function statement(s,   f, n) {
@@ -65,6 +71,40 @@ mode == "scale" && in_cell && $1 == inst {
   }
 }
 mode == "scale" { print; next }
+# fpick: the widest multi-finger device line of the schematic's own cells (the compiler writes one line a device)
+mode == "fpick" && tolower($1) == ".subckt" { fcell = $2; next }
+mode == "fpick" && tolower($1) == ".ends" { fcell = ""; next }
+mode == "fpick" && fcell != "" && $1 ~ /^[Xx]/ {
+  fm = 0; fw = ""
+  for (i = 2; i <= NF; i++) { if (tolower($i) ~ /^m=/) fm = substr($i, 3) + 0; if (tolower($i) ~ /^w=/) fw = substr($i, 3) }
+  if (fm >= 2 && fw ~ /^[0-9.]+$/ && $0 ~ /sky130_fd_pr__[a-z0-9_]*fet/ && (best == "" || fw * fm > best)) {
+    best = fw * fm; pick = fcell " " $1 " " fw " " fm
+  }
+  next
+}
+# split: one finger of one device line apart from the rest
+mode == "split" && tolower($1) == ".subckt" { in_cell = ($2 == cell) }
+mode == "split" && tolower($1) == ".ends" { in_cell = 0 }
+mode == "split" && in_cell && $1 == inst {
+  fm = 0
+  for (i = 2; i <= NF; i++) if (tolower($i) ~ /^m=/) { fm = substr($i, 3) + 0; mi = i }
+  if (fm < 2) { print "lvs_damage.awk: " inst " in " cell " has no m of 2 or more" > "/dev/stderr"; exit 1 }
+  one = $0
+  $mi = "m=" (fm - 1)
+  if (fm - 1 == 1) { $mi = ""; $0 = $0; $1 = $1 }
+  print
+  n = split(one, f, " ")
+  s = inst "_f"
+  for (i = 2; i <= n; i++) {
+    if (tolower(f[i]) ~ /^m=/) continue
+    if (tolower(f[i]) ~ /^w=/) { v = substr(f[i], 3); f[i] = substr(f[i], 1, 2) sprintf("%.6g", v * scale) }
+    s = s " " f[i]
+  }
+  print s
+  split_n++
+  next
+}
+mode == "split" { print; next }
 # swap: two ports of one .subckt line
 mode == "swap" && tolower($1) == ".subckt" && $2 == top { hold = $0; on = 1; next }
 mode == "swap" && on && /^\+/ { hold = hold " " substr($0, 2); next }
@@ -85,6 +125,8 @@ END {
   if (mode == "swap") { if (on) emit(); if (swapped != 1) { print "lvs_damage.awk: ports " a " and " b " not both in the .subckt line of " top > "/dev/stderr"; exit 1 } }
   if (mode == "scale" && changed != 1) { print "lvs_damage.awk: " changed + 0 " W changed for " inst " in " cell " (want 1)" > "/dev/stderr"; exit 1 }
   if (mode == "cell" && !found) { print "lvs_damage.awk: no cell " cell > "/dev/stderr"; exit 1 }
+  if (mode == "fpick") { if (pick == "") { print "lvs_damage.awk: no device line with m >= 2" > "/dev/stderr"; exit 1 }; print pick; exit 0 }
+  if (mode == "split" && split_n != 1) { print "lvs_damage.awk: " split_n + 0 " lines split for " inst " in " cell " (want 1)" > "/dev/stderr"; exit 1 }
   if (mode != "pick") exit 0
   flush()
   if (!(top in def)) { print "lvs_damage.awk: no subcircuit " top > "/dev/stderr"; exit 1 }

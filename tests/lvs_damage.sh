@@ -7,6 +7,11 @@
 #    `make drc` passes. For a block of kit cells (the digital block) the device is in a kit cell the block uses: the
 #    copy carries its own definition of that cell, which signoff/lvs.sh then compares instead of the kit's;
 #  - the same device at W x1.005, inside the tolerance: `make lvs` passes (the damage above sits just past it);
+#  - one finger of the block's widest multi-finger device (its device line of largest W x m with m >= 2, in the
+#    block's own cells; tests/lvs_damage.awk) split off from the others at W x1.015: netgen, which adds the fingers'
+#    widths before its 1 %, still matches with no property error, and the finger check alone (lvs_finger_errors,
+#    signoff/fingers.awk) fails `make lvs`; `make drc` passes. At W x1.005 both pass. A block whose own cells hold no
+#    device line of m >= 2 has no finger to split, and the script says so;
 #  - two ports of the same direction and use (the first such pair the block's declaration <top>.ports gives) swapped
 #    in the .subckt line: netgen pairs pins by name and matches, the declaration does not: `make lvs` fails,
 #    `make drc` passes.
@@ -120,6 +125,34 @@ for b in $blocks; do
     cp "$c.damaged.spice" "$c/$top.spice"
     judge "$c" "$b" "$lvs_fails" "W of $inst in $cell ($from) x$scale ($w0 -> $w1)"
   done
+  # one finger of the widest multi-finger device (tests/lvs_damage.awk mode=fpick) apart from the others: netgen adds
+  # the fingers' widths before its 1 % and still matches; signoff/fingers.awk holds each finger (lvs_finger_errors)
+  if ! fpick=$(awk -v mode=fpick -f tests/lvs_damage.awk "$sch" 2> /dev/null); then
+    # every device line of the block's own cells is one finger (m = 1): netgen's own comparison is a finger's
+    pass "$b: $top has no device line of m >= 2 in its own cells (tests/lvs_damage.awk mode=fpick): no finger to split"
+  else
+    read -r cell inst w0 m0 <<< "$fpick"
+    for kind in finger_past finger_inside; do
+      case $kind in finger_past) scale=1.015 lvs_fails=1 ;; finger_inside) scale=1.005 lvs_fails=0 ;; esac
+      c=$out/${b}__$kind
+      copy "$c"
+      if ! awk -v mode=split -v cell="$cell" -v inst="$inst" -v scale="$scale" -f tests/lvs_damage.awk "$sch" > "$c.damaged.spice" \
+        || cmp -s "$sch" "$c.damaged.spice"; then
+        fail "$b: could not split a finger off $inst in $cell"; continue
+      fi
+      cp "$c.damaged.spice" "$c/$top.spice"
+      judge "$c" "$b" "$lvs_fails" "one of the $m0 fingers of $inst in $cell at W x$scale ($w0 -> $(awk -v w="$w0" -v s="$scale" 'BEGIN { printf "%.6g", w * s }'))"
+      # past the tolerance, the miss is the finger check's alone: netgen matches, its properties within 1 %
+      if [ "$lvs_fails" = 1 ]; then
+        r=$(result "$c" "$b")
+        if [[ " $r " == *" lvs_match 1 lvs_property_errors 0 lvs_pin_errors 0 lvs_port_errors 0 lvs_finger_errors "[1-9]* ]]; then
+          pass "$b: $kind: netgen matches and sees no property error, lvs_finger_errors alone fails ($r)"
+        else
+          fail "$b: $kind: want netgen clean and lvs_finger_errors >= 1, got ($r)"
+        fi
+      fi
+    done
+  fi
   # two ports of the same direction and use, as the declaration gives them
   read -r pa pb < <(awk '!/^#/ && $4 != "power" && $4 != "ground" { k = $3 " " $4; if (k in first) { print first[k], $2; exit } first[k] = $2 }' "$build/$top.ports")
   if [ -z "${pb:-}" ]; then

@@ -98,9 +98,28 @@ must_fail_lvs() { # $1 what, $2 tag, then GDS SCHEMATIC PORTS
   elif [ -e "$L/$tag.txt" ]; then fail "lvs.sh: $what failed but left a result $L/$tag.txt"
   else pass "lvs.sh: $what fails with no result ($(tail -1 "$L/$tag.log"))"; fi
 }
-if lvs clean "$gds" "$sch" "$decl" && [ "$(tr '\n' ' ' < "$L/clean.txt")" = "lvs_match 1 lvs_property_errors 0 lvs_pin_errors 0 lvs_port_errors 0 " ]; then
-  pass "lvs.sh: the build's own inputs of $top pass with all four keys"
+if lvs clean "$gds" "$sch" "$decl" && [ "$(tr '\n' ' ' < "$L/clean.txt")" = "lvs_match 1 lvs_property_errors 0 lvs_pin_errors 0 lvs_port_errors 0 lvs_finger_errors 0 " ]; then
+  pass "lvs.sh: the build's own inputs of $top pass with all five keys"
 else fail "lvs.sh: the build's own inputs of $top do not pass (see $L/clean.log)"; fi
+# signoff/fingers.awk (the finger check) on the clean run's layout: the schematic as built pairs every finger; a W it
+# cannot read, an m that is no whole count, a missing layout or a top the schematic lacks give no count (exit 2)
+F=$L/fingers
+mkdir -p "$F"
+finger() { awk -v top="$top" -v kitcells="$L/clean/kit_cells.spice" -f signoff/fingers.awk "$1" "$2" "$L/clean/kit_cells.spice" > "$F/$3.out" 2> "$F/$3.err"; }
+if finger "$sch" "$L/clean/layout.spice" clean && [[ $(cat "$F/clean.out") =~ ^0\ [0-9]+\ [0-9]+$ ]]; then
+  pass "fingers.awk: $top's schematic pairs every layout finger ($(cat "$F/clean.out"): errors, own fingers, kit cell fingers)"
+else fail "fingers.awk: $top's own inputs do not pass ($(cat "$F/clean.out" "$F/clean.err" | head -3))"; fi
+dev=$(awk '$1 ~ /^[Xx]/ && / [wW]=[0-9.]+ / && /sky130_fd_pr__/ { print FNR; exit }' "$sch")
+sed "${dev}s/ \([wW]\)=\([0-9.]*\) / \1=\2x /" "$sch" > "$F/badw.spice"
+sed "${dev}s/\$/ m=1.5/" "$sch" > "$F/badm.spice"
+for c in "badw:a W it cannot read:$F/badw.spice:$L/clean/layout.spice" "badm:an m of 1.5:$F/badm.spice:$L/clean/layout.spice" \
+  "nolay:a missing layout:$sch:$F/none.spice" "notop:a schematic without $top:$L/notop.spice:$L/clean/layout.spice"; do
+  IFS=: read -r tag what s_in l_in <<< "$c"
+  [ "$tag" = notop ] && grep -v "^\.subckt $top " "$sch" > "$L/notop.spice"
+  if finger "$s_in" "$l_in" "$tag"; then fail "fingers.awk: $what gave a count ($(cat "$F/$tag.out"))"
+  elif [ -s "$F/$tag.out" ]; then fail "fingers.awk: $what failed but printed a count ($(cat "$F/$tag.out"))"
+  else pass "fingers.awk: $what gives no count ($(tail -1 "$F/$tag.err"))"; fi
+done
 must_fail_lvs "a missing GDS" nogds "$L/none.gds" "$sch" "$decl"
 must_fail_lvs "a missing schematic" nosch "$gds" "$L/none.spice" "$decl"
 must_fail_lvs "a missing port declaration" nodecl "$gds" "$sch" "$L/none.ports"
@@ -268,10 +287,14 @@ rm -rf "$G"; mkdir -p "$G"
 # signoff/gate.sh on stub results: blocks a (clean), b (a miss), c (no file), d (a line it does not read), e (a key
 # twice), f (a previous run's file: STALE); a block's failure must not hide the blocks after it
 stub() { mkdir -p "$G/stub/signoff/$1"; printf '%s\n' "${@:3}" > "$G/stub/signoff/$1/$2"; }
-clean_lvs=("lvs_match 1" "lvs_property_errors 0" "lvs_pin_errors 0" "lvs_port_errors 0")
+clean_lvs=("lvs_match 1" "lvs_property_errors 0" "lvs_pin_errors 0" "lvs_port_errors 0" "lvs_finger_errors 0")
 for b in a b d e f; do stub "$b" drc_magic.txt "drc_magic_errors 0"; stub "$b" drc_klayout.txt "drc_klayout_errors 0"; stub "$b" lvs.txt "${clean_lvs[@]}"; done
 stub b drc_magic.txt "drc_magic_errors 16"
-stub b lvs.txt "lvs_match 0" "lvs_property_errors 0" "lvs_pin_errors 2" "lvs_port_errors 0"
+stub b lvs.txt "lvs_match 0" "lvs_property_errors 0" "lvs_pin_errors 2" "lvs_port_errors 0" "lvs_finger_errors 0"
+# g: netgen clean, one finger apart (the finger check alone); h: the finger key missing
+for b in g h; do stub "$b" drc_magic.txt "drc_magic_errors 0"; stub "$b" drc_klayout.txt "drc_klayout_errors 0"; done
+stub g lvs.txt "lvs_match 1" "lvs_property_errors 0" "lvs_pin_errors 0" "lvs_port_errors 0" "lvs_finger_errors 1"
+stub h lvs.txt "lvs_match 1" "lvs_property_errors 0" "lvs_pin_errors 0" "lvs_port_errors 0"
 stub d drc_klayout.txt "drc_klayout_errors zero"
 stub d lvs.txt "${clean_lvs[@]}" "lvs_extra 0"
 stub e drc_magic.txt "drc_magic_errors 0" "drc_magic_errors 0"
@@ -300,6 +323,8 @@ gate_case drc "a c d e f" 1 "no file, an unread value, a key twice and a stale f
   "drc e magic: FAIL" "drc e klayout: PASS" "drc f magic: FAIL" "drc f klayout: PASS"
 gate_case lvs "c d e f a" 1 "no file, an unread line, a key twice and a stale file each fail; the clean block after them passes" \
   "lvs c: FAIL" "lvs d: FAIL" "lvs e: FAIL" "lvs f: FAIL" "lvs a: PASS"
+gate_case lvs "g h a" 1 "one finger apart (netgen clean) fails, no lvs_finger_errors fails; the clean block after them passes" \
+  "lvs g: FAIL" "lvs h: FAIL" "lvs a: PASS"
 o=$G/none.txt
 if signoff/gate.sh drc "$G/stub" > "$o" 2>&1; then fail "gate.sh: no block given passed (see $o)"
 else pass "gate.sh: no block given fails ($(head -1 "$o"))"; fi

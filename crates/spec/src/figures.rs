@@ -289,8 +289,15 @@ pub fn count(f: &MeasureFile, key: &str) -> Result<Vec<Sample>, Error> {
 
 pub fn lvs(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
     // lvs_port_errors: the schematic's .subckt line and the layout's pins against the block's port declaration
-    // (netgen pairs pins by name only)
-    let keys = [("lvs_match", 1.0), ("lvs_property_errors", 0.0), ("lvs_pin_errors", 0.0), ("lvs_port_errors", 0.0)];
+    // (netgen pairs pins by name only); lvs_finger_errors: the block's own devices finger by finger (netgen adds
+    // parallel fingers' widths before its 1 % tolerance)
+    let keys = [
+        ("lvs_match", 1.0),
+        ("lvs_property_errors", 0.0),
+        ("lvs_pin_errors", 0.0),
+        ("lvs_port_errors", 0.0),
+        ("lvs_finger_errors", 0.0),
+    ];
     let got: Vec<Option<f64>> = keys.iter().map(|(k, _)| f.get(k)).collect();
     if got.iter().all(Option::is_none) {
         return Ok(vec![]);
@@ -301,7 +308,7 @@ pub fn lvs(f: &MeasureFile) -> Result<Vec<Sample>, Error> {
             return Err(Error::new(
                 f.path.display(),
                 format!("has LVS results but no {key}"),
-                "rerun LVS (signoff/lvs.sh): it writes all four lvs_ keys",
+                "rerun LVS (signoff/lvs.sh): it writes all five lvs_ keys",
             ));
         };
         out.push(Sample { value: Value::Ok(v == *want), at: format!("{} {key} = {v}", f.place()) });
@@ -441,16 +448,27 @@ mod tests {
 
     #[test]
     fn signoff_figures() {
-        let f =
-            file(SO, "drc_magic_errors 2\nlvs_match 1\nlvs_property_errors 1\nlvs_pin_errors 0\nlvs_port_errors 0\n");
+        let f = file(
+            SO,
+            "drc_magic_errors 2\nlvs_match 1\nlvs_property_errors 1\nlvs_pin_errors 0\nlvs_port_errors 0\n\
+             lvs_finger_errors 0\n",
+        );
         assert_eq!(nums(&find("drc_magic_errors").unwrap().compute(&f).unwrap()), vec![2.0]);
         assert!(find("drc_klayout_errors").unwrap().compute(&f).unwrap().is_empty());
         let l: Vec<Value> = find("lvs").unwrap().compute(&f).unwrap().into_iter().map(|s| s.value).collect();
-        assert_eq!(l, vec![Value::Ok(true), Value::Ok(false), Value::Ok(true), Value::Ok(true)]);
+        assert_eq!(l, vec![Value::Ok(true), Value::Ok(false), Value::Ok(true), Value::Ok(true), Value::Ok(true)]);
         // two ports swapped in the .subckt line: netgen is clean, the declaration is not
-        let swap = file(SO, "lvs_match 1\nlvs_property_errors 0\nlvs_pin_errors 0\nlvs_port_errors 2\n");
+        let swap =
+            file(SO, "lvs_match 1\nlvs_property_errors 0\nlvs_pin_errors 0\nlvs_port_errors 2\nlvs_finger_errors 0\n");
         let l: Vec<Value> = find("lvs").unwrap().compute(&swap).unwrap().into_iter().map(|s| s.value).collect();
-        assert_eq!(l, vec![Value::Ok(true), Value::Ok(true), Value::Ok(true), Value::Ok(false)]);
+        assert_eq!(l, vec![Value::Ok(true), Value::Ok(true), Value::Ok(true), Value::Ok(false), Value::Ok(true)]);
+        // one finger apart from its schematic twin: netgen (which compares the fingers' sum) is clean
+        let finger =
+            file(SO, "lvs_match 1\nlvs_property_errors 0\nlvs_pin_errors 0\nlvs_port_errors 0\nlvs_finger_errors 1\n");
+        let l: Vec<Value> = find("lvs").unwrap().compute(&finger).unwrap().into_iter().map(|s| s.value).collect();
+        assert_eq!(l, vec![Value::Ok(true), Value::Ok(true), Value::Ok(true), Value::Ok(true), Value::Ok(false)]);
+        let four = file(SO, "lvs_match 1\nlvs_property_errors 0\nlvs_pin_errors 0\nlvs_port_errors 0\n");
+        assert!(find("lvs").unwrap().compute(&four).unwrap_err().0.contains("no lvs_finger_errors"));
         let three = file(SO, "lvs_match 1\nlvs_property_errors 0\nlvs_pin_errors 0\n");
         assert!(find("lvs").unwrap().compute(&three).unwrap_err().0.contains("no lvs_port_errors"));
         let half = file(SO, "lvs_match 1\n");
@@ -467,7 +485,10 @@ mod tests {
         assert_eq!(iup.absent(&f, 4), vec!["dc_iup_uA_3"]);
         assert_eq!(find("cnode").unwrap().absent(&f, 4), vec!["cnode_fF_<k>"]);
         let s = file(SO, "lvs_match 1\nlvs_pin_errors 0\n");
-        assert_eq!(find("lvs").unwrap().absent(&s, 4), vec!["lvs_property_errors", "lvs_port_errors"]);
+        assert_eq!(
+            find("lvs").unwrap().absent(&s, 4),
+            vec!["lvs_property_errors", "lvs_port_errors", "lvs_finger_errors"]
+        );
         assert_eq!(iup.expanded_keys(2), vec!["dc_iup_uA_0", "dc_iup_uA_1"]);
     }
 

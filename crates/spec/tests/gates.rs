@@ -140,7 +140,7 @@ fn missing_data_cases_name_what_is_missing() {
     assert!(
         note("blk.slope-cell-fail", "blk.slope").contains("ff_-40C_1.2V/post: no tr_slope_up_Vus_7, tr_slope_dn_Vus_7")
     );
-    assert!(note("blk.lvs-partial-fail", "blk.lvs").contains("ccp_array signoff: no lvs_port_errors"));
+    assert!(note("blk.lvs-partial-fail", "blk.lvs").contains("ccp_array signoff: no lvs_finger_errors"));
     assert!(note("blk.drc_magic-missing-fail", "blk.drc_magic").contains("bench signoff exists"));
 }
 

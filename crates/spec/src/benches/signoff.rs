@@ -35,7 +35,7 @@ pub static BENCH: Bench = Bench {
             "lvs",
             Kind::Match,
             false,
-            &["lvs_match", "lvs_property_errors", "lvs_pin_errors", "lvs_port_errors"],
+            &["lvs_match", "lvs_property_errors", "lvs_pin_errors", "lvs_port_errors", "lvs_finger_errors"],
             lvs
         ),
         // the block's area, from its LEF's SIZE: the outline the PLL's floorplan places
@@ -119,6 +119,7 @@ fn base(_: &Spec, _: &RunId, kv: &mut Kv) {
         ("lvs_property_errors", 0.0),
         ("lvs_pin_errors", 0.0),
         ("lvs_port_errors", 0.0),
+        ("lvs_finger_errors", 0.0),
         // a block of 150 x 28 um, its GDS box the same
         ("area_um2", 4200.0),
         ("area_w_um", 150.0),
@@ -138,6 +139,8 @@ fn matches(figure: &str) -> Vec<Edit> {
             ("pin", true, &[], |kv| kv.set("lvs_pin_errors", 1.0)),
             // the interface against the block's port declaration (two ports swapped give 2)
             ("port", true, &[], |kv| kv.set("lvs_port_errors", 1.0)),
+            // one finger of a multi-finger device apart from its schematic twin (netgen compares the sum only)
+            ("finger", true, &[], |kv| kv.set("lvs_finger_errors", 1.0)),
             ("clean", false, &[], |_| {}),
         ],
         _ => vec![],

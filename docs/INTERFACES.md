@@ -174,9 +174,12 @@ Sign-off writes `build/measure/<block>__signoff__<design>.txt`: the run point, t
 property outside its tolerance), `lvs_pin_errors` (rows of netgen's pin tables that do not pair), `lvs_port_errors`
 (the interface against the block's port declaration `<top>.ports`: each position of the schematic's `.subckt` line
 that does not hold the declared name, each declared port the layout has no pin for, each layout pin not declared),
+`lvs_finger_errors` (signoff/fingers.awk: each finger of the block's own devices, the schematic's m expanded, that
+pairs with no layout finger of its model within 1 % on W and L; netgen adds parallel fingers' widths before its 1 %,
+so one finger of m could move by about m x 1 % unseen; the kit cells' fingers are only paired off the layout),
 and the block's area (signoff/area.sh): `area_um2` (its LEF's SIZE, W x H), `area_w_um`, `area_h_um` (the SIZE),
 `area_gds_w_um`, `area_gds_h_um` (the GDS top cell's bounding box, by KLayout: signoff/klayout_bbox.py).
-`make lvs` fails on lvs_match != 1 or any property, pin or port error, `make drc` on any error of either deck; each
+`make lvs` fails on lvs_match != 1 or any property, pin, port or finger error, `make drc` on any error of either deck; each
 runs every block's check whatever another's gives and prints one verdict a block and deck (signoff/gate.sh), a check
 that could not run (its file missing or a previous run's) failing like a miss. The file closes with the end line
 `run_end <count>`.
