@@ -467,7 +467,14 @@ one GDS file a cell under `cells/`. GDS, waveforms and extraction output are nev
   definitions and ignores the second, so the whole library prepended would hide a design's own copy of a cell).
   A report, log or netlist the scripts cannot read (no "Final result", a line of a pin table or property list or
   of the final result netgen does not write there, a Magic read error, a GDS cut short) fails: it is never a
-  result. `tests/lvs_damage.sh` damages copies of each block's schematic (one transistor's W just past netgen's
+  result. Beside netgen, `signoff/fingers.awk` holds each finger of the block's own devices to a schematic finger
+  within 1 % on W and L (netgen's setup adds parallel widths before it applies its 1 %, so one finger of m could
+  move by about m x 1 % and pass): `lvs_finger_errors`, gated like the others; the kit cells' fingers are paired off
+  the layout and left to the kit's setup. `tests/lvs_damage.sh` splits one finger of each block's widest
+  multi-finger device at W x1.015 (it must fail by `lvs_finger_errors` alone, netgen matching) and at x1.005 (it must
+  pass): the VCO's starver (3.67 um, m = 7) and the pump's PSB (8 um, m = 2); the array and the digital block have no
+  device of m >= 2 of their own, and the split edits the cell's definition, so every instance of it carries the
+  finger. `tests/lvs_damage.sh` damages copies of each block's schematic (one transistor's W just past netgen's
   1 % tolerance, two like ports swapped) and requires `make lvs` to fail and `make drc` to pass; `tests/
   signoff_guards.sh` removes or garbles each input of LVS and extraction.
 - PEX: Magic, flat, R and C (Magic's nominal RC corner, the only one it has; paired with every device corner),
