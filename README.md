@@ -637,7 +637,7 @@ As far as these runs show:
   107 s, 332 to 182 CPU s on one input, the same lines); the main job starts its runs longest first, the views after
   layout extracted first (`.WAIT`), so no run of minutes starts last. The decks' simulator settings are as they were.
 - **After this run**: issue 24's changes (five planted changes in the checker, one planted fault, the gates' and the
-  citation check's tests) add about a minute of CPU; the clean-clone run of the final commit was made on all 8
+  citation check's tests) add a few minutes of CPU; the clean-clone run of the final commit was made on all 8
   cores (its time is in the closing note, not here).
 - **Next to cut**: the VCO's and the digital block's runs, about 89 % of step 2 (issues 19 and 16).
 <!-- end ci time -->
