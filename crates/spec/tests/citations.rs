@@ -1,8 +1,10 @@
 //! A reference document is cited by title and section ("Allan thesis, section 4.2"; docs/RULES.md), never by line
 //! number or by file name. The check reads every committed text file (git ls-files) whole: each line's comment
-//! leader is dropped and white space folded, so a citation a line break splits ("thesis lines" / "860-1040") is
-//! one phrase to it. A line number counts as a citation when a reference document is named within `NEAR`
-//! characters of it; a file name counts wherever it stands.
+//! leader is dropped and white space folded, so a citation a line break splits (the word on one line, its number
+//! on the next) is one phrase to it. A line number counts as a citation when a reference document is named within
+//! `NEAR` characters of it; a file name counts wherever it stands. The check knows the reference files by the form
+//! INDEX.md gives them, an author's name, a dash and a year (the head every file name and its shortenings keep),
+//! never by the names themselves, so that no file of the project spells one out.
 //!
 //! The planted cases below are built from pieces, so that this file's own text holds none of the phrases it
 //! looks for.
@@ -17,19 +19,27 @@ const NEAR: usize = 160;
 /// Words that name a reference document (lower case).
 const REFERENCES: [&str; 4] = ["thesis", "allan", "toifl", "razavi"];
 
-/// The reference documents' files as INDEX.md lists them (no extension): a citation by any of these, or by its
-/// author-year head alone, is one by file name.
-fn seed_files() -> [String; 3] {
-    [
-        ["allan-2009", "-thesis-low-complexity-delay-and-phase-locked-loops"].concat(),
-        ["toifl-2005", "-jssc-multiphase-generator-pll"].concat(),
-        ["razavi-2018", "-ssc-magazine-the-delay-locked-loop"].concat(),
-    ]
+/// The reference documents' authors (lower case): a file name starts with one, a dash and a four-digit year.
+const AUTHORS: [&str; 3] = ["allan", "toifl", "razavi"];
+
+/// Whether a reference file's name starts in `t` at i: an author at a word's start, a dash, four digits and a
+/// dash or a dot (the name going on, or its extension).
+fn file_name_at(t: &[u8], i: usize) -> bool {
+    word_start(t, i)
+        && AUTHORS.iter().any(|a| {
+            let r = &t[i..];
+            let n = a.len();
+            r.starts_with(a.as_bytes())
+                && r.len() > n + 5
+                && r[n] == b'-'
+                && r[n + 1..n + 5].iter().all(u8::is_ascii_digit)
+                && matches!(r[n + 5], b'-' | b'.')
+        })
 }
 
-/// The author-year heads of the files' names (author, dash, year, dash): the part a shortened file name keeps.
-fn seed_heads() -> Vec<String> {
-    seed_files().iter().map(|f| f.split('-').take(2).collect::<Vec<_>>().join("-") + "-").collect()
+/// A name in the reference files' form, built from its pieces (the tests' planted cases).
+fn planted_name(author: &str, year: u32, rest: &str) -> String {
+    format!("{author}-{year}{rest}")
 }
 
 /// Comment leaders dropped from the start of a line before the lines are joined.
@@ -67,7 +77,7 @@ fn word_start(t: &[u8], i: usize) -> bool {
     i == 0 || !t[i - 1].is_ascii_alphanumeric()
 }
 
-/// Where a line number starts in `t` at i, if one does: "line 860", "lines 860-1040", "l. 860", "ll. 860".
+/// Where a line number starts in `t` at i, if one does: "line 12", "lines 12-14", "l. 12", "ll. 12".
 fn line_number_at(t: &[u8], i: usize) -> Option<usize> {
     if !word_start(t, i) {
         return None;
@@ -104,7 +114,6 @@ fn finds(text: &str) -> Vec<Find> {
         let (a, b) = (a.saturating_sub(40), (b + 40).min(t.len()));
         String::from_utf8_lossy(&t[a..b]).trim().to_string()
     };
-    let heads = seed_heads();
     let mut out = Vec::new();
     for i in 0..t.len() {
         if let Some(j) = line_number_at(&t, i) {
@@ -113,7 +122,7 @@ fn finds(text: &str) -> Vec<Find> {
                 out.push(Find { line: at[i], kind: "by line number", phrase: phrase(i, j) });
             }
         }
-        if heads.iter().any(|h| t[i..].starts_with(h.as_bytes())) && word_start(&t, i) {
+        if file_name_at(&t, i) {
             out.push(Find { line: at[i], kind: "by file name", phrase: phrase(i, i + 20) });
         }
     }
@@ -165,15 +174,15 @@ fn root() -> PathBuf {
 
 #[test]
 fn a_line_number_split_across_a_line_break_is_a_citation() {
-    let md = format!("the loop (Allan thesis {}\n{}-1040) and more", "lines", "860");
+    let md = format!("the loop (Allan {} {}\n{}-{}) and more", "thesis", "lines", 86, 104);
     let f = finds(&md);
     assert_eq!(f.len(), 1, "{f:?}");
     assert_eq!((f[0].line, f[0].kind), (1, "by line number"), "{f:?}");
     // a Rust comment: the leader of the next line is dropped before the lines are joined
-    let rs = format!("//! the loop (Allan thesis {}\n//!    {}-1040)\nfn x() {{}}\n", "lines", "860");
+    let rs = format!("//! the loop (Allan {} {}\n//!    {}-{})\nfn x() {{}}\n", "thesis", "lines", 86, 104);
     assert_eq!(finds(&rs).len(), 1, "{:?}", finds(&rs));
     // the same on one line, and the other spellings
-    for s in [["thesis ", "line", " 2716"], ["Toifl 2005, ", "l.", " 12"], ["Razavi 2018 ", "ll.", " 3-9"]] {
+    for s in [["thesis ", "line", " 27"], ["Toifl 2005, ", "l.", " 12"], ["Razavi 2018 ", "ll.", " 3-9"]] {
         let t = s.concat();
         assert_eq!(finds(&t).len(), 1, "{t}: {:?}", finds(&t));
     }
@@ -181,15 +190,26 @@ fn a_line_number_split_across_a_line_break_is_a_citation() {
 
 #[test]
 fn a_file_name_is_a_citation() {
-    for name in seed_files() {
-        let t = format!("as in\n{name}.txt, the loop");
-        let f = finds(&t);
-        assert_eq!(f.len(), 1, "{t}: {f:?}");
-        assert_eq!((f[0].line, f[0].kind), (2, "by file name"));
+    // each author's form, whole (a name going on after the year) and shortened to its head and extension
+    for (a, y) in AUTHORS.iter().zip([2009, 2005, 2018]) {
+        for name in [planted_name(a, y, "-some-title.txt"), planted_name(a, y, ".txt")] {
+            let t = format!("as in\n{name}, the loop");
+            let f = finds(&t);
+            assert_eq!(f.len(), 1, "{t}: {f:?}");
+            assert_eq!((f[0].line, f[0].kind), (2, "by file name"));
+        }
     }
-    // shortened, and as a path
-    let t = format!("see ../shared/seeds/{}-thesis.txt", "allan-2009");
+    // as a path
+    let t = format!("see ../shared/seeds/{}", planted_name("allan", 2009, "-x.txt"));
     assert_eq!(finds(&t).len(), 1, "{t}");
+    // not a file name: an author and a year as prose cites them, a year of other digits, a name inside a word
+    for t in [
+        "Allan thesis, section 4.2; Toifl 2005, section III".to_string(),
+        planted_name("allan", 200, "-x"),
+        format!("x{}", planted_name("toifl", 2005, "-x")),
+    ] {
+        assert_eq!(finds(&t), vec![], "{t}");
+    }
 }
 
 #[test]
@@ -227,8 +247,8 @@ fn a_planted_tree_is_read_whole() {
     let d = Path::new(env!("CARGO_TARGET_TMPDIR")).join("citations-tree");
     let _ = std::fs::remove_dir_all(&d);
     std::fs::create_dir_all(d.join("docs")).unwrap();
-    std::fs::write(d.join("README.md"), format!("The model (thesis {}\n{} 860-1040).\n", "lines", "")).unwrap();
-    std::fs::write(d.join("docs/a.md"), format!("From {}.txt.\n", seed_files()[1])).unwrap();
+    std::fs::write(d.join("README.md"), format!("The model ({} {}\n {}-{}).\n", "thesis", "lines", 86, 104)).unwrap();
+    std::fs::write(d.join("docs/a.md"), format!("From {}.\n", planted_name("toifl", 2005, "-x.txt"))).unwrap();
     std::fs::write(d.join("b.rs"), "//! Allan thesis, section 4.2\n").unwrap();
     std::fs::write(d.join("c.bin"), [&b"\0thesis li"[..], b"ne 5"].concat()).unwrap();
     let git = |args: &[&str]| assert!(Command::new("git").args(args).current_dir(&d).status().unwrap().success());
