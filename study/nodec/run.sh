@@ -3,7 +3,7 @@
 # 16; default 8), on two extracted views of the one GDS:
 #  - post: the project's own (make's signoff-pump and pex: Magic R+C, flat, resistors under PEX_RMIN_pump shorted),
 #    built into RUNDIR/build;
-#  - conly: Magic's flat extraction with capacitance and coupling and no resistance (magic_cext.tcl), each coupling
+#  - conly: Magic's flat extraction with capacitance and coupling and no resistance (signoff/extract.sh MODE pexc), each coupling
 #    capacitor written once;
 # then probe.sh on each (ngspice, combined/sky130.lib.spice tt, 27 C, 1.2 V), and the sum of the extracted
 # capacitors on each node's net. Writes RUNDIR/table.txt; the probes' own files under RUNDIR/<view>/.
@@ -18,16 +18,10 @@ b=$run/build
 (cd "$root" && make --no-print-directory JOBS=1 B="$b" N="$n" signoff-pump "$b/pex/$top.spice") > "$run/make.log" 2>&1 \
   || { echo "run.sh: make failed: read $run/make.log" >&2; exit 1; }
 mkdir -p "$run/cext"
-(cd "$run/cext" && GDS=$b/$top.gds TOP=$top OUT=$run/cext/$top.c.spice magic -dnull -noconsole \
-  -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" "$here/magic_cext.tcl" > magic.log 2>&1) \
-  || { echo "run.sh: Magic failed: read $run/cext/magic.log" >&2; exit 1; }
-grep -qx "magic_cext: $top -> $run/cext/$top.c.spice" "$run/cext/magic.log" \
-  || { echo "run.sh: Magic stopped early: read $run/cext/magic.log" >&2; exit 1; }
-if grep -qiE "error|segmentation" "$run/cext/magic.log"; then echo "run.sh: Magic's log holds an error: read $run/cext/magic.log" >&2; exit 1; fi
-# the C-only view's ports in the declared order (as signoff/extract.sh puts them), so that probe.sh instances it so
-want=$(awk -f "$root/signoff/ports.awk" "$b/$top.ports")
-awk -v top="$top" -v order="$(echo $want)" 'tolower($1) == ".subckt" && $2 == top { print ".subckt " top " " order; skip = 1; next }
-  skip && /^\+/ { next } { skip = 0; print }' "$run/cext/$top.c.spice" > "$run/cext/$top.spice"
+# the C-only view: the sign-off's own extraction in MODE pexc (capacitance and coupling, no wire R; its ports in the
+# declared order, as probe.sh instances the block)
+"$root/signoff/extract.sh" "$b/$top.gds" "$top" "$run/cext/run" "$run/cext/$top.spice" pexc "$b/$top.ports" > /dev/null \
+  || { echo "run.sh: the C-only extraction failed: read $run/cext/run/magic.log" >&2; exit 1; }
 "$here/probe.sh" "$b/pex/$top.spice" "$n" "$top" "$run/post" > /dev/null
 "$here/probe.sh" "$run/cext/$top.spice" "$n" "$top" "$run/conly" > /dev/null
 # the extracted capacitors on a net (its sub-nodes NET.* of the R+C view included), in fF; NET "" sums them all

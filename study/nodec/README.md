@@ -6,8 +6,7 @@ the rest, and reads back C1 and R as drawn. It changes nothing in the kit and is
 
 | file | what it is |
 |---|---|
-| `run.sh RUNDIR [N]` | builds `ccp_pump_n<N>` (N = 4, 8, 16) with the project's `make ... signoff-pump` and its post view, extracts the same GDS C-only (`magic_cext.tcl`), runs `probe.sh` on both views and writes `RUNDIR/table.txt` |
-| `magic_cext.tcl` | Magic, flat, capacitance and coupling, no resistance (each coupling capacitor written once) |
+| `run.sh RUNDIR [N]` | builds `ccp_pump_n<N>` (N = 4, 8, 16) with the project's `make ... signoff-pump` and its post view, extracts the same GDS C-only (`signoff/extract.sh` MODE `pexc`), runs `probe.sh` on both views and writes `RUNDIR/table.txt` |
 | `probe.sh VIEW N TOP RUNDIR` | one ngspice run on one extracted view: for each node k in turn the active node (its hand-off switches on, its neighbours at the rails, the rest at 0.6 V, every FLT held at its node's level), the capacitance at CTRL<k> (imag(Y)/2 pi f at 2.5 and 10 MHz), at FLT<k>, and R_k by DC (10 mV across it) |
 | `results.txt` | run NC1's table, NC2's and NC3's sums and means |
 
@@ -17,7 +16,7 @@ To run: `study/nodec/run.sh RUN/nc1 8` (and `4`, `16`). One ngspice thread a run
 
 | run | command | tools, model set |
 |---|---|---|
-| **NC1** | `study/nodec/run.sh RUN/nc1 8` | Magic 8.3 (sky130A.magicrc; `signoff/extract.sh` for the post view, `magic_cext.tcl` for the C-only one), ngspice 45 with `combined/sky130.lib.spice` section tt, 27 C, VDD 1.2 V, TRIM code 7 (TRIM0..2 high), UP and DN off |
+| **NC1** | `study/nodec/run.sh RUN/nc1 8` | Magic 8.3 (sky130A.magicrc; `signoff/extract.sh` for the post view, `magic_cext.tcl` for the C-only one: Magic's extraction with capacitance and coupling and no resistance, the settings of `signoff/extract.sh`'s MODE `pexc` that later replaced it; run NC6 below), ngspice 45 with `combined/sky130.lib.spice` section tt, 27 C, VDD 1.2 V, TRIM code 7 (TRIM0..2 high), UP and DN off |
 | **NC2** | `study/nodec/run.sh RUN/nc2 4` | the same, N = 4 |
 | **NC3** | `study/nodec/run.sh RUN/nc3 16` | the same, N = 16 |
 
@@ -81,3 +80,10 @@ C2 MiMs were cut to 1.505 um (inner nodes), 5.9 um (node 0) and 3.875 um (node N
 
 The block's extracted capacitors sum to 1234.8 fF. Not run for NC5: N = 4 and 16, other PVT points (the pump bench
 reads C2 at all five after layout: 52.0-66.7 fF, its junctions moving with the corner).
+
+## Run NC6: the C-only view by the sign-off's own extraction
+
+NC1-NC5 extracted the C-only view with a Magic script of this folder's own (`magic_cext.tcl`: flat, capacitance and
+coupling, no resistance). `signoff/extract.sh` MODE `pexc`, which the pump block's post view uses, extracts with the
+same settings, so `run.sh` now calls it and the folder's script is gone. Run **NC6**: `study/nodec/run.sh RUN/nc6 8`
+on that commit, the same point as NC5: every figure of NC5's table the same (the table's rows compared line by line).
