@@ -189,13 +189,15 @@ grep -q "up hold: nodes cross mid-rail in the order 0 1 2 3 4 5 6 7 8 9 10 11 12
 check $? "N=16: UP walks the code from node 0 to node 15"
 grep -q "dn hold: nodes cross mid-rail in the order 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0$" "$B/n16.figures.txt"
 check $? "N=16: DN walks it back from node 15 to node 0"
+# a clean sign-off file: both DRC decks 0, a unique match, no property, pin, port or finger error
+signoff_clean=("drc_magic_errors 0" "drc_klayout_errors 0" "lvs_match 1" "lvs_property_errors 0" "lvs_pin_errors 0" "lvs_port_errors 0" "lvs_finger_errors 0")
 want() { grep -qx "$1" "$B/n16/measure/ccp_array__signoff__n16_t0.5_c10.txt" 2>/dev/null; }
-for kv in "drc_magic_errors 0" "drc_klayout_errors 0" "lvs_match 1" "lvs_property_errors 0" "lvs_pin_errors 0" "lvs_port_errors 0" "lvs_finger_errors 0"; do
+for kv in "${signoff_clean[@]}"; do
   want "$kv"; check $? "N=16 $kv"
 done
 # the pump block at N = 16 and N = 4: sign-off clean, and at N = 16 its bench's rows held by the table (every node)
 for n in 16 4; do
-  for kv in "drc_magic_errors 0" "drc_klayout_errors 0" "lvs_match 1" "lvs_property_errors 0" "lvs_pin_errors 0" "lvs_port_errors 0" "lvs_finger_errors 0"; do
+  for kv in "${signoff_clean[@]}"; do
     grep -qx "$kv" "$B/n$n/measure/pump__signoff__n${n}_t0.5_c10.txt" 2>/dev/null
     check $? "N=$n pump block: $kv"
   done
